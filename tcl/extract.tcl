@@ -1,0 +1,105 @@
+# Painting and extraction: drive batch Magic to draw a cell from its
+# generating Tcl and a width dict, write GDS, and extract the LVS netlist
+# and the R+C netlist of a corner's extract style.
+
+namespace eval fetsize::extract {}
+
+# Load a cell's generating Tcl into this interpreter (for _defaults/_check).
+proc fetsize::extract::load_cell {cell} {
+    set dir [::fetsize::cell_dir $cell]
+    if {![namespace exists ::$cell]} {
+        uplevel #0 [list source [file join $dir $cell.tcl]]
+    }
+    return [file join $dir $cell.tcl]
+}
+
+# The cell's widths: its _defaults merged with the given ones, checked.
+proc fetsize::extract::params {cell {widths {}}} {
+    load_cell $cell
+    set w [dict merge [::${cell}::_defaults] $widths]
+    return [::${cell}::_check [::fetsize::tech] $w]
+}
+
+# The Magic preamble: the painter, the template and the cell's procedures.
+proc fetsize::extract::preamble {cell} {
+    set root $::fetsize::root
+    set src [load_cell $cell]
+    return [join [list \
+        "source [file join $root tcl paint.tcl]" \
+        "source [file join $root tcl template.tcl]" \
+        "source $src" \
+        "tech unlock scnfet" "tech unlock scpfet" \
+        "snap internal" "drc off"] \n]
+}
+
+# Paint cell with widths into dir: <cell>.mag and <cell>.gds. Checks the
+# widths first, so a bad width writes nothing.
+proc fetsize::extract::paint {cell widths dir} {
+    set w [params $cell $widths]
+    set t [::fetsize::tech]
+    upvar #0 ::${cell}::cell geom
+    set p [dict merge [dict get $t rules] [dict get $t template] $geom $w]
+    file mkdir $dir
+    set s [preamble $cell]
+    append s "\nload $cell -silent\n"
+    append s "set r \[${cell}::_draw [list $p]\]\n"
+    append s "puts \"FETSIZE-SHAPES \[list \$r\]\"\n"
+    append s "select top cell\nsave $cell\ngds write $cell.gds\n"
+    set out [::fetsize::magic $dir $s paint.log]
+    regexp {FETSIZE-SHAPES ([^\n]*)} $out -> shapes
+    ::fetsize::write_file [file join $dir $cell.shapes] "[lindex $shapes 0]\n"
+    return [dict create widths $w mag [file join $dir $cell.mag] \
+                gds [file join $dir $cell.gds] shapes [lindex $shapes 0]]
+}
+
+# LVS netlist (devices and connectivity only) from <dir>/<cell>.mag.
+proc fetsize::extract::lvs {cell dir} {
+    set s "load $cell\nselect top cell\n"
+    append s "extract path ext_lvs\nfile mkdir ext_lvs\n"
+    append s "extract no capacitance\nextract no coupling\nextract no resistance\n"
+    append s "extract all\next2spice lvs\next2spice -p ext_lvs -o $cell.lvs.spice\n"
+    ::fetsize::magic $dir $s extract_lvs.log
+    return [file join $dir $cell.lvs.spice]
+}
+
+# R+C netlist in the extract style of a corner (tech/corners.tcl).
+proc fetsize::extract::rc {cell dir corner} {
+    set style [dict get [::fetsize::tech corners] $corner magic_ext]
+    set sub ext_$corner
+    set s "load $cell\nselect top cell\nextract style $style\n"
+    append s "extract path $sub\nfile mkdir $sub\n"
+    append s "extract do capacitance\nextract do coupling\nextract do resistance\n"
+    append s "extract all\nextresist tolerance 10\nextresist all\n"
+    append s "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+    append s "ext2spice -p $sub -o $cell.$corner.rc.spice\n"
+    ::fetsize::magic $dir $s extract_$corner.log
+    return [file join $dir $cell.$corner.rc.spice]
+}
+
+# Rebuild a cell from source into build/<cell>/: layout, GDS, LVS netlist
+# and the R+C netlist of every phase-1 corner.
+proc fetsize::extract::all {cell {widths {}} {dir ""}} {
+    if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
+    set r [paint $cell $widths $dir]
+    dict set r lvs [lvs $cell $dir]
+    foreach corner [::fetsize::corners 1] {
+        dict set r rc $corner [rc $cell $dir $corner]
+    }
+    return $r
+}
+
+namespace eval fetsize::cmd {}
+
+proc fetsize::cmd::paint {args} {
+    set o [::fetsize::parse_args paint {-cell !required -widths {} -dir ""} $args]
+    set dir [dict get $o dir]
+    if {$dir eq ""} { set dir [::fetsize::build_dir [dict get $o cell]] }
+    set r [::fetsize::extract::paint [dict get $o cell] [dict get $o widths] $dir]
+    puts "painted [dict get $o cell] [dict get $r widths] -> [dict get $r gds]"
+}
+
+proc fetsize::cmd::extract {args} {
+    set o [::fetsize::parse_args extract {-cell !required -widths {}} $args]
+    set r [::fetsize::extract::all [dict get $o cell] [dict get $o widths]]
+    puts "extracted [dict get $o cell]: [dict get $r lvs] [dict values [dict get $r rc]]"
+}

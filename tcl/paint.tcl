@@ -1,0 +1,169 @@
+# Layout primitives in the gen_rect / gen_wire / gen_contact / gen_tran
+# pattern (Weste & Harris, exercise 8.6), for Magic's sky130A technology.
+# Runs inside Magic. Coordinates are microns; each primitive paints and
+# returns the extents it drew ({x1 y1 x2 y2}, or a dict for composites).
+# Design rules come in as the dict `p` (tech/rules.tcl merged with the
+# cell's parameters), never as literals.
+
+namespace eval fetsize::paint {
+    namespace export gen_* centre
+    variable grid 0.005
+}
+
+# Microns to Magic internal units (0.005 um); off-grid input is an error.
+proc fetsize::paint::u {v} {
+    variable grid
+    set n [expr {round($v / $grid)}]
+    if {abs($n * $grid - $v) > 1e-6} {
+        error "FE-0201: coordinate $v is off the $grid um grid"
+    }
+    return $n
+}
+
+proc fetsize::paint::snap {v} {
+    variable grid
+    return [format %.3f [expr {round($v / $grid) * $grid}]]
+}
+
+proc fetsize::paint::gen_rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "FE-0202: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+# A wire of width w from (x1,y1) to (x2,y2), square ends.
+proc fetsize::paint::gen_wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    return [gen_rect $layer [snap [expr {min($x1,$x2) - $h}]] [snap [expr {min($y1,$y2) - $h}]] \
+                            [snap [expr {max($x1,$x2) + $h}]] [snap [expr {max($y1,$y2) + $h}]]]
+}
+
+# A contact cut centred on (x,y) with the li1 it needs.
+#   ndc, pdc: diffusion contact (the diffusion is drawn by gen_tran)
+#   pc:       poly contact with its poly pad, wider in x (licon.8a)
+#   mcon:     li1-met1 contact (met1 drawn by the caller: rails, pads)
+# li1 covers the cut and extends li_surround_end in y (li.5).
+proc fetsize::paint::gen_contact {p type x y} {
+    set c [dict get $p licon]
+    if {$type eq "mcon"} { set c [dict get $p mcon] }
+    set h [expr {$c / 2.0}]
+    set cut [list [snap [expr {$x - $h}]] [snap [expr {$y - $h}]] \
+                  [snap [expr {$x + $h}]] [snap [expr {$y + $h}]]]
+    lassign $cut x1 y1 x2 y2
+    set le [dict get $p li_surround_end]
+    switch -- $type {
+        ndc - pdc {
+            gen_rect locali $x1 [snap [expr {$y1 - $le}]] $x2 [snap [expr {$y2 + $le}]]
+            gen_rect [expr {$type eq "ndc" ? "ndiffc" : "pdiffc"}] {*}$cut
+        }
+        pc {
+            set ps [dict get $p poly_surround]
+            set pe [dict get $p poly_surround_end]
+            gen_rect poly [snap [expr {$x1 - $pe}]] [snap [expr {$y1 - $ps}]] \
+                          [snap [expr {$x2 + $pe}]] [snap [expr {$y2 + $ps}]]
+            gen_rect locali $x1 [snap [expr {$y1 - $le}]] $x2 [snap [expr {$y2 + $le}]]
+            gen_rect polycont {*}$cut
+        }
+        mcon {
+            gen_rect locali {*}$cut
+            gen_rect viali {*}$cut
+        }
+        default { error "FE-0203: unknown contact type '$type'" }
+    }
+    return $cut
+}
+
+# The y centres of the contacts that fit in [lo, hi] (cut edges), centred,
+# at the licon pitch.
+proc fetsize::paint::contact_column {p lo hi} {
+    set c [dict get $p licon]
+    set pitch [expr {$c + [dict get $p licon_space]}]
+    set n [expr {int(floor(($hi - $lo - $c) / $pitch + 1e-9)) + 1}]
+    if {$n < 1} { error "FE-0204: no room for a contact between $lo and $hi" }
+    set span [expr {$c + ($n - 1) * $pitch}]
+    set y0 [snap [expr {($lo + $hi - $span) / 2.0 + $c / 2.0}]]
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} { lappend ys [snap [expr {$y0 + $i * $pitch}]] }
+    return $ys
+}
+
+# A row of transistors on one diffusion strip, Magic standard-cell FETs.
+#   type   n or p
+#   x0     left edge of the diffusion
+#   y0 y1  bottom and top of the diffusion (the gate width is y1 - y0)
+#   cols   left to right: "c" a contacted source/drain, "d" an uncontacted
+#          one (a series node), "g" a gate; contacts are kept inside
+#          [cy0, cy1] so their li1 clears whatever lies beyond.
+# Returns a dict: x of each gate and contact column, contacts per column,
+# and the diffusion extents.
+proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
+    set l   [dict get $p poly_width]
+    set c   [dict get $p licon]
+    set cg  [dict get $p licon_gate]
+    set de  [dict get $p diff_surround]
+    set dee [dict get $p diff_surround_end]
+    set sp  [dict get $p poly_space]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set fet  [expr {$type eq "n" ? "scnfet" : "scpfet"}]
+    set cut  [expr {$type eq "n" ? "ndc" : "pdc"}]
+    if {$cy0 eq ""} { set cy0 [snap [expr {$y0 + $dee}]] }
+    if {$cy1 eq ""} { set cy1 [snap [expr {$y1 - $dee}]] }
+    set x $x0
+    set out [dict create gates {} contacts {}]
+    set n [llength $cols]
+    for {set i 0} {$i < $n} {incr i} {
+        set k [lindex $cols $i]
+        set first [expr {$i == 0}]
+        set last  [expr {$i == $n - 1}]
+        switch -- $k {
+            g {
+                gen_rect $fet $x $y0 [snap [expr {$x + $l}]] $y1
+                dict lappend out gates [snap [expr {$x + $l / 2.0}]]
+                set x [snap [expr {$x + $l}]]
+            }
+            c {
+                # outer columns: diffusion surround; inner: contact-to-gate both sides
+                set left  [expr {$first ? $de : $cg}]
+                set right [expr {$last  ? $de : $cg}]
+                set w [expr {$left + $c + $right}]
+                gen_rect $diff $x $y0 [snap [expr {$x + $w}]] $y1
+                set xc [snap [expr {$x + $left + $c / 2.0}]]
+                set ys [contact_column $p $cy0 $cy1]
+                foreach yc $ys { gen_contact $p $cut $xc $yc }
+                dict lappend out contacts [list $xc $ys]
+                set x [snap [expr {$x + $w}]]
+            }
+            d {
+                set w [expr {$c + 2 * $cg}]   ;# same pitch as a contacted node
+                gen_rect $diff $x $y0 [snap [expr {$x + $w}]] $y1
+                set x [snap [expr {$x + $w}]]
+            }
+            default { error "FE-0205: unknown column kind '$k'" }
+        }
+    }
+    dict set out extent [list $x0 $y0 $x $y1]
+    return $out
+}
+
+# Port label: a small square on the shape's layer at (x,y), made a port
+# with the kit cells' index, class and use. Labels must not touch each
+# other (Magic's "port make" wants exactly one under the box).
+proc fetsize::paint::gen_port {layer name idx class use x y} {
+    set h 0.085
+    box values [u [snap [expr {$x - $h}]]] [u [snap [expr {$y - $h}]]] \
+               [u [snap [expr {$x + $h}]]] [u [snap [expr {$y + $h}]]]
+    label $name FreeSans 20 0 0 0 c $layer
+    port make $idx
+    port class $class
+    port use $use
+    return [list $x $y]
+}
+
+# Centre of a rectangle, on grid.
+proc fetsize::paint::centre {r} {
+    lassign $r x1 y1 x2 y2
+    return [list [snap [expr {($x1 + $x2) / 2.0}]] [snap [expr {($y1 + $y2) / 2.0}]]]
+}
