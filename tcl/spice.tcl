@@ -1,0 +1,53 @@
+# ngspice sessions: one per corner, models loaded once, every vector and
+# measure of the job inside that one session (a .control block).
+#
+# A job gives the circuit (SPICE cards) and the control lines; the control
+# lines report each figure with `echo FSR <name> $&<vector>`, which run
+# collects into a dict. Decks and logs stay in the run folder.
+
+namespace eval fetsize::spice {}
+
+# The model card of a corner (tech/corners.tcl) from the kit's combined models.
+proc fetsize::spice::models {corner} {
+    set c [dict get [::fetsize::tech corners] $corner]
+    set lib [file join [::fetsize::kit] libs.tech combined sky130.lib.spice]
+    return ".lib \"$lib\" [dict get $c models]"
+}
+
+proc fetsize::spice::corner {corner key} {
+    return [dict get [::fetsize::tech corners] $corner $key]
+}
+
+# Write the deck and run it. circuit: cards after the models (includes,
+# sources, instances); control: lines inside .control. Returns the FSR dict.
+proc fetsize::spice::run {dir corner circuit control {name bench}} {
+    file mkdir $dir
+    ::fetsize::write_file [file join $dir .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set temp [corner $corner temp]
+    set vdd  [corner $corner vdd]
+    set deck "* fetsize $name, corner $corner\n[models $corner]\n"
+    append deck ".temp $temp\n.param vdd=$vdd\n.options savecurrents=0\n"
+    append deck "$circuit\n.control\nset num_threads=1\n$control\necho FSR-END\nquit\n.endc\n.end\n"
+    set sp [file join $dir $name.sp]
+    set lg [file join $dir $name.log]
+    ::fetsize::write_file $sp $deck
+    set cwd [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $name.sp >$name.log 2>@1} msg]
+    cd $cwd
+    set out [::fetsize::read_file $lg]
+    if {![string match "*FSR-END*" $out]} {
+        ::fetsize::fail 0301 "ngspice $name at $corner did not finish (see $lg): [lrange [split [string trim $out] \n] end-4 end]"
+    }
+    set res [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^FSR\s+(\S+)\s+(\S+)} $line -> k v]} {
+            if {![string is double -strict $v]} {
+                ::fetsize::fail 0302 "ngspice $name at $corner: measure $k failed ($v), see $lg"
+            }
+            dict set res $k $v
+        }
+    }
+    return $res
+}
