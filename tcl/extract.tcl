@@ -33,12 +33,13 @@ proc fetsize::extract::preamble {cell} {
 }
 
 # Paint cell with widths into dir: <cell>.mag and <cell>.gds. Checks the
-# widths first, so a bad width writes nothing.
-proc fetsize::extract::paint {cell widths dir} {
+# widths first, so a bad width writes nothing. geom overrides floorplan
+# numbers of the cell (tests draw damaged variants with it).
+proc fetsize::extract::paint {cell widths dir {geom {}}} {
     set w [params $cell $widths]
     set t [::fetsize::tech]
-    upvar #0 ::${cell}::cell geom
-    set p [dict merge [dict get $t rules] [dict get $t template] $geom $w]
+    upvar #0 ::${cell}::cell cg
+    set p [dict merge [dict get $t rules] [dict get $t template] $cg $geom $w]
     file mkdir $dir
     set s [preamble $cell]
     append s "\nload $cell -silent\n"

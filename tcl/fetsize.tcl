@@ -34,12 +34,12 @@ proc fetsize::parse_args {proc_name spec argv} {
     return $opts
 }
 
-# Tech data (tech/*.tcl) as one dict: rules, template, devices, corners.
+# Tech data (tech/*.tcl) as one dict: rules, template, devices, corners, tune.
 proc fetsize::tech {{what ""}} {
     variable tech
     variable root
     if {![dict size $tech]} {
-        foreach f {rules template devices corners} {
+        foreach f {rules template devices corners tune} {
             set v [apply {{file var} { source $file; set $var }} \
                        [file join $root tech $f.tcl] $f]
             dict set tech $f $v
@@ -70,6 +70,12 @@ proc fetsize::corners {{phase 1}} {
         if {[dict get $c phase] <= $phase} { lappend out $name }
     }
     return $out
+}
+
+# A length in um on the 0.005 grid, written without trailing zeros.
+proc fetsize::um {v} {
+    set s [format %.3f [expr {round($v / 0.005) * 0.005}]]
+    return [string trimright [string trimright $s 0] .]
 }
 
 proc fetsize::build_dir {args} {

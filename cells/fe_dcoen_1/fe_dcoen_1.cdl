@@ -6,13 +6,13 @@
 * rewrites the w= values, nothing else).
 .SUBCKT fe_dcoen_1 A EN VGND VNB VPB VPWR Y
 * bottom row
-XMNA0 Y A x0 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMNE0 x0 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMPA0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPE0 Y EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMNA0 Y A x0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNE0 x0 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPA0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.68 l=0.15
+XMPE0 Y EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.68 l=0.15
 * top row
-XMNA1 Y A x1 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMNE1 x1 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMPA1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPE1 Y EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMNA1 Y A x1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNE1 x1 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPA1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.68 l=0.15
+XMPE1 Y EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.68 l=0.15
 .ENDS

@@ -22,6 +22,7 @@
 namespace eval fe_dcoen_1 {
     # Floorplan numbers (um). The pads hold two met1 y-tracks (1.19, 1.53)
     # with an mcon's room, so each pin keeps two access points at any x phase.
+    # The loop keeps wn >= 0.42: narrower nFETs extract as special_nfet_01v8.
     variable cell [dict create \
         width     1.84 \
         x0        0.375 \
@@ -33,13 +34,16 @@ namespace eval fe_dcoen_1 {
         li_low    0.255 \
         wn_max    0.68 \
         wp_max    0.68 \
-        tune      {wn {0.42 0.68} wp {0.42 0.68}} \
+        ranges    {wn {0.42 0.68} wp {0.42 0.68}} \
+        control   {A EN} \
+        bench     {in A out Y hold {EN 1}} \
+        cdl_widths {sky130_fd_pr__nfet_01v8 wn sky130_fd_pr__pfet_01v8 wp} \
     ]
 }
 
 # Finger widths (um): wn for each nMOS, wp for each pMOS, both rows.
 proc fe_dcoen_1::_defaults {} {
-    return {wn 0.55 wp 0.55} ;# tuned
+    return {wn 0.65 wp 0.68} ;# tuned
 }
 
 # A width below the device minimum, off grid or above what the floorplan

@@ -1,0 +1,150 @@
+# The width loop. For each candidate: paint, extract R+C per corner, one
+# ngspice session per corner, score delay, energy, area and pin access;
+# then move one width (seeded choice, coarse-to-fine steps) and keep the
+# move if the score improves. The count of candidates is fixed.
+
+namespace eval fetsize::loop {}
+
+# Evaluate one width dict in its own run folder (over: floorplan overrides).
+proc fetsize::loop::evaluate {cell widths dir {over {}}} {
+    upvar #0 ::${cell}::cell geom
+    set r [::fetsize::extract::paint $cell $widths $dir $over]
+    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set short [::fetsize::access::short $acc [dict get $geom control] \
+                   [dict get [::fetsize::tech tune] access_min]]
+    set figs [dict create]
+    foreach corner [::fetsize::corners 1] {
+        set nl [::fetsize::extract::rc $cell $dir $corner]
+        dict set figs $corner [::fetsize::score::corner $cell $nl $corner [dict get $geom bench] $dir]
+    }
+    set f [dict get $r shapes frame]
+    set area [expr {[dict get $f width] * [dict get $f height]}]
+    return [dict create widths [dict get $r widths] figs $figs area $area access $acc \
+                short $short score [::fetsize::score::value $figs $area]]
+}
+
+# The next candidate: one width moved by the step of this iteration, in a
+# seeded direction, clamped to the cell's range and the grid.
+proc fetsize::loop::propose {best ranges step seen} {
+    set keys [lsort [dict keys $ranges]]
+    for {set try 0} {$try < 2 * [llength $keys]} {incr try} {
+        set k [lindex $keys [expr {int(rand() * [llength $keys])}]]
+        set dir [expr {rand() < 0.5 ? -1 : 1}]
+        lassign [dict get $ranges $k] lo hi
+        foreach d [list $dir [expr {-$dir}]] {
+            set w [expr {[dict get $best $k] + $d * $step}]
+            set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
+            set cand [dict replace $best $k $w]
+            if {$cand ni $seen} { return $cand }
+        }
+    }
+    return ""
+}
+
+# Run the loop. Returns {best ... rows {...}} and writes nothing to the
+# sources (see writeback).
+proc fetsize::loop::run {cell iterations seed} {
+    ::fetsize::extract::load_cell $cell
+    upvar #0 ::${cell}::cell geom
+    set t [::fetsize::tech tune]
+    set steps [dict get $t steps]
+    expr {srand($seed)}
+    set best [::fetsize::extract::params $cell]
+    set seen [list $best]
+    set e [evaluate $cell $best [::fetsize::run_dir $cell tune/0]]
+    if {[llength [dict get $e short]]} {
+        ::fetsize::fail 0801 "$cell: start point rejected: [join [dict get $e short] {; }]"
+    }
+    set rows [list [dict merge $e {n 0 kept start}]]
+    set score [dict get $e score]
+    for {set i 1} {$i <= $iterations} {incr i} {
+        set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
+        set cand [propose $best [dict get $geom ranges] $step $seen]
+        if {$cand eq ""} break
+        lappend seen $cand
+        set e [evaluate $cell $cand [::fetsize::run_dir $cell tune/$i]]
+        set kept no
+        if {[llength [dict get $e short]]} {
+            set kept rejected
+        } elseif {[dict get $e score] < $score} {
+            set kept yes
+            set best $cand
+            set score [dict get $e score]
+        }
+        lappend rows [dict merge $e [dict create n $i kept $kept]]
+    }
+    return [dict create best $best score $score rows $rows seed $seed iterations $iterations]
+}
+
+# Write the chosen widths into the cell's sources in srcdir: the _defaults
+# of <cell>.tcl and the w= of the hand CDL (by device model, per the cell's
+# cdl_widths map), and the report <cell>.tune.md.
+proc fetsize::loop::writeback {cell result srcdir} {
+    upvar #0 ::${cell}::cell geom
+    set best [dict get $result best]
+    set tcl [file join $srcdir $cell.tcl]
+    set src [::fetsize::read_file $tcl]
+    if {![regsub {return \{[^\}]*\} ;# tuned} $src "return {$best} ;# tuned" src]} {
+        ::fetsize::fail 0802 "$tcl: no '_defaults' line marked ';# tuned'"
+    }
+    set cdl [file join $srcdir $cell.cdl]
+    set lines {}
+    foreach line [split [::fetsize::read_file $cdl] \n] {
+        dict for {model key} [dict get $geom cdl_widths] {
+            if {[string match "X* $model *" $line]} {
+                regsub {w=[0-9.]+} $line "w=[dict get $best $key]" line
+            }
+        }
+        lappend lines $line
+    }
+    ::fetsize::write_file $tcl $src
+    ::fetsize::write_file $cdl [join $lines \n]
+    ::fetsize::write_file [file join $srcdir $cell.tune.md] [report $cell $result]
+}
+
+proc fetsize::loop::report {cell result} {
+    set corners [::fetsize::corners 1]
+    set s "# $cell: width tuning\n\n"
+    append s "Made by `make tune CELL=$cell`: [dict get $result iterations] candidates after the start "
+    append s "point, seed [dict get $result seed]. Each candidate is painted, extracted with R and C "
+    append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
+    append s "the cell between two copies of itself (FO1, [expr {[dict get [::fetsize::tech tune] wire_cap] * 1e15}] fF "
+    append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
+    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
+    append s "delay x energy, times area. A candidate whose control pin has fewer than "
+    append s "[dict get [::fetsize::tech tune] access_min] access points is rejected.\n\n"
+    set hdr "| # | widths (um) |"
+    foreach c $corners { append hdr " $c tr/tf (ps) | E (fJ) |" }
+    append hdr " area (um2) | access A/EN (worst) | score | kept |"
+    append s "$hdr\n|[string repeat { --- |} [expr {6 + 2 * [llength $corners]}]]\n"
+    foreach r [dict get $result rows] {
+        set line "| [dict get $r n] | [dict get $r widths] |"
+        foreach c $corners {
+            set f [dict get $r figs $c]
+            append line [format " %.1f / %.1f | %.2f |" [expr {[dict get $f tr] * 1e12}] \
+                             [expr {[dict get $f tf] * 1e12}] [expr {[dict get $f e] * 1e15}]]
+        }
+        set acc [lmap p {A EN} {dict get $r access $p min}]
+        append line [format " %.2f | %s | %.1f | %s |" [dict get $r area] [join $acc /] \
+                         [dict get $r score] [dict get $r kept]]
+        append s "$line\n"
+    }
+    append s "\nChosen: [dict get $result best] (score [format %.1f [dict get $result score]]).\n"
+    return $s
+}
+
+proc fetsize::cmd::tune {args} {
+    set t [::fetsize::tech tune]
+    set o [::fetsize::parse_args tune [list -cell !required \
+              -iterations [dict get $t iterations] -seed [dict get $t seed] -srcdir ""] $args]
+    set cell [dict get $o cell]
+    set src [dict get $o srcdir]
+    if {$src eq ""} { set src [::fetsize::cell_dir $cell] }
+    set n [dict get $o iterations]
+    if {![string is integer -strict $n] || $n < 0} {
+        ::fetsize::fail 0803 "tune: -iterations must be a count >= 0, not '$n'"
+    }
+    set r [::fetsize::loop::run $cell $n [dict get $o seed]]
+    ::fetsize::loop::writeback $cell $r $src
+    puts "$cell: chose [dict get $r best] (score [format %.1f [dict get $r score]]); wrote $src"
+}
