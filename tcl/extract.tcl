@@ -41,6 +41,8 @@ proc fetsize::extract::paint {cell widths dir {geom {}}} {
     upvar #0 ::${cell}::cell cg
     set p [dict merge [dict get $t rules] [dict get $t template] $cg $geom $w]
     file mkdir $dir
+    # Magic's load would read an old layout and paint over it
+    foreach ext {mag gds shapes} { file delete [file join $dir $cell.$ext] }
     set s [preamble $cell]
     append s "\nload $cell -silent\n"
     append s "set r \[${cell}::_draw [list $p]\]\n"

@@ -135,14 +135,21 @@ proc fetsize::signoff::lvs {dir layout schematic cell} {
     return $problems
 }
 
-# The whole gate for one cell, on a fresh build from source.
-proc fetsize::signoff::cell {cell {dir ""}} {
+# The whole gate for one cell, on a fresh build from source: DRC, LVS
+# against the hand CDL (cdl: another schematic, for tests), pin access of
+# the control pins, and the XOR against every kit cell.
+proc fetsize::signoff::cell {cell {dir ""} {widths {}} {cdl ""}} {
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
-    set r [::fetsize::extract::all $cell {} $dir]
+    set r [::fetsize::extract::all $cell $widths $dir]
     set d [drc $cell $dir]
-    set cdl [file join [::fetsize::cell_dir $cell] $cell.cdl]
+    if {$cdl eq ""} { set cdl [file join [::fetsize::cell_dir $cell] $cell.cdl] }
     set l [lvs $dir [dict get $r lvs] $cdl $cell]
-    return [dict create drc $d lvs $l]
+    upvar #0 ::${cell}::cell geom
+    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set short [::fetsize::access::short $acc [dict get $geom control] \
+                   [dict get [::fetsize::tech tune] access_min]]
+    set same [::fetsize::klayout::xor_kit [dict get $r gds] $cell]
+    return [dict create drc $d lvs $l access $acc short $short kit_equal $same]
 }
 
 proc fetsize::cmd::signoff {args} {
@@ -154,7 +161,13 @@ proc fetsize::cmd::signoff {args} {
     puts "$cell: DRC [dict get $d errors] errors (Magic drc(full) + KLayout, taps and array)"
     set l [dict get $r lvs]
     puts "$cell: LVS [expr {[llength $l] ? "MISMATCH: [join $l {; }]" : "match"}]"
-    if {[dict get $d errors] || [llength $l]} {
+    dict for {pin a} [dict get $r access] {
+        puts "$cell: pin $pin: [dict get $a min] access points in the worst placement ([dict get $a worst])"
+    }
+    set s [dict get $r short]
+    set k [dict get $r kit_equal]
+    puts "$cell: XOR against sky130_fd_sc_hd: [expr {[llength $k] ? "EQUAL to [join $k {, }]" : "no cell equal"}]"
+    if {[dict get $d errors] || [llength $l] || [llength $s] || [llength $k]} {
         ::fetsize::fail 0503 "$cell fails sign-off"
     }
 }
