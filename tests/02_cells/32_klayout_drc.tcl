@@ -1,0 +1,52 @@
+# The KLayout runner (the kit's sky130A_mr.drc, feol and beol on): zero on
+# fe_dcoen_1 rebuilt from source; an li1 shape added 0.005 um closer than
+# li.3 allows is reported as exactly one li.3, one at exactly li.3 adds
+# nothing; a report without the deck's feol and beol checks is refused.
+source [file join [file dirname [info script]] .. lib.tcl]
+
+set cell fe_dcoen_1
+set dir [fetsize::run_dir $cell kdrc]
+set painted [fetsize::extract::paint $cell {} $dir]
+set gds [file join $dir $cell.gds]
+set rules [fetsize::tech rules]
+set grid [spec kit manufacturing_grid]
+
+set clean [fetsize::klayout::drc $gds $cell [file join $dir clean]]
+set limit [spec tolerances drc_errors]
+check {[dict get $clean count] <= $limit} \
+    "KLayout deck: $cell has [dict get $clean count] errors (limit $limit) [dict get $clean rules]"
+
+# An li1 rectangle right of pin A's pad, outside the cell where nothing
+# else is near, as tall as the pad and one li1 width wide.
+lassign [lindex [dict get $painted shapes pins A] 0] x1 y1 x2 y2
+set sp [dict get $rules li_space]
+set lw [dict get $rules li_width]
+proc added {gap} {
+    global gds cell dir x2 y1 y2 lw
+    set name kdrc_li3_$gap
+    set copy [file join $dir $name.gds]
+    set a [format %.3f [expr {$x2 + $gap}]]
+    fetsize::klayout::python gds_edit.py $gds $cell $copy add 67/20 $a $y1 [format %.3f [expr {$a + $lw}]] $y2
+    return [fetsize::klayout::drc $copy $cell [file join $dir $name]]
+}
+# What the damage adds to the clean cell's report.
+proc extra {r} {
+    set out {}
+    dict for {rule n} [dict get $r rules] {
+        set was [expr {[dict exists $::clean rules $rule] ? [dict get $::clean rules $rule] : 0}]
+        if {$n != $was} { dict set out $rule [expr {$n - $was}] }
+    }
+    return $out
+}
+set below [format %.3f [expr {$sp - $grid}]]
+set r [added $below]
+check {[extra $r] eq {li.3 1}} "li1 at $below um (li.3 = $sp): exactly one li.3 added"
+puts "caught: li1 spacing $below um below li.3 $sp -> [extra $r]"
+set r [added [format %.3f $sp]]
+check {[extra $r] eq {} && [dict get $r count] == [dict get $clean count]} "li1 at exactly $sp um adds nothing"
+
+# The deck checks nothing unless feol and beol are set: a report without
+# their categories must not pass for a clean one.
+set rdb [file join $dir kdrc_partial.lyrdb]
+fetsize::write_file $rdb "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n  <category>\n   <name>li.3</name>\n  </category>\n </categories>\n <items>\n </items>\n</report-database>\n"
+must_fail {FE-0803:*poly.2*} { fetsize::klayout::verdict $rdb } "a report without the feol checks (no poly.2 category)"
