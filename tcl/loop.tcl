@@ -6,21 +6,26 @@
 namespace eval fetsize::loop {}
 
 # Evaluate one width dict in its own run folder (over: floorplan overrides).
+# A candidate whose control pin is short of access points is rejected
+# before any simulation.
 proc fetsize::loop::evaluate {cell widths dir {over {}}} {
     upvar #0 ::${cell}::cell geom
     set r [::fetsize::extract::paint $cell $widths $dir $over]
     set acc [::fetsize::access::of_shapes [dict get $r shapes]]
     set short [::fetsize::access::short $acc [dict get $geom control] \
                    [dict get [::fetsize::tech tune] access_min]]
+    set f [dict get $r shapes frame]
+    set area [expr {[dict get $f width] * [dict get $f height]}]
+    set e [dict create widths [dict get $r widths] area $area access $acc short $short]
+    if {[llength $short]} {
+        return [dict merge $e {figs {} score Inf}]
+    }
     set figs [dict create]
     foreach corner [::fetsize::corners 1] {
         set nl [::fetsize::extract::rc $cell $dir $corner]
         dict set figs $corner [::fetsize::score::corner $cell $nl $corner [dict get $geom bench] $dir]
     }
-    set f [dict get $r shapes frame]
-    set area [expr {[dict get $f width] * [dict get $f height]}]
-    return [dict create widths [dict get $r widths] figs $figs area $area access $acc \
-                short $short score [::fetsize::score::value $figs $area]]
+    return [dict merge $e [dict create figs $figs score [::fetsize::score::value $figs $area]]]
 }
 
 # The next candidate: one width moved by the step of this iteration, in a
@@ -43,17 +48,17 @@ proc fetsize::loop::propose {best ranges step seen} {
 
 # Run the loop. Returns {best ... rows {...}} and writes nothing to the
 # sources (see writeback).
-proc fetsize::loop::run {cell iterations seed} {
+proc fetsize::loop::run {cell iterations seed {start {}}} {
     ::fetsize::extract::load_cell $cell
     upvar #0 ::${cell}::cell geom
     set t [::fetsize::tech tune]
     set steps [dict get $t steps]
     expr {srand($seed)}
-    set best [::fetsize::extract::params $cell]
+    set best [::fetsize::extract::params $cell $start]
     set seen [list $best]
     set e [evaluate $cell $best [::fetsize::run_dir $cell tune/0]]
     if {[llength [dict get $e short]]} {
-        ::fetsize::fail 0801 "$cell: start point rejected: [join [dict get $e short] {; }]"
+        ::fetsize::fail 0901 "$cell: start point rejected: [join [dict get $e short] {; }]"
     }
     set rows [list [dict merge $e {n 0 kept start}]]
     set score [dict get $e score]
@@ -85,21 +90,29 @@ proc fetsize::loop::writeback {cell result srcdir} {
     set tcl [file join $srcdir $cell.tcl]
     set src [::fetsize::read_file $tcl]
     if {![regsub {return \{[^\}]*\} ;# tuned} $src "return {$best} ;# tuned" src]} {
-        ::fetsize::fail 0802 "$tcl: no '_defaults' line marked ';# tuned'"
+        ::fetsize::fail 0902 "$tcl: no '_defaults' line marked ';# tuned'"
     }
     set cdl [file join $srcdir $cell.cdl]
+    set text [cdl_widths $cell [::fetsize::read_file $cdl] $best]
+    ::fetsize::write_file $tcl $src
+    ::fetsize::write_file $cdl $text
+    ::fetsize::write_file [file join $srcdir $cell.tune.md] [report $cell $result]
+}
+
+# The hand CDL with its device widths set from a width dict: only the w=
+# of each device line changes, by model (the cell's cdl_widths map).
+proc fetsize::loop::cdl_widths {cell text widths} {
+    upvar #0 ::${cell}::cell geom
     set lines {}
-    foreach line [split [::fetsize::read_file $cdl] \n] {
+    foreach line [split $text \n] {
         dict for {model key} [dict get $geom cdl_widths] {
             if {[string match "X* $model *" $line]} {
-                regsub {w=[0-9.]+} $line "w=[dict get $best $key]" line
+                regsub {w=[0-9.]+} $line "w=[dict get $widths $key]" line
             }
         }
         lappend lines $line
     }
-    ::fetsize::write_file $tcl $src
-    ::fetsize::write_file $cdl [join $lines \n]
-    ::fetsize::write_file [file join $srcdir $cell.tune.md] [report $cell $result]
+    return [join $lines \n]
 }
 
 proc fetsize::loop::report {cell result} {
@@ -120,13 +133,15 @@ proc fetsize::loop::report {cell result} {
     foreach r [dict get $result rows] {
         set line "| [dict get $r n] | [dict get $r widths] |"
         foreach c $corners {
+            if {![dict exists $r figs $c]} { append line " - | - |"; continue }
             set f [dict get $r figs $c]
             append line [format " %.1f / %.1f | %.2f |" [expr {[dict get $f tr] * 1e12}] \
                              [expr {[dict get $f tf] * 1e12}] [expr {[dict get $f e] * 1e15}]]
         }
         set acc [lmap p {A EN} {dict get $r access $p min}]
-        append line [format " %.2f | %s | %.1f | %s |" [dict get $r area] [join $acc /] \
-                         [dict get $r score] [dict get $r kept]]
+        set sc [dict get $r score]
+        append line [format " %.2f | %s | %s | %s |" [dict get $r area] [join $acc /] \
+                         [expr {$sc eq "Inf" ? "-" : [format %.1f $sc]}] [dict get $r kept]]
         append s "$line\n"
     }
     append s "\nChosen: [dict get $result best] (score [format %.1f [dict get $result score]]).\n"
@@ -135,16 +150,16 @@ proc fetsize::loop::report {cell result} {
 
 proc fetsize::cmd::tune {args} {
     set t [::fetsize::tech tune]
-    set o [::fetsize::parse_args tune [list -cell !required \
+    set o [::fetsize::parse_args tune [list -cell !required -start {} \
               -iterations [dict get $t iterations] -seed [dict get $t seed] -srcdir ""] $args]
     set cell [dict get $o cell]
     set src [dict get $o srcdir]
     if {$src eq ""} { set src [::fetsize::cell_dir $cell] }
     set n [dict get $o iterations]
     if {![string is integer -strict $n] || $n < 0} {
-        ::fetsize::fail 0803 "tune: -iterations must be a count >= 0, not '$n'"
+        ::fetsize::fail 0903 "tune: -iterations must be a count >= 0, not '$n'"
     }
-    set r [::fetsize::loop::run $cell $n [dict get $o seed]]
+    set r [::fetsize::loop::run $cell $n [dict get $o seed] [dict get $o start]]
     ::fetsize::loop::writeback $cell $r $src
     puts "$cell: chose [dict get $r best] (score [format %.1f [dict get $r score]]); wrote $src"
 }

@@ -28,3 +28,47 @@ proc must_fail {pattern body msg} {
 }
 
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
+
+# The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into
+# build/<cell>/ (built here if that test has not run; a test that damages
+# works on a copy).
+proc built {cell} {
+    set dir [fetsize::build_dir $cell]
+    if {![file exists [file join $dir .rebuilt]]} {
+        fetsize::extract::all $cell {} $dir
+        fetsize::write_file [file join $dir .rebuilt] "from source\n"
+    }
+    return $dir
+}
+
+# A damaged copy of the built layout: build/damage/<case>/<cell>.mag after
+# the Magic commands in edit (units microns, snap internal).
+proc damage {cell case edit} {
+    set src [built $cell]
+    set dir [fetsize::build_dir damage $case]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $src $cell.mag] $dir
+    fetsize::magic $dir "units microns\nsnap internal\nload $cell\n$edit\nselect top cell\nsave $cell\n" damage.log
+    return $dir
+}
+
+# A damaged copy made by editing the .mag text: pairs of {from to} regsubs.
+proc damage_text {cell case subs} {
+    set src [built $cell]
+    set dir [fetsize::build_dir damage $case]
+    file delete -force $dir
+    file mkdir $dir
+    set t [fetsize::read_file [file join $src $cell.mag]]
+    foreach {from to} $subs {
+        if {![regsub -all -line $from $t $to t]} { error "damage $case: '$from' not in the layout" }
+    }
+    fetsize::write_file [file join $dir $cell.mag] $t
+    return $dir
+}
+
+# LVS of a (damaged) layout copy against the hand CDL.
+proc lvs_of {cell dir} {
+    set nl [fetsize::extract::lvs $cell $dir]
+    return [fetsize::signoff::lvs $dir $nl [file join $::root cells $cell $cell.cdl] $cell]
+}

@@ -9,7 +9,7 @@
 # Ends with the line "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set pats [expr {[llength $argv] ? $argv : {*}]}]
+set pats [expr {[llength $argv] ? $argv : "*"}]
 set tests {}
 foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
     set name [file rootname [string range $f 6 end]]

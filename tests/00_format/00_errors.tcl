@@ -36,4 +36,4 @@ must_fail "FE-0020:*" {fetsize::cell_dir fe_nosuch_1} "unknown cell"
 set rc [catch {exec tclsh tcl/main.tcl frobnicate 2>@1} out]
 check {$rc && [string match "FE-0004:*" $out]} "unknown command"
 set rc [catch {exec tclsh tcl/main.tcl tune -cell $cell -iterations -1 2>@1} out]
-check {$rc && [string match "FE-0803:*" $out]} "a negative iteration count"
+check {$rc && [string match "FE-0903:*" $out]} "a negative iteration count"
