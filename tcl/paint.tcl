@@ -133,6 +133,12 @@ proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
                 set xc [snap [expr {$x + $left + $c / 2.0}]]
                 set ys [contact_column $p $cy0 $cy1]
                 foreach yc $ys { gen_contact $p $cut $xc $yc }
+                # one li1 strip over the column: per-contact li1 leaves a
+                # 0.01 um gap between contacts at the licon pitch (li.3)
+                set h [expr {$c / 2.0}]
+                set le [dict get $p li_surround_end]
+                gen_rect locali [snap [expr {$xc - $h}]] [snap [expr {[lindex $ys 0] - $h - $le}]] \
+                                [snap [expr {$xc + $h}]] [snap [expr {[lindex $ys end] + $h + $le}]]
                 dict lappend out contacts [list $xc $ys]
                 set x [snap [expr {$x + $w}]]
             }

@@ -23,6 +23,9 @@ namespace eval fe_dcoen_1 {
     # Floorplan numbers (um). The pads hold two met1 y-tracks (1.19, 1.53)
     # with an mcon's room, so each pin keeps two access points at any x phase.
     # The loop keeps wn >= 0.42: narrower nFETs extract as special_nfet_01v8.
+    # wn_max: the nMOS top stays 0.125 (nsdm surround) under the nsdm band's
+    # edge, or the implant steps out of the band (KLayout nsdm.1); wp_max: the
+    # pMOS contacts' li1 keeps li.3 from the pads.
     variable cell [dict create \
         width     1.84 \
         x0        0.375 \
@@ -32,9 +35,9 @@ namespace eval fe_dcoen_1 {
         pad_hi    1.615 \
         edge_li   0.085 \
         li_low    0.255 \
-        wn_max    0.68 \
+        wn_max    0.65 \
         wp_max    0.68 \
-        ranges    {wn {0.42 0.68} wp {0.42 0.68}} \
+        ranges    {wn {0.42 0.65} wp {0.42 0.68}} \
         control   {A EN} \
         bench     {in A out Y hold {EN 1}} \
         cdl_widths {sky130_fd_pr__nfet_01v8 wn sky130_fd_pr__pfet_01v8 wp} \
