@@ -1,0 +1,68 @@
+# The project's tech data (tech/*.tcl) against the sign-off spec: template,
+# devices, corners with their RC pairs, met1/li1 tracks, the pin-access
+# limit. A copy with any one value nudged must be caught.
+source [file join [file dirname [info script]] .. lib.tcl]
+set t [fetsize::tech]
+
+# {path-in-tech path-in-spec} pairs; numbers compare exactly (as decimals).
+proc pairs {} {
+    set p {
+        {template cell_height} {template cell_height}
+        {template row_height}  {template row_height}
+        {template site_width}  {template site_width}
+        {template rail_width}  {template rail_width}
+        {template pin_layer}   {template pin_layer}
+        {template tap_cell}    {kit tap_cell}
+        {rules grid}           {kit manufacturing_grid}
+        {tune access_min}      {pin_access min_points_control_pin}
+    }
+    foreach d {nfet pfet} {
+        foreach k {model l w_min} { lappend p [list devices $d $k] [list devices $d $k] }
+    }
+    foreach layer {li1 met1} {
+        foreach k {x_offset x_pitch y_offset y_pitch} {
+            lappend p [list template tracks $layer $k] [list tracks $layer $k]
+        }
+    }
+    foreach c [dict keys [spec corners]] {
+        foreach k {models temp vdd magic_ext rcx kit_lib phase} {
+            lappend p [list corners $c $k] [list corners $c $k]
+        }
+    }
+    return $p
+}
+
+proc mismatches {t} {
+    set bad {}
+    foreach {a b} [pairs] {
+        if {![dict exists $t {*}$a]} { lappend bad "$a missing"; continue }
+        set x [dict get $t {*}$a]
+        set y [spec {*}$b]
+        if {[string is double -strict $x] && [string is double -strict $y]} {
+            if {$x != $y} { lappend bad "$a = $x, spec $y" }
+        } elseif {$x ne $y} { lappend bad "$a = $x, spec $y" }
+    }
+    if {[lsort [dict keys [dict get $t corners]]] ne [lsort [dict keys [spec corners]]]} {
+        lappend bad "corner names differ from the spec's"
+    }
+    set s [spec template site_name_prefix]
+    if {![string match $s* [dict get $t template site_name]]} { lappend bad "site name lacks $s" }
+    return $bad
+}
+
+set bad [mismatches $t]
+check {$bad eq ""} "tech data equals spec.yaml in [expr {[llength [pairs]] / 2}] values"
+foreach {path v} {
+    {corners ss_100C_1v60 magic_ext} ngspice()
+    {corners tt_025C_1v80 rcx} max
+    {corners tt_025C_1v80 vdd} 1.81
+    {corners ss_100C_1v60 temp} 101
+    {devices nfet w_min} 0.355
+    {template cell_height} 5.445
+    {template tracks met1 y_pitch} 0.345
+    {tune access_min} 1
+} {
+    set bad [mismatches [dict set t {*}$path $v]]
+    check {[llength $bad] == 1} "caught: $path nudged to $v"
+    set t [fetsize::tech]
+}
