@@ -1,0 +1,60 @@
+# fetsizeloop
+
+Post-layout transistor-width tuning for SKY130 delay-line, DCO and TDC standard cells, in Tcl,
+and the cell library it produces. For each candidate set of widths the loop paints the cell with
+Magic Tcl procedures, extracts it with R and C, runs one ngspice session per corner, scores delay,
+energy, area and pin access, and moves the widths. Every cell ships with a hand-written CDL, its
+generating Tcl, LEF, Liberty from the project's own ngspice runs, a Verilog model and a datasheet.
+
+## On a fresh machine
+
+    make          # install what is missing, then tune, sign off and write the views of the release cells
+    make test     # the test suite CI runs; ends with "N passed, N failed"
+
+Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
+with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
+everything generated goes under `build/`.
+
+One cell or block at a time:
+
+    make tune    CELL=fe_dcoen_1      # the width loop; writes widths back into cells/<cell>/
+    make signoff CELL=fe_dcoen_1      # rebuild from source; DRC, LVS, pin access, kit XOR
+    make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
+    make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
+
+The same commands as `tclsh tcl/main.tcl <tune|signoff|views|block|paint|extract> -cell C ...`.
+
+## Cells
+
+| cell | function | views |
+| --- | --- | --- |
+| fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
+
+Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
+both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
+SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps are the kit's.
+
+## Layout of the repository
+
+- `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
+  gen_tran; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
+  `spice` (ngspice sessions), `score`, `loop`, `access` (pin access), `signoff` (DRC, LVS),
+  `lef`, `klayout`, `char` and `views` (Liberty, Verilog, datasheet), `block`; `main.tcl` is the
+  command line. `klayout/` holds the KLayout Python scripts.
+- `tech/` rules, template, devices, corners, tuning and Liberty settings as data.
+- `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
+  (generator: `_defaults`, `_check`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
+  `.datasheet.md`, `.tune.md`.
+- `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
+- `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
+  project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
+  independent SPICE benches in `tests/benches/`.
+- `UNMET` lists every figure not yet met (CI prints it); no release is cut while it has a row.
+
+## Tools
+
+Magic 8.3, netgen 1.5, KLayout 0.30 (with `sky130A_mr.drc`), ngspice 45 with the kit's combined
+models, OpenROAD and OpenSTA with OpenROAD-flow-scripts' sky130hd platform, Icarus Verilog, and
+tclsh 8.6 with tcllib (`yaml`, `json`). `.ci/deps` checks for them and installs the Debian
+packages it can (tcl, tcllib, make); the EDA tools and the kit come with the machine image.
+Every package the request names is used as served; none had to be replaced.
