@@ -1,0 +1,20 @@
+# dcoen_ring constraints (the DCO/TDC block values of spec.yaml sdc;
+# tests/00_format/02_spec.tcl compares them). The ring is its own clock:
+# clk is defined where the clock buffer leaves the ring.
+set clk_name   clk
+set clk_period 10.0
+set in_frac    0.20
+set out_frac   0.20
+
+create_clock -name $clk_name -period $clk_period [get_pins u_ckbuf/X]
+set_clock_uncertainty 0.10 [get_clocks $clk_name]
+
+set_input_delay  [expr {$in_frac * $clk_period}] -clock $clk_name [get_ports en]
+set_output_delay [expr {$out_frac * $clk_period}] -clock $clk_name [get_ports clkout]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_max_transition 1.5 [current_design]
+set_max_fanout 16 [current_design]

@@ -1,0 +1,595 @@
+# Blocks: a short ORFS-style config.mk over the sky130hd platform (make
+# evaluates both), placed and routed by the standalone OpenROAD scripts in
+# tcl/openroad/, then the gates: route DRC and pin access (DRT-0073), the
+# merged GDS through the kit's KLayout deck, Magic extraction + netgen LVS
+# against the block's own netlist, OpenSTA with OpenRCX parasitics.
+# Everything is written under build/blocks/<block>/<run>/.
+
+namespace eval fetsize::block {
+    # the scripts run inside openroad and sta
+    variable scripts [file join $::fetsize::root tcl openroad]
+}
+
+proc fetsize::block::dir {block} {
+    set d [file join $::fetsize::root blocks $block]
+    if {![file exists [file join $d config.mk]]} {
+        ::fetsize::fail 0610 "unknown block '$block': no blocks/$block/config.mk"
+    }
+    return $d
+}
+
+# Evaluate makefiles as make does; vars: command-line variables (they win).
+# Returns every variable the files set, as a dict.
+proc fetsize::block::make_vars {files vars} {
+    set mk ""
+    foreach f $files { append mk "include $f\n" }
+    append mk {$(foreach v,$(sort $(.VARIABLES)),$(if $(filter file command line,$(origin $(v))),$(info FEVAR $(v)=$($(v)))))}
+    append mk "\nfe-none: ;\n"
+    set cmd [list make -s --no-print-directory -f - fe-none]
+    dict for {k v} $vars { lappend cmd $k=$v }
+    if {[catch {exec {*}$cmd << $mk 2>@1} out]} {
+        ::fetsize::fail 0611 "make could not read [join $files {, }]: $out"
+    }
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^FEVAR ([^=]+)=(.*)$} $line -> k v]} { dict set d $k [string trim $v] }
+    }
+    return $d
+}
+
+# The block's configuration: its config.mk, then the platform's, with the
+# views of the project's cells (lef/lib/gds, see views) and overrides on
+# the command line. The result is the environment the OpenROAD scripts read.
+proc fetsize::block::config {block run {overrides {}}} {
+    set bdir [dir $block]
+    set base [dict create BLOCK_DIR $bdir FE_ROOT $::fetsize::root]
+    set c [make_vars [list [file join $bdir config.mk]] [dict merge $base $overrides]]
+    set platform_dir [file join $::env(FLOW_HOME) platforms [dict get $c PLATFORM]]
+    set v [views $block $run [dict get $c FE_CELLS]]
+    set libs [dict get $v libs [dict get $c RCX_CORNER]]
+    set cl [dict merge $base [dict create PLATFORM_DIR $platform_dir \
+        ADDITIONAL_LEFS [dict get $v lefs] ADDITIONAL_LIBS $libs \
+        ADDITIONAL_GDS [dict get $v gds]] $overrides]
+    set c [make_vars [list [file join $bdir config.mk] [file join $platform_dir config.mk]] $cl]
+    dict set c FE_VIEWS $v
+    dict set c FE_RCX_RULES [rcx_rules $c [::fetsize::tech corners] [dict get $c RCX_CORNER]]
+    return $c
+}
+
+# The OpenRCX rules of a corner: the config's file for the RC corner that
+# tech/corners.tcl pairs with it.
+proc fetsize::block::rcx_rules {cfg corners corner} {
+    set rc [dict get $corners $corner rcx]
+    return [dict get $cfg RCX_RULES_[string toupper $rc]]
+}
+
+# Run folder of a block: build/blocks/<block>/<run>/.
+proc fetsize::block::run_dir {block run} {
+    return [::fetsize::build_dir blocks $block $run]
+}
+
+# Views of the project's cells for a run: the layout painted from source into
+# the run's own folder (its GDS goes into the merge), the committed LEF and
+# the Liberty of each sign-off corner from cells/<c>/.
+proc fetsize::block::views {block run cells} {
+    set v [dict create lefs {} gds {} libs {}]
+    foreach cell $cells {
+        set cd [::fetsize::cell_dir $cell]
+        set vd [file join [run_dir $block $run] cells $cell]
+        set r [::fetsize::extract::paint $cell {} $vd]
+        dict lappend v gds [dict get $r gds]
+        set lef [file join $cd $cell.lef]
+        if {![file exists $lef]} { ::fetsize::fail 0612 "$cell has no LEF (cells/$cell/$cell.lef)" }
+        dict lappend v lefs $lef
+        foreach corner [::fetsize::corners 1] {
+            set lib [file join $cd $cell.$corner.lib]
+            if {![file exists $lib]} { set lib [provisional_lib $cell $vd $corner] }
+            dict set v libs $corner [concat [expr {[dict exists $v libs $corner] ? [dict get $v libs $corner] : {}}] $lib]
+        }
+    }
+    return $v
+}
+
+# ---- provisional views, until cells/<c>/ has them (never committed) -------
+
+# A stub Liberty: scalar arcs, good for reading and linking, not for timing.
+proc fetsize::block::provisional_lib {cell vd corner} {
+    puts "FE-WARN: cells/$cell/$cell.$corner.lib missing: provisional stub in $vd"
+    set v [dict get [::fetsize::tech corners] $corner vdd]
+    set arc {cell_rise cell_fall rise_transition fall_transition}
+    set t ""
+    foreach p {A EN} {
+        append t "      timing () { related_pin : \"$p\"; timing_sense : \"negative_unate\";\n"
+        foreach a $arc { append t "        $a (scalar) { values (\"0.05\"); }\n" }
+        append t "      }\n"
+    }
+    set lib "/* PROVISIONAL stub for $cell: scalar figures, not characterised */
+library (\"${cell}_$corner\") {
+  technology(\"cmos\"); delay_model : \"table_lookup\";
+  time_unit : \"1ns\"; voltage_unit : \"1V\"; current_unit : \"1mA\";
+  leakage_power_unit : \"1nW\"; pulling_resistance_unit : \"1kohm\";
+  capacitive_load_unit(1.0, \"pf\"); nom_voltage : $v;
+  voltage_map(\"VPWR\", $v); voltage_map(\"VGND\", 0); voltage_map(\"VPB\", $v); voltage_map(\"VNB\", 0);
+  cell (\"$cell\") {
+    area : 10.0096;
+    pg_pin (\"VGND\") { pg_type : \"primary_ground\"; voltage_name : \"VGND\"; }
+    pg_pin (\"VPWR\") { pg_type : \"primary_power\"; voltage_name : \"VPWR\"; }
+    pg_pin (\"VNB\") { pg_type : \"pwell\"; voltage_name : \"VNB\"; }
+    pg_pin (\"VPB\") { pg_type : \"nwell\"; voltage_name : \"VPB\"; }
+    pin (\"A\") { direction : \"input\"; capacitance : 0.004; }
+    pin (\"EN\") { direction : \"input\"; capacitance : 0.004; }
+    pin (\"Y\") {
+      direction : \"output\"; function : \"!(A&EN)\";
+$t    }
+  }
+}
+"
+    set path [file join $vd $cell.$corner.lib]
+    ::fetsize::write_file $path $lib
+    return $path
+}
+
+# ---- place and route --------------------------------------------------------
+
+# The configuration as env arguments (exec env K=V ... tool).
+proc fetsize::block::env_args {c} {
+    set out {}
+    dict for {k v} $c {
+        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $k] && $k ne "FE_VIEWS"} { lappend out $k=$v }
+    }
+    return $out
+}
+
+# Run a script inside openroad in rd; returns the log text.
+proc fetsize::block::openroad {c rd script log} {
+    variable scripts
+    set cmd [list env {*}[env_args $c] FE_RUN_DIR=$rd openroad -no_init -no_splash -exit \
+                 -threads [dict get $c NUM_CORES] [file join $scripts $script]]
+    set cwd [pwd]
+    cd $rd
+    catch {exec {*}$cmd >$log 2>@1}
+    cd $cwd
+    return [::fetsize::read_file [file join $rd $log]]
+}
+
+# Routing violations in a detailed_route -output_drc report.
+proc fetsize::block::count_drc_report {path} {
+    if {![file exists $path]} { return -1 }
+    return [regexp -all -line {^\s*violation type:} [::fetsize::read_file $path]]
+}
+
+# Pin-access errors (one DRT-0073 line per pin of an instance class).
+proc fetsize::block::count_drt0073 {log} {
+    return [regexp -all -line {^\[ERROR DRT-0073\]} $log]
+}
+
+# P&R of a configuration into rd: metrics (util, core...) plus done,
+# drt0073, route_drc (-1: no report, routing never finished) and errors.
+proc fetsize::block::pnr {c rd} {
+    file mkdir $rd
+    file delete -force [file join $rd pnr.metrics] [file join $rd route_drc.rpt]
+    set log [openroad $c $rd pnr.tcl pnr.log]
+    set r [dict create done [string match *FE-PNR-DONE* $log] \
+               drt0073 [count_drt0073 $log] \
+               route_drc [count_drc_report [file join $rd route_drc.rpt]] \
+               errors [regexp -all -inline -line {^.*(?:FE-06\d\d|\[ERROR [A-Z]+-\d+\]).*$} $log]]
+    set m [file join $rd pnr.metrics]
+    if {[file exists $m]} { set r [dict merge $r [::fetsize::read_file $m]] }
+    return $r
+}
+
+# ---- netlists for LVS -------------------------------------------------------
+
+# A gate-level netlist as written by hand here (one module, named port
+# connections): {module m ports {..} insts {{name cell {pin net ..}} ..}}.
+proc fetsize::block::read_verilog {path} {
+    set t [::fetsize::read_file $path]
+    regsub -all {//[^\n]*} $t "" t
+    regsub -all {/\*.*?\*/} $t "" t
+    if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $t -> m ports body]} {
+        ::fetsize::fail 0620 "$path: no module"
+    }
+    set insts {}
+    foreach stmt [split $body ";"] {
+        set stmt [string trim $stmt]
+        if {$stmt eq "" || [regexp {^(input|output|inout|wire)\M} $stmt]} continue
+        if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $stmt -> cell name conns]} {
+            ::fetsize::fail 0621 "$path: cannot read '$stmt'"
+        }
+        set pins {}
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\w+)\s*\)} $conns] {
+            dict set pins $pin $net
+        }
+        lappend insts [list $name $cell $pins]
+    }
+    return [dict create module $m ports [regexp -all -inline {\w+} $ports] insts $insts]
+}
+
+# Subcircuits of a CDL/SPICE file, continuation lines joined:
+# {name {pins {..} lines {..}} ..}.
+proc fetsize::block::read_subckts {path} {
+    set out [dict create]
+    set lines {}
+    foreach l [split [::fetsize::read_file $path] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    foreach l $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name pins]} {
+            set cur $name
+            dict set out $cur [dict create pins $pins lines [list $l]]
+        } elseif {[info exists cur]} {
+            dict with out $cur { lappend lines $l }
+            if {[regexp -nocase {^\.ends} $l]} { unset cur }
+        }
+    }
+    return $out
+}
+
+# Bulk and rail pins of a cell tie to the block's rails (the bulks through
+# the kit's taps), as the template names them.
+proc fetsize::block::supply {pin} {
+    return [dict get {VPWR VPWR VPB VPWR VGND VGND VNB VGND} $pin]
+}
+
+# The LVS schematic of a block, written from its own netlist (never from the
+# layout): the kit's CDL for the kit cells it uses, its devices called by
+# their full model names as the extractor names them (the CDL says nfet_01v8
+# where Magic says sky130_fd_pr__nfet_01v8), the project's hand CDL, and the
+# top subcircuit with the rails as ports.
+proc fetsize::block::schematic {c path} {
+    set n [read_verilog [lindex [dict get $c SYNTH_NETLIST_FILES] 0]]
+    set kit [read_subckts [file join [::fetsize::kit] libs.ref sky130_fd_sc_hd cdl sky130_fd_sc_hd.cdl]]
+    set own [dict create]
+    foreach cell [dict get $c FE_CELLS] {
+        set own [dict merge $own [read_subckts [file join [::fetsize::cell_dir $cell] $cell.cdl]]]
+    }
+    set out "* LVS schematic of [dict get $n module], from [file tail [lindex [dict get $c SYNTH_NETLIST_FILES] 0]]\n"
+    set top ".subckt [dict get $n module] [dict get $n ports] VPWR VGND\n"
+    set done {}
+    foreach i [dict get $n insts] {
+        lassign $i name cell pins
+        if {[dict exists $own $cell]} { set s [dict get $own $cell]
+        } elseif {[dict exists $kit $cell]} { set s [dict get $kit $cell]
+        } else { ::fetsize::fail 0622 "$cell (instance $name) is in no CDL" }
+        if {$cell ni $done} {
+            lappend done $cell
+            foreach l [dict get $s lines] {
+                if {[regexp {^M(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(\S+)(.*)$} $l -> m nodes model rest]} {
+                    set l "XM$m $nodes sky130_fd_pr__$model$rest"
+                }
+                append out $l\n
+            }
+        }
+        set nets {}
+        foreach p [dict get $s pins] {
+            if {[dict exists $pins $p]} { lappend nets [dict get $pins $p]
+            } else { lappend nets [supply $p] }
+        }
+        append top "X$name $nets $cell\n"
+    }
+    ::fetsize::write_file $path "$out$top.ends\n"
+    return $path
+}
+
+# Magic extraction (devices and connectivity) of a merged GDS, top cell top,
+# into dir/<top>.lay.spice.
+proc fetsize::block::extract {gds top dir} {
+    file mkdir $dir
+    set s "gds readonly true\ngds rescale false\ngds read [file normalize $gds]\n"
+    append s "load $top\nselect top cell\nextract do local\n"
+    append s "extract no capacitance\nextract no coupling\nextract no resistance\nextract no adjust\n"
+    append s "extract all\next2spice lvs\next2spice -o $top.lay.spice\n"
+    ::fetsize::magic $dir $s extract.log
+    return [file join $dir $top.lay.spice]
+}
+
+# LVS of a merged GDS against the block's netlist: the list of problems
+# (empty: match), judged as fetsize::signoff::lvs judges a cell.
+proc fetsize::block::lvs {c gds dir} {
+    set top [dict get $c DESIGN_NAME]
+    set lay [extract $gds $top $dir]
+    set sch [schematic $c [file join $dir $top.sch.spice]]
+    return [::fetsize::signoff::lvs $dir $lay $sch $top]
+}
+
+# ---- merged GDS, DRC, STA -----------------------------------------------------
+
+# DEF + the cells' GDS -> <rd>/<design>.gds (klayout/block_merge.py).
+proc fetsize::block::merge {c rd} {
+    set top [dict get $c DESIGN_NAME]
+    set out [file join $rd $top.gds]
+    set lefs [concat [dict get $c TECH_LEF] [dict get $c SC_LEF] [dict get $c ADDITIONAL_LEFS]]
+    set gds [concat [dict get $c GDS_FILES]]
+    ::fetsize::klayout::python block_merge.py [dict get $c KLAYOUT_TECH_FILE] \
+        [file join $rd $top.def] $top $out --lef {*}$lefs --gds {*}$gds
+    return $out
+}
+
+# The Liberty files of a corner: the kit's (spec kit_lib, tech/corners.tcl),
+# then the project's cells'.
+proc fetsize::block::corner_libs {c corner} {
+    set kit [dict get [::fetsize::tech corners] $corner kit_lib]
+    set libs [list [file join [::fetsize::kit] libs.ref sky130_fd_sc_hd lib $kit]]
+    return [concat $libs [dict get $c FE_VIEWS libs $corner]]
+}
+
+# OpenSTA on the routed netlist, every corner of STA_CORNERS, the SPEF at
+# the RCX corner: {done 0|1 errors {..} warnings {..} slack {corner {setup
+# hold}} limits {violator lines}}.
+proc fetsize::block::sta {c rd {log sta.log}} {
+    variable scripts
+    set e [env_args $c]
+    foreach corner [dict get $c STA_CORNERS] {
+        lappend e FE_LIBS_$corner=[corner_libs $c $corner]
+    }
+    set cwd [pwd]
+    cd $rd
+    catch {exec env {*}$e FE_RUN_DIR=$rd sta -no_splash -exit [file join $scripts sta.tcl] >$log 2>@1}
+    cd $cwd
+    set t [::fetsize::read_file [file join $rd $log]]
+    set r [dict create done [string match *FE-STA-DONE* $t] \
+        errors [regexp -all -inline -line {^Error.*$} $t] \
+        warnings [regexp -all -inline -line {^Warning.*$} $t] slack {}]
+    foreach {- corner s h} [regexp -all -inline -line {^FE-STA (\S+) setup (\S+) hold (\S+)$} $t] {
+        dict set r slack $corner [list $s $h]
+    }
+    set lim [lindex [split [lindex [regexp -inline {FE-STA limits:(.*)FE-STA-DONE} $t] 1] \n]]
+    dict set r limits [lsearch -all -inline -regexp $lim {VIOLATED}]
+    return $r
+}
+
+# The kit's KLayout deck on the merged GDS (fetsize::klayout::drc).
+proc fetsize::block::drc {gds top dir} {
+    return [::fetsize::klayout::drc $gds $top $dir]
+}
+
+# ---- gates ------------------------------------------------------------------
+# Each returns the list of what fails (empty: pass).
+
+proc fetsize::block::gate_route {p} {
+    set out {}
+    if {![dict get $p done]} { lappend out "place and route did not finish: [join [dict get $p errors] {; }]" }
+    if {[dict get $p drt0073]} { lappend out "[dict get $p drt0073] DRT-0073 (no access point)" }
+    set n [dict get $p route_drc]
+    if {$n < 0} { lappend out "no detailed-route DRC report" } elseif {$n} { lappend out "$n routing DRC violations" }
+    return $out
+}
+
+# Utilisation: cells without taps over the core (ORFS's meaning), at least
+# the config's CORE_UTILIZATION percent.
+proc fetsize::block::gate_util {util percent} {
+    if {$util < $percent / 100.0 - 1e-9} {
+        return [list [format "utilisation %.4f below %s%%" $util $percent]]
+    }
+    return {}
+}
+
+proc fetsize::block::gate_drc {d} {
+    if {[dict get $d count]} { return [list "[dict get $d count] KLayout DRC errors: [dict get $d rules]"] }
+    return {}
+}
+
+proc fetsize::block::gate_sta {s corners} {
+    set out {}
+    if {![dict get $s done]} { lappend out "sta did not finish" }
+    foreach k {errors warnings limits} {
+        foreach l [dict get $s $k] { lappend out "sta $k: $l" }
+    }
+    foreach corner $corners {
+        if {![dict exists $s slack $corner]} { lappend out "no slack at $corner"; continue }
+        lassign [dict get $s slack $corner] setup hold
+        if {$setup < 0 || $hold < 0} { lappend out "$corner: setup $setup hold $hold ns" }
+    }
+    return $out
+}
+
+# ---- the flow -----------------------------------------------------------------
+
+proc fetsize::block::timed {var body} {
+    upvar 1 $var times
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $body]
+    lappend times [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return $r
+}
+
+# P&R, merge, DRC, LVS and STA of a block in a fresh run folder. Returns
+# (and writes to <run>/result.tcl) {pnr drc lvs sta times fails}; fails
+# lists every gate that does not hold.
+proc fetsize::block::flow {block args} {
+    set o [::fetsize::parse_args block::flow {-run main -overrides {}} $args]
+    set run [dict get $o run]
+    set rd [run_dir $block $run]
+    file delete -force $rd
+    file mkdir $rd
+    set times {}
+    set c [timed times { config $block $run [dict get $o overrides] }]
+    set r [dict create block $block run $run]
+    dict set r pnr [timed times { pnr $c $rd }]
+    set fails [gate_route [dict get $r pnr]]
+    if {[dict get $r pnr done]} {
+        lappend fails {*}[gate_util [dict get $r pnr util_logic] [dict get $c CORE_UTILIZATION]]
+        set top [dict get $c DESIGN_NAME]
+        set gds [timed times { merge $c $rd }]
+        dict set r drc [timed times { drc $gds $top [file join $rd drc] }]
+        lappend fails {*}[gate_drc [dict get $r drc]]
+        dict set r lvs [timed times { lvs $c $gds [file join $rd lvs] }]
+        foreach l [dict get $r lvs] { lappend fails "LVS: $l" }
+        dict set r sta [timed times { sta $c $rd }]
+        lappend fails {*}[gate_sta [dict get $r sta] [dict get $c STA_CORNERS]]
+    }
+    dict set r times [lmap k {config pnr merge drc lvs sta} t $times { if {$t eq ""} continue; list $k $t }]
+    dict set r fails $fails
+    ::fetsize::write_file [file join $rd result.tcl] "$r\n"
+    return $r
+}
+
+# The inputs a block's result depends on: its folder, the scripts, and the
+# sources and views of its cells.
+proc fetsize::block::inputs {block} {
+    set root $::fetsize::root
+    set files [glob -nocomplain [file join [dir $block] *]]
+    lappend files {*}[glob [file join $root tcl *.tcl]] {*}[glob [file join $root tcl openroad *.tcl]]
+    lappend files {*}[glob -nocomplain [file join $root klayout block_*.py]] {*}[glob [file join $root tech *.tcl]]
+    set c [make_vars [list [file join [dir $block] config.mk]] [dict create BLOCK_DIR [dir $block] FE_ROOT $root]]
+    foreach cell [dict get $c FE_CELLS] {
+        lappend files {*}[glob -nocomplain [file join [::fetsize::cell_dir $cell] *]]
+    }
+    return $files
+}
+
+# The main run's result, running the flow when any input is newer.
+proc fetsize::block::ensure {block} {
+    set res [file join [run_dir $block main] result.tcl]
+    if {[file exists $res]} {
+        set t [file mtime $res]
+        set stale 0
+        foreach f [inputs $block] { if {[file mtime $f] > $t} { set stale 1; break } }
+        if {!$stale} { return [::fetsize::read_file $res] }
+    }
+    return [flow $block]
+}
+
+# ---- command line -------------------------------------------------------------
+
+proc fetsize::block::summary {r} {
+    set p [dict get $r pnr]
+    set lines {}
+    if {[dict exists $p util]} {
+        lappend lines [format "utilisation %.1f%% (cells; %.1f%% with taps), core %s x %s um, %s rows" \
+            [expr {100 * [dict get $p util_logic]}] [expr {100 * [dict get $p util]}] \
+            [dict get $p core_w] [dict get $p core_h] [dict get $p core_rows]]
+    }
+    lappend lines "route: [dict get $p drt0073] DRT-0073, [dict get $p route_drc] DRC violations"
+    if {[dict exists $r drc]} { lappend lines "KLayout DRC (feol beol): [dict get $r drc count] errors [dict get $r drc rules]" }
+    if {[dict exists $r lvs]} {
+        lappend lines "LVS: [expr {[llength [dict get $r lvs]] ? [join [dict get $r lvs] {; }] : {Circuits match uniquely}}]"
+    }
+    if {[dict exists $r sta]} {
+        dict for {corner s} [dict get $r sta slack] {
+            lappend lines "sta $corner: setup slack [lindex $s 0] ns, hold slack [lindex $s 1] ns"
+        }
+    }
+    lappend lines "times (s): [dict get $r times]"
+    return $lines
+}
+
+namespace eval fetsize::cmd {}
+
+proc fetsize::cmd::block {args} {
+    set o [::fetsize::parse_args block {-block !required -run main} $args]
+    set b [dict get $o block]
+    set r [::fetsize::block::flow $b -run [dict get $o run]]
+    foreach l [::fetsize::block::summary $r] { puts "$b: $l" }
+    if {[llength [dict get $r fails]]} {
+        ::fetsize::fail 0630 "$b fails: [join [dict get $r fails] {; }]"
+    }
+    puts "$b: all gates pass"
+}
+
+# ---- the spec compare ---------------------------------------------------------
+
+# What an SDC sets, read by running it in a safe interpreter whose SDC
+# commands only record: {clock_name period uncertainty input_delay
+# output_delay driving_cell load derate_early derate_late max_transition
+# max_fanout}.
+proc fetsize::block::sdc_values {path} {
+    set i [interp create -safe]
+    foreach q {get_pins get_ports get_clocks all_inputs all_outputs current_design} {
+        interp alias $i $q {} list $q
+    }
+    foreach cmd {create_clock set_clock_uncertainty set_input_delay set_output_delay
+                 set_driving_cell set_load set_timing_derate set_max_transition set_max_fanout} {
+        interp alias $i $cmd {} ::fetsize::block::sdc_record $i $cmd
+    }
+    $i eval {set ::fe_sdc {}}
+    if {[catch {$i eval [::fetsize::read_file $path]} msg]} {
+        interp delete $i
+        ::fetsize::fail 0640 "$path: $msg"
+    }
+    set v [$i eval {set ::fe_sdc}]
+    interp delete $i
+    return $v
+}
+
+proc fetsize::block::sdc_record {i cmd args} {
+    set opt {}
+    set pos {}
+    for {set k 0} {$k < [llength $args]} {incr k} {
+        set a [lindex $args $k]
+        if {$a in {-name -period -clock -lib_cell -pin -waveform}} {
+            dict set opt $a [lindex $args [incr k]]
+        } elseif {[string match -* $a] && ![string is double -strict $a]} {
+            dict set opt $a 1
+        } else { lappend pos $a }
+    }
+    set v [$i eval {set ::fe_sdc}]
+    switch -- $cmd {
+        create_clock { dict set v clock_name [dict get $opt -name]; dict set v period [dict get $opt -period] }
+        set_clock_uncertainty { dict set v uncertainty [lindex $pos 0] }
+        set_input_delay  { dict set v input_delay [lindex $pos 0] }
+        set_output_delay { dict set v output_delay [lindex $pos 0] }
+        set_driving_cell { dict set v driving_cell [dict get $opt -lib_cell] }
+        set_load { dict set v load [lindex $pos 0] }
+        set_timing_derate {
+            foreach e {early late} { if {[dict exists $opt -$e]} { dict set v derate_$e [lindex $pos 0] } }
+        }
+        set_max_transition { dict set v max_transition [lindex $pos 0] }
+        set_max_fanout { dict set v max_fanout [lindex $pos 0] }
+    }
+    $i eval [list set ::fe_sdc $v]
+}
+
+proc fetsize::block::same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}]
+    }
+    return [expr {$a eq $b}]
+}
+
+# Every difference between a block's set-up and the spec (spec: the parsed
+# spec.yaml; sdc: sdc_values; cfg: the block's config.mk as make_vars reads
+# it; corners: tech/corners.tcl). Empty: all agree.
+proc fetsize::block::spec_diffs {spec sdc cfg corners} {
+    set d {}
+    set s [dict get $spec sdc]
+    set want [dict create clock_name [dict get $s clock name] period [dict get $s clock period] \
+        uncertainty [dict get $s clock uncertainty] driving_cell [dict get $s driving_cell] \
+        load [dict get $s load] derate_early [dict get $s derate early] \
+        derate_late [dict get $s derate late] max_transition [dict get $s max_transition] \
+        max_fanout [dict get $s max_fanout]]
+    foreach k {input output} {
+        set f [dict get $s ${k}_delay_fraction]
+        dict set want ${k}_delay [expr {$f * [dict get $s clock period]}]
+    }
+    dict for {k v} $want {
+        set got [expr {[dict exists $sdc $k] ? [dict get $sdc $k] : "(not set)"}]
+        if {![same $got $v]} { lappend d "SDC $k: $got, spec $v" }
+    }
+    dict for {b bs} [dict get $spec blocks] {
+        set u [expr {[dict get $cfg CORE_UTILIZATION] / 100.0}]
+        if {![same $u [dict get $bs utilisation]]} {
+            lappend d "config CORE_UTILIZATION [dict get $cfg CORE_UTILIZATION]%, spec $b utilisation [dict get $bs utilisation]"
+        }
+        if {[dict get $cfg PLATFORM] ne [dict get $bs platform]} {
+            lappend d "config PLATFORM [dict get $cfg PLATFORM], spec $b platform [dict get $bs platform]"
+        }
+    }
+    if {[dict get $cfg PLATFORM] ne [dict get $spec kit platform]} {
+        lappend d "config PLATFORM [dict get $cfg PLATFORM], spec kit platform [dict get $spec kit platform]"
+    }
+    # corner -> RC pairs: Magic's extract style, and the OpenRCX rules file
+    # the flow reads (spec rc_rules with the corner's rcx in the braces)
+    set pattern [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [dict get $spec rc_rules]]
+    dict for {corner sc} [dict get $spec corners] {
+        if {![dict exists $corners $corner]} { lappend d "corner $corner missing from tech/corners.tcl"; continue }
+        set got [dict get $corners $corner magic_ext]
+        if {$got ne [dict get $sc magic_ext]} { lappend d "corner $corner magic_ext: $got, spec [dict get $sc magic_ext]" }
+        set w [regsub {\{[^\}]*\}} $pattern [dict get $sc rcx]]
+        set got [rcx_rules $cfg $corners $corner]
+        if {$got ne $w} { lappend d "corner $corner OpenRCX rules: $got, spec $w" }
+    }
+    return $d
+}

@@ -1,0 +1,109 @@
+# Gate e: the block set-up agrees with spec.yaml. Compared: the block's SDC
+# (clock name, period, uncertainty, input and output delay fractions,
+# driving cell, load, early and late derates, max transition, max fanout),
+# the corner -> RC pairs (Magic's extract style in tech/corners.tcl, the
+# OpenRCX rules file the block flow reads), and utilisation and platform in
+# config.mk. The files as they are pass; a changed copy of each compared
+# value, one step of its last digit up and down (or another name), fails.
+source [file join [file dirname [info script]] .. lib.tcl]
+
+set block dcoen_ring
+set bdir [fetsize::block::dir $block]
+set cases [fetsize::build_dir blocks $block cases spec]
+file mkdir $cases
+set spec_d [spec]
+set vars [dict create BLOCK_DIR $bdir FE_ROOT $root]
+proc cfg_of {path} { fetsize::block::make_vars [list $path] $::vars }
+proc corners_of {path} { apply {{file} { source $file; set corners }} $path }
+
+set sdc_text [fetsize::read_file [file join $bdir $block.sdc]]
+set cfg_text [fetsize::read_file [file join $bdir config.mk]]
+set crn_text [fetsize::read_file [file join $root tech corners.tcl]]
+set sdc [fetsize::block::sdc_values [file join $bdir $block.sdc]]
+set cfg [cfg_of [file join $bdir config.mk]]
+set crn [corners_of [file join $root tech corners.tcl]]
+
+set d [fetsize::block::spec_diffs $spec_d $sdc $cfg $crn]
+foreach l $d { puts "  $l" }
+check {$d eq ""} "SDC, corner -> RC pairs, utilisation and platform agree with spec.yaml"
+foreach k [lsort [dict keys $sdc]] { puts "  sdc $k = [dict get $sdc $k]" }
+
+# One number of a text a step of its last digit away: {up down}.
+proc steps {lit} {
+    set dec [expr {[string first . $lit] < 0 ? 0 : [string length $lit] - [string first . $lit] - 1}]
+    set u [expr {10.0 ** -$dec}]
+    return [list [format %.${dec}f [expr {$lit + $u}]] [format %.${dec}f [expr {$lit - $u}]]]
+}
+
+set ::seen {}
+proc expect_diff {what d} {
+    if {$d eq ""} { error "not caught: $what" }
+    puts "caught: $what ([lindex $d 0])"
+    if {[regexp {^SDC (\w+):} [lindex $d 0] -> k]} { dict incr ::seen $k }
+}
+
+# The SDC: every number it states, and the names it gives.
+set n 0
+set lines [split $sdc_text \n]
+for {set li 0} {$li < [llength $lines]} {incr li} {
+    set line [lindex $lines $li]
+    if {[string match "#*" [string trim $line]]} continue
+    foreach {whole num} [regexp -all -inline -indices {(?:^|[\s\[{])(\d+(?:\.\d+)?)(?=[\s\]}]|$)} $line] {
+        lassign $num a b
+        set lit [string range $line $a $b]
+        foreach v [steps $lit] {
+            set copy $lines
+            lset copy $li [string replace $line $a $b $v]
+            set f [file join $cases sdc_[incr n].sdc]
+            fetsize::write_file $f [join $copy \n]
+            expect_diff "SDC '[string trim $line]' with $v for $lit" \
+                [fetsize::block::spec_diffs $spec_d [fetsize::block::sdc_values $f] $cfg $crn]
+        }
+    }
+}
+foreach name [list [spec sdc clock name] [spec sdc driving_cell]] alt {clk_x sky130_fd_sc_hd__buf_4} {
+    set f [file join $cases sdc_[incr n].sdc]
+    fetsize::write_file $f [regsub -all "\\m$name\\M" $sdc_text $alt]
+    expect_diff "SDC with $alt for $name" \
+        [fetsize::block::spec_diffs $spec_d [fetsize::block::sdc_values $f] $cfg $crn]
+}
+check {[lsort [dict keys $seen]] eq [lsort [dict keys $sdc]]} \
+    "$n changed SDC copies caught, covering all [dict size $sdc] SDC values"
+
+# config.mk: utilisation a percent up and down, another platform, and each
+# OpenRCX rules file swapped for another RC corner's
+proc cfg_copy {from to} {
+    global cfg_text cases n
+    set t [regsub -line $from $cfg_text $to]
+    if {$t eq $cfg_text} { error "config.mk has no '$from'" }
+    set f [file join $cases config_[incr n].mk]
+    fetsize::write_file $f $t
+    return [cfg_of $f]
+}
+set u [dict get $cfg CORE_UTILIZATION]
+foreach v [steps $u] {
+    expect_diff "config.mk CORE_UTILIZATION $v for $u" \
+        [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export CORE_UTILIZATION\s*=\s*)\S+} "\\1$v"] $crn]
+}
+expect_diff "config.mk PLATFORM sky130hs" \
+    [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export PLATFORM\s*=\s*)\S+} {\1sky130hs}] $crn]
+foreach rc {min nom max} other {nom max min} {
+    set R [string toupper $rc]
+    expect_diff "config.mk RCX_RULES_$R naming the $other rules" \
+        [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy "^(export RCX_RULES_$R\\s*=.*)\\.$rc\\." "\\1.$other."] $crn]
+}
+
+# tech/corners.tcl: each corner's Magic extract style and RC corner changed
+dict for {corner c} $crn {
+    foreach k {magic_ext rcx} {
+        set v [dict get $c $k]
+        set alt [lsearch -inline -not -exact [lsort -unique [lmap cc [dict values $crn] { dict get $cc $k }]] $v]
+        set lines [split $crn_text \n]
+        set li [lsearch -glob $lines "*dict set corners $corner *"]
+        lset lines $li [string map [list "$k $v " "$k $alt "] [lindex $lines $li]]
+        set f [file join $cases corners_[incr n].tcl]
+        fetsize::write_file $f [join $lines \n]
+        expect_diff "tech/corners.tcl $corner $k $alt for $v" \
+            [fetsize::block::spec_diffs $spec_d $sdc $cfg [corners_of $f]]
+    }
+}
