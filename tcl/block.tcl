@@ -274,10 +274,14 @@ proc fetsize::block::schematic {c path} {
 }
 
 # Magic extraction (devices and connectivity) of a merged GDS, top cell top,
-# into dir/<top>.lay.spice.
-proc fetsize::block::extract {gds top dir} {
+# into dir/<top>.lay.spice. The project's cells get "extract unique": their
+# two VGND rails are not joined inside the cell, and without it ext2spice
+# would join them by name; so LVS sees each rail joined (or not) by the
+# block's own power grid.
+proc fetsize::block::extract {gds top cells dir} {
     file mkdir $dir
     set s "gds readonly true\ngds rescale false\ngds read [file normalize $gds]\n"
+    foreach cell $cells { append s "load $cell\nextract unique\n" }
     append s "load $top\nselect top cell\nextract do local\n"
     append s "extract no capacitance\nextract no coupling\nextract no resistance\nextract no adjust\n"
     append s "extract all\next2spice lvs\next2spice -o $top.lay.spice\n"
@@ -285,13 +289,50 @@ proc fetsize::block::extract {gds top dir} {
     return [file join $dir $top.lay.spice]
 }
 
+# netgen LVS with the kit's setup, the project's cells flattened on both
+# sides (their extracted rails are separate pins, their CDL has one).
+# netgen always exits 0: the verdict is the final result, property errors,
+# pin matching and the JSON's bad nets and elements, as for a cell
+# (fetsize::signoff::lvs). Returns the problems; empty: match.
+proc fetsize::block::netgen {dir layout schematic top cells} {
+    package require json
+    set setup "source [file join [::fetsize::kit] libs.tech netgen sky130A_setup.tcl]\n"
+    foreach cell $cells {
+        foreach side {1 2} { append setup "flatten class \"-circuit$side $cell\"\n" }
+    }
+    ::fetsize::write_file [file join $dir setup.tcl] $setup
+    set cwd [pwd]
+    cd $dir
+    catch {exec netgen -batch lvs [list $layout $top] [list $schematic $top] \
+               setup.tcl lvs.out -json >netgen.log 2>@1}
+    cd $cwd
+    set out [::fetsize::read_file [file join $dir lvs.out]]
+    set problems {}
+    if {![string match "*Final result: Circuits match uniquely.*" $out]} {
+        lappend problems "final result is not a unique match"
+    }
+    if {[string match "*Property errors were found*" $out]} { lappend problems "property errors" }
+    if {[regexp -nocase {failed pin matching|pin mismatch|Cell pin lists are not equivalent} $out]} {
+        lappend problems "pins do not match"
+    }
+    foreach c [json::json2dict [::fetsize::read_file [file join $dir lvs.json]]] {
+        foreach k {badnets badelements properties} {
+            if {[dict exists $c $k] && [llength [dict get $c $k]]} {
+                lappend problems "$k in [dict get $c name]"
+            }
+        }
+    }
+    return $problems
+}
+
 # LVS of a merged GDS against the block's netlist: the list of problems
-# (empty: match), judged as fetsize::signoff::lvs judges a cell.
+# (empty: match).
 proc fetsize::block::lvs {c gds dir} {
     set top [dict get $c DESIGN_NAME]
-    set lay [extract $gds $top $dir]
+    set cells [dict get $c FE_CELLS]
+    set lay [extract $gds $top $cells $dir]
     set sch [schematic $c [file join $dir $top.sch.spice]]
-    return [::fetsize::signoff::lvs $dir $lay $sch $top]
+    return [netgen $dir $lay $sch $top $cells]
 }
 
 # ---- merged GDS, DRC, STA -----------------------------------------------------

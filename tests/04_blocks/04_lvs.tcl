@@ -16,6 +16,13 @@ proc caught {fails msg} {
 set block dcoen_ring
 set r [fetsize::block::ensure $block]
 check {[dict get $r lvs] eq ""} "LVS of the merged GDS: Circuits match uniquely, pins and properties match"
+# both VGND rails of fe_dcoen_1 are pins of their own, each on the block's VGND
+set lay [fetsize::read_file [file join [fetsize::block::run_dir $block main] lvs $block.lay.spice]]
+regexp -line {^\.subckt fe_dcoen_1 (.*)$} $lay -> pins
+set rails [lsearch -all -inline -glob $pins VGND*]
+regexp -line {^X\S+ (.*) fe_dcoen_1$} $lay -> nets
+set on [lmap p $rails { lindex $nets [lsearch -exact $pins $p] }]
+check {[llength $rails] == 2 && [lsort -unique $on] eq "VGND"} "fe_dcoen_1's two VGND rails ($rails) are extracted apart and each meets the block's VGND"
 
 # damage: the netlist with u_ring3 fed from r1 instead of r2
 set c [fetsize::block::config $block cases]
