@@ -26,6 +26,16 @@ foreach corner $corners {
     set h [expr {[sta::worst_slack_scene $scene min] * 1e9}]
     puts [format "FE-STA %s setup %.3f hold %.3f" $corner $s $h]
 }
+# The ring is the clock's source, so no constrained path crosses the
+# project's cells: show the unconstrained path through each of them (its
+# delays come from their Liberty).
+foreach cell $::env(FE_CELLS) {
+    foreach inst [get_cells -filter "ref_name == $cell"] {
+        foreach pin [get_pins -of_objects $inst -filter "direction == output"] {
+            report_checks -unconstrained -through $pin -digits 3
+        }
+    }
+}
 puts "FE-STA limits:"
 report_check_types -max_slew -max_fanout -max_capacitance -violators
 puts "FE-STA-DONE"
