@@ -367,7 +367,7 @@ proc fetsize::block::sta {c rd {log sta.log}} {
     }
     set cwd [pwd]
     cd $rd
-    catch {exec env {*}$e FE_RUN_DIR=$rd sta -no_splash -exit [file join $scripts sta.tcl] >$log 2>@1}
+    catch {exec env {*}$e FE_RUN_DIR=$rd sta -no_init -no_splash -exit [file join $scripts sta.tcl] >$log 2>@1}
     cd $cwd
     set t [::fetsize::read_file [file join $rd $log]]
     set r [dict create done [string match *FE-STA-DONE* $t] \

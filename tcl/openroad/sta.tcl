@@ -1,4 +1,4 @@
-# Timing of a routed block in OpenSTA: sta -no_splash -exit sta.tcl, run by
+# Timing of a routed block in OpenSTA: sta -no_init -no_splash -exit sta.tcl, run by
 # tcl/block.tcl with the config in the environment. Every corner of
 # STA_CORNERS reads the kit's Liberty and the project's cells' Liberty
 # (FE_LIBS_<corner>); the RCX corner also reads the OpenRCX SPEF.
