@@ -1,0 +1,48 @@
+// fe_dcoen_1: !(A&EN) (Liberty function).
+// Written by fetsize::views::verilog; specify delays are the Liberty's
+// cell_rise/cell_fall at input transition 0.0531329 ns, load 0.00346659 pF,
+// min:typ:max from tt_025C_1v80:tt_025C_1v80:ss_100C_1v60 (fe_dcoen_1.<corner>.lib).
+
+`ifndef FE_DCOEN_1_V
+`define FE_DCOEN_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module fe_dcoen_1 (
+    Y,
+    A,
+    EN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+    input  EN;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire nand0_out_Y;
+    nand nand0 (nand0_out_Y, EN, A);
+    buf  buf0 (Y, nand0_out_Y);
+
+    specify
+        (A -=> Y) = (0.0602272000:0.0602272000:0.0800825000, 0.0457988000:0.0457988000:0.0686207000);
+        (EN -=> Y) = (0.0712738000:0.0712738000:0.0945978000, 0.0493264000:0.0493264000:0.0769634000);
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif // FE_DCOEN_1_V

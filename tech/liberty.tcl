@@ -1,0 +1,77 @@
+# Liberty characterisation data: what the characteriser simulates (table
+# indices, thresholds, stimulus and settling rules), the units and header
+# the writer follows (as the kit's sky130_fd_sc_hd Liberty), and each cell's
+# logic (function and arcs), which no netlist states.
+set liberty [dict create]
+
+# Table indices as sky130_fd_sc_hd__nand2_1's del_1_7_7 tables in the kit's
+# tt Liberty (a comparable two-input gate): input transition (ns, 20-80)
+# by total output capacitance (pF). Both corners use the same indices.
+dict set liberty slews {0.0100000 0.0230506 0.0531329 0.1224740 0.2823110 0.6507430 1.5000000}
+dict set liberty loads {0.0005000 0.00131655 0.00346659 0.00912787 0.0240345 0.0632852 0.166636}
+
+# Measurement thresholds, percent of VDD (spec.yaml liberty).
+dict set liberty thresholds {input 50 output 50 slew_lower 20 slew_upper 80}
+dict set liberty slew_derate 1.0
+
+# Units as the kit's Liberty header: energy comes out in V*pF = pJ.
+dict set liberty units {time 1ns voltage 1V current 1mA leakage 1nW resistance 1kohm cap pf}
+dict set liberty scale {time 1e-9 cap 1e-12 energy 1e-12 leakage 1e-9}
+dict set liberty number_format %.10f
+dict set liberty default_max_transition 1.5
+
+# Power and ground pins: Liberty type and the bench net each is tied to.
+dict set liberty pg_pins {
+    VGND {type primary_ground bias VNB net 0}
+    VNB  {type pwell net 0}
+    VPB  {type nwell net vdd}
+    VPWR {type primary_power bias VPB net vdd}
+}
+
+# Stimulus: each input edge is a linear ramp whose 20-80 time is the table's
+# transition (full swing over transition / 0.6), the kit's "ramp" driver
+# waveform. Times in ns, resistance in kohm (kohm * pF = ns).
+#   t0          first edge starts here (the operating point holds before)
+#   settle_min  hold after a ramp, plus settle_r * load, before the next edge
+#   settle_tol  the output must be this close to its rail (fraction of VDD)
+#               at the end of each hold, or the point is an error
+#   edge_min, edge_r  a lower bound of the output's edge time at a load
+#               (edge_min + edge_r * load): the step is bounded by it
+#   tmax_frac   largest time step as a fraction of that edge time, clamped
+#               to [tmax_min, tmax_max]
+#   options     ngspice .options of the bench
+dict set liberty sim {t0 0.02 settle_min 0.4 settle_r 60 settle_tol 0.002
+                      edge_min 0.015 edge_r 7 tmax_frac 0.03 tmax_min 0.0005 tmax_max 0.01
+                      options {}}
+
+# Pin capacitance: input charge over a whole edge / VDD, at these 1-based
+# table indices (slew 0.053 ns, load 0.5 fF: the lightest load, so little
+# Miller charge from the output). capacitance = mean of rise and fall.
+dict set liberty cap_point {slew 3 load 1}
+
+# Verilog specify delays: min:typ:max read from these corners' Liberty at
+# these 1-based indices (slew 0.053 ns, load 3.5 fF: about one ring-stage
+# input). min equals typ until the fast corner (phase 2) is characterised.
+dict set liberty verilog {min tt_025C_1v80 typ tt_025C_1v80 max ss_100C_1v60 slew 3 load 3}
+
+# Datasheet point (input slew ns, load pF): where notes/spice.md reads the kit peers.
+dict set liberty datasheet {slew 0.05 load 0.005}
+
+# Regeneration compare: times use the spec's tolerance (passed in by the
+# caller); other quantities the same relative tolerance above these floors
+# (their units as the Liberty's), which only absorb round-off near zero.
+dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 other 0}
+
+# Cells: Liberty function, inputs, the output, and per arc the side inputs'
+# non-controlling values; timing sense of the arcs; the kit peers the
+# _defaults key of each device type's finger width; the kit peers the
+# datasheet sets beside the cell (spec.yaml kit_peers) with their input pin.
+dict set liberty cells fe_dcoen_1 {
+    function "!(A&EN)"
+    inputs {A EN}
+    output Y
+    arcs {A {EN 1} EN {A 1}}
+    sense negative_unate
+    widths {nfet wn pfet wp}
+    peers {sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__clkdlybuf4s50_1 A}
+}

@@ -1,0 +1,115 @@
+# The committed Liberty of fe_dcoen_1 against one regenerated from the
+# rebuilt layout (tcl/char.tcl; cached in build/<cell>/char/ so CI simulates
+# once): every figure within spec.yaml's tolerances.liberty_regenerated
+# (1% or, for times, 0.5 ps, whichever is larger), all else identical.
+# Then copies of the regenerated Liberty in build/: one delay +-1.1% fails
+# and +0.9% passes; a small delay +-0.55 ps fails and +0.45 ps passes; a
+# delay halved and a swapped timing sense are caught. The characteriser's
+# data is compared with the spec, and a netlist without parasitics (the
+# schematic or LVS one) is refused.
+source [file join [file dirname [info script]] .. lib.tcl]
+
+set cell fe_dcoen_1
+set tol [spec tolerances liberty_regenerated]
+set rel [dict get $tol rel]
+set abs [dict get $tol abs_ns]
+
+# ---- the characteriser's data against spec.yaml ----
+set th [fetsize::char::data thresholds]
+dict for {k v} [spec liberty threshold_pct] {
+    check {[dict get $th $k] == $v} "liberty threshold $k = $v % as spec"
+}
+check {[fetsize::char::data slew_derate] == [spec liberty slew_derate_from_library]} \
+    "slew_derate_from_library as spec"
+lassign [split [spec liberty table_min] x] n1 n2
+check {[llength [fetsize::char::data slews]] >= $n1 && [llength [fetsize::char::data loads]] >= $n2} \
+    "tables at least [spec liberty table_min]"
+check {[lsort [dict keys [dict get [fetsize::char::cell $cell] peers]]] eq [lsort [spec kit_peers $cell]]} \
+    "datasheet peers are spec kit_peers"
+
+# ---- a pre-layout netlist is refused ----
+set dir [built $cell]
+foreach f [list [file join $dir $cell.lvs.spice] [file join $::root cells $cell $cell.cdl]] {
+    must_fail {FE-0443:*not an R+C extracted netlist*} {
+        fetsize::char::ports $f $cell
+    } "[file tail $f] fed to the characteriser"
+}
+
+# ---- regenerate (or reuse this run's cache) and compare ----
+set t0 [clock milliseconds]
+set regen [fetsize::char::libraries $cell]
+puts "regenerated in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+foreach {corner lib} $regen {
+    set committed [file join $::root cells $cell $cell.$corner.lib]
+    fetsize::views::lib::check $committed $lib $rel $abs
+    puts "ok: $corner: committed Liberty within $rel or $abs ns of the regenerated one"
+}
+
+# ---- just past the limit, on copies of the regenerated tt Liberty ----
+set corner tt_025C_1v80
+set src [dict get $regen $corner]
+set text [fetsize::read_file $src]
+set work [fetsize::build_dir $cell liberty_cases]
+file delete -force $work
+file mkdir $work
+
+# The values of the n-th (1-based) `group (` table: {start end} of its
+# values(...) and the {first last} index of each number in it.
+proc values_of {text group n} {
+    set at -1
+    for {set i 0} {$i < $n} {incr i} { set at [string first "$group (" $text [expr {$at + 1}]] }
+    set v [string first "values(" $text $at]
+    set e [string first ");" $text $v]
+    set idx [regexp -all -inline -indices {[-0-9.]+} [string range $text $v $e]]
+    return [list $v $idx [lmap r $idx { string range $text [expr {$v + [lindex $r 0]}] [expr {$v + [lindex $r 1]}] }]]
+}
+# The text with number k of that table changed: "half", a factor, or +-ns.
+proc edited {text group n k f} {
+    lassign [values_of $text $group $n] v idx nums
+    lassign [lindex $idx $k] a b
+    set x [lindex $nums $k]
+    set y [format %.10f [expr {$f eq "half" ? $x / 2.0 : (([string index $f 0] in {+ -}) ? $x + $f : $x * $f)}]]
+    return [list [string replace $text [expr {$v + $a}] [expr {$v + $b}] $y] $x $y]
+}
+proc case {name text} {
+    set f [file join $::work $name.lib]
+    fetsize::write_file $f $text
+    return $f
+}
+proc gate {f} { fetsize::views::lib::check $f $::src $::rel $::abs }
+proc verdict {want f what {group *}} {
+    if {$want eq "fail"} {
+        must_fail "FE-0457:*: 1 figure(s) off*$group*" [list gate $f] "$what fails the compare"
+    } else {
+        gate $f
+        puts "ok: $what passes the compare"
+    }
+}
+
+# Each kind of limit, just past it on each side and just inside: on the
+# table entry (of arc A, the first group) where that limit governs.
+proc limit_cases {group pick kind cases} {
+    set nums [lindex [values_of $::text $group 1] 2]
+    set k [lindex [lsort -real {*}$pick -indices $nums] 0]
+    set x [lindex $nums $k]
+    set floor [expr {$kind eq "time" ? $::abs : [fetsize::char::data compare_floor $kind]}]
+    set governs [expr {[string index [lindex $cases 0] 0] eq "x" ? "relative" : "absolute"}]
+    set holds [expr {$governs eq "relative" ? abs($x) * $::rel > $floor : abs($x) * $::rel < $floor}]
+    check {$holds} "A $group $x: the $governs limit governs ($kind floor $floor)"
+    foreach {f want} $cases {
+        lassign [edited $::text $group 1 $k [string trimleft $f x]] t x y
+        verdict $want [case ${group}_$f $t] "A $group $f ($x -> $y)" $group
+    }
+}
+limit_cases cell_rise -decreasing time {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+limit_cases cell_fall -increasing time {+0.00055 fail -0.00055 fail +0.00045 pass -0.00045 pass}
+limit_cases rise_power -decreasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+limit_cases fall_power -increasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+
+# Damage: a Liberty delay halved; a sense swapped (non-numeric content).
+lassign [edited $text cell_rise 2 24 half] t x y
+must_fail {FE-0457:*cell_rise*} [list gate [case halved $t]] "a Liberty delay halved (EN cell_rise $x -> $y ns)"
+set t [string map {negative_unate positive_unate} $text]
+must_fail {FE-0457:*timing_sense*} [list gate [case sense $t]] "timing_sense swapped to positive_unate"
+set t [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
+must_fail {FE-0457:*cell_*} [list gate [case edges $t]] "cell_rise and cell_fall tables swapped"

@@ -1,0 +1,34 @@
+# fe_dcoen_1
+
+DCO ring start gate, Y = !(A & EN).
+
+Function `Y = !(A&EN)`. Double-height cell, 1.84 x 5.44 um (two 2.72 um rows, own SITE), area 10.01 um2. Pins on li1: inputs A, EN, output Y; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
+
+## Devices
+
+Devices of the extracted layout, grouped by type, gate and terminals, with their parallel fingers counted per row; W per finger from the cell's `_defaults` (equal to the layout's), L in um. Every device is two fingers, one in each row.
+
+| type | gate | terminals | W per finger um | L | bottom row | top row |
+| --- | --- | --- | --- | --- | --- | --- |
+| nfet | A | (inner), Y | 0.65 (wn) | 0.15 | 1 | 1 |
+| nfet | EN | (inner), VGND | 0.65 (wn) | 0.15 | 1 | 1 |
+| pfet | A | VPWR, Y | 0.68 (wp) | 0.15 | 1 | 1 |
+| pfet | EN | VPWR, Y | 0.68 (wp) | 0.15 | 1 | 1 |
+
+## Timing, energy, leakage
+
+At input transition 50.0 ps (20-80) and load 5.0 fF, bilinear in the Liberty tables (this cell: its own Liberty from ngspice on the R+C extracted layout; kit peers: the kit's Liberty). Delay 50-50 %, transition 20-80 %. Energy is Liberty internal energy per output transition (supply energy minus C_load V^2/2), so falls can be negative. Leakage is the mean over input states.
+
+| cell / arc | corner | delay rise / fall ps | transition rise / fall ps | energy rise / fall fJ | C in fF | leakage pW | area um2 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| **fe_dcoen_1** A->Y | tt_025C_1v80 | 65.9 / 49.2 | 57.4 / 36.7 | 23.43 / -8.59 | 4.91 | 244.9 | 10.01 |
+| **fe_dcoen_1** EN->Y | tt_025C_1v80 | 76.9 / 52.9 | 66.8 / 35.7 | 28.88 / -8.42 | 4.77 | 244.9 | 10.01 |
+| nand2_1 A->Y | tt_025C_1v80 | 69.6 / 57.4 | 57.6 / 45.7 | 10.85 / -5.19 | 2.31 | 2.1 | 3.75 |
+| clkdlybuf4s50_1 A->X | tt_025C_1v80 | 485.0 / 434.9 | 68.1 / 66.4 | 37.61 / 29.51 | 2.17 | 3.9 | 10.01 |
+| **fe_dcoen_1** A->Y | ss_100C_1v60 | 88.2 / 74.8 | 81.6 / 61.2 | 20.47 / -6.50 | 5.17 | 1618.1 | 10.01 |
+| **fe_dcoen_1** EN->Y | ss_100C_1v60 | 102.6 / 83.1 | 94.3 / 61.3 | 24.65 / -6.37 | 5.01 | 1618.1 | 10.01 |
+| nand2_1 A->Y | ss_100C_1v60 | 102.5 / 113.8 | 92.8 / 104.5 | 9.05 / -3.75 | 2.32 | 2268.1 | 3.75 |
+| clkdlybuf4s50_1 A->X | ss_100C_1v60 | 810.6 / 726.5 | 104.6 / 117.6 | 29.35 / 22.44 | 2.05 | 4678.6 | 10.01 |
+
+Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__clkdlybuf4s50_1) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states.
+Written by `tclsh tcl/main.tcl views -cell fe_dcoen_1` from fe_dcoen_1.<corner>.lib; do not edit.
