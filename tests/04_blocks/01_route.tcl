@@ -22,6 +22,15 @@ check {[fetsize::block::gate_route $p] eq ""} "routed: [dict get $p drt0073] DRT
 check {[fetsize::block::gate_util [dict get $p util_logic] $pct] eq ""} \
     [format "utilisation %.1f%% >= %s%% (%.1f%% with taps)" [expr {100 * [dict get $p util_logic]}] $pct [expr {100 * [dict get $p util]}]]
 
+# the kit's tap cell, one per hd row in each aligned column
+set def [fetsize::read_file [file join [fetsize::block::run_dir $block main] $block.def]]
+set taps [regexp -all -inline -line {^\s*- TAP_\d+ (\S+) \+ \w+ \( (\d+) (\d+) \)} $def]
+set masters [lsort -unique [lmap {- m x y} $taps { set m }]]
+set xs [lsort -unique [lmap {- m x y} $taps { set x }]]
+check {$masters eq [list [spec kit tap_cell]]} "taps are the kit's [spec kit tap_cell]"
+check {[llength $taps] / 4 == [llength $xs] * [dict get $p core_rows]} \
+    "[expr {[llength $taps] / 4}] taps: [llength $xs] aligned column(s) x [dict get $p core_rows] rows"
+
 # just past and just inside each limit
 set u [expr {$pct / 100.0}]
 caught [fetsize::block::gate_util [expr {$u - 0.0005}] $pct] "utilisation 0.05% under the spec"
