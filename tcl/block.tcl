@@ -83,50 +83,11 @@ proc fetsize::block::views {block run cells} {
         dict lappend v lefs $lef
         foreach corner [::fetsize::corners 1] {
             set lib [file join $cd $cell.$corner.lib]
-            if {![file exists $lib]} { set lib [provisional_lib $cell $vd $corner] }
+            if {![file exists $lib]} { ::fetsize::fail 0613 "$cell has no $corner Liberty (cells/$cell/[file tail $lib])" }
             dict set v libs $corner [concat [expr {[dict exists $v libs $corner] ? [dict get $v libs $corner] : {}}] $lib]
         }
     }
     return $v
-}
-
-# ---- provisional views, until cells/<c>/ has them (never committed) -------
-
-# A stub Liberty: scalar arcs, good for reading and linking, not for timing.
-proc fetsize::block::provisional_lib {cell vd corner} {
-    puts "FE-WARN: cells/$cell/$cell.$corner.lib missing: provisional stub in $vd"
-    set v [dict get [::fetsize::tech corners] $corner vdd]
-    set arc {cell_rise cell_fall rise_transition fall_transition}
-    set t ""
-    foreach p {A EN} {
-        append t "      timing () { related_pin : \"$p\"; timing_sense : \"negative_unate\";\n"
-        foreach a $arc { append t "        $a (scalar) { values (\"0.05\"); }\n" }
-        append t "      }\n"
-    }
-    set lib "/* PROVISIONAL stub for $cell: scalar figures, not characterised */
-library (\"${cell}_$corner\") {
-  technology(\"cmos\"); delay_model : \"table_lookup\";
-  time_unit : \"1ns\"; voltage_unit : \"1V\"; current_unit : \"1mA\";
-  leakage_power_unit : \"1nW\"; pulling_resistance_unit : \"1kohm\";
-  capacitive_load_unit(1.0, \"pf\"); nom_voltage : $v;
-  voltage_map(\"VPWR\", $v); voltage_map(\"VGND\", 0); voltage_map(\"VPB\", $v); voltage_map(\"VNB\", 0);
-  cell (\"$cell\") {
-    area : 10.0096;
-    pg_pin (\"VGND\") { pg_type : \"primary_ground\"; voltage_name : \"VGND\"; }
-    pg_pin (\"VPWR\") { pg_type : \"primary_power\"; voltage_name : \"VPWR\"; }
-    pg_pin (\"VNB\") { pg_type : \"pwell\"; voltage_name : \"VNB\"; }
-    pg_pin (\"VPB\") { pg_type : \"nwell\"; voltage_name : \"VPB\"; }
-    pin (\"A\") { direction : \"input\"; capacitance : 0.004; }
-    pin (\"EN\") { direction : \"input\"; capacitance : 0.004; }
-    pin (\"Y\") {
-      direction : \"output\"; function : \"!(A&EN)\";
-$t    }
-  }
-}
-"
-    set path [file join $vd $cell.$corner.lib]
-    ::fetsize::write_file $path $lib
-    return $path
 }
 
 # ---- place and route --------------------------------------------------------
