@@ -260,7 +260,7 @@ proc fetsize::char::tables {name corner vdd res pts} {
 
 # Cache key of a corner's Liberty: the netlist's elements (names stripped
 # and sorted: Magic numbers them in a different order each run) and the
-# code and data that shape the result.
+# code and data that shape the result (the generator gives the area).
 proc fetsize::char::key {name corner} {
     set root $::fetsize::root
     set lines [lmap l [split [::fetsize::read_file [netlist $name $corner]] \n] {
@@ -268,7 +268,8 @@ proc fetsize::char::key {name corner} {
         lrange $l 1 end
     }]
     set text [join [lsort $lines] \n]
-    foreach f {tcl/char.tcl tcl/views.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl} {
+    foreach f [list tcl/char.tcl tcl/views.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl \
+                   cells/$name/$name.tcl] {
         append text [::fetsize::read_file [file join $root $f]]
     }
     append text [::fetsize::spice::models $corner]
