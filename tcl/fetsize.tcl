@@ -34,12 +34,13 @@ proc fetsize::parse_args {proc_name spec argv} {
     return $opts
 }
 
-# Tech data (tech/*.tcl) as one dict: rules, template, devices, corners, tune.
+# Tech data (tech/*.tcl) as one dict: rules, template, devices, corners,
+# tune, signoff.
 proc fetsize::tech {{what ""}} {
     variable tech
     variable root
     if {![dict size $tech]} {
-        foreach f {rules template devices corners tune} {
+        foreach f {rules template devices corners tune signoff} {
             set v [apply {{file var} { source $file; set $var }} \
                        [file join $root tech $f.tcl] $f]
             dict set tech $f $v

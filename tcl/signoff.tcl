@@ -35,13 +35,40 @@ proc fetsize::signoff::tap_pair {inst x y0} {
                  [use $tap ${inst}t MX $x [expr {$y0 + $r}] $sw $r]]
 }
 
-# The cell between tap pairs, and an array: three columns (R0, MY, R0) by two
-# row pairs (the upper pair flipped, MX), with tap pairs at both ends.
-# Writes <cell>_taps.mag and <cell>_array.mag beside <cell>.mag in dir.
+# The width of a kit cell (um), from its abutment box.
+proc fetsize::signoff::kit_width {cell} {
+    set mag [file join [::fetsize::kit] libs.ref sky130_fd_sc_hd mag $cell.mag]
+    if {![regexp {FIXED_BBOX 0 0 (\d+) } [::fetsize::read_file $mag] -> w]} {
+        ::fetsize::fail 0504 "no abutment box in $mag"
+    }
+    return [expr {$w * 0.005}]
+}
+
+# A row of kit cells from x, in one orientation; returns {uses x_end}.
+proc fetsize::signoff::kit_row {prefix cells orient x y} {
+    set r [dict get [::fetsize::tech template] row_height]
+    set u {}
+    set i 0
+    foreach c $cells {
+        set w [kit_width $c]
+        lappend u [use $c $prefix[incr i] $orient $x $y $w $r]
+        set x [expr {$x + $w}]
+    }
+    return [list $u $x]
+}
+
+# The arrangements the DRC gates judge, beside <cell>.mag in dir:
+#   <cell>_taps   the cell between kit tap pairs
+#   <cell>_array  three columns (R0, MY, R0) by two row pairs (the upper
+#                 pair flipped), tap pairs at both ends
+#   <cell>_kit    the cell among kit logic cells: a pair of them on each
+#                 side, a kit row below (flipped) and above, taps at the ends
 proc fetsize::signoff::arrangements {cell dir w} {
     set t [::fetsize::tech template]
     set h [dict get $t cell_height]
+    set r [dict get $t row_height]
     set sw [dict get $t site_width]
+    set tap [dict get $t tap_cell]
     set u [tap_pair tl 0 0]
     lappend u [use $cell c0 R0 $sw 0 $w $h]
     lappend u {*}[tap_pair tr [expr {$sw + $w}] 0]
@@ -50,7 +77,6 @@ proc fetsize::signoff::arrangements {cell dir w} {
     set u {}
     foreach pair {0 1} {
         set y [expr {$pair * $h}]
-        set flip [expr {$pair ? "MX" : "R0"}]
         lappend u {*}[tap_pair tl$pair 0 $y]
         set x $sw
         foreach col {0 1 2} o [list R0 MY R0] {
@@ -61,7 +87,28 @@ proc fetsize::signoff::arrangements {cell dir w} {
         lappend u {*}[tap_pair tr$pair $x $y]
     }
     ::fetsize::write_file [file join $dir ${cell}_array.mag] [mag ${cell}_array $u]
-    return [list ${cell}_taps ${cell}_array]
+
+    set k [::fetsize::tech signoff]
+    set side [dict get $k kit_side]
+    set u [tap_pair tl 0 0]
+    lassign [kit_row lb $side R0 $sw 0] ub x
+    lassign [kit_row lt $side MX $sw $r] ut -
+    lappend u {*}$ub {*}$ut [use $cell c0 R0 $x 0 $w $h]
+    set x [expr {$x + $w}]
+    lassign [kit_row rb $side R0 $x 0] ub -
+    lassign [kit_row rt $side MX $x $r] ut x
+    lappend u {*}$ub {*}$ut {*}[tap_pair tr $x 0]
+    set width [expr {$x + $sw}]
+    set row [list $tap {*}[dict get $k kit_rows] $tap]
+    foreach {name orient y} [list below MX [expr {-$r}] above R0 $h] {
+        lassign [kit_row $name $row $orient 0 $y] ur end
+        if {abs($end - $width) > 1e-6} {
+            ::fetsize::fail 0505 "tech/signoff.tcl: kit_rows make a row $end um wide, the pair row is $width"
+        }
+        lappend u {*}$ur
+    }
+    ::fetsize::write_file [file join $dir ${cell}_kit.mag] [mag ${cell}_kit $u]
+    return [list ${cell}_taps ${cell}_array ${cell}_kit]
 }
 
 # Magic drc(full) of each top cell: {top {rule {boxes}} ...}; also writes
@@ -158,7 +205,7 @@ proc fetsize::cmd::signoff {args} {
     set r [::fetsize::signoff::cell $cell]
     set d [dict get $r drc]
     foreach line [dict get $d report] { puts $line }
-    puts "$cell: DRC [dict get $d errors] errors (Magic drc(full) + KLayout, taps and array)"
+    puts "$cell: DRC [dict get $d errors] errors (Magic drc(full) + KLayout: between taps, abutment array, among kit cells)"
     set l [dict get $r lvs]
     puts "$cell: LVS [expr {[llength $l] ? "MISMATCH: [join $l {; }]" : "match"}]"
     dict for {pin a} [dict get $r access] {

@@ -38,6 +38,10 @@ proc fetsize::template::frame {p width} {
     set vgnd_b [gen_rect metal1 0 [expr {-$rw}] $width $rw]
     set vpwr   [gen_rect metal1 0 [expr {$r - $rw}] $width [expr {$r + $rw}]]
     set vgnd_t [gen_rect metal1 0 [expr {$h - $rw}] $width [expr {$h + $rw}]]
+    # The outer rails are shared with the neighbouring rows: an li1 strip
+    # with an mcon on every li1 track, as the hd cells have, so mcons of a
+    # kit cell above or below land on ours, never 0.1 um beside them (ct.2).
+    foreach y [list 0 $h] { rail_strip $p $width $y }
 
     set xm [::fetsize::paint::snap [expr {$width / 2.0}]]
     gen_port metal1 VGND 3 bidirectional ground $xm 0
@@ -63,8 +67,20 @@ proc fetsize::template::frame {p width} {
                 rails [list VGND $vgnd_b VPWR $vpwr VGND $vgnd_t]]
 }
 
-# An li1 strap from a contact column to a rail, with the mcon on the rail.
-proc fetsize::template::tie {p x y_from y_rail} {
+# li1 along a rail, with an mcon centred on each li1 x-track.
+proc fetsize::template::rail_strip {p width y} {
+    set t [dict get $p tracks li1]
+    set m [expr {[dict get $p mcon] / 2.0}]
+    set snap ::fetsize::paint::snap
+    gen_rect locali 0 [$snap [expr {$y - $m}]] $width [$snap [expr {$y + $m}]]
+    for {set x [dict get $t x_offset]} {$x < $width} {set x [expr {$x + [dict get $t x_pitch]}]} {
+        gen_contact $p mcon [$snap $x] $y
+    }
+}
+
+# An li1 strap from a contact column to a rail; mcon: whether the strap
+# needs its own contact to the rail's met1 (not on a rail with a strip).
+proc fetsize::template::tie {p x y_from y_rail {mcon 1}} {
     set h [expr {[dict get $p li_width] / 2.0}]
     set x1 [::fetsize::paint::snap [expr {$x - $h}]]
     set x2 [::fetsize::paint::snap [expr {$x + $h}]]
@@ -72,7 +88,7 @@ proc fetsize::template::tie {p x y_from y_rail} {
     set lo [expr {min($y_from, $y_rail - $m)}]
     set hi [expr {max($y_from, $y_rail + $m)}]
     gen_rect locali $x1 [::fetsize::paint::snap $lo] $x2 [::fetsize::paint::snap $hi]
-    gen_contact $p mcon $x $y_rail
+    if {$mcon} { gen_contact $p mcon $x $y_rail }
     return [list $x1 $lo $x2 $hi]
 }
 

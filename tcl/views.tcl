@@ -694,10 +694,14 @@ proc fetsize::views::datasheet {name libs} {
 
 # ---------------------------------------------------------------- command
 
-# Regenerate (cached) Liberty, copy it into dir, then the Verilog, the
-# datasheet and the LEF from what was copied.
+# Rebuild the layout, regenerate (cached) Liberty, copy it into dir, then
+# the Verilog, the datasheet and the LEF from what was copied.
 proc fetsize::views::write {name dir force} {
     file mkdir $dir
+    # every view starts from the layout rebuilt from source (the template and
+    # painter count as much as the cell's own Tcl)
+    set layout [::fetsize::build_dir $name]
+    ::fetsize::extract::all $name {} $layout
     set libs {}
     foreach {corner lib} [::fetsize::char::libraries $name {} $force] {
         set dst [file join $dir $name.$corner.lib]
@@ -708,7 +712,7 @@ proc fetsize::views::write {name dir force} {
     ::fetsize::write_file [file join $dir $name.datasheet.md] [datasheet $name $libs]
     set out [concat [dict values $libs] [file join $dir $name.v] [file join $dir $name.datasheet.md]]
     if {[info commands ::fetsize::lef::write] ne ""} {
-        lappend out [::fetsize::lef::write $name $dir]
+        lappend out [::fetsize::lef::write $name $dir -from $layout]
     }
     return $out
 }

@@ -86,10 +86,12 @@ MACRO fe_dcoen_1
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.415 -0.085 0.585 0.825 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.415 0.085 0.585 0.825 ;
         RECT 0.415 1.810 0.585 3.630 ;
         RECT 1.255 1.810 1.425 3.630 ;
-        RECT 0.415 4.615 0.585 5.525 ;
+        RECT 0.415 4.615 0.585 5.355 ;
+        RECT 0.000 5.355 1.840 5.525 ;
   END
 END fe_dcoen_1
 

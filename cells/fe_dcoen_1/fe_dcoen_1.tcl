@@ -101,7 +101,7 @@ proc fe_dcoen_1::finger {p row} {
     lassign [dict get $pm contacts] vdd1 spine vdd2
     # Straps: nMOS source to the outer VGND rail, pMOS sources to VPWR.
     set rg [{*}$my 0]
-    ::fetsize::template::tie $p [lindex $gnd 0] [{*}$my $c1] $rg
+    ::fetsize::template::tie $p [lindex $gnd 0] [{*}$my $c1] $rg 0
     foreach c [list $vdd1 $vdd2] {
         ::fetsize::template::tie $p [lindex $c 0] [{*}$my [$s [expr {$p0 + $de}]]] [dict get $p row_height]
     }

@@ -8,7 +8,7 @@ set dir [built $cell]
 fetsize::extract::load_cell $cell
 set d [fetsize::signoff::drc $cell $dir]
 foreach l [dict get $d report] { puts "  $l" }
-check {[dict get $d errors] == [spec tolerances drc_errors]} "DRC: 0 errors, both decks, taps and array"
+check {[dict get $d errors] == [spec tolerances drc_errors]} "DRC: 0 errors, both decks: between taps, abutment array, among kit cells"
 set l [fetsize::signoff::lvs $dir [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl] $cell]
 check {$l eq ""} "LVS matches the hand CDL"
 set acc [fetsize::access::of_shapes [fetsize::read_file [file join $dir $cell.shapes]]]
