@@ -23,14 +23,18 @@ proc bench::models {} {
     string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [spec models]
 }
 
-# The committed cell's R+C netlist of a corner; re-extracted from source when
-# missing or older than the cell's generating Tcl.
+# The committed cell's R+C netlist of a corner, as the suite rebuilt it from
+# source (tests/lib.tcl built); re-extracted if older than any of its sources
+# (the cell's generating Tcl, the painter, the template, the tech data).
 proc bench::netlist {cell corner} {
     variable root
-    set f [file join $root build $cell $cell.$corner.rc.spice]
-    set src [file join $root cells $cell $cell.tcl]
-    if {![file exists $f] || [file mtime $f] < [file mtime $src]} {
-        fetsize::extract::all $cell
+    set dir [built $cell]
+    set f [file join $dir $cell.$corner.rc.spice]
+    set srcs [list [file join $root cells $cell $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
+                  [file join $root tcl paint.tcl] [file join $root tcl template.tcl]]
+    set newest [tcl::mathfunc::max {*}[lmap s $srcs {file mtime $s}]]
+    if {![file exists $f] || [file mtime $f] < $newest} {
+        fetsize::extract::all $cell {} $dir
     }
     return $f
 }

@@ -291,3 +291,45 @@ proc lib::eval_bool {text state} {
     }
     expr "($e) ? 1 : 0"
 }
+
+# --- the kit's big libraries: the header and one cell only --------------------
+
+# A library holding only the header and cell name of file (the kit's files are
+# megabytes; a cell group is found by its opening and its matching brace).
+proc lib::load_cell {file name} {
+    set f [open $file]; set text [::read $f]; close $f
+    set head [string first "\n    cell (" $text]
+    if {$head < 0} { set head [string first "cell (" $text] }
+    set s [string first "cell (\"$name\")" $text]
+    if {$s < 0} { error "liberty: no cell $name in $file" }
+    set depth 0
+    set e [string first "\{" $text $s]
+    for {set i $e} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" { if {[incr depth -1] == 0} break }
+        }
+    }
+    from_text "[string range $text 0 $head-1]\n[string range $text $s $i]\n\}\n"
+}
+
+# Bilinear interpolation (and extrapolation past the edges) of a table at
+# slew (s) and load (F), in the table's unit: what a timer does.
+proc lib::interp {tbl slew load} {
+    lassign [bracket [dict get $tbl slew] $slew] i0 i1 fx
+    lassign [bracket [dict get $tbl load] $load] j0 j1 fy
+    set v [dict get $tbl values]
+    set a [expr {[lindex $v $i0 $j0] + $fy * ([lindex $v $i0 $j1] - [lindex $v $i0 $j0])}]
+    set b [expr {[lindex $v $i1 $j0] + $fy * ([lindex $v $i1 $j1] - [lindex $v $i1 $j0])}]
+    expr {$a + $fx * ($b - $a)}
+}
+
+# Indices either side of x in an ascending axis and x's fraction between them.
+proc lib::bracket {axis x} {
+    set n [llength $axis]
+    set k 0
+    while {$k < $n - 2 && $x > [lindex $axis $k+1]} { incr k }
+    set x0 [lindex $axis $k]
+    set x1 [lindex $axis $k+1]
+    list $k [expr {$k + 1}] [expr {($x - $x0) / double($x1 - $x0)}]
+}

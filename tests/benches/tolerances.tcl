@@ -13,8 +13,10 @@ namespace eval bench {
         energy      {rel 0.10 abs 0.2e-15} \
         leakage     {rel 0.10 abs 1e-13} \
         capacitance {rel 0.10 abs 0.05e-15} \
-        area        {rel 0.0 abs 1e-4} \
+        area        {rel 0.0 abs 0.005} \
     ]
+    # area is in um2 against the layout boundary, which is exact: the
+    # tolerance is half the last digit the datasheet prints (0.01 um2).
     unset arc
     # Full swing: a logic 1 within swing * VDD of VDD, a 0 within swing * VDD of 0.
     variable swing 0.02
