@@ -136,8 +136,25 @@ proc checks {L cell s vdd} {
             }
         }
     }
-    if {$full} { lappend out {*}[leak_checks $L $cell $s $u $vdd] }
+    if {$full} {
+        lappend out {*}[leak_checks $L $cell $s $u $vdd] {*}[limit_checks $L $cell $s $u]
+    }
     return $out
+}
+
+# The output's limits: max_capacitance is the load of the table's last point,
+# which the bench simulates with the largest slew; max_transition is the worst
+# output transition the bench sees there.
+proc limit_checks {L cell s u} {
+    set pt [lindex $::points end]
+    set worst 0
+    foreach pin $::inputs {
+        set f [dict get $s arcs $pin $pt]
+        set worst [expr {max($worst, [dict get $f rise_transition], [dict get $f fall_transition])}]
+    }
+    set y [lib::pin $L $cell Y]
+    list [list capacitance "Y max_capacitance" [expr {[lib::attr $y max_capacitance] * [dict get $u cap]}] [dict get $f load]] \
+         [list transition "Y max_transition" [expr {[lib::attr $y max_transition] * [dict get $u time]}] $worst]
 }
 
 # A table entry in SI, after checking the table's index is the point simulated.
@@ -307,6 +324,9 @@ proc planted {L cell} {
         dict set out "$pin capacitance x2" [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 2}]]
         dict set out "$pin capacitance x0.5" [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 0.5}]]
     }
+    set y [lib::pin $L $cell Y]
+    dict set out "Y max_capacitance x2" [lib::patch_attr $L $y max_capacitance [expr {[lib::attr $y max_capacitance] * 2}]]
+    dict set out "Y max_transition x0.5" [lib::patch_attr $L $y max_transition [expr {[lib::attr $y max_transition] * 0.5}]]
     # Swapped edges.
     dict set out "A->Y cell_rise and cell_fall swapped" [swap_tables $L $cell A timing cell_rise cell_fall]
     dict set out "A->Y rise/fall_transition swapped" [swap_tables $L $cell A timing rise_transition fall_transition]
@@ -360,6 +380,27 @@ proc swap_tables {L cell pin grp a b} {
     lib::patch_table $L2 [lib::table $L2 [lib::$grp $L2 $cell Y $pin] $b] $va
 }
 
+# The energy convention, shown on the largest point (notes/spice.md): the
+# supply gives a rising edge at least C_load*V^2 (the load's charge comes
+# from it), and over a cycle the supply energy is rise_power + fall_power +
+# C_load*V^2. A table written as supply energy minus C_load*V^2 (or as the
+# raw supply energy) fails the gate's per-edge compare instead.
+proc reconcile {L cell s vdd corner} {
+    set pt [lindex $::points end]
+    set u [lib::units $L]
+    foreach pin $::inputs {
+        set f [dict get $s arcs $pin $pt]
+        set cv2 [expr {[dict get $f load] * $vdd * $vdd}]
+        set er [dict get $f rise_energy]
+        set ef [dict get $f fall_energy]
+        if {$er < $cv2} { error "$corner $pin: supply energy of a rise [bench::fmt energy $er] < C_load*V^2 [bench::fmt energy $cv2]" }
+        set p [lib::power $L $cell Y $pin]
+        set lr [expr {[lib::at [lib::table $L $p rise_power] {*}$pt] * [dict get $u energy]}]
+        set lf [expr {[lib::at [lib::table $L $p fall_power] {*}$pt] * [dict get $u energy]}]
+        puts "ok: $corner $pin->Y at [pt_id $pt]: [bench::compare energy "supply energy per cycle, liberty rise_power + fall_power + C_load*V^2 ([bench::fmt energy $cv2])" [expr {$lr + $lf + $cv2}] [expr {$er + $ef}]]; a rise draws [bench::fmt energy $er] >= C_load*V^2"
+    }
+}
+
 # --- judge -----------------------------------------------------------------------
 
 foreach corner $corners {
@@ -368,6 +409,7 @@ foreach corner $corners {
     set sim [figures [dict get $res $corner] [dict get $all $corner] $vdd]
     set s [dict get $sim $cell]
     foreach line [gate $L $cell $s $vdd] { puts "ok: $corner $line" }
+    reconcile $L $cell $s $vdd $corner
 
     set dir [file join $::root build $cell run bench_entries $corner libs]
     dict for {name tm} [just_past_copies $L $cell $s $vdd] {
