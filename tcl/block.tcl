@@ -250,42 +250,6 @@ proc fetsize::block::extract {gds top cells dir} {
     return [file join $dir $top.lay.spice]
 }
 
-# netgen LVS with the kit's setup, the project's cells flattened on both
-# sides (their extracted rails are separate pins, their CDL has one).
-# netgen always exits 0: the verdict is the final result, property errors,
-# pin matching and the JSON's bad nets and elements, as for a cell
-# (fetsize::signoff::lvs). Returns the problems; empty: match.
-proc fetsize::block::netgen {dir layout schematic top cells} {
-    package require json
-    set setup "source [file join [::fetsize::kit] libs.tech netgen sky130A_setup.tcl]\n"
-    foreach cell $cells {
-        foreach side {1 2} { append setup "flatten class \"-circuit$side $cell\"\n" }
-    }
-    ::fetsize::write_file [file join $dir setup.tcl] $setup
-    set cwd [pwd]
-    cd $dir
-    catch {exec netgen -batch lvs [list $layout $top] [list $schematic $top] \
-               setup.tcl lvs.out -json >netgen.log 2>@1}
-    cd $cwd
-    set out [::fetsize::read_file [file join $dir lvs.out]]
-    set problems {}
-    if {![string match "*Final result: Circuits match uniquely.*" $out]} {
-        lappend problems "final result is not a unique match"
-    }
-    if {[string match "*Property errors were found*" $out]} { lappend problems "property errors" }
-    if {[regexp -nocase {failed pin matching|pin mismatch|Cell pin lists are not equivalent} $out]} {
-        lappend problems "pins do not match"
-    }
-    foreach c [json::json2dict [::fetsize::read_file [file join $dir lvs.json]]] {
-        foreach k {badnets badelements properties} {
-            if {[dict exists $c $k] && [llength [dict get $c $k]]} {
-                lappend problems "$k in [dict get $c name]"
-            }
-        }
-    }
-    return $problems
-}
-
 # LVS of a merged GDS against the block's netlist: the list of problems
 # (empty: match).
 proc fetsize::block::lvs {c gds dir} {
@@ -293,7 +257,7 @@ proc fetsize::block::lvs {c gds dir} {
     set cells [dict get $c FE_CELLS]
     set lay [extract $gds $top $cells $dir]
     set sch [schematic $c [file join $dir $top.sch.spice]]
-    return [netgen $dir $lay $sch $top $cells]
+    return [::fetsize::signoff::lvs $dir $lay $sch $top $cells]
 }
 
 # ---- merged GDS, DRC, STA -----------------------------------------------------

@@ -153,14 +153,19 @@ proc fetsize::signoff::drc {cell dir} {
 
 # netgen LVS of a layout netlist against a schematic. netgen always exits
 # 0: a match needs the final verdict, no property errors, matched pins,
-# and no bad nets or elements in the JSON.
-proc fetsize::signoff::lvs {dir layout schematic cell} {
+# and no bad nets or elements in the JSON. flatten: subcircuits to flatten
+# on both sides (a block judges its cells' rails through its own grid).
+proc fetsize::signoff::lvs {dir layout schematic cell {flatten {}}} {
     package require json
-    set setup [file join [::fetsize::kit] libs.tech netgen sky130A_setup.tcl]
+    set setup "source [file join [::fetsize::kit] libs.tech netgen sky130A_setup.tcl]\n"
+    foreach c $flatten {
+        foreach side {1 2} { append setup "flatten class \"-circuit$side $c\"\n" }
+    }
+    ::fetsize::write_file [file join $dir lvs_setup.tcl] $setup
     set cwd [pwd]
     cd $dir
     catch {exec netgen -batch lvs [list $layout $cell] [list $schematic $cell] \
-               $setup lvs.out -json >netgen.log 2>@1}
+               lvs_setup.tcl lvs.out -json >netgen.log 2>@1}
     cd $cwd
     set out [::fetsize::read_file [file join $dir lvs.out]]
     set problems {}
