@@ -27,6 +27,12 @@ proc must_fail {pattern body msg} {
     puts "caught: $msg"
 }
 
+# A gate's list of problems must not be empty.
+proc caught {fails msg} {
+    if {![llength $fails]} { error "not caught: $msg" }
+    puts "caught: $msg ([lindex $fails 0])"
+}
+
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
 
 # The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into
@@ -41,25 +47,27 @@ proc built {cell} {
     return $dir
 }
 
-# A damaged copy of the built layout: build/damage/<case>/<cell>.mag after
-# the Magic commands in edit (units microns, snap internal).
-proc damage {cell case edit} {
-    set src [built $cell]
+# An empty folder for a damaged copy: build/damage/<case>/.
+proc damage_dir {case} {
     set dir [fetsize::build_dir damage $case]
     file delete -force $dir
     file mkdir $dir
-    file copy [file join $src $cell.mag] $dir
+    return $dir
+}
+
+# A damaged copy of the built layout: build/damage/<case>/<cell>.mag after
+# the Magic commands in edit (units microns, snap internal).
+proc damage {cell case edit} {
+    set dir [damage_dir $case]
+    file copy [file join [built $cell] $cell.mag] $dir
     fetsize::magic $dir "units microns\nsnap internal\nload $cell\n$edit\nselect top cell\nsave $cell\n" damage.log
     return $dir
 }
 
 # A damaged copy made by editing the .mag text: pairs of {from to} regsubs.
 proc damage_text {cell case subs} {
-    set src [built $cell]
-    set dir [fetsize::build_dir damage $case]
-    file delete -force $dir
-    file mkdir $dir
-    set t [fetsize::read_file [file join $src $cell.mag]]
+    set dir [damage_dir $case]
+    set t [fetsize::read_file [file join [built $cell] $cell.mag]]
     foreach {from to} $subs {
         if {![regsub -all -line $from $t $to t]} { error "damage $case: '$from' not in the layout" }
     }

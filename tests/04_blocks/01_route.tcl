@@ -7,11 +7,6 @@
 # and a LEF with a met1 obstruction over fe_dcoen_1's pins (DRT-0073).
 source [file join [file dirname [info script]] .. lib.tcl]
 
-proc caught {fails msg} {
-    if {![llength $fails]} { error "not caught: $msg" }
-    puts "caught: $msg ([lindex $fails 0])"
-}
-
 set block dcoen_ring
 set r [fetsize::block::ensure $block]
 foreach l [fetsize::block::summary $r] { puts "  $l" }

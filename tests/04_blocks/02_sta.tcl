@@ -8,11 +8,6 @@
 # naming a net the block does not have (sta warns).
 source [file join [file dirname [info script]] .. lib.tcl]
 
-proc caught {fails msg} {
-    if {![llength $fails]} { error "not caught: $msg" }
-    puts "caught: $msg ([lindex $fails 0])"
-}
-
 set block dcoen_ring
 set r [fetsize::block::ensure $block]
 set s [dict get $r sta]

@@ -8,11 +8,6 @@
 # from the wrong stage fails too.
 source [file join [file dirname [info script]] .. lib.tcl]
 
-proc caught {fails msg} {
-    if {![llength $fails]} { error "not caught: $msg" }
-    puts "caught: $msg ([lindex $fails 0])"
-}
-
 set block dcoen_ring
 set r [fetsize::block::ensure $block]
 check {[dict get $r lvs] eq ""} "LVS of the merged GDS: Circuits match uniquely, pins and properties match"
