@@ -65,7 +65,7 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
     for {set i 1} {$i <= $iterations} {incr i} {
         set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
         set cand [propose $best [dict get $geom ranges] $step $seen]
-        if {$cand eq ""} break
+        if {$cand eq ""} continue   ;# every move of this step was tried: next step
         lappend seen $cand
         set e [evaluate $cell $cand [::fetsize::run_dir $cell tune/$i]]
         set kept no
@@ -118,8 +118,10 @@ proc fetsize::loop::cdl_widths {cell text widths} {
 proc fetsize::loop::report {cell result} {
     set corners [::fetsize::corners 1]
     set s "# $cell: width tuning\n\n"
-    append s "Made by `make tune CELL=$cell`: [dict get $result iterations] candidates after the start "
-    append s "point, seed [dict get $result seed]. Each candidate is painted, extracted with R and C "
+    append s "Made by `make tune CELL=$cell`: [dict get $result iterations] iterations after the start "
+    append s "point ([expr {[llength [dict get $result rows]] - 1}] candidates evaluated; an iteration whose "
+    append s "every move was already tried evaluates none), seed [dict get $result seed]. Each candidate is "
+    append s "painted, extracted with R and C "
     append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
     append s "the cell between two copies of itself (FO1, [expr {[dict get [::fetsize::tech tune] wire_cap] * 1e15}] fF "
     append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
