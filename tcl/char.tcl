@@ -9,18 +9,11 @@
 # charge over the edge's window, and the output's final value, which must
 # have settled. Stimulus, thresholds and indices: tech/liberty.tcl.
 
-namespace eval fetsize::char {
-    variable data {}
-}
+namespace eval fetsize::char {}
 
-# tech/liberty.tcl as a dict, loaded once.
+# tech/liberty.tcl (loaded by fetsize::tech).
 proc fetsize::char::data {args} {
-    variable data
-    if {![dict size $data]} {
-        set data [apply {{file} { source $file; set liberty }} \
-                      [file join $::fetsize::root tech liberty.tcl]]
-    }
-    return [dict get $data {*}$args]
+    return [dict get [::fetsize::tech liberty] {*}$args]
 }
 
 proc fetsize::char::cell {name} {

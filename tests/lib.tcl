@@ -36,13 +36,21 @@ proc caught {fails msg} {
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
 
 # The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into
-# build/<cell>/ (built here if that test has not run; a test that damages
-# works on a copy).
+# build/<cell>/; built again here if that has not run or a source (the
+# cell's Tcl, the painter, the template, tech data) changed since. A test
+# that damages works on a copy.
 proc built {cell} {
     set dir [fetsize::build_dir $cell]
-    if {![file exists [file join $dir .rebuilt]]} {
+    set mark [file join $dir .rebuilt]
+    set srcs [list [file join $::root cells $cell $cell.tcl] [file join $::root tcl paint.tcl] \
+                  [file join $::root tcl template.tcl] {*}[glob [file join $::root tech *.tcl]]]
+    set stale [expr {![file exists $mark]}]
+    foreach f $srcs {
+        if {!$stale && [file mtime $f] > [file mtime $mark]} { set stale 1 }
+    }
+    if {$stale} {
         fetsize::extract::all $cell {} $dir
-        fetsize::write_file [file join $dir .rebuilt] "from source\n"
+        fetsize::write_file $mark "from source\n"
     }
     return $dir
 }
