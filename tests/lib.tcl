@@ -33,6 +33,18 @@ proc caught {fails msg} {
     puts "caught: $msg ([lindex $fails 0])"
 }
 
+# A gate run on a copy that must fail or pass: bad is the gate's catch
+# code, msg its message. Prints the caught/ok line, errors otherwise.
+proc verdict {must bad msg caught ok} {
+    if {$must eq "fail"} {
+        if {!$bad} { error "not caught: $caught" }
+        puts "caught: $caught"
+    } else {
+        if {$bad} { error "$ok should pass: $msg" }
+        puts "ok: $ok"
+    }
+}
+
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
 
 # The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into

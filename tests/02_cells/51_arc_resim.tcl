@@ -65,13 +65,7 @@ foreach corner $corners {
                        [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
             set bad [catch {gate [lib::load $f] $cell $point $figs} msg]
             set txt "$where: Liberty copy with A->Y $e x$k"
-            if {$must eq "fail"} {
-                if {!$bad} { error "not caught: $txt" }
-                puts "caught: $txt ($msg)"
-            } else {
-                if {$bad} { error "$txt should pass: $msg" }
-                puts "ok: $txt passes"
-            }
+            verdict $must $bad $msg "$txt ($msg)" "$txt passes"
         }
     }
 }

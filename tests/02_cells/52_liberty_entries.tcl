@@ -415,13 +415,7 @@ foreach corner $corners {
     dict for {name tm} [just_past_copies $L $cell $s $vdd] {
         lassign $tm text must
         set bad [catch {gate [lib::from_text $text] $cell $s $vdd} msg]
-        if {$must eq "fail"} {
-            if {!$bad} { error "not caught: $corner Liberty copy, $name" }
-            puts "caught: $corner Liberty copy, $name"
-        } else {
-            if {$bad} { error "$corner Liberty copy, $name should pass: $msg" }
-            puts "ok: $corner Liberty copy, $name"
-        }
+        verdict $must $bad $msg "$corner Liberty copy, $name" "$corner Liberty copy, $name"
     }
     set k 0
     dict for {name text} [planted $L $cell] {

@@ -283,13 +283,8 @@ set n 0
 proc judge {name text must} {
     lib::write_text [file join $::dir copy[incr ::n].md] $text
     set bad [catch {gate $text $::refs} msg]
-    if {$must eq "fail"} {
-        if {!$bad} { error "not caught: datasheet copy, $name" }
-        puts "caught: datasheet copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
-    } else {
-        if {$bad} { error "datasheet copy, $name should pass: $msg" }
-        puts "ok: datasheet copy, $name passes"
-    }
+    set why [lindex [split [string range $msg 10 end] \;] 0]
+    verdict $must $bad $msg "datasheet copy, $name: $why" "datasheet copy, $name passes"
 }
 
 # Just past each kind's tolerance, both sides, on the A->Y tt row.
