@@ -34,17 +34,19 @@ proc fetsize::char::netlist {name corner} {
     return $path
 }
 
-# The subcircuit's ports. A netlist without both R and C elements is not a
-# post-layout one (a schematic or LVS netlist fed by mistake): refused.
+# The subcircuit's ports. The netlist must be the R+C extraction of the
+# cell's built layout (fetsize::netlist compares it with that layout's LVS
+# netlist: same devices with their diffusion geometry, parasitic R and C);
+# a schematic, hand CDL or LVS netlist fed by mistake is refused.
 proc fetsize::char::ports {path name} {
     set text [::fetsize::read_file $path]
     if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(\[^\\n\]*)$" $text -> ports]} {
         ::fetsize::fail 0442 "$path has no .subckt $name"
     }
-    set nr [regexp -all -nocase -line {^R\S*\s} $text]
-    set nc [regexp -all -nocase -line {^C\S*\s} $text]
-    if {!$nr || !$nc} {
-        ::fetsize::fail 0443 "$path has $nr resistors and $nc capacitors: not an R+C extracted netlist"
+    set lvs [::fetsize::netlist::lvs_of $name [::fetsize::build_dir $name]]
+    set d [::fetsize::netlist::diffs $path $lvs $name]
+    if {[llength $d]} {
+        ::fetsize::fail 0443 "$path: [join $d {; }]: not an R+C extracted netlist"
     }
     return [string trim $ports]
 }

@@ -35,12 +35,12 @@ proc fetsize::parse_args {proc_name spec argv} {
 }
 
 # Tech data (tech/*.tcl) as one dict: rules, template, devices, corners,
-# tune, signoff, liberty.
+# tune, signoff, liberty, codes.
 proc fetsize::tech {{what ""}} {
     variable tech
     variable root
     if {![dict size $tech]} {
-        foreach f {rules template devices corners tune signoff liberty} {
+        foreach f {rules template devices corners tune signoff liberty codes} {
             set v [apply {{file var} { source $file; set $var }} \
                        [file join $root tech $f.tcl] $f]
             dict set tech $f $v

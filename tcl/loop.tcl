@@ -1,44 +1,67 @@
 # The width loop. For each candidate: paint, extract R+C per corner, one
-# ngspice session per corner, score delay, energy, area and pin access;
-# then move one width (seeded choice, coarse-to-fine steps) and keep the
-# move if the score improves. The count of candidates is fixed.
+# ngspice session per corner (the corners at once), score by the cell's
+# bench (tcl/score.tcl), pin access; then move one width (seeded choice,
+# coarse-to-fine steps; an integer key such as a finger count by whole
+# steps) and keep the move if the score improves. The count of candidates
+# is fixed. One progress line per candidate.
 
 namespace eval fetsize::loop {}
 
+# Pin access of a painted candidate: from the layout itself when the access
+# concern offers it (of_layout), else from the painter's shapes.
+proc fetsize::loop::access {cell dir r} {
+    if {[llength [info commands ::fetsize::access::of_layout]]} {
+        return [::fetsize::access::of_layout $cell $dir]
+    }
+    return [::fetsize::access::of_shapes [dict get $r shapes]]
+}
+
 # Evaluate one width dict in its own run folder (over: floorplan overrides).
 # A candidate whose control pin is short of access points is rejected
-# before any simulation.
+# before any simulation; a ring that is not strictly monotonic after it.
+# Returns {widths area access short figs score why}: why lists the reasons
+# of a rejection (score Inf).
 proc fetsize::loop::evaluate {cell widths dir {over {}}} {
     upvar #0 ::${cell}::cell geom
     set r [::fetsize::extract::paint $cell $widths $dir $over]
-    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set acc [access $cell $dir $r]
     set short [::fetsize::access::short $acc [dict get $geom control] \
                    [dict get [::fetsize::tech tune] access_min]]
     set f [dict get $r shapes frame]
     set area [expr {[dict get $f width] * [dict get $f height]}]
     set e [dict create widths [dict get $r widths] area $area access $acc short $short]
     if {[llength $short]} {
-        return [dict merge $e {figs {} score Inf}]
+        return [dict merge $e [dict create figs {} score Inf why $short]]
     }
-    set figs [dict create]
-    foreach corner [::fetsize::corners 1] {
-        set nl [::fetsize::extract::rc $cell $dir $corner]
-        dict set figs $corner [::fetsize::score::corner $cell $nl $corner [dict get $geom bench] $dir]
-    }
-    return [dict merge $e [dict create figs $figs score [::fetsize::score::value $figs $area]]]
+    set figs [::fetsize::score::figures $cell $dir]
+    set why [::fetsize::score::reject $cell $figs]
+    set score [expr {[llength $why] ? "Inf" : [::fetsize::score::value $cell $figs $area]}]
+    return [dict merge $e [dict create figs $figs score $score why $why]]
 }
 
-# The next candidate: one width moved by the step of this iteration, in a
-# seeded direction, clamped to the cell's range and the grid.
+# An integer key (a finger count): both ends of its range are integers.
+proc fetsize::loop::integer {range} {
+    expr {[string is integer -strict [lindex $range 0]] && [string is integer -strict [lindex $range 1]]}
+}
+
+# The next candidate: one key moved by the step of this iteration (an
+# integer key by int_step), in a seeded direction, clamped to the cell's
+# range and, for widths, the grid.
 proc fetsize::loop::propose {best ranges step seen} {
     set keys [lsort [dict keys $ranges]]
     for {set try 0} {$try < 2 * [llength $keys]} {incr try} {
         set k [lindex $keys [expr {int(rand() * [llength $keys])}]]
         set dir [expr {rand() < 0.5 ? -1 : 1}]
         lassign [dict get $ranges $k] lo hi
+        set int [integer [dict get $ranges $k]]
         foreach d [list $dir [expr {-$dir}]] {
-            set w [expr {[dict get $best $k] + $d * $step}]
-            set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
+            if {$int} {
+                set w [expr {[dict get $best $k] + $d * [dict get [::fetsize::tech tune] int_step]}]
+                set w [expr {min($hi, max($lo, $w))}]
+            } else {
+                set w [expr {[dict get $best $k] + $d * $step}]
+                set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
+            }
             set cand [dict replace $best $k $w]
             if {$cand ni $seen} { return $cand }
         }
@@ -46,8 +69,16 @@ proc fetsize::loop::propose {best ranges step seen} {
     return ""
 }
 
+# One progress line per candidate.
+proc fetsize::loop::progress {cell n iterations e kept} {
+    set sc [dict get $e score]
+    puts "tune $cell: candidate $n/$iterations [dict get $e widths]: score [expr {$sc eq "Inf" ? "-" : [format %.2f $sc]}], $kept"
+    flush stdout
+}
+
 # Run the loop. Returns {best ... rows {...}} and writes nothing to the
-# sources (see writeback).
+# sources (see writeback). Each row has kept (start, yes, no, rejected) and
+# why.
 proc fetsize::loop::run {cell iterations seed {start {}}} {
     ::fetsize::extract::load_cell $cell
     upvar #0 ::${cell}::cell geom
@@ -60,7 +91,9 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
     if {[llength [dict get $e short]]} {
         ::fetsize::fail 0901 "$cell: start point rejected: [join [dict get $e short] {; }]"
     }
-    set rows [list [dict merge $e {n 0 kept start}]]
+    set why [expr {[llength [dict get $e why]] ? "start, [join [dict get $e why] {; }]" : "start"}]
+    set rows [list [dict merge $e [dict create n 0 kept start why $why]]]
+    progress $cell 0 $iterations $e $why
     set score [dict get $e score]
     for {set i 1} {$i <= $iterations} {incr i} {
         set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
@@ -68,15 +101,20 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
         if {$cand eq ""} continue   ;# every move of this step was tried: next step
         lappend seen $cand
         set e [evaluate $cell $cand [::fetsize::run_dir $cell tune/$i]]
-        set kept no
-        if {[llength [dict get $e short]]} {
+        if {[llength [dict get $e why]]} {
             set kept rejected
+            set why [join [dict get $e why] {; }]
         } elseif {[dict get $e score] < $score} {
             set kept yes
+            set why "lower score than the best so far"
             set best $cand
             set score [dict get $e score]
+        } else {
+            set kept no
+            set why "score not lower than the best"
         }
-        lappend rows [dict merge $e [dict create n $i kept $kept]]
+        lappend rows [dict merge $e [dict create n $i kept $kept why $why]]
+        progress $cell $i $iterations $e "$kept: $why"
     }
     return [dict create best $best score $score rows $rows seed $seed iterations $iterations]
 }
@@ -115,39 +153,99 @@ proc fetsize::loop::cdl_widths {cell text widths} {
     return [join $lines \n]
 }
 
+# The tuning report <cell>.tune.md: how candidates were judged, then every
+# candidate's figures at each corner, its access, score and verdict.
 proc fetsize::loop::report {cell result} {
-    set corners [::fetsize::corners 1]
+    upvar #0 ::${cell}::cell geom
+    set t [::fetsize::tech tune]
+    set ring [expr {[::fetsize::score::kind [dict get $geom bench]] eq "ring"}]
     set s "# $cell: width tuning\n\n"
     append s "Made by `make tune CELL=$cell`: [dict get $result iterations] iterations after the start "
     append s "point ([expr {[llength [dict get $result rows]] - 1}] candidates evaluated; an iteration whose "
     append s "every move was already tried evaluates none), seed [dict get $result seed]. Each candidate is "
     append s "painted, extracted with R and C "
     append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
-    append s "the cell between two copies of itself (FO1, [expr {[dict get [::fetsize::tech tune] wire_cap] * 1e15}] fF "
-    append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
-    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
-    append s "delay x energy, times area. A candidate whose control pin has fewer than "
-    append s "[dict get [::fetsize::tech tune] access_min] access points is rejected.\n\n"
+    append s [expr {$ring ? [ring_text $cell] : [chain_text]}]
+    append s " A candidate whose control pin has fewer than "
+    append s "[dict get $t access_min] access points is rejected.\n\n"
+    set corners [::fetsize::corners 1]
+    set pins [dict get $geom control]
+    set cols [expr {$ring ? {P0/P15 (ps)} : {tr/tf (ps)}}]
+    set more [expr {$ring ? {LSB (ps) | worst DNL (LSB) | margin (LSB) | E (fJ)} : {E (fJ)}}]
     set hdr "| # | widths (um) |"
-    foreach c $corners { append hdr " $c tr/tf (ps) | E (fJ) |" }
-    append hdr " area (um2) | access A/EN (worst) | score | kept |"
-    append s "$hdr\n|[string repeat { --- |} [expr {6 + 2 * [llength $corners]}]]\n"
+    foreach c $corners { append hdr " $c $cols | $more |" }
+    append hdr " area (um2) | access [join $pins /] (worst) | score | kept |"
+    set n [llength [regexp -all -inline {\|} $hdr]]
+    append s "$hdr\n|[string repeat { --- |} [expr {$n - 1}]]\n"
     foreach r [dict get $result rows] {
         set line "| [dict get $r n] | [dict get $r widths] |"
         foreach c $corners {
-            if {![dict exists $r figs $c]} { append line " - | - |"; continue }
-            set f [dict get $r figs $c]
-            append line [format " %.1f / %.1f | %.2f |" [expr {[dict get $f tr] * 1e12}] \
-                             [expr {[dict get $f tf] * 1e12}] [expr {[dict get $f e] * 1e15}]]
+            append line [expr {$ring ? [ring_cells $r $c] : [chain_cells $r $c]}]
         }
-        set acc [lmap p {A EN} {dict get $r access $p min}]
-        set sc [dict get $r score]
+        set acc [lmap p $pins {dict get $r access $p min}]
         append line [format " %.2f | %s | %s | %s |" [dict get $r area] [join $acc /] \
-                         [expr {$sc eq "Inf" ? "-" : [format %.1f $sc]}] [dict get $r kept]]
+                         [score_text $ring [dict get $r score]] [kept_text $r]]
         append s "$line\n"
     }
-    append s "\nChosen: [dict get $result best] (score [format %.1f [dict get $result score]]).\n"
+    append s "\nChosen: [dict get $result best] (score [score_text $ring [dict get $result score]]).\n"
     return $s
+}
+
+proc fetsize::loop::score_text {ring sc} {
+    expr {$sc eq "Inf" ? "-" : [format [expr {$ring ? "%.3f" : "%.1f"}] $sc]}
+}
+
+proc fetsize::loop::kept_text {r} {
+    set k [dict get $r kept]
+    if {![dict exists $r why] || $k eq "start" && [dict get $r why] eq "start"} { return $k }
+    if {$k eq "start"} { return [dict get $r why] }
+    return "$k: [dict get $r why]"
+}
+
+proc fetsize::loop::chain_text {} {
+    set t [::fetsize::tech tune]
+    set s "the cell between two copies of itself (FO1, [expr {[dict get $t wire_cap] * 1e15}] fF "
+    append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
+    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
+    append s "delay x energy, times area."
+    return $s
+}
+
+proc fetsize::loop::ring_text {cell} {
+    set c [::fetsize::codes::settings $cell]
+    set w [dict get [::fetsize::tech tune] ring]
+    set n [expr {1 << [llength [dict get $c bits]]}]
+    set s "the code-to-period ring (tcl/codes.tcl): [dict get $c start] and [dict get $c stages] stages "
+    append s "of the cell, every stage at the same code, [expr {[dict get $c wire_cap] * 1e15}] fF on each "
+    append s "ring node; one session runs all $n codes ([expr {[dict get $c tstep] * 1e12}] ps step; "
+    append s "[dict get $c measure] whole periods measured after [dict get $c settle]). P0/P[expr {$n - 1}]: "
+    append s "the period at codes 0 and [expr {$n - 1}]; LSB = (P0 - P[expr {$n - 1}]) / [expr {$n - 1}]; "
+    append s "DNL of a step = step / LSB - 1, worst |DNL| over the steps; margin = smallest step / LSB; "
+    append s "E: energy per transition of a trim stage (supply charge x VDD over the measured periods / "
+    append s "transitions, mean over codes). A ring not strictly monotonic at a corner is rejected. "
+    append s "Score (lower is better): [dict get $w w_dnl] x worst-corner |DNL| + [dict get $w w_lsb] x "
+    append s "|ln(LSB at [dict get $w lsb_corner] / [::fetsize::score::lsb_target $cell] ps)| + "
+    append s "[dict get $w w_energy] x mean over corners of ln(E / 1 fJ) + [dict get $w w_area] x ln(area / 1 um2)."
+    return $s
+}
+
+proc fetsize::loop::chain_cells {r c} {
+    if {![dict exists $r figs $c]} { return " - | - |" }
+    set f [dict get $r figs $c]
+    format " %.1f / %.1f | %.2f |" [expr {[dict get $f tr] * 1e12}] \
+        [expr {[dict get $f tf] * 1e12}] [expr {[dict get $f e] * 1e15}]
+}
+
+proc fetsize::loop::ring_cells {r c} {
+    if {![dict exists $r figs $c]} { return " - | - | - | - | - |" }
+    set f [dict get $r figs $c]
+    set p [dict get $f periods]
+    set d [dict get $f worst_dnl]
+    set m [dict get $f margin]
+    format " %.1f / %.1f | %.2f | %s | %s | %.2f |" [expr {[lindex $p 0] * 1e12}] \
+        [expr {[lindex $p end] * 1e12}] [expr {[dict get $f lsb] * 1e12}] \
+        [expr {$d eq "Inf" ? "-" : [format %.3f $d]}] [expr {$m in {Inf -Inf} ? $m : [format %.3f $m]}] \
+        [expr {[dict get $f e] * 1e15}]
 }
 
 proc fetsize::cmd::tune {args} {

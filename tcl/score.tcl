@@ -1,7 +1,12 @@
-# Scoring one candidate: the cell in a three-stage chain (a copy of itself
-# drives it, it drives a copy of itself), on the R+C netlist of each corner,
-# one ngspice session per corner. Delay is the middle stage's input-to-output
-# 50 % delay, each edge; energy is its own supply's energy per transition.
+# Scoring one candidate, on the R+C netlist of each corner, one ngspice
+# session per corner (the corners at once), with the bench its cell's
+# `bench` entry names:
+#   chain (default): the cell in a three-stage chain (a copy of itself
+#     drives it, it drives a copy of itself). Delay is the middle stage's
+#     input-to-output 50 % delay, each edge; energy is its own supply's
+#     energy per transition.
+#   ring: the code-to-period ring of tcl/codes.tcl (trim cells).
+# The formulas of the score are in tech/tune.tcl.
 
 namespace eval fetsize::score {}
 
@@ -57,16 +62,53 @@ proc fetsize::score::chain {cell netlist corner bench} {
     return [list $ckt $ctl]
 }
 
-# Figures of one corner: tr tf (s), e (J per transition).
-proc fetsize::score::corner {cell netlist corner bench dir} {
-    lassign [chain $cell $netlist $corner $bench] ckt ctl
-    return [::fetsize::spice::run $dir $corner $ckt $ctl score_$corner]
+# Figures of a candidate painted in dir: {corner figures} by its bench.
+# chain: tr tf (s), e (J per transition); ring: see codes::figures.
+proc fetsize::score::figures {cell dir} {
+    upvar #0 ::${cell}::cell geom
+    set bench [dict get $geom bench]
+    set corners [::fetsize::corners 1]
+    switch -- [kind $bench] {
+        chain {
+            set jobs {}
+            foreach corner $corners {
+                set nl [::fetsize::extract::rc $cell $dir $corner]
+                lassign [chain $cell $nl $corner $bench] ckt ctl
+                lappend jobs [list $dir $corner $ckt $ctl score_$corner]
+            }
+            set figs [dict create]
+            foreach corner $corners r [::fetsize::spice::parallel $jobs] { dict set figs $corner $r }
+            return $figs
+        }
+        ring { return [::fetsize::codes::bench $cell -dir $dir -run [file join $dir ring]] }
+        default { ::fetsize::fail 0703 "$cell: unknown bench kind '[kind $bench]' (chain, ring)" }
+    }
+}
+
+# Why a simulated candidate is rejected (empty: it is not): a ring that is
+# not strictly monotonic at a phase-1 corner (spec codes.monotonic).
+proc fetsize::score::reject {cell figs} {
+    upvar #0 ::${cell}::cell geom
+    if {[kind [dict get $geom bench]] ne "ring"} { return {} }
+    set out {}
+    dict for {corner f} $figs {
+        set bad [::fetsize::codes::monotonic_fails [dict get $f periods]]
+        if {[llength $bad]} { lappend out "not strictly monotonic at $corner ([lindex $bad 0])" }
+    }
+    return $out
 }
 
 # The score of a candidate from its per-corner figures and area (lower is
-# better): geometric mean over corners of mean delay (ps) x energy (fJ),
+# better), by its bench kind.
+proc fetsize::score::value {cell figs area} {
+    upvar #0 ::${cell}::cell geom
+    if {[kind [dict get $geom bench]] eq "ring"} { return [ring_value $cell $figs $area] }
+    return [chain_value $figs $area]
+}
+
+# chain: geometric mean over corners of mean delay (ps) x energy (fJ),
 # times area (um2) to the configured power.
-proc fetsize::score::value {figs area} {
+proc fetsize::score::chain_value {figs area} {
     set k [dict get [::fetsize::tech tune] area_exp]
     set lp 0.0
     dict for {c f} $figs {
@@ -74,4 +116,37 @@ proc fetsize::score::value {figs area} {
         set lp [expr {$lp + log($d * [dict get $f e] * 1e15)}]
     }
     return [expr {exp($lp / [dict size $figs]) * pow($area, $k)}]
+}
+
+# The LSB a trim cell aims at (ps), as its file states it: `lsb_target_ps`
+# in its bench entry (or its cell dict).
+proc fetsize::score::lsb_target {cell} {
+    upvar #0 ::${cell}::cell geom
+    foreach d [list [dict get $geom bench] $geom] {
+        if {[dict exists $d lsb_target_ps]} { return [dict get $d lsb_target_ps] }
+    }
+    ::fetsize::fail 0704 "$cell: its ring bench states no lsb_target_ps"
+}
+
+# ring: the delay step first, then energy and area (tech/tune.tcl `ring`):
+#   w_dnl * worst-corner |DNL| + w_lsb * |ln(LSB / lsb_target)|
+#   + w_energy * mean over corners of ln(E / 1 fJ) + w_area * ln(area / 1 um2)
+# with the LSB at lsb_corner.
+proc fetsize::score::ring_value {cell figs area} {
+    set w [dict get [::fetsize::tech tune] ring]
+    set dnl [tcl::mathfunc::max {*}[lmap {c f} $figs { dict get $f worst_dnl }]]
+    set lsb [expr {[dict get $figs [dict get $w lsb_corner] lsb] * 1e12}]
+    if {$lsb <= 0 || $dnl eq "Inf"} { return Inf }
+    set le 0.0
+    dict for {c f} $figs { set le [expr {$le + log([dict get $f e] * 1e15)}] }
+    set le [expr {$le / [dict size $figs]}]
+    return [expr {[dict get $w w_dnl] * $dnl
+                  + [dict get $w w_lsb] * abs(log($lsb / [lsb_target $cell]))
+                  + [dict get $w w_energy] * $le + [dict get $w w_area] * log($area)}]
+}
+
+# The kind of a cell's bench entry: chain (the FO1 chain above, the
+# default) or ring (the code-to-period ring of tcl/codes.tcl).
+proc fetsize::score::kind {bench} {
+    expr {[dict exists $bench kind] ? [dict get $bench kind] : "chain"}
 }

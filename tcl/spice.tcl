@@ -21,6 +21,19 @@ proc fetsize::spice::corner {corner key} {
 # Write the deck and run it. circuit: cards after the models (includes,
 # sources, instances); control: lines inside .control. Returns the FSR dict.
 proc fetsize::spice::run {dir corner circuit control {name bench}} {
+    return [finish [start $dir $corner $circuit $control $name]]
+}
+
+# Several sessions at once (one per corner, say), each on its own core:
+# jobs is a list of {dir corner circuit control name}; returns the FSR dicts
+# in the same order. The caller keeps to two at a time (RULES: heavy jobs).
+proc fetsize::spice::parallel {jobs} {
+    set hs [lmap j $jobs { start {*}$j }]
+    return [lmap h $hs { finish $h }]
+}
+
+# Write the deck and start ngspice on it; returns a handle for finish.
+proc fetsize::spice::start {dir corner circuit control {name bench}} {
     file mkdir $dir
     ::fetsize::write_file [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -29,13 +42,20 @@ proc fetsize::spice::run {dir corner circuit control {name bench}} {
     set deck "* fetsize $name, corner $corner\n[models $corner]\n"
     append deck ".temp $temp\n.param vdd=$vdd\n.options savecurrents=0\n"
     append deck "$circuit\n.control\nset num_threads=1\n$control\necho FSR-END\nquit\n.endc\n.end\n"
-    set sp [file join $dir $name.sp]
-    set lg [file join $dir $name.log]
-    ::fetsize::write_file $sp $deck
+    ::fetsize::write_file [file join $dir $name.sp] $deck
     set cwd [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp >$name.log 2>@1} msg]
+    # the output goes to the log, so the pipe stays empty and close waits
+    set ch [open |[list ngspice -b $name.sp >& $name.log] w]
     cd $cwd
+    return [dict create ch $ch dir $dir corner $corner name $name]
+}
+
+# Wait for a session and collect its `echo FSR <name> <value>` lines.
+proc fetsize::spice::finish {h} {
+    dict with h {}
+    catch {close $ch}
+    set lg [file join $dir $name.log]
     set out [::fetsize::read_file $lg]
     if {![string match "*FSR-END*" $out]} {
         ::fetsize::fail 0301 "ngspice $name at $corner did not finish (see $lg): [lrange [split [string trim $out] \n] end-4 end]"

@@ -13,3 +13,15 @@ dict set tune period     4e-9      ;# s, one rise and one fall
 dict set tune tstep      2e-12     ;# s, bounded step for delay measures
 # score = geometric mean over corners of (delay x energy), times area^k
 dict set tune area_exp   1.0
+# Trim cells (bench kind ring, tcl/codes.tcl): a candidate that is not
+# strictly monotonic at a phase-1 corner is rejected; the rest rank by the
+# delay step first, then energy per transition and area (lower is better):
+#   score = w_dnl * worst-corner |DNL| (LSB)
+#         + w_lsb * |ln(LSB at lsb_corner / lsb_target_ps)|
+#         + w_energy * mean over corners of ln(E per transition / 1 fJ)
+#         + w_area * ln(area / 1 um2)
+# lsb_target_ps is the trim cell's own (16 fine codes cover one coarse step
+# of the DCO). With these weights 0.1 LSB of DNL or a 10 % LSB error weighs
+# as much as a 2.7x change in energy or area: the step decides first.
+dict set tune ring {w_dnl 10.0 w_lsb 10.0 w_energy 1.0 w_area 1.0 lsb_corner tt_025C_1v80}
+dict set tune int_step   1         ;# a move of an integer key (finger count)

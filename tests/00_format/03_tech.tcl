@@ -1,6 +1,7 @@
 # The project's tech data (tech/*.tcl) against the sign-off spec: template,
 # devices, corners with their RC pairs, met1/li1 tracks, the pin-access
-# limit. A copy with any one value nudged must be caught.
+# limit, the trim cells' ring bench and code gate (spec `codes`). A copy
+# with any one value nudged must be caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 set t [fetsize::tech]
 
@@ -15,6 +16,11 @@ proc pairs {} {
         {template tap_cell}    {kit tap_cell}
         {rules grid}           {kit manufacturing_grid}
         {tune access_min}      {pin_access min_points_control_pin}
+        {codes start}          {codes trim_bench start}
+        {codes stages}         {codes trim_bench stages}
+        {codes same_code}      {codes trim_bench same_code}
+        {codes monotonic}      {codes monotonic}
+        {codes dnl_lsb_max}    {codes dnl_lsb_max}
     }
     foreach d {nfet pfet} {
         foreach k {model l w_min} { lappend p [list devices $d $k] [list devices $d $k] }
@@ -40,6 +46,8 @@ proc mismatches {t} {
         set y [spec {*}$b]
         if {[string is double -strict $x] && [string is double -strict $y]} {
             if {$x != $y} { lappend bad "$a = $x, spec $y" }
+        } elseif {[string is boolean -strict $x] && [string is boolean -strict $y]} {
+            if {!$x != !$y} { lappend bad "$a = $x, spec $y" }
         } elseif {$x ne $y} { lappend bad "$a = $x, spec $y" }
     }
     if {[lsort [dict keys [dict get $t corners]]] ne [lsort [dict keys [spec corners]]]} {
@@ -61,6 +69,11 @@ foreach {path v} {
     {template cell_height} 5.445
     {template tracks met1 y_pitch} 0.345
     {tune access_min} 1
+    {codes start} fe_dcdlnand_1
+    {codes stages} 6
+    {codes same_code} false
+    {codes monotonic} weak
+    {codes dnl_lsb_max} 0.505
 } {
     set bad [mismatches [dict set t {*}$path $v]]
     check {[llength $bad] == 1} "caught: $path nudged to $v"

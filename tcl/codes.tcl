@@ -1,0 +1,269 @@
+# Code-to-period bench of a trim cell: a ring of the start gate (its enable
+# pins step to their `hold` level after the start edge; its A from the last
+# stage) and N trim stages, every stage at the same code, each cell from its
+# R+C extracted netlist at the corner. One ngspice session per corner runs
+# every code: the code sources are altered between transients, one `tran`
+# each with a bounded step; the period is read over whole cycles after the
+# ring has settled, and the trim stages' supply charge over the same cycles
+# gives the energy per transition of a stage. Settings: tech/codes.tcl
+# under the cell's `bench` entry.
+#
+# Figures per corner: the period of each code, LSB = (P0 - Plast) / (n - 1),
+# the DNL of each step in LSB (step / LSB - 1), the monotonic margin
+# (smallest step / LSB) and the energy per transition (mean over codes).
+
+namespace eval fetsize::codes {}
+
+proc fetsize::codes::data {args} { dict get [::fetsize::tech codes] {*}$args }
+
+# The ring settings of a cell: tech/codes.tcl under its own `bench` entry.
+proc fetsize::codes::settings {cell} {
+    ::fetsize::extract::load_cell $cell
+    set b [dict get [set ::${cell}::cell] bench]
+    if {[::fetsize::score::kind $b] ne "ring"} {
+        ::fetsize::fail 0480 "$cell: its bench is [::fetsize::score::kind $b], not a ring"
+    }
+    set s [dict merge [::fetsize::tech codes] $b]
+    if {![string is true -strict [dict get $s same_code]]} {
+        ::fetsize::fail 0481 "$cell: the ring bench drives every stage from the same code (same_code true)"
+    }
+    if {[dict get $s stages] % 2} {
+        ::fetsize::fail 0481 "$cell: [dict get $s stages] inverting stages and the start gate make an even ring, which does not oscillate"
+    }
+    if {[dict get $s monotonic] ne "strict"} {
+        ::fetsize::fail 0481 "$cell: monotonic '[dict get $s monotonic]' is not known (strict)"
+    }
+    return $s
+}
+
+# ---- figures and the gate, on a list of periods (any unit) -----------------
+
+# Steps P(k) - P(k+1): positive while the period falls as the code grows.
+proc fetsize::codes::steps {periods} {
+    set out {}
+    foreach a [lrange $periods 0 end-1] b [lrange $periods 1 end] { lappend out [expr {$a - $b}] }
+    return $out
+}
+
+proc fetsize::codes::lsb {periods} {
+    expr {([lindex $periods 0] - [lindex $periods end]) / double([llength $periods] - 1)}
+}
+
+# DNL of each step in LSB; empty when the LSB is not positive.
+proc fetsize::codes::dnl {periods} {
+    set q [lsb $periods]
+    if {$q <= 0} { return {} }
+    return [lmap s [steps $periods] { expr {$s / $q - 1} }]
+}
+
+proc fetsize::codes::worst_dnl {periods} {
+    set d [dnl $periods]
+    if {![llength $d]} { return Inf }
+    return [tcl::mathfunc::max {*}[lmap x $d { expr {abs($x)} }]]
+}
+
+# Smallest step in LSB (> 0 when strictly monotonic).
+proc fetsize::codes::margin {periods} {
+    set q [lsb $periods]
+    set m [tcl::mathfunc::min {*}[steps $periods]]
+    if {$q <= 0} { return [expr {$m > 0 ? "Inf" : "-Inf"}] }
+    return [expr {$m / $q}]
+}
+
+# The steps that break strict monotonicity (each must be > 0), as sentences.
+proc fetsize::codes::monotonic_fails {periods} {
+    set out {}
+    set k 0
+    foreach s [steps $periods] {
+        if {!($s > 0)} { lappend out "code $k -> [expr {$k + 1}]: step $s is not > 0 (not strictly monotonic)" }
+        incr k
+    }
+    return $out
+}
+
+# The steps whose |DNL| exceeds the limit.
+proc fetsize::codes::dnl_fails {periods limit} {
+    set d [dnl $periods]
+    if {![llength $d]} { return [list "LSB [lsb $periods] is not positive"] }
+    set out {}
+    set k 0
+    foreach x $d {
+        if {abs($x) > $limit} { lappend out "code $k -> [expr {$k + 1}]: DNL $x LSB exceeds $limit" }
+        incr k
+    }
+    return $out
+}
+
+# The gate: strictly monotonic and every |DNL| within dnl_lsb_max.
+proc fetsize::codes::gate {periods {limit ""}} {
+    if {$limit eq ""} { set limit [data dnl_lsb_max] }
+    return [concat [monotonic_fails $periods] [dnl_fails $periods $limit]]
+}
+
+# ---- the ring -------------------------------------------------------------
+
+# Circuit cards: nets {cell path start path}; bits: the code pins, bit 0
+# first (bit i drives pin [lindex bits i] of every stage).
+proc fetsize::codes::circuit {cell nets s vdd bits} {
+    set start [dict get $s start]
+    ::fetsize::extract::load_cell $start
+    set sb [dict get [set ::${start}::cell] bench]
+    set n [dict get $s stages]
+    set t0 [dict get $s t_start]
+    set t1 [expr {$t0 + [dict get $s edge]}]
+    set ckt [list ".options noinit" ".include [dict get $nets $cell]"]
+    if {[dict get $nets start] ne [dict get $nets $cell]} { lappend ckt ".include [dict get $nets start]" }
+    lappend ckt "VDD vdd 0 $vdd" "VTRIM vtrim 0 $vdd"
+    # the start edge: each held pin of the start gate steps to its level
+    set map [dict create [dict get $sb in] r$n [dict get $sb out] r0]
+    dict for {p v} [dict get $sb hold] {
+        set a [expr {$v ? 0 : $vdd}]
+        set b [expr {$v ? $vdd : 0}]
+        lappend ckt "VS_$p s_$p 0 PWL(0 $a $t0 $a $t1 $b)"
+        dict set map $p s_$p
+    }
+    lappend ckt [::fetsize::score::inst XS $start [::fetsize::score::pins [dict get $nets start] $start] $map vdd]
+    set i 0
+    foreach pin $bits { lappend ckt "VB$i b$i 0 0"; incr i }
+    set order [::fetsize::score::pins [dict get $nets $cell] $cell]
+    for {set k 1} {$k <= $n} {incr k} {
+        set map [dict create [dict get $s in] r[expr {$k - 1}] [dict get $s out] r$k]
+        set i 0
+        foreach pin $bits { dict set map $pin b$i; incr i }
+        lappend ckt [::fetsize::score::inst X$k $cell $order $map vtrim]
+    }
+    for {set k 0} {$k <= $n} {incr k} { lappend ckt "CW$k r$k 0 [dict get $s wire_cap]" }
+    return [join $ckt \n]
+}
+
+# Control lines: every code (or the codes listed), one transient each;
+# FSR p<k> (s) e<k> (J). The first code listed must be the slowest.
+proc fetsize::codes::control {s vdd nbits {codes ""}} {
+    if {$codes eq ""} { for {set k 0} {$k < (1 << $nbits)} {incr k} { lappend codes $k } }
+    set n [dict get $s stages]
+    set S [dict get $s settle]
+    set M [dict get $s measure]
+    set h [expr {$vdd / 2.0}]
+    set dt [dict get $s tstep]
+    set L [list "save r0 vtrim#branch"]
+    foreach k $codes {
+        for {set i 0} {$i < $nbits} {incr i} {
+            lappend L "alter vb$i dc = [expr {($k >> $i) & 1 ? $vdd : 0}]"
+        }
+        set first [expr {$k == [lindex $codes 0]}]
+        set stop [expr {$first ? [dict get $s tstop0] : "\$tst"}]
+        lappend L "tran $dt $stop 0 $dt" \
+            "meas tran ta$k when v(r0)=$h rise=[expr {$S + 1}]" \
+            "meas tran tb$k when v(r0)=$h rise=[expr {$S + $M + 1}]" \
+            "meas tran q$k integ i(vtrim) from=\$&ta$k to=\$&tb$k" \
+            "let p$k = (tb$k - ta$k) / $M" \
+            "let e$k = -q$k * $vdd / (2 * $M * $n)"
+        if {$first} {
+            # a shell variable outlives `destroy all`
+            lappend L "let tst = [dict get $s t_start] + [expr {$S + $M + 1}] * p$k * [dict get $s tstop_margin]" \
+                "set tst = \$&tst"
+        }
+        lappend L "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "destroy all"
+    }
+    return [join $L \n]
+}
+
+# The figures of one corner from its FSR dict.
+proc fetsize::codes::figures {res nbits s} {
+    set p {}
+    set e {}
+    for {set k 0} {$k < (1 << $nbits)} {incr k} {
+        foreach q {p e} {
+            if {![dict exists $res $q$k]} {
+                ::fetsize::fail 0482 "ring bench: code $k not measured (no [expr {[dict get $s settle] + [dict get $s measure]}] whole periods within the transient, or no oscillation): see the log"
+            }
+        }
+        lappend p [dict get $res p$k]
+        lappend e [dict get $res e$k]
+    }
+    return [dict create periods $p energies $e lsb [lsb $p] dnl [dnl $p] \
+                worst_dnl [worst_dnl $p] margin [margin $p] \
+                e [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$e]] / [llength $e]}] \
+                monotonic [expr {![llength [monotonic_fails $p]]}]]
+}
+
+# The ring at several corners, each corner's session started at once (one
+# core each): nets {corner {cell path start path}}. Returns {corner figures}
+# with each corner's wall seconds. Netlists are taken as given: `bench`
+# checks them first.
+proc fetsize::codes::sessions {cell nets s dir} {
+    set bits [dict get $s bits]
+    set jobs {}
+    foreach {corner nl} $nets {
+        set vdd [::fetsize::spice::corner $corner vdd]
+        lappend jobs [list [file join $dir $corner] $corner [circuit $cell $nl $s $vdd $bits] \
+                          [control $s $vdd [llength $bits]] ring_$corner]
+    }
+    set t0 [clock seconds]
+    set hs [lmap j $jobs { ::fetsize::spice::start {*}$j }]
+    set out [dict create]
+    foreach h $hs {corner nl} $nets {
+        set f [figures [::fetsize::spice::finish $h] [llength $bits] $s]
+        set log [file join [dict get $h dir] ring_$corner.log]
+        dict set f seconds [expr {[file mtime $log] - $t0}]
+        dict set out $corner $f
+    }
+    return $out
+}
+
+# The start gate's R+C netlist of a corner, from its own build.
+proc fetsize::codes::start_netlist {start corner} {
+    set path [::fetsize::char::netlist $start $corner]
+    return [::fetsize::netlist::verify $start $path [::fetsize::build_dir $start]]
+}
+
+# The code-to-period bench of a cell at the phase-1 corners.
+#   -dir      the folder of the cell's layout (<cell>.mag; default build/<cell>)
+#   -netlists {corner path}: netlists offered in place of the dir's R+C ones
+#   -bits     the code pins, bit 0 first (default the settings'; a fault
+#             case drives them in another order)
+#   -run      the run folder (default build/<cell>/run/codes)
+# Every netlist is compared with its layout first (FE-0472 refuses one that
+# is not the R+C extraction). Returns {corner figures}.
+proc fetsize::codes::bench {cell args} {
+    set o [::fetsize::parse_args codes::bench {-dir "" -netlists {} -bits "" -run "" -corners ""} $args]
+    set s [settings $cell]
+    dict with o {}
+    if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
+    if {$bits ne ""} {
+        if {[lsort $bits] ne [lsort [dict get $s bits]]} {
+            ::fetsize::fail 0483 "$cell: -bits '$bits' is not an order of [dict get $s bits]"
+        }
+        dict set s bits $bits
+    }
+    if {$run eq ""} { set run [::fetsize::run_dir $cell codes] }
+    if {$corners eq ""} { set corners [::fetsize::corners 1] }
+    set nets {}
+    foreach corner $corners {
+        if {[dict exists $netlists $corner]} {
+            set nl [dict get $netlists $corner]
+        } else {
+            set nl [file join $dir $cell.$corner.rc.spice]
+            if {![file exists $nl] || [file mtime $nl] < [file mtime [file join $dir $cell.mag]]} {
+                set nl [::fetsize::extract::rc $cell $dir $corner]
+            }
+        }
+        ::fetsize::netlist::verify $cell $nl $dir
+        lappend nets $corner [dict create $cell $nl start [start_netlist [dict get $s start] $corner]]
+    }
+    return [sessions $cell $nets $s $run]
+}
+
+# One line per corner for logs and tests: P0, Plast, LSB (ps), worst |DNL|,
+# margin, energy (fJ), seconds.
+proc fetsize::codes::summary {figs} {
+    set out {}
+    dict for {corner f} $figs {
+        set p [dict get $f periods]
+        lappend out [format "%s: P0 %.1f ps, P%d %.1f ps, LSB %.2f ps, worst |DNL| %.3f, margin %.3f, E %.2f fJ (%s s)" \
+            $corner [expr {[lindex $p 0] * 1e12}] [expr {[llength $p] - 1}] [expr {[lindex $p end] * 1e12}] \
+            [expr {[dict get $f lsb] * 1e12}] [dict get $f worst_dnl] [dict get $f margin] \
+            [expr {[dict get $f e] * 1e15}] [dict get $f seconds]]
+    }
+    return $out
+}

@@ -1,0 +1,30 @@
+# The code-to-period bench of trim cells (tcl/codes.tcl): a ring of the
+# start gate and `stages` trim stages, every stage at the same code, on the
+# R+C extracted netlists of a corner; one ngspice session per corner runs
+# every code (the code sources altered between transients). start, stages,
+# same_code, monotonic and dnl_lsb_max are spec.yaml `codes` values
+# (tests/00_format/03_tech.tcl compares them). A cell's `bench` entry
+# (kind ring) may name its own bits, in and out.
+set codes [dict create]
+dict set codes start       fe_dcoen_1  ;# its `bench` hold pins (EN) take the start edge
+dict set codes stages      4           ;# trim stages: with the inverting start gate, 5 inversions
+dict set codes same_code   true        ;# every stage's Ti from the same code source
+dict set codes monotonic   strict      ;# every step P(k) - P(k+1) > 0
+dict set codes dnl_lsb_max 0.5         ;# |step / LSB - 1| of every step at most this
+dict set codes bits        {T0 T1 T2 T3}  ;# code pins, bit 0 (LSB) first
+dict set codes in          A           ;# ring input and output of a trim stage
+dict set codes out         Y
+dict set codes wire_cap    2e-15       ;# F on every ring node (as the FO1 bench)
+dict set codes t_start     0.1e-9      ;# s, the start edge on the start gate
+dict set codes edge        20e-12      ;# s, its 0-100 % ramp
+# Transients: a bounded step. On a stand-in ring, steps between codes at
+# 5 ps agreed with 1 ps within 0.01 ps (10 ps: 0.1 ps; 20 ps: 1 ps), and the
+# ring kept its period from its first cycle (8 cycles within 0.03 ps).
+dict set codes tstep       5e-12       ;# s, maximum time step
+dict set codes settle      1           ;# whole periods skipped after the start edge
+dict set codes measure     2           ;# whole periods measured (period and supply charge)
+# The first code run (0, the slowest) runs for tstop0; every later code for
+# t_start + (settle + measure + 1) of that period, times tstop_margin (the
+# last rise measured comes about half a period earlier).
+dict set codes tstop0      6e-9        ;# s
+dict set codes tstop_margin 1.25
