@@ -81,14 +81,17 @@ proc fetsize::codes::monotonic_fails {periods} {
     return $out
 }
 
-# The steps whose |DNL| exceeds the limit.
+# The steps whose |DNL| exceeds the limit, compared as |step - LSB| >
+# limit x LSB (no division: a step exactly at the limit stays inside).
 proc fetsize::codes::dnl_fails {periods limit} {
-    set d [dnl $periods]
-    if {![llength $d]} { return [list "LSB [lsb $periods] is not positive"] }
+    set q [lsb $periods]
+    if {$q <= 0} { return [list "LSB $q is not positive"] }
     set out {}
     set k 0
-    foreach x $d {
-        if {abs($x) > $limit} { lappend out "code $k -> [expr {$k + 1}]: DNL $x LSB exceeds $limit" }
+    foreach s [steps $periods] {
+        if {abs($s - $q) > $limit * $q} {
+            lappend out "code $k -> [expr {$k + 1}]: DNL [format %.4f [expr {$s / $q - 1}]] LSB exceeds $limit"
+        }
         incr k
     }
     return $out
@@ -239,6 +242,7 @@ proc fetsize::codes::bench {cell args} {
     if {$run eq ""} { set run [::fetsize::run_dir $cell codes] }
     if {$corners eq ""} { set corners [::fetsize::corners 1] }
     set nets {}
+    ::fetsize::netlist::lvs_of $cell $dir   ;# the layout must be there
     foreach corner $corners {
         if {[dict exists $netlists $corner]} {
             set nl [dict get $netlists $corner]

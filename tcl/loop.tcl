@@ -72,7 +72,7 @@ proc fetsize::loop::propose {best ranges step seen} {
 # One progress line per candidate.
 proc fetsize::loop::progress {cell n iterations e kept} {
     set sc [dict get $e score]
-    puts "tune $cell: candidate $n/$iterations [dict get $e widths]: score [expr {$sc eq "Inf" ? "-" : [format %.2f $sc]}], $kept"
+    puts "tune $cell: candidate $n/$iterations [dict get $e widths]: score [num %.3f $sc], $kept"
     flush stdout
 }
 
@@ -192,7 +192,14 @@ proc fetsize::loop::report {cell result} {
 }
 
 proc fetsize::loop::score_text {ring sc} {
-    expr {$sc eq "Inf" ? "-" : [format [expr {$ring ? "%.3f" : "%.1f"}] $sc]}
+    num [expr {$ring ? "%.3f" : "%.1f"}] $sc
+}
+
+# A figure as text; an infinite one (no LSB, a rejected score) as "-".
+# (Not through expr: it would drop the trailing zeros.)
+proc fetsize::loop::num {fmt v} {
+    if {$v in {Inf -Inf}} { return - }
+    return [format $fmt $v]
 }
 
 proc fetsize::loop::kept_text {r} {
@@ -244,8 +251,7 @@ proc fetsize::loop::ring_cells {r c} {
     set m [dict get $f margin]
     format " %.1f / %.1f | %.2f | %s | %s | %.2f |" [expr {[lindex $p 0] * 1e12}] \
         [expr {[lindex $p end] * 1e12}] [expr {[dict get $f lsb] * 1e12}] \
-        [expr {$d eq "Inf" ? "-" : [format %.3f $d]}] [expr {$m in {Inf -Inf} ? $m : [format %.3f $m]}] \
-        [expr {[dict get $f e] * 1e15}]
+        [num %.3f $d] [num %.3f $m] [expr {[dict get $f e] * 1e15}]
 }
 
 proc fetsize::cmd::tune {args} {

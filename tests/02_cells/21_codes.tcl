@@ -1,0 +1,99 @@
+# The code gate and the code-to-period ring (tcl/codes.tcl).
+# Gate, both sides, on made-up period lists (ps): strictly monotonic passes,
+# a step of exactly zero or below zero fails; a step of DNL exactly at
+# spec codes.dnl_lsb_max passes on each side, one 0.01 LSB past fails.
+# Then, for every cell whose bench is a ring, on its committed build at
+# the phase-1 corners (one session per corner, the corners at once):
+# monotonic over all codes with DNL within the spec, figures printed; the
+# planted fault (the stages' T1 driven by bit 2 and T2 by bit 1) fails the
+# monotonicity gate; the hand CDL and the LVS netlist fed to the ring bench
+# and to the characteriser are refused by the netlist comparison.
+source [file join [file dirname [info script]] .. lib.tcl]
+
+set lim [spec codes dnl_lsb_max]
+check {[fetsize::codes::data monotonic] eq [spec codes monotonic]} "the gate's monotonicity is '[spec codes monotonic]' as spec"
+
+# Periods from steps (ps): 16 codes, P15 = 100.
+proc periods {steps} {
+    set p [list [expr {100.0 + [tcl::mathop::+ {*}$steps]}]]
+    foreach s $steps { lappend p [expr {[lindex $p end] - $s}] }
+    return $p
+}
+proc flat {} { lrepeat 15 8.0 }              ;# LSB 8 ps, every step 8
+# Two steps moved apart by d LSB each way; the LSB stays 8.
+proc pair {i j d} {
+    set s [flat]
+    lset s $i [expr {8.0 * (1 + $d)}]
+    lset s $j [expr {8.0 * (1 - $d)}]
+    return [periods $s]
+}
+proc gate_verdict {want p what} {
+    set bad [fetsize::codes::gate $p $::lim]
+    if {$want eq "fail"} { caught $bad $what } else {
+        check {$bad eq ""} "$what passes"
+    }
+}
+gate_verdict pass [periods [flat]] "strictly monotonic, equal steps"
+set s [flat]; lset s 7 0.0; lset s 8 16.0
+check {[llength [fetsize::codes::monotonic_fails [periods $s]]] == 1} "caught: a step of exactly zero (code 7 -> 8) fails strict monotonicity"
+set s [flat]; lset s 7 -0.01; lset s 8 16.01
+check {[llength [fetsize::codes::monotonic_fails [periods $s]]] == 1} "caught: a step of -0.01 ps fails strict monotonicity"
+set s [flat]; lset s 7 0.01; lset s 8 15.99
+check {[fetsize::codes::monotonic_fails [periods $s]] eq ""} "a step of +0.01 ps keeps strict monotonicity"
+gate_verdict pass [pair 3 11 $lim] "DNL +$lim (code 3 -> 4) and -$lim (code 11 -> 12), at the goal,"
+gate_verdict fail [pair 3 11 [expr {$lim + 0.01}]] "DNL +[expr {$lim + 0.01}] and -[expr {$lim + 0.01}] LSB"
+set s [flat]; lset s 3 [expr {8.0 * (1 + $lim + 0.01)}]; lset s 11 [expr {8.0 * (1 - $lim + 0.01)}]
+gate_verdict fail [periods $s] "one step just past +$lim LSB, the others inside"
+set s [flat]; lset s 3 [expr {8.0 * (1 + $lim - 0.01)}]; lset s 11 [expr {8.0 * (1 - $lim - 0.01)}]
+gate_verdict fail [periods $s] "one step just past -$lim LSB, the others inside"
+set p [pair 0 14 0.25]
+check {abs([fetsize::codes::lsb $p] - 8.0) < 1e-12 && abs([fetsize::codes::margin $p] - 0.75) < 1e-12
+       && abs([fetsize::codes::worst_dnl $p] - 0.25) < 1e-12} "LSB, margin and worst |DNL| of a known list"
+
+# ---- the cells with a ring bench ----
+set rings {}
+foreach d [lsort [glob -type d [file join $root cells *]]] {
+    set c [file tail $d]
+    fetsize::extract::load_cell $c
+    if {[fetsize::score::kind [dict get [set ::${c}::cell] bench]] eq "ring"} { lappend rings $c }
+}
+puts "cells with a ring bench: [expr {[llength $rings] ? $rings : {none}}]"
+
+foreach cell $rings {
+    set dir [built $cell]
+    set bits [dict get [fetsize::codes::settings $cell] bits]
+    set t0 [clock seconds]
+    set figs [fetsize::codes::bench $cell -dir $dir -run [fetsize::run_dir $cell codes_test]]
+    puts "$cell ring bench in [expr {[clock seconds] - $t0}] s (corners at once):"
+    foreach line [fetsize::codes::summary $figs] { puts "  $line" }
+    dict for {corner f} $figs {
+        puts "  $corner periods (ps): [lmap x [dict get $f periods] {format %.2f [expr {$x * 1e12}]}]"
+        puts "  $corner DNL (LSB): [lmap x [dict get $f dnl] {format %.3f $x}]"
+        check {[llength [dict get $f periods]] == (1 << [llength $bits])} "$cell $corner: all [expr {1 << [llength $bits]}] codes measured"
+        set bad [fetsize::codes::monotonic_fails [dict get $f periods]]
+        check {$bad eq ""} "$cell $corner: strictly monotonic over every code $bad"
+        set bad [fetsize::codes::dnl_fails [dict get $f periods] $lim]
+        check {$bad eq ""} "$cell $corner: every |DNL| within $lim LSB $bad"
+    }
+
+    # planted fault: T1 driven by bit 2 and T2 by bit 1
+    set swapped [lreplace $bits 1 2 [lindex $bits 2] [lindex $bits 1]]
+    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -run [fetsize::run_dir $cell codes_fault]]
+    foreach line [fetsize::codes::summary $figs] { puts "  fault: $line" }
+    dict for {corner f} $figs {
+        caught [fetsize::codes::monotonic_fails [dict get $f periods]] \
+            "$cell $corner: trim bits 1 and 2 exchanged fail the monotonicity gate"
+    }
+
+    # pre-layout and LVS netlists refused, by the ring bench and the characteriser
+    set corner [lindex [fetsize::corners 1] 0]
+    foreach f [list [file join $root cells $cell $cell.cdl] [file join $dir $cell.lvs.spice]] {
+        must_fail {FE-0472:*not an R+C extracted netlist*} {
+            fetsize::codes::bench $cell -dir $dir -netlists [list $corner $f] -corners $corner \
+                -run [fetsize::run_dir $cell codes_refused]
+        } "$cell: [file tail $f] fed to the ring bench"
+        must_fail {FE-0443:*not an R+C extracted netlist*} {
+            fetsize::char::ports $f $cell
+        } "$cell: [file tail $f] fed to the characteriser"
+    }
+}
