@@ -16,11 +16,14 @@ proc fetsize::char::data {args} {
     return [dict get [::fetsize::tech liberty] {*}$args]
 }
 
+# The cell's logic (function, pins, arcs, sense, peers): the `info` dict of
+# its own file, cells/<name>/<name>.tcl.
 proc fetsize::char::cell {name} {
-    if {![dict exists [data cells] $name]} {
-        ::fetsize::fail 0441 "no characterisation data for '$name' in tech/liberty.tcl"
+    ::fetsize::extract::load_cell $name
+    if {![info exists ::${name}::info]} {
+        ::fetsize::fail 0441 "cells/$name/$name.tcl has no 'info' dict (function, inputs, output, arcs)"
     }
-    return [data cells $name]
+    return [set ::${name}::info]
 }
 
 # The corner's R+C netlist, extracted first when missing or older than the

@@ -1,7 +1,7 @@
 # Liberty characterisation data: what the characteriser simulates (table
 # indices, thresholds, stimulus and settling rules), the units and header
-# the writer follows (as the kit's sky130_fd_sc_hd Liberty), and each cell's
-# logic (function and arcs), which no netlist states.
+# the writer follows (as the kit's sky130_fd_sc_hd Liberty). Each cell's
+# logic (function, pins, arcs) lives in its own folder: cells/<cell>/<cell>.tcl.
 set liberty [dict create]
 
 # Table indices as sky130_fd_sc_hd__nand2_1's del_1_7_7 tables in the kit's
@@ -61,17 +61,3 @@ dict set liberty datasheet {slew 0.05 load 0.005}
 # caller); other quantities the same relative tolerance above these floors
 # (their units as the Liberty's), which only absorb round-off near zero.
 dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 other 0}
-
-# Cells: Liberty function, inputs, the output, and per arc the side inputs'
-# non-controlling values; timing sense of the arcs; the kit peers the
-# _defaults key of each device type's finger width; the kit peers the
-# datasheet sets beside the cell (spec.yaml kit_peers) with their input pin.
-dict set liberty cells fe_dcoen_1 {
-    function "!(A&EN)"
-    inputs {A EN}
-    output Y
-    arcs {A {EN 1} EN {A 1}}
-    sense negative_unate
-    widths {nfet wn pfet wp}
-    peers {sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__clkdlybuf4s50_1 A}
-}

@@ -42,6 +42,20 @@ namespace eval fe_dcoen_1 {
         bench     {in A out Y hold {EN 1}} \
         cdl_widths {sky130_fd_pr__nfet_01v8 wn sky130_fd_pr__pfet_01v8 wp} \
     ]
+    # What no netlist states: the Liberty function, the inputs and the
+    # output, per arc the side inputs' non-controlling values, the arcs'
+    # timing sense, the _defaults key of each device type's finger width,
+    # and the kit peers the datasheet sets beside the cell (spec.yaml
+    # kit_peers) with the input pin of the arc compared.
+    variable info [dict create \
+        function "!(A&EN)" \
+        inputs   {A EN} \
+        output   Y \
+        arcs     {A {EN 1} EN {A 1}} \
+        sense    negative_unate \
+        widths   {nfet wn pfet wp} \
+        peers    {sky130_fd_sc_hd__nand2_1 A sky130_fd_sc_hd__nand2_2 A sky130_fd_sc_hd__clkdlybuf4s50_1 A} \
+    ]
 }
 
 # Finger widths (um): wn for each nMOS, wp for each pMOS, both rows.
