@@ -100,3 +100,18 @@ proc lvs_of {cell dir} {
     set nl [fetsize::extract::lvs $cell $dir]
     return [fetsize::signoff::lvs $dir $nl [file join $::root cells $cell $cell.cdl] $cell]
 }
+
+# The cells present (a folder with its generating Tcl), in CI order: the
+# central cells as spec.yaml's release_1 lists them, then every other cell.
+proc cells {} {
+    set all [lmap d [glob -nocomplain -type d -directory [file join $::root cells] *] {
+        set c [file tail $d]
+        if {![file exists [file join $d $c.tcl]]} continue
+        set c
+    }]
+    set first [lmap c [spec cells release_1] { if {$c ni $all} continue; set c }]
+    return [concat $first [lsort [lmap c $all { if {$c in $first} continue; set c }]]]
+}
+
+# The cell's logic (function, inputs, output, arcs) from its own folder.
+proc info_of {cell} { fetsize::char::cell $cell }

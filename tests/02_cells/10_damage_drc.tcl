@@ -1,29 +1,54 @@
-# DRC gate, both sides: the A pad pushed 0.005 um towards the Y spine
-# (li1 spacing 0.165 < li.3 0.17) must fail in Magic and in KLayout, in the
-# tap and array arrangements; the same edit that keeps exactly 0.17 passes.
+# DRC gate, both sides, on every cell: the two li1 shapes of different nets
+# that face each other at exactly li.3 (the first such pair in the layout)
+# are brought one grid step closer (0.165 < 0.17), which must fail in Magic
+# drc(full) and in the KLayout deck, between taps and in the abutment array;
+# the same edit that keeps exactly li.3 passes.
 source [file join [file dirname [info script]] .. lib.tcl]
-set cell fe_dcoen_1
-fetsize::extract::load_cell $cell
-set shapes [fetsize::read_file [file join [built $cell] $cell.shapes]]
-lassign [lindex [dict get $shapes pins A] 0] x1 y1 x2 y2
 set sp [dict get [fetsize::tech rules] li_space]
 set g [dict get [fetsize::tech rules] grid]
 
-proc widen {x1 y1 x2 y2 by} {
-    # a strip on the pad's left edge, so its gap to the spine shrinks by `by`
-    return "box values [expr {$x1 - $by}]um ${y1}um ${x1}um ${y2}um\npaint locali"
+# The first pair of li1 rectangles of different nets with an x gap of
+# exactly li.3 and a common y span: {left-rect right-rect} in um.
+proc facing {cell} {
+    set L [fetsize::lef::layout [file join [built $cell] $cell.gds] $cell]
+    set u [dict get $L dbu]
+    set gap [expr {round($::sp / $u)}]
+    set all {}
+    dict for {net layers} [dict get $L rects] {
+        if {[dict exists $layers li1]} { foreach r [dict get $layers li1] { lappend all [list $net $r] } }
+    }
+    foreach a $all {
+        foreach b $all {
+            lassign $a na ra; lassign $b nb rb
+            if {$na eq $nb && $na ne ""} continue
+            lassign $ra ax1 ay1 ax2 ay2; lassign $rb bx1 by1 bx2 by2
+            set y1 [expr {max($ay1, $by1)}]; set y2 [expr {min($ay2, $by2)}]
+            if {$bx1 - $ax2 == $gap && $y2 - $y1 >= round(0.17 / $u)} {
+                return [lmap v [list $ax2 $y1 $bx1 $y2] { expr {$v * $u} }]
+            }
+        }
+    }
+    error "$cell: no li1 pair at exactly li.3"
 }
-# inside: the pad left where it is, drawn again over itself (gap stays 0.17)
-set dir [damage $cell li_space_inside "box values ${x1}um ${y1}um [expr {$x1 + 0.1}]um ${y2}um\npaint locali"]
-set d [fetsize::signoff::drc $cell $dir]
-check {[dict get $d errors] == 0} "li1 gap at exactly li.3 ([format %.3f $sp] um): no DRC error"
 
-set dir [damage $cell li_space_cut [widen $x1 $y1 $x2 $y2 $g]]
-set d [fetsize::signoff::drc $cell $dir]
-set rep [join [dict get $d report] \n]
-puts $rep
-check {[dict get $d errors] > 0} "li1 gap [format %.3f [expr {$sp - $g}]] um: DRC errors"
-check {[regexp {magic fe_dcoen_1_taps: \d+ x [^\n]*li\.3} $rep]} "caught by Magic drc(full) (li.3), cell between taps"
-check {[regexp {magic fe_dcoen_1_array: \d+ x [^\n]*li\.3} $rep]} "caught by Magic drc(full) (li.3), abutment array"
-check {[regexp {klayout fe_dcoen_1_taps: \d+ x li\.3} $rep]} "caught by the KLayout deck (li.3), cell between taps"
-check {[regexp {klayout fe_dcoen_1_array: \d+ x li\.3} $rep]} "caught by the KLayout deck (li.3), abutment array"
+foreach cell [cells] {
+    fetsize::extract::load_cell $cell
+    lassign [facing $cell] x1 y1 x2 y2
+    puts "  $cell: li1 of two nets face each other across x [format %.3f $x1]..[format %.3f $x2], y [format %.3f $y1]..[format %.3f $y2]"
+    # inside: li1 painted again over the left shape's edge (the gap stays li.3)
+    set dir [damage $cell ${cell}_li_space_inside "box values [expr {$x1 - 0.1}]um ${y1}um ${x1}um ${y2}um\npaint locali"]
+    set d [fetsize::signoff::drc $cell $dir]
+    check {[dict get $d errors] == 0} "$cell: li1 gap at exactly li.3 ([format %.3f $sp] um): no DRC error"
+
+    set dir [damage $cell ${cell}_li_space_cut "box values ${x1}um ${y1}um [expr {$x1 + $g}]um ${y2}um\npaint locali"]
+    set d [fetsize::signoff::drc $cell $dir]
+    set rep [join [dict get $d report] \n]
+    puts $rep
+    check {[dict get $d errors] > 0} "$cell: li1 gap [format %.3f [expr {$sp - $g}]] um: DRC errors"
+    foreach tool {magic klayout} {
+        foreach where {taps array} {
+            set re [expr {$tool eq "magic" ? "magic ${cell}_$where: \\d+ x \[^\\n\]*li\\.3" : "klayout ${cell}_$where: \\d+ x li\\.3"}]
+            check {[regexp $re $rep]} "$cell: caught by [expr {$tool eq "magic" ? "Magic drc(full)" : "the KLayout deck"}] (li.3), [expr {$where eq "taps" ? "cell between taps" : "abutment array"}]"
+        }
+    }
+}

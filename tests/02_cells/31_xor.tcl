@@ -1,42 +1,44 @@
 # KLayout XOR of diffusion, poly and met1 against every sky130_fd_sc_hd
-# cell: none may equal fe_dcoen_1. The gate's two sides, without copying
+# cell: none may equal any of the project's cells. The gate's two sides, without copying
 # any kit cell: a library made of the cell's own GDS is found equal (and a
 # one-row library cell cut from it, row by row), while copies with one
 # diffusion, poly or met1 shape moved by a grid step are not.
 source [file join [file dirname [info script]] .. lib.tcl]
 
-set cell fe_dcoen_1
-set dir [fetsize::run_dir $cell xor]
-set painted [fetsize::extract::paint $cell {} $dir]
-set gds [file join $dir $cell.gds]
-set grid [spec kit manufacturing_grid]
 
-set r [fetsize::klayout::xor_run $gds $cell]
-check {[dict get $r compared] > 0} "the kit library has [dict get $r compared] cells of a size to compare"
-check {[fetsize::klayout::xor_kit $gds $cell] eq {}} \
-    "no [spec kit std_lib] cell equals $cell in diffusion, poly and met1"
+foreach cell [cells] {
+    set dir [fetsize::run_dir $cell xor]
+    set painted [fetsize::extract::paint $cell {} $dir]
+    set gds [file join $dir $cell.gds]
+    set grid [spec kit manufacturing_grid]
 
-# Caught: a library holding the cell itself.
-set found [fetsize::klayout::xor_run $gds $cell -lib $gds]
-check {[lsearch -index 0 [dict get $found equal] $cell] >= 0} "gate side: self-library found equal"
-puts "caught: a library made of $cell's own GDS is equal ([join [dict get $found equal] {, }])"
+    set r [fetsize::klayout::xor_run $gds $cell]
+    check {[dict get $r compared] > 0} "the kit library has [dict get $r compared] cells of a size to compare"
+    check {[fetsize::klayout::xor_kit $gds $cell] eq {}} \
+        "no [spec kit std_lib] cell equals $cell in diffusion, poly and met1"
 
-# Caught: a one-row library cell made from each row of the cell.
-set w [dict get $painted shapes frame width]
-set row [spec template row_height]
-foreach {name y1 y2} [list bottom 0 $row top $row [spec template cell_height]] {
-    set lib [file join $dir xor_$name.gds]
-    fetsize::klayout::python gds_edit.py $gds $cell $lib clip 0 $y1 $w $y2 row_$name
-    set found [fetsize::klayout::xor_run $gds $cell -lib $lib]
-    check {[lsort -unique [lmap e [dict get $found equal] { lindex $e 0 }]] eq "row_$name"} \
-        "gate side: a one-row cell equal to the $name row is found"
-    puts "caught: the $name row as a library cell of its own ([join [dict get $found equal] {, }])"
-}
+    # Caught: a library holding the cell itself.
+    set found [fetsize::klayout::xor_run $gds $cell -lib $gds]
+    check {[lsearch -index 0 [dict get $found equal] $cell] >= 0} "gate side: self-library found equal"
+    puts "caught: a library made of $cell's own GDS is equal ([join [dict get $found equal] {, }])"
 
-# Not equal: one shape moved by one grid step, on each compared layer.
-foreach {layer what} {66/20 poly 65/20 diffusion 68/20 met1} {
-    set lib [file join $dir xor_moved_[string map {/ _} $layer].gds]
-    puts [fetsize::klayout::python gds_edit.py $gds $cell $lib move $layer 0 $grid 0]
-    check {[fetsize::klayout::xor_kit $gds $cell -lib $lib] eq {}} \
-        "a copy with one $what shape moved $grid um is not equal"
+    # Caught: a one-row library cell made from each row of the cell.
+    set w [dict get $painted shapes frame width]
+    set row [spec template row_height]
+    foreach {name y1 y2} [list bottom 0 $row top $row [spec template cell_height]] {
+        set lib [file join $dir xor_$name.gds]
+        fetsize::klayout::python gds_edit.py $gds $cell $lib clip 0 $y1 $w $y2 row_$name
+        set found [fetsize::klayout::xor_run $gds $cell -lib $lib]
+        check {[lsort -unique [lmap e [dict get $found equal] { lindex $e 0 }]] eq "row_$name"} \
+            "gate side: a one-row cell equal to the $name row is found"
+        puts "caught: the $name row as a library cell of its own ([join [dict get $found equal] {, }])"
+    }
+
+    # Not equal: one shape moved by one grid step, on each compared layer.
+    foreach {layer what} {66/20 poly 65/20 diffusion 68/20 met1} {
+        set lib [file join $dir xor_moved_[string map {/ _} $layer].gds]
+        puts [fetsize::klayout::python gds_edit.py $gds $cell $lib move $layer 0 $grid 0]
+        check {[fetsize::klayout::xor_kit $gds $cell -lib $lib] eq {}} \
+            "a copy with one $what shape moved $grid um is not equal"
+    }
 }

@@ -1,28 +1,29 @@
-# The KLayout runner (the kit's sky130A_mr.drc, feol and beol on): zero on
-# fe_dcoen_1 rebuilt from source; an li1 shape added 0.005 um closer than
-# li.3 allows is reported as exactly one li.3, one at exactly li.3 adds
-# nothing; a report without the deck's feol and beol checks is refused.
+# The KLayout runner (the kit's sky130A_mr.drc, feol and beol on), on every
+# cell: zero on the cell rebuilt from source; an li1 shape added 0.005 um
+# closer than li.3 allows is reported as exactly one li.3, one at exactly
+# li.3 adds nothing; a report without the deck's feol and beol checks is
+# refused.
 source [file join [file dirname [info script]] .. lib.tcl]
 
-set cell fe_dcoen_1
-set dir [fetsize::run_dir $cell kdrc]
-set painted [fetsize::extract::paint $cell {} $dir]
-set gds [file join $dir $cell.gds]
-set rules [fetsize::tech rules]
-set grid [spec kit manufacturing_grid]
+# The li1 rectangle that reaches furthest right (um), of those at least
+# 0.34 um tall (a one-li1-wide copy of it then meets li1's minimum area).
+proc rightmost {gds cell} {
+    set L [fetsize::lef::layout $gds $cell]
+    set u [dict get $L dbu]
+    set best {}
+    dict for {net layers} [dict get $L rects] {
+        if {![dict exists $layers li1]} continue
+        foreach r [dict get $layers li1] {
+            if {([lindex $r 3] - [lindex $r 1]) * $u < 0.34 - 1e-9} continue
+            if {$best eq "" || [lindex $r 2] > [lindex $best 2]} { set best $r }
+        }
+    }
+    return [lmap v $best { expr {$v * $u} }]
+}
 
-set clean [fetsize::klayout::drc $gds $cell [file join $dir clean]]
-set limit [spec tolerances drc_errors]
-check {[dict get $clean count] <= $limit} \
-    "KLayout deck: $cell has [dict get $clean count] errors (limit $limit) [dict get $clean rules]"
-
-# An li1 rectangle right of pin A's pad, outside the cell where nothing
-# else is near, as tall as the pad and one li1 width wide.
-lassign [lindex [dict get $painted shapes pins A] 0] x1 y1 x2 y2
-set sp [dict get $rules li_space]
-set lw [dict get $rules li_width]
 proc added {gap} {
     global gds cell dir x2 y1 y2 lw
+    # an li1 rectangle gap um right of the rightmost shape
     set name kdrc_li3_$gap
     set copy [file join $dir $name.gds]
     set a [format %.3f [expr {$x2 + $gap}]]
@@ -38,12 +39,32 @@ proc extra {r} {
     }
     return $out
 }
-set below [format %.3f [expr {$sp - $grid}]]
-set r [added $below]
-check {[extra $r] eq {li.3 1}} "li1 at $below um (li.3 = $sp): exactly one li.3 added"
-puts "caught: li1 spacing $below um below li.3 $sp -> [extra $r]"
-set r [added [format %.3f $sp]]
-check {[extra $r] eq {} && [dict get $r count] == [dict get $clean count]} "li1 at exactly $sp um adds nothing"
+
+foreach cell [cells] {
+    set dir [fetsize::run_dir $cell kdrc]
+    set painted [fetsize::extract::paint $cell {} $dir]
+    set gds [file join $dir $cell.gds]
+    set rules [fetsize::tech rules]
+    set grid [spec kit manufacturing_grid]
+
+    set clean [fetsize::klayout::drc $gds $cell [file join $dir clean]]
+    set limit [spec tolerances drc_errors]
+    check {[dict get $clean count] <= $limit} \
+        "KLayout deck: $cell has [dict get $clean count] errors (limit $limit) [dict get $clean rules]"
+
+    # An li1 rectangle right of the cell's rightmost li1 shape, outside the
+    # cell where nothing else is near, as tall as that shape and one li1
+    # width wide.
+    lassign [rightmost $gds $cell] x1 y1 x2 y2
+    set sp [dict get $rules li_space]
+    set lw [dict get $rules li_width]
+    set below [format %.3f [expr {$sp - $grid}]]
+    set r [added $below]
+    check {[extra $r] eq {li.3 1}} "$cell: li1 at $below um (li.3 = $sp): exactly one li.3 added"
+    puts "caught: $cell: li1 spacing $below um below li.3 $sp -> [extra $r]"
+    set r [added [format %.3f $sp]]
+    check {[extra $r] eq {} && [dict get $r count] == [dict get $clean count]} "$cell: li1 at exactly $sp um adds nothing"
+}
 
 # The deck checks nothing unless feol and beol are set: a report without
 # their categories must not pass for a clean one.
