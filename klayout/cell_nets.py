@@ -9,6 +9,8 @@
 #   boundary X1 Y1 X2 Y2             prBoundary (else areaid.standardc)
 #   label LAYER NAME X Y             every text on li1, met1, nwell, pwell
 #   rect NET LAYER X1 Y1 X2 Y2       merged shapes of a net as rectangles
+#                                    (li1, met1, nwell; licon and mcon cuts,
+#                                    which the LEF leaves out)
 #   gate NET AREA / diff NET AREA    gate and source/drain area (dbu^2)
 # NET is {} for a net without a label. Output is sorted, so it is stable.
 import sys
@@ -20,6 +22,7 @@ DRAW = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
 TEXT = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 BOUNDARY = [(235, 4), (236, 0), (81, 4)]   # prBoundary, kit boundary, areaid.sc
 OUT = ["li1", "met1", "nwell"]             # layers a LEF shows
+CUTS = ["licon", "mcon"]                   # contacts, for edits that must keep them
 
 
 def rects(region):
@@ -82,7 +85,7 @@ def main(gds, top):
     lines = []
     for net in l2n.netlist().circuit_by_name(top).each_net():
         name = net.name or ""
-        for k in OUT:
+        for k in OUT + CUTS:
             for r in rects(l2n.shapes_of_net(net, lay[k], True)):
                 lines.append("rect {%s} %s %d %d %d %d" % (name, k, *r))
         g = (l2n.shapes_of_net(net, lay["poly"], True) & gates).area()

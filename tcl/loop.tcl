@@ -11,12 +11,36 @@ namespace eval fetsize::loop {}
 proc fetsize::loop::evaluate {cell widths dir {over {}}} {
     upvar #0 ::${cell}::cell geom
     set r [::fetsize::extract::paint $cell $widths $dir $over]
-    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set acc [::fetsize::access::of_layout $cell $dir]
     set short [::fetsize::access::short $acc [dict get $geom control] \
                    [dict get [::fetsize::tech tune] access_min]]
     set f [dict get $r shapes frame]
     set area [expr {[dict get $f width] * [dict get $f height]}]
     set e [dict create widths [dict get $r widths] area $area access $acc short $short]
+    if {[llength $short]} {
+        return [dict merge $e {figs {} score Inf}]
+    }
+    set figs [dict create]
+    foreach corner [::fetsize::corners 1] {
+        set nl [::fetsize::extract::rc $cell $dir $corner]
+        dict set figs $corner [::fetsize::score::corner $cell $nl $corner [dict get $geom bench] $dir]
+    }
+    return [dict merge $e [dict create figs $figs score [::fetsize::score::value $figs $area]]]
+}
+
+# Evaluate a layout already in dir (a copy edited by hand or by a test) as
+# evaluate does a painted candidate: the same access gate, then R+C per
+# corner and the score; the area is the layout's own boundary. widths only
+# label the result.
+proc fetsize::loop::evaluate_layout {cell dir {widths {}}} {
+    ::fetsize::extract::load_cell $cell
+    upvar #0 ::${cell}::cell geom
+    set v [::fetsize::access::view $cell $dir]
+    set acc [::fetsize::access::of_view $v]
+    set short [::fetsize::access::short $acc [dict get $geom control] \
+                   [dict get [::fetsize::tech tune] access_min]]
+    set area [expr {[dict get $v w] * [dict get $v h]}]
+    set e [dict create widths $widths area $area access $acc short $short]
     if {[llength $short]} {
         return [dict merge $e {figs {} score Inf}]
     }

@@ -197,7 +197,7 @@ proc fetsize::signoff::cell {cell {dir ""} {widths {}} {cdl ""}} {
     if {$cdl eq ""} { set cdl [file join [::fetsize::cell_dir $cell] $cell.cdl] }
     set l [lvs $dir [dict get $r lvs] $cdl $cell]
     upvar #0 ::${cell}::cell geom
-    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set acc [::fetsize::access::of_layout $cell $dir]
     set short [::fetsize::access::short $acc [dict get $geom control] \
                    [dict get [::fetsize::tech tune] access_min]]
     set same [::fetsize::klayout::xor_kit [dict get $r gds] $cell]

@@ -11,7 +11,7 @@ foreach l [dict get $d report] { puts "  $l" }
 check {[dict get $d errors] == [spec tolerances drc_errors]} "DRC: 0 errors, both decks: between taps, abutment array, among kit cells"
 set l [fetsize::signoff::lvs $dir [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl] $cell]
 check {$l eq ""} "LVS matches the hand CDL"
-set acc [fetsize::access::of_shapes [fetsize::read_file [file join $dir $cell.shapes]]]
+set acc [fetsize::access::of_layout $cell $dir]
 foreach pin {A EN} {
     check {[dict get $acc $pin min] >= [spec pin_access min_points_control_pin]} \
         "pin $pin: [dict get $acc $pin min] access points in the worst placement"
