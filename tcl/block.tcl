@@ -12,10 +12,22 @@ namespace eval fetsize::block {
 
 proc fetsize::block::dir {block} {
     set d [file join $::fetsize::root blocks $block]
+    if {![regexp {^[A-Za-z0-9_]+$} $block]} {
+        ::fetsize::fail 0610 "unknown block '$block': not a block name (blocks: [join [names] {, }])"
+    }
     if {![file exists [file join $d config.mk]]} {
-        ::fetsize::fail 0610 "unknown block '$block': no blocks/$block/config.mk"
+        ::fetsize::fail 0610 "unknown block '$block': no blocks/$block/config.mk (blocks: [join [names] {, }])"
     }
     return $d
+}
+
+# The blocks present: every blocks/<b>/config.mk.
+proc fetsize::block::names {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain [file join $::fetsize::root blocks * config.mk]]] {
+        lappend out [file tail [file dirname $f]]
+    }
+    return $out
 }
 
 # Evaluate makefiles as make does; vars: command-line variables (they win).
@@ -367,6 +379,7 @@ proc fetsize::block::timed {var body} {
 proc fetsize::block::flow {block args} {
     set o [::fetsize::parse_args block::flow {-run main -overrides {}} $args]
     set run [dict get $o run]
+    dir $block   ;# an unknown block fails before its run folder is made
     set rd [run_dir $block $run]
     file delete -force $rd
     file mkdir $rd

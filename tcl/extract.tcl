@@ -5,12 +5,36 @@
 namespace eval fetsize::extract {}
 
 # Load a cell's generating Tcl into this interpreter (for _defaults/_check).
+# A generator that does not load is a numbered error naming its file and
+# line, and leaves no half-defined namespace behind.
 proc fetsize::extract::load_cell {cell} {
     set dir [::fetsize::cell_dir $cell]
-    if {![namespace exists ::$cell]} {
-        uplevel #0 [list source [file join $dir $cell.tcl]]
+    set f [file join $dir $cell.tcl]
+    if {[namespace exists ::$cell]} { return $f }
+    set rel cells/$cell/$cell.tcl
+    if {[catch {uplevel #0 [list source $f]} msg opts]} {
+        catch {namespace delete ::$cell}
+        ::fetsize::fail 0021 "$rel line [source_line [dict get $opts -errorinfo]]: [lindex [split $msg \n] 0]"
     }
-    return [file join $dir $cell.tcl]
+    foreach p {_defaults _check _draw} {
+        if {[info commands ::${cell}::$p] eq ""} {
+            catch {namespace delete ::$cell}
+            ::fetsize::fail 0022 "$rel does not define ${cell}::$p"
+        }
+    }
+    return $f
+}
+
+# The line of a sourced file where an error arose, from errorInfo: the
+# file's command line, plus the line within each namespace eval body.
+proc fetsize::extract::source_line {info} {
+    if {![regexp -indices {\(file "[^"]*" line (\d+)\)} $info -> at]} { return ? }
+    set line [string range $info {*}$at]
+    set before [string range $info 0 [lindex $at 0]]
+    foreach {- n} [regexp -all -inline {\(in namespace eval "[^"]*" script line (\d+)\)} $before] {
+        incr line [expr {$n - 1}]
+    }
+    return $line
 }
 
 # The cell's widths: its _defaults merged with the given ones, checked.

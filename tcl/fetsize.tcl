@@ -15,8 +15,16 @@ proc fetsize::fail {code msg} {
 }
 
 # Keyword arguments parsed once: spec is {-key default ...}; unknown keys and
-# missing values are errors. Returns a dict without the dashes.
+# missing values are errors. Returns a dict without the dashes. -help raises
+# errorcode {FE HELP name spec} (main.tcl prints the command's usage). A
+# keyword means the same in every command, so its value is checked here, by
+# kind, before the command writes anything (see check_arg).
 proc fetsize::parse_args {proc_name spec argv} {
+    set h [lsearch -exact $argv -help]
+    if {$h >= 0 && $h % 2 == 0} {
+        return -code error -level 2 -errorcode [list FE HELP $proc_name $spec] \
+            "$proc_name: keywords [join [dict keys $spec] {, }]"
+    }
     set opts [dict create]
     foreach {k v} $spec { dict set opts [string range $k 1 end] $v }
     if {[llength $argv] % 2} {
@@ -31,7 +39,64 @@ proc fetsize::parse_args {proc_name spec argv} {
     foreach {k v} $opts {
         if {$v eq "!required"} { fail 0003 "$proc_name: -$k is required" }
     }
+    variable kinds
+    dict for {k kind} $kinds {
+        if {[dict exists $argv $k]} { check_arg $proc_name $k $kind $opts }
+    }
     return $opts
+}
+
+# The kind of each keyword that is checked on its own, in this order (a
+# cell before its widths).
+namespace eval fetsize {
+    variable kinds {-cell cell -block block -widths widths -start widths
+                    -force boolean -run name}
+}
+
+proc fetsize::check_arg {proc_name key kind opts} {
+    set v [dict get $opts [string range $key 1 end]]
+    switch -- $kind {
+        cell    { cell_dir $v }
+        block   { block::dir $v }
+        widths  {
+            if {[dict exists $opts cell]} { check_widths $proc_name $key [dict get $opts cell] $v }
+        }
+        boolean {
+            if {![string is boolean -strict $v]} {
+                fail 0008 "$proc_name: $key must be 0 or 1, not '$v'"
+            }
+        }
+        name {
+            if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $v]} {
+                fail 0009 "$proc_name: $key must be a plain folder name (letters, digits, _ . -), not '$v'"
+            }
+        }
+    }
+}
+
+# A widths value: a dict of the cell's own width names with numbers, then
+# the cell's _check (below the device minimum is its FE-0103 and so on).
+proc fetsize::check_widths {proc_name key cell v} {
+    extract::load_cell $cell
+    set eg [::${cell}::_defaults]
+    set known [dict keys $eg]
+    if {![string is list $v] || [llength $v] % 2} {
+        set why [expr {![string is list $v] ? "not a Tcl list" : "[llength $v] [expr {[llength $v] == 1 ? "word" : "words"}], not key value pairs"}]
+        if {[string is list $v] && [llength $v] == 1 && [string is list [lindex $v 0]]
+            && [llength [lindex $v 0]] % 2 == 0} {
+            append why "; drop the outer braces"
+        }
+        fail 0005 "$proc_name: $key must be a dict of $cell widths in um such as {$eg}, not '$v' ($why)"
+    }
+    dict for {k w} $v {
+        if {$k ni $known} {
+            fail 0006 "$proc_name: $key: unknown width '$k' of $cell (known: [join $known {, }])"
+        }
+        if {![string is double -strict $w]} {
+            fail 0007 "$proc_name: $key: $k '$w' is not a number (um)"
+        }
+    }
+    extract::params $cell $v
 }
 
 # Tech data (tech/*.tcl) as one dict: rules, template, devices, corners,
@@ -58,8 +123,11 @@ proc fetsize::kit {} {
     if {$pdk ne "sky130A"} {
         fail 0010 "nokit: PDK '$pdk' is not supported (only sky130A)"
     }
-    if {![info exists env(PDK_ROOT)] || ![file isdir [file join $env(PDK_ROOT) sky130A]]} {
-        fail 0011 "nokit: sky130A not found under PDK_ROOT"
+    if {![info exists env(PDK_ROOT)]} {
+        fail 0011 "nokit: PDK_ROOT is not set (export PDK_ROOT=<the folder that holds sky130A>)"
+    }
+    if {![file isdir [file join $env(PDK_ROOT) sky130A]]} {
+        fail 0011 "nokit: no sky130A under PDK_ROOT '$env(PDK_ROOT)'"
     }
     return [file join $env(PDK_ROOT) sky130A]
 }
@@ -87,10 +155,24 @@ proc fetsize::build_dir {args} {
 proc fetsize::cell_dir {cell} {
     variable root
     set d [file join $root cells $cell]
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+        fail 0020 "unknown cell '$cell': not a cell name (cells: [join [cells] {, }])"
+    }
     if {![file exists [file join $d $cell.tcl]]} {
-        fail 0020 "unknown cell '$cell': no cells/$cell/$cell.tcl"
+        fail 0020 "unknown cell '$cell': no cells/$cell/$cell.tcl (cells: [join [cells] {, }])"
     }
     return $d
+}
+
+# The cells present: every cells/<c>/<c>.tcl.
+proc fetsize::cells {} {
+    variable root
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d -directory [file join $root cells] *]] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
+    }
+    return $out
 }
 
 # A fresh run folder for one worker: build/<cell>/run/<tag>/
@@ -128,6 +210,7 @@ proc fetsize::magic {dir script {log magic.log}} {
                           </dev/null >$log 2>@1} msg]
     cd $cwd
     set out [read_file [file join $dir $log]]
+    if {$rcode && [string trim $out] eq ""} { set out $msg }   ;# magic did not start
     if {![string match *FETSIZE-MAGIC-DONE* $out]} {
         fail 0030 "magic failed in $dir (see $log): [lrange [split [string trim $out] \n] end-5 end]"
     }

@@ -161,6 +161,14 @@ proc fetsize::cmd::tune {args} {
     if {![string is integer -strict $n] || $n < 0} {
         ::fetsize::fail 0903 "tune: -iterations must be a count >= 0, not '$n'"
     }
+    if {![string is integer -strict [dict get $o seed]]} {
+        ::fetsize::fail 0904 "tune: -seed must be an integer, not '[dict get $o seed]'"
+    }
+    foreach f [list $cell.tcl $cell.cdl] {
+        if {![file exists [file join $src $f]]} {
+            ::fetsize::fail 0905 "tune: -srcdir '$src' has no $f to write the widths back into"
+        }
+    }
     set r [::fetsize::loop::run $cell $n [dict get $o seed] [dict get $o start]]
     ::fetsize::loop::writeback $cell $r $src
     puts "$cell: chose [dict get $r best] (score [format %.1f [dict get $r score]]); wrote $src"

@@ -4,11 +4,12 @@ lappend auto_path [file join $::root tcl]
 package require fetsize
 package require yaml
 
-# The sign-off spec lives beside the project (../shared/spec/spec.yaml).
+# The sign-off spec: the committed copy of ../shared/spec/spec.yaml (see
+# tests/fixtures/SOURCES), or the file FETSIZE_SPEC names.
 proc spec {args} {
     if {![info exists ::spec]} {
         set f [expr {[info exists ::env(FETSIZE_SPEC)] ? $::env(FETSIZE_SPEC)
-                     : [file join $::root .. shared spec spec.yaml]}]
+                     : [file join $::root tests fixtures spec.yaml]}]
         if {![file exists $f]} { error "spec.yaml not found at $f" }
         set ::spec [yaml::yaml2dict -file $f]
     }

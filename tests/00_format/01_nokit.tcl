@@ -1,12 +1,20 @@
 # Any kit but sky130A is "nokit": a clear error before anything is written.
+# The wrong kit is the made-up name `nokit` (no real kit is named here).
 source [file join [file dirname [info script]] .. lib.tcl]
-foreach pdk {gf180mcuD sky130B ihp-sg13g2} {
-    set dir [file join $root build nokit_case]
-    file delete -force $dir
-    set rc [catch {exec env PDK=$pdk tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
-    check {$rc && [string match "*nokit*" $out] && ![file exists $dir]} "PDK=$pdk ends in nokit, nothing written"
-}
-set rc [catch {exec env PDK_ROOT=/nonexistent tclsh tcl/main.tcl paint -cell fe_dcoen_1 2>@1} out]
-check {$rc && [string match "*nokit*" $out]} "no sky130A under PDK_ROOT ends in nokit"
+set dir [file join $root build nokit_case]
+file delete -force $dir
+set rc [catch {exec env PDK=nokit tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
+check {$rc && [string match "FE-0010:*nokit*" $out] && ![file exists $dir]} \
+    "PDK=nokit ends in FE-0010 naming nokit, nothing written"
+set empty [file join $root build nokit_empty_root]
+file delete -force $empty
+file mkdir $empty
+set rc [catch {exec env PDK_ROOT=$empty tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
+check {$rc && [string match "FE-0011:*" $out] && ![file exists $dir]} \
+    "PDK_ROOT at an empty folder ends in FE-0011, nothing written"
+set rc [catch {exec env -u PDK_ROOT tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
+check {$rc && [string match "FE-0011:*" $out] && ![file exists $dir]} \
+    "PDK_ROOT unset ends in FE-0011, nothing written"
+file delete -force $empty
 set rc [catch {exec tclsh tcl/main.tcl block -block dcoen_ring -nosuch 1 2>@1}]
 check {$rc} "sanity: the command line rejects bad keywords"

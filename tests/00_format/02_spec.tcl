@@ -85,8 +85,8 @@ foreach v [steps $u] {
     expect_diff "config.mk CORE_UTILIZATION $v for $u" \
         [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export CORE_UTILIZATION\s*=\s*)\S+} "\\1$v"] $crn]
 }
-expect_diff "config.mk PLATFORM sky130hs" \
-    [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export PLATFORM\s*=\s*)\S+} {\1sky130hs}] $crn]
+expect_diff "config.mk PLATFORM nokit" \
+    [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export PLATFORM\s*=\s*)\S+} {\1nokit}] $crn]
 foreach rc {min nom max} other {nom max min} {
     set R [string toupper $rc]
     expect_diff "config.mk RCX_RULES_$R naming the $other rules" \

@@ -22,7 +22,21 @@ One cell or block at a time:
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
     make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
 
-The same commands as `tclsh tcl/main.tcl <tune|signoff|views|block|paint|extract> -cell C ...`.
+The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|block> -cell C ...`;
+`tclsh tcl/main.tcl help` (or `make help`) lists them with their keywords and examples, and
+`tclsh tcl/main.tcl <command> -help` shows one. Widths are key value pairs in one shell word:
+`-widths 'wn 0.5 wp 0.6'`. Bad input ends in a numbered error (`FE-nnnn: ...`) before anything
+is written; an unexpected error prints `FE-0000: internal error: ...` and leaves the full trace
+in `build/last_error.txt`. Each command ends by naming the folder its results are in.
+
+## ../shared
+
+Beside the clone, `../shared` is the project's reference folder: the users' request
+(`refs/request.md`), the textbook extract and its index (`refs/`), the sign-off values
+(`spec/spec.yaml`) and the tool notes (`notes/`, cited in comments as `notes/<tool>.md`). Nothing
+in the clone needs it to run: the tests read committed copies in `tests/fixtures/` (listed with
+their sources in `tests/fixtures/SOURCES`), and where `../shared` exists a test checks each copy
+still equals its source byte for byte. `FETSIZE_SPEC=<file>` makes the tests read another spec.
 
 ## Cells
 
