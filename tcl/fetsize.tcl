@@ -80,11 +80,15 @@ proc fetsize::check_widths {proc_name key cell v} {
     extract::load_cell $cell
     set eg [::${cell}::_defaults]
     set known [dict keys $eg]
-    if {![string is list $v] || [llength $v] % 2} {
-        set why [expr {![string is list $v] ? "not a Tcl list" : "[llength $v] [expr {[llength $v] == 1 ? "word" : "words"}], not key value pairs"}]
-        if {[string is list $v] && [llength $v] == 1 && [string is list [lindex $v 0]]
-            && [llength [lindex $v 0]] % 2 == 0} {
-            append why "; drop the outer braces"
+    if {![string is list $v]} {
+        fail 0005 "$proc_name: $key must be a dict of $cell widths in um such as {$eg}, not '$v' (not a Tcl list)"
+    }
+    if {[llength $v] % 2} {
+        set why "[llength $v] words, not key value pairs"
+        if {[llength $v] == 1} {
+            # {wn 0.3 wp 0.6} quoted once more: a one-element list
+            set why "one word, not key value pairs"
+            if {[string is list [lindex $v 0]] && [llength [lindex $v 0]] % 2 == 0} { append why "; drop the outer braces" }
         }
         fail 0005 "$proc_name: $key must be a dict of $cell widths in um such as {$eg}, not '$v' ($why)"
     }
