@@ -67,6 +67,8 @@ proc fetsize::extract::paint {cell widths dir {geom {}}} {
     file mkdir $dir
     # Magic's load would read an old layout and paint over it
     foreach ext {mag gds shapes} { file delete [file join $dir $cell.$ext] }
+    # a layout painted here is no longer the tests' from-source build
+    file delete [file join $dir .rebuilt]
     set s [preamble $cell]
     append s "\nload $cell -silent\n"
     append s "set r \[${cell}::_draw [list $p]\]\n"
