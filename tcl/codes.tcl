@@ -225,11 +225,11 @@ proc fetsize::codes::start_netlist {start corner} {
 #   -netlists {corner path}: netlists offered in place of the dir's R+C ones
 #   -bits     the code pins, bit 0 first (default the settings'; a fault
 #             case drives them in another order)
-#   -run      the run folder (default build/<cell>/run/codes)
+#   -rundir   the run folder (default build/<cell>/run/codes)
 # Every netlist is compared with its layout first (FE-0472 refuses one that
 # is not the R+C extraction). Returns {corner figures}.
 proc fetsize::codes::bench {cell args} {
-    set o [::fetsize::parse_args codes::bench {-dir "" -netlists {} -bits "" -run "" -corners ""} $args]
+    set o [::fetsize::parse_args codes::bench {-dir "" -netlists {} -bits "" -rundir "" -corners ""} $args]
     set s [settings $cell]
     dict with o {}
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
@@ -239,7 +239,7 @@ proc fetsize::codes::bench {cell args} {
         }
         dict set s bits $bits
     }
-    if {$run eq ""} { set run [::fetsize::run_dir $cell codes] }
+    if {$rundir eq ""} { set rundir [::fetsize::run_dir $cell codes] }
     if {$corners eq ""} { set corners [::fetsize::corners 1] }
     set nets {}
     ::fetsize::netlist::lvs_of $cell $dir   ;# the layout must be there
@@ -255,7 +255,7 @@ proc fetsize::codes::bench {cell args} {
         ::fetsize::netlist::verify $cell $nl $dir
         lappend nets $corner [dict create $cell $nl start [start_netlist [dict get $s start] $corner]]
     }
-    return [sessions $cell $nets $s $run]
+    return [sessions $cell $nets $s $rundir]
 }
 
 # One line per corner for logs and tests: P0, Plast, LSB (ps), worst |DNL|,

@@ -7,29 +7,35 @@
 
 namespace eval fetsize::loop {}
 
-# Pin access of a painted candidate: from the layout itself when the access
-# concern offers it (of_layout), else from the painter's shapes.
-proc fetsize::loop::access {cell dir r} {
-    if {[llength [info commands ::fetsize::access::of_layout]]} {
-        return [::fetsize::access::of_layout $cell $dir]
-    }
-    return [::fetsize::access::of_shapes [dict get $r shapes]]
-}
-
 # Evaluate one width dict in its own run folder (over: floorplan overrides).
-# A candidate whose control pin is short of access points is rejected
-# before any simulation; a ring that is not strictly monotonic after it.
-# Returns {widths area access short figs score why}: why lists the reasons
-# of a rejection (score Inf).
 proc fetsize::loop::evaluate {cell widths dir {over {}}} {
-    upvar #0 ::${cell}::cell geom
     set r [::fetsize::extract::paint $cell $widths $dir $over]
-    set acc [access $cell $dir $r]
-    set short [::fetsize::access::short $acc [dict get $geom control] \
-                   [dict get [::fetsize::tech tune] access_min]]
     set f [dict get $r shapes frame]
     set area [expr {[dict get $f width] * [dict get $f height]}]
-    set e [dict create widths [dict get $r widths] area $area access $acc short $short]
+    return [judge $cell $dir [dict get $r widths] $area [::fetsize::access::of_layout $cell $dir]]
+}
+
+# Evaluate a layout already in dir (a copy edited by hand or by a test) as
+# evaluate does a painted candidate: the same access gate, then R+C per
+# corner and the score; the area is the layout's own boundary. widths only
+# label the result.
+proc fetsize::loop::evaluate_layout {cell dir {widths {}}} {
+    ::fetsize::extract::load_cell $cell
+    set v [::fetsize::access::view $cell $dir]
+    return [judge $cell $dir $widths [expr {[dict get $v w] * [dict get $v h]}] \
+                [::fetsize::access::of_view $v]]
+}
+
+# The gates and the score of a candidate laid out in dir, with its pin
+# access acc. A candidate whose control pin is short of access points is
+# rejected before any simulation; a ring that is not strictly monotonic
+# after it. Returns {widths area access short figs score why}: why lists
+# the reasons of a rejection (score Inf).
+proc fetsize::loop::judge {cell dir widths area acc} {
+    upvar #0 ::${cell}::cell geom
+    set short [::fetsize::access::short $acc [dict get $geom control] \
+                   [dict get [::fetsize::tech tune] access_min]]
+    set e [dict create widths $widths area $area access $acc short $short]
     if {[llength $short]} {
         return [dict merge $e [dict create figs {} score Inf why $short]]
     }
@@ -264,6 +270,14 @@ proc fetsize::cmd::tune {args} {
     set n [dict get $o iterations]
     if {![string is integer -strict $n] || $n < 0} {
         ::fetsize::fail 0903 "tune: -iterations must be a count >= 0, not '$n'"
+    }
+    if {![string is integer -strict [dict get $o seed]]} {
+        ::fetsize::fail 0904 "tune: -seed must be an integer, not '[dict get $o seed]'"
+    }
+    foreach f [list $cell.tcl $cell.cdl] {
+        if {![file exists [file join $src $f]]} {
+            ::fetsize::fail 0905 "tune: -srcdir '$src' has no $f to write the widths back into"
+        }
     }
     set r [::fetsize::loop::run $cell $n [dict get $o seed] [dict get $o start]]
     ::fetsize::loop::writeback $cell $r $src

@@ -80,7 +80,7 @@ proc fetsize::score::figures {cell dir} {
             foreach corner $corners r [::fetsize::spice::parallel $jobs] { dict set figs $corner $r }
             return $figs
         }
-        ring { return [::fetsize::codes::bench $cell -dir $dir -run [file join $dir ring]] }
+        ring { return [::fetsize::codes::bench $cell -dir $dir -rundir [file join $dir ring]] }
         default { ::fetsize::fail 0703 "$cell: unknown bench kind '[kind $bench]' (chain, ring)" }
     }
 }

@@ -54,6 +54,6 @@ proc tune_case {cell} {
     check {[fetsize::loop::cdl_widths $cell $cdl2 $c2] eq $cdl2 && [regexp {w=} $cdl2]} "$cell: written back into the hand CDL"
 }
 
-set cells [lmap d [lsort [glob -type d [file join $root cells *]]] { file tail $d }]
+set cells [cells]
 check {[llength $cells] > 0} "cells present: $cells"
 foreach cell $cells { tune_case $cell }

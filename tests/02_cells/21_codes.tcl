@@ -52,8 +52,7 @@ check {abs([fetsize::codes::lsb $p] - 8.0) < 1e-12 && abs([fetsize::codes::margi
 
 # ---- the cells with a ring bench ----
 set rings {}
-foreach d [lsort [glob -type d [file join $root cells *]]] {
-    set c [file tail $d]
+foreach c [cells] {
     fetsize::extract::load_cell $c
     if {[fetsize::score::kind [dict get [set ::${c}::cell] bench]] eq "ring"} { lappend rings $c }
 }
@@ -63,7 +62,7 @@ foreach cell $rings {
     set dir [built $cell]
     set bits [dict get [fetsize::codes::settings $cell] bits]
     set t0 [clock seconds]
-    set figs [fetsize::codes::bench $cell -dir $dir -run [fetsize::run_dir $cell codes_test]]
+    set figs [fetsize::codes::bench $cell -dir $dir -rundir [fetsize::run_dir $cell codes_test]]
     puts "$cell ring bench in [expr {[clock seconds] - $t0}] s (corners at once):"
     foreach line [fetsize::codes::summary $figs] { puts "  $line" }
     dict for {corner f} $figs {
@@ -78,7 +77,7 @@ foreach cell $rings {
 
     # planted fault: T1 driven by bit 2 and T2 by bit 1
     set swapped [lreplace $bits 1 2 [lindex $bits 2] [lindex $bits 1]]
-    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -run [fetsize::run_dir $cell codes_fault]]
+    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -rundir [fetsize::run_dir $cell codes_fault]]
     foreach line [fetsize::codes::summary $figs] { puts "  fault: $line" }
     dict for {corner f} $figs {
         caught [fetsize::codes::monotonic_fails [dict get $f periods]] \
@@ -90,7 +89,7 @@ foreach cell $rings {
     foreach f [list [file join $root cells $cell $cell.cdl] [file join $dir $cell.lvs.spice]] {
         must_fail {FE-0472:*not an R+C extracted netlist*} {
             fetsize::codes::bench $cell -dir $dir -netlists [list $corner $f] -corners $corner \
-                -run [fetsize::run_dir $cell codes_refused]
+                -rundir [fetsize::run_dir $cell codes_refused]
         } "$cell: [file tail $f] fed to the ring bench"
         must_fail {FE-0443:*not an R+C extracted netlist*} {
             fetsize::char::ports $f $cell

@@ -60,8 +60,7 @@ proc lines_edit {text pattern how} {
     return [join $out \n]
 }
 
-set cells [lmap d [lsort [glob -type d [file join $root cells *]]] { file tail $d }]
-foreach cell $cells {
+foreach cell [cells] {
     set dir [built $cell]
     set work [damage_dir netlist_$cell]
     foreach corner [fetsize::corners 1] {
