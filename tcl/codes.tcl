@@ -75,7 +75,7 @@ proc fetsize::codes::monotonic_fails {periods} {
     set out {}
     set k 0
     foreach s [steps $periods] {
-        if {!($s > 0)} { lappend out "code $k -> [expr {$k + 1}]: step $s is not > 0 (not strictly monotonic)" }
+        if {!($s > 0)} { lappend out "code $k -> [expr {$k + 1}]: step [format %.4g $s] is not > 0 (not strictly monotonic)" }
         incr k
     }
     return $out

@@ -17,14 +17,18 @@ dict set codes out         Y
 dict set codes wire_cap    2e-15       ;# F on every ring node (as the FO1 bench)
 dict set codes t_start     0.1e-9      ;# s, the start edge on the start gate
 dict set codes edge        20e-12      ;# s, its 0-100 % ramp
-# Transients: a bounded step. On a stand-in ring, steps between codes at
-# 5 ps agreed with 1 ps within 0.01 ps (10 ps: 0.1 ps; 20 ps: 1 ps), and the
-# ring kept its period from its first cycle (8 cycles within 0.03 ps).
-dict set codes tstep       5e-12       ;# s, maximum time step
-dict set codes settle      1           ;# whole periods skipped after the start edge
-dict set codes measure     2           ;# whole periods measured (period and supply charge)
+# Transients: a bounded step, and the period of the first whole cycle.
+# Seen on a stand-in ring (LSB 5.8 ps): steps between codes at 5 ps agreed
+# with 1 ps within 0.01 ps (10 ps: 0.25 ps; 20 ps: 1 ps), and the ring kept
+# its period from its first cycle (8 cycles within 0.03 ps). On the first
+# fe_dcotrim4_1 layout (LSB 20 ps) 10 ps with settle 0 / measure 1 gave
+# the DNL of 5 ps with settle 1 / measure 2 within 0.003 LSB, 3.6x faster.
+dict set codes tstep       10e-12      ;# s, maximum time step
+dict set codes settle      0           ;# whole periods skipped after the first rise of the start gate's output
+dict set codes measure     1           ;# whole periods measured (period and supply charge)
 # The first code run (0, the slowest) runs for tstop0; every later code for
 # t_start + (settle + measure + 1) of that period, times tstop_margin (the
-# last rise measured comes about half a period earlier).
+# last rise measured comes 0.4 period earlier, so a later code may be up
+# to 1.3x slower and still be measured).
 dict set codes tstop0      6e-9        ;# s
-dict set codes tstop_margin 1.25
+dict set codes tstop_margin 1.1
