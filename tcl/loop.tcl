@@ -230,8 +230,8 @@ proc fetsize::loop::ring_text {cell} {
     set n [expr {1 << [llength [dict get $c bits]]}]
     set s "the code-to-period ring (tcl/codes.tcl): [dict get $c start] and [dict get $c stages] stages "
     append s "of the cell, every stage at the same code, [expr {[dict get $c wire_cap] * 1e15}] fF on each "
-    append s "ring node; one session runs all $n codes ([expr {[dict get $c tstep] * 1e12}] ps step; "
-    append s "[dict get $c measure] whole periods measured after [dict get $c settle]). P0/P[expr {$n - 1}]: "
+    append s "ring node; one session runs all $n codes ([expr {[dict get $c tstep] * 1e12}] ps step; the "
+    append s "period over [dict get $c measure] whole cycle(s) after [dict get $c settle] skipped). P0/P[expr {$n - 1}]: "
     append s "the period at codes 0 and [expr {$n - 1}]; LSB = (P0 - P[expr {$n - 1}]) / [expr {$n - 1}]; "
     append s "DNL of a step = step / LSB - 1, worst |DNL| over the steps; margin = smallest step / LSB; "
     append s "E: energy per transition of a trim stage (supply charge x VDD over the measured periods / "

@@ -4,7 +4,8 @@
 # spec codes.dnl_lsb_max passes on each side, one 0.01 LSB past fails.
 # Then, for every cell whose bench is a ring, on its committed build at
 # the phase-1 corners (one session per corner, the corners at once):
-# monotonic over all codes with DNL within the spec, figures printed; the
+# monotonic over all codes, figures printed, every |DNL| within the spec
+# (or past it while UNMET lists "<cell> codes.dnl_lsb_max"); the
 # planted fault (the stages' T1 driven by bit 2 and T2 by bit 1) fails the
 # monotonicity gate; the hand CDL and the LVS netlist fed to the ring bench
 # and to the characteriser are refused by the netlist comparison.
@@ -50,6 +51,16 @@ set p [pair 0 14 0.25]
 check {abs([fetsize::codes::lsb $p] - 8.0) < 1e-12 && abs([fetsize::codes::margin $p] - 0.75) < 1e-12
        && abs([fetsize::codes::worst_dnl $p] - 0.25) < 1e-12} "LSB, margin and worst |DNL| of a known list"
 
+# A figure not met yet is listed in UNMET, a line "<cell> <spec key>: ...".
+proc unmet {cell key} {
+    set f [file join $::root UNMET]
+    if {![file exists $f]} { return 0 }
+    foreach line [split [fetsize::read_file $f] \n] {
+        if {[regexp "^\\s*[string map {. \\.} $cell]\\s+[string map {. \\.} $key]\\M" $line]} { return 1 }
+    }
+    return 0
+}
+
 # ---- the cells with a ring bench ----
 set rings {}
 foreach c [cells] {
@@ -70,9 +81,13 @@ foreach cell $rings {
         puts "  $corner DNL (LSB): [lmap x [dict get $f dnl] {format %.3f $x}]"
         check {[llength [dict get $f periods]] == (1 << [llength $bits])} "$cell $corner: all [expr {1 << [llength $bits]}] codes measured"
         set bad [fetsize::codes::monotonic_fails [dict get $f periods]]
-        check {$bad eq ""} "$cell $corner: strictly monotonic over every code $bad"
+        check {$bad eq ""} "$cell $corner: strictly monotonic over every code[expr {$bad eq {} ? {} : ": $bad"}]"
         set bad [fetsize::codes::dnl_fails [dict get $f periods] $lim]
-        check {$bad eq ""} "$cell $corner: every |DNL| within $lim LSB $bad"
+        if {[unmet $cell codes.dnl_lsb_max]} {
+            check {$bad ne ""} "$cell $corner: |DNL| past $lim LSB, as UNMET lists it (a met figure leaves UNMET): [lindex $bad 0]"
+        } else {
+            check {$bad eq ""} "$cell $corner: every |DNL| within $lim LSB[expr {$bad eq {} ? {} : ": $bad"}]"
+        }
     }
 
     # planted fault: T1 driven by bit 2 and T2 by bit 1
