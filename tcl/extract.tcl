@@ -20,6 +20,11 @@ proc fetsize::extract::params {cell {widths {}}} {
     return [::${cell}::_check [::fetsize::tech] $w]
 }
 
+# The cell's width (um, whole sites) at these widths: its own _width.
+proc fetsize::extract::width {cell {widths {}}} {
+    return [::${cell}::_width [params $cell $widths]]
+}
+
 # The Magic preamble: the painter, the template and the cell's procedures.
 proc fetsize::extract::preamble {cell} {
     set root $::fetsize::root

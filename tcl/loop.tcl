@@ -60,8 +60,10 @@ proc fetsize::loop::propose {best ranges step seen} {
         set k [lindex $keys [expr {int(rand() * [llength $keys])}]]
         set dir [expr {rand() < 0.5 ? -1 : 1}]
         lassign [dict get $ranges $k] lo hi
+        # a key with whole-number bounds (fingers) moves by whole steps
+        set st [expr {[string is integer -strict $lo] && [string is integer -strict $hi] ? 1 : $step}]
         foreach d [list $dir [expr {-$dir}]] {
-            set w [expr {[dict get $best $k] + $d * $step}]
+            set w [expr {[dict get $best $k] + $d * $st}]
             set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
             set cand [dict replace $best $k $w]
             if {$cand ni $seen} { return $cand }
@@ -106,7 +108,7 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
 }
 
 # Write the chosen widths into the cell's sources in srcdir: the _defaults
-# of <cell>.tcl and the w= of the hand CDL (by device model, per the cell's
+# of <cell>.tcl and the w= of the hand CDL (by device name, per the cell's
 # cdl_widths map), and the report <cell>.tune.md.
 proc fetsize::loop::writeback {cell result srcdir} {
     upvar #0 ::${cell}::cell geom
@@ -124,15 +126,18 @@ proc fetsize::loop::writeback {cell result srcdir} {
 }
 
 # The hand CDL with its device widths set from a width dict: only the w=
-# of each device line changes, by model (the cell's cdl_widths map).
+# of each device line changes. The cell's cdl_widths map gives, per device
+# name, the total width as a Tcl expression of the width keys.
 proc fetsize::loop::cdl_widths {cell text widths} {
     upvar #0 ::${cell}::cell geom
+    set map [dict get $geom cdl_widths]
     set lines {}
     foreach line [split $text \n] {
-        dict for {model key} [dict get $geom cdl_widths] {
-            if {[string match "X* $model *" $line]} {
-                regsub {w=[0-9.]+} $line "w=[dict get $widths $key]" line
-            }
+        set name [lindex [split [string trim $line]] 0]
+        if {[dict exists $map $name]} {
+            set w [::fetsize::um [apply {{e widths} { dict with widths {}; expr $e }} \
+                                      [dict get $map $name] $widths]]
+            regsub {w=[0-9.]+} $line "w=$w" line
         }
         lappend lines $line
     }
@@ -149,8 +154,8 @@ proc fetsize::loop::report {cell result} {
     append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
     append s "the cell between two copies of itself (FO1, [expr {[dict get [::fetsize::tech tune] wire_cap] * 1e15}] fF "
     append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
-    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
-    append s "delay x energy, times area. A candidate whose control pin has fewer than "
+    append s "supply energy per transition. Score (lower is better): [::fetsize::score::formula] "
+    append s "(tech/tune.tcl). A candidate whose control pin has fewer than "
     append s "[dict get [::fetsize::tech tune] access_min] access points is rejected.\n\n"
     set hdr "| # | widths (um) |"
     foreach c $corners { append hdr " $c tr/tf (ps) | E (fJ) |" }

@@ -97,9 +97,11 @@ proc fetsize::paint::contact_column {p lo hi} {
 #   cols   left to right: "c" a contacted source/drain, "d" an uncontacted
 #          one (a series node), "g" a gate; contacts are kept inside
 #          [cy0, cy1] so their li1 clears whatever lies beyond.
+#   spans  optional {column-index {lo hi}}: a contact column's own range
+#          in place of [cy0, cy1] (a column cut short to let li1 pass)
 # Returns a dict: x of each gate and contact column, contacts per column,
 # and the diffusion extents.
-proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
+proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""} {spans {}}} {
     set l   [dict get $p poly_width]
     set c   [dict get $p licon]
     set cg  [dict get $p licon_gate]
@@ -131,7 +133,9 @@ proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
                 set w [expr {$left + $c + $right}]
                 gen_rect $diff $x $y0 [snap [expr {$x + $w}]] $y1
                 set xc [snap [expr {$x + $left + $c / 2.0}]]
-                set ys [contact_column $p $cy0 $cy1]
+                set r [list $cy0 $cy1]
+                if {[dict exists $spans $i]} { set r [dict get $spans $i] }
+                set ys [contact_column $p {*}$r]
                 foreach yc $ys { gen_contact $p $cut $xc $yc }
                 # one li1 strip over the column: per-contact li1 leaves a
                 # 0.01 um gap between contacts at the licon pitch (li.3)
@@ -143,7 +147,8 @@ proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
                 set x [snap [expr {$x + $w}]]
             }
             d {
-                set w [expr {$c + 2 * $cg}]   ;# same pitch as a contacted node
+                # same pitch as a contacted node (an end one at either end)
+                set w [expr {($first ? $de : $cg) + $c + ($last ? $de : $cg)}]
                 gen_rect $diff $x $y0 [snap [expr {$x + $w}]] $y1
                 set x [snap [expr {$x + $w}]]
             }

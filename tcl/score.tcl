@@ -64,14 +64,29 @@ proc fetsize::score::corner {cell netlist corner bench dir} {
 }
 
 # The score of a candidate from its per-corner figures and area (lower is
-# better): geometric mean over corners of mean delay (ps) x energy (fJ),
-# times area (um2) to the configured power.
+# better): geometric mean over corners of mean delay (ps) and energy (fJ),
+# each to its weight, times area (um2) to its weight (tech/tune.tcl).
 proc fetsize::score::value {figs area} {
-    set k [dict get [::fetsize::tech tune] area_exp]
+    set t [::fetsize::tech tune]
+    set a [dict get $t delay_exp]
+    set b [dict get $t energy_exp]
     set lp 0.0
     dict for {c f} $figs {
         set d [expr {([dict get $f tr] + [dict get $f tf]) / 2 * 1e12}]
-        set lp [expr {$lp + log($d * [dict get $f e] * 1e15)}]
+        set lp [expr {$lp + $a * log($d)}]
+        if {$b != 0} { set lp [expr {$lp + $b * log([dict get $f e] * 1e15)}] }
     }
-    return [expr {exp($lp / [dict size $figs]) * pow($area, $k)}]
+    return [expr {exp($lp / [dict size $figs]) * pow($area, [dict get $t area_exp])}]
+}
+
+# The score's formula in words, for the tuning report.
+proc fetsize::score::formula {} {
+    set t [::fetsize::tech tune]
+    set f {}
+    foreach {k what} {delay_exp delay energy_exp energy} {
+        set x [dict get $t $k]
+        if {$x != 0} { lappend f [expr {$x == 1 ? $what : "$what^$x"}] }
+    }
+    set x [dict get $t area_exp]
+    return "geometric mean over corners of [join $f { x }], times [expr {$x == 1 ? {area} : "area^$x"}]"
 }

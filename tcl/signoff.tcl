@@ -57,12 +57,32 @@ proc fetsize::signoff::kit_row {prefix cells orient x y} {
     return [list $u $x]
 }
 
+# Kit cells for a row of the given width: those of cells, in order, that
+# fit, then fill cells to the width (a cell's width follows its widths).
+proc fetsize::signoff::fit_row {cells fill width} {
+    set out {}
+    set x 0.0
+    foreach c $cells {
+        set w [kit_width $c]
+        if {$x + $w > $width + 1e-6} break
+        lappend out $c
+        set x [expr {$x + $w}]
+    }
+    set w [kit_width $fill]
+    while {$x + $w < $width + 1e-6} {
+        lappend out $fill
+        set x [expr {$x + $w}]
+    }
+    return $out
+}
+
 # The arrangements the DRC gates judge, beside <cell>.mag in dir:
 #   <cell>_taps   the cell between kit tap pairs
 #   <cell>_array  three columns (R0, MY, R0) by two row pairs (the upper
 #                 pair flipped), tap pairs at both ends
 #   <cell>_kit    the cell among kit logic cells: a pair of them on each
-#                 side, a kit row below (flipped) and above, taps at the ends
+#                 side, a kit row below (flipped) and above (tech/signoff.tcl
+#                 kit_rows as far as they fit, then fill), taps at the ends
 proc fetsize::signoff::arrangements {cell dir w} {
     set t [::fetsize::tech template]
     set h [dict get $t cell_height]
@@ -99,7 +119,7 @@ proc fetsize::signoff::arrangements {cell dir w} {
     lassign [kit_row rt $side MX $x $r] ut x
     lappend u {*}$ub {*}$ut {*}[tap_pair tr $x 0]
     set width [expr {$x + $sw}]
-    set row [list $tap {*}[dict get $k kit_rows] $tap]
+    set row [list $tap {*}[fit_row [dict get $k kit_rows] [dict get $k kit_fill] [expr {$width - 2 * $sw}]] $tap]
     foreach {name orient y} [list below MX [expr {-$r}] above R0 $h] {
         lassign [kit_row $name $row $orient 0 $y] ur end
         if {abs($end - $width) > 1e-6} {
@@ -132,9 +152,9 @@ proc fetsize::signoff::magic_drc {dir tops} {
 }
 
 # Both decks on both arrangements. Returns {errors N report {lines}}.
-proc fetsize::signoff::drc {cell dir} {
-    upvar #0 ::${cell}::cell geom
-    set tops [arrangements $cell $dir [dict get $geom width]]
+# widths: those the layout in dir was painted with (its width follows).
+proc fetsize::signoff::drc {cell dir {widths {}}} {
+    set tops [arrangements $cell $dir [::fetsize::extract::width $cell $widths]]
     set n 0
     set report {}
     dict for {top r} [magic_drc $dir $tops] {
@@ -193,7 +213,7 @@ proc fetsize::signoff::lvs {dir layout schematic cell {flatten {}}} {
 proc fetsize::signoff::cell {cell {dir ""} {widths {}} {cdl ""}} {
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
     set r [::fetsize::extract::all $cell $widths $dir]
-    set d [drc $cell $dir]
+    set d [drc $cell $dir $widths]
     if {$cdl eq ""} { set cdl [file join [::fetsize::cell_dir $cell] $cell.cdl] }
     set l [lvs $dir [dict get $r lvs] $cdl $cell]
     upvar #0 ::${cell}::cell geom

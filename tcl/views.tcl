@@ -92,7 +92,7 @@ proc fetsize::views::header {name r} {
 # The cell's area: its floorplan width by the template height.
 proc fetsize::views::area {name} {
     ::fetsize::extract::load_cell $name
-    set w [dict get [set ::${name}::cell] width]
+    set w [::fetsize::extract::width $name]
     return [expr {$w * [dict get [::fetsize::tech template] cell_height]}]
 }
 
@@ -650,7 +650,7 @@ proc fetsize::views::datasheet {name libs} {
     set load [dict get $pt load]
     set src [::fetsize::extract::load_cell $name]
     regexp -line {^#\s*\S+:\s*(.*)$} [::fetsize::read_file $src] -> title
-    set width [dict get [set ::${name}::cell] width]
+    set width [::fetsize::extract::width $name]
     set h [dict get [::fetsize::tech template] cell_height]
     set L [list "# $name" "" "$title" "" \
         "Function `[dict get $info output] = [dict get $info function]`. Double-height cell, $width x $h um\

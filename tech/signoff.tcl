@@ -2,5 +2,7 @@
 # among kit logic cells (hvtp, implant and mcon neighbours as in a block).
 set signoff [dict create]
 dict set signoff kit_side {sky130_fd_sc_hd__inv_1}   ;# each side of the cell, both rows
-# the rows below (flipped) and above, between tap cells; as wide as the pair row
-dict set signoff kit_rows {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__fill_1}
+# the rows below (flipped) and above, between tap cells: these as far as they
+# fit, then kit_fill to the pair row's width (the cell's width varies)
+dict set signoff kit_rows {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}
+dict set signoff kit_fill sky130_fd_sc_hd__fill_1

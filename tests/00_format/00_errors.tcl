@@ -1,6 +1,6 @@
-# Bad input ends in a numbered error and writes nothing: widths of
-# fe_dcoen_1 just past each limit fail, just inside pass (checked without
-# painting), keyword errors, unknown cells and commands.
+# Bad input ends in a numbered error and writes nothing: widths and finger
+# counts of fe_dcoen_1 just past each limit fail, just inside pass (checked
+# without painting), keyword errors, unknown cells and commands.
 source [file join [file dirname [info script]] .. lib.tcl]
 set cell fe_dcoen_1
 fetsize::extract::load_cell $cell
@@ -21,6 +21,12 @@ must_fail "FE-0104:*" {ok {wn 0.551}} "wn off the grid"
 must_fail "FE-0105:*" {ok [list wn [expr {$nmax + $g}]]} "wn one grid step above the floorplan's room"
 ok [list wn $nmax]; puts "ok: wn at the floorplan's room"
 must_fail "FE-0105:*" {ok [list wp [expr {$pmax + $g}]]} "wp one grid step above the floorplan's room"
+set fmax [dict get $geom nf_max]
+must_fail "FE-0107:*" {ok {nf 0}} "nf one finger below the least"
+ok {nf 1}; puts "ok: nf at one finger"
+must_fail "FE-0107:*" {ok [list nf [expr {$fmax + 1}]]} "nf one finger above the floorplan's most"
+ok [list nf $fmax]; puts "ok: nf at the floorplan's most"
+must_fail "FE-0106:*" {ok {nf 1.5}} "nf not a whole number"
 must_fail "FE-0101:*" {ok {wx 0.5}} "unknown width"
 must_fail "FE-0102:*" {ok {wn abc}} "width not a number"
 

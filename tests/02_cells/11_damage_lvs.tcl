@@ -10,10 +10,9 @@ set p [dict merge [fetsize::tech rules] [set ::${cell}::cell]]
 set dir [damage_text $cell lvs_inside {}]
 check {[lvs_of $cell $dir] eq ""} "an untouched copy matches"
 
-# A's poly contact sits at the A pad's inner edge, mid-band
-lassign [lindex [dict get $shapes pins A] 0] x1 y1 x2 y2
+# A's poly contact, as the generator reports it
+lassign [dict get $shapes contacts A] xc yc
 set c [expr {[dict get $p licon] / 2.0}]
-set xc [expr {$x1 + $c}]; set yc [expr {($y1 + $y2) / 2.0}]
 set dir [damage $cell lvs_contact "box values [expr {$xc - $c}]um [expr {$yc - $c}]um [expr {$xc + $c}]um [expr {$yc + $c}]um\nerase pc"]
 set l [lvs_of $cell $dir]
 puts "  $l"
@@ -24,15 +23,12 @@ set l [lvs_of $cell $dir]
 puts "  $l"
 check {$l ne ""} "caught: A and EN swapped"
 
-# bottom row inner node: a sliver across the diffusion between the EN and A
-# gates (outer contact column, EN gate, then the inner node)
-set gate_right [expr {[dict get $p x0] + [dict get $p diff_surround] + [dict get $p licon] \
-                          + [dict get $p licon_gate] + [dict get $p poly_width]}]
-set mid [expr {$gate_right + [dict get $p licon] / 2.0 + [dict get $p licon_gate]}]
+# bottom row inner node: a sliver across the diffusion of its first inner
+# node column (between an A and an EN gate), as the generator reports it
+lassign [dict get $shapes inner] mid n0 n1
 set cut0 [fetsize::um [expr {$mid - 0.05}]]
 set cut1 [fetsize::um [expr {$mid + 0.05}]]
-set n0 [dict get $p yn0]
-set dir [damage $cell lvs_inner "box values ${cut0}um [expr {$n0 - 0.05}]um ${cut1}um [expr {$n0 + 1.0}]um\nerase ndiff"]
+set dir [damage $cell lvs_inner "box values ${cut0}um [expr {$n0 - 0.05}]um ${cut1}um [expr {$n1 + 0.05}]um\nerase ndiff"]
 set l [lvs_of $cell $dir]
 puts "  $l"
 check {$l ne ""} "caught: the node between the two nMOS of the bottom row cut"
