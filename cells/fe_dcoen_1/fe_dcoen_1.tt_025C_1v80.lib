@@ -51,23 +51,23 @@ library ("fe_dcoen_1__tt_025C_1v80") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0066680300;
+            value : 0.0066685200;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0068898300;
+            value : 0.0068900600;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0169129000;
+            value : 0.0169135000;
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.9490940000;
+            value : 1.9576100000;
             when : "A&EN";
         }
-        area : 10.0096000000;
-        cell_leakage_power : 0.2448911900;
+        area : 7.5072000000;
+        cell_leakage_power : 0.4970205200;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -89,24 +89,24 @@ library ("fe_dcoen_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0049315778;
+            capacitance : 0.0054302528;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0049307722;
+            fall_capacitance : 0.0054290667;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0049323833;
+            rise_capacitance : 0.0054314389;
         }
         pin ("EN") {
-            capacitance : 0.0048000750;
+            capacitance : 0.0052283500;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0047719111;
+            fall_capacitance : 0.0051999833;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0048282389;
+            rise_capacitance : 0.0052567167;
         }
         pin ("Y") {
             direction : "output";
@@ -115,54 +115,54 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0009771089, -0.0022303957, -0.0056020665, -0.0146599214, -0.0387187866, -0.1022609232, -0.2696674266", \
-                        "-0.0013191984, -0.0025441650, -0.0058529124, -0.0148122416, -0.0387926226, -0.1023020640, -0.2696874732", \
-                        "-0.0017099424, -0.0029354220, -0.0062171658, -0.0150873660, -0.0389547050, -0.1023668770, -0.2697130170", \
-                        "-0.0019033650, -0.0031754718, -0.0065266650, -0.0154210770, -0.0392019588, -0.1024996797, -0.2697715935", \
-                        "-0.0013701582, -0.0027484704, -0.0062986716, -0.0154549872, -0.0393887016, -0.1026554942, -0.2698516978", \
-                        "0.0012650400, -0.0003097530, -0.0042901848, -0.0141428250, -0.0387984712, -0.1024987709, -0.2698228150", \
-                        "0.0092108700, 0.0073711170, 0.0027512982, -0.0084617154, -0.0351342720, -0.1005756120, -0.2689389450");
+                    values("-0.0015047388, -0.0027270666, -0.0060396408, -0.0150313518, -0.0390275017, -0.1025383006, -0.2699276060", \
+                        "-0.0019950030, -0.0031878450, -0.0064231686, -0.0152690022, -0.0391494060, -0.1025835759, -0.2699418058", \
+                        "-0.0025313706, -0.0037370430, -0.0069631182, -0.0157050090, -0.0394049556, -0.1027033524, -0.2699861026", \
+                        "-0.0027904860, -0.0040572090, -0.0073895454, -0.0162119448, -0.0398260854, -0.1029376476, -0.2700890433", \
+                        "-0.0021370626, -0.0035349984, -0.0071136756, -0.0162841788, -0.0401548068, -0.1032420690, -0.2702559474", \
+                        "0.0012908160, -0.0003685896, -0.0045274050, -0.0146310865, -0.0394560126, -0.1031596146, -0.2703322458", \
+                        "0.0117117000, 0.0097232310, 0.0047510802, -0.0071737074, -0.0348048360, -0.1008276282, -0.2693679174");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0167424120, 0.0182230290, 0.0219815442, 0.0314566506, 0.0558549900, 0.1195367760, 0.2871028800", \
-                        "0.0162648540, 0.0177330690, 0.0215169642, 0.0311306706, 0.0556382700, 0.1193153760, 0.2868796800", \
-                        "0.0159348780, 0.0173415690, 0.0210315042, 0.0306228906, 0.0553140900, 0.1192613760, 0.2869300800", \
-                        "0.0160592400, 0.0173923290, 0.0209242242, 0.0302760306, 0.0548628300, 0.1189823760, 0.2868130800", \
-                        "0.0170821080, 0.0183436290, 0.0217068642, 0.0307244106, 0.0548369100, 0.1187123760, 0.2865988800", \
-                        "0.0201803400, 0.0213379290, 0.0244797642, 0.0330642306, 0.0564396300, 0.1193801760, 0.2866816800", \
-                        "0.0284112000, 0.0293839290, 0.0321252642, 0.0399900906, 0.0622293300, 0.1234751760, 0.2888146800");
+                    values("0.0185842800, 0.0200761290, 0.0238575042, 0.0333605106, 0.0577860300, 0.1214699760, 0.2890360800", \
+                        "0.0181013400, 0.0195755490, 0.0233749242, 0.0330165306, 0.0575453700, 0.1212233760, 0.2887948800", \
+                        "0.0178032600, 0.0192096090, 0.0229015242, 0.0325028106, 0.0572129100, 0.1211747760, 0.2888542800", \
+                        "0.0180653400, 0.0193885290, 0.0229017042, 0.0322290306, 0.0567958500, 0.1209119760, 0.2887480800", \
+                        "0.0195114600, 0.0207471690, 0.0240627042, 0.0329942106, 0.0569904300, 0.1207607760, 0.2885878800", \
+                        "0.0237468600, 0.0248590890, 0.0278999442, 0.0362948706, 0.0593826300, 0.1219703760, 0.2889694800", \
+                        "0.0347707800, 0.0356857290, 0.0382713642, 0.0457911306, 0.0674518500, 0.1279031760, 0.2923426800");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0008332299, -0.0021092432, -0.0055181810, -0.0146063250, -0.0386943930, -0.1022515938, -0.2696628726", \
-                        "-0.0011114856, -0.0023591628, -0.0057120822, -0.0147288170, -0.0387535284, -0.1022767974, -0.2696693994", \
-                        "-0.0014868774, -0.0027230184, -0.0060338970, -0.0149573702, -0.0388921232, -0.1023498887, -0.2697087762", \
-                        "-0.0017875908, -0.0030475782, -0.0063853128, -0.0152897958, -0.0391113959, -0.1024649993, -0.2697610032", \
-                        "-0.0016783632, -0.0029986668, -0.0064500210, -0.0154912698, -0.0393585876, -0.1026254646, -0.2698363922", \
-                        "0.0000724428, -0.0014057424, -0.0051908382, -0.0147471230, -0.0391044544, -0.1026125959, -0.2698602714", \
-                        "0.0068181660, 0.0050681070, 0.0006517422, -0.0101721654, -0.0363171780, -0.1012499676, -0.2692489878");
+                    values("-0.0013141404, -0.0025620372, -0.0059222070, -0.0149539745, -0.0389847483, -0.1025155343, -0.2699118070", \
+                        "-0.0017511498, -0.0029628972, -0.0062417160, -0.0151537104, -0.0390812238, -0.1025579387, -0.2699243408", \
+                        "-0.0023023818, -0.0035106624, -0.0067521294, -0.0155419884, -0.0393307866, -0.1026728555, -0.2699741317", \
+                        "-0.0027088560, -0.0039562830, -0.0072590868, -0.0160666308, -0.0397119618, -0.1028873160, -0.2700715091", \
+                        "-0.0025600266, -0.0038902140, -0.0073495674, -0.0163699776, -0.0401325462, -0.1032007068, -0.2702307600", \
+                        "-0.0001206882, -0.0016759062, -0.0056193137, -0.0153942516, -0.0398688192, -0.1033135380, -0.2703769218", \
+                        "0.0090820260, 0.0071858070, 0.0024225462, -0.0091021914, -0.0362005560, -0.1016833338, -0.2697648210");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0222651000, 0.0236372490, 0.0272110842, 0.0364937706, 0.0607598100, 0.1243643760, 0.2919754800", \
-                        "0.0218973600, 0.0232860690, 0.0269020242, 0.0362714706, 0.0605835900, 0.1241915760, 0.2917756800", \
-                        "0.0215681400, 0.0229456890, 0.0265549842, 0.0359620506, 0.0604048500, 0.1241861760, 0.2918116800", \
-                        "0.0216030600, 0.0229428090, 0.0264734442, 0.0357732306, 0.0601839900, 0.1240709760, 0.2917648800", \
-                        "0.0225021600, 0.0237911490, 0.0271945242, 0.0362586906, 0.0603454500, 0.1240457760, 0.2917126800", \
-                        "0.0254246400, 0.0266441490, 0.0298869642, 0.0385844706, 0.0620347500, 0.1249367760, 0.2920420800", \
-                        "0.0332888400, 0.0344014290, 0.0373906242, 0.0455396706, 0.0679473900, 0.1292189760, 0.2944522800");
+                    values("0.0241236000, 0.0255004290, 0.0290829042, 0.0383744106, 0.0626645700, 0.1262831760, 0.2938816800", \
+                        "0.0237265200, 0.0251209890, 0.0287488242, 0.0381355506, 0.0624554100, 0.1260617760, 0.2936440800", \
+                        "0.0233926200, 0.0247735890, 0.0283881042, 0.0378088506, 0.0622674900, 0.1260581760, 0.2936890800", \
+                        "0.0235359000, 0.0248680890, 0.0283890042, 0.0376722306, 0.0620707500, 0.1259555760, 0.2936530800", \
+                        "0.0248414400, 0.0261109890, 0.0294747642, 0.0384624306, 0.0624411900, 0.1260437760, 0.2936512800", \
+                        "0.0288988200, 0.0300835890, 0.0332466642, 0.0417756906, 0.0649410300, 0.1274837760, 0.2942812800", \
+                        "0.0395749800, 0.0406434690, 0.0435194442, 0.0513957906, 0.0732559500, 0.1336919760, 0.2979640800");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.1976500000;
+            max_transition : 1.0320300000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -170,47 +170,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0230176000, 0.0254608000, 0.0317379000, 0.0478557000, 0.0896702000, 0.1994880000, 0.4893360000", \
-                        "0.0270142000, 0.0294901000, 0.0358549000, 0.0521304000, 0.0941576000, 0.2041070000, 0.4939870000", \
-                        "0.0359244000, 0.0389972000, 0.0460192000, 0.0623562000, 0.1045870000, 0.2148270000, 0.5047600000", \
-                        "0.0471016000, 0.0518172000, 0.0626496000, 0.0850233000, 0.1289520000, 0.2392850000, 0.5292730000", \
-                        "0.0586621000, 0.0657388000, 0.0821209000, 0.1162590000, 0.1799090000, 0.2961580000, 0.5858760000", \
-                        "0.0657214000, 0.0762110000, 0.1005120000, 0.1515030000, 0.2479520000, 0.4157820000, 0.7174550000", \
-                        "0.0541099000, 0.0694756000, 0.1052090000, 0.1805560000, 0.3241280000, 0.5777940000, 1.0034300000");
+                    values("0.0253296000, 0.0278327000, 0.0342313000, 0.0505337000, 0.0925806000, 0.2028120000, 0.4936340000", \
+                        "0.0290280000, 0.0315692000, 0.0380799000, 0.0546064000, 0.0969598000, 0.2073740000, 0.4982410000", \
+                        "0.0380353000, 0.0410332000, 0.0479090000, 0.0645199000, 0.1071660000, 0.2179720000, 0.5089560000", \
+                        "0.0499125000, 0.0544825000, 0.0650671000, 0.0871733000, 0.1312220000, 0.2422410000, 0.5333730000", \
+                        "0.0630250000, 0.0698135000, 0.0856795000, 0.1191690000, 0.1823450000, 0.2988170000, 0.5897940000", \
+                        "0.0744721000, 0.0843791000, 0.1075240000, 0.1568380000, 0.2517330000, 0.4188180000, 0.7211390000", \
+                        "0.0747523000, 0.0890350000, 0.1225650000, 0.1942210000, 0.3331510000, 0.5833340000, 1.0078200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0316398000, 0.0355502000, 0.0454965000, 0.0706178000, 0.1350640000, 0.3034820000, 0.7469070000", \
-                        "0.0357223000, 0.0395879000, 0.0495588000, 0.0749516000, 0.1398450000, 0.3085320000, 0.7520550000", \
-                        "0.0472024000, 0.0509013000, 0.0605759000, 0.0858211000, 0.1510460000, 0.3203100000, 0.7641210000", \
-                        "0.0672354000, 0.0729948000, 0.0861276000, 0.1130710000, 0.1778630000, 0.3474030000, 0.7915840000", \
-                        "0.0953972000, 0.1042100000, 0.1244970000, 0.1661460000, 0.2423540000, 0.4109870000, 0.8551170000", \
-                        "0.1374280000, 0.1499650000, 0.1794880000, 0.2424450000, 0.3605010000, 0.5611400000, 1.0032900000", \
-                        "0.2073090000, 0.2245380000, 0.2653150000, 0.3542020000, 0.5300540000, 0.8402830000, 1.3505300000");
+                    values("0.0286755000, 0.0319013000, 0.0400869000, 0.0606739000, 0.1133210000, 0.2507430000, 0.6125030000", \
+                        "0.0326664000, 0.0358387000, 0.0440165000, 0.0648108000, 0.1178280000, 0.2554640000, 0.6173390000", \
+                        "0.0435304000, 0.0468143000, 0.0547495000, 0.0753356000, 0.1285770000, 0.2667050000, 0.6287980000", \
+                        "0.0597827000, 0.0650069000, 0.0769821000, 0.1016270000, 0.1544350000, 0.2926800000, 0.6550220000", \
+                        "0.0815144000, 0.0893135000, 0.1074810000, 0.1453690000, 0.2153530000, 0.3538550000, 0.7158350000", \
+                        "0.1125660000, 0.1234270000, 0.1491480000, 0.2048570000, 0.3119920000, 0.4963060000, 0.8581590000", \
+                        "0.1605730000, 0.1754820000, 0.2108840000, 0.2883230000, 0.4434970000, 0.7251900000, 1.1915000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177456000, 0.0208880000, 0.0291406000, 0.0507889000, 0.1076650000, 0.2572790000, 0.6510790000", \
-                        "0.0177718000, 0.0208705000, 0.0291172000, 0.0507934000, 0.1076360000, 0.2572810000, 0.6510660000", \
-                        "0.0230654000, 0.0253609000, 0.0319045000, 0.0513435000, 0.1076850000, 0.2572920000, 0.6510790000", \
-                        "0.0349104000, 0.0382075000, 0.0460392000, 0.0631787000, 0.1109030000, 0.2573080000, 0.6510600000", \
-                        "0.0567018000, 0.0613042000, 0.0720491000, 0.0950600000, 0.1417300000, 0.2652840000, 0.6510790000", \
-                        "0.0967899000, 0.1034060000, 0.1187330000, 0.1512720000, 0.2148650000, 0.3361630000, 0.6656920000", \
-                        "0.1730490000, 0.1827300000, 0.2051610000, 0.2521490000, 0.3425930000, 0.5088720000, 0.8202360000");
+                    values("0.0186259000, 0.0217661000, 0.0300173000, 0.0517171000, 0.1087330000, 0.2587280000, 0.6535070000", \
+                        "0.0186195000, 0.0217487000, 0.0300025000, 0.0517136000, 0.1087470000, 0.2587480000, 0.6535360000", \
+                        "0.0231355000, 0.0255078000, 0.0322399000, 0.0520507000, 0.1087150000, 0.2587130000, 0.6535130000", \
+                        "0.0350836000, 0.0383689000, 0.0461749000, 0.0632325000, 0.1115540000, 0.2587280000, 0.6535350000", \
+                        "0.0566213000, 0.0612022000, 0.0719469000, 0.0950250000, 0.1417040000, 0.2662210000, 0.6535140000", \
+                        "0.0967717000, 0.1031950000, 0.1182160000, 0.1505700000, 0.2144620000, 0.3362780000, 0.6675940000", \
+                        "0.1750890000, 0.1841420000, 0.2054150000, 0.2509520000, 0.3405620000, 0.5078220000, 0.8207490000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0281762000, 0.0334558000, 0.0473581000, 0.0839876000, 0.1804290000, 0.4343470000, 1.1028200000", \
-                        "0.0281894000, 0.0334591000, 0.0473616000, 0.0839783000, 0.1804330000, 0.4343170000, 1.1028300000", \
-                        "0.0315266000, 0.0358631000, 0.0481855000, 0.0839799000, 0.1804230000, 0.4343440000, 1.1028100000", \
-                        "0.0481368000, 0.0525191000, 0.0620214000, 0.0905642000, 0.1804780000, 0.4343460000, 1.1028200000", \
-                        "0.0751548000, 0.0817997000, 0.0968678000, 0.1278680000, 0.1999590000, 0.4345480000, 1.1028100000", \
-                        "0.1177240000, 0.1277290000, 0.1510790000, 0.1991820000, 0.2864890000, 0.4783370000, 1.1028200000", \
-                        "0.1934830000, 0.2067890000, 0.2389370000, 0.3100970000, 0.4464480000, 0.6760780000, 1.1899000000");
+                    values("0.0243191000, 0.0285900000, 0.0398404000, 0.0694302000, 0.1473110000, 0.3522550000, 0.8917620000", \
+                        "0.0243895000, 0.0286251000, 0.0398458000, 0.0694334000, 0.1472980000, 0.3522540000, 0.8917590000", \
+                        "0.0292082000, 0.0324365000, 0.0417807000, 0.0695069000, 0.1473200000, 0.3522550000, 0.8917600000", \
+                        "0.0458537000, 0.0497629000, 0.0586436000, 0.0797048000, 0.1485510000, 0.3522260000, 0.8917650000", \
+                        "0.0717370000, 0.0776912000, 0.0912874000, 0.1192450000, 0.1760320000, 0.3553760000, 0.8917660000", \
+                        "0.1146810000, 0.1232070000, 0.1434800000, 0.1865790000, 0.2659150000, 0.4175460000, 0.8961890000", \
+                        "0.1958720000, 0.2069460000, 0.2339580000, 0.2949130000, 0.4164760000, 0.6254420000, 1.0266500000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -219,47 +219,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0280478000, 0.0304510000, 0.0366614000, 0.0527191000, 0.0945311000, 0.2043870000, 0.4942280000", \
-                        "0.0320942000, 0.0345459000, 0.0408466000, 0.0570369000, 0.0990279000, 0.2088170000, 0.4986740000", \
-                        "0.0400660000, 0.0428444000, 0.0495641000, 0.0659641000, 0.1081770000, 0.2184620000, 0.5083810000", \
-                        "0.0520438000, 0.0558663000, 0.0648524000, 0.0847116000, 0.1286100000, 0.2392390000, 0.5293240000", \
-                        "0.0655685000, 0.0715394000, 0.0853815000, 0.1143720000, 0.1705780000, 0.2866210000, 0.5773170000", \
-                        "0.0737471000, 0.0832401000, 0.1050840000, 0.1503330000, 0.2345950000, 0.3845070000, 0.6870620000", \
-                        "0.0617489000, 0.0764099000, 0.1102390000, 0.1804190000, 0.3106450000, 0.5347840000, 0.9193570000");
+                    values("0.0303298000, 0.0327889000, 0.0391062000, 0.0553230000, 0.0973561000, 0.2076300000, 0.4984320000", \
+                        "0.0340907000, 0.0366099000, 0.0430564000, 0.0594773000, 0.1017590000, 0.2119920000, 0.5028360000", \
+                        "0.0419767000, 0.0447600000, 0.0514902000, 0.0681437000, 0.1107500000, 0.2215650000, 0.5125120000", \
+                        "0.0542544000, 0.0580092000, 0.0669031000, 0.0867606000, 0.1309170000, 0.2421920000, 0.5333900000", \
+                        "0.0687723000, 0.0745668000, 0.0881186000, 0.1167690000, 0.1728730000, 0.2893440000, 0.5812640000", \
+                        "0.0801669000, 0.0892168000, 0.1102240000, 0.1543460000, 0.2376760000, 0.3874070000, 0.6908860000", \
+                        "0.0786255000, 0.0922701000, 0.1240550000, 0.1910160000, 0.3176530000, 0.5394190000, 0.9237590000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0425979000, 0.0463398000, 0.0560038000, 0.0808527000, 0.1451320000, 0.3134260000, 0.7569040000", \
-                        "0.0468609000, 0.0506372000, 0.0603887000, 0.0854224000, 0.1500000000, 0.3185810000, 0.7621030000", \
-                        "0.0581904000, 0.0619295000, 0.0716417000, 0.0967246000, 0.1615500000, 0.3304780000, 0.7741410000", \
-                        "0.0837434000, 0.0883266000, 0.0992571000, 0.1242530000, 0.1888840000, 0.3579610000, 0.8017740000", \
-                        "0.1220970000, 0.1291370000, 0.1459140000, 0.1824520000, 0.2537640000, 0.4221130000, 0.8656920000", \
-                        "0.1776580000, 0.1880210000, 0.2131120000, 0.2688430000, 0.3785190000, 0.5727630000, 1.0144500000", \
-                        "0.2660900000, 0.2804090000, 0.3154230000, 0.3951970000, 0.5595300000, 0.8587550000, 1.3623200000");
+                    values("0.0374943000, 0.0405737000, 0.0485096000, 0.0688563000, 0.1213760000, 0.2587460000, 0.6205790000", \
+                        "0.0415673000, 0.0446747000, 0.0526863000, 0.0731909000, 0.1259490000, 0.2635090000, 0.6254030000", \
+                        "0.0525240000, 0.0555815000, 0.0635254000, 0.0840352000, 0.1369880000, 0.2748600000, 0.6368540000", \
+                        "0.0746454000, 0.0788344000, 0.0888365000, 0.1106280000, 0.1632490000, 0.3011460000, 0.6632190000", \
+                        "0.1052270000, 0.1115690000, 0.1267940000, 0.1602020000, 0.2253640000, 0.3627610000, 0.7243440000", \
+                        "0.1478710000, 0.1569280000, 0.1790080000, 0.2287340000, 0.3285290000, 0.5065260000, 0.8671350000", \
+                        "0.2134640000, 0.2258580000, 0.2561980000, 0.3255820000, 0.4707380000, 0.7424430000, 1.2015300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177949000, 0.0209215000, 0.0291524000, 0.0507920000, 0.1076460000, 0.2572980000, 0.6510560000", \
-                        "0.0178674000, 0.0209671000, 0.0291622000, 0.0507967000, 0.1076540000, 0.2573030000, 0.6510760000", \
-                        "0.0203185000, 0.0230433000, 0.0305160000, 0.0511316000, 0.1076340000, 0.2572660000, 0.6510700000", \
-                        "0.0292017000, 0.0320882000, 0.0394026000, 0.0577509000, 0.1096890000, 0.2573080000, 0.6510610000", \
-                        "0.0480991000, 0.0516853000, 0.0604055000, 0.0806524000, 0.1285540000, 0.2624330000, 0.6510790000", \
-                        "0.0856705000, 0.0903345000, 0.1016830000, 0.1273970000, 0.1825290000, 0.3072650000, 0.6609260000", \
-                        "0.1594620000, 0.1656000000, 0.1808870000, 0.2157860000, 0.2880840000, 0.4338040000, 0.7584980000");
+                    values("0.0186612000, 0.0217895000, 0.0300255000, 0.0517176000, 0.1087440000, 0.2587390000, 0.6535380000", \
+                        "0.0187108000, 0.0218230000, 0.0300405000, 0.0517144000, 0.1087490000, 0.2586920000, 0.6535220000", \
+                        "0.0208246000, 0.0235931000, 0.0311500000, 0.0519255000, 0.1087490000, 0.2587500000, 0.6535330000", \
+                        "0.0295978000, 0.0324760000, 0.0397966000, 0.0581957000, 0.1105440000, 0.2587290000, 0.6535350000", \
+                        "0.0484486000, 0.0520093000, 0.0606859000, 0.0809396000, 0.1289620000, 0.2636030000, 0.6535150000", \
+                        "0.0863276000, 0.0908745000, 0.1019940000, 0.1274860000, 0.1827530000, 0.3078890000, 0.6631040000", \
+                        "0.1608320000, 0.1667400000, 0.1815750000, 0.2157700000, 0.2875460000, 0.4337640000, 0.7598510000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0382735000, 0.0435213000, 0.0573669000, 0.0939362000, 0.1904070000, 0.4444910000, 1.1132200000", \
-                        "0.0382716000, 0.0435199000, 0.0573674000, 0.0939409000, 0.1903970000, 0.4444740000, 1.1132300000", \
-                        "0.0391958000, 0.0440838000, 0.0574025000, 0.0939387000, 0.1904270000, 0.4444800000, 1.1132300000", \
-                        "0.0527494000, 0.0565731000, 0.0672030000, 0.0981949000, 0.1904070000, 0.4444830000, 1.1132300000", \
-                        "0.0820257000, 0.0880203000, 0.1019670000, 0.1317390000, 0.2069880000, 0.4445500000, 1.1132300000", \
-                        "0.1274330000, 0.1368930000, 0.1589500000, 0.2048380000, 0.2904330000, 0.4855010000, 1.1132400000", \
-                        "0.1989900000, 0.2129260000, 0.2459830000, 0.3172170000, 0.4516630000, 0.6798210000, 1.1976500000");
+                    values("0.0326441000, 0.0368729000, 0.0480434000, 0.0775537000, 0.1554080000, 0.3604780000, 0.9002000000", \
+                        "0.0326375000, 0.0368715000, 0.0480406000, 0.0775558000, 0.1553920000, 0.3604810000, 0.9001980000", \
+                        "0.0346986000, 0.0384393000, 0.0486892000, 0.0775628000, 0.1554280000, 0.3604800000, 0.9001990000", \
+                        "0.0501791000, 0.0538197000, 0.0618518000, 0.0851158000, 0.1561610000, 0.3604660000, 0.9002030000", \
+                        "0.0777845000, 0.0832285000, 0.0959059000, 0.1228160000, 0.1808560000, 0.3630090000, 0.9002050000", \
+                        "0.1213000000, 0.1297420000, 0.1495830000, 0.1914120000, 0.2693580000, 0.4224490000, 0.9041820000", \
+                        "0.1942890000, 0.2064320000, 0.2353260000, 0.2983080000, 0.4200860000, 0.6283690000, 1.0320300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

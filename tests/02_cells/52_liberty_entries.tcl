@@ -14,7 +14,7 @@ source [file join $::root tests benches bench.tcl]
 set cell fe_dcoen_1
 set corners {tt_025C_1v80 ss_100C_1v60}
 set inputs {A EN}
-set points {{0 0} {3 3} {6 6}}      ;# 0-based (slew, load) table points
+set points {{0 0} {3 3} {6 0} {6 6}} ;# 0-based (slew, load); {6 0}: rise and fall part most at ss; the last is the largest
 set cap_point {2 0}                 ;# pin capacitance: slew 0.053 ns, lightest load
 set dmg_point {3 3}
 set tmax 2e-12                      ;# time step bound: 2 ps is within 0.3% at these points

@@ -2,7 +2,7 @@
 
 DCO ring start gate, Y = !(A & EN).
 
-Function `Y = !(A&EN)`. Double-height cell, 1.84 x 5.44 um (two 2.72 um rows, own SITE), area 10.01 um2. Pins on li1: inputs A, EN, output Y; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
+Function `Y = !(A&EN)`. Double-height cell, 1.38 x 5.44 um (two 2.72 um rows, own SITE), area 7.51 um2. Pins on li1: inputs A, EN, output Y; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
 
 ## Devices
 
@@ -10,10 +10,10 @@ Devices of the extracted layout, grouped by type, gate and terminals, with their
 
 | type | gate | terminals | W per finger um | L | bottom row | top row |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet | A | (inner), Y | 0.65 (wn) | 0.15 | 1 | 1 |
 | nfet | EN | (inner), VGND | 0.65 (wn) | 0.15 | 1 | 1 |
-| pfet | A | VPWR, Y | 0.68 (wp) | 0.15 | 1 | 1 |
-| pfet | EN | VPWR, Y | 0.68 (wp) | 0.15 | 1 | 1 |
+| nfet | A | (inner), Y | 0.65 (wn) | 0.15 | 1 | 1 |
+| pfet | EN | VPWR, Y | 0.975 (wp) | 0.15 | 1 | 1 |
+| pfet | A | VPWR, Y | 0.975 (wp) | 0.15 | 1 | 1 |
 
 ## Timing, energy, leakage
 
@@ -21,13 +21,13 @@ At input transition 50.0 ps (20-80) and load 5.0 fF, bilinear in the Liberty tab
 
 | cell / arc | corner | delay rise / fall ps | transition rise / fall ps | energy rise / fall fJ | C in fF | leakage pW | area um2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| **fe_dcoen_1** A->Y | tt_025C_1v80 | 66.3 / 49.4 | 57.8 / 36.9 | 23.68 / -8.58 | 4.93 | 244.9 | 10.01 |
-| **fe_dcoen_1** EN->Y | tt_025C_1v80 | 77.3 / 53.1 | 67.3 / 36.0 | 29.14 / -8.42 | 4.80 | 244.9 | 10.01 |
+| **fe_dcoen_1** A->Y | tt_025C_1v80 | 59.2 / 51.4 | 49.1 / 37.4 | 25.55 / -9.28 | 5.43 | 497.0 | 7.51 |
+| **fe_dcoen_1** EN->Y | tt_025C_1v80 | 68.0 / 55.1 | 56.5 / 36.7 | 30.98 / -9.08 | 5.23 | 497.0 | 7.51 |
 | nand2_1 A->Y | tt_025C_1v80 | 69.6 / 57.4 | 57.6 / 45.7 | 10.85 / -5.19 | 2.31 | 2.1 | 3.75 |
 | nand2_2 A->Y | tt_025C_1v80 | 57.3 / 45.5 | 39.3 / 32.6 | 12.25 / -3.30 | 4.43 | 2.5 | 6.26 |
 | clkdlybuf4s50_1 A->X | tt_025C_1v80 | 485.0 / 434.9 | 68.1 / 66.4 | 37.61 / 29.51 | 2.17 | 3.9 | 10.01 |
-| **fe_dcoen_1** A->Y | ss_100C_1v60 | 88.7 / 75.2 | 82.4 / 61.7 | 20.70 / -6.50 | 5.21 | 1618.1 | 10.01 |
-| **fe_dcoen_1** EN->Y | ss_100C_1v60 | 103.2 / 83.6 | 95.1 / 61.8 | 24.89 / -6.36 | 5.06 | 1618.1 | 10.01 |
+| **fe_dcoen_1** A->Y | ss_100C_1v60 | 76.9 / 78.4 | 67.4 / 62.9 | 21.91 / -6.83 | 5.61 | 2651.7 | 7.51 |
+| **fe_dcoen_1** EN->Y | ss_100C_1v60 | 88.0 / 86.7 | 77.5 / 63.0 | 26.08 / -6.65 | 5.38 | 2651.7 | 7.51 |
 | nand2_1 A->Y | ss_100C_1v60 | 102.5 / 113.8 | 92.8 / 104.5 | 9.05 / -3.75 | 2.32 | 2268.1 | 3.75 |
 | nand2_2 A->Y | ss_100C_1v60 | 81.7 / 82.7 | 62.4 / 64.8 | 10.36 / -1.90 | 4.44 | 2999.9 | 6.26 |
 | clkdlybuf4s50_1 A->X | ss_100C_1v60 | 810.6 / 726.5 | 104.6 / 117.6 | 29.35 / 22.44 | 2.05 | 4678.6 | 10.01 |
