@@ -20,6 +20,13 @@ proc fetsize::extract::params {cell {widths {}}} {
     return [::${cell}::_check [::fetsize::tech] $w]
 }
 
+# The cell's width (um, whole sites) for a width dict (merged with its
+# _defaults and checked): a cell's width may depend on its widths.
+proc fetsize::extract::width {cell {widths {}}} {
+    set w [params $cell $widths]
+    return [::${cell}::_width $w]
+}
+
 # The Magic preamble: the painter, the template and the cell's procedures.
 proc fetsize::extract::preamble {cell} {
     set root $::fetsize::root

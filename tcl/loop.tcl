@@ -100,14 +100,18 @@ proc fetsize::loop::writeback {cell result srcdir} {
 }
 
 # The hand CDL with its device widths set from a width dict: only the w=
-# of each device line changes, by model (the cell's cdl_widths map).
+# of each device line changes. The cell's cdl_widths maps device names
+# (glob patterns, first match) to Tcl expressions of the width keys.
 proc fetsize::loop::cdl_widths {cell text widths} {
     upvar #0 ::${cell}::cell geom
     set lines {}
     foreach line [split $text \n] {
-        dict for {model key} [dict get $geom cdl_widths] {
-            if {[string match "X* $model *" $line]} {
-                regsub {w=[0-9.]+} $line "w=[dict get $widths $key]" line
+        set dev [lindex [regexp -inline {^X\S+} $line] 0]
+        foreach {name e} [expr {$dev eq "" ? {} : [dict get $geom cdl_widths]}] {
+            if {[string match $name $dev]} {
+                set w [apply {{vars e} { dict with vars {}; expr $e }} $widths $e]
+                regsub {w=[0-9.]+} $line "w=[::fetsize::um $w]" line
+                break
             }
         }
         lappend lines $line

@@ -154,6 +154,123 @@ proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""}} {
     return $out
 }
 
+# An inverter of `fingers` parallel fingers in one row: an n strip at the
+# row's VGND side and a p strip at its VPWR side sharing the poly gate
+# columns across the band, every source/drain contacted (Weste & Harris
+# ex. 8.6 gen_inv; the wiring is the caller's).
+#   wn wp  finger widths; x: centre of the first contact column
+#   row    bottom (an hd row) or top (the flipped row of the double height)
+#   opts   lead   first contact centre to first gate centre (default: the
+#                 contacted pitch); wider where a neighbour's diffusion of
+#                 another width ends at a shared first contact
+#          nleft pleft  c: own first contact column; e: the first contact
+#                 is a neighbour's, only the source/drain extension is drawn
+#          nalign rail: n strip from yn0; band: n strip ending at yn1
+#          ncut pcut  {lo hi} range of the cuts (bottom-row y)
+# Rows are given in bottom-row coordinates (yn0 yn1 yp1 from p) and
+# mirrored for the top row. Returns gates (x), ncontacts and pcontacts
+# ({x ys} per contacted column), the n and p diffusion extents and the
+# extent of the gate poly, in cell coordinates.
+proc fetsize::paint::gen_inv {p fingers wn wp x row {opts {}}} {
+    set pw [dict get $p poly_width]
+    set a  [pitch $p]
+    set o [dict merge [dict create lead $a nleft c pleft c nalign rail ncut {} pcut {}] $opts]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "FE-0206: gen_inv: finger count '$fingers' is not a whole number >= 1"
+    }
+    foreach v [list $wn $wp $x [dict get $o lead]] { u $v }   ;# FE-0201 when off grid
+    set x [snap $x]
+    set yn0 [dict get $p yn0]
+    if {[dict get $o nalign] eq "band"} { set yn0 [snap [expr {[dict get $p yn1] - $wn}]] }
+    set yn1 [snap [expr {$yn0 + $wn}]]
+    set yp1 [dict get $p yp1]
+    set yp0 [snap [expr {$yp1 - $wp}]]
+    set dee [dict get $p diff_surround_end]
+    set low [expr {[dict get $p li_low] + [dict get $p li_surround_end]}]
+    set ncut [dict get $o ncut]
+    if {$ncut eq ""} { set ncut [list [snap [expr {max($yn0 + $dee, $low)}]] [snap [expr {$yn1 - $dee}]]] }
+    set pcut [dict get $o pcut]
+    if {$pcut eq ""} { set pcut [list [snap [expr {$yp0 + $dee}]] [snap [expr {$yp1 - $dee}]]] }
+    set gates {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gates [snap [expr {$x + [dict get $o lead] + 2 * $a * $k}]]
+    }
+    set out [dict create gates $gates]
+    foreach {t y0 y1 cut left} [list n $yn0 $yn1 $ncut [dict get $o nleft] \
+                                     p $yp0 $yp1 $pcut [dict get $o pleft]] {
+        set s [inv_strip $p $t $row $x $gates $y0 $y1 $cut $left]
+        dict set out ${t}contacts [dict get $s contacts]
+        dict set out $t [dict get $s extent]
+    }
+    # each gate column: n endcap, band, p endcap in one rectangle
+    set ec [dict get $p poly_endcap]
+    set lo [snap [expr {$yn0 - $ec}]]
+    set hi [snap [expr {$yp1 + $ec}]]
+    foreach g $gates {
+        gen_rect poly {*}[row_rect $p $row [snap [expr {$g - $pw / 2.0}]] $lo [snap [expr {$g + $pw / 2.0}]] $hi]
+    }
+    dict set out poly [row_rect $p $row [snap [expr {[lindex $gates 0] - $pw / 2.0}]] $lo \
+                                         [snap [expr {[lindex $gates end] + $pw / 2.0}]] $hi]
+    return $out
+}
+
+# Contact centre to gate centre at the contacted pitch (licon.11a).
+proc fetsize::paint::pitch {p} {
+    return [expr {[dict get $p licon] / 2.0 + [dict get $p licon_gate] + [dict get $p poly_width] / 2.0}]
+}
+
+# A bottom-row y, or a rectangle given in bottom-row y, placed in the row
+# being drawn (top: mirrored about the middle of the double height).
+proc fetsize::paint::row_y {p row y} {
+    if {$row ne "top"} { return $y }
+    return [snap [expr {[dict get $p cell_height] - $y}]]
+}
+proc fetsize::paint::row_rect {p row x1 y1 x2 y2} {
+    lassign [lsort -real [list [row_y $p $row $y1] [row_y $p $row $y2]]] y1 y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# One strip of gen_inv: diffusion between the gates, the FETs, a contact
+# column at x (unless left is e) and after every gate. Returns the extent
+# and the contacts {{x ys} ...}.
+proc fetsize::paint::inv_strip {p t row x gates y0 y1 cut left} {
+    set pw [dict get $p poly_width]
+    set c  [dict get $p licon]
+    set de [dict get $p diff_surround]
+    set le [dict get $p li_surround_end]
+    set a  [pitch $p]
+    set diff [expr {$t eq "n" ? "ndiff" : "pdiff"}]
+    set fet  [expr {$t eq "n" ? "scnfet" : "scpfet"}]
+    set ct   [expr {$t eq "n" ? "ndc" : "pdc"}]
+    set xs [lmap g $gates {snap [expr {$g + $a}]}]
+    if {$left eq "c"} {
+        set x1 [snap [expr {$x - $c / 2.0 - $de}]]
+        set xs [linsert $xs 0 $x]
+    } else {
+        set x1 [snap [expr {[lindex $gates 0] - $pw / 2.0 - [dict get $p diff_sd_ext]}]]
+    }
+    set x2 [snap [expr {[lindex $xs end] + $c / 2.0 + $de}]]
+    lassign [row_rect $p $row $x1 $y0 $x2 $y1] - r0 - r1
+    set prev $x1
+    foreach g $gates {
+        gen_rect $diff $prev $r0 [snap [expr {$g - $pw / 2.0}]] $r1
+        set prev [snap [expr {$g + $pw / 2.0}]]
+    }
+    gen_rect $diff $prev $r0 $x2 $r1
+    foreach g $gates { gen_rect $fet [snap [expr {$g - $pw / 2.0}]] $r0 [snap [expr {$g + $pw / 2.0}]] $r1 }
+    set out {}
+    lassign $cut lo hi
+    foreach xc $xs {
+        set ys [lsort -real [lmap y [contact_column $p $lo $hi] {row_y $p $row $y}]]
+        foreach yc $ys { gen_contact $p $ct $xc $yc }
+        # one li1 strip over the column (per-contact li1 leaves li.3 gaps)
+        gen_rect locali [snap [expr {$xc - $c / 2.0}]] [snap [expr {[lindex $ys 0] - $c / 2.0 - $le}]] \
+                        [snap [expr {$xc + $c / 2.0}]] [snap [expr {[lindex $ys end] + $c / 2.0 + $le}]]
+        lappend out [list $xc $ys]
+    }
+    return [dict create extent [list $x1 $r0 $x2 $r1] contacts $out]
+}
+
 # Port label: a small square on the shape's layer at (x,y), made a port
 # with the kit cells' index, class and use. Labels must not touch each
 # other (Magic's "port make" wants exactly one under the box).

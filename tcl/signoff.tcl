@@ -1,7 +1,8 @@
 # Cell sign-off: Magic drc(full) and the kit's KLayout deck on the cell
-# placed between kit tap cells and in an abutment array, and netgen LVS
-# against the hand-written CDL. A lone cell always shows the tap rules
-# (nwell.4, LU.2, LU.3), so the DRC gates judge only the two arrangements.
+# placed between kit tap cells, in an abutment array, among kit cells and
+# beside the project's other cells, and netgen LVS against the hand-written
+# CDL. A lone cell always shows the tap rules (nwell.4, LU.2, LU.3), so the
+# DRC gates judge only the arrangements.
 
 namespace eval fetsize::signoff {}
 
@@ -57,58 +58,130 @@ proc fetsize::signoff::kit_row {prefix cells orient x y} {
     return [list $u $x]
 }
 
-# The arrangements the DRC gates judge, beside <cell>.mag in dir:
-#   <cell>_taps   the cell between kit tap pairs
-#   <cell>_array  three columns (R0, MY, R0) by two row pairs (the upper
-#                 pair flipped), tap pairs at both ends
-#   <cell>_kit    the cell among kit logic cells: a pair of them on each
-#                 side, a kit row below (flipped) and above, taps at the ends
-proc fetsize::signoff::arrangements {cell dir w} {
+# Kit cells exactly `width` wide from x: the signoff kit_rows cycled while
+# they fit, then fill_1 to the width. Returns {uses x_end}.
+proc fetsize::signoff::kit_fill {prefix x width orient y} {
+    set sw [dict get [::fetsize::tech template] site_width]
+    set cells {}
+    set used 0.0
+    foreach c [lrepeat 100 {*}[dict get [::fetsize::tech signoff] kit_rows]] {
+        set w [kit_width $c]
+        if {$used + $w > $width + 1e-6} break
+        lappend cells $c
+        set used [expr {$used + $w}]
+    }
+    set n [expr {round(($width - $used) / $sw)}]
+    if {$n < 0 || abs($used + $n * $sw - $width) > 1e-6} {
+        ::fetsize::fail 0505 "a kit row cannot fill $width um with whole sites"
+    }
+    return [kit_row $prefix [concat $cells [lrepeat $n sky130_fd_sc_hd__fill_1]] $orient $x $y]
+}
+
+# The other cells of the project, painted at their defaults into dir (the
+# mixed arrangement places them beside the cell): {cell width ...}.
+proc fetsize::signoff::others {cell dir} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d -directory [file join $::fetsize::root cells] *]] {
+        set o [file tail $d]
+        if {$o eq $cell || ![file exists [file join $d $o.tcl]]} continue
+        ::fetsize::extract::paint $o {} $dir
+        lappend out $o [::fetsize::extract::width $o]
+    }
+    return $out
+}
+
+# A row pair from x = 0 at y: tap pairs at both ends and between items
+# wherever the cells since the last tap column would pass the signoff
+# tap_span. items: {cell inst orient width} for a double-height cell, or
+# {kit cells - width} for kit cells in both rows (the top row flipped).
+# Returns {uses U taps {x ...} width W}.
+proc fetsize::signoff::tapped {tag items y} {
     set t [::fetsize::tech template]
+    set r [dict get $t row_height]
     set h [dict get $t cell_height]
+    set sw [dict get $t site_width]
+    set span [dict get [::fetsize::tech signoff] tap_span]
+    set u [tap_pair ${tag}t0 0 $y]
+    set taps [list 0]
+    set x $sw
+    set seg 0.0
+    set i 0
+    foreach {c inst o w} $items {
+        if {$seg > 0 && $seg + $w > $span + 1e-6} {
+            lappend u {*}[tap_pair ${tag}t[incr i] $x $y]
+            lappend taps $x
+            set x [expr {$x + $sw}]
+            set seg 0.0
+        }
+        if {$c eq "kit"} {
+            lappend u {*}[lindex [kit_row ${tag}kb[incr i] $inst R0 $x $y] 0]
+            lappend u {*}[lindex [kit_row ${tag}kt$i $inst MX $x [expr {$y + $r}]] 0]
+        } else {
+            lappend u [use $c $inst $o $x $y $w $h]
+        }
+        set x [expr {$x + $w}]
+        set seg [expr {$seg + $w}]
+    }
+    lappend u {*}[tap_pair ${tag}t[incr i] $x $y]
+    lappend taps $x
+    return [dict create uses $u taps $taps width [expr {$x + $sw}]]
+}
+
+# Kit rows below (flipped) and above a row pair, tap cells at its tap columns.
+proc fetsize::signoff::fill_rows {tag taps h} {
+    set t [::fetsize::tech template]
     set r [dict get $t row_height]
     set sw [dict get $t site_width]
     set tap [dict get $t tap_cell]
-    set u [tap_pair tl 0 0]
-    lappend u [use $cell c0 R0 $sw 0 $w $h]
-    lappend u {*}[tap_pair tr [expr {$sw + $w}] 0]
-    ::fetsize::write_file [file join $dir ${cell}_taps.mag] [mag ${cell}_taps $u]
-
     set u {}
-    foreach pair {0 1} {
-        set y [expr {$pair * $h}]
-        lappend u {*}[tap_pair tl$pair 0 $y]
-        set x $sw
-        foreach col {0 1 2} o [list R0 MY R0] {
-            if {$pair} { set o [dict get {R0 MX MY R180} $o] }
-            lappend u [use $cell c$pair$col $o $x $y $w $h]
-            set x [expr {$x + $w}]
-        }
-        lappend u {*}[tap_pair tr$pair $x $y]
-    }
-    ::fetsize::write_file [file join $dir ${cell}_array.mag] [mag ${cell}_array $u]
-
-    set k [::fetsize::tech signoff]
-    set side [dict get $k kit_side]
-    set u [tap_pair tl 0 0]
-    lassign [kit_row lb $side R0 $sw 0] ub x
-    lassign [kit_row lt $side MX $sw $r] ut -
-    lappend u {*}$ub {*}$ut [use $cell c0 R0 $x 0 $w $h]
-    set x [expr {$x + $w}]
-    lassign [kit_row rb $side R0 $x 0] ub -
-    lassign [kit_row rt $side MX $x $r] ut x
-    lappend u {*}$ub {*}$ut {*}[tap_pair tr $x 0]
-    set width [expr {$x + $sw}]
-    set row [list $tap {*}[dict get $k kit_rows] $tap]
     foreach {name orient y} [list below MX [expr {-$r}] above R0 $h] {
-        lassign [kit_row $name $row $orient 0 $y] ur end
-        if {abs($end - $width) > 1e-6} {
-            ::fetsize::fail 0505 "tech/signoff.tcl: kit_rows make a row $end um wide, the pair row is $width"
+        set prev {}
+        set i 0
+        foreach x $taps {
+            lappend u [use $tap ${tag}${name}t[incr i] $orient $x $y $sw $r]
+            if {$prev ne "" && $x - $prev - $sw > 1e-6} {
+                lappend u {*}[lindex [kit_fill ${tag}${name}$i [expr {$prev + $sw}] [expr {$x - $prev - $sw}] $orient $y] 0]
+            }
+            set prev $x
         }
-        lappend u {*}$ur
     }
-    ::fetsize::write_file [file join $dir ${cell}_kit.mag] [mag ${cell}_kit $u]
-    return [list ${cell}_taps ${cell}_array ${cell}_kit]
+    return $u
+}
+
+# The arrangements the DRC gates judge, beside <cell>.mag in dir (w: the
+# cell's width for the widths it was painted with). Tap columns at the row
+# ends and wherever tap_span needs one:
+#   <cell>_taps   the cell between kit tap pairs
+#   <cell>_array  two row pairs, the upper one flipped: R0 MY R0 below,
+#                 their mirror images in the other order above, so the cell
+#                 abuts its mirror image at both edges and in x and y
+#   <cell>_kit    the cell among kit logic cells: a pair of them on each
+#                 side, a kit row below (flipped) and above
+#   <cell>_mix    kit cells | every other project cell | the cell | its
+#                 mirror image | kit cells, kit rows below and above
+proc fetsize::signoff::arrangements {cell dir w} {
+    set h [dict get [::fetsize::tech template] cell_height]
+    set a [tapped t [list $cell c0 R0 $w] 0]
+    ::fetsize::write_file [file join $dir ${cell}_taps.mag] [mag ${cell}_taps [dict get $a uses]]
+
+    set lo [tapped l [list $cell c00 R0 $w $cell c01 MY $w $cell c02 R0 $w] 0]
+    set hi [tapped u [list $cell c10 R180 $w $cell c11 MX $w $cell c12 R180 $w] $h]
+    ::fetsize::write_file [file join $dir ${cell}_array.mag] \
+        [mag ${cell}_array [concat [dict get $lo uses] [dict get $hi uses]]]
+
+    set side [dict get [::fetsize::tech signoff] kit_side]
+    set sw [expr {[tcl::mathop::+ {*}[lmap c $side {kit_width $c}]]}]
+    set k [tapped k [list kit $side - $sw $cell c0 R0 $w kit $side - $sw] 0]
+    ::fetsize::write_file [file join $dir ${cell}_kit.mag] \
+        [mag ${cell}_kit [concat [dict get $k uses] [fill_rows k [dict get $k taps] $h]]]
+
+    set items [list kit $side - $sw]
+    foreach {o ow} [others $cell $dir] { lappend items $o o_$o R0 $ow }
+    lappend items $cell c0 R0 $w $cell c1 MY $w kit $side - $sw
+    set m [tapped m $items 0]
+    ::fetsize::write_file [file join $dir ${cell}_mix.mag] \
+        [mag ${cell}_mix [concat [dict get $m uses] [fill_rows m [dict get $m taps] $h]]]
+    return [list ${cell}_taps ${cell}_array ${cell}_kit ${cell}_mix]
 }
 
 # Magic drc(full) of each top cell: {top {rule {boxes}} ...}; also writes
@@ -131,10 +204,10 @@ proc fetsize::signoff::magic_drc {dir tops} {
     return $res
 }
 
-# Both decks on both arrangements. Returns {errors N report {lines}}.
-proc fetsize::signoff::drc {cell dir} {
-    upvar #0 ::${cell}::cell geom
-    set tops [arrangements $cell $dir [dict get $geom width]]
+# Both decks on every arrangement of the cell painted with `widths`.
+# Returns {errors N report {lines}}.
+proc fetsize::signoff::drc {cell dir {widths {}}} {
+    set tops [arrangements $cell $dir [::fetsize::extract::width $cell $widths]]
     set n 0
     set report {}
     dict for {top r} [magic_drc $dir $tops] {
@@ -193,7 +266,7 @@ proc fetsize::signoff::lvs {dir layout schematic cell {flatten {}}} {
 proc fetsize::signoff::cell {cell {dir ""} {widths {}} {cdl ""}} {
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
     set r [::fetsize::extract::all $cell $widths $dir]
-    set d [drc $cell $dir]
+    set d [drc $cell $dir $widths]
     if {$cdl eq ""} { set cdl [file join [::fetsize::cell_dir $cell] $cell.cdl] }
     set l [lvs $dir [dict get $r lvs] $cdl $cell]
     upvar #0 ::${cell}::cell geom
@@ -210,7 +283,7 @@ proc fetsize::cmd::signoff {args} {
     set r [::fetsize::signoff::cell $cell]
     set d [dict get $r drc]
     foreach line [dict get $d report] { puts $line }
-    puts "$cell: DRC [dict get $d errors] errors (Magic drc(full) + KLayout: between taps, abutment array, among kit cells)"
+    puts "$cell: DRC [dict get $d errors] errors (Magic drc(full) + KLayout: between taps, abutment array, among kit cells, beside the other cells)"
     set l [dict get $r lvs]
     puts "$cell: LVS [expr {[llength $l] ? "MISMATCH: [join $l {; }]" : "match"}]"
     dict for {pin a} [dict get $r access] {

@@ -31,3 +31,5 @@ dict set rules met1_surround_end 0.06 ;# m1.5: ... on two opposite sides
 dict set rules nwell_pdiff     0.18  ;# difftap.8: n-well surrounds pdiff
 dict set rules nwell_ndiff     0.34  ;# difftap.9: ndiff to n-well
 dict set rules hvtp_pfet_space 0.36  ;# hvtp.4: a kit neighbour's HVTP to our pFET
+dict set rules npc_space       0.27  ;# npc.2: a kit neighbour's npc reaches its cell edge
+dict set rules polycont_pdiff  0.235 ;# licon.9 + psdm.5a: poly contact to p-diffusion (Magic)

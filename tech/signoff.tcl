@@ -4,3 +4,6 @@ set signoff [dict create]
 dict set signoff kit_side {sky130_fd_sc_hd__inv_1}   ;# each side of the cell, both rows
 # the rows below (flipped) and above, between tap cells; as wide as the pair row
 dict set signoff kit_rows {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__fill_1}
+# most width of cells between two tap columns: every diffusion stays within
+# 15 um of a tap (LU.2, LU.3), as the placer's tap columns keep it
+dict set signoff tap_span 28.0

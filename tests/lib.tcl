@@ -47,6 +47,18 @@ proc verdict {must bad msg caught ok} {
 
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
 
+# Every cell present (cells/<cell>/<cell>.tcl), fe_dcoen_1 first.
+proc cells {} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d -directory [file join $::root cells] *]] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
+    }
+    set i [lsearch $out fe_dcoen_1]
+    if {$i > 0} { set out [linsert [lreplace $out $i $i] 0 fe_dcoen_1] }
+    return $out
+}
+
 # The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into
 # build/<cell>/; built again here if that has not run or a source (the
 # cell's Tcl, the painter, the template, tech data) changed since. A test

@@ -40,7 +40,7 @@ namespace eval fe_dcoen_1 {
         ranges    {wn {0.42 0.65} wp {0.42 0.68}} \
         control   {A EN} \
         bench     {in A out Y hold {EN 1}} \
-        cdl_widths {sky130_fd_pr__nfet_01v8 wn sky130_fd_pr__pfet_01v8 wp} \
+        cdl_widths {XMN* {$wn} XMP* {$wp}} \
     ]
 }
 
@@ -75,6 +75,12 @@ proc fe_dcoen_1::_check {tech params} {
         }
     }
     return $params
+}
+
+# Cell width (um, whole sites): fixed by the floorplan, whatever the widths.
+proc fe_dcoen_1::_width {params} {
+    variable cell
+    return [dict get $cell width]
 }
 
 # One NAND2 finger. Drawn in bottom-row coordinates; `my` mirrors a y into

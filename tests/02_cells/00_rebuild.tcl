@@ -1,7 +1,7 @@
 # Every cell is rebuilt from its generating Tcl: layout, GDS, the LVS
 # netlist and the R+C netlist of each phase-1 corner.
 source [file join [file dirname [info script]] .. lib.tcl]
-foreach cell {fe_dcoen_1} {
+foreach cell [cells] {
     set dir [fetsize::build_dir $cell]
     set r [fetsize::extract::all $cell {} $dir]
     fetsize::write_file [file join $dir .rebuilt] "from source\n"

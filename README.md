@@ -29,6 +29,7 @@ The same commands as `tclsh tcl/main.tcl <tune|signoff|views|block|paint|extract
 | cell | function | views |
 | --- | --- | --- |
 | fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
+| fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units | cells/fe_dcotrim4_1/ (generator, CDL) |
 
 Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
 both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
@@ -37,13 +38,13 @@ SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps ar
 ## Layout of the repository
 
 - `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
-  gen_tran; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
+  gen_tran, gen_inv; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
   `spice` (ngspice sessions), `score`, `loop`, `access` (pin access), `signoff` (DRC, LVS),
   `lef`, `klayout`, `char` and `views` (Liberty, Verilog, datasheet), `block`; `main.tcl` is the
   command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
-  (generator: `_defaults`, `_check`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
+  (generator: `_defaults`, `_check`, `_width`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
   `.datasheet.md`, `.tune.md`.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
