@@ -11,9 +11,9 @@
 # li1 line m that climbs over the p stacks' uncontacted node. So two units
 # share one node m (the CDL's m<bit>_<k>), every p stack has its own node.
 #
-# Floorplan (x to the right; sites follow from the widths):
+# Floorplan (x to the right; sites follow from mf):
 #
-#   | I3 | bit 3: L R L R | I2 | bit 2: L R | I1 | bit 1: R | I0 | bit 0 | main |
+#   | main | I3 A T3 | bit 3: L R L R | I2 | bit 2: L R | I1 | bit 1: R | I0 | bit 0 |
 #
 # A half period (L, R mirrored), 0.84 um, holds two units:
 #
@@ -24,21 +24,25 @@
 #   bottom row pMOS  VPWR | Tib | p | A | Y          (a p stack)
 #              band  A bus (poly) under m and Y li1
 #              nMOS  Y    | A  | m | A  | Y          (A fingers; Y on a low
-#                                                      li1 bar, m high)
+#                                                      li1 bar, m cut high)
 #
-# I<i>: Ti -> Tib inverter of bit i (gen_inv, top row) at the left end of
-# its bit: its gate runs down to the Ti pad in the empty bottom row, its
-# output reaches the bit's Tib bus by a poly contact. I3 also holds the A
-# pad. Bit 0 (one unit) keeps only the top p stack. Main: the main inverter
-# as two gen_inv rows (bottom, top) on full-height A columns, with the Y
-# pad in the bottom band. All pins are li1 pads two met1 tracks high.
+# main: the main inverter, two gen_inv rows on full-height A columns, its Y
+# pad over the bottom band; its last column is the rail of bit 3's
+# inverter. I<i>: the Ti -> Tib inverter of bit i (gen_inv, top row) at the
+# left end of its bit; its gate runs on down to the Ti pad in the empty
+# bottom row, its output reaches the bit's Tib bus by a poly contact. I3
+# also holds the A pad, next to the main inverter, so the A bus to the main
+# inverter is short and full height (poly resistance tripled the delay with
+# the pad at the far end). Bit 3, with the largest current, sits next to
+# the main inverter. Bit 0 (one unit) keeps only the top p stack. All pins
+# are li1 pads two met1 tracks high.
 #
 # Why: with li1 and poly only, every net that runs along x needs a layer
 # nothing crosses. Putting the A fingers in one row and the Ti fingers in
 # the other leaves the bottom band to A (one poly bus) and the top band to
-# Ti and Tib (two poly levels, per bit); Y and m only run vertically.
-# The top band's two levels cost height: the trim p stacks follow t_i at
-# p_ratio 1.0 (t_i (1 + p_ratio) <= 1.325 um).
+# Ti and Tib (two poly levels, per bit); Y and m only run vertically (Y
+# along x on the low bar). The top band's two levels cost height: the trim
+# p stacks follow t_i at p_ratio 1.0 (t_i (1 + p_ratio) <= 1.325 um).
 #
 # The gencell contract: _defaults (the widths, written back by `make tune`),
 # _check (numbered errors, nothing painted), _width, _draw (inside Magic).
@@ -178,14 +182,16 @@ proc fe_dcotrim4_1::types {halves} {
     return [list $cs $gs]
 }
 
-# x of every column. Returns {width W inv {bit {xr xg xtb shared}} bits
-# {bit {cx {..} ct {..} gx {..} gt {..} one 0|1}} main {x8 gates contacts
-# na ne} pads {pin {x1 x2} ...} cuts {pin {x y} ...}}: the pins' pads span
-# pad_lo..pad_hi, their poly cuts are centred on cuts.
+# x of every column. Returns {width W main {contacts {..} gates {..} types
+# {..} na ne} inv {bit {xr xg xtb}} bits {bit {cx {..} ct {..} gx {..} gt
+# {..} one 0|1}} pads {pin {x1 x2} ...} cuts {pin {x y} ...} abus {y1 y2}
+# bar {y1 y2}}: the pins' pads span pad_lo..pad_hi, their poly cuts are
+# centred on cuts; abus is the A bus, bar the Y bar (bottom row).
 proc fe_dcotrim4_1::plan {p} {
     set a   [pitch $p]
     set c2  [expr {[dict get $p licon] / 2.0}]
     set de  [dict get $p diff_surround]
+    set le  [dict get $p li_surround_end]
     set gap [expr {$c2 + $de + [dict get $p diff_space] + $de + $c2}]   ;# contact to contact across a break
     set ld  [lead $p]
     set lw  [dict get $p li_width]
@@ -193,44 +199,62 @@ proc fe_dcotrim4_1::plan {p} {
     set pw  [dict get $p pad_w]
     set out [dict create]
     # pin cuts: A at the bottom of its pad, on the A bus; Ti high in its pad
-    # but licon.9 clear of the widest bottom p stack
+    # but licon.9 clear of the widest bottom p stack. The A bus fills the
+    # band up to poly.2 under the Ti cuts; the Y bar up to li.3 under the
+    # m cuts.
     set ya [sn [expr {[dict get $p pad_lo] + $c2}]]
     set pmin [expr {[dict get $p yp1] - [dict get $p p_ratio] * [dict get $p t_max] - [dict get $p polycont_pdiff]}]
     set yt [sn [expr {min([dict get $p pad_hi], $pmin) - $c2}]]
+    set yb [sn [expr {[dict get $p yn1] + [dict get $p poly_diff_space]}]]
+    dict set out abus [list $yb [sn [expr {$yt - $c2 - [dict get $p poly_surround] - [dict get $p poly_space]}]]]
+    set ym [expr {[dict get $p yn1] - [dict get $p diff_surround_end] - 2 * $c2}]
+    dict set out bar [list [dict get $p li_low] [sn [expr {$ym - $ls}]]]
+    # main inverter at the left edge, the A pad right after it: contacts
+    # k = 0..na, the last of type 1 (bottom nMOS Y, pMOS VPWR, top nMOS
+    # VGND) so that bit 3's inverter shares it; for an odd mf the top row
+    # lacks the first finger
+    set mf [dict get $p mf]
+    set na [expr {($mf + 1) / 2}]
+    set ne [expr {$mf / 2}]
     set x [sn [expr {[dict get $p edge_diff] + $de + $c2}]]
+    set cons {}; set gates {}; set types {}
+    for {set k 0} {$k <= $na} {incr k} {
+        lappend cons [sn [expr {$x + 2 * $a * $k}]]
+        lappend types [expr {($na - $k) % 2 ? 2 : 1}]
+        if {$k < $na} { lappend gates [sn [expr {$x + $a + 2 * $a * $k}]] }
+    }
+    dict set out main [dict create contacts $cons gates $gates types $types na $na ne $ne]
+    set x [lindex $cons end]
     set first 1
     foreach {bit halves} [dict get $p halves] {
-        if {$first} {
-            set xg [sn [expr {$x + $a}]]
-        } else {
-            set xg [sn [expr {$x + $ld}]]
-        }
+        set xg [sn [expr {$x + $ld}]]
         set xtb [sn [expr {$xg + $a}]]
-        dict set out inv $bit [dict create xr $x xg $xg xtb $xtb shared [expr {!$first}]]
+        dict set out inv $bit [dict create xr $x xg $xg xtb $xtb]
         set x0 [sn [expr {$xtb + $gap}]]
         lassign [types $halves] ct gt
         if {$first} {
-            # I3 also holds the Ti pad and the A pad side by side: the bit's
-            # first m line keeps li.3 from the A pad. The Ti cut sits on the
-            # inverter gate, its npc npc.2 clear of a kit neighbour's (which
-            # reaches that cell's edge); the A cut at the A pad's far side.
-            # (li.5: li1 0.08 past a cut on two opposite sides)
+            # the first zone also holds the A pad, beside the main inverter's
+            # last column so the A bus to it is short and full height: its
+            # cut licon.9 clear of that column's pMOS; then the Ti pad, its
+            # cut npc.2 from the A cut's npc, reached by a jog of the
+            # inverter gate, its poly clear of the bit's first diffusion.
+            # li.5 wants li1 0.08 past a cut on two opposite sides; the bit's
+            # first m line keeps li.3 from the Ti pad.
             set npc [expr {[dict get $p npc_space] + 2 * [dict get $p npc_surround] + 2 * $c2}]
-            set le [dict get $p li_surround_end]
-            set xt [sn [expr {max($xg, $npc - $c2 - [dict get $p npc_surround])}]]
-            set t1 [sn [expr {max([dict get $p edge_li] + $pw, $xt + $c2 + $le)}]]
-            set tp [list [sn [expr {$t1 - $pw}]] $t1]
-            set ap [list [sn [expr {$t1 + $ls}]] [sn [expr {$t1 + $ls + $pw}]]]
-            set xa [sn [expr {max([lindex $ap 0] + $c2 + $le, $xt + $npc)}]]
-            if {$xa + $c2 + $le > [lindex $ap 1] + 1e-9} {
-                error "FE-0109: fe_dcotrim4_1: the A pad cannot hold its cut at $xa"
+            set ap [list [sn [expr {$x + $c2 + $ls}]] [sn [expr {$x + $c2 + $ls + $pw}]]]
+            set xa [sn [expr {max([lindex $ap 0] + $c2 + $le, $x + $c2 + $de + [dict get $p polycont_pdiff] + $c2)}]]
+            set tp [list [sn [expr {[lindex $ap 1] + $ls}]] [sn [expr {[lindex $ap 1] + $ls + $pw}]]]
+            set xt [sn [expr {max($xa + $npc, [lindex $tp 0] + $c2 + $le)}]]
+            if {$xa + $c2 + $le > [lindex $ap 1] + 1e-9 || $xt + $c2 + $le > [lindex $tp 1] + 1e-9} {
+                error "FE-0109: fe_dcotrim4_1: the A and T$bit pads cannot hold their cuts"
             }
-            dict set out pads T$bit $tp
             dict set out pads A $ap
-            dict set out cuts T$bit [list $xt $yt]
+            dict set out pads T$bit $tp
             dict set out cuts A [list $xa $ya]
+            dict set out cuts T$bit [list $xt $yt]
             set m [lsearch $ct M]
-            set x0 [sn [expr {max($x0, [lindex $ap 1] + $ls + $lw / 2.0 - 2 * $a * $m)}]]
+            set pg [expr {[dict get $p poly_width] / 2.0 + [dict get $p poly_diff_space] + $de + $c2}]
+            set x0 [sn [expr {max($x0, [lindex $tp 1] + $ls + $lw / 2.0 - 2 * $a * $m, $xt + $pg)}]]
             set first 0
         } else {
             dict set out pads T$bit [list [sn [expr {$xg - $pw / 2.0}]] [sn [expr {$xg + $pw / 2.0}]]]
@@ -242,18 +266,8 @@ proc fe_dcotrim4_1::plan {p} {
         dict set out bits $bit [dict create cx $cx ct $ct gx $gx gt $gt one [expr {$halves eq "R1"}]]
         set x [lindex $cx end]
     }
-    # main inverter: ceil(mf/2) fingers in the bottom row, the rest on top
-    set mf [dict get $p mf]
-    set na [expr {($mf + 1) / 2}]
-    set ne [expr {$mf / 2}]
-    set gates {}; set cons {}
-    for {set k 0} {$k < $na} {incr k} {
-        lappend gates [sn [expr {$x + $ld + 2 * $a * $k}]]
-        lappend cons [sn [expr {[lindex $gates end] + $a}]]
-    }
-    dict set out main [dict create x8 $x gates $gates contacts $cons na $na ne $ne]
     set site [dict get $p site_width]
-    set right [expr {[lindex $cons end] + $c2 + $de + [dict get $p edge_diff]}]
+    set right [expr {$x + $c2 + $de + [dict get $p edge_diff]}]
     dict set out width [sn [expr {ceil($right / $site - 1e-9) * $site}]]
     return $out
 }
@@ -375,8 +389,7 @@ proc fe_dcotrim4_1::bit_devices {p bit pl colVar} {
         ::fetsize::paint::gen_rect locali [sn [expr {$x1 - $le}]] [lindex $col(an,$x) 0] [sn [expr {$x2 + $le}]] [lindex $col(an,$x) 1]
     }
     # gate poly
-    set abus [sn [expr {$yn1 + [dict get $p poly_diff_space] + [dict get $p poly_width]}]]
-    set abus0 [sn [expr {$yn1 + [dict get $p poly_diff_space]}]]
+    lassign [dict get $pl abus] abus0 abus
     set nlo [sn [expr {$yn1 - $t - $ec}]]
     set comb [dict get $L comb]; set bus [dict get $L bus]
     foreach x $gx g $gt {
@@ -410,8 +423,8 @@ proc fe_dcotrim4_1::bit_inverter {p bit pl L colVar} {
     set c2 [expr {[dict get $p licon] / 2.0}]
     set H [dict get $p cell_height]
     set xr [dict get $iv xr]; set xg [dict get $iv xg]; set xtb [dict get $iv xtb]
-    set opts [dict create lead [sn [expr {$xg - $xr}]]]
-    if {[dict get $iv shared]} { dict set opts nleft e; dict set opts pleft e }
+    # its rail contact is the previous column's (main inverter or bit)
+    set opts [dict create lead [sn [expr {$xg - $xr}]] nleft e pleft e]
     set inv [::fetsize::paint::gen_inv $p 1 [dict get $p inv_wn] [dict get $p inv_wp] $xr top $opts]
     foreach t {n p} {
         foreach cc [dict get $inv ${t}contacts] { set col(e$t,[lindex $cc 0]) [liy $p $cc] }
@@ -451,12 +464,7 @@ proc fe_dcotrim4_1::bit_inverter {p bit pl L colVar} {
         ::fetsize::paint::gen_rect poly [sn [expr {min($xt, $xg) - $pw}]] $j1 [sn [expr {max($xt, $xg) + $pw}]] $j2
         ::fetsize::paint::gen_rect poly [sn [expr {$xt - $pw}]] [lindex $cp 1] [sn [expr {$xt + $pw}]] $j2
     }
-    set pad [::fetsize::paint::gen_rect locali $px1 [dict get $p pad_lo] $px2 [dict get $p pad_hi]]
-    # the first inverter owns its rail contacts
-    if {![dict get $iv shared]} {
-        ::fetsize::template::tie $p $xr [lindex $col(en,$xr) 0] $H 0
-    }
-    return $pad
+    return [::fetsize::paint::gen_rect locali $px1 [dict get $p pad_lo] $px2 [dict get $p pad_hi]]
 }
 
 # li1 of a bit: Y columns to the bar, m lines, VPWR columns, VGND ties.
@@ -488,103 +496,96 @@ proc fe_dcotrim4_1::bit_wires {p bit pl colVar vpwrVar} {
     }
 }
 
-# Main inverter: two gen_inv rows on shared A columns from bit 0's last
-# contact. Contact k (0 = bit 0's): even k: bottom nMOS Y, pMOS VPWR, top
-# nMOS VGND; odd k: bottom nMOS VGND, pMOS Y, top nMOS Y.
+# Main inverter at the left edge: two gen_inv rows on shared A columns.
+# Column types: 1: bottom nMOS Y, pMOS VPWR, top nMOS VGND; 2: bottom nMOS
+# VGND, pMOS Y, top nMOS Y. The Y pad joins them over the bottom band.
 proc fe_dcotrim4_1::main {p pl colVar vpwrVar} {
     upvar 1 $colVar col $vpwrVar vp
     set m [dict get $pl main]
-    set x8 [dict get $m x8]
+    set cons [dict get $m contacts]; set gates [dict get $m gates]
+    set na [dict get $m na]; set ne [dict get $m ne]
     set H [dict get $p cell_height]
     set wn [dict get $p wn]; set wp [dict get $p wp]
-    set lead [sn [expr {[lindex [dict get $m gates] 0] - $x8}]]
     set plo [sn [expr {[dict get $p pad_hi] + [dict get $p li_space] + [dict get $p li_surround_end]}]]
     set dee [dict get $p diff_surround_end]
     set pcut [list [sn [expr {max([dict get $p yp1] - $wp + $dee, $plo)}]] [sn [expr {[dict get $p yp1] - $dee}]]]
-    set bot [::fetsize::paint::gen_inv $p [dict get $m na] $wn $wp $x8 bottom \
-                 [dict create lead $lead nleft e pleft c nalign band pcut $pcut]]
+    set bot [::fetsize::paint::gen_inv $p $na $wn $wp [lindex $cons 0] bottom [dict create nalign band pcut $pcut]]
     foreach t {n p} { foreach cc [dict get $bot ${t}contacts] { set col(a$t,[lindex $cc 0]) [liy $p $cc] } }
-    set ne [dict get $m ne]
-    if {$ne} {
-        set top [::fetsize::paint::gen_inv $p $ne $wn $wp $x8 top [dict create lead $lead nleft e pleft e]]
-        foreach t {n p} { foreach cc [dict get $top ${t}contacts] { set col(e$t,[lindex $cc 0]) [liy $p $cc] } }
-        # A columns across the middle
-        set pw [expr {[dict get $p poly_width] / 2.0}]
-        set ec [dict get $p poly_endcap]
-        foreach g [lrange [dict get $m gates] 0 [expr {$ne - 1}]] {
-            ::fetsize::paint::gen_rect poly [sn [expr {$g - $pw}]] [sn [expr {[dict get $p yp1] + $ec}]] \
-                [sn [expr {$g + $pw}]] [my $p top [sn [expr {[dict get $p yp1] + $ec}]]]
-        }
+    set skip [expr {$na - $ne}]
+    set top [::fetsize::paint::gen_inv $p $ne $wn $wp [lindex $cons $skip] top]
+    foreach t {n p} { foreach cc [dict get $top ${t}contacts] { set col(e$t,[lindex $cc 0]) [liy $p $cc] } }
+    # A columns across the middle
+    set pw [expr {[dict get $p poly_width] / 2.0}]
+    set ec [dict get $p poly_endcap]
+    foreach g [lrange $gates $skip end] {
+        ::fetsize::paint::gen_rect poly [sn [expr {$g - $pw}]] [sn [expr {[dict get $p yp1] + $ec}]] \
+            [sn [expr {$g + $pw}]] [my $p top [sn [expr {[dict get $p yp1] + $ec}]]]
     }
     set lo [dict get $p pad_lo]; set hi [dict get $p pad_hi]
-    set ys {}
-    set k 0
-    foreach x [concat $x8 [dict get $m contacts]] {
+    foreach x $cons type [dict get $m types] {
         lassign [lix $p $x] x1 x2
-        if {$k % 2 == 0} {
-            # Y up to the pad; VPWR; top VGND
-            ::fetsize::paint::gen_rect locali $x1 [lindex $col(an,$x) 0] $x2 $hi
-            lappend ys $x
-            if {[info exists col(ap,$x)]} { lappend vp($x) {*}$col(ap,$x) }
+        if {$type == 1} {
+            # (the last one also meets the Y bar of the trim bits)
+            set y1 [lindex $col(an,$x) 0]
+            if {$x == [lindex $cons end]} { set y1 [lindex [dict get $pl bar] 0] }
+            ::fetsize::paint::gen_rect locali $x1 $y1 $x2 $hi
+            lappend vp($x) {*}$col(ap,$x)
             if {[info exists col(ep,$x)]} { lappend vp($x) {*}$col(ep,$x) }
-            if {$k && [info exists col(en,$x)]} { ::fetsize::template::tie $p $x [lindex $col(en,$x) 0] $H 0 }
+            if {[info exists col(en,$x)]} { ::fetsize::template::tie $p $x [lindex $col(en,$x) 0] $H 0 }
         } else {
             ::fetsize::template::tie $p $x [lindex $col(an,$x) 1] 0 0
-            set top [lindex $col(ap,$x) 1]
-            if {[info exists col(en,$x)]} { set top [lindex $col(en,$x) 1] }
-            ::fetsize::paint::gen_rect locali $x1 $lo $x2 $top
-            lappend ys $x
+            set y2 [lindex $col(ap,$x) 1]
+            if {[info exists col(en,$x)]} { set y2 [lindex $col(en,$x) 1] }
+            ::fetsize::paint::gen_rect locali $x1 $lo $x2 $y2
         }
-        incr k
     }
-    # Y pad over the band, across the Y columns
-    set x1 [lindex [lix $p [lindex $ys 0]] 0]
-    set x2 [lindex [lix $p [lindex $ys end]] 1]
-    set x2 [sn [expr {max($x2, $x1 + [dict get $p pad_w])}]]
-    return [::fetsize::paint::gen_rect locali $x1 $lo $x2 $hi]
+    set x1 [lindex [lix $p [lindex $cons 0]] 0]
+    set x2 [lindex [lix $p [lindex $cons end]] 1]
+    return [::fetsize::paint::gen_rect locali $x1 $lo [sn [expr {max($x2, $x1 + [dict get $p pad_w])}]] $hi]
 }
 
 proc fe_dcotrim4_1::_draw {p} {
     set pl [plan $p]
     set W [dict get $pl width]
-    set H [dict get $p cell_height]
     set frame [::fetsize::template::frame $p $W]
     array set col {}
     array set vp {}
     set pins [dict create]
+    dict set pins Y [list [main $p $pl col vp]]
     foreach {bit -} [dict get $p halves] {
         set L [bit_devices $p $bit $pl col]
         dict set pins T$bit [list [bit_inverter $p $bit $pl $L col]]
+        bit_wires $p $bit $pl col vp
     }
-    foreach {bit -} [dict get $p halves] { bit_wires $p $bit $pl col vp }
-    dict set pins Y [list [main $p $pl col vp]]
     # VPWR columns: the p contacts of both rows and an mcon on the middle rail
     set r [dict get $p row_height]
     set m [expr {[dict get $p mcon] / 2.0}]
-    foreach {bit -} [dict get $p halves] {
-        set xr [dict get $pl inv $bit xr]
-        if {![dict get $pl inv $bit shared]} { lappend vp($xr) {*}$col(ep,$xr) }
-    }
     foreach x [array names vp] {
         set ys [concat $vp($x) [sn [expr {$r - $m}]] [sn [expr {$r + $m}]]]
         lassign [lix $p $x] x1 x2
         ::fetsize::paint::gen_rect locali $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
         ::fetsize::paint::gen_contact $p mcon $x $r
     }
-    # Y bar under the bottom nMOS, from bit 3's first contact to the main inverter
-    set first [lindex [dict get $pl bits [lindex [dict get $p halves] 0] cx] 0]
-    set lo [dict get $p li_low]
-    ::fetsize::paint::gen_rect locali [lindex [lix $p $first] 0] $lo \
-        [lindex [lix $p [dict get $pl main x8]] 1] [sn [expr {$lo + [dict get $p li_width]}]]
-    # A bus over the bottom nMOS, from the A pad's cut to the last main gate
-    set c2 [expr {[dict get $p licon] / 2.0}]
+    # Y bar under the bottom nMOS, from the main inverter's last column to
+    # the last bit's last contact
+    set last [lindex [dict get $pl bits [lindex [dict get $p halves] end-1] cx] end]
+    ::fetsize::paint::gen_rect locali [lindex [lix $p [lindex [dict get $pl main contacts] end]] 0] \
+        [lindex [dict get $pl bar] 0] [lindex [lix $p $last] 1] [lindex [dict get $pl bar] 1]
+    # A bus over the bottom nMOS, from the first main gate to the last gate
     lassign [dict get $pl pads A] ax1 ax2
     lassign [dict get $pl cuts A] xa ya
-    set cp [polycut $p $xa $ya x]
-    set yb [sn [expr {[dict get $p yn1] + [dict get $p poly_diff_space]}]]
-    ::fetsize::paint::gen_rect poly [lindex $cp 0] $yb \
-        [sn [expr {[lindex [dict get $pl main gates] end] + [dict get $p poly_width] / 2.0}]] \
-        [sn [expr {$yb + [dict get $p poly_width]}]]
+    polycut $p $xa $ya x
+    set pw [expr {[dict get $p poly_width] / 2.0}]
+    set glast [lindex [dict get $pl bits [lindex [dict get $p halves] end-1] gx] end]
+    ::fetsize::paint::gen_rect poly [sn [expr {[lindex [dict get $pl main gates] 0] - $pw}]] \
+        [lindex [dict get $pl abus] 0] [sn [expr {$glast + $pw}]] [lindex [dict get $pl abus] 1]
+    # between the main inverter and the A cut the bus fills the band up to
+    # poly.4 under the main pMOS (less resistance where all of A's current
+    # to the main inverter flows)
+    set c2 [expr {[dict get $p licon] / 2.0}]
+    ::fetsize::paint::gen_rect poly [sn [expr {[lindex [dict get $pl main gates] 0] - $pw}]] \
+        [lindex [dict get $pl abus] 0] [sn [expr {$xa + $c2 + [dict get $p poly_surround_end]}]] \
+        [sn [expr {[dict get $p yp1] - [dict get $p wp] - [dict get $p poly_diff_space]}]]
     dict set pins A [list [::fetsize::paint::gen_rect locali $ax1 [dict get $p pad_lo] $ax2 [dict get $p pad_hi]]]
     # ports
     set idx {A 1 T0 2 T1 8 T2 9 T3 10 Y 7}
