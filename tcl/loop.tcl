@@ -126,18 +126,20 @@ proc fetsize::loop::writeback {cell result srcdir} {
 }
 
 # The hand CDL with its device widths set from a width dict: only the w=
-# of each device line changes. The cell's cdl_widths map gives, per device
-# name, the total width as a Tcl expression of the width keys.
+# of each device line changes. The cell's cdl_widths maps device names
+# (glob patterns, first match) to Tcl expressions of the width keys.
 proc fetsize::loop::cdl_widths {cell text widths} {
     upvar #0 ::${cell}::cell geom
     set map [dict get $geom cdl_widths]
     set lines {}
     foreach line [split $text \n] {
-        set name [lindex [split [string trim $line]] 0]
-        if {[dict exists $map $name]} {
-            set w [::fetsize::um [apply {{e widths} { dict with widths {}; expr $e }} \
-                                      [dict get $map $name] $widths]]
-            regsub {w=[0-9.]+} $line "w=$w" line
+        set dev [lindex [regexp -inline {^X\S+} $line] 0]
+        foreach {name e} [expr {$dev eq "" ? {} : [dict get $geom cdl_widths]}] {
+            if {[string match $name $dev]} {
+                set w [apply {{vars e} { dict with vars {}; expr $e }} $widths $e]
+                regsub {w=[0-9.]+} $line "w=[::fetsize::um $w]" line
+                break
+            }
         }
         lappend lines $line
     }
