@@ -45,29 +45,20 @@ proc fetsize::loop::judge {cell dir widths area acc} {
     return [dict merge $e [dict create figs $figs score $score why $why]]
 }
 
-# An integer key (a finger count): both ends of its range are integers.
-proc fetsize::loop::integer {range} {
-    expr {[string is integer -strict [lindex $range 0]] && [string is integer -strict [lindex $range 1]]}
-}
-
-# The next candidate: one key moved by the step of this iteration (an
-# integer key by int_step), in a seeded direction, clamped to the cell's
-# range and, for widths, the grid.
+# The next candidate: one key moved by the step of this iteration (a key
+# with whole-number bounds, a finger count, by 1), in a seeded direction,
+# clamped to the cell's range and the grid.
 proc fetsize::loop::propose {best ranges step seen} {
     set keys [lsort [dict keys $ranges]]
     for {set try 0} {$try < 2 * [llength $keys]} {incr try} {
         set k [lindex $keys [expr {int(rand() * [llength $keys])}]]
         set dir [expr {rand() < 0.5 ? -1 : 1}]
         lassign [dict get $ranges $k] lo hi
-        set int [integer [dict get $ranges $k]]
+        # a key with whole-number bounds (fingers) moves by whole steps
+        set st [expr {[string is integer -strict $lo] && [string is integer -strict $hi] ? 1 : $step}]
         foreach d [list $dir [expr {-$dir}]] {
-            if {$int} {
-                set w [expr {[dict get $best $k] + $d * [dict get [::fetsize::tech tune] int_step]}]
-                set w [expr {min($hi, max($lo, $w))}]
-            } else {
-                set w [expr {[dict get $best $k] + $d * $step}]
-                set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
-            }
+            set w [expr {[dict get $best $k] + $d * $st}]
+            set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
             set cand [dict replace $best $k $w]
             if {$cand ni $seen} { return $cand }
         }
@@ -126,7 +117,7 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
 }
 
 # Write the chosen widths into the cell's sources in srcdir: the _defaults
-# of <cell>.tcl and the w= of the hand CDL (by device model, per the cell's
+# of <cell>.tcl and the w= of the hand CDL (by device name, per the cell's
 # cdl_widths map), and the report <cell>.tune.md.
 proc fetsize::loop::writeback {cell result srcdir} {
     upvar #0 ::${cell}::cell geom
@@ -144,14 +135,19 @@ proc fetsize::loop::writeback {cell result srcdir} {
 }
 
 # The hand CDL with its device widths set from a width dict: only the w=
-# of each device line changes, by model (the cell's cdl_widths map).
+# of each device line changes. The cell's cdl_widths maps device names
+# (glob patterns, first match) to Tcl expressions of the width keys.
 proc fetsize::loop::cdl_widths {cell text widths} {
     upvar #0 ::${cell}::cell geom
+    set map [dict get $geom cdl_widths]
     set lines {}
     foreach line [split $text \n] {
-        dict for {model key} [dict get $geom cdl_widths] {
-            if {[string match "X* $model *" $line]} {
-                regsub {w=[0-9.]+} $line "w=[dict get $widths $key]" line
+        set dev [lindex [regexp -inline {^X\S+} $line] 0]
+        foreach {name e} [expr {$dev eq "" ? {} : [dict get $geom cdl_widths]}] {
+            if {[string match $name $dev]} {
+                set w [apply {{vars e} { dict with vars {}; expr $e }} $widths $e]
+                regsub {w=[0-9.]+} $line "w=[::fetsize::um $w]" line
+                break
             }
         }
         lappend lines $line
@@ -219,8 +215,8 @@ proc fetsize::loop::chain_text {} {
     set t [::fetsize::tech tune]
     set s "the cell between two copies of itself (FO1, [expr {[dict get $t wire_cap] * 1e15}] fF "
     append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
-    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
-    append s "delay x energy, times area."
+    append s "supply energy per transition. Score (lower is better): [::fetsize::score::formula] "
+    append s "(tech/tune.tcl)."
     return $s
 }
 

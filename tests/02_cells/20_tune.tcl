@@ -20,7 +20,9 @@ proc tune_case {cell} {
     global root
     set src [file join $root cells $cell]
     fetsize::extract::load_cell $cell
-    set md [fetsize::read_file [file join $src $cell.tune.md]]
+    set f [file join $src $cell.tune.md]
+    check {[file exists $f]} "$cell: its tuning report cells/$cell/$cell.tune.md is committed (make tune CELL=$cell)"
+    set md [fetsize::read_file $f]
     regexp {Chosen: ([^(]+) \(} $md -> chosen
     set chosen [string trim $chosen]
     check {$chosen eq [::${cell}::_defaults]} "$cell: the report's choice ($chosen) is the generator's _defaults"
