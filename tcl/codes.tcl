@@ -28,10 +28,10 @@ proc fetsize::codes::settings {cell} {
         ::fetsize::fail 0481 "$cell: the ring bench drives every stage from the same code (same_code true)"
     }
     if {[dict get $s stages] % 2} {
-        ::fetsize::fail 0481 "$cell: [dict get $s stages] inverting stages and the start gate make an even ring, which does not oscillate"
+        ::fetsize::fail 0484 "$cell: [dict get $s stages] inverting stages and the start gate make an even ring, which does not oscillate"
     }
     if {[dict get $s monotonic] ne "strict"} {
-        ::fetsize::fail 0481 "$cell: monotonic '[dict get $s monotonic]' is not known (strict)"
+        ::fetsize::fail 0485 "$cell: monotonic '[dict get $s monotonic]' is not known (strict)"
     }
     return $s
 }

@@ -61,6 +61,28 @@ proc unmet {cell key} {
     return 0
 }
 
+# Bad use ends in a numbered error before any simulation.
+set chain [lsearch -inline -not [lmap c [cells] {
+    fetsize::extract::load_cell $c
+    expr {[fetsize::score::kind [dict get [set ::${c}::cell] bench]] eq "chain" ? $c : ""}
+}] ""]
+if {$chain ne ""} {
+    must_fail {FE-0480:*not a ring*} [list fetsize::codes::bench $chain] "the ring bench on $chain, whose bench is a chain"
+}
+# settings a ring cannot run with (a cell's bench made a ring in memory)
+set c [lindex [cells] 0]
+set keep [set ::${c}::cell]
+dict set ::${c}::cell bench {kind ring}
+foreach {k v code} {same_code false 0481 stages 5 0484 monotonic weak 0485} {
+    set saved [fetsize::tech codes]
+    dict set fetsize::tech codes $k $v
+    set bad [catch {fetsize::codes::settings $c} msg]
+    dict set fetsize::tech codes $saved
+    check {$bad && [string match "FE-$code:*" $msg]} "tech codes $k $v: $msg"
+}
+check {[dict get [fetsize::codes::settings $c] stages] == [spec codes trim_bench stages]} "the tech data as it is passes"
+set ::${c}::cell $keep
+
 # ---- the cells with a ring bench ----
 set rings {}
 foreach c [cells] {
@@ -98,6 +120,9 @@ foreach cell $rings {
         caught [fetsize::codes::monotonic_fails [dict get $f periods]] \
             "$cell $corner: trim bits 1 and 2 exchanged fail the monotonicity gate"
     }
+
+    must_fail {FE-0483:*} {fetsize::codes::bench $cell -dir $dir -bits [lrange $bits 0 end-1]} \
+        "$cell: -bits without one code pin"
 
     # pre-layout and LVS netlists refused, by the ring bench and the characteriser
     set corner [lindex [fetsize::corners 1] 0]
