@@ -178,7 +178,7 @@ proc fetsize::codes::figures {res nbits s} {
     for {set k 0} {$k < (1 << $nbits)} {incr k} {
         foreach q {p e} {
             if {![dict exists $res $q$k]} {
-                ::fetsize::fail 0482 "ring bench: code $k not measured (no [expr {[dict get $s settle] + [dict get $s measure]}] whole periods within the transient, or no oscillation): see the log"
+                ::fetsize::fail 0482 "ring bench: code $k not measured: fewer than [expr {[dict get $s settle] + [dict get $s measure] + 1}] rises of the ring node within the transient (raise tstop0 in tech/codes.tcl) or no oscillation; see the ring log"
             }
         }
         lappend p [dict get $res p$k]
