@@ -95,7 +95,8 @@ proc fetsize::paint::contact_column {p lo hi} {
 #   x0     left edge of the diffusion
 #   y0 y1  bottom and top of the diffusion (the gate width is y1 - y0)
 #   cols   left to right: "c" a contacted source/drain, "d" an uncontacted
-#          one (a series node), "g" a gate; contacts are kept inside
+#          one (a series node), "e" an uncontacted one at a row end, "g" a
+#          gate; contacts are kept inside
 #          [cy0, cy1] so their li1 clears whatever lies beyond.
 #   spans  optional {column-index {lo hi}}: a contact column's own range
 #          in place of [cy0, cy1] (a column cut short to let li1 pass)
@@ -146,9 +147,11 @@ proc fetsize::paint::gen_tran {p type x0 y0 y1 cols {cy0 ""} {cy1 ""} {spans {}}
                 dict lappend out contacts [list $xc $ys]
                 set x [snap [expr {$x + $w}]]
             }
-            d {
-                # same pitch as a contacted node (an end one at either end)
-                set w [expr {($first ? $de : $cg) + $c + ($last ? $de : $cg)}]
+            d - e {
+                # same pitch as a contacted node; "e", an end column, takes
+                # the end surround on its outer side, as an end contact does
+                set w [expr {$c + 2 * $cg}]
+                if {$k eq "e"} { set w [expr {($first ? $de : $cg) + $c + ($last ? $de : $cg)}] }
                 gen_rect $diff $x $y0 [snap [expr {$x + $w}]] $y1
                 set x [snap [expr {$x + $w}]]
             }

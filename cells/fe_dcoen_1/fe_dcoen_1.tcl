@@ -236,7 +236,7 @@ proc fe_dcoen_1::row {p row W} {
     set ncols {}; set pcols {}; set nsp {}; set psp {}
     for {set k 0} {$k <= 2 * $nf} {incr k} {
         if {$k} { lappend ncols g; lappend pcols g }
-        lappend ncols [expr {[nnet $p $k] eq "x" ? "d" : "c"}]
+        lappend ncols [expr {[nnet $p $k] ne "x" ? "c" : $k == 0 || $k == 2 * $nf ? "e" : "d"}]
         lappend pcols c
         if {[nnet $p $k] eq "G"} {
             dict set nsp [expr {2 * $k}] [ys $p $row [$s [expr {$n0 + $de}]] [$s [expr {[dict get $L n_short] - $le}]]]

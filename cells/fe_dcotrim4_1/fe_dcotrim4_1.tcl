@@ -83,6 +83,20 @@ namespace eval fe_dcotrim4_1 {
             XNA0_* {$t0}   XNE0_* {$t0}   XPA0_* {$t0} XPE0_* {$t0}
         } \
     ]
+    # What no netlist states: the Liberty function (the T pins change no
+    # logic value, only the A->Y delay), the inputs and the output, the arc
+    # with its side inputs, the pins whose every state is a timing group of
+    # the arc (when: code k = sum Ti 2^i), the sense, and the kit peers the
+    # datasheet sets beside the cell (spec.yaml kit_peers) with the arc's pin.
+    variable info [dict create \
+        function "!A" \
+        inputs   {A T0 T1 T2 T3} \
+        output   Y \
+        arcs     {A {}} \
+        when     {A {T0 T1 T2 T3}} \
+        sense    negative_unate \
+        peers    {sky130_fd_sc_hd__einvp_1 A} \
+    ]
 }
 
 # mf: main inverter fingers (nMOS and pMOS each); wn wp: their widths; ti:

@@ -6,15 +6,20 @@
 source [file join [file dirname [info script]] .. lib.tcl]
 
 # The li1 rectangle that reaches furthest right (um), of those at least
-# 0.34 um tall (a one-li1-wide copy of it then meets li1's minimum area).
+# 0.34 um tall (a one-li1-wide copy of it then meets li1's minimum area)
+# and li.3 clear of the rails' li1 strips (so the copy meets nothing else).
 proc rightmost {gds cell} {
     set L [fetsize::lef::layout $gds $cell]
     set u [dict get $L dbu]
+    set r [fetsize::tech rules]
+    set clear [expr {[dict get $r mcon] / 2.0 + [dict get $r li_space]}]
+    lassign [dict get $L boundary] - - - top
     set best {}
     dict for {net layers} [dict get $L rects] {
         if {![dict exists $layers li1]} continue
         foreach r [dict get $layers li1] {
-            if {([lindex $r 3] - [lindex $r 1]) * $u < 0.34 - 1e-9} continue
+            lassign [lmap v $r { expr {$v * $u} }] x1 y1 x2 y2
+            if {$y2 - $y1 < 0.34 - 1e-9 || $y1 < $clear - 1e-9 || $y2 > $top * $u - $clear + 1e-9} continue
             if {$best eq "" || [lindex $r 2] > [lindex $best 2]} { set best $r }
         }
     }
