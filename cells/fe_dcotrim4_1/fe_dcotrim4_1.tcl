@@ -53,6 +53,12 @@ namespace eval fe_dcotrim4_1 {
     # Pads hold two met1 y-tracks (1.19, 1.53). The p stacks are p_ratio x
     # t_i; the inverters inv_wn x inv_wp. halves: each bit's half periods
     # (R1: one unit). Widths >= 0.42: narrower nFETs extract as special_nfet.
+    # bench: the code-to-period ring (tcl/codes.tcl, tech/codes.tcl) scores
+    # the loop's candidates. lsb_target_ps is a placeholder: 16 fine codes
+    # must cover one coarse step of the DCO, LSB = 2 x t_unit / 16 at tt,
+    # t_unit the delay of one fe_dcdlnand_1 coarse unit (a period passes it
+    # on the rise and on the fall): 15 ps for a 120 ps unit, until
+    # fe_dcdlnand_1 is drawn and measured.
     variable cell [dict create \
         yn0       0.235 \
         yn1       0.885 \
@@ -74,7 +80,7 @@ namespace eval fe_dcotrim4_1 {
         mf_max    16 \
         ranges    {mf {6 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
         control   {A T0 T1 T2 T3} \
-        bench     {in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
+        bench     {kind ring lsb_target_ps 15 in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
         cdl_widths {
             XMN {$mf*$wn} XMP {$mf*$wp}
             XNA3_* {2*$t3} XNE3_* {2*$t3} XPA3_* {$t3} XPE3_* {$t3}
