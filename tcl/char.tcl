@@ -264,7 +264,7 @@ proc fetsize::char::key {name corner} {
         lrange $l 1 end
     }]
     set text [join [lsort $lines] \n]
-    foreach f [list tcl/char.tcl tcl/views.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl \
+    foreach f [list tcl/char.tcl tcl/views/liberty.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl \
                    cells/$name/$name.tcl] {
         append text [::fetsize::read_file [file join $root $f]]
     }

@@ -1,0 +1,152 @@
+# The Liberty writer: one corner's characterisation (fetsize::char::corner)
+# as a kit-style Liberty library of one cell.
+
+namespace eval fetsize::views {}
+
+proc fetsize::views::D {args} { ::fetsize::char::data {*}$args }
+proc fetsize::views::fmt {x} { format [D number_format] $x }
+
+proc fetsize::views::q {s} { return "\"$s\"" }
+proc fetsize::views::indices {l} { q [join [lmap x $l {fmt $x}] ", "] }
+
+# One NLDM or power table group, kit style.
+proc fetsize::views::table {ind name template rows} {
+    set L [list "$ind$name ([q $template]) \{"]
+    lappend L "$ind    index_1([indices [D slews]]);" "$ind    index_2([indices [D loads]]);"
+    set vals [lmap r $rows { indices $r }]
+    lappend L "$ind    values([join $vals ", \\\n$ind        "]);" "$ind\}"
+    return $L
+}
+
+proc fetsize::views::header {name r} {
+    set corner [dict get $r corner]
+    set vdd [dict get $r vdd]
+    set u [D units]
+    set th [D thresholds]
+    set n1 [llength [D slews]]
+    set n2 [llength [D loads]]
+    set L [list "library ([q ${name}__$corner]) \{" \
+        "    technology(\"cmos\");" \
+        "    delay_model : \"table_lookup\";" \
+        "    time_unit : [q [dict get $u time]];" \
+        "    voltage_unit : [q [dict get $u voltage]];" \
+        "    leakage_power_unit : [q [dict get $u leakage]];" \
+        "    current_unit : [q [dict get $u current]];" \
+        "    pulling_resistance_unit : [q [dict get $u resistance]];" \
+        "    capacitive_load_unit([fmt 1], [q [dict get $u cap]]);" \
+        "    default_cell_leakage_power : [fmt 0];" \
+        "    default_fanout_load : [fmt 1];" \
+        "    default_inout_pin_cap : [fmt 0];" \
+        "    default_input_pin_cap : [fmt 0];" \
+        "    default_max_transition : [fmt [D default_max_transition]];" \
+        "    default_output_pin_cap : [fmt 0];" \
+        "    default_operating_conditions : [q $corner];" \
+        "    operating_conditions ([q $corner]) \{" \
+        "        voltage : [fmt $vdd];" \
+        "        process : [fmt 1];" \
+        "        temperature : [fmt [dict get $r temp]];" \
+        "        tree_type : \"balanced_tree\";" \
+        "    \}"]
+    set i1 [q [join [lmap x [D slews] {incr j1}] ", "]]
+    set i2 [q [join [lmap x [D loads] {incr j2}] ", "]]
+    lappend L "    power_lut_template (\"power_outputs_1\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1($i1);" "        index_2($i2);" "    \}" \
+        "    lu_table_template (\"del_1_${n1}_${n2}\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1($i1);" "        index_2($i2);" "    \}"
+    dict for {pg p} [D pg_pins] {
+        set v [expr {[dict get $p net] eq "vdd" ? $vdd : 0}]
+        lappend L "    voltage_map([q $pg], [fmt $v]);"
+    }
+    foreach {k t} [list input_threshold_pct_fall input input_threshold_pct_rise input] {
+        lappend L "    $k : [fmt [dict get $th $t]];"
+    }
+    lappend L "    nom_process : [fmt 1];" \
+        "    nom_temperature : [fmt [dict get $r temp]];" \
+        "    nom_voltage : [fmt $vdd];"
+    foreach {k t} {output_threshold_pct_fall output output_threshold_pct_rise output} {
+        lappend L "    $k : [fmt [dict get $th $t]];"
+    }
+    lappend L "    slew_derate_from_library : [fmt [D slew_derate]];"
+    foreach {k t} {slew_lower_threshold_pct_fall slew_lower slew_lower_threshold_pct_rise slew_lower
+                   slew_upper_threshold_pct_fall slew_upper slew_upper_threshold_pct_rise slew_upper} {
+        lappend L "    $k : [fmt [dict get $th $t]];"
+    }
+    return $L
+}
+
+# The cell's area: its floorplan width by the template height.
+proc fetsize::views::area {name} {
+    ::fetsize::extract::load_cell $name
+    set w [dict get [set ::${name}::cell] width]
+    return [expr {$w * [dict get [::fetsize::tech template] cell_height]}]
+}
+
+# Liberty text of one corner from fetsize::char::corner's result.
+proc fetsize::views::liberty {name r} {
+    set info [::fetsize::char::cell $name]
+    set L [header $name $r]
+    set n1 [llength [D slews]]
+    set n2 [llength [D loads]]
+    lappend L "" "    cell ([q $name]) \{"
+    set leak [dict get $r leakage]
+    dict for {when v} $leak {
+        lappend L "        leakage_power () \{" "            value : [fmt $v];" \
+            "            when : [q $when];" "        \}"
+    }
+    set avg [expr {[tcl::mathop::+ {*}[dict values $leak]] / [dict size $leak]}]
+    lappend L "        area : [fmt [area $name]];" "        cell_leakage_power : [fmt $avg];"
+    dict for {pg p} [D pg_pins] {
+        lappend L "        pg_pin ([q $pg]) \{" "            pg_type : [q [dict get $p type]];"
+        if {[dict exists $p bias]} {
+            lappend L "            related_bias_pin : [q [dict get $p bias]];"
+        } else {
+            lappend L "            physical_connection : \"device_layer\";"
+        }
+        lappend L "            voltage_name : [q $pg];" "        \}"
+    }
+    foreach pin [dict get $info inputs] {
+        set c [dict get $r caps $pin]
+        set mean [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]
+        lappend L "        pin ([q $pin]) \{" "            capacitance : [fmt $mean];" \
+            "            clock : \"false\";" "            direction : \"input\";" \
+            "            fall_capacitance : [fmt [dict get $c fall]];" \
+            "            max_transition : [fmt [lindex [D slews] end]];" \
+            "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
+            "            rise_capacitance : [fmt [dict get $c rise]];" "        \}"
+    }
+    set out [dict get $info output]
+    lappend L "        pin ([q $out]) \{" "            direction : \"output\";" \
+        "            function : [q [dict get $info function]];"
+    set maxtr 0
+    dict for {pin t} [dict get $r arcs] {
+        lappend L "            internal_power () \{"
+        lappend L {*}[table "                " fall_power power_outputs_1 [dict get $t fall_power]]
+        lappend L "                related_pin : [q $pin];"
+        lappend L {*}[table "                " rise_power power_outputs_1 [dict get $t rise_power]]
+        lappend L "            \}"
+        foreach q {rise_transition fall_transition} {
+            set maxtr [expr {max($maxtr, [tcl::mathfunc::max {*}[concat {*}[dict get $t $q]]])}]
+        }
+    }
+    lappend L "            max_capacitance : [fmt [lindex [D loads] end]];" \
+        "            max_transition : [fmt $maxtr];" \
+        "            power_down_function : \"(!VPWR + VGND)\";" \
+        "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+    dict for {pin t} [dict get $r arcs] {
+        lappend L "            timing () \{"
+        foreach q {cell_fall cell_rise fall_transition} {
+            lappend L {*}[table "                " $q del_1_${n1}_${n2} [dict get $t $q]]
+        }
+        lappend L "                related_pin : [q $pin];"
+        lappend L {*}[table "                " rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
+        lappend L "                timing_sense : [q [dict get $info sense]];" \
+            "                timing_type : \"combinational\";" "            \}"
+    }
+    lappend L "        \}" "    \}" "\}"
+    return "[join $L \n]\n"
+}
+

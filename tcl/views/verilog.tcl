@@ -1,0 +1,109 @@
+# The Verilog model of a cell: kit-style primitive, pg pins and specify
+# delays read from the cell's Liberty; the gate that they agree.
+
+namespace eval fetsize::views {}
+
+# The gate primitive of a Liberty function: !(a&b..) nand, !(a|b..) nor,
+# !a not, a&b.. and, a|b.. or, a buf.
+proc fetsize::views::primitive {f} {
+    set f [string map {" " ""} $f]
+    foreach {re prim} {
+        {^!\((\w+(?:&\w+)+)\)$} nand {^!\((\w+(?:\|\w+)+)\)$} nor {^!\(?(\w+)\)?$} not
+        {^\(?(\w+(?:&\w+)+)\)?$} and {^\(?(\w+(?:\|\w+)+)\)?$} or {^\(?(\w+)\)?$} buf
+    } {
+        if {[regexp $re $f -> ins]} { return [list $prim [split $ins {&|}]] }
+    }
+    ::fetsize::fail 0460 "no Verilog primitive for function '$f'"
+}
+
+# Verilog model: kit-style primitive and pg pins, specify delays read from
+# the Liberty files (libs: corner -> path) at tech/liberty.tcl's point.
+proc fetsize::views::verilog {name libs} {
+    set info [::fetsize::char::cell $name]
+    set vp [D verilog]
+    set si [expr {[dict get $vp slew] - 1}]
+    set li [expr {[dict get $vp load] - 1}]
+    set out [dict get $info output]
+    set ins [dict get $info inputs]
+    set pg {VPWR VGND VPB VNB}
+    set G [string toupper $name]
+    lassign [primitive [dict get $info function]] prim pins
+    set L [list "// $name: [dict get $info function] (Liberty function)." \
+        "// Written by fetsize::views::verilog; specify delays are the Liberty's" \
+        "// cell_rise/cell_fall at input transition [lindex [D slews] $si] ns, load [lindex [D loads] $li] pF," \
+        "// min:typ:max from [dict get $vp min]:[dict get $vp typ]:[dict get $vp max] ($name.<corner>.lib)." \
+        "" "`ifndef ${G}_V" "`define ${G}_V" "" "`timescale 1ns / 1ps" "`default_nettype none" "" \
+        "`celldefine" "module $name ("]
+    lappend L "    [join [concat $out $ins] ",\n    "]" "`ifdef USE_POWER_PINS" \
+        "    , [join $pg ", "]" "`endif" ");" "    output $out;"
+    foreach i $ins { lappend L "    input  $i;" }
+    lappend L "`ifdef USE_POWER_PINS"
+    foreach p $pg { lappend L "    input  $p;" }
+    lappend L "`else"
+    foreach p $pg {
+        lappend L "    [expr {[D pg_pins $p net] eq "vdd" ? "supply1" : "supply0"}] $p;"
+    }
+    lappend L "`endif" "" "    wire ${prim}0_out_$out;" \
+        "    $prim ${prim}0 (${prim}0_out_$out, [join [lreverse $pins] ", "]);" \
+        "    buf  buf0 ($out, ${prim}0_out_$out);" "" "    specify"
+    set pol [expr {[dict get $info sense] eq "negative_unate" ? "-=>" : "+=>"}]
+    dict for {pin d} [delays $name $libs] {
+        lappend L "        ($pin $pol $out) = ([join [dict get $d rise] :], [join [dict get $d fall] :]);"
+    }
+    lappend L "    endspecify" "endmodule" "`endcelldefine" "" "`default_nettype wire" "`endif // ${G}_V"
+    return "[join $L \n]\n"
+}
+
+# The specify delays the Liberty files give: {pin {rise {min typ max} fall
+# {...}}}, each the table entry at tech/liberty.tcl's verilog point, as printed.
+proc fetsize::views::delays {name libs} {
+    set vp [D verilog]
+    set si [expr {[dict get $vp slew] - 1}]
+    set li [expr {[dict get $vp load] - 1}]
+    set cells {}
+    foreach m {min typ max} {
+        set c [dict get $vp $m]
+        if {![dict exists $cells $c]} { dict set cells $c [lib::read [dict get $libs $c] $name] }
+    }
+    set out {}
+    foreach pin [dict keys [dict get [::fetsize::char::cell $name] arcs]] {
+        foreach q {cell_rise cell_fall} e {rise fall} {
+            set mtm {}
+            foreach m {min typ max} {
+                set t [lib::group [lindex [lib::arc [dict get $cells [dict get $vp $m]] $pin] 1] $q]
+                lappend mtm [lindex [dict get [lib::table $t] values] $si $li]
+            }
+            dict set out $pin $e $mtm
+        }
+    }
+    return $out
+}
+
+# The gate: every specify delay of the model equals the Liberty's (FE-0462).
+proc fetsize::views::check_verilog {name path libs} {
+    set want [delays $name $libs]
+    set got [specify $path]
+    if {[lsort [dict keys $got]] ne [lsort [dict keys $want]]} {
+        ::fetsize::fail 0462 "[file tail $path]: specify arcs [dict keys $got], Liberty arcs [dict keys $want]"
+    }
+    dict for {pin d} $want {
+        foreach e {rise fall} {
+            foreach m {min typ max} w [dict get $d $e] g [dict get $got $pin $e] {
+                if {![string is double -strict $g] || $g != $w} {
+                    ::fetsize::fail 0462 "[file tail $path]: ($pin => [dict get [::fetsize::char::cell $name] output]) $e $m delay $g, Liberty $w"
+                }
+            }
+        }
+    }
+}
+
+# The specify delays of a Verilog model: {pin {rise {min typ max} fall {...}}}.
+proc fetsize::views::specify {path} {
+    set out {}
+    set re {\(\s*(\w+)\s*[-+]?=>\s*\w+\s*\)\s*=\s*\(\s*([^,]+?)\s*,\s*([^)]+?)\s*\)\s*;}
+    foreach {- pin r f} [regexp -all -inline $re [::fetsize::read_file $path]] {
+        dict set out $pin [dict create rise [split $r :] fall [split $f :]]
+    }
+    return $out
+}
+
