@@ -51,3 +51,66 @@ proc fetsize::spice::run {dir corner circuit control {name bench}} {
     }
     return $res
 }
+
+# ---------------------------------------------------------------- sessions
+# A session is one ngspice in pipe mode, the models and circuit loaded once,
+# driven a block of control lines at a time (so the next block can depend on
+# the last one's measures). Everything sent and received goes to <name>.log.
+
+proc fetsize::spice::start {dir corner circuit {name bench}} {
+    file mkdir $dir
+    ::fetsize::write_file [file join $dir .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset noaskquit\n"
+    set deck "* fetsize $name, corner $corner\n[models $corner]\n"
+    append deck ".temp [corner $corner temp]\n.param vdd=[corner $corner vdd]\n.options savecurrents=0\n"
+    append deck "$circuit\n.end\n"
+    ::fetsize::write_file [file join $dir $name.sp] $deck
+    set cwd [pwd]
+    cd $dir
+    set ch [::open |[list ngspice -p $name.sp 2>@1] r+]
+    cd $cwd
+    fconfigure $ch -buffering line
+    set log [::open [file join $dir $name.log] w]
+    set s [dict create ch $ch log $log dir $dir name $name corner $corner n 0]
+    send s {}
+    return $s
+}
+
+# Send control lines; returns the FSR dict of what they echoed. A block
+# that does not come back, or a figure that is not a number, is an error.
+proc fetsize::spice::send {sVar lines} {
+    upvar 1 $sVar s
+    set ch [dict get $s ch]
+    set mark "FSR-SYNC-[dict incr s n]"
+    foreach l $lines { puts $ch $l }
+    puts $ch "echo $mark"
+    flush $ch
+    set res [dict create]
+    set log [dict get $s log]
+    set lg [file join [dict get $s dir] [dict get $s name].log]
+    while {1} {
+        if {[gets $ch line] < 0} {
+            flush $log
+            ::fetsize::fail 0301 "ngspice [dict get $s name] at [dict get $s corner] ended (see $lg)"
+        }
+        puts $log $line
+        if {$line eq $mark} break
+        if {[regexp {^FSR\s+(\S+)\s*(\S*)} $line -> k v]} {
+            if {![string is double -strict $v]} {
+                flush $log
+                ::fetsize::fail 0302 "ngspice [dict get $s name] at [dict get $s corner]: measure $k failed ($v), see $lg"
+            }
+            dict set res $k $v
+        }
+    }
+    flush $log
+    return $res
+}
+
+proc fetsize::spice::stop {sVar} {
+    upvar 1 $sVar s
+    catch {puts [dict get $s ch] quit; flush [dict get $s ch]}
+    catch {read [dict get $s ch]}
+    catch {::close [dict get $s ch]}
+    ::close [dict get $s log]
+}

@@ -30,19 +30,34 @@ dict set liberty pg_pins {
 
 # Stimulus: each input edge is a linear ramp whose 20-80 time is the table's
 # transition (full swing over transition / 0.6), the kit's "ramp" driver
-# waveform. Times in ns, resistance in kohm (kohm * pF = ns).
-#   t0          first edge starts here (the operating point holds before)
-#   settle_min  hold after a ramp, plus settle_r * load, before the next edge
+# waveform, from the DC operating point of the input's first level. Times in
+# ns, resistance in kohm (kohm * pF = ns). Each edge is simulated twice
+# (fetsize::char::edge): for energy and input charge under the simulator's
+# own step control to the end of a hold, and for delay and transition with
+# a bounded step, stopped once past the far threshold.
+#   t0          the edge starts here
+#   hold_min, settle_r  the hold after the ramp at a load's first slew:
+#               hold_min + settle_r * load; at the next slews hold_floor +
+#               settle_k * the time the output took to settle at the one
+#               before
 #   settle_tol  the output must be this close to its rail (fraction of VDD)
-#               at the end of each hold, or the point is an error
-#   edge_min, edge_r  a lower bound of the output's edge time at a load
-#               (edge_min + edge_r * load): the step is bounded by it
-#   tmax_frac   largest time step as a fraction of that edge time, clamped
-#               to [tmax_min, tmax_max]
-#   options     ngspice .options of the bench
-dict set liberty sim {t0 0.02 settle_min 0.4 settle_r 60 settle_tol 0.002
-                      edge_min 0.015 edge_r 7 tmax_frac 0.03 tmax_min 0.0005 tmax_max 0.01
-                      options {}}
+#               at the end of the hold; if not the hold grows by hold_grow,
+#               at most `retries` times, or the point is an error
+#   energy_frac, energy_min, energy_max  the energy run's largest step: this
+#               fraction of the input's ramp (the short-circuit current lives
+#               there), clamped
+#   tmax_frac   the timing run's step as a fraction of the output's edge
+#               (full swing: 20-80 transition / 0.6; edge_trust * the energy
+#               run's estimate), clamped to [tmax_min, tmax_max]; a run whose
+#               own edge wants a step smaller by step_slack is run again
+#   stop_pct    the timing run stops this far (% VDD) past the far threshold
+#   options     ngspice .options of the bench: KLU (faster on cells with
+#               many parasitics, the same figures); a charge tolerance far
+#               below the default 1e-14 C, which a few fF of node charge does
+#               not reach, so the step control follows the cell's own nodes
+dict set liberty sim {t0 0.001 hold_min 2 settle_r 60 hold_floor 0.1 settle_k 1.5 settle_tol 0.002 hold_grow 1.5 retries 4
+                      energy_frac 0.02 energy_min 0.05 energy_max 0.5 tmax_frac 0.03 tmax_min 0.0005 tmax_max 0.05
+                      edge_trust 0.8 step_slack 0.1 stop_pct 10 options {klu chgtol=1e-18}}
 
 # Pin capacitance: input charge over a whole edge / VDD, at these 1-based
 # table indices (slew 0.053 ns, load 0.5 fF: the lightest load, so little
@@ -53,6 +68,11 @@ dict set liberty cap_point {slew 3 load 1}
 # these 1-based indices (slew 0.053 ns, load 3.5 fF: about one ring-stage
 # input). min equals typ until the fast corner (phase 2) is characterised.
 dict set liberty verilog {min tt_025C_1v80 typ tt_025C_1v80 max ss_100C_1v60 slew 3 load 3}
+
+# The ring a trim cell's datasheet estimates its period in until the ring
+# bench's figures come (spec.yaml codes.trim_bench; test 43 compares): the
+# start gate (its input in the ring) and this many stages at the same code.
+dict set liberty ring {start fe_dcoen_1 start_pin A stages 4}
 
 # Datasheet point (input slew ns, load pF): where notes/spice.md reads the kit peers.
 dict set liberty datasheet {slew 0.05 load 0.005}

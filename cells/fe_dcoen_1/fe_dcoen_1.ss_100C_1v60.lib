@@ -51,15 +51,15 @@ library ("fe_dcoen_1__ss_100C_1v60") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0121272000;
+            value : 0.0121271000;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0182235000;
+            value : 0.0182233000;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0268264000;
+            value : 0.0268263000;
             when : "A&!EN";
         }
         leakage_power () {
@@ -67,7 +67,7 @@ library ("fe_dcoen_1__ss_100C_1v60") {
             when : "A&EN";
         }
         area : 10.0096000000;
-        cell_leakage_power : 1.6180817750;
+        cell_leakage_power : 1.6180816750;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -89,24 +89,24 @@ library ("fe_dcoen_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0052071000;
+            capacitance : 0.0052083250;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0052061625;
+            fall_capacitance : 0.0052088187;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0052080375;
+            rise_capacitance : 0.0052078313;
         }
         pin ("EN") {
-            capacitance : 0.0050589500;
+            capacitance : 0.0050611281;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0050228312;
+            fall_capacitance : 0.0050265812;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0050950688;
+            rise_capacitance : 0.0050956750;
         }
         pin ("Y") {
             direction : "output";
@@ -115,54 +115,54 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0004832920, -0.0014879376, -0.0041739408, -0.0113535008, -0.0303704864, -0.0805703216, -0.2128141456", \
-                        "-0.0007236032, -0.0017039794, -0.0043410922, -0.0114505616, -0.0304246032, -0.0805994768, -0.2128271360", \
-                        "-0.0010657328, -0.0020303152, -0.0046241632, -0.0116486302, -0.0305304048, -0.0806436944, -0.2128456896", \
-                        "-0.0013723056, -0.0023534592, -0.0049588864, -0.0119434800, -0.0307207371, -0.0807368976, -0.2128848656", \
-                        "-0.0013686304, -0.0023990320, -0.0050968672, -0.0121827136, -0.0309629776, -0.0808884590, -0.2129556016", \
-                        "-0.0005360915, -0.0016442448, -0.0045108462, -0.0118809712, -0.0309516544, -0.0809853992, -0.2130236432", \
-                        "0.0024693120, 0.0012274080, -0.0019392352, -0.0098685696, -0.0297046560, -0.0804231104, -0.2128120624");
+                    values("-0.0004681792, -0.0014712640, -0.0041595280, -0.0113523072, -0.0303671664, -0.0805696128, -0.2128115632", \
+                        "-0.0007123986, -0.0016956532, -0.0043346506, -0.0114501776, -0.0304318000, -0.0806050624, -0.2128439856", \
+                        "-0.0010522208, -0.0020181872, -0.0046148912, -0.0116439115, -0.0305299488, -0.0806510976, -0.2128616592", \
+                        "-0.0013364672, -0.0023212752, -0.0049262384, -0.0119173440, -0.0307184933, -0.0807430944, -0.2129010080", \
+                        "-0.0012969072, -0.0023024144, -0.0050861040, -0.0121496064, -0.0309523200, -0.0808819454, -0.2129673024", \
+                        "-0.0005298494, -0.0016380430, -0.0044556920, -0.0118312931, -0.0309390704, -0.0809888795, -0.2130374032", \
+                        "0.0025095360, 0.0012778560, -0.0019168992, -0.0098584896, -0.0297003088, -0.0804262784, -0.2128279008");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0152111680, 0.0163396160, 0.0192280448, 0.0266139264, 0.0458004800, 0.0960733440, 0.2284531200", \
-                        "0.0148966560, 0.0160455360, 0.0189923648, 0.0264867264, 0.0457371200, 0.0960013440, 0.2283651200", \
-                        "0.0145242080, 0.0156610560, 0.0186117248, 0.0261838464, 0.0455950400, 0.0960125440, 0.2284195200", \
-                        "0.0143262400, 0.0154140160, 0.0182858048, 0.0257987264, 0.0452862400, 0.0958717440, 0.2283731200", \
-                        "0.0145608480, 0.0156015360, 0.0183538048, 0.0256664064, 0.0449864000, 0.0956205440, 0.2282435200", \
-                        "0.0156972800, 0.0166816960, 0.0193112448, 0.0263587264, 0.0452595200, 0.0955437440, 0.2281011200", \
-                        "0.0189852800, 0.0198845760, 0.0223240448, 0.0290107264, 0.0472792000, 0.0966765440, 0.2284883200");
+                    values("0.0152298240, 0.0163509760, 0.0192381248, 0.0264779264, 0.0457840000, 0.0961069440, 0.2284371200", \
+                        "0.0149205440, 0.0160677760, 0.0190016448, 0.0263841664, 0.0457329600, 0.0961133440, 0.2284515200", \
+                        "0.0145338080, 0.0156676160, 0.0186197248, 0.0260689664, 0.0455721600, 0.0960493440, 0.2284435200", \
+                        "0.0143571360, 0.0154455360, 0.0183150848, 0.0258452864, 0.0452523200, 0.0958845440, 0.2283779200", \
+                        "0.0145564160, 0.0155928960, 0.0183384448, 0.0254899264, 0.0447676800, 0.0955053440, 0.2280083200", \
+                        "0.0158129600, 0.0168432960, 0.0193763648, 0.0265276864, 0.0452603200, 0.0954461440, 0.2279891200", \
+                        "0.0190128000, 0.0198885760, 0.0223643648, 0.0290107264, 0.0472905600, 0.0966621440, 0.2284387200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0003949184, -0.0014139168, -0.0041230128, -0.0113309520, -0.0303436336, -0.0805644912, -0.2128101312", \
-                        "-0.0005707390, -0.0015707470, -0.0042419824, -0.0113907600, -0.0303947728, -0.0805819328, -0.2128181616", \
-                        "-0.0008583280, -0.0018400338, -0.0044692387, -0.0115463826, -0.0304733008, -0.0806199120, -0.2128336416", \
-                        "-0.0011795168, -0.0021634416, -0.0047825280, -0.0118047987, -0.0306376018, -0.0807010672, -0.2128721920", \
-                        "-0.0013492352, -0.0023620512, -0.0050269248, -0.0120861568, -0.0308770523, -0.0808368480, -0.2129313840", \
-                        "-0.0010300544, -0.0020865568, -0.0048536480, -0.0120718096, -0.0310059952, -0.0809800918, -0.2130123808", \
-                        "0.0010238560, -0.0001464032, -0.0031572576, -0.0108089920, -0.0302842672, -0.0806928768, -0.2129134864");
+                    values("-0.0003831360, -0.0014040912, -0.0041109728, -0.0113375824, -0.0303562128, -0.0805648400, -0.2128108160", \
+                        "-0.0005687774, -0.0015747200, -0.0042417872, -0.0113960928, -0.0304010944, -0.0805961280, -0.2128405728", \
+                        "-0.0008562896, -0.0018386032, -0.0044640187, -0.0115762973, -0.0304834784, -0.0806293504, -0.2128522368", \
+                        "-0.0011718224, -0.0021444992, -0.0047696592, -0.0117977213, -0.0306377010, -0.0807033296, -0.2128864528", \
+                        "-0.0013459440, -0.0023552384, -0.0050112960, -0.0120655728, -0.0308817482, -0.0808423216, -0.2129490032", \
+                        "-0.0010995520, -0.0020756528, -0.0048399904, -0.0120534752, -0.0309876416, -0.0809798781, -0.2130343872", \
+                        "0.0010137600, -0.0001383712, -0.0031234784, -0.0107981008, -0.0302813056, -0.0806978400, -0.2129301120");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0194131200, 0.0204781760, 0.0232877248, 0.0306132864, 0.0497884800, 0.1000765440, 0.2325379200", \
-                        "0.0191910400, 0.0202696960, 0.0231085248, 0.0304827264, 0.0496768000, 0.0999549440, 0.2323843200", \
-                        "0.0188972800, 0.0199874560, 0.0228512448, 0.0302820864, 0.0495716800, 0.0999549440, 0.2323987200", \
-                        "0.0186944000, 0.0197708160, 0.0226154048, 0.0300465664, 0.0493937600, 0.0998765440, 0.2323651200", \
-                        "0.0188664000, 0.0199178560, 0.0226934848, 0.0300075264, 0.0492638400, 0.0997661440, 0.2323043200", \
-                        "0.0199112000, 0.0209220160, 0.0236019648, 0.0307131264, 0.0496481600, 0.0998717440, 0.2323027200", \
-                        "0.0230433600, 0.0239976960, 0.0265371648, 0.0333507264, 0.0517216000, 0.1011517440, 0.2328867200");
+                    values("0.0196427200, 0.0207042560, 0.0234848448, 0.0309622464, 0.0498697600, 0.1001965440, 0.2325699200", \
+                        "0.0191915200, 0.0202818560, 0.0231008448, 0.0303648064, 0.0496395200, 0.1000285440, 0.2324307200", \
+                        "0.0189168000, 0.0200143360, 0.0228523648, 0.0301108864, 0.0494979200, 0.0999501440, 0.2323779200", \
+                        "0.0187089600, 0.0197852160, 0.0226352448, 0.0300412864, 0.0493254400, 0.0998477440, 0.2323235200", \
+                        "0.0188923200, 0.0199370560, 0.0226816448, 0.0297435264, 0.0489780800, 0.0995117440, 0.2320227200", \
+                        "0.0200100800, 0.0210464960, 0.0236046848, 0.0308371264, 0.0495806400, 0.0997405440, 0.2321523200", \
+                        "0.0229923200, 0.0239800960, 0.0265099648, 0.0332947264, 0.0516817600, 0.1010813440, 0.2327891200");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.5262600000;
+            max_transition : 1.5269700000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -170,47 +170,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0396892000, 0.0436578000, 0.0539231000, 0.0804596000, 0.1495500000, 0.3311090000, 0.8099290000", \
-                        "0.0437618000, 0.0478106000, 0.0582397000, 0.0850162000, 0.1543970000, 0.3361260000, 0.8149870000", \
-                        "0.0543968000, 0.0584743000, 0.0690262000, 0.0960816000, 0.1658340000, 0.3479600000, 0.8269200000", \
-                        "0.0767379000, 0.0821820000, 0.0948534000, 0.1224960000, 0.1925120000, 0.3750030000, 0.8541290000", \
-                        "0.1083090000, 0.1167040000, 0.1362440000, 0.1772670000, 0.2551130000, 0.4376020000, 0.9168510000", \
-                        "0.1512050000, 0.1640350000, 0.1939910000, 0.2570850000, 0.3757800000, 0.5835360000, 1.0620500000", \
-                        "0.2068570000, 0.2261970000, 0.2714860000, 0.3674490000, 0.5494030000, 0.8653420000, 1.3997400000");
+                    values("0.0396796000, 0.0436462000, 0.0538969000, 0.0803869000, 0.1496620000, 0.3315940000, 0.8104480000", \
+                        "0.0437587000, 0.0478075000, 0.0582281000, 0.0849898000, 0.1543070000, 0.3363950000, 0.8152790000", \
+                        "0.0543974000, 0.0584726000, 0.0690227000, 0.0960730000, 0.1657980000, 0.3478260000, 0.8268000000", \
+                        "0.0767317000, 0.0821749000, 0.0948520000, 0.1224970000, 0.1925050000, 0.3748730000, 0.8536940000", \
+                        "0.1082880000, 0.1166780000, 0.1362300000, 0.1772520000, 0.2551100000, 0.4375660000, 0.9163470000", \
+                        "0.1511560000, 0.1639900000, 0.1939440000, 0.2570660000, 0.3757530000, 0.5835130000, 1.0618600000", \
+                        "0.2068130000, 0.2261390000, 0.2714230000, 0.3673790000, 0.5493460000, 0.8653010000, 1.3996900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0473330000, 0.0524495000, 0.0655506000, 0.0990339000, 0.1856860000, 0.4127820000, 1.0108000000", \
-                        "0.0512912000, 0.0564768000, 0.0697860000, 0.1036670000, 0.1907450000, 0.4180490000, 1.0161500000", \
-                        "0.0622580000, 0.0673649000, 0.0806386000, 0.1147730000, 0.2024250000, 0.4303040000, 1.0286400000", \
-                        "0.0879633000, 0.0941465000, 0.1082060000, 0.1419450000, 0.2297800000, 0.4582710000, 1.0570100000", \
-                        "0.1245580000, 0.1344920000, 0.1573210000, 0.2041770000, 0.2947970000, 0.5232360000, 1.1223700000", \
-                        "0.1712180000, 0.1866970000, 0.2227620000, 0.2977730000, 0.4345410000, 0.6754540000, 1.2739000000", \
-                        "0.2293360000, 0.2519280000, 0.3054030000, 0.4202390000, 0.6373510000, 1.0016900000, 1.6268900000");
+                    values("0.0473176000, 0.0524318000, 0.0655123000, 0.0989562000, 0.1857960000, 0.4131810000, 1.0113200000", \
+                        "0.0512845000, 0.0564691000, 0.0697724000, 0.1036070000, 0.1905960000, 0.4182900000, 1.0165000000", \
+                        "0.0622619000, 0.0673677000, 0.0806327000, 0.1147560000, 0.2023250000, 0.4300360000, 1.0283800000", \
+                        "0.0879537000, 0.0941470000, 0.1082070000, 0.1419460000, 0.2297410000, 0.4579160000, 1.0562400000", \
+                        "0.1245390000, 0.1344690000, 0.1573070000, 0.2041660000, 0.2947930000, 0.5231580000, 1.1216200000", \
+                        "0.1711820000, 0.1866650000, 0.2227430000, 0.2977470000, 0.4345250000, 0.6754830000, 1.2736200000", \
+                        "0.2293170000, 0.2518960000, 0.3053470000, 0.4201790000, 0.6373030000, 1.0016300000, 1.6269100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0333889000, 0.0385559000, 0.0521347000, 0.0878060000, 0.1815920000, 0.4283320000, 1.0778400000", \
-                        "0.0333671000, 0.0385418000, 0.0521305000, 0.0878020000, 0.1815920000, 0.4283140000, 1.0778600000", \
-                        "0.0340688000, 0.0388524000, 0.0520608000, 0.0877994000, 0.1815680000, 0.4283330000, 1.0778500000", \
-                        "0.0468355000, 0.0507845000, 0.0607827000, 0.0908925000, 0.1815790000, 0.4283330000, 1.0778400000", \
-                        "0.0725687000, 0.0781304000, 0.0914020000, 0.1211280000, 0.1943360000, 0.4283290000, 1.0778400000", \
-                        "0.1203450000, 0.1283450000, 0.1470650000, 0.1873050000, 0.2684230000, 0.4597420000, 1.0778500000", \
-                        "0.2071120000, 0.2191250000, 0.2470420000, 0.3059150000, 0.4193600000, 0.6319210000, 1.1408900000");
+                    values("0.0334017000, 0.0385595000, 0.0521522000, 0.0878196000, 0.1816030000, 0.4284290000, 1.0780800000", \
+                        "0.0333770000, 0.0385438000, 0.0521348000, 0.0878190000, 0.1816090000, 0.4284470000, 1.0782400000", \
+                        "0.0340857000, 0.0388594000, 0.0520612000, 0.0878231000, 0.1816210000, 0.4284400000, 1.0780800000", \
+                        "0.0468567000, 0.0508218000, 0.0607991000, 0.0909421000, 0.1816030000, 0.4283830000, 1.0782600000", \
+                        "0.0726502000, 0.0782195000, 0.0914766000, 0.1211940000, 0.1943890000, 0.4284190000, 1.0780300000", \
+                        "0.1204300000, 0.1284380000, 0.1471630000, 0.1874190000, 0.2685430000, 0.4599290000, 1.0782500000", \
+                        "0.2072530000, 0.2192460000, 0.2472050000, 0.3061260000, 0.4195050000, 0.6322400000, 1.1415600000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0435519000, 0.0505984000, 0.0691458000, 0.1179970000, 0.2466340000, 0.5853480000, 1.4772000000", \
-                        "0.0435524000, 0.0505976000, 0.0691445000, 0.1180020000, 0.2466390000, 0.5853770000, 1.4772000000", \
-                        "0.0438208000, 0.0506833000, 0.0691503000, 0.1180020000, 0.2466520000, 0.5853630000, 1.4771900000", \
-                        "0.0577694000, 0.0626063000, 0.0767334000, 0.1196340000, 0.2466370000, 0.5853640000, 1.4771900000", \
-                        "0.0939835000, 0.1007150000, 0.1163380000, 0.1499250000, 0.2550710000, 0.5853740000, 1.4772000000", \
-                        "0.1515550000, 0.1624880000, 0.1874750000, 0.2381430000, 0.3327330000, 0.6058190000, 1.4772000000", \
-                        "0.2428520000, 0.2598540000, 0.2996480000, 0.3823820000, 0.5305020000, 0.7830170000, 1.5147000000");
+                    values("0.0435701000, 0.0506103000, 0.0691586000, 0.1180260000, 0.2466510000, 0.5855130000, 1.4773500000", \
+                        "0.0435668000, 0.0506083000, 0.0691459000, 0.1180010000, 0.2467000000, 0.5854640000, 1.4775500000", \
+                        "0.0438339000, 0.0506913000, 0.0691723000, 0.1180250000, 0.2466690000, 0.5854400000, 1.4773500000", \
+                        "0.0578052000, 0.0626399000, 0.0767719000, 0.1196760000, 0.2467030000, 0.5855110000, 1.4772500000", \
+                        "0.0940698000, 0.1008320000, 0.1164310000, 0.1499960000, 0.2551480000, 0.5853760000, 1.4775000000", \
+                        "0.1517600000, 0.1626880000, 0.1876470000, 0.2383300000, 0.3329440000, 0.6062110000, 1.4774800000", \
+                        "0.2430300000, 0.2600300000, 0.2999400000, 0.3827310000, 0.5309260000, 0.7834460000, 1.5151600000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -219,47 +219,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0477484000, 0.0516594000, 0.0618269000, 0.0882719000, 0.1573220000, 0.3388910000, 0.8176940000", \
-                        "0.0525661000, 0.0565456000, 0.0668457000, 0.0934653000, 0.1627460000, 0.3444560000, 0.8232970000", \
-                        "0.0628936000, 0.0669388000, 0.0773888000, 0.1042660000, 0.1738810000, 0.3560280000, 0.8349370000", \
-                        "0.0832479000, 0.0880001000, 0.0997147000, 0.1272640000, 0.1972540000, 0.3796990000, 0.8587690000", \
-                        "0.1164340000, 0.1230700000, 0.1389150000, 0.1742190000, 0.2503790000, 0.4335020000, 0.9129700000", \
-                        "0.1631270000, 0.1738630000, 0.1988330000, 0.2516320000, 0.3539600000, 0.5568990000, 1.0376000000", \
-                        "0.2205430000, 0.2381380000, 0.2789480000, 0.3637800000, 0.5211380000, 0.7971220000, 1.3235200000");
+                    values("0.0477376000, 0.0516492000, 0.0618058000, 0.0882207000, 0.1574540000, 0.3393900000, 0.8182380000", \
+                        "0.0525648000, 0.0565411000, 0.0668364000, 0.0934350000, 0.1627120000, 0.3447300000, 0.8236090000", \
+                        "0.0628972000, 0.0669424000, 0.0773917000, 0.1042700000, 0.1738920000, 0.3559390000, 0.8349650000", \
+                        "0.0832543000, 0.0880049000, 0.0997159000, 0.1272660000, 0.1972550000, 0.3796930000, 0.8579860000", \
+                        "0.1164060000, 0.1230680000, 0.1389150000, 0.1742190000, 0.2503780000, 0.4335050000, 0.9128010000", \
+                        "0.1630820000, 0.1738000000, 0.1988200000, 0.2516250000, 0.3539610000, 0.5569060000, 1.0375900000", \
+                        "0.2205060000, 0.2380930000, 0.2788700000, 0.3637320000, 0.5211040000, 0.7971050000, 1.3235300000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0615499000, 0.0665085000, 0.0794692000, 0.1129460000, 0.1997570000, 0.4270190000, 1.0252900000", \
-                        "0.0658184000, 0.0708292000, 0.0838996000, 0.1175520000, 0.2046040000, 0.4320570000, 1.0303800000", \
-                        "0.0769667000, 0.0820192000, 0.0951817000, 0.1290450000, 0.2164340000, 0.4442700000, 1.0427000000", \
-                        "0.1049330000, 0.1099100000, 0.1229390000, 0.1567400000, 0.2443050000, 0.4724940000, 1.0711200000", \
-                        "0.1537340000, 0.1617050000, 0.1807020000, 0.2218980000, 0.3099450000, 0.5380180000, 1.1367600000", \
-                        "0.2191810000, 0.2317800000, 0.2620120000, 0.3278910000, 0.4546560000, 0.6909430000, 1.2888600000", \
-                        "0.3029800000, 0.3218370000, 0.3676260000, 0.4698110000, 0.6714400000, 1.0224500000, 1.6426300000");
+                    values("0.0614810000, 0.0664681000, 0.0793998000, 0.1128820000, 0.1999120000, 0.4276160000, 1.0259200000", \
+                        "0.0657551000, 0.0708014000, 0.0838552000, 0.1174590000, 0.2045350000, 0.4323220000, 1.0306500000", \
+                        "0.0769252000, 0.0820078000, 0.0951650000, 0.1290060000, 0.2162900000, 0.4439770000, 1.0424500000", \
+                        "0.1049020000, 0.1099060000, 0.1229320000, 0.1567280000, 0.2442580000, 0.4721300000, 1.0703600000", \
+                        "0.1536540000, 0.1616180000, 0.1806360000, 0.2218910000, 0.3099350000, 0.5379030000, 1.1359600000", \
+                        "0.2190790000, 0.2316380000, 0.2619040000, 0.3278290000, 0.4546160000, 0.6909400000, 1.2885400000", \
+                        "0.3028100000, 0.3217130000, 0.3675220000, 0.4696580000, 0.6713540000, 1.0224200000, 1.6425800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0334081000, 0.0385683000, 0.0521342000, 0.0878010000, 0.1815680000, 0.4283180000, 1.0778500000", \
-                        "0.0334125000, 0.0385702000, 0.0521355000, 0.0878082000, 0.1815680000, 0.4283290000, 1.0778500000", \
-                        "0.0336284000, 0.0387023000, 0.0521777000, 0.0878102000, 0.1815910000, 0.4283280000, 1.0778400000", \
-                        "0.0402097000, 0.0445736000, 0.0564585000, 0.0895727000, 0.1815810000, 0.4283040000, 1.0778600000", \
-                        "0.0583957000, 0.0634338000, 0.0760799000, 0.1073300000, 0.1895580000, 0.4283200000, 1.0778600000", \
-                        "0.0982624000, 0.1045150000, 0.1197770000, 0.1550660000, 0.2368050000, 0.4491000000, 1.0778600000", \
-                        "0.1796450000, 0.1878980000, 0.2079610000, 0.2532520000, 0.3494680000, 0.5620350000, 1.1213200000");
+                    values("0.0334125000, 0.0385783000, 0.0521428000, 0.0878271000, 0.1815690000, 0.4284310000, 1.0781400000", \
+                        "0.0334136000, 0.0385728000, 0.0521490000, 0.0878269000, 0.1816080000, 0.4284210000, 1.0781700000", \
+                        "0.0336430000, 0.0387135000, 0.0521875000, 0.0878274000, 0.1816280000, 0.4283680000, 1.0781700000", \
+                        "0.0402325000, 0.0445946000, 0.0564731000, 0.0896089000, 0.1815940000, 0.4284390000, 1.0781100000", \
+                        "0.0584444000, 0.0634742000, 0.0761176000, 0.1073890000, 0.1895370000, 0.4284820000, 1.0782600000", \
+                        "0.0983659000, 0.1046090000, 0.1198490000, 0.1551490000, 0.2368900000, 0.4493180000, 1.0782300000", \
+                        "0.1798120000, 0.1880800000, 0.2081360000, 0.2534080000, 0.3496090000, 0.5622840000, 1.1218700000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0563784000, 0.0633669000, 0.0818604000, 0.1306790000, 0.2594260000, 0.5984710000, 1.4907700000", \
-                        "0.0563776000, 0.0633667000, 0.0818578000, 0.1306780000, 0.2594180000, 0.5984680000, 1.4907600000", \
-                        "0.0563463000, 0.0633502000, 0.0818560000, 0.1306730000, 0.2594380000, 0.5984580000, 1.4907700000", \
-                        "0.0638396000, 0.0696419000, 0.0856586000, 0.1311600000, 0.2594300000, 0.5984530000, 1.4907700000", \
-                        "0.0988101000, 0.1051540000, 0.1202520000, 0.1557110000, 0.2656450000, 0.5984670000, 1.4907600000", \
-                        "0.1595850000, 0.1696470000, 0.1931040000, 0.2420690000, 0.3373060000, 0.6166070000, 1.4907700000", \
-                        "0.2537900000, 0.2702470000, 0.3087070000, 0.3888680000, 0.5344250000, 0.7878650000, 1.5262600000");
+                    values("0.0563681000, 0.0633817000, 0.0818890000, 0.1307170000, 0.2594890000, 0.5986160000, 1.4909800000", \
+                        "0.0563640000, 0.0633929000, 0.0818887000, 0.1307210000, 0.2594730000, 0.5985570000, 1.4909800000", \
+                        "0.0563466000, 0.0633758000, 0.0818627000, 0.1307190000, 0.2594890000, 0.5985460000, 1.4908600000", \
+                        "0.0638539000, 0.0696893000, 0.0857066000, 0.1312180000, 0.2594890000, 0.5986230000, 1.4910800000", \
+                        "0.0989370000, 0.1053140000, 0.1203040000, 0.1557900000, 0.2657500000, 0.5985550000, 1.4908200000", \
+                        "0.1597540000, 0.1697680000, 0.1932620000, 0.2422780000, 0.3374870000, 0.6168700000, 1.4910300000", \
+                        "0.2539330000, 0.2704260000, 0.3088800000, 0.3892240000, 0.5348530000, 0.7884470000, 1.5269700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

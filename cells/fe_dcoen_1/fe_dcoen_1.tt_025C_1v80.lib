@@ -51,15 +51,15 @@ library ("fe_dcoen_1__tt_025C_1v80") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0066680300;
+            value : 0.0066683200;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0068898300;
+            value : 0.0068897800;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0169129000;
+            value : 0.0169133000;
             when : "A&!EN";
         }
         leakage_power () {
@@ -67,7 +67,7 @@ library ("fe_dcoen_1__tt_025C_1v80") {
             when : "A&EN";
         }
         area : 10.0096000000;
-        cell_leakage_power : 0.2448911900;
+        cell_leakage_power : 0.2448913500;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -89,24 +89,24 @@ library ("fe_dcoen_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0049315778;
+            capacitance : 0.0049327583;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0049307722;
+            fall_capacitance : 0.0049325444;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0049323833;
+            rise_capacitance : 0.0049329722;
         }
         pin ("EN") {
-            capacitance : 0.0048000750;
+            capacitance : 0.0047997333;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0047719111;
+            fall_capacitance : 0.0047714667;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0048282389;
+            rise_capacitance : 0.0048280000;
         }
         pin ("Y") {
             direction : "output";
@@ -115,54 +115,54 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0009771089, -0.0022303957, -0.0056020665, -0.0146599214, -0.0387187866, -0.1022609232, -0.2696674266", \
-                        "-0.0013191984, -0.0025441650, -0.0058529124, -0.0148122416, -0.0387926226, -0.1023020640, -0.2696874732", \
-                        "-0.0017099424, -0.0029354220, -0.0062171658, -0.0150873660, -0.0389547050, -0.1023668770, -0.2697130170", \
-                        "-0.0019033650, -0.0031754718, -0.0065266650, -0.0154210770, -0.0392019588, -0.1024996797, -0.2697715935", \
-                        "-0.0013701582, -0.0027484704, -0.0062986716, -0.0154549872, -0.0393887016, -0.1026554942, -0.2698516978", \
-                        "0.0012650400, -0.0003097530, -0.0042901848, -0.0141428250, -0.0387984712, -0.1024987709, -0.2698228150", \
-                        "0.0092108700, 0.0073711170, 0.0027512982, -0.0084617154, -0.0351342720, -0.1005756120, -0.2689389450");
+                    values("-0.0009620512, -0.0022157278, -0.0055928894, -0.0146486736, -0.0387448416, -0.1022725944, -0.2696756418", \
+                        "-0.0013113108, -0.0025351704, -0.0058448394, -0.0148075319, -0.0388095161, -0.1023064992, -0.2696927058", \
+                        "-0.0016765830, -0.0029063070, -0.0061899246, -0.0150733872, -0.0389505378, -0.1023770205, -0.2697204312", \
+                        "-0.0018177084, -0.0030948714, -0.0064607130, -0.0153777186, -0.0391738770, -0.1024950789, -0.2697729307", \
+                        "-0.0012476214, -0.0026167680, -0.0062493822, -0.0153168462, -0.0393632856, -0.1026700488, -0.2698550656", \
+                        "0.0012751560, -0.0002400390, -0.0042513948, -0.0140295924, -0.0387281754, -0.1024641031, -0.2698157358", \
+                        "0.0092558880, 0.0074554470, 0.0028018242, -0.0084049434, -0.0351161820, -0.1005610680, -0.2689347132");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0167424120, 0.0182230290, 0.0219815442, 0.0314566506, 0.0558549900, 0.1195367760, 0.2871028800", \
-                        "0.0162648540, 0.0177330690, 0.0215169642, 0.0311306706, 0.0556382700, 0.1193153760, 0.2868796800", \
-                        "0.0159348780, 0.0173415690, 0.0210315042, 0.0306228906, 0.0553140900, 0.1192613760, 0.2869300800", \
-                        "0.0160592400, 0.0173923290, 0.0209242242, 0.0302760306, 0.0548628300, 0.1189823760, 0.2868130800", \
-                        "0.0170821080, 0.0183436290, 0.0217068642, 0.0307244106, 0.0548369100, 0.1187123760, 0.2865988800", \
-                        "0.0201803400, 0.0213379290, 0.0244797642, 0.0330642306, 0.0564396300, 0.1193801760, 0.2866816800", \
-                        "0.0284112000, 0.0293839290, 0.0321252642, 0.0399900906, 0.0622293300, 0.1234751760, 0.2888146800");
+                    values("0.0167814180, 0.0182532690, 0.0220092642, 0.0314960706, 0.0557885700, 0.1195313760, 0.2870470800", \
+                        "0.0162790740, 0.0177535890, 0.0215356842, 0.0311592906, 0.0556085700, 0.1194755760, 0.2870344800", \
+                        "0.0159855840, 0.0173903490, 0.0210815442, 0.0306448506, 0.0551794500, 0.1193063760, 0.2869714800", \
+                        "0.0161205660, 0.0174700890, 0.0210039642, 0.0303611706, 0.0547267500, 0.1189895760, 0.2868238800", \
+                        "0.0171072720, 0.0183630690, 0.0218154042, 0.0306963306, 0.0544832100, 0.1185629760, 0.2862334800", \
+                        "0.0201673800, 0.0213105690, 0.0244448442, 0.0332566506, 0.0566628300, 0.1192325760, 0.2865268800", \
+                        "0.0285391800, 0.0294778890, 0.0321693642, 0.0400111506, 0.0622660500, 0.1235093760, 0.2887444800");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0008332299, -0.0021092432, -0.0055181810, -0.0146063250, -0.0386943930, -0.1022515938, -0.2696628726", \
-                        "-0.0011114856, -0.0023591628, -0.0057120822, -0.0147288170, -0.0387535284, -0.1022767974, -0.2696693994", \
-                        "-0.0014868774, -0.0027230184, -0.0060338970, -0.0149573702, -0.0388921232, -0.1023498887, -0.2697087762", \
-                        "-0.0017875908, -0.0030475782, -0.0063853128, -0.0152897958, -0.0391113959, -0.1024649993, -0.2697610032", \
-                        "-0.0016783632, -0.0029986668, -0.0064500210, -0.0154912698, -0.0393585876, -0.1026254646, -0.2698363922", \
-                        "0.0000724428, -0.0014057424, -0.0051908382, -0.0147471230, -0.0391044544, -0.1026125959, -0.2698602714", \
-                        "0.0068181660, 0.0050681070, 0.0006517422, -0.0101721654, -0.0363171780, -0.1012499676, -0.2692489878");
+                    values("-0.0008274328, -0.0021044329, -0.0055133613, -0.0146084407, -0.0386620776, -0.1022588316, -0.2696779242", \
+                        "-0.0011045592, -0.0023549436, -0.0057145975, -0.0147314731, -0.0387325638, -0.1022898690, -0.2696879898", \
+                        "-0.0014694156, -0.0027059112, -0.0060197202, -0.0149583613, -0.0389124628, -0.1023486826, -0.2697103620", \
+                        "-0.0017805312, -0.0030177432, -0.0063741582, -0.0152738820, -0.0391036559, -0.1024581076, -0.2697567516", \
+                        "-0.0014674554, -0.0030194370, -0.0066013434, -0.0154620558, -0.0393346854, -0.1026211646, -0.2698380774", \
+                        "0.0001604664, -0.0013241124, -0.0052135488, -0.0147117850, -0.0390750169, -0.1025989913, -0.2698591118", \
+                        "0.0068850000, 0.0051238890, 0.0007379082, -0.0101201994, -0.0362881260, -0.1012325148, -0.2692472004");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0222651000, 0.0236372490, 0.0272110842, 0.0364937706, 0.0607598100, 0.1243643760, 0.2919754800", \
-                        "0.0218973600, 0.0232860690, 0.0269020242, 0.0362714706, 0.0605835900, 0.1241915760, 0.2917756800", \
-                        "0.0215681400, 0.0229456890, 0.0265549842, 0.0359620506, 0.0604048500, 0.1241861760, 0.2918116800", \
-                        "0.0216030600, 0.0229428090, 0.0264734442, 0.0357732306, 0.0601839900, 0.1240709760, 0.2917648800", \
-                        "0.0225021600, 0.0237911490, 0.0271945242, 0.0362586906, 0.0603454500, 0.1240457760, 0.2917126800", \
-                        "0.0254246400, 0.0266441490, 0.0298869642, 0.0385844706, 0.0620347500, 0.1249367760, 0.2920420800", \
-                        "0.0332888400, 0.0344014290, 0.0373906242, 0.0455396706, 0.0679473900, 0.1292189760, 0.2944522800");
+                    values("0.0224497800, 0.0238201290, 0.0273459042, 0.0366251706, 0.0607925700, 0.1244849760, 0.2920240800", \
+                        "0.0218667600, 0.0232635690, 0.0268572042, 0.0362268306, 0.0605025900, 0.1242797760, 0.2918494800", \
+                        "0.0215573400, 0.0229159890, 0.0265240242, 0.0359211906, 0.0602511300, 0.1241609760, 0.2917774800", \
+                        "0.0216163800, 0.0229438890, 0.0264615642, 0.0357582906, 0.0599184900, 0.1240007760, 0.2916964800", \
+                        "0.0225559800, 0.0238469490, 0.0272312442, 0.0361762506, 0.0599728500, 0.1236137760, 0.2913418800", \
+                        "0.0256170600, 0.0268045290, 0.0301398642, 0.0386692506, 0.0619321500, 0.1246811760, 0.2918224800", \
+                        "0.0332512200, 0.0343431090, 0.0374316642, 0.0454316706, 0.0678980700, 0.1291757760, 0.2943136800");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.1976500000;
+            max_transition : 1.1981400000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -170,47 +170,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0230176000, 0.0254608000, 0.0317379000, 0.0478557000, 0.0896702000, 0.1994880000, 0.4893360000", \
-                        "0.0270142000, 0.0294901000, 0.0358549000, 0.0521304000, 0.0941576000, 0.2041070000, 0.4939870000", \
-                        "0.0359244000, 0.0389972000, 0.0460192000, 0.0623562000, 0.1045870000, 0.2148270000, 0.5047600000", \
-                        "0.0471016000, 0.0518172000, 0.0626496000, 0.0850233000, 0.1289520000, 0.2392850000, 0.5292730000", \
-                        "0.0586621000, 0.0657388000, 0.0821209000, 0.1162590000, 0.1799090000, 0.2961580000, 0.5858760000", \
-                        "0.0657214000, 0.0762110000, 0.1005120000, 0.1515030000, 0.2479520000, 0.4157820000, 0.7174550000", \
-                        "0.0541099000, 0.0694756000, 0.1052090000, 0.1805560000, 0.3241280000, 0.5777940000, 1.0034300000");
+                    values("0.0230167000, 0.0254602000, 0.0317373000, 0.0478589000, 0.0898008000, 0.1999680000, 0.4898370000", \
+                        "0.0270140000, 0.0294896000, 0.0358548000, 0.0521316000, 0.0941869000, 0.2043880000, 0.4942860000", \
+                        "0.0359226000, 0.0389956000, 0.0460187000, 0.0623575000, 0.1045930000, 0.2148110000, 0.5047420000", \
+                        "0.0470935000, 0.0518126000, 0.0626457000, 0.0850259000, 0.1289490000, 0.2392770000, 0.5288920000", \
+                        "0.0586450000, 0.0657257000, 0.0821110000, 0.1162540000, 0.1798960000, 0.2961440000, 0.5857450000", \
+                        "0.0656940000, 0.0761806000, 0.1004870000, 0.1514870000, 0.2479460000, 0.4157810000, 0.7174250000", \
+                        "0.0540677000, 0.0694271000, 0.1051600000, 0.1805110000, 0.3240920000, 0.5777340000, 1.0033200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0316398000, 0.0355502000, 0.0454965000, 0.0706178000, 0.1350640000, 0.3034820000, 0.7469070000", \
-                        "0.0357223000, 0.0395879000, 0.0495588000, 0.0749516000, 0.1398450000, 0.3085320000, 0.7520550000", \
-                        "0.0472024000, 0.0509013000, 0.0605759000, 0.0858211000, 0.1510460000, 0.3203100000, 0.7641210000", \
-                        "0.0672354000, 0.0729948000, 0.0861276000, 0.1130710000, 0.1778630000, 0.3474030000, 0.7915840000", \
-                        "0.0953972000, 0.1042100000, 0.1244970000, 0.1661460000, 0.2423540000, 0.4109870000, 0.8551170000", \
-                        "0.1374280000, 0.1499650000, 0.1794880000, 0.2424450000, 0.3605010000, 0.5611400000, 1.0032900000", \
-                        "0.2073090000, 0.2245380000, 0.2653150000, 0.3542020000, 0.5300540000, 0.8402830000, 1.3505300000");
+                    values("0.0316342000, 0.0355444000, 0.0454881000, 0.0705808000, 0.1351640000, 0.3038960000, 0.7473660000", \
+                        "0.0357202000, 0.0395877000, 0.0495534000, 0.0749296000, 0.1397930000, 0.3087620000, 0.7523780000", \
+                        "0.0472035000, 0.0509049000, 0.0605775000, 0.0858209000, 0.1510290000, 0.3200300000, 0.7639840000", \
+                        "0.0672331000, 0.0729947000, 0.0861249000, 0.1130720000, 0.1778550000, 0.3472730000, 0.7909970000", \
+                        "0.0953891000, 0.1041990000, 0.1244860000, 0.1661410000, 0.2423500000, 0.4109860000, 0.8546700000", \
+                        "0.1374220000, 0.1499560000, 0.1794710000, 0.2424450000, 0.3604790000, 0.5611310000, 1.0031400000", \
+                        "0.2072870000, 0.2245240000, 0.2652930000, 0.3541760000, 0.5300230000, 0.8402660000, 1.3505200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177456000, 0.0208880000, 0.0291406000, 0.0507889000, 0.1076650000, 0.2572790000, 0.6510790000", \
-                        "0.0177718000, 0.0208705000, 0.0291172000, 0.0507934000, 0.1076360000, 0.2572810000, 0.6510660000", \
-                        "0.0230654000, 0.0253609000, 0.0319045000, 0.0513435000, 0.1076850000, 0.2572920000, 0.6510790000", \
-                        "0.0349104000, 0.0382075000, 0.0460392000, 0.0631787000, 0.1109030000, 0.2573080000, 0.6510600000", \
-                        "0.0567018000, 0.0613042000, 0.0720491000, 0.0950600000, 0.1417300000, 0.2652840000, 0.6510790000", \
-                        "0.0967899000, 0.1034060000, 0.1187330000, 0.1512720000, 0.2148650000, 0.3361630000, 0.6656920000", \
-                        "0.1730490000, 0.1827300000, 0.2051610000, 0.2521490000, 0.3425930000, 0.5088720000, 0.8202360000");
+                    values("0.0177433000, 0.0208905000, 0.0291355000, 0.0507773000, 0.1076290000, 0.2573010000, 0.6513030000", \
+                        "0.0177741000, 0.0208745000, 0.0291138000, 0.0507885000, 0.1076640000, 0.2573150000, 0.6512990000", \
+                        "0.0230785000, 0.0253707000, 0.0319162000, 0.0513424000, 0.1076620000, 0.2573140000, 0.6511750000", \
+                        "0.0349399000, 0.0382259000, 0.0460653000, 0.0631923000, 0.1108610000, 0.2572970000, 0.6511210000", \
+                        "0.0567417000, 0.0613355000, 0.0720729000, 0.0951185000, 0.1417230000, 0.2653160000, 0.6513060000", \
+                        "0.0968331000, 0.1034650000, 0.1188020000, 0.1513260000, 0.2149480000, 0.3362930000, 0.6660150000", \
+                        "0.1731550000, 0.1828590000, 0.2052830000, 0.2522680000, 0.3427840000, 0.5092200000, 0.8204590000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0281762000, 0.0334558000, 0.0473581000, 0.0839876000, 0.1804290000, 0.4343470000, 1.1028200000", \
-                        "0.0281894000, 0.0334591000, 0.0473616000, 0.0839783000, 0.1804330000, 0.4343170000, 1.1028300000", \
-                        "0.0315266000, 0.0358631000, 0.0481855000, 0.0839799000, 0.1804230000, 0.4343440000, 1.1028100000", \
-                        "0.0481368000, 0.0525191000, 0.0620214000, 0.0905642000, 0.1804780000, 0.4343460000, 1.1028200000", \
-                        "0.0751548000, 0.0817997000, 0.0968678000, 0.1278680000, 0.1999590000, 0.4345480000, 1.1028100000", \
-                        "0.1177240000, 0.1277290000, 0.1510790000, 0.1991820000, 0.2864890000, 0.4783370000, 1.1028200000", \
-                        "0.1934830000, 0.2067890000, 0.2389370000, 0.3100970000, 0.4464480000, 0.6760780000, 1.1899000000");
+                    values("0.0281779000, 0.0334627000, 0.0473668000, 0.0839795000, 0.1804500000, 0.4343200000, 1.1030200000", \
+                        "0.0281892000, 0.0334669000, 0.0473719000, 0.0839851000, 0.1804290000, 0.4344160000, 1.1031200000", \
+                        "0.0315372000, 0.0358803000, 0.0481905000, 0.0840089000, 0.1804160000, 0.4343500000, 1.1029100000", \
+                        "0.0481723000, 0.0525560000, 0.0620578000, 0.0905956000, 0.1804890000, 0.4344150000, 1.1031000000", \
+                        "0.0752020000, 0.0818663000, 0.0969260000, 0.1279530000, 0.2000210000, 0.4346060000, 1.1030500000", \
+                        "0.1178150000, 0.1278350000, 0.1512020000, 0.1992900000, 0.2866350000, 0.4785900000, 1.1031900000", \
+                        "0.1935980000, 0.2069460000, 0.2391130000, 0.3103040000, 0.4467830000, 0.6765500000, 1.1904600000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -219,47 +219,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0280478000, 0.0304510000, 0.0366614000, 0.0527191000, 0.0945311000, 0.2043870000, 0.4942280000", \
-                        "0.0320942000, 0.0345459000, 0.0408466000, 0.0570369000, 0.0990279000, 0.2088170000, 0.4986740000", \
-                        "0.0400660000, 0.0428444000, 0.0495641000, 0.0659641000, 0.1081770000, 0.2184620000, 0.5083810000", \
-                        "0.0520438000, 0.0558663000, 0.0648524000, 0.0847116000, 0.1286100000, 0.2392390000, 0.5293240000", \
-                        "0.0655685000, 0.0715394000, 0.0853815000, 0.1143720000, 0.1705780000, 0.2866210000, 0.5773170000", \
-                        "0.0737471000, 0.0832401000, 0.1050840000, 0.1503330000, 0.2345950000, 0.3845070000, 0.6870620000", \
-                        "0.0617489000, 0.0764099000, 0.1102390000, 0.1804190000, 0.3106450000, 0.5347840000, 0.9193570000");
+                    values("0.0280485000, 0.0304509000, 0.0366576000, 0.0527083000, 0.0946189000, 0.2047630000, 0.4946060000", \
+                        "0.0320942000, 0.0345451000, 0.0408457000, 0.0570350000, 0.0990013000, 0.2091710000, 0.4990740000", \
+                        "0.0400664000, 0.0428465000, 0.0495649000, 0.0659617000, 0.1081680000, 0.2183540000, 0.5082390000", \
+                        "0.0520439000, 0.0558658000, 0.0648510000, 0.0847119000, 0.1286060000, 0.2392190000, 0.5289240000", \
+                        "0.0655590000, 0.0715373000, 0.0853771000, 0.1143660000, 0.1705780000, 0.2866180000, 0.5773420000", \
+                        "0.0737021000, 0.0832102000, 0.1050700000, 0.1503240000, 0.2345750000, 0.3844990000, 0.6870740000", \
+                        "0.0617335000, 0.0763807000, 0.1102030000, 0.1803770000, 0.3106060000, 0.5347650000, 0.9193510000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0425979000, 0.0463398000, 0.0560038000, 0.0808527000, 0.1451320000, 0.3134260000, 0.7569040000", \
-                        "0.0468609000, 0.0506372000, 0.0603887000, 0.0854224000, 0.1500000000, 0.3185810000, 0.7621030000", \
-                        "0.0581904000, 0.0619295000, 0.0716417000, 0.0967246000, 0.1615500000, 0.3304780000, 0.7741410000", \
-                        "0.0837434000, 0.0883266000, 0.0992571000, 0.1242530000, 0.1888840000, 0.3579610000, 0.8017740000", \
-                        "0.1220970000, 0.1291370000, 0.1459140000, 0.1824520000, 0.2537640000, 0.4221130000, 0.8656920000", \
-                        "0.1776580000, 0.1880210000, 0.2131120000, 0.2688430000, 0.3785190000, 0.5727630000, 1.0144500000", \
-                        "0.2660900000, 0.2804090000, 0.3154230000, 0.3951970000, 0.5595300000, 0.8587550000, 1.3623200000");
+                    values("0.0425804000, 0.0463270000, 0.0559750000, 0.0807603000, 0.1453020000, 0.3140400000, 0.7575730000", \
+                        "0.0468535000, 0.0506244000, 0.0603717000, 0.0853915000, 0.1499400000, 0.3188440000, 0.7624910000", \
+                        "0.0581863000, 0.0619236000, 0.0716359000, 0.0967125000, 0.1615090000, 0.3303090000, 0.7738460000", \
+                        "0.0837285000, 0.0883131000, 0.0992565000, 0.1242510000, 0.1888640000, 0.3578420000, 0.8014660000", \
+                        "0.1220280000, 0.1290670000, 0.1459100000, 0.1824240000, 0.2537660000, 0.4220980000, 0.8651190000", \
+                        "0.1775500000, 0.1879230000, 0.2130180000, 0.2688290000, 0.3784780000, 0.5727700000, 1.0142600000", \
+                        "0.2659630000, 0.2802950000, 0.3153540000, 0.3951290000, 0.5594820000, 0.8587390000, 1.3624300000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177949000, 0.0209215000, 0.0291524000, 0.0507920000, 0.1076460000, 0.2572980000, 0.6510560000", \
-                        "0.0178674000, 0.0209671000, 0.0291622000, 0.0507967000, 0.1076540000, 0.2573030000, 0.6510760000", \
-                        "0.0203185000, 0.0230433000, 0.0305160000, 0.0511316000, 0.1076340000, 0.2572660000, 0.6510700000", \
-                        "0.0292017000, 0.0320882000, 0.0394026000, 0.0577509000, 0.1096890000, 0.2573080000, 0.6510610000", \
-                        "0.0480991000, 0.0516853000, 0.0604055000, 0.0806524000, 0.1285540000, 0.2624330000, 0.6510790000", \
-                        "0.0856705000, 0.0903345000, 0.1016830000, 0.1273970000, 0.1825290000, 0.3072650000, 0.6609260000", \
-                        "0.1594620000, 0.1656000000, 0.1808870000, 0.2157860000, 0.2880840000, 0.4338040000, 0.7584980000");
+                    values("0.0177921000, 0.0209241000, 0.0291438000, 0.0507911000, 0.1076590000, 0.2572560000, 0.6512480000", \
+                        "0.0178702000, 0.0209720000, 0.0291698000, 0.0507918000, 0.1076640000, 0.2572980000, 0.6513050000", \
+                        "0.0203198000, 0.0230403000, 0.0305223000, 0.0511149000, 0.1076650000, 0.2572930000, 0.6512490000", \
+                        "0.0292219000, 0.0321056000, 0.0394155000, 0.0577541000, 0.1096640000, 0.2573160000, 0.6512940000", \
+                        "0.0481380000, 0.0517044000, 0.0604396000, 0.0806907000, 0.1285640000, 0.2624330000, 0.6512880000", \
+                        "0.0857759000, 0.0904112000, 0.1017250000, 0.1274570000, 0.1826500000, 0.3072670000, 0.6612570000", \
+                        "0.1596190000, 0.1657650000, 0.1810300000, 0.2159020000, 0.2882760000, 0.4340140000, 0.7589700000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0382735000, 0.0435213000, 0.0573669000, 0.0939362000, 0.1904070000, 0.4444910000, 1.1132200000", \
-                        "0.0382716000, 0.0435199000, 0.0573674000, 0.0939409000, 0.1903970000, 0.4444740000, 1.1132300000", \
-                        "0.0391958000, 0.0440838000, 0.0574025000, 0.0939387000, 0.1904270000, 0.4444800000, 1.1132300000", \
-                        "0.0527494000, 0.0565731000, 0.0672030000, 0.0981949000, 0.1904070000, 0.4444830000, 1.1132300000", \
-                        "0.0820257000, 0.0880203000, 0.1019670000, 0.1317390000, 0.2069880000, 0.4445500000, 1.1132300000", \
-                        "0.1274330000, 0.1368930000, 0.1589500000, 0.2048380000, 0.2904330000, 0.4855010000, 1.1132400000", \
-                        "0.1989900000, 0.2129260000, 0.2459830000, 0.3172170000, 0.4516630000, 0.6798210000, 1.1976500000");
+                    values("0.0382796000, 0.0435262000, 0.0573864000, 0.0939620000, 0.1904580000, 0.4445800000, 1.1135000000", \
+                        "0.0382869000, 0.0435357000, 0.0573863000, 0.0939525000, 0.1904110000, 0.4445670000, 1.1134100000", \
+                        "0.0392160000, 0.0441109000, 0.0574256000, 0.0939603000, 0.1904540000, 0.4445660000, 1.1135300000", \
+                        "0.0527869000, 0.0566171000, 0.0672453000, 0.0982287000, 0.1904470000, 0.4445180000, 1.1133600000", \
+                        "0.0820967000, 0.0881015000, 0.1020590000, 0.1317740000, 0.2070500000, 0.4445730000, 1.1135400000", \
+                        "0.1275620000, 0.1370410000, 0.1590860000, 0.2049960000, 0.2905970000, 0.4856940000, 1.1136100000", \
+                        "0.1990830000, 0.2130570000, 0.2461180000, 0.3174760000, 0.4519920000, 0.6803350000, 1.1981400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -2,7 +2,8 @@
 #   tclsh tcl/main.tcl views -cell C ?-force 1? ?-dir D?
 # regenerates the Liberty of each phase-1 corner (cached in build/C/char/),
 # copies it into cells/C/ (or D), writes C.v and C.datasheet.md from the
-# copied Liberty, and the LEF when fetsize::lef::write exists.
+# copied Liberty (and, for a cell with `when`, the period plot C.period.png),
+# and the LEF when fetsize::lef::write exists.
 
 namespace eval fetsize::views {}
 
@@ -21,8 +22,13 @@ proc fetsize::views::write {name dir force} {
         dict set libs $corner $dst
     }
     ::fetsize::write_file [file join $dir $name.v] [verilog $name $libs]
-    ::fetsize::write_file [file join $dir $name.datasheet.md] [datasheet $name $libs]
     set out [concat [dict values $libs] [file join $dir $name.v] [file join $dir $name.datasheet.md]]
+    set ring ""
+    if {[llength [::fetsize::char::conds [::fetsize::char::cell $name]]]} {
+        set ring [ring_figures $name $libs]
+        lappend out [period_plot $name $ring [file join $dir $name.period.png]]
+    }
+    ::fetsize::write_file [file join $dir $name.datasheet.md] [datasheet $name $libs $ring]
     if {[info commands ::fetsize::lef::write] ne ""} {
         lappend out [::fetsize::lef::write $name $dir -from $layout]
     }

@@ -85,12 +85,25 @@ proc fetsize::views::area {name} {
     return [expr {$w * [dict get [::fetsize::tech template] cell_height]}]
 }
 
+# The timing groups of an arc from r: {cond tables ...} in the order
+# written, cond "" for the unconditional one. An arc with `when` has its
+# default first (the slowest state's tables), then one group per state.
+proc fetsize::views::groups_of {r pin} {
+    set byc [dict get $r timing $pin]
+    if {![dict exists $r default $pin]} { return [list "" [dict get $byc ""]] }
+    set out [list "" [dict get $byc [dict get $r default $pin]]]
+    foreach c [lsort -integer [dict keys $byc]] { lappend out $c [dict get $byc $c] }
+    return $out
+}
+
 # Liberty text of one corner from fetsize::char::corner's result.
 proc fetsize::views::liberty {name r} {
-    set info [::fetsize::char::cell $name]
+    set info [dict get $r info]
+    set W [::fetsize::char::conds $info]
     set L [header $name $r]
     set n1 [llength [D slews]]
     set n2 [llength [D loads]]
+    set ind "                "
     lappend L "" "    cell ([q $name]) \{"
     set leak [dict get $r leakage]
     dict for {when v} $leak {
@@ -98,7 +111,8 @@ proc fetsize::views::liberty {name r} {
             "            when : [q $when];" "        \}"
     }
     set avg [expr {[tcl::mathop::+ {*}[dict values $leak]] / [dict size $leak]}]
-    lappend L "        area : [fmt [area $name]];" "        cell_leakage_power : [fmt $avg];"
+    set area [expr {[dict exists $r area] ? [dict get $r area] : [area $name]}]
+    lappend L "        area : [fmt $area];" "        cell_leakage_power : [fmt $avg];"
     dict for {pg p} [D pg_pins] {
         lappend L "        pg_pin ([q $pg]) \{" "            pg_type : [q [dict get $p type]];"
         if {[dict exists $p bias]} {
@@ -122,31 +136,38 @@ proc fetsize::views::liberty {name r} {
     lappend L "        pin ([q $out]) \{" "            direction : \"output\";" \
         "            function : [q [dict get $info function]];"
     set maxtr 0
-    dict for {pin t} [dict get $r arcs] {
-        lappend L "            internal_power () \{"
-        lappend L {*}[table "                " fall_power power_outputs_1 [dict get $t fall_power]]
-        lappend L "                related_pin : [q $pin];"
-        lappend L {*}[table "                " rise_power power_outputs_1 [dict get $t rise_power]]
-        lappend L "            \}"
-        foreach q {rise_transition fall_transition} {
-            set maxtr [expr {max($maxtr, [tcl::mathfunc::max {*}[concat {*}[dict get $t $q]]])}]
+    foreach pin [dict keys [dict get $r timing]] {
+        foreach {c t} [groups_of $r $pin] {
+            lappend L "            internal_power () \{"
+            lappend L {*}[table $ind fall_power power_outputs_1 [dict get $t fall_power]]
+            lappend L "                related_pin : [q $pin];"
+            lappend L {*}[table $ind rise_power power_outputs_1 [dict get $t rise_power]]
+            if {$c ne ""} { lappend L "                when : [q [::fetsize::char::cond_when $W $c]];" }
+            lappend L "            \}"
+            foreach q {rise_transition fall_transition} {
+                set maxtr [expr {max($maxtr, [tcl::mathfunc::max {*}[concat {*}[dict get $t $q]]])}]
+            }
         }
     }
     lappend L "            max_capacitance : [fmt [lindex [D loads] end]];" \
         "            max_transition : [fmt $maxtr];" \
         "            power_down_function : \"(!VPWR + VGND)\";" \
         "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
-    dict for {pin t} [dict get $r arcs] {
-        lappend L "            timing () \{"
-        foreach q {cell_fall cell_rise fall_transition} {
-            lappend L {*}[table "                " $q del_1_${n1}_${n2} [dict get $t $q]]
+    foreach pin [dict keys [dict get $r timing]] {
+        foreach {c t} [groups_of $r $pin] {
+            lappend L "            timing () \{"
+            foreach q {cell_fall cell_rise fall_transition} {
+                lappend L {*}[table $ind $q del_1_${n1}_${n2} [dict get $t $q]]
+            }
+            lappend L "                related_pin : [q $pin];"
+            lappend L {*}[table $ind rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
+            if {$c ne ""} { lappend L "                sdf_cond : [q [::fetsize::char::cond_sdf $W $c]];" }
+            lappend L "                timing_sense : [q [dict get $info sense]];" \
+                "                timing_type : \"combinational\";"
+            if {$c ne ""} { lappend L "                when : [q [::fetsize::char::cond_when $W $c]];" }
+            lappend L "            \}"
         }
-        lappend L "                related_pin : [q $pin];"
-        lappend L {*}[table "                " rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
-        lappend L "                timing_sense : [q [dict get $info sense]];" \
-            "                timing_type : \"combinational\";" "            \}"
     }
     lappend L "        \}" "    \}" "\}"
     return "[join $L \n]\n"
 }
-

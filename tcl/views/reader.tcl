@@ -155,6 +155,33 @@ proc fetsize::views::lib::arc {cell pin} {
     ::fetsize::fail 0455 "Liberty: no arc from $pin in [lindex $cell 2]"
 }
 
+# Every timing group from pin (to any output), in file order.
+proc fetsize::views::lib::timings {cell pin} {
+    set out {}
+    foreach p [groups $cell pin] {
+        foreach t [groups $p timing] {
+            if {[attr $t related_pin ""] eq $pin} { lappend out $t }
+        }
+    }
+    return $out
+}
+
+# The timing group from pin whose sdf_cond is cond ("": the one without).
+proc fetsize::views::lib::timing_of {cell pin cond} {
+    foreach t [timings $cell $pin] {
+        if {[attr $t sdf_cond ""] eq $cond} { return $t }
+    }
+    ::fetsize::fail 0455 "Liberty: no arc from $pin [expr {$cond eq "" ? "without a condition" : "when $cond"}] in [lindex $cell 2]"
+}
+
+# The internal_power group of pin whose `when` is when ("": the one without).
+proc fetsize::views::lib::power_of {out pin when} {
+    foreach g [groups $out internal_power] {
+        if {[attr $g related_pin ""] eq $pin && [attr $g when ""] eq $when} { return $g }
+    }
+    ::fetsize::fail 0456 "Liberty: no internal_power for $pin[expr {$when eq "" ? "" : " when $when"}]"
+}
+
 proc fetsize::views::lib::power {out pin} {
     foreach g [groups $out internal_power] {
         if {[attr $g related_pin ""] eq $pin} { return $g }

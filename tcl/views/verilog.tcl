@@ -47,15 +47,23 @@ proc fetsize::views::verilog {name libs} {
         "    $prim ${prim}0 (${prim}0_out_$out, [join [lreverse $pins] ", "]);" \
         "    buf  buf0 ($out, ${prim}0_out_$out);" "" "    specify"
     set pol [expr {[dict get $info sense] eq "negative_unate" ? "-=>" : "+=>"}]
-    dict for {pin d} [delays $name $libs] {
-        lappend L "        ($pin $pol $out) = ([join [dict get $d rise] :], [join [dict get $d fall] :]);"
+    dict for {k d} [delays $name $libs] {
+        lassign $k pin cond
+        set path "($pin $pol $out) = ([join [dict get $d rise] :], [join [dict get $d fall] :]);"
+        switch -- $cond {
+            "" { lappend L "        $path" }
+            ifnone { lappend L "        ifnone $path" }
+            default { lappend L "        if ($cond) $path" }
+        }
     }
     lappend L "    endspecify" "endmodule" "`endcelldefine" "" "`default_nettype wire" "`endif // ${G}_V"
     return "[join $L \n]\n"
 }
 
-# The specify delays the Liberty files give: {pin {rise {min typ max} fall
-# {...}}}, each the table entry at tech/liberty.tcl's verilog point, as printed.
+# The specify delays the Liberty files give: {{pin cond} {rise {min typ
+# max} fall {...}}}, each the table entry at tech/liberty.tcl's verilog
+# point, as printed. cond: "" for a plain arc; for an arc with `when`, each
+# group's sdf_cond (the Verilog condition), then "ifnone" for its default.
 proc fetsize::views::delays {name libs} {
     set vp [D verilog]
     set si [expr {[dict get $vp slew] - 1}]
@@ -65,45 +73,63 @@ proc fetsize::views::delays {name libs} {
         set c [dict get $vp $m]
         if {![dict exists $cells $c]} { dict set cells $c [lib::read [dict get $libs $c] $name] }
     }
+    set info [::fetsize::char::cell $name]
     set out {}
-    foreach pin [dict keys [dict get [::fetsize::char::cell $name] arcs]] {
-        foreach q {cell_rise cell_fall} e {rise fall} {
-            set mtm {}
-            foreach m {min typ max} {
-                set t [lib::group [lindex [lib::arc [dict get $cells [dict get $vp $m]] $pin] 1] $q]
-                lappend mtm [lindex [dict get [lib::table $t] values] $si $li]
+    foreach pin [dict keys [dict get $info arcs]] {
+        set conds [lmap t [lib::timings [dict get $cells [dict get $vp typ]] $pin] {
+            lib::attr $t sdf_cond ""
+        }]
+        if {[dict exists $info when $pin]} {
+            set conds [concat [lsearch -all -inline -not -exact $conds ""] ifnone]
+        }
+        foreach cond $conds {
+            foreach q {cell_rise cell_fall} e {rise fall} {
+                set mtm {}
+                foreach m {min typ max} {
+                    set t [lib::timing_of [dict get $cells [dict get $vp $m]] $pin [expr {$cond eq "ifnone" ? "" : $cond}]]
+                    lappend mtm [lindex [dict get [lib::table [lib::group $t $q]] values] $si $li]
+                }
+                dict set out [list $pin $cond] $e $mtm
             }
-            dict set out $pin $e $mtm
         }
     }
     return $out
 }
 
-# The gate: every specify delay of the model equals the Liberty's (FE-0462).
+# The gate: every specify delay of the model, conditional ones included,
+# equals the Liberty's (FE-0462).
 proc fetsize::views::check_verilog {name path libs} {
     set want [delays $name $libs]
     set got [specify $path]
     if {[lsort [dict keys $got]] ne [lsort [dict keys $want]]} {
-        ::fetsize::fail 0462 "[file tail $path]: specify arcs [dict keys $got], Liberty arcs [dict keys $want]"
+        ::fetsize::fail 0462 "[file tail $path]: specify paths [dict keys $got], Liberty arcs [dict keys $want]"
     }
-    dict for {pin d} $want {
+    set out [dict get [::fetsize::char::cell $name] output]
+    dict for {k d} $want {
+        lassign $k pin cond
         foreach e {rise fall} {
-            foreach m {min typ max} w [dict get $d $e] g [dict get $got $pin $e] {
+            foreach m {min typ max} w [dict get $d $e] g [dict get $got $k $e] {
                 if {![string is double -strict $g] || $g != $w} {
-                    ::fetsize::fail 0462 "[file tail $path]: ($pin => [dict get [::fetsize::char::cell $name] output]) $e $m delay $g, Liberty $w"
+                    ::fetsize::fail 0462 "[file tail $path]: [expr {$cond eq "" ? "" : "$cond: "}]($pin => $out) $e $m delay $g, Liberty $w"
                 }
             }
         }
     }
 }
 
-# The specify delays of a Verilog model: {pin {rise {min typ max} fall {...}}}.
+# The specify paths of a Verilog model, one per line:
+# {{pin cond} {rise {min typ max} fall {...}}}, cond "", "ifnone" or the
+# if's condition.
 proc fetsize::views::specify {path} {
     set out {}
-    set re {\(\s*(\w+)\s*[-+]?=>\s*\w+\s*\)\s*=\s*\(\s*([^,]+?)\s*,\s*([^)]+?)\s*\)\s*;}
-    foreach {- pin r f} [regexp -all -inline $re [::fetsize::read_file $path]] {
-        dict set out $pin [dict create rise [split $r :] fall [split $f :]]
+    set re {^\s*(?:if\s*\((.*)\)|(ifnone))?\s*\(\s*(\w+)\s*[-+]?=>\s*\w+\s*\)\s*=\s*\(\s*([^,]+?)\s*,\s*([^)]+?)\s*\)\s*;}
+    foreach line [split [::fetsize::read_file $path] \n] {
+        if {![regexp $re $line -> cond none pin r f]} continue
+        set k [list $pin [string trim [expr {$none ne "" ? $none : $cond}]]]
+        if {[dict exists $out $k]} {
+            ::fetsize::fail 0463 "[file tail $path]: two specify paths ($pin [lindex $k 1])"
+        }
+        dict set out $k [dict create rise [split $r :] fall [split $f :]]
     }
     return $out
 }
-

@@ -1,15 +1,17 @@
-# The committed Liberty of fe_dcoen_1 against one regenerated from the
-# rebuilt layout (tcl/char.tcl; cached in build/<cell>/char/ so CI simulates
-# once): every figure within spec.yaml's tolerances.liberty_regenerated
-# (1% or, for times, 0.5 ps, whichever is larger), all else identical.
-# Then copies of the regenerated Liberty in build/: one delay +-1.1% fails
-# and +0.9% passes; a small delay +-0.55 ps fails and +0.45 ps passes; a
-# delay halved and a swapped timing sense are caught. The characteriser's
-# data is compared with the spec, and a netlist without parasitics (the
-# schematic or LVS one) is refused.
+# Each cell's committed Liberty against one regenerated from the rebuilt
+# layout (tcl/char.tcl; cached in build/<cell>/char/ so CI simulates once):
+# every figure within spec.yaml's tolerances.liberty_regenerated (1% or,
+# for times, 0.5 ps, whichever is larger), all else identical. Then copies
+# of the regenerated Liberty in build/: one delay +-1.1% fails and +0.9%
+# passes; a small delay +-0.55 ps fails and +0.45 ps passes; energies the
+# same around 1%; a delay halved (for a cell with `when`, one code's), a
+# swapped timing sense and swapped rise/fall tables are caught. The
+# characteriser's data is compared with the spec, and a netlist without
+# parasitics (the schematic or LVS one) is refused. Everything cell-specific
+# comes from the cell's info; cells run in order, fe_dcoen_1 first.
 source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $::root tests views.tcl]
 
-set cell fe_dcoen_1
 set tol [spec tolerances liberty_regenerated]
 set rel [dict get $tol rel]
 set abs [dict get $tol abs_ns]
@@ -24,37 +26,9 @@ check {[fetsize::char::data slew_derate] == [spec liberty slew_derate_from_libra
 lassign [split [spec liberty table_min] x] n1 n2
 check {[llength [fetsize::char::data slews]] >= $n1 && [llength [fetsize::char::data loads]] >= $n2} \
     "tables at least [spec liberty table_min]"
-check {[lsort [dict keys [dict get [fetsize::char::cell $cell] peers]]] eq [lsort [spec kit_peers $cell]]} \
-    "datasheet peers are spec kit_peers"
 
-# ---- a pre-layout netlist is refused ----
-set dir [built $cell]
-foreach f [list [file join $dir $cell.lvs.spice] [file join $::root cells $cell $cell.cdl]] {
-    must_fail {FE-0443:*not an R+C extracted netlist*} {
-        fetsize::char::ports $f $cell
-    } "[file tail $f] fed to the characteriser"
-}
-
-# ---- regenerate (or reuse this run's cache) and compare ----
-set t0 [clock milliseconds]
-set regen [fetsize::char::libraries $cell]
-puts "regenerated in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
-foreach {corner lib} $regen {
-    set committed [file join $::root cells $cell $cell.$corner.lib]
-    fetsize::views::lib::check $committed $lib $rel $abs
-    puts "ok: $corner: committed Liberty within $rel or $abs ns of the regenerated one"
-}
-
-# ---- just past the limit, on copies of the regenerated tt Liberty ----
-set corner tt_025C_1v80
-set src [dict get $regen $corner]
-set text [fetsize::read_file $src]
-set work [fetsize::build_dir $cell liberty_cases]
-file delete -force $work
-file mkdir $work
-
-# The values of the n-th (1-based) `group (` table: {start end} of its
-# values(...) and the {first last} index of each number in it.
+# The n-th (1-based) `group (` table of text: {start of its values(...),
+# {first last} index of each number in it, the numbers}.
 proc values_of {text group n} {
     set at -1
     for {set i 0} {$i < $n} {incr i} { set at [string first "$group (" $text [expr {$at + 1}]] }
@@ -70,6 +44,15 @@ proc edited {text group n k f} {
     set x [lindex $nums $k]
     set y [format %.10f [expr {$f eq "half" ? $x / 2.0 : (([string index $f 0] in {+ -}) ? $x + $f : $x * $f)}]]
     return [list [string replace $text [expr {$v + $a}] [expr {$v + $b}] $y] $x $y]
+}
+# Which `group (` table (1-based) belongs to the timing group whose sdf_cond is cond.
+proc table_of_cond {text group cond} {
+    set at [string first "sdf_cond : \"$cond\"" $text]
+    if {$at < 0} { error "no timing group with sdf_cond $cond" }
+    set n 0
+    set i -1
+    while {[set i [string first "$group (" $text [expr {$i + 1}]]] >= 0 && $i < $at} { incr n }
+    return $n
 }
 proc case {name text} {
     set f [file join $::work $name.lib]
@@ -87,29 +70,77 @@ proc verdict {want f what {group *}} {
 }
 
 # Each kind of limit, just past it on each side and just inside: on the
-# table entry (of arc A, the first group) where that limit governs.
-proc limit_cases {group pick kind cases} {
+# table entry (of the first arc's first group) where that limit governs.
+proc limit_cases {pin group pick kind cases} {
     set nums [lindex [values_of $::text $group 1] 2]
     set k [lindex [lsort -real {*}$pick -indices $nums] 0]
     set x [lindex $nums $k]
     set floor [expr {$kind eq "time" ? $::abs : [fetsize::char::data compare_floor $kind]}]
     set governs [expr {[string index [lindex $cases 0] 0] eq "x" ? "relative" : "absolute"}]
     set holds [expr {$governs eq "relative" ? abs($x) * $::rel > $floor : abs($x) * $::rel < $floor}]
-    check {$holds} "A $group $x: the $governs limit governs ($kind floor $floor)"
+    check {$holds} "$pin $group $x: the $governs limit governs ($kind floor $floor)"
     foreach {f want} $cases {
         lassign [edited $::text $group 1 $k [string trimleft $f x]] t x y
-        verdict $want [case ${group}_$f $t] "A $group $f ($x -> $y)" $group
+        verdict $want [case ${group}_$f $t] "$pin $group $f ($x -> $y)" $group
     }
 }
-limit_cases cell_rise -decreasing time {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
-limit_cases cell_fall -increasing time {+0.00055 fail -0.00055 fail +0.00045 pass -0.00045 pass}
-limit_cases rise_power -decreasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
-limit_cases fall_power -increasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
 
-# Damage: a Liberty delay halved; a sense swapped (non-numeric content).
-lassign [edited $text cell_rise 2 24 half] t x y
-must_fail {FE-0457:*cell_rise*} [list gate [case halved $t]] "a Liberty delay halved (EN cell_rise $x -> $y ns)"
-set t [string map {negative_unate positive_unate} $text]
-must_fail {FE-0457:*timing_sense*} [list gate [case sense $t]] "timing_sense swapped to positive_unate"
-set t [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
-must_fail {FE-0457:*cell_*} [list gate [case edges $t]] "cell_rise and cell_fall tables swapped"
+# ---- regenerate (or reuse this run's cache) and compare, per cell ----
+foreach cell [cells] {
+    puts "== $cell"
+    set info [fetsize::char::cell $cell]
+    set peers [dict keys [dict get $info peers]]
+    if {![catch {spec kit_peers $cell} want]} {
+        foreach p $want { check {$p in $peers} "$cell: spec kit_peer $p is among its datasheet peers" }
+    }
+
+    # a pre-layout netlist is refused
+    set dir [built $cell]
+    foreach f [list [file join $dir $cell.lvs.spice] [file join $::root cells $cell $cell.cdl]] {
+        must_fail {FE-0443:*not an R+C extracted netlist*} {
+            fetsize::char::ports $f $cell
+        } "[file tail $f] fed to the characteriser"
+    }
+
+    set t0 [clock milliseconds]
+    set regen [fetsize::char::libraries $cell]
+    puts "regenerated in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    foreach {corner lib} $regen {
+        set committed [file join $::root cells $cell $cell.$corner.lib]
+        fetsize::views::lib::check $committed $lib $rel $abs
+        puts "ok: $corner: committed Liberty within $rel or $abs ns of the regenerated one"
+    }
+
+    # just past the limit, on copies of the regenerated tt Liberty
+    set corner tt_025C_1v80
+    set src [dict get $regen $corner]
+    set text [fetsize::read_file $src]
+    set work [fetsize::build_dir $cell liberty_cases]
+    file delete -force $work
+    file mkdir $work
+    set pin [lindex [dict keys [dict get $info arcs]] 0]
+    limit_cases $pin cell_rise -decreasing time {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+    limit_cases $pin cell_fall -increasing time {+0.00055 fail -0.00055 fail +0.00045 pass -0.00045 pass}
+    limit_cases $pin rise_power -decreasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+    limit_cases $pin fall_power -increasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
+
+    # damage: a delay halved (the last arc's; for `when`, one code's), a
+    # sense swapped (non-numeric content), rise and fall tables swapped
+    set last [lindex [dict keys [dict get $info arcs]] end]
+    set W [fetsize::char::conds $info]
+    if {[dict exists $info when $last]} {
+        set code [expr {(1 << [llength $W]) / 2 - 1}]
+        set n [table_of_cond $text cell_rise [fetsize::char::cond_sdf $W $code]]
+        set what "code $code's"
+    } else {
+        set n [llength [dict keys [dict get $info arcs]]]
+        set what $last
+    }
+    lassign [edited $text cell_rise $n 24 half] t x y
+    must_fail {FE-0457:*cell_rise*} [list gate [case halved $t]] "a Liberty delay halved ($what cell_rise $x -> $y ns)"
+    set sense [dict get $info sense]
+    set t [string map [list $sense [expr {$sense eq "negative_unate" ? "positive_unate" : "negative_unate"}]] $text]
+    must_fail {FE-0457:*timing_sense*} [list gate [case sense $t]] "timing_sense swapped"
+    set t [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
+    must_fail {FE-0457:*cell_*} [list gate [case edges $t]] "cell_rise and cell_fall tables swapped"
+}

@@ -1,38 +1,28 @@
-# The one-page datasheet of fe_dcoen_1: it is what the writer makes from the
+# Each cell's one-page datasheet: it is what the writer makes from the
 # committed Liberty, the kit's Liberty and the rebuilt layout; it fits a
-# page; and every delay and transition in its table (the cell's arcs and the
-# kit peers', at tt and ss) is what OpenSTA computes from the same Liberty
-# files at the datasheet point, to the 0.1 ps printed. A copy with one
-# figure changed by 0.2 ps is caught by the same compare.
+# page; it sets the cell beside its kit peers and beside the kit cell of the
+# same function whose input capacitance is nearest, which must be one of
+# the peers its info names; every delay and transition in its table (the
+# cell's arcs and the kit peers', at tt and ss) is what OpenSTA computes
+# from the same Liberty files at the datasheet point, to the 0.1 ps
+# printed. A copy with one figure changed by 0.2 ps is caught by the same
+# compare. For a cell with `when`: every code's delay is OpenSTA's with the
+# code set by case analysis, and the period plot is a PNG beside it.
 source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $::root tests views.tcl]
 
-set cell fe_dcoen_1
-built $cell
-set info [fetsize::char::cell $cell]
 set pt [fetsize::char::data datasheet]
-set cdir [file join $::root cells $cell]
-set ds [file join $cdir $cell.datasheet.md]
-set libs {}
-foreach corner [fetsize::corners 1] { dict set libs $corner [file join $cdir $cell.$corner.lib] }
-set work [fetsize::build_dir $cell datasheet_check]
-file delete -force $work
-file mkdir $work
+check {[dict get [fetsize::char::data ring] start] eq [dict get [spec codes trim_bench] start]
+       && [dict get [fetsize::char::data ring] stages] == [dict get [spec codes trim_bench] stages]} \
+    "the datasheet's ring estimate is spec's trim bench ([fetsize::char::data ring])"
 
-set text [fetsize::read_file $ds]
-check {$text eq [fetsize::views::datasheet $cell $libs]} "$cell.datasheet.md is the writer's output from the committed Liberty"
-set n [llength [split [string trim $text] \n]]
-check {$n <= 60} "one page: $n lines"
-foreach s {"## Devices" "## Timing, energy, leakage" "Every device is two fingers, one in each row"} {
-    check {[string first $s $text] >= 0} "datasheet has '$s'"
-}
-foreach peer [dict keys [dict get $info peers]] {
-    check {[string first [string map {sky130_fd_sc_hd__ {}} $peer] $text] >= 0} "datasheet sets $peer beside the cell"
-}
-
-# Rows of the table: {label corner {delay r f} {transition r f}} in ps.
+# Rows of the timing table: {label corner {delay r f} {transition r f}} in ps.
 proc rows {text} {
     set out {}
+    set in 0
     foreach line [split $text \n] {
+        if {[string match "| cell / arc *" $line]} { set in 1; continue }
+        if {$in && ![string match |* $line]} break
         set f [lmap x [split [string trim $line |] |] { string trim $x }]
         if {[llength $f] != 8 || ![regexp {^(\S+)_\d+C_\d+v\d+$} [lindex $f 1]]} continue
         lappend out [list [string map {** {}} [lindex $f 0]] [lindex $f 1] \
@@ -42,13 +32,32 @@ proc rows {text} {
     return $out
 }
 
+# Code rows of the codes table: {code {corner {rise fall}} ...} in ps.
+proc code_rows {text corners} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match "| code *" $line]} { set in 1; continue }
+        if {!$in || ![regexp {^\| (\d+) \|} $line]} continue
+        set f [lmap x [split [string trim $line |] |] { string trim $x }]
+        foreach corner $corners i [lsearch -all [lrepeat [llength $corners] x] x] {
+            dict set out [lindex $f 0] $corner [lmap x [split [lindex $f [expr {2 + $i}]] /] {string trim $x}]
+        }
+    }
+    return $out
+}
+
 # OpenSTA's delays and slews at the point for every arc of the table:
-# {label {rise {d s} fall {d s}}} from report_dcalc, per corner.
-proc sta_figures {corner} {
-    set kit [file join [fetsize::kit] libs.ref sky130_fd_sc_hd lib [fetsize::spice::corner $corner kit_lib]]
-    set insts [list $::cell u0 [dict get $::info inputs] [dict get $::info output]]
+# {label {rise {d s} fall {d s}}} per corner; the cell's arcs with `when`
+# with the code free (the slowest) by report_checks, the rest by
+# report_dcalc; and per code {code {rise d fall d}} under case analysis.
+proc sta_figures {cell corner peers} {
+    set info [fetsize::char::cell $cell]
+    set W [fetsize::char::conds $info]
+    set kit [fetsize::views::kit::lib $corner]
+    set insts [list $cell u0 [dict get $info inputs] [dict get $info output]]
     set k 0
-    foreach {peer pin} [dict get $::info peers] {
+    foreach {peer pin} $peers {
         set c [fetsize::views::lib::kit_cell $kit $peer]
         set ins [lmap p [fetsize::views::lib::groups $c pin] {
             if {[fetsize::views::lib::attr $p direction] ne "input"} continue
@@ -68,24 +77,43 @@ proc sta_figures {corner} {
     fetsize::write_file $v "module top ([join $ports {, }]);\n$body\nendmodule\n"
     set s "read_liberty $kit\nread_liberty [dict get $::libs $corner]\nread_verilog $v\nlink_design top\n"
     append s "set_input_transition [dict get $::pt slew] \[all_inputs\]\nset_load [dict get $::pt load] \[all_outputs\]\n"
-    set arcs {}
-    foreach pin [dict keys [dict get $::info arcs]] { lappend arcs u0 $pin [dict get $::info output] "$::cell $pin->[dict get $::info output]" }
-    set k 0
-    foreach {peer pin} [dict get $::info peers] {
-        lassign [lrange $insts [expr {4 * [incr k]}] end] c u ins out
-        lappend arcs $u $pin $out "[string map {sky130_fd_sc_hd__ {}} $peer] $pin->$out"
+    set out0 [dict get $info output]
+    foreach pin [dict keys [dict get $info arcs]] {
+        append s "puts \"ARC $cell $pin->$out0\"\n"
+        if {[dict exists $info when $pin]} {
+            foreach e {rise fall} { append s "report_checks -${e}_from \[get_ports u0_$pin\] -unconstrained -digits 6 -fields {slew}\n" }
+            foreach code [fetsize::char::states [llength $W]] {
+                append s "puts \"CODE $code\"\n"
+                foreach p $W b [fetsize::char::lsb_bits $code [llength $W]] { append s "set_case_analysis $b \[get_ports u0_$p\]\n" }
+                foreach e {rise fall} { append s "report_checks -${e}_from \[get_ports u0_$pin\] -unconstrained -digits 6 -fields {slew}\n" }
+                foreach p $W { append s "unset_case_analysis \[get_ports u0_$p\]\n" }
+            }
+        } else {
+            append s "report_dcalc -from u0/$pin -to u0/$out0 -digits 6\n"
+        }
     }
-    foreach {u pin out label} $arcs { append s "puts \"ARC $label\"\nreport_dcalc -from $u/$pin -to $u/$out -digits 6\n" }
+    set k 0
+    foreach {peer pin} $peers {
+        lassign [lrange $insts [expr {4 * [incr k]}] end] c u ins out
+        append s "puts \"ARC [string map {sky130_fd_sc_hd__ {}} $peer] $pin->$out\"\nreport_dcalc -from $u/$pin -to $u/$out -digits 6\n"
+    }
     fetsize::write_file [file join $::work sta_$corner.tcl] $s
-    catch {exec sta -no_init -exit [file join $::work sta_$corner.tcl] 2>@1} out
-    set res {}
-    foreach line [split $out \n] {
-        if {[regexp {^ARC (.*)$} $line -> label]} continue
+    catch {exec sta -no_init -exit [file join $::work sta_$corner.tcl] 2>@1} res
+    set arcs {}
+    set codes {}
+    set code ""
+    foreach line [split $res \n] {
+        if {[regexp {^ARC (.*)$} $line -> label]} { set code ""; continue }
+        if {[regexp {^CODE (\d+)$} $line -> code]} continue
         if {[regexp {^\S+ [v^] -> \S+ ([v^])$} $line -> oe]} { set e [expr {$oe eq "^" ? "rise" : "fall"}] }
         if {[regexp {^Delay = (\S+)} $line -> d]} continue
-        if {[regexp {^Slew = (\S+)} $line -> sl]} { dict set res $label $e [list $d $sl] }
+        if {[regexp {^Slew = (\S+)} $line -> sl]} { dict set arcs $label $e [list $d $sl]; continue }
+        if {[regexp "^\\s*(\\S+)\\s+(\\S+)\\s+\\S+ (\[v^\]) u0/$out0 " $line -> sl d oe]} {
+            set e [expr {$oe eq "^" ? "rise" : "fall"}]
+            if {$code eq ""} { dict set arcs $label $e [list $d $sl] } else { dict set codes $code $e $d }
+        }
     }
-    return $res
+    return [list $arcs $codes]
 }
 
 # The gate: each row's delays and transitions against sta, to the 0.1 ps printed.
@@ -106,11 +134,65 @@ proc compare {text sta} {
     return $n
 }
 
-set sta {}
-foreach corner [fetsize::corners 1] { dict set sta $corner [sta_figures $corner] }
-set n [compare $text $sta]
-check {$n == 4 * [llength [rows $text]] && $n >= 4 * 8} "all $n delays and transitions of the datasheet equal sta's at [dict get $pt slew] ns, [dict get $pt load] pF"
-set r [lindex [rows $text] 0]
-set d [lindex $r 2 0]
-set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
-must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
+foreach cell [cells] {
+    puts "== $cell"
+    built $cell
+    set info [fetsize::char::cell $cell]
+    set W [fetsize::char::conds $info]
+    set cdir [file join $::root cells $cell]
+    set ds [file join $cdir $cell.datasheet.md]
+    set libs {}
+    foreach corner [fetsize::corners 1] { dict set libs $corner [file join $cdir $cell.$corner.lib] }
+    set work [fetsize::build_dir $cell datasheet_check]
+    file delete -force $work
+    file mkdir $work
+
+    set text [fetsize::read_file $ds]
+    check {$text eq [fetsize::views::datasheet $cell $libs]} "$cell.datasheet.md is the writer's output from the committed Liberty"
+    set n [llength [split [string trim $text] \n]]
+    check {$n <= 60} "one page: $n lines"
+    foreach s {"## Devices" "## Timing, energy, leakage"} {
+        check {[string first $s $text] >= 0} "datasheet has '$s'"
+    }
+    lassign [fetsize::views::nearest $cell $libs] near npin ncap
+    check {[dict exists [dict get $info peers] $near]} "the kit cell of its function with the nearest input capacitance, $near ($npin [format %.2f [expr {$ncap * 1000}]] fF), is among its peers"
+    set peers [dict get $info peers]
+    foreach peer [dict keys $peers] {
+        check {[string first "| [string map {sky130_fd_sc_hd__ {}} $peer] " $text] >= 0} "datasheet sets $peer beside the cell"
+    }
+
+    set sta {}
+    set codes {}
+    foreach corner [fetsize::corners 1] {
+        lassign [sta_figures $cell $corner $peers] a c
+        dict set sta $corner $a
+        dict set codes $corner $c
+    }
+    set n [compare $text $sta]
+    check {$n == 4 * [llength [rows $text]] && $n >= 4 * 2 * (1 + [dict size $peers])} \
+        "all $n delays and transitions of the timing table equal sta's at [dict get $pt slew] ns, [dict get $pt load] pF"
+    set r [lindex [rows $text] 0]
+    set d [lindex $r 2 0]
+    set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
+    must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
+
+    if {[llength $W]} {
+        set cr [code_rows $text [fetsize::corners 1]]
+        check {[dict size $cr] == (1 << [llength $W])} "codes table: [dict size $cr] codes"
+        set m 0
+        lassign [fetsize::char::out_edges $info] o1 o2
+        dict for {code byc} $cr {
+            dict for {corner rf} $byc {
+                foreach e {rise fall} got $rf {
+                    set want [expr {[dict get $codes $corner $code $e] * 1000.0}]
+                    if {abs($got - $want) > 0.05 + 1e-6} { error "datasheet: code $code $corner $e delay $got ps, sta $want ps" }
+                    incr m
+                }
+            }
+        }
+        check {$m == 2 * [llength [fetsize::corners 1]] * (1 << [llength $W])} "all $m code delays equal sta's with the code set by case analysis"
+        set png [file join $cdir $cell.period.png]
+        check {[file exists $png] && [png_size $png] ne ""} "the period plot $cell.period.png is a PNG ([png_size $png])"
+        check {[string first "($cell.period.png)" $text] >= 0} "the datasheet shows the period plot"
+    }
+}

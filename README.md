@@ -44,7 +44,7 @@ SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps ar
 - `tech/` rules, template, devices, corners, tuning and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
   (generator: `_defaults`, `_check`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
-  `.datasheet.md`, `.tune.md`.
+  `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
@@ -54,7 +54,7 @@ SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps ar
 ## Tools
 
 Magic 8.3, netgen 1.5, KLayout 0.30 (with `sky130A_mr.drc`), ngspice 45 with the kit's combined
-models, OpenROAD and OpenSTA with OpenROAD-flow-scripts' sky130hd platform, Icarus Verilog, and
-tclsh 8.6 with tcllib (`yaml`, `json`). `.ci/deps` checks for them and installs the Debian
-packages it can (tcl, tcllib, make); the EDA tools and the kit come with the machine image.
+models, OpenROAD and OpenSTA with OpenROAD-flow-scripts' sky130hd platform, Icarus Verilog, gnuplot
+(pngcairo, the datasheets' plots) and tclsh 8.6 with tcllib (`yaml`, `json`). `.ci/deps` checks for
+them and installs the Debian packages it can (tcl, tcllib, make, gnuplot-nox); the EDA tools and the kit come with the machine image.
 Every package the request names is used as served; none had to be replaced.

@@ -21,16 +21,16 @@ At input transition 50.0 ps (20-80) and load 5.0 fF, bilinear in the Liberty tab
 
 | cell / arc | corner | delay rise / fall ps | transition rise / fall ps | energy rise / fall fJ | C in fF | leakage pW | area um2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| **fe_dcoen_1** A->Y | tt_025C_1v80 | 66.3 / 49.4 | 57.8 / 36.9 | 23.68 / -8.58 | 4.93 | 244.9 | 10.01 |
-| **fe_dcoen_1** EN->Y | tt_025C_1v80 | 77.3 / 53.1 | 67.3 / 36.0 | 29.14 / -8.42 | 4.80 | 244.9 | 10.01 |
+| **fe_dcoen_1** A->Y | tt_025C_1v80 | 66.3 / 49.4 | 57.8 / 36.9 | 23.72 / -8.56 | 4.93 | 244.9 | 10.01 |
+| **fe_dcoen_1** EN->Y | tt_025C_1v80 | 77.3 / 53.1 | 67.3 / 36.0 | 29.10 / -8.41 | 4.80 | 244.9 | 10.01 |
 | nand2_1 A->Y | tt_025C_1v80 | 69.6 / 57.4 | 57.6 / 45.7 | 10.85 / -5.19 | 2.31 | 2.1 | 3.75 |
 | nand2_2 A->Y | tt_025C_1v80 | 57.3 / 45.5 | 39.3 / 32.6 | 12.25 / -3.30 | 4.43 | 2.5 | 6.26 |
 | clkdlybuf4s50_1 A->X | tt_025C_1v80 | 485.0 / 434.9 | 68.1 / 66.4 | 37.61 / 29.51 | 2.17 | 3.9 | 10.01 |
-| **fe_dcoen_1** A->Y | ss_100C_1v60 | 88.7 / 75.2 | 82.4 / 61.7 | 20.70 / -6.50 | 5.21 | 1618.1 | 10.01 |
-| **fe_dcoen_1** EN->Y | ss_100C_1v60 | 103.2 / 83.6 | 95.1 / 61.8 | 24.89 / -6.36 | 5.06 | 1618.1 | 10.01 |
+| **fe_dcoen_1** A->Y | ss_100C_1v60 | 88.7 / 75.2 | 82.4 / 61.8 | 20.68 / -6.49 | 5.21 | 1618.1 | 10.01 |
+| **fe_dcoen_1** EN->Y | ss_100C_1v60 | 103.1 / 83.6 | 95.1 / 61.8 | 24.84 / -6.37 | 5.06 | 1618.1 | 10.01 |
 | nand2_1 A->Y | ss_100C_1v60 | 102.5 / 113.8 | 92.8 / 104.5 | 9.05 / -3.75 | 2.32 | 2268.1 | 3.75 |
 | nand2_2 A->Y | ss_100C_1v60 | 81.7 / 82.7 | 62.4 / 64.8 | 10.36 / -1.90 | 4.44 | 2999.9 | 6.26 |
 | clkdlybuf4s50_1 A->X | ss_100C_1v60 | 810.6 / 726.5 | 104.6 / 117.6 | 29.35 / 22.44 | 2.05 | 4678.6 | 10.01 |
 
-Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand2_2, sky130_fd_sc_hd__clkdlybuf4s50_1) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states.
+Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand2_2, sky130_fd_sc_hd__clkdlybuf4s50_1) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states. Of the kit cells with this function, nand2_2 (its A 4.43 fF) has the input capacitance nearest this cell's A (4.93 fF, tt_025C_1v80).
 Written by `tclsh tcl/main.tcl views -cell fe_dcoen_1` from fe_dcoen_1.<corner>.lib; do not edit.
