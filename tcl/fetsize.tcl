@@ -134,9 +134,11 @@ proc fetsize::magic {dir script {log magic.log}} {
     return $out
 }
 
-# Every concern is a file of its own (the views split by view under views/);
-# paint.tcl and template.tcl run inside Magic, main.tcl is the command line.
+# Every concern is a file of its own (a large one split under a folder of
+# its name: char/, views/); paint.tcl and template.tcl run inside Magic,
+# main.tcl is the command line.
 foreach f [concat [lsort [glob -directory [file join $fetsize::root tcl] *.tcl]] \
+               [lsort [glob -directory [file join $fetsize::root tcl char] *.tcl]] \
                [lsort [glob -directory [file join $fetsize::root tcl views] *.tcl]]] {
     if {[file tail $f] ni {fetsize.tcl pkgIndex.tcl main.tcl paint.tcl template.tcl}} {
         source $f

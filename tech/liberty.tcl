@@ -51,13 +51,16 @@ dict set liberty pg_pins {
 #               run's estimate), clamped to [tmax_min, tmax_max]; a run whose
 #               own edge wants a step smaller by step_slack is run again
 #   stop_pct    the timing run stops this far (% VDD) past the far threshold
+#   cap_hold    hold after each edge of a pin with no arc (its capacitance)
+#   static_tol  and the output must stay this close (fraction of VDD) to
+#               where it was, or the pin changes a logic value (needs an arc)
 #   options     ngspice .options of the bench: KLU (faster on cells with
 #               many parasitics, the same figures); a charge tolerance far
 #               below the default 1e-14 C, which a few fF of node charge does
 #               not reach, so the step control follows the cell's own nodes
 dict set liberty sim {t0 0.001 hold_min 2 settle_r 60 hold_floor 0.1 settle_k 1.5 settle_tol 0.002 hold_grow 1.5 retries 4
                       energy_frac 0.02 energy_min 0.05 energy_max 0.5 tmax_frac 0.03 tmax_min 0.0005 tmax_max 0.05
-                      edge_trust 0.8 step_slack 0.1 stop_pct 10 options {klu chgtol=1e-18}}
+                      edge_trust 0.8 step_slack 0.1 stop_pct 10 cap_hold 0.3 static_tol 0.1 options {klu chgtol=1e-18}}
 
 # Pin capacitance: input charge over a whole edge / VDD, at these 1-based
 # table indices (slew 0.053 ns, load 0.5 fF: the lightest load, so little
@@ -68,11 +71,6 @@ dict set liberty cap_point {slew 3 load 1}
 # these 1-based indices (slew 0.053 ns, load 3.5 fF: about one ring-stage
 # input). min equals typ until the fast corner (phase 2) is characterised.
 dict set liberty verilog {min tt_025C_1v80 typ tt_025C_1v80 max ss_100C_1v60 slew 3 load 3}
-
-# The ring a trim cell's datasheet estimates its period in until the ring
-# bench's figures come (spec.yaml codes.trim_bench; test 43 compares): the
-# start gate (its input in the ring) and this many stages at the same code.
-dict set liberty ring {start fe_dcoen_1 start_pin A stages 4}
 
 # Datasheet point (input slew ns, load pF): where notes/spice.md reads the kit peers.
 dict set liberty datasheet {slew 0.05 load 0.005}

@@ -1,3 +1,15 @@
+/* fe_dcoen_1 at ss_100C_1v60: ngspice on the R+C extracted layout (fetsize::char).
+ * Each input edge is a linear ramp (full swing over transition / 0.6) from the DC operating
+ * point of its first level, the arc's side inputs at their non-controlling levels. Delay
+ * 50-50 %, transition 20-80 %. Internal energy: supply energy over the edge until the
+ * output has settled (0.2 % VDD) minus C_load VDD^2 / 2.
+ * Pin capacitance: charge into the pin over its edge / VDD at input transition
+ * 0.0531329 ns, load 0.0005000 pF; for an arc's input while that arc switches (Miller charge
+ * included), for a pin with no arc with the output static (the other
+ * inputs at 0); capacitance is the mean of rise and fall.
+ * Leakage: VDD * I(VDD) at the DC operating point of each input state; cell_leakage_power
+ * is their mean.
+ */
 library ("fe_dcoen_1__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";

@@ -183,7 +183,8 @@ proc fetsize::views::code_figures {name libs} {
 }
 
 # A ring's figures estimated from the Liberty (no wire): the start gate and
-# `stages` copies of the cell at the same code (tech/liberty.tcl ring), each
+# `stages` copies of the cell at the same code (info `ring`; the start
+# gate's first arc input in the ring), each
 # loaded by the next one's input capacitance, each input slew the last
 # stage's output transition (iterated to a fixed point). Period (ns) is the
 # sum of every stage's rise and fall delay; energy (pJ per period) the sum
@@ -193,9 +194,9 @@ proc fetsize::views::ring_estimate {name libs} {
     set info [::fetsize::char::cell $name]
     set W [::fetsize::char::conds $info]
     set pin [lindex [dict keys [dict get $info when]] 0]
-    set rg [D ring]
+    set rg [dict get $info ring]
     set start [dict get $rg start]
-    set sp [dict get $rg start_pin]
+    set sp [lindex [dict keys [dict get [::fetsize::char::cell $start] arcs]] 0]
     set out {}
     dict for {corner path} $libs {
         set c [lib::read $path $name]
@@ -263,12 +264,15 @@ proc fetsize::views::ring_stats {periods} {
 # The ring figures the datasheet shows: {cell {corner ..} kit {corner ..}
 # estimate 0/1} from the ring bench (fetsize::codes::ring, when present:
 # ring cell -> {cell {corner ..} kit {corner ..}}), else the Liberty
-# estimate of the cell and nothing for the kit stage.
+# estimate of the cell (when its info has a `ring`) and nothing for the kit
+# stage.
 proc fetsize::views::ring_figures {name libs} {
     if {[info commands ::fetsize::codes::ring] ne ""} {
         return [dict merge [::fetsize::codes::ring $name] {estimate 0}]
     }
-    return [dict create cell [ring_estimate $name $libs] kit {} estimate 1]
+    set est {}
+    if {[dict exists [::fetsize::char::cell $name] ring]} { set est [ring_estimate $name $libs] }
+    return [dict create cell $est kit {} estimate 1]
 }
 
 proc fetsize::views::ns {x} { format %.3f $x }
@@ -291,11 +295,9 @@ proc fetsize::views::codes_lines {name libs ring} {
         ? [join [lmap {k m} [dict get $info kit_stage] {string map {sky130_fd_sc_hd__ {}} $k}] " + "] : ""}]
     set L [list "" "## Codes" "" \
         "Code k = [join [lreverse $W] {}] (binary, [lindex $W 0] the LSB). $pin->$out per code at the point above,\
-         from the Liberty's per-code timing groups (`when`). Ring period: a ring of\
-         [dict get [D ring] start] and [dict get [D ring] stages] stages at the same code[expr {$est
-         ? "; **ESTIMATE from the Liberty (no wire): the ring bench's figures replace it**" : ", from the ring bench"}].\
+         from the Liberty's per-code timing groups (`when`).[ring_text $info $est]\
          Kit stage: $stage, extracted R+C from the kit's layout, its TE as [join $W {, }][expr {[llength $kit] ? "" : " (ring bench pending)"}]." "" \
-        "| code | [join [lreverse $W] {}] | delay [join $cs { | delay }] rise / fall ps | energy $first rise / fall fJ | period [join $cs { | period }] ns: cell / kit stage |" \
+        "| code | [join [lreverse $W] {}] | [join [lmap c $cs {string cat "delay $c rise / fall ps"}] { | }] | energy $first rise / fall fJ | [join [lmap c $cs {string cat "period $c ns cell / kit stage"}] { | }] |" \
         "| --- | --- | [join [lrepeat [llength $cs] ---] { | }] | --- | [join [lrepeat [llength $cs] ---] { | }] |"]
     set kp [lambda_kit $kit]
     foreach code [::fetsize::char::states [llength $W]] {
@@ -311,19 +313,24 @@ proc fetsize::views::codes_lines {name libs ring} {
         }
         lappend L $row
     }
-    set blank "|[string repeat { |} [expr {[llength $cs] + 1}]]"
+    set parts {}
     foreach {label key fmt} {"LSB ps" lsb ps "DNL max LSB" dnl dnl "margin" margin raw "energy per period fJ" energy fj} {
-        set row "| $label | $blank"
-        foreach corner $cs {
-            append row " [stat [dict get $ring cell $corner] $key $fmt] / [{*}$kp $corner $key $fmt] |"
-        }
-        lappend L $row
+        lappend parts "$label [join [lmap corner $cs {string cat $corner " " [stat [dict get $ring cell $corner] $key $fmt] " / " [{*}$kp $corner $key $fmt]}] {, }]"
     }
     set ka [expr {[dict exists $info kit_stage] ? [format %.2f [kit_area $info $first]] : "-"}]
     set area [lib::attr [lib::read [dict get $libs $first] $name] area]
-    lappend L "| area um2 | $blank[string repeat " [format %.2f $area] / $ka |" [llength $cs]]" \
+    lappend parts "area um2 [format %.2f $area] / $ka"
+    lappend L "" "Cell / kit stage: [join $parts {; }]." \
         "" "!\[period against code\]($name.period.png)"
     return $L
+}
+
+# What the ring period column is.
+proc fetsize::views::ring_text {info est} {
+    if {![dict exists $info ring]} { return " Ring period: the ring bench's (pending)." }
+    set rg [dict get $info ring]
+    return " Ring period: a ring of [dict get $rg start] and [dict get $rg stages] stages at the same code[expr {$est
+        ? "; **ESTIMATE from the Liberty (no wire): the ring bench's figures replace it**" : ", from the ring bench"}]."
 }
 
 # A figure of a ring dict, formatted; "-" when absent.

@@ -25,7 +25,7 @@ proc fetsize::views::header {name r} {
     set th [D thresholds]
     set n1 [llength [D slews]]
     set n2 [llength [D loads]]
-    set L [list "library ([q ${name}__$corner]) \{" \
+    set L [concat [method $name $r] [list "library ([q ${name}__$corner]) \{" \
         "    technology(\"cmos\");" \
         "    delay_model : \"table_lookup\";" \
         "    time_unit : [q [dict get $u time]];" \
@@ -46,7 +46,7 @@ proc fetsize::views::header {name r} {
         "        process : [fmt 1];" \
         "        temperature : [fmt [dict get $r temp]];" \
         "        tree_type : \"balanced_tree\";" \
-        "    \}"]
+        "    \}"]]
     set i1 [q [join [lmap x [D slews] {incr j1}] ", "]]
     set i2 [q [join [lmap x [D loads] {incr j2}] ", "]]
     lappend L "    power_lut_template (\"power_outputs_1\") \{" \
@@ -75,6 +75,31 @@ proc fetsize::views::header {name r} {
                    slew_upper_threshold_pct_fall slew_upper slew_upper_threshold_pct_rise slew_upper} {
         lappend L "    $k : [fmt [dict get $th $t]];"
     }
+    return $L
+}
+
+# The header comment: how the figures were measured.
+proc fetsize::views::method {name r} {
+    set info [dict get $r info]
+    set cp [D cap_point]
+    set th [D thresholds]
+    set W [::fetsize::char::conds $info]
+    set L [list "/* $name at [dict get $r corner]: ngspice on the R+C extracted layout (fetsize::char)." \
+        " * Each input edge is a linear ramp (full swing over transition / 0.6) from the DC operating" \
+        " * point of its first level, the arc's side inputs at their non-controlling levels. Delay" \
+        " * [dict get $th input]-[dict get $th output] %, transition [dict get $th slew_lower]-[dict get $th slew_upper] %. Internal energy: supply energy over the edge until the" \
+        " * output has settled ([expr {100 * [dict get [D sim] settle_tol]}] % VDD) minus C_load VDD^2 / 2." \
+        " * Pin capacitance: charge into the pin over its edge / VDD at input transition" \
+        " * [lindex [D slews] [dict get $cp slew]-1] ns, load [lindex [D loads] [dict get $cp load]-1] pF; for an arc's input while that arc switches (Miller charge" \
+        " * included[expr {[llength $W] ? "; over the states of [join $W {, }] the largest" : ""}]), for a pin with no arc with the output static (the other" \
+        " * inputs at 0); capacitance is the mean of rise and fall." \
+        " * Leakage: VDD * I(VDD) at the DC operating point of each input state; cell_leakage_power" \
+        " * is their mean."]
+    if {[llength $W]} {
+        lappend L " * Timing and internal_power of the arcs from [join [dict keys [dict get $info when]] {, }]: one group per state of" \
+            " * [join $W {, }] ([lindex $W 0] the LSB) with when and sdf_cond; the group without is the slowest state's."
+    }
+    lappend L " */"
     return $L
 }
 

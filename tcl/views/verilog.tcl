@@ -16,8 +16,10 @@ proc fetsize::views::primitive {f} {
     ::fetsize::fail 0460 "no Verilog primitive for function '$f'"
 }
 
-# Verilog model: kit-style primitive and pg pins, specify delays read from
-# the Liberty files (libs: corner -> path) at tech/liberty.tcl's point.
+# Verilog model: kit-style primitive and pg pins, every input a port,
+# specify delays read from the Liberty files (libs: corner -> path) at
+# tech/liberty.tcl's point; an arc with `when` as one `if (sdf_cond)` path
+# per state and `ifnone` the default's.
 proc fetsize::views::verilog {name libs} {
     set info [::fetsize::char::cell $name]
     set vp [D verilog]
@@ -32,6 +34,7 @@ proc fetsize::views::verilog {name libs} {
         "// Written by fetsize::views::verilog; specify delays are the Liberty's" \
         "// cell_rise/cell_fall at input transition [lindex [D slews] $si] ns, load [lindex [D loads] $li] pF," \
         "// min:typ:max from [dict get $vp min]:[dict get $vp typ]:[dict get $vp max] ($name.<corner>.lib)." \
+        {*}[expr {[dict exists $info when] ? [list "// Per code: one conditional path per state of [join [::fetsize::char::conds $info] {, }] (the Liberty's sdf_cond);" "// ifnone: the default group's (the slowest code)."] : {}}] \
         "" "`ifndef ${G}_V" "`define ${G}_V" "" "`timescale 1ns / 1ps" "`default_nettype none" "" \
         "`celldefine" "module $name ("]
     lappend L "    [join [concat $out $ins] ",\n    "]" "`ifdef USE_POWER_PINS" \

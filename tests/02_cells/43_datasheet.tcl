@@ -12,9 +12,6 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
 set pt [fetsize::char::data datasheet]
-check {[dict get [fetsize::char::data ring] start] eq [dict get [spec codes trim_bench] start]
-       && [dict get [fetsize::char::data ring] stages] == [dict get [spec codes trim_bench] stages]} \
-    "the datasheet's ring estimate is spec's trim bench ([fetsize::char::data ring])"
 
 # Rows of the timing table: {label corner {delay r f} {transition r f}} in ps.
 proc rows {text} {
@@ -176,6 +173,12 @@ foreach cell [cells] {
     set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
     must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
 
+    if {[dict exists $info ring]} {
+        set rg [dict get $info ring]
+        set tb [spec codes trim_bench]
+        check {[dict get $rg start] eq [dict get $tb start] && [dict get $rg stages] == [dict get $tb stages]} \
+            "its ring ($rg) is spec's trim bench"
+    }
     if {[llength $W]} {
         set cr [code_rows $text [fetsize::corners 1]]
         check {[dict size $cr] == (1 << [llength $W])} "codes table: [dict size $cr] codes"

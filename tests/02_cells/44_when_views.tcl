@@ -75,6 +75,9 @@ iverilog_cases $name $info $v $want $work
 sta_cases $name $libs $work
 
 # ---- datasheet codes section and plot ----
+set rg [dict get $info ring]
+check {[dict get $rg start] eq [dict get [spec codes trim_bench] start] && [dict get $rg stages] == [dict get [spec codes trim_bench] stages]} \
+    "the synthetic cell's ring ($rg) is spec's trim bench"
 set est [fetsize::views::ring_figures $name $libs]
 check {[dict get $est estimate] && [dict size [dict get $est kit]] == 0} "no ring bench here: the period is the Liberty estimate"
 set p0 [lindex [dict get $est cell tt_025C_1v80 period] 0]
@@ -95,4 +98,7 @@ foreach corner [fetsize::corners 1] {
 set lines [fetsize::views::codes_lines $name $libs $ring]
 set row [lsearch -inline -regexp $lines {^\| 3 \| 0011 \|}]
 check {[string first "1.700 / 2.040" $row] >= 0 && [string first "ESTIMATE" [join $lines \n]] < 0} "ring figures given: code 3's period 1.700 / 2.040 ns (cell / kit stage), no estimate mark"
+set summary [lsearch -inline -glob $lines "Cell / kit stage:*"]
+check {[string first "LSB ps tt_025C_1v80 100.0 / 120.0" $summary] >= 0 && [string first "margin tt_025C_1v80 0.3 / 0.2" $summary] >= 0 && [string first "area um2 12.50 / 55.05" $summary] >= 0} \
+    "summary: LSB 100.0 / 120.0 ps, margin, area 12.50 / 55.05 um2 (cell / kit stage)"
 check {[png_size [fetsize::views::period_plot $name $ring [file join $work ring.png]]] ne ""} "period plot with the kit stage"

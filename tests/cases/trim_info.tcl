@@ -10,6 +10,7 @@ set trim_info [dict create \
     sense     negative_unate \
     widths    {nfet wn pfet wp} \
     peers     {sky130_fd_sc_hd__einvp_1 A} \
+    ring      {start fe_dcoen_1 stages 4} \
     kit_stage {sky130_fd_sc_hd__inv_1   {A A Y Y}
                sky130_fd_sc_hd__einvp_1 {A A TE T0 Z Y}
                sky130_fd_sc_hd__einvp_2 {A A TE T1 Z Y}

@@ -1,0 +1,265 @@
+# The characterisation bench (namespace fetsize::char, see tcl/char.tcl):
+# the deck, one edge's two runs, a table sweep per arc and state, leakage
+# per input state and the capacitance of pins with no arc, all sent to the
+# corner's one ngspice session (fetsize::spice::send).
+#
+# A subject is {name netlist info ?area?}: a cell, or a kit-built stage.
+
+# Bench cards: the DUT with every input on a pulse source (altered per
+# point), supplies from tech/liberty.tcl pg_pins, a load on the output.
+proc fetsize::char::circuit {sub vdd} {
+    set name [dict get $sub name]
+    set path [dict get $sub netlist]
+    set info [dict get $sub info]
+    set lines [list ".include $path" "VDD vdd 0 $vdd"]
+    foreach o [data sim options] { lappend lines ".options $o" }
+    foreach pin [dict get $info inputs] {
+        lappend lines "V$pin in_$pin 0 PULSE(0 0 0 1p 1p 1 2)"
+    }
+    set nets {}
+    foreach p [ports $path $name] {
+        if {$p in [dict get $info inputs]} {
+            lappend nets in_$p
+        } elseif {$p eq [dict get $info output]} {
+            lappend nets out
+        } elseif {[dict exists [data pg_pins] $p]} {
+            lappend nets [data pg_pins $p net]
+        } else {
+            ::fetsize::fail 0444 "$name port $p is neither an input, the output nor a pg pin"
+        }
+    }
+    lappend lines "XDUT [join $nets] $name" "CL out 0 1f"
+    return [join $lines \n]
+}
+
+proc fetsize::char::num {x} { format %.6g $x }
+
+# A constant level on an input's pulse source.
+proc fetsize::char::hold {pin v} {
+    set v [num $v]
+    return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 0 1e-12 1e-12 1 2 \]"
+}
+
+# The levels (0/1) every input but pin holds for the arc from pin in
+# condition state cond: its side inputs, the condition pins, others 0.
+proc fetsize::char::levels {info pin cond} {
+    set W [conds $info]
+    set out {}
+    foreach p [dict get $info inputs] {
+        if {$p eq $pin} continue
+        if {[dict exists $info arcs $pin $p]} {
+            dict set out $p [dict get $info arcs $pin $p]
+        } elseif {$p in $W && $cond ne ""} {
+            dict set out $p [lindex [lsb_bits $cond [llength $W]] [lsearch $W $p]]
+        } else {
+            dict set out $p 0
+        }
+    }
+    return $out
+}
+
+# The ramp (ns) of an input transition: full swing over slew / 0.6.
+proc fetsize::char::ramp {slew} {
+    set th [data thresholds]
+    expr {$slew * 100.0 / ([dict get $th slew_upper] - [dict get $th slew_lower])}
+}
+
+# The time step bound (ns) for an output edge whose 20-80 transition is tr.
+proc fetsize::char::step {tr} {
+    set sim [data sim]
+    expr {min(max([dict get $sim tmax_frac] * [ramp $tr], [dict get $sim tmax_min]),
+              [dict get $sim tmax_max])}
+}
+
+# The output edges of an input rise and fall, by the arc's sense.
+proc fetsize::char::out_edges {info} {
+    expr {[dict get $info sense] eq "negative_unate" ? {fall rise} : {rise fall}}
+}
+
+# One edge of the arc from pin, from the DC operating point of the input's
+# first level (e 1: the input rises, 2: it falls), the output loaded with
+# load (pF), in two transients:
+#  - energy: the simulator's own step control (chgtol in sim options) up to
+#    energy_frac of the input's ramp (the short-circuit current lives there),
+#    to hold after the ramp; supply and input charge over the whole run,
+#    the output at its end (must have settled), and an estimate of the
+#    output's 20-80 transition;
+#  - timing: the step bounded by tmax_frac of the output's edge (full swing,
+#    edge_trust * the estimate), stopped once the output is stop_pct past
+#    its far threshold; 50-50 delay and 20-80 transition. A run whose own
+#    edge wants a step smaller by more than step_slack is run again.
+# Returns {d t e q s hold step} in s, C and V (hold, step in ns).
+proc fetsize::char::edge {sVar info pin e slew load hold vdd} {
+    upvar 1 $sVar s
+    set th [data thresholds]
+    set sim [data sim]
+    set n 1e-9
+    set rp [ramp $slew]
+    set t0 [dict get $sim t0]
+    set end [expr {$t0 + $rp + $hold}]
+    set o [lindex [out_edges $info] $e-1]
+    set in [expr {$e == 1 ? "rise" : "fall"}]
+    lassign [expr {$e == 1 ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+    set v [string tolower $pin]
+    set pct [expr {$vdd / 100.0}]
+    set vin  [num [expr {$pct * [dict get $th input]}]]
+    set vout [num [expr {$pct * [dict get $th output]}]]
+    set vlo  [num [expr {$pct * [dict get $th slew_lower]}]]
+    set vhi  [num [expr {$pct * [dict get $th slew_upper]}]]
+    set pulse "alter @v$v\[pulse\] = \[ [num $v0] [num $v1] [num [expr {$t0*$n}]] [num [expr {$rp*$n}]] [num [expr {$rp*$n}]] 1 2 \]"
+    set L [list $pulse "alter cl c=[num [expr {$load * 1e-12}]]"]
+    set d "meas tran d trig v(in_$v) val=$vin $in=1 targ v(out) val=$vout $o=1"
+    set t [expr {$o eq "rise" ? "meas tran t trig v(out) val=$vlo rise=1 targ v(out) val=$vhi rise=1"
+                              : "meas tran t trig v(out) val=$vhi fall=1 targ v(out) val=$vlo fall=1"}]
+    set he [expr {min(max([dict get $sim energy_frac] * $rp, [dict get $sim energy_min]), [dict get $sim energy_max])}]
+    lappend L "tran [num [expr {[dict get $sim tmax_min]*$n}]] [num [expr {($end + $he)*$n}]] 0 [num [expr {$he*$n}]]" \
+        $t "meas tran e integ i(vdd) from=0 to=[num [expr {$end*$n}]]" \
+        "meas tran q integ i(v$v) from=0 to=[num [expr {$end*$n}]]" \
+        "meas tran s find v(out) at=[num [expr {$end*$n}]]" \
+        [expr {$o eq "rise" ? "meas tran z when v(out)=[num [expr {$vdd * (1 - [dict get $sim settle_tol])}]] rise=1"
+                            : "meas tran z when v(out)=[num [expr {$vdd * [dict get $sim settle_tol]}]] fall=1"}]
+    foreach m {t e q s} { lappend L "echo FSR $m \$&$m" }
+    lappend L "if length(z) > 0" "echo FSR z \$&z" "end"
+    lappend L "destroy all"
+    set r [::fetsize::spice::send s $L]
+    dict set r hold $hold
+    # timing: stop past the far threshold
+    set stop [expr {$o eq "rise" ? "v(out) > [num [expr {$pct * ([dict get $th slew_upper] + [dict get $sim stop_pct])}]]"
+                                 : "v(out) < [num [expr {$pct * ([dict get $th slew_lower] - [dict get $sim stop_pct])}]]"}]
+    set tr [expr {[dict get $sim edge_trust] * [dict get $r t] * 1e9}]
+    for {set try 0} {$try < 2} {incr try} {
+        set h [step $tr]
+        set tstop [expr {$end + $h}]
+        set T [::fetsize::spice::send s [list "stop when $stop" \
+            "tran [num [expr {$h*$n}]] [num [expr {$tstop*$n}]] 0 [num [expr {$h*$n}]]" \
+            $d $t "echo FSR d \$&d" "echo FSR t \$&t" "delete all" "destroy all"]]
+        set tr [expr {[dict get $T t] * 1e9}]
+        if {$h <= [step $tr] * (1 + [dict get $sim step_slack])} break
+    }
+    dict set r d [dict get $T d]
+    dict set r t [dict get $T t]
+    dict set r step $h
+    return $r
+}
+
+# Whether an edge's output settled to its rail (within settle_tol).
+proc fetsize::char::settled {info e r vdd} {
+    set final [expr {[lindex [out_edges $info] $e-1] eq "rise" ? $vdd : 0.0}]
+    expr {abs([dict get $r s] - $final) <= [dict get [data sim] settle_tol] * $vdd}
+}
+
+# Every table point of the arc from pin in condition state cond ("" none):
+# both edges (fetsize::char::edge) at each slew and load. At the first
+# slew of a load the hold is hold_min + settle_r * load; at the next ones
+# hold_floor + settle_k * the time the output took to settle after the
+# ramp at the slew before (a slower input settles no later after its ramp);
+# times hold_grow while the output has not settled (at most `retries`).
+# Returns {slew load {d1 t1 e1 q1 d2 ...}} in table order (slew-major).
+proc fetsize::char::sweep {sVar sub pin cond vdd} {
+    upvar 1 $sVar s
+    set info [dict get $sub info]
+    set sim [data sim]
+    set what "[dict get $sub name] [dict get $s corner] $pin[expr {$cond eq "" ? "" : " state $cond"}]"
+    set lines {}
+    dict for {p b} [levels $info $pin $cond] { lappend lines [hold $p [expr {$b * $vdd}]] }
+    ::fetsize::spice::send s $lines
+    set got {}
+    foreach load [data loads] {
+        set hold [expr {[dict get $sim hold_min] + [dict get $sim settle_r] * $load}]
+        foreach slew [data slews] {
+            set m {}
+            set settle 0
+            foreach e {1 2} {
+                for {set try 0} {1} {incr try} {
+                    set r [edge s $info $pin $e $slew $load $hold $vdd]
+                    if {[settled $info $e $r $vdd]} break
+                    if {$try >= [dict get $sim retries]} {
+                        ::fetsize::fail 0445 "$what slew $slew load $load edge $e: output not settled after a hold of $hold ns ([dict get $r s] V): raise hold_min or settle_r in tech/liberty.tcl"
+                    }
+                    set hold [expr {$hold * [dict get $sim hold_grow]}]
+                }
+                dict for {k x} $r { dict set m $k$e $x }
+                set settle [expr {max($settle, [dict get $r z] * 1e9 - [dict get $sim t0] - [ramp $slew])}]
+            }
+            dict set got $slew $load $m
+            # the next (slower) input settles no later after its ramp
+            set hold [expr {[dict get $sim hold_floor] + [dict get $sim settle_k] * $settle}]
+        }
+    }
+    set out {}
+    foreach slew [data slews] { foreach load [data loads] { lappend out $slew $load [dict get $got $slew $load] } }
+    return $out
+}
+
+# Leakage (nW by `when`): every input state, an operating point each.
+proc fetsize::char::leakage {sVar info vdd} {
+    upvar 1 $sVar s
+    set pins [dict get $info inputs]
+    set n [llength $pins]
+    set out {}
+    for {set st 0} {$st < (1 << $n)} {incr st} {
+        set L {}
+        foreach pin $pins b [state_bits $st $n] { lappend L [hold $pin [expr {$b * $vdd}]] }
+        lappend L "op" "let lk = -[num $vdd]*i(vdd)" "echo FSR lk \$&lk" "destroy all"
+        set r [::fetsize::spice::send s $L]
+        dict set out [when $pins $st] [expr {[dict get $r lk] / [data scale leakage]}]
+    }
+    return $out
+}
+
+# Capacitance (pF {rise fall}) of the pins with no arc: each pin rises and
+# falls in turn, every other input at 0, the output loaded as at cap_point
+# and checked static (static_tol); a hold of cap_hold after each ramp (the pin's charge
+# is in by then), the step bounded by tmax_frac of the ramp.
+proc fetsize::char::static_caps {sVar info vdd} {
+    upvar 1 $sVar s
+    set pins [lmap p [dict get $info inputs] { if {[dict exists $info arcs $p]} continue; set p }]
+    if {![llength $pins]} { return {} }
+    set sim [data sim]
+    set cp [data cap_point]
+    set slew [lindex [data slews] [dict get $cp slew]-1]
+    set load [lindex [data loads] [dict get $cp load]-1]
+    set rp [ramp $slew]
+    set hold [dict get $sim cap_hold]
+    set h [step $slew]
+    set n 1e-9
+    set tol [expr {[dict get $sim static_tol] * $vdd}]
+    set L [lmap p [dict get $info inputs] { hold $p 0 }]
+    lappend L "alter cl c=[num [expr {$load * 1e-12}]]"
+    set at [dict get $sim t0]
+    set w {}
+    foreach p $pins {
+        lappend L "alter @v[string tolower $p]\[pulse\] = \[ 0 [num $vdd] [num [expr {$at*$n}]] [num [expr {$rp*$n}]] [num [expr {$rp*$n}]] [num [expr {$hold*$n}]] 1 \]"
+        dict set w $p [list $at [expr {$at + $rp + $hold}] [expr {$at + 2 * ($rp + $hold)}]]
+        set at [expr {$at + 2 * ($rp + $hold)}]
+    }
+    lappend L "tran [num [expr {$h*$n}]] [num [expr {($at + $h)*$n}]] 0 [num [expr {$h*$n}]]"
+    set ms {}
+    dict for {p t} $w {
+        set v [string tolower $p]
+        foreach e {1 2} from [lrange $t 0 1] to [lrange $t 1 2] {
+            lappend L "meas tran ${v}_q$e integ i(v$v) from=[num [expr {$from*$n}]] to=[num [expr {$to*$n}]]"
+            lappend ms ${v}_q$e
+        }
+        foreach e {0 1 2} at $t {
+            lappend L "meas tran ${v}_s$e find v(out) at=[num [expr {$at*$n}]]"
+            lappend ms ${v}_s$e
+        }
+    }
+    foreach m $ms { lappend L "echo FSR $m \$&$m" }
+    lappend L "destroy all"
+    lappend L {*}[lmap p $pins { hold $p 0 }]
+    set r [::fetsize::spice::send s $L]
+    set out {}
+    foreach p $pins {
+        set v [string tolower $p]
+        set s0 [dict get $r ${v}_s0]
+        foreach e {1 2} in {rise fall} sign {-1 1} {
+            if {abs([dict get $r ${v}_s$e] - $s0) > $tol} {
+                ::fetsize::fail 0449 "[dict get $s corner]: the output moved on $p's $in ([dict get $r ${v}_s$e] V from $s0 V): $p needs an arc"
+            }
+            dict set out $p $in [expr {$sign * [dict get $r ${v}_q$e] / $vdd / [data scale cap]}]
+        }
+    }
+    return $out
+}

@@ -39,7 +39,7 @@ SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps ar
 - `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
   gen_tran; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
   `spice` (ngspice sessions), `score`, `loop`, `access` (pin access), `signoff` (DRC, LVS),
-  `lef`, `klayout`, `char` (characterisation) and `views/` (`liberty` writer, `reader` and compare, `verilog`, `datasheet`, `command`), `block`; `main.tcl` is the
+  `lef`, `klayout`, `char` and `char/bench` (characterisation) and `views/` (`liberty` writer, `reader` and compare, `verilog`, `datasheet`, `command`), `block`; `main.tcl` is the
   command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
