@@ -11,12 +11,36 @@ namespace eval fetsize::loop {}
 proc fetsize::loop::evaluate {cell widths dir {over {}}} {
     upvar #0 ::${cell}::cell geom
     set r [::fetsize::extract::paint $cell $widths $dir $over]
-    set acc [::fetsize::access::of_shapes [dict get $r shapes]]
+    set acc [::fetsize::access::of_layout $cell $dir]
     set short [::fetsize::access::short $acc [dict get $geom control] \
                    [dict get [::fetsize::tech tune] access_min]]
     set f [dict get $r shapes frame]
     set area [expr {[dict get $f width] * [dict get $f height]}]
     set e [dict create widths [dict get $r widths] area $area access $acc short $short]
+    if {[llength $short]} {
+        return [dict merge $e {figs {} score Inf}]
+    }
+    set figs [dict create]
+    foreach corner [::fetsize::corners 1] {
+        set nl [::fetsize::extract::rc $cell $dir $corner]
+        dict set figs $corner [::fetsize::score::corner $cell $nl $corner [dict get $geom bench] $dir]
+    }
+    return [dict merge $e [dict create figs $figs score [::fetsize::score::value $figs $area]]]
+}
+
+# Evaluate a layout already in dir (a copy edited by hand or by a test) as
+# evaluate does a painted candidate: the same access gate, then R+C per
+# corner and the score; the area is the layout's own boundary. widths only
+# label the result.
+proc fetsize::loop::evaluate_layout {cell dir {widths {}}} {
+    ::fetsize::extract::load_cell $cell
+    upvar #0 ::${cell}::cell geom
+    set v [::fetsize::access::view $cell $dir]
+    set acc [::fetsize::access::of_view $v]
+    set short [::fetsize::access::short $acc [dict get $geom control] \
+                   [dict get [::fetsize::tech tune] access_min]]
+    set area [expr {[dict get $v w] * [dict get $v h]}]
+    set e [dict create widths $widths area $area access $acc short $short]
     if {[llength $short]} {
         return [dict merge $e {figs {} score Inf}]
     }
@@ -36,8 +60,10 @@ proc fetsize::loop::propose {best ranges step seen} {
         set k [lindex $keys [expr {int(rand() * [llength $keys])}]]
         set dir [expr {rand() < 0.5 ? -1 : 1}]
         lassign [dict get $ranges $k] lo hi
+        # a key with whole-number bounds (fingers) moves by whole steps
+        set st [expr {[string is integer -strict $lo] && [string is integer -strict $hi] ? 1 : $step}]
         foreach d [list $dir [expr {-$dir}]] {
-            set w [expr {[dict get $best $k] + $d * $step}]
+            set w [expr {[dict get $best $k] + $d * $st}]
             set w [::fetsize::um [expr {min($hi, max($lo, $w))}]]
             set cand [dict replace $best $k $w]
             if {$cand ni $seen} { return $cand }
@@ -82,7 +108,7 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
 }
 
 # Write the chosen widths into the cell's sources in srcdir: the _defaults
-# of <cell>.tcl and the w= of the hand CDL (by device model, per the cell's
+# of <cell>.tcl and the w= of the hand CDL (by device name, per the cell's
 # cdl_widths map), and the report <cell>.tune.md.
 proc fetsize::loop::writeback {cell result srcdir} {
     upvar #0 ::${cell}::cell geom
@@ -100,14 +126,19 @@ proc fetsize::loop::writeback {cell result srcdir} {
 }
 
 # The hand CDL with its device widths set from a width dict: only the w=
-# of each device line changes, by model (the cell's cdl_widths map).
+# of each device line changes. The cell's cdl_widths maps device names
+# (glob patterns, first match) to Tcl expressions of the width keys.
 proc fetsize::loop::cdl_widths {cell text widths} {
     upvar #0 ::${cell}::cell geom
+    set map [dict get $geom cdl_widths]
     set lines {}
     foreach line [split $text \n] {
-        dict for {model key} [dict get $geom cdl_widths] {
-            if {[string match "X* $model *" $line]} {
-                regsub {w=[0-9.]+} $line "w=[dict get $widths $key]" line
+        set dev [lindex [regexp -inline {^X\S+} $line] 0]
+        foreach {name e} [expr {$dev eq "" ? {} : [dict get $geom cdl_widths]}] {
+            if {[string match $name $dev]} {
+                set w [apply {{vars e} { dict with vars {}; expr $e }} $widths $e]
+                regsub {w=[0-9.]+} $line "w=[::fetsize::um $w]" line
+                break
             }
         }
         lappend lines $line
@@ -125,8 +156,8 @@ proc fetsize::loop::report {cell result} {
     append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
     append s "the cell between two copies of itself (FO1, [expr {[dict get [::fetsize::tech tune] wire_cap] * 1e15}] fF "
     append s "wire on each output). Delay: mean of the middle stage's rise and fall (50 %); energy: its "
-    append s "supply energy per transition. Score (lower is better): geometric mean over corners of "
-    append s "delay x energy, times area. A candidate whose control pin has fewer than "
+    append s "supply energy per transition. Score (lower is better): [::fetsize::score::formula] "
+    append s "(tech/tune.tcl). A candidate whose control pin has fewer than "
     append s "[dict get [::fetsize::tech tune] access_min] access points is rejected.\n\n"
     set hdr "| # | widths (um) |"
     foreach c $corners { append hdr " $c tr/tf (ps) | E (fJ) |" }
@@ -160,6 +191,14 @@ proc fetsize::cmd::tune {args} {
     set n [dict get $o iterations]
     if {![string is integer -strict $n] || $n < 0} {
         ::fetsize::fail 0903 "tune: -iterations must be a count >= 0, not '$n'"
+    }
+    if {![string is integer -strict [dict get $o seed]]} {
+        ::fetsize::fail 0904 "tune: -seed must be an integer, not '[dict get $o seed]'"
+    }
+    foreach f [list $cell.tcl $cell.cdl] {
+        if {![file exists [file join $src $f]]} {
+            ::fetsize::fail 0905 "tune: -srcdir '$src' has no $f to write the widths back into"
+        }
     }
     set r [::fetsize::loop::run $cell $n [dict get $o seed] [dict get $o start]]
     ::fetsize::loop::writeback $cell $r $src

@@ -1,19 +1,7 @@
-# Shared by the views tests (02_cells/4*): the cells present, fe_dcoen_1
-# first, and a synthetic cell with `when` (a DCO trim stage's logic) whose
+# Shared by the views tests (02_cells/4*, after tests/lib.tcl, whose `cells`
+# gives the cells present in CI order): a synthetic cell with `when` (a DCO trim stage's logic) whose
 # Liberty is written from made-up tables, no simulation, so the writers,
 # readers and gates for conditional arcs run before such a cell is drawn.
-
-# Every cell folder with its generator, fe_dcoen_1 first.
-proc cells {} {
-    set out {}
-    foreach d [lsort [glob -nocomplain -type d [file join $::root cells *]]] {
-        set c [file tail $d]
-        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
-    }
-    set i [lsearch $out fe_dcoen_1]
-    if {$i > 0} { set out [linsert [lreplace $out $i $i] 0 fe_dcoen_1] }
-    return $out
-}
 
 # The cells that have a given info key.
 proc cells_with {key} {

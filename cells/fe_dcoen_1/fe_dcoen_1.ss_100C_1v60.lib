@@ -63,23 +63,23 @@ library ("fe_dcoen_1__ss_100C_1v60") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0121271000;
+            value : 0.0121273000;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0182233000;
+            value : 0.0182234000;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0268263000;
+            value : 0.0268265000;
             when : "A&!EN";
         }
         leakage_power () {
-            value : 6.4151500000;
+            value : 10.5495000000;
             when : "A&EN";
         }
-        area : 10.0096000000;
-        cell_leakage_power : 1.6180816750;
+        area : 7.5072000000;
+        cell_leakage_power : 2.6516693000;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -101,24 +101,24 @@ library ("fe_dcoen_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0052083250;
+            capacitance : 0.0056123188;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0052088187;
+            fall_capacitance : 0.0056122313;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0052078313;
+            rise_capacitance : 0.0056124063;
         }
         pin ("EN") {
-            capacitance : 0.0050611281;
+            capacitance : 0.0053780594;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0050265812;
+            fall_capacitance : 0.0053423937;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0050956750;
+            rise_capacitance : 0.0054137250;
         }
         pin ("Y") {
             direction : "output";
@@ -127,54 +127,54 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0004681792, -0.0014712640, -0.0041595280, -0.0113523072, -0.0303671664, -0.0805696128, -0.2128115632", \
-                        "-0.0007123986, -0.0016956532, -0.0043346506, -0.0114501776, -0.0304318000, -0.0806050624, -0.2128439856", \
-                        "-0.0010522208, -0.0020181872, -0.0046148912, -0.0116439115, -0.0305299488, -0.0806510976, -0.2128616592", \
-                        "-0.0013364672, -0.0023212752, -0.0049262384, -0.0119173440, -0.0307184933, -0.0807430944, -0.2129010080", \
-                        "-0.0012969072, -0.0023024144, -0.0050861040, -0.0121496064, -0.0309523200, -0.0808819454, -0.2129673024", \
-                        "-0.0005298494, -0.0016380430, -0.0044556920, -0.0118312931, -0.0309390704, -0.0809888795, -0.2130374032", \
-                        "0.0025095360, 0.0012778560, -0.0019168992, -0.0098584896, -0.0297003088, -0.0804262784, -0.2128279008");
+                    values("-0.0006559632, -0.0016376454, -0.0042903816, -0.0114293520, -0.0304142080, -0.0805909472, -0.2128016832", \
+                        "-0.0010171888, -0.0019747408, -0.0045542261, -0.0116267016, -0.0305074592, -0.0806442480, -0.2128615600", \
+                        "-0.0014893680, -0.0024343040, -0.0049778624, -0.0119077472, -0.0306769182, -0.0807179504, -0.2128870304", \
+                        "-0.0018636528, -0.0028356128, -0.0054172096, -0.0123294256, -0.0309991728, -0.0808770666, -0.2129544752", \
+                        "-0.0018970272, -0.0029246208, -0.0056131440, -0.0126783056, -0.0313759440, -0.0811284115, -0.2130774512", \
+                        "-0.0007818805, -0.0019073072, -0.0047430272, -0.0121765424, -0.0313402816, -0.0813293936, -0.2132329507", \
+                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130177920");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0152298240, 0.0163509760, 0.0192381248, 0.0264779264, 0.0457840000, 0.0961069440, 0.2284371200", \
-                        "0.0149205440, 0.0160677760, 0.0190016448, 0.0263841664, 0.0457329600, 0.0961133440, 0.2284515200", \
-                        "0.0145338080, 0.0156676160, 0.0186197248, 0.0260689664, 0.0455721600, 0.0960493440, 0.2284435200", \
-                        "0.0143571360, 0.0154455360, 0.0183150848, 0.0258452864, 0.0452523200, 0.0958845440, 0.2283779200", \
-                        "0.0145564160, 0.0155928960, 0.0183384448, 0.0254899264, 0.0447676800, 0.0955053440, 0.2280083200", \
-                        "0.0158129600, 0.0168432960, 0.0193763648, 0.0265276864, 0.0452603200, 0.0954461440, 0.2279891200", \
-                        "0.0190128000, 0.0198885760, 0.0223643648, 0.0290107264, 0.0472905600, 0.0966621440, 0.2284387200");
+                    values("0.0164260800, 0.0175594560, 0.0204632448, 0.0278734464, 0.0470206400, 0.0973517440, 0.2296803200", \
+                        "0.0161080000, 0.0172602560, 0.0202254848, 0.0277068864, 0.0469020800, 0.0973517440, 0.2296995200", \
+                        "0.0157451200, 0.0168853760, 0.0198426048, 0.0274161664, 0.0467072000, 0.0972861440, 0.2296915200", \
+                        "0.0156270400, 0.0167133760, 0.0195838848, 0.0270812864, 0.0463713600, 0.0971213440, 0.2296243200", \
+                        "0.0159443200, 0.0169740160, 0.0196922048, 0.0269593664, 0.0459520000, 0.0967293440, 0.2292211200", \
+                        "0.0175276800, 0.0184906560, 0.0212080448, 0.0281944064, 0.0468848000, 0.0968541440, 0.2293139200", \
+                        "0.0220390400, 0.0229258560, 0.0252067648, 0.0317384064, 0.0497182400, 0.0987613440, 0.2301571200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0003831360, -0.0014040912, -0.0041109728, -0.0113375824, -0.0303562128, -0.0805648400, -0.2128108160", \
-                        "-0.0005687774, -0.0015747200, -0.0042417872, -0.0113960928, -0.0304010944, -0.0805961280, -0.2128405728", \
-                        "-0.0008562896, -0.0018386032, -0.0044640187, -0.0115762973, -0.0304834784, -0.0806293504, -0.2128522368", \
-                        "-0.0011718224, -0.0021444992, -0.0047696592, -0.0117977213, -0.0306377010, -0.0807033296, -0.2128864528", \
-                        "-0.0013459440, -0.0023552384, -0.0050112960, -0.0120655728, -0.0308817482, -0.0808423216, -0.2129490032", \
-                        "-0.0010995520, -0.0020756528, -0.0048399904, -0.0120534752, -0.0309876416, -0.0809798781, -0.2130343872", \
-                        "0.0010137600, -0.0001383712, -0.0031234784, -0.0107981008, -0.0302813056, -0.0806978400, -0.2129301120");
+                    values("-0.0005329950, -0.0015341790, -0.0042082640, -0.0113770368, -0.0303950384, -0.0805856720, -0.2128004352", \
+                        "-0.0008235440, -0.0018104184, -0.0044294386, -0.0115206448, -0.0304737616, -0.0806296240, -0.2128555328", \
+                        "-0.0012599760, -0.0022176496, -0.0047977376, -0.0118209709, -0.0306071318, -0.0806890480, -0.2128749424", \
+                        "-0.0016899264, -0.0026582128, -0.0052431616, -0.0121785120, -0.0308907136, -0.0808251024, -0.2129316976", \
+                        "-0.0018600208, -0.0028738304, -0.0055511072, -0.0125686816, -0.0312821792, -0.0810764134, -0.2130528496", \
+                        "-0.0014149328, -0.0024885552, -0.0052856384, -0.0125232112, -0.0314474320, -0.0813399312, -0.2132213898", \
+                        "0.0014818400, 0.0002731680, -0.0028586608, -0.0107584608, -0.0304446128, -0.0809732742, -0.2131643808");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0196427200, 0.0207042560, 0.0234848448, 0.0309622464, 0.0498697600, 0.1001965440, 0.2325699200", \
-                        "0.0191915200, 0.0202818560, 0.0231008448, 0.0303648064, 0.0496395200, 0.1000285440, 0.2324307200", \
-                        "0.0189168000, 0.0200143360, 0.0228523648, 0.0301108864, 0.0494979200, 0.0999501440, 0.2323779200", \
-                        "0.0187089600, 0.0197852160, 0.0226352448, 0.0300412864, 0.0493254400, 0.0998477440, 0.2323235200", \
-                        "0.0188923200, 0.0199370560, 0.0226816448, 0.0297435264, 0.0489780800, 0.0995117440, 0.2320227200", \
-                        "0.0200100800, 0.0210464960, 0.0236046848, 0.0308371264, 0.0495806400, 0.0997405440, 0.2321523200", \
-                        "0.0229923200, 0.0239800960, 0.0265099648, 0.0332947264, 0.0516817600, 0.1010813440, 0.2327891200");
+                    values("0.0208384000, 0.0219018560, 0.0246830848, 0.0319792064, 0.0510958400, 0.1013949440, 0.2337811200", \
+                        "0.0203803200, 0.0214580160, 0.0242835648, 0.0316486464, 0.0508400000, 0.1011933440, 0.2336051200", \
+                        "0.0200688000, 0.0211636160, 0.0240171648, 0.0314331264, 0.0506897600, 0.1011165440, 0.2335539200", \
+                        "0.0199164800, 0.0209908160, 0.0238110848, 0.0312276864, 0.0504281600, 0.1010141440, 0.2334979200", \
+                        "0.0201377600, 0.0211759360, 0.0239182848, 0.0311734464, 0.0501766400, 0.1006669440, 0.2332387200", \
+                        "0.0216668800, 0.0226432960, 0.0252989248, 0.0322961664, 0.0511475200, 0.1010653440, 0.2334035200", \
+                        "0.0259649600, 0.0268351360, 0.0292706048, 0.0359072064, 0.0540580800, 0.1031213440, 0.2344403200");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.5269700000;
+            max_transition : 1.2611400000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -182,47 +182,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0396796000, 0.0436462000, 0.0538969000, 0.0803869000, 0.1496620000, 0.3315940000, 0.8104480000", \
-                        "0.0437587000, 0.0478075000, 0.0582281000, 0.0849898000, 0.1543070000, 0.3363950000, 0.8152790000", \
-                        "0.0543974000, 0.0584726000, 0.0690227000, 0.0960730000, 0.1657980000, 0.3478260000, 0.8268000000", \
-                        "0.0767317000, 0.0821749000, 0.0948520000, 0.1224970000, 0.1925050000, 0.3748730000, 0.8536940000", \
-                        "0.1082880000, 0.1166780000, 0.1362300000, 0.1772520000, 0.2551100000, 0.4375660000, 0.9163470000", \
-                        "0.1511560000, 0.1639900000, 0.1939440000, 0.2570660000, 0.3757530000, 0.5835130000, 1.0618600000", \
-                        "0.2068130000, 0.2261390000, 0.2714230000, 0.3673790000, 0.5493460000, 0.8653010000, 1.3996900000");
+                    values("0.0433629000, 0.0474078000, 0.0578249000, 0.0845733000, 0.1541370000, 0.3366150000, 0.8166610000", \
+                        "0.0469805000, 0.0511291000, 0.0617674000, 0.0888740000, 0.1586210000, 0.3412510000, 0.8213670000", \
+                        "0.0570641000, 0.0612333000, 0.0720021000, 0.0994808000, 0.1697900000, 0.3525120000, 0.8328090000", \
+                        "0.0797852000, 0.0851023000, 0.0975796000, 0.1253320000, 0.1960250000, 0.3792950000, 0.8595770000", \
+                        "0.1128990000, 0.1210310000, 0.1400840000, 0.1804900000, 0.2581080000, 0.4415690000, 0.9219710000", \
+                        "0.1601340000, 0.1723590000, 0.2011710000, 0.2626320000, 0.3798350000, 0.5871400000, 1.0671500000", \
+                        "0.2282410000, 0.2463710000, 0.2891540000, 0.3810490000, 0.5583370000, 0.8710390000, 1.4048800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0473176000, 0.0524318000, 0.0655123000, 0.0989562000, 0.1857960000, 0.4131810000, 1.0113200000", \
-                        "0.0512845000, 0.0564691000, 0.0697724000, 0.1036070000, 0.1905960000, 0.4182900000, 1.0165000000", \
-                        "0.0622619000, 0.0673677000, 0.0806327000, 0.1147560000, 0.2023250000, 0.4300360000, 1.0283800000", \
-                        "0.0879537000, 0.0941470000, 0.1082070000, 0.1419460000, 0.2297410000, 0.4579160000, 1.0562400000", \
-                        "0.1245390000, 0.1344690000, 0.1573070000, 0.2041660000, 0.2947930000, 0.5231580000, 1.1216200000", \
-                        "0.1711820000, 0.1866650000, 0.2227430000, 0.2977470000, 0.4345250000, 0.6754830000, 1.2736200000", \
-                        "0.2293170000, 0.2518960000, 0.3053470000, 0.4201790000, 0.6373030000, 1.0016300000, 1.6269100000");
+                    values("0.0412968000, 0.0454057000, 0.0558905000, 0.0826228000, 0.1517450000, 0.3328230000, 0.8089140000", \
+                        "0.0451658000, 0.0493198000, 0.0599791000, 0.0870158000, 0.1563670000, 0.3375790000, 0.8136460000", \
+                        "0.0559370000, 0.0600089000, 0.0705884000, 0.0977991000, 0.1676020000, 0.3488220000, 0.8250610000", \
+                        "0.0779465000, 0.0835876000, 0.0966089000, 0.1242410000, 0.1940860000, 0.3757770000, 0.8518130000", \
+                        "0.1056730000, 0.1146530000, 0.1354070000, 0.1782910000, 0.2570590000, 0.4385120000, 0.9145620000", \
+                        "0.1367580000, 0.1503750000, 0.1824010000, 0.2500160000, 0.3751510000, 0.5856360000, 1.0609400000", \
+                        "0.1668680000, 0.1864260000, 0.2329250000, 0.3338060000, 0.5285740000, 0.8620880000, 1.4016700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0334017000, 0.0385595000, 0.0521522000, 0.0878196000, 0.1816030000, 0.4284290000, 1.0780800000", \
-                        "0.0333770000, 0.0385438000, 0.0521348000, 0.0878190000, 0.1816090000, 0.4284470000, 1.0782400000", \
-                        "0.0340857000, 0.0388594000, 0.0520612000, 0.0878231000, 0.1816210000, 0.4284400000, 1.0780800000", \
-                        "0.0468567000, 0.0508218000, 0.0607991000, 0.0909421000, 0.1816030000, 0.4283830000, 1.0782600000", \
-                        "0.0726502000, 0.0782195000, 0.0914766000, 0.1211940000, 0.1943890000, 0.4284190000, 1.0780300000", \
-                        "0.1204300000, 0.1284380000, 0.1471630000, 0.1874190000, 0.2685430000, 0.4599290000, 1.0782500000", \
-                        "0.2072530000, 0.2192460000, 0.2472050000, 0.3061260000, 0.4195050000, 0.6322400000, 1.1415600000");
+                    values("0.0345607000, 0.0397263000, 0.0532998000, 0.0890285000, 0.1829810000, 0.4302310000, 1.0810200000", \
+                        "0.0345356000, 0.0397072000, 0.0533138000, 0.0890211000, 0.1829660000, 0.4301550000, 1.0811800000", \
+                        "0.0348593000, 0.0397439000, 0.0532582000, 0.0890350000, 0.1829840000, 0.4302310000, 1.0811600000", \
+                        "0.0470408000, 0.0507593000, 0.0609878000, 0.0915724000, 0.1829540000, 0.4301990000, 1.0811300000", \
+                        "0.0723838000, 0.0779881000, 0.0913012000, 0.1210240000, 0.1948490000, 0.4302060000, 1.0811900000", \
+                        "0.1189970000, 0.1269470000, 0.1458180000, 0.1864220000, 0.2680240000, 0.4605680000, 1.0812000000", \
+                        "0.2039210000, 0.2156870000, 0.2432400000, 0.3021230000, 0.4165350000, 0.6310240000, 1.1431500000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0435701000, 0.0506103000, 0.0691586000, 0.1180260000, 0.2466510000, 0.5855130000, 1.4773500000", \
-                        "0.0435668000, 0.0506083000, 0.0691459000, 0.1180010000, 0.2467000000, 0.5854640000, 1.4775500000", \
-                        "0.0438339000, 0.0506913000, 0.0691723000, 0.1180250000, 0.2466690000, 0.5854400000, 1.4773500000", \
-                        "0.0578052000, 0.0626399000, 0.0767719000, 0.1196760000, 0.2467030000, 0.5855110000, 1.4772500000", \
-                        "0.0940698000, 0.1008320000, 0.1164310000, 0.1499960000, 0.2551480000, 0.5853760000, 1.4775000000", \
-                        "0.1517600000, 0.1626880000, 0.1876470000, 0.2383300000, 0.3329440000, 0.6062110000, 1.4774800000", \
-                        "0.2430300000, 0.2600300000, 0.2999400000, 0.3827310000, 0.5309260000, 0.7834460000, 1.5151600000");
+                    values("0.0365115000, 0.0420993000, 0.0568120000, 0.0955622000, 0.1974940000, 0.4657810000, 1.1719900000", \
+                        "0.0365204000, 0.0420946000, 0.0568157000, 0.0955426000, 0.1974580000, 0.4657930000, 1.1722300000", \
+                        "0.0378915000, 0.0428816000, 0.0569386000, 0.0955643000, 0.1974340000, 0.4657420000, 1.1721600000", \
+                        "0.0552918000, 0.0586537000, 0.0686142000, 0.1000760000, 0.1974570000, 0.4657820000, 1.1722400000", \
+                        "0.0884703000, 0.0945203000, 0.1086040000, 0.1381210000, 0.2142440000, 0.4658160000, 1.1722500000", \
+                        "0.1426250000, 0.1524100000, 0.1748910000, 0.2210730000, 0.3062250000, 0.5059270000, 1.1721900000", \
+                        "0.2323850000, 0.2469480000, 0.2815290000, 0.3551900000, 0.4903660000, 0.7165990000, 1.2528700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -231,47 +231,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0477376000, 0.0516492000, 0.0618058000, 0.0882207000, 0.1574540000, 0.3393900000, 0.8182380000", \
-                        "0.0525648000, 0.0565411000, 0.0668364000, 0.0934350000, 0.1627120000, 0.3447300000, 0.8236090000", \
-                        "0.0628972000, 0.0669424000, 0.0773917000, 0.1042700000, 0.1738920000, 0.3559390000, 0.8349650000", \
-                        "0.0832543000, 0.0880049000, 0.0997159000, 0.1272660000, 0.1972550000, 0.3796930000, 0.8579860000", \
-                        "0.1164060000, 0.1230680000, 0.1389150000, 0.1742190000, 0.2503780000, 0.4335050000, 0.9128010000", \
-                        "0.1630820000, 0.1738000000, 0.1988200000, 0.2516250000, 0.3539610000, 0.5569060000, 1.0375900000", \
-                        "0.2205060000, 0.2380930000, 0.2788700000, 0.3637320000, 0.5211040000, 0.7971050000, 1.3235300000");
+                    values("0.0513826000, 0.0553561000, 0.0656429000, 0.0922362000, 0.1617280000, 0.3441530000, 0.8241520000", \
+                        "0.0557618000, 0.0598363000, 0.0703261000, 0.0972218000, 0.1667800000, 0.3493380000, 0.8293900000", \
+                        "0.0655532000, 0.0696950000, 0.0803685000, 0.1076570000, 0.1777980000, 0.3605100000, 0.8406900000", \
+                        "0.0858446000, 0.0905922000, 0.1023390000, 0.1301120000, 0.2007530000, 0.3839360000, 0.8641260000", \
+                        "0.1196330000, 0.1261820000, 0.1418510000, 0.1770380000, 0.2533790000, 0.4374870000, 0.9182510000", \
+                        "0.1687950000, 0.1791890000, 0.2035890000, 0.2555640000, 0.3573570000, 0.5605110000, 1.0429100000", \
+                        "0.2356440000, 0.2522620000, 0.2911150000, 0.3730950000, 0.5275190000, 0.8019460000, 1.3287600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0614810000, 0.0664681000, 0.0793998000, 0.1128820000, 0.1999120000, 0.4276160000, 1.0259200000", \
-                        "0.0657551000, 0.0708014000, 0.0838552000, 0.1174590000, 0.2045350000, 0.4323220000, 1.0306500000", \
-                        "0.0769252000, 0.0820078000, 0.0951650000, 0.1290060000, 0.2162900000, 0.4439770000, 1.0424500000", \
-                        "0.1049020000, 0.1099060000, 0.1229320000, 0.1567280000, 0.2442580000, 0.4721300000, 1.0703600000", \
-                        "0.1536540000, 0.1616180000, 0.1806360000, 0.2218910000, 0.3099350000, 0.5379030000, 1.1359600000", \
-                        "0.2190790000, 0.2316380000, 0.2619040000, 0.3278290000, 0.4546160000, 0.6909400000, 1.2885400000", \
-                        "0.3028100000, 0.3217130000, 0.3675220000, 0.4696580000, 0.6713540000, 1.0224200000, 1.6425800000");
+                    values("0.0522430000, 0.0562456000, 0.0666169000, 0.0932920000, 0.1626350000, 0.3439890000, 0.8202020000", \
+                        "0.0563540000, 0.0604044000, 0.0708688000, 0.0977252000, 0.1670750000, 0.3483900000, 0.8247660000", \
+                        "0.0671829000, 0.0712576000, 0.0817929000, 0.1088300000, 0.1784320000, 0.3597700000, 0.8360710000", \
+                        "0.0932239000, 0.0978251000, 0.1087300000, 0.1356310000, 0.2053240000, 0.3868160000, 0.8628380000", \
+                        "0.1317660000, 0.1390520000, 0.1564610000, 0.1942940000, 0.2687720000, 0.4500010000, 0.9258410000", \
+                        "0.1789590000, 0.1901710000, 0.2173840000, 0.2771920000, 0.3934450000, 0.5976800000, 1.0725800000", \
+                        "0.2312570000, 0.2476780000, 0.2878140000, 0.3780980000, 0.5596030000, 0.8810970000, 1.4139500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0334125000, 0.0385783000, 0.0521428000, 0.0878271000, 0.1815690000, 0.4284310000, 1.0781400000", \
-                        "0.0334136000, 0.0385728000, 0.0521490000, 0.0878269000, 0.1816080000, 0.4284210000, 1.0781700000", \
-                        "0.0336430000, 0.0387135000, 0.0521875000, 0.0878274000, 0.1816280000, 0.4283680000, 1.0781700000", \
-                        "0.0402325000, 0.0445946000, 0.0564731000, 0.0896089000, 0.1815940000, 0.4284390000, 1.0781100000", \
-                        "0.0584444000, 0.0634742000, 0.0761176000, 0.1073890000, 0.1895370000, 0.4284820000, 1.0782600000", \
-                        "0.0983659000, 0.1046090000, 0.1198490000, 0.1551490000, 0.2368900000, 0.4493180000, 1.0782300000", \
-                        "0.1798120000, 0.1880800000, 0.2081360000, 0.2534080000, 0.3496090000, 0.5622840000, 1.1218700000");
+                    values("0.0345684000, 0.0397339000, 0.0533180000, 0.0890394000, 0.1829440000, 0.4301380000, 1.0810200000", \
+                        "0.0345770000, 0.0397364000, 0.0533173000, 0.0890396000, 0.1829580000, 0.4301640000, 1.0811000000", \
+                        "0.0347071000, 0.0398185000, 0.0533326000, 0.0890391000, 0.1829710000, 0.4302300000, 1.0810000000", \
+                        "0.0408225000, 0.0452123000, 0.0572142000, 0.0905310000, 0.1829670000, 0.4302310000, 1.0810300000", \
+                        "0.0589672000, 0.0639905000, 0.0766286000, 0.1079190000, 0.1904800000, 0.4302440000, 1.0809400000", \
+                        "0.0986938000, 0.1048720000, 0.1200080000, 0.1553030000, 0.2373090000, 0.4505110000, 1.0811200000", \
+                        "0.1793030000, 0.1874230000, 0.2072500000, 0.2523530000, 0.3489950000, 0.5624340000, 1.1242300000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0563681000, 0.0633817000, 0.0818890000, 0.1307170000, 0.2594890000, 0.5986160000, 1.4909800000", \
-                        "0.0563640000, 0.0633929000, 0.0818887000, 0.1307210000, 0.2594730000, 0.5985570000, 1.4909800000", \
-                        "0.0563466000, 0.0633758000, 0.0818627000, 0.1307190000, 0.2594890000, 0.5985460000, 1.4908600000", \
-                        "0.0638539000, 0.0696893000, 0.0857066000, 0.1312180000, 0.2594890000, 0.5986230000, 1.4910800000", \
-                        "0.0989370000, 0.1053140000, 0.1203040000, 0.1557900000, 0.2657500000, 0.5985550000, 1.4908200000", \
-                        "0.1597540000, 0.1697680000, 0.1932620000, 0.2422780000, 0.3374870000, 0.6168700000, 1.4910300000", \
-                        "0.2539330000, 0.2704260000, 0.3088800000, 0.3892240000, 0.5348530000, 0.7884470000, 1.5269700000");
+                    values("0.0468874000, 0.0524310000, 0.0670533000, 0.1056890000, 0.2076340000, 0.4760640000, 1.1829900000", \
+                        "0.0468792000, 0.0524128000, 0.0670356000, 0.1056660000, 0.2076030000, 0.4761660000, 1.1829200000", \
+                        "0.0469097000, 0.0524226000, 0.0670354000, 0.1056780000, 0.2076220000, 0.4761050000, 1.1829900000", \
+                        "0.0585498000, 0.0627489000, 0.0744296000, 0.1083080000, 0.2076070000, 0.4761700000, 1.1828800000", \
+                        "0.0929262000, 0.0987009000, 0.1121680000, 0.1411460000, 0.2215720000, 0.4761970000, 1.1828800000", \
+                        "0.1494800000, 0.1585870000, 0.1800420000, 0.2247620000, 0.3090760000, 0.5134390000, 1.1829500000", \
+                        "0.2381120000, 0.2527920000, 0.2872960000, 0.3600490000, 0.4937630000, 0.7193860000, 1.2611400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -63,23 +63,23 @@ library ("fe_dcoen_1__tt_025C_1v80") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0066683200;
+            value : 0.0066683400;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0068897800;
+            value : 0.0068899400;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0169133000;
+            value : 0.0169134000;
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.9490940000;
+            value : 1.9576100000;
             when : "A&EN";
         }
-        area : 10.0096000000;
-        cell_leakage_power : 0.2448913500;
+        area : 7.5072000000;
+        cell_leakage_power : 0.4970204200;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -101,24 +101,24 @@ library ("fe_dcoen_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0049327583;
+            capacitance : 0.0054318667;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0049325444;
+            fall_capacitance : 0.0054316000;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0049329722;
+            rise_capacitance : 0.0054321333;
         }
         pin ("EN") {
-            capacitance : 0.0047997333;
+            capacitance : 0.0052277889;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0047714667;
+            fall_capacitance : 0.0051989667;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0048280000;
+            rise_capacitance : 0.0052566111;
         }
         pin ("Y") {
             direction : "output";
@@ -127,54 +127,54 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0009620512, -0.0022157278, -0.0055928894, -0.0146486736, -0.0387448416, -0.1022725944, -0.2696756418", \
-                        "-0.0013113108, -0.0025351704, -0.0058448394, -0.0148075319, -0.0388095161, -0.1023064992, -0.2696927058", \
-                        "-0.0016765830, -0.0029063070, -0.0061899246, -0.0150733872, -0.0389505378, -0.1023770205, -0.2697204312", \
-                        "-0.0018177084, -0.0030948714, -0.0064607130, -0.0153777186, -0.0391738770, -0.1024950789, -0.2697729307", \
-                        "-0.0012476214, -0.0026167680, -0.0062493822, -0.0153168462, -0.0393632856, -0.1026700488, -0.2698550656", \
-                        "0.0012751560, -0.0002400390, -0.0042513948, -0.0140295924, -0.0387281754, -0.1024641031, -0.2698157358", \
-                        "0.0092558880, 0.0074554470, 0.0028018242, -0.0084049434, -0.0351161820, -0.1005610680, -0.2689347132");
+                    values("-0.0014821686, -0.0027086184, -0.0060268788, -0.0150087294, -0.0390368122, -0.1025443057, -0.2699427259", \
+                        "-0.0019745982, -0.0031612284, -0.0064004562, -0.0152570952, -0.0391174776, -0.1025992564, -0.2699551765", \
+                        "-0.0024853284, -0.0036940536, -0.0069304518, -0.0156905244, -0.0394158204, -0.1027135782, -0.2699978931", \
+                        "-0.0027219600, -0.0039940110, -0.0073263222, -0.0161491770, -0.0397888128, -0.1029242304, -0.2700915638", \
+                        "-0.0019886796, -0.0033876216, -0.0069944688, -0.0161614134, -0.0401350068, -0.1032410808, -0.2702703942", \
+                        "0.0012691080, -0.0003800070, -0.0045181350, -0.0145928196, -0.0394405794, -0.1031194170, -0.2703283236", \
+                        "0.0117856620, 0.0097674030, 0.0048058002, -0.0071169534, -0.0347728680, -0.1008146718, -0.2693679318");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0167814180, 0.0182532690, 0.0220092642, 0.0314960706, 0.0557885700, 0.1195313760, 0.2870470800", \
-                        "0.0162790740, 0.0177535890, 0.0215356842, 0.0311592906, 0.0556085700, 0.1194755760, 0.2870344800", \
-                        "0.0159855840, 0.0173903490, 0.0210815442, 0.0306448506, 0.0551794500, 0.1193063760, 0.2869714800", \
-                        "0.0161205660, 0.0174700890, 0.0210039642, 0.0303611706, 0.0547267500, 0.1189895760, 0.2868238800", \
-                        "0.0171072720, 0.0183630690, 0.0218154042, 0.0306963306, 0.0544832100, 0.1185629760, 0.2862334800", \
-                        "0.0201673800, 0.0213105690, 0.0244448442, 0.0332566506, 0.0566628300, 0.1192325760, 0.2865268800", \
-                        "0.0285391800, 0.0294778890, 0.0321693642, 0.0400111506, 0.0622660500, 0.1235093760, 0.2887444800");
+                    values("0.0186154200, 0.0201063690, 0.0238800042, 0.0333936306, 0.0580158900, 0.1214429760, 0.2889802800", \
+                        "0.0181747800, 0.0196468290, 0.0234260442, 0.0330437106, 0.0574382700, 0.1213763760, 0.2889676800", \
+                        "0.0178394400, 0.0192501090, 0.0229526442, 0.0324992106, 0.0574109100, 0.1212053760, 0.2889046800", \
+                        "0.0181153800, 0.0194828490, 0.0230008842, 0.0323409906, 0.0565377300, 0.1208921760, 0.2887516800", \
+                        "0.0194502600, 0.0207205290, 0.0240387642, 0.0329394906, 0.0565085700, 0.1205591760, 0.2881684800", \
+                        "0.0237754800, 0.0248616090, 0.0279145242, 0.0361640106, 0.0594463500, 0.1217291760, 0.2887984800", \
+                        "0.0348413400, 0.0358290090, 0.0383017842, 0.0458661906, 0.0674581500, 0.1279499760, 0.2922616800");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0008274328, -0.0021044329, -0.0055133613, -0.0146084407, -0.0386620776, -0.1022588316, -0.2696779242", \
-                        "-0.0011045592, -0.0023549436, -0.0057145975, -0.0147314731, -0.0387325638, -0.1022898690, -0.2696879898", \
-                        "-0.0014694156, -0.0027059112, -0.0060197202, -0.0149583613, -0.0389124628, -0.1023486826, -0.2697103620", \
-                        "-0.0017805312, -0.0030177432, -0.0063741582, -0.0152738820, -0.0391036559, -0.1024581076, -0.2697567516", \
-                        "-0.0014674554, -0.0030194370, -0.0066013434, -0.0154620558, -0.0393346854, -0.1026211646, -0.2698380774", \
-                        "0.0001604664, -0.0013241124, -0.0052135488, -0.0147117850, -0.0390750169, -0.1025989913, -0.2698591118", \
-                        "0.0068850000, 0.0051238890, 0.0007379082, -0.0101201994, -0.0362881260, -0.1012325148, -0.2692472004");
+                    values("-0.0013068396, -0.0025568478, -0.0059141502, -0.0149488312, -0.0390005721, -0.1025397120, -0.2699299175", \
+                        "-0.0017458686, -0.0029484936, -0.0062342100, -0.0151465644, -0.0390626968, -0.1025755621, -0.2699465260", \
+                        "-0.0022716612, -0.0034943220, -0.0067392810, -0.0155331036, -0.0393121512, -0.1026741006, -0.2699818121", \
+                        "-0.0026743140, -0.0039133098, -0.0071977572, -0.0160130538, -0.0396958536, -0.1028760606, -0.2700693052", \
+                        "-0.0023933394, -0.0037612962, -0.0072888876, -0.0163327680, -0.0401173002, -0.1031976306, -0.2702380518", \
+                        "-0.0000469746, -0.0015799194, -0.0055575288, -0.0152557740, -0.0397965438, -0.1032944076, -0.2703802014", \
+                        "0.0090940320, 0.0071536410, 0.0024423642, -0.0090671814, -0.0361910520, -0.1016716842, -0.2697671394");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0224497800, 0.0238201290, 0.0273459042, 0.0366251706, 0.0607925700, 0.1244849760, 0.2920240800", \
-                        "0.0218667600, 0.0232635690, 0.0268572042, 0.0362268306, 0.0605025900, 0.1242797760, 0.2918494800", \
-                        "0.0215573400, 0.0229159890, 0.0265240242, 0.0359211906, 0.0602511300, 0.1241609760, 0.2917774800", \
-                        "0.0216163800, 0.0229438890, 0.0264615642, 0.0357582906, 0.0599184900, 0.1240007760, 0.2916964800", \
-                        "0.0225559800, 0.0238469490, 0.0272312442, 0.0361762506, 0.0599728500, 0.1236137760, 0.2913418800", \
-                        "0.0256170600, 0.0268045290, 0.0301398642, 0.0386692506, 0.0619321500, 0.1246811760, 0.2918224800", \
-                        "0.0332512200, 0.0343431090, 0.0374316642, 0.0454316706, 0.0678980700, 0.1291757760, 0.2943136800");
+                    values("0.0243149400, 0.0256807890, 0.0292332042, 0.0385200306, 0.0625929300, 0.1263515760, 0.2939140800", \
+                        "0.0237004200, 0.0250866090, 0.0286858242, 0.0380815506, 0.0622856700, 0.1261301760, 0.2937142800", \
+                        "0.0234003600, 0.0247712490, 0.0283531842, 0.0377483706, 0.0620207100, 0.1259825760, 0.2936422800", \
+                        "0.0235362600, 0.0248652090, 0.0283963842, 0.0376607106, 0.0618399900, 0.1258457760, 0.2935630800", \
+                        "0.0248985000, 0.0261628290, 0.0295131042, 0.0384689106, 0.0619226100, 0.1259231760, 0.2932390800", \
+                        "0.0288144000, 0.0299628090, 0.0331251642, 0.0418692906, 0.0651847500, 0.1271255760, 0.2940040800", \
+                        "0.0395586000, 0.0406206090, 0.0435111642, 0.0513803106, 0.0731742300, 0.1336541760, 0.2977912800");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.1981400000;
+            max_transition : 1.0326200000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -182,47 +182,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0230167000, 0.0254602000, 0.0317373000, 0.0478589000, 0.0898008000, 0.1999680000, 0.4898370000", \
-                        "0.0270140000, 0.0294896000, 0.0358548000, 0.0521316000, 0.0941869000, 0.2043880000, 0.4942860000", \
-                        "0.0359226000, 0.0389956000, 0.0460187000, 0.0623575000, 0.1045930000, 0.2148110000, 0.5047420000", \
-                        "0.0470935000, 0.0518126000, 0.0626457000, 0.0850259000, 0.1289490000, 0.2392770000, 0.5288920000", \
-                        "0.0586450000, 0.0657257000, 0.0821110000, 0.1162540000, 0.1798960000, 0.2961440000, 0.5857450000", \
-                        "0.0656940000, 0.0761806000, 0.1004870000, 0.1514870000, 0.2479460000, 0.4157810000, 0.7174250000", \
-                        "0.0540677000, 0.0694271000, 0.1051600000, 0.1805110000, 0.3240920000, 0.5777340000, 1.0033200000");
+                    values("0.0253296000, 0.0278314000, 0.0342300000, 0.0505351000, 0.0927320000, 0.2033130000, 0.4941620000", \
+                        "0.0290279000, 0.0315687000, 0.0380786000, 0.0546073000, 0.0969828000, 0.2076490000, 0.4985270000", \
+                        "0.0380355000, 0.0410333000, 0.0479090000, 0.0645211000, 0.1071810000, 0.2179620000, 0.5089220000", \
+                        "0.0499086000, 0.0544788000, 0.0650666000, 0.0871773000, 0.1312250000, 0.2422350000, 0.5329900000", \
+                        "0.0630085000, 0.0698033000, 0.0856728000, 0.1191660000, 0.1823440000, 0.2988160000, 0.5896770000", \
+                        "0.0744395000, 0.0843430000, 0.1075040000, 0.1568340000, 0.2517070000, 0.4188260000, 0.7211140000", \
+                        "0.0747057000, 0.0889909000, 0.1225120000, 0.1941740000, 0.3331130000, 0.5832740000, 1.0077600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0316342000, 0.0355444000, 0.0454881000, 0.0705808000, 0.1351640000, 0.3038960000, 0.7473660000", \
-                        "0.0357202000, 0.0395877000, 0.0495534000, 0.0749296000, 0.1397930000, 0.3087620000, 0.7523780000", \
-                        "0.0472035000, 0.0509049000, 0.0605775000, 0.0858209000, 0.1510290000, 0.3200300000, 0.7639840000", \
-                        "0.0672331000, 0.0729947000, 0.0861249000, 0.1130720000, 0.1778550000, 0.3472730000, 0.7909970000", \
-                        "0.0953891000, 0.1041990000, 0.1244860000, 0.1661410000, 0.2423500000, 0.4109860000, 0.8546700000", \
-                        "0.1374220000, 0.1499560000, 0.1794710000, 0.2424450000, 0.3604790000, 0.5611310000, 1.0031400000", \
-                        "0.2072870000, 0.2245240000, 0.2652930000, 0.3541760000, 0.5300230000, 0.8402660000, 1.3505200000");
+                    values("0.0286744000, 0.0318983000, 0.0400825000, 0.0606595000, 0.1133980000, 0.2511090000, 0.6129070000", \
+                        "0.0326681000, 0.0358373000, 0.0440140000, 0.0648008000, 0.1178200000, 0.2556860000, 0.6176210000", \
+                        "0.0435314000, 0.0468154000, 0.0547504000, 0.0753305000, 0.1285710000, 0.2665730000, 0.6286640000", \
+                        "0.0597824000, 0.0650043000, 0.0769812000, 0.1016280000, 0.1544430000, 0.2926170000, 0.6544580000", \
+                        "0.0815109000, 0.0893107000, 0.1074730000, 0.1453600000, 0.2153500000, 0.3538370000, 0.7155750000", \
+                        "0.1125600000, 0.1234180000, 0.1491390000, 0.2048560000, 0.3119750000, 0.4962930000, 0.8581590000", \
+                        "0.1605600000, 0.1754740000, 0.2108730000, 0.2883160000, 0.4434830000, 0.7251260000, 1.1915200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177433000, 0.0208905000, 0.0291355000, 0.0507773000, 0.1076290000, 0.2573010000, 0.6513030000", \
-                        "0.0177741000, 0.0208745000, 0.0291138000, 0.0507885000, 0.1076640000, 0.2573150000, 0.6512990000", \
-                        "0.0230785000, 0.0253707000, 0.0319162000, 0.0513424000, 0.1076620000, 0.2573140000, 0.6511750000", \
-                        "0.0349399000, 0.0382259000, 0.0460653000, 0.0631923000, 0.1108610000, 0.2572970000, 0.6511210000", \
-                        "0.0567417000, 0.0613355000, 0.0720729000, 0.0951185000, 0.1417230000, 0.2653160000, 0.6513060000", \
-                        "0.0968331000, 0.1034650000, 0.1188020000, 0.1513260000, 0.2149480000, 0.3362930000, 0.6660150000", \
-                        "0.1731550000, 0.1828590000, 0.2052830000, 0.2522680000, 0.3427840000, 0.5092200000, 0.8204590000");
+                    values("0.0186280000, 0.0217686000, 0.0300194000, 0.0517063000, 0.1087010000, 0.2587570000, 0.6535960000", \
+                        "0.0186217000, 0.0217503000, 0.0300111000, 0.0516978000, 0.1087090000, 0.2587510000, 0.6537020000", \
+                        "0.0231458000, 0.0255128000, 0.0322469000, 0.0520446000, 0.1087210000, 0.2587000000, 0.6537450000", \
+                        "0.0351071000, 0.0383865000, 0.0462023000, 0.0632320000, 0.1115100000, 0.2587540000, 0.6536450000", \
+                        "0.0566630000, 0.0612299000, 0.0720021000, 0.0950564000, 0.1417280000, 0.2662200000, 0.6536460000", \
+                        "0.0968059000, 0.1032480000, 0.1182770000, 0.1506500000, 0.2145860000, 0.3363440000, 0.6676840000", \
+                        "0.1752100000, 0.1842150000, 0.2055240000, 0.2510610000, 0.3407280000, 0.5081900000, 0.8213520000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0281779000, 0.0334627000, 0.0473668000, 0.0839795000, 0.1804500000, 0.4343200000, 1.1030200000", \
-                        "0.0281892000, 0.0334669000, 0.0473719000, 0.0839851000, 0.1804290000, 0.4344160000, 1.1031200000", \
-                        "0.0315372000, 0.0358803000, 0.0481905000, 0.0840089000, 0.1804160000, 0.4343500000, 1.1029100000", \
-                        "0.0481723000, 0.0525560000, 0.0620578000, 0.0905956000, 0.1804890000, 0.4344150000, 1.1031000000", \
-                        "0.0752020000, 0.0818663000, 0.0969260000, 0.1279530000, 0.2000210000, 0.4346060000, 1.1030500000", \
-                        "0.1178150000, 0.1278350000, 0.1512020000, 0.1992900000, 0.2866350000, 0.4785900000, 1.1031900000", \
-                        "0.1935980000, 0.2069460000, 0.2391130000, 0.3103040000, 0.4467830000, 0.6765500000, 1.1904600000");
+                    values("0.0243180000, 0.0285892000, 0.0398402000, 0.0694498000, 0.1473130000, 0.3522850000, 0.8920020000", \
+                        "0.0243940000, 0.0286266000, 0.0398417000, 0.0694520000, 0.1473340000, 0.3522890000, 0.8919970000", \
+                        "0.0292190000, 0.0324489000, 0.0417844000, 0.0695160000, 0.1473180000, 0.3522880000, 0.8919820000", \
+                        "0.0458791000, 0.0497991000, 0.0586593000, 0.0797259000, 0.1485870000, 0.3523050000, 0.8919900000", \
+                        "0.0718103000, 0.0777230000, 0.0913332000, 0.1192930000, 0.1760100000, 0.3554470000, 0.8919620000", \
+                        "0.1147710000, 0.1233340000, 0.1436060000, 0.1867070000, 0.2660810000, 0.4176110000, 0.8965560000", \
+                        "0.1959790000, 0.2071040000, 0.2341490000, 0.2951580000, 0.4167910000, 0.6256680000, 1.0273600000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -231,47 +231,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0280485000, 0.0304509000, 0.0366576000, 0.0527083000, 0.0946189000, 0.2047630000, 0.4946060000", \
-                        "0.0320942000, 0.0345451000, 0.0408457000, 0.0570350000, 0.0990013000, 0.2091710000, 0.4990740000", \
-                        "0.0400664000, 0.0428465000, 0.0495649000, 0.0659617000, 0.1081680000, 0.2183540000, 0.5082390000", \
-                        "0.0520439000, 0.0558658000, 0.0648510000, 0.0847119000, 0.1286060000, 0.2392190000, 0.5289240000", \
-                        "0.0655590000, 0.0715373000, 0.0853771000, 0.1143660000, 0.1705780000, 0.2866180000, 0.5773420000", \
-                        "0.0737021000, 0.0832102000, 0.1050700000, 0.1503240000, 0.2345750000, 0.3844990000, 0.6870740000", \
-                        "0.0617335000, 0.0763807000, 0.1102030000, 0.1803770000, 0.3106060000, 0.5347650000, 0.9193510000");
+                    values("0.0303288000, 0.0327888000, 0.0391035000, 0.0553057000, 0.0974330000, 0.2079670000, 0.4987940000", \
+                        "0.0340914000, 0.0366093000, 0.0430561000, 0.0594774000, 0.1017390000, 0.2123380000, 0.5032260000", \
+                        "0.0419789000, 0.0447603000, 0.0514904000, 0.0681390000, 0.1107330000, 0.2214570000, 0.5124460000", \
+                        "0.0542550000, 0.0580095000, 0.0669029000, 0.0867604000, 0.1309160000, 0.2421700000, 0.5331950000", \
+                        "0.0687588000, 0.0745694000, 0.0881151000, 0.1167690000, 0.1728750000, 0.2893500000, 0.5813580000", \
+                        "0.0801032000, 0.0891701000, 0.1102130000, 0.1543310000, 0.2376680000, 0.3874060000, 0.6909140000", \
+                        "0.0786079000, 0.0922451000, 0.1240120000, 0.1909820000, 0.3176250000, 0.5394100000, 0.9237450000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0425804000, 0.0463270000, 0.0559750000, 0.0807603000, 0.1453020000, 0.3140400000, 0.7575730000", \
-                        "0.0468535000, 0.0506244000, 0.0603717000, 0.0853915000, 0.1499400000, 0.3188440000, 0.7624910000", \
-                        "0.0581863000, 0.0619236000, 0.0716359000, 0.0967125000, 0.1615090000, 0.3303090000, 0.7738460000", \
-                        "0.0837285000, 0.0883131000, 0.0992565000, 0.1242510000, 0.1888640000, 0.3578420000, 0.8014660000", \
-                        "0.1220280000, 0.1290670000, 0.1459100000, 0.1824240000, 0.2537660000, 0.4220980000, 0.8651190000", \
-                        "0.1775500000, 0.1879230000, 0.2130180000, 0.2688290000, 0.3784780000, 0.5727700000, 1.0142600000", \
-                        "0.2659630000, 0.2802950000, 0.3153540000, 0.3951290000, 0.5594820000, 0.8587390000, 1.3624300000");
+                    values("0.0374809000, 0.0405612000, 0.0484892000, 0.0688318000, 0.1215260000, 0.2592620000, 0.6211700000", \
+                        "0.0415604000, 0.0446674000, 0.0526772000, 0.0731755000, 0.1259270000, 0.2637500000, 0.6256850000", \
+                        "0.0525207000, 0.0555767000, 0.0635213000, 0.0840311000, 0.1369730000, 0.2747220000, 0.6368600000", \
+                        "0.0746425000, 0.0788244000, 0.0888298000, 0.1106270000, 0.1632470000, 0.3010640000, 0.6628490000", \
+                        "0.1051900000, 0.1115310000, 0.1267680000, 0.1601900000, 0.2253610000, 0.3627550000, 0.7240830000", \
+                        "0.1477800000, 0.1568810000, 0.1789440000, 0.2287080000, 0.3285270000, 0.5065190000, 0.8670790000", \
+                        "0.2133790000, 0.2257450000, 0.2561380000, 0.3254960000, 0.4707000000, 0.7423790000, 1.2014900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0177921000, 0.0209241000, 0.0291438000, 0.0507911000, 0.1076590000, 0.2572560000, 0.6512480000", \
-                        "0.0178702000, 0.0209720000, 0.0291698000, 0.0507918000, 0.1076640000, 0.2572980000, 0.6513050000", \
-                        "0.0203198000, 0.0230403000, 0.0305223000, 0.0511149000, 0.1076650000, 0.2572930000, 0.6512490000", \
-                        "0.0292219000, 0.0321056000, 0.0394155000, 0.0577541000, 0.1096640000, 0.2573160000, 0.6512940000", \
-                        "0.0481380000, 0.0517044000, 0.0604396000, 0.0806907000, 0.1285640000, 0.2624330000, 0.6512880000", \
-                        "0.0857759000, 0.0904112000, 0.1017250000, 0.1274570000, 0.1826500000, 0.3072670000, 0.6612570000", \
-                        "0.1596190000, 0.1657650000, 0.1810300000, 0.2159020000, 0.2882760000, 0.4340140000, 0.7589700000");
+                    values("0.0186649000, 0.0217877000, 0.0300316000, 0.0517116000, 0.1087210000, 0.2587550000, 0.6537490000", \
+                        "0.0187088000, 0.0218255000, 0.0300458000, 0.0517160000, 0.1087100000, 0.2587590000, 0.6536810000", \
+                        "0.0208288000, 0.0235927000, 0.0311519000, 0.0519212000, 0.1087240000, 0.2587550000, 0.6537460000", \
+                        "0.0296114000, 0.0324867000, 0.0398127000, 0.0581864000, 0.1105070000, 0.2587510000, 0.6537110000", \
+                        "0.0484860000, 0.0520423000, 0.0607176000, 0.0809765000, 0.1289820000, 0.2636270000, 0.6537430000", \
+                        "0.0864309000, 0.0909551000, 0.1020620000, 0.1275740000, 0.1827950000, 0.3078980000, 0.6634030000", \
+                        "0.1609970000, 0.1668950000, 0.1817010000, 0.2159050000, 0.2876970000, 0.4340310000, 0.7603630000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0382796000, 0.0435262000, 0.0573864000, 0.0939620000, 0.1904580000, 0.4445800000, 1.1135000000", \
-                        "0.0382869000, 0.0435357000, 0.0573863000, 0.0939525000, 0.1904110000, 0.4445670000, 1.1134100000", \
-                        "0.0392160000, 0.0441109000, 0.0574256000, 0.0939603000, 0.1904540000, 0.4445660000, 1.1135300000", \
-                        "0.0527869000, 0.0566171000, 0.0672453000, 0.0982287000, 0.1904470000, 0.4445180000, 1.1133600000", \
-                        "0.0820967000, 0.0881015000, 0.1020590000, 0.1317740000, 0.2070500000, 0.4445730000, 1.1135400000", \
-                        "0.1275620000, 0.1370410000, 0.1590860000, 0.2049960000, 0.2905970000, 0.4856940000, 1.1136100000", \
-                        "0.1990830000, 0.2130570000, 0.2461180000, 0.3174760000, 0.4519920000, 0.6803350000, 1.1981400000");
+                    values("0.0326564000, 0.0368851000, 0.0480544000, 0.0775630000, 0.1554340000, 0.3604650000, 0.9004230000", \
+                        "0.0326506000, 0.0368825000, 0.0480509000, 0.0775547000, 0.1554240000, 0.3605440000, 0.9004510000", \
+                        "0.0347118000, 0.0384543000, 0.0487098000, 0.0775767000, 0.1554120000, 0.3605320000, 0.9004240000", \
+                        "0.0502178000, 0.0538363000, 0.0618724000, 0.0851455000, 0.1561890000, 0.3605390000, 0.9003230000", \
+                        "0.0778298000, 0.0832970000, 0.0959899000, 0.1228930000, 0.1808990000, 0.3631080000, 0.9002940000", \
+                        "0.1214290000, 0.1298790000, 0.1496400000, 0.1915430000, 0.2694370000, 0.4227020000, 0.9044380000", \
+                        "0.1944170000, 0.2065760000, 0.2354510000, 0.2984730000, 0.4203940000, 0.6286480000, 1.0326200000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -34,34 +34,44 @@ proc fetsize::views::ff {x} { format %.2f [expr {$x * 1000.0}] }
 proc fetsize::views::fj {x} { format %.2f [expr {$x * 1000.0}] }
 
 # Device rows of the datasheet: parallel fingers grouped by type, gate and
-# terminals; widths from the cell's _defaults, checked against the layout.
-# Returns {rows split}, split 1 when every group is one finger per row.
+# terminals (and, without `widths` in the info, by W); with `widths` the W
+# is the cell's _defaults key, checked against the layout. Returns {rows
+# split}, split 1 when every group is one finger per row.
 proc fetsize::views::device_rows {name} {
     set info [::fetsize::char::cell $name]
     set w [::fetsize::extract::params $name]
+    set keyed [dict exists $info widths]
     set grp [dict create]
     foreach d [devices $name] {
         set net [lmap t [dict get $d terms] {
             expr {[regexp {^a_\d+_\d+#?$} $t] ? "(inner)" : $t}
         }]
-        set k [list [dict get $d type] [dict get $d gate] [lsort $net]]
+        set g [dict get $d gate]
+        if {[regexp {^a_\d+_\d+#?$} $g]} { set g "(inner)" }
+        set k [list [dict get $d type] $g [lsort $net]]
+        if {!$keyed} { lappend k [format %.3f [dict get $d w]] }
         dict lappend grp $k $d
     }
     set L {}
     set split 1
     dict for {k ds} $grp {
         lassign $k type gate net
-        set key [dict get $info widths $type]
-        set wd [dict get $w $key]
         set rows [dict create bottom 0 top 0]
-        foreach d $ds {
-            if {abs([dict get $d w] - $wd) > 1e-6} {
-                ::fetsize::fail 0461 "$name: layout $type W [dict get $d w] differs from _defaults $key $wd (stale build?)"
+        if {$keyed} {
+            set key [dict get $info widths $type]
+            set wd [dict get $w $key]
+            foreach d $ds {
+                if {abs([dict get $d w] - $wd) > 1e-6} {
+                    ::fetsize::fail 0461 "$name: layout $type W [dict get $d w] differs from _defaults $key $wd (stale build?)"
+                }
             }
-            dict incr rows [dict get $d row]
+            set wtext "$wd ($key)"
+        } else {
+            set wtext [::fetsize::um [dict get [lindex $ds 0] w]]
         }
+        foreach d $ds { dict incr rows [dict get $d row] }
         if {[dict get $rows bottom] != 1 || [dict get $rows top] != 1} { set split 0 }
-        lappend L "| $type | $gate | [join $net {, }] | $wd ($key) | [dict get [lindex $ds 0] l] | [dict get $rows bottom] | [dict get $rows top] |"
+        lappend L "| $type | $gate | [join $net {, }] | $wtext | [dict get [lindex $ds 0] l] | [dict get $rows bottom] | [dict get $rows top] |"
     }
     return [list $L $split]
 }
@@ -86,7 +96,7 @@ proc fetsize::views::datasheet {name libs {ring ""}} {
     set load [dict get $pt load]
     set src [::fetsize::extract::load_cell $name]
     regexp -line {^#\s*\S+:\s*(.*)$} [::fetsize::read_file $src] -> title
-    set width [dict get [set ::${name}::cell] width]
+    set width [::fetsize::extract::width $name]
     set h [dict get [::fetsize::tech template] cell_height]
     set W [::fetsize::char::conds $info]
     set ins [dict get $info inputs]
@@ -99,8 +109,8 @@ proc fetsize::views::datasheet {name libs {ring ""}} {
         "## Devices" ""]
     lassign [device_rows $name] rows split
     lappend L "Devices of the extracted layout, grouped by type, gate and terminals, with their\
-        parallel fingers counted per row; W per finger from the cell's `_defaults` (equal to the\
-        layout's), L in um.[expr {$split ? " Every device is two fingers, one in each row." : ""}]" "" \
+        parallel fingers counted per row; W per finger [expr {[dict exists $info widths]
+        ? "from the cell's `_defaults` (equal to the layout's)" : "as the layout's"}], L in um.[expr {$split ? " Every device is two fingers, one in each row." : ""}]" "" \
         "| type | gate | terminals | W per finger um | L | bottom row | top row |" \
         "| --- | --- | --- | --- | --- | --- | --- |" {*}$rows
     lappend L "" "## Timing, energy, leakage" "" \
@@ -293,29 +303,35 @@ proc fetsize::views::codes_lines {name libs ring} {
     set est [dict get $ring estimate]
     set stage [expr {[dict exists $info kit_stage]
         ? [join [lmap {k m} [dict get $info kit_stage] {string map {sky130_fd_sc_hd__ {}} $k}] " + "] : ""}]
+    set head "code = [join [lreverse $W] {}] | [join [lmap c $cs {string cat "delay $c r / f ps"}] { | }] | energy $first r / f fJ | [join [lmap c $cs {string cat "period $c ns cell / kit"}] { | }]"
     set L [list "" "## Codes" "" \
         "Code k = [join [lreverse $W] {}] (binary, [lindex $W 0] the LSB). $pin->$out per code at the point above,\
          from the Liberty's per-code timing groups (`when`).[ring_text $info $est]\
          Kit stage: $stage, extracted R+C from the kit's layout, its TE as [join $W {, }][expr {[llength $kit] ? "" : " (ring bench pending)"}]." "" \
-        "| code | [join [lreverse $W] {}] | [join [lmap c $cs {string cat "delay $c rise / fall ps"}] { | }] | energy $first rise / fall fJ | [join [lmap c $cs {string cat "period $c ns cell / kit stage"}] { | }] |" \
-        "| --- | --- | [join [lrepeat [llength $cs] ---] { | }] | --- | [join [lrepeat [llength $cs] ---] { | }] |"]
+        "| [join [lrepeat 2 $head] { | }] |" "|[string repeat { --- |} [expr {2 * (2 + 2 * [llength $cs])}]]"]
     set kp [lambda_kit $kit]
+    set cells {}
     foreach code [::fetsize::char::states [llength $W]] {
-        set row "| $code | [join [lreverse [::fetsize::char::lsb_bits $code [llength $W]]] {}] |"
+        set c [list "$code = [join [lreverse [::fetsize::char::lsb_bits $code [llength $W]]] {}]"]
         foreach corner $cs {
             set f [dict get $figs $corner $code]
-            append row " [ps [dict get $f rise]] / [ps [dict get $f fall]] |"
+            lappend c "[ps [dict get $f rise]] / [ps [dict get $f fall]]"
         }
         set f [dict get $figs $first $code]
-        append row " [fj [dict get $f rise_power]] / [fj [dict get $f fall_power]] |"
+        lappend c "[fj [dict get $f rise_power]] / [fj [dict get $f fall_power]]"
         foreach corner $cs {
-            append row " [ns [lindex [dict get $ring cell $corner period] $code]] / [{*}$kp $corner period $code] |"
+            lappend c "[period_of [dict get $ring cell] $corner $code] / [{*}$kp $corner period $code]"
         }
-        lappend L $row
+        lappend cells $c
+    }
+    # two codes a row, k beside k + n/2, to keep the page
+    set h [expr {[llength $cells] / 2}]
+    for {set k 0} {$k < $h} {incr k} {
+        lappend L "| [join [concat [lindex $cells $k] [lindex $cells $k+$h]] { | }] |"
     }
     set parts {}
     foreach {label key fmt} {"LSB ps" lsb ps "DNL max LSB" dnl dnl "margin" margin raw "energy per period fJ" energy fj} {
-        lappend parts "$label [join [lmap corner $cs {string cat $corner " " [stat [dict get $ring cell $corner] $key $fmt] " / " [{*}$kp $corner $key $fmt]}] {, }]"
+        lappend parts "$label [join [lmap corner $cs {string cat $corner " " [stat [expr {[dict exists $ring cell $corner] ? [dict get $ring cell $corner] : {}}] $key $fmt] " / " [{*}$kp $corner $key $fmt]}] {, }]"
     }
     set ka [expr {[dict exists $info kit_stage] ? [format %.2f [kit_area $info $first]] : "-"}]
     set area [lib::attr [lib::read [dict get $libs $first] $name] area]
@@ -331,6 +347,12 @@ proc fetsize::views::ring_text {info est} {
     set rg [dict get $info ring]
     return " Ring period: a ring of [dict get $rg start] and [dict get $rg stages] stages at the same code[expr {$est
         ? "; **ESTIMATE from the Liberty (no wire): the ring bench's figures replace it**" : ", from the ring bench"}]."
+}
+
+# The period (ns) of a code in a ring dict's corner, "-" when absent.
+proc fetsize::views::period_of {d corner code} {
+    if {![dict exists $d $corner period]} { return "-" }
+    ns [lindex [dict get $d $corner period] $code]
 }
 
 # A figure of a ring dict, formatted; "-" when absent.
@@ -379,8 +401,10 @@ proc fetsize::views::period_plot {name ring path} {
             lappend plots "'$f' using 1:2 with linespoints dashtype $dash lw 2 title '[expr {$who eq "cell" ? $name : "kit stage"}] $corner'"
         }
     }
+    if {![llength $plots]} { lappend plots "NaN notitle" }
     set title "$name: ring period against code"
     if {[dict get $ring estimate]} { append title " (ESTIMATE from the Liberty)" }
+    if {$n == 0} { append title " (ring figures pending)"; set n 16 }
     set gp [join [list "set terminal pngcairo noenhanced size 640,400 font ',10'" "set output '$path'" \
         "set title '$title'" "set xlabel 'code'" "set ylabel 'period (ns)'" "set grid" \
         "set xrange \[-0.5:[expr {$n - 0.5}]\]" "set key top right" "plot [join $plots {, }]"] \n]

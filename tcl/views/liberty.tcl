@@ -106,7 +106,7 @@ proc fetsize::views::method {name r} {
 # The cell's area: its floorplan width by the template height.
 proc fetsize::views::area {name} {
     ::fetsize::extract::load_cell $name
-    set w [dict get [set ::${name}::cell] width]
+    set w [::fetsize::extract::width $name]
     return [expr {$w * [dict get [::fetsize::tech template] cell_height]}]
 }
 

@@ -29,16 +29,20 @@ proc rows {text} {
     return $out
 }
 
-# Code rows of the codes table: {code {corner {rise fall}} ...} in ps.
+# Codes of the codes table (two a row): {code {corner {rise fall}} ...} in ps.
 proc code_rows {text corners} {
     set out {}
     set in 0
+    set n [expr {2 + 2 * [llength $corners]}]
     foreach line [split $text \n] {
         if {[string match "| code *" $line]} { set in 1; continue }
-        if {!$in || ![regexp {^\| (\d+) \|} $line]} continue
+        if {!$in || ![regexp {^\| \d+ = [01]+ \|} $line]} continue
         set f [lmap x [split [string trim $line |] |] { string trim $x }]
-        foreach corner $corners i [lsearch -all [lrepeat [llength $corners] x] x] {
-            dict set out [lindex $f 0] $corner [lmap x [split [lindex $f [expr {2 + $i}]] /] {string trim $x}]
+        for {set i 0} {$i < [llength $f]} {incr i $n} {
+            set code [lindex [lindex $f $i] 0]
+            foreach corner $corners j [lsearch -all $corners *] {
+                dict set out $code $corner [lmap x [split [lindex $f [expr {$i + 1 + $j}]] /] {string trim $x}]
+            }
         }
     }
     return $out
@@ -61,7 +65,10 @@ proc sta_figures {cell corner peers} {
             lindex $p 2 0
         }]
         set out [lindex [fetsize::views::lib::arc $c $pin] 0 2 0]
-        lappend insts $peer u[incr k] $ins $out
+        # the datasheet's load is the tables' total output capacitance: an
+        # output pin's own capacitance (a tristate's Z) counts in it
+        dict set pincap u[incr k]_$out [fetsize::views::lib::attr [fetsize::views::lib::group $c pin $out] capacitance 0]
+        lappend insts $peer u$k $ins $out
     }
     set ports {}
     set body ""
@@ -74,6 +81,9 @@ proc sta_figures {cell corner peers} {
     fetsize::write_file $v "module top ([join $ports {, }]);\n$body\nendmodule\n"
     set s "read_liberty $kit\nread_liberty [dict get $::libs $corner]\nread_verilog $v\nlink_design top\n"
     append s "set_input_transition [dict get $::pt slew] \[all_inputs\]\nset_load [dict get $::pt load] \[all_outputs\]\n"
+    foreach {port c} [expr {[info exists pincap] ? $pincap : {}}] {
+        append s "set_load [expr {[dict get $::pt load] - $c}] \[get_ports $port\]\n"
+    }
     set out0 [dict get $info output]
     foreach pin [dict keys [dict get $info arcs]] {
         append s "puts \"ARC $cell $pin->$out0\"\n"

@@ -85,7 +85,7 @@ set p15 [lindex [dict get $est cell tt_025C_1v80 period] end]
 check {$p0 > $p15 && [llength [dict get $est cell tt_025C_1v80 dnl]] == 15} "estimate: period falls from $p0 to $p15 ns, 15 DNL steps"
 set lines [fetsize::views::codes_lines $name $libs $est]
 check {[string first "ESTIMATE" [join $lines \n]] >= 0} "the codes section marks the estimate"
-check {[llength [lsearch -all -regexp $lines {^\| \d+ \| [01]{4} \|}]] == 16} "16 code rows, T3..T0"
+check {[llength [lsearch -all -regexp $lines {^\| \d+ = [01]{4} \| .*\| \d+ = [01]{4} \|}]] == 8} "16 codes, two a row, as T3..T0"
 set png [fetsize::views::period_plot $name $est [file join $work $name.period.png]]
 check {[png_size $png] eq "640x400"} "period plot [file tail $png]: PNG [png_size $png]"
 # ring figures as the ring bench will give them
@@ -96,7 +96,7 @@ foreach corner [fetsize::corners 1] {
     dict set ring kit $corner [dict merge [fetsize::views::ring_stats [lmap p $ps {expr {$p * 1.2}}]] {margin 0.2 energy 0.3}]
 }
 set lines [fetsize::views::codes_lines $name $libs $ring]
-set row [lsearch -inline -regexp $lines {^\| 3 \| 0011 \|}]
+set row [lsearch -inline -regexp $lines {^\| 3 = 0011 \|}]
 check {[string first "1.700 / 2.040" $row] >= 0 && [string first "ESTIMATE" [join $lines \n]] < 0} "ring figures given: code 3's period 1.700 / 2.040 ns (cell / kit stage), no estimate mark"
 set summary [lsearch -inline -glob $lines "Cell / kit stage:*"]
 check {[string first "LSB ps tt_025C_1v80 100.0 / 120.0" $summary] >= 0 && [string first "margin tt_025C_1v80 0.3 / 0.2" $summary] >= 0 && [string first "area um2 12.50 / 55.05" $summary] >= 0} \

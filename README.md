@@ -22,13 +22,28 @@ One cell or block at a time:
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
     make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
 
-The same commands as `tclsh tcl/main.tcl <tune|signoff|views|block|paint|extract> -cell C ...`.
+The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|block> -cell C ...`;
+`tclsh tcl/main.tcl help` (or `make help`) lists them with their keywords and examples, and
+`tclsh tcl/main.tcl <command> -help` shows one. Widths are key value pairs in one shell word:
+`-widths 'wn 0.5 wp 0.6'`. Bad input ends in a numbered error (`FE-nnnn: ...`) before anything
+is written; an unexpected error prints `FE-0000: internal error: ...` and leaves the full trace
+in `build/last_error.txt`. Each command ends by naming the folder its results are in.
+
+## ../shared
+
+Beside the clone, `../shared` is the project's reference folder: the users' request
+(`refs/request.md`), the textbook extract and its index (`refs/`), the sign-off values
+(`spec/spec.yaml`) and the tool notes (`notes/`, cited in comments as `notes/<tool>.md`). Nothing
+in the clone needs it to run: the tests read committed copies in `tests/fixtures/` (listed with
+their sources in `tests/fixtures/SOURCES`), and where `../shared` exists a test checks each copy
+still equals its source byte for byte. `FETSIZE_SPEC=<file>` makes the tests read another spec.
 
 ## Cells
 
 | cell | function | views |
 | --- | --- | --- |
 | fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
+| fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units | cells/fe_dcotrim4_1/ (generator, CDL) |
 
 Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
 both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
@@ -37,13 +52,13 @@ SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps ar
 ## Layout of the repository
 
 - `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
-  gen_tran; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
+  gen_tran, gen_inv; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
   `spice` (ngspice sessions), `score`, `loop`, `access` (pin access), `signoff` (DRC, LVS),
   `lef`, `klayout`, `char` and `char/bench` (characterisation) and `views/` (`liberty` writer, `reader` and compare, `verilog`, `datasheet`, `command`), `block`; `main.tcl` is the
   command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
-  (generator: `_defaults`, `_check`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
+  (generator: `_defaults`, `_check`, `_width`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
   `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
