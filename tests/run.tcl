@@ -1,4 +1,4 @@
-# The test suite: tclsh tests/run.tcl ?glob ...?
+# The test suite: tclsh tests/run.tcl ?-j N? ?glob ...?
 # Tests are numbered by level, as OpenRAM's are:
 #   00_format  spec, tech data, command line, errors
 #   01_primitives  the painter's primitives
@@ -6,10 +6,34 @@
 #   04_blocks  placed and routed blocks
 # A test is a Tcl script run in its own tclsh; it passes when it exits 0 and,
 # where a golden <test>.ok stands beside it, its output equals the golden.
-# Ends with the line "N passed, N failed".
+#
+# N tests run at once (-j, else FETSIZE_JOBS, else one per core), each in
+# its own tclsh writing only its own run folders. The format tests (level
+# 00, seconds in all) run one at a time before anything else: they check
+# that bad input writes nothing under build/. The first test of a level
+# builds what the rest of the level reads (02_cells/00_rebuild the cells,
+# 04_blocks/01_route the routed block), so the rest of a level waits for it.
+# A line per test as it ends; the suite ends with "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set pats [expr {[llength $argv] ? $argv : "*"}]
+
+proc cores {} {
+    if {[info exists ::env(FETSIZE_JOBS)]} { return $::env(FETSIZE_JOBS) }
+    if {[catch {exec nproc} n]} { return 1 }
+    return $n
+}
+set jobs [cores]
+set pats {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "-j"} { set jobs [lindex $argv [incr i]]; continue }
+    lappend pats [lindex $argv $i]
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "FE-0005: tests/run.tcl: -j wants a count >= 1, not '$jobs'"
+    exit 2
+}
+if {![llength $pats]} { set pats * }
+
 set tests {}
 foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
     set name [file rootname [string range $f 6 end]]
@@ -17,15 +41,69 @@ foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
         if {[string match $p $name]} { lappend tests $f; break }
     }
 }
-set passed 0
-set failed {}
+# the first test of each level (among those chosen) goes before its level
+set first {}
+foreach f $tests {
+    set lvl [lindex [file split $f] 1]
+    if {![dict exists $first $lvl]} { dict set first $lvl $f }
+}
 set log [file join $root build tests]
 file mkdir $log
-foreach f $tests {
-    set name [file rootname [string range $f 6 end]]
-    set t0 [clock milliseconds]
-    set rc [catch {exec tclsh $f 2>@1} out]
-    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+puts "running [llength $tests] tests, $jobs at a time"
+
+set passed 0
+set failed {}
+set done {}
+set running 0
+set active {}
+set t_start [clock milliseconds]
+
+proc name_of {f} { file rootname [string range $f 6 end] }
+
+# A test may start when the first test of its level has finished (or is
+# it); a format test only alone, and any other only after every format test.
+proc ready {f} {
+    set lvl [lindex [file split $f] 1]
+    if {$lvl eq "00_format"} { return [expr {!$::running}] }
+    foreach g $::tests { if {[lindex [file split $g] 1] eq "00_format"} { return 0 } }
+    foreach g $::active { if {[lindex [file split $g] 1] eq "00_format"} { return 0 } }
+    set head [dict get $::first $lvl]
+    expr {$head eq $f || $head in $::done}
+}
+
+proc start {} {
+    while {$::running < $::jobs} {
+        set pick ""
+        foreach f $::tests { if {[ready $f]} { set pick $f; break } }
+        if {$pick eq ""} return
+        set ::tests [lsearch -all -inline -not -exact $::tests $pick]
+        lappend ::active $pick
+        set ch [open |[list [info nameofexecutable] $pick 2>@1] r]
+        fconfigure $ch -blocking 0
+        dict set ::out $ch ""
+        dict set ::began $ch [clock milliseconds]
+        fileevent $ch readable [list collect $ch $pick]
+        incr ::running
+    }
+}
+
+proc collect {ch f} {
+    dict append ::out $ch [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    set text [dict get $::out $ch]
+    set secs [format %.1f [expr {([clock milliseconds] - [dict get $::began $ch]) / 1000.0}]]
+    finish $f $rc $text $secs
+    incr ::running -1
+    lappend ::done $f
+    set ::active [lsearch -all -inline -not -exact $::active $f]
+    start
+    if {!$::running && ![llength $::tests]} { set ::all_done 1 }
+}
+
+proc finish {f rc out secs} {
+    set name [name_of $f]
     set ok [file rootname $f].ok
     set why ""
     if {$rc} {
@@ -34,18 +112,25 @@ foreach f $tests {
         set fh [open $ok]; set want [string trimright [read $fh]]; close $fh
         if {[string trimright $out] ne $want} { set why "output differs from [file tail $ok]" }
     }
-    set fh [open [file join $log [string map {/ .} $name].out] w]
+    set fh [open [file join $::log [string map {/ .} $name].out] w]
     puts $fh $out; close $fh
     if {$why eq ""} {
-        incr passed
+        incr ::passed
         puts "ok   $name (${secs}s)"
     } else {
-        lappend failed $name
+        lappend ::failed $name
         puts "FAIL $name (${secs}s): $why"
         foreach line [lrange [split [string trimright $out] \n] end-15 end] { puts "     | $line" }
     }
     flush stdout
 }
-if {[llength $failed]} { puts "failed: [join $failed {, }]" }
+
+if {[llength $tests]} {
+    start
+    vwait all_done
+}
+set mins [format %.1f [expr {([clock milliseconds] - $t_start) / 60000.0}]]
+if {[llength $failed]} { puts "failed: [join [lsort $failed] {, }]" }
+puts "suite: $mins minutes with $jobs workers"
 puts "$passed passed, [llength $failed] failed"
 exit [expr {[llength $failed] ? 1 : 0}]
