@@ -1,3 +1,15 @@
+/* fe_dcoen_1 at ss_100C_1v60: ngspice on the R+C extracted layout (fetsize::char).
+ * Each input edge is a linear ramp (full swing over transition / 0.6) from the DC operating
+ * point of its first level, the arc's side inputs at their non-controlling levels. Delay
+ * 50-50 %, transition 20-80 %. Internal energy: supply energy over the edge until the
+ * output has settled (0.2 % VDD) minus C_load VDD^2 / 2.
+ * Pin capacitance: charge into the pin over its edge / VDD at input transition
+ * 0.0531329 ns, load 0.0005000 pF; for an arc's input while that arc switches (Miller charge
+ * included), for a pin with no arc with the output static (the other
+ * inputs at 0); capacitance is the mean of rise and fall.
+ * Leakage: VDD * I(VDD) at the DC operating point of each input state; cell_leakage_power
+ * is their mean.
+ */
 library ("fe_dcoen_1__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -51,15 +63,15 @@ library ("fe_dcoen_1__ss_100C_1v60") {
 
     cell ("fe_dcoen_1") {
         leakage_power () {
-            value : 0.0121272000;
+            value : 0.0121273000;
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0182235000;
+            value : 0.0182234000;
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0268264000;
+            value : 0.0268265000;
             when : "A&!EN";
         }
         leakage_power () {
@@ -67,7 +79,7 @@ library ("fe_dcoen_1__ss_100C_1v60") {
             when : "A&EN";
         }
         area : 7.5072000000;
-        cell_leakage_power : 2.6516692750;
+        cell_leakage_power : 2.6516693000;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -89,24 +101,24 @@ library ("fe_dcoen_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0056103969;
+            capacitance : 0.0056123188;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0056083125;
+            fall_capacitance : 0.0056122313;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0056124812;
+            rise_capacitance : 0.0056124063;
         }
         pin ("EN") {
-            capacitance : 0.0053767688;
+            capacitance : 0.0053780594;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0053397687;
+            fall_capacitance : 0.0053423937;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0054137687;
+            rise_capacitance : 0.0054137250;
         }
         pin ("Y") {
             direction : "output";
@@ -115,54 +127,54 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0006803579, -0.0016641491, -0.0043129722, -0.0114446656, -0.0304268512, -0.0806083632, -0.2128218048", \
-                        "-0.0010318464, -0.0019858064, -0.0045687248, -0.0115977586, -0.0305073200, -0.0806321280, -0.2128219904", \
-                        "-0.0015127568, -0.0024559312, -0.0049957536, -0.0119144112, -0.0306744619, -0.0807041984, -0.2128468992", \
-                        "-0.0019045936, -0.0028776864, -0.0054564784, -0.0123616880, -0.0309912112, -0.0808631941, -0.2129124560", \
-                        "-0.0018690864, -0.0029053344, -0.0056054672, -0.0126780416, -0.0313702864, -0.0811289443, -0.2130423440", \
-                        "-0.0007735926, -0.0019018672, -0.0048100016, -0.0122376688, -0.0313489312, -0.0813174864, -0.2131936922", \
-                        "0.0031544320, 0.0018574720, -0.0014306432, -0.0095729536, -0.0296607632, -0.0805687808, -0.2129737776");
+                    values("-0.0006559632, -0.0016376454, -0.0042903816, -0.0114293520, -0.0304142080, -0.0805909472, -0.2128016832", \
+                        "-0.0010171888, -0.0019747408, -0.0045542261, -0.0116267016, -0.0305074592, -0.0806442480, -0.2128615600", \
+                        "-0.0014893680, -0.0024343040, -0.0049778624, -0.0119077472, -0.0306769182, -0.0807179504, -0.2128870304", \
+                        "-0.0018636528, -0.0028356128, -0.0054172096, -0.0123294256, -0.0309991728, -0.0808770666, -0.2129544752", \
+                        "-0.0018970272, -0.0029246208, -0.0056131440, -0.0126783056, -0.0313759440, -0.0811284115, -0.2130774512", \
+                        "-0.0007818805, -0.0019073072, -0.0047430272, -0.0121765424, -0.0313402816, -0.0813293936, -0.2132329507", \
+                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130177920");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0164153600, 0.0175511360, 0.0204533248, 0.0278539264, 0.0470516800, 0.0973245440, 0.2296947200", \
-                        "0.0160899200, 0.0172445760, 0.0202032448, 0.0277153664, 0.0469761600, 0.0972333440, 0.2295955200", \
-                        "0.0157201600, 0.0168604160, 0.0198171648, 0.0274017664, 0.0468268800, 0.0972509440, 0.2296611200", \
-                        "0.0155654400, 0.0166525760, 0.0195195648, 0.0270305664, 0.0465203200, 0.0971117440, 0.2296211200", \
-                        "0.0159572800, 0.0169880960, 0.0197202048, 0.0269985664, 0.0462817600, 0.0968893440, 0.2295011200", \
-                        "0.0175371200, 0.0185013760, 0.0210840448, 0.0280464064, 0.0468238400, 0.0969757440, 0.2294387200", \
-                        "0.0219833600, 0.0228444160, 0.0251965248, 0.0317092864, 0.0497054400, 0.0987485440, 0.2302131200");
+                    values("0.0164260800, 0.0175594560, 0.0204632448, 0.0278734464, 0.0470206400, 0.0973517440, 0.2296803200", \
+                        "0.0161080000, 0.0172602560, 0.0202254848, 0.0277068864, 0.0469020800, 0.0973517440, 0.2296995200", \
+                        "0.0157451200, 0.0168853760, 0.0198426048, 0.0274161664, 0.0467072000, 0.0972861440, 0.2296915200", \
+                        "0.0156270400, 0.0167133760, 0.0195838848, 0.0270812864, 0.0463713600, 0.0971213440, 0.2296243200", \
+                        "0.0159443200, 0.0169740160, 0.0196922048, 0.0269593664, 0.0459520000, 0.0967293440, 0.2292211200", \
+                        "0.0175276800, 0.0184906560, 0.0212080448, 0.0281944064, 0.0468848000, 0.0968541440, 0.2293139200", \
+                        "0.0220390400, 0.0229258560, 0.0252067648, 0.0317384064, 0.0497182400, 0.0987613440, 0.2301571200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("-0.0005525330, -0.0015544418, -0.0042354288, -0.0114095296, -0.0303917328, -0.0805849728, -0.2128037456", \
-                        "-0.0008326464, -0.0018073006, -0.0044304962, -0.0115116064, -0.0304592496, -0.0806153584, -0.2128143040", \
-                        "-0.0012719136, -0.0022278832, -0.0047997696, -0.0117790814, -0.0305969552, -0.0806679712, -0.2128270352", \
-                        "-0.0017149936, -0.0026847408, -0.0052653712, -0.0121963248, -0.0308797830, -0.0808151968, -0.2128948896", \
-                        "-0.0019158176, -0.0029266256, -0.0055799808, -0.0125983152, -0.0312734128, -0.0810607350, -0.2130075776", \
-                        "-0.0014339904, -0.0025049536, -0.0052994896, -0.0125436640, -0.0314637024, -0.0813253120, -0.2131794178", \
-                        "0.0014700640, 0.0002434880, -0.0028901120, -0.0107491904, -0.0304409056, -0.0809584949, -0.2131207200");
+                    values("-0.0005329950, -0.0015341790, -0.0042082640, -0.0113770368, -0.0303950384, -0.0805856720, -0.2128004352", \
+                        "-0.0008235440, -0.0018104184, -0.0044294386, -0.0115206448, -0.0304737616, -0.0806296240, -0.2128555328", \
+                        "-0.0012599760, -0.0022176496, -0.0047977376, -0.0118209709, -0.0306071318, -0.0806890480, -0.2128749424", \
+                        "-0.0016899264, -0.0026582128, -0.0052431616, -0.0121785120, -0.0308907136, -0.0808251024, -0.2129316976", \
+                        "-0.0018600208, -0.0028738304, -0.0055511072, -0.0125686816, -0.0312821792, -0.0810764134, -0.2130528496", \
+                        "-0.0014149328, -0.0024885552, -0.0052856384, -0.0125232112, -0.0314474320, -0.0813399312, -0.2132213898", \
+                        "0.0014818400, 0.0002731680, -0.0028586608, -0.0107584608, -0.0304446128, -0.0809732742, -0.2131643808");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0206033600, 0.0216804160, 0.0244936448, 0.0318232064, 0.0510091200, 0.1013101440, 0.2337523200", \
-                        "0.0203688000, 0.0214604160, 0.0243043648, 0.0316857664, 0.0508819200, 0.1011533440, 0.2335763200", \
-                        "0.0200614400, 0.0211647360, 0.0240342848, 0.0314740864, 0.0507705600, 0.1011565440, 0.2335987200", \
-                        "0.0198888000, 0.0209666560, 0.0238107648, 0.0312428864, 0.0505934400, 0.1010797440, 0.2335699200", \
-                        "0.0201955200, 0.0212421760, 0.0239989248, 0.0312907264, 0.0505171200, 0.1009965440, 0.2335219200", \
-                        "0.0216683200, 0.0226647360, 0.0253061248, 0.0323438464, 0.0511648000, 0.1012637440, 0.2336003200", \
-                        "0.0259424000, 0.0268696960, 0.0293458048, 0.0360150464, 0.0541254400, 0.1031933440, 0.2345747200");
+                    values("0.0208384000, 0.0219018560, 0.0246830848, 0.0319792064, 0.0510958400, 0.1013949440, 0.2337811200", \
+                        "0.0203803200, 0.0214580160, 0.0242835648, 0.0316486464, 0.0508400000, 0.1011933440, 0.2336051200", \
+                        "0.0200688000, 0.0211636160, 0.0240171648, 0.0314331264, 0.0506897600, 0.1011165440, 0.2335539200", \
+                        "0.0199164800, 0.0209908160, 0.0238110848, 0.0312276864, 0.0504281600, 0.1010141440, 0.2334979200", \
+                        "0.0201377600, 0.0211759360, 0.0239182848, 0.0311734464, 0.0501766400, 0.1006669440, 0.2332387200", \
+                        "0.0216668800, 0.0226432960, 0.0252989248, 0.0322961664, 0.0511475200, 0.1010653440, 0.2334035200", \
+                        "0.0259649600, 0.0268351360, 0.0292706048, 0.0359072064, 0.0540580800, 0.1031213440, 0.2344403200");
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.2602900000;
+            max_transition : 1.2611400000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -170,47 +182,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0433675000, 0.0474179000, 0.0578404000, 0.0846107000, 0.1540140000, 0.3361110000, 0.8161000000", \
-                        "0.0469834000, 0.0511323000, 0.0617759000, 0.0888943000, 0.1586900000, 0.3409990000, 0.8210640000", \
-                        "0.0570654000, 0.0612325000, 0.0720033000, 0.0994910000, 0.1698300000, 0.3526770000, 0.8329090000", \
-                        "0.0797930000, 0.0851121000, 0.0975822000, 0.1253320000, 0.1960350000, 0.3794420000, 0.8599890000", \
-                        "0.1129360000, 0.1210380000, 0.1400900000, 0.1805030000, 0.2581120000, 0.4416030000, 0.9224680000", \
-                        "0.1601690000, 0.1724080000, 0.2011950000, 0.2626410000, 0.3798570000, 0.5871420000, 1.0673200000", \
-                        "0.2283120000, 0.2464510000, 0.2892390000, 0.3811170000, 0.5583780000, 0.8710760000, 1.4048900000");
+                    values("0.0433629000, 0.0474078000, 0.0578249000, 0.0845733000, 0.1541370000, 0.3366150000, 0.8166610000", \
+                        "0.0469805000, 0.0511291000, 0.0617674000, 0.0888740000, 0.1586210000, 0.3412510000, 0.8213670000", \
+                        "0.0570641000, 0.0612333000, 0.0720021000, 0.0994808000, 0.1697900000, 0.3525120000, 0.8328090000", \
+                        "0.0797852000, 0.0851023000, 0.0975796000, 0.1253320000, 0.1960250000, 0.3792950000, 0.8595770000", \
+                        "0.1128990000, 0.1210310000, 0.1400840000, 0.1804900000, 0.2581080000, 0.4415690000, 0.9219710000", \
+                        "0.1601340000, 0.1723590000, 0.2011710000, 0.2626320000, 0.3798350000, 0.5871400000, 1.0671500000", \
+                        "0.2282410000, 0.2463710000, 0.2891540000, 0.3810490000, 0.5583370000, 0.8710390000, 1.4048800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0413006000, 0.0454148000, 0.0559166000, 0.0826555000, 0.1516840000, 0.3324260000, 0.8083800000", \
-                        "0.0451654000, 0.0493250000, 0.0599836000, 0.0870441000, 0.1564230000, 0.3373340000, 0.8133590000", \
-                        "0.0559300000, 0.0600059000, 0.0705924000, 0.0978107000, 0.1676370000, 0.3490330000, 0.8252640000", \
-                        "0.0779500000, 0.0835905000, 0.0966084000, 0.1242450000, 0.1940910000, 0.3759300000, 0.8524590000", \
-                        "0.1056890000, 0.1146630000, 0.1354180000, 0.1782950000, 0.2570710000, 0.4385580000, 0.9152410000", \
-                        "0.1367820000, 0.1504000000, 0.1824160000, 0.2500350000, 0.3751700000, 0.5856300000, 1.0610700000", \
-                        "0.1668950000, 0.1864580000, 0.2329560000, 0.3338460000, 0.5286200000, 0.8621270000, 1.4016700000");
+                    values("0.0412968000, 0.0454057000, 0.0558905000, 0.0826228000, 0.1517450000, 0.3328230000, 0.8089140000", \
+                        "0.0451658000, 0.0493198000, 0.0599791000, 0.0870158000, 0.1563670000, 0.3375790000, 0.8136460000", \
+                        "0.0559370000, 0.0600089000, 0.0705884000, 0.0977991000, 0.1676020000, 0.3488220000, 0.8250610000", \
+                        "0.0779465000, 0.0835876000, 0.0966089000, 0.1242410000, 0.1940860000, 0.3757770000, 0.8518130000", \
+                        "0.1056730000, 0.1146530000, 0.1354070000, 0.1782910000, 0.2570590000, 0.4385120000, 0.9145620000", \
+                        "0.1367580000, 0.1503750000, 0.1824010000, 0.2500160000, 0.3751510000, 0.5856360000, 1.0609400000", \
+                        "0.1668680000, 0.1864260000, 0.2329250000, 0.3338060000, 0.5285740000, 0.8620880000, 1.4016700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0345480000, 0.0397128000, 0.0532950000, 0.0890129000, 0.1829500000, 0.4300750000, 1.0807700000", \
-                        "0.0345340000, 0.0397045000, 0.0532944000, 0.0890051000, 0.1829460000, 0.4301130000, 1.0807700000", \
-                        "0.0348421000, 0.0397295000, 0.0532445000, 0.0890065000, 0.1829380000, 0.4300840000, 1.0807600000", \
-                        "0.0470248000, 0.0507383000, 0.0609638000, 0.0915435000, 0.1829190000, 0.4300780000, 1.0807700000", \
-                        "0.0723277000, 0.0779104000, 0.0912370000, 0.1209820000, 0.1948000000, 0.4300910000, 1.0807700000", \
-                        "0.1189040000, 0.1268980000, 0.1456950000, 0.1862690000, 0.2679290000, 0.4604060000, 1.0807700000", \
-                        "0.2038030000, 0.2155520000, 0.2431100000, 0.3018980000, 0.4163860000, 0.6307040000, 1.1424000000");
+                    values("0.0345607000, 0.0397263000, 0.0532998000, 0.0890285000, 0.1829810000, 0.4302310000, 1.0810200000", \
+                        "0.0345356000, 0.0397072000, 0.0533138000, 0.0890211000, 0.1829660000, 0.4301550000, 1.0811800000", \
+                        "0.0348593000, 0.0397439000, 0.0532582000, 0.0890350000, 0.1829840000, 0.4302310000, 1.0811600000", \
+                        "0.0470408000, 0.0507593000, 0.0609878000, 0.0915724000, 0.1829540000, 0.4301990000, 1.0811300000", \
+                        "0.0723838000, 0.0779881000, 0.0913012000, 0.1210240000, 0.1948490000, 0.4302060000, 1.0811900000", \
+                        "0.1189970000, 0.1269470000, 0.1458180000, 0.1864220000, 0.2680240000, 0.4605680000, 1.0812000000", \
+                        "0.2039210000, 0.2156870000, 0.2432400000, 0.3021230000, 0.4165350000, 0.6310240000, 1.1431500000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0364913000, 0.0420873000, 0.0568085000, 0.0955390000, 0.1974590000, 0.4656690000, 1.1719100000", \
-                        "0.0365005000, 0.0420922000, 0.0568072000, 0.0955311000, 0.1974600000, 0.4657080000, 1.1718900000", \
-                        "0.0378704000, 0.0428604000, 0.0569264000, 0.0955343000, 0.1974400000, 0.4656790000, 1.1719100000", \
-                        "0.0552486000, 0.0586008000, 0.0685837000, 0.1000330000, 0.1974570000, 0.4656660000, 1.1719100000", \
-                        "0.0883550000, 0.0944358000, 0.1085430000, 0.1380670000, 0.2141770000, 0.4656810000, 1.1719100000", \
-                        "0.1424890000, 0.1522430000, 0.1747510000, 0.2209300000, 0.3060430000, 0.5058030000, 1.1719100000", \
-                        "0.2321770000, 0.2467680000, 0.2813270000, 0.3549180000, 0.4900700000, 0.7160630000, 1.2522100000");
+                    values("0.0365115000, 0.0420993000, 0.0568120000, 0.0955622000, 0.1974940000, 0.4657810000, 1.1719900000", \
+                        "0.0365204000, 0.0420946000, 0.0568157000, 0.0955426000, 0.1974580000, 0.4657930000, 1.1722300000", \
+                        "0.0378915000, 0.0428816000, 0.0569386000, 0.0955643000, 0.1974340000, 0.4657420000, 1.1721600000", \
+                        "0.0552918000, 0.0586537000, 0.0686142000, 0.1000760000, 0.1974570000, 0.4657820000, 1.1722400000", \
+                        "0.0884703000, 0.0945203000, 0.1086040000, 0.1381210000, 0.2142440000, 0.4658160000, 1.1722500000", \
+                        "0.1426250000, 0.1524100000, 0.1748910000, 0.2210730000, 0.3062250000, 0.5059270000, 1.1721900000", \
+                        "0.2323850000, 0.2469480000, 0.2815290000, 0.3551900000, 0.4903660000, 0.7165990000, 1.2528700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -219,47 +231,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0513892000, 0.0553692000, 0.0656656000, 0.0922967000, 0.1616330000, 0.3437380000, 0.8237080000", \
-                        "0.0557641000, 0.0598395000, 0.0703339000, 0.0972513000, 0.1668990000, 0.3491690000, 0.8291970000", \
-                        "0.0655499000, 0.0696917000, 0.0803667000, 0.1076550000, 0.1778010000, 0.3606190000, 0.8407850000", \
-                        "0.0858363000, 0.0905880000, 0.1023370000, 0.1301110000, 0.2007600000, 0.3840670000, 0.8645180000", \
-                        "0.1196750000, 0.1261790000, 0.1418500000, 0.1770380000, 0.2533760000, 0.4374870000, 0.9185250000", \
-                        "0.1688650000, 0.1792760000, 0.2035970000, 0.2555760000, 0.3573600000, 0.5605120000, 1.0428700000", \
-                        "0.2356970000, 0.2523260000, 0.2912170000, 0.3731320000, 0.5275540000, 0.8019560000, 1.3287200000");
+                    values("0.0513826000, 0.0553561000, 0.0656429000, 0.0922362000, 0.1617280000, 0.3441530000, 0.8241520000", \
+                        "0.0557618000, 0.0598363000, 0.0703261000, 0.0972218000, 0.1667800000, 0.3493380000, 0.8293900000", \
+                        "0.0655532000, 0.0696950000, 0.0803685000, 0.1076570000, 0.1777980000, 0.3605100000, 0.8406900000", \
+                        "0.0858446000, 0.0905922000, 0.1023390000, 0.1301120000, 0.2007530000, 0.3839360000, 0.8641260000", \
+                        "0.1196330000, 0.1261820000, 0.1418510000, 0.1770380000, 0.2533790000, 0.4374870000, 0.9182510000", \
+                        "0.1687950000, 0.1791890000, 0.2035890000, 0.2555640000, 0.3573570000, 0.5605110000, 1.0429100000", \
+                        "0.2356440000, 0.2522620000, 0.2911150000, 0.3730950000, 0.5275190000, 0.8019460000, 1.3287600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0522650000, 0.0562760000, 0.0666551000, 0.0933883000, 0.1625760000, 0.3435150000, 0.8197270000", \
-                        "0.0563660000, 0.0604210000, 0.0708924000, 0.0977754000, 0.1671490000, 0.3482140000, 0.8244500000", \
-                        "0.0671838000, 0.0712635000, 0.0818018000, 0.1088480000, 0.1784980000, 0.3598850000, 0.8362260000", \
-                        "0.0932415000, 0.0978339000, 0.1087340000, 0.1356360000, 0.2053520000, 0.3869860000, 0.8634680000", \
-                        "0.1318450000, 0.1391240000, 0.1565090000, 0.1943180000, 0.2687730000, 0.4500570000, 0.9264830000", \
-                        "0.1790260000, 0.1902920000, 0.2174570000, 0.2772600000, 0.3934680000, 0.5976560000, 1.0727700000", \
-                        "0.2313930000, 0.2478390000, 0.2879300000, 0.3782550000, 0.5597270000, 0.8811620000, 1.4139700000");
+                    values("0.0522430000, 0.0562456000, 0.0666169000, 0.0932920000, 0.1626350000, 0.3439890000, 0.8202020000", \
+                        "0.0563540000, 0.0604044000, 0.0708688000, 0.0977252000, 0.1670750000, 0.3483900000, 0.8247660000", \
+                        "0.0671829000, 0.0712576000, 0.0817929000, 0.1088300000, 0.1784320000, 0.3597700000, 0.8360710000", \
+                        "0.0932239000, 0.0978251000, 0.1087300000, 0.1356310000, 0.2053240000, 0.3868160000, 0.8628380000", \
+                        "0.1317660000, 0.1390520000, 0.1564610000, 0.1942940000, 0.2687720000, 0.4500010000, 0.9258410000", \
+                        "0.1789590000, 0.1901710000, 0.2173840000, 0.2771920000, 0.3934450000, 0.5976800000, 1.0725800000", \
+                        "0.2312570000, 0.2476780000, 0.2878140000, 0.3780980000, 0.5596030000, 0.8810970000, 1.4139500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0345607000, 0.0397207000, 0.0532998000, 0.0890041000, 0.1829340000, 0.4301020000, 1.0807700000", \
-                        "0.0345627000, 0.0397228000, 0.0533014000, 0.0890163000, 0.1829360000, 0.4301030000, 1.0807500000", \
-                        "0.0347031000, 0.0398083000, 0.0533257000, 0.0890153000, 0.1829420000, 0.4300920000, 1.0807700000", \
-                        "0.0408094000, 0.0451935000, 0.0571937000, 0.0905077000, 0.1829310000, 0.4301140000, 1.0807700000", \
-                        "0.0589079000, 0.0639442000, 0.0765801000, 0.1078590000, 0.1904570000, 0.4301320000, 1.0807700000", \
-                        "0.0985580000, 0.1047470000, 0.1199390000, 0.1552310000, 0.2371830000, 0.4502740000, 1.0807600000", \
-                        "0.1791040000, 0.1872280000, 0.2070570000, 0.2521800000, 0.3487340000, 0.5622950000, 1.1234700000");
+                    values("0.0345684000, 0.0397339000, 0.0533180000, 0.0890394000, 0.1829440000, 0.4301380000, 1.0810200000", \
+                        "0.0345770000, 0.0397364000, 0.0533173000, 0.0890396000, 0.1829580000, 0.4301640000, 1.0811000000", \
+                        "0.0347071000, 0.0398185000, 0.0533326000, 0.0890391000, 0.1829710000, 0.4302300000, 1.0810000000", \
+                        "0.0408225000, 0.0452123000, 0.0572142000, 0.0905310000, 0.1829670000, 0.4302310000, 1.0810300000", \
+                        "0.0589672000, 0.0639905000, 0.0766286000, 0.1079190000, 0.1904800000, 0.4302440000, 1.0809400000", \
+                        "0.0986938000, 0.1048720000, 0.1200080000, 0.1553030000, 0.2373090000, 0.4505110000, 1.0811200000", \
+                        "0.1793030000, 0.1874230000, 0.2072500000, 0.2523530000, 0.3489950000, 0.5624340000, 1.1242300000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0468642000, 0.0524106000, 0.0670318000, 0.1056610000, 0.2075730000, 0.4760620000, 1.1826300000", \
-                        "0.0468597000, 0.0524077000, 0.0670331000, 0.1056620000, 0.2075850000, 0.4760550000, 1.1826400000", \
-                        "0.0468937000, 0.0524029000, 0.0670206000, 0.1056600000, 0.2075970000, 0.4760640000, 1.1826300000", \
-                        "0.0585156000, 0.0627068000, 0.0743941000, 0.1082540000, 0.2075950000, 0.4760610000, 1.1826200000", \
-                        "0.0928369000, 0.0985986000, 0.1121260000, 0.1410730000, 0.2214570000, 0.4760640000, 1.1826200000", \
-                        "0.1493100000, 0.1584850000, 0.1798890000, 0.2245910000, 0.3089420000, 0.5132420000, 1.1826300000", \
-                        "0.2379890000, 0.2526300000, 0.2870990000, 0.3598560000, 0.4935040000, 0.7189560000, 1.2602900000");
+                    values("0.0468874000, 0.0524310000, 0.0670533000, 0.1056890000, 0.2076340000, 0.4760640000, 1.1829900000", \
+                        "0.0468792000, 0.0524128000, 0.0670356000, 0.1056660000, 0.2076030000, 0.4761660000, 1.1829200000", \
+                        "0.0469097000, 0.0524226000, 0.0670354000, 0.1056780000, 0.2076220000, 0.4761050000, 1.1829900000", \
+                        "0.0585498000, 0.0627489000, 0.0744296000, 0.1083080000, 0.2076070000, 0.4761700000, 1.1828800000", \
+                        "0.0929262000, 0.0987009000, 0.1121680000, 0.1411460000, 0.2215720000, 0.4761970000, 1.1828800000", \
+                        "0.1494800000, 0.1585870000, 0.1800420000, 0.2247620000, 0.3090760000, 0.5134390000, 1.1829500000", \
+                        "0.2381120000, 0.2527920000, 0.2872960000, 0.3600490000, 0.4937630000, 0.7193860000, 1.2611400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
