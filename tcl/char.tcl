@@ -134,16 +134,22 @@ proc fetsize::char::netlist {name corner} {
 }
 
 # The subcircuit's ports. The netlist must be the R+C extraction of the
-# cell's built layout (fetsize::netlist compares it with that layout's LVS
+# cell's layout (fetsize::netlist compares it with that layout's LVS
 # netlist: same devices with their diffusion geometry, parasitic R and C);
-# a schematic, hand CDL or LVS netlist fed by mistake is refused.
+# a schematic, hand CDL or LVS netlist fed by mistake is refused. A
+# subcircuit with no layout of its own (a kit-built stage) needs the
+# parasitics of its parts.
 proc fetsize::char::ports {path name} {
     set text [::fetsize::read_file $path]
     if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(\[^\\n\]*)$" $text -> ports]} {
         ::fetsize::fail 0442 "$path has no .subckt $name"
     }
-    set lvs [::fetsize::netlist::lvs_of $name [::fetsize::build_dir $name]]
-    set d [::fetsize::netlist::diffs $path $lvs $name]
+    set dir [::fetsize::netlist::layout_dir $path $name]
+    if {$dir eq ""} {
+        set d [::fetsize::netlist::parasitics $path]
+    } else {
+        set d [::fetsize::netlist::diffs $path [::fetsize::netlist::lvs_of $name $dir] $name]
+    }
     if {[llength $d]} {
         ::fetsize::fail 0443 "$path: [join $d {; }]: not an R+C extracted netlist"
     }

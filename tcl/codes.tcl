@@ -153,12 +153,20 @@ proc fetsize::codes::control {s vdd nbits {codes ""}} {
         for {set i 0} {$i < $nbits} {incr i} {
             lappend L "alter vb$i dc = [expr {($k >> $i) & 1 ? $vdd : 0}]"
         }
+        set meas [list "meas tran ta$k when v(r0)=$h rise=[expr {$S + 1}]" \
+                      "meas tran tb$k when v(r0)=$h rise=[expr {$S + $M + 1}]"]
         set first [expr {$k == [lindex $codes 0]}]
-        set stop [expr {$first ? [dict get $s tstop0] : "\$tst"}]
-        lappend L "tran $dt $stop 0 $dt" \
-            "meas tran ta$k when v(r0)=$h rise=[expr {$S + 1}]" \
-            "meas tran tb$k when v(r0)=$h rise=[expr {$S + $M + 1}]" \
-            "meas tran q$k integ i(vtrim) from=\$&ta$k to=\$&tb$k" \
+        if {$first} {
+            # the slowest code: from tstop0, twice as long until its
+            # periods are in (a failed measure leaves tb at 0)
+            lappend L "let tfirst = [dict get $s tstop0]" "let tb$k = 0" "let tries = 0" \
+                "while tb$k = 0" "tran $dt \$&tfirst 0 $dt" "let tb$k = 0" {*}$meas \
+                "let tfirst = tfirst * 2" "let tries = tries + 1" \
+                "if tries >= [dict get $s tstop_tries]" "break" "end" "end"
+        } else {
+            lappend L "tran $dt \$tst 0 $dt" {*}$meas
+        }
+        lappend L "meas tran q$k integ i(vtrim) from=\$&ta$k to=\$&tb$k" \
             "let p$k = (tb$k - ta$k) / $M" \
             "let e$k = -q$k * $vdd / (2 * $M * $n)"
         if {$first} {
@@ -166,7 +174,7 @@ proc fetsize::codes::control {s vdd nbits {codes ""}} {
             lappend L "let tst = [dict get $s t_start] + [expr {$S + $M + 1}] * p$k * [dict get $s tstop_margin]" \
                 "set tst = \$&tst"
         }
-        lappend L "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "destroy all"
+        lappend L "if tb$k > 0" "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "end" "destroy all"
     }
     return [join $L \n]
 }
@@ -193,25 +201,51 @@ proc fetsize::codes::figures {res nbits s} {
 # The ring at several corners, each corner's session started at once (one
 # core each): nets {corner {cell path start path}}. Returns {corner figures}
 # with each corner's wall seconds. Netlists are taken as given: `bench`
-# checks them first.
+# checks them first. A corner whose netlists, settings and bench code are
+# unchanged since a run reuses that run's figures (build/ring_cache/).
 proc fetsize::codes::sessions {cell nets s dir} {
     set bits [dict get $s bits]
     set jobs {}
+    set out [dict create]
     foreach {corner nl} $nets {
+        set key [key $cell $nl $s $corner]
+        if {[file exists $key]} {
+            dict set out $corner [dict merge [::fetsize::read_file $key] {seconds cached}]
+            continue
+        }
         set vdd [::fetsize::spice::corner $corner vdd]
-        lappend jobs [list [file join $dir $corner] $corner [circuit $cell $nl $s $vdd $bits] \
-                          [control $s $vdd [llength $bits]] ring_$corner]
+        lappend jobs $corner $key [list [file join $dir $corner] $corner [circuit $cell $nl $s $vdd $bits] \
+                                       [control $s $vdd [llength $bits]] ring_$corner]
     }
     set t0 [clock seconds]
-    set hs [lmap j $jobs { ::fetsize::spice::start {*}$j }]
-    set out [dict create]
-    foreach h $hs {corner nl} $nets {
-        set f [figures [::fetsize::spice::finish $h] [llength $bits] $s]
+    set hs [lmap {corner key j} $jobs { ::fetsize::spice::launch {*}$j }]
+    foreach h $hs {corner key j} $jobs {
+        set f [figures [::fetsize::spice::collect $h] [llength $bits] $s]
+        ::fetsize::write_file $key "$f\n"
         set log [file join [dict get $h dir] ring_$corner.log]
         dict set f seconds [expr {[file mtime $log] - $t0}]
         dict set out $corner $f
     }
-    return $out
+    return [dict create {*}[concat {*}[lmap {corner nl} $nets { list $corner [dict get $out $corner] }]]]
+}
+
+# The cache file of a ring run: its netlists' elements (names stripped and
+# sorted: Magic numbers them differently each run), the settings, the
+# corner's models and this file.
+proc fetsize::codes::key {cell nets s corner} {
+    set text "$cell $corner [lsort -stride 2 $s] [::fetsize::spice::models $corner]\n"
+    foreach f [lsort -unique [dict values $nets]] {
+        set lines [lmap l [split [::fetsize::read_file $f] \n] {
+            if {$l eq "" || [string match {\**} $l]} continue
+            lrange $l 1 end
+        }]
+        append text [join [lsort $lines] \n]
+    }
+    append text [info body ::fetsize::codes::circuit] [info body ::fetsize::codes::control] \
+        [info body ::fetsize::codes::figures]
+    set dir [::fetsize::build_dir ring_cache]
+    file mkdir $dir
+    return [file join $dir $cell.$corner.[format %08x [zlib crc32 $text]]]
 }
 
 # The start gate's R+C netlist of a corner, from its own build.
@@ -226,7 +260,7 @@ proc fetsize::codes::start_netlist {start corner} {
 #   -bits     the code pins, bit 0 first (default the settings'; a fault
 #             case drives them in another order)
 #   -rundir   the run folder (default build/<cell>/run/codes)
-# Every netlist is compared with its layout first (FE-0472 refuses one that
+# Every netlist is compared with its layout first (FE-0492 refuses one that
 # is not the R+C extraction). Returns {corner figures}.
 proc fetsize::codes::bench {cell args} {
     set o [::fetsize::parse_args codes::bench {-dir "" -netlists {} -bits "" -rundir "" -corners ""} $args]
@@ -270,4 +304,41 @@ proc fetsize::codes::summary {figs} {
             [expr {[dict get $f e] * 1e15}] [dict get $f seconds]]
     }
     return $out
+}
+
+# Whether a cell of the project has the ring bench (its `bench` kind).
+proc fetsize::codes::has_ring {name} {
+    if {![file exists [file join $::fetsize::root cells $name $name.tcl]]} { return 0 }
+    ::fetsize::extract::load_cell $name
+    expr {[::fetsize::score::kind [dict get [set ::${name}::cell] bench]] eq "ring"}
+}
+
+# The ring figures of a cell for its datasheet (views::ring_figures):
+# {cell {corner F} kit {corner F}}, F = {period {ns, per code} lsb ns dnl
+# {LSB} margin LSB energy pJ}, energy being one trim stage's supply energy
+# per period (two transitions). kit: the same ring with the cell's stage
+# built of kit cells (info kit_stage, each extracted from the kit's layout)
+# in place of the cell; empty without a kit_stage.
+proc fetsize::codes::ring {name} {
+    set s [settings $name]
+    set out [dict create cell [datasheet_figs [bench $name]] kit {}]
+    set info [::fetsize::char::cell $name]
+    if {![dict exists $info kit_stage]} { return $out }
+    set nets {}
+    set sub ""
+    foreach corner [::fetsize::corners 1] {
+        set st [::fetsize::views::kit::stage $name $corner $info]
+        set sub [dict get $st subckt]
+        lappend nets $corner [dict create $sub [dict get $st path] start [start_netlist [dict get $s start] $corner]]
+    }
+    dict set out kit [datasheet_figs [sessions $sub $nets $s [::fetsize::run_dir $name codes_kit]]]
+    return $out
+}
+
+proc fetsize::codes::datasheet_figs {figs} {
+    dict map {corner f} $figs {
+        dict create period [lmap p [dict get $f periods] { expr {$p * 1e9} }] \
+            lsb [expr {[dict get $f lsb] * 1e9}] dnl [dict get $f dnl] \
+            margin [format %.3f [dict get $f margin]] energy [expr {2 * [dict get $f e] * 1e12}]
+    }
 }

@@ -16,7 +16,7 @@ proc fetsize::netlist::num {v} {
         && [string is double -strict $x]} {
         return [expr {$s eq "" ? double($x) : $x * [dict get $scale [string tolower $s]]}]
     }
-    ::fetsize::fail 0473 "'$v' is not a SPICE number"
+    ::fetsize::fail 0493 "'$v' is not a SPICE number"
 }
 
 # A net as the layout names it: Magic's resistor network splits a net into
@@ -27,13 +27,10 @@ proc fetsize::netlist::net {name} {
 }
 
 # The subcircuit `cell` of a SPICE file: {ports {...} devices {...} r N c N}.
-# A device is an X or M card whose model is one of tech/devices.tcl's, as
-# {model w l d g s b as ad ps pd} (a missing parameter is "").
+# A device is an X or M card whose model is a kit device (sky130_fd_pr__*,
+# the project's and the kit cells' alike), as {model w l d g s b as ad ps
+# pd} (a missing parameter is "").
 proc fetsize::netlist::parse {path cell} {
-    set models [lmap d [dict values [::fetsize::tech devices]] {
-        if {[catch {dict get $d model} m]} continue
-        string tolower $m
-    }]
     # continuation lines joined to their card
     set cards {}
     foreach line [split [::fetsize::read_file $path] \n] {
@@ -61,7 +58,7 @@ proc fetsize::netlist::parse {path cell} {
                 set k [lsearch -glob $t *=*]
                 set last [expr {$k < 0 ? [llength $t] - 1 : $k - 1}]
                 set model [string tolower [lindex $t $last]]
-                if {$model ni $models} continue
+                if {![string match sky130_fd_pr__* $model]} continue
                 set d [dict create model $model]
                 foreach pin {d g s b} n [lrange $t 1 4] { dict set d $pin [net $n] }
                 foreach p {w l as ad ps pd} { dict set d $p "" }
@@ -74,7 +71,7 @@ proc fetsize::netlist::parse {path cell} {
             }
         }
     }
-    if {!$in} { ::fetsize::fail 0470 "$path has no .subckt $cell" }
+    if {!$in} { ::fetsize::fail 0490 "$path has no .subckt $cell" }
     return $out
 }
 
@@ -127,7 +124,7 @@ proc fetsize::netlist::diffs {offered lvs cell} {
 proc fetsize::netlist::lvs_of {cell dir} {
     set mag [file join $dir $cell.mag]
     if {![file exists $mag]} {
-        ::fetsize::fail 0471 "no layout $mag to compare a netlist of $cell with"
+        ::fetsize::fail 0491 "no layout $mag to compare a netlist of $cell with"
     }
     set lvs [file join $dir $cell.lvs.spice]
     if {![file exists $lvs] || [file mtime $lvs] < [file mtime $mag]} {
@@ -136,11 +133,35 @@ proc fetsize::netlist::lvs_of {cell dir} {
     return $lvs
 }
 
+# The folder of the layout a netlist of `cell` must come from: beside the
+# netlist (a loop candidate, a kit cell's copy), else the project cell's
+# build; "" for a subcircuit with no layout of its own (a stage composed
+# of kit cells, each compared with its own layout when it was extracted).
+proc fetsize::netlist::layout_dir {path cell} {
+    set dir [file dirname [file normalize $path]]
+    if {[file exists [file join $dir $cell.mag]]} { return $dir }
+    if {[file exists [file join $::fetsize::root cells $cell $cell.tcl]]} {
+        return [::fetsize::build_dir $cell]
+    }
+    return ""
+}
+
+# What a composite netlist (no layout of its own) lacks: parasitic R and C
+# anywhere in the file (its parts' extractions).
+proc fetsize::netlist::parasitics {path} {
+    set text [::fetsize::read_file $path]
+    set out {}
+    foreach {k what} {R resistors C capacitors} {
+        if {![regexp -nocase -line "^$k\\S*\\s" $text]} { lappend out "no parasitic $what" }
+    }
+    return $out
+}
+
 # Refuse a netlist that is not the R+C extraction of dir/<cell>.mag.
 proc fetsize::netlist::verify {cell path dir} {
     set d [diffs $path [lvs_of $cell $dir] $cell]
     if {[llength $d]} {
-        ::fetsize::fail 0472 "$path is not an R+C extracted netlist of [file join $dir $cell.mag]: [join $d {; }]"
+        ::fetsize::fail 0492 "$path is not an R+C extracted netlist of [file join $dir $cell.mag]: [join $d {; }]"
     }
     return $path
 }

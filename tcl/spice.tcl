@@ -21,19 +21,20 @@ proc fetsize::spice::corner {corner key} {
 # Write the deck and run it. circuit: cards after the models (includes,
 # sources, instances); control: lines inside .control. Returns the FSR dict.
 proc fetsize::spice::run {dir corner circuit control {name bench}} {
-    return [finish [start $dir $corner $circuit $control $name]]
+    return [collect [launch $dir $corner $circuit $control $name]]
 }
 
 # Several sessions at once (one per corner, say), each on its own core:
 # jobs is a list of {dir corner circuit control name}; returns the FSR dicts
 # in the same order. The caller keeps to two at a time (RULES: heavy jobs).
 proc fetsize::spice::parallel {jobs} {
-    set hs [lmap j $jobs { start {*}$j }]
-    return [lmap h $hs { finish $h }]
+    set hs [lmap j $jobs { launch {*}$j }]
+    return [lmap h $hs { collect $h }]
 }
 
-# Write the deck and start ngspice on it; returns a handle for finish.
-proc fetsize::spice::start {dir corner circuit control {name bench}} {
+# Write the deck and start ngspice on it in batch mode; returns a handle
+# for collect.
+proc fetsize::spice::launch {dir corner circuit control {name bench}} {
     file mkdir $dir
     ::fetsize::write_file [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -51,8 +52,8 @@ proc fetsize::spice::start {dir corner circuit control {name bench}} {
     return [dict create ch $ch dir $dir corner $corner name $name]
 }
 
-# Wait for a session and collect its `echo FSR <name> <value>` lines.
-proc fetsize::spice::finish {h} {
+# Wait for a batch run and collect its `echo FSR <name> <value>` lines.
+proc fetsize::spice::collect {h} {
     dict with h {}
     catch {close $ch}
     set lg [file join $dir $name.log]

@@ -28,9 +28,11 @@ dict set codes edge        20e-12      ;# s, its 0-100 % ramp
 dict set codes tstep       10e-12      ;# s, maximum time step
 dict set codes settle      0           ;# whole periods skipped after the first rise of the start gate's output
 dict set codes measure     1           ;# whole periods measured (period and supply charge)
-# The first code run (0, the slowest) runs for tstop0; every later code for
+# The first code run (0, the slowest) runs for tstop0, then twice as long
+# until its periods are in (at most tstop_tries runs); every later code for
 # t_start + (settle + measure + 1) of that period, times tstop_margin (the
 # last rise measured comes 0.4 period earlier, so a later code may be up
 # to 1.3x slower and still be measured).
-dict set codes tstop0      6e-9        ;# s
+dict set codes tstop0      4e-9        ;# s: 2.4 periods of the trim ring at ss
+dict set codes tstop_tries 4           ;# up to 32 ns (the kit-built stage: 4.4 ns periods at tt)
 dict set codes tstop_margin 1.1

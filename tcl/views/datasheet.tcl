@@ -277,7 +277,7 @@ proc fetsize::views::ring_stats {periods} {
 # estimate of the cell (when its info has a `ring`) and nothing for the kit
 # stage.
 proc fetsize::views::ring_figures {name libs} {
-    if {[info commands ::fetsize::codes::ring] ne ""} {
+    if {[info commands ::fetsize::codes::ring] ne "" && [::fetsize::codes::has_ring $name]} {
         return [dict merge [::fetsize::codes::ring $name] {estimate 0}]
     }
     set est {}

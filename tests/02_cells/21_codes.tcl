@@ -84,11 +84,7 @@ check {[dict get [fetsize::codes::settings $c] stages] == [spec codes trim_bench
 set ::${c}::cell $keep
 
 # ---- the cells with a ring bench ----
-set rings {}
-foreach c [cells] {
-    fetsize::extract::load_cell $c
-    if {[fetsize::score::kind [dict get [set ::${c}::cell] bench]] eq "ring"} { lappend rings $c }
-}
+set rings [lmap c [cells] { if {![fetsize::codes::has_ring $c]} continue; set c }]
 puts "cells with a ring bench: [expr {[llength $rings] ? $rings : {none}}]"
 
 foreach cell $rings {
@@ -127,7 +123,7 @@ foreach cell $rings {
     # pre-layout and LVS netlists refused, by the ring bench and the characteriser
     set corner [lindex [fetsize::corners 1] 0]
     foreach f [list [file join $root cells $cell $cell.cdl] [file join $dir $cell.lvs.spice]] {
-        must_fail {FE-0472:*not an R+C extracted netlist*} {
+        must_fail {FE-0492:*not an R+C extracted netlist*} {
             fetsize::codes::bench $cell -dir $dir -netlists [list $corner $f] -corners $corner \
                 -rundir [fetsize::run_dir $cell codes_refused]
         } "$cell: [file tail $f] fed to the ring bench"

@@ -5,7 +5,9 @@
 # counts); the LVS netlist, the hand CDL and copies with one thing changed
 # are refused: a device's W or L one grid step up or down, a diffusion area
 # or perimeter one digit off or missing, a gate moved to another net, a
-# device dropped or doubled, every R or every C removed.
+# device dropped or doubled, every R or every C removed. A subcircuit with
+# no layout of its own (a stage built of extracted kit cells) passes the
+# characteriser's check with its parts' parasitics and fails without them.
 source [file join [file dirname [info script]] .. lib.tcl]
 
 set grid [dict get [fetsize::tech rules] grid]
@@ -76,7 +78,7 @@ foreach cell [cells] {
         set f [file join $work case[incr n].spice]
         fetsize::write_file $f $text
         set bad [catch {fetsize::netlist::verify $cell $f $dir} msg]
-        if {$bad && ![string match {FE-0472:*not an R+C extracted netlist*} $msg]} { error "$what: $msg" }
+        if {$bad && ![string match {FE-0492:*not an R+C extracted netlist*} $msg]} { error "$what: $msg" }
         verdict $want $bad $msg "$cell: $what refused: [regsub {^.*\.mag: } $msg {}]" "$cell: $what accepted"
     }
     try pass "a copy with every R and C value x1.5 and its cards reordered" \
@@ -96,8 +98,24 @@ foreach cell [cells] {
     try fail "every R removed" [lines_edit $text {^R\S* } drop]
     try fail "every C removed" [lines_edit $text {^C\S* } drop]
     foreach f [list [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl]] {
-        must_fail {FE-0472:*not an R+C extracted netlist*} {
+        must_fail {FE-0492:*not an R+C extracted netlist*} {
             fetsize::netlist::verify $cell $f $dir
         } "$cell: [file tail $f] refused"
     }
+}
+
+# a composite with no layout of its own: the parts' R and C must be there
+set cell [lindex [cells] 0]
+set nl [file join [built $cell] $cell.[lindex [fetsize::corners 1] 0].rc.spice]
+set text [fetsize::read_file $nl]
+set ports [fetsize::char::ports $nl $cell]
+set work [damage_dir netlist_composite]
+set top "\n.subckt fe_composite_x $ports\nX1 $ports $cell\n.ends\n"
+fetsize::write_file [file join $work whole.spice] "$text$top"
+check {[fetsize::char::ports [file join $work whole.spice] fe_composite_x] eq $ports} \
+    "a composite of $cell's R+C extraction (no layout of its own) is accepted"
+foreach {k what} {R resistors C capacitors} {
+    fetsize::write_file [file join $work no$k.spice] "[lines_edit $text "^$k\\S* " drop]$top"
+    must_fail "FE-0443:*no parasitic $what*" [list fetsize::char::ports [file join $work no$k.spice] fe_composite_x] \
+        "the composite without its parts' $what refused"
 }
