@@ -1,5 +1,5 @@
-# dcoen_ring: the DCO start gate fe_dcoen_1 in a ring of kit inverters with a
-# kit-flop divider, over the ORFS sky130hd platform. Numbers only: the scripts
+# dcoen_ring: the DCO start gate fe_dcoen_1 and four fe_dcotrim4_1 trim
+# stages in a ring with kit inverters and a kit-flop divider, over the ORFS sky130hd platform. Numbers only: the scripts
 # in tcl/openroad/ read these (and the platform's config.mk) from the
 # environment, as ORFS does. BLOCK_DIR and FE_ROOT are set by tcl/block.tcl.
 export DESIGN_NAME         = dcoen_ring
@@ -9,7 +9,7 @@ export SDC_FILE            = $(BLOCK_DIR)/dcoen_ring.sdc
 
 # The project's cells used here: LEF and Liberty from cells/<c>/, GDS
 # rebuilt from source into build/<c>/ (ADDITIONAL_LEFS/LIBS/GDS follow).
-export FE_CELLS            = fe_dcoen_1
+export FE_CELLS            = fe_dcoen_1 fe_dcotrim4_1
 export ADDITIONAL_SITES    = fe_dh
 
 # Floorplan: the core is CORE_ROWS hd rows (even, so double-height rows

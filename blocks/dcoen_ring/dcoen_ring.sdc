@@ -9,7 +9,7 @@ set out_frac   0.20
 create_clock -name $clk_name -period $clk_period [get_pins u_ckbuf/X]
 set_clock_uncertainty 0.10 [get_clocks $clk_name]
 
-set_input_delay  [expr {$in_frac * $clk_period}] -clock $clk_name [get_ports en]
+set_input_delay  [expr {$in_frac * $clk_period}] -clock $clk_name [get_ports {en code*}]
 set_output_delay [expr {$out_frac * $clk_period}] -clock $clk_name [get_ports clkout]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]

@@ -1,20 +1,21 @@
-// dcoen_ring: fe_dcoen_1 starts and closes a ring of 14 kit inverters
-// (15 inversions, so it oscillates while en = 1); a clock buffer taps the
-// ring and clocks a Johnson counter of 8 kit reset flops (divide by 16),
-// whose reset en also releases. Gate level, written by hand: no synthesis.
-module dcoen_ring (en, clkout);
-  input en;
+// dcoen_ring: fe_dcoen_1 starts and closes a ring of four fe_dcotrim4_1
+// stages at the code on code3..code0 and 10 kit inverters (15 inversions, so it
+// oscillates while en = 1); a clock buffer taps the ring and clocks a
+// Johnson counter of 8 kit reset flops (divide by 16), whose reset en also
+// releases. Gate level, written by hand: no synthesis.
+module dcoen_ring (en, code0, code1, code2, code3, clkout);
+  input en, code0, code1, code2, code3;
   output clkout;
   wire r0, r1, r2, r3, r4, r5, r6, r7, r8, r9, r10, r11, r12, r13, r14;
   wire ck, qn;
   wire q0, q1, q2, q3, q4, q5, q6, q7;
 
-  // the ring: start gate, then the inverters; r14 closes it
+  // the ring: start gate, the trim stages, then the inverters; r14 closes it
   fe_dcoen_1 u_start (.A(r14), .EN(en), .Y(r0));
-  sky130_fd_sc_hd__inv_1 u_ring1 (.A(r0), .Y(r1));
-  sky130_fd_sc_hd__inv_1 u_ring2 (.A(r1), .Y(r2));
-  sky130_fd_sc_hd__inv_1 u_ring3 (.A(r2), .Y(r3));
-  sky130_fd_sc_hd__inv_1 u_ring4 (.A(r3), .Y(r4));
+  fe_dcotrim4_1 u_trim1 (.A(r0), .T0(code0), .T1(code1), .T2(code2), .T3(code3), .Y(r1));
+  fe_dcotrim4_1 u_trim2 (.A(r1), .T0(code0), .T1(code1), .T2(code2), .T3(code3), .Y(r2));
+  fe_dcotrim4_1 u_trim3 (.A(r2), .T0(code0), .T1(code1), .T2(code2), .T3(code3), .Y(r3));
+  fe_dcotrim4_1 u_trim4 (.A(r3), .T0(code0), .T1(code1), .T2(code2), .T3(code3), .Y(r4));
   sky130_fd_sc_hd__inv_1 u_ring5 (.A(r4), .Y(r5));
   sky130_fd_sc_hd__inv_1 u_ring6 (.A(r5), .Y(r6));
   sky130_fd_sc_hd__inv_1 u_ring7 (.A(r6), .Y(r7));

@@ -45,12 +45,17 @@ caught [fetsize::block::gate_route [dict merge $ok [list route_drc $n]]] "a rout
 
 # damage: a met1 obstruction over fe_dcoen_1's pin pads leaves the router
 # no access point (DRT-0073), and the flow stops there
-set lef [fetsize::read_file [file join $root cells fe_dcoen_1 fe_dcoen_1.lef]]
-set obs "  OBS\n      LAYER met1 ;\n        RECT 0.000 0.400 1.840 5.040 ;\n"
-set lef [regsub {\n  OBS\n} $lef "\n$obs"]
-check {[string match "*RECT 0.000 0.400 1.840 5.040*" $lef]} "damaged LEF has the met1 obstruction"
+set clef [file join $root cells fe_dcoen_1 fe_dcoen_1.lef]
+set lef [fetsize::read_file $clef]
+regexp {SIZE (\S+) BY} $lef -> w
+set rect "RECT 0.000 0.400 $w 5.040 ;"
+set lef [regsub {\n  OBS\n} $lef "\n  OBS\n      LAYER met1 ;\n        $rect\n"]
+check {[string first $rect $lef] >= 0} "damaged LEF has the met1 obstruction ($rect)"
 set dlef [fetsize::build_dir blocks $block cases fe_dcoen_1.met1_obs.lef]
 fetsize::write_file $dlef $lef
-set d [fetsize::block::flow $block -run damage_access -overrides [list ADDITIONAL_LEFS $dlef]]
+set lefs [lmap l [dict get [fetsize::block::config $block cases] ADDITIONAL_LEFS] {
+    expr {[file normalize $l] eq [file normalize $clef] ? $dlef : $l}
+}]
+set d [fetsize::block::flow $block -run damage_access -overrides [list ADDITIONAL_LEFS $lefs]]
 check {[dict get $d pnr drt0073] > 0} "the blocked pins give [dict get $d pnr drt0073] DRT-0073"
 caught [fetsize::block::gate_route [dict get $d pnr]] "fe_dcoen_1 pins under a met1 obstruction"

@@ -19,18 +19,18 @@ regexp -line {^X\S+ (.*) fe_dcoen_1$} $lay -> nets
 set on [lmap p $rails { lindex $nets [lsearch -exact $pins $p] }]
 check {[llength $rails] == 2 && [lsort -unique $on] eq "VGND"} "fe_dcoen_1's two VGND rails ($rails) are extracted apart and each meets the block's VGND"
 
-# damage: the netlist with u_ring3 fed from r1 instead of r2
+# damage: the netlist with u_ring6 fed from r4 instead of r5
 set c [fetsize::block::config $block cases]
 set v [fetsize::read_file [lindex [dict get $c SYNTH_NETLIST_FILES] 0]]
-set bad [string map {"u_ring3 (.A(r2)" "u_ring3 (.A(r1)"} $v]
-check {$bad ne $v} "damaged netlist differs in u_ring3's input"
+set bad [string map {"u_ring6 (.A(r5)" "u_ring6 (.A(r4)"} $v]
+check {$bad ne $v} "damaged netlist differs in u_ring6's input"
 set cases [fetsize::build_dir blocks $block cases]
 file mkdir $cases
-set bv [file join $cases $block.ring3.v]
+set bv [file join $cases $block.ring6.v]
 fetsize::write_file $bv $bad
 set gds [file join [fetsize::block::run_dir $block main] $block.gds]
-caught [fetsize::block::lvs [dict replace $c SYNTH_NETLIST_FILES $bv] $gds [file join $cases lvs_ring3]] \
-    "netlist with u_ring3 fed from the wrong stage"
+caught [fetsize::block::lvs [dict replace $c SYNTH_NETLIST_FILES $bv] $gds [file join $cases lvs_ring6]] \
+    "netlist with u_ring6 fed from the wrong stage"
 
 # damage: pdngen sees the double-height rows
 set d [fetsize::block::flow $block -run damage_pdn -overrides {PDN_HIDE_DH_ROWS 0}]
