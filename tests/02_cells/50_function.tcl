@@ -1,79 +1,106 @@
-# Function: ngspice on the R+C extracted netlist reproduces the committed
-# Verilog model for every input vector (every static state and every
-# single-input transition, both ways) at tt and ss, at full swing. The
-# expected outputs come from simulating the .v with Icarus, not from a table
-# typed here. Damaged copies of the netlist must fail.
+# Function, for every cell: ngspice on the R+C extracted netlist reproduces
+# the committed Verilog model for every input vector (every static state and
+# every single-input transition, both ways: bench::walk) at each sign-off
+# corner, at full swing, unloaded and with a 20 kohm load to either rail.
+# The expected outputs come from simulating the .v with Icarus, not from a
+# table typed here; the pins and their directions from the cell's Liberty and
+# Verilog (checked against the netlist's subckt). Damaged copies of the
+# netlist (tests/benches/cells.tcl) must fail; one marked "dc same" is no
+# function change and must pass here: the test that catches it is named.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
-set cell fe_dcoen_1
-set vfile [file join $::root cells $cell $cell.v]
-set corners {tt_025C_1v80 ss_100C_1v60}
-set vectors [bench::walk 2]          ;# {A EN} pairs
-set step 2e-9
-
-# The model first: a missing .v fails here, before any simulation.
-set run [bench::run_dir $cell bench_function]
-set expect [bench::verilog_expect $vfile $cell $vectors [expr {$step * 1e9}] $run]
-puts "ok: Verilog model gives Y = [join $expect {}] over [llength $vectors] vectors"
-
-# Damaged copies of the extracted netlist, each its own subckt in the deck.
-proc damaged {text cell} {
-    set d [dict create]
-    # Both fingers of the A nMOS cut off Y: the pull-down is open.
-    dict set d dmg_ycut [bench::edit $text nfet A Y all {bench::cut Y}]
-    # One A nMOS finger given the pfet model.
-    dict set d dmg_model [bench::edit $text nfet A Y 1 {bench::remodel sky130_fd_pr__pfet_01v8}]
-    dict map {k v} $d { bench::rename $v $cell $k }
-}
+set corners [bench::corners]
+set step 1e-9                   ;# each vector held 1 ns, sampled at its end
+set tmax 20e-12                 ;# levels, not timing: a 20 ps step bound
 
 # Compare one instance's samples with the model; returns the misses.
-proc misses {samples expect vdd} {
+proc misses {model vectors samples expect vdd} {
     set out {}
-    foreach v $samples y $expect vec $::vectors {
+    foreach v $samples y $expect vec $vectors {
         set l [bench::level $v $vdd]
-        if {$l ne $y} { lappend out [format "A=%s EN=%s: %.3f V (%s), model %s" {*}$vec $v $l $y] }
+        if {$l ne $y} {
+            lappend out [format "%s: %.3f V (%s), model %s" [bench::label [bench::state [dict get $model inputs] $vec]] $v $l $y]
+        }
     }
     return $out
 }
 
-set what [dict create \
-    ldhi "loaded output, 20 kohm to VGND" ldlo "loaded output, 20 kohm to VPWR" \
-    dmg_ycut "damaged netlist, A nMOS (both fingers) cut off Y" \
-    dmg_model "damaged netlist, one A nMOS finger given the pfet model"]
 set jobs {}
-foreach corner $corners {
-    set net [bench::slurp [bench::netlist $cell $corner]]
-    set duts [dict merge [dict create $cell $net] [damaged $net $cell]]
-    set d [bench::run_dir $cell bench_function/$corner]
-    dict for {k v} $duts { if {$k ne $cell} { bench::spit [file join $d $k.spice] $v } }
-    set cases [list [bench::func nom $cell] \
-                   [bench::func ldhi $cell rl 2e4] [bench::func ldlo $cell rh 2e4]]
-    foreach k [dict keys $duts] { if {$k ne $cell} { lappend cases [bench::func $k $k] } }
-    dict set jobs $corner [list $d [bench::deck $corner $duts $cases $vectors $step]]
-    dict set all $corner $cases
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set inputs [dict get $model inputs]
+    set vectors [bench::walk [llength $inputs]]
+    dict set vecs $cell $vectors
+    set dmg [bench::table $cell damage_function]
+    if {![dict size $dmg]} { error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_function)" }
+
+    # The model first: a missing .v fails here, before any simulation.
+    set run [bench::run_dir $cell bench_function]
+    set expect [bench::verilog_expect [bench::view $cell v "Verilog model"] $cell $inputs \
+                    [dict get $model output] $vectors [expr {$step * 1e9}] $run]
+    dict set exp $cell $expect
+    set ys [join $expect {}]
+    if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
+    puts "ok: $cell: Verilog model gives [dict get $model output] = $ys over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
+
+    foreach corner $corners {
+        set net [bench::slurp [bench::netlist $cell $corner]]
+        if {$corner eq [lindex $corners 0]} { puts "ok: [bench::check_pins $model $net]" }
+        set duts [dict create $cell $net]
+        dict for {k d} $dmg {
+            dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+        }
+        set d [bench::run_dir $cell bench_function/$corner]
+        dict for {k v} $duts { if {$k ne $cell} { bench::spit [file join $d $k.spice] $v } }
+        set cases [list [bench::func nom $cell] \
+                       [bench::func ldhi $cell rl 2e3] [bench::func ldlo $cell rh 2e3]]
+        foreach k [dict keys $dmg] { lappend cases [bench::func $k $k] }
+        dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step $tmax]]
+        dict set all $cell/$corner $cases
+    }
 }
 set res [bench::run $jobs]
 
-foreach corner $corners {
-    set vdd [dict get [bench::corner $corner] vdd]
-    set r [dict get $res $corner]
-    foreach c [dict get $all $corner] {
-        set id [dict get $c id]
-        set m [misses [bench::func_samples $r $c [llength $vectors]] $expect $vdd]
-        if {$id eq "nom"} {
-            if {[llength $m]} { error "$corner: extracted netlist differs from the model: [join $m {; }]" }
-            puts "ok: $corner: extracted netlist equals the model on all [llength $vectors] vectors, full swing within $bench::swing of VDD"
-        } else {
-            if {![llength $m]} { error "not caught: $corner [dict get $what $id]" }
-            puts "caught: $corner [dict get $what $id]: [lindex $m 0]"
+set loaded {ldhi "loaded output, 2 kohm to VGND" ldlo "loaded output, 2 kohm to VPWR"}
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set dmg [bench::table $cell damage_function]
+    set vectors [dict get $vecs $cell]
+    foreach corner $corners {
+        set vdd [bench::vdd $corner]
+        set r [dict get $res $cell/$corner]
+        foreach c [dict get $all $cell/$corner] {
+            set id [dict get $c id]
+            set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors]] [dict get $exp $cell] $vdd]
+            if {$id eq "nom"} {
+                if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
+                puts "ok: $cell $corner: the extracted netlist equals the model on all [llength $vectors] vectors, full swing within $bench::swing of VDD"
+                continue
+            }
+            # A loaded output must leave the swing: the swing gate is live.
+            if {[dict exists $loaded $id]} {
+                if {![llength $m]} { error "not caught: $cell $corner [dict get $loaded $id]" }
+                puts "caught: $cell $corner [dict get $loaded $id]: [lindex $m 0]"
+                continue
+            }
+            set d [dict get $dmg $id]
+            if {[dict exists $d dc] && [dict get $d dc] eq "same"} {
+                # No function change at DC: it must pass here (else the damage
+                # is not the one described); test 52 catches it by its delays.
+                if {[llength $m]} { error "$cell $corner: [dict get $d what] changed the function: [lindex $m 0]" }
+                puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: per-code delays against the Liberty)"
+                continue
+            }
+            if {![llength $m]} { error "not caught: $cell $corner damaged netlist, [dict get $d what]" }
+            puts "caught: $cell $corner damaged netlist, [dict get $d what]: [lindex $m 0]"
         }
     }
 }
 
 # The swing limit itself, just past and just inside, on each side.
 foreach corner $corners {
-    set vdd [dict get [bench::corner $corner] vdd]
+    set vdd [bench::vdd $corner]
     set e [expr {0.001 * $vdd}]
     set lim [expr {$bench::swing * $vdd}]
     foreach {v want txt} [list \

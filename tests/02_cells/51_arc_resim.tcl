@@ -1,71 +1,162 @@
-# Re-simulated arc: A->Y, both edges, at one 7x7 table point of each corner's
-# Liberty, re-simulated by the independent bench (tests/benches, no code
-# shared with the characteriser), lies within spec.yaml's
-# tolerances.arc_resimulated of the table: cell_rise, cell_fall and both
-# transitions. Just past: a Liberty copy with the entry scaled by 1.055 or
-# 0.945 fails, 1.045 passes; a copy with the delay halved is caught.
+# Re-simulated arc, for every cell: the arc of tests/benches/cells.tcl
+# (resim: fe_dcoen_1 A->Y; a trim cell A->Y at the codes listed, each its
+# when-group) re-simulated by the independent bench (no code shared with the
+# characteriser) at one 7x7 table point of each corner's Liberty (the middle
+# one, or further up the diagonal until every entry is past 1.2x abs/rel)
+# lies within
+# spec.yaml's tolerances.arc_resimulated of the table, both edges: cell_rise,
+# cell_fall and both transitions. Just past: a Liberty copy with the entry
+# scaled by 1.055 or 0.945 fails, 1.045 passes; a copy with the delay
+# halved is caught; for a trim cell a copy with two of those codes' groups
+# exchanged (the slowest and the fastest: adjacent codes lie closer than the
+# tolerance, test 52's code order and test 54's ring tell those apart).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
-set cell fe_dcoen_1
-set corners {tt_025C_1v80 ss_100C_1v60}
-set point {3 3}                ;# 0-based (slew, load): 0.122 ns, 9.1 fF
+set corners [bench::corners]
+set first_point {3 3}          ;# 0-based (slew, load): 0.122 ns, 9.1 fF, or further up the diagonal
 set entries {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
 
-proc liberty_of {cell corner} { bench::need [file join $::root cells $cell $cell.$corner.lib] Liberty }
+# The arcs a cell re-simulates: the resim pin's arc, or its groups at codes.
+proc resim_arcs {cell model} {
+    set r [bench::table $cell resim]
+    if {![dict exists $r pin]} { error "$cell: no resim arc in tests/benches/cells.tcl" }
+    set pin [dict get $r pin]
+    if {[dict exists $r codes]} {
+        return [lmap k [dict get $r codes] {bench::arc_at_code $model $pin $k}]
+    }
+    set a [bench::arcs_of $model $pin only]
+    if {[llength $a] != 1} { error "$cell: $pin has [llength $a] unconditional arcs; name codes in cells.tcl" }
+    return $a
+}
 
-# The gate: each entry of arc A->Y at the point against the bench figures.
-proc gate {L cell point figs} {
-    set t [lib::timing $L $cell Y A]
+proc group_of {L cell model a} { bench::group $L $model $a }
+
+# The gate: each entry of each arc at the point against the bench figures.
+proc gate {L cell model arcs point figs} {
     set u [dict get [lib::units $L] time]
     set out {}
-    foreach {e kind} $::entries {
-        set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * $u}]
-        lappend out [bench::compare $kind "A->Y $e" $v [dict get $figs $e]]
+    foreach a $arcs {
+        set t [group_of $L $cell $model $a]
+        set f [dict get $figs [bench::arc_tag $a]]
+        foreach {e kind} $::entries {
+            set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * $u}]
+            lappend out [bench::compare $kind "[bench::arc_name $model $a] $e" $v [dict get $f $e]]
+        }
     }
     return $out
 }
 
-set jobs {}
-foreach corner $corners {
-    set L [lib::load [liberty_of $cell $corner]]
-    set tbl [lib::table $L [lib::timing $L $cell Y A] cell_rise]
-    set slew [lindex [dict get $tbl slew] [lindex $point 0]]
-    set load [lindex [dict get $tbl load] [lindex $point 1]]
-    dict set pt $corner [list $slew $load]
-    set net [bench::slurp [bench::netlist $cell $corner]]
-    set d [bench::run_dir $cell bench_arc/$corner]
-    dict set jobs $corner [list $d [bench::deck $corner [dict create $cell $net] \
-        [list [bench::arc a $cell A $slew $load]]]]
-    dict set libs $corner $L
-}
-set res [bench::run $jobs]
-
-foreach corner $corners {
-    set L [dict get $libs $corner]
-    set vdd [dict get [bench::corner $corner] vdd]
-    set figs [bench::arc_figures [dict get $res $corner] [bench::arc a $cell A {*}[dict get $pt $corner]] $vdd]
-    lassign [dict get $pt $corner] slew load
-    set where [format "%s slew %.4g ns, load %.4g fF" $corner [expr {$slew * 1e9}] [expr {$load * 1e15}]]
-    foreach line [gate $L $cell $point $figs] { puts "ok: $where: $line" }
-
-    # Damaged copies in build/: each entry scaled; and the delay halved.
-    set dir [file join $::root build $cell run bench_arc $corner]
-    set t [lib::timing $L $cell Y A]
-    foreach {e kind} $entries {
-        # The relative part of the tolerance must govern at this point, or
-        # the 5.5% cases would not be past it.
-        set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * [dict get [lib::units $L] time]}]
-        set tol [dict get $bench::tol $kind]
-        if {[dict get $tol rel] * $v <= [dict get $tol abs]} {
-            error "$where: $e [format %.4g $v] s is below abs/rel: choose a larger table point"
+# The table point: the first diagonal point from first_point on at which
+# every entry of every arc is large enough for the relative part of the
+# tolerance to govern (else the 5.5% copies would not be past it).
+proc point_of {L cell model arcs} {
+    set u [dict get [lib::units $L] time]
+    for {set k [lindex $::first_point 0]} {$k < 7} {incr k} {
+        set ok 1
+        foreach a $arcs {
+            foreach {e kind} $::entries {
+                set v [expr {[lib::at [lib::table $L [group_of $L $cell $model $a] $e] $k $k] * $u}]
+                set tol [dict get $bench::tol $kind]
+                if {[dict get $tol rel] * $v <= 1.2 * [dict get $tol abs]} { set ok 0 }
+            }
         }
-        foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.5 fail} {
-            set f [lib::write_text [file join $dir $cell.$e.x$k.lib] \
-                       [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
-            set bad [catch {gate [lib::load $f] $cell $point $figs} msg]
-            set txt "$where: Liberty copy with A->Y $e x$k"
-            verdict $must $bad $msg "$txt ($msg)" "$txt passes"
+        if {$ok} { return [list $k $k] }
+    }
+    error "$cell: no table point where the relative tolerance governs"
+}
+
+set jobs {}
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set arcs [resim_arcs $cell $model]
+    dict set arcsof $cell $arcs
+    foreach corner $corners {
+        set L [bench::liberty $cell $corner]
+        set point [point_of $L $cell $model $arcs]
+        dict set ptk $cell/$corner $point
+        set tbl [lib::table $L [group_of $L $cell $model [lindex $arcs 0]] cell_rise]
+        set slew [lindex [dict get $tbl slew] [lindex $point 0]]
+        set load [lindex [dict get $tbl load] [lindex $point 1]]
+        dict set pt $cell/$corner [list $slew $load]
+        set cases [lmap a $arcs {
+            bench::arc [bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]
+        }]
+        dict set all $cell/$corner $cases
+        set net [bench::slurp [bench::netlist $cell $corner]]
+        set jobs [dict merge $jobs [bench::jobs $cell bench_arc $corner $model [dict create $cell $net] $cases]]
+    }
+}
+set res [bench::by_corner [bench::run $jobs]]
+
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set arcs [dict get $arcsof $cell]
+    foreach corner $corners {
+        set L [bench::liberty $cell $corner]
+        set vdd [bench::vdd $corner]
+        set figs {}
+        foreach c [dict get $all $cell/$corner] {
+            dict set figs [dict get $c id] [bench::arc_figures [dict get $res $cell/$corner] $c $vdd]
+        }
+        lassign [dict get $pt $cell/$corner] slew load
+        set point [dict get $ptk $cell/$corner]
+        set where [format "%s %s slew %.4g ns, load %.4g fF" $cell $corner [expr {$slew * 1e9}] [expr {$load * 1e15}]]
+        foreach line [gate $L $cell $model $arcs $point $figs] { puts "ok: $where: $line" }
+
+        # Damaged copies in build/: each entry scaled; and the delay halved.
+        set dir [file join $::root build $cell run bench_arc $corner]
+        file mkdir $dir
+        foreach a $arcs {
+            set t [group_of $L $cell $model $a]
+            set name [bench::arc_name $model $a]
+            foreach {e kind} $entries {
+                # The relative part of the tolerance must govern at this point, or
+                # the 5.5% cases would not be past it.
+                set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * [dict get [lib::units $L] time]}]
+                set tol [dict get $bench::tol $kind]
+                if {[dict get $tol rel] * $v <= [dict get $tol abs]} {
+                    error "$where: $name $e [format %.4g $v] s is below abs/rel: choose a larger table point"
+                }
+                foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.5 fail} {
+                    set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].$e.x$k.lib] \
+                               [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
+                    set bad [catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]
+                    set txt "$where: Liberty copy with $name $e x$k"
+                    verdict $must $bad $msg "$txt ($msg)" "$txt passes"
+                }
+            }
+        }
+        # Two codes' groups exchanged (their when and sdf_cond swapped): the
+        # slowest and the fastest of the codes re-simulated.
+        if {[llength $arcs] > 1} {
+            set ds [lsort -real -index 0 [lmap a $arcs {
+                set f [dict get $figs [bench::arc_tag $a]]
+                list [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}] $a
+            }]]
+            set fast [lindex $ds 0 1]
+            set slow [lindex $ds end 1]
+            set text [dict get $L text]
+            set ga [group_of $L $cell $model $slow]
+            set gb [group_of $L $cell $model $fast]
+            # patch the later group first, so the earlier one's spans hold
+            foreach {g other} [lsort -stride 2 -index 0 -decreasing -integer \
+                    [list [dict get $ga s] [list $ga $fast] [dict get $gb s] [list $gb $slow]]] {
+                lassign $other grp to
+                set L2 [lib::from_text $text]
+                set grp [lib::find_at $L2 [dict get $grp s]]
+                set text [lib::patch_attr $L2 $grp when [dict get $to when]]
+                set L2 [lib::from_text $text]
+                set grp [lib::find_at $L2 [dict get $grp s]]
+                if {[lib::attr $grp sdf_cond ""] ne ""} {
+                    set text [lib::patch_attr $L2 $grp sdf_cond [dict get $to sdf]]
+                }
+            }
+            set f [lib::write_text [file join $dir $cell.exchanged.lib] $text]
+            set L2 [lib::load $f]
+            # judged as the gate reads it: each code's group found by its when
+            set bad [catch {gate $L2 $cell $model $arcs $point $figs} msg]
+            verdict fail $bad $msg "$where: Liberty copy with the groups of [bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged ($msg)" ""
         }
     }
 }

@@ -1,20 +1,18 @@
-# Datasheet figures against the independent bench (tests/benches): each
-# figure of the cell's rows (delay, transition, energy, input capacitance,
-# leakage at tt and ss, for A->Y and EN->Y) against a simulation at the
-# datasheet's own stated point; the area and size against the layout's
-# boundary; the device table against the extracted netlist; the kit peers'
-# rows against the kit's Liberty, read and interpolated by the bench's own
-# reader. Tolerances: tests/benches/tolerances.tcl. Copies in build/ with one
-# figure just past its tolerance on each side fail, just inside pass; a
-# factor of 2, a swapped edge and min for max are caught.
+# Datasheet figures against the independent bench (tests/benches), for every
+# cell: each figure of the cell's rows (delay, transition, energy, input
+# capacitance, leakage at each sign-off corner, for each arc the Liberty has:
+# a trim cell's row per code) against a simulation at the datasheet's own
+# stated point; a trim cell's per-code delays in the bench's order; the area
+# and size against the layout's boundary; the device table against the
+# extracted netlist; the kit peers' rows against the kit's Liberty, read and
+# interpolated by the bench's own reader. Tolerances:
+# tests/benches/tolerances.tcl. Copies in build/ with one figure just past its
+# tolerance on each side fail, just inside pass; a factor of 2, a swapped
+# edge, min for max and exchanged rows (arcs, codes) are caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
-set cell fe_dcoen_1
-set corners {tt_025C_1v80 ss_100C_1v60}
-set inputs {A EN}
-set states {{0 0} {0 1} {1 0} {1 1}}
-set ds_file [bench::need [file join $::root cells $cell $cell.datasheet.md] datasheet]
+set corners [bench::corners]
 
 # --- reading the datasheet -------------------------------------------------------
 
@@ -44,7 +42,7 @@ proc md_table {text first} {
     list [cells_of [lindex $lines $k]] $rows
 }
 
-# Rows of the timing table: {label corner} -> {key value(SI) kind}.
+# Rows of the timing table: {label corner} -> {key {value(SI) kind}}.
 proc figures_of {text} {
     lassign [md_table $text "cell / arc"] head rows
     set out {}
@@ -75,22 +73,15 @@ proc point_of {text} {
 
 # --- references ---------------------------------------------------------------------
 
-# Layout boundary (um): Magic's FIXED_BBOX in the rebuilt .mag, scaled by the
-# .mag's magscale and the kit tech's GDS scalefactor (nm per lambda).
-proc boundary {cell} {
-    set mag [bench::slurp [file join [built $cell] $cell.mag]]
-    if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $mag -> x0 y0 x1 y1]} {
-        error "layout: no FIXED_BBOX"
-    }
-    regexp -line {^magscale (\d+) (\d+)} $mag -> m1 m2
-    set tech [bench::slurp [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
-    if {![regexp {cifoutput.*?scalefactor\s+(\d+)\s} $tech -> nm]} { error "tech: no cifoutput scalefactor" }
-    set u [expr {$nm * 1e-3 * $m1 / double($m2)}]
-    list [expr {($x1 - $x0) * $u}] [expr {($y1 - $y0) * $u}]
+# The arcs a cell's rows are of: every timing group but a default one (a
+# datasheet row "<cell> A->Y default group" is judged against the slowest).
+proc row_arcs {model} {
+    lmap a [dict get $model arcs] {expr {[dict get $a kind] ne "default" ? $a : [continue]}}
 }
 
-# Reference figures of the cell's rows from the bench results of a corner.
-proc cell_refs {r cases vdd load} {
+# Reference figures of the cell's rows from the bench results of a corner:
+# "<cell> <arc name>" -> figures.
+proc cell_refs {cell model r cases vdd load} {
     set out {}
     set leak {}
     foreach c $cases {
@@ -99,6 +90,9 @@ proc cell_refs {r cases vdd load} {
         }
     }
     set half [expr {$load * $vdd * $vdd / 2}]
+    set area [expr {[tcl::mathop::* {*}[bench::boundary $cell]]}]
+    set slow ""
+    set worst -1
     foreach c $cases {
         if {[dict get $c kind] ne "arc"} continue
         set f [bench::arc_figures $r $c $vdd]
@@ -108,8 +102,16 @@ proc cell_refs {r cases vdd load} {
         dict set ref fall_energy [expr {[dict get $f fall_energy] - $half}]
         dict set ref cin [expr {([dict get $f cin_rise] + [dict get $f cin_fall]) / 2}]
         dict set ref leakage [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]
-        dict set ref area [expr {[tcl::mathop::* {*}[boundary $::cell]]}]
-        dict set out "[dict get $c pin]->Y" $ref
+        dict set ref area $area
+        dict set out "$cell [dict get $c name]" $ref
+        set d [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}]
+        if {[dict get $c kind] eq "arc" && $d > $worst} { set worst $d; set slow [dict get $c name] }
+    }
+    # a default group's row (if the datasheet has one): the slowest arc
+    foreach a [dict get $model arcs] {
+        if {[dict get $a kind] eq "default"} {
+            dict set out "$cell [bench::arc_name $model $a]" [dict merge [dict get $out "$cell $slow"] {optional 1}]
+        }
     }
     return $out
 }
@@ -140,24 +142,49 @@ proc kit_refs {corner peer arc slew load} {
 
 # --- the gate ------------------------------------------------------------------------
 
-# Every figure of the datasheet text against the references; error listing
-# the misses, else the ok lines.
-proc gate {text refs} {
+# Every figure of the datasheet text against the references; a trim cell's
+# per-code delays in the bench's order. Error listing the misses, else the
+# ok lines.
+proc gate {text refs {model {}}} {
     set figs [figures_of $text]
     set ok {}
     set bad {}
-    foreach key [dict keys $refs] {
-        if {![dict exists $figs $key]} { lappend bad "row [join $key { }] missing"; continue }
+    dict for {key ref} $refs {
+        if {![dict exists $figs $key] && ![dict exists $ref optional]} { lappend bad "row [join $key { }] missing" }
     }
     dict for {key row} $figs {
         lassign $key label corner
-        set arc [lindex $label end]
         if {![dict exists $refs $key]} { lappend bad "row [join $key { }] has no reference"; continue }
         dict for {k vk} $row {
             lassign $vk v kind
             set ref [dict get $refs $key $k]
             set msg "$label $corner $k: datasheet [bench::fmt $kind $v], [dict get $refs $key source] [bench::fmt $kind $ref]"
             if {[bench::within $kind $v $ref]} { lappend ok $msg } else { lappend bad $msg }
+        }
+    }
+    if {[llength $model] && [llength [dict get $model code]]} {
+        set cell [dict get $model cell]
+        foreach corner $::corners {
+            foreach k {cell_rise cell_fall} {
+                set rows [lmap a [row_arcs $model] {list "$cell [bench::arc_name $model $a]" $corner}]
+                set flips {}
+                set n 0
+                foreach i $rows {
+                    foreach j $rows {
+                        if {![dict exists $figs $i] || ![dict exists $figs $j]} continue
+                        set bi [dict get $refs $i $k]
+                        set bj [dict get $refs $j $k]
+                        if {$bi - $bj > [bench::order_margin $bi]} {
+                            incr n
+                            if {[lindex [dict get $figs $i $k] 0] <= [lindex [dict get $figs $j $k] 0]} {
+                                lappend flips "[lindex $i 0] vs [lindex $j 0]"
+                            }
+                        }
+                    }
+                }
+                set msg "$cell $corner code order of $k ($n pairs apart by more than the margin)"
+                if {[llength $flips]} { lappend bad "$msg: out of order: [lindex $flips 0]" } else { lappend ok "$msg: kept" }
+            }
         }
     }
     if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
@@ -167,7 +194,7 @@ proc gate {text refs} {
 # The device table against the extracted netlist: per type and gate, the
 # fingers' count, W, L and the terminals (a node that is no pin is "(inner)").
 proc device_checks {text cell} {
-    set net [bench::slurp [bench::netlist $cell tt_025C_1v80]]
+    set net [bench::slurp [bench::netlist $cell [lindex [bench::corners] 0]]]
     set pins [bench::pins $net $cell]
     set devs {}
     foreach line [split $net \n] {
@@ -180,7 +207,8 @@ proc device_checks {text cell} {
         }]]
         array set kv {}
         foreach p [lrange $w 6 end] { lassign [split $p =] k v; set kv($k) $v }
-        dict lappend devs [list $type [bench::base [lindex $w 2]] $terms] [list $kv(w) $kv(l)]
+        set g [bench::base [lindex $w 2]]
+        dict lappend devs [list $type [expr {$g in $pins ? $g : "(inner)"}] $terms] [list $kv(w) $kv(l)]
     }
     lassign [md_table $text "type | gate"] head rows
     set out {}
@@ -206,44 +234,26 @@ proc device_checks {text cell} {
 
 # --- run -------------------------------------------------------------------------------
 
-set text [bench::slurp $ds_file]
-lassign [point_of $text] slew load
 set jobs {}
-foreach corner $corners {
-    set net [bench::slurp [bench::netlist $cell $corner]]
-    set cases {}
-    foreach pin $inputs { lappend cases [bench::arc d$pin $cell $pin $slew $load] }
-    foreach st $states { lappend cases [bench::static s[join $st ""] $cell $st] }
-    set d [bench::run_dir $cell bench_datasheet/$corner]
-    dict set jobs $corner [list $d [bench::deck $corner [dict create $cell $net] $cases]]
-    dict set all $corner $cases
-}
-set res [bench::run $jobs]
-
-set refs {}
-foreach corner $corners {
-    set vdd [dict get [bench::corner $corner] vdd]
-    dict for {arc ref} [cell_refs [dict get $res $corner] [dict get $all $corner] $vdd $load] {
-        dict set refs [list "$cell $arc" $corner] [dict merge $ref {source bench}]
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set text [bench::slurp [bench::view $cell datasheet.md datasheet]]
+    dict set texts $cell $text
+    lassign [point_of $text] slew load
+    dict set pts $cell [list $slew $load]
+    foreach corner $corners {
+        set net [bench::slurp [bench::netlist $cell $corner]]
+        set cases {}
+        foreach a [row_arcs $model] {
+            lappend cases [dict merge [bench::arc d[bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]] \
+                               [dict create name [bench::arc_name $model $a]]]
+        }
+        foreach st [bench::states [dict get $model inputs]] { lappend cases [bench::static s[bench::sid $st] $cell $st] }
+        set jobs [dict merge $jobs [bench::jobs $cell bench_datasheet $corner $model [dict create $cell $net] $cases]]
+        dict set all $cell/$corner $cases
     }
 }
-# Kit peer rows: every row of the table that is not the cell's.
-dict for {key row} [figures_of $text] {
-    lassign $key label corner
-    if {[lindex $label 0] eq $cell} continue
-    dict set refs $key [dict merge [kit_refs $corner {*}$label $slew $load] {source "kit Liberty"}]
-}
-
-puts [format "ok: datasheet point: input transition %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
-foreach line [gate $text $refs] { puts "ok: $line" }
-foreach line [device_checks $text $cell] { puts "ok: $line" }
-lassign [boundary $cell] w h
-if {![regexp {([0-9.]+) x ([0-9.]+) um} $text -> dw dh] || abs($dw - $w) > 1e-6 || abs($dh - $h) > 1e-6} {
-    error "datasheet size does not match the layout boundary [format %.3f $w] x [format %.3f $h] um"
-}
-puts "ok: size $dw x $dh um equals the layout boundary"
-
-# --- copies in build/: just past, planted -------------------------------------------------
+set res [bench::by_corner [bench::run $jobs]]
 
 # The text with one figure of a row replaced (side 0/1 of "r / f" fields).
 proc patch {text label corner col side value} {
@@ -277,49 +287,105 @@ proc cell_of {text label corner col side} {
     }
 }
 
-set dir [file join $::root build $cell run bench_datasheet copies]
-file mkdir $dir
-set n 0
 proc judge {name text must} {
     lib::write_text [file join $::dir copy[incr ::n].md] $text
-    set bad [catch {gate $text $::refs} msg]
+    set bad [catch {gate $text $::refs $::model} msg]
     set why [lindex [split [string range $msg 10 end] \;] 0]
-    verdict $must $bad $msg "datasheet copy, $name: $why" "datasheet copy, $name passes"
+    verdict $must $bad $msg "$::cell datasheet copy, $name: $why" "$::cell datasheet copy, $name passes"
 }
 
-# Just past each kind's tolerance, both sides, on the A->Y tt row.
-set row [list "$cell A->Y" tt_025C_1v80]
-foreach {col side key kind} {delay 0 cell_rise delay delay 1 cell_fall delay
-        transition 0 rise_transition transition transition 1 fall_transition transition
-        energy 0 rise_energy energy energy 1 fall_energy energy
-        {C in} 0 cin capacitance leakage 0 leakage leakage area 0 area area} {
-    set ref [dict get $refs $row $key]
-    set unit [dict get $units [lindex [lsearch -inline [lindex [md_table $text "cell / arc"] 0] "$col*"] end]]
-    foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
-        judge "$key just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref])" \
-            [patch $text {*}$row $col $side [format %.6g [expr {$v / $unit}]]] $must
+# A row's delays and transitions given another row's.
+proc given {text to from corner} {
+    foreach col {delay transition} {
+        foreach side {0 1} {
+            set text [patch $text $to $corner $col $side [cell_of $text $from $corner $col $side]]
+        }
     }
+    return $text
 }
 
-# Planted: a factor of 2, swapped edges, A and EN exchanged, min for max.
-foreach {col side} {delay 0 transition 1 energy 0 {C in} 0 leakage 0 area 0} {
-    set v [cell_of $text {*}$row $col $side]
-    judge "$col [expr {$side ? "fall" : "rise"}] x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail
-    judge "$col [expr {$side ? "fall" : "rise"}] x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail
+foreach cell [bench::cells] {
+    set model [bench::model $cell]
+    set text [dict get $texts $cell]
+    lassign [dict get $pts $cell] slew load
+    set refs {}
+    foreach corner $corners {
+        set vdd [bench::vdd $corner]
+        dict for {label ref} [cell_refs $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd $load] {
+            dict set refs [list $label $corner] [dict merge $ref {source bench}]
+        }
+    }
+    # Kit peer rows: every row of the table that is not the cell's.
+    dict for {key row} [figures_of $text] {
+        lassign $key label corner
+        if {[lindex $label 0] eq $cell} continue
+        dict set refs $key [dict merge [kit_refs $corner {*}$label $slew $load] {source "kit Liberty"}]
+    }
+
+    puts [format "ok: %s datasheet point: input transition %.4g ps, load %.4g fF" $cell [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    foreach line [gate $text $refs $model] { puts "ok: $line" }
+    foreach line [device_checks $text $cell] { puts "ok: $cell $line" }
+    lassign [bench::boundary $cell] w h
+    if {![regexp {([0-9.]+) x ([0-9.]+) um} $text -> dw dh] || abs($dw - $w) > 1e-6 || abs($dh - $h) > 1e-6} {
+        error "$cell datasheet size does not match the layout boundary [format %.3f $w] x [format %.3f $h] um"
+    }
+    puts "ok: $cell size $dw x $dh um equals the layout boundary"
+
+    # --- copies in build/: just past, planted ---
+    set dir [file join $::root build $cell run bench_datasheet copies]
+    file mkdir $dir
+    set n 0
+    set arcs [row_arcs $model]
+    set tt [lindex $corners 0]
+    # Just past each kind's tolerance, both sides, on the first arc's row.
+    set row [list "$cell [bench::arc_name $model [lindex $arcs 0]]" $tt]
+    foreach {col side key kind} {delay 0 cell_rise delay delay 1 cell_fall delay
+            transition 0 rise_transition transition transition 1 fall_transition transition
+            energy 0 rise_energy energy energy 1 fall_energy energy
+            {C in} 0 cin capacitance leakage 0 leakage leakage area 0 area area} {
+        set ref [dict get $refs $row $key]
+        set unit [dict get $units [lindex [lsearch -inline [lindex [md_table $text "cell / arc"] 0] "$col*"] end]]
+        foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
+            set t [patch $text {*}$row $col $side [format %.6g [expr {$v / $unit}]]]
+            # the just-past copies judge the tolerance gate: the code order is its own
+            set bad [catch {gate $t $refs} msg]
+            lib::write_text [file join $dir copy[incr n].md] $t
+            verdict $must $bad $msg "$cell datasheet copy, $key just past $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
+                "$cell datasheet copy, $key just inside $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]) passes"
+        }
+    }
+    # Planted: a factor of 2, swapped edges, min for max, exchanged rows.
+    foreach {col side} {delay 0 transition 1 energy 0 {C in} 0 leakage 0 area 0} {
+        set v [cell_of $text {*}$row $col $side]
+        judge "$col [expr {$side ? "fall" : "rise"}] x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail
+        judge "$col [expr {$side ? "fall" : "rise"}] x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail
+    }
+    foreach col {delay transition energy} {
+        set r [cell_of $text {*}$row $col 0]
+        set f [cell_of $text {*}$row $col 1]
+        judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail
+    }
+    # slowest and fastest rows by the bench at tt
+    set by [lsort -real -index 0 [lmap a $arcs {
+        set k "$cell [bench::arc_name $model $a]"
+        list [expr {[dict get $refs [list $k $tt] cell_rise] + [dict get $refs [list $k $tt] cell_fall]}] $k
+    }]]
+    set fast [lindex $by 0 1]
+    set slow [lindex $by end 1]
+    if {[llength $arcs] > 1} {
+        judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail
+        judge "rows of $slow and $fast exchanged" [given [given $text $slow $fast $tt] $fast $slow $tt] fail
+    }
+    if {[llength [dict get $model code]]} {
+        set a7 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 7]]"
+        set a8 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 8]]"
+        judge "rows of codes 7 and 8 exchanged (their delays: within tolerance, out of order)" \
+            [given [given $text $a7 $a8 $tt] $a8 $a7 $tt] fail
+    }
+    set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all $cell/$tt] {
+        if {[dict get $c kind] ne "static"} continue
+        dict get [bench::static_figures [dict get $res $cell/$tt] $c [bench::vdd $tt]] leakage
+    }]]
+    judge "min for max: leakage of the least leaky state for the mean" \
+        [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail
 }
-foreach col {delay transition energy} {
-    set r [cell_of $text {*}$row $col 0]
-    set f [cell_of $text {*}$row $col 1]
-    judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail
-}
-set t2 $text
-foreach col {delay transition} side {0 0} {
-    set t2 [patch $t2 "$cell EN->Y" tt_025C_1v80 $col $side [cell_of $text {*}$row $col $side]]
-}
-judge "min for max: EN->Y given A->Y's rise delay and transition" $t2 fail
-set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all tt_025C_1v80] {
-    if {[dict get $c kind] ne "static"} continue
-    dict get [bench::static_figures [dict get $res tt_025C_1v80] $c 1.8] leakage
-}]]
-judge "min for max: leakage of the least leaky state for the mean" \
-    [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail

@@ -1,7 +1,8 @@
 # The independent verification bench: plain SPICE decks with .meas, run by
 # ngspice, parsed here. It shares no code with the characteriser
-# (tcl/char.tcl, tcl/spice.tcl, tcl/views.tcl): only the cell's extracted
-# netlist, the models and spec.yaml come in from outside.
+# (tcl/char.tcl, tcl/spice.tcl, tcl/views*.tcl) or the loop's ring bench
+# (tcl/codes.tcl): only the cell's extracted netlist, its committed views
+# (read by the benches' own readers), the models and spec.yaml come in.
 # Needs tests/lib.tcl loaded first (spec, and the package for extraction).
 namespace eval bench {
     variable dir [file dirname [file normalize [info script]]]
@@ -9,8 +10,19 @@ namespace eval bench {
 }
 source [file join $bench::dir liberty.tcl]
 source [file join $bench::dir tolerances.tcl]
+source [file join $bench::dir cells.tcl]
+source [file join $bench::dir cell.tcl]
 
 # --- corner, netlists --------------------------------------------------------
+
+# The sign-off corners of phase 1, in spec.yaml's order.
+proc bench::corners {} {
+    set out {}
+    dict for {name c} [spec corners] {
+        if {[dict get $c phase] <= 1} { lappend out $name }
+    }
+    return $out
+}
 
 # A corner from spec.yaml: models section, temperature, supply.
 proc bench::corner {name} {
@@ -19,15 +31,20 @@ proc bench::corner {name} {
                 temp [dict get $c temp] vdd [dict get $c vdd]]
 }
 
+proc bench::vdd {corner} { dict get [corner $corner] vdd }
+
 proc bench::models {} {
     string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [spec models]
 }
 
-# The committed cell's R+C netlist of a corner, as the suite rebuilt it from
-# source (tests/lib.tcl built); re-extracted if older than any of its sources
-# (the cell's generating Tcl, the painter, the template, the tech data).
+# The cell's R+C netlist of a corner, as the suite rebuilt it from source
+# (tests/lib.tcl built); re-extracted if older than any of its sources (the
+# cell's generating Tcl, the painter, the template, the tech data). A
+# stand-in folder (FETSIZE_BENCH_CELLS) brings its own netlist instead.
 proc bench::netlist {cell corner} {
     variable root
+    set own [file join [dir $cell] $cell.$corner.rc.spice]
+    if {[standin $cell]} { return [need $own "stand-in netlist"] }
     set dir [built $cell]
     set f [file join $dir $cell.$corner.rc.spice]
     set srcs [list [file join $root cells $cell $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
@@ -37,6 +54,26 @@ proc bench::netlist {cell corner} {
         fetsize::extract::all $cell {} $dir
     }
     return $f
+}
+
+# The rebuilt layout (.mag) of a cell, or a stand-in's own.
+proc bench::mag {cell} {
+    if {[standin $cell]} { return [need [file join [dir $cell] $cell.mag] "stand-in layout"] }
+    file join [built $cell] $cell.mag
+}
+
+# Layout boundary (um): Magic's FIXED_BBOX in the rebuilt .mag, scaled by the
+# .mag's magscale and the kit tech's GDS scalefactor (nm per lambda).
+proc bench::boundary {cell} {
+    set mag [slurp [mag $cell]]
+    if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $mag -> x0 y0 x1 y1]} {
+        error "layout: no FIXED_BBOX"
+    }
+    regexp -line {^magscale (\d+) (\d+)} $mag -> m1 m2
+    set tech [slurp [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
+    if {![regexp {cifoutput.*?scalefactor\s+(\d+)\s} $tech -> nm]} { error "tech: no cifoutput scalefactor" }
+    set u [expr {$nm * 1e-3 * $m1 / double($m2)}]
+    list [expr {($x1 - $x0) * $u}] [expr {($y1 - $y0) * $u}]
 }
 
 # A view the bench compares with must exist: a clear failure, never a skip.
@@ -72,21 +109,29 @@ proc bench::rename {text from to} {
 # Magic's .tN/.nN suffix.
 proc bench::base {node} { regsub {\.[tn][0-9]+$} $node "" }
 
+proc bench::device {w type} {
+    expr {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6
+          && [string match *__${type}_01v8 [lindex $w 5]]}
+}
+
 # Apply cmd to each device line of model type (nfet/pfet) whose gate is pin and
-# that touches node (any terminal, by base name); count: how many (all or N).
-# cmd gets the word list {name d g s b model ...} and returns the new list.
+# that touches every node of touch (any terminal, by base name); count: how
+# many (all or N). cmd gets the word list {name d g s b model ...} and returns
+# the new list.
 proc bench::edit {text type pin touch count cmd} {
     set out {}
     set n 0
     foreach line [split $text \n] {
         set w [regexp -inline -all {\S+} $line]
-        if {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6
-            && [string match *__${type}_01v8 [lindex $w 5]]
-            && [base [lindex $w 2]] eq $pin
-            && $touch in [lmap t [lrange $w 1 4] {base $t}]
+        if {[device $w $type] && [base [lindex $w 2]] eq $pin
             && ($count eq "all" || $n < $count)} {
-            incr n
-            set line [join [{*}$cmd $w] " "]
+            set terms [lmap t [lrange $w 1 4] {base $t}]
+            set all 1
+            foreach t $touch { if {$t ni $terms} { set all 0 } }
+            if {$all} {
+                incr n
+                set line [join [{*}$cmd $w] " "]
+            }
         }
         lappend out $line
     }
@@ -96,7 +141,6 @@ proc bench::edit {text type pin touch count cmd} {
 
 # Terminal(s) on node cut off to a fresh dangling node.
 proc bench::cut {node w} {
-    set i 0
     foreach k {1 3} {
         if {[base [lindex $w $k]] eq $node} { lset w $k cut_[lindex $w 0]_$k }
     }
@@ -105,22 +149,50 @@ proc bench::cut {node w} {
 
 proc bench::remodel {model w} { lset w 5 $model; return $w }
 
-# The gates of two devices exchanged: A's nMOS driven by EN and EN's by A.
+# The gates a and b exchanged inside the stacks that b gates: every device of
+# type gated by a or b that touches an inner node (no pin) of a device gated
+# by b. In a NAND2 that is every A and EN nMOS; in a trim cell it is the one
+# tristate unit whose enable is b, not the main inverter.
 proc bench::swap_gates {text type a b} {
-    set map [list]
-    set out {}
+    set pins [pins $text [lindex [regexp -inline -nocase -line {^\.subckt\s+(\S+)} $text] 1]]
+    set inner {}
     foreach line [split $text \n] {
         set w [regexp -inline -all {\S+} $line]
-        if {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6
-            && [string match *__${type}_01v8 [lindex $w 5]]} {
-            set g [lindex $w 2]
-            if {[base $g] eq $a} { lset w 2 [string replace $g 0 [string length $a]-1 $b] }
-            if {[base $g] eq $b} { lset w 2 [string replace $g 0 [string length $b]-1 $a] }
+        if {[device $w $type] && [base [lindex $w 2]] eq $b} {
+            foreach k {1 3} {
+                set n [base [lindex $w $k]]
+                if {[string toupper $n] ni $pins} { lappend inner $n }
+            }
+        }
+    }
+    if {![llength $inner]} { error "bench: no $type device gated by $b with an inner node" }
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        set g [lindex $w 2]
+        if {[device $w $type] && [base $g] in [list $a $b]
+            && ([base [lindex $w 1]] in $inner || [base [lindex $w 3]] in $inner)} {
+            set from [base $g]
+            set to [expr {$from eq $a ? $b : $a}]
+            lset w 2 $to[string range $g [string length $from] end]
             set line [join $w " "]
+            incr n
         }
         lappend out $line
     }
     return [join $out \n]
+}
+
+# A damaged copy of a netlist by a table entry (tests/benches/cells.tcl):
+# {edit type gate touch count cmd} or {swap type a b}.
+proc bench::damage_net {text how} {
+    set args [lassign $how op]
+    switch $op {
+        edit { edit $text {*}$args }
+        swap { swap_gates $text {*}$args }
+        default { error "bench: damage '$op'" }
+    }
 }
 
 # --- the vectors -------------------------------------------------------------------
@@ -154,10 +226,13 @@ proc bench::walk {n} {
 }
 
 # --- cases: what each instance in a deck is and measures ---------------------------
-# A case is a dict: kind, id, dut (subckt), and its own settings.
+# A case is a dict: kind, id, dut (subckt), and its own settings. hold is a
+# dict input -> 0/1: the side inputs' levels.
 
-proc bench::arc {id dut pin slew load} {
-    dict create kind arc id $id dut $dut pin $pin slew $slew load $load
+# An input edge pair (rise at t0, fall at t0+w) with the output loaded; out 0:
+# the output is not meant to move (a pin with no arc: charge and energy only).
+proc bench::arc {id dut pin slew load hold {out 1}} {
+    dict create kind arc id $id dut $dut pin $pin slew $slew load $load hold $hold out $out
 }
 proc bench::static {id dut state} {
     dict create kind static id $id dut $dut state $state
@@ -195,17 +270,35 @@ proc bench::inst {name dut pins map} {
     return "$name $nodes $dut"
 }
 
+# Supply and bulk pins to the instance's own supply node p or to ground
+# (the model's pg: pin -> p or 0).
+proc bench::pg_map {model p} {
+    dict map {pin to} [dict get $model pg] { expr {$to eq "p" ? $p : 0} }
+}
+
+# Side inputs held at their levels, each by its own source (env_hold).
+proc bench::holds {id hold} {
+    set map {}
+    set net {}
+    dict for {pin v} $hold {
+        set n h_${id}_[string tolower $pin]
+        dict set map $pin $n
+        lappend net "Xh_${id}_[string tolower $pin] $n env_hold lvl=$v"
+    }
+    list $map $net
+}
+
 # Netlist, .meas and control lines of one case, and the time it needs.
-proc bench::lines_arc {c pins vdd} {
+proc bench::lines_arc {c pins vdd model} {
     set id [dict get $c id]
-    set t0 1e-9
+    set t0 0.2e-9
     set w [window $c]
     set th [thresholds]
     set in in_$id; set y y_$id; set p p_$id
-    set map [dict create VGND 0 VNB 0 VPB $p VPWR $p Y $y A oth_$id EN oth_$id]
-    dict set map [dict get $c pin] $in
-    set net [list [inst Xd_$id [dict get $c dut] $pins $map] \
-        [format "Xe_$id $in oth_$id $y $p env_arc tramp=%g cl=%g t0=%g w=%g" \
+    lassign [holds $id [dict get $c hold]] map hnet
+    set map [dict merge [pg_map $model $p] $map [dict create [dict get $model output] $y [dict get $c pin] $in]]
+    set net [list [inst Xd_$id [dict get $c dut] $pins $map] {*}$hnet \
+        [format "Xe_$id $in $y $p env_arc tramp=%g cl=%g t0=%g w=%g" \
              [ramp [dict get $c slew]] [dict get $c load] $t0 $w]]
     set vi [expr {[dict get $th in] * $vdd}]
     set vo [expr {[dict get $th out] * $vdd}]
@@ -214,9 +307,11 @@ proc bench::lines_arc {c pins vdd} {
     set m {}
     foreach k {1 2} edge {rise fall} from [list $t0 [expr {$t0 + $w}]] {
         set to [expr {$from + $w}]
-        lappend m ".meas tran ${id}_d$k trig v($in) val=$vi $edge=1 targ v($y) val=$vo cross=$k" \
-            ".meas tran ${id}_s$k trig v($y) val=$vl cross=$k targ v($y) val=$vh cross=$k" \
-            ".meas tran ${id}_q$k integ i(v.xe_$id.vp) from=$from to=$to" \
+        if {[dict get $c out]} {
+            lappend m ".meas tran ${id}_d$k trig v($in) val=$vi $edge=1 targ v($y) val=$vo cross=$k" \
+                ".meas tran ${id}_s$k trig v($y) val=$vl cross=$k targ v($y) val=$vh cross=$k"
+        }
+        lappend m ".meas tran ${id}_q$k integ i(v.xe_$id.vp) from=$from to=$to" \
             ".meas tran ${id}_c$k integ i(v.xe_$id.vin) from=$from to=$to" \
             ".meas tran ${id}_v$k find v($y) at=$to"
     }
@@ -224,23 +319,24 @@ proc bench::lines_arc {c pins vdd} {
     return [dict create net $net meas $m ctl {} tstop [expr {$t0 + 2 * $w}]]
 }
 
-proc bench::lines_static {c pins vdd} {
+proc bench::lines_static {c pins vdd model} {
     set id [dict get $c id]
-    lassign [dict get $c state] a en
-    set map [dict create VGND 0 VNB 0 VPB p_$id VPWR p_$id Y y_$id A a_$id EN en_$id]
-    set net [list [inst Xd_$id [dict get $c dut] $pins $map] \
-        "Xe_$id a_$id en_$id y_$id p_$id env_static va=$a ven=$en"]
+    lassign [holds $id [dict get $c state]] map hnet
+    set map [dict merge [pg_map $model p_$id] $map [dict create [dict get $model output] y_$id]]
+    set net [list [inst Xd_$id [dict get $c dut] $pins $map] {*}$hnet "Xe_$id p_$id env_static"]
     set ctl {}
-    foreach {k v} [list i "i(v.xe_$id.vp)" y "v(y_$id)" ia "i(v.xe_$id.va)" ien "i(v.xe_$id.ven)"] {
+    foreach {k v} [list i "i(v.xe_$id.vp)" y "v(y_$id)"] {
         lappend ctl "let ${id}_$k = $v" "echo BENCH ${id}_$k \$&${id}_$k"
     }
     return [dict create net $net meas {} ctl $ctl tstop 0]
 }
 
-# Function instances share the vector sources fa/fen (bench::vector_sources).
-proc bench::lines_func {c pins vdd samples} {
+# Function instances share the vector sources f_<input> (bench::vector_sources).
+proc bench::lines_func {c pins vdd model samples} {
     set id [dict get $c id]
-    set map [dict create VGND 0 VNB 0 VPB p_$id VPWR p_$id Y y_$id A fa EN fen]
+    set map [pg_map $model p_$id]
+    foreach pin [dict get $model inputs] { dict set map $pin f_[string tolower $pin] }
+    dict set map [dict get $model output] y_$id
     set net [list [inst Xd_$id [dict get $c dut] $pins $map] \
         [format "Xe_$id y_$id p_$id env_func cl=%g rl=%g rh=%g" \
              [dict get $c cl] [dict get $c rl] [dict get $c rh]]]
@@ -250,11 +346,12 @@ proc bench::lines_func {c pins vdd samples} {
     return [dict create net $net meas $m ctl {} tstop 0]
 }
 
-# PWL sources for the vector walk: each vector held for step, inputs ramping in
-# tr; returns {lines samples tstop}, a sample at the end of each vector.
-proc bench::vector_sources {vectors step tr vdd} {
+# PWL sources for the vector walk (vectors in the order of inputs): each vector
+# held for step, inputs ramping in tr; returns {lines samples tstop}, a sample
+# at the end of each vector.
+proc bench::vector_sources {inputs vectors step tr vdd} {
     set lines {}
-    foreach name {fa fen} b {0 1} {
+    foreach pin $inputs b [lsearch -all $inputs *] {
         set v0 [lindex $vectors 0 $b]
         set pts [list 0 [expr {$v0 * $vdd}]]
         set prev $v0
@@ -267,7 +364,7 @@ proc bench::vector_sources {vectors step tr vdd} {
             }
             set prev $x
         }
-        lappend lines "V$name $name 0 PWL([join $pts { }])"
+        lappend lines "Vf_[string tolower $pin] f_[string tolower $pin] 0 PWL([join $pts { }])"
     }
     set samples {}
     for {set k 1} {$k <= [llength $vectors]} {incr k} {
@@ -278,10 +375,11 @@ proc bench::vector_sources {vectors step tr vdd} {
 
 # --- decks and runs -------------------------------------------------------------
 
-# The deck of one corner: duts is a dict subckt -> netlist text; vectors and
-# step drive the function cases; tmax bounds the time step (1 ps: delays of
-# the fastest table point within 0.1%). Returns the deck text.
-proc bench::deck {corner duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
+# The deck of one corner: duts is a dict subckt -> netlist text (the cell and
+# its damaged variants, all of the cell model's pins); vectors and step drive
+# the function cases; tmax bounds the time step (1 ps: delays of the fastest
+# table point within 0.1%). Returns the deck text.
+proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
     variable dir
     set c [corner $corner]
     set vdd [dict get $c vdd]
@@ -292,7 +390,7 @@ proc bench::deck {corner duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
     set tstop 0
     set samples {}
     if {[llength $vectors]} {
-        lassign [vector_sources $vectors $step 20e-12 $vdd] src samples tstop
+        lassign [vector_sources [dict get $model inputs] $vectors $step 20e-12 $vdd] src samples tstop
         lappend out {*}$src
     }
     set meas {}
@@ -300,8 +398,8 @@ proc bench::deck {corner duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
     foreach cs $cases {
         set pins [pins [dict get $duts [dict get $cs dut]] [dict get $cs dut]]
         set kind [dict get $cs kind]
-        set r [expr {$kind eq "func" ? [lines_func $cs $pins $vdd $samples]
-                     : [lines_$kind $cs $pins $vdd]}]
+        set r [expr {$kind eq "func" ? [lines_func $cs $pins $vdd $model $samples]
+                     : [lines_$kind $cs $pins $vdd $model]}]
         lappend out "* case [dict get $cs id]" {*}[dict get $r net]
         lappend meas {*}[dict get $r meas]
         lappend ctl {*}[dict get $r ctl]
@@ -311,6 +409,62 @@ proc bench::deck {corner duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
     if {$tstop > 0} { lappend out [format "tran %g %g 0 %g" $tmax [expr {$tstop + 0.1e-9}] $tmax] }
     lappend out "echo BENCH done 1" "quit" ".endc" ".end"
     return [join $out \n]\n
+}
+
+# A time-step bound for a window: 1/500 of it, within 2..20 ps. ngspice
+# refines its steps at the edges; against a 1 ps bound this moved delays and
+# transitions of a 4-bit trim stand-in by at most 0.02 ps at the lightest
+# point, 0.2 ps at the middle one and 0.05% at the largest. Test 52 re-runs
+# one arc of each cell with a 1 ps bound to show it holds.
+proc bench::tmax_for {w} { expr {min(20e-12, max(2e-12, $w / 500.0))} }
+
+# Decks of one corner for cases of a model: timed cases grouped by the time
+# they need (a deck runs to its longest case, so a 20 ns point does not drag
+# the 2 ns ones), at most chunk to a deck (a bigger matrix costs more than
+# its share), each with its own step bound; the static cases in one deck of
+# their own (an operating point, no transient). Returns jobs for bench::run:
+# <cell>/<corner>/<k> -> {dir deck}.
+proc bench::jobs {cell tag corner model duts cases {chunk 8}} {
+    set timed {}
+    set static {}
+    foreach c $cases {
+        if {[dict get $c kind] eq "arc"} { lappend timed [list [window $c] $c] } else { lappend static $c }
+    }
+    set groups {}
+    set cur {}
+    set w0 0
+    foreach wc [lsort -real -index 0 $timed] {
+        lassign $wc w c
+        if {[llength $cur] && ($w > 1.5 * $w0 || [llength $cur] >= $chunk)} {
+            lappend groups [list $w1 $cur]
+            set cur {}
+        }
+        if {![llength $cur]} { set w0 $w }
+        set w1 $w
+        lappend cur $c
+    }
+    if {[llength $cur]} { lappend groups [list $w1 $cur] }
+    if {[llength $static]} { lappend groups [list 0 $static] }
+    set jobs {}
+    set k 0
+    foreach g $groups {
+        lassign $g w cs
+        set d [run_dir $cell $tag/$corner/[incr k]]
+        dict for {name text} $duts { if {$name ne $cell} { spit [file join $d $name.spice] $text } }
+        dict set jobs $cell/$corner/$k [list $d [deck $corner $model $duts $cs {} 2e-9 [tmax_for $w]]]
+    }
+    return $jobs
+}
+
+# Results of bench::run from bench::jobs merged per cell and corner (the
+# deck number dropped): <cell>/<corner> -> name -> value.
+proc bench::by_corner {res} {
+    set out {}
+    dict for {tag r} $res {
+        set c [file dirname $tag]
+        dict set out $c [dict merge [expr {[dict exists $out $c] ? [dict get $out $c] : {}}] $r]
+    }
+    return $out
 }
 
 # A run folder of the benches' own: build/<cell>/run/<tag>/ with .spiceinit.
@@ -323,28 +477,50 @@ proc bench::run_dir {cell tag} {
     return $d
 }
 
-# Run decks (a dict tag -> {dir deck}) at most two at a time, one ngspice session
-# each; returns tag -> results (name -> value, lower case).
-proc bench::run {jobs} {
-    set res [dict create]
-    set tags [dict keys $jobs]
-    while {[llength $tags]} {
-        set batch [lrange $tags 0 1]
-        set tags [lrange $tags 2 end]
-        set chans {}
-        foreach tag $batch {
+# Run decks (a dict tag -> {dir deck}) at most two at a time, one ngspice
+# session each, the next starting as soon as one ends; returns tag -> results
+# (name -> value, lower case).
+proc bench::run {jobs {width 2}} {
+    variable live 0
+    variable outs
+    # biggest decks (most instances) first, so the two sessions end together
+    set queue [lmap x [lsort -integer -decreasing -index 0 [lmap {tag j} $jobs {
+        list [regexp -all -line {^\* case } [lindex $j 1]] $tag
+    }]] {lindex $x 1}]
+    while {[llength $queue] || $live} {
+        while {$live < $width && [llength $queue]} {
+            set queue [lassign $queue tag]
             lassign [dict get $jobs $tag] d text
             spit [file join $d bench.sp] $text
             set cwd [pwd]; cd $d
-            lappend chans $tag [open "|ngspice -b bench.sp >& bench.out" w]
+            set ch [open "|ngspice -b bench.sp 2>@1" r]
             cd $cwd
+            fconfigure $ch -blocking 0
+            set outs($tag) ""
+            fileevent $ch readable [list bench::collect $tag $ch $d]
+            incr live
         }
-        foreach {tag ch} $chans {
-            catch {close $ch}
-            dict set res $tag [parse [lindex [dict get $jobs $tag] 0]]
-        }
+        vwait bench::live
+    }
+    set res [dict create]
+    foreach tag [dict keys $jobs] {
+        dict set res $tag [parse [lindex [dict get $jobs $tag] 0]]
     }
     return $res
+}
+
+# A session's output, gathered as it comes; at its end, bench.out.
+proc bench::collect {tag ch d} {
+    variable outs
+    variable live
+    append outs($tag) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        spit [file join $d bench.out] $outs($tag)
+        unset outs($tag)
+        incr live -1
+    }
 }
 
 proc bench::parse {d} {
@@ -373,30 +549,43 @@ proc bench::get {r key} {
 
 # An arc case's figures, by output edge: cell_rise/fall, rise/fall_transition,
 # rise/fall_energy (supply energy of the edge), cin_rise/fall (input charge /
-# VDD on the input's edge), and the sense seen.
+# VDD on the input's edge), and the sense seen. A case with out 0 (the output
+# must not move): cin_rise/fall and in_rise/fall_energy (supply energy of the
+# input's edge) only.
 proc bench::arc_figures {r c vdd} {
     variable settle
     set id [dict get $c id]
     set th [thresholds]
     lassign [lmap k {0 1 2} {get $r ${id}_v$k}] v0 v1 v2
-    foreach v [list $v1 $v2] {
+    foreach v [list $v0 $v1 $v2] {
         if {min($v, $vdd - $v) > $settle * $vdd} {
             error "bench: $id output not settled ($v V): window too short"
         }
     }
+    set f [dict create]
+    foreach k {1 2} in {rise fall} {
+        dict set f cin_$in [expr {abs([get $r ${id}_c$k]) / $vdd}]
+    }
+    if {![dict get $c out]} {
+        if {abs($v1 - $v0) > $settle * $vdd || abs($v2 - $v0) > $settle * $vdd} {
+            error "bench: $id: output moved ($v0, $v1, $v2 V) on an input with no arc"
+        }
+        foreach k {1 2} in {rise fall} {
+            dict set f in_${in}_energy [expr {-$vdd * [get $r ${id}_q$k]}]
+        }
+        return $f
+    }
     set out1 [expr {$v1 > $v0 ? "rise" : "fall"}]
     set out2 [expr {$v2 > $v1 ? "rise" : "fall"}]
-    set f [dict create out_on_in_rise $out1 out_on_in_fall $out2]
+    dict set f out_on_in_rise $out1
+    dict set f out_on_in_fall $out2
     dict set f sense [expr {$out1 eq "fall" && $out2 eq "rise" ? "negative_unate"
         : $out1 eq "rise" && $out2 eq "fall" ? "positive_unate" : "non_unate"}]
-    foreach k {1 2} out [list $out1 $out2] in {rise fall} {
+    foreach k {1 2} out [list $out1 $out2] {
         dict set f cell_$out [get $r ${id}_d$k]
         dict set f ${out}_transition [expr {abs([get $r ${id}_s$k]) / [dict get $th derate]}]
         dict set f ${out}_energy [expr {-$vdd * [get $r ${id}_q$k]}]
-        dict set f cin_$in [expr {abs([get $r ${id}_c$k])}]
     }
-    dict set f cin_rise [expr {[dict get $f cin_rise] / $vdd}]
-    dict set f cin_fall [expr {[dict get $f cin_fall] / $vdd}]
     return $f
 }
 
@@ -458,15 +647,51 @@ proc bench::just_past {kind sim} {
 
 # --- the Verilog model ---------------------------------------------------------------------
 
-# Y of the committed Verilog model for each vector, from Icarus: each vector
-# held for step ns, Y sampled at the end of it.
-proc bench::verilog_expect {vfile module vectors step_ns run} {
+# The model's ports without power pins: {inputs outputs}, each in the
+# module's port order. The USE_POWER_PINS branches are dropped first.
+proc bench::verilog_ports {vfile module} {
+    set t [slurp [need $vfile "Verilog model"]]
+    regsub -all {//[^\n]*} $t "" t
+    regsub -all {/\*.*?\*/} $t "" t
+    # drop the USE_POWER_PINS branches, line by line
+    set keep {}
+    set skip 0
+    foreach line [split $t \n] {
+        if {[regexp {^\s*`ifdef\s+USE_POWER_PINS} $line]} { set skip 1; continue }
+        if {$skip && [regexp {^\s*`endif} $line]} { set skip 0; continue }
+        if {!$skip} { lappend keep $line }
+    }
+    set t [join $keep \n]
+    set k [string first "module $module" $t]
+    if {$k < 0 || ![regexp {^module\s+\S+\s*\(([^)]*)\)\s*;(.*)$} [string range $t $k end] -> ports body]} {
+        error "bench: no module $module in [file tail $vfile]"
+    }
+    set order [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $ports]
+    set body [string range $body 0 [string first endmodule $body]]
+    set dirs {}
+    foreach {-> d names} [regexp -all -inline {\m(input|output)\s+([^;]+);} $body] {
+        foreach n [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $names] {
+            if {$n ni {wire reg}} { dict set dirs $n $d }
+        }
+    }
+    set in {}; set out {}
+    foreach n $order {
+        if {![dict exists $dirs $n]} { error "bench: port $n of $module has no direction" }
+        if {[dict get $dirs $n] eq "input"} { lappend in $n } else { lappend out $n }
+    }
+    list $in $out
+}
+
+# The output of the committed Verilog model for each vector (values of
+# inputs, in order), from Icarus: each vector held for step ns, the output
+# sampled at the end of it.
+proc bench::verilog_expect {vfile module inputs output vectors step_ns run} {
     need $vfile "Verilog model"
-    set tb [list "`timescale 1ns/1ps" "module bench_tb;" "reg A, EN;" "wire Y;" \
-        "$module dut (.A(A), .EN(EN), .Y(Y));" "initial begin"]
+    set tb [list "`timescale 1ns/1ps" "module bench_tb;" "reg [join $inputs {, }];" "wire $output;" \
+        "$module dut ([join [lmap p [list {*}$inputs $output] {format .%s(%s) $p $p}] {, }]);" "initial begin"]
     foreach v $vectors {
-        lassign $v a en
-        lappend tb "  A = 1'b$a; EN = 1'b$en; #$step_ns \$display(\"VEC %b %b %b\", A, EN, Y);"
+        set set [join [lmap p $inputs x $v {format "%s = 1'b%s;" $p $x}] " "]
+        lappend tb "  $set #$step_ns \$display(\"VEC %b\", $output);"
     }
     lappend tb "  \$finish;" "end" "endmodule"
     spit [file join $run bench_tb.v] [join $tb \n]\n
@@ -475,7 +700,7 @@ proc bench::verilog_expect {vfile module vectors step_ns run} {
     set out [exec vvp -n $sim]
     set ys {}
     foreach line [split $out \n] {
-        if {[regexp {^VEC (\S) (\S) (\S)} $line -> a en y]} { lappend ys $y }
+        if {[regexp {^VEC (\S)} $line -> y]} { lappend ys $y }
     }
     if {[llength $ys] != [llength $vectors]} { error "bench: Verilog run gave [llength $ys] vectors: $out" }
     return $ys

@@ -1,26 +1,31 @@
 * Independent verification benches: the environments a cell under test sits in.
-* Written by hand; shares nothing with the characteriser (tcl/char.tcl, spice.tcl).
-* Each environment owns its supply source Vp, so the supply current of one
-* cell instance can be integrated on its own (i(v.<inst>.vp)). The global
-* parameter vdd comes from the corner include the driver writes.
+* Written by hand; shares nothing with the characteriser (tcl/char.tcl, spice.tcl)
+* or the loop's ring bench (tcl/codes.tcl). Any cell: the driver maps the
+* cell's pins by name onto these nodes. Each environment owns its supply
+* source Vp, so the supply current of one cell instance can be integrated on
+* its own (i(v.<inst>.vp)). The global parameter vdd comes from the corner
+* include the driver writes.
 
 * One input arc. Vin drives the switching input: a linear ramp 0 -> vdd at t0
 * and back at t0+w, each ramp lasting tramp (the full 0-100% time; the driver
 * converts the Liberty slew with the library's thresholds and derate).
-* Voth holds the side input at the non-controlling value (vdd for a NAND).
-* Cl is the output load.
-.subckt env_arc in oth y p tramp=50p cl=5f t0=1n w=2n
+* Cl is the output load. The side inputs sit on env_hold instances.
+.subckt env_arc in y p tramp=50p cl=5f t0=1n w=2n
 Vp p 0 {vdd}
 Vin in 0 PWL(0 0 {t0} 0 {t0+tramp} {vdd} {t0+w} {vdd} {t0+w+tramp} 0)
-Voth oth 0 {vdd}
 Cl y 0 {cl}
 .ends env_arc
 
-* A static input state, for leakage and the DC logic level.
-.subckt env_static a en y p va=0 ven=0
+* A side input held at a level: lvl 1 is vdd, 0 is ground. Its own source, so
+* that the Miller charge it passes is not counted as supply energy.
+.subckt env_hold h lvl=1
+Vh h 0 {lvl*vdd}
+.ends env_hold
+
+* A static input state, for leakage and the DC logic level: the supply alone
+* (the inputs sit on env_hold instances).
+.subckt env_static p
 Vp p 0 {vdd}
-Va a 0 {va*vdd}
-Ven en 0 {ven*vdd}
 .ends env_static
 
 * A function instance: inputs come from the shared vector sources; the output

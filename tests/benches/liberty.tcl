@@ -165,23 +165,21 @@ proc lib::units {L} {
 proc lib::cell {L name} { group $L cell $name }
 proc lib::pin {L cell pin} { group [cell $L $cell] pin $pin }
 
-# The timing group of out whose related_pin is in.
-proc lib::timing {L cell out in} {
-    set hits {}
-    foreach t [groups [pin $L $cell $out] timing] {
-        if {[attr $t related_pin] eq $in} { lappend hits $t }
-    }
-    if {[llength $hits] != 1} { error "liberty: [llength $hits] timing arcs $in -> $out" }
-    return [lindex $hits 0]
-}
+# The timing group of out whose related_pin is in and whose when is when
+# (empty: the group without a when).
+proc lib::timing {L cell out in {when ""}} { related $L $cell $out timing $in $when }
 
-# The internal_power group of out related to in.
-proc lib::power {L cell out in} {
+# The internal_power group of out related to in, with that when.
+proc lib::power {L cell out in {when ""}} { related $L $cell $out internal_power $in $when }
+
+proc lib::related {L cell out type in when} {
     set hits {}
-    foreach t [groups [pin $L $cell $out] internal_power] {
-        if {[attr $t related_pin ""] eq $in} { lappend hits $t }
+    foreach t [groups [pin $L $cell $out] $type] {
+        if {[attr $t related_pin ""] eq $in && [attr $t when ""] eq $when} { lappend hits $t }
     }
-    if {[llength $hits] != 1} { error "liberty: [llength $hits] internal_power $in -> $out" }
+    if {[llength $hits] != 1} {
+        error "liberty: [llength $hits] $type groups $in -> $out[expr {$when ne "" ? " when $when" : ""}]"
+    }
     return [lindex $hits 0]
 }
 
@@ -332,4 +330,36 @@ proc lib::bracket {axis x} {
     set x0 [lindex $axis $k]
     set x1 [lindex $axis $k+1]
     list $k [expr {$k + 1}] [expr {($x - $x0) / double($x1 - $x0)}]
+}
+
+# Value (0/1) of an SDF condition (sdf_cond) for pin values in state: names,
+# 1'b0/1'b1 constants, == !=, ! ~, && || (and & |), parentheses.
+proc lib::eval_sdf {text state} {
+    set e ""
+    foreach t [regexp -all -inline {[01]'[bB][01]|[A-Za-z_][A-Za-z0-9_]*|==|!=|&&|\|\||[!~&|()]|\S} $text] {
+        switch -regexp -- $t {
+            {^[01]'[bB][01]$} { append e [string index $t end] }
+            {^[A-Za-z_]} {
+                if {![dict exists $state $t]} { error "liberty: unknown pin $t in sdf_cond '$text'" }
+                append e [dict get $state $t]
+            }
+            {^(==|!=|&&|\|\||\(|\))$} { append e " $t " }
+            {^[!~]$} { append e " !" }
+            {^&$} { append e " && " }
+            {^\|$} { append e " || " }
+            default { error "liberty: '$t' in sdf_cond '$text'" }
+        }
+    }
+    expr "($e) ? 1 : 0"
+}
+
+# The group of g (any depth) that starts at offset s: a group found again in
+# a patched copy whose patch lies after its start.
+proc lib::find_at {g s} {
+    foreach it [dict get $g items] {
+        if {[dict get $it kind] ne "group"} continue
+        if {[dict get $it s] == $s} { return $it }
+        if {[dict get $it s] < $s && [dict get $it e] > $s} { return [find_at $it $s] }
+    }
+    error "liberty: no group at offset $s"
 }

@@ -14,7 +14,22 @@ namespace eval bench {
         leakage     {rel 0.10 abs 1e-13} \
         capacitance {rel 0.10 abs 0.05e-15} \
         area        {rel 0.0 abs 0.005} \
+        period      {rel 0.003 abs 0.5e-12} \
+        lsb         {rel 0.05 abs 0.2e-12} \
+        dnl         {abs 0.1} \
     ]
+    # period: the ring's period per code, bench ring against the reported
+    # one. Both simulate the same R+C netlists in the same ring, so they agree
+    # far closer than an arc does; 0.3% keeps a code's figure apart from its
+    # neighbours' (test 54 checks the smallest step exceeds twice it), so a
+    # swapped code or code bit is caught, and x2 or unlike edges by far.
+    # lsb (the mean step) and dnl (per step, in LSB) follow from the periods:
+    # a 0.3% period error on a 1 ns ring moves a 20 ps step by 3 ps.
+    # A trim cell's per-code order: where the bench puts code i slower than
+    # code j by more than max(rel * delay, abs), the Liberty must too. Both
+    # sides measure every code the same way, so their errors move together;
+    # the margin keeps pairs the bench itself cannot separate out of it.
+    variable code_order {rel 0.005 abs 0.5e-12}
     # area is in um2 against the layout boundary, which is exact: the
     # tolerance is half the last digit the datasheet prints (0.01 um2).
     unset arc
@@ -23,4 +38,9 @@ namespace eval bench {
     # An arc's output must settle within settle * VDD of its rail before the
     # next edge (else the bench's window is too short: a bench error).
     variable settle 0.002
+}
+
+proc bench::order_margin {d} {
+    variable code_order
+    expr {max([dict get $code_order rel] * abs($d), [dict get $code_order abs])}
 }

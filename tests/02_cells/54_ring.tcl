@@ -1,0 +1,221 @@
+# The trim ring, independently, for every ring cell (tests/benches/cells.tcl
+# ring): the benches' own hand-written ring (tests/benches/ring.sp: spec.yaml
+# codes.trim_bench, the start gate and four stages at the same code, all from
+# their R+C netlists) at each sign-off corner, every code in one ngspice
+# session, against the period per code the project reports (the cell's
+# datasheet and tune report, read by the benches' own parser): each period
+# within tolerances.tcl's period; a reported DNL within dnl of the bench's
+# (and its LSB). The bench's own periods are strictly monotonic (spec.yaml
+# codes.monotonic) and the tolerance tells adjacent codes apart. Copies of
+# the report in build/: each period just past its tolerance on each side
+# fails and just inside passes; all periods x2 and x0.5, periods measured
+# between unlike edges, code bits 1 and 2 exchanged, the two closest codes
+# exchanged and every period given the fastest code's are caught.
+source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $::root tests benches bench.tcl]
+source [file join $::root tests benches ring.tcl]
+
+set corners [bench::corners]
+set skip 1        ;# periods after the start edge left to settle
+set count 1       ;# periods measured (rise to rise; fall to fall)
+set tmax 5e-12
+
+# The reported figures: the code tables of the datasheet and the tune report.
+proc reported {cell} {
+    set out {}
+    foreach ext {datasheet.md tune.md} {
+        set f [file join [bench::dir $cell] $cell.$ext]
+        if {![file exists $f]} continue
+        dict for {corner codes} [bench::code_tables [bench::slurp $f]] {
+            dict for {code v} $codes {
+                dict for {k x} $v { dict set out $ext $corner $code $k $x }
+            }
+        }
+    }
+    return $out
+}
+
+# The gate: every reported figure of a file's text against the bench.
+proc gate {text bench codes} {
+    set ok {}
+    set bad {}
+    set rep [bench::code_tables $text]
+    foreach corner $::corners {
+        if {![dict exists $rep $corner]} { lappend bad "no period per code at $corner"; continue }
+        set b [dict get $bench $corner]
+        set periods [dict map {k v} $b {dict get $v period}]
+        lassign [bench::lsb_dnl $periods] lsb dnl
+        foreach code $codes {
+            if {![dict exists $rep $corner $code period]} { lappend bad "$corner code $code: no period"; continue }
+            set v [dict get $rep $corner $code]
+            set msg "$corner code $code period: report [bench::fmt delay [dict get $v period]], bench [bench::fmt delay [dict get $b $code period]]"
+            if {[bench::within period [dict get $v period] [dict get $b $code period]]} { lappend ok $msg } else { lappend bad $msg }
+            if {[dict exists $v dnl] && [dict exists $dnl $code]} {
+                set msg [format "%s code %d DNL: report %.3f LSB, bench %.3f LSB" $corner $code [dict get $v dnl] [dict get $dnl $code]]
+                if {abs([dict get $v dnl] - [dict get $dnl $code]) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
+            }
+            if {[dict exists $v lsb]} {
+                set msg "$corner LSB: report [bench::fmt delay [dict get $v lsb]], bench [bench::fmt delay $lsb]"
+                if {[bench::within lsb [dict get $v lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
+            }
+        }
+    }
+    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    return $ok
+}
+
+# The text with the figure of code/corner/what replaced (bench::code_tables'
+# layout: the column naming the corner, or the row of that corner).
+proc patch {text corner code what value} {
+    set lines [split $text \n]
+    set hit 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set h [bench::md_cells [lindex $lines $i]]
+        if {[string tolower [lindex $h 0]] ne "code"} continue
+        set ccol [lsearch -exact [lmap x $h {string tolower $x}] corner]
+        for {set k [expr {$i + 2}]} {$k < [llength $lines] && [string match |* [string trim [lindex $lines $k]]]} {incr k} {
+            set row [bench::md_cells [lindex $lines $k]]
+            if {[lindex $row 0] ne $code} continue
+            foreach head $h j [lsearch -all $h *] {
+                if {![string match -nocase *$what* $head]} continue
+                if {!([string first $corner $head] >= 0 || ($ccol >= 0 && [lindex $row $ccol] eq $corner))} continue
+                set unit [expr {$what eq "dnl" ? 1 : [regexp -nocase {\mns\M} $head] ? 1e-9 : 1e-12}]
+                lset row $j [format %.6g [expr {$value / $unit}]]
+                lset lines $k "| [join $row { | }] |"
+                set hit 1
+            }
+        }
+        set i $k
+    }
+    if {!$hit} { error "patch: no $what of code $code at $corner" }
+    join $lines \n
+}
+
+# --- run -------------------------------------------------------------------------------
+
+set cells [lmap c [bench::cells] {expr {[bench::table $c ring 0] ? $c : [continue]}}]
+if {![llength $cells]} {
+    # No cell is a ring stage yet: the gate has nothing to judge. Said, not skipped silently.
+    puts "ok: no cell present is a ring stage (tests/benches/cells.tcl ring): cells [join [bench::cells] {, }]"
+    exit 0
+}
+set jobs {}
+foreach cell $cells {
+    set model [bench::model $cell]
+    set codes [lsearch -all [lrepeat [expr {1 << [llength [dict get $model code]]}] x] x]
+    dict set codesof $cell $codes
+    set rep [reported $cell]
+    if {![dict size $rep]} { error "$cell: no period per code in its datasheet or tune report" }
+    dict set reps $cell $rep
+    foreach corner $corners {
+        # Each code runs long enough for skip + count + 1.5 periods of the
+        # longest period reported for it, and a fifth more: a report that
+        # states it far too short leaves the measurement short, and fails.
+        set tstops {}
+        foreach code $codes {
+            set p 0
+            dict for {ext r} $rep {
+                if {[dict exists $r $corner $code period]} { set p [expr {max($p, [dict get $r $corner $code period])}] }
+            }
+            if {$p == 0} { error "$cell: no period reported for code $code at $corner" }
+            dict set tstops $code [expr {0.15e-9 + 1.2 * ($skip + $count + 1.5) * $p}]
+        }
+        set d [bench::run_dir $cell bench_ring/$corner]
+        dict set jobs $cell/$corner [list $d [bench::ring_deck $corner $cell $codes $tstops $tmax $skip $count]]
+    }
+}
+set res [bench::run $jobs]
+
+foreach cell $cells {
+    set codes [dict get $codesof $cell]
+    set bench {}
+    foreach corner $corners {
+        set b [bench::ring_figures [dict get $res $cell/$corner] $codes $count]
+        dict set bench $corner $b
+        set periods [dict map {k v} $b {dict get $v period}]
+        lassign [bench::lsb_dnl $periods] lsb dnl
+        # rise to rise and fall to fall agree: the ring has settled
+        foreach code $codes {
+            set p [dict get $b $code period]
+            set q [dict get $b $code period_fall]
+            if {abs($p - $q) > 0.1 * [bench::order_margin $p]} {
+                error "$cell $corner code $code: rise-to-rise [bench::fmt delay $p] and fall-to-fall [bench::fmt delay $q] differ: not settled"
+            }
+        }
+        # strictly monotonic: the period falls as the code grows
+        foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
+            if {[dict get $periods $c] >= [dict get $periods $a]} {
+                error "$cell $corner: period of code $c [bench::fmt delay [dict get $periods $c]] >= code $a's [bench::fmt delay [dict get $periods $a]]: not monotonic"
+            }
+        }
+        set worst [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
+        puts [format "ok: %s %s bench ring: periods %s (code 0) .. %s (code %d), strictly monotonic; LSB %s, max |DNL| %.3f LSB (spec %s)" \
+            $cell $corner [bench::fmt delay [dict get $periods 0]] [bench::fmt delay [dict get $periods [lindex $codes end]]] \
+            [lindex $codes end] [bench::fmt delay $lsb] $worst [spec codes dnl_lsb_max]]
+        # the tolerance tells adjacent codes apart, or a swapped code could pass
+        set steps [lmap a [lrange $codes 0 end-1] c [lrange $codes 1 end] {expr {[dict get $periods $a] - [dict get $periods $c]}}]
+        set minstep [tcl::mathfunc::min {*}$steps]
+        set tolp [expr {max([dict get $bench::tol period rel] * [dict get $periods 0], [dict get $bench::tol period abs])}]
+        if {$minstep <= 2 * $tolp} {
+            error "$cell $corner: smallest step [bench::fmt delay $minstep] is within twice the period tolerance [bench::fmt delay $tolp]: the gate cannot tell a swapped code"
+        }
+        puts "ok: $cell $corner smallest step [bench::fmt delay $minstep] > twice the period tolerance [bench::fmt delay $tolp]"
+    }
+
+    dict for {ext rep} [dict get $reps $cell] {
+        set f [file join [bench::dir $cell] $cell.$ext]
+        set text [bench::slurp $f]
+        foreach line [gate $text $bench $codes] { puts "ok: $cell $ext $line" }
+
+        # --- copies in build/ ---
+        set dir [file join $::root build $cell run bench_ring copies]
+        file mkdir $dir
+        set n 0
+        set judge {{name text must} {
+            upvar 1 bench bench codes codes dir dir n n cell cell ext ext
+            lib::write_text [file join $dir $ext.[incr n]] $text
+            set bad [catch {gate $text $bench $codes} msg]
+            verdict $must $bad $msg "$cell $ext copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $ext copy, $name passes"
+        }}
+        foreach corner $corners {
+            set b [dict get $bench $corner]
+            # just past, both sides, at the slowest and the fastest code
+            foreach code [list 0 [lindex $codes end]] {
+                set sim [dict get $b $code period]
+                foreach v [bench::just_past period $sim] must {fail fail pass pass} side {hi lo hi lo} {
+                    apply $judge "$corner code $code period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])" \
+                        [patch $text $corner $code period $v] $must
+                }
+            }
+            set t2 $text; set t3 $text; set t4 $text; set t5 $text
+            foreach code $codes {
+                set p [dict get $rep $corner $code period]
+                set t2 [patch $t2 $corner $code period [expr {$p * 2}]]
+                set t3 [patch $t3 $corner $code period [expr {$p * 0.5}]]
+                set t4 [patch $t4 $corner $code period [dict get $b $code unlike]]
+                set t5 [patch $t5 $corner $code period [dict get $rep $corner [lindex $codes end] period]]
+            }
+            apply $judge "$corner every period x2" $t2 fail
+            apply $judge "$corner every period x0.5" $t3 fail
+            apply $judge "$corner periods measured between unlike edges (a rise to the next fall)" $t4 fail
+            apply $judge "$corner min for max: every period given the fastest code's" $t5 fail
+            # code bits 1 and 2 exchanged: code k reports the figure of k with those bits swapped
+            set t6 $text
+            foreach code $codes {
+                set b1 [expr {($code >> 1) & 1}]; set b2 [expr {($code >> 2) & 1}]
+                set k [expr {($code & ~6) | ($b1 << 2) | ($b2 << 1)}]
+                if {$k != $code} { set t6 [patch $t6 $corner $code period [dict get $rep $corner $k period]] }
+            }
+            apply $judge "$corner code bits 1 and 2 exchanged" $t6 fail
+            # the two adjacent codes closest in period exchanged
+            set best {}
+            foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
+                set d [expr {[dict get $b $a period] - [dict get $b $c period]}]
+                if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a $c] }
+            }
+            lassign $best d a c
+            set t7 [patch [patch $text $corner $a period [dict get $rep $corner $c period]] $corner $c period [dict get $rep $corner $a period]]
+            apply $judge "$corner codes $a and $c exchanged (the closest pair, [bench::fmt delay $d] apart)" $t7 fail
+        }
+    }
+}

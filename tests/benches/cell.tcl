@@ -1,0 +1,267 @@
+# A cell as the benches see it: pins, function, arcs and their conditions
+# read from its committed Liberty and Verilog model by the benches' own
+# readers (liberty.tcl, bench::verilog_ports), and from the per-cell table
+# (cells.tcl) where those cannot say it. Pin names come from these views,
+# not from the cell's info dict; the tests check them against the netlist.
+
+# Cells: every folder cells/<cell>/ holding <cell>.tcl, fe_dcoen_1 first.
+# FETSIZE_BENCH_CELLS (a folder of stand-in cell folders, each with its own
+# netlists and views) adds cells that are not drawn yet; it never replaces one.
+proc bench::cells {} {
+    variable root
+    set out {}
+    foreach d [glob -nocomplain -type d -directory [file join $root cells] *] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
+    }
+    foreach c [standins] { if {$c ni $out} { lappend out $c } }
+    set first [lsearch -all -inline $out fe_dcoen_1]
+    concat $first [lsort [lsearch -all -inline -not $out fe_dcoen_1]]
+}
+
+proc bench::standins {} {
+    if {![info exists ::env(FETSIZE_BENCH_CELLS)]} { return {} }
+    lmap d [glob -nocomplain -type d -directory $::env(FETSIZE_BENCH_CELLS) *] { file tail $d }
+}
+
+# A cell with no folder in cells/ but one in FETSIZE_BENCH_CELLS.
+proc bench::standin {cell} {
+    variable root
+    expr {![file exists [file join $root cells $cell $cell.tcl]] && $cell in [standins]}
+}
+
+# The folder of a cell's committed views.
+proc bench::dir {cell} {
+    variable root
+    if {[standin $cell]} { return [file join $::env(FETSIZE_BENCH_CELLS) $cell] }
+    file join $root cells $cell
+}
+
+proc bench::view {cell ext what} { need [file join [dir $cell] $cell.$ext] $what }
+
+# The committed Liberty of a corner, read once.
+proc bench::liberty {cell corner} {
+    variable libs
+    if {![info exists libs($cell,$corner)]} {
+        set libs($cell,$corner) [lib::load [view $cell $corner.lib Liberty]]
+    }
+    return $libs($cell,$corner)
+}
+
+# --- states ------------------------------------------------------------------------
+
+# Every input state, as dicts pin -> 0/1, the first input the most significant.
+proc bench::states {inputs} {
+    lmap v [lsort -unique [walk [llength $inputs]]] { state $inputs $v }
+}
+
+proc bench::state {inputs values} {
+    set s [dict create]
+    foreach p $inputs v $values { dict set s $p $v }
+    return $s
+}
+
+# "A=1 EN=0", and a short id "10".
+proc bench::label {state} { join [lmap {p v} $state {format %s=%s $p $v}] " " }
+proc bench::sid {state} { join [dict values $state] "" }
+
+# A trim code as the states of its bus (LSB first), and back.
+proc bench::code_state {bus code} {
+    set s [dict create]
+    foreach p $bus b [lsearch -all $bus *] { dict set s $p [expr {($code >> $b) & 1}] }
+    return $s
+}
+proc bench::code_of {bus state} {
+    set k 0
+    foreach p $bus b [lsearch -all $bus *] { incr k [expr {[dict get $state $p] << $b}] }
+    return $k
+}
+
+# --- the model -----------------------------------------------------------------------
+
+# The cell's model, from the Liberty of the first corner and the Verilog:
+#   inputs   the Verilog port order, the same set as the Liberty's input pins
+#   output   the one output pin;  function  the Liberty's
+#   pg       supply and bulk pins -> p (primary_power, nwell) or 0
+#   code     the table's code bus (a trim cell), else empty
+#   arcs     one per timing group of the output: pin, when, sdf_cond, kind
+#            (only: the one group of its pin; when: a conditional group;
+#            default: the unconditional group beside conditional ones) and
+#            hold: the side-input states it is measured at (for a default
+#            group, every state of its pin's conditional groups)
+proc bench::model {cell} {
+    variable models
+    if {[info exists models($cell)]} { return $models($cell) }
+    set L [liberty $cell [lindex [corners] 0]]
+    set g [lib::cell $L $cell]
+    set lin {}; set lout {}
+    foreach p [lib::groups $g pin] {
+        set d [lib::attr $p direction]
+        if {$d eq "input"} { lappend lin [lindex [dict get $p args] 0] }
+        if {$d eq "output"} { lappend lout [lindex [dict get $p args] 0] }
+    }
+    lassign [verilog_ports [view $cell v "Verilog model"] $cell] vin vout
+    if {[lsort $vin] ne [lsort $lin] || [lsort $vout] ne [lsort $lout]} {
+        error "bench: $cell pins differ: Liberty inputs $lin outputs $lout, Verilog inputs $vin outputs $vout"
+    }
+    if {[llength $vout] != 1} { error "bench: $cell has outputs $vout: the benches take one" }
+    set out [lindex $vout 0]
+    set pg {}
+    foreach p [lib::groups $g pg_pin] {
+        set t [lib::attr $p pg_type]
+        dict set pg [lindex [dict get $p args] 0] [expr {$t in {primary_power nwell} ? "p" : $t in {primary_ground pwell} ? 0 : [error "bench: pg_type $t"]}]
+    }
+    set m [dict create cell $cell inputs $vin output $out pg $pg \
+               function [lib::attr [lib::pin $L $cell $out] function] code [table $cell code]]
+    foreach b [dict get $m code] {
+        if {$b ni $vin} { error "bench: code bit $b of cells.tcl is not an input of $cell" }
+    }
+    dict set m arcs [arcs $cell $L $m]
+    set models($cell) $m
+}
+
+# Output value of the model's function in a state (the bench's evaluator).
+proc bench::logic {model state} { lib::eval_bool [dict get $model function] $state }
+
+# Side states of pin (dicts over the other inputs) in which the function
+# depends on pin.
+proc bench::sensitizing {model pin} {
+    set side [lsearch -all -inline -not [dict get $model inputs] $pin]
+    set out {}
+    foreach s [states $side] {
+        if {[logic $model [dict merge $s [dict create $pin 0]]] != [logic $model [dict merge $s [dict create $pin 1]]]} {
+            lappend out $s
+        }
+    }
+    return $out
+}
+
+# The side states a when condition selects.
+proc bench::when_states {model pin when} {
+    set side [lsearch -all -inline -not [dict get $model inputs] $pin]
+    set out {}
+    foreach s [states $side] {
+        if {[lib::eval_bool $when $s]} { lappend out $s }
+    }
+    return $out
+}
+
+proc bench::arcs {cell L model} {
+    set arcs {}
+    set y [lib::pin $L $cell [dict get $model output]]
+    set groups [lib::groups $y timing]
+    foreach t $groups {
+        set pin [lib::attr $t related_pin]
+        set when [lib::attr $t when ""]
+        set a [dict create pin $pin when $when sdf [lib::attr $t sdf_cond ""]]
+        set sens [sensitizing $model $pin]
+        if {$when ne ""} {
+            set st [when_states $model $pin $when]
+            if {[llength $st] != 1} { error "bench: $cell $pin->[dict get $model output] when '$when' selects [llength $st] side states, not one" }
+            if {[lindex $st 0] ni $sens} { error "bench: $cell when '$when' does not let $pin reach the output" }
+            dict set a kind when
+            dict set a hold $st
+        } else {
+            set conds {}
+            foreach t2 $groups {
+                if {[lib::attr $t2 related_pin] eq $pin && [lib::attr $t2 when ""] ne ""} {
+                    lappend conds {*}[when_states $model $pin [lib::attr $t2 when]]
+                }
+            }
+            if {[llength $conds]} {
+                dict set a kind default
+                dict set a hold $conds
+            } elseif {[llength $sens] == 1} {
+                dict set a kind only
+                dict set a hold $sens
+            } elseif {[dict exists [table $cell hold] $pin]} {
+                dict set a kind only
+                dict set a hold [list [dict get [table $cell hold] $pin]]
+            } else {
+                error "bench: $cell $pin->[dict get $model output] has no when and [llength $sens] sensitizing side states: say which in cells.tcl (hold)"
+            }
+        }
+        lappend arcs $a
+    }
+    return $arcs
+}
+
+# The arcs of a pin, of kind (* for all).
+proc bench::arcs_of {model pin {kind *}} {
+    set out {}
+    foreach a [dict get $model arcs] {
+        if {[dict get $a pin] eq $pin && [string match $kind [dict get $a kind]]} { lappend out $a }
+    }
+    return $out
+}
+
+# The arc of pin at a code (a trim cell): its conditional group.
+proc bench::arc_at_code {model pin code} {
+    set st [code_state [dict get $model code] $code]
+    foreach a [arcs_of $model $pin when] {
+        set h [lindex [dict get $a hold] 0]
+        set match 1
+        dict for {p v} $st { if {[dict get $h $p] != $v} { set match 0 } }
+        if {$match} { return $a }
+    }
+    error "bench: [dict get $model cell] has no $pin arc at code $code"
+}
+
+# A short, id-safe tag of an arc: its pin and, for a conditional group, the
+# hold state's bits.
+proc bench::arc_tag {a} {
+    switch [dict get $a kind] {
+        when { return [dict get $a pin]_[sid [lindex [dict get $a hold] 0]] }
+        default { return [dict get $a pin]_dflt }
+        only { return [dict get $a pin] }
+    }
+}
+
+# What a test says of an arc: "A->Y", "A->Y (code 5: !T3&T2&!T1&T0)".
+proc bench::arc_name {model a} {
+    set s "[dict get $a pin]->[dict get $model output]"
+    switch [dict get $a kind] {
+        when {
+            set h [lindex [dict get $a hold] 0]
+            if {[llength [dict get $model code]]} {
+                append s " code [code_of [dict get $model code] $h]"
+            } else {
+                append s " when [dict get $a when]"
+            }
+        }
+        only {}
+        default { append s " default group" }
+    }
+    return $s
+}
+
+# The netlist's subckt pins equal the views' pins.
+proc bench::check_pins {model text} {
+    set cell [dict get $model cell]
+    set want [lsort [list {*}[dict get $model inputs] [dict get $model output] {*}[dict keys [dict get $model pg]]]]
+    set got [lsort [pins $text $cell]]
+    if {$got ne $want} { error "bench: $cell netlist pins $got, views' pins $want" }
+    return "$cell pins [join $got { }]: netlist, Liberty and Verilog agree"
+}
+
+# The group of type (timing, internal_power) of an arc in a Liberty L: the
+# output's group related to the arc's pin whose when holds in the arc's state
+# (a when-arc), or the one without a when. Found by the state, not the text,
+# so a when written otherwise (or a copy with code bits exchanged) is judged
+# by what it selects.
+proc bench::group {L model a {type timing}} {
+    set cell [dict get $model cell]
+    set y [lib::pin $L $cell [dict get $model output]]
+    set hits {}
+    foreach g [lib::groups $y $type] {
+        if {[lib::attr $g related_pin ""] ne [dict get $a pin]} continue
+        set w [lib::attr $g when ""]
+        if {[dict get $a kind] eq "when"} {
+            if {$w ne "" && [lib::eval_bool $w [lindex [dict get $a hold] 0]]} { lappend hits $g }
+        } elseif {$w eq ""} {
+            lappend hits $g
+        }
+    }
+    if {[llength $hits] != 1} { error "liberty: [llength $hits] $type groups for [arc_name $model $a]" }
+    return [lindex $hits 0]
+}

@@ -1,0 +1,154 @@
+# The driver of the benches' own trim ring (ring.sp): one ngspice session per
+# corner runs every code in turn (alter the code sources, tran, measure), so
+# the models load once. Shares no code with tcl/codes.tcl.
+# Needs bench.tcl loaded first.
+
+# The wrapper of the start gate: ring_start a en y p, its ring input and
+# enable from tests/benches/cells.tcl (ring_start), the rest by the model.
+proc bench::ring_start_wrapper {start} {
+    set m [model $start]
+    set net [slurp [netlist $start [lindex [corners] 0]]]
+    set rs [table $start ring_start]
+    if {![dict exists $rs a] || ![dict exists $rs en]} { error "bench: $start has no ring_start {a .. en ..} in cells.tcl" }
+    set map [dict merge [pg_map $m p] [dict create [dict get $rs a] a [dict get $rs en] en [dict get $m output] y]]
+    foreach pin [dict get $m inputs] {
+        if {![dict exists $map $pin]} { error "bench: start gate $start input $pin is neither its ring input nor its enable" }
+    }
+    join [list ".subckt ring_start a en y p" [inst X0 $start [pins $net $start] $map] ".ends ring_start"] \n
+}
+
+# The wrapper of a trim stage: ring_stage a y p b0 .. b<n-1>.
+proc bench::ring_stage_wrapper {cell} {
+    set m [model $cell]
+    set net [slurp [netlist $cell [lindex [corners] 0]]]
+    set bus [dict get $m code]
+    set map [dict merge [pg_map $m p] [dict create [dict get $m output] y]]
+    set bs {}
+    foreach b $bus k [lsearch -all $bus *] { dict set map $b b$k; lappend bs b$k }
+    set rest [lmap p [dict get $m inputs] {expr {$p in $bus ? [continue] : $p}}]
+    if {[llength $rest] != 1} { error "bench: $cell has inputs $rest beside its code: which is the ring's?" }
+    dict set map [lindex $rest 0] a
+    join [list ".subckt ring_stage a y p $bs" [inst X0 $cell [pins $net $cell] $map] ".ends ring_stage"] \n
+}
+
+# ring.sp's stages, and the code width its stage wrapper takes.
+proc bench::ring_shape {} {
+    variable dir
+    set t [slurp [file join $dir ring.sp]]
+    set stages [llength [regexp -all -inline -line {^X\S+\s.*\sring_stage$} $t]]
+    regexp -line {^\.subckt ring_dco en (.*) p n0} $t -> bits
+    list $stages [llength $bits]
+}
+
+# The deck of a corner: every code in one session, each run to its tstop (a
+# dict code -> s, or one time for all). Periods measured at 50% of VDD from
+# rising edge skip+1 to skip+1+count of n0 (and from falling edge skip+2, the
+# first fall being the start edge's), and the time from a rise to the next
+# fall (an unlike-edge interval, for the planted copies).
+proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
+    variable dir
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    set start [spec codes trim_bench start]
+    lassign [ring_shape] stages width
+    if {$stages != [spec codes trim_bench stages]} {
+        error "bench: ring.sp has $stages stages, spec.yaml codes.trim_bench $stages"
+    }
+    set bus [dict get [model $cell] code]
+    if {[llength $bus] != $width} { error "bench: ring.sp takes a $width-bit code, $cell has [llength $bus] bits" }
+    set out [list "* independent trim ring: $start + $stages x $cell, $corner" \
+        ".lib [models] [dict get $c models]" ".temp [dict get $c temp]" ".param vdd=$vdd" \
+        [string trim [slurp [netlist $start $corner]]] [string trim [slurp [netlist $cell $corner]]] \
+        [ring_start_wrapper $start] [ring_stage_wrapper $cell] ".include [file join $dir ring.sp]" \
+        "Vp p 0 {vdd}" "Ven en 0 PWL(0 0 0.1n 0 0.12n {vdd})"]
+    foreach k [lsearch -all $bus *] { lappend out "Vb$k b$k 0 0" }
+    lappend out "Xr en [join [lmap k [lsearch -all $bus *] {format b%d $k}] { }] p n0 n1 n2 n3 n4 ring_dco" \
+        ".control" "set num_threads=1"
+    set v [expr {$vdd / 2}]
+    set r1 [expr {$skip + 1}]
+    set r2 [expr {$skip + 1 + $count}]
+    foreach code $codes {
+        foreach k [lsearch -all $bus *] {
+            lappend out "alter vb$k dc = [expr {(($code >> $k) & 1) * $vdd}]"
+        }
+        set tstop [expr {[llength $tstops] > 1 ? [dict get $tstops $code] : $tstops}]
+        lappend out [format "tran %g %g 0 %g" $tmax $tstop $tmax] \
+            "meas tran pr$code trig v(n0) val=$v rise=$r1 targ v(n0) val=$v rise=$r2" \
+            "meas tran pf$code trig v(n0) val=$v fall=[expr {$r1 + 1}] targ v(n0) val=$v fall=[expr {$r2 + 1}]" \
+            "meas tran ph$code trig v(n0) val=$v rise=$r1 targ v(n0) val=$v fall=[expr {$r1 + 1}]"
+        foreach m {pr pf ph} { lappend out "echo BENCH $m$code \$&$m$code" }
+        lappend out "destroy all"
+    }
+    lappend out "echo BENCH done 1" "quit" ".endc" ".end"
+    return [join $out \n]\n
+}
+
+# Bench figures of a corner's run: code -> {period (rise to rise, averaged
+# over count) period_fall unlike (a rise to the next fall)}.
+proc bench::ring_figures {r codes count} {
+    set out {}
+    foreach code $codes {
+        dict set out $code [dict create period [expr {[get $r pr$code] / $count}] \
+            period_fall [expr {[get $r pf$code] / $count}] unlike [get $r ph$code]]
+    }
+    return $out
+}
+
+# LSB (mean step, s) and DNL per step (LSB) of periods by code (0 .. n-1):
+# the steps P(k) - P(k+1), as the delay falls with the code.
+proc bench::lsb_dnl {periods} {
+    set codes [lsort -integer [dict keys $periods]]
+    set n [llength $codes]
+    set lsb [expr {([dict get $periods [lindex $codes 0]] - [dict get $periods [lindex $codes end]]) / double($n - 1)}]
+    set dnl {}
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        dict set dnl $a [expr {([dict get $periods $a] - [dict get $periods $b]) / $lsb - 1}]
+    }
+    list $lsb $dnl
+}
+
+# --- the reported figures, read by the benches' own parser -------------------------
+
+# Code tables of a markdown file: every table whose first header cell is
+# "code". A column whose header holds "period" is a period (unit ps or ns in
+# the header), "DNL" a DNL in LSB, "LSB" an LSB; its corner is the corner
+# named in the header, else the row's "corner" column. Returns
+# corner -> code -> {period s dnl x lsb s}.
+proc bench::code_tables {text} {
+    set out {}
+    set lines [split $text \n]
+    set corners [corners]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set h [md_cells [lindex $lines $i]]
+        if {[string tolower [lindex $h 0]] ne "code"} continue
+        set ccol [lsearch -exact [lmap x $h {string tolower $x}] corner]
+        for {set k [expr {$i + 2}]} {$k < [llength $lines] && [string match |* [string trim [lindex $lines $k]]]} {incr k} {
+            set row [md_cells [lindex $lines $k]]
+            set code [lindex $row 0]
+            if {![string is integer -strict $code]} continue
+            foreach head $h cell $row {
+                set what [expr {[string match -nocase *period* $head] ? "period"
+                                : [string match -nocase *dnl* $head] ? "dnl"
+                                : [string match -nocase *lsb* $head] ? "lsb" : ""}]
+                if {$what eq ""} continue
+                set corner [lmap c $corners {expr {[string first $c $head] >= 0 ? $c : [continue]}}]
+                if {![llength $corner] && $ccol >= 0} { set corner [list [lindex $row $ccol]] }
+                if {[llength $corner] != 1} { error "report: column '$head' names no corner" }
+                set v [string trim $cell]
+                if {$what ne "period" && $v in {- "" n/a}} continue
+                if {![string is double -strict $v]} { error "report: '$v' in code $code, column '$head'" }
+                set unit [expr {$what eq "dnl" ? 1 : [regexp -nocase {\mns\M} $head] ? 1e-9
+                                : [regexp -nocase {\mps\M} $head] ? 1e-12 : [error "report: no unit in '$head'"]}]
+                dict set out [lindex $corner 0] $code $what [expr {$v * $unit}]
+            }
+        }
+        set i $k
+    }
+    return $out
+}
+
+proc bench::md_cells {line} {
+    set line [string trim $line]
+    if {![string match |* $line]} { return {} }
+    lmap x [split [string trim $line |] |] {string trim [string map {** ""} $x]}
+}
