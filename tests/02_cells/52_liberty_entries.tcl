@@ -230,7 +230,12 @@ proc checks {L cell model s vdd walk {order 1}} {
             if {$tag eq "" || ![dict exists $s arcs $tag $pt]} continue
             set f [dict get $s arcs $tag $pt]
             lappend senses [dict get $f sense]
-            set by [expr {[dict get $a kind] eq "default" ? " (slowest: $tag)" : ""}]
+            set by ""
+            if {[dict get $a kind] eq "default"} {
+                foreach b [dict get $model arcs] {
+                    if {[bench::arc_tag $b] eq $tag} { set by " (the slowest: [bench::arc_name $model $b])" }
+                }
+            }
             foreach {e kind} $::timing_entries {
                 set v [entry $L $t $e $pt $f [dict get $u time]]
                 lappend out [list $kind "$name $e at [pt_id $pt]$by" $v [dict get $f $e]]
@@ -622,14 +627,14 @@ proc copy_tables {text cell model a b entries {type timing}} {
     return $text
 }
 
-# Text with the tables of arcs a and b exchanged.
-proc exchange {text cell model a b} {
+# Text with the tables of arcs a and b exchanged (all, or the given ones:
+# type -> entries).
+proc exchange {text cell model a b {tables {timing {cell_rise cell_fall rise_transition fall_transition}
+                                             internal_power {rise_power fall_power}}}} {
     set orig [lib::from_text $text]
-    set text [copy_tables $text $cell $model $a $b {cell_rise cell_fall rise_transition fall_transition}]
-    set text [copy_tables $text $cell $model $a $b {rise_power fall_power} internal_power]
+    dict for {type es} $tables { set text [copy_tables $text $cell $model $a $b $es $type] }
     # b's original tables into a
-    set y [dict get $model output]
-    foreach {type es} {timing {cell_rise cell_fall rise_transition fall_transition} internal_power {rise_power fall_power}} {
+    foreach {type es} $tables {
         foreach e $es {
             set L2 [lib::from_text $text]
             set vb [dict get [lib::table $orig [bench::group $orig $model $b $type] $e] values]
@@ -715,9 +720,11 @@ proc planted {L cell model s} {
             lappend lines $line
         }
         dict set out "code bits $b1 and $b2 exchanged in every when and sdf_cond" [join $lines \n]
-        # two adjacent codes exchanged: the pair the bench tells apart by least
-        dict set out "codes 7 and 8 exchanged" [exchange [dict get $L text] $cell $model \
-            [bench::arc_at_code $model [dict get $a pin] 7] [bench::arc_at_code $model [dict get $a pin] 8]]
+        # two adjacent codes' delays exchanged: each within the delay tolerance
+        # of the other, out of the bench's order
+        dict set out "codes 7 and 8's cell_rise and cell_fall exchanged" [exchange [dict get $L text] $cell $model \
+            [bench::arc_at_code $model [dict get $a pin] 7] [bench::arc_at_code $model [dict get $a pin] 8] \
+            {timing {cell_rise cell_fall}}]
     }
     return $out
 }

@@ -294,14 +294,26 @@ proc judge {name text must} {
     verdict $must $bad $msg "$::cell datasheet copy, $name: $why" "$::cell datasheet copy, $name passes"
 }
 
-# A row's delays and transitions given another row's.
-proc given {text to from corner} {
-    foreach col {delay transition} {
+# A row's delays and transitions (or the given columns) given another row's.
+proc given {text to from corner {cols {delay transition}}} {
+    foreach col $cols {
         foreach side {0 1} {
             set text [patch $text $to $corner $col $side [cell_of $text $from $corner $col $side]]
         }
     }
     return $text
+}
+
+# Two rows' columns exchanged.
+proc exchange {text a b corner {cols {delay transition}}} {
+    set out $text
+    foreach col $cols {
+        foreach side {0 1} {
+            set out [patch $out $a $corner $col $side [cell_of $text $b $corner $col $side]]
+            set out [patch $out $b $corner $col $side [cell_of $text $a $corner $col $side]]
+        }
+    }
+    return $out
 }
 
 foreach cell [bench::cells] {
@@ -374,13 +386,13 @@ foreach cell [bench::cells] {
     set slow [lindex $by end 1]
     if {[llength $arcs] > 1} {
         judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail
-        judge "rows of $slow and $fast exchanged" [given [given $text $slow $fast $tt] $fast $slow $tt] fail
+        judge "rows of $slow and $fast exchanged" [exchange $text $slow $fast $tt] fail
     }
     if {[llength [dict get $model code]]} {
         set a7 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 7]]"
         set a8 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 8]]"
-        judge "rows of codes 7 and 8 exchanged (their delays: within tolerance, out of order)" \
-            [given [given $text $a7 $a8 $tt] $a8 $a7 $tt] fail
+        judge "delays of codes 7 and 8 exchanged (each within tolerance of the other, out of order)" \
+            [exchange $text $a7 $a8 $tt delay] fail
     }
     set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all $cell/$tt] {
         if {[dict get $c kind] ne "static"} continue

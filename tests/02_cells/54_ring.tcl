@@ -8,9 +8,10 @@
 # (and its LSB). The bench's own periods are strictly monotonic (spec.yaml
 # codes.monotonic) and the tolerance tells adjacent codes apart. Copies of
 # the report in build/: each period just past its tolerance on each side
-# fails and just inside passes; all periods x2 and x0.5, periods measured
-# between unlike edges, code bits 1 and 2 exchanged, the two closest codes
-# exchanged and every period given the fastest code's are caught.
+# fails and just inside passes (so do a reported DNL and LSB); all periods
+# x2 and x0.5, periods measured between unlike edges, code bits 1 and 2
+# exchanged, the two closest codes exchanged and every period given the
+# fastest code's are caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 source [file join $::root tests benches ring.tcl]
@@ -77,7 +78,7 @@ proc patch {text corner code what value} {
             set row [bench::md_cells [lindex $lines $k]]
             if {[lindex $row 0] ne $code} continue
             foreach head $h j [lsearch -all $h *] {
-                if {![string match -nocase *$what* $head]} continue
+                if {[bench::column_kind $head] ne $what} continue
                 if {!([string first $corner $head] >= 0 || ($ccol >= 0 && [lindex $row $ccol] eq $corner))} continue
                 set unit [expr {$what eq "dnl" ? 1 : [regexp -nocase {\mns\M} $head] ? 1e-9 : 1e-12}]
                 lset row $j [format %.6g [expr {$value / $unit}]]
@@ -185,6 +186,24 @@ foreach cell $cells {
                 foreach v [bench::just_past period $sim] must {fail fail pass pass} side {hi lo hi lo} {
                     apply $judge "$corner code $code period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])" \
                         [patch $text $corner $code period $v] $must
+                }
+            }
+            # a reported DNL (the first step's) and LSB just past and inside
+            set periods [dict map {k v} $b {dict get $v period}]
+            lassign [bench::lsb_dnl $periods] lsb dnl
+            if {[dict exists $rep $corner 0 dnl]} {
+                set d0 [dict get $dnl 0]
+                set tol [dict get $bench::tol dnl abs]
+                foreach v [list [expr {$d0 + 1.05 * $tol}] [expr {$d0 - 1.05 * $tol}] [expr {$d0 + 0.95 * $tol}] [expr {$d0 - 0.95 * $tol}]] \
+                        must {fail fail pass pass} side {hi lo hi lo} {
+                    apply $judge [format "%s code 0 DNL just %s %s (%.3f LSB, bench %.3f)" $corner [expr {$must eq "fail" ? "past" : "inside"}] $side $v $d0] \
+                        [patch $text $corner 0 dnl $v] $must
+                }
+            }
+            if {[dict exists $rep $corner 0 lsb]} {
+                foreach v [bench::just_past lsb $lsb] must {fail fail pass pass} side {hi lo hi lo} {
+                    apply $judge "$corner LSB just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $lsb])" \
+                        [patch $text $corner 0 lsb $v] $must
                 }
             }
             set t2 $text; set t3 $text; set t4 $text; set t5 $text

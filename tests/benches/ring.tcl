@@ -127,9 +127,7 @@ proc bench::code_tables {text} {
             set code [lindex $row 0]
             if {![string is integer -strict $code]} continue
             foreach head $h cell $row {
-                set what [expr {[string match -nocase *period* $head] ? "period"
-                                : [string match -nocase *dnl* $head] ? "dnl"
-                                : [string match -nocase *lsb* $head] ? "lsb" : ""}]
+                set what [column_kind $head]
                 if {$what eq ""} continue
                 set corner [lmap c $corners {expr {[string first $c $head] >= 0 ? $c : [continue]}}]
                 if {![llength $corner] && $ccol >= 0} { set corner [list [lindex $row $ccol]] }
@@ -151,4 +149,11 @@ proc bench::md_cells {line} {
     set line [string trim $line]
     if {![string match |* $line]} { return {} }
     lmap x [split [string trim $line |] |] {string trim [string map {** ""} $x]}
+}
+
+# What a code table's column holds, by its header: period, dnl, lsb or "".
+proc bench::column_kind {head} {
+    expr {[string match -nocase *period* $head] ? "period"
+          : [string match -nocase *dnl* $head] ? "dnl"
+          : [string match -nocase *lsb* $head] ? "lsb" : ""}
 }

@@ -23,8 +23,10 @@ namespace eval bench {
     # far closer than an arc does; 0.3% keeps a code's figure apart from its
     # neighbours' (test 54 checks the smallest step exceeds twice it), so a
     # swapped code or code bit is caught, and x2 or unlike edges by far.
-    # lsb (the mean step) and dnl (per step, in LSB) follow from the periods:
-    # a 0.3% period error on a 1 ns ring moves a 20 ps step by 3 ps.
+    # lsb (the mean step) and dnl (per step, in LSB) follow from the periods;
+    # 0.1 LSB holds while the two rings agree within about 0.05% (the same
+    # netlists and ring: a 5 ps step bound moved the stand-in's periods by
+    # 0.03-0.05% against 1 ps), so a wider disagreement shows here first.
     # A trim cell's per-code order: where the bench puts code i slower than
     # code j by more than max(rel * delay, abs), the Liberty must too. Both
     # sides measure every code the same way, so their errors move together;
