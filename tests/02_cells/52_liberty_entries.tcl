@@ -4,7 +4,7 @@
 #   every timing group of the output (each input's arc; a trim cell's group
 #   per code, its when and sdf_cond selecting the same state, and its default
 #   group against the slowest code the bench measures): cell_rise/fall and
-#   both transitions at three table points, internal power (supply energy of
+#   both transitions at four table points, internal power (supply energy of
 #   the edge minus C_load*V^2/2) at the same points, timing_sense and
 #   timing_type against the simulated behaviour; a trim cell's per-code
 #   delays in the bench's order (tolerances.tcl code_order); every input's
@@ -22,7 +22,10 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 set corners [bench::corners]
-set points {{0 0} {3 3} {6 6}}      ;# 0-based (slew, load) table points, every arc and code
+# 0-based (slew, load) table points of every arc (and code): {6 0} is where
+# rise and fall part most at ss, the last the largest; a cell may name its
+# own in tests/benches/cells.tcl (points).
+set default_points {{0 0} {3 3} {6 0} {6 6}}
 set cap_point {0 0}                 ;# pin capacitance: charge over the whole edge, lightest point
 set dmg_point {3 3}
 set timing_entries {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
@@ -463,9 +466,12 @@ proc gate {L cell model s vdd {walk ""} {header 1} {order 1}} {
 
 # --- run -----------------------------------------------------------------------
 
+proc points_of {cell} { bench::table $cell points $::default_points }
+
 set jobs {}
 foreach cell [bench::cells] {
     set model [bench::model $cell]
+    set points [points_of $cell]
     if {![dict size [bench::table $cell damage_entries]]} {
         error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_entries)"
     }
@@ -771,6 +777,7 @@ proc reconcile {L cell model s vdd corner} {
 
 foreach cell [bench::cells] {
     set model [bench::model $cell]
+    set points [points_of $cell]
     set vectors [dict get $vecs $cell]
     foreach corner $corners {
         set L [bench::liberty $cell $corner]

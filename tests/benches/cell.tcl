@@ -4,19 +4,14 @@
 # (cells.tcl) where those cannot say it. Pin names come from these views,
 # not from the cell's info dict; the tests check them against the netlist.
 
-# Cells: every folder cells/<cell>/ holding <cell>.tcl, fe_dcoen_1 first.
+# Cells: the suite's cells (tests/lib.tcl: every folder cells/<cell>/ holding
+# <cell>.tcl, the central cells first, fe_dcoen_1 the first of them).
 # FETSIZE_BENCH_CELLS (a folder of stand-in cell folders, each with its own
 # netlists and views) adds cells that are not drawn yet; it never replaces one.
 proc bench::cells {} {
-    variable root
-    set out {}
-    foreach d [glob -nocomplain -type d -directory [file join $root cells] *] {
-        set c [file tail $d]
-        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
-    }
+    set out [::cells]
     foreach c [standins] { if {$c ni $out} { lappend out $c } }
-    set first [lsearch -all -inline $out fe_dcoen_1]
-    concat $first [lsort [lsearch -all -inline -not $out fe_dcoen_1]]
+    return $out
 }
 
 proc bench::standins {} {

@@ -6,6 +6,7 @@
 #   code        a trim cell's code bus, LSB first (code = sum Ti * 2^i)
 #   resim       the arc test 51 re-simulates: pin, and the codes for a trim cell
 #   hold        side inputs of an arc the Liberty leaves open (none so far)
+#   points      test 52's table points, if not its default four
 #   damage_function  damaged netlists test 50 plants: name -> {what how ?dc same?}
 #               (dc same: not a function change at DC; what catches it is said)
 #   damage_entries   damaged netlists test 52 runs against the committed
@@ -39,6 +40,9 @@ namespace eval bench {
     dict set table fe_dcotrim4_1 {
         code {T0 T1 T2 T3}
         resim {pin A codes {0 7 8 15}}
+        # three points for each of 16 codes (run time); rise and fall part
+        # by far at every point, so a swapped edge shows without {6 0}
+        points {{0 0} {3 3} {6 6}}
         damage_function {
             dmg_ycut {what "main inverter nMOS (every finger) cut off Y"
                       how {edit nfet A {Y VGND} all {bench::cut Y}}}
