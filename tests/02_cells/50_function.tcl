@@ -11,8 +11,8 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 set corners [bench::corners]
-set step 1e-9                   ;# each vector held 1 ns, sampled at its end
-set tmax 20e-12                 ;# levels, not timing: a 20 ps step bound
+set step 0.5e-9                 ;# each vector held 0.5 ns, sampled at its end
+set tmax 50e-12                 ;# levels, not timing: a 50 ps step bound
 
 # Compare one instance's samples with the model; returns the misses.
 proc misses {model vectors samples expect vdd} {
@@ -28,72 +28,76 @@ proc misses {model vectors samples expect vdd} {
 
 set jobs {}
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set inputs [dict get $model inputs]
-    set vectors [bench::walk [llength $inputs]]
-    dict set vecs $cell $vectors
-    set dmg [bench::table $cell damage_function]
-    if {![dict size $dmg]} { error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_function)" }
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set inputs [dict get $model inputs]
+        set vectors [bench::walk [llength $inputs]]
+        dict set vecs $cell $vectors
+        set dmg [bench::table $cell damage_function]
+        if {![dict size $dmg]} { error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_function)" }
 
-    # The model first: a missing .v fails here, before any simulation.
-    set run [bench::run_dir $cell bench_function]
-    set expect [bench::verilog_expect [bench::view $cell v "Verilog model"] $cell $inputs \
-                    [dict get $model output] $vectors [expr {$step * 1e9}] $run]
-    dict set exp $cell $expect
-    set ys [join $expect {}]
-    if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
-    puts "ok: $cell: Verilog model gives [dict get $model output] = $ys over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
+        # The model first: a missing .v fails here, before any simulation.
+        set run [bench::run_dir $cell bench_function]
+        set expect [bench::verilog_expect [bench::view $cell v "Verilog model"] $cell $inputs \
+                        [dict get $model output] $vectors [expr {$step * 1e9}] $run]
+        dict set exp $cell $expect
+        set ys [join $expect {}]
+        if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
+        puts "ok: $cell: Verilog model gives [dict get $model output] = $ys over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
 
-    foreach corner $corners {
-        set net [bench::slurp [bench::netlist $cell $corner]]
-        if {$corner eq [lindex $corners 0]} { puts "ok: [bench::check_pins $model $net]" }
-        set duts [dict create $cell $net]
-        dict for {k d} $dmg {
-            dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+        foreach corner $corners {
+            set net [bench::slurp [bench::netlist $cell $corner]]
+            if {$corner eq [lindex $corners 0]} { puts "ok: [bench::check_pins $model $net]" }
+            set duts [dict create $cell $net]
+            dict for {k d} $dmg {
+                dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+            }
+            set d [bench::run_dir $cell bench_function/$corner]
+            dict for {k v} $duts { if {$k ne $cell} { bench::spit [file join $d $k.spice] $v } }
+            set cases [list [bench::func nom $cell] \
+                           [bench::func ldhi $cell rl 2e3] [bench::func ldlo $cell rh 2e3]]
+            foreach k [dict keys $dmg] { lappend cases [bench::func $k $k] }
+            dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step $tmax]]
+            dict set all $cell/$corner $cases
         }
-        set d [bench::run_dir $cell bench_function/$corner]
-        dict for {k v} $duts { if {$k ne $cell} { bench::spit [file join $d $k.spice] $v } }
-        set cases [list [bench::func nom $cell] \
-                       [bench::func ldhi $cell rl 2e3] [bench::func ldlo $cell rh 2e3]]
-        foreach k [dict keys $dmg] { lappend cases [bench::func $k $k] }
-        dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step $tmax]]
-        dict set all $cell/$corner $cases
     }
 }
 set res [bench::run $jobs]
 
 set loaded {ldhi "loaded output, 2 kohm to VGND" ldlo "loaded output, 2 kohm to VPWR"}
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set dmg [bench::table $cell damage_function]
-    set vectors [dict get $vecs $cell]
-    foreach corner $corners {
-        set vdd [bench::vdd $corner]
-        set r [dict get $res $cell/$corner]
-        foreach c [dict get $all $cell/$corner] {
-            set id [dict get $c id]
-            set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors]] [dict get $exp $cell] $vdd]
-            if {$id eq "nom"} {
-                if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
-                puts "ok: $cell $corner: the extracted netlist equals the model on all [llength $vectors] vectors, full swing within $bench::swing of VDD"
-                continue
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set dmg [bench::table $cell damage_function]
+        set vectors [dict get $vecs $cell]
+        foreach corner $corners {
+            set vdd [bench::vdd $corner]
+            set r [dict get $res $cell/$corner]
+            foreach c [dict get $all $cell/$corner] {
+                set id [dict get $c id]
+                set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors]] [dict get $exp $cell] $vdd]
+                if {$id eq "nom"} {
+                    if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
+                    puts "ok: $cell $corner: the extracted netlist equals the model on all [llength $vectors] vectors, full swing within $bench::swing of VDD"
+                    continue
+                }
+                # A loaded output must leave the swing: the swing gate is live.
+                if {[dict exists $loaded $id]} {
+                    if {![llength $m]} { error "not caught: $cell $corner [dict get $loaded $id]" }
+                    puts "caught: $cell $corner [dict get $loaded $id]: [lindex $m 0]"
+                    continue
+                }
+                set d [dict get $dmg $id]
+                if {[dict exists $d dc] && [dict get $d dc] eq "same"} {
+                    # No function change at DC: it must pass here (else the damage
+                    # is not the one described); test 52 catches it by its delays.
+                    if {[llength $m]} { error "$cell $corner: [dict get $d what] changed the function: [lindex $m 0]" }
+                    puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: per-code delays against the Liberty)"
+                    continue
+                }
+                if {![llength $m]} { error "not caught: $cell $corner damaged netlist, [dict get $d what]" }
+                puts "caught: $cell $corner damaged netlist, [dict get $d what]: [lindex $m 0]"
             }
-            # A loaded output must leave the swing: the swing gate is live.
-            if {[dict exists $loaded $id]} {
-                if {![llength $m]} { error "not caught: $cell $corner [dict get $loaded $id]" }
-                puts "caught: $cell $corner [dict get $loaded $id]: [lindex $m 0]"
-                continue
-            }
-            set d [dict get $dmg $id]
-            if {[dict exists $d dc] && [dict get $d dc] eq "same"} {
-                # No function change at DC: it must pass here (else the damage
-                # is not the one described); test 52 catches it by its delays.
-                if {[llength $m]} { error "$cell $corner: [dict get $d what] changed the function: [lindex $m 0]" }
-                puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: per-code delays against the Liberty)"
-                continue
-            }
-            if {![llength $m]} { error "not caught: $cell $corner damaged netlist, [dict get $d what]" }
-            puts "caught: $cell $corner damaged netlist, [dict get $d what]: [lindex $m 0]"
         }
     }
 }
@@ -113,3 +117,4 @@ foreach corner $corners {
         puts "[expr {$want eq "bad" ? "caught" : "ok"}]: $corner swing check, $txt ([format %.4f $v] V)"
     }
 }
+bench::finish

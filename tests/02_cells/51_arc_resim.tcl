@@ -68,95 +68,100 @@ proc point_of {L cell model arcs} {
 
 set jobs {}
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set arcs [resim_arcs $cell $model]
-    dict set arcsof $cell $arcs
-    foreach corner $corners {
-        set L [bench::liberty $cell $corner]
-        set point [point_of $L $cell $model $arcs]
-        dict set ptk $cell/$corner $point
-        set tbl [lib::table $L [group_of $L $cell $model [lindex $arcs 0]] cell_rise]
-        set slew [lindex [dict get $tbl slew] [lindex $point 0]]
-        set load [lindex [dict get $tbl load] [lindex $point 1]]
-        dict set pt $cell/$corner [list $slew $load]
-        set cases [lmap a $arcs {
-            bench::arc [bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]
-        }]
-        dict set all $cell/$corner $cases
-        set net [bench::slurp [bench::netlist $cell $corner]]
-        set jobs [dict merge $jobs [bench::jobs $cell bench_arc $corner $model [dict create $cell $net] $cases]]
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set arcs [resim_arcs $cell $model]
+        dict set arcsof $cell $arcs
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set point [point_of $L $cell $model $arcs]
+            dict set ptk $cell/$corner $point
+            set tbl [lib::table $L [group_of $L $cell $model [lindex $arcs 0]] cell_rise]
+            set slew [lindex [dict get $tbl slew] [lindex $point 0]]
+            set load [lindex [dict get $tbl load] [lindex $point 1]]
+            dict set pt $cell/$corner [list $slew $load]
+            set cases [lmap a $arcs {
+                bench::arc [bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]
+            }]
+            dict set all $cell/$corner $cases
+            set net [bench::slurp [bench::netlist $cell $corner]]
+            set jobs [dict merge $jobs [bench::jobs $cell bench_arc $corner $model [dict create $cell $net] $cases]]
+        }
     }
 }
 set res [bench::by_corner [bench::run $jobs]]
 
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set arcs [dict get $arcsof $cell]
-    foreach corner $corners {
-        set L [bench::liberty $cell $corner]
-        set vdd [bench::vdd $corner]
-        set figs {}
-        foreach c [dict get $all $cell/$corner] {
-            dict set figs [dict get $c id] [bench::arc_figures [dict get $res $cell/$corner] $c $vdd]
-        }
-        lassign [dict get $pt $cell/$corner] slew load
-        set point [dict get $ptk $cell/$corner]
-        set where [format "%s %s slew %.4g ns, load %.4g fF" $cell $corner [expr {$slew * 1e9}] [expr {$load * 1e15}]]
-        foreach line [gate $L $cell $model $arcs $point $figs] { puts "ok: $where: $line" }
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set arcs [dict get $arcsof $cell]
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set vdd [bench::vdd $corner]
+            set figs {}
+            foreach c [dict get $all $cell/$corner] {
+                dict set figs [dict get $c id] [bench::arc_figures [dict get $res $cell/$corner] $c $vdd]
+            }
+            lassign [dict get $pt $cell/$corner] slew load
+            set point [dict get $ptk $cell/$corner]
+            set where [format "%s %s slew %.4g ns, load %.4g fF" $cell $corner [expr {$slew * 1e9}] [expr {$load * 1e15}]]
+            foreach line [gate $L $cell $model $arcs $point $figs] { puts "ok: $where: $line" }
 
-        # Damaged copies in build/: each entry scaled; and the delay halved.
-        set dir [file join $::root build $cell run bench_arc $corner]
-        file mkdir $dir
-        foreach a $arcs {
-            set t [group_of $L $cell $model $a]
-            set name [bench::arc_name $model $a]
-            foreach {e kind} $entries {
-                # The relative part of the tolerance must govern at this point, or
-                # the 5.5% cases would not be past it.
-                set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * [dict get [lib::units $L] time]}]
-                set tol [dict get $bench::tol $kind]
-                if {[dict get $tol rel] * $v <= [dict get $tol abs]} {
-                    error "$where: $name $e [format %.4g $v] s is below abs/rel: choose a larger table point"
-                }
-                foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.5 fail} {
-                    set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].$e.x$k.lib] \
-                               [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
-                    set bad [catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]
-                    set txt "$where: Liberty copy with $name $e x$k"
-                    verdict $must $bad $msg "$txt ($msg)" "$txt passes"
-                }
-            }
-        }
-        # Two codes' groups exchanged (their when and sdf_cond swapped): the
-        # slowest and the fastest of the codes re-simulated.
-        if {[llength $arcs] > 1} {
-            set ds [lsort -real -index 0 [lmap a $arcs {
-                set f [dict get $figs [bench::arc_tag $a]]
-                list [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}] $a
-            }]]
-            set fast [lindex $ds 0 1]
-            set slow [lindex $ds end 1]
-            set text [dict get $L text]
-            set ga [group_of $L $cell $model $slow]
-            set gb [group_of $L $cell $model $fast]
-            # patch the later group first, so the earlier one's spans hold
-            foreach {g other} [lsort -stride 2 -index 0 -decreasing -integer \
-                    [list [dict get $ga s] [list $ga $fast] [dict get $gb s] [list $gb $slow]]] {
-                lassign $other grp to
-                set L2 [lib::from_text $text]
-                set grp [lib::find_at $L2 [dict get $grp s]]
-                set text [lib::patch_attr $L2 $grp when [dict get $to when]]
-                set L2 [lib::from_text $text]
-                set grp [lib::find_at $L2 [dict get $grp s]]
-                if {[lib::attr $grp sdf_cond ""] ne ""} {
-                    set text [lib::patch_attr $L2 $grp sdf_cond [dict get $to sdf]]
+            # Damaged copies in build/: each entry scaled; and the delay halved.
+            set dir [file join $::root build $cell run bench_arc $corner]
+            file mkdir $dir
+            foreach a $arcs {
+                set t [group_of $L $cell $model $a]
+                set name [bench::arc_name $model $a]
+                foreach {e kind} $entries {
+                    # The relative part of the tolerance must govern at this point, or
+                    # the 5.5% cases would not be past it.
+                    set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * [dict get [lib::units $L] time]}]
+                    set tol [dict get $bench::tol $kind]
+                    if {[dict get $tol rel] * $v <= [dict get $tol abs]} {
+                        error "$where: $name $e [format %.4g $v] s is below abs/rel: choose a larger table point"
+                    }
+                    foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.5 fail} {
+                        set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].$e.x$k.lib] \
+                                   [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
+                        set bad [catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]
+                        set txt "$where: Liberty copy with $name $e x$k"
+                        verdict $must $bad $msg "$txt ($msg)" "$txt passes"
+                    }
                 }
             }
-            set f [lib::write_text [file join $dir $cell.exchanged.lib] $text]
-            set L2 [lib::load $f]
-            # judged as the gate reads it: each code's group found by its when
-            set bad [catch {gate $L2 $cell $model $arcs $point $figs} msg]
-            verdict fail $bad $msg "$where: Liberty copy with the groups of [bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged ($msg)" ""
+            # Two codes' groups exchanged (their when and sdf_cond swapped): the
+            # slowest and the fastest of the codes re-simulated.
+            if {[llength $arcs] > 1} {
+                set ds [lsort -real -index 0 [lmap a $arcs {
+                    set f [dict get $figs [bench::arc_tag $a]]
+                    list [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}] $a
+                }]]
+                set fast [lindex $ds 0 1]
+                set slow [lindex $ds end 1]
+                set text [dict get $L text]
+                set ga [group_of $L $cell $model $slow]
+                set gb [group_of $L $cell $model $fast]
+                # patch the later group first, so the earlier one's spans hold
+                foreach {g other} [lsort -stride 2 -index 0 -decreasing -integer \
+                        [list [dict get $ga s] [list $ga $fast] [dict get $gb s] [list $gb $slow]]] {
+                    lassign $other grp to
+                    set L2 [lib::from_text $text]
+                    set grp [lib::find_at $L2 [dict get $grp s]]
+                    set text [lib::patch_attr $L2 $grp when [dict get $to when]]
+                    set L2 [lib::from_text $text]
+                    set grp [lib::find_at $L2 [dict get $grp s]]
+                    if {[lib::attr $grp sdf_cond ""] ne ""} {
+                        set text [lib::patch_attr $L2 $grp sdf_cond [dict get $to sdf]]
+                    }
+                }
+                set f [lib::write_text [file join $dir $cell.exchanged.lib] $text]
+                set L2 [lib::load $f]
+                # judged as the gate reads it: each code's group found by its when
+                set bad [catch {gate $L2 $cell $model $arcs $point $figs} msg]
+                verdict fail $bad $msg "$where: Liberty copy with the groups of [bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged ($msg)" ""
+            }
         }
     }
 }
+bench::finish

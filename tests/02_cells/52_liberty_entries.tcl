@@ -470,33 +470,35 @@ proc points_of {cell} { bench::table $cell points $::default_points }
 
 set jobs {}
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set points [points_of $cell]
-    if {![dict size [bench::table $cell damage_entries]]} {
-        error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_entries)"
-    }
-    dict set vecs $cell [bench::walk [llength [dict get $model inputs]]]
-    foreach corner $corners {
-        set L [bench::liberty $cell $corner]
-        set net [bench::slurp [bench::netlist $cell $corner]]
-        set duts [dict create $cell $net]
-        dict for {k d} [bench::table $cell damage_entries] {
-            dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set points [points_of $cell]
+        if {![dict size [bench::table $cell damage_entries]]} {
+            error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_entries)"
         }
-        set cases [cases_of $cell $model $L]
-        set jobs [dict merge $jobs [bench::jobs $cell bench_entries $corner $model $duts $cases]]
-        dict set all $cell/$corner $cases
-        # the walk (timing_type) on its own: levels only, a 20 ps step bound
-        set d [bench::run_dir $cell bench_entries/$corner/walk]
-        dict set jobs $cell/$corner/walk [list $d [bench::deck $corner $model [dict create $cell $net] \
-            [list [bench::func walk $cell]] [dict get $vecs $cell] 1e-9 20e-12]]
-        # the step check: the first arc at the damage point with a 1 ps bound
-        lassign [axes $L $cell $model] slews loads
-        set a [lindex [lmap a [dict get $model arcs] {expr {[dict get $a kind] ne "default" ? $a : [continue]}}] 0]
-        set c [arc_case step $cell $a $dmg_point $slews $loads]
-        set d [bench::run_dir $cell bench_entries/$corner/step]
-        dict set jobs $cell/$corner/step [list $d [bench::deck $corner $model [dict create $cell $net] [list $c] {} 2e-9 1e-12]]
-        dict set stepcase $cell/$corner $c
+        dict set vecs $cell [bench::walk [llength [dict get $model inputs]]]
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set net [bench::slurp [bench::netlist $cell $corner]]
+            set duts [dict create $cell $net]
+            dict for {k d} [bench::table $cell damage_entries] {
+                dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+            }
+            set cases [cases_of $cell $model $L]
+            set jobs [dict merge $jobs [bench::jobs $cell bench_entries $corner $model $duts $cases]]
+            dict set all $cell/$corner $cases
+            # the walk (timing_type) on its own: levels only, a 50 ps step bound
+            set d [bench::run_dir $cell bench_entries/$corner/walk]
+            dict set jobs $cell/$corner/walk [list $d [bench::deck $corner $model [dict create $cell $net] \
+                [list [bench::func walk $cell]] [dict get $vecs $cell] 0.5e-9 50e-12]]
+            # the step check: the first arc at the damage point with a 1 ps bound
+            lassign [axes $L $cell $model] slews loads
+            set a [lindex [lmap a [dict get $model arcs] {expr {[dict get $a kind] ne "default" ? $a : [continue]}}] 0]
+            set c [arc_case step $cell $a $dmg_point $slews $loads]
+            set d [bench::run_dir $cell bench_entries/$corner/step]
+            dict set jobs $cell/$corner/step [list $d [bench::deck $corner $model [dict create $cell $net] [list $c] {} 2e-9 1e-12]]
+            dict set stepcase $cell/$corner $c
+        }
     }
 }
 set raw [bench::run $jobs]
@@ -776,55 +778,58 @@ proc reconcile {L cell model s vdd corner} {
 # --- judge -----------------------------------------------------------------------
 
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set points [points_of $cell]
-    set vectors [dict get $vecs $cell]
-    foreach corner $corners {
-        set L [bench::liberty $cell $corner]
-        set vdd [bench::vdd $corner]
-        set sim [figures $cell [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd]
-        set s [dict get $sim $cell]
-        set wc [bench::func walk $cell]
-        set walk [list [bench::func_samples [dict get $raw $cell/$corner/walk] $wc [llength $vectors]] $vectors]
-        foreach line [gate $L $cell $model $s $vdd $walk] { puts "ok: $cell $corner $line" }
-        reconcile $L $cell $model $s $vdd $corner
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set points [points_of $cell]
+        set vectors [dict get $vecs $cell]
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set vdd [bench::vdd $corner]
+            set sim [figures $cell [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd]
+            set s [dict get $sim $cell]
+            set wc [bench::func walk $cell]
+            set walk [list [bench::func_samples [dict get $raw $cell/$corner/walk] $wc [llength $vectors]] $vectors]
+            foreach line [gate $L $cell $model $s $vdd $walk] { puts "ok: $cell $corner $line" }
+            reconcile $L $cell $model $s $vdd $corner
 
-        # The bench's own step bound against 1 ps, at the damage point.
-        set c [dict get $stepcase $cell/$corner]
-        set f1 [bench::arc_figures [dict get $raw $cell/$corner/step] $c $vdd]
-        set f [dict get $s arcs [dict get $c tag] $dmg_point]
-        foreach {e kind} $timing_entries {
-            set d [expr {abs([dict get $f $e] - [dict get $f1 $e])}]
-            set lim [expr {0.1 * max([dict get $bench::tol $kind rel] * [dict get $f1 $e], [dict get $bench::tol $kind abs])}]
-            if {$d > $lim} { error "$cell $corner: step bound moves $e by [bench::fmt $kind $d] (> a tenth of the tolerance)" }
-        }
-        puts "ok: $cell $corner [bench::arc_name $model [first_arc $model]] at [pt_id $dmg_point]: the bench's step bound agrees with 1 ps within a tenth of the tolerance"
-
-        set dir [file join $::root build $cell run bench_entries $corner libs]
-        dict for {name tm} [just_past_copies $L $cell $model $s $vdd] {
-            lassign $tm text must
-            set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 0} msg]
-            verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
-        }
-        dict for {name tm} [order_copies $L $cell $model $s] {
-            lassign $tm text must
-            set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 only} msg]
-            verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
-        }
-        set k 0
-        dict for {name text} [planted $L $cell $model $s] {
-            lib::write_text [file join $dir planted[incr k].lib] $text
-            if {![catch {gate [lib::from_text $text] $cell $model $s $vdd $walk} msg]} {
-                error "not caught: $cell $corner Liberty copy, $name"
+            # The bench's own step bound against 1 ps, at the damage point.
+            set c [dict get $stepcase $cell/$corner]
+            set f1 [bench::arc_figures [dict get $raw $cell/$corner/step] $c $vdd]
+            set f [dict get $s arcs [dict get $c tag] $dmg_point]
+            foreach {e kind} $timing_entries {
+                set d [expr {abs([dict get $f $e] - [dict get $f1 $e])}]
+                set lim [expr {0.1 * max([dict get $bench::tol $kind rel] * [dict get $f1 $e], [dict get $bench::tol $kind abs])}]
+                if {$d > $lim} { error "$cell $corner: step bound moves $e by [bench::fmt $kind $d] (> a tenth of the tolerance)" }
             }
-            puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
-        }
+            puts "ok: $cell $corner [bench::arc_name $model [first_arc $model]] at [pt_id $dmg_point]: the bench's step bound agrees with 1 ps within a tenth of the tolerance"
 
-        # Damaged netlists against the committed Liberty, at the damage point.
-        dict for {dut d} [bench::table $cell damage_entries] {
-            set ds [dict get $sim $dut]
-            if {![catch {gate $L $cell $model $ds $vdd "" 0} msg]} { error "not caught: $cell $corner netlist with [dict get $d what]" }
-            puts "caught: $cell $corner netlist with [dict get $d what]: [lindex [split [string range $msg 10 end] \;] 0]"
+            set dir [file join $::root build $cell run bench_entries $corner libs]
+            dict for {name tm} [just_past_copies $L $cell $model $s $vdd] {
+                lassign $tm text must
+                set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 0} msg]
+                verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
+            }
+            dict for {name tm} [order_copies $L $cell $model $s] {
+                lassign $tm text must
+                set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 only} msg]
+                verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
+            }
+            set k 0
+            dict for {name text} [planted $L $cell $model $s] {
+                lib::write_text [file join $dir planted[incr k].lib] $text
+                if {![catch {gate [lib::from_text $text] $cell $model $s $vdd $walk} msg]} {
+                    error "not caught: $cell $corner Liberty copy, $name"
+                }
+                puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+            }
+
+            # Damaged netlists against the committed Liberty, at the damage point.
+            dict for {dut d} [bench::table $cell damage_entries] {
+                set ds [dict get $sim $dut]
+                if {![catch {gate $L $cell $model $ds $vdd "" 0} msg]} { error "not caught: $cell $corner netlist with [dict get $d what]" }
+                puts "caught: $cell $corner netlist with [dict get $d what]: [lindex [split [string range $msg 10 end] \;] 0]"
+            }
         }
     }
 }
+bench::finish

@@ -80,7 +80,10 @@ proc row_arcs {model} {
 }
 
 # Reference figures of the cell's rows from the bench results of a corner:
-# "<cell> <arc name>" -> figures.
+# "<cell> <arc name>" -> figures for each arc without a condition, and for a
+# pin whose arcs are per code "<cell> <pin>-><out>" -> the slowest code's
+# (the row of its default group); the per-code figures under "codes" ->
+# code -> figures.
 proc cell_refs {cell model r cases vdd load} {
     set out {}
     set leak {}
@@ -91,8 +94,7 @@ proc cell_refs {cell model r cases vdd load} {
     }
     set half [expr {$load * $vdd * $vdd / 2}]
     set area [expr {[tcl::mathop::* {*}[bench::boundary $cell]]}]
-    set slow ""
-    set worst -1
+    set worst {}
     foreach c $cases {
         if {[dict get $c kind] ne "arc"} continue
         set f [bench::arc_figures $r $c $vdd]
@@ -103,16 +105,17 @@ proc cell_refs {cell model r cases vdd load} {
         dict set ref cin [expr {([dict get $f cin_rise] + [dict get $f cin_fall]) / 2}]
         dict set ref leakage [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]
         dict set ref area $area
-        dict set out "$cell [dict get $c name]" $ref
-        set d [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}]
-        if {[dict get $c kind] eq "arc" && $d > $worst} { set worst $d; set slow [dict get $c name] }
-    }
-    # a default group's row (if the datasheet has one): the slowest arc
-    foreach a [dict get $model arcs] {
-        if {[dict get $a kind] eq "default"} {
-            dict set out "$cell [bench::arc_name $model $a]" [dict merge [dict get $out "$cell $slow"] {optional 1}]
+        set a [dict get $c arc]
+        if {[dict get $a kind] eq "when"} {
+            dict set out codes [bench::code_of [dict get $model code] [lindex [dict get $a hold] 0]] $ref
+            set row "$cell [dict get $a pin]->[dict get $model output]"
+            set d [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}]
+            if {![dict exists $worst $row] || $d > [lindex [dict get $worst $row] 0]} { dict set worst $row [list $d $ref] }
+        } else {
+            dict set out "$cell [dict get $c name]" $ref
         }
     }
+    dict for {row dr} $worst { dict set out $row [lindex $dr 1] }
     return $out
 }
 
@@ -145,12 +148,12 @@ proc kit_refs {corner peer arc slew load} {
 # Every figure of the datasheet text against the references; a trim cell's
 # per-code delays in the bench's order. Error listing the misses, else the
 # ok lines.
-proc gate {text refs {model {}}} {
+proc gate {text refs {model {}} {codes {}} {order 1}} {
     set figs [figures_of $text]
     set ok {}
     set bad {}
     dict for {key ref} $refs {
-        if {![dict exists $figs $key] && ![dict exists $ref optional]} { lappend bad "row [join $key { }] missing" }
+        if {![dict exists $figs $key]} { lappend bad "row [join $key { }] missing" }
     }
     dict for {key row} $figs {
         lassign $key label corner
@@ -162,27 +165,37 @@ proc gate {text refs {model {}}} {
             if {[bench::within $kind $v $ref]} { lappend ok $msg } else { lappend bad $msg }
         }
     }
-    if {[llength $model] && [llength [dict get $model code]]} {
+    # the codes table: every code's delay at every corner, its energy where
+    # stated, against the bench at that code; the delays in the bench's order
+    if {[dict size $codes]} {
+        set t [bench::code_tables $text]
         set cell [dict get $model cell]
         foreach corner $::corners {
-            foreach k {cell_rise cell_fall} {
-                set rows [lmap a [row_arcs $model] {list "$cell [bench::arc_name $model $a]" $corner}]
+            dict for {code ref} [dict get $codes $corner] {
+                foreach {k key kind} {rise cell_rise delay fall cell_fall delay rise_energy rise_energy energy fall_energy fall_energy energy} {
+                    if {![dict exists $t $corner $code $k]} {
+                        if {$kind eq "delay"} { lappend bad "$cell code $code $corner: no $k delay in the codes table" }
+                        continue
+                    }
+                    set v [dict get $t $corner $code $k]
+                    set msg "$cell code $code $corner $key: datasheet [bench::fmt $kind $v], bench [bench::fmt $kind [dict get $ref $key]]"
+                    if {[bench::within $kind $v [dict get $ref $key]]} { lappend ok $msg } else { lappend bad $msg }
+                }
+            }
+            foreach {k key} [expr {$order ? {rise cell_rise fall cell_fall} : {}}] {
                 set flips {}
                 set n 0
-                foreach i $rows {
-                    foreach j $rows {
-                        if {![dict exists $figs $i] || ![dict exists $figs $j]} continue
-                        set bi [dict get $refs $i $k]
-                        set bj [dict get $refs $j $k]
-                        if {$bi - $bj > [bench::order_margin $bi]} {
-                            incr n
-                            if {[lindex [dict get $figs $i $k] 0] <= [lindex [dict get $figs $j $k] 0]} {
-                                lappend flips "[lindex $i 0] vs [lindex $j 0]"
-                            }
-                        }
+                dict for {i ri} [dict get $codes $corner] {
+                    dict for {j rj} [dict get $codes $corner] {
+                        set bi [dict get $ri $key]
+                        set bj [dict get $rj $key]
+                        if {$bi - $bj <= [bench::order_margin $bi]} continue
+                        incr n
+                        if {![dict exists $t $corner $i $k] || ![dict exists $t $corner $j $k]} continue
+                        if {[dict get $t $corner $i $k] <= [dict get $t $corner $j $k]} { lappend flips "code $i vs code $j" }
                     }
                 }
-                set msg "$cell $corner code order of $k ($n pairs apart by more than the margin)"
+                set msg "$cell $corner code order of $key ($n pairs apart by more than the margin)"
                 if {[llength $flips]} { lappend bad "$msg: out of order: [lindex $flips 0]" } else { lappend ok "$msg: kept" }
             }
         }
@@ -236,21 +249,23 @@ proc device_checks {text cell} {
 
 set jobs {}
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set text [bench::slurp [bench::view $cell datasheet.md datasheet]]
-    dict set texts $cell $text
-    lassign [point_of $text] slew load
-    dict set pts $cell [list $slew $load]
-    foreach corner $corners {
-        set net [bench::slurp [bench::netlist $cell $corner]]
-        set cases {}
-        foreach a [row_arcs $model] {
-            lappend cases [dict merge [bench::arc d[bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]] \
-                               [dict create name [bench::arc_name $model $a]]]
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set text [bench::slurp [bench::view $cell datasheet.md datasheet]]
+        dict set texts $cell $text
+        lassign [point_of $text] slew load
+        dict set pts $cell [list $slew $load]
+        foreach corner $corners {
+            set net [bench::slurp [bench::netlist $cell $corner]]
+            set cases {}
+            foreach a [row_arcs $model] {
+                lappend cases [dict merge [bench::arc d[bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]] \
+                                   [dict create name [bench::arc_name $model $a] arc $a]]
+            }
+            foreach st [bench::states [dict get $model inputs]] { lappend cases [bench::static s[bench::sid $st] $cell $st] }
+            set jobs [dict merge $jobs [bench::jobs $cell bench_datasheet $corner $model [dict create $cell $net] $cases]]
+            dict set all $cell/$corner $cases
         }
-        foreach st [bench::states [dict get $model inputs]] { lappend cases [bench::static s[bench::sid $st] $cell $st] }
-        set jobs [dict merge $jobs [bench::jobs $cell bench_datasheet $corner $model [dict create $cell $net] $cases]]
-        dict set all $cell/$corner $cases
     }
 }
 set res [bench::by_corner [bench::run $jobs]]
@@ -289,7 +304,7 @@ proc cell_of {text label corner col side} {
 
 proc judge {name text must} {
     lib::write_text [file join $::dir copy[incr ::n].md] $text
-    set bad [catch {gate $text $::refs $::model} msg]
+    set bad [catch {gate $text $::refs $::model $::codes} msg]
     set why [lindex [split [string range $msg 10 end] \;] 0]
     verdict $must $bad $msg "$::cell datasheet copy, $name: $why" "$::cell datasheet copy, $name passes"
 }
@@ -317,87 +332,118 @@ proc exchange {text a b corner {cols {delay transition}}} {
 }
 
 foreach cell [bench::cells] {
-    set model [bench::model $cell]
-    set text [dict get $texts $cell]
-    lassign [dict get $pts $cell] slew load
-    set refs {}
-    foreach corner $corners {
-        set vdd [bench::vdd $corner]
-        dict for {label ref} [cell_refs $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd $load] {
-            dict set refs [list $label $corner] [dict merge $ref {source bench}]
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set text [dict get $texts $cell]
+        lassign [dict get $pts $cell] slew load
+        set refs {}
+        set codes {}
+        foreach corner $corners {
+            set vdd [bench::vdd $corner]
+            dict for {label ref} [cell_refs $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd $load] {
+                if {$label eq "codes"} { dict set codes $corner $ref; continue }
+                dict set refs [list $label $corner] [dict merge $ref {source bench}]
+            }
         }
-    }
-    # Kit peer rows: every row of the table that is not the cell's.
-    dict for {key row} [figures_of $text] {
-        lassign $key label corner
-        if {[lindex $label 0] eq $cell} continue
-        dict set refs $key [dict merge [kit_refs $corner {*}$label $slew $load] {source "kit Liberty"}]
-    }
-
-    puts [format "ok: %s datasheet point: input transition %.4g ps, load %.4g fF" $cell [expr {$slew * 1e12}] [expr {$load * 1e15}]]
-    foreach line [gate $text $refs $model] { puts "ok: $line" }
-    foreach line [device_checks $text $cell] { puts "ok: $cell $line" }
-    lassign [bench::boundary $cell] w h
-    if {![regexp {([0-9.]+) x ([0-9.]+) um} $text -> dw dh] || abs($dw - $w) > 1e-6 || abs($dh - $h) > 1e-6} {
-        error "$cell datasheet size does not match the layout boundary [format %.3f $w] x [format %.3f $h] um"
-    }
-    puts "ok: $cell size $dw x $dh um equals the layout boundary"
-
-    # --- copies in build/: just past, planted ---
-    set dir [file join $::root build $cell run bench_datasheet copies]
-    file mkdir $dir
-    set n 0
-    set arcs [row_arcs $model]
-    set tt [lindex $corners 0]
-    # Just past each kind's tolerance, both sides, on the first arc's row.
-    set row [list "$cell [bench::arc_name $model [lindex $arcs 0]]" $tt]
-    foreach {col side key kind} {delay 0 cell_rise delay delay 1 cell_fall delay
-            transition 0 rise_transition transition transition 1 fall_transition transition
-            energy 0 rise_energy energy energy 1 fall_energy energy
-            {C in} 0 cin capacitance leakage 0 leakage leakage area 0 area area} {
-        set ref [dict get $refs $row $key]
-        set unit [dict get $units [lindex [lsearch -inline [lindex [md_table $text "cell / arc"] 0] "$col*"] end]]
-        foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
-            set t [patch $text {*}$row $col $side [format %.6g [expr {$v / $unit}]]]
-            # the just-past copies judge the tolerance gate: the code order is its own
-            set bad [catch {gate $t $refs} msg]
-            lib::write_text [file join $dir copy[incr n].md] $t
-            verdict $must $bad $msg "$cell datasheet copy, $key just past $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
-                "$cell datasheet copy, $key just inside $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]) passes"
+        # Kit peer rows: every row of the table that is not the cell's.
+        dict for {key row} [figures_of $text] {
+            lassign $key label corner
+            if {[lindex $label 0] eq $cell} continue
+            dict set refs $key [dict merge [kit_refs $corner {*}$label $slew $load] {source "kit Liberty"}]
         }
+
+        puts [format "ok: %s datasheet point: input transition %.4g ps, load %.4g fF" $cell [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+        foreach line [gate $text $refs $model $codes] { puts "ok: $line" }
+        foreach line [device_checks $text $cell] { puts "ok: $cell $line" }
+        lassign [bench::boundary $cell] w h
+        if {![regexp {([0-9.]+) x ([0-9.]+) um} $text -> dw dh] || abs($dw - $w) > 1e-6 || abs($dh - $h) > 1e-6} {
+            error "$cell datasheet size does not match the layout boundary [format %.3f $w] x [format %.3f $h] um"
+        }
+        puts "ok: $cell size $dw x $dh um equals the layout boundary"
+
+        # --- copies in build/: just past, planted ---
+        set dir [file join $::root build $cell run bench_datasheet copies]
+        file mkdir $dir
+        set n 0
+        set tt [lindex $corners 0]
+        set rows [lmap k [dict keys $refs] {expr {[lindex $k 1] eq $tt && [lindex $k 0 0] eq $cell ? [lindex $k 0] : [continue]}}]
+        # Just past each kind's tolerance, both sides, on the cell's first row.
+        set row [list [lindex $rows 0] $tt]
+        foreach {col side key kind} {delay 0 cell_rise delay delay 1 cell_fall delay
+                transition 0 rise_transition transition transition 1 fall_transition transition
+                energy 0 rise_energy energy energy 1 fall_energy energy
+                {C in} 0 cin capacitance leakage 0 leakage leakage area 0 area area} {
+            set ref [dict get $refs $row $key]
+            set unit [dict get $units [lindex [lsearch -inline [lindex [md_table $text "cell / arc"] 0] "$col*"] end]]
+            foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
+                set t [patch $text {*}$row $col $side [format %.6g [expr {$v / $unit}]]]
+                set bad [catch {gate $t $refs} msg]
+                lib::write_text [file join $dir copy[incr n].md] $t
+                verdict $must $bad $msg "$cell datasheet copy, $key just past $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
+                    "$cell datasheet copy, $key just inside $side_ ([bench::fmt $kind $v], reference [bench::fmt $kind $ref]) passes"
+            }
+        }
+        # Planted: a factor of 2, swapped edges, min for max, exchanged rows.
+        foreach {col side} {delay 0 transition 1 energy 0 {C in} 0 leakage 0 area 0} {
+            set v [cell_of $text {*}$row $col $side]
+            judge "$col [expr {$side ? "fall" : "rise"}] x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail
+            judge "$col [expr {$side ? "fall" : "rise"}] x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail
+        }
+        foreach col {delay transition energy} {
+            set r [cell_of $text {*}$row $col 0]
+            set f [cell_of $text {*}$row $col 1]
+            judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail
+        }
+        # the cell's slowest and fastest rows by the bench at the first corner
+        if {[llength $rows] > 1} {
+            set by [lsort -real -index 0 [lmap k $rows {
+                list [expr {[dict get $refs [list $k $tt] cell_rise] + [dict get $refs [list $k $tt] cell_fall]}] $k
+            }]]
+            set fast [lindex $by 0 1]
+            set slow [lindex $by end 1]
+            judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail
+            judge "rows of $slow and $fast exchanged" [exchange $text $slow $fast $tt] fail
+        }
+        # The codes table: code 0's delay just past its tolerance (the order
+        # left out: a delay within tolerance may be out of order), x2, rise
+        # and fall swapped, codes exchanged (0 and 15: far apart; 7 and 8:
+        # each within tolerance of the other, the order catches them), every
+        # code given the fastest's.
+        if {[dict size $codes]} {
+            set cs [lsort -integer [dict keys [dict get $codes $tt]]]
+            set t0 [bench::code_tables $text]
+            set ref [dict get $codes $tt 0 cell_rise]
+            foreach v [bench::just_past delay $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
+                set t [bench::code_patch $text $tt 0 rise $v]
+                set bad [catch {gate $t $refs $model $codes 0} msg]
+                verdict $must $bad $msg "$cell datasheet copy, code 0 rise delay just past $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
+                    "$cell datasheet copy, code 0 rise delay just inside $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref]) passes"
+            }
+            set d [dict get $t0 $tt 0 rise]
+            judge "code 0 rise delay x2" [bench::code_patch $text $tt 0 rise [expr {2 * $d}]] fail
+            judge "code 0 rise delay x0.5" [bench::code_patch $text $tt 0 rise [expr {0.5 * $d}]] fail
+            judge "code 0 rise and fall delays swapped" \
+                [bench::code_patch [bench::code_patch $text $tt 0 rise [dict get $t0 $tt 0 fall]] $tt 0 fall $d] fail
+            set last [lindex $cs end]
+            foreach {i j} [list 0 $last 7 8] {
+                set t $text
+                foreach k {rise fall} {
+                    set t [bench::code_patch [bench::code_patch $t $tt $i $k [dict get $t0 $tt $j $k]] $tt $j $k [dict get $t0 $tt $i $k]]
+                }
+                judge "delays of codes $i and $j exchanged" $t fail
+            }
+            set t $text
+            foreach k $cs {
+                foreach e {rise fall} { set t [bench::code_patch $t $tt $k $e [dict get $t0 $tt $last $e]] }
+            }
+            judge "min for max: every code's delays given code $last's" $t fail
+        }
+        set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all $cell/$tt] {
+            if {[dict get $c kind] ne "static"} continue
+            dict get [bench::static_figures [dict get $res $cell/$tt] $c [bench::vdd $tt]] leakage
+        }]]
+        judge "min for max: leakage of the least leaky state for the mean" \
+            [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail
     }
-    # Planted: a factor of 2, swapped edges, min for max, exchanged rows.
-    foreach {col side} {delay 0 transition 1 energy 0 {C in} 0 leakage 0 area 0} {
-        set v [cell_of $text {*}$row $col $side]
-        judge "$col [expr {$side ? "fall" : "rise"}] x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail
-        judge "$col [expr {$side ? "fall" : "rise"}] x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail
-    }
-    foreach col {delay transition energy} {
-        set r [cell_of $text {*}$row $col 0]
-        set f [cell_of $text {*}$row $col 1]
-        judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail
-    }
-    # slowest and fastest rows by the bench at tt
-    set by [lsort -real -index 0 [lmap a $arcs {
-        set k "$cell [bench::arc_name $model $a]"
-        list [expr {[dict get $refs [list $k $tt] cell_rise] + [dict get $refs [list $k $tt] cell_fall]}] $k
-    }]]
-    set fast [lindex $by 0 1]
-    set slow [lindex $by end 1]
-    if {[llength $arcs] > 1} {
-        judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail
-        judge "rows of $slow and $fast exchanged" [exchange $text $slow $fast $tt] fail
-    }
-    if {[llength [dict get $model code]]} {
-        set a7 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 7]]"
-        set a8 "$cell [bench::arc_name $model [bench::arc_at_code $model [dict get [lindex $arcs 0] pin] 8]]"
-        judge "delays of codes 7 and 8 exchanged (each within tolerance of the other, out of order)" \
-            [exchange $text $a7 $a8 $tt delay] fail
-    }
-    set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all $cell/$tt] {
-        if {[dict get $c kind] ne "static"} continue
-        dict get [bench::static_figures [dict get $res $cell/$tt] $c [bench::vdd $tt]] leakage
-    }]]
-    judge "min for max: leakage of the least leaky state for the mean" \
-        [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail
 }
+bench::finish

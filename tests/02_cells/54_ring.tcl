@@ -21,31 +21,37 @@ set skip 1        ;# periods after the start edge left to settle
 set count 1       ;# periods measured (rise to rise; fall to fall)
 set tmax 5e-12
 
-# The reported figures: the code tables of the datasheet and the tune report.
+# The reported figures: the code tables of the datasheet and the tune report
+# (bench::code_tables): ext -> corner -> code -> {period ...}.
 proc reported {cell} {
     set out {}
     foreach ext {datasheet.md tune.md} {
         set f [file join [bench::dir $cell] $cell.$ext]
         if {![file exists $f]} continue
-        dict for {corner codes} [bench::code_tables [bench::slurp $f]] {
+        set t [bench::code_tables [bench::slurp $f]]
+        dict unset t at
+        dict for {corner codes} $t {
             dict for {code v} $codes {
-                dict for {k x} $v { dict set out $ext $corner $code $k $x }
+                if {[dict exists $v period]} { dict set out $ext $corner $code period [dict get $v period] }
             }
         }
     }
     return $out
 }
 
-# The gate: every reported figure of a file's text against the bench.
+# The gate: every ring figure of a report's text (period, DNL and LSB per code,
+# the summary line's LSB and DNL max) against the bench.
 proc gate {text bench codes} {
     set ok {}
     set bad {}
     set rep [bench::code_tables $text]
+    set sum [bench::code_summary $text]
     foreach corner $::corners {
         if {![dict exists $rep $corner]} { lappend bad "no period per code at $corner"; continue }
         set b [dict get $bench $corner]
         set periods [dict map {k v} $b {dict get $v period}]
         lassign [bench::lsb_dnl $periods] lsb dnl
+        set dmax [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
         foreach code $codes {
             if {![dict exists $rep $corner $code period]} { lappend bad "$corner code $code: no period"; continue }
             set v [dict get $rep $corner $code]
@@ -56,40 +62,32 @@ proc gate {text bench codes} {
                 if {abs([dict get $v dnl] - [dict get $dnl $code]) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
             }
             if {[dict exists $v lsb]} {
-                set msg "$corner LSB: report [bench::fmt delay [dict get $v lsb]], bench [bench::fmt delay $lsb]"
+                set msg "$corner code $code LSB: report [bench::fmt delay [dict get $v lsb]], bench [bench::fmt delay $lsb]"
                 if {[bench::within lsb [dict get $v lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
             }
+        }
+        if {[dict exists $sum $corner lsb]} {
+            set msg "$corner LSB: report [bench::fmt delay [dict get $sum $corner lsb]], bench [bench::fmt delay $lsb]"
+            if {[bench::within lsb [dict get $sum $corner lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
+        }
+        if {[dict exists $sum $corner dnl_max]} {
+            set msg [format "%s DNL max: report %.3f LSB, bench %.3f LSB" $corner [dict get $sum $corner dnl_max] $dmax]
+            if {abs([dict get $sum $corner dnl_max] - $dmax) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
         }
     }
     if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
     return $ok
 }
 
-# The text with the figure of code/corner/what replaced (bench::code_tables'
-# layout: the column naming the corner, or the row of that corner).
-proc patch {text corner code what value} {
-    set lines [split $text \n]
-    set hit 0
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set h [bench::md_cells [lindex $lines $i]]
-        if {[string tolower [lindex $h 0]] ne "code"} continue
-        set ccol [lsearch -exact [lmap x $h {string tolower $x}] corner]
-        for {set k [expr {$i + 2}]} {$k < [llength $lines] && [string match |* [string trim [lindex $lines $k]]]} {incr k} {
-            set row [bench::md_cells [lindex $lines $k]]
-            if {[lindex $row 0] ne $code} continue
-            foreach head $h j [lsearch -all $h *] {
-                if {[bench::column_kind $head] ne $what} continue
-                if {!([string first $corner $head] >= 0 || ($ccol >= 0 && [lindex $row $ccol] eq $corner))} continue
-                set unit [expr {$what eq "dnl" ? 1 : [regexp -nocase {\mns\M} $head] ? 1e-9 : 1e-12}]
-                lset row $j [format %.6g [expr {$value / $unit}]]
-                lset lines $k "| [join $row { | }] |"
-                set hit 1
-            }
-        }
-        set i $k
-    }
-    if {!$hit} { error "patch: no $what of code $code at $corner" }
-    join $lines \n
+proc patch {text corner code what value} { bench::code_patch $text $corner $code $what $value }
+
+# The text with the summary line's figure (lsb or dnl_max, SI) of a corner replaced.
+proc patch_summary {text corner key value} {
+    set label [dict get {lsb {LSB ps} dnl_max {DNL max LSB}} $key]
+    set v [format %.4g [expr {$key eq "lsb" ? $value / 1e-12 : $value}]]
+    set re "([string map {{ } {\s+}} $label]\[^;\]*?$corner\\s+)(\\S+)"
+    if {![regsub $re $text "\\1$v" text]} { error "patch: no $label of $corner" }
+    return $text
 }
 
 # --- run -------------------------------------------------------------------------------
@@ -102,139 +100,147 @@ if {![llength $cells]} {
 }
 set jobs {}
 foreach cell $cells {
-    set model [bench::model $cell]
-    set codes [lsearch -all [lrepeat [expr {1 << [llength [dict get $model code]]}] x] x]
-    dict set codesof $cell $codes
-    set rep [reported $cell]
-    if {![dict size $rep]} { error "$cell: no period per code in its datasheet or tune report" }
-    dict set reps $cell $rep
-    foreach corner $corners {
-        # Each code runs long enough for skip + count + 1.5 periods of the
-        # longest period reported for it, and a fifth more: a report that
-        # states it far too short leaves the measurement short, and fails.
-        set tstops {}
-        foreach code $codes {
-            set p 0
-            dict for {ext r} $rep {
-                if {[dict exists $r $corner $code period]} { set p [expr {max($p, [dict get $r $corner $code period])}] }
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        set codes [lsearch -all [lrepeat [expr {1 << [llength [dict get $model code]]}] x] x]
+        dict set codesof $cell $codes
+        set rep [reported $cell]
+        if {![dict size $rep]} { error "$cell: no period per code in its datasheet or tune report" }
+        dict set reps $cell $rep
+        foreach corner $corners {
+            # Each code runs long enough for skip + count + 1.5 periods of the
+            # longest period reported for it, and a fifth more: a report that
+            # states it far too short leaves the measurement short, and fails.
+            set tstops {}
+            foreach code $codes {
+                set p 0
+                dict for {ext r} $rep {
+                    if {[dict exists $r $corner $code period]} { set p [expr {max($p, [dict get $r $corner $code period])}] }
+                }
+                if {$p == 0} { error "$cell: no period reported for code $code at $corner" }
+                dict set tstops $code [expr {0.15e-9 + 1.2 * ($skip + $count + 1.5) * $p}]
             }
-            if {$p == 0} { error "$cell: no period reported for code $code at $corner" }
-            dict set tstops $code [expr {0.15e-9 + 1.2 * ($skip + $count + 1.5) * $p}]
+            set d [bench::run_dir $cell bench_ring/$corner]
+            dict set jobs $cell/$corner [list $d [bench::ring_deck $corner $cell $codes $tstops $tmax $skip $count]]
         }
-        set d [bench::run_dir $cell bench_ring/$corner]
-        dict set jobs $cell/$corner [list $d [bench::ring_deck $corner $cell $codes $tstops $tmax $skip $count]]
     }
 }
 set res [bench::run $jobs]
 
 foreach cell $cells {
-    set codes [dict get $codesof $cell]
-    set bench {}
-    foreach corner $corners {
-        set b [bench::ring_figures [dict get $res $cell/$corner] $codes $count]
-        dict set bench $corner $b
-        set periods [dict map {k v} $b {dict get $v period}]
-        lassign [bench::lsb_dnl $periods] lsb dnl
-        # rise to rise and fall to fall agree: the ring has settled
-        foreach code $codes {
-            set p [dict get $b $code period]
-            set q [dict get $b $code period_fall]
-            if {abs($p - $q) > 0.1 * [bench::order_margin $p]} {
-                error "$cell $corner code $code: rise-to-rise [bench::fmt delay $p] and fall-to-fall [bench::fmt delay $q] differ: not settled"
-            }
-        }
-        # strictly monotonic: the period falls as the code grows
-        foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
-            if {[dict get $periods $c] >= [dict get $periods $a]} {
-                error "$cell $corner: period of code $c [bench::fmt delay [dict get $periods $c]] >= code $a's [bench::fmt delay [dict get $periods $a]]: not monotonic"
-            }
-        }
-        set worst [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
-        puts [format "ok: %s %s bench ring: periods %s (code 0) .. %s (code %d), strictly monotonic; LSB %s, max |DNL| %.3f LSB (spec %s)" \
-            $cell $corner [bench::fmt delay [dict get $periods 0]] [bench::fmt delay [dict get $periods [lindex $codes end]]] \
-            [lindex $codes end] [bench::fmt delay $lsb] $worst [spec codes dnl_lsb_max]]
-        # the tolerance tells adjacent codes apart, or a swapped code could pass
-        set steps [lmap a [lrange $codes 0 end-1] c [lrange $codes 1 end] {expr {[dict get $periods $a] - [dict get $periods $c]}}]
-        set minstep [tcl::mathfunc::min {*}$steps]
-        set tolp [expr {max([dict get $bench::tol period rel] * [dict get $periods 0], [dict get $bench::tol period abs])}]
-        if {$minstep <= 2 * $tolp} {
-            error "$cell $corner: smallest step [bench::fmt delay $minstep] is within twice the period tolerance [bench::fmt delay $tolp]: the gate cannot tell a swapped code"
-        }
-        puts "ok: $cell $corner smallest step [bench::fmt delay $minstep] > twice the period tolerance [bench::fmt delay $tolp]"
-    }
-
-    dict for {ext rep} [dict get $reps $cell] {
-        set f [file join [bench::dir $cell] $cell.$ext]
-        set text [bench::slurp $f]
-        foreach line [gate $text $bench $codes] { puts "ok: $cell $ext $line" }
-
-        # --- copies in build/ ---
-        set dir [file join $::root build $cell run bench_ring copies]
-        file mkdir $dir
-        set n 0
-        set judge {{name text must} {
-            upvar 1 bench bench codes codes dir dir n n cell cell ext ext
-            lib::write_text [file join $dir $ext.[incr n]] $text
-            set bad [catch {gate $text $bench $codes} msg]
-            verdict $must $bad $msg "$cell $ext copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $ext copy, $name passes"
-        }}
+    bench::try_cell $cell {
+        set codes [dict get $codesof $cell]
+        set bench {}
         foreach corner $corners {
-            set b [dict get $bench $corner]
-            # just past, both sides, at the slowest and the fastest code
-            foreach code [list 0 [lindex $codes end]] {
-                set sim [dict get $b $code period]
-                foreach v [bench::just_past period $sim] must {fail fail pass pass} side {hi lo hi lo} {
-                    apply $judge "$corner code $code period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])" \
-                        [patch $text $corner $code period $v] $must
-                }
-            }
-            # a reported DNL (the first step's) and LSB just past and inside
+            set b [bench::ring_figures [dict get $res $cell/$corner] $codes $count]
+            dict set bench $corner $b
             set periods [dict map {k v} $b {dict get $v period}]
             lassign [bench::lsb_dnl $periods] lsb dnl
-            if {[dict exists $rep $corner 0 dnl]} {
-                set d0 [dict get $dnl 0]
-                set tol [dict get $bench::tol dnl abs]
-                foreach v [list [expr {$d0 + 1.05 * $tol}] [expr {$d0 - 1.05 * $tol}] [expr {$d0 + 0.95 * $tol}] [expr {$d0 - 0.95 * $tol}]] \
-                        must {fail fail pass pass} side {hi lo hi lo} {
-                    apply $judge [format "%s code 0 DNL just %s %s (%.3f LSB, bench %.3f)" $corner [expr {$must eq "fail" ? "past" : "inside"}] $side $v $d0] \
-                        [patch $text $corner 0 dnl $v] $must
+            # rise to rise and fall to fall agree: the ring has settled
+            foreach code $codes {
+                set p [dict get $b $code period]
+                set q [dict get $b $code period_fall]
+                if {abs($p - $q) > 0.1 * [bench::order_margin $p]} {
+                    error "$cell $corner code $code: rise-to-rise [bench::fmt delay $p] and fall-to-fall [bench::fmt delay $q] differ: not settled"
                 }
             }
-            if {[dict exists $rep $corner 0 lsb]} {
-                foreach v [bench::just_past lsb $lsb] must {fail fail pass pass} side {hi lo hi lo} {
-                    apply $judge "$corner LSB just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $lsb])" \
-                        [patch $text $corner 0 lsb $v] $must
-                }
-            }
-            set t2 $text; set t3 $text; set t4 $text; set t5 $text
-            foreach code $codes {
-                set p [dict get $rep $corner $code period]
-                set t2 [patch $t2 $corner $code period [expr {$p * 2}]]
-                set t3 [patch $t3 $corner $code period [expr {$p * 0.5}]]
-                set t4 [patch $t4 $corner $code period [dict get $b $code unlike]]
-                set t5 [patch $t5 $corner $code period [dict get $rep $corner [lindex $codes end] period]]
-            }
-            apply $judge "$corner every period x2" $t2 fail
-            apply $judge "$corner every period x0.5" $t3 fail
-            apply $judge "$corner periods measured between unlike edges (a rise to the next fall)" $t4 fail
-            apply $judge "$corner min for max: every period given the fastest code's" $t5 fail
-            # code bits 1 and 2 exchanged: code k reports the figure of k with those bits swapped
-            set t6 $text
-            foreach code $codes {
-                set b1 [expr {($code >> 1) & 1}]; set b2 [expr {($code >> 2) & 1}]
-                set k [expr {($code & ~6) | ($b1 << 2) | ($b2 << 1)}]
-                if {$k != $code} { set t6 [patch $t6 $corner $code period [dict get $rep $corner $k period]] }
-            }
-            apply $judge "$corner code bits 1 and 2 exchanged" $t6 fail
-            # the two adjacent codes closest in period exchanged
-            set best {}
+            # strictly monotonic: the period falls as the code grows
             foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
-                set d [expr {[dict get $b $a period] - [dict get $b $c period]}]
-                if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a $c] }
+                if {[dict get $periods $c] >= [dict get $periods $a]} {
+                    error "$cell $corner: period of code $c [bench::fmt delay [dict get $periods $c]] >= code $a's [bench::fmt delay [dict get $periods $a]]: not monotonic"
+                }
             }
-            lassign $best d a c
-            set t7 [patch [patch $text $corner $a period [dict get $rep $corner $c period]] $corner $c period [dict get $rep $corner $a period]]
-            apply $judge "$corner codes $a and $c exchanged (the closest pair, [bench::fmt delay $d] apart)" $t7 fail
+            set worst [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
+            puts [format "ok: %s %s bench ring: periods %s (code 0) .. %s (code %d), strictly monotonic; LSB %s, max |DNL| %.3f LSB (spec %s)" \
+                $cell $corner [bench::fmt delay [dict get $periods 0]] [bench::fmt delay [dict get $periods [lindex $codes end]]] \
+                [lindex $codes end] [bench::fmt delay $lsb] $worst [spec codes dnl_lsb_max]]
+            # the tolerance tells adjacent codes apart, or a swapped code could pass
+            set steps [lmap a [lrange $codes 0 end-1] c [lrange $codes 1 end] {expr {[dict get $periods $a] - [dict get $periods $c]}}]
+            set minstep [tcl::mathfunc::min {*}$steps]
+            set tolp [expr {max([dict get $bench::tol period rel] * [dict get $periods 0], [dict get $bench::tol period abs])}]
+            if {$minstep <= 2 * $tolp} {
+                error "$cell $corner: smallest step [bench::fmt delay $minstep] is within twice the period tolerance [bench::fmt delay $tolp]: the gate cannot tell a swapped code"
+            }
+            puts "ok: $cell $corner smallest step [bench::fmt delay $minstep] > twice the period tolerance [bench::fmt delay $tolp]"
+        }
+
+        dict for {ext rep} [dict get $reps $cell] {
+            set f [file join [bench::dir $cell] $cell.$ext]
+            set text [bench::slurp $f]
+            foreach line [gate $text $bench $codes] { puts "ok: $cell $ext $line" }
+
+            # --- copies in build/ ---
+            set dir [file join $::root build $cell run bench_ring copies]
+            file mkdir $dir
+            set n 0
+            set judge {{name text must} {
+                upvar 1 bench bench codes codes dir dir n n cell cell ext ext
+                lib::write_text [file join $dir $ext.[incr n]] $text
+                set bad [catch {gate $text $bench $codes} msg]
+                verdict $must $bad $msg "$cell $ext copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $ext copy, $name passes"
+            }}
+            foreach corner $corners {
+                set b [dict get $bench $corner]
+                # just past, both sides, at the slowest and the fastest code
+                foreach code [list 0 [lindex $codes end]] {
+                    set sim [dict get $b $code period]
+                    foreach v [bench::just_past period $sim] must {fail fail pass pass} side {hi lo hi lo} {
+                        apply $judge "$corner code $code period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])" \
+                            [patch $text $corner $code period $v] $must
+                    }
+                }
+                # a reported DNL (the first step's) and LSB, and the summary
+                # line's LSB and DNL max, just past and inside
+                set periods [dict map {k v} $b {dict get $v period}]
+                lassign [bench::lsb_dnl $periods] lsb dnl
+                set full [bench::code_tables $text]
+                set sum [bench::code_summary $text]
+                set tol [dict get $bench::tol dnl abs]
+                set dm [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
+                set items {}
+                if {[dict exists $full $corner 0 dnl]} { lappend items "code 0 DNL" [list patch $text $corner 0 dnl] dnl [dict get $dnl 0] }
+                if {[dict exists $full $corner 0 lsb]} { lappend items "code 0 LSB" [list patch $text $corner 0 lsb] lsb $lsb }
+                if {[dict exists $sum $corner lsb]} { lappend items "summary LSB" [list patch_summary $text $corner lsb] lsb $lsb }
+                if {[dict exists $sum $corner dnl_max]} { lappend items "summary DNL max" [list patch_summary $text $corner dnl_max] dnl $dm }
+                foreach {what cmd kind ref} $items {
+                    set vals [expr {$kind eq "dnl" ? [list [expr {$ref + 1.05 * $tol}] [expr {$ref - 1.05 * $tol}] [expr {$ref + 0.95 * $tol}] [expr {$ref - 0.95 * $tol}]]
+                                    : [bench::just_past lsb $ref]}]
+                    foreach v $vals must {fail fail pass pass} side {hi lo hi lo} {
+                        set shown [expr {$kind eq "dnl" ? [format "%.3f LSB, bench %.3f" $v $ref] : "[bench::fmt delay $v], bench [bench::fmt delay $ref]"}]
+                        apply $judge "$corner $what just [expr {$must eq "fail" ? "past" : "inside"}] $side ($shown)" [{*}$cmd $v] $must
+                    }
+                }
+                set t2 $text; set t3 $text; set t4 $text; set t5 $text
+                foreach code $codes {
+                    set p [dict get $rep $corner $code period]
+                    set t2 [patch $t2 $corner $code period [expr {$p * 2}]]
+                    set t3 [patch $t3 $corner $code period [expr {$p * 0.5}]]
+                    set t4 [patch $t4 $corner $code period [dict get $b $code unlike]]
+                    set t5 [patch $t5 $corner $code period [dict get $rep $corner [lindex $codes end] period]]
+                }
+                apply $judge "$corner every period x2" $t2 fail
+                apply $judge "$corner every period x0.5" $t3 fail
+                apply $judge "$corner periods measured between unlike edges (a rise to the next fall)" $t4 fail
+                apply $judge "$corner min for max: every period given the fastest code's" $t5 fail
+                # code bits 1 and 2 exchanged: code k reports the figure of k with those bits swapped
+                set t6 $text
+                foreach code $codes {
+                    set b1 [expr {($code >> 1) & 1}]; set b2 [expr {($code >> 2) & 1}]
+                    set k [expr {($code & ~6) | ($b1 << 2) | ($b2 << 1)}]
+                    if {$k != $code} { set t6 [patch $t6 $corner $code period [dict get $rep $corner $k period]] }
+                }
+                apply $judge "$corner code bits 1 and 2 exchanged" $t6 fail
+                # the two adjacent codes closest in period exchanged
+                set best {}
+                foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
+                    set d [expr {[dict get $b $a period] - [dict get $b $c period]}]
+                    if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a $c] }
+                }
+                lassign $best d a c
+                set t7 [patch [patch $text $corner $a period [dict get $rep $corner $c period]] $corner $c period [dict get $rep $corner $a period]]
+                apply $judge "$corner codes $a and $c exchanged (the closest pair, [bench::fmt delay $d] apart)" $t7 fail
+            }
         }
     }
 }
+bench::finish

@@ -12,6 +12,7 @@ source [file join $bench::dir liberty.tcl]
 source [file join $bench::dir tolerances.tcl]
 source [file join $bench::dir cells.tcl]
 source [file join $bench::dir cell.tcl]
+source [file join $bench::dir report.tcl]
 
 # --- corner, netlists --------------------------------------------------------
 
@@ -40,11 +41,11 @@ proc bench::models {} {
 # The cell's R+C netlist of a corner, as the suite rebuilt it from source
 # (tests/lib.tcl built); re-extracted if older than any of its sources (the
 # cell's generating Tcl, the painter, the template, the tech data). A
-# stand-in folder (FETSIZE_BENCH_CELLS) brings its own netlist instead.
+# stand-in folder (FETSIZE_BENCH_CELLS) with a netlist of its own brings it.
 proc bench::netlist {cell corner} {
     variable root
     set own [file join [dir $cell] $cell.$corner.rc.spice]
-    if {[standin $cell]} { return [need $own "stand-in netlist"] }
+    if {[standin $cell] && [file exists $own]} { return $own }
     set dir [built $cell]
     set f [file join $dir $cell.$corner.rc.spice]
     set srcs [list [file join $root cells $cell $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
@@ -58,7 +59,8 @@ proc bench::netlist {cell corner} {
 
 # The rebuilt layout (.mag) of a cell, or a stand-in's own.
 proc bench::mag {cell} {
-    if {[standin $cell]} { return [need [file join [dir $cell] $cell.mag] "stand-in layout"] }
+    set own [file join [dir $cell] $cell.mag]
+    if {[standin $cell] && [file exists $own]} { return $own }
     file join [built $cell] $cell.mag
 }
 
@@ -149,23 +151,31 @@ proc bench::cut {node w} {
 
 proc bench::remodel {model w} { lset w 5 $model; return $w }
 
-# The gates a and b exchanged inside the stacks that b gates: every device of
-# type gated by a or b that touches an inner node (no pin) of a device gated
-# by b. In a NAND2 that is every A and EN nMOS; in a trim cell it is the one
-# tristate unit whose enable is b, not the main inverter.
+# The gates a and b exchanged inside the stacks they share: every device of
+# type gated by a or b that touches an inner node (no pin) lying between a
+# device gated by a and one gated by b. In a NAND2 that is every A and EN
+# nMOS; in a trim cell the tristate units of enable b, not the main inverter
+# nor the inverter that makes b's complement.
 proc bench::swap_gates {text type a b} {
     set pins [pins $text [lindex [regexp -inline -nocase -line {^\.subckt\s+(\S+)} $text] 1]]
-    set inner {}
+    set on {}
     foreach line [split $text \n] {
         set w [regexp -inline -all {\S+} $line]
-        if {[device $w $type] && [base [lindex $w 2]] eq $b} {
+        set g [base [lindex $w 2]]
+        if {[device $w $type] && $g in [list $a $b]} {
             foreach k {1 3} {
                 set n [base [lindex $w $k]]
-                if {[string toupper $n] ni $pins} { lappend inner $n }
+                if {[string toupper $n] ni $pins} { dict set on $g $n 1 }
             }
         }
     }
-    if {![llength $inner]} { error "bench: no $type device gated by $b with an inner node" }
+    set inner {}
+    if {[dict exists $on $a] && [dict exists $on $b]} {
+        foreach n [dict keys [dict get $on $b]] {
+            if {[dict exists $on $a $n]} { lappend inner $n }
+        }
+    }
+    if {![llength $inner]} { error "bench: no inner node between $type devices gated by $a and by $b" }
     set out {}
     set n 0
     foreach line [split $text \n] {
@@ -502,9 +512,11 @@ proc bench::run {jobs {width 2}} {
         }
         vwait bench::live
     }
+    # a session that failed answers every question about it with its error
     set res [dict create]
     foreach tag [dict keys $jobs] {
-        dict set res $tag [parse [lindex [dict get $jobs $tag] 0]]
+        if {[catch {parse [lindex [dict get $jobs $tag] 0]} r]} { set r [dict create __error $r] }
+        dict set res $tag $r
     }
     return $res
 }
@@ -540,6 +552,7 @@ proc bench::parse {d} {
 }
 
 proc bench::get {r key} {
+    if {[dict exists $r __error]} { error [dict get $r __error] }
     set key [string tolower $key]
     if {![dict exists $r $key]} { error "bench: measurement $key failed (see bench.out)" }
     return [dict get $r $key]
@@ -704,4 +717,36 @@ proc bench::verilog_expect {vfile module inputs output vectors step_ns run} {
     }
     if {[llength $ys] != [llength $vectors]} { error "bench: Verilog run gave [llength $ys] vectors: $out" }
     return $ys
+}
+
+# --- one cell's failure does not stop the others ------------------------------------
+
+# Run body (in the caller's frame) for a cell unless it has failed already; an
+# error marks the cell failed, says so, and the test goes on with the other
+# cells; bench::finish ends the test failing if any did.
+proc bench::try_cell {cell body} {
+    variable failed
+    if {![info exists failed]} { set failed {} }
+    if {[dict exists $failed $cell]} { return }
+    set code [catch {uplevel 1 $body} msg opts]
+    if {$code == 1} {
+        dict set failed $cell $msg
+        puts "FAIL: $cell: $msg"
+        puts [join [lrange [split [dict get $opts -errorinfo] \n] 1 6] \n]
+        return
+    }
+    return -options $opts $msg
+}
+
+proc bench::ok_cell {cell} {
+    variable failed
+    expr {![info exists failed] || ![dict exists $failed $cell]}
+}
+
+proc bench::finish {} {
+    variable failed
+    if {[info exists failed] && [dict size $failed]} {
+        dict for {cell msg} $failed { puts "failed: $cell: $msg" }
+        exit 1
+    }
 }

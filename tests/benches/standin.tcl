@@ -161,7 +161,7 @@ proc standin::characterise {} {
     set jobs {}
     set cases [cases]
     foreach corner [bench::corners] {
-        set net [bench::slurp [file join $out $cell.$corner.rc.spice]]
+        set net [bench::slurp [bench::netlist $cell $corner]]
         set jobs [dict merge $jobs [bench::jobs $cell standin $corner [model] [dict create $cell $net] $cases]]
     }
     set res [bench::by_corner [bench::run $jobs]]
@@ -283,7 +283,7 @@ proc standin::liberty {corner figs} {
         lappend L "        leakage_power () \{" [format "            value : %.10f;" [expr {$lk / 1e-9}]] \
             "            when : \"$w\";" "        \}"
     }
-    lappend L "        area : 20.0192;" [format "        cell_leakage_power : %.10f;" [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks] / 1e-9}]]
+    lappend L "        area : [area];" [format "        cell_leakage_power : %.10f;" [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks] / 1e-9}]]
     foreach {p t} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
         lappend L "        pg_pin (\"$p\") \{" "            pg_type : \"$t\";" "            voltage_name : \"$p\";" "        \}"
     }
@@ -375,18 +375,26 @@ proc standin::devices {net} {
     return $out
 }
 
+# The layout's area (um2) and size, as the benches read the boundary.
+proc standin::area {} { format %.4f [tcl::mathop::* {*}[bench::boundary $standin::cell]] }
+proc standin::size {} { join [lmap x [bench::boundary $standin::cell] {format %.2f $x}] " x " }
+
+# The datasheet in the layout the views' writer gives a cell with codes: the
+# cell's row (its default arc: the slowest code), then a codes table (delay
+# per code at each corner, energy at the first, ring period per corner, the
+# kit stage's "-") and the summary line.
 proc standin::datasheet {figs ring} {
     variable cell
     variable ds
-    variable out
     set corners [bench::corners]
-    set net [bench::slurp [file join $out $cell.[lindex $corners 0].rc.spice]]
-    set o [list "# $cell (stand-in)" "" "DCO ring inverter with a 4-bit binary-weighted tristate trim (stand-in, tests/benches/standin.tcl)." "" \
-        "Function `Y = !A`. Double-height cell, 3.68 x 5.44 um (two 2.72 um rows, own SITE), area 20.02 um2." "" \
+    set first [lindex $corners 0]
+    set net [bench::slurp [bench::netlist $cell $first]]
+    set o [list "# $cell (stand-in)" "" "DCO ring inverter with a 4-bit binary-weighted tristate trim (stand-in views, tests/benches/standin.tcl)." "" \
+        "Function `Y = !A`. Double-height cell, [size] um (two 2.72 um rows, own SITE), area [format %.2f [area]] um2." "" \
         "## Devices" "" "| type | gate | terminals | W per finger um | L | bottom row | top row |" \
         "| --- | --- | --- | --- | --- | --- | --- |" {*}[devices $net] "" \
         "## Timing, energy, leakage" "" \
-        [format "At input transition %.1f ps (20-80) and load %.1f fF, from the stand-in's Liberty." [expr {[lindex $ds 0] * 1e12}] [expr {[lindex $ds 1] * 1e15}]] "" \
+        [format "At input transition %.1f ps (20-80) and load %.1f fF. This cell's row is its default arc (the slowest code); every code is below." [expr {[lindex $ds 0] * 1e12}] [expr {[lindex $ds 1] * 1e15}]] "" \
         "| cell / arc | corner | delay rise / fall ps | transition rise / fall ps | energy rise / fall fJ | C in fF | leakage pW | area um2 |" \
         "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     foreach corner $corners {
@@ -395,34 +403,52 @@ proc standin::datasheet {figs ring} {
         set half [expr {[lindex $ds 1] * $vdd * $vdd / 2}]
         set leaks [lmap st [bench::states {A T0 T1 T2 T3}] {dict get $f s[bench::sid $st] leakage}]
         set lk [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]
-        for {set code 0} {$code < 16} {incr code} {
-            set a [dict get $f ds$code]
-            lappend o [format "| **%s** A->Y code %d | %s | %.1f / %.1f | %.1f / %.1f | %.2f / %.2f | %.2f | %.1f | 20.02 |" \
-                $cell $code $corner [expr {[dict get $a cell_rise] * 1e12}] [expr {[dict get $a cell_fall] * 1e12}] \
-                [expr {[dict get $a rise_transition] * 1e12}] [expr {[dict get $a fall_transition] * 1e12}] \
-                [expr {([dict get $a rise_energy] - $half) * 1e15}] [expr {([dict get $a fall_energy] - $half) * 1e15}] \
-                [expr {([dict get $a cin_rise] + [dict get $a cin_fall]) / 2 * 1e15}] [expr {$lk * 1e12}]]
-        }
+        set a [dict get $f ds[slowest_ds $f]]
+        lappend o [format "| **%s** A->Y | %s | %.1f / %.1f | %.1f / %.1f | %.2f / %.2f | %.2f | %.1f | %.2f |" \
+            $cell $corner [expr {[dict get $a cell_rise] * 1e12}] [expr {[dict get $a cell_fall] * 1e12}] \
+            [expr {[dict get $a rise_transition] * 1e12}] [expr {[dict get $a fall_transition] * 1e12}] \
+            [expr {([dict get $a rise_energy] - $half) * 1e15}] [expr {([dict get $a fall_energy] - $half) * 1e15}] \
+            [expr {([dict get $a cin_rise] + [dict get $a cin_fall]) / 2 * 1e15}] [expr {$lk * 1e12}] [area]]
     }
-    lappend o "" "## Code to period" "" \
-        "Ring of fe_dcoen_1 (EN = 1 after a start edge) and 4 $cell stages at the same code, R+C netlists. DNL of the step from the code to the next." "" \
-        "| code | [join [lmap c $corners {format "period %s ps | DNL %s LSB" $c $c}] { | }] |" \
-        "| --- |[string repeat " --- | --- |" [llength $corners]]"
-    set dnls {}
-    foreach corner $corners {
-        lassign [bench::lsb_dnl [dict map {k v} [dict get $ring $corner] {dict get $v period}]] lsb dnl
-        dict set dnls $corner $dnl
-    }
+    lappend o "" "## Codes" "" "Code k = T3T2T1T0. Ring period: a ring of fe_dcoen_1 and 4 stages at the same code (the benches' ring)." "" \
+        "| code | T3T2T1T0 | [join [lmap c $corners {string cat "delay $c rise / fall ps"}] { | }] | energy $first rise / fall fJ | [join [lmap c $corners {string cat "period $c ns cell / kit stage"}] { | }] |" \
+        "| --- | --- | [join [lrepeat [llength $corners] ---] { | }] | --- | [join [lrepeat [llength $corners] ---] { | }] |"
+    set vdd [bench::vdd $first]
+    set half [expr {[lindex $ds 1] * $vdd * $vdd / 2}]
     for {set code 0} {$code < 16} {incr code} {
-        set row "| $code |"
+        set bits [join [lmap b {3 2 1 0} {expr {($code >> $b) & 1}}] ""]
+        set row "| $code | $bits |"
         foreach corner $corners {
-            set d [expr {[dict exists $dnls $corner $code] ? [format %.3f [dict get $dnls $corner $code]] : "-"}]
-            append row [format " %.2f | %s |" [expr {[dict get $ring $corner $code period] * 1e12}] $d]
+            set a [dict get $figs $corner ds$code]
+            append row [format " %.1f / %.1f |" [expr {[dict get $a cell_rise] * 1e12}] [expr {[dict get $a cell_fall] * 1e12}]]
+        }
+        set a [dict get $figs $first ds$code]
+        append row [format " %.2f / %.2f |" [expr {([dict get $a rise_energy] - $half) * 1e15}] [expr {([dict get $a fall_energy] - $half) * 1e15}]]
+        foreach corner $corners {
+            append row [format " %.4f / - |" [expr {[dict get $ring $corner $code period] * 1e9}]]
         }
         lappend o $row
     }
-    lappend o "" "Written by tests/benches/standin.tcl from the benches' own runs; a stand-in, not the cell." ""
+    set lsbs {}; set dnls {}
+    foreach corner $corners {
+        lassign [bench::lsb_dnl [dict map {k v} [dict get $ring $corner] {dict get $v period}]] lsb dnl
+        lappend lsbs [format "%s %.1f / -" $corner [expr {$lsb * 1e12}]]
+        lappend dnls [format "%s %.2f / -" $corner [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]]
+    }
+    lappend o "" "Cell / kit stage: LSB ps [join $lsbs {, }]; DNL max LSB [join $dnls {, }]; area um2 [format %.2f [area]] / -." "" \
+        "Written by tests/benches/standin.tcl from the benches' own runs; a stand-in, not the views." ""
     join $o \n
+}
+
+# The slowest code at the datasheet point (largest mean delay).
+proc standin::slowest_ds {f} {
+    set worst -1
+    for {set code 0} {$code < 16} {incr code} {
+        set a [dict get $f ds$code]
+        set d [expr {[dict get $a cell_rise] + [dict get $a cell_fall]}]
+        if {$d > $worst} { set worst $d; set slow $code }
+    }
+    return $slow
 }
 
 # Ring figures by the benches' own ring (ring.tcl), for the stand-in report.
@@ -438,17 +464,23 @@ proc standin::ring {} {
     dict map {corner r} $res { bench::ring_figures $r $codes 1 }
 }
 
-# tclsh standin.tcl        netlists, characterisation, Liberty, Verilog, ring, datasheet
+# tclsh standin.tcl        (netlists,) characterisation, Liberty, Verilog, ring, datasheet
 # tclsh standin.tcl ring   the ring and the datasheet again from the saved figures
+# tclsh standin.tcl datasheet   the datasheet again from the saved figures and ring
+# With the cell drawn (cells/fe_dcotrim4_1/), its extracted netlist is used
+# and only the views are written.
 if {[info script] eq $::argv0} {
     file mkdir $standin::out
     set o $standin::out
     set c $standin::cell
-    if {[lindex $argv 0] ne "ring"} {
+    set ::env(FETSIZE_BENCH_CELLS) [file dirname $o]
+    set drawn [file exists [file join $::root cells $c $c.tcl]]
+    if {[lindex $argv 0] ni {ring datasheet}} {
         foreach corner [bench::corners] {
-            bench::spit [file join $o $c.$corner.rc.spice] [standin::netlist $corner]
+            set f [file join $o $c.$corner.rc.spice]
+            if {$drawn} { file delete $f } else { bench::spit $f [standin::netlist $corner] }
         }
-        bench::spit [file join $o $c.mag] [standin::mag]
+        if {$drawn} { file delete [file join $o $c.mag] } else { bench::spit [file join $o $c.mag] [standin::mag] }
         set figs [standin::characterise]
         foreach corner [bench::corners] {
             bench::spit [file join $o $c.$corner.lib] [standin::liberty $corner [dict get $figs $corner]]
@@ -463,9 +495,12 @@ if {[info script] eq $::argv0} {
         bench::spit [file join $o figures.tcl] [list set figs $figs]
     }
     source [file join $o figures.tcl]
-    set ::env(FETSIZE_BENCH_CELLS) [file dirname $o]
-    set ring [standin::ring]
-    bench::spit [file join $o ring.tcl] [list set ring $ring]
+    if {[lindex $argv 0] eq "datasheet"} {
+        source [file join $o ring.tcl]
+    } else {
+        set ring [standin::ring]
+        bench::spit [file join $o ring.tcl] [list set ring $ring]
+    }
     bench::spit [file join $o $c.datasheet.md] [standin::datasheet $figs $ring]
     puts "wrote $o"
 }

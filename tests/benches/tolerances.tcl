@@ -14,15 +14,17 @@ namespace eval bench {
         leakage     {rel 0.10 abs 1e-13} \
         capacitance {rel 0.10 abs 0.05e-15} \
         area        {rel 0.0 abs 0.005} \
-        period      {rel 0.003 abs 0.5e-12} \
+        period      {rel 0.001 abs 0.3e-12} \
         lsb         {rel 0.05 abs 0.2e-12} \
         dnl         {abs 0.1} \
     ]
     # period: the ring's period per code, bench ring against the reported
     # one. Both simulate the same R+C netlists in the same ring, so they agree
-    # far closer than an arc does; 0.3% keeps a code's figure apart from its
-    # neighbours' (test 54 checks the smallest step exceeds twice it), so a
-    # swapped code or code bit is caught, and x2 or unlike edges by far.
+    # far closer than an arc does (the bench's 5 ps step bound moves a period
+    # by 0.03-0.05% against 1 ps); 0.1% keeps a code's figure apart from its
+    # neighbours' (fe_dcotrim4_1's smallest step is 0.6% of its period; test
+    # 54 checks the smallest step exceeds twice the tolerance), so a swapped
+    # code or code bit is caught, and x2 or unlike edges by far.
     # lsb (the mean step) and dnl (per step, in LSB) follow from the periods;
     # 0.1 LSB holds while the two rings agree within about 0.05% (the same
     # netlists and ring: a 5 ps step bound moved the stand-in's periods by
