@@ -1,29 +1,125 @@
 # Characterisation: NLDM tables, pin capacitance and leakage of a cell from
 # its R+C extracted netlist, one ngspice session per corner with every table
-# point inside it (sources and load altered between transients).
+# point inside it, driven a block at a time (fetsize::spice::send), so each
+# run's step and hold come from what the runs before it measured.
 #
-# Each point is one transient with two input edges on the arc's input, the
-# side inputs held at their non-controlling values: the first edge (input
-# rising) gives the output edge of the arc's sense, the second the other.
-# Per edge: delay (50/50), transition (20-80), supply energy and input
-# charge over the edge's window, and the output's final value, which must
-# have settled. Stimulus, thresholds and indices: tech/liberty.tcl.
+# Each edge of an arc (its input rising, then falling; the side inputs held
+# at their non-controlling values, for a `when` arc the condition pins at
+# the state's levels) starts from the DC operating point of the input's
+# first level and is simulated twice (fetsize::char::edge): for supply
+# energy and input charge under the simulator's own step control to the end
+# of a hold, where the output must have settled; for delay (50/50) and
+# transition (20-80) with the step bounded by a fraction of the output's
+# own edge, stopped once past the far threshold. Stimulus, thresholds and
+# indices: tech/liberty.tcl; the bench itself: tcl/char/bench.tcl.
+#
+# The cell's `info` dict (cells/<cell>/<cell>.tcl) is all the characteriser
+# and the views know of its logic:
+#   function  Liberty function of the output ("!(A&EN)", "!A")
+#   inputs    input pins, in the order of leakage states (first = MSB)
+#   output    the output pin
+#   arcs      {pin {side value ...} ...}: one arc per pin to the output, its
+#             side inputs held at these non-controlling values
+#   sense     timing sense of every arc (negative_unate, positive_unate)
+#   when      optional {pin {c0 c1 ..}}: the arc from pin has one timing
+#             group per state of the condition pins c0.. (c0 the LSB: code
+#             k = sum(ci * 2^i)), written MSB first as Liberty `when`
+#             "!T3&!T2&T1&T0" and as `sdf_cond` / Verilog `if`
+#             "T3==1'b0 && T2==1'b0 && T1==1'b1 && T0==1'b1"; plus a default
+#             group (no when) equal to the slowest state's. Condition pins
+#             change no logic value and need no arc.
+#   widths    {nfet key pfet key}: _defaults key of each type's finger width
+#   peers     {kit_cell pin ...}: kit cells the datasheet sets beside it
+#   kit_stage optional {kit_cell {kit_pin pin ...} ...}: the same function
+#             built from kit cells, extracted from the kit's layout (views/kit)
+#   ring      optional {start cell stages n}: the ring a cell with `when` is
+#             measured in (spec.yaml codes.trim_bench): the start gate (its
+#             first arc input in the ring) and n stages at the same code
+#
+# Pin capacitance: charge into the pin over its edge / VDD at
+# tech/liberty.tcl's cap_point; for an arc's input while that arc switches
+# (Miller charge included; with `when`, the largest over the states), for a
+# pin with no arc with the output static (every other input at 0).
+#
+namespace eval fetsize::char {
+    variable defined {}
+}
 
-namespace eval fetsize::char {}
+proc fetsize::char::define {name info} {
+    variable defined
+    conds $info
+    dict set defined $name $info
+}
 
 # tech/liberty.tcl (loaded by fetsize::tech).
 proc fetsize::char::data {args} {
     return [dict get [::fetsize::tech liberty] {*}$args]
 }
 
-# The cell's logic (function, pins, arcs, sense, peers): the `info` dict of
-# its own file, cells/<name>/<name>.tcl.
+# The cell's logic: the `info` dict of its own file, cells/<name>/<name>.tcl,
+# checked; or one given by fetsize::char::define (a cell with no folder: a
+# kit-built stage, tests' synthetic cells).
 proc fetsize::char::cell {name} {
+    variable defined
+    if {[dict exists $defined $name]} { return [dict get $defined $name] }
     ::fetsize::extract::load_cell $name
     if {![info exists ::${name}::info]} {
         ::fetsize::fail 0441 "cells/$name/$name.tcl has no 'info' dict (function, inputs, output, arcs)"
     }
-    return [set ::${name}::info]
+    set info [set ::${name}::info]
+    conds $info
+    return $info
+}
+
+# The condition pins (LSB first) shared by every arc with `when`, or {}.
+# Condition pins are inputs with no arc and are no arc's side input.
+proc fetsize::char::conds {info} {
+    if {![dict exists $info when]} { return {} }
+    set W {}
+    dict for {pin ps} [dict get $info when] {
+        if {![dict exists $info arcs $pin]} {
+            ::fetsize::fail 0448 "when: $pin has no arc"
+        }
+        if {$W ne "" && $ps ne $W} {
+            ::fetsize::fail 0448 "when: arcs condition on different pins ($W, $ps)"
+        }
+        set W $ps
+    }
+    foreach p $W {
+        if {$p ni [dict get $info inputs] || [dict exists $info arcs $p]} {
+            ::fetsize::fail 0448 "when: condition pin $p is not an input without an arc"
+        }
+    }
+    dict for {pin side} [dict get $info arcs] {
+        if {[dict exists $info when $pin]} {
+            foreach {q v} $side {
+                if {$q in $W} { ::fetsize::fail 0448 "when: $q is both a side input and a condition of $pin" }
+            }
+        }
+    }
+    return $W
+}
+
+# Liberty `when` of a condition state (MSB first): "!T3&!T2&T1&T0".
+proc fetsize::char::cond_when {W s} {
+    join [lmap p [lreverse $W] b [lreverse [lsb_bits $s [llength $W]]] {
+        expr {$b ? $p : "!$p"}
+    }] &
+}
+
+# sdf_cond and the Verilog specify condition of a state, the same string:
+# "T3==1'b0 && T2==1'b0 && T1==1'b1 && T0==1'b1".
+proc fetsize::char::cond_sdf {W s} {
+    join [lmap p [lreverse $W] b [lreverse [lsb_bits $s [llength $W]]] {
+        string cat $p "==1'b$b"
+    }] " && "
+}
+
+# Bits of s, LSB first.
+proc fetsize::char::lsb_bits {s n} {
+    set b {}
+    for {set i 0} {$i < $n} {incr i} { lappend b [expr {($s >> $i) & 1}] }
+    return $b
 }
 
 # The corner's R+C netlist, extracted first when missing or older than the
@@ -52,105 +148,6 @@ proc fetsize::char::ports {path name} {
     return [string trim $ports]
 }
 
-# Bench cards: the DUT with inputs on pulse sources (altered per point),
-# supplies from tech/liberty.tcl pg_pins, a load capacitor on the output.
-proc fetsize::char::circuit {name path vdd} {
-    set info [cell $name]
-    set lines [list ".include $path" "VDD vdd 0 $vdd"]
-    dict for {k v} [data sim options] { lappend lines ".options $k=$v" }
-    foreach pin [dict get $info inputs] {
-        lappend lines "V$pin in_$pin 0 PULSE(0 0 0 1p 1p 1 2)"
-    }
-    set nets {}
-    foreach p [ports $path $name] {
-        if {$p in [dict get $info inputs]} {
-            lappend nets in_$p
-        } elseif {$p eq [dict get $info output]} {
-            lappend nets out
-        } elseif {[dict exists [data pg_pins] $p]} {
-            lappend nets [data pg_pins $p net]
-        } else {
-            ::fetsize::fail 0444 "$name port $p is neither an input, the output nor a pg pin"
-        }
-    }
-    lappend lines "XDUT [join $nets] $name" "CL out 0 1f"
-    return [join $lines \n]
-}
-
-proc fetsize::char::num {x} { format %.6g $x }
-
-# A constant level on an input's pulse source.
-proc fetsize::char::hold {pin v} {
-    set v [num $v]
-    return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 0 1e-12 1e-12 1 2 \]"
-}
-
-# Timing of one point (ns): ramp, edge starts, stop time and step bound.
-proc fetsize::char::timing {slew load} {
-    set th [data thresholds]
-    set sim [data sim]
-    set ramp [expr {$slew * 100.0 / ([dict get $th slew_upper] - [dict get $th slew_lower])}]
-    set hold [expr {[dict get $sim settle_min] + [dict get $sim settle_r] * $load}]
-    set t0 [dict get $sim t0]
-    set t1 [expr {$t0 + $ramp + $hold}]
-    set edge [expr {[dict get $sim edge_min] + [dict get $sim edge_r] * $load}]
-    set tmax [expr {min(max([dict get $sim tmax_frac] * $edge, [dict get $sim tmax_min]),
-                        [dict get $sim tmax_max])}]
-    return [dict create ramp $ramp hold $hold t0 $t0 t1 $t1 t2 [expr {$t1 + $ramp + $hold}] tmax $tmax]
-}
-
-# Control lines of point k: arc input pin, its side inputs, slew and load.
-# Edge 1 is the input rising, edge 2 falling; the output edges follow sense.
-proc fetsize::char::point {k name pin slew load vdd} {
-    set info [cell $name]
-    set th [data thresholds]
-    set t [timing $slew $load]
-    dict with t {}
-    set n [expr {1e-9}]
-    set vin  [num [expr {$vdd * [dict get $th input] / 100.0}]]
-    set vout [num [expr {$vdd * [dict get $th output] / 100.0}]]
-    set vlo  [num [expr {$vdd * [dict get $th slew_lower] / 100.0}]]
-    set vhi  [num [expr {$vdd * [dict get $th slew_upper] / 100.0}]]
-    set out1 [expr {[dict get $info sense] eq "negative_unate" ? "fall" : "rise"}]
-    set out2 [expr {$out1 eq "fall" ? "rise" : "fall"}]
-    set v [string tolower $pin]
-    set L {}
-    foreach {q val} [dict get $info arcs $pin] { lappend L [hold $q [expr {$val * $vdd}]] }
-    lappend L "alter @v$v\[pulse\] = \[ 0 [num $vdd] [num [expr {$t0*$n}]] [num [expr {$ramp*$n}]] [num [expr {$ramp*$n}]] [num [expr {$hold*$n}]] [num [expr {4*$t2*$n}]] \]"
-    lappend L "alter cl c=[num [expr {$load * 1e-12}]]"
-    # one step past the last edge's window, so `find ... at=t2` is inside
-    lappend L "tran [num [expr {$tmax*$n}]] [num [expr {($t2 + $tmax)*$n}]] 0 [num [expr {$tmax*$n}]]"
-    set p p${k}_
-    foreach e {1 2} in {rise fall} o [list $out1 $out2] from [list $t0 $t1] to [list $t1 $t2] {
-        set from [num [expr {$from*$n}]]
-        set to [num [expr {$to*$n}]]
-        lappend L "meas tran ${p}d$e trig v(in_$v) val=$vin $in=1 targ v(out) val=$vout $o=1"
-        if {$o eq "rise"} {
-            lappend L "meas tran ${p}t$e trig v(out) val=$vlo rise=1 targ v(out) val=$vhi rise=1"
-        } else {
-            lappend L "meas tran ${p}t$e trig v(out) val=$vhi fall=1 targ v(out) val=$vlo fall=1"
-        }
-        lappend L "meas tran ${p}e$e integ i(vdd) from=$from to=$to"
-        lappend L "meas tran ${p}q$e integ i(v$v) from=$from to=$to"
-        lappend L "meas tran ${p}s$e find v(out) at=$to"
-    }
-    foreach q {d t e q s} { foreach e {1 2} { lappend L "echo FSR $p$q$e \$&$p$q$e" } }
-    lappend L "destroy all"
-    return $L
-}
-
-# Leakage lines: every input state, an operating point each.
-proc fetsize::char::leakage {name vdd} {
-    set L {}
-    set pins [dict get [cell $name] inputs]
-    set n [llength $pins]
-    for {set s 0} {$s < (1 << $n)} {incr s} {
-        foreach pin $pins b [state_bits $s $n] { lappend L [hold $pin [expr {$b * $vdd}]] }
-        lappend L "op" "let lk$s = -[num $vdd]*i(vdd)" "echo FSR lk$s \$&lk$s" "destroy all"
-    }
-    return $L
-}
-
 # Bits of state s, first input most significant.
 proc fetsize::char::state_bits {s n} {
     set b {}
@@ -167,78 +164,86 @@ proc fetsize::char::when {pins s} {
     return [join $terms &]
 }
 
+# ---------------------------------------------------------------- run
+
 # Characterise one corner in one ngspice session. Returns the result dict:
-# corner vdd temp slews loads leakage {when nW} caps {pin {rise fall}}
-# arcs {pin {cell_rise rows ...}} seconds points.
+# corner vdd temp slews loads info leakage {when nW} caps {pin {rise fall}}
+# timing {pin {cond {cell_rise rows ...}}} (cond "" or a condition state),
+# default {pin state} (the slowest state of an arc with `when`),
+# seconds points timepoints netlist.
 proc fetsize::char::corner {name corner dir} {
+    set sub [dict create name $name netlist [netlist $name $corner] info [cell $name]]
+    return [run $sub $corner $dir]
+}
+
+proc fetsize::char::run {sub corner dir} {
     set t0 [clock milliseconds]
-    set path [netlist $name $corner]
     set vdd [::fetsize::spice::corner $corner vdd]
-    set slews [data slews]
-    set loads [data loads]
-    set info [cell $name]
-    set ctl [list "save in_[join [dict get $info inputs] { in_}] out vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]"]
-    lappend ctl {*}[leakage $name $vdd]
+    set info [dict get $sub info]
+    set W [conds $info]
+    set s [::fetsize::spice::start $dir $corner [circuit $sub $vdd] char]
+    ::fetsize::spice::send s [list "save in_[join [dict get $info inputs] { in_}] out vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]"]
+    set r [dict create corner $corner vdd $vdd temp [::fetsize::spice::corner $corner temp] \
+               slews [data slews] loads [data loads] info $info]
+    dict set r leakage [leakage s $info $vdd]
     set k 0
     set pts {}
     foreach pin [dict keys [dict get $info arcs]] {
-        foreach slew $slews {
-            foreach load $loads {
-                lappend ctl {*}[point [incr k] $name $pin $slew $load $vdd]
-                lappend pts $k $pin $slew $load
+        set conds [expr {[dict exists $info when $pin] ? [states [llength $W]] : [list ""]}]
+        foreach cond $conds {
+            foreach {slew load m} [sweep s $sub $pin $cond $vdd] {
+                lappend pts $pin $cond $slew $load $m
+                incr k
             }
         }
     }
-    set res [::fetsize::spice::run $dir $corner [circuit $name $path $vdd] \
-                 [join $ctl \n] char]
-    set r [tables $name $corner $vdd $res $pts]
+    dict set r caps [static_caps s $info $vdd]
+    ::fetsize::spice::send s {"rusage all"}
+    set log [::fetsize::read_file [file join $dir char.log]]
+    ::fetsize::spice::stop s
+    set r [tables $sub $r $pts]
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict set r points $k
-    dict set r netlist $path
+    set tp 0
+    foreach {- v} [regexp -all -inline -line {^Transient timepoints = (\d+)} $log] { set tp [expr {max($tp, $v)}] }
+    dict set r timepoints $tp
+    dict set r netlist [dict get $sub netlist]
+    if {[dict exists $sub area]} { dict set r area [dict get $sub area] }
     return $r
 }
 
-# Raw measures to Liberty quantities (ns, pF, pJ, nW), settling checked.
-proc fetsize::char::tables {name corner vdd res pts} {
-    set get [list apply {{res k} {
-        if {![dict exists $res $k]} {
-            ::fetsize::fail 0447 "measure $k missing from the ngspice run (see char.log)"
-        }
-        dict get $res $k
-    }} $res]
-    set info [cell $name]
+proc fetsize::char::states {n} {
+    set out {}
+    for {set s 0} {$s < (1 << $n)} {incr s} { lappend out $s }
+    return $out
+}
+
+# Measures to Liberty quantities (ns, pF, pJ): tables, and the arcs' pin caps.
+proc fetsize::char::tables {sub r pts} {
+    set info [dict get $sub info]
     set sc [data scale]
-    set tol [expr {[dict get [data sim] settle_tol] * $vdd}]
-    set pins [dict get $info inputs]
-    set r [dict create corner $corner vdd $vdd temp [::fetsize::spice::corner $corner temp] \
-               slews [data slews] loads [data loads]]
-    for {set s 0} {$s < (1 << [llength $pins])} {incr s} {
-        dict set r leakage [when $pins $s] \
-            [expr {[{*}$get lk$s] / [dict get $sc leakage]}]
-    }
-    set neg [expr {[dict get $info sense] eq "negative_unate"}]
+    set vdd [dict get $r vdd]
+    lassign [out_edges $info] out1 out2
     set cap [data cap_point]
     set cs [lindex [data slews] [dict get $cap slew]-1]
     set cl [lindex [data loads] [dict get $cap load]-1]
     set tab [dict create]
-    foreach {k pin slew load} $pts {
+    foreach {pin cond slew load m} $pts {
         set half [expr {$load * $vdd * $vdd / 2.0}]   ;# pF * V^2 = pJ
-        foreach e {1 2} {
-            set p p${k}_
-            set o [expr {($e == 1) == $neg ? "fall" : "rise"}]
-            set final [expr {$o eq "rise" ? $vdd : 0.0}]
-            if {abs([{*}$get ${p}s$e] - $final) > $tol} {
-                ::fetsize::fail 0445 "$name $corner $pin slew $slew load $load: output not settled ([{*}$get ${p}s$e] V, wants $final): raise settle_r in tech/liberty.tcl"
-            }
-            dict lappend tab [list $pin cell_$o] [expr {[{*}$get ${p}d$e] / [dict get $sc time]}]
-            dict lappend tab [list $pin ${o}_transition] [expr {[{*}$get ${p}t$e] / [dict get $sc time]}]
-            set energy [expr {-$vdd * [{*}$get ${p}e$e] / [dict get $sc energy]}]
-            dict lappend tab [list $pin ${o}_power] [expr {$energy - $half}]
+        foreach e {1 2} o [list $out1 $out2] {
+            dict lappend tab [list $pin $cond cell_$o] [expr {[dict get $m d$e] / [dict get $sc time]}]
+            dict lappend tab [list $pin $cond ${o}_transition] [expr {[dict get $m t$e] / [dict get $sc time]}]
+            set energy [expr {-$vdd * [dict get $m e$e] / [dict get $sc energy]}]
+            dict lappend tab [list $pin $cond ${o}_power] [expr {$energy - $half}]
             if {$slew == $cs && $load == $cl} {
-                # charge into the pin on its rise, back out on its fall
+                # charge into the pin on its rise, back out on its fall;
+                # over the condition states, the largest
                 set in [expr {$e == 1 ? "rise" : "fall"}]
                 set sign [expr {$e == 1 ? -1 : 1}]
-                dict set r caps $pin $in [expr {$sign * [{*}$get ${p}q$e] / $vdd / [dict get $sc cap]}]
+                set q [expr {$sign * [dict get $m q$e] / $vdd / [dict get $sc cap]}]
+                if {![dict exists $r caps $pin $in] || $q > [dict get $r caps $pin $in]} {
+                    dict set r caps $pin $in $q
+                }
             }
         }
     }
@@ -249,10 +254,23 @@ proc fetsize::char::tables {name corner vdd res pts} {
         for {set i 0} {$i < [llength $flat]} {incr i $nl} {
             lappend rows [lrange $flat $i [expr {$i + $nl - 1}]]
         }
-        dict set r arcs {*}$pq $rows
+        dict set r timing {*}$pq $rows
+    }
+    # the default group of an arc with `when`: its slowest state (largest
+    # cell_rise + cell_fall summed over the table)
+    dict for {pin byc} [dict get $r timing] {
+        if {![dict exists $info when $pin]} continue
+        set best ""
+        dict for {c t} $byc {
+            set sum [tcl::mathop::+ {*}[concat {*}[dict get $t cell_rise] {*}[dict get $t cell_fall]]]
+            if {$best eq "" || $sum > $bsum} { set best $c; set bsum $sum }
+        }
+        dict set r default $pin $best
     }
     return $r
 }
+
+# ---------------------------------------------------------------- cache
 
 # Cache key of a corner's Liberty: the netlist's elements (names stripped
 # and sorted: Magic numbers them in a different order each run) and the
@@ -264,8 +282,8 @@ proc fetsize::char::key {name corner} {
         lrange $l 1 end
     }]
     set text [join [lsort $lines] \n]
-    foreach f [list tcl/char.tcl tcl/views.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl \
-                   cells/$name/$name.tcl] {
+    foreach f [list tcl/char.tcl tcl/char/bench.tcl tcl/views/liberty.tcl tcl/spice.tcl \
+                   tech/liberty.tcl tech/corners.tcl cells/$name/$name.tcl] {
         append text [::fetsize::read_file [file join $root $f]]
     }
     append text [::fetsize::spice::models $corner]
@@ -315,7 +333,7 @@ proc fetsize::char::spawn {name corner lib} {
             set dir [fetsize::run_dir @CELL@ char_@CORNER@]
             set r [fetsize::char::corner @CELL@ @CORNER@ $dir]
             fetsize::write_file @LIB@ [fetsize::views::liberty @CELL@ $r]
-            puts "characterised @CELL@ @CORNER@: [dict get $r points] points x 2 edges in [format %.1f [dict get $r seconds]] s"
+            puts "characterised @CELL@ @CORNER@: [dict get $r points] points x 2 edges, [dict get $r timepoints] time points, in [format %.1f [dict get $r seconds]] s"
         } msg]} { puts stderr $msg; exit 1 }
     }]
     return [open |[list [info nameofexecutable] << $script 2>@1] r]
