@@ -3,13 +3,13 @@
 # when-group) re-simulated by the independent bench (no code shared with the
 # characteriser) at one 7x7 table point of each corner's Liberty (the middle
 # one, or further up the diagonal until every entry is past 1.2x abs/rel)
-# lies within
-# spec.yaml's tolerances.arc_resimulated of the table, both edges: cell_rise,
-# cell_fall and both transitions. Just past: a Liberty copy with the entry
-# scaled by 1.055 or 0.945 fails, 1.045 passes; a copy with the delay
-# halved is caught; for a trim cell a copy with two of those codes' groups
-# exchanged (the slowest and the fastest: adjacent codes lie closer than the
-# tolerance, test 52's code order and test 54's ring tell those apart).
+# lies within spec.yaml's tolerances.arc_resimulated of the table, both
+# edges: cell_rise, cell_fall and both transitions. Just past: a Liberty
+# copy with the entry at 1.055 or 0.945 times the re-simulated value fails,
+# at 1.045 or 0.955 passes; a copy with the entry halved is caught; for a
+# trim cell a copy with two of those codes' groups exchanged (the slowest
+# and the fastest: adjacent codes lie closer than the tolerance, test 52's
+# code order and test 54's ring tell those apart).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -121,12 +121,20 @@ foreach cell [bench::cells] {
                     if {[dict get $tol rel] * $v <= [dict get $tol abs]} {
                         error "$where: $name $e [format %.4g $v] s is below abs/rel: choose a larger table point"
                     }
-                    foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.5 fail} {
+                    # The just-past copies scale the re-simulated value (the
+                    # committed entry may sit a little off it, and a copy 5.5%
+                    # off the entry could then lie within 5% of the bench);
+                    # the halved copy halves the committed entry.
+                    set sim [dict get $figs [bench::arc_tag $a] $e]
+                    set u [dict get [lib::units $L] time]
+                    foreach {k must} {1.055 fail 0.945 fail 1.045 pass 0.955 pass 0.5 fail} {
+                        set x [expr {$k == 0.5 ? 0.5 * $v : $k * $sim}]
                         set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].$e.x$k.lib] \
-                                   [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{k x} {expr {$x * $k}}} $k]]]
+                                   [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{x old} {format %.10g $x}} [expr {$x / $u}]]]]
                         set bad [catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]
-                        set txt "$where: Liberty copy with $name $e x$k"
-                        verdict $must $bad $msg "$txt ($msg)" "$txt passes"
+                        set txt [expr {$k == 0.5 ? "$where: Liberty copy with $name $e halved"
+                                       : "$where: Liberty copy with $name $e at x$k the bench's ([bench::fmt $kind $x])"}]
+                        verdict $must $bad $msg "$txt ([lindex [split $msg \;] 0])" "$txt passes"
                     }
                 }
             }

@@ -5,7 +5,7 @@
 # session, against the period per code the project reports (the cell's
 # datasheet and tune report, read by the benches' own parser): each period
 # within tolerances.tcl's period; a reported DNL within dnl of the bench's
-# (and its LSB). The bench's own periods are strictly monotonic (spec.yaml
+# (and its LSB, and the energy per period: the ring's supply energy). The bench's own periods are strictly monotonic (spec.yaml
 # codes.monotonic) and the tolerance tells adjacent codes apart. Copies of
 # the report in build/: each period just past its tolerance on each side
 # fails and just inside passes (so do a reported DNL and LSB); all periods
@@ -70,6 +70,16 @@ proc gate {text bench codes} {
             set msg "$corner LSB: report [bench::fmt delay [dict get $sum $corner lsb]], bench [bench::fmt delay $lsb]"
             if {[bench::within lsb [dict get $sum $corner lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
         }
+        if {[dict exists $sum $corner energy]} {
+            # one figure per corner: within tolerance of the ring's supply
+            # energy per period at some code (it moves little with the code)
+            set es [lmap c $codes {dict get $b $c energy_ring}]
+            set lo [tcl::mathfunc::min {*}$es]
+            set hi [tcl::mathfunc::max {*}$es]
+            set v [dict get $sum $corner energy]
+            set msg "$corner energy per period: report [bench::fmt energy $v], bench ring [bench::fmt energy $lo] .. [bench::fmt energy $hi] (its four stages [bench::fmt energy [dict get $b 0 energy_stages]] at code 0)"
+            if {[bench::within energy $v $lo] || [bench::within energy $v $hi] || ($v >= $lo && $v <= $hi)} { lappend ok $msg } else { lappend bad $msg }
+        }
         if {[dict exists $sum $corner dnl_max]} {
             set msg [format "%s DNL max: report %.3f LSB, bench %.3f LSB" $corner [dict get $sum $corner dnl_max] $dmax]
             if {abs([dict get $sum $corner dnl_max] - $dmax) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
@@ -83,8 +93,8 @@ proc patch {text corner code what value} { bench::code_patch $text $corner $code
 
 # The text with the summary line's figure (lsb or dnl_max, SI) of a corner replaced.
 proc patch_summary {text corner key value} {
-    set label [dict get {lsb {LSB ps} dnl_max {DNL max LSB}} $key]
-    set v [format %.4g [expr {$key eq "lsb" ? $value / 1e-12 : $value}]]
+    set label [dict get {lsb {LSB ps} dnl_max {DNL max LSB} energy {energy per period fJ}} $key]
+    set v [format %.6g [expr {$key eq "lsb" ? $value / 1e-12 : $key eq "energy" ? $value / 1e-15 : $value}]]
     set re "([string map {{ } {\s+}} $label]\[^;\]*?$corner\\s+)(\\S+)"
     if {![regsub $re $text "\\1$v" text]} { error "patch: no $label of $corner" }
     return $text
@@ -132,7 +142,7 @@ foreach cell $cells {
         set codes [dict get $codesof $cell]
         set bench {}
         foreach corner $corners {
-            set b [bench::ring_figures [dict get $res $cell/$corner] $codes $count]
+            set b [bench::ring_figures [dict get $res $cell/$corner] $codes $count [bench::vdd $corner]]
             dict set bench $corner $b
             set periods [dict map {k v} $b {dict get $v period}]
             lassign [bench::lsb_dnl $periods] lsb dnl
@@ -202,6 +212,15 @@ foreach cell $cells {
                 if {[dict exists $full $corner 0 lsb]} { lappend items "code 0 LSB" [list patch $text $corner 0 lsb] lsb $lsb }
                 if {[dict exists $sum $corner lsb]} { lappend items "summary LSB" [list patch_summary $text $corner lsb] lsb $lsb }
                 if {[dict exists $sum $corner dnl_max]} { lappend items "summary DNL max" [list patch_summary $text $corner dnl_max] dnl $dm }
+                if {[dict exists $sum $corner energy]} {
+                    set es [lmap c $codes {dict get $b $c energy_ring}]
+                    lassign [bench::just_past energy [tcl::mathfunc::max {*}$es]] fhi - phi -
+                    lassign [bench::just_past energy [tcl::mathfunc::min {*}$es]] - flo - plo
+                    foreach v [list $fhi $flo $phi $plo] must {fail fail pass pass} side {hi lo hi lo} {
+                        apply $judge "$corner summary energy per period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt energy $v])" \
+                            [patch_summary $text $corner energy $v] $must
+                    }
+                }
                 foreach {what cmd kind ref} $items {
                     set vals [expr {$kind eq "dnl" ? [list [expr {$ref + 1.05 * $tol}] [expr {$ref - 1.05 * $tol}] [expr {$ref + 0.95 * $tol}] [expr {$ref - 0.95 * $tol}]]
                                     : [bench::just_past lsb $ref]}]

@@ -2,14 +2,14 @@
 # tune report): a trim cell's code table and its summary line. No code is
 # shared with the writers (tcl/views*, tcl/codes.tcl).
 #
-# A code table is a table whose first header cell is "code". Its columns, by
-# header: "delay <corner> rise / fall ps", "energy <corner> rise / fall fJ",
+# A code table is a table whose first header cell starts "code". Its columns,
+# by header: "delay <corner> r / f ps", "energy <corner> r / f fJ",
 # "period <corner> ns|ps [cell / kit stage]", "DNL <corner> LSB", "LSB
 # <corner> ps"; a column's corner is the corner its header names, else the
 # row's "corner" column. A field "a / b" holds rise / fall for delay and
 # energy; for the others its part under "cell" (else the first).
 # The summary line: "... LSB ps <corner> <v> / <kit>, ...; DNL max LSB
-# <corner> <v> / <kit>, ...".
+# <corner> <v> / <kit>, ...; energy per period fJ <corner> <v> / <kit> ...".
 
 proc bench::md_cells {line} {
     set line [string trim $line]
@@ -54,32 +54,38 @@ proc bench::column_parts {head kind} {
 }
 
 # Code tables of a text: corner -> code -> {period s, dnl, lsb s, rise s,
-# fall s (delay), rise_energy J, fall_energy J}. Also returns where each figure
-# sits, for patching: the key "at" -> {corner code what} -> {line column part}.
+# fall s (delay), rise_energy J, fall_energy J}. A row may hold several codes
+# side by side: each header cell starting "code" opens a group of columns, its
+# field's first integer the code ("8 = 1000"). Also returns where each figure
+# sits, for patching: the key "at" -> {corner code what} -> {line column part unit}.
 proc bench::code_tables {text} {
     set out {}
     set lines [split $text \n]
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set h [md_cells [lindex $lines $i]]
-        if {[string tolower [lindex $h 0]] ne "code"} continue
+        if {![string match -nocase code* [lindex $h 0]]} continue
         set ccol [lsearch -exact [lmap x $h {string tolower $x}] corner]
+        set starts [lsearch -all -nocase -glob $h code*]
         for {set k [expr {$i + 2}]} {$k < [llength $lines] && [string match |* [string trim [lindex $lines $k]]]} {incr k} {
             set row [md_cells [lindex $lines $k]]
-            set code [lindex $row 0]
-            if {![string is integer -strict $code]} continue
-            foreach head $h field $row col [lsearch -all $h *] {
-                set kind [column_kind $head]
-                if {$kind eq ""} continue
-                set corner [column_corner $head $row $ccol]
-                set unit [column_unit $head $kind]
-                set parts [split $field /]
-                set names [expr {$kind eq "delay" ? {rise fall} : $kind eq "energy" ? {rise_energy fall_energy} : [list $kind]}]
-                foreach p [column_parts $head $kind] name $names {
-                    set v [string trim [lindex $parts $p]]
-                    if {$kind ne "period" && $v in {- "" n/a}} continue
-                    if {![string is double -strict $v]} { error "report: '$field' in code $code, column '$head'" }
-                    dict set out $corner $code $name [expr {$v * $unit}]
-                    dict set out at [list $corner $code $name] [list $k $col $p $unit]
+            foreach s0 $starts s1 [lrange [concat $starts [llength $h]] 1 end] {
+                if {![regexp {^\s*(\d+)} [lindex $row $s0] -> code]} continue
+                for {set col [expr {$s0 + 1}]} {$col < $s1} {incr col} {
+                    set head [lindex $h $col]
+                    set field [lindex $row $col]
+                    set kind [column_kind $head]
+                    if {$kind eq ""} continue
+                    set corner [column_corner $head $row $ccol]
+                    set unit [column_unit $head $kind]
+                    set parts [split $field /]
+                    set names [expr {$kind eq "delay" ? {rise fall} : $kind eq "energy" ? {rise_energy fall_energy} : [list $kind]}]
+                    foreach p [column_parts $head $kind] name $names {
+                        set v [string trim [lindex $parts $p]]
+                        if {$kind ne "period" && $v in {- "" n/a}} continue
+                        if {![string is double -strict $v]} { error "report: '$field' in code $code, column '$head'" }
+                        dict set out $corner $code $name [expr {$v * $unit}]
+                        dict set out at [list $corner $code $name] [list $k $col $p $unit]
+                    }
                 }
             }
         }
@@ -102,11 +108,11 @@ proc bench::code_patch {text corner code what value} {
     join $lines \n
 }
 
-# The summary line's figures: corner -> {lsb s, dnl_max LSB} (the part before
-# " / ", the cell's).
+# The summary line's figures: corner -> {lsb s, dnl_max LSB, energy J (per
+# period)} (the part before " / ", the cell's).
 proc bench::code_summary {text} {
     set out {}
-    foreach {label key unit} {{LSB ps} lsb 1e-12 {DNL max LSB} dnl_max 1} {
+    foreach {label key unit} {{LSB ps} lsb 1e-12 {DNL max LSB} dnl_max 1 {energy per period fJ} energy 1e-15} {
         if {![regexp "[string map {{ } {\s+}} $label]\\s+(\[^;\]*)" $text -> seg]} continue
         foreach c [corners] {
             if {[regexp "$c\\s+(\\S+)" $seg -> v] && [string is double -strict $v]} {

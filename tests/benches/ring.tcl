@@ -36,7 +36,7 @@ proc bench::ring_shape {} {
     variable dir
     set t [slurp [file join $dir ring.sp]]
     set stages [llength [regexp -all -inline -line {^X\S+\s.*\sring_stage$} $t]]
-    regexp -line {^\.subckt ring_dco en (.*) p n0} $t -> bits
+    regexp -line {^\.subckt ring_dco en (.*) p ps n0} $t -> bits
     list $stages [llength $bits]
 }
 
@@ -60,9 +60,9 @@ proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
         ".lib [models] [dict get $c models]" ".temp [dict get $c temp]" ".param vdd=$vdd" \
         [string trim [slurp [netlist $start $corner]]] [string trim [slurp [netlist $cell $corner]]] \
         [ring_start_wrapper $start] [ring_stage_wrapper $cell] ".include [file join $dir ring.sp]" \
-        "Vp p 0 {vdd}" "Ven en 0 PWL(0 0 0.1n 0 0.12n {vdd})"]
+        "Vp p 0 {vdd}" "Vps ps 0 {vdd}" "Ven en 0 PWL(0 0 0.1n 0 0.12n {vdd})"]
     foreach k [lsearch -all $bus *] { lappend out "Vb$k b$k 0 0" }
-    lappend out "Xr en [join [lmap k [lsearch -all $bus *] {format b%d $k}] { }] p n0 n1 n2 n3 n4 ring_dco" \
+    lappend out "Xr en [join [lmap k [lsearch -all $bus *] {format b%d $k}] { }] p ps n0 n1 n2 n3 n4 ring_dco" \
         ".control" "set num_threads=1"
     set v [expr {$vdd / 2}]
     set r1 [expr {$skip + 1}]
@@ -75,8 +75,11 @@ proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
         lappend out [format "tran %g %g 0 %g" $tmax $tstop $tmax] \
             "meas tran pr$code trig v(n0) val=$v rise=$r1 targ v(n0) val=$v rise=$r2" \
             "meas tran pf$code trig v(n0) val=$v fall=[expr {$r1 + 1}] targ v(n0) val=$v fall=[expr {$r2 + 1}]" \
-            "meas tran ph$code trig v(n0) val=$v rise=$r1 targ v(n0) val=$v fall=[expr {$r1 + 1}]"
-        foreach m {pr pf ph} { lappend out "echo BENCH $m$code \$&$m$code" }
+            "meas tran ph$code trig v(n0) val=$v rise=$r1 targ v(n0) val=$v fall=[expr {$r1 + 1}]" \
+            "meas tran ta$code when v(n0)=$v rise=$r1" "meas tran tb$code when v(n0)=$v rise=$r2" \
+            "meas tran qs$code integ i(vp) from=\$&ta$code to=\$&tb$code" \
+            "meas tran qg$code integ i(vps) from=\$&ta$code to=\$&tb$code"
+        foreach m {pr pf ph qs qg} { lappend out "echo BENCH $m$code \$&$m$code" }
         lappend out "destroy all"
     }
     lappend out "echo BENCH done 1" "quit" ".endc" ".end"
@@ -84,12 +87,16 @@ proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
 }
 
 # Bench figures of a corner's run: code -> {period (rise to rise, averaged
-# over count) period_fall unlike (a rise to the next fall)}.
-proc bench::ring_figures {r codes count} {
+# over count) period_fall unlike (a rise to the next fall) energy_stages
+# energy_ring (supply energy per period of the trim stages, of the whole ring)}.
+proc bench::ring_figures {r codes count vdd} {
     set out {}
     foreach code $codes {
+        set es [expr {-[get $r qs$code] * $vdd / $count}]
+        set eg [expr {-[get $r qg$code] * $vdd / $count}]
         dict set out $code [dict create period [expr {[get $r pr$code] / $count}] \
-            period_fall [expr {[get $r pf$code] / $count}] unlike [get $r ph$code]]
+            period_fall [expr {[get $r pf$code] / $count}] unlike [get $r ph$code] \
+            energy_stages $es energy_ring [expr {$es + $eg}]]
     }
     return $out
 }

@@ -461,7 +461,7 @@ proc standin::ring {} {
         dict set jobs $corner [list $d [bench::ring_deck $corner $cell $codes 8e-9 5e-12]]
     }
     set res [bench::run $jobs]
-    dict map {corner r} $res { bench::ring_figures $r $codes 1 }
+    dict map {corner r} $res { bench::ring_figures $r $codes 1 [bench::vdd $corner] }
 }
 
 # tclsh standin.tcl        (netlists,) characterisation, Liberty, Verilog, ring, datasheet
