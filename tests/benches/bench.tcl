@@ -40,12 +40,9 @@ proc bench::models {} {
 
 # The cell's R+C netlist of a corner, as the suite rebuilt it from source
 # (tests/lib.tcl built); re-extracted if older than any of its sources (the
-# cell's generating Tcl, the painter, the template, the tech data). A
-# stand-in folder (FETSIZE_BENCH_CELLS) with a netlist of its own brings it.
+# cell's generating Tcl, the painter, the template, the tech data).
 proc bench::netlist {cell corner} {
     variable root
-    set own [file join [dir $cell] $cell.$corner.rc.spice]
-    if {[standin $cell] && [file exists $own]} { return $own }
     set dir [built $cell]
     set f [file join $dir $cell.$corner.rc.spice]
     set srcs [list [file join $root cells $cell $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
@@ -57,12 +54,8 @@ proc bench::netlist {cell corner} {
     return $f
 }
 
-# The rebuilt layout (.mag) of a cell, or a stand-in's own.
-proc bench::mag {cell} {
-    set own [file join [dir $cell] $cell.mag]
-    if {[standin $cell] && [file exists $own]} { return $own }
-    file join [built $cell] $cell.mag
-}
+# The rebuilt layout (.mag) of a cell.
+proc bench::mag {cell} { file join [built $cell] $cell.mag }
 
 # Layout boundary (um): Magic's FIXED_BBOX in the rebuilt .mag, scaled by the
 # .mag's magscale and the kit tech's GDS scalefactor (nm per lambda).

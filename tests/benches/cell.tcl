@@ -6,28 +6,11 @@
 
 # Cells: the suite's cells (tests/lib.tcl: every folder cells/<cell>/ holding
 # <cell>.tcl, the central cells first, fe_dcoen_1 the first of them).
-# FETSIZE_BENCH_CELLS, for developing the benches only, names a folder of
-# stand-in folders <cell>/: a stand-in's views (Liberty, Verilog, datasheet,
-# tune report) take the place of the cell's, and its netlists (and layout)
-# those of the extraction where it has them; a stand-in with no cell adds one.
-proc bench::cells {} {
-    set out [::cells]
-    foreach c [standins] { if {$c ni $out} { lappend out $c } }
-    return $out
-}
+proc bench::cells {} { ::cells }
 
-proc bench::standins {} {
-    if {![info exists ::env(FETSIZE_BENCH_CELLS)]} { return {} }
-    lmap d [glob -nocomplain -type d -directory $::env(FETSIZE_BENCH_CELLS) *] { file tail $d }
-}
-
-# A cell whose views come from a stand-in folder.
-proc bench::standin {cell} { expr {$cell in [standins]} }
-
-# The folder of a cell's committed views (or its stand-in's).
+# The folder of a cell's committed views.
 proc bench::dir {cell} {
     variable root
-    if {[standin $cell]} { return [file join $::env(FETSIZE_BENCH_CELLS) $cell] }
     file join $root cells $cell
 }
 
