@@ -10,7 +10,8 @@
 #
 # Figures per corner: the period of each code, LSB = (P0 - Plast) / (n - 1),
 # the DNL of each step in LSB (step / LSB - 1), the monotonic margin
-# (smallest step / LSB) and the energy per transition (mean over codes).
+# (smallest step / LSB), the energy per transition of a trim stage and the
+# whole ring's energy per period (each the mean over codes).
 
 namespace eval fetsize::codes {}
 
@@ -135,12 +136,16 @@ proc fetsize::codes::circuit {cell nets s vdd bits} {
         foreach pin $bits { dict set map $pin b$i; incr i }
         lappend ckt [::fetsize::score::inst X$k $cell $order $map vtrim]
     }
-    for {set k 0} {$k <= $n} {incr k} { lappend ckt "CW$k r$k 0 [dict get $s wire_cap]" }
+    if {[dict get $s wire_cap] > 0} {
+        for {set k 0} {$k <= $n} {incr k} { lappend ckt "CW$k r$k 0 [dict get $s wire_cap]" }
+    }
     return [join $ckt \n]
 }
 
 # Control lines: every code (or the codes listed), one transient each;
-# FSR p<k> (s) e<k> (J). The first code listed must be the slowest.
+# FSR p<k> (s), e<k> (J per transition of a trim stage), r<k> (J per period
+# of the whole ring, every supply). The first code listed must be the
+# slowest.
 proc fetsize::codes::control {s vdd nbits {codes ""}} {
     if {$codes eq ""} { for {set k 0} {$k < (1 << $nbits)} {incr k} { lappend codes $k } }
     set n [dict get $s stages]
@@ -148,7 +153,7 @@ proc fetsize::codes::control {s vdd nbits {codes ""}} {
     set M [dict get $s measure]
     set h [expr {$vdd / 2.0}]
     set dt [dict get $s tstep]
-    set L [list "save r0 vtrim#branch"]
+    set L [list "save r0 vtrim#branch vdd#branch"]
     foreach k $codes {
         for {set i 0} {$i < $nbits} {incr i} {
             lappend L "alter vb$i dc = [expr {($k >> $i) & 1 ? $vdd : 0}]"
@@ -167,14 +172,16 @@ proc fetsize::codes::control {s vdd nbits {codes ""}} {
             lappend L "tran $dt \$tst 0 $dt" {*}$meas
         }
         lappend L "meas tran q$k integ i(vtrim) from=\$&ta$k to=\$&tb$k" \
+            "meas tran qs$k integ i(vdd) from=\$&ta$k to=\$&tb$k" \
             "let p$k = (tb$k - ta$k) / $M" \
-            "let e$k = -q$k * $vdd / (2 * $M * $n)"
+            "let e$k = -q$k * $vdd / (2 * $M * $n)" \
+            "let r$k = -(q$k + qs$k) * $vdd / $M"
         if {$first} {
             # a shell variable outlives `destroy all`
             lappend L "let tst = [dict get $s t_start] + [expr {$S + $M + 1}] * p$k * [dict get $s tstop_margin]" \
                 "set tst = \$&tst"
         }
-        lappend L "if tb$k > 0" "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "end" "destroy all"
+        lappend L "if tb$k > 0" "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "echo FSR r$k \$&r$k" "end" "destroy all"
     }
     return [join $L \n]
 }
@@ -183,19 +190,25 @@ proc fetsize::codes::control {s vdd nbits {codes ""}} {
 proc fetsize::codes::figures {res nbits s} {
     set p {}
     set e {}
+    set r {}
     for {set k 0} {$k < (1 << $nbits)} {incr k} {
-        foreach q {p e} {
+        foreach q {p e r} {
             if {![dict exists $res $q$k]} {
                 ::fetsize::fail 0482 "ring bench: code $k not measured: fewer than [expr {[dict get $s settle] + [dict get $s measure] + 1}] rises of the ring node within the transient (raise tstop0 in tech/codes.tcl) or no oscillation; see the ring log"
             }
         }
         lappend p [dict get $res p$k]
         lappend e [dict get $res e$k]
+        lappend r [dict get $res r$k]
     }
     return [dict create periods $p energies $e lsb [lsb $p] dnl [dnl $p] \
-                worst_dnl [worst_dnl $p] margin [margin $p] \
-                e [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$e]] / [llength $e]}] \
+                worst_dnl [worst_dnl $p] margin [margin $p] e [mean $e] \
+                ring_energies $r ring_e [mean $r] \
                 monotonic [expr {![llength [monotonic_fails $p]]}]]
+}
+
+proc fetsize::codes::mean {xs} {
+    expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}
 }
 
 # The ring at several corners, each corner's session started at once (one
@@ -315,8 +328,8 @@ proc fetsize::codes::has_ring {name} {
 
 # The ring figures of a cell for its datasheet (views::ring_figures):
 # {cell {corner F} kit {corner F}}, F = {period {ns, per code} lsb ns dnl
-# {LSB} margin LSB energy pJ}, energy being one trim stage's supply energy
-# per period (two transitions). kit: the same ring with the cell's stage
+# {LSB} margin LSB energy pJ}, energy being the whole ring's supply energy
+# per period (start gate and stages), mean over the codes. kit: the same ring with the cell's stage
 # built of kit cells (info kit_stage, each extracted from the kit's layout)
 # in place of the cell; empty without a kit_stage.
 proc fetsize::codes::ring {name} {
@@ -339,6 +352,6 @@ proc fetsize::codes::datasheet_figs {figs} {
     dict map {corner f} $figs {
         dict create period [lmap p [dict get $f periods] { expr {$p * 1e9} }] \
             lsb [expr {[dict get $f lsb] * 1e9}] dnl [dict get $f dnl] \
-            margin [format %.3f [dict get $f margin]] energy [expr {2 * [dict get $f e] * 1e12}]
+            margin [format %.3f [dict get $f margin]] energy [expr {[dict get $f ring_e] * 1e12}]
     }
 }

@@ -225,8 +225,9 @@ proc fetsize::loop::ring_text {cell} {
     set w [dict get [::fetsize::tech tune] ring]
     set n [expr {1 << [llength [dict get $c bits]]}]
     set s "the code-to-period ring (tcl/codes.tcl): [dict get $c start] and [dict get $c stages] stages "
-    append s "of the cell, every stage at the same code, [expr {[dict get $c wire_cap] * 1e15}] fF on each "
-    append s "ring node; one session runs all $n codes ([expr {[dict get $c tstep] * 1e12}] ps step; the "
+    set wire [dict get $c wire_cap]
+    append s "of the cell, every stage at the same code, "
+    append s "[expr {$wire > 0 ? "[expr {$wire * 1e15}] fF on each ring node" : "no wire"}]; one session runs all $n codes ([expr {[dict get $c tstep] * 1e12}] ps step; the "
     append s "period over [dict get $c measure] whole cycle(s) after [dict get $c settle] skipped). P0/P[expr {$n - 1}]: "
     append s "the period at codes 0 and [expr {$n - 1}]; LSB = (P0 - P[expr {$n - 1}]) / [expr {$n - 1}]; "
     append s "DNL of a step = step / LSB - 1, worst |DNL| over the steps; margin = smallest step / LSB; "

@@ -14,7 +14,7 @@ dict set codes dnl_lsb_max 0.5         ;# |step / LSB - 1| of every step at most
 dict set codes bits        {T0 T1 T2 T3}  ;# code pins, bit 0 (LSB) first
 dict set codes in          A           ;# ring input and output of a trim stage
 dict set codes out         Y
-dict set codes wire_cap    2e-15       ;# F on every ring node (as the FO1 bench)
+dict set codes wire_cap    0           ;# F on every ring node: none, as spec's trim_bench (the cells' own R+C only)
 dict set codes t_start     0.1e-9      ;# s, the start edge on the start gate
 dict set codes edge        20e-12      ;# s, its 0-100 % ramp
 # Transients: a bounded step, and the period of the first whole cycle.
