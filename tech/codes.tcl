@@ -21,11 +21,11 @@ dict set codes edge        20e-12      ;# s, its 0-100 % ramp
 # Seen on a stand-in ring (LSB 5.8 ps): steps between codes at 5 ps agreed
 # with 1 ps within 0.01 ps (10 ps: 0.25 ps; 20 ps: 1 ps), and the ring kept
 # its period from its first cycle (8 cycles within 0.03 ps). On the first
-# fe_dcotrim4_1 layout (LSB 20 ps) 10 ps with settle 0 / measure 1 gave
-# the DNL of 5 ps with settle 1 / measure 2 within 0.003 LSB, 3.6x faster
-# (on the stand-in, LSB 5.8 ps, within 0.07 LSB: halve tstep for an LSB
-# much below 10 ps).
-dict set codes tstep       10e-12      ;# s, maximum time step
+# fe_dcotrim4_1 layout settle 0 / measure 1 gave the DNL of settle 1 /
+# measure 2 within 0.003 LSB. On the drawn cell 10 ps put every period
+# 0.07 % above the independent bench's ring (tests/benches, 5 ps), past its
+# 0.1 % once the datasheet rounds to 1 ps: 5 ps it is (twice the time).
+dict set codes tstep       5e-12       ;# s, maximum time step
 dict set codes settle      0           ;# whole periods skipped after the first rise of the start gate's output
 dict set codes measure     1           ;# whole periods measured (period and supply charge)
 # The first code run (0, the slowest) runs for tstop0, then twice as long
