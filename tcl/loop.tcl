@@ -1,8 +1,9 @@
 # The width loop. For each candidate: paint, extract R+C per corner, one
 # ngspice session per corner (the corners at once), score by the cell's
-# bench (tcl/score.tcl), pin access; then move one width (seeded choice,
-# coarse-to-fine steps; an integer key such as a finger count by whole
-# steps) and keep the move if the score improves. The count of candidates
+# bench (tcl/score.tcl), pin access; then move: a trim cell's bit widths
+# rescaled by their measured weights in the best ring (bit_move), or one
+# width (seeded choice, coarse-to-fine steps; an integer key such as a
+# finger count by whole steps); keep the move if the score improves. The count of candidates
 # is fixed. One progress line per candidate.
 
 namespace eval fetsize::loop {}
@@ -66,6 +67,46 @@ proc fetsize::loop::propose {best ranges step seen} {
     return ""
 }
 
+# A move informed by a ring candidate's periods (bench bit_widths: the
+# width key of each code bit, LSB first): each bit's measured weight is its
+# mean period step over every pair of codes that differ in that bit alone,
+# in LSB, at each corner; its width is scaled by the ideal weight 2^i over
+# the measured one (the mean over corners), the set raised together if one
+# would fall below its range. Empty when the cell has no bits or e no ring.
+proc fetsize::loop::bit_move {cell e ranges} {
+    upvar #0 ::${cell}::cell geom
+    set b [dict get $geom bench]
+    if {![dict exists $b bit_widths] || ![dict size [dict get $e figs]]} { return "" }
+    set keys [dict get $b bit_widths]
+    set n [llength $keys]
+    set want {}
+    foreach k $keys {
+        set i [lsearch $keys $k]
+        set sum 0.0
+        set cnt 0
+        dict for {c f} [dict get $e figs] {
+            set p [dict get $f periods]
+            set lsb [dict get $f lsb]
+            for {set code 0} {$code < (1 << $n)} {incr code} {
+                if {$code & (1 << $i)} continue
+                set sum [expr {$sum + ([lindex $p $code] - [lindex $p [expr {$code | (1 << $i)}]]) / $lsb}]
+                incr cnt
+            }
+        }
+        set d [expr {$sum / $cnt}]
+        if {$d <= 0} { return "" }
+        lappend want $k [expr {[dict get $e widths $k] * (1 << $i) / $d}]
+    }
+    set raise 1.0
+    foreach {k w} $want { set raise [expr {max($raise, [lindex [dict get $ranges $k] 0] / $w)}] }
+    set out [dict get $e widths]
+    foreach {k w} $want {
+        lassign [dict get $ranges $k] lo hi
+        dict set out $k [::fetsize::um [expr {min($hi, max($lo, $w * $raise))}]]
+    }
+    return $out
+}
+
 # One progress line per candidate.
 proc fetsize::loop::progress {cell n iterations e kept} {
     set sc [dict get $e score]
@@ -92,9 +133,16 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
     set rows [list [dict merge $e [dict create n 0 kept start why $why]]]
     progress $cell 0 $iterations $e $why
     set score [dict get $e score]
+    set best_e $e
     for {set i 1} {$i <= $iterations} {incr i} {
         set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
-        set cand [propose $best [dict get $geom ranges] $step $seen]
+        # the bits' move from the best ring first, else a seeded one
+        set cand [bit_move $cell $best_e [dict get $geom ranges]]
+        set how "bit weights"
+        if {$cand eq "" || $cand in $seen} {
+            set cand [propose $best [dict get $geom ranges] $step $seen]
+            set how "seeded"
+        }
         if {$cand eq ""} continue   ;# every move of this step was tried: next step
         lappend seen $cand
         set e [evaluate $cell $cand [::fetsize::run_dir $cell tune/$i]]
@@ -103,12 +151,13 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
             set why [join [dict get $e why] {; }]
         } elseif {[dict get $e score] < $score} {
             set kept yes
-            set why "lower score than the best so far"
+            set why "$how move: lower score than the best so far"
             set best $cand
+            set best_e $e
             set score [dict get $e score]
         } else {
             set kept no
-            set why "score not lower than the best"
+            set why "$how move: score not lower than the best"
         }
         lappend rows [dict merge $e [dict create n $i kept $kept why $why]]
         progress $cell $i $iterations $e "$kept: $why"

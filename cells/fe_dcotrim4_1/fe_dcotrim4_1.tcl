@@ -54,11 +54,15 @@ namespace eval fe_dcotrim4_1 {
     # t_i; the inverters inv_wn x inv_wp. halves: each bit's half periods
     # (R1: one unit). Widths >= 0.42: narrower nFETs extract as special_nfet.
     # bench: the code-to-period ring (tcl/codes.tcl, tech/codes.tcl) scores
-    # the loop's candidates. lsb_target_ps is a placeholder: 16 fine codes
-    # must cover one coarse step of the DCO, LSB = 2 x t_unit / 16 at tt,
-    # t_unit the delay of one fe_dcdlnand_1 coarse unit (a period passes it
-    # on the rise and on the fall): 15 ps for a 120 ps unit, until
-    # fe_dcdlnand_1 is drawn and measured.
+    # the loop's candidates; bit_widths names each code bit's width key
+    # (LSB first) for the loop's bit-weight move. lsb_target_ps, the LSB the
+    # DCO needs: its 16 fine codes must cover one coarse step, so in the
+    # trim ring LSB = 2 x t_unit / 16 (a period passes a coarse unit on the
+    # rise and on the fall), t_unit the delay of one fe_dcdlnand_1 unit,
+    # forward pair plus return pair: 4 NAND2 delays. Estimated now from the
+    # kit's nand2_1 at FO1 (tt, 50 ps slew, 2.3 fF: 52.6 / 42.9 ps, mean
+    # 47.7 ps): t_unit 191 ps, LSB 23.9 ps, so 24; checked when
+    # fe_dcdlnand_1 is drawn and measured (issue 6).
     variable cell [dict create \
         yn0       0.235 \
         yn1       0.885 \
@@ -80,7 +84,7 @@ namespace eval fe_dcotrim4_1 {
         mf_max    16 \
         ranges    {mf {6 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
         control   {A T0 T1 T2 T3} \
-        bench     {kind ring lsb_target_ps 15 in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
+        bench     {kind ring lsb_target_ps 24 bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
         cdl_widths {
             XMN {$mf*$wn} XMP {$mf*$wp}
             XNA3_* {2*$t3} XNE3_* {2*$t3} XPA3_* {$t3} XPE3_* {$t3}
