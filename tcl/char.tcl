@@ -196,14 +196,22 @@ proc fetsize::char::run {sub corner dir} {
     dict set r leakage [leakage s $info $vdd]
     set k 0
     set pts {}
+    set groups {}
     foreach pin [dict keys [dict get $info arcs]] {
         set conds [expr {[dict exists $info when $pin] ? [states [llength $W]] : [list ""]}]
-        foreach cond $conds {
-            foreach {slew load m} [sweep s $sub $pin $cond $vdd] {
-                lappend pts $pin $cond $slew $load $m
-                incr k
-            }
+        foreach cond $conds { lappend groups $pin $cond }
+    }
+    set n 0
+    foreach {pin cond} $groups {
+        foreach {slew load m} [sweep s $sub $pin $cond $vdd] {
+            lappend pts $pin $cond $slew $load $m
+            incr k
         }
+        # progress: one line per arc (per condition state) and corner
+        puts [format "characterise %s %s: %s->%s%s done (%d/%d, %.0f s)" [dict get $sub name] $corner \
+                  $pin [dict get $info output] [expr {$cond eq "" ? "" : " at code $cond ([join $W {, }], LSB first)"}] \
+                  [incr n] [expr {[llength $groups] / 2}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        flush stdout
     }
     dict set r caps [static_caps s $info $vdd]
     ::fetsize::spice::send s {"rusage all"}
@@ -316,19 +324,42 @@ proc fetsize::char::libraries {name {corners ""} {force 0}} {
         file delete -force $lib $lib.key
         lappend jobs $corner $lib $key
     }
+    # the corners' progress lines are passed on as they come
+    variable pending [expr {[llength $jobs] / 3}]
+    variable results {}
+    variable logs {}
     foreach {corner lib key} $jobs {
-        dict set chans $corner [spawn $name $corner $lib]
+        set ch [spawn $name $corner $lib]
+        fconfigure $ch -blocking 0 -buffering line
+        fileevent $ch readable [list ::fetsize::char::relay $ch $corner]
     }
+    if {$pending} { vwait ::fetsize::char::pending_done }
     foreach {corner lib key} $jobs {
-        set ch [dict get $chans $corner]
-        set log [read $ch]
-        if {[catch {close $ch} err] || ![file exists $lib]} {
-            ::fetsize::fail 0446 "characterisation of $name at $corner failed: [string trim $log] $err"
+        lassign [dict get $results $corner] bad log
+        if {$bad || ![file exists $lib]} {
+            ::fetsize::fail 0446 "characterisation of $name at $corner failed: [string trim $log]"
         }
-        puts [string trimright $log]
         ::fetsize::write_file $lib.key $key
     }
     return $out
+}
+
+# A child's lines to stdout as they come; its log and exit kept at its end.
+proc fetsize::char::relay {ch corner} {
+    variable pending
+    variable results
+    variable logs
+    while {[gets $ch line] >= 0} {
+        puts $line
+        flush stdout
+        dict append logs $corner "$line\n"
+    }
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set bad [catch {close $ch} err]
+    set log [expr {[dict exists $logs $corner] ? [dict get $logs $corner] : ""}]
+    dict set results $corner [list $bad "$log[expr {$bad ? $err : {}}]"]
+    if {[incr pending -1] == 0} { set ::fetsize::char::pending_done 1 }
 }
 
 # One corner in a child tclsh: characterise, write the Liberty.
