@@ -27,15 +27,20 @@ proc fetsize::loop::evaluate_layout {cell dir {widths {}}} {
                 [::fetsize::access::of_view $v]]
 }
 
+# The loop's access gate: the control pins short of access points.
+proc fetsize::loop::gate {cell acc} {
+    upvar #0 ::${cell}::cell geom
+    return [::fetsize::access::short $acc [dict get $geom control] \
+                [dict get [::fetsize::tech tune] access_min]]
+}
+
 # The gates and the score of a candidate laid out in dir, with its pin
 # access acc. A candidate whose control pin is short of access points is
 # rejected before any simulation; a ring that is not strictly monotonic
 # after it. Returns {widths area access short figs score why}: why lists
 # the reasons of a rejection (score Inf).
 proc fetsize::loop::judge {cell dir widths area acc} {
-    upvar #0 ::${cell}::cell geom
-    set short [::fetsize::access::short $acc [dict get $geom control] \
-                   [dict get [::fetsize::tech tune] access_min]]
+    set short [gate $cell $acc]
     set e [dict create widths $widths area $area access $acc short $short]
     if {[llength $short]} {
         return [dict merge $e [dict create figs {} score Inf why $short]]

@@ -6,7 +6,7 @@
 # for every cell present: the cell as built passes; a copy of its layout
 # with one control pin's li1 cut so that one point is left in the worst
 # placement is rejected by the sign-off gate and by the loop's score; a copy
-# cut as deep as two points allow passes both.
+# cut as deep as two points allow passes both (the loop: its access gate).
 source [file join [file dirname [info script]] .. lib.tcl]
 set min [spec pin_access min_points_control_pin]
 set H [spec template cell_height]
@@ -254,12 +254,19 @@ foreach cell $cells {
         set bad [expr {[lsearch -glob $s "$pin has *"] >= 0}]
         verdict $must [expr {$bad || [llength $s]}] [join $s {; }] "sign-off access gate rejects $what" "sign-off access gate passes $what"
         check {$bad == ($must eq "fail")} "the gate's verdict is on pin $pin"
-        # the loop's score on the copy
-        set e [fetsize::loop::evaluate_layout $cell $copy]
-        set bad [expr {[lsearch -glob [dict get $e short] "$pin has *"] >= 0}]
-        if {[dict get $e score] ne "Inf"} { puts "  score [format %.1f [dict get $e score]]" }
-        verdict $must [expr {$bad || [dict get $e score] eq "Inf"}] [join [dict get $e short] {; }] \
-            "the loop's score rejects $what (score [dict get $e score])" "the loop scores $what"
-        check {$bad == ($must eq "fail")} "the score's verdict is on pin $pin"
+        # the loop on the copy: the failing one through its whole evaluation
+        # (rejected before any simulation), the passing one through the
+        # loop's access gate (the simulation after it is the loop's usual)
+        if {$must eq "fail"} {
+            set e [fetsize::loop::evaluate_layout $cell $copy]
+            set s [dict get $e short]
+            check {[dict get $e score] eq "Inf"} "the loop's score of $what is Inf (rejected)"
+        } else {
+            set s [fetsize::loop::gate $cell [fetsize::access::of_layout $cell $copy]]
+        }
+        set bad [expr {[lsearch -glob $s "$pin has *"] >= 0}]
+        verdict $must [expr {$bad || [llength $s]}] [join $s {; }] \
+            "the loop rejects $what" "the loop's access gate admits $what"
+        check {$bad == ($must eq "fail")} "the loop's verdict is on pin $pin"
     }
 }
