@@ -331,7 +331,8 @@ proc fetsize::codes::has_ring {name} {
 # {LSB} margin LSB energy pJ}, energy being the whole ring's supply energy
 # per period (start gate and stages), mean over the codes. kit: the same ring with the cell's stage
 # built of kit cells (info kit_stage, each extracted from the kit's layout)
-# in place of the cell; empty without a kit_stage.
+# in place of the cell, at its own step (tech/codes.tcl kit_tstep); empty
+# without a kit_stage.
 proc fetsize::codes::ring {name} {
     set s [settings $name]
     set out [dict create cell [datasheet_figs [bench $name]] kit {}]
@@ -344,7 +345,8 @@ proc fetsize::codes::ring {name} {
         set sub [dict get $st subckt]
         lappend nets $corner [dict create $sub [dict get $st path] start [start_netlist [dict get $s start] $corner]]
     }
-    dict set out kit [datasheet_figs [sessions $sub $nets $s [::fetsize::run_dir $name codes_kit]]]
+    set ks [dict merge $s [dict create tstep [dict get $s kit_tstep] tstop0 [dict get $s kit_tstop0]]]
+    dict set out kit [datasheet_figs [sessions $sub $nets $ks [::fetsize::run_dir $name codes_kit]]]
     return $out
 }
 

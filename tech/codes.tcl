@@ -36,3 +36,10 @@ dict set codes measure     1           ;# whole periods measured (period and sup
 dict set codes tstop0      4e-9        ;# s: 2.4 periods of the trim ring at ss
 dict set codes tstop_tries 4           ;# up to 32 ns (the kit-built stage: 4.4 ns periods at tt)
 dict set codes tstop_margin 1.1
+# The same ring with the cell's stage built of kit cells (the datasheet's
+# comparison): its periods are 4 to 7 ns at code 0 and its LSB about 220 ps
+# at tt (25 times the cell's), so a 20 ps step (1 ps on a 5.8 ps LSB ring,
+# measured above: far under 0.1 % of these periods) and a first transient
+# long enough for code 0 at ss on the first try.
+dict set codes kit_tstep   20e-12      ;# s
+dict set codes kit_tstop0  12e-9       ;# s
