@@ -13,7 +13,8 @@
 # that bad input writes nothing under build/. The first test of a level
 # builds what the rest of the level reads (02_cells/00_rebuild the cells,
 # 04_blocks/01_route the routed block), so the rest of a level waits for it.
-# A line per test as it ends; the suite ends with "N passed, N failed".
+# A line per test as it ends, with the cases its gates caught (planted
+# faults, copies just past a limit); the suite ends with "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -117,6 +118,10 @@ proc finish {f rc out secs} {
     if {$why eq ""} {
         incr ::passed
         puts "ok   $name (${secs}s)"
+        # what the test's gates caught (planted faults, just-past cases)
+        foreach line [split $out \n] {
+            if {[regexp {^\s*(ok: )?caught[: ]} $line]} { puts "     | [string trim $line]" }
+        }
     } else {
         lappend ::failed $name
         puts "FAIL $name (${secs}s): $why"
