@@ -43,11 +43,36 @@ still equals its source byte for byte. `FETSIZE_SPEC=<file>` makes the tests rea
 | cell | function | views |
 | --- | --- | --- |
 | fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
-| fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units | cells/fe_dcotrim4_1/ (generator, CDL) |
+| fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units; its A->Y arc has one Liberty timing group per code | cells/fe_dcotrim4_1/ |
 
 Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
 both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
-SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps are the kit's.
+SITE `fe_dh` (0.46 x 5.44) for `initialize_floorplan -additional_sites`. Taps are the kit's. A
+cell's width in sites follows from its widths (its generator's `_width`), so area is a term of
+the tuning score. Each datasheet sets the cell beside its kit peers (spec.yaml `kit_peers`) and
+the kit cell of the same function whose input capacitance is nearest.
+
+A trim cell is tuned and reported on the code-to-period ring (`tcl/codes.tcl`): fe_dcoen_1 and
+four stages at the same code, each from its R+C extraction, all 16 codes in one ngspice session
+per corner; period per code, LSB, DNL and the monotonic margin go into its datasheet (with a plot)
+beside the same ring built of kit cells (inv_1 + einvp_1/2/4/8 extracted from the kit's layout).
+
+## Blocks
+
+`blocks/dcoen_ring`: fe_dcoen_1 starts a ring of four fe_dcotrim4_1 stages (their code on the
+block's inputs code3..code0) and ten kit inverters; a kit-flop Johnson counter divides it. Placed
+at 90 % on sky130hd with the project's legalizer and aligned kit tap columns, routed with no
+DRT-0073; the merged GDS passes the KLayout deck and Magic + netgen LVS, and OpenSTA times it with
+OpenRCX parasitics at tt and ss.
+
+## Tests
+
+`make test` runs `tclsh tests/run.tcl`: one worker per core (`-j N` or `FETSIZE_JOBS` to set
+it), each test in its own tclsh and its own run folders. The format tests run first and alone;
+the first test of a level (02_cells/00_rebuild, 04_blocks/01_route) builds what the rest of the
+level reads. Every test runs over every cell present; a passing test's caught cases (planted
+faults, copies just past a limit) are printed under it. `tclsh tests/run.tcl '02_cells/5*'`
+runs a subset.
 
 ## Layout of the repository
 
