@@ -1,9 +1,10 @@
 # The width loop. For each candidate: paint, extract R+C per corner, one
 # ngspice session per corner (the corners at once), score by the cell's
 # bench (tcl/score.tcl), pin access; then move: a trim cell's bit widths
-# rescaled by their measured weights in the best ring (bit_move), or one
-# width (seeded choice, coarse-to-fine steps; an integer key such as a
-# finger count by whole steps); keep the move if the score improves. The count of candidates
+# rescaled by their measured weights in the best ring (bit_move), the last
+# kept one-key move once more (again), or one width (seeded choice,
+# coarse-to-fine steps; an integer key such as a finger count by whole
+# steps); keep the move if the score improves. The count of candidates
 # is fixed. One progress line per candidate.
 
 namespace eval fetsize::loop {}
@@ -70,6 +71,28 @@ proc fetsize::loop::propose {best ranges step seen} {
         }
     }
     return ""
+}
+
+# The one key that b changes from a, and by how much: {key delta}; empty
+# when more or fewer than one key changed.
+proc fetsize::loop::delta {a b} {
+    set out {}
+    dict for {k v} $b {
+        if {$v != [dict get $a $k]} { lappend out $k [expr {$v - [dict get $a $k]}] }
+    }
+    expr {[llength $out] == 2 ? $out : {}}
+}
+
+# The kept move {key delta} made once more from best, clamped to the range
+# and the grid; empty when there is none, it goes nowhere or was tried.
+proc fetsize::loop::again {best last ranges seen} {
+    if {![llength $last]} { return "" }
+    lassign $last k d
+    lassign [dict get $ranges $k] lo hi
+    set w [::fetsize::um [expr {min($hi, max($lo, [dict get $best $k] + $d))}]]
+    set cand [dict replace $best $k $w]
+    if {$w == [dict get $best $k] || $cand in $seen} { return "" }
+    return $cand
 }
 
 # A move informed by a ring candidate's periods (bench bit_widths: the
@@ -139,24 +162,32 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
     progress $cell 0 $iterations $e $why
     set score [dict get $e score]
     set best_e $e
+    set last {}   ;# the last kept one-key move {key delta}
     for {set i 1} {$i <= $iterations} {incr i} {
         set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
-        # the bits' move from the best ring first, else a seeded one
+        # the bits' move from the best ring first, then the last kept
+        # one-key move once more (it went downhill), else a seeded one
         set cand [bit_move $cell $best_e [dict get $geom ranges]]
         set how "bit weights"
         if {$cand eq "" || $cand in $seen} {
+            set cand [again $best $last [dict get $geom ranges] $seen]
+            set how "repeated"
+        }
+        if {$cand eq ""} {
             set cand [propose $best [dict get $geom ranges] $step $seen]
             set how "seeded"
         }
         if {$cand eq ""} continue   ;# every move of this step was tried: next step
         lappend seen $cand
         set e [evaluate $cell $cand [::fetsize::run_dir $cell tune/$i]]
+        if {$how eq "repeated"} { set last {} }   ;# a repeat is tried once
         if {[llength [dict get $e why]]} {
             set kept rejected
             set why [join [dict get $e why] {; }]
         } elseif {[dict get $e score] < $score} {
             set kept yes
             set why "$how move: lower score than the best so far"
+            set last [expr {$how eq "bit weights" ? {} : [delta $best $cand]}]
             set best $cand
             set best_e $e
             set score [dict get $e score]

@@ -16,7 +16,7 @@ namespace eval main {
                  build/<cell>/ "<cell>.lvs.spice, <cell>.<corner>.rc.spice"
                  "-cell fe_dcoen_1"}
         signoff {"rebuild from source; DRC (Magic, KLayout), LVS, pin access, XOR against the kit"
-                 build/<cell>/ "<cell>.gds, drc_magic.log, KLayout *.lyrdb, lvs.out"
+                 build/<cell>/ "<cell>.gds, lvs.out; drc/: the arrangements, drc_magic.log, KLayout *.lyrdb"
                  "-cell fe_dcoen_1"}
         tune    {"the width loop: paint, extract, simulate, score; writes the chosen widths back"
                  cells/<cell>/ "<cell>.tcl, <cell>.cdl, the report <cell>.tune.md; runs in build/<cell>/run/tune/"

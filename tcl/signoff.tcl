@@ -205,10 +205,18 @@ proc fetsize::signoff::magic_drc {dir tops} {
     return $res
 }
 
-# Both decks on every arrangement of the cell painted with `widths`.
-# Returns {errors N report {lines}}.
+# Both decks on every arrangement of the cell laid out in dir (painted with
+# `widths`), in a fresh folder dir/drc of this run's own: the cell's layout
+# is copied there and the other cells painted there, so dir itself (the
+# tests' from-source build) is left as it was. Returns {errors N report
+# {lines}}.
 proc fetsize::signoff::drc {cell dir {widths {}}} {
-    set tops [arrangements $cell $dir [::fetsize::extract::width $cell $widths]]
+    set w [::fetsize::extract::width $cell $widths]
+    set dir [file join $dir drc]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join [file dirname $dir] $cell.mag] $dir
+    set tops [arrangements $cell $dir $w]
     set n 0
     set report {}
     dict for {top r} [magic_drc $dir $tops] {

@@ -82,7 +82,7 @@ namespace eval fe_dcotrim4_1 {
         wp_max    1.0 \
         mf_min    2 \
         mf_max    16 \
-        ranges    {mf {6 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
+        ranges    {mf {2 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
         control   {A T0 T1 T2 T3} \
         bench     {kind ring lsb_target_ps 24 bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
         cdl_widths {
