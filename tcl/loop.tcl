@@ -1,7 +1,8 @@
 # The width loop. For each candidate: paint, extract R+C per corner, one
 # ngspice session per corner (the corners at once), score by the cell's
-# bench (tcl/score.tcl), pin access; then move: a trim cell's bit widths
-# rescaled by their measured weights in the best ring (bit_move), the last
+# bench (tcl/score.tcl), pin access; then move: a trim cell's main drive
+# scaled by its LSB against the target (lsb_move), its bit widths rescaled
+# by their measured weights in the best ring (bit_move), the last
 # kept one-key move once more (again), or one width (seeded choice,
 # coarse-to-fine steps; an integer key such as a finger count by whole
 # steps); keep the move if the score improves. The count of candidates
@@ -71,6 +72,29 @@ proc fetsize::loop::propose {best ranges step seen} {
         }
     }
     return ""
+}
+
+# A move informed by a ring candidate's LSB (bench lsb_width: the width
+# key of the drive the trim steps are measured against, the main
+# inverter's fingers, so that the LSB goes about as 1 / its value): that
+# key scaled by the LSB at the score's lsb_corner over the cell's target,
+# rounded to a whole step (a finger count) or the grid, clamped to its
+# range. Empty when the cell names no lsb_width, e has no ring or the
+# scaled value rounds to the present one.
+proc fetsize::loop::lsb_move {cell e ranges} {
+    upvar #0 ::${cell}::cell geom
+    set b [dict get $geom bench]
+    if {![dict exists $b lsb_width] || ![dict size [dict get $e figs]]} { return "" }
+    set k [dict get $b lsb_width]
+    set corner [dict get [::fetsize::tech tune] ring lsb_corner]
+    set lsb [expr {[dict get $e figs $corner lsb] * 1e12}]
+    if {$lsb <= 0} { return "" }
+    set v [expr {[dict get $e widths $k] * $lsb / [::fetsize::score::lsb_target $cell]}]
+    lassign [dict get $ranges $k] lo hi
+    set v [expr {min($hi, max($lo, $v))}]
+    set v [expr {[string is integer -strict $lo] ? round($v) : [::fetsize::um $v]}]
+    if {$v == [dict get $e widths $k]} { return "" }
+    return [dict replace [dict get $e widths] $k $v]
 }
 
 # The one key that b changes from a, and by how much: {key delta}; empty
@@ -165,10 +189,15 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
     set last {}   ;# the last kept one-key move {key delta}
     for {set i 1} {$i <= $iterations} {incr i} {
         set step [lindex $steps [expr {min(($i - 1) * [llength $steps] / max($iterations, 1), [llength $steps] - 1)}]]
-        # the bits' move from the best ring first, then the last kept
-        # one-key move once more (it went downhill), else a seeded one
-        set cand [bit_move $cell $best_e [dict get $geom ranges]]
-        set how "bit weights"
+        # the LSB's move and the bits' move from the best ring first, then
+        # the last kept one-key move once more (it went downhill), else a
+        # seeded one
+        set cand [lsb_move $cell $best_e [dict get $geom ranges]]
+        set how "LSB"
+        if {$cand eq "" || $cand in $seen} {
+            set cand [bit_move $cell $best_e [dict get $geom ranges]]
+            set how "bit weights"
+        }
         if {$cand eq "" || $cand in $seen} {
             set cand [again $best $last [dict get $geom ranges] $seen]
             set how "repeated"
@@ -187,7 +216,7 @@ proc fetsize::loop::run {cell iterations seed {start {}}} {
         } elseif {[dict get $e score] < $score} {
             set kept yes
             set why "$how move: lower score than the best so far"
-            set last [expr {$how eq "bit weights" ? {} : [delta $best $cand]}]
+            set last [expr {$how in {"bit weights" LSB} ? {} : [delta $best $cand]}]
             set best $cand
             set best_e $e
             set score [dict get $e score]
@@ -253,6 +282,7 @@ proc fetsize::loop::report {cell result} {
     append s "painted, extracted with R and C "
     append s "in each corner's Magic extract style and simulated in one ngspice session per corner: "
     append s [expr {$ring ? [ring_text $cell] : [chain_text]}]
+    append s " Moves, the first one not yet tried: [moves_text $ring]"
     append s " A candidate whose control pin has fewer than "
     append s "[dict get $t access_min] access points is rejected.\n\n"
     set corners [::fetsize::corners 1]
@@ -275,6 +305,18 @@ proc fetsize::loop::report {cell result} {
         append s "$line\n"
     }
     append s "\nChosen: [dict get $result best] (score [score_text $ring [dict get $result score]]).\n"
+    return $s
+}
+
+proc fetsize::loop::moves_text {ring} {
+    set t [::fetsize::tech tune]
+    set s ""
+    if {$ring} {
+        append s "the main drive scaled by the best candidate's LSB over the target (LSB move); the "
+        append s "bit widths scaled by their measured weights (bit weights move); "
+    }
+    append s "the last kept one-key move once more (repeated); one width moved by a seeded choice, "
+    append s "[join [dict get $t steps] {, }] um by iteration (a finger count by 1)."
     return $s
 }
 

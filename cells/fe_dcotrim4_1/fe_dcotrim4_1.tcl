@@ -55,7 +55,9 @@ namespace eval fe_dcotrim4_1 {
     # (R1: one unit). Widths >= 0.42: narrower nFETs extract as special_nfet.
     # bench: the code-to-period ring (tcl/codes.tcl, tech/codes.tcl) scores
     # the loop's candidates; bit_widths names each code bit's width key
-    # (LSB first) for the loop's bit-weight move. lsb_target_ps, the LSB the
+    # (LSB first) for the loop's bit-weight move, lsb_width the key of the
+    # main drive for its LSB move (the LSB goes about as 1 / mf: 8.6, 15.5
+    # and 25.0 ps at mf 10, 6 and 4, tt, the rest as drawn first). lsb_target_ps, the LSB the
     # DCO needs: its 16 fine codes must cover one coarse step, so in the
     # trim ring LSB = 2 x t_unit / 16 (a period passes a coarse unit on the
     # rise and on the fall), t_unit the delay of one fe_dcdlnand_1 unit,
@@ -84,7 +86,7 @@ namespace eval fe_dcotrim4_1 {
         mf_max    16 \
         ranges    {mf {2 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
         control   {A T0 T1 T2 T3} \
-        bench     {kind ring lsb_target_ps 24 bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
+        bench     {kind ring lsb_target_ps 24 lsb_width mf bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
         cdl_widths {
             XMN {$mf*$wn} XMP {$mf*$wp}
             XNA3_* {2*$t3} XNE3_* {2*$t3} XPA3_* {$t3} XPE3_* {$t3}
