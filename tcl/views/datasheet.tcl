@@ -386,10 +386,12 @@ proc fetsize::views::kit_area {info corner} {
 
 # The period plot (PNG, gnuplot's pngcairo): period against code per corner,
 # the cell solid, the kit stage dashed; titled an estimate when it is one.
+# With a kit stage, two panels: the cell alone (its steps at their own
+# scale) and the cell beside the kit stage.
 proc fetsize::views::period_plot {name ring path} {
     set dir [::fetsize::build_dir $name plot]
     file mkdir $dir
-    set plots {}
+    set plots [dict create cell {} kit {}]
     set n 0
     foreach who {cell kit} dash {1 2} {
         dict for {corner d} [dict get $ring $who] {
@@ -398,17 +400,25 @@ proc fetsize::views::period_plot {name ring path} {
             set k -1
             ::fetsize::write_file $f "[join [lmap p [dict get $d period] {string cat [incr k] " " $p}] \n]\n"
             set n [llength [dict get $d period]]
-            lappend plots "'$f' using 1:2 with linespoints dashtype $dash lw 2 title '[expr {$who eq "cell" ? $name : "kit stage"}] $corner'"
+            dict lappend plots $who "'$f' using 1:2 with linespoints dashtype $dash lw 2 title '[expr {$who eq "cell" ? $name : "kit stage"}] $corner'"
         }
     }
-    if {![llength $plots]} { lappend plots "NaN notitle" }
     set title "$name: ring period against code"
     if {[dict get $ring estimate]} { append title " (ESTIMATE from the Liberty)" }
     if {$n == 0} { append title " (ring figures pending)"; set n 16 }
-    set gp [join [list "set terminal pngcairo noenhanced size 640,400 font ',10'" "set output '$path'" \
-        "set title '$title'" "set xlabel 'code'" "set ylabel 'period (ns)'" "set grid" \
-        "set xrange \[-0.5:[expr {$n - 0.5}]\]" "set key top right" "plot [join $plots {, }]"] \n]
-    ::fetsize::write_file [file join $dir period.gp] $gp
+    set cell [dict get $plots cell]
+    if {![llength $cell]} { set cell [list "NaN notitle"] }
+    set gp [list "set terminal pngcairo noenhanced size [expr {[llength [dict get $plots kit]] ? 900 : 640}],400 font ',10'" \
+                "set output '$path'" "set xlabel 'code'" "set ylabel 'period (ns)'" "set grid" \
+                "set xrange \[-0.5:[expr {$n - 0.5}]\]" "set key top right"]
+    if {[llength [dict get $plots kit]]} {
+        lappend gp "set multiplot layout 1,2 title '$title'" "set title 'the cell'" "plot [join $cell {, }]" \
+            "set title 'beside the same stage of kit cells'" "plot [join [concat $cell [dict get $plots kit]] {, }]" \
+            "unset multiplot"
+    } else {
+        lappend gp "set title '$title'" "plot [join $cell {, }]"
+    }
+    ::fetsize::write_file [file join $dir period.gp] [join $gp \n]
     exec gnuplot [file join $dir period.gp] 2>@1
     return $path
 }

@@ -56,6 +56,10 @@ A trim cell is tuned and reported on the code-to-period ring (`tcl/codes.tcl`): 
 four stages at the same code, each from its R+C extraction, all 16 codes in one ngspice session
 per corner; period per code, LSB, DNL and the monotonic margin go into its datasheet (with a plot)
 beside the same ring built of kit cells (inv_1 + einvp_1/2/4/8 extracted from the kit's layout).
+Its loop moves the main inverter's fingers by the measured LSB against the target its file states
+(`lsb_target_ps`, from the DCO's coarse step), rescales the bit widths by their measured weights,
+repeats a move that paid, and otherwise moves one width by a seeded step; every candidate's periods,
+LSB, DNL, margin, energy and area at tt and ss are in `cells/<cell>/<cell>.tune.md`.
 
 ## Blocks
 
