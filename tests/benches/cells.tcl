@@ -1,7 +1,8 @@
-# The benches' own per-cell table: only what neither the cell's Liberty nor
-# its Verilog model can say (they give the pins, the function, the arcs and
-# their conditions). Not the characteriser's data and not the cell's info
-# dict: written here by hand for the benches.
+# The benches' own per-cell table, one file a cell beside its other views:
+# cells/<cell>/<cell>.bench.tcl sets `bench` to a dict of only what neither
+# the cell's Liberty nor its Verilog model can say (they give the pins, the
+# function, the arcs and their conditions). Not the characteriser's data
+# and not the cell's info dict: written by hand for the benches. Fields:
 #
 #   code        a trim cell's code bus, LSB first (code = sum Ti * 2^i)
 #   resim       the arc test 51 re-simulates: pin, and the codes for a trim cell
@@ -19,44 +20,11 @@
 # (bench::swap_gates: a and b exchanged inside the stacks b gates).
 namespace eval bench {
     variable table [dict create]
-
-    dict set table fe_dcoen_1 {
-        resim {pin A}
-        ring_start {a A en EN}
-        damage_function {
-            dmg_ycut  {what "A nMOS (both fingers) cut off Y"
-                       how {edit nfet A Y all {bench::cut Y}}}
-            dmg_model {what "one A nMOS finger given the pfet model"
-                       how {edit nfet A Y 1 {bench::remodel sky130_fd_pr__pfet_01v8}}}
-        }
-        damage_entries {
-            dmg_swap  {what "A and EN gates swapped inside" how {swap nfet A EN}}
-            dmg_ycut1 {what "one A nMOS finger cut off Y" how {edit nfet A Y 1 {bench::cut Y}}}
-        }
+    foreach f [lsort [glob -nocomplain [file join [file dirname [info script]] .. .. cells * *.bench.tcl]]] {
+        set c [file rootname [file rootname [file tail $f]]]
+        dict set table $c [apply {{file} { source $file; set bench }} $f]
     }
-
-    # The 4-bit trim: the main inverter's nMOS is the A nMOS between Y and
-    # VGND; a unit's nMOS stack is Y - A - m - Tk - VGND. Test 52 takes three
-    # points for each of the 16 codes (run time): rise and fall part by far
-    # at every point, so a swapped edge shows without {6 0}.
-    dict set table fe_dcotrim4_1 {
-        code {T0 T1 T2 T3}
-        resim {pin A codes {0 7 8 15}}
-        points {{0 0} {3 3} {6 6}}
-        damage_function {
-            dmg_ycut {what "main inverter nMOS (every finger) cut off Y"
-                      how {edit nfet A {Y VGND} all {bench::cut Y}}}
-            dmg_swap {what "trim unit x8: A and T3 gates swapped inside its nMOS stacks"
-                      how {swap nfet A T3} dc same}
-        }
-        damage_entries {
-            dmg_swap {what "trim unit x8: A and T3 gates swapped inside its nMOS stacks"
-                      how {swap nfet A T3} codes {0 8 15}}
-            dmg_ycut5 {what "half the main inverter's nMOS fingers (5 of 10) cut off Y"
-                       how {edit nfet A {Y VGND} 5 {bench::cut Y}} codes {0 15}}
-        }
-        ring 1
-    }
+    unset -nocomplain f c
 }
 
 # A cell's table entry (empty when the cell has none) and one field of it.

@@ -90,7 +90,9 @@ runs a subset.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
   (generator: `_defaults`, `_check`, `_width`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
-  `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`.
+  `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`, and `.bench.tcl`,
+  what the independent benches (`tests/benches`) need that no view says (the arc they
+  re-simulate, the damaged netlists they plant); a new cell is a new folder and nothing else.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
