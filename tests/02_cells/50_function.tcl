@@ -5,7 +5,7 @@
 # The expected outputs come from simulating the .v with Icarus, not from a
 # table typed here; the pins and their directions from the cell's Liberty and
 # Verilog (checked against the netlist's subckt). Damaged copies of the
-# netlist (tests/benches/cells.tcl) must fail; one marked "dc same" is no
+# netlist (cells/<cell>/<cell>.bench.tcl) must fail; one marked "dc same" is no
 # function change and must pass here: the test that catches it is named.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
@@ -34,7 +34,7 @@ foreach cell [bench::cells] {
         set vectors [bench::walk [llength $inputs]]
         dict set vecs $cell $vectors
         set dmg [bench::table $cell damage_function]
-        if {![dict size $dmg]} { error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_function)" }
+        if {![dict size $dmg]} { error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_function)" }
 
         # The model first: a missing .v fails here, before any simulation.
         set run [bench::run_dir $cell bench_function]

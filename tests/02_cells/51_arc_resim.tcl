@@ -1,4 +1,4 @@
-# Re-simulated arc, for every cell: the arc of tests/benches/cells.tcl
+# Re-simulated arc, for every cell: the arc of cells/<cell>/<cell>.bench.tcl
 # (resim: fe_dcoen_1 A->Y; a trim cell A->Y at the codes listed, each its
 # when-group) re-simulated by the independent bench (no code shared with the
 # characteriser) at one 7x7 table point of each corner's Liberty (the middle
@@ -20,13 +20,13 @@ set entries {cell_rise delay cell_fall delay rise_transition transition fall_tra
 # The arcs a cell re-simulates: the resim pin's arc, or its groups at codes.
 proc resim_arcs {cell model} {
     set r [bench::table $cell resim]
-    if {![dict exists $r pin]} { error "$cell: no resim arc in tests/benches/cells.tcl" }
+    if {![dict exists $r pin]} { error "$cell: no resim arc in cells/$cell/$cell.bench.tcl" }
     set pin [dict get $r pin]
     if {[dict exists $r codes]} {
         return [lmap k [dict get $r codes] {bench::arc_at_code $model $pin $k}]
     }
     set a [bench::arcs_of $model $pin only]
-    if {[llength $a] != 1} { error "$cell: $pin has [llength $a] unconditional arcs; name codes in cells.tcl" }
+    if {[llength $a] != 1} { error "$cell: $pin has [llength $a] unconditional arcs; name codes in cells/$cell/$cell.bench.tcl" }
     return $a
 }
 

@@ -16,7 +16,7 @@
 # Then, on copies of the Liberty in build/: each numeric entry type just past
 # its tolerance on each side fails and just inside passes; a factor of 2, a
 # swapped edge, a swapped sense, min for max, exchanged arcs (and codes, and
-# code bits) are caught. Damaged netlists (tests/benches/cells.tcl) are
+# code bits) are caught. Damaged netlists (cells/<cell>/<cell>.bench.tcl) are
 # caught by the same gate against the committed Liberty.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
@@ -24,7 +24,7 @@ source [file join $::root tests benches bench.tcl]
 set corners [bench::corners]
 # 0-based (slew, load) table points of every arc (and code): {6 0} is where
 # rise and fall part most at ss, the last the largest; a cell may name its
-# own in tests/benches/cells.tcl (points).
+# own in cells/<cell>/<cell>.bench.tcl (points).
 set default_points {{0 0} {3 3} {6 0} {6 6}}
 set cap_point {0 0}                 ;# pin capacitance: charge over the whole edge, lightest point
 set dmg_point {3 3}
@@ -474,7 +474,7 @@ foreach cell [bench::cells] {
         set model [bench::model $cell]
         set points [points_of $cell]
         if {![dict size [bench::table $cell damage_entries]]} {
-            error "$cell: no damaged netlists in tests/benches/cells.tcl (damage_entries)"
+            error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_entries)"
         }
         dict set vecs $cell [bench::walk [llength [dict get $model inputs]]]
         foreach corner $corners {

@@ -1,4 +1,4 @@
-# The trim ring, independently, for every ring cell (tests/benches/cells.tcl
+# The trim ring, independently, for every ring cell (cells/<cell>/<cell>.bench.tcl
 # ring): the benches' own hand-written ring (tests/benches/ring.sp: spec.yaml
 # codes.trim_bench, the start gate and four stages at the same code, all from
 # their R+C netlists) at each sign-off corner, every code in one ngspice
@@ -105,7 +105,7 @@ proc patch_summary {text corner key value} {
 set cells [lmap c [bench::cells] {expr {[bench::table $c ring 0] ? $c : [continue]}}]
 if {![llength $cells]} {
     # No cell is a ring stage yet: the gate has nothing to judge. Said, not skipped silently.
-    puts "ok: no cell present is a ring stage (tests/benches/cells.tcl ring): cells [join [bench::cells] {, }]"
+    puts "ok: no cell present is a ring stage (cells/<cell>/<cell>.bench.tcl ring): cells [join [bench::cells] {, }]"
     exit 0
 }
 set jobs {}

@@ -187,7 +187,7 @@ proc bench::swap_gates {text type a b} {
     return [join $out \n]
 }
 
-# A damaged copy of a netlist by a table entry (tests/benches/cells.tcl):
+# A damaged copy of a netlist by a table entry (cells/<cell>/<cell>.bench.tcl):
 # {edit type gate touch count cmd} or {swap type a b}.
 proc bench::damage_net {text how} {
     set args [lassign $how op]

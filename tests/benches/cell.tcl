@@ -91,7 +91,7 @@ proc bench::model {cell} {
     set m [dict create cell $cell inputs $vin output $out pg $pg \
                function [lib::attr [lib::pin $L $cell $out] function] code [table $cell code]]
     foreach b [dict get $m code] {
-        if {$b ni $vin} { error "bench: code bit $b of cells.tcl is not an input of $cell" }
+        if {$b ni $vin} { error "bench: code bit $b of cells/$cell/$cell.bench.tcl is not an input of $cell" }
     }
     dict set m arcs [arcs $cell $L $m]
     set models($cell) $m
@@ -155,7 +155,7 @@ proc bench::arcs {cell L model} {
                 dict set a kind only
                 dict set a hold [list [dict get [table $cell hold] $pin]]
             } else {
-                error "bench: $cell $pin->[dict get $model output] has no when and [llength $sens] sensitizing side states: say which in cells.tcl (hold)"
+                error "bench: $cell $pin->[dict get $model output] has no when and [llength $sens] sensitizing side states: say which in cells/$cell/$cell.bench.tcl (hold)"
             }
         }
         lappend arcs $a

@@ -4,12 +4,12 @@
 # Needs bench.tcl loaded first.
 
 # The wrapper of the start gate: ring_start a en y p, its ring input and
-# enable from tests/benches/cells.tcl (ring_start), the rest by the model.
+# enable from cells/<cell>/<cell>.bench.tcl (ring_start), the rest by the model.
 proc bench::ring_start_wrapper {start} {
     set m [model $start]
     set net [slurp [netlist $start [lindex [corners] 0]]]
     set rs [table $start ring_start]
-    if {![dict exists $rs a] || ![dict exists $rs en]} { error "bench: $start has no ring_start {a .. en ..} in cells.tcl" }
+    if {![dict exists $rs a] || ![dict exists $rs en]} { error "bench: $start has no ring_start {a .. en ..} in cells/$start/$start.bench.tcl" }
     set map [dict merge [pg_map $m p] [dict create [dict get $rs a] a [dict get $rs en] en [dict get $m output] y]]
     foreach pin [dict get $m inputs] {
         if {![dict exists $map $pin]} { error "bench: start gate $start input $pin is neither its ring input nor its enable" }
