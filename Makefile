@@ -1,7 +1,9 @@
 # fetsize: make (tools, then tune + sign-off + views of the release cells),
 # make test (the CI suite), make help (the command line's usage). CELL= and
 # BLOCK= pick one.
-RELEASE := fe_dcoen_1
+# every cell present (cells/<c>/<c>.tcl), by name: fe_dcoen_1, the trim
+# ring's start gate, before fe_dcotrim4_1
+RELEASE := $(sort $(foreach f,$(wildcard cells/*/*.tcl),$(if $(filter $(notdir $(f)),$(notdir $(patsubst %/,%,$(dir $(f)))).tcl),$(notdir $(patsubst %/,%,$(dir $(f)))))))
 CELL    ?= fe_dcoen_1
 BLOCK   ?= dcoen_ring
 FS      := tclsh tcl/main.tcl

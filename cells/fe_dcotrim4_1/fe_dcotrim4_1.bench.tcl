@@ -19,8 +19,8 @@ set bench {
     damage_entries {
         dmg_swap {what "trim unit x8: A and T3 gates swapped inside its nMOS stacks"
                   how {swap nfet A T3} codes {0 8 15}}
-        dmg_ycut5 {what "half the main inverter's nMOS fingers (5 of 10) cut off Y"
-                   how {edit nfet A {Y VGND} 5 {bench::cut Y}} codes {0 15}}
+        dmg_ycut2 {what "half the main inverter's nMOS fingers (2 of 4) cut off Y"
+                   how {edit nfet A {Y VGND} 2 {bench::cut Y}} codes {0 15}}
     }
     ring 1
 }

@@ -10,8 +10,8 @@
 * (1.0) of fe_dcotrim4_1.tcl's _defaults (make tune rewrites the w= values).
 .SUBCKT fe_dcotrim4_1 A T0 T1 T2 T3 VGND VNB VPB VPWR Y
 * main inverter
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=9.75 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4 l=0.15
 * enable inverters Ti -> Tib
 XIN3 T3b T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIP3 T3b T3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -47,25 +47,25 @@ XPE3_6 p3_6 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPA3_7 Y A p3_7 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPE3_7 p3_7 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * bit 2: 4 units
-XNA2_0 Y A m2_0 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE2_0 m2_0 T2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNA2_1 Y A m2_1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE2_1 m2_1 T2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPA2_0 Y A p2_0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE2_0 p2_0 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA2_1 Y A p2_1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE2_1 p2_1 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA2_2 Y A p2_2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE2_2 p2_2 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA2_3 Y A p2_3 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE2_3 p2_3 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNA2_0 Y A m2_0 VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15
+XNE2_0 m2_0 T2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15
+XNA2_1 Y A m2_1 VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15
+XNE2_1 m2_1 T2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15
+XPA2_0 Y A p2_0 VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPE2_0 p2_0 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPA2_1 Y A p2_1 VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPE2_1 p2_1 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPA2_2 Y A p2_2 VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPE2_2 p2_2 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPA2_3 Y A p2_3 VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XPE2_3 p2_3 T2b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
 * bit 1: 2 units
-XNA1_0 Y A m1_0 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE1_0 m1_0 T1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPA1_0 Y A p1_0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE1_0 p1_0 T1b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA1_1 Y A p1_1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE1_1 p1_1 T1b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNA1_0 Y A m1_0 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNE1_0 m1_0 T1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XPA1_0 Y A p1_0 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE1_0 p1_0 T1b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA1_1 Y A p1_1 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE1_1 p1_1 T1b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
 * bit 0: 1 unit
 XNA0_0 Y A m0_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNE0_0 m0_0 T0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

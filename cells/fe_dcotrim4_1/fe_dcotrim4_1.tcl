@@ -123,7 +123,7 @@ namespace eval fe_dcotrim4_1 {
 # mf: main inverter fingers (nMOS and pMOS each); wn wp: their widths; ti:
 # nMOS finger width of bit i (2^i units), its p stacks p_ratio x ti.
 proc fe_dcotrim4_1::_defaults {} {
-    return {mf 10 wn 0.65 wp 0.975 t0 0.42 t1 0.42 t2 0.42 t3 0.42} ;# tuned
+    return {mf 4 wn 0.65 wp 1 t0 0.42 t1 0.44 t2 0.46 t3 0.42} ;# tuned
 }
 
 proc fe_dcotrim4_1::_check {tech params} {

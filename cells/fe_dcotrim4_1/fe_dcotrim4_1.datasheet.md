@@ -2,7 +2,7 @@
 
 DCO ring inverter with a 4-bit binary-weighted tristate trim.
 
-Function `Y = !A`. Double-height cell, 13.800 x 5.44 um (two 2.72 um rows, own SITE), area 75.07 um2. Pins on li1: inputs A, T0, T1, T2, T3 (T0, T1, T2, T3 the code, T0 its LSB), output Y; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
+Function `Y = !A`. Double-height cell, 12.880 x 5.44 um (two 2.72 um rows, own SITE), area 70.07 um2. Pins on li1: inputs A, T0, T1, T2, T3 (T0, T1, T2, T3 the code, T0 its LSB), output Y; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
 
 ## Devices
 
@@ -10,18 +10,26 @@ Devices of the extracted layout, grouped by type, gate and terminals, with their
 
 | type | gate | terminals | W per finger um | L | bottom row | top row |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet | A | (inner), Y | 0.42 | 0.15 | 15 | 0 |
-| nfet | A | VGND, Y | 0.65 | 0.15 | 5 | 5 |
-| pfet | (inner) | (inner), VPWR | 0.42 | 0.15 | 7 | 8 |
-| pfet | A | (inner), Y | 0.42 | 0.15 | 7 | 8 |
-| pfet | A | VPWR, Y | 0.975 | 0.15 | 5 | 5 |
+| nfet | A | (inner), Y | 0.42 | 0.15 | 9 | 0 |
+| nfet | A | (inner), Y | 0.44 | 0.15 | 2 | 0 |
+| nfet | A | (inner), Y | 0.46 | 0.15 | 4 | 0 |
+| nfet | A | VGND, Y | 0.65 | 0.15 | 2 | 2 |
+| pfet | (inner) | (inner), VPWR | 0.44 | 0.15 | 1 | 1 |
+| pfet | A | (inner), Y | 0.44 | 0.15 | 1 | 1 |
+| pfet | (inner) | (inner), VPWR | 0.46 | 0.15 | 2 | 2 |
+| pfet | A | (inner), Y | 0.46 | 0.15 | 2 | 2 |
+| pfet | (inner) | (inner), VPWR | 0.42 | 0.15 | 4 | 5 |
+| pfet | A | (inner), Y | 0.42 | 0.15 | 4 | 5 |
+| pfet | A | VPWR, Y | 1 | 0.15 | 2 | 2 |
 | pfet | T0 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T1 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T2 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T3 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | nfet | T0 | (inner), VGND | 0.42 | 0.15 | 0 | 2 |
-| nfet | T1 | (inner), VGND | 0.42 | 0.15 | 0 | 3 |
-| nfet | T2 | (inner), VGND | 0.42 | 0.15 | 0 | 5 |
+| nfet | T1 | (inner), VGND | 0.44 | 0.15 | 0 | 2 |
+| nfet | T1 | (inner), VGND | 0.42 | 0.15 | 0 | 1 |
+| nfet | T2 | (inner), VGND | 0.46 | 0.15 | 0 | 4 |
+| nfet | T2 | (inner), VGND | 0.42 | 0.15 | 0 | 1 |
 | nfet | T3 | (inner), VGND | 0.42 | 0.15 | 0 | 9 |
 
 ## Timing, energy, leakage
@@ -30,14 +38,16 @@ At input transition 50.0 ps (20-80) and load 5.0 fF, bilinear in the Liberty tab
 
 | cell / arc | corner | delay rise / fall ps | transition rise / fall ps | energy rise / fall fJ | C in fF | leakage pW | area um2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| **fe_dcotrim4_1** A->Y | tt_025C_1v80 | 56.4 / 43.1 | 35.9 / 19.9 | 147.50 / -31.48 | 48.68 | 2675.6 | 75.07 |
+| **fe_dcotrim4_1** A->Y | tt_025C_1v80 | 75.1 / 53.2 | 68.7 / 33.6 | 112.91 / -20.26 | 34.78 | 1258.8 | 70.07 |
 | einvp_1 A->Z | tt_025C_1v80 | 95.9 / 49.4 | 92.7 / 34.4 | 12.95 / -6.35 | 2.40 | 1.4 | 6.26 |
 | clkinv_16 A->Y | tt_025C_1v80 | 39.9 / 37.7 | 19.0 / 17.1 | 123.85 / -59.42 | 37.75 | 11.4 | 30.03 |
-| **fe_dcotrim4_1** A->Y | ss_100C_1v60 | 75.9 / 63.1 | 53.0 / 30.4 | 128.99 / -24.10 | 52.83 | 14610.5 | 75.07 |
+| inv_16 A->Y | tt_025C_1v80 | 44.2 / 25.2 | 21.1 / 13.6 | 101.56 / -43.16 | 33.44 | 9.8 | 20.02 |
+| **fe_dcotrim4_1** A->Y | ss_100C_1v60 | 102.1 / 79.3 | 101.2 / 57.0 | 98.59 / -15.51 | 37.91 | 7293.6 | 70.07 |
 | einvp_1 A->Z | ss_100C_1v60 | 156.1 / 93.1 | 155.4 / 74.0 | 10.65 / -4.55 | 2.40 | 2852.5 | 6.26 |
 | clkinv_16 A->Y | ss_100C_1v60 | 52.4 / 56.8 | 24.3 / 23.4 | 103.95 / -45.36 | 38.35 | 18258.7 | 30.03 |
+| inv_16 A->Y | ss_100C_1v60 | 59.0 / 40.7 | 29.0 / 16.6 | 86.07 / -33.38 | 33.58 | 16694.0 | 20.02 |
 
-Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__einvp_1, sky130_fd_sc_hd__clkinv_16) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states. Of the kit cells with this function, clkinv_16 (its A 37.75 fF) has the input capacitance nearest this cell's A (48.68 fF, tt_025C_1v80).
+Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__einvp_1, sky130_fd_sc_hd__clkinv_16, sky130_fd_sc_hd__inv_16) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states. Of the kit cells with this function, inv_16 (its A 33.44 fF) has the input capacitance nearest this cell's A (34.78 fF, tt_025C_1v80).
 
 ## Codes
 
@@ -45,16 +55,16 @@ Code k = T3T2T1T0 (binary, T0 the LSB). A->Y per code at the point above, from t
 
 | code = T3T2T1T0 | delay tt_025C_1v80 r / f ps | delay ss_100C_1v60 r / f ps | energy tt_025C_1v80 r / f fJ | period tt_025C_1v80 ns cell / kit | period ss_100C_1v60 ns cell / kit | code = T3T2T1T0 | delay tt_025C_1v80 r / f ps | delay ss_100C_1v60 r / f ps | energy tt_025C_1v80 r / f fJ | period tt_025C_1v80 ns cell / kit | period ss_100C_1v60 ns cell / kit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 = 0000 | 56.4 / 43.1 | 75.9 / 63.1 | 147.50 / -31.48 | 0.959 / 4.196 | 1.603 / 7.042 | 8 = 1000 | 52.8 / 40.2 | 71.2 / 59.7 | 144.34 / -35.07 | 0.871 / 1.321 | 1.467 / 2.215 |
-| 1 = 0001 | 55.9 / 42.8 | 75.3 / 62.8 | 146.62 / -32.07 | 0.947 / 2.844 | 1.584 / 4.802 | 9 = 1001 | 52.5 / 40.0 | 70.8 / 59.5 | 143.73 / -35.61 | 0.864 / 1.217 | 1.456 / 2.042 |
-| 2 = 0010 | 55.4 / 42.6 | 74.7 / 62.5 | 145.95 / -32.70 | 0.936 / 2.324 | 1.567 / 3.926 | 10 = 1010 | 52.2 / 39.8 | 70.4 / 59.3 | 143.27 / -36.09 | 0.858 / 1.155 | 1.444 / 1.937 |
-| 3 = 0011 | 55.0 / 42.3 | 74.2 / 62.2 | 145.27 / -33.29 | 0.926 / 1.913 | 1.551 / 3.231 | 11 = 1011 | 51.9 / 39.7 | 70.1 / 59.1 | 142.80 / -36.57 | 0.851 / 1.085 | 1.434 / 1.819 |
-| 4 = 0100 | 54.6 / 42.0 | 73.7 / 61.8 | 144.85 / -33.76 | 0.915 / 1.762 | 1.534 / 2.971 | 12 = 1100 | 51.6 / 39.4 | 69.7 / 58.8 | 142.59 / -37.03 | 0.845 / 1.055 | 1.423 / 1.767 |
-| 5 = 0101 | 54.2 / 41.8 | 73.2 / 61.6 | 144.25 / -34.36 | 0.906 / 1.546 | 1.520 / 2.605 | 13 = 1101 | 51.4 / 39.3 | 69.4 / 58.7 | 142.16 / -37.49 | 0.839 / 1.002 | 1.413 / 1.678 |
-| 6 = 0110 | 53.9 / 41.6 | 72.8 / 61.3 | 143.82 / -34.90 | 0.898 / 1.425 | 1.506 / 2.399 | 14 = 1110 | 51.2 / 39.1 | 69.0 / 58.5 | 141.83 / -37.93 | 0.834 / 0.969 | 1.404 / 1.622 |
-| 7 = 0111 | 53.6 / 41.4 | 72.4 / 61.1 | 143.35 / -35.41 | 0.891 / 1.299 | 1.494 / 2.186 | 15 = 1111 | 51.0 / 39.0 | 68.8 / 58.3 | 141.49 / -38.39 | 0.829 / 0.928 | 1.396 / 1.554 |
+| 0 = 0000 | 75.1 / 53.2 | 102.1 / 79.3 | 112.91 / -20.26 | 1.221 / 4.197 | 2.042 / 7.043 | 8 = 1000 | 62.8 / 45.1 | 86.0 / 67.7 | 108.92 / -24.19 | 0.944 / 1.323 | 1.603 / 2.217 |
+| 1 = 0001 | 73.1 / 52.3 | 99.7 / 78.0 | 111.75 / -21.00 | 1.172 / 2.846 | 1.966 / 4.803 | 9 = 1001 | 61.9 / 44.7 | 84.8 / 67.1 | 108.23 / -24.77 | 0.926 / 1.220 | 1.572 / 2.043 |
+| 2 = 0010 | 71.2 / 51.4 | 97.2 / 76.5 | 110.80 / -21.77 | 1.129 / 2.326 | 1.894 / 3.927 | 10 = 1010 | 61.0 / 44.3 | 83.5 / 66.4 | 107.65 / -25.39 | 0.908 / 1.158 | 1.540 / 1.938 |
+| 3 = 0011 | 69.7 / 50.7 | 95.3 / 75.4 | 109.96 / -22.43 | 1.094 / 1.915 | 1.837 / 3.232 | 11 = 1011 | 60.3 / 44.0 | 82.5 / 66.0 | 107.11 / -25.92 | 0.894 / 1.088 | 1.515 / 1.820 |
+| 4 = 0100 | 67.8 / 49.4 | 92.7 / 73.5 | 109.37 / -23.22 | 1.052 / 1.764 | 1.765 / 2.972 | 12 = 1100 | 59.3 / 43.3 | 81.0 / 64.9 | 106.78 / -26.55 | 0.875 / 1.058 | 1.479 / 1.769 |
+| 5 = 0101 | 66.6 / 48.9 | 91.1 / 72.7 | 108.65 / -23.83 | 1.026 / 1.548 | 1.721 / 2.606 | 13 = 1101 | 58.7 / 43.0 | 80.2 / 64.5 | 106.32 / -27.05 | 0.863 / 1.004 | 1.458 / 1.679 |
+| 6 = 0110 | 65.5 / 48.3 | 89.5 / 71.7 | 108.08 / -24.48 | 1.001 / 1.427 | 1.678 / 2.400 | 14 = 1110 | 58.1 / 42.7 | 79.2 / 64.0 | 105.92 / -27.57 | 0.851 / 0.971 | 1.436 / 1.623 |
+| 7 = 0111 | 64.5 / 47.8 | 88.2 / 71.0 | 107.48 / -25.04 | 0.980 / 1.302 | 1.644 / 2.187 | 15 = 1111 | 57.6 / 42.4 | 78.5 / 63.7 | 105.55 / -28.04 | 0.841 / 0.931 | 1.419 / 1.556 |
 
-Cell / kit stage: LSB ps tt_025C_1v80 8.6 / 217.9, ss_100C_1v60 13.8 / 365.9; DNL max LSB tt_025C_1v80 1.25 / 5.21, ss_100C_1v60 0.90 / 5.12; margin tt_025C_1v80 0.564 / -0.100, ss_100C_1v60 0.609 / -0.081; energy per period fJ tt_025C_1v80 1083.99 / 882.62, ss_100C_1v60 950.33 / 746.22; area um2 75.07 / 55.05.
+Cell / kit stage: LSB ps tt_025C_1v80 25.3 / 217.8, ss_100C_1v60 41.6 / 365.8; DNL max LSB tt_025C_1v80 0.92 / 5.21, ss_100C_1v60 0.83 / 5.12; margin tt_025C_1v80 0.394 / -0.098, ss_100C_1v60 0.423 / -0.081; energy per period fJ tt_025C_1v80 810.80 / 883.69, ss_100C_1v60 714.29 / 746.51; area um2 70.07 / 55.05.
 
 ![period against code](fe_dcotrim4_1.period.png)
 Written by `tclsh tcl/main.tcl views -cell fe_dcotrim4_1` from fe_dcotrim4_1.<corner>.lib; do not edit.
