@@ -133,13 +133,13 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                         "-0.0018636528, -0.0028356128, -0.0054172096, -0.0123294256, -0.0309991728, -0.0808770666, -0.2129544752", \
                         "-0.0018970272, -0.0029246208, -0.0056131440, -0.0126783056, -0.0313759440, -0.0811284115, -0.2130774512", \
                         "-0.0007818805, -0.0019073072, -0.0047430272, -0.0121765424, -0.0313402816, -0.0813293936, -0.2132329507", \
-                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130177920");
+                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130178336");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0164260800, 0.0175594560, 0.0204632448, 0.0278734464, 0.0470206400, 0.0973517440, 0.2296803200", \
+                    values("0.0164260800, 0.0175594560, 0.0204632448, 0.0278734464, 0.0470206400, 0.0973517440, 0.2296819200", \
                         "0.0161080000, 0.0172602560, 0.0202254848, 0.0277068864, 0.0469020800, 0.0973517440, 0.2296995200", \
                         "0.0157451200, 0.0168853760, 0.0198426048, 0.0274161664, 0.0467072000, 0.0972861440, 0.2296915200", \
                         "0.0156270400, 0.0167133760, 0.0195838848, 0.0270812864, 0.0463713600, 0.0971213440, 0.2296243200", \

@@ -99,8 +99,9 @@ namespace eval fe_dcotrim4_1 {
     # logic value, only the A->Y delay), the inputs and the output, the arc
     # with its side inputs, the pins whose every state is a timing group of
     # the arc (when: code k = sum Ti 2^i), the sense, and the kit peers the
-    # datasheet sets beside the cell (spec.yaml kit_peers, and clkinv_16, the
-    # kit inverter whose input capacitance is nearest A's) with the arc's
+    # datasheet sets beside the cell (spec.yaml kit_peers, and inv_16, the
+    # kit inverter whose input capacitance is nearest A's at the tuned
+    # widths: 33.4 against 34.8 fF at tt) with the arc's
     # pin; the same stage from kit cells (an inverter and einvp 1, 2, 4, 8,
     # their TE as T0..T3) and the ring it runs in (spec.yaml trim_bench).
     variable info [dict create \
@@ -110,7 +111,7 @@ namespace eval fe_dcotrim4_1 {
         arcs     {A {}} \
         when     {A {T0 T1 T2 T3}} \
         sense    negative_unate \
-        peers    {sky130_fd_sc_hd__einvp_1 A sky130_fd_sc_hd__clkinv_16 A} \
+        peers    {sky130_fd_sc_hd__einvp_1 A sky130_fd_sc_hd__inv_16 A} \
         kit_stage {sky130_fd_sc_hd__inv_1   {A A Y Y}
                    sky130_fd_sc_hd__einvp_1 {A A TE T0 Z Y}
                    sky130_fd_sc_hd__einvp_2 {A A TE T1 Z Y}

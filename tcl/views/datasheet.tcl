@@ -34,9 +34,10 @@ proc fetsize::views::ff {x} { format %.2f [expr {$x * 1000.0}] }
 proc fetsize::views::fj {x} { format %.2f [expr {$x * 1000.0}] }
 
 # Device rows of the datasheet: parallel fingers grouped by type, gate and
-# terminals (and, without `widths` in the info, by W); with `widths` the W
-# is the cell's _defaults key, checked against the layout. Returns {rows
-# split}, split 1 when every group is one finger per row.
+# terminals; with `widths` in the info the W is the cell's _defaults key,
+# checked against the layout, else the layout's (several widths each with
+# its count of fingers: "0.42 x9, 0.46 x4"). Returns {rows split}, split 1
+# when every group is one finger per row.
 proc fetsize::views::device_rows {name} {
     set info [::fetsize::char::cell $name]
     set w [::fetsize::extract::params $name]
@@ -48,9 +49,7 @@ proc fetsize::views::device_rows {name} {
         }]
         set g [dict get $d gate]
         if {[regexp {^a_\d+_\d+#?$} $g]} { set g "(inner)" }
-        set k [list [dict get $d type] $g [lsort $net]]
-        if {!$keyed} { lappend k [format %.3f [dict get $d w]] }
-        dict lappend grp $k $d
+        dict lappend grp [list [dict get $d type] $g [lsort $net]] $d
     }
     set L {}
     set split 1
@@ -67,7 +66,11 @@ proc fetsize::views::device_rows {name} {
             }
             set wtext "$wd ($key)"
         } else {
-            set wtext [::fetsize::um [dict get [lindex $ds 0] w]]
+            # one width, or each width with its count of fingers
+            set ws [dict create]
+            foreach d $ds { dict incr ws [::fetsize::um [dict get $d w]] }
+            set wtext [expr {[dict size $ws] == 1 ? [lindex [dict keys $ws] 0]
+                : [join [lmap w [lsort -real [dict keys $ws]] { string cat $w " x" [dict get $ws $w] }] ", "]}]
         }
         foreach d $ds { dict incr rows [dict get $d row] }
         if {[dict get $rows bottom] != 1 || [dict get $rows top] != 1} { set split 0 }
@@ -110,7 +113,7 @@ proc fetsize::views::datasheet {name libs {ring ""}} {
     lassign [device_rows $name] rows split
     lappend L "Devices of the extracted layout, grouped by type, gate and terminals, with their\
         parallel fingers counted per row; W per finger [expr {[dict exists $info widths]
-        ? "from the cell's `_defaults` (equal to the layout's)" : "as the layout's"}], L in um.[expr {$split ? " Every device is two fingers, one in each row." : ""}]" "" \
+        ? "from the cell's `_defaults` (equal to the layout's)" : "as the layout's (several: each with its count)"}], L in um.[expr {$split ? " Every device is two fingers, one in each row." : ""}]" "" \
         "| type | gate | terminals | W per finger um | L | bottom row | top row |" \
         "| --- | --- | --- | --- | --- | --- | --- |" {*}$rows
     lappend L "" "## Timing, energy, leakage" "" \

@@ -232,13 +232,23 @@ proc device_checks {text cell} {
         set got [dict get $devs $key]
         set n [expr {$bottom + $top}]
         if {[llength $got] != $n} { error "devices: $key has [llength $got] fingers, datasheet $n" }
-        foreach d $got {
-            lassign $d dw dl
-            if {abs($dw - [lindex $wf 0]) > 1e-6 || abs($dl - $l) > 1e-6} {
-                error "devices: $key finger W $dw L $dl, datasheet W [lindex $wf 0] L $l"
+        # W: one width for every finger, or "w xN, ..." (N fingers at w)
+        set want {}
+        foreach part [split $wf ,] {
+            set part [string trim $part]
+            if {[regexp {^([0-9.]+) x(\d+)$} $part -> w k]} {
+                lappend want {*}[lrepeat $k $w]
+            } else {
+                lappend want {*}[lrepeat $n [lindex $part 0]]
             }
         }
-        lappend out "devices $type $gate ($terms): $n fingers of W [lindex $wf 0] L $l as extracted"
+        set want [lsort -real $want]
+        set have [lsort -real [lmap d $got { lindex $d 0 }]]
+        set ok [expr {[llength $want] == [llength $have]}]
+        foreach a $want b $have { if {$ok && abs($a - $b) > 1e-6} { set ok 0 } }
+        foreach d $got { if {abs([lindex $d 1] - $l) > 1e-6} { set ok 0 } }
+        if {!$ok} { error "devices: $key fingers W [lsort -unique $have] L [lsort -unique [lmap d $got {lindex $d 1}]], datasheet W $wf L $l" }
+        lappend out "devices $type $gate ($terms): $n fingers of W $wf L $l as extracted"
         dict unset devs $key
     }
     if {[dict size $devs]} { error "devices: extracted but not in the datasheet: [dict keys $devs]" }

@@ -232,8 +232,9 @@ proc bench::walk {n} {
 # A case is a dict: kind, id, dut (subckt), and its own settings. hold is a
 # dict input -> 0/1: the side inputs' levels.
 
-# An input edge pair (rise at t0, fall at t0+w) with the output loaded; out 0:
-# the output is not meant to move (a pin with no arc: charge and energy only).
+# An input's two edges (a rise and a fall, each from the DC state of its
+# first level) with the output loaded; out 0: the output is not meant to
+# move (a pin with no arc: charge and energy only).
 proc bench::arc {id dut pin slew load hold {out 1}} {
     dict create kind arc id $id dut $dut pin $pin slew $slew load $load hold $hold out $out
 }
@@ -258,7 +259,7 @@ proc bench::ramp {slew} {
     expr {$slew * [dict get $t derate] / ([dict get $t hi] - [dict get $t lo])}
 }
 
-# An arc's half period: long enough for the output to settle (checked after
+# An edge's window: long enough for the output to settle (checked after
 # the run: a window too short is a bench error, not a cell failure).
 proc bench::window {c} {
     expr {1e-9 + 2 * [ramp [dict get $c slew]] + 3e4 * [dict get $c load]}
@@ -297,29 +298,30 @@ proc bench::lines_arc {c pins vdd model} {
     set t0 0.2e-9
     set w [window $c]
     set th [thresholds]
-    set in in_$id; set y y_$id; set p p_$id
     lassign [holds $id [dict get $c hold]] map hnet
-    set map [dict merge [pg_map $model $p] $map [dict create [dict get $model output] $y [dict get $c pin] $in]]
-    set net [list [inst Xd_$id [dict get $c dut] $pins $map] {*}$hnet \
-        [format "Xe_$id $in $y $p env_arc tramp=%g cl=%g t0=%g w=%g" \
-             [ramp [dict get $c slew]] [dict get $c load] $t0 $w]]
     set vi [expr {[dict get $th in] * $vdd}]
     set vo [expr {[dict get $th out] * $vdd}]
     set vl [expr {[dict get $th lo] * $vdd}]
     set vh [expr {[dict get $th hi] * $vdd}]
+    set net $hnet
     set m {}
-    foreach k {1 2} edge {rise fall} from [list $t0 [expr {$t0 + $w}]] {
-        set to [expr {$from + $w}]
+    # edge 1: the input rises from 0 (instance a); edge 2: it falls from vdd (b)
+    foreach k {1 2} edge {rise fall} x {a b} start {0 1} {
+        set in in_$id$x; set y y_$id$x; set p p_$id$x
+        set mp [dict merge [pg_map $model $p] $map [dict create [dict get $model output] $y [dict get $c pin] $in]]
+        lappend net [inst Xd_$id$x [dict get $c dut] $pins $mp] \
+            [format "Xe_$id$x $in $y $p env_arc tramp=%g cl=%g t0=%g s=%d" \
+                 [ramp [dict get $c slew]] [dict get $c load] $t0 $start]
         if {[dict get $c out]} {
-            lappend m ".meas tran ${id}_d$k trig v($in) val=$vi $edge=1 targ v($y) val=$vo cross=$k" \
-                ".meas tran ${id}_s$k trig v($y) val=$vl cross=$k targ v($y) val=$vh cross=$k"
+            lappend m ".meas tran ${id}_d$k trig v($in) val=$vi $edge=1 targ v($y) val=$vo cross=1" \
+                ".meas tran ${id}_s$k trig v($y) val=$vl cross=1 targ v($y) val=$vh cross=1"
         }
-        lappend m ".meas tran ${id}_q$k integ i(v.xe_$id.vp) from=$from to=$to" \
-            ".meas tran ${id}_c$k integ i(v.xe_$id.vin) from=$from to=$to" \
-            ".meas tran ${id}_v$k find v($y) at=$to"
+        lappend m ".meas tran ${id}_q$k integ i(v.xe_$id$x.vp) from=$t0 to=[expr {$t0 + $w}]" \
+            ".meas tran ${id}_c$k integ i(v.xe_$id$x.vin) from=$t0 to=[expr {$t0 + $w}]" \
+            ".meas tran ${id}_u$k find v($y) at=$t0" \
+            ".meas tran ${id}_v$k find v($y) at=[expr {$t0 + $w}]"
     }
-    lappend m ".meas tran ${id}_v0 find v($y) at=$t0"
-    return [dict create net $net meas $m ctl {} tstop [expr {$t0 + 2 * $w}]]
+    return [dict create net $net meas $m ctl {} tstop [expr {$t0 + $w}]]
 }
 
 proc bench::lines_static {c pins vdd model} {
@@ -562,8 +564,9 @@ proc bench::arc_figures {r c vdd} {
     variable settle
     set id [dict get $c id]
     set th [thresholds]
-    lassign [lmap k {0 1 2} {get $r ${id}_v$k}] v0 v1 v2
-    foreach v [list $v0 $v1 $v2] {
+    # each edge's output before (u) and after (v) it
+    lassign [lmap k {u1 v1 u2 v2} {get $r ${id}_$k}] u1 v1 u2 v2
+    foreach v [list $u1 $v1 $u2 $v2] {
         if {min($v, $vdd - $v) > $settle * $vdd} {
             error "bench: $id output not settled ($v V): window too short"
         }
@@ -573,16 +576,16 @@ proc bench::arc_figures {r c vdd} {
         dict set f cin_$in [expr {abs([get $r ${id}_c$k]) / $vdd}]
     }
     if {![dict get $c out]} {
-        if {abs($v1 - $v0) > $settle * $vdd || abs($v2 - $v0) > $settle * $vdd} {
-            error "bench: $id: output moved ($v0, $v1, $v2 V) on an input with no arc"
+        if {abs($v1 - $u1) > $settle * $vdd || abs($v2 - $u2) > $settle * $vdd} {
+            error "bench: $id: output moved ($u1 -> $v1, $u2 -> $v2 V) on an input with no arc"
         }
         foreach k {1 2} in {rise fall} {
             dict set f in_${in}_energy [expr {-$vdd * [get $r ${id}_q$k]}]
         }
         return $f
     }
-    set out1 [expr {$v1 > $v0 ? "rise" : "fall"}]
-    set out2 [expr {$v2 > $v1 ? "rise" : "fall"}]
+    set out1 [expr {$v1 > $u1 ? "rise" : "fall"}]
+    set out2 [expr {$v2 > $u2 ? "rise" : "fall"}]
     dict set f out_on_in_rise $out1
     dict set f out_on_in_fall $out2
     dict set f sense [expr {$out1 eq "fall" && $out2 eq "rise" ? "negative_unate"

@@ -6,13 +6,18 @@
 * its own (i(v.<inst>.vp)). The global parameter vdd comes from the corner
 * include the driver writes.
 
-* One input arc. Vin drives the switching input: a linear ramp 0 -> vdd at t0
-* and back at t0+w, each ramp lasting tramp (the full 0-100% time; the driver
-* converts the Liberty slew with the library's thresholds and derate).
-* Cl is the output load. The side inputs sit on env_hold instances.
-.subckt env_arc in y p tramp=50p cl=5f t0=1n w=2n
+* One input edge. Vin drives the switching input from level s (0: ground,
+* 1: vdd), where the simulation's DC operating point finds it, to the other
+* level in a linear ramp at t0 lasting tramp (the full 0-100% time; the driver
+* converts the Liberty slew with the library's thresholds and derate). Each
+* edge of an arc has an instance of its own, so each starts from the DC state
+* of its input's first level, as the Liberty says its figures do: floating
+* inner nodes (a trim cell's disabled units) sit at their DC levels, not
+* where an earlier edge left them. Cl is the output load. The side inputs sit
+* on env_hold instances.
+.subckt env_arc in y p tramp=50p cl=5f t0=1n s=0
 Vp p 0 {vdd}
-Vin in 0 PWL(0 0 {t0} 0 {t0+tramp} {vdd} {t0+w} {vdd} {t0+w+tramp} 0)
+Vin in 0 PWL(0 {s*vdd} {t0} {s*vdd} {t0+tramp} {(1-s)*vdd})
 Cl y 0 {cl}
 .ends env_arc
 

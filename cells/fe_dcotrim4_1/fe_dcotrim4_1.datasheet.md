@@ -6,30 +6,22 @@ Function `Y = !A`. Double-height cell, 12.880 x 5.44 um (two 2.72 um rows, own S
 
 ## Devices
 
-Devices of the extracted layout, grouped by type, gate and terminals, with their parallel fingers counted per row; W per finger as the layout's, L in um.
+Devices of the extracted layout, grouped by type, gate and terminals, with their parallel fingers counted per row; W per finger as the layout's (several: each with its count), L in um.
 
 | type | gate | terminals | W per finger um | L | bottom row | top row |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet | A | (inner), Y | 0.42 | 0.15 | 9 | 0 |
-| nfet | A | (inner), Y | 0.44 | 0.15 | 2 | 0 |
-| nfet | A | (inner), Y | 0.46 | 0.15 | 4 | 0 |
+| nfet | A | (inner), Y | 0.42 x9, 0.44 x2, 0.46 x4 | 0.15 | 15 | 0 |
 | nfet | A | VGND, Y | 0.65 | 0.15 | 2 | 2 |
-| pfet | (inner) | (inner), VPWR | 0.44 | 0.15 | 1 | 1 |
-| pfet | A | (inner), Y | 0.44 | 0.15 | 1 | 1 |
-| pfet | (inner) | (inner), VPWR | 0.46 | 0.15 | 2 | 2 |
-| pfet | A | (inner), Y | 0.46 | 0.15 | 2 | 2 |
-| pfet | (inner) | (inner), VPWR | 0.42 | 0.15 | 4 | 5 |
-| pfet | A | (inner), Y | 0.42 | 0.15 | 4 | 5 |
+| pfet | (inner) | (inner), VPWR | 0.42 x9, 0.44 x2, 0.46 x4 | 0.15 | 7 | 8 |
+| pfet | A | (inner), Y | 0.42 x9, 0.44 x2, 0.46 x4 | 0.15 | 7 | 8 |
 | pfet | A | VPWR, Y | 1 | 0.15 | 2 | 2 |
 | pfet | T0 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T1 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T2 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | pfet | T3 | (inner), VPWR | 0.42 | 0.15 | 0 | 1 |
 | nfet | T0 | (inner), VGND | 0.42 | 0.15 | 0 | 2 |
-| nfet | T1 | (inner), VGND | 0.44 | 0.15 | 0 | 2 |
-| nfet | T1 | (inner), VGND | 0.42 | 0.15 | 0 | 1 |
-| nfet | T2 | (inner), VGND | 0.46 | 0.15 | 0 | 4 |
-| nfet | T2 | (inner), VGND | 0.42 | 0.15 | 0 | 1 |
+| nfet | T1 | (inner), VGND | 0.42 x1, 0.44 x2 | 0.15 | 0 | 3 |
+| nfet | T2 | (inner), VGND | 0.42 x1, 0.46 x4 | 0.15 | 0 | 5 |
 | nfet | T3 | (inner), VGND | 0.42 | 0.15 | 0 | 9 |
 
 ## Timing, energy, leakage
@@ -40,14 +32,12 @@ At input transition 50.0 ps (20-80) and load 5.0 fF, bilinear in the Liberty tab
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | **fe_dcotrim4_1** A->Y | tt_025C_1v80 | 75.1 / 53.2 | 68.7 / 33.6 | 112.91 / -20.26 | 34.78 | 1258.8 | 70.07 |
 | einvp_1 A->Z | tt_025C_1v80 | 95.9 / 49.4 | 92.7 / 34.4 | 12.95 / -6.35 | 2.40 | 1.4 | 6.26 |
-| clkinv_16 A->Y | tt_025C_1v80 | 39.9 / 37.7 | 19.0 / 17.1 | 123.85 / -59.42 | 37.75 | 11.4 | 30.03 |
 | inv_16 A->Y | tt_025C_1v80 | 44.2 / 25.2 | 21.1 / 13.6 | 101.56 / -43.16 | 33.44 | 9.8 | 20.02 |
 | **fe_dcotrim4_1** A->Y | ss_100C_1v60 | 102.1 / 79.3 | 101.2 / 57.0 | 98.59 / -15.51 | 37.91 | 7293.6 | 70.07 |
 | einvp_1 A->Z | ss_100C_1v60 | 156.1 / 93.1 | 155.4 / 74.0 | 10.65 / -4.55 | 2.40 | 2852.5 | 6.26 |
-| clkinv_16 A->Y | ss_100C_1v60 | 52.4 / 56.8 | 24.3 / 23.4 | 103.95 / -45.36 | 38.35 | 18258.7 | 30.03 |
 | inv_16 A->Y | ss_100C_1v60 | 59.0 / 40.7 | 29.0 / 16.6 | 86.07 / -33.38 | 33.58 | 16694.0 | 20.02 |
 
-Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__einvp_1, sky130_fd_sc_hd__clkinv_16, sky130_fd_sc_hd__inv_16) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states. Of the kit cells with this function, inv_16 (its A 33.44 fF) has the input capacitance nearest this cell's A (34.78 fF, tt_025C_1v80).
+Kit peers are sky130_fd_sc_hd cells (sky130_fd_sc_hd__einvp_1, sky130_fd_sc_hd__inv_16) read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib at the same corner; their single-height area is as the kit states. Of the kit cells with this function, inv_16 (its A 33.44 fF) has the input capacitance nearest this cell's A (34.78 fF, tt_025C_1v80).
 
 ## Codes
 
