@@ -12,7 +12,7 @@ generating Tcl, LEF, Liberty from the project's own ngspice runs, a Verilog mode
     make test     # the test suite CI runs; ends with "N passed, N failed"
 
 `make` takes about an hour and a half (fe_dcotrim4_1's loop is 25 candidates, each two ring runs of
-all 16 codes; it prints a line per candidate); `make test` about 40 minutes on two cores.
+all 16 codes; it prints a line per candidate); `make test` about 35 minutes on two cores (13 on six).
 Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
 with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
 everything generated goes under `build/`.
