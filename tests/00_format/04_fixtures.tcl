@@ -16,7 +16,7 @@ proc bytes {path} {
 set listed {}
 foreach line [split [fetsize::read_file [file join $fx SOURCES]] \n] {
     if {[string trim $line] eq "" || [string match #* $line]} continue
-    lassign $line copy src
+    lassign $line copy src lines
     lappend listed $copy
     set c [file join $fx $copy]
     check {[file exists $c]} "tests/fixtures/$copy is committed"
@@ -25,7 +25,13 @@ foreach line [split [fetsize::read_file [file join $fx SOURCES]] \n] {
         puts "note: $src is not beside this clone; tests/fixtures/$copy stands in for it"
         continue
     }
-    check {[bytes $c] eq [bytes $s]} "tests/fixtures/$copy equals $src byte for byte"
+    if {$lines eq ""} {
+        check {[bytes $c] eq [bytes $s]} "tests/fixtures/$copy equals $src byte for byte"
+    } else {
+        lassign [split $lines -] a b
+        set want [join [lrange [split [bytes $s] \n] [expr {$a - 1}] [expr {$b - 1}]] \n]\n
+        check {[bytes $c] eq $want} "tests/fixtures/$copy equals lines $lines of $src byte for byte"
+    }
 }
 set here [lmap f [lsort [glob -nocomplain -tails -directory $fx *]] {
     if {$f eq "SOURCES"} continue; set f
