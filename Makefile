@@ -8,7 +8,7 @@ CELL    ?= fe_dcoen_1
 BLOCK   ?= dcoen_ring
 FS      := tclsh tcl/main.tcl
 
-.PHONY: all deps tune signoff views block test help $(RELEASE)
+.PHONY: all deps tune signoff views block test help study $(RELEASE)
 all: deps
 	$(foreach c,$(RELEASE),$(MAKE) tune signoff views CELL=$(c) &&) true
 
@@ -28,3 +28,9 @@ help:
 
 test:
 	tclsh tests/run.tcl
+
+# the tapering study of studies/nand4 (issue 6 item 2): the loop on its NAND4,
+# the variants' sign-off, their figures and the report nand4.taper.md;
+# STUDY='-loop 0' keeps the committed loop report
+study:
+	tclsh studies/nand4/run.tcl $(STUDY)

@@ -104,12 +104,12 @@ proc fetsize::check_widths {proc_name key cell v} {
 }
 
 # Tech data (tech/*.tcl) as one dict: rules, template, devices, corners,
-# tune, signoff, liberty, codes.
+# tune, signoff, liberty, codes, line.
 proc fetsize::tech {{what ""}} {
     variable tech
     variable root
     if {![dict size $tech]} {
-        foreach f {rules template devices corners tune signoff liberty codes} {
+        foreach f {rules template devices corners tune signoff liberty codes line} {
             set v [apply {{file var} { source $file; set $var }} \
                        [file join $root tech $f.tcl] $f]
             dict set tech $f $v
@@ -156,16 +156,19 @@ proc fetsize::build_dir {args} {
     return [file join $root build {*}$args]
 }
 
+# A cell's folder: cells/<c>/ (the library), else a study's studies/*/<c>.tcl
+# (cells drawn for a study, kept out of the library: `cells` lists only the
+# library, so its tests and `make` never see them).
 proc fetsize::cell_dir {cell} {
     variable root
     set d [file join $root cells $cell]
     if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
         fail 0020 "unknown cell '$cell': not a cell name (cells: [join [cells] {, }])"
     }
-    if {![file exists [file join $d $cell.tcl]]} {
-        fail 0020 "unknown cell '$cell': no cells/$cell/$cell.tcl (cells: [join [cells] {, }])"
-    }
-    return $d
+    if {[file exists [file join $d $cell.tcl]]} { return $d }
+    set s [glob -nocomplain -types f -directory [file join $root studies] */$cell.tcl]
+    if {[llength $s] == 1} { return [file dirname [lindex $s 0]] }
+    fail 0020 "unknown cell '$cell': no cells/$cell/$cell.tcl (cells: [join [cells] {, }])"
 }
 
 # The cells present: every cells/<c>/<c>.tcl.
