@@ -1,8 +1,8 @@
 # Sign-off of every cell as built from source: Magic drc(full) and the kit's
 # KLayout deck report zero on the cell between kit taps, in an abutment
 # array, among kit cells and beside the other cells; LVS matches the hand
-# CDL; every control pin keeps two access points in every placement (Y is
-# reported); no kit cell is XOR-equal.
+# CDL; every control pin keeps two access points in every placement (the
+# outputs are reported); no kit cell is XOR-equal.
 source [file join [file dirname [info script]] .. lib.tcl]
 foreach cell [cells] {
     set dir [built $cell]
@@ -17,7 +17,9 @@ foreach cell [cells] {
         check {[dict get $acc $pin min] >= [spec pin_access min_points_control_pin]} \
             "$cell: pin $pin: [dict get $acc $pin min] access points in the worst placement"
     }
-    puts "  $cell: pin Y: [dict get $acc Y min] access points in the worst placement"
+    foreach pin [dict get [::fetsize::char::cell $cell] output] {
+        puts "  $cell: pin $pin: [dict get $acc $pin min] access points in the worst placement"
+    }
     set same [fetsize::klayout::xor_kit [file join $dir $cell.gds] $cell]
     check {$same eq ""} "$cell: no sky130_fd_sc_hd cell is XOR-equal in diff, poly and met1"
 }

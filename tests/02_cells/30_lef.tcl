@@ -68,7 +68,7 @@ foreach cell [cells] {
     set info [info_of $cell]
     set io {}
     foreach p [dict get $info inputs] { lappend io $p INPUT }
-    lappend io [dict get $info output] OUTPUT
+    foreach p [dict get $info output] { lappend io $p OUTPUT }
     foreach {pin dir_want} $io {
         check {[dict get $pins $pin direction] eq $dir_want && [dict get $pins $pin use] eq "SIGNAL"
                && [dict keys [dict get $pins $pin shapes]] eq [spec template pin_layer]} \
@@ -103,14 +103,14 @@ foreach cell [cells] {
     set en [lindex [dict get $pins $B shapes li1] 0]
     set g $grid
     damaged "PIN $A moved 0.5 um off its li1" \
-        [edit [rect_line $a] [rect_line [moved $a 0.5 0 0.5 0]]] "PIN $A li1 RECT * lies off net A's li1*"
+        [edit [rect_line $a] [rect_line [moved $a 0.5 0 0.5 0]]] "PIN $A li1 RECT * lies off net $A's li1*"
     foreach {side d} [list right "$g 0 $g 0" left "-$g 0 -$g 0" up "0 $g 0 $g" down "0 -$g 0 -$g"] {
         damaged "PIN $A moved $g um $side" [edit [rect_line $a] [rect_line [moved $a {*}$d]]] \
-            "PIN $A li1 RECT * lies off net A's li1*"
+            "PIN $A li1 RECT * lies off net $A's li1*"
     }
     foreach {side d} [list right "0 0 $g 0" left "-$g 0 0 0" top "0 0 0 $g" bottom "0 -$g 0 0"] {
         damaged "PIN $A grown $g um past its $side edge" [edit [rect_line $a] [rect_line [moved $a {*}$d]]] \
-            "PIN $A li1 RECT * lies off net A's li1*"
+            "PIN $A li1 RECT * lies off net $A's li1*"
     }
     # Just inside: the same li1 as two rectangles, one a single grid step wide.
     lassign $a x1 y1 x2 y2
@@ -125,7 +125,7 @@ foreach cell [cells] {
     set from [string first "  PIN $B\n" $text]
     set to [expr {[string first "  END $B\n" $text] + [string length "  END $B\n"]}]
     damaged "PIN $B missing" [string replace $text $from [expr {$to - 1}] ""] "layout pin $B is missing*"
-    set Y [dict get $info output]
+    set Y [lindex [dict get $info output] 0]
     damaged "an extra PIN ZZ" [edit "  PIN $Y\n" "  PIN ZZ\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        [rect_line $a]\n    END\n  END ZZ\n  PIN $Y\n"] \
         "LEF PIN ZZ is not a pin of the layout"
     set from [string first "  OBS\n" $text]
