@@ -15,9 +15,10 @@
 #
 # The cell's `info` dict (cells/<cell>/<cell>.tcl) is all the characteriser
 # and the views know of its logic:
-#   function  Liberty function of the output ("!(A&EN)", "!A")
+#   function  Liberty function of the output ("!(A&EN)", "!A"); with
+#             several outputs, one per output {FO "(IN&S)" RO ...}
 #   inputs    input pins, in the order of leakage states (first = MSB)
-#   output    the output pin
+#   output    the output pin, or the output pins {FO RO}
 #   arcs      {pin {side value ...} ...}: one arc per pin to the output, its
 #             side inputs held at these non-controlling values
 #   sense     timing sense of every arc (negative_unate, positive_unate)
@@ -28,6 +29,8 @@
 #             "T3==1'b0 && T2==1'b0 && T1==1'b1 && T0==1'b1"; plus a default
 #             group (no when) equal to the slowest state's. Condition pins
 #             change no logic value and need no arc.
+#   timing    in place of arcs, sense and when (several outputs): a timing
+#             group per record {from to side when sense} (tcl/char/info.tcl)
 #   widths    {nfet key pfet key}: _defaults key of each type's finger width
 #   peers     {kit_cell pin ...}: kit cells the datasheet sets beside it
 #   kit_stage optional {kit_cell {kit_pin pin ...} ...}: the same function
@@ -35,11 +38,15 @@
 #   ring      optional {start cell stages n}: the ring a cell with `when` is
 #             measured in (spec.yaml codes.trim_bench): the start gate (its
 #             first arc input in the ring) and n stages at the same code
+# Both forms come to every consumer as one list of timing groups
+# (fetsize::char::timing) and the outputs with their functions
+# (fetsize::char::outputs).
 #
 # Pin capacitance: charge into the pin over its edge / VDD at
 # tech/liberty.tcl's cap_point; for an arc's input while that arc switches
-# (Miller charge included; with `when`, the largest over the states), for a
-# pin with no arc with the output static (every other input at 0).
+# (Miller charge included; over several groups from the pin, the largest),
+# for a pin with no arc with the outputs static (every other input at 0).
+# With several outputs, the one timed is loaded and the others are not.
 #
 namespace eval fetsize::char {
     variable defined {}
@@ -47,7 +54,7 @@ namespace eval fetsize::char {
 
 proc fetsize::char::define {name info} {
     variable defined
-    conds $info
+    check $info
     dict set defined $name $info
 }
 
@@ -64,62 +71,11 @@ proc fetsize::char::cell {name} {
     if {[dict exists $defined $name]} { return [dict get $defined $name] }
     ::fetsize::extract::load_cell $name
     if {![info exists ::${name}::info]} {
-        ::fetsize::fail 0441 "cells/$name/$name.tcl has no 'info' dict (function, inputs, output, arcs)"
+        ::fetsize::fail 0441 "cells/$name/$name.tcl has no 'info' dict (function, inputs, output, arcs or timing)"
     }
     set info [set ::${name}::info]
-    conds $info
+    check $info
     return $info
-}
-
-# The condition pins (LSB first) shared by every arc with `when`, or {}.
-# Condition pins are inputs with no arc and are no arc's side input.
-proc fetsize::char::conds {info} {
-    if {![dict exists $info when]} { return {} }
-    set W {}
-    dict for {pin ps} [dict get $info when] {
-        if {![dict exists $info arcs $pin]} {
-            ::fetsize::fail 0448 "when: $pin has no arc"
-        }
-        if {$W ne "" && $ps ne $W} {
-            ::fetsize::fail 0448 "when: arcs condition on different pins ($W, $ps)"
-        }
-        set W $ps
-    }
-    foreach p $W {
-        if {$p ni [dict get $info inputs] || [dict exists $info arcs $p]} {
-            ::fetsize::fail 0448 "when: condition pin $p is not an input without an arc"
-        }
-    }
-    dict for {pin side} [dict get $info arcs] {
-        if {[dict exists $info when $pin]} {
-            foreach {q v} $side {
-                if {$q in $W} { ::fetsize::fail 0448 "when: $q is both a side input and a condition of $pin" }
-            }
-        }
-    }
-    return $W
-}
-
-# Liberty `when` of a condition state (MSB first): "!T3&!T2&T1&T0".
-proc fetsize::char::cond_when {W s} {
-    join [lmap p [lreverse $W] b [lreverse [lsb_bits $s [llength $W]]] {
-        expr {$b ? $p : "!$p"}
-    }] &
-}
-
-# sdf_cond and the Verilog specify condition of a state, the same string:
-# "T3==1'b0 && T2==1'b0 && T1==1'b1 && T0==1'b1".
-proc fetsize::char::cond_sdf {W s} {
-    join [lmap p [lreverse $W] b [lreverse [lsb_bits $s [llength $W]]] {
-        string cat $p "==1'b$b"
-    }] " && "
-}
-
-# Bits of s, LSB first.
-proc fetsize::char::lsb_bits {s n} {
-    set b {}
-    for {set i 0} {$i < $n} {incr i} { lappend b [expr {($s >> $i) & 1}] }
-    return $b
 }
 
 # The corner's R+C netlist, extracted first when missing or older than the
@@ -156,29 +112,13 @@ proc fetsize::char::ports {path name} {
     return [string trim $ports]
 }
 
-# Bits of state s, first input most significant.
-proc fetsize::char::state_bits {s n} {
-    set b {}
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend b [expr {($s >> $i) & 1}] }
-    return $b
-}
-
-# Liberty `when` of state s: "!A&EN" style.
-proc fetsize::char::when {pins s} {
-    set terms {}
-    foreach pin $pins b [state_bits $s [llength $pins]] {
-        lappend terms [expr {$b ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
-}
-
 # ---------------------------------------------------------------- run
 
 # Characterise one corner in one ngspice session. Returns the result dict:
 # corner vdd temp slews loads info leakage {when nW} caps {pin {rise fall}}
-# timing {pin {cond {cell_rise rows ...}}} (cond "" or a condition state),
-# default {pin state} (the slowest state of an arc with `when`),
-# seconds points timepoints netlist.
+# groups (fetsize::char::timing's records in order, each with `tables`
+# {cell_rise rows ...}: a default's from its members), seconds points
+# timepoints netlist.
 proc fetsize::char::corner {name corner dir} {
     set sub [dict create name $name netlist [netlist $name $corner] info [cell $name]]
     return [run $sub $corner $dir]
@@ -189,35 +129,36 @@ proc fetsize::char::run {sub corner dir} {
     set vdd [::fetsize::spice::corner $corner vdd]
     set info [dict get $sub info]
     set W [conds $info]
+    set groups [timing $info]
     set s [::fetsize::spice::start $dir $corner [circuit $sub $vdd] char]
-    ::fetsize::spice::send s [list "save in_[join [dict get $info inputs] { in_}] out vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]"]
+    set outs [lmap {o -} [outputs $info] { onet $info $o }]
+    ::fetsize::spice::send s [list "save in_[join [dict get $info inputs] { in_}] [join $outs] vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]"]
     set r [dict create corner $corner vdd $vdd temp [::fetsize::spice::corner $corner temp] \
                slews [data slews] loads [data loads] info $info]
     dict set r leakage [leakage s $info $vdd]
     set k 0
     set pts {}
-    set groups {}
-    foreach pin [dict keys [dict get $info arcs]] {
-        set conds [expr {[dict exists $info when $pin] ? [states [llength $W]] : [list ""]}]
-        foreach cond $conds { lappend groups $pin $cond }
-    }
+    set sim [lsearch -all -exact [lmap g $groups {dict get $g default}] 0]
     set n 0
-    foreach {pin cond} $groups {
-        foreach {slew load m} [sweep s $sub $pin $cond $vdd] {
-            lappend pts $pin $cond $slew $load $m
+    foreach i $sim {
+        set g [lindex $groups $i]
+        foreach {slew load m} [sweep s $sub $g $vdd] {
+            lappend pts $i $slew $load $m
             incr k
         }
-        # progress: one line per arc (per condition state) and corner
+        # progress: one line per group and corner
+        set st [dict get $g state]
+        set how [expr {$st ne "" ? " at code $st ([join $W {, }], LSB first)" : [dict get $g when] ne "" ? " when [dict get $g when]" : ""}]
         puts [format "characterise %s %s: %s->%s%s done (%d/%d, %.0f s)" [dict get $sub name] $corner \
-                  $pin [dict get $info output] [expr {$cond eq "" ? "" : " at code $cond ([join $W {, }], LSB first)"}] \
-                  [incr n] [expr {[llength $groups] / 2}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+                  [dict get $g from] [dict get $g to] $how \
+                  [incr n] [llength $sim] [expr {([clock milliseconds] - $t0) / 1000.0}]]
         flush stdout
     }
     dict set r caps [static_caps s $info $vdd]
     ::fetsize::spice::send s {"rusage all"}
     set log [::fetsize::read_file [file join $dir char.log]]
     ::fetsize::spice::stop s
-    set r [tables $sub $r $pts]
+    set r [tables $sub $r $groups $pts]
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict set r points $k
     set tp 0
@@ -228,32 +169,29 @@ proc fetsize::char::run {sub corner dir} {
     return $r
 }
 
-proc fetsize::char::states {n} {
-    set out {}
-    for {set s 0} {$s < (1 << $n)} {incr s} { lappend out $s }
-    return $out
-}
-
-# Measures to Liberty quantities (ns, pF, pJ): tables, and the arcs' pin caps.
-proc fetsize::char::tables {sub r pts} {
-    set info [dict get $sub info]
+# Measures to Liberty quantities (ns, pF, pJ): each simulated group's
+# tables, the defaults' from their members (fetsize::char::defaults), the
+# arcs' pin caps.
+proc fetsize::char::tables {sub r groups pts} {
     set sc [data scale]
     set vdd [dict get $r vdd]
-    lassign [out_edges $info] out1 out2
     set cap [data cap_point]
     set cs [lindex [data slews] [dict get $cap slew]-1]
     set cl [lindex [data loads] [dict get $cap load]-1]
     set tab [dict create]
-    foreach {pin cond slew load m} $pts {
+    foreach {i slew load m} $pts {
+        set g [lindex $groups $i]
+        set pin [dict get $g from]
+        lassign [out_edges [dict get $g sense]] out1 out2
         set half [expr {$load * $vdd * $vdd / 2.0}]   ;# pF * V^2 = pJ
         foreach e {1 2} o [list $out1 $out2] {
-            dict lappend tab [list $pin $cond cell_$o] [expr {[dict get $m d$e] / [dict get $sc time]}]
-            dict lappend tab [list $pin $cond ${o}_transition] [expr {[dict get $m t$e] / [dict get $sc time]}]
+            dict lappend tab [list $i cell_$o] [expr {[dict get $m d$e] / [dict get $sc time]}]
+            dict lappend tab [list $i ${o}_transition] [expr {[dict get $m t$e] / [dict get $sc time]}]
             set energy [expr {-$vdd * [dict get $m e$e] / [dict get $sc energy]}]
-            dict lappend tab [list $pin $cond ${o}_power] [expr {$energy - $half}]
+            dict lappend tab [list $i ${o}_power] [expr {$energy - $half}]
             if {$slew == $cs && $load == $cl} {
                 # charge into the pin on its rise, back out on its fall;
-                # over the condition states, the largest
+                # over the groups from the pin, the largest
                 set in [expr {$e == 1 ? "rise" : "fall"}]
                 set sign [expr {$e == 1 ? -1 : 1}]
                 set q [expr {$sign * [dict get $m q$e] / $vdd / [dict get $sc cap]}]
@@ -265,25 +203,56 @@ proc fetsize::char::tables {sub r pts} {
     }
     # flat lists (slew-major) to rows of the load index
     set nl [llength [data loads]]
-    dict for {pq flat} $tab {
+    set T {}
+    dict for {iq flat} $tab {
         set rows {}
-        for {set i 0} {$i < [llength $flat]} {incr i $nl} {
-            lappend rows [lrange $flat $i [expr {$i + $nl - 1}]]
+        for {set j 0} {$j < [llength $flat]} {incr j $nl} {
+            lappend rows [lrange $flat $j [expr {$j + $nl - 1}]]
         }
-        dict set r timing {*}$pq $rows
+        dict set T {*}$iq $rows
     }
-    # the default group of an arc with `when`: its slowest state (largest
-    # cell_rise + cell_fall summed over the table)
-    dict for {pin byc} [dict get $r timing] {
-        if {![dict exists $info when $pin]} continue
-        set best ""
-        dict for {c t} $byc {
-            set sum [tcl::mathop::+ {*}[concat {*}[dict get $t cell_rise] {*}[dict get $t cell_fall]]]
-            if {$best eq "" || $sum > $bsum} { set best $c; set bsum $sum }
-        }
-        dict set r default $pin $best
+    set out {}
+    foreach g $groups i [lsearch -all $groups *] {
+        if {![dict get $g default]} { dict set g tables [dict get $T $i] }
+        lappend out $g
     }
+    dict set r groups [defaults $out]
     return $r
+}
+
+# The groups with each default's tables: its slowest member's (largest
+# cell_rise + cell_fall summed over the table; the first on a tie), or
+# where the members differ in sense each entry the largest of theirs.
+proc fetsize::char::defaults {groups} {
+    set out {}
+    foreach g $groups {
+        if {[dict get $g default]} {
+            set ms [lmap i [dict get $g members] { lindex $groups $i }]
+            if {[dict get $g sense] eq "non_unate"} {
+                set t {}
+                foreach q [dict keys [dict get [lindex $ms 0] tables]] {
+                    set rows [dict get [lindex $ms 0] tables $q]
+                    foreach m [lrange $ms 1 end] {
+                        set rows [lmap a $rows b [dict get $m tables $q] {
+                            lmap x $a y $b { expr {max($x, $y)} }
+                        }]
+                    }
+                    dict set t $q $rows
+                }
+            } else {
+                set best ""
+                foreach m $ms {
+                    set mt [dict get $m tables]
+                    set sum [tcl::mathop::+ {*}[concat {*}[dict get $mt cell_rise] {*}[dict get $mt cell_fall]]]
+                    if {$best eq "" || $sum > $bsum} { set best $mt; set bsum $sum }
+                }
+                set t $best
+            }
+            dict set g tables $t
+        }
+        lappend out $g
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- cache
@@ -298,8 +267,9 @@ proc fetsize::char::key {name corner} {
         lrange $l 1 end
     }]
     set text [join [lsort $lines] \n]
-    foreach f [list tcl/char.tcl tcl/char/bench.tcl tcl/views/liberty.tcl tcl/spice.tcl \
-                   tech/liberty.tcl tech/corners.tcl cells/$name/$name.tcl] {
+    set files [concat tcl/char.tcl [lsort [glob -tails -directory $root tcl/char/*.tcl]] \
+                   tcl/views/liberty.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl cells/$name/$name.tcl]
+    foreach f $files {
         append text [::fetsize::read_file [file join $root $f]]
     }
     append text [::fetsize::spice::models $corner]

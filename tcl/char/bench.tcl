@@ -4,9 +4,12 @@
 # corner's one ngspice session (fetsize::spice::send).
 #
 # A subject is {name netlist info ?area?}: a cell, or a kit-built stage.
+# A group (fetsize::char::timing) is what a sweep times: from, to, sense,
+# side.
 
 # Bench cards: the DUT with every input on a pulse source (altered per
-# point), supplies from tech/liberty.tcl pg_pins, a load on the output.
+# point), supplies from tech/liberty.tcl pg_pins, a load on each output
+# (net out, or out_<pin> with several; load cl, or cl_<pin>).
 proc fetsize::char::circuit {sub vdd} {
     set name [dict get $sub name]
     set path [dict get $sub netlist]
@@ -17,19 +20,31 @@ proc fetsize::char::circuit {sub vdd} {
         lappend lines "V$pin in_$pin 0 PULSE(0 0 0 1p 1p 1 2)"
     }
     set nets {}
+    set outs [dict get $info output]
     foreach p [ports $path $name] {
         if {$p in [dict get $info inputs]} {
             lappend nets in_$p
-        } elseif {$p eq [dict get $info output]} {
-            lappend nets out
+        } elseif {$p in $outs} {
+            lappend nets [onet $info $p]
         } elseif {[dict exists [data pg_pins] $p]} {
             lappend nets [data pg_pins $p net]
         } else {
-            ::fetsize::fail 0444 "$name port $p is neither an input, the output nor a pg pin"
+            ::fetsize::fail 0444 "$name port $p is neither an input, an output nor a pg pin"
         }
     }
-    lappend lines "XDUT [join $nets] $name" "CL out 0 1f"
+    lappend lines "XDUT [join $nets] $name"
+    foreach o $outs { lappend lines "[load_of $info $o] [onet $info $o] 0 1f" }
     return [join $lines \n]
+}
+
+# The load capacitor on an output: CL, or CL_<pin> with several outputs.
+proc fetsize::char::load_of {info pin} {
+    expr {[llength [dict get $info output]] == 1 ? "CL" : "CL_$pin"}
+}
+
+# The alter card that sets an output's load (pF).
+proc fetsize::char::load_card {info pin load} {
+    return "alter [string tolower [load_of $info $pin]] c=[num [expr {$load * 1e-12}]]"
 }
 
 proc fetsize::char::num {x} { format %.6g $x }
@@ -38,24 +53,6 @@ proc fetsize::char::num {x} { format %.6g $x }
 proc fetsize::char::hold {pin v} {
     set v [num $v]
     return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 0 1e-12 1e-12 1 2 \]"
-}
-
-# The levels (0/1) every input but pin holds for the arc from pin in
-# condition state cond: its side inputs, the condition pins, others 0.
-proc fetsize::char::levels {info pin cond} {
-    set W [conds $info]
-    set out {}
-    foreach p [dict get $info inputs] {
-        if {$p eq $pin} continue
-        if {[dict exists $info arcs $pin $p]} {
-            dict set out $p [dict get $info arcs $pin $p]
-        } elseif {$p in $W && $cond ne ""} {
-            dict set out $p [lindex [lsb_bits $cond [llength $W]] [lsearch $W $p]]
-        } else {
-            dict set out $p 0
-        }
-    }
-    return $out
 }
 
 # The ramp (ns) of an input transition: full swing over slew / 0.6.
@@ -71,14 +68,10 @@ proc fetsize::char::step {tr} {
               [dict get $sim tmax_max])}
 }
 
-# The output edges of an input rise and fall, by the arc's sense.
-proc fetsize::char::out_edges {info} {
-    expr {[dict get $info sense] eq "negative_unate" ? {fall rise} : {rise fall}}
-}
-
-# One edge of the arc from pin, from the DC operating point of the input's
-# first level (e 1: the input rises, 2: it falls), the output loaded with
-# load (pF), in two transients:
+# One edge of group g (its input from, its output on bench net `net` with
+# load `cl`), from the DC operating point of the input's first level (e 1:
+# the input rises, 2: it falls), the output loaded with load (pF), in two
+# transients:
 #  - energy: the simulator's own step control (chgtol in sim options) up to
 #    energy_frac of the input's ramp (the short-circuit current lives there),
 #    to hold after the ramp; supply and input charge over the whole run,
@@ -89,15 +82,17 @@ proc fetsize::char::out_edges {info} {
 #    its far threshold; 50-50 delay and 20-80 transition. A run whose own
 #    edge wants a step smaller by more than step_slack is run again.
 # Returns {d t e q s hold step} in s, C and V (hold, step in ns).
-proc fetsize::char::edge {sVar info pin e slew load hold vdd} {
+proc fetsize::char::edge {sVar g e slew load hold vdd} {
     upvar 1 $sVar s
+    set pin [dict get $g from]
+    set net [dict get $g net]
     set th [data thresholds]
     set sim [data sim]
     set n 1e-9
     set rp [ramp $slew]
     set t0 [dict get $sim t0]
     set end [expr {$t0 + $rp + $hold}]
-    set o [lindex [out_edges $info] $e-1]
+    set o [lindex [out_edges [dict get $g sense]] $e-1]
     set in [expr {$e == 1 ? "rise" : "fall"}]
     lassign [expr {$e == 1 ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
     set v [string tolower $pin]
@@ -107,25 +102,25 @@ proc fetsize::char::edge {sVar info pin e slew load hold vdd} {
     set vlo  [num [expr {$pct * [dict get $th slew_lower]}]]
     set vhi  [num [expr {$pct * [dict get $th slew_upper]}]]
     set pulse "alter @v$v\[pulse\] = \[ [num $v0] [num $v1] [num [expr {$t0*$n}]] [num [expr {$rp*$n}]] [num [expr {$rp*$n}]] 1 2 \]"
-    set L [list $pulse "alter cl c=[num [expr {$load * 1e-12}]]"]
-    set d "meas tran d trig v(in_$v) val=$vin $in=1 targ v(out) val=$vout $o=1"
-    set t [expr {$o eq "rise" ? "meas tran t trig v(out) val=$vlo rise=1 targ v(out) val=$vhi rise=1"
-                              : "meas tran t trig v(out) val=$vhi fall=1 targ v(out) val=$vlo fall=1"}]
+    set L [list $pulse "alter [dict get $g cl] c=[num [expr {$load * 1e-12}]]"]
+    set d "meas tran d trig v(in_$v) val=$vin $in=1 targ v($net) val=$vout $o=1"
+    set t [expr {$o eq "rise" ? "meas tran t trig v($net) val=$vlo rise=1 targ v($net) val=$vhi rise=1"
+                              : "meas tran t trig v($net) val=$vhi fall=1 targ v($net) val=$vlo fall=1"}]
     set he [expr {min(max([dict get $sim energy_frac] * $rp, [dict get $sim energy_min]), [dict get $sim energy_max])}]
     lappend L "tran [num [expr {[dict get $sim tmax_min]*$n}]] [num [expr {($end + $he)*$n}]] 0 [num [expr {$he*$n}]]" \
         $t "meas tran e integ i(vdd) from=0 to=[num [expr {$end*$n}]]" \
         "meas tran q integ i(v$v) from=0 to=[num [expr {$end*$n}]]" \
-        "meas tran s find v(out) at=[num [expr {$end*$n}]]" \
-        [expr {$o eq "rise" ? "meas tran z when v(out)=[num [expr {$vdd * (1 - [dict get $sim settle_tol])}]] rise=1"
-                            : "meas tran z when v(out)=[num [expr {$vdd * [dict get $sim settle_tol]}]] fall=1"}]
+        "meas tran s find v($net) at=[num [expr {$end*$n}]]" \
+        [expr {$o eq "rise" ? "meas tran z when v($net)=[num [expr {$vdd * (1 - [dict get $sim settle_tol])}]] rise=1"
+                            : "meas tran z when v($net)=[num [expr {$vdd * [dict get $sim settle_tol]}]] fall=1"}]
     foreach m {t e q s} { lappend L "echo FSR $m \$&$m" }
     lappend L "if length(z) > 0" "echo FSR z \$&z" "end"
     lappend L "destroy all"
     set r [::fetsize::spice::send s $L]
     dict set r hold $hold
     # timing: stop past the far threshold
-    set stop [expr {$o eq "rise" ? "v(out) > [num [expr {$pct * ([dict get $th slew_upper] + [dict get $sim stop_pct])}]]"
-                                 : "v(out) < [num [expr {$pct * ([dict get $th slew_lower] - [dict get $sim stop_pct])}]]"}]
+    set stop [expr {$o eq "rise" ? "v($net) > [num [expr {$pct * ([dict get $th slew_upper] + [dict get $sim stop_pct])}]]"
+                                 : "v($net) < [num [expr {$pct * ([dict get $th slew_lower] - [dict get $sim stop_pct])}]]"}]
     set tr [expr {[dict get $sim edge_trust] * [dict get $r t] * 1e9}]
     for {set try 0} {$try < 2} {incr try} {
         set h [step $tr]
@@ -143,25 +138,33 @@ proc fetsize::char::edge {sVar info pin e slew load hold vdd} {
 }
 
 # Whether an edge's output settled to its rail (within settle_tol).
-proc fetsize::char::settled {info e r vdd} {
-    set final [expr {[lindex [out_edges $info] $e-1] eq "rise" ? $vdd : 0.0}]
+proc fetsize::char::settled {g e r vdd} {
+    set final [expr {[lindex [out_edges [dict get $g sense]] $e-1] eq "rise" ? $vdd : 0.0}]
     expr {abs([dict get $r s] - $final) <= [dict get [data sim] settle_tol] * $vdd}
 }
 
-# Every table point of the arc from pin in condition state cond ("" none):
-# both edges (fetsize::char::edge) at each slew and load. At the first
+# Every table point of group g, its side inputs held (the outputs not timed
+# unloaded): both edges (fetsize::char::edge) at each slew and load. At the first
 # slew of a load the hold is hold_min + settle_r * load; at the next ones
 # hold_floor + settle_k * the time the output took to settle after the
 # ramp at the slew before (a slower input settles no later after its ramp);
 # times hold_grow while the output has not settled (at most `retries`).
 # Returns {slew load {d1 t1 e1 q1 d2 ...}} in table order (slew-major).
-proc fetsize::char::sweep {sVar sub pin cond vdd} {
+proc fetsize::char::sweep {sVar sub g vdd} {
     upvar 1 $sVar s
     set info [dict get $sub info]
     set sim [data sim]
-    set what "[dict get $sub name] [dict get $s corner] $pin[expr {$cond eq "" ? "" : " state $cond"}]"
+    set pin [dict get $g from]
+    set cond [dict get $g state]
+    set what "[dict get $sub name] [dict get $s corner] $pin[expr {$cond eq "" ? "" : " state $cond"}][expr {[multi $info] ? "->[dict get $g to][expr {[dict get $g when] eq "" ? "" : " when [dict get $g when]"}]" : ""}]"
+    # the edges' bench names: the output's net and its load
+    dict set g net [onet $info [dict get $g to]]
+    dict set g cl [string tolower [load_of $info [dict get $g to]]]
     set lines {}
-    dict for {p b} [levels $info $pin $cond] { lappend lines [hold $p [expr {$b * $vdd}]] }
+    dict for {p b} [dict get $g side] { lappend lines [hold $p [expr {$b * $vdd}]] }
+    foreach {o -} [outputs $info] {
+        if {$o ne [dict get $g to]} { lappend lines [load_card $info $o 0] }
+    }
     ::fetsize::spice::send s $lines
     set got {}
     foreach load [data loads] {
@@ -171,8 +174,8 @@ proc fetsize::char::sweep {sVar sub pin cond vdd} {
             set settle 0
             foreach e {1 2} {
                 for {set try 0} {1} {incr try} {
-                    set r [edge s $info $pin $e $slew $load $hold $vdd]
-                    if {[settled $info $e $r $vdd]} break
+                    set r [edge s $g $e $slew $load $hold $vdd]
+                    if {[settled $g $e $r $vdd]} break
                     if {$try >= [dict get $sim retries]} {
                         ::fetsize::fail 0445 "$what slew $slew load $load edge $e: output not settled after a hold of $hold ns ([dict get $r s] V): raise hold_min or settle_r in tech/liberty.tcl"
                     }
@@ -208,12 +211,13 @@ proc fetsize::char::leakage {sVar info vdd} {
 }
 
 # Capacitance (pF {rise fall}) of the pins with no arc: each pin rises and
-# falls in turn, every other input at 0, the output loaded as at cap_point
+# falls in turn, every other input at 0, each output loaded as at cap_point
 # and checked static (static_tol); a hold of cap_hold after each ramp (the pin's charge
 # is in by then), the step bounded by tmax_frac of the ramp.
 proc fetsize::char::static_caps {sVar info vdd} {
     upvar 1 $sVar s
-    set pins [lmap p [dict get $info inputs] { if {[dict exists $info arcs $p]} continue; set p }]
+    set arcs [arc_pins $info]
+    set pins [lmap p [dict get $info inputs] { if {$p in $arcs} continue; set p }]
     if {![llength $pins]} { return {} }
     set sim [data sim]
     set cp [data cap_point]
@@ -225,7 +229,10 @@ proc fetsize::char::static_caps {sVar info vdd} {
     set n 1e-9
     set tol [expr {[dict get $sim static_tol] * $vdd}]
     set L [lmap p [dict get $info inputs] { hold $p 0 }]
-    lappend L "alter cl c=[num [expr {$load * 1e-12}]]"
+    set outs [dict keys [outputs $info]]
+    foreach o $outs { lappend L [load_card $info $o $load] }
+    # measure names: <pin>_s<k>, or <pin>_<out>_s<k> with several outputs
+    set tag [lmap o $outs { expr {[llength $outs] == 1 ? "" : "_[string tolower $o]"} }]
     set at [dict get $sim t0]
     set w {}
     foreach p $pins {
@@ -241,9 +248,11 @@ proc fetsize::char::static_caps {sVar info vdd} {
             lappend L "meas tran ${v}_q$e integ i(v$v) from=[num [expr {$from*$n}]] to=[num [expr {$to*$n}]]"
             lappend ms ${v}_q$e
         }
-        foreach e {0 1 2} at $t {
-            lappend L "meas tran ${v}_s$e find v(out) at=[num [expr {$at*$n}]]"
-            lappend ms ${v}_s$e
+        foreach o $outs x $tag {
+            foreach e {0 1 2} at $t {
+                lappend L "meas tran ${v}${x}_s$e find v([onet $info $o]) at=[num [expr {$at*$n}]]"
+                lappend ms ${v}${x}_s$e
+            }
         }
     }
     foreach m $ms { lappend L "echo FSR $m \$&$m" }
@@ -253,11 +262,15 @@ proc fetsize::char::static_caps {sVar info vdd} {
     set out {}
     foreach p $pins {
         set v [string tolower $p]
-        set s0 [dict get $r ${v}_s0]
-        foreach e {1 2} in {rise fall} sign {-1 1} {
-            if {abs([dict get $r ${v}_s$e] - $s0) > $tol} {
-                ::fetsize::fail 0449 "[dict get $s corner]: the output moved on $p's $in ([dict get $r ${v}_s$e] V from $s0 V): $p needs an arc"
+        foreach o $outs x $tag {
+            set s0 [dict get $r ${v}${x}_s0]
+            foreach e {1 2} in {rise fall} {
+                if {abs([dict get $r ${v}${x}_s$e] - $s0) > $tol} {
+                    ::fetsize::fail 0449 "[dict get $s corner]: [expr {$x eq "" ? "the output" : $o}] moved on $p's $in ([dict get $r ${v}${x}_s$e] V from $s0 V): $p needs an arc"
+                }
             }
+        }
+        foreach e {1 2} in {rise fall} sign {-1 1} {
             dict set out $p $in [expr {$sign * [dict get $r ${v}_q$e] / $vdd / [data scale cap]}]
         }
     }

@@ -10,6 +10,8 @@ namespace eval fetsize::views {}
 # Rebuild the layout, regenerate (cached) Liberty, copy it into dir, then
 # the Verilog, the datasheet and the LEF from what was copied.
 proc fetsize::views::write {name dir force} {
+    # a bad info is a numbered error before anything is built or written
+    ::fetsize::char::cell $name
     file mkdir $dir
     # every view starts from the layout rebuilt from source (the template and
     # painter count as much as the cell's own Tcl)

@@ -99,7 +99,28 @@ proc fetsize::views::method {name r} {
         lappend L " * Timing and internal_power of the arcs from [join [dict keys [dict get $info when]] {, }]: one group per state of" \
             " * [join $W {, }] ([lindex $W 0] the LSB) with when and sdf_cond; the group without is the slowest state's."
     }
+    if {[::fetsize::char::multi $info]} { lappend L {*}[method_multi $info] }
     lappend L " */"
+    return $L
+}
+
+# The header lines of a cell with several outputs: how its groups were
+# measured and how STA gets an arc where every group has a `when`.
+proc fetsize::views::method_multi {info} {
+    set gs [::fetsize::char::timing $info]
+    set non [lmap g $gs { if {[dict get $g sense] ne "non_unate"} continue; string cat [dict get $g from] -> [dict get $g to] }]
+    set L [list " * Outputs [join [dict get $info output] {, }]: each group is timed with its side inputs held as its when states," \
+        " * the output timed loaded, the other output(s) unloaded. Internal energy is the whole cell's" \
+        " * supply energy, so an edge that switches two outputs counts in the groups of both." \
+        " * Unconditional arcs: for each pin pair whose every group has a when, a group without when or" \
+        " * sdf_cond comes first, for STA with the condition unknown (and SDF IOPATH without COND): the" \
+        " * slowest group's tables (largest cell_rise + cell_fall)"]
+    if {[llength $non]} {
+        lset L end "[lindex $L end]; where the groups differ in sense ([join $non {, }])"
+        lappend L " * it is non_unate, each table entry the largest of the groups'."
+    } else {
+        lset L end "[lindex $L end]."
+    }
     return $L
 }
 
@@ -110,25 +131,10 @@ proc fetsize::views::area {name} {
     return [expr {$w * [dict get [::fetsize::tech template] cell_height]}]
 }
 
-# The timing groups of an arc from r: {cond tables ...} in the order
-# written, cond "" for the unconditional one. An arc with `when` has its
-# default first (the slowest state's tables), then one group per state.
-proc fetsize::views::groups_of {r pin} {
-    set byc [dict get $r timing $pin]
-    if {![dict exists $r default $pin]} { return [list "" [dict get $byc ""]] }
-    set out [list "" [dict get $byc [dict get $r default $pin]]]
-    foreach c [lsort -integer [dict keys $byc]] { lappend out $c [dict get $byc $c] }
-    return $out
-}
-
 # Liberty text of one corner from fetsize::char::corner's result.
 proc fetsize::views::liberty {name r} {
     set info [dict get $r info]
-    set W [::fetsize::char::conds $info]
     set L [header $name $r]
-    set n1 [llength [D slews]]
-    set n2 [llength [D loads]]
-    set ind "                "
     lappend L "" "    cell ([q $name]) \{"
     set leak [dict get $r leakage]
     dict for {when v} $leak {
@@ -157,42 +163,53 @@ proc fetsize::views::liberty {name r} {
             "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
             "            rise_capacitance : [fmt [dict get $c rise]];" "        \}"
     }
-    set out [dict get $info output]
-    lappend L "        pin ([q $out]) \{" "            direction : \"output\";" \
-        "            function : [q [dict get $info function]];"
+    foreach {out f} [::fetsize::char::outputs $info] {
+        lappend L {*}[out_pin $r $out $f]
+    }
+    lappend L "    \}" "\}"
+    return "[join $L \n]\n"
+}
+
+# An output's pin group: function, an internal_power and a timing group per
+# group of r to it (in r's order), with when and sdf_cond where it has them.
+proc fetsize::views::out_pin {r out f} {
+    set n1 [llength [D slews]]
+    set n2 [llength [D loads]]
+    set ind "                "
+    set gs [lmap g [dict get $r groups] { if {[dict get $g to] ne $out} continue; set g }]
+    set L [list "        pin ([q $out]) \{" "            direction : \"output\";" \
+        "            function : [q $f];"]
     set maxtr 0
-    foreach pin [dict keys [dict get $r timing]] {
-        foreach {c t} [groups_of $r $pin] {
-            lappend L "            internal_power () \{"
-            lappend L {*}[table $ind fall_power power_outputs_1 [dict get $t fall_power]]
-            lappend L "                related_pin : [q $pin];"
-            lappend L {*}[table $ind rise_power power_outputs_1 [dict get $t rise_power]]
-            if {$c ne ""} { lappend L "                when : [q [::fetsize::char::cond_when $W $c]];" }
-            lappend L "            \}"
-            foreach q {rise_transition fall_transition} {
-                set maxtr [expr {max($maxtr, [tcl::mathfunc::max {*}[concat {*}[dict get $t $q]]])}]
-            }
+    foreach g $gs {
+        set t [dict get $g tables]
+        lappend L "            internal_power () \{"
+        lappend L {*}[table $ind fall_power power_outputs_1 [dict get $t fall_power]]
+        lappend L "                related_pin : [q [dict get $g from]];"
+        lappend L {*}[table $ind rise_power power_outputs_1 [dict get $t rise_power]]
+        if {[dict get $g when] ne ""} { lappend L "                when : [q [dict get $g when]];" }
+        lappend L "            \}"
+        foreach q {rise_transition fall_transition} {
+            set maxtr [expr {max($maxtr, [tcl::mathfunc::max {*}[concat {*}[dict get $t $q]]])}]
         }
     }
     lappend L "            max_capacitance : [fmt [lindex [D loads] end]];" \
         "            max_transition : [fmt $maxtr];" \
         "            power_down_function : \"(!VPWR + VGND)\";" \
         "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
-    foreach pin [dict keys [dict get $r timing]] {
-        foreach {c t} [groups_of $r $pin] {
-            lappend L "            timing () \{"
-            foreach q {cell_fall cell_rise fall_transition} {
-                lappend L {*}[table $ind $q del_1_${n1}_${n2} [dict get $t $q]]
-            }
-            lappend L "                related_pin : [q $pin];"
-            lappend L {*}[table $ind rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
-            if {$c ne ""} { lappend L "                sdf_cond : [q [::fetsize::char::cond_sdf $W $c]];" }
-            lappend L "                timing_sense : [q [dict get $info sense]];" \
-                "                timing_type : \"combinational\";"
-            if {$c ne ""} { lappend L "                when : [q [::fetsize::char::cond_when $W $c]];" }
-            lappend L "            \}"
+    foreach g $gs {
+        set t [dict get $g tables]
+        lappend L "            timing () \{"
+        foreach q {cell_fall cell_rise fall_transition} {
+            lappend L {*}[table $ind $q del_1_${n1}_${n2} [dict get $t $q]]
         }
+        lappend L "                related_pin : [q [dict get $g from]];"
+        lappend L {*}[table $ind rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
+        if {[dict get $g sdf] ne ""} { lappend L "                sdf_cond : [q [dict get $g sdf]];" }
+        lappend L "                timing_sense : [q [dict get $g sense]];" \
+            "                timing_type : \"combinational\";"
+        if {[dict get $g when] ne ""} { lappend L "                when : [q [dict get $g when]];" }
+        lappend L "            \}"
     }
-    lappend L "        \}" "    \}" "\}"
-    return "[join $L \n]\n"
+    lappend L "        \}"
+    return $L
 }

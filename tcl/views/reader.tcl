@@ -155,10 +155,10 @@ proc fetsize::views::lib::arc {cell pin} {
     ::fetsize::fail 0455 "Liberty: no arc from $pin in [lindex $cell 2]"
 }
 
-# Every timing group from pin (to any output), in file order.
-proc fetsize::views::lib::timings {cell pin} {
+# Every timing group from pin (to output to, or any), in file order.
+proc fetsize::views::lib::timings {cell pin {to *}} {
     set out {}
-    foreach p [groups $cell pin] {
+    foreach p [groups $cell pin $to] {
         foreach t [groups $p timing] {
             if {[attr $t related_pin ""] eq $pin} { lappend out $t }
         }
@@ -166,12 +166,13 @@ proc fetsize::views::lib::timings {cell pin} {
     return $out
 }
 
-# The timing group from pin whose sdf_cond is cond ("": the one without).
-proc fetsize::views::lib::timing_of {cell pin cond} {
-    foreach t [timings $cell $pin] {
+# The timing group from pin (to output to, or any) whose sdf_cond is cond
+# ("": the one without).
+proc fetsize::views::lib::timing_of {cell pin cond {to *}} {
+    foreach t [timings $cell $pin $to] {
         if {[attr $t sdf_cond ""] eq $cond} { return $t }
     }
-    ::fetsize::fail 0455 "Liberty: no arc from $pin [expr {$cond eq "" ? "without a condition" : "when $cond"}] in [lindex $cell 2]"
+    ::fetsize::fail 0455 "Liberty: no arc from $pin[expr {$to eq "*" ? "" : " to $to"}] [expr {$cond eq "" ? "without a condition" : "when $cond"}] in [lindex $cell 2]"
 }
 
 # The internal_power group of pin whose `when` is when ("": the one without).
@@ -213,10 +214,22 @@ proc fetsize::views::lib::at {t x y} {
 }
 
 # Figures of one arc at (slew, load): delay, transition, energy, pin cap
-# and the cell's leakage and area. Units as the Liberty's.
-proc fetsize::views::lib::figures {cell pin slew load} {
-    lassign [arc $cell $pin] out t
-    set pw [power $out $pin]
+# and the cell's leakage and area. Units as the Liberty's. The arc is the
+# first from pin, or with to and when the group from pin to output to
+# whose when is when ("" the one without).
+proc fetsize::views::lib::figures {cell pin slew load {to ""} {when ""}} {
+    if {$to eq ""} {
+        lassign [arc $cell $pin] out t
+        set pw [power $out $pin]
+    } else {
+        set out [group $cell pin $to]
+        set t {}
+        foreach g [groups $out timing] {
+            if {[attr $g related_pin ""] eq $pin && [attr $g when ""] eq $when} { set t $g; break }
+        }
+        if {$t eq ""} { ::fetsize::fail 0455 "Liberty: no arc from $pin to $to[expr {$when eq "" ? "" : " when $when"}] in [lindex $cell 2]" }
+        set pw [power_of $out $pin $when]
+    }
     set f [dict create out [lindex $out 2] sense [attr $t timing_sense]]
     foreach q {cell_rise cell_fall rise_transition fall_transition} {
         dict set f $q [at [table [group $t $q]] $slew $load]

@@ -3,7 +3,8 @@
 # every figure within spec.yaml's tolerances.liberty_regenerated (1% or,
 # for times, 0.5 ps, whichever is larger), all else identical. Then copies
 # of the regenerated Liberty in build/: one delay +-1.1% fails and +0.9%
-# passes; a small delay +-0.55 ps fails and +0.45 ps passes; energies the
+# passes; a small delay (or, where no delay is under 50 ps, a transition)
+# +-0.55 ps fails and +0.45 ps passes; energies the
 # same around 1%; a delay halved (for a cell with `when`, one code's), a
 # swapped timing sense and swapped rise/fall tables are caught. The
 # characteriser's data is compared with the spec, and a netlist without
@@ -118,27 +119,36 @@ foreach cell [cells] {
     set work [fetsize::build_dir $cell liberty_cases]
     file delete -force $work
     file mkdir $work
-    set pin [lindex [dict keys [dict get $info arcs]] 0]
+    set gs [fetsize::char::timing $info]
+    set pin [lindex [fetsize::char::arc_pins $info] 0]
     limit_cases $pin cell_rise -decreasing time {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
-    limit_cases $pin cell_fall -increasing time {+0.00055 fail -0.00055 fail +0.00045 pass -0.00045 pass}
+    # the absolute limit on the first of the first group's time tables
+    # with an entry it governs (a delay under 50 ps; else a transition)
+    set small [lindex [lmap q {cell_fall cell_rise fall_transition rise_transition} {
+        set nums [lindex [values_of $text $q 1] 2]
+        if {[tcl::mathfunc::min {*}[lmap x $nums {expr {abs($x)}}]] * $rel >= $abs} continue
+        set q
+    }] 0]
+    limit_cases $pin $small -increasing time {+0.00055 fail -0.00055 fail +0.00045 pass -0.00045 pass}
     limit_cases $pin rise_power -decreasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
     limit_cases $pin fall_power -increasing energy {x1.011 fail x0.989 fail x1.009 pass x0.991 pass}
 
-    # damage: a delay halved (the last arc's; for `when`, one code's), a
-    # sense swapped (non-numeric content), rise and fall tables swapped
-    set last [lindex [dict keys [dict get $info arcs]] end]
+    # damage: a delay halved (the last group's; for a `when` arc, one
+    # code's), a sense swapped (non-numeric content), rise and fall tables
+    # swapped
+    set last [lindex $gs end]
     set W [fetsize::char::conds $info]
-    if {[dict exists $info when $last]} {
+    if {[dict get $last state] ne ""} {
         set code [expr {(1 << [llength $W]) / 2 - 1}]
         set n [table_of_cond $text cell_rise [fetsize::char::cond_sdf $W $code]]
         set what "code $code's"
     } else {
-        set n [llength [dict keys [dict get $info arcs]]]
-        set what $last
+        set n [llength $gs]
+        set what "[dict get $last from]->[dict get $last to][expr {[dict get $last when] eq "" ? "" : " when [dict get $last when]"}]"
     }
     lassign [edited $text cell_rise $n 24 half] t x y
     must_fail {FE-0457:*cell_rise*} [list gate [case halved $t]] "a Liberty delay halved ($what cell_rise $x -> $y ns)"
-    set sense [dict get $info sense]
+    set sense [dict get [lindex $gs 0] sense]
     set t [string map [list $sense [expr {$sense eq "negative_unate" ? "positive_unate" : "negative_unate"}]] $text]
     must_fail {FE-0457:*timing_sense*} [list gate [case sense $t]] "timing_sense swapped"
     set t [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]

@@ -1,12 +1,14 @@
 # Each cell's Verilog model: it is what the writer makes from the committed
-# Liberty; its specify delays (min:typ:max, the conditional ones of a cell
-# with `when` included) equal the Liberty's cell_rise/cell_fall at
-# tech/liberty.tcl's verilog point; a copy with one delay changed (by 1 ps,
-# and by 0.1 fs), one path dropped, or (with `when`) two codes' delays
+# Liberty; its specify paths (one per timing group: min:typ:max, the
+# conditional ones and ifnone included) equal the Liberty's
+# cell_rise/cell_fall at tech/liberty.tcl's verilog point and its timing
+# sense; a copy with one delay changed (by 1 ps, and by 0.1 fs), a path's
+# polarity turned, one path dropped, or two conditional paths' delays
 # exchanged is caught. Icarus Verilog compiles it with and without
-# USE_POWER_PINS: the output is the info's function for every input vector,
-# and each arc's delay in simulation (per code, and with the code unknown
-# the ifnone one) is the specify delay for the selected min, typ or max.
+# USE_POWER_PINS: each output is the info's function for every input
+# vector, and each path's delay in simulation (per code or record, and with
+# the code unknown the ifnone one where a state shows it) is the specify
+# delay for the selected min, typ or max.
 # Everything cell-specific comes from the cell's info.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]

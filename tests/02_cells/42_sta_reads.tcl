@@ -1,11 +1,14 @@
 # OpenSTA reads each committed Liberty of each cell without an error or a
 # warning, links a netlist that uses the cell, and computes the delays and
-# slews of every arc at the datasheet point that the project's own Liberty
-# reader interpolates (so the tables' orientation and units read the same
-# in both); for an arc with `when`, each code's under set_case_analysis of
-# its condition pins, and with the code free the slowest. Damaged copies
-# are caught by the same gate: a closing brace lost (syntax error), a
-# function naming an unknown pin, a table row short of an entry.
+# slews of every arc of every pin pair at the datasheet point that the
+# project's own Liberty reader interpolates from one of the pair's timing
+# groups (so the tables' orientation and units read the same in both);
+# each group with a `when` (each code of a trim cell, each record of a cell
+# with several outputs) has its own delay under set_case_analysis of the
+# pins its when names, and with no case analysis a pair takes its default
+# group's (the slowest). Damaged copies are caught by the same gate: a
+# closing brace lost (syntax error), a function naming an unknown pin, a
+# table row short of an entry.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 

@@ -7,7 +7,13 @@
 # from the same Liberty files at the datasheet point, to the 0.1 ps
 # printed. A copy with one figure changed by 0.2 ps is caught by the same
 # compare. For a cell with `when`: every code's delay is OpenSTA's with the
-# code set by case analysis, and the period plot is a PNG beside it.
+# code set by case analysis, and the period plot is a PNG beside it. For a
+# cell with several outputs (info `timing`): each timing group's row has
+# OpenSTA's delay with the pins of its `when` set by case analysis and the
+# slew of that group's arc (report_dcalc); the kit cells beside it (its
+# peers, each output's function's nearest) have OpenSTA's delays; the unit
+# delay (headline and table) is the sum of its groups' delays in OpenSTA,
+# its delay per area and energy per delay follow from the figures.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
@@ -56,7 +62,9 @@ proc sta_figures {cell corner peers} {
     set info [fetsize::char::cell $cell]
     set W [fetsize::char::conds $info]
     set kit [fetsize::views::kit::lib $corner]
-    set insts [list $cell u0 [dict get $info inputs] [dict get $info output]]
+    # a cell with several outputs is timed by sta_run: here its kit cells only
+    set multi [fetsize::char::multi $info]
+    set insts [expr {$multi ? [list - u0 {} {}] : [list $cell u0 [dict get $info inputs] [dict get $info output]]}]
     set k 0
     foreach {peer pin} $peers {
         set c [fetsize::views::lib::kit_cell $kit $peer]
@@ -73,19 +81,20 @@ proc sta_figures {cell corner peers} {
     set ports {}
     set body ""
     foreach {c u ins out} $insts {
+        if {$c eq "-"} continue
         set conns [lmap p [concat $ins $out] { string cat ".$p\(${u}_$p\)" }]
         lappend ports {*}[lmap p [concat $ins $out] { string cat ${u}_$p }]
         append body "  input [join [lmap p $ins {string cat ${u}_$p}] {, }];\n  output ${u}_$out;\n  $c $u ([join $conns {, }]);\n"
     }
     set v [file join $::work top_$corner.v]
     fetsize::write_file $v "module top ([join $ports {, }]);\n$body\nendmodule\n"
-    set s "read_liberty $kit\nread_liberty [dict get $::libs $corner]\nread_verilog $v\nlink_design top\n"
+    set s "read_liberty $kit\n[expr {$multi ? "" : "read_liberty [dict get $::libs $corner]\n"}]read_verilog $v\nlink_design top\n"
     append s "set_input_transition [dict get $::pt slew] \[all_inputs\]\nset_load [dict get $::pt load] \[all_outputs\]\n"
     foreach {port c} [expr {[info exists pincap] ? $pincap : {}}] {
         append s "set_load [expr {[dict get $::pt load] - $c}] \[get_ports $port\]\n"
     }
     set out0 [dict get $info output]
-    foreach pin [dict keys [dict get $info arcs]] {
+    foreach pin [expr {$multi ? {} : [fetsize::char::arc_pins $info]}] {
         append s "puts \"ARC $cell $pin->$out0\"\n"
         if {[dict exists $info when $pin]} {
             foreach e {rise fall} { append s "report_checks -${e}_from \[get_ports u0_$pin\] -unconstrained -digits 6 -fields {slew}\n" }
@@ -141,6 +150,126 @@ proc compare {text sta} {
     return $n
 }
 
+# ---------------------------------------------------------------- several outputs
+
+# Rows of the beside-the-kit table: {label corner {delay r f} {energy r f}
+# area dpa epd}.
+proc beside_rows {text} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match "| cell / path *" $line]} { set in 1; continue }
+        if {$in && ![string match |* $line]} break
+        set f [lmap x [split [string trim $line |] |] { string trim $x }]
+        if {[llength $f] != 7 || ![regexp {_\d+C_} [lindex $f 1]]} continue
+        lappend out [list [string map {** {}} [lindex $f 0]] [lindex $f 1] \
+            [lmap x [split [lindex $f 2] /] {string trim $x}] [lmap x [split [lindex $f 3] /] {string trim $x}] \
+            {*}[lrange $f 4 6]]
+    }
+    return $out
+}
+
+# The timing table of a cell with several outputs against OpenSTA (sta_run
+# of tests/views.tcl): each row's delay is sta's for its group under case
+# analysis, its transition the slew of the arc set sta has for that group.
+# Returns the figures compared; an error names the first miss.
+proc compare_multi {cell info text sta} {
+    set gs [fetsize::char::timing $info]
+    set n 0
+    foreach r [rows $text] {
+        lassign $r label corner delay tran
+        if {![regexp "^$cell (\\S+)->(\\S+) \\((.*)\\)\$" $label -> f t w]} continue
+        set k [lsearch -exact [lmap g $gs {list [dict get $g from] [dict get $g to] [dict get $g when] [dict get $g default]}] [list $f $t $w 0]]
+        set g [lindex $gs $k]
+        set cs [dict get $sta $corner case $k]
+        # the arc set of the pair whose delays are the group's under case analysis
+        set set ""
+        foreach x [dict get $sta $corner dcalc [list $f $t]] {
+            lassign $x sense arcs
+            if {$sense ne [dict get $g sense]} continue
+            set ok 1
+            foreach {io ds} $arcs {
+                lassign $io ie oe
+                if {abs([lindex $ds 0] - [lindex [dict get $cs $ie] 1]) >= 2e-6} { set ok 0 }
+            }
+            if {$ok} { set set $arcs; break }
+        }
+        if {$set eq ""} { error "datasheet: $label $corner: no sta arc set has its delays" }
+        foreach {io ds} $set {
+            lassign $io ie oe
+            set i [expr {$oe eq "rise" ? 0 : 1}]
+            foreach what {delay transition} got [list [lindex $delay $i] [lindex $tran $i]] want $ds {
+                if {abs($got - $want * 1000.0) > 0.05 + 1e-6} {
+                    error "datasheet: $label $corner $oe $what $got ps, sta [expr {$want * 1000.0}] ps"
+                }
+                incr n
+            }
+        }
+    }
+    return $n
+}
+
+proc multi_checks {cell info libs text} {
+    set gs [fetsize::char::timing $info]
+    check {[string first "## Beside the kit" $text] >= 0} "datasheet has '## Beside the kit'"
+    foreach {o f} [fetsize::char::outputs $info] {
+        check {[string first "`$o = $f`" $text] >= 0} "the function of $o, $f"
+    }
+    set kits [fetsize::views::kit_beside $cell $info $libs]
+    foreach {k p l} $kits {
+        check {[string first "| [string map {sky130_fd_sc_hd__ {}} $k] $p->" $text] >= 0} "datasheet sets $k beside the cell ([expr {$l eq "peer" ? "a peer" : "nearest in input capacitance of $l"}])"
+    }
+    set sta {}
+    set kit {}
+    foreach corner [fetsize::corners 1] {
+        dict set sta $corner [sta_run $cell [dict get $libs $corner] $::work]
+        dict set kit $corner [lindex [sta_figures $cell $corner [concat {*}[lmap {k p l} $kits {list $k $p}]]] 0]
+    }
+    set sim [lmap g $gs { if {[dict get $g default]} continue; set g }]
+    set n [compare_multi $cell $info $text $sta]
+    check {$n == 4 * [llength [rows $text]] && [llength [rows $text]] == [llength $sim] * [llength [fetsize::corners 1]]} \
+        "all $n delays and transitions of the timing table (a row per group with a when and corner) equal sta's"
+    set r [lindex [rows $text] 0]
+    set d [lindex $r 2 0]
+    set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
+    must_fail {datasheet: *} [list compare_multi $cell $info $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
+
+    # beside the kit: kit cells' delays are sta's; the unit's is the sum of
+    # its groups' under case analysis; ratios follow
+    set ug [fetsize::views::unit_groups $info]
+    set ks [lmap g $ug { lsearch -exact $gs $g }]
+    set m 0
+    foreach br [beside_rows $text] {
+        lassign $br label corner delay energy area dpa epd
+        if {[string match "$cell *" $label]} {
+            set want {}
+            foreach ie {rise fall} {
+                set e $ie
+                set sum 0
+                foreach k $ks {
+                    lassign [dict get $sta $corner case $k $e] e d
+                    set sum [expr {$sum + $d}]
+                }
+                lappend want $sum
+            }
+            set head [regexp -inline "\\*\\*Unit delay \[^*\]*" $text]
+            check {[string first "[format %.1f [expr {[lindex $want 0] * 1000}]] / [format %.1f [expr {[lindex $want 1] * 1000}]] ps at $corner" $head] >= 0} \
+                "headline: unit delay at $corner [format %.1f [expr {[lindex $want 0] * 1000}]] / [format %.1f [expr {[lindex $want 1] * 1000}]] ps = sta's [join [lmap g $ug {string cat [dict get $g from] -> [dict get $g to]}] { + }] under case analysis"
+        } else {
+            set want [lmap e {rise fall} { lindex [dict get $kit $corner $label $e] 0 }]
+        }
+        foreach got $delay w $want {
+            if {abs($got - $w * 1000.0) > 0.05 + 1e-6} { error "datasheet: $label $corner delay $got ps, sta [expr {$w * 1000.0}] ps" }
+            incr m
+        }
+        set dm [expr {([lindex $want 0] + [lindex $want 1]) / 2 * 1000.0}]
+        # printed to 0.01 ps/um2 and 0.001 fJ/ps from unrounded figures
+        check {abs($dpa - $dm / $area) <= 0.005 + 0.001 * $dpa && abs($epd - ([lindex $energy 0] + [lindex $energy 1]) / 2 / $dm) <= 0.0005 + 0.002 * $epd} \
+            "$label $corner: $dpa ps/um2 = [format %.1f $dm] ps / $area um2, $epd fJ/ps = energy / delay"
+    }
+    check {$m == 2 * [llength [fetsize::corners 1]] * (1 + [llength $kits] / 3)} "all $m delays beside the kit equal sta's"
+}
+
 foreach cell [cells] {
     puts "== $cell"
     built $cell
@@ -160,6 +289,10 @@ foreach cell [cells] {
     check {$n <= 60} "one page: $n lines"
     foreach s {"## Devices" "## Timing, energy, leakage"} {
         check {[string first $s $text] >= 0} "datasheet has '$s'"
+    }
+    if {[fetsize::char::multi $info]} {
+        multi_checks $cell $info $libs $text
+        continue
     }
     lassign [fetsize::views::nearest $cell $libs] near npin ncap
     check {[dict exists [dict get $info peers] $near]} "the kit cell of its function with the nearest input capacitance, $near ($npin [format %.2f [expr {$ncap * 1000}]] fF), is among its peers"
@@ -193,7 +326,6 @@ foreach cell [cells] {
         set cr [code_rows $text [fetsize::corners 1]]
         check {[dict size $cr] == (1 << [llength $W])} "codes table: [dict size $cr] codes"
         set m 0
-        lassign [fetsize::char::out_edges $info] o1 o2
         dict for {code byc} $cr {
             dict for {corner rf} $byc {
                 foreach e {rise fall} got $rf {

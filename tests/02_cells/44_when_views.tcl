@@ -10,6 +10,13 @@
 # Icarus gives each code's delay; OpenSTA reads it and times each code
 # under case analysis; the datasheet's codes section and period plot render
 # (from the Liberty estimate, marked as such, and from ring figures given).
+# Then a synthetic cell with two outputs and per-arc timing records
+# (tests/cases/multi_info.tcl): a pin group per output, its groups with
+# when and sdf_cond and a default per pin pair (non_unate where the
+# groups differ in sense, each entry the largest); the Verilog model with
+# both outputs and a path per group (Icarus, damaged copies); OpenSTA per
+# group under case analysis; the unit delay and kit figures of its
+# datasheet; and the numbered errors of a bad info, each beside the good one.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
@@ -64,8 +71,8 @@ set v [file join $work $name.v]
 fetsize::write_file $v [fetsize::views::verilog $name $libs]
 fetsize::views::check_verilog $name $v $libs
 set want [fetsize::views::delays $name $libs]
-check {[dict size $want] == 17 && [dict exists $want {A ifnone}]} "17 specify paths: one per code and ifnone"
-check {[dict get $want {A ifnone}] eq [dict get $want [list A [fetsize::char::cond_sdf $W 0]]]} "ifnone is the default's (code 0's) delay"
+check {[dict size $want] == 17 && [dict exists $want {A Y ifnone}]} "17 specify paths: one per code and ifnone"
+check {[dict get $want {A Y ifnone}] eq [dict get $want [list A Y [fetsize::char::cond_sdf $W 0]]]} "ifnone is the default's (code 0's) delay"
 set vt [fetsize::read_file $v]
 foreach p [dict get $info inputs] { check {[regexp "input\\s+$p;" $vt]} "$p is a port" }
 damage_cases $name $v $libs $work
@@ -102,3 +109,108 @@ set summary [lsearch -inline -glob $lines "Cell / kit stage:*"]
 check {[string first "LSB ps tt_025C_1v80 100.0 / 120.0" $summary] >= 0 && [string first "margin tt_025C_1v80 0.3 / 0.2" $summary] >= 0 && [string first "area um2 12.50 / 55.05" $summary] >= 0} \
     "summary: LSB 100.0 / 120.0 ps, margin, area 12.50 / 55.05 um2 (cell / kit stage)"
 check {[png_size [fetsize::views::period_plot $name $ring [file join $work ring.png]]] ne ""} "period plot with the kit stage"
+
+# ---- several outputs: the synthetic NAND delay-line unit (tests/cases/multi_info.tcl) ----
+source [file join $::root tests cases multi_info.tcl]
+set name fe_synthmulti
+set work [fetsize::build_dir $name]
+file delete -force $work
+file mkdir $work
+fetsize::char::define $name $multi_info
+set info [fetsize::char::cell $name]
+set libs {}
+foreach corner [fetsize::corners 1] {
+    set f [file join $work $name.$corner.lib]
+    fetsize::write_file $f [fetsize::views::liberty $name [synthetic_r $info $corner]]
+    dict set libs $corner $f
+}
+set gs [fetsize::char::timing $info]
+check {[llength $gs] == 11 && [llength [lmap g $gs {if {![dict get $g default]} continue; set g}]] == 5} \
+    "11 timing groups: the 6 records and a default for each of the 5 pin pairs (every record has a when)"
+
+# the Liberty: a pin group per output with its function, its groups in order
+set c [fetsize::views::lib::read [dict get $libs tt_025C_1v80] $name]
+foreach {o f} [dict get $info function] {
+    set p [fetsize::views::lib::group $c pin $o]
+    check {[fetsize::views::lib::attr $p function] eq $f && [fetsize::views::lib::attr $p direction] eq "output"} "pin $o: output, function \"$f\""
+}
+set ts [fetsize::views::lib::timings $c S RO]
+check {[llength $ts] == 3 && [lmap t $ts {fetsize::views::lib::attr $t when ""}] eq {{} !IN&RI IN&!RI}} \
+    "S->RO: the default, then when \"!IN&RI\" and \"IN&!RI\""
+check {[lmap t $ts {fetsize::views::lib::attr $t timing_sense}] eq {non_unate positive_unate negative_unate}} \
+    "S->RO senses: non_unate (the default over both), positive_unate, negative_unate"
+check {[fetsize::views::lib::attr [lindex $ts 2] sdf_cond] eq "IN==1'b1 && RI==1'b0"} "sdf_cond of \"IN&!RI\": IN==1'b1 && RI==1'b0"
+foreach q {cell_rise cell_fall rise_transition fall_transition} {
+    set V [lmap t $ts { dict get [fetsize::views::lib::table [fetsize::views::lib::group $t $q]] values }]
+    set mx [lmap a [lindex $V 1] b [lindex $V 2] { lmap x $a y $b { expr {max($x, $y)} } }]
+    set same [expr {[lmap r [lindex $V 0] {lmap x $r {format %.8f $x}}] eq [lmap r $mx {lmap x $r {format %.8f $x}}]}]
+    check {$same} "the non_unate default's $q: each entry the larger of the two groups'"
+}
+set t0 [fetsize::views::lib::timings $c IN FO]
+check {[llength $t0] == 2 && [fetsize::views::lib::table [fetsize::views::lib::group [lindex $t0 0] cell_rise]] eq [fetsize::views::lib::table [fetsize::views::lib::group [lindex $t0 1] cell_rise]]} \
+    "IN->FO: a default equal to its one group (when \"S\")"
+check {[llength [fetsize::views::lib::groups [fetsize::views::lib::group $c pin RO] internal_power]] == 7} "RO: 7 internal_power groups (one per timing group)"
+check {[llength [fetsize::views::lib::groups $c leakage_power]] == 8} "8 leakage states over IN, S, RI"
+set hdr [fetsize::read_file [dict get $libs tt_025C_1v80]]
+check {[string first "Unconditional arcs:" $hdr] >= 0 && [string first "the other output(s) unloaded" $hdr] >= 0} "the header states the default groups and the unloaded outputs"
+fetsize::views::lib::check [dict get $libs tt_025C_1v80] [dict get $libs tt_025C_1v80] 0.01 0.0005
+puts "ok: the unedited Liberty passes the compare"
+
+# Verilog: both outputs, a path per group, gates and Icarus
+set v [file join $work $name.v]
+fetsize::write_file $v [fetsize::views::verilog $name $libs]
+fetsize::views::check_verilog $name $v $libs
+set want [fetsize::views::delays $name $libs]
+set vt [fetsize::read_file $v]
+check {[dict size $want] == 11 && [regexp {output FO;\s+output RO;} $vt]} "11 specify paths, outputs FO and RO"
+check {[string first "if (IN==1'b1 && RI==1'b0) (S -=> RO)" $vt] >= 0 && [string first "ifnone (S => RO)" $vt] >= 0} \
+    "a conditional negative path and a non_unate ifnone for S->RO"
+damage_cases $name $v $libs $work
+iverilog_cases $name $info $v $want $work
+
+# OpenSTA
+sta_cases $name $libs $work
+
+# the datasheet's unit delay and kit figures (the rest needs a layout)
+set ug [fetsize::views::unit_groups $info]
+check {[lmap g $ug {string cat [dict get $g from] -> [dict get $g to] " " [dict get $g when]}] eq {{IN->FO S} {RI->RO S}}} "unit delay: IN->FO + RI->RO at S"
+set c [fetsize::views::lib::read [dict get $libs tt_025C_1v80] $name]
+set uf [fetsize::views::unit_figures $c $ug 0.05 0.005 1.8]
+set want [expr {[at_point $c [lindex $ug 0] cell_rise] + [at_point $c [lindex $ug 1] cell_rise]}]
+check {abs([lindex [dict get $uf rise] 0] - $want) < 1e-12} "unit rise delay [format %.4f $want] ns: the two groups' cell_rise summed"
+set kb [fetsize::views::kit_beside $name $info $libs]
+check {[llength $kb] == 12 && [string match *and2* [lindex $kb 6]] && [string match *mux2_* [lindex $kb 9]]} \
+    "beside the kit: the peers, an and2 for FO and a mux2 for RO (nearest input capacitance): [lmap {k p l} $kb {set k}]"
+
+# numbered errors on a bad info: each just past its rule, beside the good one
+proc with_record {i rec} { dict set ::multi_info timing [lreplace [dict get $::multi_info timing] $i $i $rec] }
+fetsize::char::check $multi_info
+puts "ok: the info as the brief gives it passes the checks"
+foreach {rec pattern what} {
+    {from IN to XO side {S 1 RI 0} when "S" sense positive_unate} {FE-0464:*XO is not an output*} "a record naming an unknown output"
+    {from IM to FO side {S 1 RI 0} when "S" sense positive_unate} {FE-0464:*IM is not an input*} "a record naming an unknown input"
+    {from IN to FO side {S 1} when "S" sense positive_unate} {FE-0464:*does not hold RI*} "a side missing an input"
+    {from IN to FO side {S 1 RI 2} when "S" sense positive_unate} {FE-0464:*not 0 or 1*} "a side level 2"
+    {from IN to FO side {S 1 RI 0} when "!S" sense positive_unate} {FE-0465:*false at the side levels*} "a when its side levels contradict"
+    {from IN to FO side {S 1 RI 0} when "S|RI" sense positive_unate} {FE-0465:*not a product*} "a when that is not a product of literals"
+    {from IN to FO side {S 1 RI 0} when "S" sense negative_unate} {FE-0466:*not negative_unate*} "a sense the function contradicts"
+    {from IN to FO side {S 0 RI 0} sense positive_unate} {FE-0466:*stays 0*} "a side at which the output does not switch"
+    {from IN to FO side {S 1 RI 0} when "S" sense positive_unate colour red} {FE-0464:*unknown key*} "a record with an unknown key"
+    {from S to RO side {IN 0 RI 1} when "!IN&RI" sense positive_unate} {FE-0467:*given twice*} "a record given twice"
+} {
+    set keep $multi_info
+    with_record [expr {$what eq "a record given twice" ? 5 : 0}] $rec
+    must_fail $pattern [list fetsize::char::check $multi_info] $what
+    set multi_info $keep
+}
+foreach {edit pattern what} {
+    {dict set multi_info function {FO "(IN&S)"}} {FE-0447:*each output*} "a function missing for RO"
+    {dict set multi_info function {FO "(IN&Q)" RO "((RI&S)|(IN&!S))"}} {FE-0447:*names Q*} "a function naming a pin that is not an input"
+    {dict set multi_info arcs {IN {}}} {FE-0447:*both 'timing' and 'arcs'*} "timing beside the single-output arcs"
+    {dict unset multi_info timing} {FE-0447:*several outputs*} "two outputs and no timing list"
+} {
+    set keep $multi_info
+    eval $edit
+    must_fail $pattern [list fetsize::char::check $multi_info] $what
+    set multi_info $keep
+}
