@@ -6,14 +6,20 @@
 # each with a bounded step; the period is read over whole cycles after the
 # ring has settled, and the trim stages' supply charge over the same cycles
 # gives the energy per transition of a stage. Settings: tech/codes.tcl
-# under the cell's `bench` entry.
+# under the cell's `bench` entry. It is the bench kind `ring` (the
+# interface: tcl/score.tcl); a deck may hold several candidates' rings,
+# each with its own supplies and nodes, the code sources shared, each
+# transient run until the slowest ring's periods are in (a shared step
+# bounded at tstep: the periods as alone within 2e-5).
 #
 # Figures per corner: the period of each code, LSB = (P0 - Plast) / (n - 1),
 # the DNL of each step in LSB (step / LSB - 1), the monotonic margin
 # (smallest step / LSB), the energy per transition of a trim stage and the
 # whole ring's energy per period (each the mean over codes).
 
-namespace eval fetsize::codes {}
+namespace eval fetsize::codes {
+    variable cache 1   ;# reuse a ring run's figures (sessions below); 0: always simulate
+}
 
 proc fetsize::codes::data {args} { dict get [::fetsize::tech codes] {*}$args }
 
@@ -105,90 +111,120 @@ proc fetsize::codes::gate {periods {limit ""}} {
 }
 
 # ---- the ring -------------------------------------------------------------
+# A deck holds one ring per candidate (prefix p, "" alone): the start
+# edge's and the code bits' sources are shared (ideal sources: sharing
+# couples nothing), each ring has its own supplies, start gate and nodes.
 
-# Circuit cards: nets {cell path start path}; bits: the code pins, bit 0
-# first (bit i drives pin [lindex bits i] of every stage).
-proc fetsize::codes::circuit {cell nets s vdd bits} {
+# Cards once per deck: the start gate's netlist (start_nl, "" when the
+# caller includes it) and the shared sources. s: the settings; bit i
+# drives pin [lindex bits i] of every stage.
+proc fetsize::codes::ring_shared {s vdd start_nl} {
     set start [dict get $s start]
     ::fetsize::extract::load_cell $start
     set sb [dict get [set ::${start}::cell] bench]
-    set n [dict get $s stages]
     set t0 [dict get $s t_start]
     set t1 [expr {$t0 + [dict get $s edge]}]
-    set ckt [list ".options noinit" ".include [dict get $nets $cell]"]
-    if {[dict get $nets start] ne [dict get $nets $cell]} { lappend ckt ".include [dict get $nets start]" }
-    lappend ckt "VDD vdd 0 $vdd" "VTRIM vtrim 0 $vdd"
+    set ckt [list ".options noinit"]
+    if {$start_nl ne ""} { lappend ckt ".include $start_nl" }
     # the start edge: each held pin of the start gate steps to its level
-    set map [dict create [dict get $sb in] r$n [dict get $sb out] r0]
     dict for {p v} [dict get $sb hold] {
         set a [expr {$v ? 0 : $vdd}]
         set b [expr {$v ? $vdd : 0}]
         lappend ckt "VS_$p s_$p 0 PWL(0 $a $t0 $a $t1 $b)"
-        dict set map $p s_$p
     }
-    lappend ckt [::fetsize::score::inst XS $start [::fetsize::score::pins [dict get $nets start] $start] $map vdd]
     set i 0
-    foreach pin $bits { lappend ckt "VB$i b$i 0 0"; incr i }
-    set order [::fetsize::score::pins [dict get $nets $cell] $cell]
+    foreach pin [dict get $s bits] { lappend ckt "VB$i b$i 0 0"; incr i }
+    return [join $ckt \n]
+}
+
+# One ring: its supplies (V${p}DD the start gate's, V${p}TRIM the
+# stages'), the start gate and the stages of subcircuit sub (netlist nl).
+proc fetsize::codes::ring_cards {s sub nl start_nl vdd p} {
+    set start [dict get $s start]
+    ::fetsize::extract::load_cell $start
+    set sb [dict get [set ::${start}::cell] bench]
+    set n [dict get $s stages]
+    set ckt [list "V${p}DD ${p}vdd 0 $vdd" "V${p}TRIM ${p}vtrim 0 $vdd"]
+    set map [dict create [dict get $sb in] ${p}r$n [dict get $sb out] ${p}r0]
+    dict for {pin v} [dict get $sb hold] { dict set map $pin s_$pin }
+    lappend ckt [::fetsize::score::inst X${p}S $start [::fetsize::score::pins $start_nl $start] $map ${p}vdd]
+    set order [::fetsize::score::pins $nl $sub]
     for {set k 1} {$k <= $n} {incr k} {
-        set map [dict create [dict get $s in] r[expr {$k - 1}] [dict get $s out] r$k]
+        set map [dict create [dict get $s in] ${p}r[expr {$k - 1}] [dict get $s out] ${p}r$k]
         set i 0
-        foreach pin $bits { dict set map $pin b$i; incr i }
-        lappend ckt [::fetsize::score::inst X$k $cell $order $map vtrim]
+        foreach pin [dict get $s bits] { dict set map $pin b$i; incr i }
+        lappend ckt [::fetsize::score::inst X${p}$k $sub $order $map ${p}vtrim]
     }
     if {[dict get $s wire_cap] > 0} {
-        for {set k 0} {$k <= $n} {incr k} { lappend ckt "CW$k r$k 0 [dict get $s wire_cap]" }
+        for {set k 0} {$k <= $n} {incr k} { lappend ckt "CW${p}$k ${p}r$k 0 [dict get $s wire_cap]" }
     }
     return [join $ckt \n]
 }
 
-# Control lines: every code (or the codes listed), one transient each;
-# FSR p<k> (s), e<k> (J per transition of a trim stage), r<k> (J per period
-# of the whole ring, every supply). The first code listed must be the
-# slowest.
-proc fetsize::codes::control {s vdd nbits {codes ""}} {
+# Control lines: every code (or the codes listed), one transient each,
+# shared by the rings of prefixes ps; FSR ${p}p<k> (s), ${p}e<k> (J per
+# transition of a trim stage), ${p}r<k> (J per period of the whole ring,
+# every supply). The first code listed must be the slowest: it runs from
+# tstop0, twice as long until every ring's periods are in; every later
+# code for the slowest ring's span.
+proc fetsize::codes::ring_control {s vdd nbits ps {codes ""}} {
     if {$codes eq ""} { for {set k 0} {$k < (1 << $nbits)} {incr k} { lappend codes $k } }
     set n [dict get $s stages]
     set S [dict get $s settle]
     set M [dict get $s measure]
     set h [expr {$vdd / 2.0}]
     set dt [dict get $s tstep]
-    set L [list "save r0 vtrim#branch vdd#branch"]
+    set L [list "save [join [lmap p $ps { list ${p}r0 v${p}trim#branch v${p}dd#branch }]]"]
     foreach k $codes {
         for {set i 0} {$i < $nbits} {incr i} {
             lappend L "alter vb$i dc = [expr {($k >> $i) & 1 ? $vdd : 0}]"
         }
-        set meas [list "meas tran ta$k when v(r0)=$h rise=[expr {$S + 1}]" \
-                      "meas tran tb$k when v(r0)=$h rise=[expr {$S + $M + 1}]"]
+        set meas {}
+        foreach p $ps {
+            lappend meas "let ${p}tb$k = 0" \
+                "meas tran ${p}ta$k when v(${p}r0)=$h rise=[expr {$S + 1}]" \
+                "meas tran ${p}tb$k when v(${p}r0)=$h rise=[expr {$S + $M + 1}]"
+        }
         set first [expr {$k == [lindex $codes 0]}]
         if {$first} {
-            # the slowest code: from tstop0, twice as long until its
-            # periods are in (a failed measure leaves tb at 0)
-            lappend L "let tfirst = [dict get $s tstop0]" "let tb$k = 0" "let tries = 0" \
-                "while tb$k = 0" "tran $dt \$&tfirst 0 $dt" "let tb$k = 0" {*}$meas \
-                "let tfirst = tfirst * 2" "let tries = tries + 1" \
+            # a failed measure leaves its tb at 0
+            lappend L "let tfirst = [dict get $s tstop0]" "let pend = 1" "let tries = 0" \
+                "while pend > 0" "tran $dt \$&tfirst 0 $dt" {*}$meas "let pend = 0"
+            foreach p $ps { lappend L "if ${p}tb$k = 0" "let pend = 1" "end" }
+            lappend L "let tfirst = tfirst * 2" "let tries = tries + 1" \
                 "if tries >= [dict get $s tstop_tries]" "break" "end" "end"
         } else {
             lappend L "tran $dt \$tst 0 $dt" {*}$meas
         }
-        lappend L "meas tran q$k integ i(vtrim) from=\$&ta$k to=\$&tb$k" \
-            "meas tran qs$k integ i(vdd) from=\$&ta$k to=\$&tb$k" \
-            "let p$k = (tb$k - ta$k) / $M" \
-            "let e$k = -q$k * $vdd / (2 * $M * $n)" \
-            "let r$k = -(q$k + qs$k) * $vdd / $M"
+        foreach p $ps {
+            lappend L "meas tran ${p}q$k integ i(v${p}trim) from=\$&${p}ta$k to=\$&${p}tb$k" \
+                "meas tran ${p}qs$k integ i(v${p}dd) from=\$&${p}ta$k to=\$&${p}tb$k" \
+                "let ${p}p$k = (${p}tb$k - ${p}ta$k) / $M" \
+                "let ${p}e$k = -${p}q$k * $vdd / (2 * $M * $n)" \
+                "let ${p}er$k = -(${p}q$k + ${p}qs$k) * $vdd / $M"
+        }
         if {$first} {
-            # a shell variable outlives `destroy all`
-            lappend L "let tst = [dict get $s t_start] + [expr {$S + $M + 1}] * p$k * [dict get $s tstop_margin]" \
+            # the slowest ring sets the later spans; a shell variable
+            # outlives `destroy all`
+            lappend L "let pmax = 0"
+            foreach p $ps { lappend L "if ${p}p$k > pmax" "let pmax = ${p}p$k" "end" }
+            lappend L "let tst = [dict get $s t_start] + [expr {$S + $M + 1}] * pmax * [dict get $s tstop_margin]" \
                 "set tst = \$&tst"
         }
-        lappend L "if tb$k > 0" "echo FSR p$k \$&p$k" "echo FSR e$k \$&e$k" "echo FSR r$k \$&r$k" "end" "destroy all"
+        foreach p $ps {
+            lappend L "if ${p}tb$k > 0" "echo FSR ${p}p$k \$&${p}p$k" "echo FSR ${p}e$k \$&${p}e$k" \
+                "echo FSR ${p}r$k \$&${p}er$k" "end"
+        }
+        lappend L "destroy all"
     }
     return [join $L \n]
 }
 
-# The figures of one corner from its FSR dict.
-proc fetsize::codes::figures {res nbits s} {
-    set p {}
+# The figures of one ring at one corner from its session's FSR dict
+# (prefix p).
+proc fetsize::codes::ring_figures {res nbits s {p ""}} {
+    set res [::fetsize::score::strip $res $p]
+    set per {}
     set e {}
     set r {}
     for {set k 0} {$k < (1 << $nbits)} {incr k} {
@@ -197,14 +233,77 @@ proc fetsize::codes::figures {res nbits s} {
                 ::fetsize::fail 0482 "ring bench: code $k not measured: fewer than [expr {[dict get $s settle] + [dict get $s measure] + 1}] rises of the ring node within the transient (raise tstop0 in tech/codes.tcl) or no oscillation; see the ring log"
             }
         }
-        lappend p [dict get $res p$k]
+        lappend per [dict get $res p$k]
         lappend e [dict get $res e$k]
         lappend r [dict get $res r$k]
     }
-    return [dict create periods $p energies $e lsb [lsb $p] dnl [dnl $p] \
-                worst_dnl [worst_dnl $p] margin [margin $p] e [mean $e] \
+    return [dict create periods $per energies $e lsb [lsb $per] dnl [dnl $per] \
+                worst_dnl [worst_dnl $per] margin [margin $per] e [mean $e] \
                 ring_energies $r ring_e [mean $r] \
-                monotonic [expr {![llength [monotonic_fails $p]]}]]
+                monotonic [expr {![llength [monotonic_fails $per]]}]]
+}
+
+# ---- the bench kind `ring` (tcl/score.tcl states the interface) -----------
+
+# The candidate's R+C netlist, compared with its layout (FE-0492).
+proc fetsize::codes::prepare {cell dir corner} {
+    set nl [::fetsize::extract::rc $cell $dir $corner]
+    return [::fetsize::netlist::verify $cell $nl $dir]
+}
+
+proc fetsize::codes::shared {cell corner} {
+    set s [settings $cell]
+    return [ring_shared $s [::fetsize::spice::corner $corner vdd] [start_netlist [dict get $s start] $corner]]
+}
+
+proc fetsize::codes::cards {cell sub netlist corner p} {
+    set s [settings $cell]
+    return [ring_cards $s $sub $netlist [start_netlist [dict get $s start] $corner] \
+                [::fetsize::spice::corner $corner vdd] $p]
+}
+
+proc fetsize::codes::control {cell corner ps} {
+    set s [settings $cell]
+    return [ring_control $s [::fetsize::spice::corner $corner vdd] [llength [dict get $s bits]] $ps]
+}
+
+proc fetsize::codes::figures {cell res p} {
+    set s [settings $cell]
+    return [ring_figures $res [llength [dict get $s bits]] $s $p]
+}
+
+# A candidate alone: the cached bench below.
+proc fetsize::codes::alone {cell dir} {
+    return [bench $cell -dir $dir -rundir [file join $dir ring]]
+}
+
+# Rejected: a ring that is not strictly monotonic at a phase-1 corner (spec
+# codes.monotonic).
+proc fetsize::codes::reject {cell figs} {
+    set out {}
+    dict for {corner f} $figs {
+        set bad [monotonic_fails [dict get $f periods]]
+        if {[llength $bad]} { lappend out "not strictly monotonic at $corner ([lindex $bad 0])" }
+    }
+    return $out
+}
+
+# The score: the delay step first, then energy and area (tech/tune.tcl
+# `ring`):
+#   w_dnl * worst-corner |DNL| + w_lsb * |ln(LSB / lsb_target)|
+#   + w_energy * mean over corners of ln(E / 1 fJ) + w_area * ln(area / 1 um2)
+# with the LSB at lsb_corner.
+proc fetsize::codes::value {cell figs area} {
+    set w [dict get [::fetsize::tech tune] ring]
+    set dnl [tcl::mathfunc::max {*}[lmap {c f} $figs { dict get $f worst_dnl }]]
+    set lsb [expr {[dict get $figs [dict get $w lsb_corner] lsb] * 1e12}]
+    if {$lsb <= 0 || $dnl eq "Inf"} { return Inf }
+    set le 0.0
+    dict for {c f} $figs { set le [expr {$le + log([dict get $f e] * 1e15)}] }
+    set le [expr {$le / [dict size $figs]}]
+    return [expr {[dict get $w w_dnl] * $dnl
+                  + [dict get $w w_lsb] * abs(log($lsb / [::fetsize::score::lsb_target $cell]))
+                  + [dict get $w w_energy] * $le + [dict get $w w_area] * log($area)}]
 }
 
 proc fetsize::codes::mean {xs} {
@@ -222,18 +321,22 @@ proc fetsize::codes::sessions {cell nets s dir} {
     set out [dict create]
     foreach {corner nl} $nets {
         set key [key $cell $nl $s $corner]
-        if {[file exists $key]} {
+        if {$::fetsize::codes::cache && [file exists $key]} {
             dict set out $corner [dict merge [::fetsize::read_file $key] {seconds cached}]
             continue
         }
         set vdd [::fetsize::spice::corner $corner vdd]
-        lappend jobs $corner $key [list [file join $dir $corner] $corner [circuit $cell $nl $s $vdd $bits] \
-                                       [control $s $vdd [llength $bits]] ring_$corner]
+        set start_nl [dict get $nl start]
+        set ckt [list ".include [dict get $nl $cell]" \
+                     [ring_shared $s $vdd [expr {$start_nl eq [dict get $nl $cell] ? "" : $start_nl}]] \
+                     [ring_cards $s $cell [dict get $nl $cell] $start_nl $vdd ""]]
+        lappend jobs $corner $key [list [file join $dir $corner] $corner [join $ckt \n] \
+                                       [ring_control $s $vdd [llength $bits] {""}] ring_$corner]
     }
     set t0 [clock seconds]
     set hs [lmap {corner key j} $jobs { ::fetsize::spice::launch {*}$j }]
     foreach h $hs {corner key j} $jobs {
-        set f [figures [::fetsize::spice::collect $h] [llength $bits] $s]
+        set f [ring_figures [::fetsize::spice::collect $h] [llength $bits] $s]
         ::fetsize::write_file $key "$f\n"
         set log [file join [dict get $h dir] ring_$corner.log]
         dict set f seconds [expr {[file mtime $log] - $t0}]
@@ -254,8 +357,7 @@ proc fetsize::codes::key {cell nets s corner} {
         }]
         append text [join [lsort $lines] \n]
     }
-    append text [info body ::fetsize::codes::circuit] [info body ::fetsize::codes::control] \
-        [info body ::fetsize::codes::figures]
+    foreach p {ring_shared ring_cards ring_control ring_figures} { append text [info body ::fetsize::codes::$p] }
     set dir [::fetsize::build_dir ring_cache]
     file mkdir $dir
     return [file join $dir $cell.$corner.[format %08x [zlib crc32 $text]]]

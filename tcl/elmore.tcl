@@ -474,3 +474,57 @@ proc fetsize::elmore::ring {cell nl corner} {
     }
     return [dict create periods $ps lsb [expr {([lindex $ps 0] - [lindex $ps 1]) / $last}]]
 }
+
+# The gap: ngspice over Elmore of each figure the estimate has, per corner
+# ({corner {key ratio}}), from a simulated candidate's figures and its
+# estimate. The loop scales later estimates by it (calibrate).
+proc fetsize::elmore::gap {figs est} {
+    set out [dict create]
+    dict for {c f} $est {
+        foreach k {tr tf unit lsb} {
+            if {[dict exists $f $k] && [dict exists $figs $c $k] && [dict get $f $k] > 0} {
+                dict set out $c $k [expr {[dict get $figs $c $k] / [dict get $f $k]}]
+            }
+        }
+    }
+    return $out
+}
+
+proc fetsize::elmore::calibrate {est gap} {
+    dict for {c f} $est {
+        dict for {k v} $f {
+            if {[dict exists $gap $c $k]} { dict set est $c $k [expr {$v * [dict get $gap $c $k]}] }
+        }
+    }
+    return $est
+}
+
+# A candidate's score as its Elmore estimate (calibrated) gives it: the
+# bench's own terms that the estimate has (lower is better): chain, the
+# geometric mean of the mean delay times the area; ring, the LSB term and
+# the area; line, the step and rise/fall terms and the area. Used to order
+# candidates, never to choose one.
+proc fetsize::elmore::score {cell est area} {
+    upvar #0 ::${cell}::cell geom
+    switch -- [::fetsize::score::kind [dict get $geom bench]] {
+        chain {
+            set lp 0.0
+            dict for {c f} $est { set lp [expr {$lp + log(([dict get $f tr] + [dict get $f tf]) / 2 * 1e12)}] }
+            return [expr {exp($lp / [dict size $est]) * $area}]
+        }
+        ring {
+            set w [dict get [::fetsize::tech tune] ring]
+            set lsb [expr {[dict get $est [dict get $w lsb_corner] lsb] * 1e12}]
+            if {$lsb <= 0} { return Inf }
+            return [expr {[dict get $w w_lsb] * abs(log($lsb / [::fetsize::score::lsb_target $cell])) + [dict get $w w_area] * log($area)}]
+        }
+        line {
+            set unit [expr {[dict get $est [::fetsize::line::data step_corner] unit] * 1e12}]
+            set mm 0.0
+            dict for {c f} $est { set mm [expr {max($mm, abs([dict get $f tr] - [dict get $f tf]) / [dict get $f unit])}] }
+            return [expr {[::fetsize::line::data w_step] * abs(log($unit / [::fetsize::line::target]))
+                          + [::fetsize::line::data w_match] * $mm + [::fetsize::line::data w_area] * log($area)}]
+        }
+    }
+    ::fetsize::fail 0960 "elmore: $cell: no Elmore estimate for its bench kind"
+}

@@ -83,11 +83,12 @@ proc fetsize::line::figures {cell res p} {
 }
 
 # The unit delay a coarse unit aims at (ps): the trim cell's LSB target x
-# codes / crossings (tech/line.tcl).
+# (codes - 0.5) / crossings, the middle of the window where its fine codes
+# cover the coarse step and the code after them still steps (tech/line.tcl).
 proc fetsize::line::target {} {
     set trim [data trim]
     ::fetsize::extract::load_cell $trim
-    return [expr {[::fetsize::score::lsb_target $trim] * [data codes] / double([data crossings])}]
+    return [expr {[::fetsize::score::lsb_target $trim] * ([data codes] - 0.5) / double([data crossings])}]
 }
 
 # The score (tech/line.tcl): the step first, the returned edge's rise and
@@ -108,4 +109,16 @@ proc fetsize::line::value {cell figs area} {
 
 proc fetsize::line::formula {} {
     return "[data w_step] x |ln(unit delay at [data step_corner] / [format %.0f [target]] ps)| + [data w_match] x worst-corner |rise - fall| / unit delay + [data w_energy] x mean over corners of ln(E / 1 fJ) + [data w_area] x ln(area / 1 um2) (tech/line.tcl)"
+}
+
+# Does a coarse unit's step fit its trim (issue 6 item 4)? A ring period
+# passes the unit twice, so one coarse step S = crossings x unit delay; the
+# trim's codes fine codes cover it when codes x LSB >= S, and the code
+# after the last fine one steps by S - (codes - 1) x LSB (> 0: monotonic
+# across the coarse step). Returns {covers 0|1 step_lsb x ratio S/(codes LSB)}.
+proc fetsize::line::coverage {lsb unit} {
+    set S [expr {[data crossings] * $unit}]
+    set n [data codes]
+    return [dict create covers [expr {$n * $lsb >= $S}] step_lsb [expr {$S / $lsb - ($n - 1)}] \
+                ratio [expr {$S / ($n * $lsb)}]]
 }

@@ -1,5 +1,6 @@
 # ngspice sessions: one per corner, models loaded once, every vector and
-# measure of the job inside that one session (a .control block).
+# measure of the job inside that one session (a .control block); a batch's
+# sessions at most so many at once (pool).
 #
 # A job gives the circuit (SPICE cards) and the control lines; the control
 # lines report each figure with `echo FSR <name> $&<vector>`, which run
@@ -32,9 +33,26 @@ proc fetsize::spice::parallel {jobs} {
     return [lmap h $hs { collect $h }]
 }
 
-# Write the deck and start ngspice on it in batch mode; returns a handle
-# for collect.
-proc fetsize::spice::launch {dir corner circuit control {name bench}} {
+# Many sessions, at most max at once (a batch's: tcl/batch.tcl): jobs as
+# for parallel; returns the FSR dicts in the same order.
+proc fetsize::spice::pool {jobs max} {
+    set items {}
+    foreach j $jobs {
+        lassign $j dir corner circuit control name
+        if {$name eq ""} { set name bench }
+        deck $dir $corner $circuit $control $name
+        lappend items [dict create dir $dir cmd [list ngspice -b $name.sp] log [file join $dir $name.log]]
+    }
+    ::fetsize::batch::pool $items $max
+    return [lmap j $jobs {
+        lassign $j dir corner - - name
+        if {$name eq ""} { set name bench }
+        parse $dir $corner $name
+    }]
+}
+
+# Write the deck <dir>/<name>.sp (and the folder's .spiceinit).
+proc fetsize::spice::deck {dir corner circuit control name} {
     file mkdir $dir
     ::fetsize::write_file [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -44,6 +62,12 @@ proc fetsize::spice::launch {dir corner circuit control {name bench}} {
     append deck ".temp $temp\n.param vdd=$vdd\n.options savecurrents=0\n"
     append deck "$circuit\n.control\nset num_threads=1\n$control\necho FSR-END\nquit\n.endc\n.end\n"
     ::fetsize::write_file [file join $dir $name.sp] $deck
+}
+
+# Write the deck and start ngspice on it in batch mode; returns a handle
+# for collect.
+proc fetsize::spice::launch {dir corner circuit control {name bench}} {
+    deck $dir $corner $circuit $control $name
     set cwd [pwd]
     cd $dir
     # the output goes to the log, so the pipe stays empty and close waits
@@ -56,8 +80,13 @@ proc fetsize::spice::launch {dir corner circuit control {name bench}} {
 proc fetsize::spice::collect {h} {
     dict with h {}
     catch {close $ch}
+    return [parse $dir $corner $name]
+}
+
+# The FSR dict of a finished run's log <dir>/<name>.log.
+proc fetsize::spice::parse {dir corner name} {
     set lg [file join $dir $name.log]
-    set out [::fetsize::read_file $lg]
+    set out [expr {[file exists $lg] ? [::fetsize::read_file $lg] : ""}]
     if {![string match "*FSR-END*" $out]} {
         ::fetsize::fail 0301 "ngspice $name at $corner did not finish (see $lg): [lrange [split [string trim $out] \n] end-4 end]"
     }

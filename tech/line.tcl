@@ -8,9 +8,12 @@
 # step are the chain bench's (tech/tune.tcl).
 set line [dict create]
 dict set line units 4                ;# in the line; unit 2 is measured
-# The unit delay a coarse unit aims at: 16 fine codes of the DCO's trim
-# cover one coarse step, and a ring period passes a coarse unit twice (on
-# the rise and on the fall): target = trim LSB target x codes / crossings.
+# The unit delay a coarse unit aims at: a ring period passes a coarse unit
+# twice (on the rise and on the fall), so one coarse step is crossings x
+# the unit delay; the trim's codes fine codes must cover it (step <= codes
+# x LSB) and the code after its last one must still step forward (step >
+# (codes - 1) x LSB). The target is the middle of that window: the unit
+# delay = (codes - 0.5) x the trim's LSB target / crossings.
 dict set line trim        fe_dcotrim4_1
 dict set line codes       16
 dict set line crossings   2

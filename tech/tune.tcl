@@ -28,3 +28,30 @@ dict set tune area_exp   1.0
 # of the DCO). With these weights 0.1 LSB of DNL or a 10 % LSB error weighs
 # as much as a 2.7x change in energy or area: the step decides first.
 dict set tune ring {w_dnl 10.0 w_lsb 10.0 w_energy 1.0 w_area 1.0 lsb_corner tt_025C_1v80}
+# Batches (tcl/batch.tcl): `batch` candidates a loop iteration proposes
+# are painted and extracted at once (a worker each, at most FETSIZE_JOBS
+# at a time, else one per core) and simulated together. `per_session`, by
+# bench kind: the most candidates one ngspice session holds: a count (0:
+# the whole batch, one session per corner, the models loaded once), or
+# {jobs n}: as few as keep the sessions within the workers, at least n
+# (the whole batch when the workers are no more than the corners, as on
+# two cores). A chain's session is mostly the model library's loading
+# (4-7 s against 0.5 s of transient per candidate), but a deck of many
+# costs more per candidate than one alone (8 candidates at tt: 6.3 s of
+# transient against 8 x 0.49 s), so where cores are free a batch of 8
+# takes two sessions per corner (tests/bench/batch.tcl, 8 workers on 8
+# cores, simulation against one at a time: two sessions per corner 5.3x
+# under a load of 7 from others, 5.0x under 2.5; one 4.1x and 3.7x; four
+# 2.7x and 6.6x: four is the quickest only on an idle machine). A
+# ring's session is mostly transient (16 codes, 80-120 s) and its cost per
+# ring grows fast with the rings in a deck (code 15 at tt: 4.2 s of
+# analysis for one ring alone, 14.9 s for two, 85 s for four; 37 s with
+# KLU), so each ring has a session of its own: a batch of rings gains from
+# the cores, not from sharing the models.
+dict set tune batch       8
+dict set tune per_session {chain {jobs 4} ring 1 line {jobs 4}}
+# Elmore ordering (tcl/elmore.tcl): a loop step proposes elmore_pool times
+# the batch, paints and extracts them all, ranks them by the score their
+# Elmore estimates give (scaled by the gap ngspice / Elmore measured on the
+# best candidate so far) and simulates the batch's worth of the best ranked.
+dict set tune elmore_pool 2
