@@ -1,7 +1,11 @@
 # Function, for every cell: ngspice on the R+C extracted netlist reproduces
-# the committed Verilog model for every input vector (every static state and
-# every single-input transition, both ways: bench::walk) at each sign-off
-# corner, at full swing, unloaded and with a 20 kohm load to either rail.
+# the committed Verilog model, every output of it, for every input vector
+# (every static state and every single-input transition, both ways:
+# bench::walk) at each sign-off corner, at full swing, unloaded; with a
+# 2 kohm load to either rail on every output the swing gate must trip.
+# Each vector is held bench::vector_step and sampled at its end; every
+# output must already be at that level a quarter step before (else the
+# bench, not the cell, is wrong: a hold too short).
 # The expected outputs come from simulating the .v with Icarus, not from a
 # table typed here; the pins and their directions from the cell's Liberty and
 # Verilog (checked against the netlist's subckt). Damaged copies of the
@@ -11,16 +15,19 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 set corners [bench::corners]
-set step 0.5e-9                 ;# each vector held 0.5 ns, sampled at its end
+set step $bench::vector_step    ;# each vector's hold (deck.tcl), sampled at its end
 set tmax 50e-12                 ;# levels, not timing: a 50 ps step bound
 
-# Compare one instance's samples with the model; returns the misses.
+# Compare one instance's samples (out -> volts per vector) with the model's
+# outputs (out -> levels); returns the misses.
 proc misses {model vectors samples expect vdd} {
     set out {}
-    foreach v $samples y $expect vec $vectors {
-        set l [bench::level $v $vdd]
-        if {$l ne $y} {
-            lappend out [format "%s: %.3f V (%s), model %s" [bench::label [bench::state [dict get $model inputs] $vec]] $v $l $y]
+    foreach o [dict get $model outputs] {
+        foreach v [dict get $samples $o] y [dict get $expect $o] vec $vectors {
+            set l [bench::level $v $vdd]
+            if {$l ne $y} {
+                lappend out [format "%s: %s %.3f V (%s), model %s" [bench::label [bench::state [dict get $model inputs] $vec]] $o $v $l $y]
+            }
         }
     }
     return $out
@@ -39,11 +46,14 @@ foreach cell [bench::cells] {
         # The model first: a missing .v fails here, before any simulation.
         set run [bench::run_dir $cell bench_function]
         set expect [bench::verilog_expect [bench::view $cell v "Verilog model"] $cell $inputs \
-                        [dict get $model output] $vectors [expr {$step * 1e9}] $run]
+                        [dict get $model outputs] $vectors [expr {$step * 1e9}] $run]
         dict set exp $cell $expect
-        set ys [join $expect {}]
-        if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
-        puts "ok: $cell: Verilog model gives [dict get $model output] = $ys over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
+        set says [lmap o [dict get $model outputs] {
+            set ys [join [dict get $expect $o] {}]
+            if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
+            string cat $o " = " $ys
+        }]
+        puts "ok: $cell: Verilog model gives [join $says {, }] over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
 
         foreach corner $corners {
             set net [bench::slurp [bench::netlist $cell $corner]]
@@ -64,7 +74,7 @@ foreach cell [bench::cells] {
 }
 set res [bench::run $jobs]
 
-set loaded {ldhi "loaded output, 2 kohm to VGND" ldlo "loaded output, 2 kohm to VPWR"}
+set loaded {ldhi "every output loaded, 2 kohm to VGND" ldlo "every output loaded, 2 kohm to VPWR"}
 foreach cell [bench::cells] {
     bench::try_cell $cell {
         set model [bench::model $cell]
@@ -75,10 +85,20 @@ foreach cell [bench::cells] {
             set r [dict get $res $cell/$corner]
             foreach c [dict get $all $cell/$corner] {
                 set id [dict get $c id]
-                set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors]] [dict get $exp $cell] $vdd]
+                set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors] $model] [dict get $exp $cell] $vdd]
                 if {$id eq "nom"} {
+                    # settled: a quarter step before the sample every output was at that level
+                    set early [bench::func_samples $r $c [llength $vectors] $model e]
+                    set late [bench::func_samples $r $c [llength $vectors] $model]
+                    foreach o [dict get $model outputs] {
+                        foreach v1 [dict get $early $o] v2 [dict get $late $o] vec $vectors {
+                            if {[bench::level $v1 $vdd] ne [bench::level $v2 $vdd]} {
+                                error "bench: $cell $corner $o at [bench::label [bench::state [dict get $model inputs] $vec]]: [format %.3f $v1] V a quarter step before the sample, [format %.3f $v2] V at it: the vectors are held too short"
+                            }
+                        }
+                    }
                     if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
-                    puts "ok: $cell $corner: the extracted netlist equals the model on all [llength $vectors] vectors, full swing within $bench::swing of VDD"
+                    puts "ok: $cell $corner: the extracted netlist equals the model ([join [dict get $model outputs] {, }]) on all [llength $vectors] vectors, full swing within $bench::swing of VDD, settled a quarter of the [expr {$step * 1e9}] ns hold before"
                     continue
                 }
                 # A loaded output must leave the swing: the swing gate is live.
@@ -92,7 +112,7 @@ foreach cell [bench::cells] {
                     # No function change at DC: it must pass here (else the damage
                     # is not the one described); test 52 catches it by its delays.
                     if {[llength $m]} { error "$cell $corner: [dict get $d what] changed the function: [lindex $m 0]" }
-                    puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: per-code delays against the Liberty)"
+                    puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: its delays against the Liberty)"
                     continue
                 }
                 if {![llength $m]} { error "not caught: $cell $corner damaged netlist, [dict get $d what]" }

@@ -1,6 +1,7 @@
-# Re-simulated arc, for every cell: the arc of cells/<cell>/<cell>.bench.tcl
+# Re-simulated arc, for every cell: the arcs of cells/<cell>/<cell>.bench.tcl
 # (resim: fe_dcoen_1 A->Y; a trim cell A->Y at the codes listed, each its
-# when-group) re-simulated by the independent bench (no code shared with the
+# when-group; fe_dcdlnand_1 IN->FO and RI->RO at S, its unit delay's halves)
+# re-simulated by the independent bench (no code shared with the
 # characteriser) at one 7x7 table point of each corner's Liberty (the middle
 # one, or further up the diagonal until every entry is past 1.2x abs/rel)
 # lies within spec.yaml's tolerances.arc_resimulated of the table, both
@@ -17,17 +18,25 @@ set corners [bench::corners]
 set first_point {3 3}          ;# 0-based (slew, load): 0.122 ns, 9.1 fF, or further up the diagonal
 set entries {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
 
-# The arcs a cell re-simulates: the resim pin's arc, or its groups at codes.
+# The arcs a cell re-simulates: the resim pin's arc (to out, for a cell of
+# several outputs), or its groups at codes; or the arcs named pin->out.
 proc resim_arcs {cell model} {
     set r [bench::table $cell resim]
-    if {![dict exists $r pin]} { error "$cell: no resim arc in cells/$cell/$cell.bench.tcl" }
-    set pin [dict get $r pin]
-    if {[dict exists $r codes]} {
-        return [lmap k [dict get $r codes] {bench::arc_at_code $model $pin $k}]
+    set names [expr {[dict exists $r arcs] ? [dict get $r arcs]
+                     : [dict exists $r pin] ? [list [dict get $r pin]->[expr {[dict exists $r out] ? [dict get $r out] : "*"}]]
+                     : [error "$cell: no resim arc in cells/$cell/$cell.bench.tcl"]}]
+    set out {}
+    foreach n $names {
+        lassign [split [string map {-> >} $n] >] pin to
+        if {[dict exists $r codes]} {
+            lappend out {*}[lmap k [dict get $r codes] {bench::arc_at_code $model $pin $k}]
+            continue
+        }
+        set a [lmap x [bench::arcs_of $model $pin * $to] {expr {[dict get $x kind] ne "default" ? $x : [continue]}}]
+        if {[llength $a] != 1} { error "$cell: $n has [llength $a] measured arcs; name one (pin->out) or codes in cells/$cell/$cell.bench.tcl" }
+        lappend out {*}$a
     }
-    set a [bench::arcs_of $model $pin only]
-    if {[llength $a] != 1} { error "$cell: $pin has [llength $a] unconditional arcs; name codes in cells/$cell/$cell.bench.tcl" }
-    return $a
+    return $out
 }
 
 proc group_of {L cell model a} { bench::group $L $model $a }
@@ -81,7 +90,7 @@ foreach cell [bench::cells] {
             set load [lindex [dict get $tbl load] [lindex $point 1]]
             dict set pt $cell/$corner [list $slew $load]
             set cases [lmap a $arcs {
-                bench::arc [bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0]
+                bench::arc [bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0] [dict get $a out]
             }]
             dict set all $cell/$corner $cases
             set net [bench::slurp [bench::netlist $cell $corner]]
@@ -89,7 +98,7 @@ foreach cell [bench::cells] {
         }
     }
 }
-set res [bench::by_corner [bench::run $jobs]]
+set res [bench::by_corner [bench::run_cases $jobs]]
 
 foreach cell [bench::cells] {
     bench::try_cell $cell {
@@ -100,7 +109,7 @@ foreach cell [bench::cells] {
             set vdd [bench::vdd $corner]
             set figs {}
             foreach c [dict get $all $cell/$corner] {
-                dict set figs [dict get $c id] [bench::arc_figures [dict get $res $cell/$corner] $c $vdd]
+                dict set figs [dict get $c id] [bench::arc_figures [dict get $res $cell/$corner] $c $vdd $model]
             }
             lassign [dict get $pt $cell/$corner] slew load
             set point [dict get $ptk $cell/$corner]
@@ -140,7 +149,7 @@ foreach cell [bench::cells] {
             }
             # Two codes' groups exchanged (their when and sdf_cond swapped): the
             # slowest and the fastest of the codes re-simulated.
-            if {[llength $arcs] > 1} {
+            if {[llength $arcs] > 1 && [llength [dict get $model code]]} {
                 set ds [lsort -real -index 0 [lmap a $arcs {
                     set f [dict get $figs [bench::arc_tag $a]]
                     list [expr {[dict get $f cell_rise] + [dict get $f cell_fall]}] $a

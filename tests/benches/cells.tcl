@@ -5,19 +5,28 @@
 # and not the cell's info dict: written by hand for the benches. Fields:
 #
 #   code        a trim cell's code bus, LSB first (code = sum Ti * 2^i)
-#   resim       the arc test 51 re-simulates: pin, and the codes for a trim cell
-#   hold        side inputs of an arc the Liberty leaves open (none so far)
+#   resim       the arcs test 51 re-simulates: pin (and out, for a cell of
+#               several outputs), and the codes for a trim cell; or arcs
+#               {pin->out ...}
+#   hold        pin->out -> {side value ...}: side inputs of an arc that its
+#               Liberty `when` leaves open (the return input of a forward
+#               arc, say), at the levels the arc is measured at
+#   unit        a cell of several outputs: {path {IN->FO + RI->RO} when S}, the
+#               arcs whose delays add up to its unit delay (test 53 judges
+#               the datasheet's headline and its row beside the kit by it)
 #   points      test 52's table points, if not its default four
 #   damage_function  damaged netlists test 50 plants: name -> {what how ?dc same?}
 #               (dc same: not a function change at DC; what catches it is said)
 #   damage_entries   damaged netlists test 52 runs against the committed
-#               Liberty: name -> {what how ?codes {...}?}
+#               Liberty: name -> {what how ?codes {...}? ?points {...}?}
+#               (points: table points where the damage shows, if not {3 3})
 #   ring        the cell is a ring stage: test 54 runs spec.yaml's
 #               codes.trim_bench ring of it (ring.sp)
 #   ring_start  a start gate's ring input (a) and enable (en) pins
 # A damage "how" is {edit type gate touch count cmd} (bench::edit: devices
 # gated by gate that touch every node of touch) or {swap type a b}
-# (bench::swap_gates: a and b exchanged inside the stacks b gates).
+# (bench::swap_gates: a and b exchanged inside the stacks they share). A
+# node with no label is named by a selector type:g1:g2 (tests/benches/damage.tcl).
 namespace eval bench {
     variable table [dict create]
     foreach f [lsort [glob -nocomplain [file join [file dirname [info script]] .. .. cells * *.bench.tcl]]] {

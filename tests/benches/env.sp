@@ -1,8 +1,8 @@
 * Independent verification benches: the environments a cell under test sits in.
 * Written by hand; shares nothing with the characteriser (tcl/char.tcl, spice.tcl)
 * or the loop's ring bench (tcl/codes.tcl). Any cell: the driver maps the
-* cell's pins by name onto these nodes. Each environment owns its supply
-* source Vp, so the supply current of one cell instance can be integrated on
+* cell's pins by name onto these nodes. Each environment but an output load
+* owns its supply source Vp, so the supply current of one cell instance can be integrated on
 * its own (i(v.<inst>.vp)). The global parameter vdd comes from the corner
 * include the driver writes.
 
@@ -33,12 +33,12 @@ Vh h 0 {lvl*vdd}
 Vp p 0 {vdd}
 .ends env_static
 
-* A function instance: inputs come from the shared vector sources; the output
-* carries cl and, for the loaded-output swing cases, a resistor rl to ground
-* (rh to vdd). Absent loads are 1 Tohm.
-.subckt env_func y p cl=5f rl=1e12 rh=1e12
-Vp p 0 {vdd}
+* A function instance's output load (its supply is an env_static instance;
+* inputs come from the shared vector sources): cl and, for the loaded-output
+* swing cases, a resistor rl to ground (rh to the instance's supply p).
+* Absent loads are 1 Tohm. One per output.
+.subckt env_load y p cl=5f rl=1e12 rh=1e12
 Cl y 0 {cl}
 Rl y 0 {rl}
 Rh y p {rh}
-.ends env_func
+.ends env_load

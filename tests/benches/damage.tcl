@@ -1,0 +1,125 @@
+# Damaged copies of an extracted netlist, for the benches' planted faults
+# (cells/<cell>/<cell>.bench.tcl damage_function, damage_entries). Needs
+# bench.tcl (pins).
+#
+# Extracted device lines: X<n> d g s b model params. A node's base name drops
+# Magic's .tN/.nN suffix. Where a node has no label of its own (a gate's
+# output inside the cell, a stack's inner node) a table names it by a
+# selector "type:g1:g2": the one node that is no pin and that devices of
+# type gated by g1 and devices gated by g2 both touch (by drain or source).
+# In a NAND2 nfet:A:B is its stack's inner node and pfet:A:B its output.
+proc bench::base {node} { regsub {\.[tn][0-9]+$} $node "" }
+
+proc bench::device {w type} {
+    expr {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6
+          && [string match *__${type}_01v8 [lindex $w 5]]}
+}
+
+# The subckt's pins, from its own first .subckt line.
+proc bench::own_pins {text} {
+    pins $text [lindex [regexp -inline -nocase -line {^\.subckt\s+(\S+)} $text] 1]
+}
+
+# Non-pin nodes (base names) that devices of type gated by g touch.
+proc bench::inner_of {text type g} {
+    set pins [own_pins $text]
+    set on {}
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {![device $w $type] || [base [lindex $w 2]] ne $g} continue
+        foreach k {1 3} {
+            set n [base [lindex $w $k]]
+            if {[string toupper $n] ni $pins && $n ni $on} { lappend on $n }
+        }
+    }
+    return $on
+}
+
+# Nodes shared by type devices gated by a and by b (no pin).
+proc bench::shared {text type a b} {
+    set nb [inner_of $text $type $b]
+    lmap n [inner_of $text $type $a] { expr {$n in $nb ? $n : [continue]} }
+}
+
+# A node name, or a selector type:g1:g2 resolved to its one node.
+proc bench::node {text sel} {
+    if {![regexp {^(nfet|pfet):([^:]+):([^:]+)$} $sel -> type a b]} { return $sel }
+    set n [shared $text $type $a $b]
+    if {[llength $n] != 1} { error "bench: selector $sel names [llength $n] nodes ([join $n {, }]), not one" }
+    return [lindex $n 0]
+}
+
+# Apply cmd to each device line of model type (nfet/pfet) whose gate is pin and
+# that touches every node of touch (any terminal, by base name; pin and
+# touch may be selectors); count: how many (all or N). cmd gets the word list
+# {name d g s b model ...} and returns the new list; a selector among its
+# words is resolved too.
+proc bench::edit {text type pin touch count cmd} {
+    set pin [node $text $pin]
+    set touch [lmap t $touch {node $text $t}]
+    set cmd [lmap t $cmd {node $text $t}]
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[device $w $type] && [base [lindex $w 2]] eq $pin
+            && ($count eq "all" || $n < $count)} {
+            set terms [lmap t [lrange $w 1 4] {base $t}]
+            set all 1
+            foreach t $touch { if {$t ni $terms} { set all 0 } }
+            if {$all} {
+                incr n
+                set line [join [{*}$cmd $w] " "]
+            }
+        }
+        lappend out $line
+    }
+    if {!$n} { error "bench: no $type device with gate $pin touching $touch" }
+    return [join $out \n]
+}
+
+# Terminal(s) on node cut off to a fresh dangling node.
+proc bench::cut {node w} {
+    foreach k {1 3} {
+        if {[base [lindex $w $k]] eq $node} { lset w $k cut_[lindex $w 0]_$k }
+    }
+    return $w
+}
+
+proc bench::remodel {model w} { lset w 5 $model; return $w }
+
+# The gates a and b exchanged inside the stacks they share: every device of
+# type gated by a or b that touches an inner node (no pin) lying between a
+# device gated by a and one gated by b. In a NAND2 that is every A and EN
+# nMOS; in a trim cell the tristate units of enable b, not the main inverter
+# nor the inverter that makes b's complement; in a cell of several NAND2s
+# only the stack where a and b meet.
+proc bench::swap_gates {text type a b} {
+    set inner [shared $text $type $a $b]
+    if {![llength $inner]} { error "bench: no inner node between $type devices gated by $a and by $b" }
+    set out {}
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        set g [lindex $w 2]
+        if {[device $w $type] && [base $g] in [list $a $b]
+            && ([base [lindex $w 1]] in $inner || [base [lindex $w 3]] in $inner)} {
+            set from [base $g]
+            set to [expr {$from eq $a ? $b : $a}]
+            lset w 2 $to[string range $g [string length $from] end]
+            set line [join $w " "]
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# A damaged copy of a netlist by a table entry (cells/<cell>/<cell>.bench.tcl):
+# {edit type gate touch count cmd} or {swap type a b}.
+proc bench::damage_net {text how} {
+    set args [lassign $how op]
+    switch $op {
+        edit { edit $text {*}$args }
+        swap { swap_gates $text {*}$args }
+        default { error "bench: damage '$op'" }
+    }
+}
