@@ -12,24 +12,24 @@
 XNI Sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI Sb S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * a = NAND(IN, S)
-XNA_IN a IN xa VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNA_S xa S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPA_IN a IN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPA_S a S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNA_IN a IN xa VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XNA_S xa S VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XPA_IN a IN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XPA_S a S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * FO = NAND(a, a)
 XNF_1 FO a xf VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNF_2 xf a VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPF FO a VPWR VPB sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * b = NAND(RI, S)
-XNB_RI b RI xb VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNB_S xb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPB_RI b RI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPB_S b S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNB_RI b RI xb VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XNB_S xb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XPB_RI b RI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XPB_S b S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * c = NAND(IN, Sb)
-XNC_SB c Sb xc VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XNC_IN xc IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPC_IN c IN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPC_SB c Sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNC_SB c Sb xc VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XNC_IN xc IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
+XPC_IN c IN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XPC_SB c Sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * RO = NAND(b, c)
 XNR_B RO b yr VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNR_C yr c VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -31,7 +31,7 @@ MACRO fe_dcdlnand_1
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.447000 ;
+    ANTENNAGATEAREA 0.399000 ;
     PORT
       LAYER li1 ;
         RECT 1.585 1.105 2.095 1.615 ;
@@ -40,7 +40,7 @@ MACRO fe_dcdlnand_1
   PIN RI
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.223500 ;
+    ANTENNAGATEAREA 0.199500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 3.825 0.655 4.335 ;
@@ -62,7 +62,7 @@ MACRO fe_dcdlnand_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.573000 ;
+    ANTENNAGATEAREA 0.525000 ;
     PORT
       LAYER li1 ;
         RECT 0.565 1.105 1.075 1.615 ;
@@ -112,7 +112,7 @@ MACRO fe_dcdlnand_1
         RECT 1.245 0.255 1.665 0.425 ;
         RECT 1.665 0.255 1.835 0.590 ;
         RECT 0.225 0.300 0.395 2.420 ;
-        RECT 1.245 0.425 1.415 2.380 ;
+        RECT 1.245 0.425 1.415 2.370 ;
         RECT 1.415 0.765 2.725 0.935 ;
         RECT 2.725 0.765 2.895 1.105 ;
         RECT 2.645 1.105 2.975 1.275 ;
@@ -123,8 +123,8 @@ MACRO fe_dcdlnand_1
         RECT 3.565 2.150 3.735 3.290 ;
         RECT 0.405 2.635 0.575 3.290 ;
         RECT 1.245 2.635 1.415 3.290 ;
-        RECT 0.825 3.060 0.995 5.015 ;
-        RECT 1.665 3.060 1.835 5.015 ;
+        RECT 0.825 3.070 0.995 5.015 ;
+        RECT 1.665 3.070 1.835 5.015 ;
         RECT 2.005 4.165 2.335 4.335 ;
         RECT 2.645 4.165 2.975 4.335 ;
         RECT 3.485 4.165 3.815 4.335 ;

@@ -111,7 +111,7 @@ namespace eval fe_dcdlnand_1 {
 
 # Finger widths (um): wn1 wp1 of a, b and c; wn2 wp2 of FO and RO.
 proc fe_dcdlnand_1::_defaults {} {
-    return {wn1 0.65 wp1 0.84 wn2 0.65 wp2 0.84} ;# tuned
+    return {wn1 0.47 wp1 0.86 wn2 0.65 wp2 0.84} ;# tuned
 }
 
 # An unknown or missing key, a width that is not a number, below the

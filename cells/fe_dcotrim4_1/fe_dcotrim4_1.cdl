@@ -10,8 +10,8 @@
 * (1.0) of fe_dcotrim4_1.tcl's _defaults (make tune rewrites the w= values).
 .SUBCKT fe_dcotrim4_1 A T0 T1 T2 T3 VGND VNB VPB VPWR Y
 * main inverter
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.95 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=3 l=0.15
 * enable inverters Ti -> Tib
 XIN3 T3b T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIP3 T3b T3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -22,30 +22,30 @@ XIP1 T1b T1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XIN0 T0b T0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIP0 T0b T0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * bit 3: 8 units
-XNA3_0 Y A m3_0 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE3_0 m3_0 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNA3_1 Y A m3_1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE3_1 m3_1 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNA3_2 Y A m3_2 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE3_2 m3_2 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNA3_3 Y A m3_3 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNE3_3 m3_3 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPA3_0 Y A p3_0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_0 p3_0 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_1 Y A p3_1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_1 p3_1 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_2 Y A p3_2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_2 p3_2 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_3 Y A p3_3 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_3 p3_3 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_4 Y A p3_4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_4 p3_4 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_5 Y A p3_5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_5 p3_5 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_6 Y A p3_6 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_6 p3_6 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPA3_7 Y A p3_7 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XPE3_7 p3_7 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNA3_0 Y A m3_0 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNE3_0 m3_0 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNA3_1 Y A m3_1 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNE3_1 m3_1 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNA3_2 Y A m3_2 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNE3_2 m3_2 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNA3_3 Y A m3_3 VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XNE3_3 m3_3 T3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.88 l=0.15
+XPA3_0 Y A p3_0 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_0 p3_0 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_1 Y A p3_1 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_1 p3_1 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_2 Y A p3_2 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_2 p3_2 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_3 Y A p3_3 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_3 p3_3 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_4 Y A p3_4 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_4 p3_4 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_5 Y A p3_5 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_5 p3_5 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_6 Y A p3_6 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_6 p3_6 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPA3_7 Y A p3_7 VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
+XPE3_7 p3_7 T3b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.44 l=0.15
 * bit 2: 4 units
 XNA2_0 Y A m2_0 VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15
 XNE2_0 m2_0 T2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15

@@ -18,7 +18,7 @@ MACRO fe_dcotrim4_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.940000 ;
+    ANTENNAGATEAREA 2.740500 ;
     PORT
       LAYER li1 ;
         RECT 1.355 1.105 1.865 1.615 ;
@@ -54,7 +54,7 @@ MACRO fe_dcotrim4_1
   PIN T3
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.630000 ;
+    ANTENNAGATEAREA 0.654000 ;
     PORT
       LAYER li1 ;
         RECT 2.035 1.105 2.545 1.615 ;
@@ -99,7 +99,7 @@ MACRO fe_dcotrim4_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 3.353500 ;
+    ANTENNADIFFAREA 3.385200 ;
     PORT
       LAYER li1 ;
         RECT 1.015 0.255 12.125 0.485 ;
@@ -107,14 +107,14 @@ MACRO fe_dcotrim4_1
         RECT 0.175 0.415 0.345 1.105 ;
         RECT 6.755 0.485 6.925 0.820 ;
         RECT 8.435 0.485 8.605 0.820 ;
+        RECT 2.390 0.485 2.560 0.830 ;
+        RECT 4.070 0.485 4.240 0.830 ;
+        RECT 5.750 0.485 5.920 0.830 ;
         RECT 10.280 0.485 10.450 0.830 ;
-        RECT 2.390 0.485 2.560 0.840 ;
-        RECT 4.070 0.485 4.240 0.840 ;
-        RECT 5.750 0.485 5.920 0.840 ;
         RECT 1.015 0.485 1.185 1.615 ;
-        RECT 3.230 0.485 3.400 3.330 ;
-        RECT 4.910 0.485 5.080 3.330 ;
         RECT 11.285 0.485 11.455 3.330 ;
+        RECT 3.230 0.485 3.400 3.340 ;
+        RECT 4.910 0.485 5.080 3.340 ;
         RECT 9.440 0.485 9.610 3.340 ;
         RECT 7.595 0.485 7.765 3.350 ;
         RECT 0.175 1.105 1.015 1.615 ;
@@ -135,41 +135,40 @@ MACRO fe_dcotrim4_1
         RECT 11.625 0.655 11.955 0.825 ;
         RECT 7.175 0.825 7.345 5.120 ;
         RECT 8.015 0.825 8.185 5.120 ;
+        RECT 2.810 0.825 2.980 5.130 ;
+        RECT 3.650 0.825 3.820 5.130 ;
+        RECT 4.490 0.825 4.660 5.130 ;
+        RECT 5.330 0.825 5.500 5.130 ;
         RECT 9.860 0.825 10.030 5.130 ;
-        RECT 2.810 0.825 2.980 5.140 ;
-        RECT 3.650 0.825 3.820 5.140 ;
-        RECT 4.490 0.825 4.660 5.140 ;
-        RECT 5.330 0.825 5.500 5.140 ;
         RECT 11.705 0.825 11.875 5.140 ;
-        RECT 0.175 1.810 0.345 3.960 ;
+        RECT 0.175 1.810 0.345 2.805 ;
         RECT 1.015 1.810 1.185 3.960 ;
         RECT 6.755 2.090 6.925 3.350 ;
         RECT 8.435 2.090 8.605 3.350 ;
+        RECT 2.390 2.100 2.560 3.340 ;
+        RECT 4.070 2.100 4.240 3.340 ;
+        RECT 5.750 2.100 5.920 3.340 ;
         RECT 10.280 2.100 10.450 3.340 ;
-        RECT 2.390 2.110 2.560 3.330 ;
-        RECT 4.070 2.110 4.240 3.330 ;
-        RECT 5.750 2.110 5.920 3.330 ;
         RECT 12.125 2.635 12.295 3.330 ;
         RECT 1.500 3.000 1.670 5.140 ;
         RECT 6.235 3.000 6.405 5.140 ;
         RECT 8.920 3.000 9.090 5.140 ;
         RECT 10.765 3.000 10.935 5.140 ;
-        RECT 1.670 3.705 1.960 3.875 ;
         RECT 10.935 3.705 11.225 3.875 ;
+        RECT 1.670 3.725 1.960 3.895 ;
         RECT 9.090 3.725 9.380 3.895 ;
         RECT 6.405 3.745 6.695 3.915 ;
-        RECT 0.175 4.695 0.345 5.355 ;
         RECT 1.015 4.695 1.185 5.355 ;
         RECT 6.755 4.790 6.925 5.355 ;
         RECT 7.595 4.790 7.765 5.355 ;
         RECT 8.435 4.790 8.605 5.355 ;
+        RECT 2.390 4.800 2.560 5.355 ;
+        RECT 3.230 4.800 3.400 5.355 ;
+        RECT 4.070 4.800 4.240 5.355 ;
+        RECT 4.910 4.800 5.080 5.355 ;
+        RECT 5.750 4.800 5.920 5.355 ;
         RECT 9.440 4.800 9.610 5.355 ;
         RECT 10.280 4.800 10.450 5.355 ;
-        RECT 2.390 4.810 2.560 5.355 ;
-        RECT 3.230 4.810 3.400 5.355 ;
-        RECT 4.070 4.810 4.240 5.355 ;
-        RECT 4.910 4.810 5.080 5.355 ;
-        RECT 5.750 4.810 5.920 5.355 ;
         RECT 12.125 4.810 12.295 5.355 ;
         RECT 0.000 5.355 12.880 5.525 ;
   END

@@ -58,13 +58,15 @@ namespace eval fe_dcotrim4_1 {
     # (LSB first) for the loop's bit-weight move, lsb_width the key of the
     # main drive for its LSB move (the LSB goes about as 1 / mf: 8.6, 15.5
     # and 25.0 ps at mf 10, 6 and 4, tt, the rest as drawn first). lsb_target_ps, the LSB the
-    # DCO needs: its 16 fine codes must cover one coarse step, so in the
-    # trim ring LSB = 2 x t_unit / 16 (a period passes a coarse unit on the
-    # rise and on the fall), t_unit the delay of one fe_dcdlnand_1 unit,
-    # forward pair plus return pair: 4 NAND2 delays. Estimated now from the
-    # kit's nand2_1 at FO1 (tt, 50 ps slew, 2.3 fF: 52.6 / 42.9 ps, mean
-    # 47.7 ps): t_unit 191 ps, LSB 23.9 ps, so 24; checked when
-    # fe_dcdlnand_1 is drawn and measured (issue 6).
+    # DCO needs: its 16 fine codes must cover one coarse step, and the code
+    # after them must still step: a ring period passes a coarse unit twice,
+    # so 15 LSB < 2 x t_unit <= 16 LSB, t_unit the delay of one
+    # fe_dcdlnand_1 unit, forward pair plus return pair (its line bench,
+    # tcl/line.tcl). First estimated from the kit's nand2_1 at FO1 (4 x
+    # 47.7 ps: LSB 24 ps); the drawn unit measured 277 ps at tt (its start
+    # widths, 9 sites, 2 fF on each node) and cannot come under about 230
+    # ps, so 2 x t_unit / 15.5 of a unit near 250 ps: 32 (issue 6 item 4:
+    # tests/02_cells/24_coarse.tcl checks the two at tt and ss).
     variable cell [dict create \
         yn0       0.235 \
         yn1       0.885 \
@@ -86,7 +88,7 @@ namespace eval fe_dcotrim4_1 {
         mf_max    16 \
         ranges    {mf {2 12} wn {0.42 0.65} wp {0.42 1.0} t0 {0.42 0.65} t1 {0.42 0.65} t2 {0.42 0.65} t3 {0.42 0.65}} \
         control   {A T0 T1 T2 T3} \
-        bench     {kind ring lsb_target_ps 24 lsb_width mf bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
+        bench     {kind ring lsb_target_ps 37 lsb_width mf bit_widths {t0 t1 t2 t3} in A out Y hold {T0 1 T1 0 T2 1 T3 0}} \
         cdl_widths {
             XMN {$mf*$wn} XMP {$mf*$wp}
             XNA3_* {2*$t3} XNE3_* {2*$t3} XPA3_* {$t3} XPE3_* {$t3}
@@ -124,7 +126,7 @@ namespace eval fe_dcotrim4_1 {
 # mf: main inverter fingers (nMOS and pMOS each); wn wp: their widths; ti:
 # nMOS finger width of bit i (2^i units), its p stacks p_ratio x ti.
 proc fe_dcotrim4_1::_defaults {} {
-    return {mf 4 wn 0.65 wp 1 t0 0.42 t1 0.44 t2 0.46 t3 0.42} ;# tuned
+    return {mf 3 wn 0.65 wp 1 t0 0.42 t1 0.44 t2 0.46 t3 0.44} ;# tuned
 }
 
 proc fe_dcotrim4_1::_check {tech params} {

@@ -23,6 +23,7 @@ One cell or block at a time:
     make signoff CELL=fe_dcoen_1      # rebuild from source; DRC, LVS, pin access, kit XOR
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
     make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
+    make study                        # the NAND4 tapering study (studies/nand4)
 
 The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|block> -cell C ...`;
 `tclsh tcl/main.tcl help` (or `make help`) lists them with their keywords and examples, and
@@ -46,6 +47,7 @@ still equals its source byte for byte. `FETSIZE_SPEC=<file>` makes the tests rea
 | --- | --- | --- |
 | fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
 | fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units; its A->Y arc has one Liberty timing group per code | cells/fe_dcotrim4_1/ |
+| fe_dcdlnand_1 | NAND-pair coarse delay unit with a return path, FO = IN & S, RO = S ? RI : IN; one Liberty timing group per arc and deciding side input (`when`), a default group before them | cells/fe_dcdlnand_1/ |
 
 Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
 both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
@@ -62,6 +64,31 @@ Its loop moves the main inverter's fingers by the measured LSB against the targe
 (`lsb_target_ps`, from the DCO's coarse step), rescales the bit widths by their measured weights,
 repeats a move that paid, and otherwise moves one width by a seeded step; every candidate's periods,
 LSB, DNL, margin, energy and area at tt and ss are in `cells/<cell>/<cell>.tune.md`.
+
+A coarse delay unit is tuned on the delay-line bench (`tcl/line.tcl`, `tech/line.tcl`): four
+units in a line, the second measured, its unit delay forward plus return for each edge. It aims
+at the middle of the window where the trim's 16 fine codes cover one coarse step (a ring period
+passes the unit twice) and the code after them still steps; `tests/02_cells/24_coarse.tcl`
+checks the two cells against each other at tt and ss.
+
+The loop goes in batches (`tcl/batch.tcl`): it proposes twice a batch of candidates, paints and
+extracts them in parallel (a worker and a run folder each), orders them by the loop's Elmore
+model (`tcl/elmore.tcl`: switch-level stages of each R+C netlist timed by the Elmore delay of
+their conducting network, device R and C measured from the kit's models, AD/PD and wiring from
+the extraction, scaled by the gap ngspice / Elmore measured on the best candidate) and simulates
+the better half together, one ngspice session per corner (a ring: a session each). Every tuning
+report has the Elmore figures beside ngspice's and the gap at the chosen widths. The same model
+reproduces the textbook's four-high stack (8.07 and 8.88 RC, the parasitic delays per input;
+`tests/00_format/06_elmore.tcl`). `tclsh tests/bench/batch.tcl` times a batch against one session
+per candidate and prints the ratio.
+
+## Studies
+
+`studies/nand4/`: whether tapering a four-high NAND4 stack helps in SKY130, measured, not
+asserted: a study cell painted by the project's painter (kept out of the library), untapered,
+tapered in the textbook's ratio and as the loop leaves it, R+C at tt and ss, each input, each
+edge, a light and an FO4 load, Elmore beside; `make study` writes `studies/nand4/nand4.taper.md`,
+`tests/05_studies/01_taper.tcl` regenerates its figures.
 
 ## Blocks
 
@@ -84,10 +111,14 @@ runs a subset.
 
 - `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
   gen_tran, gen_inv; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
-  `spice` (ngspice sessions), `score`, `loop`, `codes` (the code-to-period ring of trim cells),
+  `spice` (ngspice sessions), `score` (bench kinds), `loop`, `batch` (candidates painted,
+  extracted and simulated together), `elmore` (the Elmore model), `codes` (the code-to-period ring
+  of trim cells), `line` (the delay-line bench of coarse units),
   `netlist` (a netlist offered as R+C extracted is compared with the layout's own extraction),
   `access` (pin access), `signoff` (DRC, LVS),
-  `lef`, `klayout`, `char` and `char/bench` (characterisation) and `views/` (`liberty` writer, `reader` and compare, `verilog`, `datasheet`, `command`), `block`; `main.tcl` is the
+  `lef`, `klayout`, `char` and `char/` (`bench`, `info`: characterisation, timing records of
+  cells with several outputs) and `views/` (`liberty` writer, `reader` and compare, `verilog`,
+  `datasheet`, `sheet_multi`, `codes_sheet`, `command`), `block`; `main.tcl` is the
   command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
@@ -96,7 +127,8 @@ runs a subset.
   what the independent benches (`tests/benches`) need that no view says (the arc they
   re-simulate, the damaged netlists they plant); a new cell is a new folder and nothing else.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
-- `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`; inputs the
+- `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
+- `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
   independent SPICE benches in `tests/benches/`.
 - `UNMET` lists every figure not yet met (CI prints it); no release is cut while it has a row.

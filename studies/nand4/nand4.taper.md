@@ -8,13 +8,13 @@ The study cell studies/nand4/fe_study_nand4.tcl (kept out of the library: not un
 
 - untapered: the cell's start point, each nMOS 0.55 um, 2.2 um per stack.
 - tapered: the same 2.2 um shared as 4 x 0.55 x (30,27,24,22) / 103 from the rail, snapped to the 0.005 um grid (2.2 um per stack; every nMOS >= 0.42 um, narrower would extract as special_nfet).
-- loop: as the project's width loop leaves the cell, started untapered with every width free in its range (0.42-0.65 um nMOS, 0.42-0.975 um pMOS): `tclsh tcl/main.tcl tune -cell fe_study_nand4 -iterations 36` (seed 20261216, 22 candidates), its bench the FO1 chain on A -> Y (A, the rail-side input, is the slowest: its edge must discharge every inner node through the stack). Its report is studies/nand4/fe_study_nand4.tune.md. The loop keeps no total: it chose 2.6 um per stack.
+- loop: as the project's width loop leaves the cell, started untapered with every width free in its range (0.42-0.65 um nMOS, 0.42-0.975 um pMOS): `tclsh tcl/main.tcl tune -cell fe_study_nand4 -iterations 36` (seed 20261216, 36 candidates), its bench the FO1 chain on A -> Y (A, the rail-side input, is the slowest: its edge must discharge every inner node through the stack). Its report is studies/nand4/fe_study_nand4.tune.md. The loop keeps no total: it chose 2.42 um per stack.
 
 | variant | wa (A, rail) | wb | wc | wd (D, output) | nMOS per stack | wp | area (um2) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | untapered | 0.55 | 0.55 | 0.55 | 0.55 | 2.2 | 0.85 | 15.01 |
 | tapered | 0.64 | 0.575 | 0.515 | 0.47 | 2.2 | 0.85 | 15.01 |
-| loop | 0.65 | 0.65 | 0.65 | 0.65 | 2.6 | 0.975 | 15.01 |
+| loop | 0.65 | 0.63 | 0.59 | 0.55 | 2.42 | 0.85 | 15.01 |
 
 ## How it was measured
 
@@ -64,26 +64,26 @@ Each variant is extracted with R and C (tcl/extract.tcl `rc`, the corner's Magic
 | ss_100C_1v60 | FO4 | C | 336.51 | 418.34 | 163.46 | 158.06 |
 | ss_100C_1v60 | FO4 | D | 311.68 | 399.82 | 156.59 | 148.85 |
 
-### loop: wa 0.65 wb 0.65 wc 0.65 wd 0.65 wp 0.975 (area 15.01 um2)
+### loop: wa 0.65 wb 0.63 wc 0.59 wd 0.55 wp 0.85 (area 15.01 um2)
 
 | corner | load | input | Y fall ngspice | Y fall Elmore | Y rise ngspice | Y rise Elmore |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | light | A | 93.62 | 95.70 | 78.74 | 53.33 |
-| tt_025C_1v80 | light | B | 89.52 | 92.21 | 71.72 | 46.95 |
-| tt_025C_1v80 | light | C | 81.11 | 85.24 | 64.80 | 40.57 |
-| tt_025C_1v80 | light | D | 67.18 | 74.78 | 57.00 | 34.19 |
-| tt_025C_1v80 | FO4 | A | 177.14 | 246.02 | 142.24 | 122.07 |
-| tt_025C_1v80 | FO4 | B | 177.40 | 249.98 | 132.52 | 119.09 |
-| tt_025C_1v80 | FO4 | C | 170.31 | 245.13 | 124.62 | 113.69 |
-| tt_025C_1v80 | FO4 | D | 154.84 | 231.55 | 118.09 | 105.88 |
-| ss_100C_1v60 | light | A | 165.98 | 161.24 | 101.58 | 76.24 |
-| ss_100C_1v60 | light | B | 158.38 | 155.42 | 93.64 | 67.20 |
-| ss_100C_1v60 | light | C | 142.30 | 143.81 | 85.16 | 58.17 |
-| ss_100C_1v60 | light | D | 115.95 | 126.35 | 75.23 | 49.12 |
-| ss_100C_1v60 | FO4 | A | 313.70 | 395.39 | 185.68 | 167.27 |
-| ss_100C_1v60 | FO4 | B | 311.13 | 396.70 | 173.45 | 160.99 |
-| ss_100C_1v60 | FO4 | C | 297.41 | 388.06 | 163.74 | 153.12 |
-| ss_100C_1v60 | FO4 | D | 273.50 | 372.72 | 157.81 | 144.90 |
+| tt_025C_1v80 | light | A | 94.66 | 95.96 | 79.35 | 57.65 |
+| tt_025C_1v80 | light | B | 90.68 | 92.51 | 72.88 | 50.42 |
+| tt_025C_1v80 | light | C | 82.66 | 85.80 | 65.74 | 43.50 |
+| tt_025C_1v80 | light | D | 69.90 | 76.10 | 57.79 | 37.00 |
+| tt_025C_1v80 | FO4 | A | 183.19 | 249.95 | 145.16 | 132.52 |
+| tt_025C_1v80 | FO4 | B | 183.14 | 253.42 | 136.36 | 128.66 |
+| tt_025C_1v80 | FO4 | C | 174.32 | 245.77 | 127.23 | 121.27 |
+| tt_025C_1v80 | FO4 | D | 157.31 | 228.92 | 118.38 | 111.30 |
+| ss_100C_1v60 | light | A | 168.68 | 161.92 | 103.33 | 82.53 |
+| ss_100C_1v60 | light | B | 161.38 | 156.17 | 96.12 | 72.27 |
+| ss_100C_1v60 | light | C | 145.86 | 144.99 | 87.26 | 62.45 |
+| ss_100C_1v60 | light | D | 121.27 | 128.79 | 77.07 | 53.24 |
+| ss_100C_1v60 | FO4 | A | 326.31 | 402.63 | 191.69 | 182.02 |
+| ss_100C_1v60 | FO4 | B | 322.80 | 402.55 | 180.43 | 174.11 |
+| ss_100C_1v60 | FO4 | C | 305.97 | 389.82 | 169.11 | 163.65 |
+| ss_100C_1v60 | FO4 | D | 280.26 | 371.36 | 160.82 | 153.50 |
 
 ## Tapered and loop against untapered
 
@@ -91,22 +91,22 @@ Change of each delay against the untapered cell's (negative: faster), ngspice, a
 
 | corner | load | input | Y fall: tapered | Y fall: loop | Y rise: tapered | Y rise: loop |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | light | A | -4.0 % (-2.0 %) | -9.7 % (-8.3 %) | -2.1 % (-0.6 %) | +1.8 % (-4.1 %) |
-| tt_025C_1v80 | light | B | -3.7 % (-1.9 %) | -10.1 % (-8.6 %) | -2.7 % (-2.1 %) | -0.1 % (-5.0 %) |
-| tt_025C_1v80 | light | C | -2.7 % (-1.4 %) | -10.6 % (-9.2 %) | -2.9 % (-2.5 %) | -1.1 % (-6.1 %) |
-| tt_025C_1v80 | light | D | +0.2 % (+0.0 %) | -11.5 % (-10.2 %) | -1.8 % (-1.3 %) | -1.6 % (-7.5 %) |
-| tt_025C_1v80 | FO4 | A | +0.5 % (+3.4 %) | -10.3 % (-6.5 %) | +1.3 % (+2.9 %) | +2.1 % (-3.3 %) |
-| tt_025C_1v80 | FO4 | B | -1.6 % (+0.9 %) | -11.2 % (-7.5 %) | -0.9 % (-0.1 %) | -0.4 % (-4.4 %) |
-| tt_025C_1v80 | FO4 | C | -3.1 % (-0.9 %) | -11.7 % (-7.8 %) | -2.1 % (-2.1 %) | -1.1 % (-4.9 %) |
-| tt_025C_1v80 | FO4 | D | -3.6 % (-2.1 %) | -11.9 % (-7.7 %) | -2.6 % (-3.4 %) | -0.3 % (-4.9 %) |
-| ss_100C_1v60 | light | A | -3.5 % (-1.9 %) | -11.5 % (-8.4 %) | -2.6 % (-0.5 %) | +0.8 % (-4.3 %) |
-| ss_100C_1v60 | light | B | -3.1 % (-1.9 %) | -11.9 % (-8.7 %) | -3.0 % (-2.0 %) | -1.0 % (-5.1 %) |
-| ss_100C_1v60 | light | C | -1.8 % (-1.3 %) | -12.6 % (-9.3 %) | -3.1 % (-2.4 %) | -1.9 % (-6.2 %) |
-| ss_100C_1v60 | light | D | +1.6 % (+0.0 %) | -14.0 % (-10.4 %) | -2.0 % (-1.3 %) | -2.6 % (-7.7 %) |
-| ss_100C_1v60 | FO4 | A | +1.4 % (+3.2 %) | -12.0 % (-7.0 %) | +0.8 % (+2.7 %) | +0.6 % (-3.6 %) |
-| ss_100C_1v60 | FO4 | B | -0.7 % (+0.8 %) | -12.8 % (-7.7 %) | -1.1 % (-0.1 %) | -1.6 % (-4.6 %) |
-| ss_100C_1v60 | FO4 | C | -1.9 % (-0.8 %) | -13.3 % (-8.0 %) | -2.4 % (-2.0 %) | -2.2 % (-5.1 %) |
-| ss_100C_1v60 | FO4 | D | -2.1 % (-1.7 %) | -14.1 % (-8.4 %) | -2.7 % (-3.0 %) | -1.9 % (-5.6 %) |
+| tt_025C_1v80 | light | A | -4.0 % (-2.0 %) | -8.7 % (-8.0 %) | -2.1 % (-0.6 %) | +2.5 % (+3.6 %) |
+| tt_025C_1v80 | light | B | -3.7 % (-1.9 %) | -8.9 % (-8.3 %) | -2.7 % (-2.1 %) | +1.5 % (+2.0 %) |
+| tt_025C_1v80 | light | C | -2.7 % (-1.4 %) | -8.9 % (-8.6 %) | -2.9 % (-2.5 %) | +0.4 % (+0.7 %) |
+| tt_025C_1v80 | light | D | +0.2 % (+0.0 %) | -7.9 % (-8.7 %) | -1.8 % (-1.3 %) | -0.3 % (+0.1 %) |
+| tt_025C_1v80 | FO4 | A | +0.5 % (+3.4 %) | -7.2 % (-5.1 %) | +1.3 % (+2.9 %) | +4.1 % (+5.0 %) |
+| tt_025C_1v80 | FO4 | B | -1.6 % (+0.9 %) | -8.4 % (-6.2 %) | -0.9 % (-0.1 %) | +2.5 % (+3.3 %) |
+| tt_025C_1v80 | FO4 | C | -3.1 % (-0.9 %) | -9.6 % (-7.5 %) | -2.1 % (-2.1 %) | +1.0 % (+1.5 %) |
+| tt_025C_1v80 | FO4 | D | -3.6 % (-2.1 %) | -10.5 % (-8.8 %) | -2.6 % (-3.4 %) | -0.1 % (-0.1 %) |
+| ss_100C_1v60 | light | A | -3.5 % (-1.9 %) | -10.0 % (-8.0 %) | -2.6 % (-0.5 %) | +2.5 % (+3.6 %) |
+| ss_100C_1v60 | light | B | -3.1 % (-1.9 %) | -10.3 % (-8.2 %) | -3.0 % (-2.0 %) | +1.6 % (+2.0 %) |
+| ss_100C_1v60 | light | C | -1.8 % (-1.3 %) | -10.4 % (-8.5 %) | -3.1 % (-2.4 %) | +0.5 % (+0.7 %) |
+| ss_100C_1v60 | light | D | +1.6 % (+0.0 %) | -10.0 % (-8.6 %) | -2.0 % (-1.3 %) | -0.2 % (+0.1 %) |
+| ss_100C_1v60 | FO4 | A | +1.4 % (+3.2 %) | -8.5 % (-5.3 %) | +0.8 % (+2.7 %) | +3.9 % (+4.9 %) |
+| ss_100C_1v60 | FO4 | B | -0.7 % (+0.8 %) | -9.5 % (-6.3 %) | -1.1 % (-0.1 %) | +2.4 % (+3.2 %) |
+| ss_100C_1v60 | FO4 | C | -1.9 % (-0.8 %) | -10.8 % (-7.5 %) | -2.4 % (-2.0 %) | +1.0 % (+1.5 %) |
+| ss_100C_1v60 | FO4 | D | -2.1 % (-1.7 %) | -12.0 % (-8.7 %) | -2.7 % (-3.0 %) | -0.0 % (-0.0 %) |
 
 ## Conclusion (from the figures above)
 
@@ -121,5 +121,5 @@ Change of each delay against the untapered cell's (negative: faster), ngspice, a
 - ss_100C_1v60, FO4 load, Y rise: A +0.8 % (within), B -1.1 %, C -2.4 %, D -2.7 %; mean -1.4 %, most for D.
 - The Elmore model predicts the sign of the change on 26 of the 27 arcs whose change is past the tolerance.
 - The textbook (ex. 8.15) finds its untapered stack faster (8.07 against 8.88 RC), but its two stacks differ in total width: 4 x 30 = 120 units untapered against 103 tapered. At equal total width, as here, the tapered stack takes width off D and C (less diffusion on Y and the upper nodes) and gives it to A and B (less resistance at the foot of the stack). Light load shows the stack alone; FO4 loads each input with four times its own capacitance, so an input whose device grew (A) also drives more.
-- The loop, free in every width and scored on A -> Y (FO1 chain, 2 fF wire), chose wa 0.65 wb 0.65 wc 0.65 wd 0.65 wp 0.975: 2.6 um of nMOS per stack against 2.2, not at equal width. Against the untapered cell it is faster on 25 of the 32 arcs, slower on 2, within the tolerance on 5 (best D -> Y fall at ss_100C_1v60, FO4 load, -14.1 % (-44.93 ps), worst A -> Y rise at tt_025C_1v80, FO4 load, +2.1 % (+2.86 ps)).
-- Elmore over ngspice, per edge and load (all variants, corners, inputs): Y fall light 0.94-1.11; Y fall FO4 1.19-1.50; Y rise light 0.60-0.81; Y rise FO4 0.86-0.97.
+- The loop, free in every width and scored on A -> Y (FO1 chain, 2 fF wire), chose wa 0.65 wb 0.63 wc 0.59 wd 0.55 wp 0.85: 2.42 um of nMOS per stack against 2.2, not at equal width. Against the untapered cell it is faster on 16 of the 32 arcs, slower on 10, within the tolerance on 6 (best D -> Y fall at ss_100C_1v60, FO4 load, -12.0 % (-38.18 ps), worst A -> Y rise at tt_025C_1v80, FO4 load, +4.1 % (+5.78 ps)).
+- Elmore over ngspice, per edge and load (all variants, corners, inputs): Y fall light 0.94-1.10; Y fall FO4 1.19-1.46; Y rise light 0.64-0.81; Y rise FO4 0.91-0.97.
