@@ -448,6 +448,7 @@ proc fetsize::elmore::pin_cap {netlist subckt corner pin} {
 proc fetsize::elmore::ring {cell nl corner} {
     set s [::fetsize::codes::settings $cell]
     set start [dict get $s start]
+    ::fetsize::extract::load_cell $start
     upvar #0 ::${start}::cell sg
     set snl [::fetsize::codes::start_netlist $start $corner]
     set sb [dict get $sg bench]

@@ -1,19 +1,41 @@
 # The width loop, for every cell present: the committed tuning report, the
 # generator's _defaults and the hand CDL agree on the chosen widths; the
 # loop, re-run from the report's start point with its seed for one
-# candidate, reproduces the report's first two rows (same widths, figures
-# within 1 %) and writes the widths back into a scratch copy of the sources.
+# candidate, reproduces the report's start row and the row of the candidate
+# it simulates (its first batch proposes the first moves of the report's:
+# the same widths are in the report, simulated or ranked out by their
+# Elmore estimates; every figure both rows have within 1 %) and writes the
+# widths back into a scratch copy of the sources.
 source [file join [file dirname [info script]] .. lib.tcl]
 
+# The report's rows: {n widths cells}, cells the columns after the widths
+# but the verdict (a "-" where the row has no figure).
 proc rows {md} {
     set out {}
     foreach line [split $md \n] {
-        if {[regexp {^\| (\d+) \| ([^|]+) \|(.*)$} $line -> n w rest]} {
-            set nums [regexp -all -inline {[0-9]+\.[0-9]+} $rest]
-            lappend out [list $n [string trim $w] $nums]
+        if {[regexp {^\| (\d+|-) \| ([^|]+) \|(.*)$} $line -> n w rest]} {
+            lappend out [list $n [string trim $w] [lmap c [lrange [split $rest |] 0 end-2] {string trim $c}]]
         }
     }
     return $out
+}
+
+# Cells a and b agree: every number in a column both have within 1 % (0.05
+# absolute); a column one of them lacks ("-") is not compared. Returns the
+# count compared, -1 when one differs.
+proc agree {a b} {
+    set n 0
+    foreach x $a y $b {
+        if {$x eq "-" || $y eq "-"} continue
+        set nx [regexp -all -inline {[0-9]+\.[0-9]+} $x]
+        set ny [regexp -all -inline {[0-9]+\.[0-9]+} $y]
+        if {[llength $nx] != [llength $ny]} { return -1 }
+        foreach u $nx v $ny {
+            if {![near $v $u 0.01 0.05]} { return -1 }
+            incr n
+        }
+    }
+    return $n
 }
 # One cell: its report, sources and a one-candidate rerun.
 proc tune_case {cell} {
@@ -41,14 +63,18 @@ proc tune_case {cell} {
     puts $out
     check {!$rc} "$cell: the loop runs one candidate from the report's start point"
     set again [rows [fetsize::read_file [file join $scratch $cell.tune.md]]]
-    foreach i {0 1} {
-        lassign [lindex $committed $i] n w nums
-        lassign [lindex $again $i] n2 w2 nums2
-        check {$w eq $w2} "$cell: row $i: same widths ($w)"
-        set ok [expr {[llength $nums] == [llength $nums2]}]
-        foreach a $nums b $nums2 { if {![near $b $a 0.01 0.05]} { set ok 0 } }
-        check {$ok} "$cell: row $i: delays, energies and score within 1 %"
-    }
+    lassign [lindex $committed 0] - w nums
+    lassign [lindex $again 0] - w2 nums2
+    check {$w eq $w2} "$cell: start row: same widths ($w)"
+    check {[agree $nums $nums2] > 0} "$cell: start row: delays, Elmore figures, energies and score within 1 %"
+    # the candidate the rerun simulated, and its row in the committed report
+    set sim [lsearch -inline -index 0 $again 1]
+    check {$sim ne ""} "$cell: the rerun simulated one candidate"
+    lassign $sim - w2 nums2
+    set row [lsearch -inline -index 1 -exact $committed $w2]
+    check {$row ne ""} "$cell: its widths ($w2) are in the committed report (row [lindex $row 0])"
+    set k [agree [lindex $row 2] $nums2]
+    check {$k > 0} "$cell: its row: the $k figures both have within 1 %"
     regexp {Chosen: ([^(]+) \(} [fetsize::read_file [file join $scratch $cell.tune.md]] -> c2
     set c2 [string trim $c2]
     check {[string match "*return {$c2} ;# tuned*" [fetsize::read_file [file join $scratch $cell.tcl]]]} "$cell: written back into the generator's _defaults"
