@@ -25,8 +25,12 @@ dict set codes edge        20e-12      ;# s, its 0-100 % ramp
 # measure 2 within 0.003 LSB. On the drawn cell 10 ps put every period
 # 0.07 % above the independent bench's ring (tests/benches, 5 ps), past its
 # 0.1 % once the datasheet rounds to 1 ps: 5 ps it is (twice the time).
+# The retuned cell (mf 3, a slower ring: 1.43 ns at code 0, tt) is not
+# settled in its first cycle: settle 0 gave 1433.49 ps at code 0, settle 1
+# 1434.86 ps, as the independent bench's ring (1435 ps, which skips one):
+# one period is skipped (code 15: 871.00 ps either way).
 dict set codes tstep       5e-12       ;# s, maximum time step
-dict set codes settle      0           ;# whole periods skipped after the first rise of the start gate's output
+dict set codes settle      1           ;# whole periods skipped after the first rise of the start gate's output
 dict set codes measure     1           ;# whole periods measured (period and supply charge)
 # The first code run (0, the slowest) runs for tstop0, then twice as long
 # until its periods are in (at most tstop_tries runs); every later code for
