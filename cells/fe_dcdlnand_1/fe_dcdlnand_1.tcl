@@ -1,5 +1,5 @@
 # fe_dcdlnand_1: the NAND-pair coarse delay unit with a return path, for a
-# NAND-based digitally controlled delay line (issue 6 item 3).
+# NAND-based digitally controlled delay line.
 # FO = IN & S, RO = S ? RI : IN, both non-inverting. S = 1 passes an edge on
 # IN on to FO and the edge coming back on RI out on RO; S = 0 turns the edge
 # on IN back onto RO and holds FO low. Every path is a pair of NAND2:

@@ -1,6 +1,6 @@
 # fe_dcdlnand_1
 
-the NAND-pair coarse delay unit with a return path, for a NAND-based digitally controlled delay line (issue 6 item 3).
+the NAND-pair coarse delay unit with a return path, for a NAND-based digitally controlled delay line.
 
 **Unit delay IN->FO + RI->RO at S = 1, rise / fall: 264.8 / 272.0 ps at tt_025C_1v80, 417.4 / 410.3 ps at ss_100C_1v60** (input transition 50.0 ps, load 5.0 fF on each output).
 
