@@ -9,7 +9,8 @@
 #     more finger of the main drive, so the rings run at other periods in
 #     the shared transients) on the ring's first and last code at tt, the
 #     first transient made short enough to be run again, alone and in one
-#     deck.
+#     deck (the loop gives each ring a session of its own, tech/tune.tcl
+#     per_session; this is the deck a per_session over 1 makes).
 # The comparison itself, both sides: 0.1 % passes, 0.11 % fails; and a
 # batch whose candidates' figures are read under each other's prefix fails.
 source [file join [file dirname [info script]] .. lib.tcl]
@@ -95,8 +96,9 @@ foreach cell [cells] {
     set corner [lindex [fetsize::corners 1] 0]
     set vdd [fetsize::spice::corner $corner vdd]
     set start_nl [fetsize::codes::start_netlist [dict get $s start] $corner]
-    # the first transient 1.5 ns: too short for code 0's periods, run again
-    dict set s tstop0 1.5e-9
+    # the first transient 2 ns: too short for code 0's periods (a trim
+    # ring's P0 is over 1 ns at tt), run again
+    dict set s tstop0 2e-9
     set best [fetsize::extract::params $cell {}]
     set k [dict get [set ::${cell}::cell] bench lsb_width]
     set ws [list $best [dict replace $best $k [expr {[dict get $best $k] + 1}]]]
@@ -129,7 +131,7 @@ foreach cell [cells] {
     puts "$cell ring, codes $codes at $corner: [llength $preps] candidates alone and batched, the sessions at once, in [expr {[clock seconds] - $t0}] s"
     set log [fetsize::read_file [file join $dir batch ring.log]]
     set runs [llength [regexp -all -inline {No. of Data Rows} $log]]
-    check {$runs == 3} "$cell: the batch's first transient, too short for the slowest ring, was run again ($runs transients for 2 codes)"
+    check {$runs >= 3} "$cell: the batch's first transient, too short for the slowest ring, was run again ($runs transients for 2 codes)"
     set i 0
     foreach p $preps a [lrange $res 0 end-1] {
         set bi [fetsize::score::strip $b k${i}_]

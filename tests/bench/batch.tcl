@@ -34,16 +34,33 @@ dict for {kind n} [dict get $o per_session] { dict set ::fetsize::tech tune per_
 
 proc load {} { lrange [fetsize::read_file /proc/loadavg] 0 2 }
 proc secs {t0} { expr {([clock milliseconds] - $t0) / 1000.0} }
-# the worst relative difference over every number of two figure dicts
+# The worst relative difference over every number of two figure dicts,
+# but for the figures already relative to the LSB (in_lsb).
+set ::in_lsb {dnl worst_dnl margin}
 proc worst {a b} {
     if {[string is double -strict $a] && [string is double -strict $b]} {
         return [expr {$b == 0 ? abs($a) : abs($a - $b) / abs($b)}]
     }
     set w 0.0
     if {[llength $a] % 2 == 0 && [llength $a] > 1 && ![string is double -strict [lindex $a 0]]} {
-        dict for {k v} $a { if {[dict exists $b $k]} { set w [expr {max($w, [worst $v [dict get $b $k]])}] } }
+        dict for {k v} $a {
+            if {[dict exists $b $k] && $k ni $::in_lsb} { set w [expr {max($w, [worst $v [dict get $b $k]])}] }
+        }
     } else {
         foreach x $a y $b { if {$x ne "" && $y ne ""} { set w [expr {max($w, [worst $x $y])}] } }
+    }
+    return $w
+}
+# The worst absolute difference (LSB) of those, over the corners.
+proc worst_lsb {a b} {
+    set w 0.0
+    dict for {c f} $a {
+        foreach k $::in_lsb {
+            if {![dict exists $f $k]} continue
+            foreach x [dict get $f $k] y [dict get $b $c $k] {
+                if {[string is double -strict $x] && [string is double -strict $y]} { set w [expr {max($w, abs($x - $y))}] }
+            }
+        }
     }
     return $w
 }
@@ -116,11 +133,16 @@ foreach cell [dict get $o cells] {
 
     set n [llength $ws]
     set w 0.0
-    foreach a $one b $figs { set w [expr {max($w, [worst $b $a])}] }
+    set wl 0.0
+    foreach a $one b $figs {
+        set w [expr {max($w, [worst $b $a])}]
+        set wl [expr {max($wl, [worst_lsb $b $a])}]
+    }
     puts [format "one at a time: paint+extract %6.1f s, simulation %7.1f s: %6.2f s per candidate, the corners at once (load %s -> %s)" \
               $tp $ts [expr {$ts / $n}] $l0 $l1]
     puts [format "one batch:     paint+extract %6.1f s, simulation %7.1f s: %6.2f s per candidate, the corners at once (load -> %s)" \
               $bp $bs [expr {$bs / $n}] $l2]
-    puts [format "ratio: simulation %.2fx, whole evaluation %.2fx; worst figure difference batch/alone %.2e" \
-              [expr {$ts / $bs}] [expr {($tp + $ts) / ($bp + $bs)}] $w]
+    puts [format "ratio: simulation %.2fx, whole evaluation %.2fx; worst figure difference batch/alone %.2e relative%s" \
+              [expr {$ts / $bs}] [expr {($tp + $ts) / ($bp + $bs)}] $w \
+              [expr {$kind eq "ring" ? [format " (DNL and margin: %.4f LSB)" $wl] : ""}]]
 }
