@@ -8,7 +8,7 @@ CELL    ?= fe_dcoen_1
 BLOCK   ?= dcoen_ring
 FS      := tclsh tcl/main.tcl
 
-.PHONY: all deps tune signoff views block test help study $(RELEASE)
+.PHONY: all deps tune signoff views block test help study bench $(RELEASE)
 all: deps
 	$(foreach c,$(RELEASE),$(MAKE) tune signoff views CELL=$(c) &&) true
 
@@ -34,3 +34,8 @@ test:
 # STUDY='-loop 0' keeps the committed loop report
 study:
 	tclsh studies/nand4/run.tcl $(STUDY)
+
+# the loop's batching against one session per candidate (a benchmark, not a
+# test): prints the seconds and the ratios from one run
+bench:
+	tclsh tests/bench/batch.tcl

@@ -24,6 +24,7 @@ One cell or block at a time:
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
     make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
     make study                        # the NAND4 tapering study (studies/nand4)
+    make bench                        # the loop's batching against one session per candidate
 
 The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|block> -cell C ...`;
 `tclsh tcl/main.tcl help` (or `make help`) lists them with their keywords and examples, and
@@ -79,8 +80,10 @@ the extraction, scaled by the gap ngspice / Elmore measured on the best candidat
 the better half together, one ngspice session per corner (a ring: a session each). Every tuning
 report has the Elmore figures beside ngspice's and the gap at the chosen widths. The same model
 reproduces the textbook's four-high stack (8.07 and 8.88 RC, the parasitic delays per input;
-`tests/00_format/06_elmore.tcl`). `tclsh tests/bench/batch.tcl` times a batch against one session
-per candidate and prints the ratio.
+`tests/00_format/06_elmore.tcl`). `make bench` (`tests/bench/batch.tcl`) times a batch of 8
+against one session per candidate and prints the ratios: 5.9x on the chain bench (fe_dcoen_1),
+3.2x on the ring (fe_dcotrim4_1, whose sessions are almost all transient; UNMET). On a shared
+machine set `FETSIZE_JOBS` (the workers at once; default one per core).
 
 ## Studies
 
