@@ -63,10 +63,11 @@ namespace eval fe_dcotrim4_1 {
     # so 15 LSB < 2 x t_unit <= 16 LSB, t_unit the delay of one
     # fe_dcdlnand_1 unit, forward pair plus return pair (its line bench,
     # tcl/line.tcl). First estimated from the kit's nand2_1 at FO1 (4 x
-    # 47.7 ps: LSB 24 ps); the drawn unit measured 277 ps at tt (its start
-    # widths, 9 sites, 2 fF on each node) and cannot come under about 230
-    # ps, so 2 x t_unit / 15.5 of a unit near 250 ps: 32 (issue 6 item 4:
-    # tests/02_cells/24_coarse.tcl checks the two at tt and ss).
+    # 47.7 ps: LSB 24 ps); the drawn unit measured 277 ps at tt (mean of the
+    # edges, its start widths, 9 sites, 2 fF on each node), no candidate of
+    # its loop came much under that, and with its edges matched it is 288
+    # ps: 2 x t_unit / 15.5, the middle of the window, is 37
+    # (tests/02_cells/24_coarse.tcl checks the two at tt and ss).
     variable cell [dict create \
         yn0       0.235 \
         yn1       0.885 \
