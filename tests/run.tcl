@@ -13,9 +13,6 @@
 # that bad input writes nothing under build/. The first test of a level
 # builds what the rest of the level reads (02_cells/00_rebuild the cells,
 # 04_blocks/01_route the routed block), so the rest of a level waits for it.
-# Among the tests that may start, the heaviest goes first (a test states its
-# weight in its header, "# CI weight: N", about its minutes on two cores;
-# none: 1), so the long ones do not come last and leave a core idle.
 # A line per test as it ends, with the cases its gates caught (planted
 # faults, copies just past a limit); the suite ends with "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -45,16 +42,6 @@ foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
         if {[string match $p $name]} { lappend tests $f; break }
     }
 }
-# each test's weight, from its header
-proc weight {f} {
-    set fh [open $f]
-    set head [read $fh 4000]
-    close $fh
-    if {[regexp {(?n)^# CI weight: (\d+)} $head -> w]} { return $w }
-    return 1
-}
-set weights [dict create]
-foreach f $tests { dict set weights $f [weight $f] }
 # the first test of each level (among those chosen) goes before its level
 set first {}
 foreach f $tests {
@@ -88,12 +75,7 @@ proc ready {f} {
 proc start {} {
     while {$::running < $::jobs} {
         set pick ""
-        foreach f $::tests {
-            if {![ready $f]} continue
-            # a level's first test unblocks its level: it goes first
-            if {$f in [dict values $::first]} { set pick $f; break }
-            if {$pick eq "" || [dict get $::weights $f] > [dict get $::weights $pick]} { set pick $f }
-        }
+        foreach f $::tests { if {[ready $f]} { set pick $f; break } }
         if {$pick eq ""} return
         set ::tests [lsearch -all -inline -not -exact $::tests $pick]
         lappend ::active $pick

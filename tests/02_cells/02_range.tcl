@@ -1,4 +1,3 @@
-# CI weight: 7
 # Every layout the loop may choose signs off: for every cell, the corners of
 # its ranges (every key, finger counts included, at its low and high end:
 # all 2^n corners where n <= 3 keys, else all at the minimum, all at the

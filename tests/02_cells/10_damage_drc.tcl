@@ -1,4 +1,3 @@
-# CI weight: 2
 # DRC gate, both sides, on every cell: the two li1 shapes of different nets
 # that face each other at exactly li.3 (the first such pair in the layout)
 # are brought one grid step closer (0.165 < 0.17), which must fail in Magic

@@ -1,4 +1,3 @@
-# CI weight: 14
 # The width loop, for every cell present: the committed tuning report, the
 # generator's _defaults and the hand CDL agree on the chosen widths; the
 # loop, re-run from the report's start point with its seed for one

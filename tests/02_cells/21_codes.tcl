@@ -1,4 +1,3 @@
-# CI weight: 12
 # The code gate and the code-to-period ring (tcl/codes.tcl).
 # Gate, both sides, on made-up period lists (ps): strictly monotonic passes,
 # a step of exactly zero or below zero fails; a step of DNL exactly at

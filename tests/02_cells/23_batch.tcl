@@ -1,4 +1,3 @@
-# CI weight: 4
 # Batching changes no figure (tcl/batch.tcl): candidates simulated together,
 # one deck per corner, give the figures each gives alone (one session per
 # candidate) within 0.1 %.

@@ -1,4 +1,3 @@
-# CI weight: 10
 # Each cell's committed Liberty against one regenerated from the rebuilt
 # layout (tcl/char.tcl; cached in build/<cell>/char/ so CI simulates once):
 # every figure within spec.yaml's tolerances.liberty_regenerated (1% or,

@@ -1,4 +1,3 @@
-# CI weight: 9
 # Each cell's one-page datasheet: it is what the writer makes from the
 # committed Liberty, the kit's Liberty and the rebuilt layout; it fits a
 # page; it sets the cell beside its kit peers and beside the kit cell of the

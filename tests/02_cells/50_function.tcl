@@ -1,4 +1,3 @@
-# CI weight: 3
 # Function, for every cell: ngspice on the R+C extracted netlist reproduces
 # the committed Verilog model, every output of it, for every input vector
 # (every static state and every single-input transition, both ways:

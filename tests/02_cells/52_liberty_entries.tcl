@@ -1,4 +1,3 @@
-# CI weight: 15
 # Liberty entry types against the independent bench (tests/benches), for every
 # cell at each sign-off corner. The arcs, their conditions and the pins come
 # from the cell's Liberty and Verilog (tests/benches/cell.tcl). Checked (the

@@ -1,4 +1,3 @@
-# CI weight: 9
 # Datasheet figures against the independent bench (tests/benches), for every
 # cell: each figure of the cell's rows (delay, transition, energy, input
 # capacitance, leakage at each sign-off corner, for each arc the Liberty has:

@@ -1,4 +1,3 @@
-# CI weight: 9
 # The trim ring, independently, for every ring cell (cells/<cell>/<cell>.bench.tcl
 # ring): the benches' own hand-written ring (tests/benches/ring.sp: spec.yaml
 # codes.trim_bench, the start gate and four stages at the same code, all from

@@ -1,4 +1,3 @@
-# CI weight: 5
 # The tapering study (studies/nand4, issue 6 item 2): its three variants of
 # fe_study_nand4 (untapered, tapered in the textbook's ratio, as the loop
 # left it) repainted, extracted with R and C and simulated again by the
