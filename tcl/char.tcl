@@ -30,7 +30,11 @@
 #             group (no when) equal to the slowest state's. Condition pins
 #             change no logic value and need no arc.
 #   timing    in place of arcs, sense and when (several outputs): a timing
-#             group per record {from to side when sense} (tcl/char/info.tcl)
+#             group per record {from to side when sense} (tcl/char/info.tcl);
+#             a sequential cell's clock arc {from CLK to Q type rising_edge}
+#   ff, constraints  a sequential cell (tcl/char/ff.tcl): the Liberty ff
+#             group, setup_rising / hold_rising / min_pulse_width; measured
+#             by tcl/char/seq.tcl and constraint.tcl in the same session
 #   widths    {nfet key pfet key}: _defaults key of each type's finger width
 #   peers     {kit_cell pin ...}: kit cells the datasheet sets beside it
 #   kit_stage optional {kit_cell {kit_pin pin ...} ...}: the same function
@@ -118,7 +122,9 @@ proc fetsize::char::ports {path name} {
 # corner vdd temp slews loads info leakage {when nW} caps {pin {rise fall}}
 # groups (fetsize::char::timing's records in order, each with `tables`
 # {cell_rise rows ...}: a default's from its members), seconds points
-# timepoints netlist.
+# timepoints netlist; a sequential cell's also constraints (its info's,
+# each with `tables` {rise_constraint rows fall_constraint rows}) and
+# pin_power {pin {rise_power {..} fall_power {..} ?when w?}}.
 proc fetsize::char::corner {name corner dir} {
     set sub [dict create name $name netlist [netlist $name $corner] info [cell $name]]
     return [run $sub $corner $dir]
@@ -132,17 +138,20 @@ proc fetsize::char::run {sub corner dir} {
     set groups [timing $info]
     set s [::fetsize::spice::start $dir $corner [circuit $sub $vdd] char]
     set outs [lmap {o -} [outputs $info] { onet $info $o }]
-    ::fetsize::spice::send s [list "save in_[join [dict get $info inputs] { in_}] [join $outs] vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]"]
+    set force [expr {[seq $info] ? " fs fm vfs#branch vfm#branch" : ""}]
+    ::fetsize::spice::send s [list "save in_[join [dict get $info inputs] { in_}] [join $outs] vdd#branch [join [lmap p [dict get $info inputs] {string cat v$p#branch}]]$force"]
     set r [dict create corner $corner vdd $vdd temp [::fetsize::spice::corner $corner temp] \
                slews [data slews] loads [data loads] info $info]
-    dict set r leakage [leakage s $info $vdd]
+    set sq [seq $info]
+    dict set r leakage [expr {$sq ? [seq_leakage s $info $vdd] : [leakage s $info $vdd]}]
     set k 0
     set pts {}
     set sim [lsearch -all -exact [lmap g $groups {dict get $g default}] 0]
     set n 0
     foreach i $sim {
         set g [lindex $groups $i]
-        foreach {slew load m} [sweep s $sub $g $vdd] {
+        set plan [expr {[dict get $g type] eq "rising_edge" ? [edge_plan $info $g $vdd] : {{1 "" {}} {2 "" {}}}}]
+        foreach {slew load m} [sweep s $sub $g $vdd $plan] {
             lappend pts $i $slew $load $m
             incr k
         }
@@ -155,10 +164,23 @@ proc fetsize::char::run {sub corner dir} {
         flush stdout
     }
     dict set r caps [static_caps s $info $vdd]
+    if {$sq} {
+        set t1 [clock milliseconds]
+        dict set r constraints [constraints_run s $sub [clock_refs $groups $pts] $vdd]
+        set pp [pin_power s $info $vdd]
+        dict for {p d} $pp {
+            if {[dict exists $d cap]} { dict set r caps $p [dict get $d cap]; dict unset d cap }
+            dict set r pin_power $p $d
+        }
+        puts [format "characterise %s %s: constraints and pin power done (%.0f s)" [dict get $sub name] $corner \
+                  [expr {([clock milliseconds] - $t1) / 1000.0}]]
+        flush stdout
+    }
     ::fetsize::spice::send s {"rusage all"}
     set log [::fetsize::read_file [file join $dir char.log]]
     ::fetsize::spice::stop s
     set r [tables $sub $r $groups $pts]
+    if {$sq} { set r [clock_share $r] }
     dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict set r points $k
     set tp 0
@@ -189,7 +211,7 @@ proc fetsize::char::tables {sub r groups pts} {
             dict lappend tab [list $i ${o}_transition] [expr {[dict get $m t$e] / [dict get $sc time]}]
             set energy [expr {-$vdd * [dict get $m e$e] / [dict get $sc energy]}]
             dict lappend tab [list $i ${o}_power] [expr {$energy - $half}]
-            if {$slew == $cs && $load == $cl} {
+            if {$slew == $cs && $load == $cl && [dict get $g type] eq "combinational"} {
                 # charge into the pin on its rise, back out on its fall;
                 # over the groups from the pin, the largest
                 set in [expr {$e == 1 ? "rise" : "fall"}]
@@ -255,6 +277,22 @@ proc fetsize::char::defaults {groups} {
     return $out
 }
 
+# The CLK->Q of the rising_edge group at the constraint load, by clock
+# transition: {transition {rise ns fall ns}} (the constraints' reference).
+proc fetsize::char::clock_refs {groups pts} {
+    set load [lindex [data loads] [dict get [data seq] load]-1]
+    set out {}
+    foreach {i slew l m} $pts {
+        if {[dict get [lindex $groups $i] type] ne "rising_edge" || $l != $load} continue
+        if {$slew ni [dict get [data seq] transitions]} continue
+        dict set out $slew [dict create rise [expr {[dict get $m d1] * 1e9}] fall [expr {[dict get $m d2] * 1e9}]]
+    }
+    foreach t [dict get [data seq] transitions] {
+        if {![dict exists $out $t]} { ::fetsize::fail 0487 "seq transition $t ns is not a table slew (tech/liberty.tcl): no CLK->Q to refer to" }
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- cache
 
 # Cache key of a corner's Liberty: the netlist's elements (names stripped
@@ -268,10 +306,11 @@ proc fetsize::char::key {name corner} {
     }]
     set text [join [lsort $lines] \n]
     set files [concat tcl/char.tcl [lsort [glob -tails -directory $root tcl/char/*.tcl]] \
-                   tcl/views/liberty.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl cells/$name/$name.tcl]
+                   tcl/views/liberty.tcl tcl/views/liberty_seq.tcl tcl/spice.tcl tech/liberty.tcl tech/corners.tcl]
     foreach f $files {
         append text [::fetsize::read_file [file join $root $f]]
     }
+    append text [::fetsize::read_file [file join [::fetsize::cell_dir $name] $name.tcl]]
     append text [::fetsize::spice::models $corner]
     return [format %08x [zlib crc32 $text]]
 }

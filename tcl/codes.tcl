@@ -321,7 +321,7 @@ proc fetsize::codes::sessions {cell nets s dir} {
     set out [dict create]
     foreach {corner nl} $nets {
         set key [key $cell $nl $s $corner]
-        if {$::fetsize::codes::cache && [file exists $key]} {
+        if {$::fetsize::codes::cache && ![::fetsize::cache_claim $key]} {
             dict set out $corner [dict merge [::fetsize::read_file $key] {seconds cached}]
             continue
         }
@@ -334,13 +334,17 @@ proc fetsize::codes::sessions {cell nets s dir} {
                                        [ring_control $s $vdd [llength $bits] {""}] ring_$corner]
     }
     set t0 [clock seconds]
-    set hs [lmap {corner key j} $jobs { ::fetsize::spice::launch {*}$j }]
-    foreach h $hs {corner key j} $jobs {
-        set f [ring_figures [::fetsize::spice::collect $h] [llength $bits] $s]
-        ::fetsize::write_file $key "$f\n"
-        set log [file join [dict get $h dir] ring_$corner.log]
-        dict set f seconds [expr {[file mtime $log] - $t0}]
-        dict set out $corner $f
+    try {
+        set hs [lmap {corner key j} $jobs { ::fetsize::spice::launch {*}$j }]
+        foreach h $hs {corner key j} $jobs {
+            set f [ring_figures [::fetsize::spice::collect $h] [llength $bits] $s]
+            ::fetsize::write_file $key "$f\n"
+            set log [file join [dict get $h dir] ring_$corner.log]
+            dict set f seconds [expr {[file mtime $log] - $t0}]
+            dict set out $corner $f
+        }
+    } finally {
+        foreach {corner key j} $jobs { ::fetsize::cache_release $key }
     }
     return [dict create {*}[concat {*}[lmap {corner nl} $nets { list $corner [dict get $out $corner] }]]]
 }

@@ -398,6 +398,7 @@ proc fetsize::elmore::arc {netlist subckt corner from edge side {load {}}} {
 #          by the next one's input
 #   line   tr tf: forward (in -> out) plus return (ret -> back) at sel 1,
 #          each loaded by the next unit's input and the wire
+#   other  the kind's own K::elmore cell netlist corner (bins: tcl/tdc.tcl)
 proc fetsize::elmore::bench {cell dir} {
     upvar #0 ::${cell}::cell geom
     set b [dict get $geom bench]
@@ -429,7 +430,14 @@ proc fetsize::elmore::bench {cell dir} {
                 dict set f unit [expr {([dict get $f tr] + [dict get $f tf]) / 2}]
             }
             ring { set f [ring $cell $nl $corner] }
-            default { ::fetsize::fail 0960 "elmore: $cell: no Elmore estimate for bench kind '[::fetsize::score::kind $b]'" }
+            default {
+                # a kind that gives its own (tcl/tdc.tcl: bins)
+                set ns [::fetsize::score::ns $cell]
+                if {[info commands ${ns}::elmore] eq ""} {
+                    ::fetsize::fail 0960 "elmore: $cell: no Elmore estimate for bench kind '[::fetsize::score::kind $b]'"
+                }
+                set f [${ns}::elmore $cell $nl $corner]
+            }
         }
         dict set out $corner $f
     }
@@ -527,5 +535,7 @@ proc fetsize::elmore::score {cell est area} {
                           + [::fetsize::line::data w_match] * $mm + [::fetsize::line::data w_area] * log($area)}]
         }
     }
+    set ns [::fetsize::score::ns $cell]
+    if {[info commands ${ns}::elmore_score] ne ""} { return [${ns}::elmore_score $cell $est $area] }
     ::fetsize::fail 0960 "elmore: $cell: no Elmore estimate for its bench kind"
 }

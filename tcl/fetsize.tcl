@@ -198,6 +198,33 @@ proc fetsize::write_file {path text} {
     file rename -force $tmp $path   ;# never leave a half-written file
 }
 
+# A cached result that parallel processes may want at once (the test
+# runner's workers: one ring, code density or tau run read by several
+# tests). Before computing key, claim it: 1 when this process is to
+# compute it (key.lock holds its pid; release it once key is written),
+# 0 when key is there, waiting while another live process computes it
+# (a lock whose process has ended is taken over, so a failed run never
+# blocks the others).
+proc fetsize::cache_claim {key} {
+    while {1} {
+        if {[file exists $key]} { return 0 }
+        if {![catch {open $key.lock {WRONLY CREAT EXCL}} fh]} {
+            puts $fh [pid]
+            close $fh
+            return 1
+        }
+        if {[catch {string trim [read_file $key.lock]} owner]} continue
+        if {$owner eq [pid]} { return 1 }
+        if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
+            file delete -force $key.lock
+            continue
+        }
+        after 1000
+    }
+}
+
+proc fetsize::cache_release {key} { file delete -force $key.lock }
+
 proc fetsize::read_file {path} {
     set f [open $path]
     set t [read $f]

@@ -434,7 +434,12 @@ proc fetsize::loop::report {cell result} {
     append s [expr {$per == 1 ? "in one ngspice session per corner of its own (a batch's sessions at once): "
                     : $per >= $size ? "with the rest of its batch in one ngspice session per corner: "
                     : "with at most [expr {$per - 1}] others of its batch in one ngspice session per corner: "}]
-    append s [switch -- $kind { ring { ring_text $cell } line { line_text } default { chain_text } }]
+    # a kind may describe itself and give its own columns (K::text,
+    # K::columns, K::cells: tcl/tdc.tcl)
+    set ns [::fetsize::score::ns $cell]
+    set own [expr {[info commands ${ns}::cells] ne ""}]
+    append s [switch -- $kind { ring { ring_text $cell } line { line_text } default {
+        expr {[info commands ${ns}::text] ne "" ? [${ns}::text] : [chain_text]} } }]
     append s " Moves, the first one not yet tried: [moves_text $ring]"
     append s " A candidate whose control pin has fewer than "
     append s "[dict get $t access_min] access points is rejected.\n\n"
@@ -442,7 +447,7 @@ proc fetsize::loop::report {cell result} {
     set corners [::fetsize::corners 1]
     set pins [dict get $geom control]
     set cols [expr {$ring ? {P0/P15 (ps) | Elmore P0/P15 (ps)} : {tr/tf (ps) | Elmore tr/tf (ps)}}]
-    set more [expr {$ring ? {LSB (ps) | worst DNL (LSB) | margin (LSB) | E (fJ)} : {E (fJ)}}]
+    set more [expr {$ring ? {LSB (ps) | worst DNL (LSB) | margin (LSB) | E (fJ)} : $own ? [${ns}::columns] : {E (fJ)}}]
     set hdr "| # | widths (um) |"
     foreach c $corners { append hdr " $c $cols | $more |" }
     append hdr " area (um2) | access [join $pins /] (worst) | score | kept |"
@@ -451,7 +456,7 @@ proc fetsize::loop::report {cell result} {
     foreach r [dict get $result rows] {
         set line "| [dict get $r n] | [dict get $r widths] |"
         foreach c $corners {
-            append line [expr {$ring ? [ring_cells $r $c] : [chain_cells $r $c]}]
+            append line [expr {$ring ? [ring_cells $r $c] : $own ? [${ns}::cells $r $c] : [chain_cells $r $c]}]
         }
         set acc [lmap p $pins {dict get $r access $p min}]
         append line [format " %.2f | %s | %s | %s |" [dict get $r area] [join $acc /] \

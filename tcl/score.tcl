@@ -6,11 +6,14 @@
 #     input-to-output 50 % delay, each edge; energy is its own supply's
 #     energy per transition.
 #   ring: the code-to-period ring of tcl/codes.tcl (trim cells).
+#   line: the delay line of tcl/line.tcl (coarse delay units).
+#   bins: the line of TDC bins of tcl/tdc.tcl (a delay element and its
+#     sampling flop).
 # The formulas of the score are in tech/tune.tcl.
 #
 # ---- A bench kind -----------------------------------------------------------
 # Kind K lives in the namespace `kinds` maps it to (chain: fetsize::chain
-# below; ring: fetsize::codes; line: fetsize::line) and gives the procs
+# below; ring: fetsize::codes; line: fetsize::line; bins: fetsize::tdc) and gives the procs
 # below. Several candidates of one cell share a deck per corner (a batch,
 # tcl/batch.tcl); a candidate alone is the same deck with one candidate and
 # the prefix "". Procs marked optional have the default given.
@@ -53,12 +56,20 @@
 #       way (the ring: its cached bench). Default: the deck above with the
 #       one candidate, prefix "", one session per corner.
 #
+#   K::elmore cell netlist corner -> {tr tf ...}              (optional)
+#   K::elmore_score cell est area -> score                    (optional)
+#       A kind tcl/elmore.tcl does not know gives its own Elmore estimate
+#       and the score terms it covers (the loop orders candidates by them).
+#   K::text, K::columns, K::cells r corner                    (optional)
+#       The tuning report's description of the bench, its columns after
+#       the chain's (tr/tf, Elmore, E) and a row's cells at a corner.
+#
 # A new kind: its namespace in `kinds` below, and its entry in tech/tune.tcl
 # `per_session` (how many candidates one ngspice session holds: a count,
 # 0 for the whole batch, or {jobs n}; a kind it does not name: 0).
 
 namespace eval fetsize::score {
-    variable kinds {chain ::fetsize::chain ring ::fetsize::codes line ::fetsize::line}
+    variable kinds {chain ::fetsize::chain ring ::fetsize::codes line ::fetsize::line bins ::fetsize::tdc}
 }
 namespace eval fetsize::chain {}
 

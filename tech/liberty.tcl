@@ -79,3 +79,55 @@ dict set liberty datasheet {slew 0.05 load 0.005}
 # caller); other quantities the same relative tolerance above these floors
 # (their units as the Liberty's), which only absorb round-off near zero.
 dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 other 0}
+
+# Sequential cells (info `ff`; tcl/char/seq.tcl, tcl/char/constraint.tcl).
+#   transitions  the clock's (index_1) and the data's (index_2) transitions
+#                of setup_rising / hold_rising, the clock's of
+#                min_pulse_width (ns): three of the delay tables' slews, so
+#                each has its CLK->Q in the table (the reference)
+#   load         the 1-based load index of every constraint run, on Q and Z
+#                alike (about one bin's input)
+#   degrade      the pass criterion: the output ends at the value the edge
+#                must give (within settle_pct % of its rail, end_after ns
+#                past the limit) and crosses 50 % at most degrade % later
+#                after the clock's 50 % than the table's CLK->Q (the data
+#                set long before): violation_delay_degrade_pct
+#   steps        bisection steps per entry (fixed)
+#   before, after  the setup/hold window beyond half the two ramps (ns):
+#                before covers the data path to the master, after the
+#                clock's own buffering; long: a pulse width window beyond
+#                the ramp (ns)
+#   tmax         the step bound (ns) of a constraint trial
+#   pin_hold     the hold past the ramp of an input pin power edge (ns)
+#   pre          every constraint trial is preconditioned by one clock
+#                cycle, as a flop in use (tcl/char/seq.tcl precondition): a
+#                flop idle since the operating point has the series nodes
+#                of its feedback tristates at their leakage level, and
+#                finds fe_tdcbin_1's D-falling setup 6-12 ps short (tt 104.4
+#                ps against 110.8 after one cycle, ss 168.7 against 181.0).
+#                slew: the cycle's edges (ns, the fastest table slew: their
+#                ramps are simulated time of every trial; 0.122 ns moves no
+#                entry by more than a step); phase: its high and its low
+#                (ns), each above fe_tdcbin_1's min_pulse_width at ss (0.32
+#                high, 0.36 low) so that it is a cycle the flop can take,
+#                the hold trial's data move (`hold` after the capturing
+#                rise, then its ramp) inside the high phase; wait: the time
+#                after the cycle before the trial's own stimulus, by trial
+#                kind (a kind not listed is not preconditioned), so that a
+#                master that took a new value at the cycle's fall has
+#                settled (about 0.9 ns at ss) when the measured edge comes:
+#                setup 0 (its master keeps its value), hold 0.3 (its own
+#                stimulus adds 0.6; ss hold, D rising: -82.6 ps at 0,
+#                -87.6 from 0.3 on), a high pulse 1.0 (ss: 317.0 ps at
+#                0.5, 312.1 from 1.0 on), a low pulse 0 (its master takes
+#                the data in the pulse). The setup still creeps with a
+#                longer high phase (the series node charges below
+#                threshold): at ss +0.9 ps per doubling between 0.25 and
+#                5 ns (tt +0.45), so a 5 ns high phase gives 2 % more than
+#                this 0.4 ns. min_pulse_width moves by 0 to +7 ps (at most
+#                2.1 %) with the cycle, always up: preconditioned as well.
+#                Cost: the tt corner's constraints 380k -> 477k time points
+#                (before the hold and high waits).
+dict set liberty seq {transitions {0.0100000 0.1224740 1.5000000} load 3 degrade 10 settle_pct 10
+                      end_after 0.3 steps 11 before 0.6 after 0.3 long 1.0 tmax 0.005 pin_hold 1.0
+                      pre {slew 0.0100000 phase 0.4 hold 0.1 wait {setup 0 hold 0.3 high 1.0 low 0}}}

@@ -49,7 +49,11 @@ dict set tune ring {w_dnl 10.0 w_lsb 10.0 w_energy 1.0 w_area 1.0 lsb_corner tt_
 # KLU), so each ring has a session of its own: a batch of rings gains from
 # the cores, not from sharing the models.
 dict set tune batch       8
-dict set tune per_session {chain {jobs 4} ring 1 line {jobs 4}}
+# A TDC bin's session (bins) is mostly transient too (the line, then a
+# dozen bisection runs of its flop's sampling point): four candidates in
+# one deck took 183 s a corner against 29 s alone (hand CDL, tt and ss at
+# once on two cores), so each has its own session.
+dict set tune per_session {chain {jobs 4} ring 1 line {jobs 4} bins 1}
 # Elmore ordering (tcl/elmore.tcl): a loop step proposes elmore_pool times
 # the batch, paints and extracts them all, ranks them by the score their
 # Elmore estimates give (scaled by the gap ngspice / Elmore measured on the

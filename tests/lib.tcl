@@ -48,18 +48,6 @@ proc verdict {must bad msg caught ok} {
 
 proc near {a b rel abs} { expr {abs($a - $b) <= max($rel * abs($b), $abs)} }
 
-# Every cell present (cells/<cell>/<cell>.tcl), fe_dcoen_1 first.
-proc cells {} {
-    set out {}
-    foreach d [lsort [glob -nocomplain -type d -directory [file join $::root cells] *]] {
-        set c [file tail $d]
-        if {[file exists [file join $d $c.tcl]]} { lappend out $c }
-    }
-    set i [lsearch $out fe_dcoen_1]
-    if {$i > 0} { set out [linsert [lreplace $out $i $i] 0 fe_dcoen_1] }
-    return $out
-}
-
 # The cell as tests/02_cells/00_rebuild.tcl rebuilt it from source into
 # build/<cell>/; built again here if that has not run or a source (the
 # cell's Tcl, the painter, the template, tech data) changed since. A test
@@ -116,7 +104,7 @@ proc lvs_of {cell dir} {
 
 # The cells present (a folder with its generating Tcl), in CI order: the
 # central cells as spec.yaml's release_1 lists them, then every other cell.
-proc cells {} {
+proc all_cells {} {
     set all [lmap d [glob -nocomplain -type d -directory [file join $::root cells] *] {
         set c [file tail $d]
         if {![file exists [file join $d $c.tcl]]} continue
@@ -124,6 +112,35 @@ proc cells {} {
     }]
     set first [lmap c [spec cells release_1] { if {$c ni $all} continue; set c }]
     return [concat $first [lsort [lmap c $all { if {$c in $first} continue; set c }]]]
+}
+
+# The cells a test runs over: every cell present, or those of the CI group
+# the runner gives in FETSIZE_CELLS (tests/run.tcl).
+proc cells {} {
+    if {![info exists ::env(FETSIZE_CELLS)]} { return [all_cells] }
+    lmap c [all_cells] { if {$c ni $::env(FETSIZE_CELLS)} continue; set c }
+}
+
+# The CI groups, in the order CI runs them (the request's order): the
+# central cells (release_1) that are combinational, with the blocks; the
+# sequential cells (an `ff` in their info) with their Liberty arcs; every
+# further cell. {name cells ...}, a group with no cell left out.
+proc ci_groups {} {
+    set central {}; set seq {}; set further {}
+    foreach c [all_cells] {
+        if {[dict exists [fetsize::char::cell $c] ff]} {
+            lappend seq $c
+        } elseif {$c in [spec cells release_1]} {
+            lappend central $c
+        } else {
+            lappend further $c
+        }
+    }
+    set out {}
+    foreach {g l} [list central $central sequential $seq further $further] {
+        if {[llength $l]} { lappend out $g $l }
+    }
+    return $out
 }
 
 # The cell's logic (function, inputs, output, arcs) from its own folder.

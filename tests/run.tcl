@@ -15,6 +15,13 @@
 # 04_blocks/01_route the routed block), so the rest of a level waits for it.
 # A line per test as it ends, with the cases its gates caught (planted
 # faults, copies just past a limit); the suite ends with "N passed, N failed".
+#
+# CI groups (tests/lib.tcl ci_groups), in the request's order: the central
+# cells with the blocks, then the sequential cells with their Liberty arcs,
+# then every further cell. A group's cell tests run over its own cells
+# (FETSIZE_CELLS); the first group runs every level, a later one the levels
+# that run per cell (00_format, 02_cells), and only once every group before
+# it has passed: otherwise the runner says which group it stops and why.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -35,22 +42,34 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 }
 if {![llength $pats]} { set pats * }
 
-set tests {}
+set chosen {}
 foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
     set name [file rootname [string range $f 6 end]]
     foreach p $pats {
-        if {[string match $p $name]} { lappend tests $f; break }
+        if {[string match $p $name]} { lappend chosen $f; break }
     }
 }
-# the first test of each level (among those chosen) goes before its level
-set first {}
-foreach f $tests {
-    set lvl [lindex [file split $f] 1]
-    if {![dict exists $first $lvl]} { dict set first $lvl $f }
+source [file join $root tests lib.tcl]
+set groups [ci_groups]
+# The levels a group after the first runs.
+set per_cell {00_format 02_cells}
+
+# A group's tests, and the first test of each of its levels (it goes first).
+proc group_tests {i} {
+    set out {}
+    foreach f $::chosen {
+        if {$i > 0 && [lindex [file split $f] 1] ni $::per_cell} continue
+        lappend out $f
+    }
+    set ::first {}
+    foreach f $out {
+        set lvl [lindex [file split $f] 1]
+        if {![dict exists $::first $lvl]} { dict set ::first $lvl $f }
+    }
+    return $out
 }
 set log [file join $root build tests]
 file mkdir $log
-puts "running [llength $tests] tests, $jobs at a time"
 
 set passed 0
 set failed {}
@@ -113,29 +132,45 @@ proc finish {f rc out secs} {
         set fh [open $ok]; set want [string trimright [read $fh]]; close $fh
         if {[string trimright $out] ne $want} { set why "output differs from [file tail $ok]" }
     }
-    set fh [open [file join $::log [string map {/ .} $name].out] w]
+    set fh [open [file join $::log $::group.[string map {/ .} $name].out] w]
     puts $fh $out; close $fh
     if {$why eq ""} {
         incr ::passed
-        puts "ok   $name (${secs}s)"
+        puts "ok   $name \[$::group\] (${secs}s)"
         # what the test's gates caught (planted faults, just-past cases)
         foreach line [split $out \n] {
             if {[regexp {^\s*(ok: )?caught[: ]} $line]} { puts "     | [string trim $line]" }
         }
     } else {
-        lappend ::failed $name
-        puts "FAIL $name (${secs}s): $why"
+        lappend ::failed "$name \[$::group\]"
+        puts "FAIL $name \[$::group\] (${secs}s): $why"
         foreach line [lrange [split [string trimright $out] \n] end-15 end] { puts "     | $line" }
     }
     flush stdout
 }
 
-if {[llength $tests]} {
-    start
-    vwait all_done
+set gi 0
+foreach {group gcells} $groups {
+    if {[llength $failed]} {
+        set n [llength [group_tests $gi]]
+        puts "== group $group ([join $gcells {, }]): not run, $n tests: an earlier group failed ([join $failed {, }])"
+        lappend stopped $group
+        incr gi
+        continue
+    }
+    set tests [group_tests $gi]
+    set ::env(FETSIZE_CELLS) $gcells
+    puts "== group $group ([join $gcells {, }]): [llength $tests] tests, $jobs at a time"
+    if {[llength $tests]} {
+        set all_done 0
+        start
+        vwait all_done
+    }
+    incr gi
 }
 set mins [format %.1f [expr {([clock milliseconds] - $t_start) / 60000.0}]]
 if {[llength $failed]} { puts "failed: [join [lsort $failed] {, }]" }
 puts "suite: $mins minutes with $jobs workers"
+if {[info exists stopped]} { puts "stopped: group(s) [join $stopped {, }] not run" }
 puts "$passed passed, [llength $failed] failed"
 exit [expr {[llength $failed] ? 1 : 0}]

@@ -227,3 +227,159 @@ proc png_size {path} {
 }
 
 source [file join [file dirname [info script]] views_sta.tcl]
+
+# ---------------------------------------------------------------- sequential
+
+# A testbench of a sequential cell's model: each combinational output at
+# every data level with the clock held low and high; a capture of each data
+# level on a rising clock; the state held while the data toggles with the
+# clock stopped high and low; each combinational path's delay and the
+# clock-to-output delay of each output edge. Prints "F <clk> <data>
+# <outputs>", "C <data> <outputs>", "H <clk> <outputs>" and "D <k> <rise|fall> <ns>".
+proc seq_testbench {cell info paths} {
+    set c [fetsize::char::clock_pin $info]
+    set ds [fetsize::char::data_pins $info]
+    set ins [dict get $info inputs]
+    set outs [dict get $info output]
+    set r [lmap p $ins { string cat i_ [string tolower $p] }]
+    set w [lmap p $outs { string cat o_ [string tolower $p] }]
+    set rc i_[string tolower $c]
+    set rd [lmap p $ds { string cat i_ [string tolower $p] }]
+    set show "[join [lmap x $w {string cat %b}] {}]\", [join $w {, }]"
+    set L [list {`timescale 1ns / 1ps} "module tb;" "    reg [join $r {, }];" "    wire [join $w {, }];" "    real ts;" \
+        "    $cell dut ([join [lmap p $outs x $w {string cat .$p ( $x )}] {, }], [join [lmap p $ins {string cat .$p (i_ [string tolower $p] )}] {, }]" \
+        "`ifdef USE_POWER_PINS" "        , .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)" "`endif" "    );" \
+        "    initial begin"]
+    foreach k {0 1} {
+        foreach s [fetsize::char::states [llength $ds]] {
+            set as [join [lmap x $rd b [fetsize::char::state_bits $s [llength $ds]] { string cat "$x = $b;" }] " "]
+            lappend L "        $rc = $k; $as #5 \$display(\"F $k [join [fetsize::char::state_bits $s [llength $ds]] {}] $show);"
+        }
+    }
+    foreach s [fetsize::char::states [llength $ds]] {
+        set as [join [lmap x $rd b [fetsize::char::state_bits $s [llength $ds]] { string cat "$x = $b;" }] " "]
+        lappend L "        $rc = 0; $as #5 $rc = 1; #5 \$display(\"C [join [fetsize::char::state_bits $s [llength $ds]] {}] $show);"
+    }
+    foreach k {1 0} {
+        set tog [join [lmap x $rd { string cat "$x = ~$x; #5" }] " "]
+        lappend L "        $rc = $k; #5 $tog $tog \$display(\"H $k $show);"
+    }
+    set k 0
+    foreach {pin to levels} $paths {
+        set y o_[string tolower $to]
+        if {$pin eq $c} {
+            # the output to each level: the other level taken first
+            foreach want {1 0} e {rise fall} {
+                lassign [fetsize::char::data_for $info $to [expr {!$want}]] lv0
+                lassign [fetsize::char::data_for $info $to $want] lv1
+                set a0 [join [lmap {q b} $lv0 { string cat "i_[string tolower $q] = $b;" }] " "]
+                set a1 [join [lmap {q b} $lv1 { string cat "i_[string tolower $q] = $b;" }] " "]
+                lappend L "        $rc = 0; $a0 #5 $rc = 1; #5 $rc = 0; $a1 #5 ts = \$realtime; $rc = 1; @($y); \$display(\"D $k $e %.4f\", \$realtime - ts); #5;"
+            }
+        } else {
+            set p i_[string tolower $pin]
+            set set [join [lmap {q b} $levels { string cat "i_[string tolower $q] = $b;" }] " "]
+            lappend L "        $set $p = 0; #5 ts = \$realtime; $p = 1; @($y); \$display(\"D $k rise %.4f\", \$realtime - ts);" \
+                      "        #5 ts = \$realtime; $p = 0; @($y); \$display(\"D $k fall %.4f\", \$realtime - ts); #5;"
+        }
+        incr k
+    }
+    lappend L "        #5 \$finish;" "    end" "endmodule"
+    return "[join $L \n]\n"
+}
+
+# Icarus runs of a sequential cell's model, with and without
+# USE_POWER_PINS, min, typ and max: the combinational outputs against
+# their functions at both clock levels, each data level taken on a rising
+# clock (the outputs that follow the state as the ff's next_state gives),
+# the state held with the clock stopped high and low while the data
+# toggles, and every specify path's delay (the clock's: to the output's
+# rise and fall) against the model's specify at 1 ps resolution.
+proc iverilog_seq_cases {cell info vpath want work} {
+    set gs [fetsize::views::paths $info]
+    set paths {}
+    set keys {}
+    foreach g $gs key [dict keys $want] {
+        lappend paths [dict get $g from] [dict get $g to] [dict get $g side]
+        lappend keys $key
+    }
+    fetsize::write_file [file join $work tb.v] [seq_testbench $cell $info $paths]
+    set c [fetsize::char::clock_pin $info]
+    set ds [fetsize::char::data_pins $info]
+    set outs [dict get $info output]
+    set fs [fetsize::char::outputs $info]
+    set comb [lmap o $outs { if {[fetsize::views::seq_follows $info $o]} continue; set o }]
+    foreach pp {0 1} {
+        foreach {sel m} {min 0 typ 1 max 2} {
+            set exe [file join $work tb_$pp$sel.vvp]
+            set defs [expr {$pp ? "-DUSE_POWER_PINS" : ""}]
+            exec iverilog -g2005 -gspecify -T$sel {*}$defs -o $exe $vpath [file join $work tb.v] 2>@1
+            set out [exec vvp -n $exe]
+            set how "iverilog [expr {$pp ? "with" : "without"}] USE_POWER_PINS, $sel"
+            set iq ""
+            foreach {- k d y} [regexp -all -inline -line {^F (\d) (\S+) (\S+)$} $out] {
+                set lv [concat {*}[lmap p $ds b [split $d {}] { list $p $b }] [list $c $k]]
+                foreach o $outs b [split $y {}] {
+                    if {$o in $comb && $b ne [fetsize::char::logic [dict get $fs $o] $lv]} { error "$how: $o = $b at $lv, not [dict get $fs $o]" }
+                }
+            }
+            set nc 0
+            foreach {- d y} [regexp -all -inline -line {^C (\S+) (\S+)$} $out] {
+                set lv [concat {*}[lmap p $ds b [split $d {}] { list $p $b }]]
+                set iq [fetsize::char::next_state $info $lv]
+                foreach o $outs b [split $y {}] {
+                    set w [expr {$o in $comb ? [fetsize::char::logic [dict get $fs $o] [concat $lv [list $c 1]]] : [fetsize::char::out_of_state $info $o $iq]}]
+                    if {$b ne $w} { error "$how: after a rising $c at $lv, $o = $b, not $w" }
+                }
+                incr nc
+            }
+            set nh 0
+            foreach {- k y} [regexp -all -inline -line {^H (\d) (\S+)$} $out] {
+                foreach o $outs b [split $y {}] {
+                    if {$o ni $comb && $b ne [fetsize::char::out_of_state $info $o $iq]} { error "$how: $o = $b after the data toggled with $c stopped at $k: the state was not held" }
+                }
+                incr nh
+            }
+            check {$nc == (1 << [llength $ds]) && $nh == 2} "$how: [join [lmap o $comb {string cat $o " = " [dict get $fs $o]}] {, }] at both $c levels; each data level taken on a rising $c ([join [lmap o $outs {if {$o in $comb} continue; string cat $o " = " [dict get $fs $o]}] {, }], next_state [dict get $info ff next_state]); held with $c stopped high and low"
+            set nd 0
+            foreach {- k e d} [regexp -all -inline -line {^D (\d+) (\S+) (\S+)$} $out] {
+                set key [lindex $keys $k]
+                if {[lindex $key 2] eq "posedge"} {
+                    set oe $e
+                } else {
+                    lassign [fetsize::char::out_edges [dict get $want $key sense]] o1 o2
+                    set oe [expr {$e eq "rise" ? $o1 : $o2}]
+                }
+                set w [lindex [dict get $want $key $oe] $m]
+                if {abs($d - $w) > 0.0005 + 1e-9} { error "$how: $key $e: delay $d ns, specify $w ns" }
+                incr nd
+            }
+            check {$nd == 2 * [llength $keys]} "$how: $nd path delays (every specify path, both output edges; the clock's from its rising edge) = specify at 1 ps resolution"
+        }
+    }
+}
+
+# Damaged copies of a sequential model caught by check_verilog: a setup
+# limit moved by 1 ps, the clock path's data polarity turned, a $width
+# dropped, a hold's sign flipped.
+proc seq_damage_cases {cell vpath libs work} {
+    set text [fetsize::read_file $vpath]
+    set lines [split $text \n]
+    set i [lsearch -regexp $lines {^\s*\$setuphold}]
+    set line [lindex $lines $i]
+    regexp {,\s*([-0-9.]+):([-0-9.]+):([-0-9.]+)\s*,\s*([-0-9.]+):([-0-9.]+):([-0-9.]+)\s*,} $line -> s0 s1 s2 h0 h1 h2
+    set new [format %.10f [expr {$s1 + 0.001}]]
+    edited_copy $cell $work setup [join [lreplace $lines $i $i [string map [list ":$s1:" ":$new:"] $line]] \n] $libs \
+        {FE-0462:*setup typ*} "a copy with the first \$setuphold's setup typ $s1 -> $new ns"
+    set flip [format %.10f [expr {-$h1}]]
+    edited_copy $cell $work hold [join [lreplace $lines $i $i [string map [list ":$h1:" ":$flip:"] $line]] \n] $libs \
+        {FE-0462:*hold typ*} "a copy with the first \$setuphold's hold typ $h1 -> $flip ns (sign flipped)"
+    set j [lsearch -regexp $lines {^\s*\(posedge}]
+    set e [lindex $lines $j]
+    set turned [expr {[string first " -: " $e] >= 0 ? [string map {" -: " " +: "} $e] : [string map {" +: " " -: "} $e]}]
+    edited_copy $cell $work polarity_edge [join [lreplace $lines $j $j $turned] \n] $libs \
+        {FE-0462:*data polarity*} "a copy with the clock path's data polarity turned"
+    set k [lsearch -regexp $lines {^\s*\$width\s*\(\s*negedge}]
+    edited_copy $cell $work width [join [lreplace $lines $k $k] \n] $libs \
+        {FE-0462:*timing checks*} "a copy without its \$width of the clock low"
+}

@@ -188,3 +188,49 @@ proc sta_cases {cell libs work} {
         must_fail {sta: *} [list sta_read $work $f] $what
     }
 }
+
+# A sequential cell (info `ff`): with a clock on its clock pin and the
+# data's input delay on that clock, OpenSTA's library setup and hold time
+# of each data edge and the required pulse width are the project's
+# reader's interpolation of the constraint tables at the datasheet point's
+# transition (index_1 the clock's, index_2 the data's), within 2 fs.
+proc sta_seq_cases {cell libs work} {
+    set info [fetsize::char::cell $cell]
+    set c [fetsize::char::clock_pin $info]
+    set sl [dict get [fetsize::char::data datasheet] slew]
+    foreach corner [dict keys $libs] {
+        set lib [dict get $libs $corner]
+        set cl [fetsize::views::lib::read $lib $cell]
+        set s "read_verilog [file join $work top.v]\nlink_design top
+create_clock -name clk -period 10 \[get_ports [port $c]\]\nset_clock_transition $sl \[get_clocks clk\]\nset_input_transition $sl \[all_inputs\]"
+        foreach p [fetsize::char::data_pins $info] {
+            append s "\nset_input_delay 0 -clock clk \[get_ports [port $p]\]"
+            foreach e {rise fall} {
+                append s "\nputs \"CHECK $p $e\"\nreport_checks -path_delay max -${e}_to u0/$p -digits 6" \
+                    "\nreport_checks -path_delay min -${e}_to u0/$p -digits 6"
+            }
+        }
+        append s "\nputs \"WIDTH\"\nreport_check_types -min_pulse_width -verbose -digits 6"
+        set out [sta_read $work $lib $s]
+        set n 0
+        set blocks [lrange [split [string map {CHECK \x01 WIDTH \x01} $out] \x01] 1 end-1]
+        foreach block $blocks {
+            regexp {^ (\S+) (\S+)\n(.*)$} $block -> p e body
+            regexp {(-?[0-9.]+)\s+\S+\s+library setup time} $body -> su
+            regexp {(-?[0-9.]+)\s+\S+\s+library hold time} $body -> h
+            foreach type {setup hold} got [list [expr {-$su}] $h] {
+                set t [fetsize::views::lib::constraint $cl $p ${type}_rising]
+                set want [fetsize::views::lib::at [fetsize::views::lib::table [fetsize::views::lib::group $t ${e}_constraint]] $sl $sl]
+                if {abs($got - $want) >= 2e-6} { error "$corner $p $e: sta's $type $got ns, own reader $want ns" }
+                incr n
+            }
+        }
+        check {$n == 4 * [llength [fetsize::char::data_pins $info]]} "$corner: sta's library setup and hold of each data edge = own reader's constraint tables at $sl ns ($n checks)"
+        regexp {([0-9.]+)\s+required pulse width \((high|low)\)} $out -> w hl
+        set t [fetsize::views::lib::constraint $cl $c min_pulse_width]
+        set ws [lmap tab {rise_constraint fall_constraint} { fetsize::views::lib::at1 [fetsize::views::lib::table [fetsize::views::lib::group $t $tab]] $sl }]
+        set want [tcl::mathfunc::max {*}$ws]
+        check {abs($w - $want) < 2e-6 && $hl eq [expr {[lindex $ws 0] >= [lindex $ws 1] ? "high" : "low"}]} \
+            "$corner: sta's required pulse width ($hl) $w ns = own reader's larger of high and low"
+    }
+}

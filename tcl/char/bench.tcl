@@ -17,7 +17,11 @@ proc fetsize::char::circuit {sub vdd} {
     set lines [list ".include $path" "VDD vdd 0 $vdd"]
     foreach o [data sim options] { lappend lines ".options $o" }
     foreach pin [dict get $info inputs] {
-        lappend lines "V$pin in_$pin 0 PULSE(0 0 0 1p 1p 1 2)"
+        # a sequential cell's inputs: a second source in series, the
+        # pre-cycle of a constraint trial (tcl/char/seq.tcl precondition)
+        set lo [expr {[seq $info] ? "pre_$pin" : 0}]
+        lappend lines "V$pin in_$pin $lo PULSE(0 0 0 1p 1p 1 2)"
+        if {[seq $info]} { lappend lines "V${pin}_pre pre_$pin 0 PULSE(0 0 0 1p 1p 1 2)" }
     }
     set nets {}
     set outs [dict get $info output]
@@ -34,6 +38,7 @@ proc fetsize::char::circuit {sub vdd} {
     }
     lappend lines "XDUT [join $nets] $name"
     foreach o $outs { lappend lines "[load_of $info $o] [onet $info $o] 0 1f" }
+    if {[seq $info]} { lappend lines {*}[force_cards $path $name $info] }
     return [join $lines \n]
 }
 
@@ -149,8 +154,12 @@ proc fetsize::char::settled {g e r vdd} {
 # hold_floor + settle_k * the time the output took to settle after the
 # ramp at the slew before (a slower input settles no later after its ramp);
 # times hold_grow while the output has not settled (at most `retries`).
-# Returns {slew load {d1 t1 e1 q1 d2 ...}} in table order (slew-major).
-proc fetsize::char::sweep {sVar sub g vdd} {
+# plan: the two edges of a point, {e sense pre} each (the input's edge
+# 1 rise / 2 fall, the sense that gives the output's edge, control lines
+# sent before it; "" sense: the group's); by default the input's rise
+# and fall. Returns {slew load {d1 t1 e1 q1 d2 ...}} in table order
+# (slew-major), 1 and 2 the plan's edges.
+proc fetsize::char::sweep {sVar sub g vdd {plan {{1 "" {}} {2 "" {}}}}} {
     upvar 1 $sVar s
     set info [dict get $sub info]
     set sim [data sim]
@@ -162,6 +171,7 @@ proc fetsize::char::sweep {sVar sub g vdd} {
     dict set g cl [string tolower [load_of $info [dict get $g to]]]
     set lines {}
     dict for {p b} [dict get $g side] { lappend lines [hold $p [expr {$b * $vdd}]] }
+    if {[seq $info] && [dict get $g type] eq "combinational"} { lappend lines {*}[force_side $info [dict get $g side] $vdd] }
     foreach {o -} [outputs $info] {
         if {$o ne [dict get $g to]} { lappend lines [load_card $info $o 0] }
     }
@@ -172,16 +182,19 @@ proc fetsize::char::sweep {sVar sub g vdd} {
         foreach slew [data slews] {
             set m {}
             set settle 0
-            foreach e {1 2} {
+            foreach k {1 2} step $plan {
+                lassign $step e sense pre
+                set ge [expr {$sense eq "" ? $g : [dict replace $g sense $sense]}]
                 for {set try 0} {1} {incr try} {
-                    set r [edge s $g $e $slew $load $hold $vdd]
-                    if {[settled $g $e $r $vdd]} break
+                    if {[llength $pre]} { ::fetsize::spice::send s $pre }
+                    set r [edge s $ge $e $slew $load $hold $vdd]
+                    if {[settled $ge $e $r $vdd]} break
                     if {$try >= [dict get $sim retries]} {
                         ::fetsize::fail 0445 "$what slew $slew load $load edge $e: output not settled after a hold of $hold ns ([dict get $r s] V): raise hold_min or settle_r in tech/liberty.tcl"
                     }
                     set hold [expr {$hold * [dict get $sim hold_grow]}]
                 }
-                dict for {k x} $r { dict set m $k$e $x }
+                dict for {q x} $r { dict set m $q$k $x }
                 set settle [expr {max($settle, [dict get $r z] * 1e9 - [dict get $sim t0] - [ramp $slew])}]
             }
             dict set got $slew $load $m

@@ -6,12 +6,20 @@
 #   output    {FO RO}: the output pins
 #   function  {FO "(IN&S)" RO "..."}: each output's Liberty function
 #   timing    {{from IN to FO side {S 1 RI 0} when "S" sense positive_unate} ...}:
-#             a timing group per record; `side` holds every other input
+#             a timing group per record (type combinational, the default;
+#             a sequential cell's rising_edge records: tcl/char/ff.tcl); `side` holds every other input
 #             while `from` toggles, `when` (optional) is the group's Liberty
 #             when, a product of input literals ("!IN&RI") that the side
 #             levels satisfy
 # A pin pair whose every group has a `when` also gets a group without one
 # (`default`), so that STA and SDF with no condition have an arc; see timing.
+# A sequential cell (tcl/char/seq.tcl) adds
+#   ff           {state {IQ IQN} clocked_on CLK next_state "!D"}: the Liberty
+#                ff group; output functions may name the state ("IQ")
+#   timing       records {from CLK to Q type rising_edge} (no side, no sense:
+#                the output follows the stored state, non_unate as the kit's)
+#   constraints  {{pin D related CLK type setup_rising} {pin D related CLK
+#                type hold_rising} {pin CLK type min_pulse_width}}
 
 # Whether info is in the multi-output form.
 proc fetsize::char::multi {info} { dict exists $info timing }
@@ -90,12 +98,15 @@ proc fetsize::char::check {info} {
         conds $info
     }
     foreach p $outs { if {$p in $ins} { ::fetsize::fail 0447 "$p is both an input and an output" } }
+    ff_check $info
+    set known [concat $ins [state_vars $info]]
     foreach {o f} [outputs $info] {
         foreach p [vars $f] {
-            if {$p ni $ins} { ::fetsize::fail 0447 "function of $o names $p, not an input ($ins)" }
+            if {$p ni $known} { ::fetsize::fail 0447 "function of $o names $p, not an input ($ins)[expr {[seq $info] ? " nor the ff state" : ""}]" }
         }
     }
     timing $info
+    seq_check $info
     return $info
 }
 
@@ -106,8 +117,9 @@ proc fetsize::char::record {info rec} {
     set outs [dict get $info output]
     if {[catch {dict size $rec}]} { ::fetsize::fail 0464 "timing record '$rec' is not a dict" }
     foreach k [dict keys $rec] {
-        if {$k ni {from to side when sense}} { ::fetsize::fail 0464 "timing record $rec: unknown key '$k'" }
+        if {$k ni {from to side when sense type}} { ::fetsize::fail 0464 "timing record $rec: unknown key '$k'" }
     }
+    if {[dict exists $rec type] && [dict get $rec type] ne "combinational"} { return [edge_record $info $rec] }
     foreach k {from to side sense} {
         if {![dict exists $rec $k]} { ::fetsize::fail 0464 "timing record $rec: no '$k'" }
     }
@@ -134,9 +146,12 @@ proc fetsize::char::record {info rec} {
             if {[dict get $side $p] != $b} { ::fetsize::fail 0465 "$what: when \"$when\" is false at the side levels ($side)" }
         }
     }
+    if {[llength [lmap p [vars [dict get [outputs $info] $to]] { if {$p in $ins} continue; set p }]]} {
+        ::fetsize::fail 0474 "$what: $to = [dict get [outputs $info] $to] is the ff state: its record is {from CLK to $to type rising_edge}"
+    }
     sense_check $info $from $to $side [dict get $rec sense] $what
     return [dict create from $from to $to sense [dict get $rec sense] side $side when $when \
-                sdf [expr {$when eq "" ? "" : [when_sdf $when]}] default 0 members {} state ""]
+                sdf [expr {$when eq "" ? "" : [when_sdf $when]}] default 0 members {} state "" type combinational]
 }
 
 # The output's function at the side levels must switch with from, as the
@@ -164,6 +179,8 @@ proc fetsize::char::sense_check {info from to side sense what} {
 #   side      every other input's level while from toggles (input order)
 #   when sdf  the group's Liberty when and sdf_cond ("" none)
 #   state     the condition state of a single-output `when` arc, else ""
+#   type      combinational, or rising_edge (a clock arc: no side, sense
+#             non_unate)
 #   default   1: the group without when of a pin pair whose every group has
 #             one, not simulated; its tables come from its members (indices
 #             of the pair's groups): the slowest group's (largest cell_rise +
@@ -194,7 +211,7 @@ proc fetsize::char::timing {info} {
             if {[lsearch -exact [lmap r $grp {dict get $r when}] ""] < 0} {
                 set senses [lsort -unique [lmap r $grp {dict get $r sense}]]
                 set n [llength $out]
-                lappend out [dict create from $p to $o side {} when "" sdf "" state "" default 1 \
+                lappend out [dict create from $p to $o side {} when "" sdf "" state "" default 1 type combinational \
                     sense [expr {[llength $senses] == 1 ? $senses : "non_unate"}] \
                     members [lmap r $grp { incr n }]]
             }
@@ -214,16 +231,16 @@ proc fetsize::char::single_timing {info} {
         sense_check $info $pin $o [levels $info $pin ""] $sense "arc $pin->$o"
         if {![dict exists $info when $pin]} {
             lappend out [dict create from $pin to $o sense $sense side [levels $info $pin ""] when "" sdf "" \
-                             state "" default 0 members {}]
+                             state "" default 0 members {} type combinational]
             continue
         }
         set n [llength $out]
         set ss [states [llength $W]]
         lappend out [dict create from $pin to $o sense $sense side {} when "" sdf "" state "" default 1 \
-                         members [lmap s $ss { incr n }]]
+                         members [lmap s $ss { incr n }] type combinational]
         foreach s $ss {
             lappend out [dict create from $pin to $o sense $sense side [levels $info $pin $s] \
-                             when [cond_when $W $s] sdf [cond_sdf $W $s] state $s default 0 members {}]
+                             when [cond_when $W $s] sdf [cond_sdf $W $s] state $s default 0 members {} type combinational]
         }
     }
     return $out

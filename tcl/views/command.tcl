@@ -3,7 +3,8 @@
 # regenerates the Liberty of each phase-1 corner (cached in build/C/char/),
 # copies it into cells/C/ (or D), writes C.v and C.datasheet.md from the
 # copied Liberty (and, for a cell with `when`, the period plot C.period.png),
-# and the LEF when fetsize::lef::write exists.
+# a TDC bin's code density C.density.md, and the LEF when fetsize::lef::write
+# exists.
 
 namespace eval fetsize::views {}
 
@@ -25,6 +26,8 @@ proc fetsize::views::write {name dir force} {
     }
     ::fetsize::write_file [file join $dir $name.v] [verilog $name $libs]
     set out [concat [dict values $libs] [file join $dir $name.v] [file join $dir $name.datasheet.md]]
+    # a TDC bin: its code density (tcl/density.tcl) before the datasheet
+    if {[::fetsize::density::has_bins $name]} { lappend out [::fetsize::density::write $name $dir $layout] }
     set ring ""
     if {[llength [::fetsize::char::conds [::fetsize::char::cell $name]]]} {
         set ring [ring_figures $name $libs]

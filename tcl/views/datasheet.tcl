@@ -94,6 +94,7 @@ proc fetsize::views::fig_row {label corner f} {
 # Liberty until the ring bench gives them.
 proc fetsize::views::datasheet {name libs {ring ""}} {
     set info [::fetsize::char::cell $name]
+    if {[dict exists $info ff]} { return [datasheet_tdc $name $libs] }
     if {[::fetsize::char::multi $info]} { return [datasheet_multi $name $libs] }
     set pt [D datasheet]
     set slew [dict get $pt slew]

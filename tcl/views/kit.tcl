@@ -184,3 +184,16 @@ proc fetsize::views::kit::stage {name corner {info ""}} {
     ::fetsize::write_file $path $text
     return [dict create path $path subckt $sub ports $ports area $area cells [dict get $info kit_stage]]
 }
+
+# ---------------------------------------------------------------- kit bin
+
+# A TDC bin of kit cells beside a TDC bin cell (info `ff`): the delay
+# element and flop of tech/tdc_tau.tcl kit_bin (inv_1, inverting like the
+# cell's element, into dfxtp_1, which samples its output: Z = !D, Q = Z
+# as sampled), each R+C extracted from the kit's layout, as the stage
+# <name>_kit with the cell's pins D CLK Z Q and the pg pins (kit::stage).
+# Returns kit::stage's {path subckt ports area cells}.
+proc fetsize::views::kit::bin {name corner} {
+    set info [dict create inputs {D CLK} output {Z Q} kit_stage [::fetsize::tau::data kit_bin]]
+    return [stage $name $corner $info]
+}

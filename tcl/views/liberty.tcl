@@ -57,6 +57,7 @@ proc fetsize::views::header {name r} {
         "        variable_1 : \"input_net_transition\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
         "        index_1($i1);" "        index_2($i2);" "    \}"
+    if {[::fetsize::char::seq [dict get $r info]]} { lappend L {*}[seq_templates] }
     dict for {pg p} [D pg_pins] {
         set v [expr {[dict get $p net] eq "vdd" ? $vdd : 0}]
         lappend L "    voltage_map([q $pg], [fmt $v]);"
@@ -100,6 +101,7 @@ proc fetsize::views::method {name r} {
             " * [join $W {, }] ([lindex $W 0] the LSB) with when and sdf_cond; the group without is the slowest state's."
     }
     if {[::fetsize::char::multi $info]} { lappend L {*}[method_multi $info] }
+    if {[::fetsize::char::seq $info]} { lappend L {*}[method_seq $info $r] }
     lappend L " */"
     return $L
 }
@@ -108,13 +110,14 @@ proc fetsize::views::method {name r} {
 # measured and how STA gets an arc where every group has a `when`.
 proc fetsize::views::method_multi {info} {
     set gs [::fetsize::char::timing $info]
-    set non [lmap g $gs { if {[dict get $g sense] ne "non_unate"} continue; string cat [dict get $g from] -> [dict get $g to] }]
+    set non [lmap g $gs { if {![dict get $g default] || [dict get $g sense] ne "non_unate"} continue; string cat [dict get $g from] -> [dict get $g to] }]
     set L [list " * Outputs [join [dict get $info output] {, }]: each group is timed with its side inputs held as its when states," \
         " * the output timed loaded, the other output(s) unloaded. Internal energy is the whole cell's" \
-        " * supply energy, so an edge that switches two outputs counts in the groups of both." \
-        " * Unconditional arcs: for each pin pair whose every group has a when, a group without when or" \
+        " * supply energy, so an edge that switches two outputs counts in the groups of both."]
+    if {![llength [lmap g $gs { if {![dict get $g default]} continue; set g }]]} { return $L }
+    lappend L " * Unconditional arcs: for each pin pair whose every group has a when, a group without when or" \
         " * sdf_cond comes first, for STA with the condition unknown (and SDF IOPATH without COND): the" \
-        " * slowest group's tables (largest cell_rise + cell_fall)"]
+        " * slowest group's tables (largest cell_rise + cell_fall)"
     if {[llength $non]} {
         lset L end "[lindex $L end]; where the groups differ in sense ([join $non {, }])"
         lappend L " * it is non_unate, each table entry the largest of the groups'."
@@ -144,6 +147,7 @@ proc fetsize::views::liberty {name r} {
     set avg [expr {[tcl::mathop::+ {*}[dict values $leak]] / [dict size $leak]}]
     set area [expr {[dict exists $r area] ? [dict get $r area] : [area $name]}]
     lappend L "        area : [fmt $area];" "        cell_leakage_power : [fmt $avg];"
+    if {[::fetsize::char::seq $info]} { lappend L {*}[ff_group $info] }
     dict for {pg p} [D pg_pins] {
         lappend L "        pg_pin ([q $pg]) \{" "            pg_type : [q [dict get $p type]];"
         if {[dict exists $p bias]} {
@@ -153,15 +157,20 @@ proc fetsize::views::liberty {name r} {
         }
         lappend L "            voltage_name : [q $pg];" "        \}"
     }
+    set seq [::fetsize::char::seq $info]
     foreach pin [dict get $info inputs] {
         set c [dict get $r caps $pin]
         set mean [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]
+        set clk [expr {$seq && $pin eq [::fetsize::char::clock_pin $info] ? "true" : "false"}]
         lappend L "        pin ([q $pin]) \{" "            capacitance : [fmt $mean];" \
-            "            clock : \"false\";" "            direction : \"input\";" \
-            "            fall_capacitance : [fmt [dict get $c fall]];" \
-            "            max_transition : [fmt [lindex [D slews] end]];" \
+            "            clock : \"$clk\";" "            direction : \"input\";" \
+            "            fall_capacitance : [fmt [dict get $c fall]];"
+        if {$seq} { lappend L {*}[pin_power_group $r $pin] }
+        lappend L "            max_transition : [fmt [lindex [D slews] end]];" \
             "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
-            "            rise_capacitance : [fmt [dict get $c rise]];" "        \}"
+            "            rise_capacitance : [fmt [dict get $c rise]];"
+        if {$seq} { lappend L {*}[constraint_groups $r $pin] }
+        lappend L "        \}"
     }
     foreach {out f} [::fetsize::char::outputs $info] {
         lappend L {*}[out_pin $r $out $f]
@@ -206,7 +215,7 @@ proc fetsize::views::out_pin {r out f} {
         lappend L {*}[table $ind rise_transition del_1_${n1}_${n2} [dict get $t rise_transition]]
         if {[dict get $g sdf] ne ""} { lappend L "                sdf_cond : [q [dict get $g sdf]];" }
         lappend L "                timing_sense : [q [dict get $g sense]];" \
-            "                timing_type : \"combinational\";"
+            "                timing_type : [q [dict get $g type]];"
         if {[dict get $g when] ne ""} { lappend L "                when : [q [dict get $g when]];" }
         lappend L "            \}"
     }

@@ -145,9 +145,15 @@ proc fetsize::views::lib::kit_cell {file name} {
     return [cell [parse [string range $text $i $j]] $name]
 }
 
-# The output pin that has a timing arc from pin, and that arc.
+# The output pins (direction output) named to (a glob).
+proc fetsize::views::lib::outputs {cell {to *}} {
+    lmap p [groups $cell pin $to] { if {[attr $p direction ""] ne "output"} continue; set p }
+}
+
+# The output pin that has a timing arc from pin, and that arc (an input
+# pin's timing groups are its constraints: see constraint).
 proc fetsize::views::lib::arc {cell pin} {
-    foreach p [groups $cell pin] {
+    foreach p [outputs $cell] {
         foreach t [groups $p timing] {
             if {[attr $t related_pin ""] eq $pin} { return [list $p $t] }
         }
@@ -158,7 +164,7 @@ proc fetsize::views::lib::arc {cell pin} {
 # Every timing group from pin (to output to, or any), in file order.
 proc fetsize::views::lib::timings {cell pin {to *}} {
     set out {}
-    foreach p [groups $cell pin $to] {
+    foreach p [outputs $cell $to] {
         foreach t [groups $p timing] {
             if {[attr $t related_pin ""] eq $pin} { lappend out $t }
         }
@@ -173,6 +179,23 @@ proc fetsize::views::lib::timing_of {cell pin cond {to *}} {
         if {[attr $t sdf_cond ""] eq $cond} { return $t }
     }
     ::fetsize::fail 0455 "Liberty: no arc from $pin[expr {$to eq "*" ? "" : " to $to"}] [expr {$cond eq "" ? "without a condition" : "when $cond"}] in [lindex $cell 2]"
+}
+
+# The constraint group of input pin of timing_type type (setup_rising,
+# hold_rising, min_pulse_width).
+proc fetsize::views::lib::constraint {cell pin type} {
+    foreach t [groups [group $cell pin $pin] timing] {
+        if {[attr $t timing_type ""] eq $type} { return $t }
+    }
+    ::fetsize::fail 0455 "Liberty: no $type group on pin $pin in [lindex $cell 2]"
+}
+
+# A 1-D table's value at x (constraint_3_0_1, power_inputs_1), linear as
+# STA.
+proc fetsize::views::lib::at1 {t x} {
+    lassign [seg [dict get $t index_1] $x] i u
+    set V [lindex [dict get $t values] 0]
+    expr {(1 - $u) * [lindex $V $i] + $u * [lindex $V [expr {$i + 1}]]}
 }
 
 # The internal_power group of pin whose `when` is when ("": the one without).
@@ -268,11 +291,11 @@ proc fetsize::views::lib::D {args} { ::fetsize::char::data {*}$args }
 # The quantity a node's numbers are, from its name and the group it sits in.
 proc fetsize::views::lib::kind {name group} {
     set tabs {cell_rise time cell_fall time rise_transition time fall_transition time
-              rise_power energy fall_power energy}
+              rise_power energy fall_power energy rise_constraint time fall_constraint time}
     if {[dict exists $tabs $group]} {
         switch -- $name {
             index_1 { return time }
-            index_2 { return cap }
+            index_2 { return [expr {[string match *_constraint $group] ? "time" : "cap"}] }
             values  { return [dict get $tabs $group] }
         }
     }

@@ -64,8 +64,10 @@ proc fetsize::views::verilog {name libs} {
         "// cell_rise/cell_fall at input transition [lindex [D slews] $si] ns, load [lindex [D loads] $li] pF," \
         "// min:typ:max from [dict get $vp min]:[dict get $vp typ]:[dict get $vp max] ($name.<corner>.lib)." \
         {*}[expr {[dict exists $info when] ? [list "// Per code: one conditional path per state of [join [::fetsize::char::conds $info] {, }] (the Liberty's sdf_cond);" "// ifnone: the default group's (the slowest code)."] : {}}] \
-        {*}[expr {$multi ? [list "// One path per Liberty timing group: if (its sdf_cond); ifnone: the pair's group" "// without a when (the slowest group's; non_unate: each entry the largest)."] : {}}] \
+        {*}[expr {$multi && ![::fetsize::char::seq $info] ? [list "// One path per Liberty timing group: if (its sdf_cond); ifnone: the pair's group" "// without a when (the slowest group's; non_unate: each entry the largest)."] : {}}] \
+        {*}[expr {[::fetsize::char::seq $info] ? [seq_header $info] : {}}] \
         "" "`ifndef ${G}_V" "`define ${G}_V" "" "`timescale 1ns / 1ps" "`default_nettype none" "" \
+        {*}[expr {[::fetsize::char::seq $info] ? [udp $name] : {}}] \
         "`celldefine" "module $name ("]
     lappend L "    [join [concat $outs $ins] ",\n    "]" "`ifdef USE_POWER_PINS" \
         "    , [join $pg ", "]" "`endif" ");"
@@ -78,10 +80,17 @@ proc fetsize::views::verilog {name libs} {
         lappend L "    [expr {[D pg_pins $p net] eq "vdd" ? "supply1" : "supply0"}] $p;"
     }
     lappend L "`endif" ""
+    set seq [::fetsize::char::seq $info]
+    if {$seq} { lappend L {*}[seq_state $name $info] }
     # instances numbered per primitive: nand0, buf0, buf1 ...
     set n {}
     foreach o $outs k [lsearch -all $outs *] {
         set f [dict get $fs $o]
+        if {$seq && [seq_follows $info $o]} {
+            set w state_out_$o
+            lappend L "    wire $w;" "    assign $w = [vexpr $f];" "    buf  buf$k ($o, $w);"
+            continue
+        }
         if {[catch {primitive $f} pp]} {
             if {!$multi} { return -code error $pp }
             set prim func
@@ -106,9 +115,14 @@ proc fetsize::views::verilog {name libs} {
         switch -- $cond {
             "" { lappend L "        $path" }
             ifnone { lappend L "        ifnone $path" }
+            posedge {
+                lassign [dict get $d data] dp dpol
+                lappend L "        (posedge $pin => ($out $dpol: $dp)) = ([join [dict get $d rise] :], [join [dict get $d fall] :]);"
+            }
             default { lappend L "        if ($cond) $path" }
         }
     }
+    if {$seq} { lappend L {*}[check_lines [checks $name $libs]] }
     lappend L "    endspecify" "endmodule" "`endcelldefine" "" "`default_nettype wire" "`endif // ${G}_V"
     return "[join $L \n]\n"
 }
@@ -133,6 +147,10 @@ proc fetsize::views::delays {name libs} {
         set pin [dict get $g from]
         set to [dict get $g to]
         set cond [expr {[dict get $g default] ? "ifnone" : [dict get $g sdf]}]
+        if {[dict get $g type] eq "rising_edge"} {
+            set cond posedge
+            dict set out [list $pin $to $cond] data [edge_data $info $to]
+        }
         dict set out [list $pin $to $cond] sense [dict get $g sense]
         foreach q {cell_rise cell_fall} e {rise fall} {
             set mtm {}
@@ -181,7 +199,11 @@ proc fetsize::views::check_verilog {name path libs} {
         if {[dict get $got $k sense] ne [dict get $d sense]} {
             ::fetsize::fail 0462 "[file tail $path]: [expr {$cond eq "" ? "" : "$cond: "}]($pin => $out) polarity of [dict get $got $k sense], Liberty [dict get $d sense]"
         }
+        if {[dict exists $d data] && (![dict exists $got $k data] || [dict get $got $k data] ne [dict get $d data])} {
+            ::fetsize::fail 0462 "[file tail $path]: (posedge $pin => $out) data polarity [expr {[dict exists $got $k data] ? [dict get $got $k data] : "none"}], the ff gives [dict get $d data]"
+        }
     }
+    if {[::fetsize::char::seq [::fetsize::char::cell $name]]} { check_checks $path [checks $name $libs] [timing_checks $path] }
 }
 
 # The specify paths of a Verilog model, one per line:
@@ -191,7 +213,14 @@ proc fetsize::views::check_verilog {name path libs} {
 proc fetsize::views::specify {path} {
     set out {}
     set re {^\s*(?:if\s*\((.*)\)|(ifnone))?\s*\(\s*(\w+)\s*([-+]?)=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,]+?)\s*,\s*([^)]+?)\s*\)\s*;}
+    set edge {^\s*\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([-+]?):\s*(\w+)\s*\)\s*\)\s*=\s*\(\s*([^,]+?)\s*,\s*([^)]+?)\s*\)\s*;}
     foreach line [split [::fetsize::read_file $path] \n] {
+        if {[regexp $edge $line -> pin to dpol dp r f]} {
+            set k [list $pin $to posedge]
+            if {[dict exists $out $k]} { ::fetsize::fail 0463 "[file tail $path]: two specify paths ($pin->$to posedge)" }
+            dict set out $k [dict create sense non_unate data [list $dp $dpol] rise [split $r :] fall [split $f :]]
+            continue
+        }
         if {![regexp $re $line -> cond none pin pol to r f]} continue
         set k [list $pin $to [string trim [expr {$none ne "" ? $none : $cond}]]]
         if {[dict exists $out $k]} {

@@ -7,7 +7,7 @@
 # monotonic over all codes, figures printed, every |DNL| within the spec
 # (or past it while UNMET lists "<cell> codes.dnl_lsb_max"); the
 # planted fault (the stages' T1 driven by bit 2 and T2 by bit 1) fails the
-# monotonicity gate; the hand CDL and the LVS netlist fed to the ring bench
+# monotonicity gate at tt; the hand CDL and the LVS netlist fed to the ring bench
 # and to the characteriser are refused by the netlist comparison.
 source [file join [file dirname [info script]] .. lib.tcl]
 
@@ -108,9 +108,11 @@ foreach cell $rings {
         }
     }
 
-    # planted fault: T1 driven by bit 2 and T2 by bit 1
+    # planted fault: T1 driven by bit 2 and T2 by bit 1, at the first
+    # corner (the gate is the one above; a ring run is the test's cost)
     set swapped [lreplace $bits 1 2 [lindex $bits 2] [lindex $bits 1]]
-    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -rundir [fetsize::run_dir $cell codes_fault]]
+    set c1 [lindex [fetsize::corners 1] 0]
+    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -corners $c1 -rundir [fetsize::run_dir $cell codes_fault]]
     foreach line [fetsize::codes::summary $figs] { puts "  fault: $line" }
     dict for {corner f} $figs {
         caught [fetsize::codes::monotonic_fails [dict get $f periods]] \

@@ -2,7 +2,9 @@
 # one deck per corner, give the figures each gives alone (one session per
 # candidate) within 0.1 %.
 #   every cell whose bench is not a ring: three candidates (the tuned
-#     widths and two seeded one-key moves), painted and extracted by the
+#     widths and two seeded one-key moves; one move where the loop gives
+#     each candidate a session of its own, tech/tune.tcl per_session 1:
+#     the TDC bins), painted and extracted by the
 #     batch's workers, simulated as a batch and each alone, every figure
 #     at every phase-1 corner compared;
 #   every cell with a ring bench: two candidates (the tuned widths and one
@@ -18,6 +20,7 @@ source [file join [file dirname [info script]] .. lib.tcl]
 set tol 0.001
 # every kind's batch in one deck per corner, whatever the workers
 fetsize::tech
+set per_session [dict get [fetsize::tech tune] per_session]
 dict set ::fetsize::tech tune per_session {}
 # The figures of a and b that differ by more than tol (relative), as text;
 # every number of a figure dict (lists element by element) is compared.
@@ -64,7 +67,11 @@ foreach cell [cells] {
     set best [fetsize::extract::params $cell {}]
     expr {srand(5)}
     set ws [list $best]
-    foreach i {1 2} {
+    # a kind the loop never shares a session between (per_session 1, the
+    # bins: each candidate's line alone) is checked on two candidates
+    set kind [fetsize::score::kind [dict get [set ::${cell}::cell] bench]]
+    set moves [expr {[dict exists $per_session $kind] && [dict get $per_session $kind] eq "1" ? {1} : {1 2}}]
+    foreach i $moves {
         lappend ws [fetsize::loop::propose $best [dict get [set ::${cell}::cell] ranges] \
                         [lindex [dict get [fetsize::tech tune] steps] 0] $ws]
     }

@@ -41,4 +41,15 @@ foreach cell [cells] {
         }
     }
 }
-check {$n > 0} "$n coarse unit(s) checked against $trim"
+# a CI group whose cells have no coarse unit (FETSIZE_CELLS) checks none;
+# the whole library must have one
+set lines [lmap c [all_cells] {
+    fetsize::extract::load_cell $c
+    if {[fetsize::score::kind [dict get [set ::${c}::cell] bench]] ne "line"} continue
+    set c
+}]
+if {[llength [cells]] < [llength [all_cells]] && ![llength [lmap c $lines { if {$c ni [cells]} continue; set c }]]} {
+    puts "ok: no coarse unit among this group's cells ([join [cells] {, }]); the library's: [join $lines {, }]"
+} else {
+    check {$n > 0} "$n coarse unit(s) checked against $trim"
+}

@@ -6,7 +6,9 @@
 # passes; a small delay (or, where no delay is under 50 ps, a transition)
 # +-0.55 ps fails and +0.45 ps passes; energies the
 # same around 1%; a delay halved (for a cell with `when`, one code's), a
-# swapped timing sense and swapped rise/fall tables are caught. The
+# swapped timing sense and swapped rise/fall tables are caught; for a
+# sequential cell a setup halved, a hold's sign flipped, the pulse widths
+# high and low exchanged and another push-out criterion too. The
 # characteriser's data is compared with the spec, and a netlist without
 # parasitics (the schematic or LVS one) is refused. Everything cell-specific
 # comes from the cell's info; cells run in order, fe_dcoen_1 first.
@@ -29,10 +31,17 @@ check {[llength [fetsize::char::data slews]] >= $n1 && [llength [fetsize::char::
     "tables at least [spec liberty table_min]"
 
 # The n-th (1-based) `group (` table of text: {start of its values(...),
-# {first last} index of each number in it, the numbers}.
+# {first last} index of each number in it, the numbers}. An input pin's
+# power table (power_inputs_1, a sequential cell's) is not counted: the
+# arcs' tables are.
 proc values_of {text group n} {
     set at -1
-    for {set i 0} {$i < $n} {incr i} { set at [string first "$group (" $text [expr {$at + 1}]] }
+    for {set i 0} {$i < $n} {incr i} {
+        set at [string first "$group (" $text [expr {$at + 1}]]
+        while {$at >= 0 && [string match "$group (\"power_inputs_1\")*" [string range $text $at $at+60]]} {
+            set at [string first "$group (" $text [expr {$at + 1}]]
+        }
+    }
     set v [string first "values(" $text $at]
     set e [string first ");" $text $v]
     set idx [regexp -all -inline -indices {[-0-9.]+} [string range $text $v $e]]
@@ -153,4 +162,28 @@ foreach cell [cells] {
     must_fail {FE-0457:*timing_sense*} [list gate [case sense $t]] "timing_sense swapped"
     set t [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
     must_fail {FE-0457:*cell_*} [list gate [case edges $t]] "cell_rise and cell_fall tables swapped"
+
+    # a sequential cell: a setup entry halved, a hold entry's sign flipped,
+    # the pulse widths high and low exchanged, a constraint's criterion
+    if {[fetsize::char::seq $info]} {
+        foreach {type how} {setup_rising half hold_rising flip} {
+            set at [string first "timing_type : \"$type\"" $text]
+            set i [string last "rise_constraint (" $text $at]
+            set v [expr {[string first "values(\"" $text $i] + 8}]
+            set idx [lindex [regexp -all -inline -indices -- {-?[0-9.]+} [string range $text $v [string first ");" $text $v]]] 4]
+            set x [string range $text [expr {$v + [lindex $idx 0]}] [expr {$v + [lindex $idx 1]}]]
+            set y [format %.10f [expr {$how eq "half" ? $x / 2.0 : -$x}]]
+            set t [string replace $text [expr {$v + [lindex $idx 0]}] [expr {$v + [lindex $idx 1]}] $y]
+            must_fail {FE-0457:*rise_constraint*} [list gate [case $type $t]] "$type rise_constraint's middle entry $x -> $y ns"
+        }
+        set at [string first "timing_type : \"min_pulse_width\"" $text]
+        set i [string last "fall_constraint (" $text $at]
+        set t [string replace $text $i [expr {$i + 14}] "rise_constraint"]
+        set j [string first "rise_constraint (" $t [expr {$i + 16}]]
+        set t [string replace $t $j [expr {$j + 14}] "fall_constraint"]
+        must_fail {FE-0457:*_constraint*} [list gate [case mpw $t]] "min_pulse_width high and low exchanged"
+        set deg [fetsize::char::data seq degrade]
+        regsub {(violation_delay_degrade_pct : )[0-9.]+} $text "\\1[format %.10f [expr {2 * $deg}]]" t
+        must_fail {FE-0457:*violation_delay_degrade_pct*} [list gate [case degrade $t]] "a push-out criterion of [expr {2 * $deg}] % in place of the characteriser's $deg %"
+    }
 }

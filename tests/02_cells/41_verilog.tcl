@@ -8,7 +8,13 @@
 # USE_POWER_PINS: each output is the info's function for every input
 # vector, and each path's delay in simulation (per code or record, and with
 # the code unknown the ifnone one where a state shows it) is the specify
-# delay for the selected min, typ or max.
+# delay for the selected min, typ or max. A sequential cell's model (info
+# `ff`) also has its edge-sensitive clock path and its timing checks
+# ($setuphold, $width) equal to the Liberty's; copies with a setup moved
+# 1 ps, a hold's sign flipped, the clock path's data polarity turned or a
+# $width dropped are caught; in Icarus each data level is taken on a
+# rising clock, the state holds with the clock stopped high and low, and
+# the clock-to-output delays are the specify's.
 # Everything cell-specific comes from the cell's info.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
@@ -31,5 +37,10 @@ foreach cell [cells] {
     file delete -force $work
     file mkdir $work
     damage_cases $cell $vpath $libs $work
-    iverilog_cases $cell $info $vpath $want $work
+    if {[fetsize::char::seq $info]} {
+        seq_damage_cases $cell $vpath $libs $work
+        iverilog_seq_cases $cell $info $vpath $want $work
+    } else {
+        iverilog_cases $cell $info $vpath $want $work
+    }
 }

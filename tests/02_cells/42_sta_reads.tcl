@@ -8,7 +8,10 @@
 # pins its when names, and with no case analysis a pair takes its default
 # group's (the slowest). Damaged copies are caught by the same gate: a
 # closing brace lost (syntax error), a function naming an unknown pin, a
-# table row short of an entry.
+# table row short of an entry. A sequential cell (info `ff`), clocked on its
+# clock pin: sta's library setup and hold time of each data edge and its
+# required pulse width are the project's reader's constraint tables at the
+# datasheet point's transition.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
@@ -20,4 +23,5 @@ foreach cell [cells] {
     set libs {}
     foreach corner [fetsize::corners 1] { dict set libs $corner [file join $::root cells $cell $cell.$corner.lib] }
     sta_cases $cell $libs $work
+    if {[fetsize::char::seq [fetsize::char::cell $cell]]} { sta_seq_cases $cell $libs $work }
 }

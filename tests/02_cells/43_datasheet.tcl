@@ -274,6 +274,9 @@ foreach cell [cells] {
     puts "== $cell"
     built $cell
     set info [fetsize::char::cell $cell]
+    # a TDC bin's sheet (flop beside dfxtp_1, code density, tau) is
+    # tests/02_cells/46_tdc_sheet.tcl's
+    if {[dict exists $info ff]} { puts "ok: $cell: a TDC bin, its sheet is 46_tdc_sheet's"; continue }
     set W [fetsize::char::conds $info]
     set cdir [file join $::root cells $cell]
     set ds [file join $cdir $cell.datasheet.md]

@@ -17,6 +17,9 @@
 # both outputs and a path per group (Icarus, damaged copies); OpenSTA per
 # group under case analysis; the unit delay and kit figures of its
 # datasheet; and the numbered errors of a bad info, each beside the good one.
+# Then the sequential info (tests/cases/seq_info.tcl): its records and
+# constraints as the views read them, and the numbered errors (FE-0474..0477)
+# of a bad ff group, rising_edge record or constraint.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
@@ -213,4 +216,42 @@ foreach {edit pattern what} {
     eval $edit
     must_fail $pattern [list fetsize::char::check $multi_info] $what
     set multi_info $keep
+}
+
+# ---- a sequential cell's info (tests/cases/seq_info.tcl): its records and
+# constraints as the views read them, and the numbered errors of a bad one,
+# each just past its rule beside the good one
+source [file join $::root tests cases seq_info.tcl]
+fetsize::char::check $seq_info
+set gs [fetsize::char::timing $seq_info]
+check {[lmap g $gs {string cat [dict get $g from] -> [dict get $g to] " " [dict get $g type] " " [dict get $g sense]}] eq {{D->Z combinational negative_unate} {CLK->Q rising_edge non_unate}}} \
+    "the sequential info passes the checks: D->Z combinational negative_unate, CLK->Q rising_edge non_unate"
+check {[lmap c [fetsize::char::constraints $seq_info] {dict get $c type}] eq {setup_rising hold_rising min_pulse_width} && [fetsize::char::next_state $seq_info {D 1}] == 0} \
+    "constraints setup_rising, hold_rising, min_pulse_width; next_state !D"
+foreach {edit pattern what} {
+    {dict set seq_info ff {state {IQ} clocked_on CLK next_state "!D"}} {FE-0475:*two names*} "an ff state of one name"
+    {dict set seq_info ff {state {IQ IQN} clocked_on CK next_state "!D"}} {FE-0475:*not an input*} "an ff clocked on a pin that is not an input"
+    {dict set seq_info ff {state {IQ IQN} clocked_on CLK next_state "!CLK"}} {FE-0475:*not a data input*} "a next_state of the clock"
+    {dict set seq_info ff {state {IQ IQN} clocked_on CLK next_state "!D" clear R}} {FE-0475:*unknown key*} "an ff key the views do not know"
+    {dict set seq_info ff {state {D IQN} clocked_on CLK next_state "!D"}} {FE-0475:*name of its own*} "an ff state named as a pin"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate} {from D to Q type rising_edge}}} {FE-0474:*starts at the ff's clock*} "a rising_edge record from the data"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate} {from CLK to Q type falling_edge}}} {FE-0474:*neither combinational nor rising_edge*} "a timing type the characteriser does not measure"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate} {from CLK to Q type rising_edge sense non_unate}}} {FE-0474:*has no 'sense'*} "a rising_edge record with a sense"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate} {from CLK to Z type rising_edge}}} {FE-0474:*not a function of the ff state*} "a rising_edge record to the element's output"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate} {from CLK to Q type rising_edge} {from D to Q side {CLK 0} sense negative_unate}}} {FE-0474:*is the ff state*} "a combinational record to the flop's output"
+    {dict set seq_info timing {{from D to Z side {CLK 0} sense negative_unate}}} {FE-0477:*no rising_edge record*} "no CLK->Q record"
+    {dict set seq_info function {Z "!D" Q "IQX"}} {FE-0447:*names IQX*} "an output function naming no state"
+    {dict unset seq_info constraints} {FE-0477:*has 'constraints'*} "no constraints"
+    {dict set seq_info constraints {{pin D related CLK type setup_rising} {pin CLK type min_pulse_width}}} {FE-0477:*no hold_rising*} "no hold constraint"
+    {dict set seq_info constraints {{pin D related CLK type setup_rising} {pin D related CLK type hold_rising}}} {FE-0477:*no min_pulse_width*} "no pulse width constraint"
+    {dict set seq_info constraints {{pin D related CLK type setup_falling} {pin D related CLK type hold_rising} {pin CLK type min_pulse_width}}} {FE-0476:*none of*} "a setup on the falling edge"
+    {dict set seq_info constraints {{pin D related D type setup_rising} {pin D related CLK type hold_rising} {pin CLK type min_pulse_width}}} {FE-0476:*related must be the clock*} "a setup related to the data itself"
+    {dict set seq_info constraints {{pin D related CLK type setup_rising} {pin D related CLK type hold_rising} {pin D type min_pulse_width}}} {FE-0476:*not the clock*} "a pulse width on the data"
+    {dict set seq_info constraints {{pin D related CLK type setup_rising} {pin D related CLK type setup_rising} {pin D related CLK type hold_rising} {pin CLK type min_pulse_width}}} {FE-0476:*given twice*} "a setup given twice"
+    {dict unset seq_info ff} {FE-0447:*names IQ, not an input*} "no ff group (Q = IQ names no pin)"
+} {
+    set keep $seq_info
+    eval $edit
+    must_fail $pattern [list fetsize::char::check $seq_info] $what
+    set seq_info $keep
 }

@@ -11,12 +11,22 @@
 # Verilog (checked against the netlist's subckt). Damaged copies of the
 # netlist (cells/<cell>/<cell>.bench.tcl) must fail; one marked "dc same" is no
 # function change and must pass here: the test that catches it is named.
+# A sequential cell (an ff in its Liberty; tests/benches/seq.tcl) runs its
+# own sequence instead of the walk: every data edge in each clock phase,
+# the capture of each state on a rising clock, a falling clock with the
+# data at the other state's levels (no capture), and four holds of 1 us
+# (clock stopped high, then low, each state) with the data toggling: the
+# state output's extremes over each hold must stay at the held level. Before
+# the first rising clock the model's state is x: those samples are not
+# compared (and only those).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 set corners [bench::corners]
 set step $bench::vector_step    ;# each vector's hold (deck.tcl), sampled at its end
+set seq_step 2e-9               ;# a sequential cell's short vectors: CLK->Q at ss settled
 set tmax 50e-12                 ;# levels, not timing: a 50 ps step bound
+set seq_tmax 200e-12            ;# a sequential cell's 4 us: its edges are the sources' breakpoints
 
 # Compare one instance's samples (out -> volts per vector) with the model's
 # outputs (out -> levels); returns the misses.
@@ -24,6 +34,7 @@ proc misses {model vectors samples expect vdd} {
     set out {}
     foreach o [dict get $model outputs] {
         foreach v [dict get $samples $o] y [dict get $expect $o] vec $vectors {
+            if {$y eq "x"} continue        ;# a flop's state before its first capture (checked: first_known)
             set l [bench::level $v $vdd]
             if {$l ne $y} {
                 lappend out [format "%s: %s %.3f V (%s), model %s" [bench::label [bench::state [dict get $model inputs] $vec]] $o $v $l $y]
@@ -33,12 +44,59 @@ proc misses {model vectors samples expect vdd} {
     return $out
 }
 
+# A sequential cell's holds: each state output's extremes over each hold
+# at the held level, at full swing (watch: {first last clock state}).
+proc watch_misses {model r c watch expect vdd} {
+    set out {}
+    foreach o [dict get $c watch_outs] {
+        set k 0
+        foreach w $watch {
+            lassign $w i j clk q
+            incr k
+            set hi [bench::get $r [dict get $c id]_wmax${k}_[string tolower $o]]
+            set lo [bench::get $r [dict get $c id]_wmin${k}_[string tolower $o]]
+            set y [lindex [dict get $expect $o] $j]
+            if {[bench::level $hi $vdd] ne $y || [bench::level $lo $vdd] ne $y} {
+                lappend out [format "%s held with CLK stopped %s (state %s, data toggling): between %.3f and %.3f V, model %s" \
+                    $o [expr {$clk ? "high" : "low"}] $q $lo $hi $y]
+            }
+        }
+    }
+    return $out
+}
+
+# The model's samples are x (a flop's unknown state) only before its first
+# rising clock: an x later is a model that does not capture.
+proc first_known {model vectors expect} {
+    set clk [lsearch [dict get $model inputs] [dict get $model ff clock]]
+    set seen 0
+    set prev 0
+    foreach vec $vectors k [lsearch -all $vectors *] {
+        set c [lindex $vec $clk]
+        if {$c && !$prev} { set seen 1 }
+        set prev $c
+        foreach o [dict get $model outputs] {
+            if {$seen && [lindex [dict get $expect $o] $k] ni {0 1}} {
+                error "[dict get $model cell]: the Verilog model's $o is [lindex [dict get $expect $o] $k] at vector [expr {$k + 1}], after a rising [dict get $model ff clock]"
+            }
+        }
+    }
+}
+
 set jobs {}
 foreach cell [bench::cells] {
     bench::try_cell $cell {
         set model [bench::model $cell]
         set inputs [dict get $model inputs]
-        set vectors [bench::walk [llength $inputs]]
+        set durs {}
+        set watch {}
+        if {[bench::is_seq $model]} {
+            lassign [bench::seq_walk $model $seq_step] vectors durs watch
+            set extra [dict create watch $watch watch_outs [bench::state_outputs $model]]
+        } else {
+            set vectors [bench::walk [llength $inputs]]
+            set extra {}
+        }
         dict set vecs $cell $vectors
         set dmg [bench::table $cell damage_function]
         if {![dict size $dmg]} { error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_function)" }
@@ -46,14 +104,19 @@ foreach cell [bench::cells] {
         # The model first: a missing .v fails here, before any simulation.
         set run [bench::run_dir $cell bench_function]
         set expect [bench::verilog_expect [bench::view $cell v "Verilog model"] $cell $inputs \
-                        [dict get $model outputs] $vectors [expr {$step * 1e9}] $run]
+                        [dict get $model outputs] $vectors [expr {$step * 1e9}] $run [lmap d $durs {expr {$d * 1e9}}]]
         dict set exp $cell $expect
+        if {[bench::is_seq $model]} { first_known $model $vectors $expect }
         set says [lmap o [dict get $model outputs] {
             set ys [join [dict get $expect $o] {}]
             if {[string length $ys] > 40} { set ys "[string range $ys 0 39]..." }
             string cat $o " = " $ys
         }]
-        puts "ok: $cell: Verilog model gives [join $says {, }] over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
+        if {[bench::is_seq $model]} {
+            puts "ok: $cell: Verilog model gives [join $says {, }] over [llength $vectors] vectors of [join $inputs {, }] (every data edge in each clock phase, captures of 0 and 1, a falling clock without capture, [llength $watch] holds of [format %.3g [expr {$bench::hold_total * 1e6}]] us with the clock stopped high and low)"
+        } else {
+            puts "ok: $cell: Verilog model gives [join $says {, }] over [llength $vectors] vectors of [join $inputs {, }] ([expr {1 << [llength $inputs]}] states, every single-input transition both ways)"
+        }
 
         foreach corner $corners {
             set net [bench::slurp [bench::netlist $cell $corner]]
@@ -64,10 +127,10 @@ foreach cell [bench::cells] {
             }
             set d [bench::run_dir $cell bench_function/$corner]
             dict for {k v} $duts { if {$k ne $cell} { bench::spit [file join $d $k.spice] $v } }
-            set cases [list [bench::func nom $cell] \
-                           [bench::func ldhi $cell rl 2e3] [bench::func ldlo $cell rh 2e3]]
-            foreach k [dict keys $dmg] { lappend cases [bench::func $k $k] }
-            dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step $tmax]]
+            set cases [list [bench::func nom $cell {*}$extra] \
+                           [bench::func ldhi $cell rl 2e3 {*}$extra] [bench::func ldlo $cell rh 2e3 {*}$extra]]
+            foreach k [dict keys $dmg] { lappend cases [bench::func $k $k {*}$extra] }
+            dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step [expr {[llength $durs] ? $seq_tmax : $tmax}] $durs]]
             dict set all $cell/$corner $cases
         }
     }
@@ -86,19 +149,27 @@ foreach cell [bench::cells] {
             foreach c [dict get $all $cell/$corner] {
                 set id [dict get $c id]
                 set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors] $model] [dict get $exp $cell] $vdd]
+                if {[dict exists $c watch]} {
+                    lappend m {*}[watch_misses $model $r $c [dict get $c watch] [dict get $exp $cell] $vdd]
+                }
                 if {$id eq "nom"} {
                     # settled: a quarter step before the sample every output was at that level
                     set early [bench::func_samples $r $c [llength $vectors] $model e]
                     set late [bench::func_samples $r $c [llength $vectors] $model]
                     foreach o [dict get $model outputs] {
-                        foreach v1 [dict get $early $o] v2 [dict get $late $o] vec $vectors {
-                            if {[bench::level $v1 $vdd] ne [bench::level $v2 $vdd]} {
+                        foreach v1 [dict get $early $o] v2 [dict get $late $o] vec $vectors y [dict get $exp $cell $o] {
+                            if {$y ne "x" && [bench::level $v1 $vdd] ne [bench::level $v2 $vdd]} {
                                 error "bench: $cell $corner $o at [bench::label [bench::state [dict get $model inputs] $vec]]: [format %.3f $v1] V a quarter step before the sample, [format %.3f $v2] V at it: the vectors are held too short"
                             }
                         }
                     }
                     if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
-                    puts "ok: $cell $corner: the extracted netlist equals the model ([join [dict get $model outputs] {, }]) on all [llength $vectors] vectors, full swing within $bench::swing of VDD, settled a quarter of the [expr {$step * 1e9}] ns hold before"
+                    if {[dict exists $c watch]} {
+                        set nx [llength [lsearch -all [join [dict values [dict get $exp $cell]]] x]]
+                        puts "ok: $cell $corner: the extracted netlist equals the model ([join [dict get $model outputs] {, }]) on all [llength $vectors] vectors ($nx samples of the state before the first capture not compared), full swing within $bench::swing of VDD, settled a quarter of each vector's hold before; [join [dict get $c watch_outs] {, }] held at full swing through [llength [dict get $c watch]] holds of [format %.3g [expr {$bench::hold_total * 1e6}]] us (CLK stopped high and low, each state, D toggling $bench::hold_toggles times)"
+                    } else {
+                        puts "ok: $cell $corner: the extracted netlist equals the model ([join [dict get $model outputs] {, }]) on all [llength $vectors] vectors, full swing within $bench::swing of VDD, settled a quarter of the [expr {$step * 1e9}] ns hold before"
+                    }
                     continue
                 }
                 # A loaded output must leave the swing: the swing gate is live.

@@ -11,11 +11,24 @@
 # trim cell a copy with two of those codes' groups exchanged (the slowest
 # and the fastest: adjacent codes lie closer than the tolerance, test 52's
 # code order and test 54's ring tell those apart).
+# A sequential cell (an ff in its Liberty) re-simulates its clock's arc
+# (CLK->Q, rising_edge: the clock's rise captures a new state, its fall
+# and a rise with the data unchanged must not move the output) and its
+# data arcs the same way, its timing_type against what the bench saw; a
+# copy with the arc on the falling edge is caught. Its setup_rising and
+# hold_rising are found again by the benches' own bisection
+# (tests/benches/constraint.tcl) at table points spoints, both data
+# edges, under the criterion the Liberty states (violation_delay_degrade_pct,
+# the load its header gives), and lie within tolerances.arc_resimulated of
+# the tables. Copies: an entry just past (fails) and just inside (passes)
+# on each side, setup halved, hold with its sign flipped, setup and hold
+# exchanged: each caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 set corners [bench::corners]
 set first_point {3 3}          ;# 0-based (slew, load): 0.122 ns, 9.1 fF, or further up the diagonal
+set spoints {{0 0} {1 1}}      ;# 0-based (clock slew, data slew) of the setup and hold tables
 set entries {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
 
 # The arcs a cell re-simulates: the resim pin's arc (to out, for a cell of
@@ -41,13 +54,19 @@ proc resim_arcs {cell model} {
 
 proc group_of {L cell model a} { bench::group $L $model $a }
 
-# The gate: each entry of each arc at the point against the bench figures.
+# The gate: each entry of each arc at the point against the bench figures
+# (a clock's arc: also its timing_type, the edge the bench saw capture).
 proc gate {L cell model arcs point figs} {
     set u [dict get [lib::units $L] time]
     set out {}
     foreach a $arcs {
         set t [group_of $L $cell $model $a]
         set f [dict get $figs [bench::arc_tag $a]]
+        if {[dict get $a kind] eq "edge"} {
+            set tt [lib::attr $t timing_type ""]
+            if {$tt ne "rising_edge"} { error "mismatch: [bench::arc_name $model $a] timing_type: liberty $tt, bench rising_edge (the output moves on the clock's rise, not on its fall)" }
+            lappend out "[bench::arc_name $model $a] timing_type: liberty $tt, bench rising_edge"
+        }
         foreach {e kind} $::entries {
             set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * $u}]
             lappend out [bench::compare $kind "[bench::arc_name $model $a] $e" $v [dict get $f $e]]
@@ -98,7 +117,42 @@ foreach cell [bench::cells] {
         }
     }
 }
-set res [bench::by_corner [bench::run_cases $jobs]]
+# A sequential cell's setup and hold searches: a deck per corner and point.
+foreach cell [bench::cells] {
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        if {![bench::is_seq $model]} continue
+        set net [bench::slurp [bench::netlist $cell [lindex $corners 0]]]
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set crit [bench::criterion $L $cell $model]
+            dict set crits $cell/$corner $crit
+            set net [bench::slurp [bench::netlist $cell $corner]]
+            foreach sp $spoints {
+                lassign $sp i j
+                set searches {}
+                foreach con [dict get $model constraints] {
+                    set type [dict get $con type]
+                    if {$type ni {setup_rising hold_rising}} continue
+                    set tb [lib::ctable $L [bench::constraint_group $L $cell [dict get $con pin] $type] rise_constraint]
+                    set cs [lindex [dict get $tb rel] $i]
+                    set ds [lindex [dict get $tb con] $j]
+                    foreach e {rise fall} {
+                        lappend searches [bench::search [dict get $con pin]_[lindex [split $type _] 0]_${e}_$i$j \
+                                              [lindex [split $type _] 0] $e $cs $ds [dict get $crit load]]
+                    }
+                }
+                set d [bench::run_dir $cell bench_search/$corner/$i$j]
+                dict set jobs $cell/$corner/s$i$j [list $d [bench::search_deck $corner $model $cell [dict create $cell $net] $searches [dict get $crit pushout]]]
+                dict lappend sdone $cell/$corner $sp
+            }
+        }
+    }
+}
+set t_run [clock milliseconds]
+set raw [bench::run_cases $jobs]
+set res [bench::by_corner [dict filter $raw script {k v} {expr {![string match */s?? $k]}}]]
+puts "ok: [dict size $jobs] ngspice decks in [format %.0f [expr {([clock milliseconds] - $t_run) / 1000.0}]] s"
 
 foreach cell [bench::cells] {
     bench::try_cell $cell {
@@ -147,6 +201,24 @@ foreach cell [bench::cells] {
                     }
                 }
             }
+            # A clock's arc taken from the falling edge: its timing_type
+            # falling_edge; and its rise and fall tables exchanged.
+            foreach a $arcs {
+                if {[dict get $a kind] ne "edge"} continue
+                set t [group_of $L $cell $model $a]
+                set name [bench::arc_name $model $a]
+                set copies [dict create "$name taken from the falling edge (timing_type falling_edge)" \
+                                [lib::patch_attr $L $t timing_type falling_edge]]
+                set cr [dict get [lib::table $L $t cell_rise] values]
+                set L2 [lib::from_text [lib::patch_table $L [lib::table $L $t cell_rise] [dict get [lib::table $L $t cell_fall] values]]]
+                set t2 [lib::find_at $L2 [dict get $t s]]
+                dict set copies "$name cell_rise and cell_fall exchanged" [lib::patch_table $L2 [lib::table $L2 $t2 cell_fall] $cr]
+                dict for {what text} $copies {
+                    set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].[string map {" " _ ( "" ) ""} [lindex $what end]].lib] $text]
+                    if {![catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]} { error "not caught: $where: Liberty copy with $what" }
+                    puts "caught: $where: Liberty copy with $what ([lindex [split $msg \;] 0])"
+                }
+            }
             # Two codes' groups exchanged (their when and sdf_cond swapped): the
             # slowest and the fastest of the codes re-simulated.
             if {[llength $arcs] > 1 && [llength [dict get $model code]]} {
@@ -181,4 +253,102 @@ foreach cell [bench::cells] {
         }
     }
 }
+# The constraint entries of a Liberty at the searched points against the
+# bench: {pin type edge pt liberty bench}; error on a miss, else ok lines.
+proc sgate {L cell model found} {
+    set u [dict get [lib::units $L] time]
+    set ok {}
+    set bad {}
+    dict for {key sim} $found {
+        lassign $key pin type e pt
+        set tb [lib::ctable $L [bench::constraint_group $L $cell $pin $type] ${e}_constraint]
+        set v [expr {[lib::at $tb {*}$pt] * $u}]
+        set msg "$pin $type ${e}_constraint at clock [bench::fmt transition [lindex [dict get $tb rel] [lindex $pt 0]]], data [bench::fmt transition [lindex [dict get $tb con] [lindex $pt 1]]]: liberty [bench::fmt delay $v], bench [bench::fmt delay $sim]"
+        if {[bench::within delay $v $sim]} { lappend ok $msg } else { lappend bad $msg }
+    }
+    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    return $ok
+}
+
+# A copy with every entry of a constraint group's tables mapped by f.
+proc scale_group {L cell pin type f} {
+    set text [dict get $L text]
+    foreach e {fall rise} {
+        set L2 [lib::from_text $text]
+        set text [lib::patch_ctable $L2 [lib::ctable $L2 [bench::constraint_group $L2 $cell $pin $type] ${e}_constraint] $f]
+    }
+    return $text
+}
+
+foreach cell [bench::cells] {
+    bench::try_cell $cell {
+        set model [bench::model $cell]
+        if {![bench::is_seq $model]} continue
+        foreach corner $corners {
+            set L [bench::liberty $cell $corner]
+            set crit [dict get $crits $cell/$corner]
+            set found {}
+            foreach sp [dict get $sdone $cell/$corner] {
+                lassign $sp i j
+                set r [dict get $raw $cell/$corner/s$i$j]
+                foreach con [dict get $model constraints] {
+                    set type [dict get $con type]
+                    if {$type ni {setup_rising hold_rising}} continue
+                    foreach e {rise fall} {
+                        set tag [dict get $con pin]_[lindex [split $type _] 0]_${e}_$i$j
+                        dict set found [list [dict get $con pin] $type $e $sp] [bench::search_value $r [string tolower $tag]]
+                    }
+                }
+                puts [format "ok: %s %s reference CLK->Q (table point %s) at the constraint load %s: rise %s, fall %s" $cell $corner \
+                    "$i$j" [bench::fmt capacitance [dict get $crit load]] [bench::fmt delay [bench::get $r ref1]] [bench::fmt delay [bench::get $r ref0]]]
+            }
+            set pct [format %g [expr {100 * [dict get $crit pushout]}]]
+            foreach line [sgate $L $cell $model $found] { puts "ok: $cell $corner (bisection, a $pct % push-out of CLK->Q): $line" }
+
+            # Copies in build/: just past and inside on each side (the first
+            # entry searched), setup halved, hold sign flipped, exchanged.
+            set dir [file join $::root build $cell run bench_search $corner copies]
+            file mkdir $dir
+            set n 0
+            set key [lindex [dict keys $found] 0]
+            lassign $key pin type e pt
+            set sim [dict get $found $key]
+            set u [dict get [lib::units $L] time]
+            set tb [lib::ctable $L [bench::constraint_group $L $cell $pin $type] ${e}_constraint]
+            foreach v [bench::just_past delay $sim] must {fail fail pass pass} side {hi lo hi lo} {
+                set text [lib::patch_centry $L $tb {*}$pt [list apply {{x old} {format %.10g $x}} [expr {$v / $u}]]]
+                lib::write_text [file join $dir copy[incr n].lib] $text
+                set bad [catch {sgate [lib::from_text $text] $cell $model $found} msg]
+                set what "$cell $corner Liberty copy, $pin $type ${e}_constraint at [join $pt {}] just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])"
+                verdict $must $bad $msg "$what: [lindex [split $msg \;] 0]" $what
+            }
+            set pins [lsort -unique [lmap k [dict keys $found] {lindex $k 0}]]
+            foreach pin $pins {
+                set planted [dict create \
+                    "$pin setup_rising halved" [scale_group $L $cell $pin setup_rising {apply {{x} {format %.10g [expr {$x * 0.5}]}}}] \
+                    "$pin hold_rising with its sign flipped" [scale_group $L $cell $pin hold_rising {apply {{x} {format %.10g [expr {-$x}]}}}]]
+                # setup and hold exchanged: each group given the other's tables
+                set text [dict get $L text]
+                foreach {to from} {setup_rising hold_rising hold_rising setup_rising} {
+                    foreach e {fall rise} {
+                        set L2 [lib::from_text $text]
+                        set src [lib::ctable $L [bench::constraint_group $L $cell $pin $from] ${e}_constraint]
+                        set dst [lib::ctable $L2 [bench::constraint_group $L2 $cell $pin $to] ${e}_constraint]
+                        set vals [dict get $src values]
+                        set text [lib::patch_ctable $L2 [dict replace $dst values $vals] {apply {{x} {set x}}}]
+                    }
+                }
+                dict set planted "$pin setup_rising and hold_rising exchanged" $text
+                dict for {name text} $planted {
+                    lib::write_text [file join $dir copy[incr n].lib] $text
+                    if {![catch {sgate [lib::from_text $text] $cell $model $found} msg]} {
+                        error "not caught: $cell $corner Liberty copy, $name"
+                    }
+                    puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+                }
+            }
+        }
+    }
+}
+
 bench::finish

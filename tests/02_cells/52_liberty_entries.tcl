@@ -22,6 +22,12 @@
 # outputs' functions) are caught. Damaged netlists
 # (cells/<cell>/<cell>.bench.tcl) are caught by the same gate against the
 # committed Liberty.
+# A sequential cell (an ff in its Liberty) has its own cases, gate and
+# copies (tests/benches/entries_seq.tcl): its clock's arc and data arcs at
+# the points, the clock's and the data's pin power, capacitances, the
+# minimum pulse width found by the benches' bisection, leakage per state of
+# the inputs and the stored state; copies just past, a factor of 2, swapped
+# edges and senses, a falling-edge arc, a wrong next_state, min for max.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -36,6 +42,11 @@ set timing_entries {cell_rise delay cell_fall delay rise_transition transition f
 set power_entries {rise_power rise fall_power fall}
 source [file join $::root tests benches entries.tcl]
 source [file join $::root tests benches entries_copies.tcl]
+set seq_cap_point {2 0}             ;# a sequential cell's capacitances: 0.053 ns, the lightest load
+set dpow_points {0 3 6}             ;# its data pin's power (when the clock is high) at these slews
+set mpw_points {0}                  ;# its min_pulse_width at these clock transitions (0-based)
+source [file join $::root tests benches entries_seq.tcl]
+source [file join $::root tests benches entries_seq_copies.tcl]
 
 # --- the simulation ------------------------------------------------------------
 
@@ -141,6 +152,28 @@ foreach cell [bench::cells] {
             error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_entries)"
         }
         dict set vecs $cell [bench::walk [llength [dict get $model inputs]]]
+        if {[bench::is_seq $model]} {
+            foreach corner $corners {
+                set L [bench::liberty $cell $corner]
+                set net [bench::slurp [bench::netlist $cell $corner]]
+                set duts [dict create $cell $net]
+                set cases [seq_cases $cell $model $L]
+                lassign [axes $L $cell $model] slews loads
+                dict for {k d} [bench::table $cell damage_entries] {
+                    dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
+                    foreach a [dict get $model arcs] {
+                        lappend cases [arc_case ${k}_[bench::arc_tag $a]_[pt_id $dmg_point] $k $a $dmg_point $slews $loads]
+                    }
+                }
+                set timed [lmap c $cases {expr {[dict get $c kind] eq "arc" ? $c : [continue]}}]
+                set statics [lmap c $cases {expr {[dict get $c kind] eq "seqstatic" ? $c : [continue]}}]
+                set jobs [dict merge $jobs [bench::jobs $cell bench_entries $corner $model $duts $timed] \
+                              [seq_mpw_jobs $cell $model $L $corner $net]]
+                dict set sjobs $cell/$corner [list [bench::run_dir $cell bench_entries/$corner/static] $corner $model [dict create $cell $net] $statics]
+                dict set all $cell/$corner $cases
+            }
+            continue
+        }
         foreach corner $corners {
             set L [bench::liberty $cell $corner]
             set net [bench::slurp [bench::netlist $cell $corner]]
@@ -166,7 +199,8 @@ foreach cell [bench::cells] {
     }
 }
 set raw [bench::run_cases $jobs]
-set res [bench::by_corner $raw]
+set res [bench::by_corner [dict filter $raw script {k v} {expr {![string match */mpw* $k]}}]]
+set stat [expr {[info exists sjobs] ? [bench::run_statics $sjobs] : {}}]
 
 # --- judge -----------------------------------------------------------------------
 
@@ -175,6 +209,42 @@ foreach cell [bench::cells] {
         set model [bench::model $cell]
         set points [points_of $cell]
         set vectors [dict get $vecs $cell]
+        if {[bench::is_seq $model]} {
+            foreach corner $corners {
+                set L [bench::liberty $cell $corner]
+                set vdd [bench::vdd $corner]
+                set mpw [dict filter $raw key $cell/$corner/mpw*]
+                set sim [seq_figures $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd [dict get $stat $cell/$corner] $mpw]
+                set s [dict get $sim $cell]
+                foreach line [seq_gate $L $cell $model $s $vdd] { puts "ok: $cell $corner $line" }
+                reconcile $L $cell $model $s $vdd $corner
+                set dir [file join $::root build $cell run bench_entries $corner libs]
+                set k 0
+                dict for {name tm} [seq_just_past $L $cell $model $s $vdd] {
+                    lassign $tm text must
+                    lib::write_text [file join $dir past[incr k].lib] $text
+                    set bad [catch {seq_gate [lib::from_text $text] $cell $model $s $vdd 0} msg]
+                    verdict $must $bad $msg "$cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $corner Liberty copy, $name"
+                }
+                set k 0
+                dict for {name text} [seq_planted $L $cell $model $s] {
+                    lib::write_text [file join $dir planted[incr k].lib] $text
+                    if {![catch {seq_gate [lib::from_text $text] $cell $model $s $vdd} msg]} {
+                        error "not caught: $cell $corner Liberty copy, $name"
+                    }
+                    puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+                }
+                dict for {dut d} [bench::table $cell damage_entries] {
+                    if {[dict exists $sim $dut broken]} {
+                        puts "caught: $cell $corner netlist with [dict get $d what]: [dict get $sim $dut broken]"
+                        continue
+                    }
+                    if {![catch {seq_gate $L $cell $model [dict get $sim $dut] $vdd 0} msg]} { error "not caught: $cell $corner netlist with [dict get $d what]" }
+                    puts "caught: $cell $corner netlist with [dict get $d what]: [lindex [split [string range $msg 10 end] \;] 0]"
+                }
+            }
+            continue
+        }
         foreach corner $corners {
             set L [bench::liberty $cell $corner]
             set vdd [bench::vdd $corner]

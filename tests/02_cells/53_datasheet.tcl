@@ -13,6 +13,16 @@
 # tests/benches/tolerances.tcl. Copies in build/ with one figure just past its
 # tolerance on each side fail, just inside pass; a factor of 2, a swapped
 # edge, min for max and exchanged rows (arcs, codes) are caught.
+# A sequential cell (an ff in its Liberty: a TDC bin) has its own sheet
+# (tests/benches/datasheet_seq.tcl): its timing table's rows of the cell
+# against the bench at the sheet's point (arcs simulated, setup, hold and
+# pulse widths found by the bench's bisection at that transition, energy
+# per sample from the clock's own edges), the kit flop's against the kit's
+# Liberty; the devices by gate and the size. Copies: each kind just past
+# its tolerance, setup halved, hold's sign flipped, CLK->Q rise and fall
+# swapped, the energy doubled, the cell's and the kit's rows exchanged.
+# The sheet's code density and tau are the TDC bench's (tests 2x), not
+# re-derived here.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -20,6 +30,7 @@ set corners [bench::corners]
 
 source [file join $::root tests benches datasheet.tcl]
 source [file join $::root tests benches datasheet_multi.tcl]
+source [file join $::root tests benches datasheet_seq.tcl]
 
 # --- run -------------------------------------------------------------------------------
 
@@ -31,6 +42,25 @@ foreach cell [bench::cells] {
         dict set texts $cell $text
         lassign [point_of $text] slew load
         dict set pts $cell [list $slew $load]
+        if {[bench::is_seq $model]} {
+            foreach corner $corners {
+                set L [bench::liberty $cell $corner]
+                set net [bench::slurp [bench::netlist $cell $corner]]
+                set cases [lmap a [row_arcs $model] {
+                    bench::arc d[bench::arc_tag $a] $cell [dict get $a pin] $slew $load [lindex [dict get $a hold] 0] [dict get $a out]
+                }]
+                dict set all $cell/$corner $cases
+                set jobs [dict merge $jobs [bench::jobs $cell bench_datasheet $corner $model [dict create $cell $net] $cases]]
+                set crit [bench::criterion $L $cell $model]
+                set searches {}
+                foreach kind {setup hold mpw_high mpw_low} {
+                    foreach e {rise fall} { lappend searches [bench::search ${kind}_$e $kind $e $slew $slew [dict get $crit load]] }
+                }
+                set d [bench::run_dir $cell bench_datasheet/$corner/search]
+                dict set jobs $cell/$corner/search [list $d [bench::search_deck $corner $model $cell [dict create $cell $net] $searches [dict get $crit pushout]]]
+            }
+            continue
+        }
         foreach corner $corners {
             set net [bench::slurp [bench::netlist $cell $corner]]
             set cases {}
@@ -44,7 +74,8 @@ foreach cell [bench::cells] {
         }
     }
 }
-set res [bench::by_corner [bench::run_cases $jobs]]
+set raw [bench::run_cases $jobs]
+set res [bench::by_corner [dict filter $raw script {k v} {expr {![string match */search $k]}}]]
 
 # The text with one figure of a row replaced (side 0/1 of "r / f" fields).
 proc patch {text label corner col side value} {
@@ -112,6 +143,69 @@ foreach cell [bench::cells] {
         set model [bench::model $cell]
         set text [dict get $texts $cell]
         lassign [dict get $pts $cell] slew load
+        if {[bench::is_seq $model]} {
+            set clk [dict get $model ff clock]
+            set refs {}
+            foreach corner $corners {
+                set cr [seq_cell_refs $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] \
+                            [dict get $raw $cell/$corner/search] [bench::vdd $corner]]
+                dict set refs [list $cell $corner] [dict merge $cr [dict create source bench cell $cell]]
+                foreach peer [spec kit_peers $cell] {
+                    set p [string map {sky130_fd_sc_hd__ ""} $peer]
+                    dict set refs [list $p $corner] [dict merge [seq_kit_refs $corner $p $slew $load] [dict create source "kit Liberty" cell $p]]
+                }
+            }
+            puts [format "ok: %s datasheet point: input transition %.4g ps, load %.4g fF" $cell [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+            foreach line [seq_sheet_gate $text $refs $clk] { puts "ok: $line" }
+            foreach line [device_gate_checks $text $cell] { puts "ok: $cell $line" }
+            lassign [bench::boundary $cell] w h
+            if {![regexp {([0-9.]+) x ([0-9.]+) um} $text -> dw dh] || abs($dw - $w) > 1e-6 || abs($dh - $h) > 1e-6} {
+                error "$cell datasheet size does not match the layout boundary [format %.3f $w] x [format %.3f $h] um"
+            }
+            puts "ok: $cell size $dw x $dh um equals the layout boundary"
+            # copies in build/: just past, planted
+            set dir [file join $::root build $cell run bench_datasheet copies]
+            file mkdir $dir
+            set n 0
+            set tt [lindex $corners 0]
+            set row [dict get $refs [list $cell $tt]]
+            set sjudge {{name text must} {
+                upvar 1 dir dir n n refs refs clk clk cell cell
+                lib::write_text [file join $dir copy[incr n].md] $text
+                set bad [catch {seq_sheet_gate $text $refs $clk} msg]
+                verdict $must $bad $msg "$cell datasheet copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell datasheet copy, $name passes"
+            }}
+            foreach {key kind} {clkq_rise delay setup_rise delay hold_fall delay mpw_low delay e_sample energy cap_clk capacitance area area} {
+                set ref [dict get $row $key]
+                foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side {hi lo hi lo} {
+                    apply $sjudge "$key just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench [bench::fmt $kind $ref])" \
+                        [seq_patch $text $cell $tt $key $v $clk] $must
+                }
+            }
+            set figs [seq_sheet_rows $text $clk]
+            set mine [dict get $figs [list $cell $tt]]
+            set val {{k} { upvar 1 mine mine; lindex [dict get $mine $k] 0 }}
+            set t1 [seq_patch [seq_patch $text $cell $tt setup_rise [expr {0.5 * [apply $val setup_rise]}] $clk] $cell $tt setup_fall [expr {0.5 * [apply $val setup_fall]}] $clk]
+            apply $sjudge "setup halved" $t1 fail
+            set t1 [seq_patch [seq_patch $text $cell $tt hold_rise [expr {-[apply $val hold_rise]}] $clk] $cell $tt hold_fall [expr {-[apply $val hold_fall]}] $clk]
+            apply $sjudge "hold with its sign flipped" $t1 fail
+            set t1 [seq_patch [seq_patch $text $cell $tt clkq_rise [apply $val clkq_fall] $clk] $cell $tt clkq_fall [apply $val clkq_rise] $clk]
+            apply $sjudge "CLK->Q rise and fall swapped" $t1 fail
+            apply $sjudge "energy per sample x2" [seq_patch $text $cell $tt e_sample [expr {2 * [apply $val e_sample]}] $clk] fail
+            apply $sjudge "min pulse high and low swapped" \
+                [seq_patch [seq_patch $text $cell $tt mpw_high [apply $val mpw_low] $clk] $cell $tt mpw_low [apply $val mpw_high] $clk] fail
+            foreach peer [spec kit_peers $cell] {
+                set p [string map {sky130_fd_sc_hd__ ""} $peer]
+                set kit [dict get $figs [list $p $tt]]
+                apply $sjudge "$p CLK->Q rise x2" [seq_patch $text $p $tt clkq_rise [expr {2 * [lindex [dict get $kit clkq_rise] 0]}] $clk] fail
+                set t1 $text
+                foreach k {clkq_rise clkq_fall setup_rise setup_fall hold_rise hold_fall} {
+                    set t1 [seq_patch [seq_patch $t1 $cell $tt $k [lindex [dict get $kit $k] 0] $clk] $p $tt $k [apply $val $k] $clk]
+                }
+                apply $sjudge "the rows of $cell and $p exchanged (CLK->Q, setup, hold)" $t1 fail
+            }
+            continue
+        }
         set refs {}
         set codes {}
         foreach corner $corners {

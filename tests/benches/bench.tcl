@@ -8,7 +8,9 @@
 # Liberty reader), verilog.tcl (the Verilog model's ports and outputs),
 # cell.tcl (a cell's pins, outputs, functions and arcs from those two),
 # cells.tcl (the per-cell table), deck.tcl (cases, decks, figures),
-# damage.tcl (damaged netlists), report.tcl, ring.tcl; each test's own gate
+# damage.tcl (damaged netlists), report.tcl, ring.tcl, seq.tcl (a
+# sequential cell: its clocked arcs, states and function walk),
+# constraint.tcl (setup, hold, pulse width searched); each test's own gate
 # in entries*.tcl (52) and datasheet*.tcl (53).
 namespace eval bench {
     variable dir [file dirname [file normalize [info script]]]
@@ -22,6 +24,8 @@ source [file join $bench::dir report.tcl]
 source [file join $bench::dir damage.tcl]
 source [file join $bench::dir deck.tcl]
 source [file join $bench::dir verilog.tcl]
+source [file join $bench::dir seq.tcl]
+source [file join $bench::dir constraint.tcl]
 
 # --- corner, netlists --------------------------------------------------------
 
@@ -54,7 +58,7 @@ proc bench::netlist {cell corner} {
     variable root
     set dir [built $cell]
     set f [file join $dir $cell.$corner.rc.spice]
-    set srcs [list [file join $root cells $cell $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
+    set srcs [list [file join [dir $cell] $cell.tcl] {*}[glob -directory [file join $root tech] *.tcl] \
                   [file join $root tcl paint.tcl] [file join $root tcl template.tcl]]
     set newest [tcl::mathfunc::max {*}[lmap s $srcs {file mtime $s}]]
     if {![file exists $f] || [file mtime $f] < $newest} {
@@ -257,6 +261,8 @@ proc bench::try_cell {cell body} {
         puts [join [lrange [split [dict get $opts -errorinfo] \n] 1 6] \n]
         return
     }
+    # a body's continue or break acts on the caller's loop
+    if {$code in {3 4}} { return -code $code }
     return -options $opts $msg
 }
 

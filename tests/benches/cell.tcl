@@ -8,11 +8,9 @@
 # <cell>.tcl, the central cells first, fe_dcoen_1 the first of them).
 proc bench::cells {} { ::cells }
 
-# The folder of a cell's committed views.
-proc bench::dir {cell} {
-    variable root
-    file join $root cells $cell
-}
+# The folder of a cell's committed views (fetsize::cell_dir: cells/<cell>/,
+# or its study's folder before it joins the library).
+proc bench::dir {cell} { ::fetsize::cell_dir $cell }
 
 proc bench::view {cell ext what} { need [file join [dir $cell] $cell.$ext] $what }
 
@@ -66,9 +64,12 @@ proc bench::code_of {bus state} {
 #   arcs      one per timing group of each output: pin, out, when, sdf_cond,
 #             kind (only: the one group of its pin to that output; when: a
 #             conditional group; default: the unconditional group beside
-#             conditional ones), hold (the side-input states it is measured
-#             at; for a default group, every state of its pin's conditional
-#             groups) and tag (an id-safe name)
+#             conditional ones; edge: a clocked output's arc from its
+#             clock's edge, seq.tcl), hold (the side-input states it is
+#             measured at; for a default group, every state of its pin's
+#             conditional groups) and tag (an id-safe name)
+#   ff        a sequential cell's ff group (seq.tcl bench::ff_of), else empty
+#   constraints  its input pins' constraint groups (setup, hold, pulse width)
 proc bench::model {cell} {
     variable models
     if {[info exists models($cell)]} { return $models($cell) }
@@ -93,7 +94,8 @@ proc bench::model {cell} {
     set fn [dict create]
     foreach o $vout { dict set fn $o [lib::attr [lib::pin $L $cell $o] function] }
     set m [dict create cell $cell inputs $vin outputs $vout pg $pg functions $fn \
-               function [dict get $fn [lindex $vout 0]] code [table $cell code]]
+               function [dict get $fn [lindex $vout 0]] code [table $cell code] \
+               ff [ff_of $L $cell $vin] constraints [constraints_of $L $cell $vin]]
     if {[llength $vout] == 1} { dict set m output [lindex $vout 0] }
     foreach b [dict get $m code] {
         if {$b ni $vin} { error "bench: code bit $b of cells/$cell/$cell.bench.tcl is not an input of $cell" }
@@ -158,6 +160,12 @@ proc bench::arcs {cell L model} {
             set pin [lib::attr $t related_pin]
             set when [lib::attr $t when ""]
             set key $pin->$out
+            # a clocked output's arc (seq.tcl): its clock's edge
+            set type [lib::attr $t timing_type combinational]
+            if {$type ne "combinational"} {
+                lappend arcs [edge_arc $model $pin $out $type $when $multi]
+                continue
+            }
             set open [expr {[dict exists $holds $key] ? [dict get $holds $key] : {}}]
             if {[llength $open]} { lappend used $key }
             set a [dict create pin $pin out $out when $when sdf [lib::attr $t sdf_cond ""]]
@@ -237,7 +245,7 @@ proc bench::arc_name {model a} {
                 append s " when [dict get $a when]"
             }
         }
-        only {}
+        only - edge {}
         default { append s " default group" }
     }
     return $s

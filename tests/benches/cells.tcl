@@ -10,7 +10,8 @@
 #               {pin->out ...}
 #   hold        pin->out -> {side value ...}: side inputs of an arc that its
 #               Liberty `when` leaves open (the return input of a forward
-#               arc, say), at the levels the arc is measured at
+#               arc, say; a flop's clock beside its data arc), at the levels
+#               the arc is measured at
 #   unit        a cell of several outputs: {path {IN->FO + RI->RO} when S}, the
 #               arcs whose delays add up to its unit delay (test 53 judges
 #               the datasheet's headline and its row beside the kit by it)
@@ -26,20 +27,20 @@
 # A damage "how" is {edit type gate touch count cmd} (bench::edit: devices
 # gated by gate that touch every node of touch) or {swap type a b}
 # (bench::swap_gates: a and b exchanged inside the stacks they share). A
-# node with no label is named by a selector type:g1:g2 (tests/benches/damage.tcl).
-namespace eval bench {
-    variable table [dict create]
-    foreach f [lsort [glob -nocomplain [file join [file dirname [info script]] .. .. cells * *.bench.tcl]]] {
-        set c [file rootname [file rootname [file tail $f]]]
-        dict set table $c [apply {{file} { source $file; set bench }} $f]
-    }
-    unset -nocomplain f c
-}
+# node with no label is named by a selector type:g1:g2 or inv:g (an
+# inverter's output by its input, nested: inv:inv:CLK; tests/benches/damage.tcl).
+# Read when first asked, from the cell's own folder (fetsize::cell_dir:
+# cells/<cell>/, or a study's folder before the cell joins the library).
+namespace eval bench { variable table [dict create] }
 
 # A cell's table entry (empty when the cell has none) and one field of it.
 proc bench::table {cell {key ""} {default ""}} {
     variable table
-    set e [expr {[dict exists $table $cell] ? [dict get $table $cell] : {}}]
+    if {![dict exists $table $cell]} {
+        set f [file join [::fetsize::cell_dir $cell] $cell.bench.tcl]
+        dict set table $cell [expr {[file exists $f] ? [apply {{file} { source $file; set bench }} $f] : {}}]
+    }
+    set e [dict get $table $cell]
     if {$key eq ""} { return $e }
     expr {[dict exists $e $key] ? [dict get $e $key] : $default}
 }

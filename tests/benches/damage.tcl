@@ -7,7 +7,8 @@
 # output inside the cell, a stack's inner node) a table names it by a
 # selector "type:g1:g2": the one node that is no pin and that devices of
 # type gated by g1 and devices gated by g2 both touch (by drain or source).
-# In a NAND2 nfet:A:B is its stack's inner node and pfet:A:B its output.
+# In a NAND2 nfet:A:B is its stack's inner node and pfet:A:B its output;
+# inv:g names an inverter's output by its input (below).
 proc bench::base {node} { regsub {\.[tn][0-9]+$} $node "" }
 
 proc bench::device {w type} {
@@ -41,8 +42,29 @@ proc bench::shared {text type a b} {
     lmap n [inner_of $text $type $a] { expr {$n in $nb ? $n : [continue]} }
 }
 
-# A node name, or a selector type:g1:g2 resolved to its one node.
+# A node name, or a selector resolved to its one node: type:g1:g2, or
+# inv:g (the output of the inverter gated by g: the node that is no pin
+# which an nfet gated by g joins to a pin and a pfet gated by g joins to a
+# pin; g a name or itself inv:.., so inv:inv:CLK is a clock buffer's output).
 proc bench::node {text sel} {
+    if {[regexp {^inv:(.+)$} $sel -> g]} {
+        set g [node $text $g]
+        set pins [own_pins $text]
+        set on {nfet {} pfet {}}
+        foreach line [split $text \n] {
+            set w [regexp -inline -all {\S+} $line]
+            foreach type {nfet pfet} {
+                if {![device $w $type] || [base [lindex $w 2]] ne $g} continue
+                foreach {k o} {1 3 3 1} {
+                    set n [base [lindex $w $k]]
+                    if {[string toupper $n] ni $pins && [string toupper [base [lindex $w $o]]] in $pins} { dict lappend on $type $n }
+                }
+            }
+        }
+        set n [lsort -unique [lmap x [dict get $on nfet] {expr {$x in [dict get $on pfet] ? $x : [continue]}}]]
+        if {[llength $n] != 1} { error "bench: selector $sel names [llength $n] nodes ([join $n {, }]), not one" }
+        return [lindex $n 0]
+    }
     if {![regexp {^(nfet|pfet):([^:]+):([^:]+)$} $sel -> type a b]} { return $sel }
     set n [shared $text $type $a $b]
     if {[llength $n] != 1} { error "bench: selector $sel names [llength $n] nodes ([join $n {, }]), not one" }
@@ -95,6 +117,8 @@ proc bench::remodel {model w} { lset w 5 $model; return $w }
 # nor the inverter that makes b's complement; in a cell of several NAND2s
 # only the stack where a and b meet.
 proc bench::swap_gates {text type a b} {
+    set a [node $text $a]
+    set b [node $text $b]
     set inner [shared $text $type $a $b]
     if {![llength $inner]} { error "bench: no inner node between $type devices gated by $a and by $b" }
     set out {}

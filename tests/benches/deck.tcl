@@ -62,7 +62,11 @@ proc bench::ramp {slew} {
 }
 
 # An edge's window: long enough for the output to settle (checked after
-# the run: a window too short is a bench error, not a cell failure).
+# the run: a window too short is a bench error, not a cell failure). A
+# sequential cell's outputs (0.42 um devices) take flop_settle_r s/F
+# instead of 3e4: fe_tdcbin_1's Q at ss into 167 fF was 0.9 % short of its
+# rail after 16 ns.
+namespace eval bench { variable flop_settle_r 1.2e5 }
 proc bench::window {c} {
     expr {1e-9 + 2 * [ramp [dict get $c slew]] + 3e4 * [dict get $c load]}
 }
@@ -82,16 +86,23 @@ proc bench::pg_map {model p} {
     dict map {pin to} [dict get $model pg] { expr {$to eq "p" ? $p : 0} }
 }
 
-# Side inputs held at their levels, each by its own source (env_hold).
-proc bench::holds {id hold} {
+# Side inputs held at their levels, each by its own source (env_hold; a
+# flop's clock by env_clkinit: one pulse first, so the state is known).
+proc bench::holds {id hold {clock ""}} {
     set map {}
     set net {}
     dict for {pin v} $hold {
         set n h_${id}_[string tolower $pin]
         dict set map $pin $n
-        lappend net "Xh_${id}_[string tolower $pin] $n env_hold lvl=$v"
+        set env [expr {$pin eq $clock ? "env_clkinit" : "env_hold"}]
+        lappend net "Xh_${id}_[string tolower $pin] $n $env lvl=$v"
     }
     list $map $net
+}
+
+# The clock of a sequential cell's model, else empty.
+proc bench::clock_of {model} {
+    expr {[dict exists $model ff clock] ? [dict get $model ff clock] : ""}
 }
 
 # An output's node in an instance: y<inst>_<pin>.
@@ -101,12 +112,17 @@ proc bench::ynode {inst out} { return y${inst}_[string tolower $out] }
 # edge measures every output before (u) and after (v) it; the loaded output
 # y its delay (d) and transition (s); the supply charge (q) and the input's (c).
 proc bench::lines_arc {c pins vdd model} {
+    variable flop_settle_r
+    if {[dict get $c pin] eq [clock_of $model]} { return [lines_clkq $c $pins $vdd $model] }
     set id [dict get $c id]
     set y [dict get $c y]
-    set t0 0.2e-9
+    # a sequential cell's edges after its clock's first pulse (env_clkinit)
+    set t0 [expr {[clock_of $model] ne "" ? 1.5e-9 : 0.2e-9}]
     set w [window $c]
+    # a flop's outputs are small (0.42 um): longer per load (flop_settle_r)
+    if {[clock_of $model] ne ""} { set w [expr {$w + ($flop_settle_r - 3e4) * [dict get $c load]}] }
     set th [thresholds]
-    lassign [holds $id [dict get $c hold]] map hnet
+    lassign [holds $id [dict get $c hold] [clock_of $model]] map hnet
     set vi [expr {[dict get $th in] * $vdd}]
     set vo [expr {[dict get $th out] * $vdd}]
     set vl [expr {[dict get $th lo] * $vdd}]
@@ -157,7 +173,7 @@ proc bench::lines_static {c pins vdd model} {
 # Function instances share the vector sources f_<input> (bench::vector_sources);
 # each output carries its own env_load and is sampled twice a vector: at
 # its end (f) and a quarter step before (e), to show it had settled.
-proc bench::lines_func {c pins vdd model samples} {
+proc bench::lines_func {c pins vdd model samples {starts {}}} {
     set id [dict get $c id]
     set map [pg_map $model p_$id]
     foreach pin [dict get $model inputs] { dict set map $pin f_[string tolower $pin] }
@@ -175,6 +191,19 @@ proc bench::lines_func {c pins vdd model samples} {
             lappend m ".meas tran ${id}_f${k}_[string tolower $o] find v($yn) at=$tf" \
                 ".meas tran ${id}_e${k}_[string tolower $o] find v($yn) at=$te"
         }
+        # a sequential cell's holds: the state output's extremes over each
+        # (from the start of its first vector to the end of its last)
+        if {[dict exists $c watch] && $o in [dict get $c watch_outs]} {
+            set k 0
+            foreach w [dict get $c watch] {
+                lassign $w i j
+                set from [lindex $starts $i]
+                set to [lindex $samples $j 1]
+                incr k
+                lappend m ".meas tran ${id}_wmax${k}_[string tolower $o] max v($yn) from=$from to=$to" \
+                    ".meas tran ${id}_wmin${k}_[string tolower $o] min v($yn) from=$from to=$to"
+            }
+        }
     }
     set net [linsert $net 0 [inst Xd_$id [dict get $c dut] $pins $map] "Xe_$id p_$id env_static"]
     return [dict create net $net meas $m ctl {} tstop 0]
@@ -187,17 +216,20 @@ proc bench::lines_func {c pins vdd model samples} {
 namespace eval bench { variable vector_step 1e-9 }
 
 # PWL sources for the vector walk (vectors in the order of inputs): each vector
-# held for step, inputs ramping in tr; returns {lines samples tstop}, the
-# samples a pair {early end} a vector: at its end and a quarter step before.
-proc bench::vector_sources {inputs vectors step tr vdd} {
+# held for step (or its own duration, durs), inputs ramping in tr; returns
+# {lines samples tstop starts}, the samples a pair {early end} a vector: at its
+# end and a quarter of its duration before; starts: each vector's start.
+proc bench::vector_sources {inputs vectors step tr vdd {durs {}}} {
+    if {![llength $durs]} { set durs [lrepeat [llength $vectors] $step] }
+    set starts {}
+    set t 0
+    foreach d $durs { lappend starts $t; set t [expr {$t + $d}] }
     set lines {}
     foreach pin $inputs b [lsearch -all $inputs *] {
         set v0 [lindex $vectors 0 $b]
         set pts [list 0 [expr {$v0 * $vdd}]]
         set prev $v0
-        set k 0
-        foreach v [lrange $vectors 1 end] {
-            set t [expr {[incr k] * $step}]
+        foreach v [lrange $vectors 1 end] t [lrange $starts 1 end] {
             set x [lindex $v $b]
             if {$x != $prev} {
                 lappend pts $t [expr {$prev * $vdd}] [expr {$t + $tr}] [expr {$x * $vdd}]
@@ -207,11 +239,11 @@ proc bench::vector_sources {inputs vectors step tr vdd} {
         lappend lines "Vf_[string tolower $pin] f_[string tolower $pin] 0 PWL([join $pts { }])"
     }
     set samples {}
-    for {set k 1} {$k <= [llength $vectors]} {incr k} {
-        set t [expr {$k * $step - $tr}]
-        lappend samples [list [expr {$t - $step / 4}] $t]
+    foreach t0 $starts d $durs {
+        set t [expr {$t0 + $d - $tr}]
+        lappend samples [list [expr {$t - $d / 4}] $t]
     }
-    return [list $lines $samples [expr {[llength $vectors] * $step}]]
+    return [list $lines $samples [expr {$t0 + $d}] $starts]
 }
 
 # --- decks -----------------------------------------------------------------------
@@ -220,7 +252,7 @@ proc bench::vector_sources {inputs vectors step tr vdd} {
 # its damaged variants, all of the cell model's pins); vectors and step drive
 # the function cases; tmax bounds the time step (1 ps: delays of the fastest
 # table point within 0.1%). Returns the deck text.
-proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12}} {
+proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12} {durs {}}} {
     variable dir
     set c [corner $corner]
     set vdd [dict get $c vdd]
@@ -231,7 +263,7 @@ proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12}}
     set tstop 0
     set samples {}
     if {[llength $vectors]} {
-        lassign [vector_sources [dict get $model inputs] $vectors $step 20e-12 $vdd] src samples tstop
+        lassign [vector_sources [dict get $model inputs] $vectors $step 20e-12 $vdd $durs] src samples tstop starts
         lappend out {*}$src
     }
     set meas {}
@@ -239,7 +271,7 @@ proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12}}
     foreach cs $cases {
         set pins [pins [dict get $duts [dict get $cs dut]] [dict get $cs dut]]
         set kind [dict get $cs kind]
-        set r [expr {$kind eq "func" ? [lines_func $cs $pins $vdd $model $samples]
+        set r [expr {$kind eq "func" ? [lines_func $cs $pins $vdd $model $samples $starts]
                      : [lines_$kind $cs $pins $vdd $model]}]
         lappend out "* case [dict get $cs id]" {*}[dict get $r net]
         lappend meas {*}[dict get $r meas]
@@ -319,7 +351,7 @@ proc bench::run_cases {jobs {width 2}} {
         set r [dict get $res $tag]
         set fine {}
         foreach c $cases {
-            if {[dict get $c kind] ne "arc" || [dict get $c y] eq ""} continue
+            if {[dict get $c kind] ne "arc" || [dict get $c y] eq "" || [dict exists $c energy_only]} continue
             if {[catch {tcl::mathfunc::min {*}[lmap k {1 2} {expr {abs([get $r [dict get $c id]_s$k])}}]} e]} continue
             if {$tmax * $edge_steps <= $e} continue
             lappend fine $c

@@ -351,6 +351,11 @@ proc reconcile {L cell model s vdd corner} {
         set p [bench::group $L $model $a internal_power]
         set lr [expr {[lib::at [lib::table $L $p rise_power] {*}$pt] * [dict get $u energy]}]
         set lf [expr {[lib::at [lib::table $L $p fall_power] {*}$pt] * [dict get $u energy]}]
+        # a clock's arc whose tables leave out the clock's own rise (entries_seq.tcl)
+        if {[dict get $a kind] eq "edge"} {
+            set lr [lindex [lib_arc_energy $L $cell $model $a $p rise_power $pt $f] 0]
+            set lf [lindex [lib_arc_energy $L $cell $model $a $p fall_power $pt $f] 0]
+        }
         puts "ok: $cell $corner $name at [pt_id $pt]: [bench::compare energy "supply energy per cycle, liberty rise_power + fall_power + C_load*V^2 ([bench::fmt energy $cv2])" [expr {$lr + $lf + $cv2}] [expr {$er + $ef}]]; a rise draws [bench::fmt energy $er] >= C_load*V^2"
     }
 }

@@ -42,3 +42,11 @@ Cl y 0 {cl}
 Rl y 0 {rl}
 Rh y p {rh}
 .ends env_load
+
+* A flop's clock held at a level after one pulse (0 -> vdd -> 0 by 1 ns,
+* then lvl): the state is what the data gave at the pulse, not whatever a
+* DC operating point of a closed latch finds (the benches' arcs of a
+* sequential cell start their edges at 1.5 ns).
+.subckt env_clkinit h lvl=0
+Vh h 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 1.0n 0 1.05n {lvl*vdd})
+.ends env_clkinit

@@ -216,6 +216,100 @@ proc lib::table {L grp type} {
                 values $rows swapped [expr {$slew_k == 2}] group $tg]
 }
 
+# A constraint table (setup, hold: related_pin_transition by
+# constrained_pin_transition; a pulse width: related_pin_transition only)
+# as a dict: rel (clock slews, s), con (data slews, s; empty for 1-D),
+# values (rows by rel, in the table's unit), swapped, group.
+proc lib::ctable {L grp type} {
+    set tg [group $grp $type]
+    set name [lindex [dict get $tg args] 0]
+    set l [groups $L lu_table_template $name]
+    if {[llength $l] != 1} { error "liberty: no template $name for $type" }
+    set tmpl [lindex $l 0]
+    set u [dict get [units $L] time]
+    set vars {}
+    set idx {}
+    foreach k {1 2} {
+        set v [attr $tmpl variable_$k ""]
+        if {$v eq ""} continue
+        set c [complex $tg index_$k]
+        if {![dict size $c]} { set c [complex $tmpl index_$k] }
+        dict set vars $v [lmap x [numbers [dict get $c args]] {expr {$x * $u}}]
+        lappend idx $v
+    }
+    set rows {}
+    foreach r [dict get [complex $tg values] args] { lappend rows [numbers [list $r]] }
+    if {[lsort $idx] ni {related_pin_transition {constrained_pin_transition related_pin_transition}}} {
+        error "liberty: table $type: variables $idx"
+    }
+    set swapped [expr {[lindex $idx 0] ne "related_pin_transition"}]
+    if {[llength $idx] == 1} {
+        # one row of values over the clock's slews: a value per slew
+        set rows [lmap x [lindex $rows 0] {list $x}]
+    } elseif {$swapped} {
+        set rows [transpose $rows]
+    }
+    dict create rel [dict get $vars related_pin_transition] \
+        con [expr {[dict exists $vars constrained_pin_transition] ? [dict get $vars constrained_pin_transition] : {}}] \
+        values $rows swapped $swapped group $tg
+}
+
+# A 1-D table over the input transition (an input pin's internal power,
+# power_inputs_1): {slew (s) values (the table's unit) group}.
+proc lib::table1 {L grp type} {
+    set tg [group $grp $type]
+    set name [lindex [dict get $tg args] 0]
+    set l [groups $L power_lut_template $name]
+    if {![llength $l]} { set l [groups $L lu_table_template $name] }
+    if {[llength $l] != 1} { error "liberty: no template $name for $type" }
+    set tmpl [lindex $l 0]
+    if {[attr $tmpl variable_1] ni {input_transition_time input_net_transition} || [attr $tmpl variable_2 ""] ne ""} {
+        error "liberty: table $type: not one input transition"
+    }
+    set c [complex $tg index_1]
+    if {![dict size $c]} { set c [complex $tmpl index_1] }
+    set u [dict get [units $L] time]
+    dict create slew [lmap x [numbers [dict get $c args]] {expr {$x * $u}}] \
+        values [numbers [dict get [complex $tg values] args]] group $tg
+}
+
+# Text with a 1-D table's values mapped by f (only entry k, if given).
+proc lib::patch_table1 {L tbl f {k ""}} {
+    set c [complex [dict get $tbl group] values]
+    set i -1
+    set vals [lmap x [dict get $tbl values] { expr {$k eq "" || [incr i] == $k ? [{*}$f $x] : $x} }]
+    string replace [dict get $L text] [dict get $c s] [dict get $c e] "values (\"[join $vals {, }]\");"
+}
+
+# Text with entry (i,j) of a constraint table replaced by f(old).
+proc lib::patch_centry {L tbl i j f} {
+    set rows [dict get $tbl values]
+    lset rows $i $j [{*}$f [lindex $rows $i $j]]
+    if {![llength [dict get $tbl con]]} {
+        set rows [list [lmap r $rows {lindex $r 0}]]
+    } elseif {[dict get $tbl swapped]} {
+        set rows [transpose $rows]
+    }
+    set c [complex [dict get $tbl group] values]
+    set new "values ([join [lmap r $rows {format {"%s"} [join $r {, }]}] ", \\\n  "]);"
+    return [string replace [dict get $L text] [dict get $c s] [dict get $c e] $new]
+}
+
+# Text with every entry of a constraint table replaced by f(old).
+proc lib::patch_ctable {L tbl f} {
+    set text [dict get $L text]
+    set rows [dict get $tbl values]
+    set rows [lmap r $rows {lmap x $r {{*}$f $x}}]
+    if {![llength [dict get $tbl con]]} {
+        set rows [list [lmap r $rows {lindex $r 0}]]
+    } elseif {[dict get $tbl swapped]} {
+        set rows [transpose $rows]
+    }
+    set c [complex [dict get $tbl group] values]
+    set new "values ([join [lmap r $rows {format {"%s"} [join $r {, }]}] ", \\\n  "]);"
+    return [string replace $text [dict get $c s] [dict get $c e] $new]
+}
+
 proc lib::transpose {rows} {
     set out {}
     for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {

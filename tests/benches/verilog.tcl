@@ -37,17 +37,19 @@ proc bench::verilog_ports {vfile module} {
 }
 
 # The outputs of the committed Verilog model for each vector (values of
-# inputs, in order), from Icarus: each vector held for step ns, every
-# output sampled at the end of it. Returns out -> list of 0/1/x/z.
-proc bench::verilog_expect {vfile module inputs outputs vectors step_ns run} {
+# inputs, in order), from Icarus: each vector held for step ns (or its own
+# duration, durs_ns), every output sampled at the end of it. Returns out ->
+# list of 0/1/x/z.
+proc bench::verilog_expect {vfile module inputs outputs vectors step_ns run {durs_ns {}}} {
     need $vfile "Verilog model"
     set ports [list {*}$inputs {*}$outputs]
     set fmt [join [lrepeat [llength $outputs] %b] " "]
     set tb [list "`timescale 1ns/1ps" "module bench_tb;" "reg [join $inputs {, }];" "wire [join $outputs {, }];" \
         "$module dut ([join [lmap p $ports {format .%s(%s) $p $p}] {, }]);" "initial begin"]
-    foreach v $vectors {
+    if {![llength $durs_ns]} { set durs_ns [lrepeat [llength $vectors] $step_ns] }
+    foreach v $vectors d $durs_ns {
         set set [join [lmap p $inputs x $v {format "%s = 1'b%s;" $p $x}] " "]
-        lappend tb "  $set #$step_ns \$display(\"VEC $fmt\", [join $outputs {, }]);"
+        lappend tb "  $set #$d \$display(\"VEC $fmt\", [join $outputs {, }]);"
     }
     lappend tb "  \$finish;" "end" "endmodule"
     spit [file join $run bench_tb.v] [join $tb \n]\n

@@ -1,0 +1,353 @@
+# The code density of a TDC line (issue 7 item 3; numbers in tech/tdc.tcl
+# under density_*, step_frac, tail, max_runs, t_start, q_read): N bins in a
+# line, one more before them as START's driver (the line's own slew on the
+# first bin read, as a START buffer gives it) and one after as the last
+# one's load, START (an ideal ramp) into the first D, STOP (an ideal ramp)
+# on every CLK after one initial pulse (every flop holds the idle line, as
+# in the line-of-bins bench). One ngspice session per corner, the models
+# loaded once: a first transient with STOP late gives the line's crossings
+# and the expected bin; then STOP is altered and a short transient rerun
+# for each START-STOP interval, stepping back a bin at a time until the
+# code is 0, then forward by step_frac of the expected bin until the code
+# is N for `tail` steps; every Q is read q_read after STOP.
+#
+# The code of a run is the count of bins the START edge passed: the element
+# inverts, so the idle line alternates; a bin whose Z idles high (Q = Z as
+# sampled) has passed when its Q is low, its neighbours when it is high. The histogram of the
+# codes over the intervals gives the width of codes 1..N-1 (code 0 and N
+# are open); LSB = their mean; DNL = width / LSB - 1; INL the running sum
+# of the DNL (end points fitted: INL 0 before code 1 and after code N-1).
+#
+# Any bin whose subcircuit has the pins D CLK Q Z and supplies runs here
+# (a bin built of kit cells, for the datasheet): density::run.
+
+namespace eval fetsize::density {
+    variable cache 1   ;# reuse a run's figures (run below); 0: always simulate
+}
+
+proc fetsize::density::data {args} { ::fetsize::tdc::data {*}$args }
+
+# The roles of a bin's pins; supplies as tcl/score.tcl's inst takes them.
+proc fetsize::density::roles {} { list D CLK Q Z }
+
+# One corner's deck: the line of subckt sub (its pins in order as roles).
+proc fetsize::density::circuit {nl sub order vdd} {
+    set n [data density_bins]
+    set f [::fetsize::tdc::full]
+    set t0 [data t_start]
+    set ckt [list ".include $nl" "VDD vdd 0 $vdd" "VSTART st 0 PWL(0 0 $t0 0 [expr {$t0 + $f}] $vdd)" \
+                 "VSTOP ck 0 [::fetsize::tdc::pulse_pwl $vdd [list [data t_init] [data clk_high]]]"]
+    # bin 0 drives the line from START; bin n + 1 loads it
+    for {set k 0} {$k <= $n + 1} {incr k} {
+        set map [dict create D [expr {$k == 0 ? "st" : "z[expr {$k - 1}]"}] Z z$k Q q$k CLK ck]
+        lappend ckt [::fetsize::score::inst X$k $sub $order $map vdd] "CW$k z$k 0 [data wire_cap]"
+    }
+    return [join $ckt \n]
+}
+
+proc fetsize::density::range {n} {
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} { lappend out $k }
+    return $out
+}
+
+# The control lines: the line's crossings, then the sweep. Each run echoes
+# a line FSR r<i> x q1 .. qN: STOP's 50 % after START's, every Q.
+proc fetsize::density::control {vdd} {
+    set n [data density_bins]
+    set h [expr {$vdd / 2.0}]
+    set f [::fetsize::tdc::full]
+    set dt [data density_tstep]
+    set ti [data t_init]
+    set w [data clk_high]
+    set init [list 0 0 $ti 0 [expr {$ti + $f}] $vdd [expr {$ti + $f + $w}] $vdd [expr {$ti + 2 * $f + $w}] 0]
+    set s50 [expr {[data t_start] + $f / 2}]
+    set L [list "let x = 0" "let eb = 0" "let code = 0" "let i = 0" "let tails = 0" "let back = 0" \
+               "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" \
+               "save [join [lmap k [range $n] { list z$k q$k }]]"]
+    # the line alone: STOP never comes
+    set tl [expr {[data t_start] + 2e-9}]
+    lappend L "tran $dt $tl 0 $dt"
+    foreach k [list 1 $n] { lappend L "meas tran zc$k when v(z$k)=$h cross=1" }
+    lappend L "let eb = (zc$n - zc1) / [expr {$n - 1}]" "let x = zc1 - $s50" \
+        "echo FSR eb \$&eb" "echo FSR x0 \$&x" "destroy all"
+    # one run at interval x: the code from every Q
+    set run [list "let ts0 = $s50 + x - [expr {$f / 2}]" "let ts1 = ts0 + $f" \
+                 "let tread = ts0 + [expr {$f / 2}] + [data q_read]" "let tend = tread + [expr {2 * $dt}]" \
+                 "set tend = \$&tend" "alter @vstop\[pwl\] = \[ [join $init] \$&ts0 0 \$&ts1 $vdd \]" \
+                 "tran $dt \$tend 0 $dt" "let code = 0"]
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend run "meas tran q$k find v(q$k) at=\$&tread" "let code = code + (q$k [expr {[idle_high $k] ? "lt" : "gt"}] $h)"
+    }
+    # back a bin at a time until the code is 0
+    lappend L {*}$run "while code gt 0" "destroy all" "let back = back + 1" "if back gt $n" "break" "end" \
+        "let x = x - eb" {*}$run "end"
+    lappend L "echo FSR back \$&back" "destroy all" "let step = eb * [data step_frac]" "echo FSR step \$&step"
+    # forward until the code is n for tail runs
+    lappend L "while i lt [data max_runs]" {*}$run \
+        "echo FSR r\$&i \$&x [join [lmap k [range $n] { string cat {$&q} $k }]]" "if code eq $n" "let tails = tails + 1" "end" "destroy all" "let i = i + 1" \
+        "if tails ge [data tail]" "break" "end" "let x = x + step" "end" "echo FSR runs \$&i"
+    return [join $L \n]
+}
+
+# ---- figures and the gate -----------------------------------------------------
+
+# The runs of a session's log: {x {q1 .. qN}} in the order run.
+proc fetsize::density::runs {log n} {
+    set out {}
+    foreach line [split [::fetsize::read_file $log] \n] {
+        if {[regexp {^FSR r\d+\s+(.*)$} $line -> rest]} {
+            set v [regexp -all -inline {\S+} $rest]
+            if {[llength $v] != $n + 1} { ::fetsize::fail 0731 "code density: a run line of $log has [llength $v] values, not [expr {$n + 1}]" }
+            lappend out [list [lindex $v 0] [lrange $v 1 end]]
+        }
+    }
+    return $out
+}
+
+# Whether bin k's Z idles high: START idles low and bin 0 inverts it, so
+# even bins (1-based after bin 0: bin 2, 4 ...) idle high.
+proc fetsize::density::idle_high {k} { expr {$k % 2 == 0} }
+
+# A run's thermometer: 1 for each bin the edge passed (Q, Z as sampled,
+# away from its idle level).
+proc fetsize::density::passed {qs h} {
+    set k 0
+    lmap q $qs { incr k; expr {[idle_high $k] ? $q < $h : $q > $h} }
+}
+
+# The figures of one corner from its runs ({x qs}, x ascending) and the
+# sweep's step (s): codes {x code ...}, widths of codes 1..N-1 (s), lsb,
+# dnl and inl (LSB, per code 1..N-1), worst_dnl, worst_inl, monotonic,
+# bubbles (runs whose thermometer is not a prefix).
+proc fetsize::density::figures {runs step vdd} {
+    set h [expr {$vdd / 2.0}]
+    set codes {}
+    set bubbles 0
+    set mono 1
+    set last -1
+    set n 0
+    foreach r [lsort -real -index 0 $runs] {
+        lassign $r x qs
+        set n [llength $qs]
+        set t [passed $qs $h]
+        set c [::tcl::mathop::+ {*}$t]
+        if {$t ne [concat [lrepeat $c 1] [lrepeat [expr {$n - $c}] 0]]} { incr bubbles }
+        if {$c < $last} { set mono 0 }
+        set last $c
+        lappend codes $x $c
+    }
+    set count [lrepeat [expr {$n + 1}] 0]
+    foreach {x c} $codes { lset count $c [expr {[lindex $count $c] + 1}] }
+    set widths [lmap k [lrange $count 1 end-1] { expr {$k * $step} }]
+    return [dict merge [dict create codes $codes step $step counts [lrange $count 1 end-1] monotonic $mono \
+                            bubbles $bubbles first [lindex $codes 1] final [lindex $codes end]] [linearity $widths]]
+}
+
+# LSB, DNL and INL of a list of code widths (any unit; the LSB in it).
+proc fetsize::density::linearity {widths} {
+    set n [llength $widths]
+    set lsb [expr {$n ? [::tcl::mathop::+ 0.0 {*}$widths] / $n : 0.0}]
+    if {$lsb <= 0} {
+        return [dict create widths $widths lsb $lsb dnl {} inl {} worst_dnl Inf worst_inl Inf]
+    }
+    set dnl [lmap w $widths { expr {$w / $lsb - 1} }]
+    set s 0.0
+    set inl [lmap d $dnl { set s [expr {$s + $d}] }]
+    return [dict create widths $widths lsb $lsb dnl $dnl inl $inl \
+                worst_dnl [::tcl::mathfunc::max {*}[lmap d $dnl { expr {abs($d)} }]] \
+                worst_inl [::tcl::mathfunc::max {*}[lmap d $inl { expr {abs($d)} }]]]
+}
+
+# The gate on one corner's figures: every code from 0 to N seen, codes
+# monotonic over the interval with no bubble, |DNL| within dnl_max (LSB),
+# and, where bin_max is given (ps), the LSB within it. The DNL is compared
+# on the codes' counts of steps, |(N - 1) c - S| > dnl_max S (S their sum:
+# no division, a width exactly at the limit passes), the LSB as S x step
+# > (N - 1) x bin_max. Returns the failures as sentences.
+proc fetsize::density::gate {f dnl_max {bin_max ""}} {
+    set out {}
+    set n [expr {[llength [dict get $f widths]] + 1}]
+    if {[dict get $f first] != 0 || [dict get $f final] != $n} {
+        lappend out "the sweep ran from code [dict get $f first] to [dict get $f final], not 0 to $n"
+    }
+    if {![dict get $f monotonic]} { lappend out "the codes are not monotonic in the START-STOP interval" }
+    if {[dict get $f bubbles]} { lappend out "[dict get $f bubbles] run(s) with a bubble in the thermometer" }
+    set q [dict get $f lsb]
+    set c [dict get $f counts]
+    set S [::tcl::mathop::+ 0 {*}$c]
+    set k 0
+    foreach w [dict get $f widths] x $c {
+        incr k
+        if {abs(($n - 1) * $x - $S) > $dnl_max * $S} {
+            lappend out [format "code %d: width %.2f ps, DNL %+.3f LSB exceeds %s" $k [expr {$w * 1e12}] [expr {$w / $q - 1}] $dnl_max]
+        }
+    }
+    # the step in ps rounded to 1e-6 ps: what a sweep step can be
+    if {$bin_max ne "" && $S * round([dict get $f step] * 1e18) / 1e6 > ($n - 1) * $bin_max} {
+        lappend out [format "LSB %.2f ps exceeds %s ps" [expr {$q * 1e12}] $bin_max]
+    }
+    return $out
+}
+
+# ---- the sessions -------------------------------------------------------------
+
+# The code density of a bin: subcircuit sub, netlists {corner path} (one
+# session per corner, the corners at once). -order: the subcircuit's pins
+# in order, named by role (D CLK Q Z and VGND VNB VPB VPWR; default its
+# .subckt card's own names); -rundir: the run folder (default
+# build/density/<sub>). Returns {corner figures}, each with its session's
+# seconds (a cached run's own), runs, the expected bin eb (s) and cached
+# (1 when read from the cache).
+# A corner whose netlist, pin order, settings and bench code are unchanged
+# since a run reuses that run's figures (build/density_cache/; `cache` 0:
+# always simulate).
+proc fetsize::density::run {sub netlists args} {
+    variable cache
+    set o [::fetsize::parse_args density::run {-order "" -rundir ""} $args]
+    set rundir [dict get $o rundir]
+    if {$rundir eq ""} { set rundir [::fetsize::build_dir density $sub] }
+    if {![llength $netlists] || [llength $netlists] % 2} {
+        ::fetsize::fail 0732 "code density: netlists must be {corner path ...}, not '$netlists'"
+    }
+    set hs {}
+    set out [dict create]
+    foreach {corner nl} $netlists {
+        if {![file exists $nl]} { ::fetsize::fail 0733 "code density: no netlist $nl" }
+        set order [expr {[dict get $o order] eq "" ? [::fetsize::score::pins $nl $sub] : [dict get $o order]}]
+        foreach r [roles] {
+            if {$r ni $order} { ::fetsize::fail 0734 "code density: $sub's pins ($order) have no $r" }
+        }
+        set key [key $sub $nl $order $corner]
+        if {$cache && [file exists $key]} {
+            dict set out $corner [dict merge [::fetsize::read_file $key] {cached 1}]
+            continue
+        }
+        set vdd [::fetsize::spice::corner $corner vdd]
+        lappend hs [list $corner $key [::fetsize::spice::launch [file join $rundir $corner] $corner \
+                                           [circuit $nl $sub $order $vdd] [control $vdd] density]]
+    }
+    set t0 [clock seconds]
+    foreach x $hs {
+        lassign $x corner key h
+        set res [::fetsize::spice::collect $h]
+        set n [data density_bins]
+        set log [file join $rundir $corner density.log]
+        if {[dict get $res back] > $n} {
+            ::fetsize::fail 0735 "code density at $corner: STOP stepped back $n bins and the code is still not 0 (see $log)"
+        }
+        set f [figures [runs $log $n] [dict get $res step] [::fetsize::spice::corner $corner vdd]]
+        dict set f runs [expr {int([dict get $res runs])}]
+        dict set f eb [dict get $res eb]
+        dict set f seconds [expr {[file mtime $log] - $t0}]
+        ::fetsize::write_file $key "$f\n"
+        dict set out $corner [dict merge $f {cached 0}]
+    }
+    return [dict create {*}[concat {*}[lmap {corner nl} $netlists { list $corner [dict get $out $corner] }]]]
+}
+
+# The cache file of a run: the netlist's elements (names stripped and
+# sorted: Magic numbers them differently each run), the pin order, the
+# settings, the corner's models and the bench's procedures.
+proc fetsize::density::key {sub nl order corner} {
+    set text "$sub $corner $order [::fetsize::tdc::data] [::fetsize::spice::models $corner]\n"
+    set lines [lmap l [split [::fetsize::read_file $nl] \n] {
+        if {$l eq "" || [string match {\**} $l]} continue
+        lrange $l 1 end
+    }]
+    append text [join [lsort $lines] \n]
+    foreach p {circuit control runs passed idle_high figures linearity} { append text [info body ::fetsize::density::$p] }
+    set dir [::fetsize::build_dir density_cache]
+    file mkdir $dir
+    return [file join $dir $sub.$corner.[format %08x [zlib crc32 $text]]]
+}
+
+# The code density of a cell with a bins bench from its R+C extraction in
+# dir (default its build, extracted if older than its layout), each
+# netlist compared with the layout (FE-0492 refuses any other).
+proc fetsize::density::cell {cell {dir ""}} {
+    set b [::fetsize::tdc::pins $cell]
+    if {[::fetsize::score::kind $b] ne "bins"} {
+        ::fetsize::fail 0736 "$cell: its bench is [::fetsize::score::kind $b], not bins"
+    }
+    if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
+    ::fetsize::netlist::lvs_of $cell $dir
+    set nets {}
+    foreach corner [::fetsize::corners 1] {
+        set nl [file join $dir $cell.$corner.rc.spice]
+        if {![file exists $nl] || [file mtime $nl] < [file mtime [file join $dir $cell.mag]]} {
+            set nl [::fetsize::extract::rc $cell $dir $corner]
+        }
+        lappend nets $corner [::fetsize::netlist::verify $cell $nl $dir]
+    }
+    # the roles by the cell's own pin names
+    set order [::fetsize::score::pins [lindex $nets 1] $cell]
+    set map [dict create [dict get $b in] D [dict get $b clk] CLK [dict get $b q] Q [dict get $b out] Z]
+    set order [lmap p $order { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }]
+    # the run folder in the build's own: two builds' runs never share one
+    set rundir [file join $dir density]
+    file delete -force $rundir
+    return [run $cell $nets -order $order -rundir $rundir]
+}
+
+# One line per corner: LSB, widths (ps), worst |DNL| and |INL|, runs, seconds.
+proc fetsize::density::summary {figs} {
+    set out {}
+    dict for {corner f} $figs {
+        lappend out [format "%s: LSB %.2f ps, widths %s ps, worst |DNL| %.3f, |INL| %.3f LSB, step %.2f ps, %d runs, %s s" \
+            $corner [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.1f [expr {$w * 1e12}] }] /] \
+            [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs] [dict get $f seconds]]
+    }
+    return $out
+}
+
+# ---- the report -----------------------------------------------------------------
+
+# The short report <cell>.density.md from the figures ({corner figures}).
+proc fetsize::density::report {cell figs} {
+    set n [data density_bins]
+    set s "# $cell: code density\n\n"
+    append s "Made by `make views CELL=$cell` (tcl/density.tcl, tech/tdc.tcl) from the cell's R+C extraction at each "
+    append s "phase-1 corner, one ngspice session per corner. A line of $n bins read, one more before them as START's "
+    append s "driver and one after as the last one's load, [expr {[data wire_cap] * 1e15}] fF on each Z; START an ideal "
+    append s "ramp into the first D, STOP an ideal ramp on every CLK ([expr {[data ramp] * 1e12}] ps 20-80 %). The "
+    append s "START-STOP interval (50 % to 50 %) is swept in steps of [data step_frac] of the expected bin (the line's "
+    append s "crossings, first to last, over [expr {$n - 1}]) from code 0 until code $n; every Q is read "
+    append s "[expr {[data q_read] * 1e9}] ns after STOP, alternate bins' Q inverted (the element inverts). A code's "
+    append s "width is its count of intervals times the step (so within one step); LSB = the mean width of codes "
+    append s "1..[expr {$n - 1}] (0 and $n are open); DNL = width / LSB - 1; INL = the running sum of the DNL "
+    append s "(end points fitted).\n\n"
+    append s "| corner | LSB (ps) | widths 1..[expr {$n - 1}] (ps) | DNL (LSB) | INL (LSB) | worst \\|DNL\\| | worst \\|INL\\| | step (ps) | runs | monotonic, no bubble | session (s) |\n"
+    append s "|[string repeat { --- |} 11]\n"
+    dict for {corner f} $figs {
+        append s [format "| %s | %.2f | %s | %s | %s | %.3f | %.3f | %.2f | %d | %s | %s |\n" $corner \
+            [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.1f [expr {$w * 1e12}] }] " "] \
+            [join [lmap d [dict get $f dnl] { format %+.2f $d }] " "] [join [lmap d [dict get $f inl] { format %+.2f $d }] " "] \
+            [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs] \
+            [expr {[dict get $f monotonic] && ![dict get $f bubbles] ? "yes" : "no"}] [dict get $f seconds]]
+    }
+    set c [data limit_corner]
+    append s "\nGoals (spec.yaml codes): a bin of at most [data bin_ps_max] ps at $c, |DNL| at most [data dnl_lsb_max] LSB. "
+    set miss {}
+    if {[dict exists $figs $c] && [dict get $figs $c lsb] * 1e12 > [data bin_ps_max]} {
+        lappend miss [format "the LSB at %s is %.1f ps" $c [expr {[dict get $figs $c lsb] * 1e12}]]
+    }
+    dict for {corner f} $figs {
+        if {[dict get $f worst_dnl] > [data dnl_lsb_max]} { lappend miss [format "worst |DNL| at %s %.3f LSB" $corner [dict get $f worst_dnl]] }
+    }
+    append s [expr {[llength $miss] ? "Not met: [join $miss {; }] (UNMET).\n" : "Both met.\n"}]
+    return $s
+}
+
+# Run the code density on a cell's build and write <dir>/<cell>.density.md.
+proc fetsize::density::write {cell dir {build ""}} {
+    set f [file join $dir $cell.density.md]
+    ::fetsize::write_file $f [report $cell [cell $cell $build]]
+    return $f
+}
+
+# Whether a cell's bench is the TDC bins bench.
+proc fetsize::density::has_bins {name} {
+    ::fetsize::extract::load_cell $name
+    expr {[::fetsize::score::kind [dict get [set ::${name}::cell] bench]] eq "bins"}
+}

@@ -105,11 +105,15 @@ OpenRCX parasitics at tt and ss.
 ## Tests
 
 `make test` runs `tclsh tests/run.tcl`: one worker per core (`-j N` or `FETSIZE_JOBS` to set
-it), each test in its own tclsh and its own run folders. The format tests run first and alone;
-the first test of a level (02_cells/00_rebuild, 04_blocks/01_route) builds what the rest of the
-level reads. Every test runs over every cell present; a passing test's caught cases (planted
-faults, copies just past a limit) are printed under it. `tclsh tests/run.tcl '02_cells/5*'`
-runs a subset.
+it), each test in its own tclsh and its own run folders. Tests run in the request's CI order, a
+group at a time: the central cells with the blocks (and the study), then the sequential cells
+with their Liberty arcs (setup, hold, clock-to-output, pulse width), then every further cell. A
+group's cell tests run over its own cells (`FETSIZE_CELLS`); a group runs only when every group
+before it has passed, and the runner prints which group it stops and why
+(`tests/00_format/07_groups.tcl` checks both). Within a group the format tests run first and
+alone; the first test of a level (02_cells/00_rebuild, 04_blocks/01_route) builds what the rest
+of the level reads. A passing test's caught cases (planted faults, copies just past a limit) are
+printed under it. `tclsh tests/run.tcl '02_cells/5*'` runs a subset.
 
 ## Layout of the repository
 

@@ -1,0 +1,52 @@
+# fe_tdcbin_1
+
+the TDC bin. An inverting delay element, Z = !D (one inverter: the finest bin), and a static master-slave flop that takes Z at each rising CLK and drives Q (Q = !D as sampled).
+
+**bin 83.5 ps at tt_025C_1v80, 131.9 ps at ss_100C_1v60 (|DNL| 0.05 / 0.12 LSB); tau 51.1 ps at tt_025C_1v80, 103.4 ps at ss_100C_1v60**
+
+Functions `Z = !D`, `Q = IQ` with IQ taking `!D` at each rising CLK (ff (IQ, IQN)). The delay element inverts and the flop samples its output: in a line the bins see alternate edges, so the block corrects the polarity of alternate bins' Q. Static master-slave flop: it holds with CLK stopped high or low. Double-height cell, 5.06 x 5.44 um (two 2.72 um rows, own SITE), area 27.53 um2. Pins on li1: inputs D, CLK, outputs Z, Q; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
+
+## Devices
+
+Devices of the extracted layout by gate net (unlabelled inner nets as one): W per finger (um) with its count of fingers, per type.
+
+| gate | nfet W x fingers | pfet W x fingers | L |
+| --- | --- | --- | --- |
+| (inner) | 0.42 x10 | 0.42 x10 | 0.15 |
+| CLK | 0.42 x1 | 0.42 x1 | 0.15 |
+| D | 0.65 x1 | 0.69 x1 | 0.15 |
+
+## Timing and energy beside dfxtp_1
+
+At input transition 50.0 ps (20-80, on D and CLK alike) and load 5.0 fF, from the Liberty tables (this cell: its own from ngspice on the R+C extracted layout; dfxtp_1: the kit's). Delays 50-50 %; setup and hold of D against CLK's rise for each D edge (this cell's through its element, dfxtp_1's at its own D); minimum CLK pulse high / low; energy per sample: the CLK pin's internal energy for a rise and a fall with Q unchanged. D->Z is the element's arc (CLK low).
+
+| cell | corner | D->Z r / f ps | CLK->Q r / f ps | setup D r / f ps | hold D r / f ps | min pulse CLK high / low ps | energy per sample fJ | C D / CLK fF | area um2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| **fe_tdcbin_1** | tt_025C_1v80 | 109.9 / 53.6 | 330.5 / 300.7 | 134.7 / 112.6 | -57.2 / -44.4 | 186.8 / 222.9 | 31.49 | 2.62 / 1.79 | 27.53 |
+| dfxtp_1 | tt_025C_1v80 | - | 316.2 / 302.4 | 54.4 / 111.6 | -31.7 / -54.5 | 222.9 / 259.3 | 39.81 | 1.68 / 1.79 | 20.02 |
+| **fe_tdcbin_1** | ss_100C_1v60 | 145.1 / 76.3 | 530.4 / 504.2 | 214.3 / 177.5 | -88.0 / -46.0 | 317.5 / 350.4 | 26.37 | 2.81 / 1.94 | 27.53 |
+| dfxtp_1 | ss_100C_1v60 | - | 639.6 / 582.4 | 126.5 / 266.1 | -70.5 / -102.4 | 436.1 / 514.0 | 31.47 | 1.58 / 1.66 | 20.02 |
+
+## Code density beside a bin of kit cells
+
+A line of 8 bins read, START into it, STOP on every CLK, the START-STOP interval swept in steps of 10.0 % of a bin, one ngspice session per corner (tcl/density.tcl; the set-up in fe_tdcbin_1.density.md); the widths of codes 1 to 7 from the codes captured, the LSB their mean, the worst DNL and INL in LSB. Kit bin: inv_1 + dfxtp_1, each extracted R+C from the kit's layout, in the same bench; its area the kit cells' sum.
+
+| bin | corner | LSB ps | code widths ps | worst DNL LSB | worst INL LSB | area um2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| **fe_tdcbin_1** | tt_025C_1v80 | 83.5 | 88.1 80.1 80.1 80.1 88.1 80.1 88.1 | 0.05 | 0.07 | 27.53 |
+| inv_1 + dfxtp_1 | tt_025C_1v80 | 72.5 | 98.8 32.9 105.4 32.9 98.8 32.9 105.4 | 0.55 | 0.45 | 23.77 |
+| **fe_tdcbin_1** | ss_100C_1v60 | 131.9 | 141.0 115.4 141.0 128.2 141.0 115.4 141.0 | 0.12 | 0.07 | 27.53 |
+| inv_1 + dfxtp_1 | ss_100C_1v60 | 121.3 | 174.2 54.4 174.2 43.5 174.2 54.4 174.2 | 0.64 | 0.44 | 23.77 |
+
+## Metastability
+
+D's edge bisected against CLK's rise (slew as above, Q and Z loaded 5.0 fF) to the balance point s0 within 0.01 as; then CLK->Q at offsets dt past it (1e-12, 1e-13, 1e-14, 3.16e-15, 1e-15, 3.16e-16, 1e-16, 3.16e-17, 1e-17, 3.16e-18, 1e-18 s); tcq = t0 + tau ln(1/dt), tau the least-squares slope over dt from 1e-18 to 1e-14 s (the straight part). One ngspice session per corner, both D edges in it (tcl/tau.tcl); the larger edge's tau is the headline's. The kit bin's flop is dfxtp_1 behind inv_1, as in its line.
+
+| bin | corner | tau ps D rise / fall | worst residual ps | CLK->Q at dt = 1e-14 s, ps | netlist |
+| --- | --- | --- | --- | --- | --- |
+| **fe_tdcbin_1** | tt_025C_1v80 | 51.1 / 49.6 | 0.55 / 2.60 | 673.3 / 642.5 | R+C extraction (ngspice()) |
+| inv_1 + dfxtp_1 | tt_025C_1v80 | 61.5 / 67.3 | 2.01 / 0.88 | 730.2 / 755.0 | R+C extraction of the kit's layout (ngspice()) |
+| **fe_tdcbin_1** | ss_100C_1v60 | 103.4 / 102.4 | 0.68 / 2.52 | 1322.8 / 1275.4 | R+C extraction (ngspice(hrhc)) |
+| inv_1 + dfxtp_1 | ss_100C_1v60 | 160.4 / 163.7 | 0.59 / 0.30 | 1766.2 / 1714.9 | R+C extraction of the kit's layout (ngspice(hrhc)) |
+
+Written by `tclsh tcl/main.tcl views -cell fe_tdcbin_1` from fe_tdcbin_1.<corner>.lib, the code-density bench and tcl/tau.tcl; do not edit.
