@@ -200,7 +200,8 @@ proc fetsize::density::gate {f dnl_max {bin_max ""}} {
 # seconds (a cached run's own), runs, the expected bin eb (s) and cached
 # (1 when read from the cache).
 # A corner whose netlist, pin order, settings and bench code are unchanged
-# since a run reuses that run's figures (build/density_cache/; `cache` 0:
+# since a run reuses that run's figures (build/density_cache/, claimed
+# first: a parallel test wanting the same run waits for it; `cache` 0:
 # always simulate).
 proc fetsize::density::run {sub netlists args} {
     variable cache
@@ -219,7 +220,7 @@ proc fetsize::density::run {sub netlists args} {
             if {$r ni $order} { ::fetsize::fail 0734 "code density: $sub's pins ($order) have no $r" }
         }
         set key [key $sub $nl $order $corner]
-        if {$cache && [file exists $key]} {
+        if {$cache && ![::fetsize::cache_claim $key]} {
             dict set out $corner [dict merge [::fetsize::read_file $key] {cached 1}]
             continue
         }
@@ -228,20 +229,24 @@ proc fetsize::density::run {sub netlists args} {
                                            [circuit $nl $sub $order $vdd] [control $vdd] density]]
     }
     set t0 [clock seconds]
-    foreach x $hs {
-        lassign $x corner key h
-        set res [::fetsize::spice::collect $h]
-        set n [data density_bins]
-        set log [file join $rundir $corner density.log]
-        if {[dict get $res back] > $n} {
-            ::fetsize::fail 0735 "code density at $corner: STOP stepped back $n bins and the code is still not 0 (see $log)"
+    try {
+        foreach x $hs {
+            lassign $x corner key h
+            set res [::fetsize::spice::collect $h]
+            set n [data density_bins]
+            set log [file join $rundir $corner density.log]
+            if {[dict get $res back] > $n} {
+                ::fetsize::fail 0735 "code density at $corner: STOP stepped back $n bins and the code is still not 0 (see $log)"
+            }
+            set f [figures [runs $log $n] [dict get $res step] [::fetsize::spice::corner $corner vdd]]
+            dict set f runs [expr {int([dict get $res runs])}]
+            dict set f eb [dict get $res eb]
+            dict set f seconds [expr {[file mtime $log] - $t0}]
+            ::fetsize::write_file $key "$f\n"
+            dict set out $corner [dict merge $f {cached 0}]
         }
-        set f [figures [runs $log $n] [dict get $res step] [::fetsize::spice::corner $corner vdd]]
-        dict set f runs [expr {int([dict get $res runs])}]
-        dict set f eb [dict get $res eb]
-        dict set f seconds [expr {[file mtime $log] - $t0}]
-        ::fetsize::write_file $key "$f\n"
-        dict set out $corner [dict merge $f {cached 0}]
+    } finally {
+        foreach x $hs { ::fetsize::cache_release [lindex $x 1] }
     }
     return [dict create {*}[concat {*}[lmap {corner nl} $netlists { list $corner [dict get $out $corner] }]]]
 }

@@ -124,10 +124,10 @@ dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 oth
 #                longer high phase (the series node charges below
 #                threshold): at ss +0.9 ps per doubling between 0.25 and
 #                5 ns (tt +0.45), so a 5 ns high phase gives 2 % more than
-#                this 0.4 ns. min_pulse_width moves by 0 to +7 ps (at most
-#                2.1 %) with the cycle, always up: preconditioned as well.
-#                Cost: the tt corner's constraints 380k -> 477k time points
-#                (before the hold and high waits).
+#                this 0.4 ns. min_pulse_width moves by 0 to +7.3 ps (at
+#                most 2.1 %) with the cycle, always up: preconditioned as
+#                well. Cost: a corner of fe_tdcbin_1 380k -> 496k time
+#                points (tt; ss 411k -> 526k), about 95 -> 135-150 s.
 dict set liberty seq {transitions {0.0100000 0.1224740 1.5000000} load 3 degrade 10 settle_pct 10
                       end_after 0.3 steps 11 before 0.6 after 0.3 long 1.0 tmax 0.005 pin_hold 1.0
                       pre {slew 0.0100000 phase 0.4 hold 0.1 wait {setup 0 hold 0.3 high 1.0 low 0}}}

@@ -22,11 +22,14 @@
  * same transition (a power tool adds the clock pin's to the arc's, as with the kit's flops).
  * Setup, hold and minimum pulse width: bisection, 11 steps per entry, the answer the
  * passing end of the last interval.
- * These trials are preconditioned by one clock cycle, as a flop in use: setup_rising, hold_rising, min_pulse_width high, min_pulse_width low.
- * CLK is high and then low 0.4 ns each (edges of transition 0.01 ns), the switches
- * opened before it, the data at the level of the state it keeps (a hold trial's and a
- * pulse's then moved, CLK still high, to the level the trial starts from). The CLK->Q
- * reference needs none: with the data set long before, a cycle moves it by at most 0.5 ps.
+ * Constraint trials are preconditioned by one clock cycle, as a flop in use: CLK high and
+ * then low 0.4 ns each (edges of transition 0.01 ns), the switches opened before it,
+ * the data at the level of the state it keeps (a hold trial's and a pulse's then moved, CLK
+ * still high, to the level the trial starts from). The trials so preconditioned and the
+ * wait (ns) from the cycle to their own stimulus:
+ * setup_rising 0, hold_rising 0.3, min_pulse_width high 1, min_pulse_width low 0.
+ * The CLK->Q reference needs none: with the data set long before, a cycle moves it by at
+ * most 0.5 ps.
  * Pass: Q ends at the value the edge must give (within
  * 10 % of its rail, 0.3 ns past the limit) and its 50 % crossing comes at most
  * 10 % later after CLK's 50 % than the CLK->Q of the table at the same CLK transition
@@ -265,12 +268,12 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("0.0103189920, 0.0092916320, 0.0065454688, -0.0007142816, -0.0198592320, -0.0700464160, -0.2019591520", \
-                        "0.0102225600, 0.0092067040, 0.0064867808, -0.0007481056, -0.0198737600, -0.0700517440, -0.2019480960", \
+                        "0.0102225600, 0.0092067040, 0.0064867808, -0.0007481056, -0.0198737600, -0.0700517440, -0.2019481120", \
                         "0.0101068000, 0.0090941440, 0.0063933728, -0.0008078016, -0.0198578080, -0.0700580800, -0.2019519840", \
                         "0.0099653920, 0.0089513760, 0.0062662688, -0.0009033376, -0.0199108640, -0.0700679840, -0.2019625920", \
-                        "0.0098725280, 0.0088347680, 0.0061136448, -0.0010430816, -0.0200034240, -0.0701131200, -0.2019792960", \
+                        "0.0098725280, 0.0088347680, 0.0061136448, -0.0010430816, -0.0200034240, -0.0701131200, -0.2019792640", \
                         "0.0101018880, 0.0090297760, 0.0062481888, -0.0010156896, -0.0200594240, -0.0701189920, -0.2019951840", \
-                        "0.0112854240, 0.0101648000, 0.0072219008, -0.0003005056, -0.0196332480, -0.0699061120, -0.2019069600");
+                        "0.0112854240, 0.0101648000, 0.0072219008, -0.0003005056, -0.0196332480, -0.0699058400, -0.2019069600");
                 }
                 related_pin : "D";
                 rise_power ("power_outputs_1") {
@@ -282,7 +285,7 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                         "0.0169363200, 0.0180060160, 0.0207976448, 0.0281686464, 0.0473497600, 0.0979149440, 0.2310915200", \
                         "0.0169555200, 0.0179781760, 0.0207160448, 0.0279243264, 0.0471236800, 0.0977133440, 0.2309315200", \
                         "0.0173598400, 0.0183946560, 0.0210878848, 0.0282512064, 0.0472161600, 0.0977229440, 0.2309443200", \
-                        "0.0188075200, 0.0197815360, 0.0223854848, 0.0293654464, 0.0480900800, 0.0981181440, 0.2310819200");
+                        "0.0188075200, 0.0197815360, 0.0223854848, 0.0293654464, 0.0480900800, 0.0981181440, 0.2310835200");
                 }
             }
             max_capacitance : 0.1666360000;
@@ -352,7 +355,7 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                         "0.0116263520, 0.0106530080, 0.0079819168, 0.0007484384, -0.0183272480, -0.0685462240, -0.2007870880", \
                         "0.0116068720, 0.0106303280, 0.0079573168, 0.0007289584, -0.0183544080, -0.0685725840, -0.2008100880", \
                         "0.0115769760, 0.0105860320, 0.0079034208, 0.0006747424, -0.0184063840, -0.0686236000, -0.2008611040", \
-                        "0.0115382400, 0.0105304960, 0.0078189248, 0.0005878464, -0.0184900800, -0.0687053760, -0.2009414400", \
+                        "0.0115382400, 0.0105304960, 0.0078189248, 0.0005878464, -0.0184900800, -0.0687068160, -0.2009414400", \
                         "0.0116468640, 0.0106085600, 0.0078704288, 0.0006302304, -0.0184459360, -0.0686620320, -0.2008968160");
                 }
                 related_pin : "CLK";

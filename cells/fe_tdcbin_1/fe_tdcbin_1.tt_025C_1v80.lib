@@ -22,11 +22,14 @@
  * same transition (a power tool adds the clock pin's to the arc's, as with the kit's flops).
  * Setup, hold and minimum pulse width: bisection, 11 steps per entry, the answer the
  * passing end of the last interval.
- * These trials are preconditioned by one clock cycle, as a flop in use: setup_rising, hold_rising, min_pulse_width high, min_pulse_width low.
- * CLK is high and then low 0.4 ns each (edges of transition 0.01 ns), the switches
- * opened before it, the data at the level of the state it keeps (a hold trial's and a
- * pulse's then moved, CLK still high, to the level the trial starts from). The CLK->Q
- * reference needs none: with the data set long before, a cycle moves it by at most 0.5 ps.
+ * Constraint trials are preconditioned by one clock cycle, as a flop in use: CLK high and
+ * then low 0.4 ns each (edges of transition 0.01 ns), the switches opened before it,
+ * the data at the level of the state it keeps (a hold trial's and a pulse's then moved, CLK
+ * still high, to the level the trial starts from). The trials so preconditioned and the
+ * wait (ns) from the cycle to their own stimulus:
+ * setup_rising 0, hold_rising 0.3, min_pulse_width high 1, min_pulse_width low 0.
+ * The CLK->Q reference needs none: with the data set long before, a cycle moves it by at
+ * most 0.5 ps.
  * Pass: Q ends at the value the edge must give (within
  * 10 % of its rail, 0.3 ns past the limit) and its 50 % crossing comes at most
  * 10 % later after CLK's 50 % than the CLK->Q of the table at the same CLK transition

@@ -63,13 +63,15 @@ proc fetsize::views::method_seq {info r} {
 proc fetsize::views::pre_lines {c} {
     set p [D seq pre]
     set names {setup setup_rising hold hold_rising high "min_pulse_width high" low "min_pulse_width low"}
-    set ks [lmap {k n} $names { if {![dict exists $p wait $k]} continue; set n }]
+    set ks [lmap {k n} $names { if {![dict exists $p wait $k]} continue; format "%s %g" $n [dict get $p wait $k] }]
     if {![llength $ks]} { return [list " * Each trial starts from the operating point, the switches opened before its edge."] }
-    list " * These trials are preconditioned by one clock cycle, as a flop in use: [join $ks {, }]." \
-        " * $c is high and then low [format %g [dict get $p phase]] ns each (edges of transition [format %g [dict get $p slew]] ns), the switches" \
-        " * opened before it, the data at the level of the state it keeps (a hold trial's and a" \
-        " * pulse's then moved, $c still high, to the level the trial starts from). The $c->Q" \
-        " * reference needs none: with the data set long before, a cycle moves it by at most 0.5 ps."
+    list " * Constraint trials are preconditioned by one clock cycle, as a flop in use: $c high and" \
+        " * then low [format %g [dict get $p phase]] ns each (edges of transition [format %g [dict get $p slew]] ns), the switches opened before it," \
+        " * the data at the level of the state it keeps (a hold trial's and a pulse's then moved, $c" \
+        " * still high, to the level the trial starts from). The trials so preconditioned and the" \
+        " * wait (ns) from the cycle to their own stimulus:" " * [join $ks {, }]." \
+        " * The $c->Q reference needs none: with the data set long before, a cycle moves it by at" \
+        " * most 0.5 ps."
 }
 
 # The ff group, after cell_leakage_power as the kit's.

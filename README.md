@@ -50,6 +50,7 @@ still equals its source byte for byte. `FETSIZE_SPEC=<file>` makes the tests rea
 | fe_dcoen_1 | DCO ring start gate, Y = !(A & EN); A is the fast input | cells/fe_dcoen_1/ |
 | fe_dcotrim4_1 | DCO ring inverter with a 4-bit binary-weighted tristate trim, Y = !A; T3..T0 enable 8, 4, 2, 1 units; its A->Y arc has one Liberty timing group per code | cells/fe_dcotrim4_1/ |
 | fe_dcdlnand_1 | NAND-pair coarse delay unit with a return path, FO = IN & S, RO = S ? RI : IN; one Liberty timing group per arc and deciding side input (`when`), a default group before them | cells/fe_dcdlnand_1/ |
+| fe_tdcbin_1 | TDC bin: an inverting delay element Z = !D and a static master-slave flop that takes Z at each rising CLK, Q = !D as sampled (a block corrects alternate bins); sequential Liberty (ff, rising_edge CLK->Q, setup/hold tables, min_pulse_width) | cells/fe_tdcbin_1/ |
 
 Cells are double height (5.44 um: two sky130_fd_sc_hd rows, the top one flipped), with VGND on
 both outer met1 rails, VPWR on the middle rail, one n-well straddling it, li1 pins and their own
@@ -72,6 +73,20 @@ units in a line, the second measured, its unit delay forward plus return for eac
 at the middle of the window where the trim's 16 fine codes cover one coarse step (a ring period
 passes the unit twice) and the code after them still steps; `tests/02_cells/24_coarse.tcl`
 checks the two cells against each other at tt and ss.
+
+A TDC bin is tuned on the line of bins (`tcl/tdc.tcl`, `tech/tdc.tcl`): each bin's Z into the next
+one's D, the masters open (CLK low), a middle bin's D->Z for each edge and its flop's sampling
+offset (the STOP time at which Q just takes a rising Z, less that for a falling Z, bisected), so
+that the alternate bins' widths are tr + offset and tf - offset; the score weighs the LSB, their
+spread, the energy per conversion and the area. Its code density (`tcl/density.tcl`) runs eight
+extracted bins in a line, START into the first D and STOP on every CLK, the interval swept in
+tenths of a bin in one ngspice session per corner: each code's width, the DNL and INL, in
+`cells/<cell>/<cell>.density.md`, and in the datasheet beside a bin of kit cells (inv_1 and
+dfxtp_1, extracted from the kit's layout) in the same bench, with the flop's metastability
+time constant (`tcl/tau.tcl`: the balance point bisected, CLK->Q over decades of offset). Its
+Liberty's setup, hold and pulse widths are bisected (`tcl/char/constraint.tcl`) with the
+criterion the Liberty's header states (CLK->Q pushed out by at most 10 %), each trial after one
+clock cycle, as a flop in use; the independent benches find them again with their own bisection.
 
 The loop goes in batches (`tcl/batch.tcl`): it proposes twice a batch of candidates, paints and
 extracts them in parallel (a worker and a run folder each), orders them by the loop's Elmore
@@ -121,12 +136,15 @@ printed under it. `tclsh tests/run.tcl '02_cells/5*'` runs a subset.
   gen_tran, gen_inv; runs in Magic), `template` (the double-height frame), `extract` (Magic runs),
   `spice` (ngspice sessions), `score` (bench kinds), `loop`, `batch` (candidates painted,
   extracted and simulated together), `elmore` (the Elmore model), `codes` (the code-to-period ring
-  of trim cells), `line` (the delay-line bench of coarse units),
+  of trim cells), `line` (the delay-line bench of coarse units), `tdc` (the line of TDC bins),
+  `density` (the code density of a TDC line), `tau` (a flop's metastability time constant),
   `netlist` (a netlist offered as R+C extracted is compared with the layout's own extraction),
   `access` (pin access), `signoff` (DRC, LVS),
   `lef`, `klayout`, `char` and `char/` (`bench`, `info`: characterisation, timing records of
-  cells with several outputs) and `views/` (`liberty` writer, `reader` and compare, `verilog`,
-  `datasheet`, `sheet_multi`, `codes_sheet`, `command`), `block`; `main.tcl` is the
+  cells with several outputs; `ff`, `seq`, `constraint`: sequential cells, their state, setup,
+  hold and pulse widths) and `views/` (`liberty` and `liberty_seq` writers, `reader` and
+  compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
+  `kit`, `command`), `block`; `main.tcl` is the
   command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
