@@ -83,8 +83,11 @@ dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 oth
 # Sequential cells (info `ff`; tcl/char/seq.tcl, tcl/char/constraint.tcl).
 #   transitions  the clock's (index_1) and the data's (index_2) transitions
 #                of setup_rising / hold_rising, the clock's of
-#                min_pulse_width (ns): three of the delay tables' slews, so
-#                each has its CLK->Q in the table (the reference)
+#                min_pulse_width (ns): four of the delay tables' slews, so
+#                each has its CLK->Q in the table (the reference); 0.053
+#                for the datasheet's 50 ps point: a pulse width between
+#                0.01 and 0.122 (the ramp itself there, 0.204 ns) was
+#                interpolated 6 % over the simulated one at 50 ps
 #   load         the 1-based load index of every constraint run, on Q and Z
 #                alike (about one bin's input)
 #   degrade      the pass criterion: the output ends at the value the edge
@@ -128,6 +131,6 @@ dict set liberty compare_floor {energy 0.00001 cap 0.000001 leakage 0.000001 oth
 #                most 2.1 %) with the cycle, always up: preconditioned as
 #                well. Cost: a corner of fe_tdcbin_1 380k -> 496k time
 #                points (tt; ss 411k -> 526k), about 95 -> 135-150 s.
-dict set liberty seq {transitions {0.0100000 0.1224740 1.5000000} load 3 degrade 10 settle_pct 10
+dict set liberty seq {transitions {0.0100000 0.0531329 0.1224740 1.5000000} load 3 degrade 10 settle_pct 10
                       end_after 0.3 steps 11 before 0.6 after 0.3 long 1.0 tmax 0.005 pin_hold 1.0
                       pre {slew 0.0100000 phase 0.4 hold 0.1 wait {setup 0 hold 0.3 high 1.0 low 0}}}

@@ -159,6 +159,7 @@ foreach {group gcells} $groups {
         continue
     }
     set tests [group_tests $gi]
+    set done {}   ;# a level's first test waits for its own group's head
     set ::env(FETSIZE_CELLS) $gcells
     puts "== group $group ([join $gcells {, }]): [llength $tests] tests, $jobs at a time"
     if {[llength $tests]} {

@@ -82,15 +82,15 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
         variable_1 : "input_transition_time";
         index_1("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("constraint_3_0_1") {
+    lu_table_template ("constraint_4_0_1") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
+        index_1("1, 2, 3, 4");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_4_4_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4");
+        index_2("1, 2, 3, 4");
     }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);
@@ -189,39 +189,43 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.0028058562;
             timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.1809895833, 0.2238802002, 0.6321370443", \
-                        "0.1281095703, 0.1717189388, 0.5793975065", \
-                        "-0.1869954427, -0.1438909163, 0.2479492188");
+                fall_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.1809895833, 0.1966289270, 0.2238802002, 0.6321370443", \
+                        "0.1598166162, 0.1757706903, 0.2029949771, 0.6116202929", \
+                        "0.1281095703, 0.1441763761, 0.1717189388, 0.5793975065", \
+                        "-0.1869954427, -0.1702384320, -0.1438909163, 0.2479492188");
                 }
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.2188151042, 0.2649247559, 0.5920979818", \
-                        "0.1598506934, 0.2062137240, 0.5336420345", \
-                        "-0.0768880208, -0.0312620622, 0.2882812500");
+                rise_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.2188151042, 0.2363862227, 0.2649247559, 0.5920979818", \
+                        "0.1966289270, 0.2141637594, 0.2425956194, 0.5690353950", \
+                        "0.1598506934, 0.1779533945, 0.2062137240, 0.5336420345", \
+                        "-0.0768880208, -0.0595176975, -0.0312620622, 0.2882812500");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
             timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("-0.0460937500, -0.0892540576, -0.3418538411", \
-                        "-0.0033341211, -0.0458768522, -0.3207031071", \
-                        "0.2770833333, 0.2354018604, -0.1125488281");
+                fall_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("-0.0460937500, -0.0621412849, -0.0892540576, -0.3418538411", \
+                        "-0.0287647898, -0.0448135091, -0.0719634403, -0.3305599670", \
+                        "-0.0033341211, -0.0189684631, -0.0458768522, -0.3207031071", \
+                        "0.2770833333, 0.2605184154, 0.2354018604, -0.1125488281");
                 }
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("-0.0875651042, -0.1335821777, -0.4319417318", \
-                        "-0.0509458057, -0.0969802376, -0.3963756185", \
-                        "0.1185953776, 0.0734978825, -0.2364257813");
+                rise_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("-0.0875651042, -0.1053343962, -0.1335821777, -0.4319417318", \
+                        "-0.0709762395, -0.0889918353, -0.1168053440, -0.4140263668", \
+                        "-0.0509458057, -0.0684692660, -0.0969802376, -0.3963756185", \
+                        "0.1185953776, 0.1021025954, 0.0734978825, -0.2364257813");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -247,14 +251,14 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.0019445781;
             timing () {
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.3545572917, 0.3427952083, 2.5000000000");
+                fall_constraint ("constraint_4_0_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.3545572917, 0.3488087396, 0.3427952083, 2.5000000000");
                 }
                 related_pin : "CLK";
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.3125651042, 0.3178928646, 2.5000000000");
+                rise_constraint ("constraint_4_0_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.3125651042, 0.3131642083, 0.3178928646, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;

@@ -82,15 +82,15 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
         variable_1 : "input_transition_time";
         index_1("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("constraint_3_0_1") {
+    lu_table_template ("constraint_4_0_1") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
+        index_1("1, 2, 3, 4");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_4_4_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4");
+        index_2("1, 2, 3, 4");
     }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);
@@ -189,39 +189,43 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.0026149833;
             timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.1108072917, 0.1538308252, 0.4953369141", \
-                        "0.0728362354, 0.1155052148, 0.4526900456", \
-                        "-0.0451904297, -0.0031048486, 0.3343750000");
+                fall_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.1108072917, 0.1264401211, 0.1538308252, 0.4953369141", \
+                        "0.0945361184, 0.1100291335, 0.1371880275, 0.4770520156", \
+                        "0.0728362354, 0.0882695871, 0.1155052148, 0.4526900456", \
+                        "-0.0451904297, -0.0288565710, -0.0031048486, 0.3343750000");
                 }
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.1381510417, 0.1784575586, 0.3485270182", \
-                        "0.0881595361, 0.1282810612, 0.3013450228", \
-                        "0.0215413411, 0.0602488818, 0.2306640625");
+                rise_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.1381510417, 0.1539266465, 0.1784575586, 0.3485270182", \
+                        "0.1176051665, 0.1336960939, 0.1581530734, 0.3288565710", \
+                        "0.0881595361, 0.1039933715, 0.1282810612, 0.3013450228", \
+                        "0.0215413411, 0.0375758696, 0.0602488818, 0.2306640625");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
             timing () {
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("-0.0410807292, -0.0832341895, -0.3068196615", \
-                        "-0.0082594678, -0.0503483984, -0.3013450228", \
-                        "0.0969075521, 0.0558996240, -0.2479492188");
+                fall_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("-0.0410807292, -0.0567421460, -0.0832341895, -0.3068196615", \
+                        "-0.0268014666, -0.0421838468, -0.0690516283, -0.3016022364", \
+                        "-0.0082594678, -0.0236273622, -0.0503483984, -0.3013450228", \
+                        "0.0969075521, 0.0816618444, 0.0558996240, -0.2479492188");
                 }
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    index_2("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("-0.0515625000, -0.0914431006, -0.2300781250", \
-                        "-0.0279608545, -0.0682345833, -0.2115939046", \
-                        "-0.0015218099, -0.0408907975, -0.2018554688");
+                rise_constraint ("vio_4_4_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("-0.0515625000, -0.0670495930, -0.0914431006, -0.2300781250", \
+                        "-0.0395630676, -0.0553321582, -0.0795341513, -0.2198392325", \
+                        "-0.0279608545, -0.0434276833, -0.0682345833, -0.2115939046", \
+                        "-0.0015218099, -0.0171351187, -0.0408907975, -0.2018554688");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -247,14 +251,14 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.0017912444;
             timing () {
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.2217447917, 0.2251194271, 2.5000000000");
+                fall_constraint ("constraint_4_0_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.2217447917, 0.2159962396, 0.2251194271, 2.5000000000");
                 }
                 related_pin : "CLK";
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1224740000, 1.5000000000");
-                    values("0.1773111979, 0.2041233333, 2.5000000000");
+                rise_constraint ("constraint_4_0_1") {
+                    index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
+                    values("0.1773111979, 0.1774220208, 0.2041233333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -268,7 +272,7 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("0.0120321720, 0.0107390250, 0.0072760662, -0.0019029294, -0.0260625240, -0.0896185260, -0.2565429660", \
-                        "0.0119041560, 0.0106185150, 0.0071916282, -0.0019521234, -0.0260870580, -0.0896476500, -0.2565500760", \
+                        "0.0119041560, 0.0106185150, 0.0071916282, -0.0019521234, -0.0260870580, -0.0896476500, -0.2565500580", \
                         "0.0117591480, 0.0104813550, 0.0070649622, -0.0020362194, -0.0261292860, -0.0895865040, -0.2565662760", \
                         "0.0116282880, 0.0103452570, 0.0069324102, -0.0021590514, -0.0261966420, -0.0896204340, -0.2565768960", \
                         "0.0116731800, 0.0103232970, 0.0068613102, -0.0024501294, -0.0262868940, -0.0897445980, -0.2565900180", \
@@ -279,7 +283,7 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927098800", \
+                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927080800", \
                         "0.0199207800, 0.0212873490, 0.0248898042, 0.0342086706, 0.0586788300, 0.1230053760, 0.2926936800", \
                         "0.0197490600, 0.0211082490, 0.0246700242, 0.0340164306, 0.0585216900, 0.1229459760, 0.2926684800", \
                         "0.0196725600, 0.0210036690, 0.0245343042, 0.0338376906, 0.0583627500, 0.1228379760, 0.2926180800", \
@@ -350,20 +354,20 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553616170", \
-                        "0.0135911520, 0.0123336810, 0.0089584362, -0.0002002374, -0.0243768780, -0.0879694920, -0.2553727680", \
+                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553598170", \
+                        "0.0135911520, 0.0123336810, 0.0089584362, -0.0002002374, -0.0243768780, -0.0879626520, -0.2553722280", \
                         "0.0135774990, 0.0123227280, 0.0089366832, -0.0002281104, -0.0243970110, -0.0879766650, -0.2553878610", \
-                        "0.0135504900, 0.0122822190, 0.0088650342, -0.0002929194, -0.0244530000, -0.0880445340, -0.2554532100", \
-                        "0.0135100350, 0.0122428440, 0.0087891192, -0.0003717144, -0.0245370150, -0.0881105490, -0.2555197650", \
-                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881493300, -0.2555619660", \
-                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881374950, -0.2555472510");
+                        "0.0135504900, 0.0122822190, 0.0088650342, -0.0002929194, -0.0244530000, -0.0880445340, -0.2554541100", \
+                        "0.0135100350, 0.0122428440, 0.0087891192, -0.0003717144, -0.0245370150, -0.0881166690, -0.2555219250", \
+                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881487900, -0.2555619660", \
+                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881378550, -0.2555472510");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0151771230, 0.0165165120, 0.0200523672, 0.0292547736, 0.0535974930, 0.1171982790, 0.2848651830", \
-                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173635280, 0.2849080320", \
+                    values("0.0151771230, 0.0165165120, 0.0200523672, 0.0292547736, 0.0535974930, 0.1171982790, 0.2848669830", \
+                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173653280, 0.2849080320", \
                         "0.0151123590, 0.0164620080, 0.0200061432, 0.0292359096, 0.0535856490, 0.1173550950, 0.2849031990", \
                         "0.0151190100, 0.0164684790, 0.0200180142, 0.0292380606, 0.0535960800, 0.1173671460, 0.2849134500", \
                         "0.0152288550, 0.0165772440, 0.0201208392, 0.0293756256, 0.0536931450, 0.1174606110, 0.2850159150", \

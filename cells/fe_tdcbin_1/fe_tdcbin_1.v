@@ -80,10 +80,10 @@ module fe_tdcbin_1 (
     specify
         (D -=> Z) = (0.0973606000:0.0973606000:0.1278100000, 0.0488558000:0.0488558000:0.0683330000);
         (posedge CLK => (Q -: D)) = (0.3084800000:0.3084800000:0.4983750000, 0.2864180000:0.2864180000:0.4808800000);
-        $setuphold (posedge CLK, posedge D, 0.1344097182:0.1344097182:0.2139226680, -0.0578631680:-0.0578631680:-0.0911716303, notifier, awake, awake, CLK_delayed, D_delayed);
-        $setuphold (posedge CLK, negedge D, 0.1126927343:0.1126927343:0.1772644321, -0.0446500644:-0.0446500644:-0.0461565825, notifier, awake, awake, CLK_delayed, D_delayed);
-        $width (posedge CLK &&& awake, 0.1875934423:0.1875934423:0.3146082587, 0, notifier);
-        $width (negedge CLK &&& awake, 0.2230389380:0.2230389380:0.3500466246, 0, notifier);
+        $setuphold (posedge CLK, posedge D, 0.1336960939:0.1336960939:0.2141637594, -0.0553321582:-0.0553321582:-0.0889918353, notifier, awake, awake, CLK_delayed, D_delayed);
+        $setuphold (posedge CLK, negedge D, 0.1100291335:0.1100291335:0.1757706903, -0.0421838468:-0.0421838468:-0.0448135091, notifier, awake, awake, CLK_delayed, D_delayed);
+        $width (posedge CLK &&& awake, 0.1774220208:0.1774220208:0.3131642083, 0, notifier);
+        $width (negedge CLK &&& awake, 0.2159962396:0.2159962396:0.3488087396, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -32,16 +32,23 @@ file mkdir [file join $tree tests 02_cells]
 file copy [file join $::root tests run.tcl] [file join $tree tests]
 file copy [file join $::root tests cases groups lib.tcl] [file join $tree tests]
 file copy [file join $::root tests cases groups 00_one.tcl] [file join $tree tests 02_cells]
+# the level's first test builds what another reads: in each group that one
+# waits for its own group's first
+foreach t {00_head 01_after} { file copy [file join $::root tests cases groups $t.tcl] [file join $tree tests 02_cells] }
 
 proc runner {fail_for} {
-    set env [list FAKE_GROUPS {central a sequential b further c} FAIL_FOR $fail_for FETSIZE_JOBS 1]
+    set env [list FAKE_GROUPS {central a sequential b further c} FAIL_FOR $fail_for FETSIZE_JOBS 2]
     foreach {k v} $env { set ::env($k) $v }
     catch {exec [info nameofexecutable] [file join $::tree tests run.tcl] 2>@1} out
     foreach {k v} $env { unset ::env($k) }
     return $out
 }
 set out [runner none]
-check {[regexp {3 passed, 0 failed} $out]} "all groups pass: each group's test runs (3 passed, 0 failed)"
+check {[regexp {9 passed, 0 failed} $out]} "all groups pass: each group's tests run (9 passed, 0 failed)"
+foreach g {sequential further} {
+    set log [fetsize::read_file [file join $tree build tests $g.02_cells.01_after.out]]
+    check {[string match "after: * read *" $log] && [lindex $log 1] eq [lindex $log 3]} "group $g: a level's second test started after its own group's first ([string trim $log])"
+}
 foreach {g c} {central a sequential b further c} {
     set log [fetsize::read_file [file join $tree build tests $g.02_cells.00_one.out]]
     check {[string trim $log] eq "cells: $c"} "group $g's test ran over its own cell $c"

@@ -53,6 +53,14 @@ proc seq_sheet_rows {text clk} {
     return $out
 }
 
+# The index of the first line after the table whose header is line k.
+proc table_end {lines k} {
+    for {set i [expr {$k + 1}]} {$i < [llength $lines]} {incr i} {
+        if {![string match |* [lindex $lines $i]]} { return $i }
+    }
+    return [llength $lines]
+}
+
 # The text with one figure of the timing table replaced: row label (no
 # **), corner, key, value (SI).
 proc seq_patch {text label corner key value clk} {
@@ -61,9 +69,14 @@ proc seq_patch {text label corner key value clk} {
     set head [cells_of [lindex $lines $k]]
     set out {}
     set hit 0
+    set n -1
     foreach line $lines {
+        incr n
         set f [cells_of $line]
-        if {[string match |* $line] && [string map {** ""} [lindex $f 0]] eq $label && [lindex $f 1] eq $corner} {
+        # only the rows of the flop's table (the code-density and tau
+        # tables have rows of the same cell and corner)
+        set mine [expr {$n > $k && [string match |* $line] && [table_end $lines $k] > $n}]
+        if {$mine && [string map {** ""} [lindex $f 0]] eq $label && [lindex $f 1] eq $corner} {
             for {set c 2} {$c < [llength $head]} {incr c} {
                 set h [lindex $head $c]
                 lassign [seq_column $h $clk] kind keys
