@@ -207,7 +207,7 @@ proc fetsize::density::run {sub netlists args} {
     variable cache
     set o [::fetsize::parse_args density::run {-order "" -rundir ""} $args]
     set rundir [dict get $o rundir]
-    if {$rundir eq ""} { set rundir [::fetsize::build_dir density $sub] }
+    if {$rundir eq ""} { set rundir [::fetsize::build_dir density $sub p[pid]] }
     if {![llength $netlists] || [llength $netlists] % 2} {
         ::fetsize::fail 0732 "code density: netlists must be {corner path ...}, not '$netlists'"
     }
@@ -289,8 +289,10 @@ proc fetsize::density::cell {cell {dir ""}} {
     set order [::fetsize::score::pins [lindex $nets 1] $cell]
     set map [dict create [dict get $b in] D [dict get $b clk] CLK [dict get $b q] Q [dict get $b out] Z]
     set order [lmap p $order { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }]
-    # the run folder in the build's own: two builds' runs never share one
-    set rundir [file join $dir density]
+    # the run folder in the build's own, and this process's own: two builds'
+    # runs never share one, nor two tests' (emptied first, a shared one
+    # would be emptied under another test's session)
+    set rundir [file join $dir density p[pid]]
     file delete -force $rundir
     return [run $cell $nets -order $order -rundir $rundir]
 }

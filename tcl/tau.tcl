@@ -268,12 +268,12 @@ proc fetsize::tau::figures {name who {corners ""}} {
 # One corner's tau in a child tclsh (its own ngspice), written to f.
 proc fetsize::tau::child {name who corner f key} {
     set script [string map [list @TCL@ [file join $::fetsize::root tcl] @NAME@ $name @WHO@ $who \
-                                @CORNER@ $corner @F@ $f @KEY@ $key] {
+                                @CORNER@ $corner @F@ $f @KEY@ $key @PID@ [pid]] {
         lappend auto_path @TCL@
         package require fetsize
         if {[catch {
             lassign [fetsize::tau::subject @NAME@ @WHO@ @CORNER@] path sub what
-            set r [fetsize::tau::measure $path $sub @CORNER@ [fetsize::run_dir @NAME@ tau_@WHO@_@CORNER@]]
+            set r [fetsize::tau::measure $path $sub @CORNER@ [fetsize::run_dir @NAME@ tau_@WHO@_@CORNER@_@PID@]]
             fetsize::write_file @F@ "[dict create key @KEY@ what $what {*}$r]\n"
         } msg]} { puts stderr $msg; exit 1 }
     }]

@@ -90,7 +90,7 @@ proc fetsize::views::tdc_density {name libs} {
     }
     if {![dict exists $out cell]} { dict set out cell [::fetsize::density::cell $name] }
     if {[llength $nets]} {
-        dict for {corner f} [::fetsize::density::run ${name}_kit $nets -rundir [::fetsize::run_dir $name density_kit]] {
+        dict for {corner f} [::fetsize::density::run ${name}_kit $nets -rundir [::fetsize::run_dir $name density_kit_[pid]]] {
             dict set out kit $corner $f
         }
     }
