@@ -11,9 +11,11 @@ generating Tcl, LEF, Liberty from the project's own ngspice runs, a Verilog mode
     make          # install what is missing, then tune, sign off and write the views of every cell
     make test     # the test suite CI runs; ends with "N passed, N failed"
 
-`make` takes about an hour on eight cores (fe_dcotrim4_1's loop is 24 candidates after its start, in
-batches of 8, each two ring runs of all 16 codes, about 25 minutes; it prints a line per candidate);
-`make test` about 52 minutes on two cores (about 20 on six).
+`make` takes about an hour and a half on eight cores (fe_dcotrim4_1's loop is 24 candidates after its
+start, in batches of 8, each two ring runs of all 16 codes, about 25 minutes; fe_tdcbin_1's loop
+about 28 minutes on two workers, its views with the code density and tau of the cell and of the kit
+bin about 20; each prints a line per candidate or step);
+`make test` about 45 minutes on eight cores; on two, an estimated 80 (over the 60-minute budget: UNMET says where the time goes).
 Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
 with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
 everything generated goes under `build/`.
