@@ -8,7 +8,7 @@ CELL    ?= fe_dcoen_1
 BLOCK   ?= dcoen_ring
 FS      := tclsh tcl/main.tcl
 
-.PHONY: all deps tune signoff views block test help study bench $(RELEASE)
+.PHONY: all deps lib tune signoff views kitref block test help study bench converge $(RELEASE)
 all: deps
 	$(foreach c,$(RELEASE),$(MAKE) tune signoff views CELL=$(c) &&) true
 
@@ -17,10 +17,17 @@ deps:
 
 tune:
 	$(FS) tune -cell '$(CELL)'
+# the build stage: every cell from source, its figures and views into build/lib/
+lib:
+	$(FS) lib
 signoff:
 	$(FS) signoff -cell '$(CELL)'
 views:
 	$(FS) views -cell '$(CELL)'
+# the kit-built circuits beside a cell (cells/<cell>/<cell>.kitref.md):
+# again only when the kit or a bench changes
+kitref:
+	$(FS) kitref -cell '$(CELL)'
 block:
 	$(FS) block -block '$(BLOCK)'
 help:
@@ -29,7 +36,7 @@ help:
 test:
 	tclsh tests/run.tcl
 
-# the tapering study of studies/nand4 (issue 6 item 2): the loop on its NAND4,
+# the tapering study of studies/nand4: the loop on its NAND4,
 # the variants' sign-off, their figures and the report nand4.taper.md;
 # STUDY='-loop 0' keeps the committed loop report
 study:
@@ -39,3 +46,9 @@ study:
 # test): prints the seconds and the ratios from one run
 bench:
 	tclsh tests/bench/batch.tcl
+
+# each bench's step and window against a fifth of the step and a longer
+# window (a benchmark, not a test): writes tests/bench/converge.md, which
+# tests/00_format/08_converge.tcl holds the tech data to
+converge:
+	tclsh tests/bench/converge.tcl

@@ -124,7 +124,9 @@ proc fetsize::codes::ring_shared {s vdd start_nl} {
     set sb [dict get [set ::${start}::cell] bench]
     set t0 [dict get $s t_start]
     set t1 [expr {$t0 + [dict get $s edge]}]
-    set ckt [list ".options noinit"]
+    # KLU: a ring of R+C stages solves about a third faster than with the
+    # default solver, its periods the same to 0.0001 ps (trim ring, tt)
+    set ckt [list ".options noinit klu"]
     if {$start_nl ne ""} { lappend ckt ".include $start_nl" }
     # the start edge: each held pin of the start gate steps to its level
     dict for {p v} [dict get $sb hold] {
@@ -349,6 +351,32 @@ proc fetsize::codes::sessions {cell nets s dir} {
     return [dict create {*}[concat {*}[lmap {corner nl} $nets { list $corner [dict get $out $corner] }]]]
 }
 
+# The periods (s) of the listed codes only, the first the slowest (a kit
+# reference's fixed points, tcl/views/kitref.tcl): nets and settings as
+# for sessions, a session per corner at once, never cached. Returns
+# {corner {code period ...}}.
+proc fetsize::codes::periods_at {sub nets s codes dir} {
+    set bits [dict get $s bits]
+    set hs {}
+    foreach {corner nl} $nets {
+        set vdd [::fetsize::spice::corner $corner vdd]
+        set start_nl [dict get $nl start]
+        set ckt [list ".include [dict get $nl $sub]" [ring_shared $s $vdd $start_nl] \
+                     [ring_cards $s $sub [dict get $nl $sub] $start_nl $vdd ""]]
+        lappend hs $corner [::fetsize::spice::launch [file join $dir $corner] $corner [join $ckt \n] \
+                                [ring_control $s $vdd [llength $bits] {""} $codes] ring_$corner]
+    }
+    set out {}
+    foreach {corner h} $hs {
+        set res [::fetsize::spice::collect $h]
+        foreach k $codes {
+            if {![dict exists $res p$k]} { ::fetsize::fail 0482 "ring bench at $corner: code $k not measured (see [dict get $h dir])" }
+            dict set out $corner $k [dict get $res p$k]
+        }
+    }
+    return $out
+}
+
 # The cache file of a ring run: its netlists' elements (names stripped and
 # sorted: Magic numbers them differently each run), the settings, the
 # corner's models and this file.
@@ -435,24 +463,15 @@ proc fetsize::codes::has_ring {name} {
 # The ring figures of a cell for its datasheet (views::ring_figures):
 # {cell {corner F} kit {corner F}}, F = {period {ns, per code} lsb ns dnl
 # {LSB} margin LSB energy pJ}, energy being the whole ring's supply energy
-# per period (start gate and stages), mean over the codes. kit: the same ring with the cell's stage
-# built of kit cells (info kit_stage, each extracted from the kit's layout)
-# in place of the cell, at its own step (tech/codes.tcl kit_tstep); empty
-# without a kit_stage.
+# per period (start gate and stages), mean over the codes. kit: the same
+# ring with the cell's stage built of kit cells (info kit_stage), from the
+# cell's committed kit reference (tcl/views/kitref.tcl: make kitref);
+# empty without a kit_stage.
 proc fetsize::codes::ring {name} {
-    set s [settings $name]
     set out [dict create cell [datasheet_figs [bench $name]] kit {}]
-    set info [::fetsize::char::cell $name]
-    if {![dict exists $info kit_stage]} { return $out }
-    set nets {}
-    set sub ""
-    foreach corner [::fetsize::corners 1] {
-        set st [::fetsize::views::kit::stage $name $corner $info]
-        set sub [dict get $st subckt]
-        lappend nets $corner [dict create $sub [dict get $st path] start [start_netlist [dict get $s start] $corner]]
+    if {[dict exists [::fetsize::char::cell $name] kit_stage]} {
+        dict set out kit [::fetsize::kitref::figures $name ring]
     }
-    set ks [dict merge $s [dict create tstep [dict get $s kit_tstep] tstop0 [dict get $s kit_tstop0]]]
-    dict set out kit [datasheet_figs [sessions $sub $nets $ks [::fetsize::run_dir $name codes_kit]]]
     return $out
 }
 

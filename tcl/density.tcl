@@ -1,4 +1,4 @@
-# The code density of a TDC line (issue 7 item 3; numbers in tech/tdc.tcl
+# The code density of a TDC line (numbers in tech/tdc.tcl
 # under density_*, step_frac, tail, max_runs, t_start, q_read): N bins in a
 # line, one more before them as START's driver (the line's own slew on the
 # first bin read, as a START buffer gives it) and one after as the last
@@ -35,7 +35,9 @@ proc fetsize::density::circuit {nl sub order vdd} {
     set n [data density_bins]
     set f [::fetsize::tdc::full]
     set t0 [data t_start]
-    set ckt [list ".include $nl" "VDD vdd 0 $vdd" "VSTART st 0 PWL(0 0 $t0 0 [expr {$t0 + $f}] $vdd)" \
+    # KLU: a line of ten R+C bins solves about a quarter faster, the
+    # codes the same
+    set ckt [list ".include $nl" ".options klu" "VDD vdd 0 $vdd" "VSTART st 0 PWL(0 0 $t0 0 [expr {$t0 + $f}] $vdd)" \
                  "VSTOP ck 0 [::fetsize::tdc::pulse_pwl $vdd [list [data t_init] [data clk_high]]]"]
     # bin 0 drives the line from START; bin n + 1 loads it
     for {set k 0} {$k <= $n + 1} {incr k} {
@@ -58,9 +60,6 @@ proc fetsize::density::control {vdd} {
     set h [expr {$vdd / 2.0}]
     set f [::fetsize::tdc::full]
     set dt [data density_tstep]
-    set ti [data t_init]
-    set w [data clk_high]
-    set init [list 0 0 $ti 0 [expr {$ti + $f}] $vdd [expr {$ti + $f + $w}] $vdd [expr {$ti + 2 * $f + $w}] 0]
     set s50 [expr {[data t_start] + $f / 2}]
     set L [list "let x = 0" "let eb = 0" "let code = 0" "let i = 0" "let tails = 0" "let back = 0" \
                "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" \
@@ -71,14 +70,7 @@ proc fetsize::density::control {vdd} {
     foreach k [list 1 $n] { lappend L "meas tran zc$k when v(z$k)=$h cross=1" }
     lappend L "let eb = (zc$n - zc1) / [expr {$n - 1}]" "let x = zc1 - $s50" \
         "echo FSR eb \$&eb" "echo FSR x0 \$&x" "destroy all"
-    # one run at interval x: the code from every Q
-    set run [list "let ts0 = $s50 + x - [expr {$f / 2}]" "let ts1 = ts0 + $f" \
-                 "let tread = ts0 + [expr {$f / 2}] + [data q_read]" "let tend = tread + [expr {2 * $dt}]" \
-                 "set tend = \$&tend" "alter @vstop\[pwl\] = \[ [join $init] \$&ts0 0 \$&ts1 $vdd \]" \
-                 "tran $dt \$tend 0 $dt" "let code = 0"]
-    for {set k 1} {$k <= $n} {incr k} {
-        lappend run "meas tran q$k find v(q$k) at=\$&tread" "let code = code + (q$k [expr {[idle_high $k] ? "lt" : "gt"}] $h)"
-    }
+    set run [one_run $vdd]
     # back a bin at a time until the code is 0
     lappend L {*}$run "while code gt 0" "destroy all" "let back = back + 1" "if back gt $n" "break" "end" \
         "let x = x - eb" {*}$run "end"
@@ -88,6 +80,60 @@ proc fetsize::density::control {vdd} {
         "echo FSR r\$&i \$&x [join [lmap k [range $n] { string cat {$&q} $k }]]" "if code eq $n" "let tails = tails + 1" "end" "destroy all" "let i = i + 1" \
         "if tails ge [data tail]" "break" "end" "let x = x + step" "end" "echo FSR runs \$&i"
     return [join $L \n]
+}
+
+# One run at the interval in vector x (STOP's 50 % after START's): STOP
+# altered, a transient to q_read past STOP, every Q measured into q<k>
+# and the code counted into `code`.
+proc fetsize::density::one_run {vdd} {
+    set n [data density_bins]
+    set h [expr {$vdd / 2.0}]
+    set f [::fetsize::tdc::full]
+    set dt [data density_tstep]
+    set ti [data t_init]
+    set w [data clk_high]
+    set init [list 0 0 $ti 0 [expr {$ti + $f}] $vdd [expr {$ti + $f + $w}] $vdd [expr {$ti + 2 * $f + $w}] 0]
+    set s50 [expr {[data t_start] + $f / 2}]
+    set run [list "let ts0 = $s50 + x - [expr {$f / 2}]" "let ts1 = ts0 + $f" \
+                 "let tread = ts0 + [expr {$f / 2}] + [data q_read]" "let tend = tread + [expr {2 * $dt}]" \
+                 "set tend = \$&tend" "alter @vstop\[pwl\] = \[ [join $init] \$&ts0 0 \$&ts1 $vdd \]" \
+                 "tran $dt \$tend 0 $dt" "let code = 0"]
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend run "meas tran q$k find v(q$k) at=\$&tread" "let code = code + (q$k [expr {[idle_high $k] ? "lt" : "gt"}] $h)"
+    }
+    return $run
+}
+
+# The codes at the listed intervals only (a kit reference's fixed points,
+# tcl/views/kitref.tcl): xs {corner {x ...}}, netlists and order as for
+# run; a session per corner at once, never cached. Returns {corner {x code
+# ...}}, each code counted as the sweep counts it.
+proc fetsize::density::codes_at {sub netlists order xs rundir} {
+    set n [data density_bins]
+    set hs {}
+    foreach {corner nl} $netlists {
+        set vdd [::fetsize::spice::corner $corner vdd]
+        set L [list "let x = 0" "let code = 0" "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" \
+                   "save [join [lmap k [range $n] { list z$k q$k }]]"]
+        set i 0
+        foreach x [dict get $xs $corner] {
+            lappend L "let x = [format %.17g $x]" {*}[one_run $vdd] "echo FSR c$i \$&code" "destroy all"
+            incr i
+        }
+        set ord [expr {$order eq "" ? [::fetsize::score::pins $nl $sub] : $order}]
+        lappend hs $corner [::fetsize::spice::launch [file join $rundir $corner] $corner \
+                                [circuit $nl $sub $ord $vdd] [join $L \n] points]
+    }
+    set out {}
+    foreach {corner h} $hs {
+        set res [::fetsize::spice::collect $h]
+        set i 0
+        foreach x [dict get $xs $corner] {
+            dict set out $corner [format %.17g $x] [expr {int([dict get $res c$i])}]
+            incr i
+        }
+    }
+    return $out
 }
 
 # ---- figures and the gate -----------------------------------------------------
@@ -261,24 +307,26 @@ proc fetsize::density::key {sub nl order corner} {
         lrange $l 1 end
     }]
     append text [join [lsort $lines] \n]
-    foreach p {circuit control runs passed idle_high figures linearity} { append text [info body ::fetsize::density::$p] }
+    foreach p {circuit control one_run runs passed idle_high figures linearity} { append text [info body ::fetsize::density::$p] }
     set dir [::fetsize::build_dir density_cache]
     file mkdir $dir
     return [file join $dir $sub.$corner.[format %08x [zlib crc32 $text]]]
 }
 
 # The code density of a cell with a bins bench from its R+C extraction in
-# dir (default its build, extracted if older than its layout), each
-# netlist compared with the layout (FE-0492 refuses any other).
-proc fetsize::density::cell {cell {dir ""}} {
+# dir (default its build, extracted if older than its layout), at the
+# corners given (default the phase-1 corners), each netlist compared with
+# the layout (FE-0492 refuses any other).
+proc fetsize::density::cell {cell {dir ""} {corners ""}} {
     set b [::fetsize::tdc::pins $cell]
     if {[::fetsize::score::kind $b] ne "bins"} {
         ::fetsize::fail 0736 "$cell: its bench is [::fetsize::score::kind $b], not bins"
     }
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
     ::fetsize::netlist::lvs_of $cell $dir
+    if {$corners eq ""} { set corners [::fetsize::corners 1] }
     set nets {}
-    foreach corner [::fetsize::corners 1] {
+    foreach corner $corners {
         set nl [file join $dir $cell.$corner.rc.spice]
         if {![file exists $nl] || [file mtime $nl] < [file mtime [file join $dir $cell.mag]]} {
             set nl [::fetsize::extract::rc $cell $dir $corner]

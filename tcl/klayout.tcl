@@ -53,10 +53,12 @@ proc fetsize::klayout::verdict {rdb} {
             ::fetsize::fail 0803 "KLayout DRC report $rdb has no $c: the deck did not run its feol and beol checks"
         }
     }
-    return [dict create count [dict get $r count] rules [dict get $r rules]]
+    return [dict create count [dict get $r count] rules [dict get $r rules] items [dict get $r items]]
 }
 
-# Categories and items of a KLayout report database (.lyrdb).
+# Categories and items of a KLayout report database (.lyrdb): {count N
+# rules {rule N ...} categories {..} items {{cell rule} ...}}, each item's
+# cell the one the deck (deep mode) found it in.
 proc fetsize::klayout::count_rdb {rdb} {
     set x [::fetsize::read_file $rdb]
     set cats {}
@@ -66,14 +68,18 @@ proc fetsize::klayout::count_rdb {rdb} {
         lappend cats [string trim $c "'"]
     }
     set rules {}
+    set items {}
     set n 0
     foreach item [regexp -all -inline {<item>.*?</item>} $x] {
         set c ?
+        set in ?
         regexp {<category>([^<]*)</category>} $item -> c
+        regexp {<cell>([^<]*)</cell>} $item -> in
         dict incr rules [string trim $c "'"]
+        lappend items [list $in [string trim $c "'"]]
         incr n
     }
-    return [dict create count $n rules [lsort -stride 2 -index 0 $rules] categories $cats]
+    return [dict create count $n rules [lsort -stride 2 -index 0 $rules] categories $cats items $items]
 }
 
 # XOR of diffusion, poly and met1 of gds's cell top against every cell of a

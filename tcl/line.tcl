@@ -111,7 +111,7 @@ proc fetsize::line::formula {} {
     return "[data w_step] x |ln(unit delay at [data step_corner] / [format %.0f [target]] ps)| + [data w_match] x worst-corner |rise - fall| / unit delay + [data w_energy] x mean over corners of ln(E / 1 fJ) + [data w_area] x ln(area / 1 um2) (tech/line.tcl)"
 }
 
-# Does a coarse unit's step fit its trim (issue 6 item 4)? A ring period
+# Does a coarse unit's step fit its trim? A ring period
 # passes the unit twice, so one coarse step S = crossings x unit delay; the
 # trim's codes fine codes cover it when codes x LSB >= S, and the code
 # after the last fine one steps by S - (codes - 1) x LSB (> 0: monotonic

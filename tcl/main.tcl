@@ -24,16 +24,23 @@ namespace eval main {
         views   {"LEF, Liberty (each sign-off corner), Verilog and datasheet of a cell"
                  cells/<cell>/ "<cell>.lef, <cell>.<corner>.lib, <cell>.v, <cell>.datasheet.md"
                  "-cell fe_dcoen_1"}
+        lib     {"the build stage: every cell rebuilt from source, its figures (Liberty, ring, code density, tau) and views, cells x corners in parallel"
+                 build/lib/ "<cell>/ with <cell>.lef, <cell>.<corner>.lib, <cell>.v, <cell>.datasheet.md; weights"
+                 "-cells fe_dcoen_1 -jobs 2"}
+        kitref  {"simulate the kit-built circuits a cell's datasheet sets beside it (kit ring, kit bin)"
+                 cells/<cell>/ "<cell>.kitref.md"
+                 "-cell fe_dcotrim4_1"}
         block   {"place and route blocks/<block> on sky130hd; route DRC, KLayout DRC, LVS, STA"
                  build/blocks/<block>/<run>/ "result.tcl, pnr.log, sta.log, the merged GDS, drc/, lvs/"
                  "-block dcoen_ring"}
     }
     # how the usage names a keyword's value
     variable metavar {cell <cell> block <block> widths <widths> start <widths>
-                      iterations <n> seed <n> dir <dir> srcdir <dir> run <run> force 0|1}
+                      iterations <n> seed <n> dir <dir> srcdir <dir> run <run> force 0|1
+                      cells <cells> jobs <n>}
     # what an empty default means
     variable empty {widths "the cell's tuned widths" start "the cell's tuned widths"
-                    dir "see writes" srcdir cells/<cell>/}
+                    dir "see writes" srcdir cells/<cell>/ cells "every cell" jobs "one per core (FETSIZE_JOBS)"}
 }
 
 # A command's keywords as parse_args knows them: {-key default ...}.
@@ -77,7 +84,7 @@ proc main::usage {} {
     append u "  make         install what is missing, then tune, sign off and write the views of the release cells\n"
     append u "  make test    the test suite; ends with \"N passed, N failed\"\n"
     append u "  make help    this text\n"
-    append u "  make tune|signoff|views CELL=<cell>, make block BLOCK=<block>: one command\n"
+    append u "  make tune|signoff|views|kitref CELL=<cell>, make block BLOCK=<block>: one command\n"
     return $u
 }
 
@@ -94,7 +101,7 @@ proc main::command_usage {cmd} {
         append u [format "    %-12s %s\n" $k $d]
     }
     append u "  example: $me $cmd $example\n"
-    set mk [dict get {paint "" extract "" signoff CELL tune CELL views CELL block BLOCK} $cmd]
+    set mk [dict get {paint "" extract "" signoff CELL tune CELL views CELL kitref CELL lib "" block BLOCK} $cmd]
     if {$mk ne ""} {
         append u "  make:    make $cmd $mk=[lindex $example 1]\n"
     }

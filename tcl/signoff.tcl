@@ -186,14 +186,21 @@ proc fetsize::signoff::arrangements {cell dir w} {
 }
 
 # Magic drc(full) of each top cell: {top {rule {boxes}} ...}; also writes
-# each top's GDS for the KLayout deck.
-proc fetsize::signoff::magic_drc {dir tops} {
+# the GDS of `all`, a cell holding every top drc_pitch apart in y (far past
+# any rule's reach), for one run of the KLayout deck over them all.
+proc fetsize::signoff::magic_drc {dir tops all} {
     set s "drc off\ndrc euclidean on\ndrc style drc(full)\nunits microns\n"
     foreach top $tops {
         append s "load $top\nselect top cell\nexpand\ndrc check\ndrc catchup\n"
         append s "puts \"FETSIZE-DRC $top \[list \[drc listall why\]\]\"\n"
-        append s "gds write $top.gds\n"
     }
+    append s "drc off\nload $all -force\n"
+    set y 0
+    foreach top $tops {
+        append s "box values 0um ${y}um 1um [expr {$y + 1}]um\ngetcell $top\n"
+        incr y [dict get [::fetsize::tech signoff] drc_pitch]
+    }
+    append s "gds write $all.gds\n"
     set out [::fetsize::magic $dir $s drc_magic.log]
     set res [dict create]
     foreach top $tops {
@@ -217,18 +224,38 @@ proc fetsize::signoff::drc {cell dir {widths {}}} {
     file mkdir $dir
     file copy [file join [file dirname $dir] $cell.mag] $dir
     set tops [arrangements $cell $dir $w]
+    set all ${cell}_drc
     set n 0
     set report {}
-    dict for {top r} [magic_drc $dir $tops] {
+    dict for {top r} [magic_drc $dir $tops $all] {
         foreach {rule boxes} $r {
             incr n [llength $boxes]
             lappend report "magic $top: [llength $boxes] x $rule"
         }
     }
+    # the KLayout deck once over every arrangement (its start-up is most
+    # of a small cell's run); the deck works hierarchically and names the
+    # cell it finds each item in: an item is each arrangement's that holds
+    # that cell (one in the cell itself is in every arrangement), counted
+    # once towards the verdict
+    set k [::fetsize::klayout::drc [file join $dir $all.gds] $all $dir]
+    incr n [dict get $k count]
+    set holds [dict create]
     foreach top $tops {
-        set k [::fetsize::klayout::drc [file join $dir $top.gds] $top $dir]
-        incr n [dict get $k count]
-        dict for {rule c} [dict get $k rules] { lappend report "klayout $top: $c x $rule" }
+        dict set holds $top [concat $top [regexp -all -inline -line {^use (\S+)} [::fetsize::read_file [file join $dir $top.mag]]]]
+    }
+    foreach top $tops {
+        set rules {}
+        foreach it [dict get $k items] {
+            lassign $it in rule
+            if {$in in [dict get $holds $top]} { dict incr rules $rule }
+        }
+        dict for {rule c} $rules { lappend report "klayout $top: $c x $rule" }
+    }
+    foreach it [dict get $k items] {
+        lassign $it in rule
+        set mine [lmap top $tops { if {$in ni [dict get $holds $top]} continue; set top }]
+        if {![llength $mine]} { lappend report "klayout $all (between arrangements, in $in): 1 x $rule" }
     }
     return [dict create errors $n report $report]
 }

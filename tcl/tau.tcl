@@ -196,6 +196,23 @@ proc fetsize::tau::measure {path sub corner dir} {
     return $out
 }
 
+# CLK->Q at given offsets past given balance points (a kit reference's
+# fixed points, tcl/views/kitref.tcl), one session: s0s {edge s0},
+# offsets {dt ...}. Returns {edge {dt tcq ...}}, tcq "" where Q kept the
+# old value.
+proc fetsize::tau::at_offsets {path sub corner s0s offsets dir} {
+    set S [::fetsize::spice::start $dir $corner [cards $path $sub $corner] tau_points]
+    set out {}
+    try {
+        dict for {e s0} $s0s {
+            foreach dt $offsets { dict lappend out $e $dt [run S $corner $e [expr {$s0 + $dt}]] }
+        }
+    } finally {
+        ::fetsize::spice::stop S
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- subjects
 
 # The subjects tau is measured on: the cell (cell), the kit-built bin
@@ -246,7 +263,7 @@ proc fetsize::tau::figures {name who {corners ""}} {
     foreach corner $corners {
         lassign [subject $name $who $corner] path sub what
         set key [key $path $corner]
-        set f [file join $dir $who.$corner.$key.tau]
+        set f [cache_file $name $who $corner]
         dict set files $corner $f
         if {![::fetsize::cache_claim $f]} continue
         lappend jobs $corner $f [child $name $who $corner $f $key]
@@ -263,6 +280,12 @@ proc fetsize::tau::figures {name who {corners ""}} {
         dict set out $corner [::fetsize::read_file [dict get $files $corner]]
     }
     return $out
+}
+
+# The cache file of a subject's tau at a corner (it may not be there yet).
+proc fetsize::tau::cache_file {name who corner} {
+    lassign [subject $name $who $corner] path
+    file join [::fetsize::build_dir $name tau] $who.$corner.[key $path $corner].tau
 }
 
 # One corner's tau in a child tclsh (its own ngspice), written to f.

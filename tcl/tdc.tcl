@@ -69,7 +69,9 @@ proc fetsize::tdc::shared {cell corner} {
     set vdd [::fetsize::spice::corner $corner vdd]
     set f [full]
     set t0 [data t_edge]
-    return [join [list "VDD vdd 0 $vdd" \
+    # KLU: two lines of R+C bins solve faster with it (as the code
+    # density's line), the figures the same
+    return [join [list ".options klu" "VDD vdd 0 $vdd" \
         "VINA lina 0 PWL(0 0 $t0 0 [expr {$t0 + $f}] $vdd)" \
         "VINB linb 0 PWL(0 $vdd $t0 $vdd [expr {$t0 + $f}] 0)" \
         "VCKL ckl 0 [pulse_pwl $vdd [list [data t_init] [data clk_high]]]"] \n]

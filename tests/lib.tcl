@@ -145,3 +145,23 @@ proc ci_groups {} {
 
 # The cell's logic (function, inputs, output, arcs) from its own folder.
 proc info_of {cell} { fetsize::char::cell $cell }
+
+# The body run for one cell, timed: a line `time: <cell> <seconds>` that
+# tests/run.tcl adds up into each cell's test-minutes (what one more cell
+# costs CI). each_cell: foreach over the test's cells (`cells`), each timed.
+proc time_cell {cell body} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $body} msg opts]
+    puts [format "time: %s %.1f" $cell [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$rc in {3 4}} { return -code $rc }
+    return -options $opts $msg
+}
+proc each_cell {var body} {
+    upvar 1 $var c
+    foreach c [cells] {
+        set rc [catch {uplevel 1 [list time_cell $c $body]} msg opts]
+        if {$rc == 3} break
+        if {$rc == 4} continue
+        if {$rc} { return -options $opts $msg }
+    }
+}

@@ -2,8 +2,11 @@
 # Tests are numbered by level, as OpenRAM's are:
 #   00_format  spec, tech data, command line, errors
 #   01_primitives  the painter's primitives
-#   02_cells   each cell: rebuild, DRC, LVS, simulation, access, views, damage
+#   02_cells   each cell: the build stage (00_rebuild: layout, Liberty,
+#              ring, code density, tau and views into build/), then DRC,
+#              LVS, simulation, access, views, damage, reading the build
 #   04_blocks  placed and routed blocks
+#   05_studies the studies' reports
 # A test is a Tcl script run in its own tclsh; it passes when it exits 0 and,
 # where a golden <test>.ok stands beside it, its output equals the golden.
 #
@@ -13,8 +16,15 @@
 # that bad input writes nothing under build/. The first test of a level
 # builds what the rest of the level reads (02_cells/00_rebuild the cells,
 # 04_blocks/01_route the routed block), so the rest of a level waits for it.
+# Among the tests ready, the heaviest starts first (its weight: the seconds
+# tests/weights gives it, measured on a named run; a test it does not list
+# counts as the heaviest listed), so no long test is left to run alone at
+# the end. This run's seconds are written to build/tests/weights (copy it
+# over tests/weights, with the run named in its header, to re-measure).
 # A line per test as it ends, with the cases its gates caught (planted
-# faults, copies just past a limit); the suite ends with "N passed, N failed".
+# faults, copies just past a limit); per group, the test-minutes it took
+# and each cell's share (a test's `time: <cell> <seconds>` lines,
+# tests/lib.tcl each_cell); the suite ends with "N passed, N failed".
 #
 # CI groups (tests/lib.tcl ci_groups), in the request's order: the central
 # cells with the blocks, then the sequential cells with their Liberty arcs,
@@ -40,6 +50,8 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "FE-0005: tests/run.tcl: -j wants a count >= 1, not '$jobs'"
     exit 2
 }
+# the tests' own pools (the build stage's) take as many workers
+set env(FETSIZE_JOBS) $jobs
 if {![llength $pats]} { set pats * }
 
 set chosen {}
@@ -49,8 +61,35 @@ foreach f [lsort [glob -nocomplain tests/\[0-9\]*/*.tcl]] {
         if {[string match $p $name]} { lappend chosen $f; break }
     }
 }
+if {![llength $chosen]} {
+    puts stderr "FE-0006: tests/run.tcl: no test matches '[join $pats {' '}]' (tests are tests/<level>/<name>.tcl)"
+    exit 2
+}
 source [file join $root tests lib.tcl]
 set groups [ci_groups]
+
+# Weights: {group test} -> seconds, from tests/weights ("group test seconds"
+# lines; # comments).
+set weights {}
+set wfile [file join $root tests weights]
+if {[file exists $wfile]} {
+    set fh [open $wfile]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+            puts stderr "FE-0007: tests/weights: not 'group test seconds': '$line'"
+            exit 2
+        }
+        dict set weights [lrange $line 0 1] [lindex $line 2]
+    }
+    close $fh
+}
+set heaviest [expr {[dict size $weights] ? [tcl::mathfunc::max {*}[dict values $weights]] : 0}]
+proc weight {f} {
+    set k [list $::group [name_of $f]]
+    expr {[dict exists $::weights $k] ? [dict get $::weights $k] : $::heaviest}
+}
+set measured {}
 # The levels a group after the first runs.
 set per_cell {00_format 02_cells}
 
@@ -94,7 +133,9 @@ proc ready {f} {
 proc start {} {
     while {$::running < $::jobs} {
         set pick ""
-        foreach f $::tests { if {[ready $f]} { set pick $f; break } }
+        foreach f $::tests {
+            if {[ready $f] && ($pick eq "" || [weight $f] > [weight $pick])} { set pick $f }
+        }
         if {$pick eq ""} return
         set ::tests [lsearch -all -inline -not -exact $::tests $pick]
         lappend ::active $pick
@@ -134,6 +175,24 @@ proc finish {f rc out secs} {
     }
     set fh [open [file join $::log $::group.[string map {/ .} $name].out] w]
     puts $fh $out; close $fh
+    lappend ::measured "$::group $name $secs"
+    if {![dict exists $::gsecs $::group]} { dict set ::gsecs $::group 0.0 }
+    dict set ::gsecs $::group [expr {[dict get $::gsecs $::group] + $secs}]
+    # each cell's share: its `time:` lines (sessions that overlapped are
+    # scaled so that the shares add up to the test's seconds); the rest is
+    # the test's own, shared by its cells
+    set per {}
+    foreach {- c t} [regexp -all -inline -line {^time: (\S+) ([0-9.]+)$} $out] {
+        if {![dict exists $per $c]} { dict set per $c 0.0 }
+        dict set per $c [expr {[dict get $per $c] + $t}]
+    }
+    set inc [tcl::mathop::+ 0.0 {*}[dict values $per]]
+    set k [expr {$inc > $secs ? $secs / $inc : 1.0}]
+    dict set per "(shared)" [expr {max(0.0, $secs - $inc)}]
+    dict for {c t} $per {
+        if {![dict exists $::csecs $::group $c]} { dict set ::csecs $::group $c 0.0 }
+        dict set ::csecs $::group $c [expr {[dict get $::csecs $::group $c] + ($c eq "(shared)" ? $t : $k * $t)}]
+    }
     if {$why eq ""} {
         incr ::passed
         puts "ok   $name \[$::group\] (${secs}s)"
@@ -149,6 +208,14 @@ proc finish {f rc out secs} {
     flush stdout
 }
 
+set gsecs {}
+set csecs {}
+# A group's test-minutes, and each cell's share.
+proc minutes {group} {
+    if {![dict exists $::gsecs $group]} return
+    set parts [lmap {c t} [dict get $::csecs $group] { format "%s %.1f" $c [expr {$t / 60.0}] }]
+    puts [format "== group %s: %.1f test-minutes (%s)" $group [expr {[dict get $::gsecs $group] / 60.0}] [join $parts {, }]]
+}
 set gi 0
 foreach {group gcells} $groups {
     if {[llength $failed]} {
@@ -167,9 +234,14 @@ foreach {group gcells} $groups {
         start
         vwait all_done
     }
+    minutes $group
     incr gi
 }
 set mins [format %.1f [expr {([clock milliseconds] - $t_start) / 60000.0}]]
+set fh [open [file join $log weights] w]
+puts $fh "# seconds per test, this run: $jobs workers, nproc [catch {exec nproc} n; set n], [clock format [clock seconds] -gmt 1]"
+puts $fh [join $measured \n]
+close $fh
 if {[llength $failed]} { puts "failed: [join [lsort $failed] {, }]" }
 puts "suite: $mins minutes with $jobs workers"
 if {[info exists stopped]} { puts "stopped: group(s) [join $stopped {, }] not run" }

@@ -1,4 +1,4 @@
-# fe_study_nand4: a four-high NAND4 for the tapering study (issue 6 item 2),
+# fe_study_nand4: a four-high NAND4 for the tapering study,
 # Y = !(A & B & C & D). Not a library cell: it lives under studies/nand4/,
 # which fetsize::cell_dir finds after cells/ (the library's tests and `make`
 # see cells/ only).

@@ -1,4 +1,4 @@
-# make study: the tapering study of fe_study_nand4 (issue 6 item 2), end to end.
+# make study: the tapering study of fe_study_nand4, end to end.
 #   tclsh studies/nand4/run.tcl ?-loop 1|0? ?-iterations N?
 # 1. the width loop on the cell, started untapered (its _defaults), every
 #    width free, on a copy of its sources under build/ (the study's own

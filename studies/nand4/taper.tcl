@@ -1,4 +1,4 @@
-# The tapering study's bench (issue 6 item 2): fe_study_nand4 in three
+# The tapering study's bench: fe_study_nand4 in three
 # variants, each painted, extracted with R and C (tcl/extract.tcl) and
 # simulated in one ngspice session per sign-off corner, every arc of the
 # cell in that one session: each input rising and falling with the other

@@ -8,16 +8,18 @@
 
 namespace eval fetsize::views {}
 
-# Rebuild the layout, regenerate (cached) Liberty, copy it into dir, then
-# the Verilog, the datasheet and the LEF from what was copied.
-proc fetsize::views::write {name dir force} {
+# Rebuild the layout (unless rebuild is 0), regenerate (cached) Liberty,
+# copy it into dir, then the Verilog, the datasheet and the LEF from what
+# was copied.
+proc fetsize::views::write {name dir force {rebuild 1}} {
     # a bad info is a numbered error before anything is built or written
     ::fetsize::char::cell $name
     file mkdir $dir
     # every view starts from the layout rebuilt from source (the template and
-    # painter count as much as the cell's own Tcl)
+    # painter count as much as the cell's own Tcl); the build stage
+    # (tcl/build.tcl) rebuilt it just before, and passes rebuild 0
     set layout [::fetsize::build_dir $name]
-    ::fetsize::extract::all $name {} $layout
+    if {$rebuild} { ::fetsize::extract::all $name {} $layout }
     set libs {}
     foreach {corner lib} [::fetsize::char::libraries $name {} $force] {
         set dst [file join $dir $name.$corner.lib]

@@ -122,20 +122,29 @@ proc fetsize::views::kit::mag {cell} {
 
 # R+C netlist of a kit cell in a corner's extract style, extracted by the
 # project's own recipe (fetsize::extract::rc) from a copy of the kit's .mag
-# in build/kit/<cell>/<corner>/; kept while the .mag and recipe are unchanged.
+# in build/kit/<cell>/<corner>/; kept while the .mag and recipe are
+# unchanged. Claimed first (fetsize::cache_claim): parallel tests and
+# kit references that want the same kit cell wait for one extraction.
 proc fetsize::views::kit::extract {cell corner} {
     set src [mag $cell]
     set dir [::fetsize::build_dir kit $cell $corner]
     set out [file join $dir $cell.$corner.rc.spice]
     set key [format %08x [zlib crc32 "[::fetsize::read_file $src][info body ::fetsize::extract::rc][dict get [::fetsize::tech corners] $corner magic_ext]"]]
-    if {[file exists $out] && [file exists $out.key] && [::fetsize::read_file $out.key] eq $key} {
-        return $out
+    set done [::fetsize::build_dir kit $cell $corner.$key]
+    file mkdir [file dirname $done]
+    while {![::fetsize::cache_claim $done]} {
+        if {[file exists $out]} { return $out }
+        file delete -force $done   ;# marked done, yet its netlist is gone
     }
-    file delete -force $dir
-    file mkdir $dir
-    file copy $src $dir
-    ::fetsize::extract::rc $cell $dir $corner
-    ::fetsize::write_file $out.key $key
+    try {
+        file delete -force $dir
+        file mkdir $dir
+        file copy $src $dir
+        ::fetsize::extract::rc $cell $dir $corner
+        ::fetsize::write_file $done "$out\n"
+    } finally {
+        ::fetsize::cache_release $done
+    }
     return $out
 }
 

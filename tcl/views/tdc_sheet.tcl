@@ -70,30 +70,23 @@ proc fetsize::views::flop_row {label corner dz f} {
         [ff [dict get $f cap_d]] / [ff [dict get $f cap_clk]] | [format %.2f [dict get $f area]] |"
 }
 
-# The code density of a line of bins of the cell and of the kit-built bin
-# (tcl/density.tcl, which caches its runs): {cell {corner figures} kit
-# {corner figures}}; {} while the bench is absent. A bin whose flop's
-# CLK->Q (its Liberty, at the bench's ramp and the lightest load) is not
-# shorter than the bench's q_read would be read before Q moves (its sweep
-# never reaches the last code): it is not run, and its corners hold
-# {skip <why>} instead.
+# The code density of a line of bins of the cell (tcl/density.tcl, which
+# caches its runs) and of the kit-built bin (its committed kit reference,
+# tcl/views/kitref.tcl): {cell {corner figures} kit {corner figures}}; {}
+# while the bench is absent. A bin whose flop's CLK->Q (its Liberty, at
+# the bench's ramp and the lightest load) is not shorter than the bench's
+# q_read would be read before Q moves (its sweep never reaches the last
+# code): it is not run, and its corners hold {skip <why>} instead.
 proc fetsize::views::tdc_density {name libs} {
     if {[info commands ::fetsize::density::run] eq ""} { return {} }
     set out {}
-    set nets {}
     foreach corner [dict keys $libs] {
         set why [q_read_short [lib::read [dict get $libs $corner] $name] $corner]
         if {$why ne ""} { dict set out cell $corner [list skip $why] }
-        set kwhy [q_read_short [lib::kit_cell [kit::lib $corner] [kit_flop]] $corner]
-        if {$kwhy ne ""} { dict set out kit $corner [list skip $kwhy]; continue }
-        lappend nets $corner [dict get [kit::bin $name $corner] path]
     }
     if {![dict exists $out cell]} { dict set out cell [::fetsize::density::cell $name] }
-    if {[llength $nets]} {
-        dict for {corner f} [::fetsize::density::run ${name}_kit $nets -rundir [::fetsize::run_dir $name density_kit_[pid]]] {
-            dict set out kit $corner $f
-        }
-    }
+    set kit [::fetsize::kitref::figures $name density]
+    foreach corner [dict keys $libs] { dict set out kit $corner [dict get $kit $corner] }
     return $out
 }
 
@@ -122,7 +115,8 @@ proc fetsize::views::s_ps {x} { format %.1f [expr {$x * 1e12}] }
 
 # The datasheet of a TDC bin; libs {corner path}. density: tdc_density's
 # ({} for none yet; `auto` runs or reads it), tau: {cell {corner ..} kit
-# {corner ..}} of fetsize::tau::figures (`auto` likewise).
+# {corner ..}} (`auto`: the cell's from fetsize::tau::figures, the kit
+# bin's from the cell's kit reference).
 proc fetsize::views::datasheet_tdc {name libs {density auto} {tau auto}} {
     set info [::fetsize::char::cell $name]
     set ff [dict get $info ff]
@@ -131,7 +125,9 @@ proc fetsize::views::datasheet_tdc {name libs {density auto} {tau auto}} {
     if {$density eq "auto"} { set density [tdc_density $name $libs] }
     if {$tau eq "auto"} {
         set tau {}
-        foreach who {cell kit} { dict set tau $who [::fetsize::tau::figures $name $who [dict keys $libs]] }
+        dict set tau cell [::fetsize::tau::figures $name cell [dict keys $libs]]
+        set kit [::fetsize::kitref::figures $name tau]
+        foreach corner [dict keys $libs] { dict set tau kit $corner [dict get $kit $corner] }
     }
     set kname [join [lmap {k m} [::fetsize::tau::data kit_bin] {string map {sky130_fd_sc_hd__ {}} $k}] " + "]
     set area [area $name]

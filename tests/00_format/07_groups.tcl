@@ -1,4 +1,4 @@
-# CI order (issue 7 item 7): the central cells with the blocks, then the
+# CI order: the central cells with the blocks, then the
 # sequential cells with their Liberty arcs, then every further cell; a
 # later group runs only when the earlier ones passed, and the runner says
 # so when it stops one. First the grouping of the cells present, then the

@@ -1,15 +1,30 @@
-# Every cell present is rebuilt from its generating Tcl: layout, GDS, the
-# LVS netlist and the R+C netlist of each phase-1 corner.
+# The build stage (tcl/build.tcl, `make lib`) for this group's cells: each
+# rebuilt from its generating Tcl (layout, GDS, the LVS netlist and the
+# R+C netlist of each phase-1 corner), its figures computed once (Liberty
+# per corner, a trim cell's ring, a TDC bin's code density and tau) and
+# its views written into build/lib/<cell>/, cells x corners in parallel on
+# the runner's workers. The rest of the level reads what this wrote.
 source [file join [file dirname [info script]] .. lib.tcl]
+set b [fetsize::build::cells [cells] [fetsize::batch::jobs]]
+# each cell's share of the build: its tasks' seconds
+dict for {task t} [dict get $b secs] {
+    set c [lindex [split $task :] 1]
+    if {$c in [cells]} { puts [format "time: %s %.1f" $c $t] }
+}
 foreach cell [cells] {
     set dir [fetsize::build_dir $cell]
-    set r [fetsize::extract::all $cell {} $dir]
-    fetsize::write_file [file join $dir .rebuilt] "from source\n"
-    foreach f [list [dict get $r mag] [dict get $r gds] [dict get $r lvs] {*}[dict values [dict get $r rc]]] {
-        check {[file size $f] > 0} "$cell: [file tail $f] written"
+    foreach f [list $cell.mag $cell.gds $cell.lvs.spice {*}[lmap c [fetsize::corners 1] { string cat $cell.$c.rc.spice }]] {
+        check {[file size [file join $dir $f]] > 0} "$cell: $f written"
     }
     foreach corner [fetsize::corners 1] {
-        set nl [fetsize::read_file [dict get $r rc $corner]]
+        set nl [fetsize::read_file [file join $dir $cell.$corner.rc.spice]]
         check {[regexp -line {^R\d+ } $nl] && [regexp -line {^C\d+ } $nl]} "$cell: the $corner netlist carries R and C"
+    }
+    set v [dict get $b views $cell]
+    set want [list $cell.lef $cell.v $cell.datasheet.md {*}[lmap c [fetsize::corners 1] { string cat $cell.$c.lib }]]
+    if {[fetsize::density::has_bins $cell]} { lappend want $cell.density.md }
+    if {[fetsize::codes::has_ring $cell]} { lappend want $cell.period.png }
+    foreach f $want {
+        check {[file exists [file join $v $f]] && [file size [file join $v $f]] > 0} "$cell: build/lib/$cell/$f written"
     }
 }

@@ -4,7 +4,7 @@
 # CDL; every control pin keeps two access points in every placement (the
 # outputs are reported); no kit cell is XOR-equal.
 source [file join [file dirname [info script]] .. lib.tcl]
-foreach cell [cells] {
+each_cell cell {
     set dir [built $cell]
     fetsize::extract::load_cell $cell
     set d [fetsize::signoff::drc $cell $dir]

@@ -28,7 +28,7 @@ proc corners {ranges} {
     return $out
 }
 
-foreach cell [cells] {
+each_cell cell {
     fetsize::extract::load_cell $cell
     set ranges [dict get [set ::${cell}::cell] ranges]
     set cdl [fetsize::read_file [file join $root cells $cell $cell.cdl]]

@@ -31,7 +31,7 @@ proc facing {cell} {
     error "$cell: no li1 pair at exactly li.3"
 }
 
-foreach cell [cells] {
+each_cell cell {
     fetsize::extract::load_cell $cell
     lassign [facing $cell] x1 y1 x2 y2
     puts "  $cell: li1 of two nets face each other across x [format %.3f $x1]..[format %.3f $x2], y [format %.3f $y1]..[format %.3f $y2]"

@@ -4,7 +4,7 @@
 # input's gate removed, the first two inputs swapped (neither cell is
 # symmetric in them), and an inner node of an nMOS stack cut must each fail.
 source [file join [file dirname [info script]] .. lib.tcl]
-foreach cell [cells] {
+each_cell cell {
     fetsize::extract::load_cell $cell
     set shapes [fetsize::read_file [file join [built $cell] $cell.shapes]]
     if {![dict exists $shapes contacts] || ![dict exists $shapes inner]} {

@@ -84,4 +84,4 @@ proc tune_case {cell} {
 
 set cells [cells]
 check {[llength $cells] > 0} "cells present: $cells"
-foreach cell $cells { tune_case $cell }
+each_cell cell { tune_case $cell }

@@ -2,12 +2,13 @@
 # Gate, both sides, on made-up period lists (ps): strictly monotonic passes,
 # a step of exactly zero or below zero fails; a step of DNL exactly at
 # spec codes.dnl_lsb_max passes on each side, one 0.01 LSB past fails.
-# Then, for every cell whose bench is a ring, on its committed build at
-# the phase-1 corners (one session per corner, the corners at once):
+# Then, for every cell whose bench is a ring, its ring at the phase-1
+# corners as the build stage ran it (02_cells/00_rebuild; read from
+# build/ring_cache):
 # monotonic over all codes, figures printed, every |DNL| within the spec
 # (or past it while UNMET lists "<cell> codes.dnl_lsb_max"); the
 # planted fault (the stages' T1 driven by bit 2 and T2 by bit 1) fails the
-# monotonicity gate at tt; the hand CDL and the LVS netlist fed to the ring bench
+# monotonicity gate at tt on a fixed list of codes; the hand CDL and the LVS netlist fed to the ring bench
 # and to the characteriser are refused by the netlist comparison.
 source [file join [file dirname [info script]] .. lib.tcl]
 
@@ -87,7 +88,7 @@ set ::${c}::cell $keep
 set rings [lmap c [cells] { if {![fetsize::codes::has_ring $c]} continue; set c }]
 puts "cells with a ring bench: [expr {[llength $rings] ? $rings : {none}}]"
 
-foreach cell $rings {
+each_cell cell { if {$cell ni $rings} continue
     set dir [built $cell]
     set bits [dict get [fetsize::codes::settings $cell] bits]
     set t0 [clock seconds]
@@ -95,6 +96,7 @@ foreach cell $rings {
     puts "$cell ring bench in [expr {[clock seconds] - $t0}] s (corners at once):"
     foreach line [fetsize::codes::summary $figs] { puts "  $line" }
     dict for {corner f} $figs {
+        check {[dict get $f seconds] eq "cached"} "$cell $corner: the build stage's ring, read (not run again)"
         puts "  $corner periods (ps): [lmap x [dict get $f periods] {format %.2f [expr {$x * 1e12}]}]"
         puts "  $corner DNL (LSB): [lmap x [dict get $f dnl] {format %.3f $x}]"
         check {[llength [dict get $f periods]] == (1 << [llength $bits])} "$cell $corner: all [expr {1 << [llength $bits]}] codes measured"
@@ -109,14 +111,21 @@ foreach cell $rings {
     }
 
     # planted fault: T1 driven by bit 2 and T2 by bit 1, at the first
-    # corner (the gate is the one above; a ring run is the test's cost)
+    # corner, at a fixed list of codes: 0 to 4, up to the first step the
+    # exchange reverses (code 3 enables weights 1 + 4, code 4 weight 2);
+    # the gate is the one above, on those codes' periods
     set swapped [lreplace $bits 1 2 [lindex $bits 2] [lindex $bits 1]]
     set c1 [lindex [fetsize::corners 1] 0]
-    set figs [fetsize::codes::bench $cell -dir $dir -bits $swapped -corners $c1 -rundir [fetsize::run_dir $cell codes_fault]]
-    foreach line [fetsize::codes::summary $figs] { puts "  fault: $line" }
-    dict for {corner f} $figs {
-        caught [fetsize::codes::monotonic_fails [dict get $f periods]] \
-            "$cell $corner: trim bits 1 and 2 exchanged fail the monotonicity gate"
+    set s [dict merge [fetsize::codes::settings $cell] [list bits $swapped]]
+    set nets [list $c1 [dict create $cell [fetsize::netlist::verify $cell [file join $dir $cell.$c1.rc.spice] $dir] \
+                            start [fetsize::codes::start_netlist [dict get $s start] $c1]]]
+    set fault_codes {0 1 2 3 4}
+    set got [fetsize::codes::periods_at $cell $nets $s $fault_codes [fetsize::run_dir $cell codes_fault]]
+    dict for {corner r} $got {
+        set p [dict values $r]
+        puts "  fault: $corner periods (ps) of codes $fault_codes: [lmap x $p {format %.2f [expr {$x * 1e12}]}]"
+        caught [fetsize::codes::monotonic_fails $p] \
+            "$cell $corner: trim bits 1 and 2 exchanged fail the monotonicity gate (codes $fault_codes)"
     }
 
     must_fail {FE-0483:*} {fetsize::codes::bench $cell -dir $dir -bits [lrange $bits 0 end-1]} \

@@ -62,7 +62,7 @@ proc lines_edit {text pattern how} {
     return [join $out \n]
 }
 
-foreach cell [cells] {
+each_cell cell {
     set dir [built $cell]
     set work [damage_dir netlist_$cell]
     foreach corner [fetsize::corners 1] {

@@ -1,4 +1,4 @@
-# The coarse step against the fine trim (issue 6 item 4): for every coarse
+# The coarse step against the fine trim: for every coarse
 # delay unit (bench kind line), its unit delay measured on the line bench
 # (R+C, tt and ss) against the trim cell tech/line.tcl names: the trim's
 # 16 fine codes must cover one coarse step (a ring period passes the unit
@@ -16,7 +16,7 @@ foreach corner [fetsize::corners 1] {
     set lsb($corner) [expr {$lsb($corner) * 1e-12}]
 }
 set n 0
-foreach cell [cells] {
+each_cell cell {
     fetsize::extract::load_cell $cell
     if {[fetsize::score::kind [dict get [set ::${cell}::cell] bench]] ne "line"} continue
     incr n

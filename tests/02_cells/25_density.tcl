@@ -1,4 +1,4 @@
-# The code density of a TDC line (tcl/density.tcl, issue 7 item 3).
+# The code density of a TDC line (tcl/density.tcl).
 # The gate, both sides, on doctored runs (Q levels made from chosen code
 # edges, so the sweep's decoding is exercised too): a code width of DNL
 # exactly at spec codes.dnl_lsb_max passes on each side and one step past
@@ -102,12 +102,13 @@ proc unmet {cell key} {
 # ---- the cells with a bins bench ----
 set bins [lmap c [cells] { if {![fetsize::density::has_bins $c]} continue; set c }]
 puts "cells with a bins bench: [expr {[llength $bins] ? $bins : {none}}]"
-foreach cell $bins {
+each_cell cell { if {$cell ni $bins} continue
     set t0 [clock seconds]
     set figs [fetsize::density::cell $cell [built $cell]]
     puts "$cell code density in [expr {[clock seconds] - $t0}] s (corners at once):"
     foreach line [fetsize::density::summary $figs] { puts "  $line" }
     dict for {corner f} $figs {
+        check {[dict get $f cached]} "$cell $corner: the build stage's code density, read (not run again)"
         puts "  $corner DNL (LSB): [lmap x [dict get $f dnl] {format %+.3f $x}]; INL (LSB): [lmap x [dict get $f inl] {format %+.3f $x}]"
         check {[dict get $f first] == 0 && [dict get $f final] == $n} "$cell $corner: the sweep met code 0 and code $n"
         check {[dict get $f monotonic] && ![dict get $f bubbles]} "$cell $corner: codes monotonic in the interval, no bubble"

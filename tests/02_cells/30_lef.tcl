@@ -35,7 +35,7 @@ proc moved {r dx1 dy1 dx2 dy2} {
     return [list [expr {$x1 + $dx1}] [expr {$y1 + $dy1}] [expr {$x2 + $dx2}] [expr {$y2 + $dy2}]]
 }
 
-foreach cell [cells] {
+each_cell cell {
     set dir [fetsize::run_dir $cell lef]
     fetsize::extract::paint $cell {} $dir
     set gds [file join $dir $cell.gds]

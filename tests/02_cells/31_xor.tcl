@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] .. lib.tcl]
 
 
-foreach cell [cells] {
+each_cell cell {
     set dir [fetsize::run_dir $cell xor]
     set painted [fetsize::extract::paint $cell {} $dir]
     set gds [file join $dir $cell.gds]

@@ -45,7 +45,7 @@ proc extra {r} {
     return $out
 }
 
-foreach cell [cells] {
+each_cell cell {
     set dir [fetsize::run_dir $cell kdrc]
     set painted [fetsize::extract::paint $cell {} $dir]
     set gds [file join $dir $cell.gds]

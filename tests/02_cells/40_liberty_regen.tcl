@@ -1,5 +1,6 @@
-# Each cell's committed Liberty against one regenerated from the rebuilt
-# layout (tcl/char.tcl; cached in build/<cell>/char/ so CI simulates once):
+# Each cell's committed Liberty against the one the build stage
+# (02_cells/00_rebuild) regenerated from the rebuilt layout (tcl/char.tcl,
+# in build/<cell>/char/: read here, not characterised again):
 # every figure within spec.yaml's tolerances.liberty_regenerated (1% or,
 # for times, 0.5 ps, whichever is larger), all else identical. Then copies
 # of the regenerated Liberty in build/: one delay +-1.1% fails and +0.9%
@@ -96,7 +97,7 @@ proc limit_cases {pin group pick kind cases} {
 }
 
 # ---- regenerate (or reuse this run's cache) and compare, per cell ----
-foreach cell [cells] {
+each_cell cell {
     puts "== $cell"
     set info [fetsize::char::cell $cell]
     set peers [dict keys [dict get $info peers]]
@@ -112,6 +113,11 @@ foreach cell [cells] {
         } "[file tail $f] fed to the characteriser"
     }
 
+    foreach corner [fetsize::corners 1] {
+        set lib [fetsize::build_dir $cell char $cell.$corner.lib]
+        check {[file exists $lib.key] && [fetsize::read_file $lib.key] eq [fetsize::char::key $cell $corner]} \
+            "$cell $corner: the build stage's Liberty, read (not characterised again)"
+    }
     set t0 [clock milliseconds]
     set regen [fetsize::char::libraries $cell]
     puts "regenerated in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"

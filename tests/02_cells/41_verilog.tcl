@@ -19,7 +19,7 @@
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
-foreach cell [cells] {
+each_cell cell {
     puts "== $cell"
     set info [fetsize::char::cell $cell]
     set cdir [file join $::root cells $cell]

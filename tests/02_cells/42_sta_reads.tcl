@@ -15,7 +15,7 @@
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
-foreach cell [cells] {
+each_cell cell {
     puts "== $cell"
     set work [fetsize::build_dir $cell sta_reads]
     file delete -force $work

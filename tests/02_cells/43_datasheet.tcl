@@ -270,7 +270,7 @@ proc multi_checks {cell info libs text} {
     check {$m == 2 * [llength [fetsize::corners 1]] * (1 + [llength $kits] / 3)} "all $m delays beside the kit equal sta's"
 }
 
-foreach cell [cells] {
+each_cell cell {
     puts "== $cell"
     built $cell
     set info [fetsize::char::cell $cell]

@@ -1,11 +1,15 @@
 # The datasheet of each TDC bin (a cell with `ff` in its info): it is what
-# the writer makes from the committed Liberty, the kit's Liberty and the
-# cell's benches; the code-density and metastability tables (simulated
-# again where build/ holds no cached run) within their tolerance, every
-# other line the same; it fits a page and has its sections; the kit bin
-# (inv_1 + dfxtp_1) is two kit cells extracted from the kit's layout, its
-# area their sum. A copy with a tau or an LSB changed by 2 % fails the
-# compare.
+# the writer makes from the committed Liberty, the kit's Liberty, the
+# cell's code density and tau as the build stage (02_cells/00_rebuild) ran
+# them, and the kit bin's from its committed kit reference (checked by
+# 47_kitref): the code-density and metastability tables within 1 %, a tau
+# row's worst fit residual within the fit's own bound (a residual near
+# the balance point does not reproduce to 1 %), every other line the
+# same; it fits a page and has its sections; the kit bin (inv_1 +
+# dfxtp_1) is two kit cells extracted from the kit's layout, its area
+# their sum. Copies with a tau or an LSB changed by 2 % fail the compare,
+# 0.1 ps more passes; a residual just past its bound fails, just inside
+# passes.
 #
 # tau again, by a bench of its own that shares no code with tcl/tau.tcl:
 # its own deck and ngspice pipe, CLK moved against a fixed D edge (not D
@@ -16,10 +20,6 @@
 # copies with the sheet's tau x2, x0.5 and just past the tolerance fail,
 # just inside pass. The fit's own gate (a residual past tech/tdc_tau.tcl
 # resid of tau) on synthetic points just past and just inside it.
-# Cost on two cores: about 1.5 min with build/ holding the tau and density
-# runs (the independent bench, both corners at once); from an empty build/
-# the sheet's regeneration adds them (tau about 3 min a subject, the code
-# density of both lines about 20 min).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests views.tcl]
 
@@ -58,7 +58,24 @@ proc sheet_compare {a b rel} {
         if {[llength $nx] != [llength $ny] || [regsub -all {[-+]?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?} $x #] ne [regsub -all {[-+]?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?} $y #]} {
             lappend out "row differs: '$x' against '$y'"; continue
         }
+        # a tau row's worst residuals (its fourth field) are the fit's
+        # noise near the balance point, not a figure that reproduces to
+        # 1 %: each is held to the fit's own bound (tech/tdc_tau.tcl resid
+        # of that edge's tau) instead
+        set skip {}
+        if {$section eq "meta"} {
+            set fx [split $x |]
+            set taus [nums [lindex $fx 3]]
+            set res [nums [lindex $fx 4]]
+            set k0 [llength [nums [join [lrange $fx 0 3] |]]]
+            for {set i 0} {$i < [llength $res]} {incr i} { lappend skip [expr {$k0 + $i}] }
+            foreach t $taus r $res {
+                if {$r > [fetsize::tau::data fit resid] * $t} { lappend out "'$x': residual $r ps past [fetsize::tau::data fit resid] of tau $t ps" }
+            }
+        }
+        set i 0
         foreach u $nx v $ny {
+            if {[incr i] - 1 in $skip} continue
             set digit [expr {[regexp {\.(\d+)} $u -> f] ? 10.0 ** -[string length $f] : 1.0}]
             if {abs($u - $v) > max($rel * abs($v), 0.15 * $digit)} { lappend out "'$x': $u against $v"; break }
         }
@@ -281,13 +298,16 @@ check {abs($t - 50e-12) < 1e-18} "tau's fit of a straight line of slope 50 ps: [
 
 set subjects [cells_with ff]
 if {![llength $subjects]} { puts "ok: no cell with ff present: nothing to check" }
-foreach cell $subjects {
+each_cell cell { if {$cell ni $subjects} continue
     puts "== $cell"
     built $cell
     set cdir [fetsize::cell_dir $cell]
     set libs {}
     foreach corner [fetsize::corners 1] { dict set libs $corner [file join $cdir $cell.$corner.lib] }
     set text [fetsize::read_file [file join $cdir $cell.datasheet.md]]
+    foreach corner [dict keys $libs] {
+        check {[file exists [fetsize::tau::cache_file $cell cell $corner]]} "$cell $corner: the build stage's tau, read (not run again)"
+    }
     set t0 [clock milliseconds]
     set regen [fetsize::views::datasheet $cell $libs]
     set miss [sheet_compare $text $regen 0.01]
@@ -316,6 +336,22 @@ foreach cell $subjects {
             set t [scale_field $text $sec "**$cell**" $corner 0 [expr {1 + 0.1 / [lindex [nums [lindex [split [lsearch -inline [split [string range $text [string first "## $sec" $text] end] \n] "| \*\*$cell\*\* | $corner |*"] |] 3]] 0]}]]
             set m [sheet_compare $t $regen 0.01]
             check {![llength $m]} "a copy with $cell's $what at $corner 0.1 ps more (within 1 %) passes"
+        }
+    }
+    # a tau row's residual just past and just inside its bound
+    foreach corner [dict keys $libs] {
+        set line [lsearch -inline [lrange [split $text \n] [lsearch [split $text \n] "## Metastability*"] end] "| \*\*$cell\*\* | $corner |*"]
+        set f [split $line |]
+        set t [lindex [nums [lindex $f 3]] 0]
+        set r [lindex [nums [lindex $f 4]] 0]
+        set bound [expr {[fetsize::tau::data fit resid] * $t}]
+        foreach {k must} {1.02 fail 0.98 pass} {
+            set f2 $f
+            lset f2 4 [regsub {[0-9]+\.?[0-9]*} [lindex $f 4] [format %.2f [expr {$bound * $k}]]]
+            set t2 [string map [list $line [join $f2 |]] $text]
+            set m [sheet_compare $t2 $regen 0.01]
+            verdict $must [llength $m] [lindex $m 0] "a copy with $cell's D rise residual at $corner [format %.2f [expr {$bound * $k}]] ps, past [fetsize::tau::data fit resid] of tau" \
+                "a copy with $cell's D rise residual at $corner [format %.2f [expr {$bound * $k}]] ps, inside [fetsize::tau::data fit resid] of tau, passes"
         }
     }
     # tau by the independent bench

@@ -17,9 +17,8 @@ source [file join $::root tests benches bench.tcl]
 source [file join $::root tests benches ring.tcl]
 
 set corners [bench::corners]
-set skip 1        ;# periods after the start edge left to settle
-set count 1       ;# periods measured (rise to rise; fall to fall)
-set tmax 5e-12
+# the ring's step bound and window (tests/benches/ring.tcl)
+dict with bench::ring_settings {}
 
 # The reported figures: the code tables of the datasheet and the tune report
 # (bench::code_tables): ext -> corner -> code -> {period ...}.

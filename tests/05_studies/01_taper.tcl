@@ -1,4 +1,4 @@
-# The tapering study (studies/nand4, issue 6 item 2): its three variants of
+# The tapering study (studies/nand4): its three variants of
 # fe_study_nand4 (untapered, tapered in the textbook's ratio, as the loop
 # left it) repainted, extracted with R and C and simulated again by the
 # study's own bench (studies/nand4/taper.tcl: one ngspice session per

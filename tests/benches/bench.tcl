@@ -158,7 +158,7 @@ proc bench::run {jobs {width 2}} {
             cd $cwd
             fconfigure $ch -blocking 0
             set outs($tag) ""
-            fileevent $ch readable [list bench::collect $tag $ch $d]
+            fileevent $ch readable [list bench::collect $tag $ch $d [clock milliseconds]]
             incr live
         }
         vwait bench::live
@@ -173,13 +173,19 @@ proc bench::run {jobs {width 2}} {
 }
 
 # A session's output, gathered as it comes; at its end, bench.out.
-proc bench::collect {tag ch d} {
+proc bench::collect {tag ch d t0} {
     variable outs
     variable live
     append outs($tag) [read $ch]
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
         catch {close $ch}
+        # the session's seconds, as its cell's (tests/run.tcl adds them up;
+        # a session of no one cell, such as the step check's, is the test's)
+        set c [lindex [split $tag /] 0]
+        if {[file isdir [file join $::root cells $c]]} {
+            puts [format "time: %s %.1f" $c [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        }
         spit [file join $d bench.out] $outs($tag)
         unset outs($tag)
         incr live -1

@@ -231,7 +231,7 @@ proc bench::search_deck {corner model dut duts searches pushout} {
         lappend ctl "echo BENCH ${tag}_lo \$lo_k$k" "echo BENCH ${tag}_hi \$hi_k$k" \
             "echo BENCH ${tag}_l0 \$l0_k$k" "echo BENCH ${tag}_h0 \$h0_k$k"
     }
-    lappend out ".control" {*}$ctl "echo BENCH done 1" "quit" ".endc" ".end"
+    lappend out ".options klu" ".control" {*}$ctl "echo BENCH done 1" "quit" ".endc" ".end"
     return [join $out \n]\n
 }
 

@@ -3,6 +3,11 @@
 # the models load once. Shares no code with tcl/codes.tcl.
 # Needs bench.tcl loaded first.
 
+# The ring's step bound and window: periods after the start edge left to
+# settle, periods measured (rise to rise; fall to fall). Chosen by the
+# convergence check (tests/bench/converge.md, bench bring).
+namespace eval bench { variable ring_settings {tmax 5e-12 skip 1 count 1} }
+
 # The wrapper of the start gate: ring_start a en y p, its ring input and
 # enable from cells/<cell>/<cell>.bench.tcl (ring_start), the rest by the model.
 proc bench::ring_start_wrapper {start} {
@@ -62,8 +67,10 @@ proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
         [ring_start_wrapper $start] [ring_stage_wrapper $cell] ".include [file join $dir ring.sp]" \
         "Vp p 0 {vdd}" "Vps ps 0 {vdd}" "Ven en 0 PWL(0 0 0.1n 0 0.12n {vdd})"]
     foreach k [lsearch -all $bus *] { lappend out "Vb$k b$k 0 0" }
+    # KLU: the ring of R+C cells solves a third faster (93 s against 59 s
+    # at tt, every period the same)
     lappend out "Xr en [join [lmap k [lsearch -all $bus *] {format b%d $k}] { }] p ps n0 n1 n2 n3 n4 ring_dco" \
-        ".control" "set num_threads=1"
+        ".options klu" ".control" "set num_threads=1"
     set v [expr {$vdd / 2}]
     set r1 [expr {$skip + 1}]
     set r2 [expr {$skip + 1 + $count}]

@@ -1,5 +1,5 @@
 # A synthetic `info` dict for tests in the sequential form, as the TDC bin
-# fe_tdcbin_1 carries it (issue 7: Z = !D through an inverting element, a
+# fe_tdcbin_1 carries it (Z = !D through an inverting element, a
 # master-slave flop sampling Z on each rising CLK, so Q = !D as sampled):
 # the numbered errors of a bad sequential info run on it.
 set seq_info [dict create \

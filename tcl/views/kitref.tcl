@@ -1,0 +1,397 @@
+# Kit references: the figures of circuits built of the kit's own cells that
+# a datasheet sets beside a cell (a trim cell's ring with its stage built
+# of kit cells; a TDC bin's line of kit-built bins and the kit flop's tau).
+# They change only when the kit (or the bench) does, so they are simulated
+# by `make kitref CELL=<cell>` (tclsh tcl/main.tcl kitref -cell <cell>)
+# into a short committed report, cells/<cell>/<cell>.kitref.md, which
+# names its run (command, date, commit, kit version) and ends with its
+# figures as one Tcl dict. The views read them from there; CI re-simulates
+# a fixed list of the report's points (kitref::points, check) and compares
+# them, and checks every figure of the report against the points it states.
+#
+#   ring     {corner {period {ns per code} lsb ns dnl {LSB} margin LSB
+#            energy pJ}}: the ring bench (tcl/codes.tcl) of the kit stage
+#   density  {corner figures}: the code-density bench (tcl/density.tcl) of
+#            the kit bin, or {skip <why>} where its flop is read too early
+#   tau      {corner {..tau::measure..}}: tcl/tau.tcl on the kit bin
+
+namespace eval fetsize::kitref {}
+
+proc fetsize::kitref::path {cell} {
+    file join [::fetsize::cell_dir $cell] $cell.kitref.md
+}
+
+# What a cell's report holds: ring (a cell with the ring bench and a
+# kit_stage), density and tau (a cell with `ff`: a TDC bin).
+proc fetsize::kitref::kinds {cell} {
+    set info [::fetsize::char::cell $cell]
+    set out {}
+    if {[::fetsize::codes::has_ring $cell] && [dict exists $info kit_stage]} { lappend out ring }
+    if {[dict exists $info ff]} { lappend out density tau }
+    return $out
+}
+
+# ---------------------------------------------------------------- simulate
+
+# The kit ring of a trim cell at the corners: {corner datasheet figures}.
+proc fetsize::kitref::sim_ring {cell corners {codes ""}} {
+    set s [::fetsize::codes::settings $cell]
+    set info [::fetsize::char::cell $cell]
+    set nets {}
+    foreach corner $corners {
+        set st [::fetsize::views::kit::stage $cell $corner $info]
+        set sub [dict get $st subckt]
+        lappend nets $corner [dict create $sub [dict get $st path] \
+                                  start [::fetsize::codes::start_netlist [dict get $s start] $corner]]
+    }
+    set ks [dict merge $s [dict create tstep [dict get $s kit_tstep] tstop0 [dict get $s kit_tstop0]]]
+    if {$codes eq ""} {
+        return [::fetsize::codes::datasheet_figs [::fetsize::codes::sessions $sub $nets $ks \
+                                                     [::fetsize::run_dir $cell kitref_ring]]]
+    }
+    return [::fetsize::codes::periods_at $sub $nets $ks $codes [::fetsize::run_dir $cell kitref_ring_points]]
+}
+
+# The kit bin's code density at the corners: {corner figures}, {skip why}
+# where the kit flop's CLK->Q is not shorter than the bench's Q read.
+proc fetsize::kitref::sim_density {cell corners} {
+    set out {}
+    set nets {}
+    foreach corner $corners {
+        set why [::fetsize::views::q_read_short [::fetsize::views::lib::kit_cell \
+                     [::fetsize::views::kit::lib $corner] [::fetsize::views::kit_flop]] $corner]
+        if {$why ne ""} { dict set out $corner [list skip $why]; continue }
+        lappend nets $corner [dict get [::fetsize::views::kit::bin $cell $corner] path]
+    }
+    if {[llength $nets]} {
+        dict for {corner f} [::fetsize::density::run ${cell}_kit $nets \
+                                 -rundir [::fetsize::run_dir $cell kitref_density]] {
+            dict set out $corner [dict remove $f cached]
+        }
+    }
+    return [dict create {*}[concat {*}[lmap c $corners { list $c [dict get $out $c] }]]]
+}
+
+# The whole report's figures, every kind of the cell at the phase-1 corners.
+proc fetsize::kitref::simulate {cell} {
+    set corners [::fetsize::corners 1]
+    set out {}
+    foreach k [kinds $cell] {
+        switch -- $k {
+            ring    { dict set out ring [sim_ring $cell $corners] }
+            density { dict set out density [sim_density $cell $corners] }
+            tau     { dict set out tau [::fetsize::tau::figures $cell kit $corners] }
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- report
+
+# The kit's version as its build states it (open_pdks and the standard
+# cells' commit), for the report's header.
+proc fetsize::kitref::kit_version {} {
+    set f [file join [::fetsize::kit] .config nodeinfo.json]
+    if {[catch {::fetsize::read_file $f} t]} { return "sky130A (no .config/nodeinfo.json)" }
+    set v ?
+    set sc ?
+    regexp {"open_pdks":\s*"([0-9.]+)"} $t -> v
+    regexp {"sky130_fd_sc_hd":\s*"([0-9a-f]{7})} $t -> sc
+    return "sky130A, open_pdks $v, sky130_fd_sc_hd $sc"
+}
+
+proc fetsize::kitref::commit {} {
+    if {[catch {exec git -C $::fetsize::root rev-parse --short HEAD} c]} { return "(no git)" }
+    if {![catch {exec git -C $::fetsize::root status --porcelain} st] && $st ne ""} { append c " with local changes" }
+    return $c
+}
+
+# The report's text from its figures (and the run's line).
+proc fetsize::kitref::text {cell figs run} {
+    set info [::fetsize::char::cell $cell]
+    set L [list "# $cell: kit reference" ""]
+    lappend L "Figures of circuits built of the kit's own cells, each extracted R+C by Magic from the kit's\
+        layout, in the benches this cell is measured in: what its datasheet sets beside it. They change only\
+        when the kit or the bench does, so they are simulated here once and read by the views. CI re-simulates\
+        the points listed below and compares them with this report (tests/02_cells/47_kitref.tcl)." "" \
+        "Made by `make kitref CELL=$cell` (`tclsh tcl/main.tcl kitref -cell $cell`): $run." ""
+    if {[dict exists $figs ring]} {
+        set st [join [lmap {k m} [dict get $info kit_stage] {string map {sky130_fd_sc_hd__ {}} $k}] " + "]
+        set cs [dict keys [dict get $figs ring]]
+        lappend L "## Ring of kit-built stages" "" \
+            "The ring bench (tcl/codes.tcl, tech/codes.tcl kit_tstep, kit_tstop0) with the cell's stage built of\
+             $st. Re-simulated in CI: codes [join [points $cell ring] {, }]." "" \
+            "| code | [join [lmap c $cs {string cat "period $c ns"}] { | }] |" "|[string repeat { --- |} [expr {1 + [llength $cs]}]]"
+        set n [llength [dict get $figs ring [lindex $cs 0] period]]
+        for {set k 0} {$k < $n} {incr k} {
+            lappend L "| $k | [join [lmap c $cs {format %.4f [lindex [dict get $figs ring $c period] $k]}] { | }] |"
+        }
+        foreach {label key fmt} {"LSB ns" lsb %.4f "margin LSB" margin %.3f "energy per period pJ" energy %.4f} {
+            lappend L "| $label | [join [lmap c $cs {format $fmt [dict get $figs ring $c $key]}] { | }] |"
+        }
+        lappend L ""
+    }
+    if {[dict exists $figs density]} {
+        lappend L "## Code density of a line of kit-built bins" "" \
+            "The code-density bench (tcl/density.tcl) on the kit bin ([join [lmap {k m} [::fetsize::tau::data kit_bin] {string map {sky130_fd_sc_hd__ {}} $k}] { + }]).\
+             Re-simulated in CI: the first interval of each code, [join [lmap {c x} [dict get $figs density] {string cat $c " " [expr {[llength [edge_runs $x]] / 2}] " runs"}] {, }]." "" \
+            "| corner | LSB ps | code widths ps | worst DNL LSB | worst INL LSB | runs |" "| --- | --- | --- | --- | --- | --- |"
+        dict for {c f} [dict get $figs density] {
+            if {[dict exists $f skip]} { lappend L "| $c | [dict get $f skip] | - | - | - | - |"; continue }
+            lappend L [format "| %s | %.2f | %s | %.3f | %.3f | %d |" $c [expr {[dict get $f lsb] * 1e12}] \
+                [join [lmap w [dict get $f widths] {format %.1f [expr {$w * 1e12}]}] " "] \
+                [dict get $f worst_dnl] [dict get $f worst_inl] [dict get $f runs]]
+        }
+        lappend L ""
+    }
+    if {[dict exists $figs tau]} {
+        lappend L "## Metastability of the kit flop" "" \
+            "tcl/tau.tcl on the kit bin. Re-simulated in CI: CLK->Q at [join [dict get [points $cell tau] offsets] { and }] s past\
+             each edge's balance point." "" \
+            "| corner | tau ps D rise / fall | balance point s0 ps rise / fall | runs |" "| --- | --- | --- | --- |"
+        dict for {c r} [dict get $figs tau] {
+            set es [::fetsize::tau::data edges]
+            lappend L "| $c | [join [lmap e $es {format %.2f [expr {[dict get $r $e tau] * 1e12}]}] { / }] |\
+                [join [lmap e $es {format %.4f [expr {[dict get $r $e s0] * 1e12}]}] { / }] | [dict get $r runs] |"
+        }
+        lappend L ""
+    }
+    lappend L "## Figures" "" "Read by the views and the tests; written with the tables above, do not edit." "" \
+        "```tcl" [list figures $figs] "```"
+    return "[join $L \n]\n"
+}
+
+# Simulate and write the report; returns its path.
+proc fetsize::kitref::write {cell} {
+    set kinds [kinds $cell]
+    if {![llength $kinds]} {
+        ::fetsize::fail 0860 "$cell: nothing of the kit to set beside it (no ring bench with a kit_stage, no ff)"
+    }
+    set t0 [clock seconds]
+    set figs [simulate $cell]
+    set ng ngspice
+    regexp {ngspice-\S+} [exec ngspice -v] ng
+    set run "[clock format $t0 -format {%Y-%m-%d} -gmt 1], commit [commit], [kit_version], $ng;\
+        the phase-1 corners [join [::fetsize::corners 1] {, }], [expr {[clock seconds] - $t0}] s"
+    set f [path $cell]
+    ::fetsize::write_file $f [text $cell $figs $run]
+    return $f
+}
+
+# The figures of a report's text; a report without them, or with a block
+# that does not read, is an error that names the file.
+proc fetsize::kitref::parse {text what} {
+    if {![regexp {```tcl\n(figures .*)\n```} $text -> block]
+        || [catch {dict get [lrange $block 0 1] figures} figs] || [llength $block] != 2} {
+        ::fetsize::fail 0861 "kit reference $what: no figures block (regenerate it: make kitref)"
+    }
+    return $figs
+}
+
+# The committed figures of a cell, every kind its report must hold.
+proc fetsize::kitref::read {cell} {
+    set f [path $cell]
+    if {![file exists $f]} {
+        ::fetsize::fail 0862 "$cell: no kit reference [file tail $f] (make kitref CELL=$cell)"
+    }
+    set figs [parse [::fetsize::read_file $f] [file tail $f]]
+    foreach k [kinds $cell] {
+        if {![dict exists $figs $k]} { ::fetsize::fail 0863 "$cell: [file tail $f] holds no $k figures (make kitref CELL=$cell)" }
+        foreach c [::fetsize::corners 1] {
+            if {![dict exists $figs $k $c]} { ::fetsize::fail 0863 "$cell: [file tail $f] holds no $k figures at $c (make kitref CELL=$cell)" }
+        }
+    }
+    return $figs
+}
+
+proc fetsize::kitref::figures {cell kind} { dict get [read $cell] $kind }
+
+# ---------------------------------------------------------------- check
+
+# The fixed points CI re-simulates, the same on every run: the ring at the
+# slowest, the two after it, the middle pair and the fastest code; each
+# density corner's first interval of every code (edge_runs); tau at two
+# offsets past each edge's balance point.
+proc fetsize::kitref::points {cell kind} {
+    switch -- $kind {
+        ring {
+            set n [expr {1 << [llength [dict get [::fetsize::codes::settings $cell] bits]]}]
+            return [lsort -integer -unique [list 0 1 2 [expr {$n / 2 - 1}] [expr {$n / 2}] [expr {$n - 1}]]]
+        }
+        tau { return {offsets {1e-14 1e-16}} }
+    }
+}
+
+# A density corner's fixed runs: the first interval of each code met
+# ({x code ...}), from its figures' codes list.
+proc fetsize::kitref::edge_runs {f} {
+    if {[dict exists $f skip]} { return {} }
+    set out {}
+    set last -1
+    foreach {x c} [dict get $f codes] {
+        if {$c != $last} { lappend out $x $c; set last $c }
+    }
+    return $out
+}
+
+# x and y agree within rel of y or abs (the spec's regeneration tolerance,
+# given by the caller: tests read spec.yaml).
+proc fetsize::kitref::near {x y rel abs} { expr {abs($x - $y) <= max($rel * abs($y), $abs)} }
+
+# Every figure of a report against the points it states (no simulation):
+# the tables are the figures' own rendering; the ring's LSB, DNL and
+# margin follow from its periods; a density corner's widths, LSB, DNL,
+# INL, order and end codes from its codes and step; each tau edge is the
+# fit of its points and the corner's tau the larger edge. Returns the
+# misses as sentences.
+proc fetsize::kitref::consistent {cell text} {
+    set out {}
+    set figs [parse $text "of $cell"]
+    if {![regexp {Made by `[^`]*`[^:]*: ([^\n]*)\.\n} $text -> run]} { return [list "no line naming the run"] }
+    if {[text $cell $figs $run] ne $text} { lappend out "the tables are not the figures' own (edited by hand?)" }
+    if {[dict exists $figs ring]} {
+        dict for {c f} [dict get $figs ring] {
+            set p [dict get $f period]
+            # the margin is kept to three decimals (codes::datasheet_figs)
+            foreach {k want a} [list lsb [::fetsize::codes::lsb $p] 1e-12 margin [::fetsize::codes::margin $p] 0.0005] {
+                if {![near [dict get $f $k] $want 1e-6 $a]} { lappend out "ring $c: $k [dict get $f $k] is not its periods' $want" }
+            }
+            foreach d [dict get $f dnl] w [::fetsize::codes::dnl $p] {
+                if {$d eq "" || $w eq "" || ![near $d $w 1e-6 1e-9]} { lappend out "ring $c: a DNL is not its periods'"; break }
+            }
+        }
+    }
+    if {[dict exists $figs density]} {
+        dict for {c f} [dict get $figs density] {
+            if {[dict exists $f skip]} continue
+            set n [expr {[llength [dict get $f widths]] + 1}]
+            set count [lrepeat [expr {$n + 1}] 0]
+            set mono 1
+            set last -1
+            foreach {x k} [dict get $f codes] {
+                if {$k < $last} { set mono 0 }
+                set last $k
+                lset count $k [expr {[lindex $count $k] + 1}]
+            }
+            set lin [::fetsize::density::linearity [lmap k [lrange $count 1 end-1] { expr {$k * [dict get $f step]} }]]
+            foreach k {widths dnl inl} {
+                foreach a [dict get $f $k] b [dict get $lin $k] {
+                    if {$a eq "" || $b eq "" || ![near $a $b 1e-6 1e-15]} { lappend out "density $c: $k not its codes'"; break }
+                }
+            }
+            foreach k {lsb worst_dnl worst_inl} {
+                if {![near [dict get $f $k] [dict get $lin $k] 1e-6 1e-15]} { lappend out "density $c: $k [dict get $f $k] is not its codes' [dict get $lin $k]" }
+            }
+            if {$mono != [dict get $f monotonic]} { lappend out "density $c: monotonic [dict get $f monotonic] is not its codes'" }
+            if {[lindex [dict get $f codes] 1] != [dict get $f first] || [lindex [dict get $f codes] end] != [dict get $f final]} {
+                lappend out "density $c: first and final codes are not its codes'"
+            }
+        }
+    }
+    if {[dict exists $figs tau]} {
+        dict for {c r} [dict get $figs tau] {
+            set es [::fetsize::tau::data edges]
+            foreach e $es {
+                if {[catch {::fetsize::tau::fit [dict get $r $e points] "tau $c $e"} fit]} { lappend out $fit; continue }
+                if {![near [dict get $r $e tau] [lindex $fit 0] 1e-6 1e-18]} { lappend out "tau $c $e: [dict get $r $e tau] is not its points' fit [lindex $fit 0]" }
+            }
+            set big [tcl::mathfunc::max {*}[lmap e $es { dict get $r $e tau }]]
+            if {![near [dict get $r tau] $big 1e-9 1e-20]} { lappend out "tau $c: [dict get $r tau] is not the larger edge's $big" }
+        }
+    }
+    return $out
+}
+
+# The fixed points (kitref::points) of a report's figures re-simulated:
+# {ring {corner {code period}} density {corner {x code}} tau {corner {edge
+# {dt tcq ...}}}}, s; the kinds the figures hold.
+proc fetsize::kitref::resim {cell figs} {
+    set out {}
+    set corners [::fetsize::corners 1]
+    if {[dict exists $figs ring]} {
+        dict set out ring [sim_ring $cell $corners [points $cell ring]]
+    }
+    if {[dict exists $figs density]} {
+        set nets {}
+        set xs {}
+        foreach c $corners {
+            set f [dict get $figs density $c]
+            if {[dict exists $f skip]} continue
+            lappend nets $c [dict get [::fetsize::views::kit::bin $cell $c] path]
+            dict set xs $c [dict keys [edge_runs $f]]
+        }
+        dict set out density {}
+        if {[llength $nets]} {
+            dict set out density [::fetsize::density::codes_at ${cell}_kit $nets {} $xs \
+                                      [::fetsize::run_dir $cell kitref_density_points]]
+        }
+    }
+    if {[dict exists $figs tau]} {
+        set offs [dict get [points $cell tau] offsets]
+        foreach c $corners {
+            set r [dict get $figs tau $c]
+            set s0s [dict create {*}[concat {*}[lmap e [::fetsize::tau::data edges] { list $e [dict get $r $e s0] }]]]
+            lassign [::fetsize::tau::subject $cell kit $c] path sub
+            dict set out tau $c [::fetsize::tau::at_offsets $path $sub $c $s0s $offs [::fetsize::run_dir $cell kitref_tau_$c]]
+        }
+    }
+    return $out
+}
+
+# A report's figures against re-simulated points (resim), each within rel
+# or abs (s; spec.yaml's regeneration tolerance, given by the caller).
+# Returns {misses {sentences} seen {a line per point}}.
+proc fetsize::kitref::compare {figs sims rel abs} {
+    set out {}
+    set seen {}
+    if {[dict exists $sims ring]} {
+        dict for {c got} [dict get $sims ring] {
+            dict for {k p} $got {
+                set want [expr {[lindex [dict get $figs ring $c period] $k] * 1e-9}]
+                lappend seen "ring $c code $k: [format %.4f [expr {$p * 1e9}]] ns, the report [format %.4f [expr {$want * 1e9}]]"
+                if {![near $want $p $rel $abs]} { lappend out "ring $c code $k: the report's period [format %.5g $want] s against [format %.5g $p] s simulated" }
+            }
+        }
+    }
+    if {[dict exists $sims density]} {
+        dict for {c got} [dict get $sims density] {
+            dict for {x k} $got {
+                # the report's code at x: its last run at or before x
+                set want ""
+                foreach {rx rc} [dict get $figs density $c codes] { if {$rx <= $x * (1 + 1e-12)} { set want $rc } }
+                lappend seen "density $c at [format %.2f [expr {$x * 1e12}]] ps: code $k, the report $want"
+                if {$want eq "" || $k != $want} { lappend out "density $c at [format %.2f [expr {$x * 1e12}]] ps: the report's code $want against $k simulated" }
+            }
+        }
+    }
+    if {[dict exists $sims tau]} {
+        dict for {c got} [dict get $sims tau] {
+            dict for {e pts} $got {
+                foreach {dt t} $pts {
+                    set want ""
+                    foreach {x y} [dict get $figs tau $c $e points] { if {abs($x / $dt - 1) < 1e-6} { set want $y } }
+                    lappend seen "tau $c $e at $dt s: CLK->Q [expr {$t eq "" ? "none" : [format %.2f [expr {$t * 1e12}]]}] ps, the report [expr {$want eq "" ? "none" : [format %.2f [expr {$want * 1e12}]]}]"
+                    if {$want eq ""} { lappend out "tau $c $e: the report has no point at $dt s"; continue }
+                    if {$t eq "" || ![near $want $t $rel $abs]} {
+                        lappend out "tau $c $e: the report's CLK->Q at $dt s [format %.5g $want] against [expr {$t eq "" ? "no capture" : [format %.5g $t]}] simulated"
+                    }
+                }
+            }
+        }
+    }
+    return [dict create misses $out seen $seen]
+}
+
+namespace eval fetsize::cmd {}
+
+proc fetsize::cmd::kitref {args} {
+    set o [::fetsize::parse_args kitref {-cell !required} $args]
+    set cell [dict get $o cell]
+    # a cell with nothing of the kit beside it is refused before anything runs
+    if {![llength [::fetsize::kitref::kinds $cell]]} {
+        ::fetsize::fail 0860 "$cell: nothing of the kit to set beside it (no ring bench with a kit_stage, no ff)"
+    }
+    set t0 [clock milliseconds]
+    set f [::fetsize::kitref::write $cell]
+    puts "kitref $cell ([format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s): $f"
+}
