@@ -29,6 +29,11 @@ dict set codes edge        20e-12      ;# s, its 0-100 % ramp
 # settled in its first cycle: settle 0 gave 1433.49 ps at code 0, settle 1
 # 1434.86 ps, as the independent bench's ring (1435 ps, which skips one):
 # one period is skipped (code 15: 871.00 ps either way).
+# The convergence check (tests/bench/converge.md, bench ring) holds the
+# code steps at 5 ps within a tenth of the DNL tolerance of a run at 1 ps,
+# but not every period within a tenth of tests/benches' 0.1 %: code 15 is
+# 0.03 % long at 5 ps, 0.014 % at 2 ps against 0.4 ps, and 1 ps and 0.4 ps
+# differ by as much again (UNMET: ring convergence).
 dict set codes tstep       5e-12       ;# s, maximum time step
 dict set codes settle      1           ;# whole periods skipped after the first rise of the start gate's output
 dict set codes measure     1           ;# whole periods measured (period and supply charge)

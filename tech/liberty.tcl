@@ -49,7 +49,10 @@ dict set liberty pg_pins {
 #   tmax_frac   the timing run's step as a fraction of the output's edge
 #               (full swing: 20-80 transition / 0.6; edge_trust * the energy
 #               run's estimate), clamped to [tmax_min, tmax_max]; a run whose
-#               own edge wants a step smaller by step_slack is run again
+#               own edge wants a step smaller by step_slack is run again.
+#               tmax_frac and energy_frac: chosen by the convergence check
+#               (tests/bench/converge.md, bench char: every entry within a
+#               tenth of its gate's tolerance of runs at a fifth of both)
 #   stop_pct    the timing run stops this far (% VDD) past the far threshold
 #   cap_hold    hold after each edge of a pin with no arc (its capacitance)
 #   static_tol  and the output must stay this close (fraction of VDD) to
@@ -59,7 +62,7 @@ dict set liberty pg_pins {
 #               below the default 1e-14 C, which a few fF of node charge does
 #               not reach, so the step control follows the cell's own nodes
 dict set liberty sim {t0 0.001 hold_min 2 settle_r 60 hold_floor 0.1 settle_k 1.5 settle_tol 0.002 hold_grow 1.5 retries 4
-                      energy_frac 0.02 energy_min 0.05 energy_max 0.5 tmax_frac 0.03 tmax_min 0.0005 tmax_max 0.05
+                      energy_frac 0.02 energy_min 0.05 energy_max 0.5 tmax_frac 0.05 tmax_min 0.0005 tmax_max 0.05
                       edge_trust 0.8 step_slack 0.1 stop_pct 10 cap_hold 0.3 static_tol 0.1 options {klu chgtol=1e-18}}
 
 # Pin capacitance: input charge over a whole edge / VDD, at these 1-based

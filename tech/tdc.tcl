@@ -28,7 +28,7 @@ dict set tdc clk_low   0.5e-9
 dict set tdc t_init    0.05e-9     ;# the initial pulse's rise; it ends at 0.82 ns
 dict set tdc t_edge    1.3e-9      ;# START's edge (its ramp's start)
 dict set tdc t_sample  2.4e-9      ;# the line settled (at ss its last Z 0.6 ns after START)
-dict set tdc tstep     2e-12       ;# bounded step (delays as at 1 ps within 0.1 %)
+dict set tdc tstep     5e-12       ;# bounded step: every figure within a tenth of 1 % of 1 ps's (tests/bench/converge.md, bench bins)
 # The flop's sampling point for each edge of Z: the STOP (CLK 50 %) time
 # after Z's 50 % crossing at which the measured bin's Q just takes the new
 # value, bisected in `offset_steps` short transients (both lines in each)
@@ -83,8 +83,10 @@ dict set tdc tail         1         ;# code N is open: one run of it ends the sw
 dict set tdc max_runs     150       ;# at 0.1 bin a step: 15 bins' worth
 dict set tdc t_start      1.05e-9   ;# START rises: the initial pulse ends at 0.82 ns, bin 0 delays the edge
 dict set tdc q_read       0.6e-9    ;# CLK->Q of the drawn cell is 0.4 ns at ss
-# Bounded step of its transients: 10 ps gave the tuned cell's code widths
-# of 5 ps within 0.1 ps (both within one sweep step), half the time (4-5
-# min a corner under a load of 6 on 8 cores).
-dict set tdc density_tstep 10e-12
+# Bounded step of its transients, chosen by the convergence check
+# (tests/bench/converge.md, bench density): at 20 ps every crossing of the
+# line lies within a tenth of dnl_lsb_max of a bin of a run at 4 ps (25 ps
+# came within 77 % of that limit, 20 ps 49 %), and the codes at a fixed
+# list of intervals are the same.
+dict set tdc density_tstep 20e-12
 dict set tdc dnl_lsb_max  0.5       ;# spec.yaml codes.dnl_lsb_max (25_density compares)
