@@ -269,10 +269,13 @@ proc fetsize::tau::figures {name who {corners ""}} {
         lappend jobs $corner $f [child $name $who $corner $f $key]
     }
     foreach {corner f ch} $jobs {
+        # the child's own words (its error) come down the pipe: read them
+        # before the close, which only says how it ended
+        set said [read $ch]
         set bad [catch {close $ch} msg]
         ::fetsize::cache_release $f
         if {$bad || ![file exists $f]} {
-            ::fetsize::fail 0850 "tau of $name ($who) at $corner failed: [string trim $msg]"
+            ::fetsize::fail 0850 "tau of $name ($who) at $corner failed: [string trim "$said $msg"]"
         }
     }
     set out {}

@@ -13,13 +13,15 @@ set tdc_tau [dict create]
 # less than the offset whose CLK->Q is the window).
 dict set tdc_tau bench {t_init 0.1e-9 t_low 0.8e-9 t_clk 1.6e-9 window 4.5e-9 load 5e-15}
 
-# Transient: the step bound (5 ps: tau within a tenth of the independent
-# bench's 10 % of a run at 1 ps, tests/bench/converge.md, bench tau), and
-# tolerances far below the defaults so that Q's resolution is a
+# Transient: the step bound (2 ps: tau within a tenth of the independent
+# bench's 10 % of a run at 0.4 ps, tests/bench/converge.md, bench tau, on
+# the cell and on the kit bin; at 5 ps the cell converged too, but the kit
+# bin's CLK->Q was no longer straight in ln(1/dt), a residual of 200 ps),
+# and tolerances far below the defaults so that Q's resolution is a
 # smooth function of D's time at the bisection's last steps (reltol 1e-6
 # moved CLK->Q by under 2 ps at 1e-18 s; tighter abstol and chgtol stop
 # the hand CDL, which has no parasitic C, with "timestep too small").
-dict set tdc_tau sim {tmax 5e-12 options {reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear}}
+dict set tdc_tau sim {tmax 2e-12 options {reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear}}
 
 # Bisection on D's 50 % time before CLK's 50 % (the setup offset s): at
 # s = +search the flop captures the new data, at -search it keeps the old;

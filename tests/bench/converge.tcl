@@ -32,7 +32,8 @@
 #   density  tcl/density.tcl on fe_tdcbin_1: density_tstep; window: q_read
 #            doubled. The line's crossings within dnl_lsb_max of a bin
 #            (25_density), the codes at a fixed list of intervals equal
-#   tau      tcl/tau.tcl on fe_tdcbin_1, the D rise: tmax; window doubled.
+#   tau      tcl/tau.tcl on fe_tdcbin_1 and on its kit bin (inv_1 +
+#            dfxtp_1), the D rise: tmax; window doubled.
 #            tau within 10 % (46_tdc_sheet's independent tau)
 #   bring    the independent ring (tests/benches/ring.tcl) on
 #            fe_dcotrim4_1, codes 0 15: its tmax; window: one period more
@@ -197,15 +198,20 @@ proc run_density {tag} {
 }
 proc run_tau {tag} {
     set cell fe_tdcbin_1
-    lassign [fetsize::tau::subject $cell cell $::corner] path sub
-    set dir [fetsize::run_dir $cell conv_$tag]
-    set S [fetsize::spice::start $dir $::corner [fetsize::tau::cards $path $sub $::corner] tau]
-    try {
-        set e [fetsize::tau::edge S $::corner rise]
-    } finally {
-        fetsize::spice::stop S
+    set out {}
+    # the cell and the kit bin beside it on its datasheet (dfxtp_1)
+    foreach who {cell kit} {
+        lassign [fetsize::tau::subject $cell $who $::corner] path sub
+        set dir [fetsize::run_dir $cell conv_${tag}_$who]
+        set S [fetsize::spice::start $dir $::corner [fetsize::tau::cards $path $sub $::corner] tau]
+        try {
+            set e [fetsize::tau::edge S $::corner rise]
+        } finally {
+            fetsize::spice::stop S
+        }
+        dict set out "$who tau rise" [list [dict get $e tau] 0.01 0]
     }
-    return [dict create "tau rise" [list [dict get $e tau] 0.01 0]]
+    return $out
 }
 proc run_bring {tag} {
     set cell fe_dcotrim4_1
@@ -242,6 +248,7 @@ proc with {change run tag} {
 
 # The worst figure of base against ref: {name diff limit ok}.
 proc worst {base ref} {
+    foreach k [dict keys $ref] { if {[string match "the run *failed*" $k]} { return [list $k failed - 0] } }
     set w {}
     set wr -1
     dict for {k x} $base {
@@ -273,8 +280,14 @@ foreach name $pick {
                                     [lmap w $wins { lrange $w 0 2 }]]
     puts "converge $name: [join [lmap s $steps { string cat [join [lindex $s 1] .] " " [lindex $s 2] }] {, }]"
     flush stdout
-    set base [with {} [dict get $b run] ${name}_base]
-    set fine [with [lmap s $steps { list [lindex $s 0] [lindex $s 1] [expr {[lindex $s 2] / 5.0}] }] [dict get $b run] ${name}_fine]
+    # a run that fails (a measure, a fit) is a verdict, not converged
+    if {[catch {with {} [dict get $b run] ${name}_base} base]} {
+        lappend rows [list $name "as set: [lindex [split $base \n] 0]" - - - - 0 0]
+        continue
+    }
+    if {[catch {with [lmap s $steps { list [lindex $s 0] [lindex $s 1] [expr {[lindex $s 2] / 5.0}] }] [dict get $b run] ${name}_fine} fine]} {
+        set fine [dict create "the run at a fifth of the step failed: [lindex [split $fine \n] 0]" {0 0 0}]
+    }
     lassign [worst $base $fine] k d lim ok
     lappend rows [list $name "step [join [lmap s $steps { string cat [join [lindex $s 1] .] " " [lindex $s 2] }] {, }]" \
                       "a fifth of it" $k $d $lim $ok [dict size $base]]
@@ -283,7 +296,9 @@ foreach name $pick {
             lassign $w st p v how
             list $st $p [expr {$how eq "x2" ? 2 * $v : $v + 1}]
         }]
-        set lw [with $long [dict get $b run] ${name}_long]
+        if {[catch {with $long [dict get $b run] ${name}_long} lw]} {
+            set lw [dict create "the run with the longer window failed: [lindex [split $lw \n] 0]" {0 0 0}]
+        }
         lassign [worst $base $lw] k d lim ok
         lappend rows [list $name "window [join [lmap w $wins { string cat [join [lindex $w 1] .] " " [lindex $w 2] }] {, }]" \
                           [join [lmap w $wins { string cat [lindex $w 3] }] {, }] $k $d $lim $ok [dict size $base]]

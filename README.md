@@ -25,11 +25,14 @@ One cell or block at a time:
     make tune    CELL=fe_dcoen_1      # the width loop; writes widths back into cells/<cell>/
     make signoff CELL=fe_dcoen_1      # rebuild from source; DRC, LVS, pin access, kit XOR
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
+    make lib                          # the build stage: every cell, its figures and views into build/lib/
+    make kitref  CELL=fe_dcotrim4_1   # the kit-built circuits its datasheet sets beside it
     make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
     make study                        # the NAND4 tapering study (studies/nand4)
     make bench                        # the loop's batching against one session per candidate
+    make converge                     # each bench's step and window against a finer and a longer run
 
-The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|block> -cell C ...`;
+The same commands as `tclsh tcl/main.tcl <paint|extract|signoff|tune|views|lib|kitref|block> -cell C ...`;
 `tclsh tcl/main.tcl help` (or `make help`) lists them with their keywords and examples, and
 `tclsh tcl/main.tcl <command> -help` shows one. Widths are key value pairs in one shell word:
 `-widths 'wn 0.5 wp 0.6'`. Bad input ends in a numbered error (`FE-nnnn: ...`) before anything
@@ -132,6 +135,27 @@ alone; the first test of a level (02_cells/00_rebuild, 04_blocks/01_route) build
 of the level reads. A passing test's caught cases (planted faults, copies just past a limit) are
 printed under it. `tclsh tests/run.tcl '02_cells/5*'` runs a subset.
 
+Each figure is computed once per run. 02_cells/00_rebuild is the build stage (`tcl/build.tcl`,
+the same as `make lib`): every cell of the group rebuilt from source, then a task per cell and
+corner (its Liberty, a trim cell's ring, a TDC bin's code density and tau) on a pool of the
+runner's workers, the heaviest first, each into its content-keyed cache under build/, then the
+views of each cell into build/lib/<cell>/. The tests after it read those (and say so: a test
+that finds its figure missing fails instead of simulating it again); what they simulate is their
+own: independent benches at a fixed list of points, planted faults, copies just past a limit.
+Figures of kit-built circuits (the trim ring of kit stages, the kit TDC bin's code density and
+tau) change only with the kit: `make kitref` simulates them into a committed report per cell
+(`cells/<cell>/<cell>.kitref.md`, naming its run), which the views read and
+`tests/02_cells/47_kitref.tcl` checks by re-simulating a fixed list of its points. Each bench's
+time step and window are the ones `make converge` ran (`tests/bench/converge.md`: every figure
+within a tenth of its gate's tolerance of a run at a fifth of the step and of one with a longer
+window); `tests/00_format/08_converge.tcl` fails when the tech data leaves them.
+
+Among the tests ready, the runner starts the heaviest first, by `tests/weights` (seconds per
+test, measured on the run its header names; each run writes its own to build/tests/weights),
+so that no long test is left to run alone at the end. After each group it prints the
+test-minutes the group took and each cell's share (`== group central: N test-minutes (...)`),
+so the cost of one more cell shows in every CI log.
+
 ## Layout of the repository
 
 - `tcl/` the fetsize package, a file per concern: `paint` (gen_rect, gen_wire, gen_contact,
@@ -146,19 +170,22 @@ printed under it. `tclsh tests/run.tcl '02_cells/5*'` runs a subset.
   cells with several outputs; `ff`, `seq`, `constraint`: sequential cells, their state, setup,
   hold and pulse widths) and `views/` (`liberty` and `liberty_seq` writers, `reader` and
   compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
-  `kit`, `command`), `block`; `main.tcl` is the
-  command line. `klayout/` holds the KLayout Python scripts.
+  `kit`, `kitref` (the committed kit references), `command`), `build` (the build stage),
+  `block`; `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
   (generator: `_defaults`, `_check`, `_width`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
-  `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`, and `.bench.tcl`,
+  `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`, `.kitref.md` (the
+  kit-built circuits beside it, for a trim cell and a TDC bin), and `.bench.tcl`,
   what the independent benches (`tests/benches`) need that no view says (the arc they
   re-simulate, the damaged netlists they plant); a new cell is a new folder and nothing else.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
-  independent SPICE benches in `tests/benches/`.
+  independent SPICE benches in `tests/benches/`, benchmarks in `tests/bench/` (the loop's
+  batching; the convergence check and its report `converge.md`), measured test weights in
+  `tests/weights`.
 - `UNMET` lists every figure not yet met (CI prints it); no release is cut while it has a row.
 
 ## Tools

@@ -2,7 +2,7 @@
 
 Figures of circuits built of the kit's own cells, each extracted R+C by Magic from the kit's layout, in the benches this cell is measured in: what its datasheet sets beside it. They change only when the kit or the bench does, so they are simulated here once and read by the views. CI re-simulates the points listed below and compares them with this report (tests/02_cells/47_kitref.tcl).
 
-Made by `make kitref CELL=fe_dcotrim4_1` (`tclsh tcl/main.tcl kitref -cell fe_dcotrim4_1`): 2026-12-18, commit d220ce5 with local changes, sky130A, open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc29, ngspice-45; the phase-1 corners tt_025C_1v80, ss_100C_1v60, 629 s.
+Made by `make kitref CELL=fe_dcotrim4_1` (`tclsh tcl/main.tcl kitref -cell fe_dcotrim4_1`): 2026-12-18, commit 427783f, sky130A, open_pdks 1.0.493, sky130_fd_sc_hd 2a8fc29, ngspice-45; the phase-1 corners tt_025C_1v80, ss_100C_1v60, 196 s.
 
 ## Ring of kit-built stages
 
