@@ -133,7 +133,7 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                         "-0.0018636528, -0.0028356128, -0.0054172096, -0.0123294256, -0.0309991728, -0.0808770666, -0.2129544752", \
                         "-0.0018970272, -0.0029246208, -0.0056131440, -0.0126783056, -0.0313759440, -0.0811284115, -0.2130774512", \
                         "-0.0007818805, -0.0019073072, -0.0047430272, -0.0121765424, -0.0313402816, -0.0813293936, -0.2132329507", \
-                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130178336");
+                        "0.0031876480, 0.0018849280, -0.0014107552, -0.0095683456, -0.0296595184, -0.0805832656, -0.2130177920");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -158,7 +158,7 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                         "-0.0016899264, -0.0026582128, -0.0052431616, -0.0121785120, -0.0308907136, -0.0808251024, -0.2129316976", \
                         "-0.0018600208, -0.0028738304, -0.0055511072, -0.0125686816, -0.0312821792, -0.0810764134, -0.2130528496", \
                         "-0.0014149328, -0.0024885552, -0.0052856384, -0.0125232112, -0.0314474320, -0.0813399312, -0.2132213898", \
-                        "0.0014818400, 0.0002731680, -0.0028586608, -0.0107584608, -0.0304446128, -0.0809732742, -0.2131643808");
+                        "0.0014818400, 0.0002731680, -0.0028586608, -0.0107584608, -0.0304446128, -0.0809732742, -0.2131643342");
                 }
                 related_pin : "EN";
                 rise_power ("power_outputs_1") {
@@ -182,47 +182,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0433629000, 0.0474078000, 0.0578249000, 0.0845733000, 0.1541370000, 0.3366150000, 0.8166610000", \
-                        "0.0469805000, 0.0511291000, 0.0617674000, 0.0888740000, 0.1586210000, 0.3412510000, 0.8213670000", \
-                        "0.0570641000, 0.0612333000, 0.0720021000, 0.0994808000, 0.1697900000, 0.3525120000, 0.8328090000", \
-                        "0.0797852000, 0.0851023000, 0.0975796000, 0.1253320000, 0.1960250000, 0.3792950000, 0.8595770000", \
-                        "0.1128990000, 0.1210310000, 0.1400840000, 0.1804900000, 0.2581080000, 0.4415690000, 0.9219710000", \
-                        "0.1601340000, 0.1723590000, 0.2011710000, 0.2626320000, 0.3798350000, 0.5871400000, 1.0671500000", \
-                        "0.2282410000, 0.2463710000, 0.2891540000, 0.3810490000, 0.5583370000, 0.8710390000, 1.4048800000");
+                    values("0.0433448000, 0.0473831000, 0.0577907000, 0.0845743000, 0.1541570000, 0.3366670000, 0.8166560000", \
+                        "0.0469743000, 0.0511194000, 0.0617485000, 0.0887867000, 0.1586100000, 0.3412670000, 0.8213960000", \
+                        "0.0570651000, 0.0612324000, 0.0719993000, 0.0994578000, 0.1696320000, 0.3525660000, 0.8328290000", \
+                        "0.0797752000, 0.0850925000, 0.0975669000, 0.1253200000, 0.1959730000, 0.3790490000, 0.8595990000", \
+                        "0.1128820000, 0.1210280000, 0.1400710000, 0.1804600000, 0.2580820000, 0.4414680000, 0.9217600000", \
+                        "0.1601040000, 0.1723580000, 0.2011370000, 0.2625620000, 0.3797630000, 0.5871080000, 1.0670600000", \
+                        "0.2282490000, 0.2463210000, 0.2890910000, 0.3809480000, 0.5583180000, 0.8708500000, 1.4048700000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0412968000, 0.0454057000, 0.0558905000, 0.0826228000, 0.1517450000, 0.3328230000, 0.8089140000", \
-                        "0.0451658000, 0.0493198000, 0.0599791000, 0.0870158000, 0.1563670000, 0.3375790000, 0.8136460000", \
-                        "0.0559370000, 0.0600089000, 0.0705884000, 0.0977991000, 0.1676020000, 0.3488220000, 0.8250610000", \
-                        "0.0779465000, 0.0835876000, 0.0966089000, 0.1242410000, 0.1940860000, 0.3757770000, 0.8518130000", \
-                        "0.1056730000, 0.1146530000, 0.1354070000, 0.1782910000, 0.2570590000, 0.4385120000, 0.9145620000", \
-                        "0.1367580000, 0.1503750000, 0.1824010000, 0.2500160000, 0.3751510000, 0.5856360000, 1.0609400000", \
-                        "0.1668680000, 0.1864260000, 0.2329250000, 0.3338060000, 0.5285740000, 0.8620880000, 1.4016700000");
+                    values("0.0412922000, 0.0453860000, 0.0558550000, 0.0825955000, 0.1517800000, 0.3329120000, 0.8089340000", \
+                        "0.0451618000, 0.0493164000, 0.0599559000, 0.0869379000, 0.1563560000, 0.3376850000, 0.8136830000", \
+                        "0.0559308000, 0.0600128000, 0.0705819000, 0.0977926000, 0.1674460000, 0.3488050000, 0.8251030000", \
+                        "0.0779378000, 0.0835815000, 0.0966075000, 0.1242620000, 0.1940360000, 0.3753930000, 0.8517610000", \
+                        "0.1056550000, 0.1146490000, 0.1353920000, 0.1782710000, 0.2570380000, 0.4384660000, 0.9144810000", \
+                        "0.1367490000, 0.1503840000, 0.1823790000, 0.2499670000, 0.3750750000, 0.5856420000, 1.0608400000", \
+                        "0.1668870000, 0.1863950000, 0.2328690000, 0.3337600000, 0.5284610000, 0.8619180000, 1.4016700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0345607000, 0.0397263000, 0.0532998000, 0.0890285000, 0.1829810000, 0.4302310000, 1.0810200000", \
-                        "0.0345356000, 0.0397072000, 0.0533138000, 0.0890211000, 0.1829660000, 0.4301550000, 1.0811800000", \
-                        "0.0348593000, 0.0397439000, 0.0532582000, 0.0890350000, 0.1829840000, 0.4302310000, 1.0811600000", \
-                        "0.0470408000, 0.0507593000, 0.0609878000, 0.0915724000, 0.1829540000, 0.4301990000, 1.0811300000", \
-                        "0.0723838000, 0.0779881000, 0.0913012000, 0.1210240000, 0.1948490000, 0.4302060000, 1.0811900000", \
-                        "0.1189970000, 0.1269470000, 0.1458180000, 0.1864220000, 0.2680240000, 0.4605680000, 1.0812000000", \
-                        "0.2039210000, 0.2156870000, 0.2432400000, 0.3021230000, 0.4165350000, 0.6310240000, 1.1431500000");
+                    values("0.0345809000, 0.0397448000, 0.0533557000, 0.0890311000, 0.1830320000, 0.4305170000, 1.0809900000", \
+                        "0.0345673000, 0.0397369000, 0.0533388000, 0.0890926000, 0.1830930000, 0.4303770000, 1.0813200000", \
+                        "0.0348553000, 0.0397753000, 0.0532791000, 0.0890942000, 0.1830980000, 0.4304010000, 1.0812400000", \
+                        "0.0470692000, 0.0508243000, 0.0610164000, 0.0916682000, 0.1829770000, 0.4305030000, 1.0813000000", \
+                        "0.0725386000, 0.0780883000, 0.0914348000, 0.1211270000, 0.1950830000, 0.4303140000, 1.0812800000", \
+                        "0.1191120000, 0.1271110000, 0.1459690000, 0.1866150000, 0.2682410000, 0.4610480000, 1.0811900000", \
+                        "0.2041520000, 0.2158590000, 0.2434500000, 0.3022010000, 0.4173640000, 0.6313770000, 1.1433000000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0365115000, 0.0420993000, 0.0568120000, 0.0955622000, 0.1974940000, 0.4657810000, 1.1719900000", \
-                        "0.0365204000, 0.0420946000, 0.0568157000, 0.0955426000, 0.1974580000, 0.4657930000, 1.1722300000", \
-                        "0.0378915000, 0.0428816000, 0.0569386000, 0.0955643000, 0.1974340000, 0.4657420000, 1.1721600000", \
-                        "0.0552918000, 0.0586537000, 0.0686142000, 0.1000760000, 0.1974570000, 0.4657820000, 1.1722400000", \
-                        "0.0884703000, 0.0945203000, 0.1086040000, 0.1381210000, 0.2142440000, 0.4658160000, 1.1722500000", \
-                        "0.1426250000, 0.1524100000, 0.1748910000, 0.2210730000, 0.3062250000, 0.5059270000, 1.1721900000", \
-                        "0.2323850000, 0.2469480000, 0.2815290000, 0.3551900000, 0.4903660000, 0.7165990000, 1.2528700000");
+                    values("0.0365298000, 0.0421216000, 0.0568386000, 0.0955407000, 0.1976010000, 0.4657930000, 1.1721600000", \
+                        "0.0365296000, 0.0421203000, 0.0568071000, 0.0956213000, 0.1974950000, 0.4657460000, 1.1721700000", \
+                        "0.0379329000, 0.0429213000, 0.0569597000, 0.0956135000, 0.1976060000, 0.4659890000, 1.1719400000", \
+                        "0.0553337000, 0.0586938000, 0.0686236000, 0.1002080000, 0.1976260000, 0.4660570000, 1.1723100000", \
+                        "0.0885606000, 0.0947013000, 0.1087560000, 0.1382200000, 0.2144800000, 0.4659260000, 1.1722600000", \
+                        "0.1428530000, 0.1526230000, 0.1752020000, 0.2214620000, 0.3067400000, 0.5067800000, 1.1723700000", \
+                        "0.2326050000, 0.2471260000, 0.2818550000, 0.3553980000, 0.4911180000, 0.7173810000, 1.2528700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -231,47 +231,47 @@ library ("fe_dcoen_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0513826000, 0.0553561000, 0.0656429000, 0.0922362000, 0.1617280000, 0.3441530000, 0.8241520000", \
-                        "0.0557618000, 0.0598363000, 0.0703261000, 0.0972218000, 0.1667800000, 0.3493380000, 0.8293900000", \
-                        "0.0655532000, 0.0696950000, 0.0803685000, 0.1076570000, 0.1777980000, 0.3605100000, 0.8406900000", \
-                        "0.0858446000, 0.0905922000, 0.1023390000, 0.1301120000, 0.2007530000, 0.3839360000, 0.8641260000", \
-                        "0.1196330000, 0.1261820000, 0.1418510000, 0.1770380000, 0.2533790000, 0.4374870000, 0.9182510000", \
-                        "0.1687950000, 0.1791890000, 0.2035890000, 0.2555640000, 0.3573570000, 0.5605110000, 1.0429100000", \
-                        "0.2356440000, 0.2522620000, 0.2911150000, 0.3730950000, 0.5275190000, 0.8019460000, 1.3287600000");
+                    values("0.0513660000, 0.0553321000, 0.0655888000, 0.0922296000, 0.1617470000, 0.3441850000, 0.8241550000", \
+                        "0.0557582000, 0.0598243000, 0.0702995000, 0.0971278000, 0.1667970000, 0.3493860000, 0.8294360000", \
+                        "0.0655568000, 0.0696988000, 0.0803711000, 0.1076440000, 0.1776980000, 0.3605620000, 0.8406870000", \
+                        "0.0858431000, 0.0905965000, 0.1023380000, 0.1301170000, 0.2006850000, 0.3836810000, 0.8641190000", \
+                        "0.1196250000, 0.1261750000, 0.1418440000, 0.1770370000, 0.2533810000, 0.4374990000, 0.9180360000", \
+                        "0.1687880000, 0.1791720000, 0.2035730000, 0.2555430000, 0.3573330000, 0.5605370000, 1.0429800000", \
+                        "0.2356240000, 0.2522480000, 0.2910680000, 0.3730650000, 0.5274660000, 0.8018910000, 1.3287800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0522430000, 0.0562456000, 0.0666169000, 0.0932920000, 0.1626350000, 0.3439890000, 0.8202020000", \
-                        "0.0563540000, 0.0604044000, 0.0708688000, 0.0977252000, 0.1670750000, 0.3483900000, 0.8247660000", \
-                        "0.0671829000, 0.0712576000, 0.0817929000, 0.1088300000, 0.1784320000, 0.3597700000, 0.8360710000", \
-                        "0.0932239000, 0.0978251000, 0.1087300000, 0.1356310000, 0.2053240000, 0.3868160000, 0.8628380000", \
-                        "0.1317660000, 0.1390520000, 0.1564610000, 0.1942940000, 0.2687720000, 0.4500010000, 0.9258410000", \
-                        "0.1789590000, 0.1901710000, 0.2173840000, 0.2771920000, 0.3934450000, 0.5976800000, 1.0725800000", \
-                        "0.2312570000, 0.2476780000, 0.2878140000, 0.3780980000, 0.5596030000, 0.8810970000, 1.4139500000");
+                    values("0.0522069000, 0.0562002000, 0.0665127000, 0.0932858000, 0.1626390000, 0.3440350000, 0.8202780000", \
+                        "0.0563238000, 0.0603777000, 0.0708344000, 0.0976224000, 0.1671120000, 0.3485100000, 0.8247120000", \
+                        "0.0671752000, 0.0712440000, 0.0817735000, 0.1087820000, 0.1782520000, 0.3598340000, 0.8361420000", \
+                        "0.0931991000, 0.0977973000, 0.1087270000, 0.1356170000, 0.2052710000, 0.3864350000, 0.8627690000", \
+                        "0.1317860000, 0.1389860000, 0.1564630000, 0.1943020000, 0.2687450000, 0.4499160000, 0.9258070000", \
+                        "0.1788970000, 0.1901510000, 0.2172520000, 0.2771090000, 0.3934450000, 0.5976150000, 1.0725500000", \
+                        "0.2311280000, 0.2476220000, 0.2877470000, 0.3779950000, 0.5595460000, 0.8810070000, 1.4139500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0345684000, 0.0397339000, 0.0533180000, 0.0890394000, 0.1829440000, 0.4301380000, 1.0810200000", \
-                        "0.0345770000, 0.0397364000, 0.0533173000, 0.0890396000, 0.1829580000, 0.4301640000, 1.0811000000", \
-                        "0.0347071000, 0.0398185000, 0.0533326000, 0.0890391000, 0.1829710000, 0.4302300000, 1.0810000000", \
-                        "0.0408225000, 0.0452123000, 0.0572142000, 0.0905310000, 0.1829670000, 0.4302310000, 1.0810300000", \
-                        "0.0589672000, 0.0639905000, 0.0766286000, 0.1079190000, 0.1904800000, 0.4302440000, 1.0809400000", \
-                        "0.0986938000, 0.1048720000, 0.1200080000, 0.1553030000, 0.2373090000, 0.4505110000, 1.0811200000", \
-                        "0.1793030000, 0.1874230000, 0.2072500000, 0.2523530000, 0.3489950000, 0.5624340000, 1.1242300000");
+                    values("0.0345977000, 0.0397535000, 0.0533574000, 0.0890785000, 0.1831200000, 0.4302940000, 1.0811500000", \
+                        "0.0346018000, 0.0397489000, 0.0533324000, 0.0891108000, 0.1830630000, 0.4302210000, 1.0812800000", \
+                        "0.0347375000, 0.0398236000, 0.0533708000, 0.0890551000, 0.1831160000, 0.4305000000, 1.0811300000", \
+                        "0.0408611000, 0.0452652000, 0.0572496000, 0.0906339000, 0.1830820000, 0.4305070000, 1.0810600000", \
+                        "0.0589700000, 0.0640356000, 0.0767021000, 0.1080290000, 0.1907030000, 0.4304440000, 1.0813500000", \
+                        "0.0987801000, 0.1049680000, 0.1201170000, 0.1555080000, 0.2376370000, 0.4510730000, 1.0813300000", \
+                        "0.1793790000, 0.1875790000, 0.2075480000, 0.2527110000, 0.3495180000, 0.5629390000, 1.1240900000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0468874000, 0.0524310000, 0.0670533000, 0.1056890000, 0.2076340000, 0.4760640000, 1.1829900000", \
-                        "0.0468792000, 0.0524128000, 0.0670356000, 0.1056660000, 0.2076030000, 0.4761660000, 1.1829200000", \
-                        "0.0469097000, 0.0524226000, 0.0670354000, 0.1056780000, 0.2076220000, 0.4761050000, 1.1829900000", \
-                        "0.0585498000, 0.0627489000, 0.0744296000, 0.1083080000, 0.2076070000, 0.4761700000, 1.1828800000", \
-                        "0.0929262000, 0.0987009000, 0.1121680000, 0.1411460000, 0.2215720000, 0.4761970000, 1.1828800000", \
-                        "0.1494800000, 0.1585870000, 0.1800420000, 0.2247620000, 0.3090760000, 0.5134390000, 1.1829500000", \
-                        "0.2381120000, 0.2527920000, 0.2872960000, 0.3600490000, 0.4937630000, 0.7193860000, 1.2611400000");
+                    values("0.0469152000, 0.0524289000, 0.0671029000, 0.1057600000, 0.2077650000, 0.4763520000, 1.1827600000", \
+                        "0.0469235000, 0.0524394000, 0.0670766000, 0.1057490000, 0.2076510000, 0.4761920000, 1.1830300000", \
+                        "0.0469239000, 0.0524621000, 0.0670360000, 0.1057080000, 0.2076290000, 0.4764360000, 1.1827200000", \
+                        "0.0586015000, 0.0628338000, 0.0744974000, 0.1083390000, 0.2077580000, 0.4764430000, 1.1830600000", \
+                        "0.0931203000, 0.0988151000, 0.1123830000, 0.1413070000, 0.2217280000, 0.4761450000, 1.1828500000", \
+                        "0.1497830000, 0.1588810000, 0.1803210000, 0.2249180000, 0.3095670000, 0.5136700000, 1.1831000000", \
+                        "0.2385500000, 0.2529620000, 0.2875370000, 0.3602890000, 0.4945780000, 0.7198810000, 1.2611400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

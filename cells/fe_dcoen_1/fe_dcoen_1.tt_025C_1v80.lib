@@ -174,7 +174,7 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 }
             }
             max_capacitance : 0.1666360000;
-            max_transition : 1.0326200000;
+            max_transition : 1.0331000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -182,47 +182,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0253296000, 0.0278314000, 0.0342300000, 0.0505351000, 0.0927320000, 0.2033130000, 0.4941620000", \
-                        "0.0290279000, 0.0315687000, 0.0380786000, 0.0546073000, 0.0969828000, 0.2076490000, 0.4985270000", \
-                        "0.0380355000, 0.0410333000, 0.0479090000, 0.0645211000, 0.1071810000, 0.2179620000, 0.5089220000", \
-                        "0.0499086000, 0.0544788000, 0.0650666000, 0.0871773000, 0.1312250000, 0.2422350000, 0.5329900000", \
-                        "0.0630085000, 0.0698033000, 0.0856728000, 0.1191660000, 0.1823440000, 0.2988160000, 0.5896770000", \
-                        "0.0744395000, 0.0843430000, 0.1075040000, 0.1568340000, 0.2517070000, 0.4188260000, 0.7211140000", \
-                        "0.0747057000, 0.0889909000, 0.1225120000, 0.1941740000, 0.3331130000, 0.5832740000, 1.0077600000");
+                    values("0.0253283000, 0.0278285000, 0.0342177000, 0.0505148000, 0.0927436000, 0.2033410000, 0.4942080000", \
+                        "0.0290277000, 0.0315682000, 0.0380774000, 0.0545870000, 0.0969619000, 0.2076780000, 0.4986140000", \
+                        "0.0380325000, 0.0410292000, 0.0479083000, 0.0645193000, 0.1071410000, 0.2179380000, 0.5090070000", \
+                        "0.0498983000, 0.0544739000, 0.0650535000, 0.0871662000, 0.1312140000, 0.2421070000, 0.5329670000", \
+                        "0.0629934000, 0.0697896000, 0.0856738000, 0.1191630000, 0.1823090000, 0.2987750000, 0.5893930000", \
+                        "0.0744202000, 0.0843317000, 0.1074890000, 0.1568290000, 0.2516530000, 0.4187130000, 0.7210590000", \
+                        "0.0746816000, 0.0889691000, 0.1224890000, 0.1941160000, 0.3330650000, 0.5831450000, 1.0075800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0286744000, 0.0318983000, 0.0400825000, 0.0606595000, 0.1133980000, 0.2511090000, 0.6129070000", \
-                        "0.0326681000, 0.0358373000, 0.0440140000, 0.0648008000, 0.1178200000, 0.2556860000, 0.6176210000", \
-                        "0.0435314000, 0.0468154000, 0.0547504000, 0.0753305000, 0.1285710000, 0.2665730000, 0.6286640000", \
-                        "0.0597824000, 0.0650043000, 0.0769812000, 0.1016280000, 0.1544430000, 0.2926170000, 0.6544580000", \
-                        "0.0815109000, 0.0893107000, 0.1074730000, 0.1453600000, 0.2153500000, 0.3538370000, 0.7155750000", \
-                        "0.1125600000, 0.1234180000, 0.1491390000, 0.2048560000, 0.3119750000, 0.4962930000, 0.8581590000", \
-                        "0.1605600000, 0.1754740000, 0.2108730000, 0.2883160000, 0.4434830000, 0.7251260000, 1.1915200000");
+                    values("0.0286743000, 0.0318944000, 0.0400689000, 0.0605825000, 0.1134270000, 0.2511730000, 0.6130640000", \
+                        "0.0326675000, 0.0358425000, 0.0440006000, 0.0647590000, 0.1177800000, 0.2557690000, 0.6177040000", \
+                        "0.0435327000, 0.0468142000, 0.0547529000, 0.0753329000, 0.1285240000, 0.2665620000, 0.6287830000", \
+                        "0.0597742000, 0.0649968000, 0.0769719000, 0.1016290000, 0.1544290000, 0.2924270000, 0.6546930000", \
+                        "0.0815093000, 0.0893012000, 0.1074780000, 0.1453470000, 0.2153320000, 0.3538490000, 0.7153310000", \
+                        "0.1125580000, 0.1234170000, 0.1491280000, 0.2048240000, 0.3119280000, 0.4962430000, 0.8580650000", \
+                        "0.1605480000, 0.1754540000, 0.2108680000, 0.2883020000, 0.4434150000, 0.7250980000, 1.1914400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0186280000, 0.0217686000, 0.0300194000, 0.0517063000, 0.1087010000, 0.2587570000, 0.6535960000", \
-                        "0.0186217000, 0.0217503000, 0.0300111000, 0.0516978000, 0.1087090000, 0.2587510000, 0.6537020000", \
-                        "0.0231458000, 0.0255128000, 0.0322469000, 0.0520446000, 0.1087210000, 0.2587000000, 0.6537450000", \
-                        "0.0351071000, 0.0383865000, 0.0462023000, 0.0632320000, 0.1115100000, 0.2587540000, 0.6536450000", \
-                        "0.0566630000, 0.0612299000, 0.0720021000, 0.0950564000, 0.1417280000, 0.2662200000, 0.6536460000", \
-                        "0.0968059000, 0.1032480000, 0.1182770000, 0.1506500000, 0.2145860000, 0.3363440000, 0.6676840000", \
-                        "0.1752100000, 0.1842150000, 0.2055240000, 0.2510610000, 0.3407280000, 0.5081900000, 0.8213520000");
+                    values("0.0186295000, 0.0217821000, 0.0300454000, 0.0517260000, 0.1088050000, 0.2589470000, 0.6537760000", \
+                        "0.0186364000, 0.0217661000, 0.0300252000, 0.0517228000, 0.1088150000, 0.2589280000, 0.6539380000", \
+                        "0.0231551000, 0.0255359000, 0.0322639000, 0.0520934000, 0.1087710000, 0.2589270000, 0.6539750000", \
+                        "0.0351726000, 0.0384329000, 0.0462652000, 0.0633288000, 0.1116270000, 0.2589010000, 0.6537670000", \
+                        "0.0567171000, 0.0613124000, 0.0720869000, 0.0952155000, 0.1418950000, 0.2664210000, 0.6542160000", \
+                        "0.0968931000, 0.1033300000, 0.1183540000, 0.1508530000, 0.2147530000, 0.3367780000, 0.6689110000", \
+                        "0.1752920000, 0.1843040000, 0.2056740000, 0.2512050000, 0.3410790000, 0.5082790000, 0.8222200000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0243180000, 0.0285892000, 0.0398402000, 0.0694498000, 0.1473130000, 0.3522850000, 0.8920020000", \
-                        "0.0243940000, 0.0286266000, 0.0398417000, 0.0694520000, 0.1473340000, 0.3522890000, 0.8919970000", \
-                        "0.0292190000, 0.0324489000, 0.0417844000, 0.0695160000, 0.1473180000, 0.3522880000, 0.8919820000", \
-                        "0.0458791000, 0.0497991000, 0.0586593000, 0.0797259000, 0.1485870000, 0.3523050000, 0.8919900000", \
-                        "0.0718103000, 0.0777230000, 0.0913332000, 0.1192930000, 0.1760100000, 0.3554470000, 0.8919620000", \
-                        "0.1147710000, 0.1233340000, 0.1436060000, 0.1867070000, 0.2660810000, 0.4176110000, 0.8965560000", \
-                        "0.1959790000, 0.2071040000, 0.2341490000, 0.2951580000, 0.4167910000, 0.6256680000, 1.0273600000");
+                    values("0.0243336000, 0.0286047000, 0.0398584000, 0.0694762000, 0.1473290000, 0.3523210000, 0.8918130000", \
+                        "0.0243976000, 0.0286458000, 0.0398574000, 0.0694855000, 0.1473530000, 0.3524740000, 0.8921020000", \
+                        "0.0292427000, 0.0324802000, 0.0418175000, 0.0695637000, 0.1473370000, 0.3524910000, 0.8918700000", \
+                        "0.0459584000, 0.0498707000, 0.0586816000, 0.0797867000, 0.1486980000, 0.3524960000, 0.8921920000", \
+                        "0.0719402000, 0.0778068000, 0.0914376000, 0.1194630000, 0.1761460000, 0.3558150000, 0.8918400000", \
+                        "0.1149280000, 0.1234640000, 0.1437250000, 0.1870080000, 0.2663620000, 0.4179050000, 0.8968770000", \
+                        "0.1962280000, 0.2073450000, 0.2344120000, 0.2952180000, 0.4172970000, 0.6266700000, 1.0274100000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -231,47 +231,47 @@ library ("fe_dcoen_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0303288000, 0.0327888000, 0.0391035000, 0.0553057000, 0.0974330000, 0.2079670000, 0.4987940000", \
-                        "0.0340914000, 0.0366093000, 0.0430561000, 0.0594774000, 0.1017390000, 0.2123380000, 0.5032260000", \
-                        "0.0419789000, 0.0447603000, 0.0514904000, 0.0681390000, 0.1107330000, 0.2214570000, 0.5124460000", \
-                        "0.0542550000, 0.0580095000, 0.0669029000, 0.0867604000, 0.1309160000, 0.2421700000, 0.5331950000", \
-                        "0.0687588000, 0.0745694000, 0.0881151000, 0.1167690000, 0.1728750000, 0.2893500000, 0.5813580000", \
-                        "0.0801032000, 0.0891701000, 0.1102130000, 0.1543310000, 0.2376680000, 0.3874060000, 0.6909140000", \
-                        "0.0786079000, 0.0922451000, 0.1240120000, 0.1909820000, 0.3176250000, 0.5394100000, 0.9237450000");
+                    values("0.0303294000, 0.0327837000, 0.0390868000, 0.0552789000, 0.0974463000, 0.2079790000, 0.4988810000", \
+                        "0.0340922000, 0.0366110000, 0.0430604000, 0.0594615000, 0.1017260000, 0.2123600000, 0.5032310000", \
+                        "0.0419784000, 0.0447612000, 0.0514930000, 0.0681393000, 0.1106890000, 0.2214520000, 0.5125110000", \
+                        "0.0542533000, 0.0580059000, 0.0669006000, 0.0867630000, 0.1309210000, 0.2421250000, 0.5332500000", \
+                        "0.0687568000, 0.0745633000, 0.0881030000, 0.1167530000, 0.1728660000, 0.2893770000, 0.5811050000", \
+                        "0.0801027000, 0.0891762000, 0.1102040000, 0.1543000000, 0.2376130000, 0.3873940000, 0.6910260000", \
+                        "0.0786512000, 0.0922368000, 0.1240060000, 0.1909300000, 0.3175340000, 0.5393650000, 0.9237250000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0374809000, 0.0405612000, 0.0484892000, 0.0688318000, 0.1215260000, 0.2592620000, 0.6211700000", \
-                        "0.0415604000, 0.0446674000, 0.0526772000, 0.0731755000, 0.1259270000, 0.2637500000, 0.6256850000", \
-                        "0.0525207000, 0.0555767000, 0.0635213000, 0.0840311000, 0.1369730000, 0.2747220000, 0.6368600000", \
-                        "0.0746425000, 0.0788244000, 0.0888298000, 0.1106270000, 0.1632470000, 0.3010640000, 0.6628490000", \
-                        "0.1051900000, 0.1115310000, 0.1267680000, 0.1601900000, 0.2253610000, 0.3627550000, 0.7240830000", \
-                        "0.1477800000, 0.1568810000, 0.1789440000, 0.2287080000, 0.3285270000, 0.5065190000, 0.8670790000", \
-                        "0.2133790000, 0.2257450000, 0.2561380000, 0.3254960000, 0.4707000000, 0.7423790000, 1.2014900000");
+                    values("0.0374659000, 0.0405365000, 0.0484442000, 0.0688228000, 0.1215310000, 0.2592550000, 0.6211330000", \
+                        "0.0415463000, 0.0446505000, 0.0526606000, 0.0731210000, 0.1259500000, 0.2638340000, 0.6257540000", \
+                        "0.0525128000, 0.0555754000, 0.0635152000, 0.0840088000, 0.1368740000, 0.2748750000, 0.6369400000", \
+                        "0.0746116000, 0.0788312000, 0.0888120000, 0.1106240000, 0.1632260000, 0.3009020000, 0.6628480000", \
+                        "0.1051030000, 0.1114860000, 0.1267140000, 0.1601520000, 0.2253320000, 0.3627300000, 0.7237470000", \
+                        "0.1477510000, 0.1568250000, 0.1789010000, 0.2287180000, 0.3284490000, 0.5064470000, 0.8669940000", \
+                        "0.2132250000, 0.2256120000, 0.2559840000, 0.3254020000, 0.4706610000, 0.7423420000, 1.2014600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0186649000, 0.0217877000, 0.0300316000, 0.0517116000, 0.1087210000, 0.2587550000, 0.6537490000", \
-                        "0.0187088000, 0.0218255000, 0.0300458000, 0.0517160000, 0.1087100000, 0.2587590000, 0.6536810000", \
-                        "0.0208288000, 0.0235927000, 0.0311519000, 0.0519212000, 0.1087240000, 0.2587550000, 0.6537460000", \
-                        "0.0296114000, 0.0324867000, 0.0398127000, 0.0581864000, 0.1105070000, 0.2587510000, 0.6537110000", \
-                        "0.0484860000, 0.0520423000, 0.0607176000, 0.0809765000, 0.1289820000, 0.2636270000, 0.6537430000", \
-                        "0.0864309000, 0.0909551000, 0.1020620000, 0.1275740000, 0.1827950000, 0.3078980000, 0.6634030000", \
-                        "0.1609970000, 0.1668950000, 0.1817010000, 0.2159050000, 0.2876970000, 0.4340310000, 0.7603630000");
+                    values("0.0186666000, 0.0218084000, 0.0300423000, 0.0517358000, 0.1088120000, 0.2588400000, 0.6541040000", \
+                        "0.0187144000, 0.0218262000, 0.0300645000, 0.0517562000, 0.1087870000, 0.2587390000, 0.6540480000", \
+                        "0.0208501000, 0.0236151000, 0.0311845000, 0.0519469000, 0.1087660000, 0.2588990000, 0.6542110000", \
+                        "0.0296427000, 0.0325030000, 0.0398683000, 0.0582440000, 0.1106440000, 0.2587400000, 0.6542350000", \
+                        "0.0485294000, 0.0521042000, 0.0607872000, 0.0810741000, 0.1290710000, 0.2638990000, 0.6541450000", \
+                        "0.0865155000, 0.0910074000, 0.1021770000, 0.1276710000, 0.1830860000, 0.3082850000, 0.6635800000", \
+                        "0.1611260000, 0.1670830000, 0.1818710000, 0.2161510000, 0.2879010000, 0.4345580000, 0.7605530000");
                 }
                 related_pin : "EN";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0326564000, 0.0368851000, 0.0480544000, 0.0775630000, 0.1554340000, 0.3604650000, 0.9004230000", \
-                        "0.0326506000, 0.0368825000, 0.0480509000, 0.0775547000, 0.1554240000, 0.3605440000, 0.9004510000", \
-                        "0.0347118000, 0.0384543000, 0.0487098000, 0.0775767000, 0.1554120000, 0.3605320000, 0.9004240000", \
-                        "0.0502178000, 0.0538363000, 0.0618724000, 0.0851455000, 0.1561890000, 0.3605390000, 0.9003230000", \
-                        "0.0778298000, 0.0832970000, 0.0959899000, 0.1228930000, 0.1808990000, 0.3631080000, 0.9002940000", \
-                        "0.1214290000, 0.1298790000, 0.1496400000, 0.1915430000, 0.2694370000, 0.4227020000, 0.9044380000", \
-                        "0.1944170000, 0.2065760000, 0.2354510000, 0.2984730000, 0.4203940000, 0.6286480000, 1.0326200000");
+                    values("0.0326630000, 0.0369146000, 0.0480764000, 0.0776177000, 0.1555290000, 0.3607330000, 0.9006930000", \
+                        "0.0326753000, 0.0369104000, 0.0480595000, 0.0775586000, 0.1555000000, 0.3605710000, 0.9006250000", \
+                        "0.0347476000, 0.0384909000, 0.0487338000, 0.0776253000, 0.1555280000, 0.3606730000, 0.9005820000", \
+                        "0.0502546000, 0.0538865000, 0.0619602000, 0.0852355000, 0.1562070000, 0.3607000000, 0.9006340000", \
+                        "0.0778847000, 0.0834662000, 0.0961233000, 0.1230750000, 0.1810750000, 0.3633820000, 0.9006330000", \
+                        "0.1216150000, 0.1300880000, 0.1499160000, 0.1918320000, 0.2696990000, 0.4229550000, 0.9052370000", \
+                        "0.1944970000, 0.2068500000, 0.2357980000, 0.2988180000, 0.4210130000, 0.6297610000, 1.0331000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

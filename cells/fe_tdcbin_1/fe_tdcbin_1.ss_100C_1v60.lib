@@ -192,9 +192,9 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                 fall_constraint ("vio_4_4_1") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
                     index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
-                    values("0.1809895833, 0.1966289270, 0.2238802002, 0.6321370443", \
+                    values("0.1805338542, 0.1966289270, 0.2238802002, 0.6321370443", \
                         "0.1598166162, 0.1757706903, 0.2029949771, 0.6116202929", \
-                        "0.1281095703, 0.1441763761, 0.1717189388, 0.5793975065", \
+                        "0.1281095703, 0.1441763761, 0.1710801465, 0.5793975065", \
                         "-0.1869954427, -0.1702384320, -0.1438909163, 0.2479492188");
                 }
                 related_pin : "CLK";
@@ -214,7 +214,7 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
                     index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
                     values("-0.0460937500, -0.0621412849, -0.0892540576, -0.3418538411", \
-                        "-0.0287647898, -0.0448135091, -0.0719634403, -0.3305599670", \
+                        "-0.0287647898, -0.0448135091, -0.0713810779, -0.3305599670", \
                         "-0.0033341211, -0.0189684631, -0.0458768522, -0.3207031071", \
                         "0.2770833333, 0.2605184154, 0.2354018604, -0.1125488281");
                 }
@@ -301,47 +301,47 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0311018000, 0.0365821000, 0.0503260000, 0.0844963000, 0.1704360000, 0.3904270000, 0.9640280000", \
-                        "0.0363220000, 0.0418206000, 0.0556450000, 0.0899365000, 0.1757880000, 0.3958450000, 0.9694490000", \
-                        "0.0495116000, 0.0547562000, 0.0683330000, 0.1025940000, 0.1885020000, 0.4083240000, 0.9819640000", \
-                        "0.0764083000, 0.0833871000, 0.0987506000, 0.1322180000, 0.2179560000, 0.4378050000, 1.0109600000", \
-                        "0.1174280000, 0.1279980000, 0.1515050000, 0.1981210000, 0.2862640000, 0.5059950000, 1.0788600000", \
-                        "0.1773290000, 0.1933260000, 0.2294330000, 0.3019610000, 0.4325430000, 0.6636150000, 1.2364400000", \
-                        "0.2597400000, 0.2839730000, 0.3392240000, 0.4520680000, 0.6575630000, 1.0018100000, 1.6001700000");
+                    values("0.0310831000, 0.0365465000, 0.0502631000, 0.0845019000, 0.1704630000, 0.3904730000, 0.9640280000", \
+                        "0.0363136000, 0.0418078000, 0.0556114000, 0.0898057000, 0.1758190000, 0.3959010000, 0.9694490000", \
+                        "0.0495063000, 0.0547553000, 0.0683190000, 0.1025370000, 0.1882710000, 0.4083980000, 0.9819640000", \
+                        "0.0763940000, 0.0833860000, 0.0987414000, 0.1322030000, 0.2178560000, 0.4372400000, 1.0109600000", \
+                        "0.1173920000, 0.1279570000, 0.1515020000, 0.1980810000, 0.2862380000, 0.5057550000, 1.0788600000", \
+                        "0.1772630000, 0.1932600000, 0.2293370000, 0.3019020000, 0.4324450000, 0.6635490000, 1.2364400000", \
+                        "0.2596020000, 0.2838520000, 0.3391390000, 0.4519370000, 0.6574120000, 1.0015600000, 1.6001700000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0741011000, 0.0849240000, 0.1119750000, 0.1796470000, 0.3523600000, 0.8019110000, 1.9811100000", \
-                        "0.0784633000, 0.0893170000, 0.1165150000, 0.1843380000, 0.3573580000, 0.8071480000, 1.9863800000", \
-                        "0.0896954000, 0.1005370000, 0.1278100000, 0.1959000000, 0.3689110000, 0.8189700000, 1.9982200000", \
-                        "0.1178030000, 0.1282610000, 0.1552210000, 0.2233460000, 0.3967630000, 0.8465520000, 2.0260500000", \
-                        "0.1769900000, 0.1904960000, 0.2212610000, 0.2886900000, 0.4618310000, 0.9118120000, 2.0915900000", \
-                        "0.2601210000, 0.2812380000, 0.3296900000, 0.4290040000, 0.6147410000, 1.0639000000, 2.2435300000", \
-                        "0.3689270000, 0.4010200000, 0.4759350000, 0.6328970000, 0.9222520000, 1.4182600000, 2.5949900000");
+                    values("0.0741065000, 0.0849294000, 0.1119880000, 0.1797000000, 0.3524070000, 0.8019900000, 1.9811100000", \
+                        "0.0783839000, 0.0892346000, 0.1164220000, 0.1843510000, 0.3574660000, 0.8071660000, 1.9863800000", \
+                        "0.0896617000, 0.1004900000, 0.1277200000, 0.1956220000, 0.3690570000, 0.8189830000, 1.9982200000", \
+                        "0.1178050000, 0.1282560000, 0.1552020000, 0.2232770000, 0.3964100000, 0.8466080000, 2.0260500000", \
+                        "0.1769680000, 0.1904800000, 0.2212420000, 0.2886990000, 0.4617710000, 0.9116900000, 2.0915900000", \
+                        "0.2599940000, 0.2811660000, 0.3295910000, 0.4288870000, 0.6147830000, 1.0638200000, 2.2435300000", \
+                        "0.3687230000, 0.4008730000, 0.4758300000, 0.6327240000, 0.9222460000, 1.4182600000, 2.5949900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0340271000, 0.0412606000, 0.0598417000, 0.1069530000, 0.2264730000, 0.5237370000, 1.3024200000", \
-                        "0.0339939000, 0.0412870000, 0.0598983000, 0.1069970000, 0.2264900000, 0.5238650000, 1.3026800000", \
-                        "0.0354683000, 0.0419130000, 0.0595441000, 0.1068330000, 0.2264440000, 0.5237670000, 1.3023600000", \
-                        "0.0500278000, 0.0540889000, 0.0674429000, 0.1083270000, 0.2262420000, 0.5238470000, 1.3024000000", \
-                        "0.0822820000, 0.0882719000, 0.1027110000, 0.1347090000, 0.2331370000, 0.5237100000, 1.3027100000", \
-                        "0.1448480000, 0.1526430000, 0.1721410000, 0.2154160000, 0.3009210000, 0.5409640000, 1.3026800000", \
-                        "0.2683830000, 0.2779780000, 0.3027700000, 0.3611980000, 0.4784530000, 0.6979620000, 1.3346700000");
+                    values("0.0340194000, 0.0412617000, 0.0598727000, 0.1070630000, 0.2265310000, 0.5240960000, 1.3024200000", \
+                        "0.0340084000, 0.0412967000, 0.0599034000, 0.1070770000, 0.2265080000, 0.5241900000, 1.3026800000", \
+                        "0.0355042000, 0.0419344000, 0.0595970000, 0.1069310000, 0.2264560000, 0.5239730000, 1.3023600000", \
+                        "0.0500718000, 0.0541878000, 0.0675063000, 0.1085100000, 0.2262940000, 0.5241470000, 1.3024000000", \
+                        "0.0823301000, 0.0883074000, 0.1028480000, 0.1349680000, 0.2334010000, 0.5240240000, 1.3027100000", \
+                        "0.1450070000, 0.1528120000, 0.1724940000, 0.2157750000, 0.3011840000, 0.5412330000, 1.3026800000", \
+                        "0.2682780000, 0.2777190000, 0.3027320000, 0.3613730000, 0.4786140000, 0.6989220000, 1.3346700000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0881110000, 0.1027710000, 0.1419960000, 0.2456230000, 0.5098640000, 1.1845400000, 2.9441900000", \
-                        "0.0880220000, 0.1027280000, 0.1419780000, 0.2455580000, 0.5098650000, 1.1845400000, 2.9442400000", \
-                        "0.0873673000, 0.1023530000, 0.1418120000, 0.2456180000, 0.5098540000, 1.1845400000, 2.9442700000", \
-                        "0.0894818000, 0.1032240000, 0.1412340000, 0.2454450000, 0.5098590000, 1.1845600000, 2.9442900000", \
-                        "0.1237640000, 0.1333900000, 0.1636450000, 0.2532880000, 0.5097410000, 1.1845400000, 2.9442200000", \
-                        "0.2023800000, 0.2183910000, 0.2546170000, 0.3294530000, 0.5400750000, 1.1845600000, 2.9442300000", \
-                        "0.3414760000, 0.3648870000, 0.4194700000, 0.5305770000, 0.7326960000, 1.2566300000, 2.9441500000");
+                    values("0.0881782000, 0.1028740000, 0.1421110000, 0.2456820000, 0.5097690000, 1.1845700000, 2.9441900000", \
+                        "0.0880648000, 0.1028300000, 0.1419300000, 0.2456980000, 0.5099140000, 1.1845500000, 2.9442400000", \
+                        "0.0874515000, 0.1024310000, 0.1419120000, 0.2457350000, 0.5100690000, 1.1845500000, 2.9442700000", \
+                        "0.0896262000, 0.1033690000, 0.1413030000, 0.2455940000, 0.5098740000, 1.1845700000, 2.9442900000", \
+                        "0.1238910000, 0.1336360000, 0.1635650000, 0.2534290000, 0.5100460000, 1.1845300000, 2.9442200000", \
+                        "0.2024780000, 0.2185700000, 0.2550390000, 0.3299390000, 0.5400120000, 1.1845900000, 2.9442300000", \
+                        "0.3417690000, 0.3653060000, 0.4199450000, 0.5311120000, 0.7331320000, 1.2566300000, 2.9441500000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -384,47 +384,47 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.3921900000, 0.4149010000, 0.4623130000, 0.5536640000, 0.7293960000, 1.1106400000, 2.0610800000", \
-                        "0.3978570000, 0.4205480000, 0.4678850000, 0.5591440000, 0.7348780000, 1.1162000000, 2.0666600000", \
-                        "0.4108090000, 0.4335040000, 0.4808800000, 0.5721510000, 0.7476230000, 1.1291000000, 2.0795300000", \
-                        "0.4402800000, 0.4629840000, 0.5103790000, 0.6017370000, 0.7774590000, 1.1583900000, 2.1088500000", \
-                        "0.5041070000, 0.5268140000, 0.5742300000, 0.6656080000, 0.8414160000, 1.2223400000, 2.1726200000", \
-                        "0.6123910000, 0.6350920000, 0.6825000000, 0.7738900000, 0.9496860000, 1.3310500000, 2.2809800000", \
-                        "0.7790600000, 0.8017250000, 0.8491120000, 0.9405000000, 1.1163300000, 1.4978500000, 2.4487200000");
+                    values("0.3922010000, 0.4149160000, 0.4623160000, 0.5536450000, 0.7292900000, 1.1107100000, 2.0610800000", \
+                        "0.3977650000, 0.4204170000, 0.4677950000, 0.5591270000, 0.7348780000, 1.1163400000, 2.0666600000", \
+                        "0.4107760000, 0.4334500000, 0.4807800000, 0.5719010000, 0.7477360000, 1.1291600000, 2.0795300000", \
+                        "0.4402710000, 0.4629850000, 0.5103880000, 0.6017100000, 0.7771330000, 1.1584800000, 2.1088500000", \
+                        "0.5041010000, 0.5268100000, 0.5742210000, 0.6656100000, 0.8411710000, 1.2222000000, 2.1726200000", \
+                        "0.6123900000, 0.6350900000, 0.6825040000, 0.7739140000, 0.9498290000, 1.3306000000, 2.2809800000", \
+                        "0.7790710000, 0.8017200000, 0.8491060000, 0.9405130000, 1.1164200000, 1.4983100000, 2.4487200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.4024170000, 0.4261770000, 0.4798590000, 0.6033230000, 0.9049620000, 1.6893600000, 3.7517200000", \
-                        "0.4080370000, 0.4317600000, 0.4853400000, 0.6088330000, 0.9105720000, 1.6950400000, 3.7572800000", \
-                        "0.4209970000, 0.4447400000, 0.4983750000, 0.6216060000, 0.9232700000, 1.7077200000, 3.7701700000", \
-                        "0.4509890000, 0.4747430000, 0.5284240000, 0.6518310000, 0.9529230000, 1.7373300000, 3.7996500000", \
-                        "0.5159980000, 0.5397550000, 0.5934470000, 0.7168670000, 1.0184600000, 1.8028700000, 3.8652000000", \
-                        "0.6254460000, 0.6492090000, 0.7029120000, 0.8263230000, 1.1281400000, 1.9127600000, 3.9751400000", \
-                        "0.7931030000, 0.8168760000, 0.8705970000, 0.9940290000, 1.2958100000, 2.0809900000, 4.1434800000");
+                    values("0.4024420000, 0.4262100000, 0.4799500000, 0.6035220000, 0.9051550000, 1.6893600000, 3.7517200000", \
+                        "0.4079680000, 0.4317240000, 0.4854560000, 0.6090340000, 0.9106550000, 1.6950400000, 3.7572800000", \
+                        "0.4209790000, 0.4447120000, 0.4983330000, 0.6219360000, 0.9235000000, 1.7077200000, 3.7701700000", \
+                        "0.4510030000, 0.4747730000, 0.5284770000, 0.6518260000, 0.9529940000, 1.7373300000, 3.7996500000", \
+                        "0.5160170000, 0.5397900000, 0.5935200000, 0.7171310000, 1.0182800000, 1.8028700000, 3.8652000000", \
+                        "0.6254660000, 0.6492480000, 0.7029850000, 0.8265820000, 1.1283000000, 1.9127600000, 3.9751400000", \
+                        "0.7931220000, 0.8169170000, 0.8706750000, 0.9943210000, 1.2966900000, 2.0809900000, 4.1434800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0807822000, 0.0971437000, 0.1329510000, 0.2068420000, 0.3768140000, 0.8297470000, 2.0856600000", \
-                        "0.0807940000, 0.0971561000, 0.1329580000, 0.2068210000, 0.3768260000, 0.8299380000, 2.0855700000", \
-                        "0.0807916000, 0.0971516000, 0.1329560000, 0.2068430000, 0.3768210000, 0.8299700000, 2.0855600000", \
-                        "0.0808010000, 0.0971591000, 0.1329230000, 0.2068860000, 0.3768020000, 0.8299730000, 2.0856100000", \
-                        "0.0808194000, 0.0971713000, 0.1329660000, 0.2068470000, 0.3767650000, 0.8300070000, 2.0855200000", \
-                        "0.0807708000, 0.0971241000, 0.1328970000, 0.2067980000, 0.3766750000, 0.8296850000, 2.0857200000", \
-                        "0.0805871000, 0.0969705000, 0.1327610000, 0.2067210000, 0.3767050000, 0.8298710000, 2.0855600000");
+                    values("0.0808332000, 0.0972552000, 0.1331280000, 0.2071850000, 0.3768340000, 0.8300320000, 2.0856600000", \
+                        "0.0808690000, 0.0972679000, 0.1331340000, 0.2071290000, 0.3772000000, 0.8304750000, 2.0855700000", \
+                        "0.0808490000, 0.0972653000, 0.1330770000, 0.2070490000, 0.3772060000, 0.8302780000, 2.0855600000", \
+                        "0.0808943000, 0.0972479000, 0.1331080000, 0.2071060000, 0.3769720000, 0.8301290000, 2.0856100000", \
+                        "0.0809127000, 0.0972537000, 0.1331420000, 0.2070930000, 0.3769990000, 0.8301430000, 2.0855200000", \
+                        "0.0808370000, 0.0971647000, 0.1330300000, 0.2070400000, 0.3771180000, 0.8301420000, 2.0857200000", \
+                        "0.0806893000, 0.0970302000, 0.1329220000, 0.2069640000, 0.3769470000, 0.8304910000, 2.0855600000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0805793000, 0.1041910000, 0.1649480000, 0.3235270000, 0.7543300000, 1.9127700000, 4.9691500000", \
-                        "0.0805659000, 0.1041910000, 0.1649400000, 0.3235790000, 0.7544670000, 1.9127300000, 4.9691900000", \
-                        "0.0805670000, 0.1041950000, 0.1649010000, 0.3235110000, 0.7544520000, 1.9127800000, 4.9692500000", \
-                        "0.0805826000, 0.1041770000, 0.1649490000, 0.3235950000, 0.7544490000, 1.9126900000, 4.9691700000", \
-                        "0.0805768000, 0.1041580000, 0.1648820000, 0.3235460000, 0.7543170000, 1.9128500000, 4.9691200000", \
-                        "0.0805495000, 0.1041430000, 0.1648820000, 0.3235000000, 0.7542410000, 1.9128200000, 4.9691700000", \
-                        "0.0805206000, 0.1041530000, 0.1649160000, 0.3235650000, 0.7543720000, 1.9127500000, 4.9691100000");
+                    values("0.0806488000, 0.1043260000, 0.1650530000, 0.3236900000, 0.7547390000, 1.9127700000, 4.9691500000", \
+                        "0.0806463000, 0.1043290000, 0.1649380000, 0.3238130000, 0.7548660000, 1.9127300000, 4.9691900000", \
+                        "0.0806951000, 0.1043050000, 0.1650030000, 0.3237050000, 0.7549050000, 1.9127800000, 4.9692500000", \
+                        "0.0806410000, 0.1042420000, 0.1650600000, 0.3236830000, 0.7543350000, 1.9126900000, 4.9691700000", \
+                        "0.0806437000, 0.1042400000, 0.1650840000, 0.3237270000, 0.7547790000, 1.9128500000, 4.9691200000", \
+                        "0.0806396000, 0.1042440000, 0.1651020000, 0.3236590000, 0.7547880000, 1.9128200000, 4.9691700000", \
+                        "0.0806240000, 0.1042570000, 0.1649950000, 0.3237350000, 0.7545310000, 1.9127500000, 4.9691100000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

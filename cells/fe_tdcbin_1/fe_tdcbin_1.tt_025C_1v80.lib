@@ -202,7 +202,7 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
                     index_2("0.0100000000, 0.0531329000, 0.1224740000, 1.5000000000");
                     values("0.1381510417, 0.1539266465, 0.1784575586, 0.3485270182", \
-                        "0.1176051665, 0.1336960939, 0.1581530734, 0.3288565710", \
+                        "0.1180959973, 0.1336960939, 0.1581530734, 0.3288565710", \
                         "0.0881595361, 0.1039933715, 0.1282810612, 0.3013450228", \
                         "0.0215413411, 0.0375758696, 0.0602488818, 0.2306640625");
                 }
@@ -274,7 +274,7 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                     values("0.0120321720, 0.0107390250, 0.0072760662, -0.0019029294, -0.0260625240, -0.0896185260, -0.2565429660", \
                         "0.0119041560, 0.0106185150, 0.0071916282, -0.0019521234, -0.0260870580, -0.0896476500, -0.2565500580", \
                         "0.0117591480, 0.0104813550, 0.0070649622, -0.0020362194, -0.0261292860, -0.0895865040, -0.2565662760", \
-                        "0.0116282880, 0.0103452570, 0.0069324102, -0.0021590514, -0.0261966420, -0.0896204340, -0.2565768960", \
+                        "0.0116282880, 0.0103452570, 0.0069324102, -0.0021590514, -0.0261966420, -0.0896204340, -0.2565761400", \
                         "0.0116731800, 0.0103232970, 0.0068613102, -0.0024501294, -0.0262868940, -0.0897445980, -0.2565900180", \
                         "0.0126014040, 0.0111771270, 0.0074934162, -0.0018417294, -0.0260865000, -0.0895850640, -0.2565730800", \
                         "0.0160150320, 0.0143236170, 0.0103706262, 0.0002406006, -0.0247712760, -0.0887955660, -0.2561802660");
@@ -283,7 +283,7 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927080800", \
+                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927098800", \
                         "0.0199207800, 0.0212873490, 0.0248898042, 0.0342086706, 0.0586788300, 0.1230053760, 0.2926936800", \
                         "0.0197490600, 0.0211082490, 0.0246700242, 0.0340164306, 0.0585216900, 0.1229459760, 0.2926684800", \
                         "0.0196725600, 0.0210036690, 0.0245343042, 0.0338376906, 0.0583627500, 0.1228379760, 0.2926180800", \
@@ -301,47 +301,47 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0196750000, 0.0232584000, 0.0322460000, 0.0545787000, 0.1106840000, 0.2543730000, 0.6290080000", \
-                        "0.0246442000, 0.0281486000, 0.0370866000, 0.0594588000, 0.1155170000, 0.2592330000, 0.6338300000", \
-                        "0.0357970000, 0.0399155000, 0.0488558000, 0.0708602000, 0.1268990000, 0.2704710000, 0.6450950000", \
-                        "0.0518434000, 0.0579616000, 0.0713910000, 0.0977442000, 0.1532410000, 0.2967900000, 0.6709180000", \
-                        "0.0721215000, 0.0811598000, 0.1013380000, 0.1415350000, 0.2138660000, 0.3576200000, 0.7317640000", \
-                        "0.0926915000, 0.1059240000, 0.1359070000, 0.1969430000, 0.3084490000, 0.4974670000, 0.8722130000", \
-                        "0.0998361000, 0.1191850000, 0.1635730000, 0.2553530000, 0.4260900000, 0.7186940000, 1.1976100000");
+                    values("0.0196687000, 0.0232507000, 0.0322247000, 0.0545823000, 0.1107170000, 0.2543960000, 0.6290040000", \
+                        "0.0246489000, 0.0281516000, 0.0370706000, 0.0594191000, 0.1155320000, 0.2592780000, 0.6338970000", \
+                        "0.0357957000, 0.0399120000, 0.0488597000, 0.0708511000, 0.1268330000, 0.2705500000, 0.6450910000", \
+                        "0.0518365000, 0.0579552000, 0.0713928000, 0.0977372000, 0.1532390000, 0.2966240000, 0.6709410000", \
+                        "0.0721174000, 0.0811458000, 0.1013170000, 0.1415020000, 0.2138330000, 0.3576100000, 0.7313590000", \
+                        "0.0927050000, 0.1059160000, 0.1359070000, 0.1969330000, 0.3084190000, 0.4974010000, 0.8721640000", \
+                        "0.0999052000, 0.1192310000, 0.1636020000, 0.2553170000, 0.4260420000, 0.7187080000, 1.1975200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0538445000, 0.0618433000, 0.0819002000, 0.1321080000, 0.2603930000, 0.5945650000, 1.4713200000", \
-                        "0.0581888000, 0.0661793000, 0.0862900000, 0.1366290000, 0.2652100000, 0.5996140000, 1.4763900000", \
-                        "0.0693964000, 0.0773136000, 0.0973606000, 0.1478340000, 0.2764640000, 0.6110310000, 1.4879900000", \
-                        "0.0977430000, 0.1053790000, 0.1246950000, 0.1748140000, 0.3035380000, 0.6377910000, 1.5150500000", \
-                        "0.1459750000, 0.1576160000, 0.1843800000, 0.2397950000, 0.3674470000, 0.7016640000, 1.5785200000", \
-                        "0.2158080000, 0.2332590000, 0.2738660000, 0.3589160000, 0.5176310000, 0.8506100000, 1.7264700000", \
-                        "0.3218610000, 0.3463900000, 0.4045780000, 0.5314860000, 0.7757140000, 1.1981600000, 2.0706700000");
+                    values("0.0538427000, 0.0618586000, 0.0819054000, 0.1321360000, 0.2604950000, 0.5946670000, 1.4713200000", \
+                        "0.0581452000, 0.0661259000, 0.0862332000, 0.1366240000, 0.2653080000, 0.5997040000, 1.4763900000", \
+                        "0.0693813000, 0.0772956000, 0.0973270000, 0.1477100000, 0.2765140000, 0.6111320000, 1.4879900000", \
+                        "0.0977261000, 0.1053760000, 0.1246860000, 0.1747840000, 0.3032630000, 0.6378400000, 1.5150500000", \
+                        "0.1459550000, 0.1575720000, 0.1843700000, 0.2397930000, 0.3674400000, 0.7014120000, 1.5785200000", \
+                        "0.2157910000, 0.2331860000, 0.2738010000, 0.3589080000, 0.5175790000, 0.8505390000, 1.7264700000", \
+                        "0.3218180000, 0.3462110000, 0.4044910000, 0.5313140000, 0.7756060000, 1.1981100000, 2.0706700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0210340000, 0.0258576000, 0.0382056000, 0.0693635000, 0.1450660000, 0.3354260000, 0.8378300000", \
-                        "0.0212772000, 0.0258035000, 0.0381090000, 0.0693213000, 0.1450780000, 0.3354490000, 0.8379090000", \
-                        "0.0270451000, 0.0303667000, 0.0403170000, 0.0692053000, 0.1449960000, 0.3354390000, 0.8378760000", \
-                        "0.0445970000, 0.0479639000, 0.0562715000, 0.0781675000, 0.1456600000, 0.3353740000, 0.8377800000", \
-                        "0.0775878000, 0.0816900000, 0.0923599000, 0.1166940000, 0.1694890000, 0.3374850000, 0.8379640000", \
-                        "0.1359600000, 0.1412670000, 0.1552240000, 0.1879160000, 0.2547500000, 0.3926370000, 0.8408020000", \
-                        "0.2333240000, 0.2414800000, 0.2620520000, 0.3098080000, 0.4077280000, 0.5893580000, 0.9570600000");
+                    values("0.0210430000, 0.0258712000, 0.0382265000, 0.0693833000, 0.1451390000, 0.3356430000, 0.8378930000", \
+                        "0.0213003000, 0.0258166000, 0.0381017000, 0.0693833000, 0.1451420000, 0.3356280000, 0.8380880000", \
+                        "0.0270762000, 0.0304122000, 0.0403784000, 0.0692154000, 0.1450180000, 0.3354610000, 0.8379040000", \
+                        "0.0446429000, 0.0480542000, 0.0563409000, 0.0782698000, 0.1457850000, 0.3353800000, 0.8378650000", \
+                        "0.0777322000, 0.0817781000, 0.0924543000, 0.1168100000, 0.1696030000, 0.3376680000, 0.8379070000", \
+                        "0.1358700000, 0.1413180000, 0.1552970000, 0.1880470000, 0.2550580000, 0.3928790000, 0.8411630000", \
+                        "0.2335100000, 0.2417630000, 0.2623650000, 0.3100340000, 0.4081060000, 0.5898250000, 0.9571670000");
                 }
                 related_pin : "D";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0639190000, 0.0749304000, 0.1043320000, 0.1815580000, 0.3788880000, 0.8833820000, 2.2060700000", \
-                        "0.0638329000, 0.0748978000, 0.1043690000, 0.1815460000, 0.3789060000, 0.8833570000, 2.2060500000", \
-                        "0.0629596000, 0.0742552000, 0.1042220000, 0.1815600000, 0.3789110000, 0.8833780000, 2.2061600000", \
-                        "0.0716283000, 0.0811116000, 0.1074180000, 0.1813720000, 0.3789040000, 0.8833890000, 2.2062000000", \
-                        "0.1083660000, 0.1180650000, 0.1398440000, 0.2005730000, 0.3804840000, 0.8833160000, 2.2061700000", \
-                        "0.1738150000, 0.1881130000, 0.2206470000, 0.2872120000, 0.4343150000, 0.8876610000, 2.2060600000", \
-                        "0.2815730000, 0.3016900000, 0.3495520000, 0.4502290000, 0.6341330000, 1.0103800000, 2.2107300000");
+                    values("0.0639796000, 0.0749084000, 0.1044190000, 0.1816610000, 0.3787890000, 0.8836230000, 2.2060700000", \
+                        "0.0638985000, 0.0749430000, 0.1044280000, 0.1815360000, 0.3788190000, 0.8836780000, 2.2060500000", \
+                        "0.0629719000, 0.0742883000, 0.1042330000, 0.1816580000, 0.3788000000, 0.8835530000, 2.2061600000", \
+                        "0.0717844000, 0.0811941000, 0.1075960000, 0.1815010000, 0.3789040000, 0.8832150000, 2.2062000000", \
+                        "0.1085720000, 0.1180810000, 0.1401210000, 0.2008250000, 0.3807430000, 0.8836420000, 2.2061700000", \
+                        "0.1739880000, 0.1884300000, 0.2208170000, 0.2874600000, 0.4346050000, 0.8883040000, 2.2060600000", \
+                        "0.2817280000, 0.3019550000, 0.3499510000, 0.4506620000, 0.6346160000, 1.0107900000, 2.2107300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -354,20 +354,20 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553598170", \
+                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553616170", \
                         "0.0135911520, 0.0123336810, 0.0089584362, -0.0002002374, -0.0243768780, -0.0879626520, -0.2553722280", \
                         "0.0135774990, 0.0123227280, 0.0089366832, -0.0002281104, -0.0243970110, -0.0879766650, -0.2553878610", \
                         "0.0135504900, 0.0122822190, 0.0088650342, -0.0002929194, -0.0244530000, -0.0880445340, -0.2554541100", \
                         "0.0135100350, 0.0122428440, 0.0087891192, -0.0003717144, -0.0245370150, -0.0881166690, -0.2555219250", \
-                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881487900, -0.2555619660", \
-                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881378550, -0.2555472510");
+                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881493300, -0.2555619660", \
+                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881374950, -0.2555472510");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0151771230, 0.0165165120, 0.0200523672, 0.0292547736, 0.0535974930, 0.1171982790, 0.2848669830", \
-                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173653280, 0.2849080320", \
+                    values("0.0151771230, 0.0165165120, 0.0200523672, 0.0292547736, 0.0535974930, 0.1171982790, 0.2848651830", \
+                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173653280, 0.2849098320", \
                         "0.0151123590, 0.0164620080, 0.0200061432, 0.0292359096, 0.0535856490, 0.1173550950, 0.2849031990", \
                         "0.0151190100, 0.0164684790, 0.0200180142, 0.0292380606, 0.0535960800, 0.1173671460, 0.2849134500", \
                         "0.0152288550, 0.0165772440, 0.0201208392, 0.0293756256, 0.0536931450, 0.1174606110, 0.2850159150", \
@@ -384,47 +384,47 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.2264630000, 0.2408240000, 0.2706340000, 0.3276600000, 0.4362220000, 0.6682820000, 1.2389300000", \
-                        "0.2313040000, 0.2456720000, 0.2754930000, 0.3324590000, 0.4410720000, 0.6730940000, 1.2437500000", \
-                        "0.2422160000, 0.2565880000, 0.2864180000, 0.3434180000, 0.4519330000, 0.6838670000, 1.2545000000", \
-                        "0.2658930000, 0.2802620000, 0.3101020000, 0.3671200000, 0.4756800000, 0.7075270000, 1.2781300000", \
-                        "0.3042180000, 0.3185700000, 0.3483960000, 0.4054160000, 0.5140480000, 0.7459650000, 1.3162800000", \
-                        "0.3541710000, 0.3685080000, 0.3983150000, 0.4553250000, 0.5639500000, 0.7961260000, 1.3664300000", \
-                        "0.4092330000, 0.4235160000, 0.4532400000, 0.5101800000, 0.6187640000, 0.8509110000, 1.4220200000");
+                    values("0.2264310000, 0.2408060000, 0.2706470000, 0.3276500000, 0.4362270000, 0.6683430000, 1.2389100000", \
+                        "0.2312790000, 0.2456380000, 0.2754260000, 0.3324550000, 0.4410490000, 0.6731390000, 1.2437500000", \
+                        "0.2422140000, 0.2565800000, 0.2863970000, 0.3433570000, 0.4518460000, 0.6839410000, 1.2545100000", \
+                        "0.2658930000, 0.2802640000, 0.3101030000, 0.3670820000, 0.4755760000, 0.7075440000, 1.2781200000", \
+                        "0.3042160000, 0.3185730000, 0.3483950000, 0.4054390000, 0.5140000000, 0.7457310000, 1.3160900000", \
+                        "0.3541700000, 0.3685080000, 0.3983150000, 0.4553420000, 0.5640030000, 0.7959660000, 1.3664300000", \
+                        "0.4092390000, 0.4235120000, 0.4532440000, 0.5101960000, 0.6188140000, 0.8510310000, 1.4217700000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.2400560000, 0.2559950000, 0.2924490000, 0.3782550000, 0.5918770000, 1.1494600000, 2.6154600000", \
-                        "0.2448980000, 0.2608510000, 0.2972670000, 0.3830660000, 0.5965630000, 1.1543300000, 2.6202600000", \
-                        "0.2560620000, 0.2720240000, 0.3084800000, 0.3941950000, 0.6076500000, 1.1653900000, 2.6313200000", \
-                        "0.2804540000, 0.2964180000, 0.3328870000, 0.4186470000, 0.6321590000, 1.1897700000, 2.6556500000", \
-                        "0.3190200000, 0.3349870000, 0.3714590000, 0.4572690000, 0.6710080000, 1.2280800000, 2.6939300000", \
-                        "0.3687850000, 0.3847570000, 0.4212370000, 0.5070550000, 0.7208730000, 1.2783600000, 2.7442200000", \
-                        "0.4225010000, 0.4384780000, 0.4749760000, 0.5607690000, 0.7743820000, 1.3322400000, 2.7981400000");
+                    values("0.2400410000, 0.2560200000, 0.2925070000, 0.3783520000, 0.5919850000, 1.1494600000, 2.6154600000", \
+                        "0.2448890000, 0.2608350000, 0.2973320000, 0.3830910000, 0.5967470000, 1.1543300000, 2.6202600000", \
+                        "0.2560730000, 0.2720430000, 0.3085160000, 0.3941100000, 0.6077780000, 1.1653900000, 2.6313200000", \
+                        "0.2804710000, 0.2964470000, 0.3329290000, 0.4187110000, 0.6321550000, 1.1897700000, 2.6556500000", \
+                        "0.3190390000, 0.3350200000, 0.3715210000, 0.4574820000, 0.6705980000, 1.2280800000, 2.6939300000", \
+                        "0.3688040000, 0.3847890000, 0.4213070000, 0.5072880000, 0.7208100000, 1.2783600000, 2.7442200000", \
+                        "0.4225140000, 0.4385070000, 0.4750350000, 0.5609300000, 0.7746870000, 1.3322400000, 2.7981400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0469388000, 0.0574707000, 0.0801329000, 0.1256940000, 0.2281810000, 0.4967620000, 1.2397100000", \
-                        "0.0469316000, 0.0574723000, 0.0801108000, 0.1256970000, 0.2281790000, 0.4967500000, 1.2394500000", \
-                        "0.0469279000, 0.0574737000, 0.0801190000, 0.1256630000, 0.2281670000, 0.4967300000, 1.2398200000", \
-                        "0.0469286000, 0.0574631000, 0.0801183000, 0.1256420000, 0.2281790000, 0.4967510000, 1.2396600000", \
-                        "0.0468641000, 0.0573882000, 0.0800524000, 0.1256080000, 0.2281330000, 0.4965270000, 1.2396600000", \
-                        "0.0467913000, 0.0573220000, 0.0799878000, 0.1255710000, 0.2280950000, 0.4966890000, 1.2398200000", \
-                        "0.0466105000, 0.0571333000, 0.0797750000, 0.1254120000, 0.2280110000, 0.4966610000, 1.2397700000");
+                    values("0.0469808000, 0.0575334000, 0.0802158000, 0.1257510000, 0.2282710000, 0.4968290000, 1.2397800000", \
+                        "0.0469790000, 0.0575118000, 0.0802052000, 0.1257810000, 0.2284100000, 0.4968430000, 1.2396700000", \
+                        "0.0469752000, 0.0574894000, 0.0802274000, 0.1258000000, 0.2283760000, 0.4972720000, 1.2397500000", \
+                        "0.0469636000, 0.0575088000, 0.0801638000, 0.1258410000, 0.2282860000, 0.4972640000, 1.2397700000", \
+                        "0.0469118000, 0.0574574000, 0.0801468000, 0.1257140000, 0.2283550000, 0.4971830000, 1.2395400000", \
+                        "0.0468021000, 0.0573676000, 0.0800409000, 0.1257260000, 0.2282650000, 0.4970850000, 1.2396100000", \
+                        "0.0466332000, 0.0571833000, 0.0798221000, 0.1255600000, 0.2281930000, 0.4970830000, 1.2396400000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0493961000, 0.0662636000, 0.1100990000, 0.2256810000, 0.5381680000, 1.3732600000, 3.5747000000", \
-                        "0.0493963000, 0.0662668000, 0.1100820000, 0.2256790000, 0.5382050000, 1.3732600000, 3.5746000000", \
-                        "0.0493909000, 0.0662664000, 0.1100970000, 0.2256510000, 0.5382020000, 1.3731700000, 3.5747200000", \
-                        "0.0493936000, 0.0662483000, 0.1100850000, 0.2256610000, 0.5382140000, 1.3734100000, 3.5746600000", \
-                        "0.0493873000, 0.0662321000, 0.1100860000, 0.2256400000, 0.5381730000, 1.3734800000, 3.5746600000", \
-                        "0.0493655000, 0.0662269000, 0.1100780000, 0.2256610000, 0.5381950000, 1.3734800000, 3.5745500000", \
-                        "0.0493647000, 0.0662376000, 0.1100750000, 0.2256420000, 0.5382160000, 1.3733500000, 3.5746300000");
+                    values("0.0494235000, 0.0663055000, 0.1101930000, 0.2258180000, 0.5385440000, 1.3732600000, 3.5747000000", \
+                        "0.0494123000, 0.0663140000, 0.1101960000, 0.2258220000, 0.5382870000, 1.3732600000, 3.5746000000", \
+                        "0.0494521000, 0.0663166000, 0.1101840000, 0.2258230000, 0.5385340000, 1.3731700000, 3.5747200000", \
+                        "0.0494433000, 0.0663113000, 0.1101680000, 0.2257890000, 0.5385470000, 1.3734100000, 3.5746600000", \
+                        "0.0494343000, 0.0662796000, 0.1101870000, 0.2257930000, 0.5385500000, 1.3734800000, 3.5746600000", \
+                        "0.0493968000, 0.0662938000, 0.1101440000, 0.2257030000, 0.5384020000, 1.3734800000, 3.5745500000", \
+                        "0.0494388000, 0.0662931000, 0.1101610000, 0.2258050000, 0.5385220000, 1.3733500000, 3.5746300000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

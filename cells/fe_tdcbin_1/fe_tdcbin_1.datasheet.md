@@ -2,7 +2,7 @@
 
 the TDC bin. An inverting delay element, Z = !D (one inverter: the finest bin), and a static master-slave flop that takes Z at each rising CLK and drives Q (Q = !D as sampled).
 
-**bin 83.6 ps at tt_025C_1v80, 131.9 ps at ss_100C_1v60 (|DNL| 0.05 / 0.13 LSB); tau 51.1 ps at tt_025C_1v80, 103.4 ps at ss_100C_1v60**
+**bin 83.8 ps at tt_025C_1v80, 132.0 ps at ss_100C_1v60 (|DNL| 0.05 / 0.13 LSB); tau 51.1 ps at tt_025C_1v80, 103.4 ps at ss_100C_1v60**
 
 Functions `Z = !D`, `Q = IQ` with IQ taking `!D` at each rising CLK (ff (IQ, IQN)). The delay element inverts and the flop samples its output: in a line the bins see alternate edges, so the block corrects the polarity of alternate bins' Q. Static master-slave flop: it holds with CLK stopped high or low. Double-height cell, 5.06 x 5.44 um (two 2.72 um rows, own SITE), area 27.53 um2. Pins on li1: inputs D, CLK, outputs Z, Q; VPWR (middle rail), VGND (both outer rails), VPB (n-well), VNB (p-well).
 
@@ -22,9 +22,9 @@ At input transition 50.0 ps (20-80, on D and CLK alike) and load 5.0 fF, from th
 
 | cell | corner | D->Z r / f ps | CLK->Q r / f ps | setup D r / f ps | hold D r / f ps | min pulse CLK high / low ps | energy per sample fJ | C D / CLK fF | area um2 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| **fe_tdcbin_1** | tt_025C_1v80 | 109.9 / 53.6 | 330.5 / 300.7 | 134.0 / 110.1 | -55.0 / -42.1 | 177.4 / 216.4 | 31.49 | 2.62 / 1.79 | 27.53 |
+| **fe_tdcbin_1** | tt_025C_1v80 | 109.8 / 53.6 | 330.5 / 300.7 | 134.0 / 110.1 | -55.0 / -42.1 | 177.4 / 216.4 | 31.49 | 2.62 / 1.79 | 27.53 |
 | dfxtp_1 | tt_025C_1v80 | - | 316.2 / 302.4 | 54.4 / 111.6 | -31.7 / -54.5 | 222.9 / 259.3 | 39.81 | 1.68 / 1.79 | 20.02 |
-| **fe_tdcbin_1** | ss_100C_1v60 | 145.1 / 76.3 | 530.4 / 504.2 | 214.5 / 176.1 | -88.9 / -44.9 | 313.1 / 349.2 | 26.37 | 2.81 / 1.94 | 27.53 |
+| **fe_tdcbin_1** | ss_100C_1v60 | 144.9 / 76.3 | 530.5 / 504.1 | 214.5 / 176.1 | -88.9 / -44.9 | 313.1 / 349.2 | 26.37 | 2.81 / 1.94 | 27.53 |
 | dfxtp_1 | ss_100C_1v60 | - | 639.6 / 582.4 | 126.5 / 266.1 | -70.5 / -102.4 | 436.1 / 514.0 | 31.47 | 1.58 / 1.66 | 20.02 |
 
 ## Code density beside a bin of kit cells
@@ -33,10 +33,10 @@ A line of 8 bins read, START into it, STOP on every CLK, the START-STOP interval
 
 | bin | corner | LSB ps | code widths ps | worst DNL LSB | worst INL LSB | area um2 |
 | --- | --- | --- | --- | --- | --- | --- |
-| **fe_tdcbin_1** | tt_025C_1v80 | 83.6 | 88.2 80.2 80.2 80.2 88.2 80.2 88.2 | 0.05 | 0.07 | 27.53 |
-| inv_1 + dfxtp_1 | tt_025C_1v80 | 72.5 | 98.9 33.0 105.5 33.0 98.9 39.5 98.9 | 0.55 | 0.36 | 23.77 |
-| **fe_tdcbin_1** | ss_100C_1v60 | 131.9 | 141.0 115.4 141.0 128.2 141.0 115.4 141.0 | 0.13 | 0.07 | 27.53 |
-| inv_1 + dfxtp_1 | ss_100C_1v60 | 121.3 | 174.2 54.4 174.2 43.6 174.2 54.4 174.2 | 0.64 | 0.44 | 23.77 |
+| **fe_tdcbin_1** | tt_025C_1v80 | 83.8 | 88.4 80.4 80.4 80.4 88.4 80.4 88.4 | 0.05 | 0.07 | 27.53 |
+| inv_1 + dfxtp_1 | tt_025C_1v80 | 72.7 | 99.1 39.6 99.1 33.0 105.7 33.0 99.1 | 0.55 | 0.36 | 23.77 |
+| **fe_tdcbin_1** | ss_100C_1v60 | 132.0 | 141.1 115.5 141.1 128.3 141.1 115.5 141.1 | 0.13 | 0.07 | 27.53 |
+| inv_1 + dfxtp_1 | ss_100C_1v60 | 121.4 | 185.3 43.6 174.4 43.6 174.4 54.5 174.4 | 0.64 | 0.53 | 23.77 |
 
 ## Metastability
 
@@ -45,7 +45,7 @@ D's edge bisected against CLK's rise (slew as above, Q and Z loaded 5.0 fF) to t
 | bin | corner | tau ps D rise / fall | worst residual ps | CLK->Q at dt = 1e-14 s, ps | netlist |
 | --- | --- | --- | --- | --- | --- |
 | **fe_tdcbin_1** | tt_025C_1v80 | 51.1 / 49.6 | 0.55 / 2.60 | 673.3 / 642.5 | R+C extraction (ngspice()) |
-| inv_1 + dfxtp_1 | tt_025C_1v80 | 61.5 / 67.3 | 2.01 / 0.88 | 730.2 / 755.0 | R+C extraction of the kit's layout (ngspice()) |
+| inv_1 + dfxtp_1 | tt_025C_1v80 | 61.5 / 67.3 | 2.20 / 0.82 | 730.2 / 755.0 | R+C extraction of the kit's layout (ngspice()) |
 | **fe_tdcbin_1** | ss_100C_1v60 | 103.4 / 102.4 | 0.68 / 2.52 | 1322.8 / 1275.4 | R+C extraction (ngspice(hrhc)) |
 | inv_1 + dfxtp_1 | ss_100C_1v60 | 160.4 / 163.7 | 0.59 / 0.30 | 1766.2 / 1714.9 | R+C extraction of the kit's layout (ngspice(hrhc)) |
 
