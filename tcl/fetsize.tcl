@@ -28,7 +28,17 @@ proc fetsize::parse_args {proc_name spec argv} {
     set opts [dict create]
     foreach {k v} $spec { dict set opts [string range $k 1 end] $v }
     if {[llength $argv] % 2} {
-        fail 0002 "$proc_name: keyword without a value in '$argv'"
+        # a value of several words typed unquoted splits into words
+        # (-widths wn 0.5 wp 0.6): say how to quote it
+        set hint ""
+        foreach k [dict keys $spec] {
+            set i [lsearch -exact $argv $k]
+            if {$i >= 0 && $i + 2 < [llength $argv] && [string index [lindex $argv $i+2] 0] ne "-"} {
+                set hint "; a value of several words is one shell word: quote it, as $k '[lrange $argv $i+1 $i+2] ...'"
+                break
+            }
+        }
+        fail 0002 "$proc_name: keyword without a value in '$argv'$hint"
     }
     foreach {k v} $argv {
         if {![dict exists $spec $k]} {
@@ -120,20 +130,25 @@ proc fetsize::tech {{what ""}} {
 }
 
 # The only kit this project knows is sky130A under $PDK_ROOT. Anything else
-# is "nokit", raised before any file is written.
+# is "nokit", raised before any file is written. PDK_ROOT unset means the
+# default the README and the help state, /opt/pdk (where the machine image
+# puts the kit, as .ci/run does); it is set in the environment then, so
+# the tools and benches this process starts see the same kit.
+namespace eval fetsize { variable pdk_root_default /opt/pdk }
 proc fetsize::kit {} {
     global env
+    variable pdk_root_default
     set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
     if {$pdk ne "sky130A"} {
         fail 0010 "nokit: PDK '$pdk' is not supported (only sky130A)"
     }
-    if {![info exists env(PDK_ROOT)]} {
-        fail 0011 "nokit: PDK_ROOT is not set (export PDK_ROOT=<the folder that holds sky130A>)"
+    set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : $pdk_root_default}]
+    if {![file isdir [file join $root sky130A]]} {
+        set why [expr {[info exists env(PDK_ROOT)] ? "PDK_ROOT '$root'" : "the default PDK_ROOT '$root' (PDK_ROOT is not set)"}]
+        fail 0011 "nokit: no sky130A under $why (export PDK_ROOT=<the folder that holds sky130A>)"
     }
-    if {![file isdir [file join $env(PDK_ROOT) sky130A]]} {
-        fail 0011 "nokit: no sky130A under PDK_ROOT '$env(PDK_ROOT)'"
-    }
-    return [file join $env(PDK_ROOT) sky130A]
+    set env(PDK_ROOT) $root
+    return [file join $root sky130A]
 }
 
 # Corners of a phase (1: tt and ss sign-off; 2: ff and temperature extremes).
@@ -149,6 +164,15 @@ proc fetsize::corners {{phase 1}} {
 proc fetsize::um {v} {
     set s [format %.3f [expr {round($v / 0.005) * 0.005}]]
     return [string trimright [string trimright $s 0] .]
+}
+
+# Every command writes under build/: a folder that cannot be made or
+# written is a numbered error naming it, before anything else runs.
+proc fetsize::build_writable {} {
+    set d [build_dir]
+    if {[catch {file mkdir $d}] || ![file writable $d]} {
+        fail 0012 "the build folder $d cannot be written (every command writes its results under it): make it writable or remove it"
+    }
 }
 
 proc fetsize::build_dir {args} {

@@ -151,6 +151,7 @@ proc main::run {argv} {
         return 0
     }
     ::fetsize::kit
+    ::fetsize::build_writable
     set t0 [clock seconds]
     set o [dict create]
     foreach {k v} [spec $cmd] { dict set o [string range $k 1 end] $v }

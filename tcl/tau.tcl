@@ -27,16 +27,15 @@ proc fetsize::tau::data {args} {
 proc fetsize::tau::num {x} { format %.17g $x }
 
 # The netlist a cell's tau is measured on at a corner: its R+C extraction
-# (rebuilt when stale) once it has a layout generator; before that its hand
-# CDL, marked as such. Returns {path what}.
+# (rebuilt when stale), checked against its layout (FE-0492 refuses a
+# pre-layout netlist). A cell with no layout generator is an error: tau is
+# never measured on a schematic. Returns {path what}.
 proc fetsize::tau::netlist {name corner} {
-    if {![catch {::fetsize::cell_dir $name}]} {
-        return [list [::fetsize::char::netlist $name $corner] "R+C extraction ([::fetsize::spice::corner $corner magic_ext])"]
+    if {[catch {::fetsize::cell_dir $name}]} {
+        ::fetsize::fail 0841 "$name: no layout generator: tau is measured on the R+C extraction of a layout only"
     }
-    set root $::fetsize::root
-    set f [glob -nocomplain -types f [file join $root cells $name $name.cdl] [file join $root studies * $name.cdl]]
-    if {[llength $f] != 1} { ::fetsize::fail 0841 "$name: no layout generator and no single hand CDL ($name.cdl)" }
-    return [list [lindex $f 0] "hand CDL (no layout yet: no parasitics)"]
+    set path [::fetsize::netlist::verify $name [::fetsize::char::netlist $name $corner] [::fetsize::build_dir $name]]
+    return [list $path "R+C extraction ([::fetsize::spice::corner $corner magic_ext])"]
 }
 
 # Bench cards: the subject with D and CLK on ramps (D's altered per run:

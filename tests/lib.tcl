@@ -115,10 +115,18 @@ proc all_cells {} {
 }
 
 # The cells a test runs over: every cell present, or those of the CI group
-# the runner gives in FETSIZE_CELLS (tests/run.tcl).
+# the runner gives in FETSIZE_CELLS (tests/run.tcl). FETSIZE_CELLS naming a
+# cell that is not present, or no cell at all, is an error: a test over no
+# cell would pass having checked nothing.
 proc cells {} {
     if {![info exists ::env(FETSIZE_CELLS)]} { return [all_cells] }
-    lmap c [all_cells] { if {$c ni $::env(FETSIZE_CELLS)} continue; set c }
+    set all [all_cells]
+    foreach c $::env(FETSIZE_CELLS) {
+        if {$c ni $all} { error "FETSIZE_CELLS names '$c', which is not a cell present (cells: [join $all {, }])" }
+    }
+    set out [lmap c $all { if {$c ni $::env(FETSIZE_CELLS)} continue; set c }]
+    if {![llength $out]} { error "FETSIZE_CELLS names no cell ('$::env(FETSIZE_CELLS)')" }
+    return $out
 }
 
 # The CI groups, in the order CI runs them (the request's order): the

@@ -1,7 +1,7 @@
 # The codes section of the datasheet of a cell with `when` (a trim cell):
 # per code the delay and energy from the Liberty's per-code groups, the
-# ring period of the cell and of its kit-built stage (the ring bench's, or
-# an estimate from the Liberty), LSB, DNL, and the period plot.
+# ring period of the cell and of its kit-built stage (the ring bench's and
+# the kit reference's), LSB, DNL, and the period plot.
 
 namespace eval fetsize::views {}
 
@@ -32,74 +32,6 @@ proc fetsize::views::code_figures {name libs} {
     return $out
 }
 
-# A ring's figures estimated from the Liberty (no wire): the start gate and
-# `stages` copies of the cell at the same code (info `ring`; the start
-# gate's first arc input in the ring), each
-# loaded by the next one's input capacitance, each input slew the last
-# stage's output transition (iterated to a fixed point). Period (ns) is the
-# sum of every stage's rise and fall delay; energy (pJ per period) the sum
-# of their internal energies and C V^2 of each node. Same shape as the ring
-# bench's figures: {corner {period {..} lsb x dnl {..} margin "" energy x}}.
-proc fetsize::views::ring_estimate {name libs} {
-    set info [::fetsize::char::cell $name]
-    set W [::fetsize::char::conds $info]
-    set pin [lindex [dict keys [dict get $info when]] 0]
-    set rg [dict get $info ring]
-    set start [dict get $rg start]
-    set sp [lindex [dict keys [dict get [::fetsize::char::cell $start] arcs]] 0]
-    set out {}
-    dict for {corner path} $libs {
-        set c [lib::read $path $name]
-        set s [lib::read [file join [::fetsize::cell_dir $start] $start.$corner.lib] $start]
-        set vdd [::fetsize::spice::corner $corner vdd]
-        set cin [lib::attr [lib::group $c pin $pin] capacitance]
-        set cs [lib::attr [lib::group $s pin $sp] capacitance]
-        set periods {}
-        set energy {}
-        foreach code [::fetsize::char::states [llength $W]] {
-            set t [lib::timing_of $c $pin [::fetsize::char::cond_sdf $W $code]]
-            set pw [lib::power_of [lindex [lib::arc $c $pin] 0] $pin [::fetsize::char::cond_when $W $code]]
-            # stages: start gate, then the trim stages; each drives the next
-            set stages [list [list [lindex [lib::arc $s $sp] 1] [lib::power [lindex [lib::arc $s $sp] 0] $sp] $cin]]
-            for {set i 0} {$i < [dict get $rg stages]} {incr i} {
-                lappend stages [list $t $pw [expr {$i == [dict get $rg stages] - 1 ? $cs : $cin}]]
-            }
-            lassign [ring_period $stages [dict get [D datasheet] slew]] p e
-            lappend periods $p
-            lappend energy [expr {$e + [tcl::mathop::+ {*}[lmap st $stages {lindex $st 2}]] * $vdd * $vdd}]
-        }
-        dict set out $corner [ring_stats $periods]
-        dict set out $corner energy [lindex $energy 0]
-    }
-    return $out
-}
-
-# Period and internal energy of a ring of inverting stages {timing power
-# load}: each output rise follows the previous stage's fall, and so on.
-proc fetsize::views::ring_period {stages slew} {
-    set n [llength $stages]
-    set tr [lrepeat $n [list $slew $slew]]    ;# per stage: its rise, fall transition
-    for {set it 0} {$it < 20} {incr it} {
-        set p 0
-        set e 0
-        set new {}
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $stages $i] t pw load
-            lassign [lindex $tr [expr {($i - 1 + $n) % $n}]] prise pfall
-            # an inverting stage rises after its input falls
-            set r [lib::at [lib::table [lib::group $t cell_rise]] $pfall $load]
-            set f [lib::at [lib::table [lib::group $t cell_fall]] $prise $load]
-            lappend new [list [lib::at [lib::table [lib::group $t rise_transition]] $pfall $load] \
-                             [lib::at [lib::table [lib::group $t fall_transition]] $prise $load]]
-            set p [expr {$p + $r + $f}]
-            set e [expr {$e + [lib::at [lib::table [lib::group $pw rise_power]] $pfall $load]
-                            + [lib::at [lib::table [lib::group $pw fall_power]] $prise $load]}]
-        }
-        set tr $new
-    }
-    return [list $p $e]
-}
-
 # LSB (mean step) and DNL (LSB) of periods that fall with the code.
 proc fetsize::views::ring_stats {periods} {
     set n [llength $periods]
@@ -111,18 +43,15 @@ proc fetsize::views::ring_stats {periods} {
     return [dict create period $periods lsb $lsb dnl $dnl margin ""]
 }
 
-# The ring figures the datasheet shows: {cell {corner ..} kit {corner ..}
-# estimate 0/1} from the ring bench (fetsize::codes::ring, when present:
-# ring cell -> {cell {corner ..} kit {corner ..}}), else the Liberty
-# estimate of the cell (when its info has a `ring`) and nothing for the kit
-# stage.
+# The ring figures the datasheet shows: {cell {corner ..} kit {corner ..}}
+# from the ring bench (fetsize::codes::ring: the cell's own, the kit-built
+# stage's from its kit reference). A cell with codes and no ring bench is a
+# numbered error: the datasheet never shows an estimate in its place.
 proc fetsize::views::ring_figures {name libs} {
-    if {[info commands ::fetsize::codes::ring] ne "" && [::fetsize::codes::has_ring $name]} {
-        return [dict merge [::fetsize::codes::ring $name] {estimate 0}]
+    if {![::fetsize::codes::has_ring $name]} {
+        ::fetsize::fail 0858 "$name: its datasheet's periods come from the ring bench, and it has none (a `bench {kind ring}` entry in cells/$name/$name.tcl)"
     }
-    set est {}
-    if {[dict exists [::fetsize::char::cell $name] ring]} { set est [ring_estimate $name $libs] }
-    return [dict create cell $est kit {} estimate 1]
+    return [::fetsize::codes::ring $name]
 }
 
 proc fetsize::views::ns {x} { format %.3f $x }
@@ -140,14 +69,15 @@ proc fetsize::views::codes_lines {name libs ring} {
     set first [lindex $cs 0]
     set figs [code_figures $name $libs]
     set kit [dict get $ring kit]
-    set est [dict get $ring estimate]
-    set stage [expr {[dict exists $info kit_stage]
-        ? [join [lmap {k m} [dict get $info kit_stage] {string map {sky130_fd_sc_hd__ {}} $k}] " + "] : ""}]
+    if {![dict exists $info kit_stage] || ![dict size $kit]} {
+        ::fetsize::fail 0859 "$name: its datasheet sets the cell's ring beside a ring of kit-built stages: no kit_stage in its info, or no figures of it"
+    }
+    set stage [join [lmap {k m} [dict get $info kit_stage] {string map {sky130_fd_sc_hd__ {}} $k}] " + "]
     set head "code = [join [lreverse $W] {}] | [join [lmap c $cs {string cat "delay $c r / f ps"}] { | }] | energy $first r / f fJ | [join [lmap c $cs {string cat "period $c ns cell / kit"}] { | }]"
     set L [list "" "## Codes" "" \
         "Code k = [join [lreverse $W] {}] (binary, [lindex $W 0] the LSB). $pin->$out per code at the point above,\
-         from the Liberty's per-code timing groups (`when`).[ring_text $info $est]\
-         Kit stage: $stage, extracted R+C from the kit's layout, its TE as [join $W {, }][expr {[llength $kit] ? "" : " (ring bench pending)"}]." "" \
+         from the Liberty's per-code timing groups (`when`).[ring_text $info]\
+         Kit stage: $stage, extracted R+C from the kit's layout, its TE as [join $W {, }]." "" \
         "| [join [lrepeat 2 $head] { | }] |" "|[string repeat { --- |} [expr {2 * (2 + 2 * [llength $cs])}]]"]
     set kp [lambda_kit $kit]
     set cells {}
@@ -182,11 +112,9 @@ proc fetsize::views::codes_lines {name libs ring} {
 }
 
 # What the ring period column is.
-proc fetsize::views::ring_text {info est} {
-    if {![dict exists $info ring]} { return " Ring period: the ring bench's (pending)." }
+proc fetsize::views::ring_text {info} {
     set rg [dict get $info ring]
-    return " Ring period: a ring of [dict get $rg start] and [dict get $rg stages] stages at the same code[expr {$est
-        ? "; **ESTIMATE from the Liberty (no wire): the ring bench's figures replace it**" : ", from the ring bench"}]."
+    return " Ring period: a ring of [dict get $rg start] and [dict get $rg stages] stages at the same code, from the ring bench."
 }
 
 # The period (ns) of a code in a ring dict's corner, "-" when absent.
@@ -225,8 +153,9 @@ proc fetsize::views::kit_area {info corner} {
 }
 
 # The period plot (PNG, gnuplot's pngcairo): period against code per corner,
-# the cell solid, the kit stage dashed; titled an estimate when it is one.
-# With a kit stage, two panels: the cell alone (its steps at their own
+# the cell solid, the kit stage dashed; a ring without the cell's periods
+# at every corner is an error (no empty or pending plot). With a kit stage,
+# two panels: the cell alone (its steps at their own
 # scale) and the cell beside the kit stage.
 proc fetsize::views::period_plot {name ring path} {
     set dir [::fetsize::build_dir $name plot]
@@ -244,10 +173,8 @@ proc fetsize::views::period_plot {name ring path} {
         }
     }
     set title "$name: ring period against code"
-    if {[dict get $ring estimate]} { append title " (ESTIMATE from the Liberty)" }
-    if {$n == 0} { append title " (ring figures pending)"; set n 16 }
     set cell [dict get $plots cell]
-    if {![llength $cell]} { set cell [list "NaN notitle"] }
+    if {![llength $cell]} { ::fetsize::fail 0858 "$name: no ring periods to plot (the ring bench gave none)" }
     set gp [list "set terminal pngcairo noenhanced size [expr {[llength [dict get $plots kit]] ? 900 : 640}],400 font ',10'" \
                 "set output '$path'" "set xlabel 'code'" "set ylabel 'period (ns)'" "set grid" \
                 "set xrange \[-0.5:[expr {$n - 0.5}]\]" "set key top right"]

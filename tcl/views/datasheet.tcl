@@ -90,8 +90,7 @@ proc fetsize::views::fig_row {label corner f} {
 # function whose input capacitance is nearest), the layout's devices; for a
 # cell with `when`, its codes (views::codes_lines) with the ring figures
 # ring = {cell {corner {period {..} lsb x dnl {..} margin x energy x}} kit
-# {corner {..}}} (fetsize::views::ring_figures), or an estimate from the
-# Liberty until the ring bench gives them.
+# {corner {..}}} (fetsize::views::ring_figures).
 proc fetsize::views::datasheet {name libs {ring ""}} {
     set info [::fetsize::char::cell $name]
     if {[dict exists $info ff]} { return [datasheet_tdc $name $libs] }

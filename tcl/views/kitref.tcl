@@ -52,15 +52,16 @@ proc fetsize::kitref::sim_ring {cell corners {codes ""}} {
     return [::fetsize::codes::periods_at $sub $nets $ks $codes [::fetsize::run_dir $cell kitref_ring_points]]
 }
 
-# The kit bin's code density at the corners: {corner figures}, {skip why}
-# where the kit flop's CLK->Q is not shorter than the bench's Q read.
+# The kit bin's code density at the corners: {corner figures}. A kit flop
+# whose CLK->Q is not shorter than the bench's Q read is a numbered error
+# (its sweep could never reach the last code), not a row left out.
 proc fetsize::kitref::sim_density {cell corners} {
     set out {}
     set nets {}
     foreach corner $corners {
         set why [::fetsize::views::q_read_short [::fetsize::views::lib::kit_cell \
                      [::fetsize::views::kit::lib $corner] [::fetsize::views::kit_flop]] $corner]
-        if {$why ne ""} { dict set out $corner [list skip $why]; continue }
+        if {$why ne ""} { ::fetsize::fail 0853 "the kit bin of $cell at $corner: the code-density bench cannot read its flop: $why" }
         lappend nets $corner [dict get [::fetsize::views::kit::bin $cell $corner] path]
     }
     if {[llength $nets]} {

@@ -72,19 +72,18 @@ proc fetsize::views::flop_row {label corner dz f} {
 
 # The code density of a line of bins of the cell (tcl/density.tcl, which
 # caches its runs) and of the kit-built bin (its committed kit reference,
-# tcl/views/kitref.tcl): {cell {corner figures} kit {corner figures}}; {}
-# while the bench is absent. A bin whose flop's CLK->Q (its Liberty, at
-# the bench's ramp and the lightest load) is not shorter than the bench's
-# q_read would be read before Q moves (its sweep never reaches the last
-# code): it is not run, and its corners hold {skip <why>} instead.
+# tcl/views/kitref.tcl): {cell {corner figures} kit {corner figures}}. A
+# bin whose flop's CLK->Q (its Liberty, at the bench's ramp and the
+# lightest load) is not shorter than the bench's q_read would be read
+# before Q moves (its sweep never reaches the last code): a numbered
+# error, never a row that says it was not run.
 proc fetsize::views::tdc_density {name libs} {
-    if {[info commands ::fetsize::density::run] eq ""} { return {} }
     set out {}
     foreach corner [dict keys $libs] {
         set why [q_read_short [lib::read [dict get $libs $corner] $name] $corner]
-        if {$why ne ""} { dict set out cell $corner [list skip $why] }
+        if {$why ne ""} { ::fetsize::fail 0853 "$name at $corner: the code-density bench cannot read its flop: $why" }
     }
-    if {![dict exists $out cell]} { dict set out cell [::fetsize::density::cell $name] }
+    dict set out cell [::fetsize::density::cell $name]
     set kit [::fetsize::kitref::figures $name density]
     foreach corner [dict keys $libs] { dict set out kit $corner [dict get $kit $corner] }
     return $out
@@ -203,10 +202,7 @@ proc fetsize::views::flop_lines {name info libs} {
 # cell's line and of the kit bin's, with the areas.
 proc fetsize::views::density_lines {name libs density kname area karea} {
     set L [list "" "## Code density beside a bin of kit cells" ""]
-    if {![dict size $density]} {
-        lappend L "Code-density bench pending: no figures yet. Kit bin: $kname, area [format %.2f $karea] um2." ""
-        return $L
-    }
+    if {![dict size $density]} { ::fetsize::fail 0854 "$name: no code-density figures for its datasheet" }
     lappend L "A line of [::fetsize::tdc::data density_bins] bins read, START into it, STOP on every CLK, the START-STOP interval\
         swept in steps of [expr {[::fetsize::tdc::data step_frac] * 100}] % of a bin, one ngspice session per corner (tcl/density.tcl;\
         the set-up in $name.density.md); the widths of codes 1 to [expr {[::fetsize::tdc::data density_bins] - 1}] from the codes\
@@ -216,13 +212,8 @@ proc fetsize::views::density_lines {name libs density kname area karea} {
     foreach corner [dict keys $libs] {
         foreach who {cell kit} label [list "**$name**" $kname] a [list $area $karea] {
             set f [dict get $density $who $corner]
-            if {[dict exists $f skip]} {
-                lappend L "| $label | $corner | [dict get $f skip] | - | - | - | [format %.2f $a] |"
-                continue
-            }
-            if {[dict get $f lsb] <= 0} {
-                lappend L "| $label | $corner | no codes: the sweep went from [dict get $f first] to [dict get $f final] | - | - | - | [format %.2f $a] |"
-                continue
+            if {[dict exists $f skip] || [dict get $f lsb] <= 0} {
+                ::fetsize::fail 0854 "$label at $corner: no code widths for the datasheet ([expr {[dict exists $f skip] ? [dict get $f skip] : "the sweep went from code [dict get $f first] to [dict get $f final]"}])"
             }
             lappend L "| $label | $corner | [s_ps [dict get $f lsb]] | [join [lmap w [dict get $f widths] {s_ps $w}] { }] |\
                 [format %.2f [dict get $f worst_dnl]] | [format %.2f [dict get $f worst_inl]] | [format %.2f $a] |"

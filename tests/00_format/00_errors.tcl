@@ -145,11 +145,11 @@ set fs {tclsh tcl/main.tcl}
 set mk [list make -s --no-print-directory -C $root]
 
 # usage and help
-set usage {*usage: tclsh tcl/main.tcl <command>*paint*extract*signoff*tune*views*block*examples:*make test*}
+set usage {*usage: tclsh tcl/main.tcl <command>*paint*extract*signoff*tune*views*lib*kitref*block*examples:*make test*}
 bad $fs "$usage" "no command: the usage, exit 1"
 foreach h {-h --help help} { good [list {*}$fs $h] $usage "$h: the usage" }
-foreach cmd {paint extract signoff tune views block} {
-    good [list {*}$fs $cmd -help] "usage: tclsh tcl/main.tcl $cmd -*keywords:*example:*" "$cmd -help"
+foreach cmd {paint extract signoff tune views lib kitref block} {
+    good [list {*}$fs $cmd -help] "usage: tclsh tcl/main.tcl $cmd *keywords:*example:*" "$cmd -help"
 }
 good [list {*}$fs help tune] "*-iterations*default*" "help tune"
 good [list {*}$mk help] $usage "make help"
@@ -160,6 +160,24 @@ bad [list {*}$fs help frobnicate] "FE-0004:*" "help on an unknown command"
 bad [list {*}$fs tune] "FE-0003:*-cell*tune -help*" "tune without -cell"
 bad [list {*}$fs paint -cell] "FE-0002:*" "-cell without a value"
 bad [list {*}$fs block -block dcoen_ring -nosuch 1] "FE-0001:*-nosuch*" "an unknown keyword"
+# widths typed unquoted: told how to quote them
+bad [list {*}$fs paint -cell fe_dcoen_1 -widths wn 0.5] "FE-0002:*quote it, as -widths 'wn 0.5*" "-widths wn 0.5 unquoted: the quoting hint"
+
+# a build folder that cannot be written: a numbered error naming it. A
+# copy of the command line's sources whose build/ is a file (root may
+# write into a read-only folder, so a file stands in for it)
+set ro [file join $root build errors_rocopy]
+file delete -force $ro
+file mkdir $ro
+foreach d {tcl tech} { file copy [file join $root $d] $ro }
+file mkdir [file join $ro cells]
+file copy [file join $root cells fe_dcoen_1] [file join $ro cells]
+fetsize::write_file [file join $ro build] "not a folder\n"
+set rc [catch {exec env HOME=$::home tclsh [file join $ro tcl main.tcl] paint -cell fe_dcoen_1 2>@1} out]
+check {$rc && [string match "FE-0012:*[file join $ro build]*cannot be written*" $out] && ![traceback $out]} \
+    "a build folder that cannot be written ends in FE-0012 naming it: [lindex [split $out \n] 0]"
+puts "caught: a build folder that cannot be written: FE-0012"
+file delete -force $ro
 
 # widths and starts
 set ex [list {*}$fs tune -cell $cell]

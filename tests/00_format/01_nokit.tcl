@@ -12,9 +12,12 @@ file mkdir $empty
 set rc [catch {exec env PDK_ROOT=$empty tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
 check {$rc && [string match "FE-0011:*" $out] && ![file exists $dir]} \
     "PDK_ROOT at an empty folder ends in FE-0011, nothing written"
+# PDK_ROOT unset: the default the README and the help state
 set rc [catch {exec env -u PDK_ROOT tclsh tcl/main.tcl paint -cell fe_dcoen_1 -dir $dir 2>@1} out]
-check {$rc && [string match "FE-0011:*" $out] && ![file exists $dir]} \
-    "PDK_ROOT unset ends in FE-0011, nothing written"
+check {!$rc && [file exists [file join $dir fe_dcoen_1.mag]]} "PDK_ROOT unset: the kit under the default /opt/pdk is used"
+file delete -force $dir
+check {[string match "*default /opt/pdk*" [exec tclsh tcl/main.tcl help]]} "the help states the default"
+check {[string match "*(default `/opt/pdk`)*" [fetsize::read_file [file join $root README.md]]]} "the README states the default"
 file delete -force $empty
 set rc [catch {exec tclsh tcl/main.tcl block -block dcoen_ring -nosuch 1 2>@1}]
 check {$rc} "sanity: the command line rejects bad keywords"

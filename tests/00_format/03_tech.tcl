@@ -1,9 +1,12 @@
 # The project's tech data (tech/*.tcl) against the sign-off spec: template,
 # devices, corners with their RC pairs, met1/li1 tracks, the pin-access
-# limit, the trim cells' ring bench and code gate (spec `codes`). A copy
-# with any one value nudged must be caught.
+# limit, the trim cells' ring bench and code gate, the coarse-step window
+# and the code-density step (spec `codes`). A copy with any one value
+# nudged must be caught.
 source [file join [file dirname [info script]] .. lib.tcl]
-set t [fetsize::tech]
+# the tech data, with the TDC benches' (tech/tdc.tcl) under `tdc`
+proc tech_all {} { set t [fetsize::tech]; dict set t tdc [fetsize::tdc::data]; return $t }
+set t [tech_all]
 
 # {path-in-tech path-in-spec} pairs; numbers compare exactly (as decimals).
 proc pairs {} {
@@ -53,6 +56,16 @@ proc mismatches {t} {
     if {[lsort [dict keys [dict get $t corners]]] ne [lsort [dict keys [spec corners]]]} {
         lappend bad "corner names differ from the spec's"
     }
+    # the coarse-step window (tcl/line.tcl coverage): the trim's codes
+    # fine codes cover a coarse step (at most codes LSB) and the code after
+    # them still steps (above codes - 1 LSB)
+    set w [spec codes coarse_cover_lsb]
+    if {[dict get $t line codes] != [dict get $w at_most]} { lappend bad "{line codes} = [dict get $t line codes], spec codes.coarse_cover_lsb.at_most [dict get $w at_most]" }
+    if {[dict get $t line codes] - 1 != [dict get $w above]} { lappend bad "{line codes} - 1 = [expr {[dict get $t line codes] - 1}], spec codes.coarse_cover_lsb.above [dict get $w above]" }
+    # the code-density sweep's step, a fraction of the expected bin
+    if {[dict get $t tdc step_frac] > [spec codes density_step_frac_max]} {
+        lappend bad "{tdc step_frac} = [dict get $t tdc step_frac], over spec codes.density_step_frac_max [spec codes density_step_frac_max]"
+    }
     set s [spec template site_name_prefix]
     if {![string match $s* [dict get $t template site_name]]} { lappend bad "site name lacks $s" }
     return $bad
@@ -74,8 +87,14 @@ foreach {path v} {
     {codes same_code} false
     {codes monotonic} weak
     {codes dnl_lsb_max} 0.505
+    {line codes} 17
+    {line codes} 15
+    {tdc step_frac} 0.101
 } {
     set bad [mismatches [dict set t {*}$path $v]]
-    check {[llength $bad] == 1} "caught: $path nudged to $v"
-    set t [fetsize::tech]
+    check {[llength $bad] >= 1} "caught: $path nudged to $v ([lindex $bad 0])"
+    set t [tech_all]
 }
+# the density step at exactly the spec's limit passes
+check {![llength [mismatches [dict set t tdc step_frac [spec codes density_step_frac_max]]]]} "tdc step_frac at exactly spec's density_step_frac_max passes"
+set t [tech_all]

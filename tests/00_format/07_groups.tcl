@@ -24,6 +24,16 @@ set order [lmap {g l} $groups { set g }]
 set want [lmap g {central sequential further} { if {$g ni $order} continue; set g }]
 check {$order eq $want} "groups in the request's order: [join $order {, }]"
 
+# FETSIZE_CELLS naming no cell, or a cell not present, fails the test that
+# reads it (its cells would be none: a pass having checked nothing)
+set probe [fetsize::build_dir tests cells_probe.tcl]
+file mkdir [file dirname $probe]
+fetsize::write_file $probe "source [list [file join $::root tests lib.tcl]]\nputs \[cells\]\n"
+foreach {v what} {{} "no cell" {fe_nosuch_1} "a cell not present"} {
+    set rc [catch {exec env FETSIZE_CELLS=$v tclsh $probe 2>@1} out]
+    check {$rc && [string match "*FETSIZE_CELLS names*" $out]} "caught: FETSIZE_CELLS naming $what fails the test that reads it"
+}
+
 # The runner on the made-up tree: its groups a, b, c of one cell each; the
 # one test fails when FAIL_FOR names its group's cells.
 set tree [fetsize::build_dir cases groups]
@@ -61,3 +71,7 @@ foreach {fail stopped} {a {sequential further} b further} {
     }
     check {[regexp {\d+ passed, 1 failed} $out]} "closing line after the stop: [lindex [regexp -inline {\d+ passed, \d+ failed} $out] 0]"
 }
+
+# a run that chose no test fails (a pattern matching none), before any group
+set rc [catch {exec env {FAKE_GROUPS=central a} FETSIZE_JOBS=1 [info nameofexecutable] [file join $tree tests run.tcl] 09_nosuch 2>@1} out]
+check {$rc && [string match "FE-0006:*09_nosuch*" $out] && ![string match "*passed*" $out]} "caught: a test run that chose no test fails (FE-0006)"

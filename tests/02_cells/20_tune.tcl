@@ -37,6 +37,27 @@ proc agree {a b} {
     }
     return $n
 }
+# The columns of a simulated row (its number not "-") whose figure does
+# not parse: "-", "n/a", empty, or no number. A simulated candidate has
+# every figure; one that does not parse fails the check, never skips it.
+proc unparsed {row} {
+    set out {}
+    set i 0
+    foreach x [lindex $row 2] {
+        if {$x in {- n/a ""} || ![regexp {[0-9]} $x]} { lappend out "column [expr {$i + 3}] '$x'" }
+        incr i
+    }
+    return $out
+}
+foreach {case row} {
+    "a '-' in a simulated row"   {1 {wn 0.5} {{1.0 / 2.0} - 3.0}}
+    "an 'n/a' in a simulated row" {1 {wn 0.5} {{1.0 / 2.0} n/a 3.0}}
+    "an empty figure"            {1 {wn 0.5} {{1.0 / 2.0} {} 3.0}}
+} {
+    caught [unparsed $row] "$case fails the report check"
+}
+check {![llength [unparsed {1 {wn 0.5} {{1.0 / 2.0} 2/2 3.0}}]]} "a row of numbers passes the report check"
+
 # One cell: its report, sources and a one-candidate rerun.
 proc tune_case {cell} {
     global root
@@ -66,10 +87,16 @@ proc tune_case {cell} {
     lassign [lindex $committed 0] - w nums
     lassign [lindex $again 0] - w2 nums2
     check {$w eq $w2} "$cell: start row: same widths ($w)"
+    foreach {what r} [list "the committed start row" [lindex $committed 0] "the rerun's start row" [lindex $again 0]] {
+        set u [unparsed $r]
+        check {![llength $u]} "$cell: every figure of $what parses[expr {[llength $u] ? ": [join $u {, }]" : ""}]"
+    }
     check {[agree $nums $nums2] > 0} "$cell: start row: delays, Elmore figures, energies and score within 1 %"
     # the candidate the rerun simulated, and its row in the committed report
     set sim [lsearch -inline -index 0 $again 1]
     check {$sim ne ""} "$cell: the rerun simulated one candidate"
+    set u [unparsed $sim]
+    check {![llength $u]} "$cell: every figure of the rerun's candidate parses[expr {[llength $u] ? ": [join $u {, }]" : ""}]"
     lassign $sim - w2 nums2
     set row [lsearch -inline -index 1 -exact $committed $w2]
     check {$row ne ""} "$cell: its widths ($w2) are in the committed report (row [lindex $row 0])"

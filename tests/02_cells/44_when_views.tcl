@@ -9,7 +9,9 @@
 # code and ifnone the default's, check_verilog catches two codes exchanged,
 # Icarus gives each code's delay; OpenSTA reads it and times each code
 # under case analysis; the datasheet's codes section and period plot render
-# (from the Liberty estimate, marked as such, and from ring figures given).
+# from ring figures given, and refuse to render without the ring bench,
+# without the kit stage's ring or without the cell's periods (no estimate
+# or pending row in their place).
 # Then a synthetic cell with two outputs and per-arc timing records
 # (tests/cases/multi_info.tcl): a pin group per output, its groups with
 # when and sdf_cond and a default per pin pair (non_unate where the
@@ -88,18 +90,11 @@ sta_cases $name $libs $work
 set rg [dict get $info ring]
 check {[dict get $rg start] eq [dict get [spec codes trim_bench] start] && [dict get $rg stages] == [dict get [spec codes trim_bench] stages]} \
     "the synthetic cell's ring ($rg) is spec's trim bench"
-set est [fetsize::views::ring_figures $name $libs]
-check {[dict get $est estimate] && [dict size [dict get $est kit]] == 0} "no ring bench here: the period is the Liberty estimate"
-set p0 [lindex [dict get $est cell tt_025C_1v80 period] 0]
-set p15 [lindex [dict get $est cell tt_025C_1v80 period] end]
-check {$p0 > $p15 && [llength [dict get $est cell tt_025C_1v80 dnl]] == 15} "estimate: period falls from $p0 to $p15 ns, 15 DNL steps"
-set lines [fetsize::views::codes_lines $name $libs $est]
-check {[string first "ESTIMATE" [join $lines \n]] >= 0} "the codes section marks the estimate"
-check {[llength [lsearch -all -regexp $lines {^\| \d+ = [01]{4} \| .*\| \d+ = [01]{4} \|}]] == 8} "16 codes, two a row, as T3..T0"
-set png [fetsize::views::period_plot $name $est [file join $work $name.period.png]]
-check {[png_size $png] eq "640x400"} "period plot [file tail $png]: PNG [png_size $png]"
-# ring figures as the ring bench will give them
-set ring [dict create estimate 0 cell {} kit {}]
+# no ring bench (the synthetic cell has no layout): a numbered error, never
+# an estimate from the Liberty in the datasheet's place
+must_fail {FE-0858:*ring bench*} {fetsize::views::ring_figures $name $libs} "the codes section of a cell without its ring bench"
+# ring figures as the ring bench gives them
+set ring [dict create cell {} kit {}]
 foreach corner [fetsize::corners 1] {
     set ps [lmap k [fetsize::char::states 4] { expr {2.0 - 0.1 * $k} }]
     dict set ring cell $corner [dict merge [fetsize::views::ring_stats $ps] {margin 0.3 energy 0.2}]
@@ -107,7 +102,14 @@ foreach corner [fetsize::corners 1] {
 }
 set lines [fetsize::views::codes_lines $name $libs $ring]
 set row [lsearch -inline -regexp $lines {^\| 3 = 0011 \|}]
-check {[string first "1.700 / 2.040" $row] >= 0 && [string first "ESTIMATE" [join $lines \n]] < 0} "ring figures given: code 3's period 1.700 / 2.040 ns (cell / kit stage), no estimate mark"
+check {[string first "1.700 / 2.040" $row] >= 0} "ring figures given: code 3's period 1.700 / 2.040 ns (cell / kit stage)"
+check {[llength [lsearch -all -regexp $lines {^\| \d+ = [01]{4} \| .*\| \d+ = [01]{4} \|}]] == 8} "16 codes, two a row, as T3..T0"
+set png [fetsize::views::period_plot $name $ring [file join $work $name.period.png]]
+check {[png_size $png] eq "900x400"} "period plot [file tail $png]: PNG [png_size $png] (the cell, and beside the kit stage)"
+# a ring without the kit stage's figures, and one without the cell's periods
+must_fail {FE-0859:*kit-built*} {fetsize::views::codes_lines $name $libs [dict replace $ring kit {}]} "the codes section without the kit stage's ring"
+set noring [dict create cell {} kit {}]
+must_fail {FE-0858:*no ring periods*} {fetsize::views::period_plot $name $noring [file join $work $name.noring.png]} "a period plot without the cell's periods"
 set summary [lsearch -inline -glob $lines "Cell / kit stage:*"]
 check {[string first "LSB ps tt_025C_1v80 100.0 / 120.0" $summary] >= 0 && [string first "margin tt_025C_1v80 0.3 / 0.2" $summary] >= 0 && [string first "area um2 12.50 / 55.05" $summary] >= 0} \
     "summary: LSB 100.0 / 120.0 ps, margin, area 12.50 / 55.05 um2 (cell / kit stage)"

@@ -338,6 +338,21 @@ each_cell cell { if {$cell ni $subjects} continue
             check {![llength $m]} "a copy with $cell's $what at $corner 0.1 ps more (within 1 %) passes"
         }
     }
+    # the sheet never shows a pending or "not run" row: a missing or
+    # skipped code density and a flop read too early are numbered errors;
+    # tau is never measured on a netlist that is not a layout's R+C
+    set dens [fetsize::views::tdc_density $cell $libs]
+    must_fail {FE-0854:*} {fetsize::views::density_lines $cell $libs {} kit 1.0 1.0} "a sheet without code-density figures"
+    set c1 [lindex [dict keys $libs] 0]
+    must_fail {FE-0854:*} {fetsize::views::density_lines $cell $libs [dict replace $dens kit [dict replace [dict get $dens kit] $c1 {skip {not run}}]] kit 1.0 1.0} \
+        "a sheet whose kit bin at $c1 was not run"
+    set keep [fetsize::tdc::data q_read]
+    dict set ::fetsize::tdc::data q_read 1e-12
+    set bad [catch {fetsize::views::tdc_density $cell $libs} msg]
+    dict set ::fetsize::tdc::data q_read $keep
+    check {$bad && [string match FE-0853:* $msg]} "caught: a code density whose Q read comes before the flop's CLK->Q (FE-0853)"
+    must_fail {FE-0841:*} {fetsize::tau::netlist fe_nosuch_1 $c1} "tau of a cell with no layout (never on a schematic)"
+
     # a tau row's residual just past and just inside its bound
     foreach corner [dict keys $libs] {
         set line [lsearch -inline [lrange [split $text \n] [lsearch [split $text \n] "## Metastability*"] end] "| \*\*$cell\*\* | $corner |*"]

@@ -18,6 +18,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require fetsize
+source [file join $root tests lib.tcl]   ;# spec
 
 set o [dict create k 8 cells {fe_dcoen_1 fe_dcotrim4_1} seed 7 per_session {}]
 foreach {key v} $argv {
@@ -145,4 +146,6 @@ foreach cell [dict get $o cells] {
     puts [format "ratio: simulation %.2fx, whole evaluation %.2fx; worst figure difference batch/alone %.2e relative%s" \
               [expr {$ts / $bs}] [expr {($tp + $ts) / ($bp + $bs)}] $w \
               [expr {$kind eq "ring" ? [format " (DNL and margin: %.4f LSB)" $wl] : ""}]]
+    set min [spec loop batch_speedup_min]
+    puts [format "spec loop.batch_speedup_min %s: %s" $min [expr {$ts / $bs >= $min ? "met" : "not met (UNMET)"}]]
 }
