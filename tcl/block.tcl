@@ -50,21 +50,25 @@ proc fetsize::block::make_vars {files vars} {
 }
 
 # The block's configuration: its config.mk, then the platform's, with the
-# views of the project's cells (lef/lib/gds, see views) and overrides on
-# the command line. The result is the environment the OpenROAD scripts read.
-proc fetsize::block::config {block run {overrides {}}} {
+# views of the project's cells (lef/lib/gds, see views) on the command
+# line. The result is the environment the OpenROAD scripts read; openroad
+# reads the Liberty of PNR_CORNER, and each STA corner gets the OpenRCX
+# rules of its RC corner (FE_RCX_RULES_<corner>).
+proc fetsize::block::config {block run} {
     set bdir [dir $block]
     set base [dict create BLOCK_DIR $bdir FE_ROOT $::fetsize::root]
-    set c [make_vars [list [file join $bdir config.mk]] [dict merge $base $overrides]]
+    set c [make_vars [list [file join $bdir config.mk]] $base]
     set platform_dir [file join $::env(FLOW_HOME) platforms [dict get $c PLATFORM]]
     set v [views $block $run [dict get $c FE_CELLS]]
-    set libs [dict get $v libs [dict get $c RCX_CORNER]]
+    set libs [dict get $v libs [dict get $c PNR_CORNER]]
     set cl [dict merge $base [dict create PLATFORM_DIR $platform_dir \
         ADDITIONAL_LEFS [dict get $v lefs] ADDITIONAL_LIBS $libs \
-        ADDITIONAL_GDS [dict get $v gds]] $overrides]
+        ADDITIONAL_GDS [dict get $v gds]]]
     set c [make_vars [list [file join $bdir config.mk] [file join $platform_dir config.mk]] $cl]
     dict set c FE_VIEWS $v
-    dict set c FE_RCX_RULES [rcx_rules $c [::fetsize::tech corners] [dict get $c RCX_CORNER]]
+    foreach corner [dict get $c STA_CORNERS] {
+        dict set c FE_RCX_RULES_$corner [rcx_rules $c [::fetsize::tech corners] $corner]
+    }
     return $c
 }
 
@@ -113,16 +117,35 @@ proc fetsize::block::env_args {c} {
     return $out
 }
 
-# Run a script inside openroad in rd; returns the log text.
+# How a tool run by exec ended: "" when it exited 0, else why not (its
+# exit status, a signal, or that it did not start). rc, msg and opts are
+# what catch gave.
+proc fetsize::block::ended {rc msg opts} {
+    if {!$rc} { return "" }
+    set e [dict get $opts -errorcode]
+    switch -- [lindex $e 0] {
+        CHILDSTATUS { return "exited with status [lindex $e 2]" }
+        CHILDKILLED { return "was killed by [lindex $e 2]" }
+        default     { return "did not start: $msg" }
+    }
+}
+
+# The text of a tool's log; empty when the tool wrote none.
+proc fetsize::block::log_text {path} {
+    if {![file exists $path]} { return "" }
+    return [::fetsize::read_file $path]
+}
+
+# Run a script inside openroad in rd: {log text, how it ended (ended)}.
 proc fetsize::block::openroad {c rd script log} {
     variable scripts
     set cmd [list env {*}[env_args $c] FE_RUN_DIR=$rd openroad -no_init -no_splash -exit \
                  -threads [dict get $c NUM_CORES] [file join $scripts $script]]
     set cwd [pwd]
     cd $rd
-    catch {exec {*}$cmd >$log 2>@1}
+    set rc [catch {exec {*}$cmd >$log 2>@1} msg opts]
     cd $cwd
-    return [::fetsize::read_file [file join $rd $log]]
+    return [list [log_text [file join $rd $log]] [ended $rc $msg $opts]]
 }
 
 # Routing violations in a detailed_route -output_drc report.
@@ -136,16 +159,25 @@ proc fetsize::block::count_drt0073 {log} {
     return [regexp -all -line {^\[ERROR DRT-0073\]} $log]
 }
 
-# P&R of a configuration into rd: metrics (util, core...) plus done,
-# drt0073, route_drc (-1: no report, routing never finished) and errors.
+# P&R of a configuration into rd: metrics (util, core...) plus done (the
+# script's last line printed and openroad exited 0), ended (how openroad
+# ended, "" for status 0), drt0073, route_drc (-1: no report, routing never
+# finished), errors and, when not done, the log's last lines (tail). What
+# an earlier run left in rd is removed first: a script that stops early
+# leaves no stale result behind.
 proc fetsize::block::pnr {c rd} {
     file mkdir $rd
-    file delete -force [file join $rd pnr.metrics] [file join $rd route_drc.rpt]
-    set log [openroad $c $rd pnr.tcl pnr.log]
-    set r [dict create done [string match *FE-PNR-DONE* $log] \
+    set top [dict get $c DESIGN_NAME]
+    file delete -force {*}[lmap f {pnr.metrics route_drc.rpt pnr.log} { file join $rd $f }] \
+        {*}[lmap e {odb def v} { file join $rd $top.$e }] {*}[glob -nocomplain -directory $rd $top.*.spef]
+    lassign [openroad $c $rd pnr.tcl pnr.log] log how
+    set r [dict create done [expr {[string match *FE-PNR-DONE* $log] && $how eq ""}] ended $how \
                drt0073 [count_drt0073 $log] \
                route_drc [count_drc_report [file join $rd route_drc.rpt]] \
-               errors [regexp -all -inline -line {^.*(?:FE-06\d\d|\[ERROR [A-Z]+-\d+\]).*$} $log]]
+               errors [regexp -all -inline -line {^.*(?:FE-06\d\d|\[ERROR [A-Z]+-\d+\]|^Error).*$} $log]]
+    if {![dict get $r done]} {
+        dict set r tail [lrange [lsearch -all -inline -regexp [split $log \n] {\S}] end-2 end]
+    }
     set m [file join $rd pnr.metrics]
     if {[file exists $m]} { set r [dict merge $r [::fetsize::read_file $m]] }
     return $r
@@ -167,6 +199,11 @@ proc fetsize::block::read_verilog {path} {
         set stmt [string trim $stmt]
         if {$stmt eq "" || [regexp {^(input|output|inout|wire)\M} $stmt]} continue
         if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $stmt -> cell name conns]} {
+            ::fetsize::fail 0621 "$path: cannot read '$stmt'"
+        }
+        # nothing but .pin(net) pairs and commas: two statements run
+        # together (a lost semicolon) are not one instance
+        if {[string trim [regsub -all {\.\w+\s*\(\s*\w+\s*\)|,} $conns ""]] ne ""} {
             ::fetsize::fail 0621 "$path: cannot read '$stmt'"
         }
         set pins {}
@@ -267,6 +304,8 @@ proc fetsize::block::extract {gds top cells dir} {
 proc fetsize::block::lvs {c gds dir} {
     set top [dict get $c DESIGN_NAME]
     set cells [dict get $c FE_CELLS]
+    # an earlier run's reports must not be read as this one's
+    file delete -force {*}[lmap f [list lvs.out lvs.json $top.lay.spice $top.sch.spice] { file join $dir $f }]
     set lay [extract $gds $top $cells $dir]
     set sch [schematic $c [file join $dir $top.sch.spice]]
     return [::fetsize::signoff::lvs $dir $lay $sch $top $cells]
@@ -293,28 +332,58 @@ proc fetsize::block::corner_libs {c corner} {
     return [concat $libs [dict get $c FE_VIEWS libs $corner]]
 }
 
-# OpenSTA on the routed netlist, every corner of STA_CORNERS, the SPEF at
-# the RCX corner: {done 0|1 errors {..} warnings {..} slack {corner {setup
-# hold}} limits {violator lines}}.
-proc fetsize::block::sta {c rd {log sta.log}} {
+# OpenSTA on the routed netlist, every corner of STA_CORNERS with its
+# SPEF (tcl/openroad/sta.tcl), log in <rd>/sta.log: what sta_log reads from
+# it, and how sta ended (ended: "" for status 0).
+proc fetsize::block::sta {c rd} {
     variable scripts
     set e [env_args $c]
     foreach corner [dict get $c STA_CORNERS] {
         lappend e FE_LIBS_$corner=[corner_libs $c $corner]
     }
+    set log [file join $rd sta.log]
+    file delete -force $log
     set cwd [pwd]
     cd $rd
-    catch {exec env {*}$e FE_RUN_DIR=$rd sta -no_init -no_splash -exit [file join $scripts sta.tcl] >$log 2>@1}
+    set rc [catch {exec env {*}$e FE_RUN_DIR=$rd sta -no_init -no_splash -exit [file join $scripts sta.tcl] >$log 2>@1} msg opts]
     cd $cwd
-    set t [::fetsize::read_file [file join $rd $log]]
-    set r [dict create done [string match *FE-STA-DONE* $t] \
+    set r [sta_log [log_text $log]]
+    dict set r ended [ended $rc $msg $opts]
+    return $r
+}
+
+# What sta's output says: {done 0|1 errors {..} warnings {..} slack {corner
+# {setup hold}} parasitics {corner {drivers without parasitics}} limits
+# {violator lines}}, each as printed; parasitics has a corner only where
+# its report was whole, and limits exists only when the output has its
+# "FE-STA limits:" section (the gate fails on what is missing).
+proc fetsize::block::sta_log {t} {
+    set lines [split $t \n]
+    set r [dict create done [expr {"FE-STA-DONE" in $lines}] \
         errors [regexp -all -inline -line {^Error.*$} $t] \
-        warnings [regexp -all -inline -line {^Warning.*$} $t] slack {}]
+        warnings [regexp -all -inline -line {^Warning.*$} $t] slack {} parasitics {}]
     foreach {- corner s h} [regexp -all -inline -line {^FE-STA (\S+) setup (\S+) hold (\S+)$} $t] {
         dict set r slack $corner [list $s $h]
     }
-    set lim [lindex [split [lindex [regexp -inline {FE-STA limits:(.*)FE-STA-DONE} $t] 1] \n]]
-    dict set r limits [lsearch -all -inline -regexp $lim {VIOLATED}]
+    # report_parasitic_annotation: "Found N unannotated drivers." and
+    # "Found N partially unannotated drivers.", each followed by the
+    # drivers, one a line with a leading space
+    foreach i [lsearch -all -regexp $lines {^FE-STA parasitics \S+:$}] {
+        regexp {^FE-STA parasitics (\S+):$} [lindex $lines $i] -> corner
+        set found 0
+        set bare {}
+        foreach l [lrange $lines [expr {$i + 1}] end] {
+            if {[regexp {^Found \d+ (?:partially )?unannotated drivers\.$} $l]} { incr found; continue }
+            if {[regexp {^ (\S+)$} $l -> d]} { lappend bare $d; continue }
+            break
+        }
+        if {$found == 2} { dict set r parasitics $corner $bare }
+    }
+    set i [lsearch -exact $lines "FE-STA limits:"]
+    set j [lsearch -exact $lines "FE-STA-DONE"]
+    if {$i >= 0 && $j > $i} {
+        dict set r limits [lsearch -all -inline -regexp [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] {VIOLATED}]
+    }
     return $r
 }
 
@@ -324,82 +393,147 @@ proc fetsize::block::drc {gds top dir} {
 }
 
 # ---- gates ------------------------------------------------------------------
-# Each returns the list of what fails (empty: pass).
+# Each returns the list of what fails (empty: pass), each item "<gate>:
+# <reason>" (gates route, util, drc, lvs, sta). A check that could not run
+# says "<gate>: did not run: <why>"; it fails like any other.
 
+# Route: place and route finished, no DRT-0073 (the router's pin access,
+# which also stops it), a detailed-route DRC report with no violation.
 proc fetsize::block::gate_route {p} {
     set out {}
-    if {![dict get $p done]} { lappend out "place and route did not finish: [join [dict get $p errors] {; }]" }
-    if {[dict get $p drt0073]} { lappend out "[dict get $p drt0073] DRT-0073 (no access point)" }
+    if {[dict get $p drt0073]} { lappend out "route: [dict get $p drt0073] DRT-0073 (no access point)" }
+    if {![dict get $p done]} {
+        if {![llength $out]} {
+            set why [expr {[llength [dict get $p errors]] ? [dict get $p errors] : [dict get $p tail]}]
+            if {[dict get $p ended] ne ""} { lappend why "openroad [dict get $p ended]" }
+            lappend out "route: did not run: place and route stopped: [join $why {; }]"
+        }
+        return $out
+    }
     set n [dict get $p route_drc]
-    if {$n < 0} { lappend out "no detailed-route DRC report" } elseif {$n} { lappend out "$n routing DRC violations" }
+    if {$n < 0} {
+        lappend out "route: did not run: no detailed-route DRC report"
+    } elseif {$n} {
+        lappend out "route: $n routing DRC violations"
+    }
     return $out
 }
 
 # Utilisation: cells without taps over the core (ORFS's meaning), at least
 # the config's CORE_UTILIZATION percent.
 proc fetsize::block::gate_util {util percent} {
+    if {![string is double -strict $util]} {
+        return [list "util: did not run: utilisation '$util' is not a number"]
+    }
     if {$util < $percent / 100.0 - 1e-9} {
-        return [list [format "utilisation %.4f below %s%%" $util $percent]]
+        return [list [format "util: utilisation %.4f below %s%%" $util $percent]]
     }
     return {}
 }
 
 proc fetsize::block::gate_drc {d} {
-    if {[dict get $d count]} { return [list "[dict get $d count] KLayout DRC errors: [dict get $d rules]"] }
+    if {[dict get $d count]} { return [list "drc: [dict get $d count] KLayout DRC errors: [dict get $d rules]"] }
     return {}
 }
 
+# LVS: the problems fetsize::block::lvs lists (netgen's verdict, property
+# errors, pin matching, the JSON's bad nets and elements), each a failure.
+proc fetsize::block::gate_lvs {problems} {
+    return [lmap x $problems { string cat "lvs: " $x }]
+}
+
+# The rails: the nets the template's supply pins tie to. They carry no
+# parasitics in the SPEF (OpenRCX extracts signal nets).
+proc fetsize::block::rails {} {
+    return [lsort -unique [lmap p {VPWR VPB VGND VNB} { supply $p }]]
+}
+
+# Timing: sta ran to its end and exited 0, with no error or warning, no
+# limit violated, every driver but the rails' with parasitics at every
+# corner, and a setup and hold slack of 0 or more at every corner, each a
+# number.
 proc fetsize::block::gate_sta {s corners} {
     set out {}
-    if {![dict get $s done]} { lappend out "sta did not finish" }
-    foreach k {errors warnings limits} {
-        foreach l [dict get $s $k] { lappend out "sta $k: $l" }
+    if {[dict get $s ended] ne ""} { lappend out "sta: did not run: sta [dict get $s ended]" }
+    if {![dict get $s done]} { lappend out "sta: did not run: its output has no FE-STA-DONE" }
+    if {![dict exists $s limits]} { lappend out "sta: did not run: its output has no 'FE-STA limits:' section" }
+    foreach {k what} {errors error warnings warning limits "limit violated"} {
+        if {![dict exists $s $k]} continue
+        foreach l [dict get $s $k] { lappend out "sta: $what: $l" }
     }
     foreach corner $corners {
-        if {![dict exists $s slack $corner]} { lappend out "no slack at $corner"; continue }
-        lassign [dict get $s slack $corner] setup hold
-        if {$setup < 0 || $hold < 0} { lappend out "$corner: setup $setup hold $hold ns" }
+        if {![dict exists $s parasitics $corner]} {
+            lappend out "sta: did not run: no parasitic annotation report at $corner"
+        } else {
+            set bare [lmap d [dict get $s parasitics $corner] { if {$d in [rails]} continue; set d }]
+            if {[llength $bare]} { lappend out "sta: $corner: [llength $bare] drivers without parasitics: [join $bare {, }]" }
+        }
+        if {![dict exists $s slack $corner]} { lappend out "sta: did not run: no slack at $corner"; continue }
+        foreach kind {setup hold} v [dict get $s slack $corner] {
+            if {![string is double -strict $v]} {
+                lappend out "sta: did not run: $corner $kind slack '$v' is not a number"
+            } elseif {$v < 0} {
+                lappend out "sta: $corner: $kind slack $v ns below 0"
+            }
+        }
     }
     return $out
 }
 
 # ---- the flow -----------------------------------------------------------------
 
-proc fetsize::block::timed {var body} {
-    upvar 1 $var times
+# One step of the flow, timed (a {step seconds} pair onto times): 1 when
+# it ran, its result in the caller's res; 0 when it failed, with
+# "<gate>: did not run: <error>" onto fails (the gate it feeds fails).
+proc fetsize::block::ran {gate body resv} {
+    upvar 1 $resv res fails fails times times
     set t0 [clock milliseconds]
-    set r [uplevel 1 $body]
-    lappend times [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return $r
+    set rc [catch {uplevel 1 $body} res]
+    lappend times [list $gate [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$rc} { lappend fails "$gate: did not run: $res"; return 0 }
+    return 1
 }
 
 # P&R, merge, DRC, LVS and STA of a block in a fresh run folder. Returns
 # (and writes to <run>/result.tcl) {pnr drc lvs sta times fails}; fails
-# lists every gate that does not hold.
+# lists every gate that does not hold (gate_*), a step that failed as its
+# gate's "did not run".
 proc fetsize::block::flow {block args} {
-    set o [::fetsize::parse_args block::flow {-run main -overrides {}} $args]
+    set o [::fetsize::parse_args block::flow {-run main} $args]
     set run [dict get $o run]
     dir $block   ;# an unknown block fails before its run folder is made
     set rd [run_dir $block $run]
     file delete -force $rd
     file mkdir $rd
     set times {}
-    set c [timed times { config $block $run [dict get $o overrides] }]
+    set t0 [clock milliseconds]
+    set c [config $block $run]
+    lappend times [list config [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set fails {}
     set r [dict create block $block run $run]
-    dict set r pnr [timed times { pnr $c $rd }]
-    set fails [gate_route [dict get $r pnr]]
-    if {[dict get $r pnr done]} {
+    if {[ran route { pnr $c $rd } p]} {
+        dict set r pnr $p
+        lappend fails {*}[gate_route $p]
+    }
+    if {[dict exists $r pnr] && [dict get $r pnr done]} {
         lappend fails {*}[gate_util [dict get $r pnr util_logic] [dict get $c CORE_UTILIZATION]]
         set top [dict get $c DESIGN_NAME]
-        set gds [timed times { merge $c $rd }]
-        dict set r drc [timed times { drc $gds $top [file join $rd drc] }]
-        lappend fails {*}[gate_drc [dict get $r drc]]
-        dict set r lvs [timed times { lvs $c $gds [file join $rd lvs] }]
-        foreach l [dict get $r lvs] { lappend fails "LVS: $l" }
-        dict set r sta [timed times { sta $c $rd }]
-        lappend fails {*}[gate_sta [dict get $r sta] [dict get $c STA_CORNERS]]
+        if {[ran merge { merge $c $rd } gds]} {
+            if {[ran drc { drc $gds $top [file join $rd drc] } d]} {
+                dict set r drc $d
+                lappend fails {*}[gate_drc $d]
+            }
+            if {[ran lvs { lvs $c $gds [file join $rd lvs] } l]} {
+                dict set r lvs $l
+                lappend fails {*}[gate_lvs $l]
+            }
+        }
+        if {[ran sta { sta $c $rd } s]} {
+            dict set r sta $s
+            lappend fails {*}[gate_sta $s [dict get $c STA_CORNERS]]
+        }
     }
-    dict set r times [lmap k {config pnr merge drc lvs sta} t $times { if {$t eq ""} continue; list $k $t }]
+    dict set r times $times
     dict set r fails $fails
     ::fetsize::write_file [file join $rd result.tcl] "$r\n"
     return $r
@@ -434,7 +568,7 @@ proc fetsize::block::ensure {block} {
 # ---- command line -------------------------------------------------------------
 
 proc fetsize::block::summary {r} {
-    set p [dict get $r pnr]
+    set p [expr {[dict exists $r pnr] ? [dict get $r pnr] : {drt0073 - route_drc -}}]
     set lines {}
     if {[dict exists $p util]} {
         lappend lines [format "utilisation %.1f%% (cells; %.1f%% with taps), core %s x %s um, %s rows" \

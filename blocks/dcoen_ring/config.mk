@@ -33,13 +33,12 @@ export PDN_M4_OFFSET       = 2.3
 export PDN_M5_WIDTH        = 1.6
 export PDN_M5_PITCH        = 21.76
 export PDN_M5_OFFSET       = 4.08
-# 1 hides the double-height rows from pdngen; 0 is the pitfall (damage runs).
-export PDN_HIDE_DH_ROWS    = 1
 
-# Timing corners read by sta, and the OpenRCX rules per RC corner (the
-# corner -> rc pairing is tech/corners.tcl's).
+# Timing corners read by sta, each with its own SPEF from the OpenRCX
+# rules of its RC corner (the corner -> rc pairing is tech/corners.tcl's);
+# openroad places and routes with the Liberty of PNR_CORNER.
 export STA_CORNERS         = tt_025C_1v80 ss_100C_1v60
-export RCX_CORNER          = tt_025C_1v80
+export PNR_CORNER          = tt_025C_1v80
 export RCX_RULES_MIN       = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
 export RCX_RULES_NOM       = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
 export RCX_RULES_MAX       = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre

@@ -5,8 +5,8 @@
 # pdngen takes the 5.44 um rows of the double-height cells for ordinary rows
 # and puts VPWR on every second VGND rail of them, with no warning; only LVS
 # of the merged GDS sees it (notes/pnr.md, pitfall 1). So those rows are
-# taken out while pdngen runs and put back as they were. PDN_HIDE_DH_ROWS=0
-# keeps them (the damage run that shows LVS catching it).
+# taken out while pdngen runs and put back as they were (the block's LVS
+# test, tests/04_blocks/04_lvs.tcl, runs a copy without this and must fail).
 
 namespace eval fetsize::or {}
 
@@ -43,8 +43,7 @@ proc fetsize::or::pdn {} {
     }
     add_pdn_connect -grid grid -layers {met1 met4}
     add_pdn_connect -grid grid -layers {met4 met5}
-    set saved {}
-    if {[env PDN_HIDE_DH_ROWS]} { set saved [dh_rows_hide] }
+    set saved [dh_rows_hide]
     pdngen
     dh_rows_restore $saved
 }

@@ -1,6 +1,7 @@
 # Place and route one block: openroad -exit -no_init pnr.tcl, run by
 # tcl/block.tcl in the block's run folder with the config in the environment.
-# Writes <design>.{odb,def,v,spef} and pnr.metrics into FE_RUN_DIR.
+# Writes <design>.{odb,def,v}, <design>.<corner>.spef for each STA corner
+# and pnr.metrics into FE_RUN_DIR.
 set dir [file dirname [file normalize [info script]]]
 foreach f {common floorplan legalize} { source [file join $dir $f.tcl] }
 namespace eval fetsize::or {}
@@ -11,11 +12,27 @@ proc fetsize::or::place {} {
     place_pins -hor_layers [env IO_PLACER_H] -ver_layers [env IO_PLACER_V]
     global_placement -density [env PLACE_DENSITY]
     set n [legalize]
-    # the stock placer only polishes a legal placement here
-    if {[catch {detailed_placement} msg]} { puts "FE-INFO: detailed_placement kept out: $msg" }
-    if {[catch {improve_placement} msg]} { puts "FE-INFO: improve_placement kept out: $msg" }
+    # the stock placer only polishes the legal placement here; a step that
+    # fails or warns stops the flow (kept out, it would leave a placement
+    # nobody checked)
+    placer_step 0607 detailed_placement
+    placer_step 0608 improve_placement
     check_placement -verbose
     return $n
+}
+
+# One step of the stock placer: its messages go to the log as they are; an
+# error, or a warning or error line of the placer (DPL) among its messages,
+# ends the script with FE-<code> (the flow then stops: no FE-PNR-DONE).
+proc fetsize::or::placer_step {code cmd} {
+    set ::fetsize::or::step_cmd $cmd
+    with_output_to_variable out {
+        set ::fetsize::or::step [catch {uplevel #0 $::fetsize::or::step_cmd} ::fetsize::or::step_msg]
+    }
+    puts -nonewline $out
+    set bad [regexp -all -inline -line {^\[(?:WARNING|ERROR) DPL-\d+\].*$} $out]
+    if {$::fetsize::or::step} { lappend bad $::fetsize::or::step_msg }
+    if {[llength $bad]} { error "FE-$code: $cmd failed: [join $bad {; }]" }
 }
 
 # Cells over the core, with and without the taps (fill comes later).
@@ -37,11 +54,14 @@ proc fetsize::or::route {} {
     detailed_route -output_drc [out route_drc.rpt] -or_seed [env OR_SEED] -verbose 1
 }
 
-# OpenRCX at the RC corner paired with RCX_CORNER (tech/corners.tcl).
+# OpenRCX: a SPEF for each corner sta times, extracted with the rules of
+# the RC corner it pairs with (tech/corners.tcl; FE_RCX_RULES_<corner>).
 proc fetsize::or::rcx {} {
     define_process_corner -ext_model_index 0 X
-    extract_parasitics -ext_model_file [env FE_RCX_RULES]
-    write_spef [out [env DESIGN_NAME].spef]
+    foreach corner [env STA_CORNERS] {
+        extract_parasitics -ext_model_file [env FE_RCX_RULES_$corner]
+        write_spef [out [env DESIGN_NAME].$corner.spef]
+    }
 }
 
 proc fetsize::or::run {} {

@@ -1,9 +1,15 @@
 # Timing of a routed block in OpenSTA: sta -no_init -no_splash -exit sta.tcl, run by
 # tcl/block.tcl with the config in the environment. Every corner of
 # STA_CORNERS reads the kit's Liberty and the project's cells' Liberty
-# (FE_LIBS_<corner>); the RCX corner also reads the OpenRCX SPEF.
-# Prints one "FE-STA <corner> setup <slack> hold <slack>" line a corner (ns),
-# then the limit (max slew, fanout, capacitance) violators.
+# (FE_LIBS_<corner>) and the OpenRCX SPEF extracted at the RC corner it
+# pairs with (<design>.<corner>.spef, tcl/openroad/pnr.tcl): a corner is
+# never timed without its parasitics, so a missing SPEF stops sta here
+# (FE-0606), and each corner's annotation is reported for the gate (every
+# net but the rails must have parasitics).
+# Prints per corner its annotation ("FE-STA parasitics <corner>:" and
+# sta's report) and one "FE-STA <corner> setup <slack> hold <slack>" line
+# (ns), then the limit (max slew, fanout, capacitance) violators under
+# "FE-STA limits:"; "FE-STA-DONE" last.
 set design $::env(DESIGN_NAME)
 set rd $::env(FE_RUN_DIR)
 set corners $::env(STA_CORNERS)
@@ -15,8 +21,17 @@ foreach corner $corners {
 read_verilog [file join $rd $design.v]
 link_design $design
 read_sdc $::env(SDC_FILE)
-set spef [file join $rd $design.spef]
-if {[file exists $spef]} { read_spef -corner $::env(RCX_CORNER) $spef }
+foreach corner $corners {
+    set spef [file join $rd $design.$corner.spef]
+    if {![file exists $spef]} {
+        error "FE-0606: no SPEF for $corner ($spef): a block is not timed without its parasitics"
+    }
+    read_spef -name $corner -corner $corner $spef
+}
+foreach corner $corners {
+    puts "FE-STA parasitics $corner:"
+    report_parasitic_annotation -name $corner -report_unannotated
+}
 
 foreach corner $corners {
     report_checks -scenes $corner -path_delay max -fields {slew cap fanout} -digits 3
@@ -37,5 +52,5 @@ foreach cell $::env(FE_CELLS) {
     }
 }
 puts "FE-STA limits:"
-report_check_types -max_slew -max_fanout -max_capacitance -violators
+report_check_types -max_slew -max_fanout -max_capacitance -violators -digits 3
 puts "FE-STA-DONE"

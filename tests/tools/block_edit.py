@@ -1,5 +1,8 @@
-"""Damaged copies of a merged block GDS for the gates' tests: add
-rectangles (um) on a layer of the top cell.
+"""Deliberate test bugs for the block tests (tests/04_blocks): a damaged
+copy of a merged block GDS with rectangles (um) added on a layer of the top
+cell. The test that writes a copy names the gate that must catch it and
+what it must say (tests/04_blocks/03_drc.tcl: the kit's KLayout deck, by
+its rule name).
 
 usage: block_edit.py IN OUT --rect LAYER/DATATYPE X1 Y1 X2 Y2 [--rect ...]
 """
