@@ -1,14 +1,23 @@
 # Shared by the views tests (after tests/views.tcl, which sources it):
 # OpenSTA on a cell's Liberty, timing group by timing group.
 
-# The gate: sta's messages, failing on any error or warning. Returns the
-# output of the script after the read.
+# The gate: sta's messages and its exit status, failing on any error or
+# warning, and on sta not exiting 0 or not starting (a check that cannot
+# run fails). Returns the output of the script after the read.
 proc sta_read {work lib {after ""}} {
     set s [file join $work [file rootname [file tail $lib]].sta.tcl]
     fetsize::write_file $s "read_liberty $lib\n$after\n"
-    catch {exec sta -no_init -exit $s 2>@1} out
+    set rc [catch {exec sta -no_init -exit $s 2>@1} out opts]
     set bad [regexp -all -inline -line {^.*(?:Error|Warning).*$} $out]
     if {[llength $bad]} { error "sta: [lindex $bad 0]" }
+    if {$rc} {
+        set e [dict get $opts -errorcode]
+        switch -- [lindex $e 0] {
+            CHILDSTATUS { error "sta: exited with status [lindex $e 2]: [lrange [split [string trim $out] \n] end-1 end]" }
+            CHILDKILLED { error "sta: killed by [lindex $e 2]" }
+            default     { error "sta: did not run: $out" }
+        }
+    }
     return $out
 }
 
@@ -187,6 +196,18 @@ proc sta_cases {cell libs work} {
         fetsize::write_file $f $damaged
         must_fail {sta: *} [list sta_read $work $f] $what
     }
+    # sta's exit status is read: a script that ends with status 3 and
+    # prints no error, and sta not on PATH (deliberate test bugs of the
+    # run, not of the Liberty), each fail the read
+    set lib [dict get $libs [lindex [dict keys $libs] 0]]
+    must_fail {sta: exited with status 3*} [list sta_read $work $lib "exit 3"] "sta exiting with status 3 and no error printed"
+    set path $::env(PATH)
+    set ::env(PATH) [file join $work no_such_bin]
+    set rc [catch {sta_read $work $lib} err]
+    set ::env(PATH) $path
+    if {!$rc} { error "not caught: sta not on PATH" }
+    if {![string match {sta: did not run: *} $err]} { error "sta not on PATH: wrong error: $err" }
+    puts "caught: sta not on PATH ($err)"
 }
 
 # A sequential cell (info `ff`): with a clock on its clock pin and the
