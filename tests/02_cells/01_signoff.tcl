@@ -23,3 +23,15 @@ each_cell cell {
     set same [fetsize::klayout::xor_kit [file join $dir $cell.gds] $cell]
     check {$same eq ""} "$cell: no sky130_fd_sc_hd cell is XOR-equal in diff, poly and met1"
 }
+
+# LVS that cannot run fails: netgen off PATH, with the last match's
+# reports left in the folder, is a numbered error (FE-0506), never a match
+set cell [lindex [cells] 0]
+set dir [built $cell]
+set keep $env(PATH)
+set env(PATH) [join [lmap p [split $keep :] { if {[file executable [file join $p netgen]]} continue; set p }] :]
+set bad [catch {fetsize::signoff::lvs $dir [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl] $cell} msg]
+set env(PATH) $keep
+check {$bad && [string match "FE-0506:*" $msg]} "caught: $cell: LVS with netgen off PATH and a matching report of the last run left beside it: FE-0506, not a match"
+set l [fetsize::signoff::lvs $dir [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl] $cell]
+check {$l eq ""} "$cell: LVS matches again with netgen back on PATH"
