@@ -269,7 +269,7 @@ proc fetsize::block::lvs {c gds dir} {
     set cells [dict get $c FE_CELLS]
     set lay [extract $gds $top $cells $dir]
     set sch [schematic $c [file join $dir $top.sch.spice]]
-    return [::fetsize::signoff::lvs $dir $lay $sch $top $cells]
+    return [::fetsize::signoff::compare $dir $lay $sch $top $cells]
 }
 
 # ---- merged GDS, DRC, STA -----------------------------------------------------

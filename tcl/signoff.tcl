@@ -260,32 +260,54 @@ proc fetsize::signoff::drc {cell dir {widths {}}} {
     return [dict create errors $n report $report]
 }
 
-# netgen LVS of a layout netlist against a schematic. netgen always exits
-# 0: a match needs the final verdict, no property errors, matched pins,
-# and no bad nets or elements in the JSON. flatten: subcircuits to flatten
-# on both sides (a block judges its cells' rails through its own grid).
-proc fetsize::signoff::lvs {dir layout schematic cell {flatten {}}} {
+# netgen LVS of a layout netlist against a schematic, a top cell's pins
+# matched by name (netgen's way). netgen always exits 0, and a missing or
+# unreadable netlist leaves no report (or crashes it): the reports of a
+# previous run are removed first, and a run that leaves no final result
+# is an error (FE-0506), never a match nor a mismatch. A match needs the
+# final verdict, no property errors, matched pins, and no bad nets or
+# elements in the JSON. flatten: subcircuits to flatten on both sides (a
+# block judges its cells' rails through its own grid). out: the reports'
+# name in dir (<out>.out, <out>.json, <out>.log). Returns the problems,
+# each named by its class: "final result ...", "property errors", "pins
+# do not match", "badnets in ...", "badelements in ...", "properties in ...".
+proc fetsize::signoff::compare {dir layout schematic cell {flatten {}} {out lvs}} {
     package require json
     set setup "source [file join [::fetsize::kit] libs.tech netgen sky130A_setup.tcl]\n"
     foreach c $flatten {
         foreach side {1 2} { append setup "flatten class \"-circuit$side $c\"\n" }
     }
     ::fetsize::write_file [file join $dir lvs_setup.tcl] $setup
+    foreach ext {out json log} { file delete [file join $dir $out.$ext] }
     set cwd [pwd]
     cd $dir
-    catch {exec netgen -batch lvs [list $layout $cell] [list $schematic $cell] \
-               lvs_setup.tcl lvs.out -json >netgen.log 2>@1}
+    set how ""
+    if {[catch {exec netgen -batch lvs [list $layout $cell] [list $schematic $cell] \
+                    lvs_setup.tcl $out.out -json >$out.log 2>@1} - opts]
+        && [lindex [dict get $opts -errorcode] 0] eq "CHILDKILLED"} {
+        set how "netgen killed by [lindex [dict get $opts -errorcode] 2]; "
+    }
     cd $cwd
-    set out [::fetsize::read_file [file join $dir lvs.out]]
+    set rep [file join $dir $out.out]
+    set js [file join $dir $out.json]
+    if {![file exists $rep] || ![regexp {Final result: ([^\n]*)} [::fetsize::read_file $rep] -> final]
+        || ![file exists $js] || [catch {json::json2dict [::fetsize::read_file $js]} j]} {
+        # the log's first complaint, else its last line
+        set log [file join $dir $out.log]
+        set lines [expr {[file exists $log] ? [lsearch -all -inline -not [split [::fetsize::read_file $log] \n] {}] : {{no log}}}]
+        set why [lsearch -inline -regexp $lines {(?i)unable|cannot|error|outside|fault}]
+        if {$why eq ""} { set why [lindex $lines end] }
+        ::fetsize::fail 0506 "netgen did not compare $layout with $schematic ($cell): no final result or JSON report in $dir (${how}$out.log: [string trim $why])"
+    }
+    set text [::fetsize::read_file $rep]
     set problems {}
-    if {![string match "*Final result: Circuits match uniquely.*" $out]} {
+    if {![string match "Circuits match uniquely.*" $final]} {
         lappend problems "final result is not a unique match"
     }
-    if {[string match "*Property errors were found*" $out]} { lappend problems "property errors" }
-    if {[regexp -nocase {failed pin matching|pin mismatch|Cell pin lists are not equivalent} $out]} {
+    if {[string match "*Property errors were found*" $text]} { lappend problems "property errors" }
+    if {[regexp -nocase {failed pin matching|pin mismatch|Cell pin lists are not equivalent} $text]} {
         lappend problems "pins do not match"
     }
-    set j [json::json2dict [::fetsize::read_file [file join $dir lvs.json]]]
     foreach c $j {
         foreach k {badnets badelements properties} {
             if {[dict exists $c $k] && [llength [dict get $c $k]]} {
@@ -294,6 +316,39 @@ proc fetsize::signoff::lvs {dir layout schematic cell {flatten {}}} {
         }
     }
     return $problems
+}
+
+# The LVS gate of a cell: netgen (compare, pins by name), then, on a
+# match, the cell by position. Two ports swapped in the schematic's
+# .subckt line pass a compare by name, but every netlist that instantiates
+# the cell (a block's, a bench's) binds its ports by position. So each
+# side is wrapped in a subcircuit that instantiates the cell on nets
+# n1..nk in its own .subckt order, and netgen compares the two wrappers: a
+# port at another position is a mismatch there, the problem "ports by
+# position: ...". Returns the problems (empty: match).
+proc fetsize::signoff::lvs {dir layout schematic cell} {
+    set problems [compare $dir $layout $schematic $cell]
+    if {[llength $problems]} { return $problems }
+    set w ${cell}_by_position
+    set order {}
+    foreach {side path} [list layout $layout schematic $schematic] {
+        set ports [dict get [::fetsize::netlist::parse $path $cell] ports]
+        dict set order $side $ports
+        set nets {}
+        for {set i 1} {$i <= [llength $ports]} {incr i} { lappend nets n$i }
+        ::fetsize::write_file [file join $dir $w.$side.spice] \
+            ".include [file normalize $path]\n.subckt $w $nets\nX0 $nets $cell\n.ends\n"
+    }
+    set p [compare $dir [file join $dir $w.layout.spice] [file join $dir $w.schematic.spice] $w {} lvs_by_position]
+    if {![llength $p]} { return {} }
+    set moved {}
+    set i 0
+    foreach a [dict get $order layout] b [dict get $order schematic] {
+        incr i
+        if {$a ne $b} { lappend moved "port $i is $a in the layout, $b in the schematic" }
+    }
+    if {![llength $moved]} { set moved [list "netgen on the wrappers: [join $p {; }]"] }
+    return [list "ports by position: [join $moved {; }] (see $dir/lvs_by_position.out)"]
 }
 
 # The whole gate for one cell, on a fresh build from source: DRC, LVS

@@ -7,7 +7,9 @@
 * 2*wp2. Widths of fe_dcdlnand_1.tcl's _defaults: a, b and c wn1 wp1 (c shares
 * b's diffusion), FO and RO wn2 wp2, the inverter 0.42 (make tune rewrites the
 * w= values by the cell's cdl_widths map, nothing else).
-.SUBCKT fe_dcdlnand_1 IN RI S VGND VNB VPB VPWR FO RO
+* Ports in the layout's order (the generator numbers them; the rails are the
+* frame's 3..6): a netlist that instantiates the cell binds them by position.
+.SUBCKT fe_dcdlnand_1 IN RI VGND VNB VPB VPWR FO S RO
 * Sb = !S
 XNI Sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI Sb S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -8,7 +8,9 @@
 * line each (netgen adds their widths).
 * Widths: main mf x wn, mf x wp; bit i nMOS ti per finger, p stacks p_ratio x ti
 * (1.0) of fe_dcotrim4_1.tcl's _defaults (make tune rewrites the w= values).
-.SUBCKT fe_dcotrim4_1 A T0 T1 T2 T3 VGND VNB VPB VPWR Y
+* Ports in the layout's order (the generator numbers them; the rails are the
+* frame's 3..6): a netlist that instantiates the cell binds them by position.
+.SUBCKT fe_dcotrim4_1 A T0 VGND VNB VPB VPWR Y T1 T2 T3
 * main inverter
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.95 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=3 l=0.15
