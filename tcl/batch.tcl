@@ -27,11 +27,11 @@ proc fetsize::batch::jobs {} {
 
 # ---- preparation ------------------------------------------------------------
 
-# One candidate, in its worker: paint widths into dir (over: floorplan
-# overrides), its pin access, and its netlist at every phase-1 corner by
-# its bench kind. Returns {widths area access nets {corner path ...} dir}.
-proc fetsize::batch::prep_one {cell widths dir {over {}}} {
-    set r [::fetsize::extract::paint $cell $widths $dir $over]
+# One candidate, in its worker: paint widths into dir, its pin access, and
+# its netlist at every phase-1 corner by its bench kind. Returns {widths
+# area access nets {corner path ...} dir}.
+proc fetsize::batch::prep_one {cell widths dir} {
+    set r [::fetsize::extract::paint $cell $widths $dir]
     set f [dict get $r shapes frame]
     set acc [::fetsize::access::of_layout $cell $dir]
     set nets [dict create]
@@ -42,7 +42,7 @@ proc fetsize::batch::prep_one {cell widths dir {over {}}} {
                 access $acc nets $nets dir $dir]
 }
 
-# Every candidate of cands (a list of {widths dir ?over?}, dir emptied
+# Every candidate of cands (a list of {widths dir}, dir emptied
 # first) prepared by prep_one in a tclsh of its own, at most `jobs` at once
 # (pool); each worker's output in <dir>/prep.log. Returns the results in
 # the order of cands. A worker's error is raised as it was (its FE
@@ -51,10 +51,10 @@ proc fetsize::batch::prepare {cell cands} {
     set root $::fetsize::root
     set scripts {}
     foreach c $cands {
-        lassign $c widths dir over
+        lassign $c widths dir
         file delete -force $dir
         file mkdir $dir
-        set call [list ::fetsize::batch::prep_one $cell $widths $dir $over]
+        set call [list ::fetsize::batch::prep_one $cell $widths $dir]
         set res [file join $dir prep.result]
         lappend scripts [join [list \
             [list lappend auto_path [file join $root tcl]] "package require fetsize" \

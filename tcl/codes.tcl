@@ -402,36 +402,26 @@ proc fetsize::codes::start_netlist {start corner} {
 }
 
 # The code-to-period bench of a cell at the phase-1 corners.
-#   -dir      the folder of the cell's layout (<cell>.mag; default build/<cell>)
-#   -netlists {corner path}: netlists offered in place of the dir's R+C ones
-#   -bits     the code pins, bit 0 first (default the settings'; a fault
-#             case drives them in another order)
+#   -dir      the folder of the cell's layout and its R+C netlists
+#             (<cell>.mag, <cell>.<corner>.rc.spice; default build/<cell>)
 #   -rundir   the run folder (default build/<cell>/run/codes)
-# Every netlist is compared with its layout first (FE-0492 refuses one that
-# is not the R+C extraction). Returns {corner figures}.
+#   -corners  the corners (default the phase-1 ones)
+# A netlist missing or older than the layout is extracted again; every
+# netlist is compared with its layout first (FE-0492 refuses one that is
+# not the R+C extraction). Returns {corner figures}.
 proc fetsize::codes::bench {cell args} {
-    set o [::fetsize::parse_args codes::bench {-dir "" -netlists {} -bits "" -rundir "" -corners ""} $args]
+    set o [::fetsize::parse_args codes::bench {-dir "" -rundir "" -corners ""} $args]
     set s [settings $cell]
     dict with o {}
     if {$dir eq ""} { set dir [::fetsize::build_dir $cell] }
-    if {$bits ne ""} {
-        if {[lsort $bits] ne [lsort [dict get $s bits]]} {
-            ::fetsize::fail 0483 "$cell: -bits '$bits' is not an order of [dict get $s bits]"
-        }
-        dict set s bits $bits
-    }
     if {$rundir eq ""} { set rundir [::fetsize::run_dir $cell codes] }
     if {$corners eq ""} { set corners [::fetsize::corners 1] }
     set nets {}
     ::fetsize::netlist::lvs_of $cell $dir   ;# the layout must be there
     foreach corner $corners {
-        if {[dict exists $netlists $corner]} {
-            set nl [dict get $netlists $corner]
-        } else {
-            set nl [file join $dir $cell.$corner.rc.spice]
-            if {![file exists $nl] || [file mtime $nl] < [file mtime [file join $dir $cell.mag]]} {
-                set nl [::fetsize::extract::rc $cell $dir $corner]
-            }
+        set nl [file join $dir $cell.$corner.rc.spice]
+        if {![file exists $nl] || [file mtime $nl] < [file mtime [file join $dir $cell.mag]]} {
+            set nl [::fetsize::extract::rc $cell $dir $corner]
         }
         ::fetsize::netlist::verify $cell $nl $dir
         lappend nets $corner [dict create $cell $nl start [start_netlist [dict get $s start] $corner]]

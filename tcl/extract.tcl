@@ -64,16 +64,17 @@ proc fetsize::extract::preamble {cell} {
 }
 
 # Paint cell with widths into dir: <cell>.mag and <cell>.gds. Checks the
-# widths first, so a bad width writes nothing. geom overrides floorplan
-# numbers of the cell (tests draw damaged variants with it).
-proc fetsize::extract::paint {cell widths dir {geom {}}} {
+# widths first, so a bad width writes nothing. Returns the widths, both
+# files and what the generator's _draw returned (its frame: the cell's
+# extent, which the loop's area term reads).
+proc fetsize::extract::paint {cell widths dir} {
     set w [params $cell $widths]
     set t [::fetsize::tech]
     upvar #0 ::${cell}::cell cg
-    set p [dict merge [dict get $t rules] [dict get $t template] $cg $geom $w]
+    set p [dict merge [dict get $t rules] [dict get $t template] $cg $w]
     file mkdir $dir
     # Magic's load would read an old layout and paint over it
-    foreach ext {mag gds shapes} { file delete [file join $dir $cell.$ext] }
+    foreach ext {mag gds} { file delete [file join $dir $cell.$ext] }
     # a layout painted here is no longer the tests' from-source build
     file delete [file join $dir .rebuilt]
     set s [preamble $cell]
@@ -83,7 +84,6 @@ proc fetsize::extract::paint {cell widths dir {geom {}}} {
     append s "select top cell\nsave $cell\ngds write $cell.gds\n"
     set out [::fetsize::magic $dir $s paint.log]
     regexp {FETSIZE-SHAPES ([^\n]*)} $out -> shapes
-    ::fetsize::write_file [file join $dir $cell.shapes] "[lindex $shapes 0]\n"
     return [dict create widths $w mag [file join $dir $cell.mag] \
                 gds [file join $dir $cell.gds] shapes [lindex $shapes 0]]
 }

@@ -13,9 +13,9 @@
 
 namespace eval fetsize::loop {}
 
-# Evaluate one width dict in its own run folder (over: floorplan overrides).
-proc fetsize::loop::evaluate {cell widths dir {over {}}} {
-    set r [::fetsize::extract::paint $cell $widths $dir $over]
+# Evaluate one width dict in its own run folder.
+proc fetsize::loop::evaluate {cell widths dir} {
+    set r [::fetsize::extract::paint $cell $widths $dir]
     set f [dict get $r shapes frame]
     set area [expr {[dict get $f width] * [dict get $f height]}]
     return [judge $cell $dir [dict get $r widths] $area [::fetsize::access::of_layout $cell $dir]]

@@ -382,9 +382,9 @@ proc fe_dcdlnand_1::bottom {p P L} {
     set lo [dict get $p pad_lo]; set hi [dict get $p pad_hi]
     set padS  [rect $p $row locali $s1 $lo $s2 $hi]
     set padIN [rect $p $row locali $i1 $lo $i2 $hi]
-    set cS  [polycut $p $row $L $B1 [sn [expr {$gI - $hp}]] [sn [expr {$gS + $hp}]] 0]
-    set cIN [polycut $p $row $L $B3 [sn [expr {$gIN - $hp}]] [sn [expr {$B3 + $c2 + [dict get $p poly_surround]}]] 0]
-    set ca  [polycut $p $row $L $R0 [sn [expr {$R0 - $c2 - [dict get $p poly_surround]}]] [sn [expr {$gR2 + $hp}]]]
+    polycut $p $row $L $B1 [sn [expr {$gI - $hp}]] [sn [expr {$gS + $hp}]] 0
+    polycut $p $row $L $B3 [sn [expr {$gIN - $hp}]] [sn [expr {$B3 + $c2 + [dict get $p poly_surround]}]] 0
+    polycut $p $row $L $R0 [sn [expr {$R0 - $c2 - [dict get $p poly_surround]}]] [sn [expr {$gR2 + $hp}]]
     lassign [dict get $L jog] j0 j1
     rect $p $row locali [sn [expr {$B2 - $h}]] $j0 [sn [expr {$R0 + $h}]] $j1
     wire $p $row $R0 $j0 [lindex [dict get $L pc] 1]
@@ -397,7 +397,7 @@ proc fe_dcdlnand_1::bottom {p P L} {
         rect $p $row poly [sn [expr {$g - $hp}]] [sn [expr {[dict get $p yn0] - $ec}]] \
             [sn [expr {$g + $hp}]] [sn [expr {[dict get $p yp1] + $ec}]]
     }
-    return [dict create S $padS IN $padIN FO $barFO cuts [dict create S $cS IN $cIN a $ca]]
+    return [dict create S $padS IN $padIN FO $barFO]
 }
 
 # The top row: b and c chained, RO beyond a break (bottom-row y, mirrored).
@@ -443,10 +443,10 @@ proc fe_dcdlnand_1::top {p P L} {
     lassign [dict get $P padRI] r1 r2
     set padRI [rect $p $row locali $r1 [dict get $p pad_lo] $r2 [dict get $p pad_hi]]
     set ps [dict get $p poly_surround]
-    set cRI [polycut $p $row $L $T0 [sn [expr {$T0 - $c2 - $ps}]] [sn [expr {$gRI + $hp}]] 0]
-    set cSb [polycut $p $row $L $T4 [sn [expr {$gSb - $hp}]] [sn [expr {$T4 + $c2 + $ps}]]]
-    set cc  [polycut $p $row $L $R0 [sn [expr {$R0 - $c2 - $ps}]] [sn [expr {$gR1 + $hp}]]]
-    set cb  [polycut $p $row $L $R2 [sn [expr {$gR2 - $hp}]] [sn [expr {$R2 + $c2 + $ps}]]]
+    polycut $p $row $L $T0 [sn [expr {$T0 - $c2 - $ps}]] [sn [expr {$gRI + $hp}]] 0
+    polycut $p $row $L $T4 [sn [expr {$gSb - $hp}]] [sn [expr {$T4 + $c2 + $ps}]]
+    polycut $p $row $L $R0 [sn [expr {$R0 - $c2 - $ps}]] [sn [expr {$gR1 + $hp}]]
+    polycut $p $row $L $R2 [sn [expr {$gR2 - $hp}]] [sn [expr {$R2 + $c2 + $ps}]]
     lassign [dict get $L jog] j0 j1
     rect $p $row locali [sn [expr {$T3 - $h}]] $j0 [sn [expr {$R0 + $h}]] $j1
     wire $p $row $R0 $j0 [lindex [dict get $L pc] 1]
@@ -458,7 +458,7 @@ proc fe_dcdlnand_1::top {p P L} {
         rect $p $row poly [sn [expr {$g - $hp}]] [sn [expr {[dict get $p yn0] - $ec}]] \
             [sn [expr {$g + $hp}]] [sn [expr {[dict get $p yp1] + $ec}]]
     }
-    return [dict create RI $padRI RO $barRO cuts [dict create RI $cRI Sb $cSb c $cc b $cb]]
+    return [dict create RI $padRI RO $barRO]
 }
 
 proc fe_dcdlnand_1::_draw {p} {
@@ -498,16 +498,13 @@ proc fe_dcdlnand_1::_draw {p} {
     ::fetsize::paint::gen_contact $p mcon $x2 $yd
     ::fetsize::paint::gen_rect metal1 [sn [expr {$x1 - $me}]] [sn [expr {$yb - $ms}]] [sn [expr {$x2 + $me}]] [sn [expr {$yb + $ms}]]
     ::fetsize::paint::gen_rect metal1 [sn [expr {$x2 - $me}]] [sn [expr {$yd - $ms}]] [sn [expr {$x2 + $me}]] [sn [expr {$yb + $ms}]]
-    # ports, the kit's order: inputs, rails (the frame's 3..6), outputs
+    # ports: the first two inputs, the rails (the frame's 3..6), then FO, S,
+    # RO; the hand CDL's .SUBCKT line declares the same order (the LVS gate
+    # compares the two by position)
     set pins [dict create IN [list [dict get $B IN]] S [list [dict get $B S]] RI [list [dict get $T RI]] \
                   FO [list [dict get $B FO]] RO [list [dict get $T RO]]]
     foreach {pin idx dir} {IN 1 input RI 2 input FO 7 output S 8 input RO 9 output} {
         ::fetsize::paint::gen_port locali $pin $idx $dir signal {*}[::fetsize::paint::centre [lindex [dict get $pins $pin] 0]]
     }
-    # contacts: each poly cut's centre; inner: a's nMOS series node (x and
-    # the strip's y span), for damaged copies
-    lassign [yr $p n [dict get $p wn1]] n0 n1
-    return [dict create frame $frame pins $pins \
-                contacts [dict merge [dict get $B cuts] [dict get $T cuts]] \
-                inner [list [dict get $P B2] $n0 $n1]]
+    return [dict create frame $frame pins $pins]
 }

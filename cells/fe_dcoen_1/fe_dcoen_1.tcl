@@ -247,7 +247,7 @@ proc fe_dcoen_1::row {p row W} {
     set nm [::fetsize::paint::gen_tran $p n $x0 {*}[ys $p $row $n0 $n1] [join $ncols] \
                 {*}[ys $p $row [$s [expr {[dict get $p li_low] + $le}]] [$s [expr {$n1 - $de}]]] $nsp]
     ::fetsize::paint::gen_tran $p p $x0 {*}[ys $p $row $p0 $p1] [join $pcols] "" "" $psp
-    set out [dict create gates [dict get $nm gates] Y {} x {} pY {} n [ys $p $row $n0 $n1]]
+    set out [dict create gates [dict get $nm gates] Y {} x {} pY {}]
     for {set k 0} {$k <= 2 * $nf} {incr k} {
         set x [$s [col_x $p $x0 $k]]
         switch [nnet $p $k] {
@@ -289,7 +289,7 @@ proc fe_dcoen_1::strap {p row xs} {
 # The band of a row: the poly contact of pin on its first gate, the pin's
 # pad, Y beside it in the band, the jog over the nMOS from the nMOS Y
 # columns and the join under the pMOS to the pMOS Y columns (R: what row
-# returned). Returns the pad, the Y regions and the contact's centre.
+# returned). Returns the pad and the Y regions.
 proc fe_dcoen_1::band {p row W pin R} {
     set s ::fetsize::paint::snap
     set L  [levels $p]
@@ -327,7 +327,7 @@ proc fe_dcoen_1::band {p row W pin R} {
     set px [lsort -real $px]
     rect $p $row locali [lindex $nx 0] $jlo [lindex $nx end] $jhi
     rect $p $row locali [lindex $px 0] $klo [lindex $px end] $khi
-    return [dict create pad $pad regions $regions pc [list $xg [my $p $row [$s [expr {$lo + $c / 2}]]]]]
+    return [dict create pad $pad regions $regions]
 }
 
 proc fe_dcoen_1::_draw {p} {
@@ -376,7 +376,5 @@ proc fe_dcoen_1::_draw {p} {
     gen_port locali Y  7 output signal {*}[centre [lindex [dict get $top regions] 0]]
     return [dict create frame $frame \
                 pins [dict create A [list [dict get $bot pad]] EN [list [dict get $top pad]] \
-                          Y [concat [dict get $bot regions] [dict get $top regions]]] \
-                contacts [dict create A [dict get $bot pc] EN [dict get $top pc]] \
-                inner [list [lindex [dict get $bot x] 0] {*}[dict get $bot n]]]
+                          Y [concat [dict get $bot regions] [dict get $top regions]]]]
 }

@@ -626,7 +626,9 @@ proc fe_dcotrim4_1::_draw {p} {
         [lindex [dict get $pl abus] 0] [sn [expr {$xa + $c2 + [dict get $p poly_surround_end]}]] \
         [sn [expr {[dict get $p yp1] - [dict get $p wp] - [dict get $p poly_diff_space]}]]
     dict set pins A [list [::fetsize::paint::gen_rect locali $ax1 [dict get $p pad_lo] $ax2 [dict get $p pad_hi]]]
-    # ports
+    # ports: A and T0, the rails (the frame's 3..6), Y, then T1..T3; the hand
+    # CDL's .SUBCKT line declares the same order (the LVS gate compares the
+    # two by position)
     set idx {A 1 T0 2 T1 8 T2 9 T3 10 Y 7}
     foreach pin {A T0 T1 T2 T3 Y} {
         set dir [expr {$pin eq "Y" ? "output" : "input"}]

@@ -10,9 +10,8 @@
 # node C0's nMOS touches besides VGND); the nMOS gated by cn are TG_m's
 # (touching Z), FC_s's and C1's; inv:CLK is cn and inv:inv:CLK cp (an
 # inverter's output by its input). m1, m2, s1 and xm have no selector; the
-# layout damage tests (02_cells/11: D's only cut removed, D and CLK
-# swapped, the master tristate's series node xm cut) reach them from the
-# generator's contacts.
+# layout damage tests (02_cells/11) find what they damage in the layout
+# itself (its GDS's nets, its extraction's devices).
 # resim: the element's arc and the clock's. hold: the element's arc is
 # measured with CLK low (the master open), as the Liberty's header says.
 set bench {

@@ -470,7 +470,7 @@ proc fe_tdcbin_1::bottom {p P L} {
     set ps [dict get $p poly_surround]
     set pe [dict get $p poly_surround_end]
     lassign [dict get $L pc] k0 k1
-    set cD [pcut $p $row $c0 [dict get $L pc]]
+    pcut $p $row $c0 [dict get $L pc]
     rect $p $row poly [expr {$c0 - $ch - $ps}] [expr {$k0 - $pe}] [expr {$g0 + $hp}] [expr {$k1 + $pe}]
     set padD [rect $p $row locali {*}[lindex [dict get $P padD] 0] [dict get $p pad_lo] [lindex [dict get $P padD] 1] [dict get $p pad_hi]]
     set barZ [lih $p $row [lindex [dict get $P padD] 0] $c1 [dict get $L zbar]]
@@ -498,7 +498,7 @@ proc fe_tdcbin_1::bottom {p P L} {
     pcut $p $row $gI [dict get $L low]
     # Q's pad from beside the cp wall to the Q wall
     set padQ [rect $p $row locali {*}[lindex [dict get $P padQ] 0] [dict get $p pad_lo] [lindex [dict get $P padQ] 1] [dict get $p pad_hi]]
-    return [dict create D $padD Z $barZ Q $padQ cD $cD m1n $m1n m1p $m1p]
+    return [dict create D $padD Z $barZ Q $padQ m1n $m1n m1p $m1p]
 }
 
 # The top row: the slave (one chain) and C0 (a second).
@@ -571,10 +571,10 @@ proc fe_tdcbin_1::top {p P L} {
     set ps [dict get $p poly_surround]
     set pe [dict get $p poly_surround_end]
     lassign [dict get $L pc] k0 k1
-    set cCLK [pcut $p $row $xG [dict get $L pc]]
+    pcut $p $row $xG [dict get $L pc]
     rect $p $row poly [expr {$xc0 - $hp}] [expr {$k0 - $pe}] [expr {$xG + $ch + $ps}] [expr {$k1 + $pe}]
     set padCLK [rect $p $row locali {*}[lindex [dict get $P padCLK] 0] [dict get $p pad_lo] [lindex [dict get $P padCLK] 1] [dict get $p pad_hi]]
-    return [dict create CLK $padCLK cCLK $cCLK s1n $s1n s1p $s1p cIs $cIs cNQ $cNQ]
+    return [dict create CLK $padCLK s1n $s1n s1p $s1p cIs $cIs cNQ $cNQ]
 }
 
 # Poly lines through the middle (cell y): line A (cp) from the bottom
@@ -656,10 +656,5 @@ proc fe_tdcbin_1::_draw {p} {
     foreach {pin idx dir} {CLK 1 input D 2 input Q 7 output Z 8 output} {
         ::fetsize::paint::gen_port locali $pin $idx $dir signal {*}[::fetsize::paint::centre [lindex [dict get $pins $pin] 0]]
     }
-    # contacts: each input's only poly cut; inner: the master tristate's
-    # series node xm (x and the nMOS strip's y span), for damaged copies
-    lassign [yr $p n [dict get $p fn]] n0 n1
-    return [dict create frame $frame pins $pins \
-                contacts [dict create D [dict get $B cD] CLK [dict get $T cCLK]] \
-                inner [list [dict get $P c3] $n0 $n1]]
+    return [dict create frame $frame pins $pins]
 }

@@ -39,15 +39,31 @@ set halves [list [list 0.3 [expr {$yt - $m}] 0.81 $yt] [list 0.3 $yt 0.81 [expr 
 set r [fetsize::access::worst [dict create P $halves] {} $W $H]
 check {[dict get $r P min] == 1} "an mcon across two li1 pieces of the pin counts"
 
-# The loop's own painting path on fe_dcoen_1: its A and EN pads drawn one
-# y-track high (floorplan override) are rejected before any simulation.
+# The loop's own painting path on fe_dcoen_1: a deliberate test bug, a
+# patched copy of its generator whose A and EN pads are one y-track high
+# (its floorplan's pad_hi lowered), evaluated by the loop, unchanged, in a
+# scratch copy of the package (tcl/, tech/, cells/, klayout/) in a tclsh of its own;
+# the loop's access gate must reject both pins before any simulation.
 set cell fe_dcoen_1
 fetsize::extract::load_cell $cell
 set lo [dict get [set ::${cell}::cell] pad_lo]
-set over [dict create pad_hi [fetsize::um [expr {$lo + 2 * $m}]]]
-set e [fetsize::loop::evaluate $cell {} [fetsize::run_dir $cell access_one] $over]
-puts "  [dict get $e short]"
-check {[llength [dict get $e short]] == 2 && [dict get $e score] eq "Inf"} "caught: fe_dcoen_1 painted with its A and EN pads one track high is rejected by the loop's evaluate"
+set hi [fetsize::um [expr {$lo + 2 * $m}]]
+set scratch [fetsize::run_dir $cell access_one]
+file delete -force $scratch
+file mkdir $scratch
+file copy [file join $root tcl] [file join $root tech] [file join $root cells] [file join $root klayout] $scratch
+set gen [file join $scratch cells $cell $cell.tcl]
+if {[regsub -line {^(\s+pad_hi\s+)\S+ \\$} [fetsize::read_file $gen] "\\1$hi \\\\" body] != 1} { error "no pad_hi line in $gen" }
+fetsize::write_file $gen "# Deliberate test bug, made by tests/02_cells/03_access.tcl: the A and EN pads\n# one y-track high (pad_hi $hi). The gate that must catch it: the loop's\n# access gate (fetsize::loop::gate), A and EN short of access points.\n$body"
+set r [exec tclsh << [join [list "lappend auto_path [file join $scratch tcl]" "package require fetsize" \
+    "set e \[fetsize::loop::evaluate $cell {} [list [file join $scratch build one]]\]" \
+    "puts \"FETSIZE-LOOP \[list \[dict get \$e short\] \[dict get \$e score\]\]\""] \n] 2>@1]
+if {![regexp {FETSIZE-LOOP ([^\n]*)} $r -> e]} { error "the loop gave no verdict on the patched copy: $r" }
+lassign $e short score
+puts "  $short"
+check {[lsearch -glob $short "A has *"] >= 0 && [lsearch -glob $short "EN has *"] >= 0 && $score eq "Inf"} \
+    "caught: fe_dcoen_1 painted with its A and EN pads one track high is rejected by the loop's evaluate (its access gate names A and EN)"
+file delete -force $scratch
 
 # ---- every cell, counted on its layout -------------------------------------
 

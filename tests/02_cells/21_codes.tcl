@@ -6,10 +6,13 @@
 # corners as the build stage ran it (02_cells/00_rebuild; read from
 # build/ring_cache):
 # monotonic over all codes, figures printed, every |DNL| within the spec
-# (or past it while UNMET lists "<cell> codes.dnl_lsb_max"); the
-# planted fault (the stages' T1 driven by bit 2 and T2 by bit 1) fails the
-# monotonicity gate at tt on a fixed list of codes; the hand CDL and the LVS netlist fed to the ring bench
-# and to the characteriser are refused by the netlist comparison.
+# (or past it while UNMET lists "<cell> codes.dnl_lsb_max"); a deliberate
+# test bug, a layout copy with the labels T1 and T2 exchanged (the stages'
+# bit 1 drives bit 2's unit and the reverse), fails the monotonicity gate at
+# tt on a fixed list of codes, and nothing else counts as caught; the same
+# copy with its R+C netlist cut short is judged a failure of the bench; the
+# hand CDL and the LVS netlist in place of a copy's R+C netlist are refused
+# by the ring bench's netlist comparison, and by the characteriser.
 source [file join [file dirname [info script]] .. lib.tcl]
 
 set lim [spec codes dnl_lsb_max]
@@ -84,6 +87,25 @@ foreach {k v code} {same_code false 0481 stages 5 0484 monotonic weak 0485} {
 check {[dict get [fetsize::codes::settings $c] stages] == [spec codes trim_bench stages]} "the tech data as it is passes"
 set ::${c}::cell $keep
 
+# The ring bench on a layout copy (dir) and its R+C netlist nl at corner,
+# the product's settings, the listed codes only, judged: {caught <the
+# monotonicity gate's first complaint>}, {passed <periods>}, or {failed
+# <error>} when the bench could not run (the netlist refused, ngspice
+# crashed, a code not measured).
+proc ring_judge {cell dir nl corner codes rundir} {
+    set s [fetsize::codes::settings $cell]
+    if {[catch {
+        set nets [list $corner [dict create $cell [fetsize::netlist::verify $cell $nl $dir] \
+                                    start [fetsize::codes::start_netlist [dict get $s start] $corner]]]
+        set got [fetsize::codes::periods_at $cell $nets $s $codes $rundir]
+    } err]} { return [list failed $err] }
+    set p [dict values [dict get $got $corner]]
+    puts "  $corner periods (ps) of codes $codes: [lmap x $p {format %.2f [expr {$x * 1e12}]}]"
+    set bad [fetsize::codes::monotonic_fails $p]
+    if {[llength $bad]} { return [list caught [lindex $bad 0]] }
+    return [list passed $p]
+}
+
 # ---- the cells with a ring bench ----
 set rings [lmap c [cells] { if {![fetsize::codes::has_ring $c]} continue; set c }]
 puts "cells with a ring bench: [expr {[llength $rings] ? $rings : {none}}]"
@@ -110,36 +132,50 @@ each_cell cell { if {$cell ni $rings} continue
         }
     }
 
-    # planted fault: T1 driven by bit 2 and T2 by bit 1, at the first
-    # corner, at a fixed list of codes: 0 to 4, up to the first step the
-    # exchange reverses (code 3 enables weights 1 + 4, code 4 weight 2);
-    # the gate is the one above, on those codes' periods
-    set swapped [lreplace $bits 1 2 [lindex $bits 2] [lindex $bits 1]]
+    # Deliberate test bug: a copy of the built layout with the labels T1
+    # and T2 exchanged, so the ring (the product's settings, unchanged)
+    # drives bit 2's trim unit from bit 1 and bit 1's from bit 2; its R+C
+    # netlist extracted from the copy and compared with the copy's layout.
+    # The gate that must catch it: the monotonicity gate
+    # (codes::monotonic_fails), a step not > 0, at the first corner, at a
+    # fixed list of codes: 0 to 4, up to the first step the exchange
+    # reverses (code 3 enables weights 1 + 4, code 4 weight 2).
+    lassign [lrange $bits 1 2] T1 T2
     set c1 [lindex [fetsize::corners 1] 0]
-    set s [dict merge [fetsize::codes::settings $cell] [list bits $swapped]]
-    set nets [list $c1 [dict create $cell [fetsize::netlist::verify $cell [file join $dir $cell.$c1.rc.spice] $dir] \
-                            start [fetsize::codes::start_netlist [dict get $s start] $c1]]]
     set fault_codes {0 1 2 3 4}
-    set got [fetsize::codes::periods_at $cell $nets $s $fault_codes [fetsize::run_dir $cell codes_fault]]
-    dict for {corner r} $got {
-        set p [dict values $r]
-        puts "  fault: $corner periods (ps) of codes $fault_codes: [lmap x $p {format %.2f [expr {$x * 1e12}]}]"
-        caught [fetsize::codes::monotonic_fails $p] \
-            "$cell $corner: trim bits 1 and 2 exchanged fail the monotonicity gate (codes $fault_codes)"
-    }
+    set what "$cell $c1: trim bits 1 and 2 exchanged (the labels $T1 and $T2 of a layout copy)"
+    set copy [damage_text $cell ${cell}_codes_fault [list " $T1\$" " TMP" " $T2\$" " $T1" " TMP\$" " $T2"]]
+    fetsize::write_file [file join $copy BUG] "Deliberate test bug, made by tests/02_cells/21_codes.tcl: $what.\nThe gate that must catch it: the monotonicity gate (a step not > 0 among codes $fault_codes).\n"
+    set nl [fetsize::extract::rc $cell $copy $c1]
+    lassign [ring_judge $cell $copy $nl $c1 $fault_codes [fetsize::run_dir $cell codes_fault]] outcome detail
+    if {$outcome ne "caught"} { error "not caught by the monotonicity gate: $what: $outcome: $detail" }
+    puts "caught: $what fail the monotonicity gate (codes $fault_codes: $detail)"
 
-    must_fail {FE-0483:*} {fetsize::codes::bench $cell -dir $dir -bits [lrange $bits 0 end-1]} \
-        "$cell: -bits without one code pin"
+    # The bench crashed: the same copy's R+C netlist with its .ends card
+    # removed (the netlist comparison reads it, ngspice cannot): the judge
+    # must call it a failure of the bench, not caught.
+    set crash [damage_text $cell ${cell}_codes_crash [list " $T1\$" " TMP" " $T2\$" " $T1" " TMP\$" " $T2"]]
+    fetsize::write_file [file join $crash BUG] "Deliberate test bug, made by tests/02_cells/21_codes.tcl: the copy of the bits-exchanged layout with its R+C netlist's .ends card removed.\nNo gate may call it caught: the ring bench must fail (ngspice cannot read the netlist).\n"
+    set bad [file join $crash [file tail $nl]]
+    fetsize::write_file $bad [regsub -all -nocase -line {^\.ends.*$} [fetsize::read_file $nl] {}]
+    lassign [ring_judge $cell $crash $bad $c1 $fault_codes [fetsize::run_dir $cell codes_crash]] outcome detail
+    regsub { \(see .*} $detail {} detail
+    check {$outcome eq "failed"} "bench failure, not caught: $cell: the bits-exchanged copy's R+C netlist without its .ends card ($outcome: $detail)"
 
-    # pre-layout and LVS netlists refused, by the ring bench and the characteriser
-    set corner [lindex [fetsize::corners 1] 0]
-    foreach f [list [file join $root cells $cell $cell.cdl] [file join $dir $cell.lvs.spice]] {
+    # pre-layout and LVS netlists refused, by the ring bench (a copy of the
+    # build folder whose R+C netlist is replaced by the hand CDL or by the
+    # LVS netlist; the netlist comparison, FE-0492) and the characteriser
+    foreach {kind f} [list cdl [file join $root cells $cell $cell.cdl] lvs [file join $dir $cell.lvs.spice]] {
+        set d [damage_text $cell ${cell}_codes_refused_$kind {}]
+        fetsize::write_file [file join $d BUG] "Deliberate test bug, made by tests/02_cells/21_codes.tcl: the R+C netlist at $c1 replaced by [file tail $f].\nThe gate that must catch it: the netlist comparison (FE-0492, not an R+C extracted netlist).\n"
+        # written after the layout copy: a netlist older than its layout
+        # would be extracted again
+        fetsize::write_file [file join $d $cell.$c1.rc.spice] [fetsize::read_file $f]
         must_fail {FE-0492:*not an R+C extracted netlist*} {
-            fetsize::codes::bench $cell -dir $dir -netlists [list $corner $f] -corners $corner \
-                -rundir [fetsize::run_dir $cell codes_refused]
-        } "$cell: [file tail $f] fed to the ring bench"
+            fetsize::codes::bench $cell -dir $d -corners $c1 -rundir [fetsize::run_dir $cell codes_refused]
+        } "$cell: [file tail $f] in place of the R+C netlist, fed to the ring bench: refused by its netlist comparison (FE-0492)"
         must_fail {FE-0443:*not an R+C extracted netlist*} {
             fetsize::char::ports $f $cell
-        } "$cell: [file tail $f] fed to the characteriser"
+        } "$cell: [file tail $f] fed to the characteriser: refused (FE-0443)"
     }
 }

@@ -4,6 +4,7 @@
 # one-row library cell cut from it, row by row), while copies with one
 # diffusion, poly or met1 shape moved by a grid step are not.
 source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $root tests tools gds_edit.tcl]
 
 
 each_cell cell {
@@ -27,7 +28,7 @@ each_cell cell {
     set row [spec template row_height]
     foreach {name y1 y2} [list bottom 0 $row top $row [spec template cell_height]] {
         set lib [file join $dir xor_$name.gds]
-        fetsize::klayout::python gds_edit.py $gds $cell $lib clip 0 $y1 $w $y2 row_$name
+        gds_edit $gds $cell $lib clip 0 $y1 $w $y2 row_$name
         set found [fetsize::klayout::xor_run $gds $cell -lib $lib]
         check {[lsort -unique [lmap e [dict get $found equal] { lindex $e 0 }]] eq "row_$name"} \
             "gate side: a one-row cell equal to the $name row is found"
@@ -37,7 +38,7 @@ each_cell cell {
     # Not equal: one shape moved by one grid step, on each compared layer.
     foreach {layer what} {66/20 poly 65/20 diffusion 68/20 met1} {
         set lib [file join $dir xor_moved_[string map {/ _} $layer].gds]
-        puts [fetsize::klayout::python gds_edit.py $gds $cell $lib move $layer 0 $grid 0]
+        puts [gds_edit $gds $cell $lib move $layer 0 $grid 0]
         check {[fetsize::klayout::xor_kit $gds $cell -lib $lib] eq {}} \
             "a copy with one $what shape moved $grid um is not equal"
     }

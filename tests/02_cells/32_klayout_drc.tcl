@@ -4,6 +4,7 @@
 # li.3 adds nothing; a report without the deck's feol and beol checks is
 # refused.
 source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $root tests tools gds_edit.tcl]
 
 # The li1 rectangle that reaches furthest right (um), of those at least
 # 0.34 um tall (a one-li1-wide copy of it then meets li1's minimum area)
@@ -32,7 +33,7 @@ proc added {gap} {
     set name kdrc_li3_$gap
     set copy [file join $dir $name.gds]
     set a [format %.3f [expr {$x2 + $gap}]]
-    fetsize::klayout::python gds_edit.py $gds $cell $copy add 67/20 $a $y1 [format %.3f [expr {$a + $lw}]] $y2
+    gds_edit $gds $cell $copy add 67/20 $a $y1 [format %.3f [expr {$a + $lw}]] $y2
     return [fetsize::klayout::drc $copy $cell [file join $dir $name]]
 }
 # What the damage adds to the clean cell's report.

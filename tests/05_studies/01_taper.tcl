@@ -57,18 +57,39 @@ widths_ok {wa 0.42 wd 0.65 wp 0.975}
 puts "ok: wa 0.42, wd 0.65, wp 0.975 (just inside) pass"
 
 # ---- the width step of the stack: series nodes of 0.325 (poly.7 + poly.4)
-# and the cell's 0.33 pass, 0.32 not ----
+# and the cell's 0.33 pass, 0.32 not. Each is a patched copy of the study's
+# generator (its floorplan's `node` 0.33 replaced), painted and checked by
+# the product, unchanged, in a scratch copy of the package (tcl/, tech/,
+# cells/, klayout/ and the study's folder) in a tclsh of its own; 0.32 is a
+# deliberate test bug the DRC gate must catch as poly.4 ----
+set scratch [fetsize::run_dir $cell taper_node]
+file delete -force $scratch
+file mkdir [file join $scratch studies]
+file copy [file join $root tcl] [file join $root tech] [file join $root cells] [file join $root klayout] $scratch
+file copy [file join $root studies nand4] [file join $scratch studies]
+set gen [file join $root studies nand4 $cell.tcl]
+set src [fetsize::read_file $gen]
 foreach node {0.32 0.325 0.33} want {fail pass pass} {
-    set dir [fetsize::run_dir $cell taper_node_$node]
-    fetsize::extract::paint $cell $t $dir [list node $node]
-    set d [fetsize::signoff::drc $cell $dir $t]
+    set head [expr {$want eq "fail"
+        ? "# Deliberate test bug, made by tests/05_studies/01_taper.tcl: series nodes of $node um\n# (the floorplan's node 0.33 replaced). The gate that must catch it: the\n# DRC gate (fetsize::signoff::drc), rule poly.4.\n"
+        : "# A copy made by tests/05_studies/01_taper.tcl: series nodes of $node um (the\n# floorplan's node 0.33 replaced), just inside the DRC gate's limit: it must pass.\n"}]
+    if {[regsub -line {^(\s+node\s+)0\.33 \\$} $src "\\1$node \\\\" body] != 1} { error "no 'node 0.33' line in $gen" }
+    fetsize::write_file [file join $scratch studies nand4 $cell.tcl] $head$body
+    set dir [file join $scratch build taper_node_$node]
+    set r [exec tclsh << [join [list "lappend auto_path [file join $scratch tcl]" "package require fetsize" \
+        [list fetsize::extract::paint $cell $t $dir] \
+        "puts \"FETSIZE-DRC \[list \[fetsize::signoff::drc $cell [list $dir] [list $t]\]\]\""] \n] 2>@1]
+    if {![regexp {FETSIZE-DRC ([^\n]*)} $r -> d]} { error "the DRC gate gave no result on the $node um copy: $r" }
+    set d [lindex $d 0]
     if {$want eq "fail"} {
-        if {![dict get $d errors]} { error "not caught: tapered stack with $node um series nodes" }
-        puts "caught: tapered stack with $node um series nodes ([lindex [dict get $d report] 0])"
+        set rule [lsearch -inline -glob [dict get $d report] "*poly.4*"]
+        if {$rule eq ""} { error "not caught as poly.4: tapered stack with $node um series nodes: [dict get $d errors] errors [dict get $d report]" }
+        puts "caught: tapered stack with $node um series nodes ($rule)"
     } else {
         check {[dict get $d errors] == 0} "tapered stack with $node um series nodes: DRC clean (Magic, KLayout; taps, array, kit, mix)"
     }
 }
+file delete -force $scratch
 
 # ---- regenerate ----
 set t0 [clock milliseconds]

@@ -1,4 +1,7 @@
-# Damaged copies of a cell's GDS for the gates' tests (tests/02_cells/3*).
+# Deliberate test bugs: damaged copies of a cell's GDS, made by the tests of
+# the gates that must catch them (tests/02_cells/31_xor: the XOR against
+# the kit; 32_klayout_drc: the kit's KLayout deck), run through gds_edit
+# (tests/tools/gds_edit.tcl). Never used by the product.
 #
 #   gds_edit.py IN.gds TOP OUT.gds add  L/D X1 Y1 X2 Y2   add a rectangle
 #   gds_edit.py IN.gds TOP OUT.gds move L/D N DX DY       move the N-th shape

@@ -183,7 +183,8 @@ so the cost of one more cell shows in every CI log.
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
-  independent SPICE benches in `tests/benches/`, benchmarks in `tests/bench/` (the loop's
+  independent SPICE benches in `tests/benches/`, the tools that make the tests' damaged copies
+  (deliberate test bugs) in `tests/tools/`, benchmarks in `tests/bench/` (the loop's
   batching; the convergence check and its report `converge.md`), measured test weights in
   `tests/weights`.
 - `UNMET` lists every figure not yet met (CI prints it); no release is cut while it has a row.
