@@ -196,9 +196,10 @@ proc finish {f rc out secs} {
     if {$why eq ""} {
         incr ::passed
         puts "ok   $name \[$::group\] (${secs}s)"
-        # what the test's gates caught (planted faults, just-past cases)
+        # what the test's gates caught (planted faults, just-past cases), and
+        # the copies that crash a bench, judged its failure, not caught
         foreach line [split $out \n] {
-            if {[regexp {^\s*(ok: )?caught[: ]} $line]} { puts "     | [string trim $line]" }
+            if {[regexp {^\s*(ok: )?(caught|bench failure, not caught)[: ]} $line]} { puts "     | [string trim $line]" }
         }
     } else {
         lappend ::failed "$name \[$::group\]"
