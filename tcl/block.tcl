@@ -308,7 +308,7 @@ proc fetsize::block::lvs {c gds dir} {
     file delete -force {*}[lmap f [list lvs.out lvs.json $top.lay.spice $top.sch.spice] { file join $dir $f }]
     set lay [extract $gds $top $cells $dir]
     set sch [schematic $c [file join $dir $top.sch.spice]]
-    return [::fetsize::signoff::lvs $dir $lay $sch $top $cells]
+    return [::fetsize::signoff::compare $dir $lay $sch $top $cells]
 }
 
 # ---- merged GDS, DRC, STA -----------------------------------------------------
