@@ -162,8 +162,17 @@ proc fetsize::build::cells {cells jobs} {
         lappend tasks views:$c views $c ""
     }
     set secs [dict merge $secs [pool $tasks $jobs]]
+    # this build's seconds, over those of earlier builds of other cells
+    # (a CI group builds its own cells)
     set f [::fetsize::build_dir lib weights]
-    ::fetsize::write_file $f "# seconds per build task, [clock format [clock seconds] -gmt 1], $jobs workers\n[join [lmap {k v} $secs {format {build %s %.0f} $k $v}] \n]\n"
+    set all {}
+    if {[file exists $f]} {
+        foreach line [split [::fetsize::read_file $f] \n] {
+            if {[llength $line] == 3 && [lindex $line 0] eq "build"} { dict set all [lindex $line 1] [lindex $line 2] }
+        }
+    }
+    dict for {k v} $secs { dict set all $k [format %.0f $v] }
+    ::fetsize::write_file $f "# seconds per build task, [clock format [clock seconds] -gmt 1], $jobs workers\n[join [lmap {k v} $all {string cat "build $k $v"}] \n]\n"
     puts [format "build: %d cells in %.1f min with %d workers; views in build/lib/<cell>/" \
               [llength $cells] [expr {([clock milliseconds] - $t0) / 60000.0}] $jobs]
     return [dict create views [dict create {*}[concat {*}[lmap c $cells { list $c [dir $c] }]]] secs $secs]

@@ -109,7 +109,32 @@ proc fetsize::extract::rc {cell dir corner} {
     append s "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
     append s "ext2spice -p $sub -o $cell.$corner.rc.spice\n"
     ::fetsize::magic $dir $s extract_$corner.log
-    return [file join $dir $cell.$corner.rc.spice]
+    set f [file join $dir $cell.$corner.rc.spice]
+    ::fetsize::write_file $f [canonical [::fetsize::read_file $f]]
+    return $f
+}
+
+# A netlist with its capacitors in one order whatever the run: ext2spice
+# writes the same C cards in an order that changes from run to run, which
+# moves a simulation's last digits (the matrix is assembled in another
+# order) and so the Liberty's. The C cards are sorted by their nodes and
+# value and renumbered C0, C1 ... in the places they held; nothing else
+# changes.
+proc fetsize::extract::canonical {text} {
+    set lines [split $text \n]
+    set at {}
+    set cs {}
+    set i 0
+    foreach l $lines {
+        if {[regexp {^C\d+ } $l]} { lappend at $i; lappend cs [lrange $l 1 end] }
+        incr i
+    }
+    set k 0
+    foreach i $at c [lsort $cs] {
+        lset lines $i "C$k [join $c]"
+        incr k
+    }
+    return [join $lines \n]
 }
 
 # Rebuild a cell from source into build/<cell>/: layout, GDS, LVS netlist

@@ -96,12 +96,6 @@ proc damage_text {cell case subs} {
     return $dir
 }
 
-# LVS of a (damaged) layout copy against the hand CDL.
-proc lvs_of {cell dir} {
-    set nl [fetsize::extract::lvs $cell $dir]
-    return [fetsize::signoff::lvs $dir $nl [file join $::root cells $cell $cell.cdl] $cell]
-}
-
 # The cells present (a folder with its generating Tcl), in CI order: the
 # central cells as spec.yaml's release_1 lists them, then every other cell.
 proc all_cells {} {

@@ -3,7 +3,9 @@
 # R+C netlist of each phase-1 corner), its figures computed once (Liberty
 # per corner, a trim cell's ring, a TDC bin's code density and tau) and
 # its views written into build/lib/<cell>/, cells x corners in parallel on
-# the runner's workers. The rest of the level reads what this wrote.
+# the runner's workers. The rest of the level reads what this wrote. An
+# extraction run again gives the same bytes, so the build regenerates to
+# the last digit whatever the run or the count of workers.
 source [file join [file dirname [info script]] .. lib.tcl]
 set b [fetsize::build::cells [cells] [fetsize::batch::jobs]]
 # each cell's share of the build: its tasks' seconds
@@ -20,6 +22,15 @@ foreach cell [cells] {
         set nl [fetsize::read_file [file join $dir $cell.$corner.rc.spice]]
         check {[regexp -line {^R\d+ } $nl] && [regexp -line {^C\d+ } $nl]} "$cell: the $corner netlist carries R and C"
     }
+    # the same layout extracted again gives the same bytes (ext2spice's
+    # order of the C cards changes between runs; fetsize::extract::canonical
+    # fixes it), so every figure from it regenerates to the last digit
+    set again [fetsize::run_dir $cell extract_again]
+    file copy [file join $dir $cell.mag] $again
+    set corner [lindex [fetsize::corners 1] 0]
+    set f [fetsize::extract::rc $cell $again $corner]
+    check {[fetsize::read_file $f] eq [fetsize::read_file [file join $dir $cell.$corner.rc.spice]]} \
+        "$cell: its $corner R+C netlist extracted again is the same, byte for byte"
     set v [dict get $b views $cell]
     set want [list $cell.lef $cell.v $cell.datasheet.md {*}[lmap c [fetsize::corners 1] { string cat $cell.$c.lib }]]
     if {[fetsize::density::has_bins $cell]} { lappend want $cell.density.md }
