@@ -196,9 +196,10 @@ proc finish {f rc out secs} {
     if {$why eq ""} {
         incr ::passed
         puts "ok   $name \[$::group\] (${secs}s)"
-        # what the test's gates caught (planted faults, just-past cases)
+        # what the test's gates caught (planted faults, just-past cases) and
+        # its crash copies judged failures of the bench (tests/judge.tcl)
         foreach line [split $out \n] {
-            if {[regexp {^\s*(ok: )?caught[: ]} $line]} { puts "     | [string trim $line]" }
+            if {[regexp {^\s*(ok: )?(caught|crash copy)[: ]} $line]} { puts "     | [string trim $line]" }
         }
     } else {
         lappend ::failed "$name \[$::group\]"

@@ -9,8 +9,14 @@
 # The expected outputs come from simulating the .v with Icarus, not from a
 # table typed here; the pins and their directions from the cell's Liberty and
 # Verilog (checked against the netlist's subckt). Damaged copies of the
-# netlist (cells/<cell>/<cell>.bench.tcl) must fail; one marked "dc same" is no
-# function change and must pass here: the test that catches it is named.
+# netlist (the cell's damage table, tests/cases/damage/<cell>.tcl) must be
+# caught by the function gate for the reason their table names (an output
+# at a named vector against the model): any other outcome fails the test
+# (tests/judge.tcl). One whose table says "must pass" is no function change
+# at DC and must pass here: its table names the gate that catches it. A
+# copy of the first cell's netlist with a syntax error (bench::crash_net)
+# runs in a deck of its own: the judge must call it a failure of the bench,
+# not caught.
 # A sequential cell (an ff in its Liberty; tests/benches/seq.tcl) runs its
 # own sequence instead of the walk: every data edge in each clock phase,
 # the capture of each state on a rising clock, a falling clock with the
@@ -98,8 +104,7 @@ foreach cell [bench::cells] {
             set extra {}
         }
         dict set vecs $cell $vectors
-        set dmg [bench::table $cell damage_function]
-        if {![dict size $dmg]} { error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_function)" }
+        set dmg [bench::damages $cell function]
 
         # The model first: a missing .v fails here, before any simulation.
         set run [bench::run_dir $cell bench_function]
@@ -132,26 +137,43 @@ foreach cell [bench::cells] {
             foreach k [dict keys $dmg] { lappend cases [bench::func $k $k {*}$extra] }
             dict set jobs $cell/$corner [list $d [bench::deck $corner $model $duts $cases $vectors $step [expr {[llength $durs] ? $seq_tmax : $tmax}] $durs]]
             dict set all $cell/$corner $cases
+            # the crash copy: the first cell's, at the first corner, alone in its deck
+            if {$cell eq [lindex [bench::cells] 0] && $corner eq [lindex $corners 0]} {
+                set d [bench::run_dir $cell bench_function/crash]
+                set cduts [dict create crash [bench::crash_net $net $cell crash]]
+                bench::spit [file join $d crash.spice] [dict get $cduts crash]
+                set crash [bench::func crash crash {*}$extra]
+                dict set jobs crash [list $d [bench::deck $corner $model $cduts [list $crash] $vectors $step [expr {[llength $durs] ? $seq_tmax : $tmax}] $durs]]
+                set crash_of [list $cell $corner $crash]
+            }
         }
     }
 }
 set res [bench::run $jobs]
 
+# The function gate on one instance's samples: its misses against the model
+# (an output at a vector, or a state output over a hold), raised as the
+# gate's mismatch; a sample the bench did not measure is a bench failure.
+proc gate {model r c n expect vdd vectors} {
+    set m [misses $model $vectors [bench::func_samples $r $c $n $model] $expect $vdd]
+    if {[dict exists $c watch]} {
+        lappend m {*}[watch_misses $model $r $c [dict get $c watch] $expect $vdd]
+    }
+    if {[llength $m]} { judge::mismatch function $m }
+}
+
 set loaded {ldhi "every output loaded, 2 kohm to VGND" ldlo "every output loaded, 2 kohm to VPWR"}
 foreach cell [bench::cells] {
     bench::try_cell $cell {
         set model [bench::model $cell]
-        set dmg [bench::table $cell damage_function]
+        set dmg [bench::damages $cell function]
         set vectors [dict get $vecs $cell]
         foreach corner $corners {
             set vdd [bench::vdd $corner]
             set r [dict get $res $cell/$corner]
             foreach c [dict get $all $cell/$corner] {
                 set id [dict get $c id]
-                set m [misses $model $vectors [bench::func_samples $r $c [llength $vectors] $model] [dict get $exp $cell] $vdd]
-                if {[dict exists $c watch]} {
-                    lappend m {*}[watch_misses $model $r $c [dict get $c watch] [dict get $exp $cell] $vdd]
-                }
+                set outcome [judge::run {gate $model $r $c [llength $vectors] [dict get $exp $cell] $vdd $vectors}]
                 if {$id eq "nom"} {
                     # settled: a quarter step before the sample every output was at that level
                     set early [bench::func_samples $r $c [llength $vectors] $model e]
@@ -163,7 +185,9 @@ foreach cell [bench::cells] {
                             }
                         }
                     }
-                    if {[llength $m]} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange $m 0 3] {; }]" }
+                    lassign $outcome kind detail
+                    if {$kind eq "bench"} { error $detail }
+                    if {$kind eq "caught"} { error "$cell $corner: the extracted netlist differs from the model: [join [lrange [lindex $detail 1] 0 3] {; }]" }
                     if {[dict exists $c watch]} {
                         set nx [llength [lsearch -all [join [dict values [dict get $exp $cell]]] x]]
                         puts "ok: $cell $corner: the extracted netlist equals the model ([join [dict get $model outputs] {, }]) on all [llength $vectors] vectors ($nx samples of the state before the first capture not compared), full swing within $bench::swing of VDD, settled a quarter of each vector's hold before; [join [dict get $c watch_outs] {, }] held at full swing through [llength [dict get $c watch]] holds of [format %.3g [expr {$bench::hold_total * 1e6}]] us (CLK stopped high and low, each state, D toggling $bench::hold_toggles times)"
@@ -174,23 +198,28 @@ foreach cell [bench::cells] {
                 }
                 # A loaded output must leave the swing: the swing gate is live.
                 if {[dict exists $loaded $id]} {
-                    if {![llength $m]} { error "not caught: $cell $corner [dict get $loaded $id]" }
-                    puts "caught: $cell $corner [dict get $loaded $id]: [lindex $m 0]"
+                    judge::expect fail "$cell $corner [dict get $loaded $id]" function {* V (bad), model *} $outcome
                     continue
                 }
                 set d [dict get $dmg $id]
-                if {[dict exists $d dc] && [dict get $d dc] eq "same"} {
-                    # No function change at DC: it must pass here (else the damage
-                    # is not the one described); test 52 catches it by its delays.
-                    if {[llength $m]} { error "$cell $corner: [dict get $d what] changed the function: [lindex $m 0]" }
-                    puts "ok: $cell $corner: damaged netlist, [dict get $d what]: no function change at DC, as expected (caught by 52_liberty_entries: its delays against the Liberty)"
+                if {[dict get $d must] eq "pass"} {
+                    # No function change at DC: it must pass here (else the
+                    # damage is not the one described); its table names the
+                    # gate that catches it.
+                    judge::expect pass "$cell $corner damaged netlist, [dict get $d what] (no function change at DC; caught by [dict get $d gate])" function "" $outcome
                     continue
                 }
-                if {![llength $m]} { error "not caught: $cell $corner damaged netlist, [dict get $d what]" }
-                puts "caught: $cell $corner damaged netlist, [dict get $d what]: [lindex $m 0]"
+                judge::expect fail "$cell $corner damaged netlist, [dict get $d what]" function [dict get $d must] $outcome
             }
         }
     }
+}
+
+# The crash copy: a failure of the bench, not caught.
+if {[info exists crash_of]} {
+    lassign $crash_of cell corner c
+    set outcome [judge::run {gate [bench::model $cell] [dict get $res crash] $c [llength [dict get $vecs $cell]] [dict get $exp $cell] [bench::vdd $corner] [dict get $vecs $cell]}]
+    judge::expect crash "$cell $corner netlist with a syntax error (a device line cut short)" function "" $outcome
 }
 
 # The swing limit itself, just past and just inside, on each side.

@@ -23,6 +23,11 @@
 # the tables. Copies: an entry just past (fails) and just inside (passes)
 # on each side, setup halved, hold with its sign flipped, setup and hold
 # exchanged: each caught.
+# Each copy names the gate that must catch it (resim: the arcs' entries;
+# constraints: setup and hold) and the entry it must name past its
+# tolerance; any other outcome fails (tests/judge.tcl). A copy of the first
+# cell's Liberty with a syntax error crashes the Liberty reader: the judge
+# must call it a failure of the bench, not caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -56,22 +61,26 @@ proc group_of {L cell model a} { bench::group $L $model $a }
 
 # The gate: each entry of each arc at the point against the bench figures
 # (a clock's arc: also its timing_type, the edge the bench saw capture).
+# The ok lines, or the gate's mismatch listing every miss.
 proc gate {L cell model arcs point figs} {
     set u [dict get [lib::units $L] time]
     set out {}
+    set bad {}
     foreach a $arcs {
         set t [group_of $L $cell $model $a]
         set f [dict get $figs [bench::arc_tag $a]]
         if {[dict get $a kind] eq "edge"} {
             set tt [lib::attr $t timing_type ""]
-            if {$tt ne "rising_edge"} { error "mismatch: [bench::arc_name $model $a] timing_type: liberty $tt, bench rising_edge (the output moves on the clock's rise, not on its fall)" }
-            lappend out "[bench::arc_name $model $a] timing_type: liberty $tt, bench rising_edge"
+            set msg "[bench::arc_name $model $a] timing_type: liberty $tt, bench rising_edge"
+            if {$tt ne "rising_edge"} { lappend bad "$msg (the output moves on the clock's rise, not on its fall)" } else { lappend out $msg }
         }
         foreach {e kind} $::entries {
             set v [expr {[lib::at [lib::table $L $t $e] {*}$point] * $u}]
-            lappend out [bench::compare $kind "[bench::arc_name $model $a] $e" $v [dict get $f $e]]
+            set msg "[bench::arc_name $model $a] $e: liberty [bench::fmt $kind $v], bench [bench::fmt $kind [dict get $f $e]]"
+            if {[bench::within $kind $v [dict get $f $e]]} { lappend out $msg } else { lappend bad "$msg, [bench::limit $kind]" }
         }
     }
+    if {[llength $bad]} { judge::mismatch resim $bad }
     return $out
 }
 
@@ -194,10 +203,10 @@ foreach cell [bench::cells] {
                         set x [expr {$k == 0.5 ? 0.5 * $v : $k * $sim}]
                         set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].$e.x$k.lib] \
                                    [lib::patch_entry $L [lib::table $L $t $e] {*}$point [list apply {{x old} {format %.10g $x}} [expr {$x / $u}]]]]
-                        set bad [catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]
                         set txt [expr {$k == 0.5 ? "$where: Liberty copy with $name $e halved"
                                        : "$where: Liberty copy with $name $e at x$k the bench's ([bench::fmt $kind $x])"}]
-                        verdict $must $bad $msg "$txt ([lindex [split $msg \;] 0])" "$txt passes"
+                        judge::expect $must $txt resim "[judge::lit "$name $e"]: *, past the $kind tolerance*" \
+                            [judge::run {gate [lib::load $f] $cell $model $arcs $point $figs}]
                     }
                 }
             }
@@ -207,16 +216,19 @@ foreach cell [bench::cells] {
                 if {[dict get $a kind] ne "edge"} continue
                 set t [group_of $L $cell $model $a]
                 set name [bench::arc_name $model $a]
+                # name -> {text, the miss the gate must say}
                 set copies [dict create "$name taken from the falling edge (timing_type falling_edge)" \
-                                [lib::patch_attr $L $t timing_type falling_edge]]
+                                [list [lib::patch_attr $L $t timing_type falling_edge] "[judge::lit $name] timing_type: liberty falling_edge, *"]]
                 set cr [dict get [lib::table $L $t cell_rise] values]
                 set L2 [lib::from_text [lib::patch_table $L [lib::table $L $t cell_rise] [dict get [lib::table $L $t cell_fall] values]]]
                 set t2 [lib::find_at $L2 [dict get $t s]]
-                dict set copies "$name cell_rise and cell_fall exchanged" [lib::patch_table $L2 [lib::table $L2 $t2 cell_fall] $cr]
-                dict for {what text} $copies {
+                dict set copies "$name cell_rise and cell_fall exchanged" \
+                    [list [lib::patch_table $L2 [lib::table $L2 $t2 cell_fall] $cr] "[judge::lit $name] cell_*: *, past the delay tolerance*"]
+                dict for {what tw} $copies {
+                    lassign $tw text why
                     set f [lib::write_text [file join $dir $cell.[bench::arc_tag $a].[string map {" " _ ( "" ) ""} [lindex $what end]].lib] $text]
-                    if {![catch {gate [lib::load $f] $cell $model $arcs $point $figs} msg]} { error "not caught: $where: Liberty copy with $what" }
-                    puts "caught: $where: Liberty copy with $what ([lindex [split $msg \;] 0])"
+                    judge::expect fail "$where: Liberty copy with $what" resim $why \
+                        [judge::run {gate [lib::load $f] $cell $model $arcs $point $figs}]
                 }
             }
             # Two codes' groups exchanged (their when and sdf_cond swapped): the
@@ -245,16 +257,28 @@ foreach cell [bench::cells] {
                     }
                 }
                 set f [lib::write_text [file join $dir $cell.exchanged.lib] $text]
-                set L2 [lib::load $f]
                 # judged as the gate reads it: each code's group found by its when
-                set bad [catch {gate $L2 $cell $model $arcs $point $figs} msg]
-                verdict fail $bad $msg "$where: Liberty copy with the groups of [bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged ($msg)" ""
+                judge::expect fail "$where: Liberty copy with the groups of [bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged" \
+                    resim "[judge::lit [bench::arc_name $model $slow]] cell_*: *, past the delay tolerance*" \
+                    [judge::run {gate [lib::load $f] $cell $model $arcs $point $figs}]
+            }
+            # The crash copy (the first cell's, at the first corner): the
+            # Liberty with a syntax error, '=' for the ':' of its first
+            # timing_sense. The reader cannot parse it: a failure of the
+            # bench, never caught.
+            if {$cell eq [lindex [bench::cells] 0] && $corner eq [lindex $corners 0]} {
+                set text [dict get $L text]
+                if {![regexp -indices {timing_sense\s*(:)} $text -> at]} { error "$cell: no timing_sense in its Liberty to garble" }
+                set f [lib::write_text [file join $dir $cell.syntax_error.lib] [string replace $text {*}$at =]]
+                judge::expect crash "$where: a Liberty copy with a syntax error ('timing_sense = ...')" resim "" \
+                    [judge::run {gate [lib::load $f] $cell $model $arcs $point $figs}]
             }
         }
     }
 }
 # The constraint entries of a Liberty at the searched points against the
-# bench: {pin type edge pt liberty bench}; error on a miss, else ok lines.
+# bench: {pin type edge pt liberty bench}; the gate's mismatch on a miss,
+# else ok lines.
 proc sgate {L cell model found} {
     set u [dict get [lib::units $L] time]
     set ok {}
@@ -263,11 +287,17 @@ proc sgate {L cell model found} {
         lassign $key pin type e pt
         set tb [lib::ctable $L [bench::constraint_group $L $cell $pin $type] ${e}_constraint]
         set v [expr {[lib::at $tb {*}$pt] * $u}]
-        set msg "$pin $type ${e}_constraint at clock [bench::fmt transition [lindex [dict get $tb rel] [lindex $pt 0]]], data [bench::fmt transition [lindex [dict get $tb con] [lindex $pt 1]]]: liberty [bench::fmt delay $v], bench [bench::fmt delay $sim]"
-        if {[bench::within delay $v $sim]} { lappend ok $msg } else { lappend bad $msg }
+        set msg "[sname $tb $pin $type $e $pt]: liberty [bench::fmt delay $v], bench [bench::fmt delay $sim]"
+        if {[bench::within delay $v $sim]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit delay]" }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch constraints $bad }
     return $ok
+}
+
+# What the gate calls a constraint entry: "D setup_rising rise_constraint at
+# clock 50 ps, data 50 ps" (tb: its table, pt: the 0-based point).
+proc sname {tb pin type e pt} {
+    return "$pin $type ${e}_constraint at clock [bench::fmt transition [lindex [dict get $tb rel] [lindex $pt 0]]], data [bench::fmt transition [lindex [dict get $tb con] [lindex $pt 1]]]"
 }
 
 # A copy with every entry of a constraint group's tables mapped by f.
@@ -318,12 +348,13 @@ foreach cell [bench::cells] {
             foreach v [bench::just_past delay $sim] must {fail fail pass pass} side {hi lo hi lo} {
                 set text [lib::patch_centry $L $tb {*}$pt [list apply {{x old} {format %.10g $x}} [expr {$v / $u}]]]
                 lib::write_text [file join $dir copy[incr n].lib] $text
-                set bad [catch {sgate [lib::from_text $text] $cell $model $found} msg]
                 set what "$cell $corner Liberty copy, $pin $type ${e}_constraint at [join $pt {}] just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])"
-                verdict $must $bad $msg "$what: [lindex [split $msg \;] 0]" $what
+                judge::expect $must $what constraints "[judge::lit [sname $tb $pin $type $e $pt]]: *, past the delay tolerance*" \
+                    [judge::run {sgate [lib::from_text $text] $cell $model $found}]
             }
             set pins [lsort -unique [lmap k [dict keys $found] {lindex $k 0}]]
             foreach pin $pins {
+                # name -> text; the gate must name that group's entries
                 set planted [dict create \
                     "$pin setup_rising halved" [scale_group $L $cell $pin setup_rising {apply {{x} {format %.10g [expr {$x * 0.5}]}}}] \
                     "$pin hold_rising with its sign flipped" [scale_group $L $cell $pin hold_rising {apply {{x} {format %.10g [expr {-$x}]}}}]]
@@ -341,10 +372,8 @@ foreach cell [bench::cells] {
                 dict set planted "$pin setup_rising and hold_rising exchanged" $text
                 dict for {name text} $planted {
                     lib::write_text [file join $dir copy[incr n].lib] $text
-                    if {![catch {sgate [lib::from_text $text] $cell $model $found} msg]} {
-                        error "not caught: $cell $corner Liberty copy, $name"
-                    }
-                    puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+                    judge::expect fail "$cell $corner Liberty copy, $name" constraints "[judge::lit "$pin [lindex $name 1]"] *: *, past the delay tolerance*" \
+                        [judge::run {sgate [lib::from_text $text] $cell $model $found}]
                 }
             }
         }

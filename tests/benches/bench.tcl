@@ -16,6 +16,8 @@ namespace eval bench {
     variable dir [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $dir .. ..]]
 }
+# the judge of planted faults and damaged copies (caught for the reason named)
+source [file join $bench::root tests judge.tcl]
 source [file join $bench::dir liberty.tcl]
 source [file join $bench::dir tolerances.tcl]
 source [file join $bench::dir cells.tcl]
@@ -204,7 +206,9 @@ proc bench::parse {d} {
         }
     }
     if {![dict exists $r done]} {
-        error "bench: ngspice did not finish in $d: [lrange [split [string trim $out] \n] end-8 end]"
+        # its first error, where it names one; else its last lines
+        set e [lsearch -inline -regexp [split $out \n] {^\s*Error}]
+        error "bench: ngspice did not finish in $d: [expr {$e ne "" ? [string trim $e] : [lrange [split [string trim $out] \n] end-8 end]}]"
     }
     return $r
 }
@@ -230,6 +234,17 @@ proc bench::fmt {kind v} {
     lassign [dict get {delay {1e-12 ps} transition {1e-12 ps} energy {1e-15 fJ}
         leakage {1e-12 pW} capacitance {1e-15 fF} area {1 um2}} $kind] u name
     format "%.4g %s" [expr {$v / $u}] $name
+}
+
+# The limit a figure of an entry kind is past when it misses, for a gate's
+# miss: "past the delay tolerance (5 % or 2 ps)" (tolerances.tcl).
+proc bench::limit {kind} {
+    variable tol
+    set t [dict get $tol $kind]
+    set u [expr {$kind in {period lsb} ? "delay" : $kind}]
+    set a [expr {$kind eq "dnl" ? [format "%g LSB" [dict get $t abs]] : [fmt $u [dict get $t abs]]}]
+    set r [expr {[dict exists $t rel] ? [dict get $t rel] : 0}]
+    expr {$r > 0 ? "past the $kind tolerance ([format %g [expr {100 * $r}]] % or $a)" : "past the $kind tolerance ($a)"}
 }
 
 # Compare; error "mismatch: ..." on a miss, else an ok line.

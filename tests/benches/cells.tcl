@@ -16,19 +16,12 @@
 #               arcs whose delays add up to its unit delay (test 53 judges
 #               the datasheet's headline and its row beside the kit by it)
 #   points      test 52's table points, if not its default four
-#   damage_function  damaged netlists test 50 plants: name -> {what how ?dc same?}
-#               (dc same: not a function change at DC; what catches it is said)
-#   damage_entries   damaged netlists test 52 runs against the committed
-#               Liberty: name -> {what how ?codes {...}? ?points {...}?}
-#               (points: table points where the damage shows, if not {3 3})
 #   ring        the cell is a ring stage: test 54 runs spec.yaml's
 #               codes.trim_bench ring of it (ring.sp)
 #   ring_start  a start gate's ring input (a) and enable (en) pins
-# A damage "how" is {edit type gate touch count cmd} (bench::edit: devices
-# gated by gate that touch every node of touch) or {swap type a b}
-# (bench::swap_gates: a and b exchanged inside the stacks they share). A
-# node with no label is named by a selector type:g1:g2 or inv:g (an
-# inverter's output by its input, nested: inv:inv:CLK; tests/benches/damage.tcl).
+# The damaged netlists tests 50 and 52 plant are deliberate test bugs, not
+# what a view needs: each cell's are in its damage table under tests/
+# (tests/cases/damage/<cell>.tcl; tests/benches/damage.tcl).
 # Read when first asked, from the cell's own folder (fetsize::cell_dir:
 # cells/<cell>/, or a study's folder before the cell joins the library).
 namespace eval bench { variable table [dict create] }

@@ -1,6 +1,6 @@
-# Damaged copies of an extracted netlist, for the benches' planted faults
-# (cells/<cell>/<cell>.bench.tcl damage_function, damage_entries). Needs
-# bench.tcl (pins).
+# Damaged copies of an extracted netlist, for the benches' planted faults:
+# each cell's damage table (tests/cases/damage/<cell>.tcl, read below) says
+# how, and what the gate that must catch it must say. Needs bench.tcl (pins).
 #
 # Extracted device lines: X<n> d g s b model params. A node's base name drops
 # Magic's .tN/.nN suffix. Where a node has no label of its own (a gate's
@@ -137,7 +137,7 @@ proc bench::swap_gates {text type a b} {
     return [join $out \n]
 }
 
-# A damaged copy of a netlist by a table entry (cells/<cell>/<cell>.bench.tcl):
+# A damaged copy of a netlist by a table entry's how (tests/cases/damage/<cell>.tcl):
 # {edit type gate touch count cmd} or {swap type a b}.
 proc bench::damage_net {text how} {
     set args [lassign $how op]
@@ -146,4 +146,76 @@ proc bench::damage_net {text how} {
         swap { swap_gates $text {*}$args }
         default { error "bench: damage '$op'" }
     }
+}
+
+# --- the damage tables -----------------------------------------------------------
+# A cell's damaged netlists are test bugs, not views: they live under tests/,
+# one file a cell, tests/cases/damage/<cell>.tcl (a new cell's folder holds
+# its views and nothing else; its damage table is written there, and tests
+# 50 and 52 fail for a cell without one). The file calls, for each damaged
+# netlist,
+#   damage <test> <name> {
+#       bug   "deliberate test bug: <what is damaged>"       (the first line)
+#       gate  "<which gate must catch it>"                    (the second)
+#       must  {<what that gate must say: a glob on one of its misses>}
+#       how   {<the damage: edit ... or swap ..., above>}
+#       ?points {{i j} ..}? ?codes {k ..}?   (entries: where the damage shows)
+#   }
+# test: function (test 50's function gate) or entries (test 52's entry gate
+# against the committed Liberty). must "pass": the damage changes nothing
+# that test's gate sees, and its gate text names the gate that does see it.
+namespace eval bench { variable damages [dict create] }
+
+# The damaged netlists of a cell for a test: name -> {bug gate must how ...
+# what}, what being the bug without its "deliberate test bug: ".
+proc bench::damages {cell test} {
+    variable damages
+    variable root
+    if {![dict exists $damages $cell]} {
+        set f [file join $root tests cases damage $cell.tcl]
+        if {![file exists $f]} { error "bench: $cell has no damage table (tests/cases/damage/$cell.tcl)" }
+        namespace eval ::bench::dfile {
+            variable defs {}
+            proc damage {test name fields} {
+                variable defs
+                set keys [dict keys $fields]
+                if {[lrange $keys 0 1] ne {bug gate} || ![string match "deliberate test bug: ?*" [dict get $fields bug]]} {
+                    error "damage $test $name: its first lines must be bug \"deliberate test bug: ...\" and gate (which gate must catch it)"
+                }
+                foreach k {must how} { if {$k ni $keys} { error "damage $test $name: no $k" } }
+                foreach k $keys { if {$k ni {bug gate must how points codes}} { error "damage $test $name: unknown field $k" } }
+                if {$test ni {function entries}} { error "damage $test $name: the test is function or entries" }
+                dict set fields what [string range [dict get $fields bug] [string length "deliberate test bug: "] end]
+                dict set defs $test $name $fields
+            }
+        }
+        namespace eval ::bench::dfile [list source $f]
+        dict set damages $cell $::bench::dfile::defs
+        namespace delete ::bench::dfile
+    }
+    set d [dict get $damages $cell]
+    if {![dict exists $d $test] || ![dict size [dict get $d $test]]} {
+        error "bench: $cell has no $test damage in tests/cases/damage/$cell.tcl"
+    }
+    dict get $d $test
+}
+
+# A copy of a netlist that crashes the bench (each test judges one: it must
+# be a failure of the bench, never caught): the cell's subckt renamed to
+# name and one device line cut short, so ngspice cannot parse it.
+proc bench::crash_net {text cell name} {
+    set out {}
+    set done 0
+    foreach line [split [rename $text $cell $name] \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {!$done && [device $w nfet]} {
+            # a deliberate test bug: the device line without its gate,
+            # source, bulk and model (a syntax error to ngspice)
+            set line "[lindex $w 0] [lindex $w 1]"
+            set done 1
+        }
+        lappend out $line
+    }
+    if {!$done} { error "bench: no nfet line in $cell's netlist to cut short" }
+    join $out \n
 }

@@ -1,0 +1,33 @@
+# fe_dcotrim4_1's damage table: damaged copies of its R+C extracted netlist
+# that tests 50 (function) and 52 (entries) plant, each a deliberate test bug
+# and none a fault of the cell. Fields and how a damage is written:
+# tests/benches/damage.tcl. The 4-bit trim: the main inverter's nMOS is the
+# A nMOS between Y and VGND; a unit's nMOS stack is Y - A - m - Tk - VGND.
+
+damage function dmg_ycut {
+    bug  "deliberate test bug: main inverter nMOS (every finger) cut off Y"
+    gate "test 50's function gate: Y against the Verilog model at every vector"
+    must {A=1 T0=0 T1=0 T2=0 T3=0: Y * V (*), model 0}
+    how  {edit nfet A {Y VGND} all {bench::cut Y}}
+}
+damage function dmg_swap {
+    bug  "deliberate test bug: trim unit x8: A and T3 gates swapped inside its nMOS stacks"
+    gate "none in test 50: the same function at DC (a series stack in another order); test 52's entry gate catches it by its delays (entries dmg_swap)"
+    must pass
+    how  {swap nfet A T3}
+}
+
+damage entries dmg_swap {
+    bug  "deliberate test bug: trim unit x8: A and T3 gates swapped inside its nMOS stacks"
+    gate "test 52's entry gate: the damaged netlist's A->Y per code against the committed Liberty"
+    must {A->Y code 8 cell_fall at 33:*}
+    how  {swap nfet A T3}
+    codes {0 8 15}
+}
+damage entries dmg_ycut2 {
+    bug  "deliberate test bug: half the main inverter's nMOS fingers (2 of 4) cut off Y"
+    gate "test 52's entry gate: the damaged netlist's A->Y per code against the committed Liberty"
+    must {A->Y code 0 cell_fall at 33:*}
+    how  {edit nfet A {Y VGND} 2 {bench::cut Y}}
+    codes {0 15}
+}
