@@ -44,7 +44,7 @@ proc judge::expect {must what gate why outcome} {
             lassign $detail by misses
             if {$by ne $gate} { error "$what: caught by the $by gate, not the $gate gate: [lindex $misses 0]" }
             set hit [lsearch -inline -glob $misses $why]
-            if {$hit eq ""} { error "$what: the $gate gate caught it for another reason ([lindex $misses 0]), not '$why'" }
+            if {$hit eq ""} { error "$what: the $gate gate caught it for another reason ([join $misses {; }]), not '$why'" }
             puts "caught: $what: $gate gate: $hit"
         }
         pass {

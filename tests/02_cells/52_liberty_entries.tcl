@@ -19,9 +19,14 @@
 # each numeric entry type just past its tolerance on each side fails and just
 # inside passes; a factor of 2, a swapped edge, a swapped sense, min for max,
 # exchanged arcs (and codes, code bits, the whens of one pin's groups, two
-# outputs' functions) are caught. Damaged netlists
-# (cells/<cell>/<cell>.bench.tcl) are caught by the same gate against the
-# committed Liberty.
+# outputs' functions) are caught. Damaged netlists (the cell's damage
+# table, tests/cases/damage/<cell>.tcl) are caught by the same gate against
+# the committed Liberty. Each copy and damaged netlist counts as caught
+# only when the entry gate names the entry it changed past its tolerance
+# (or, for a damaged netlist, what its table says the gate must say); any
+# other outcome fails the test (tests/judge.tcl). A copy of the first
+# cell's netlist with a syntax error, in a deck of its own: the judge must
+# call it a failure of the bench, not caught.
 # A sequential cell (an ff in its Liberty) has its own cases, gate and
 # copies (tests/benches/entries_seq.tcl): its clock's arc and data arcs at
 # the points, the clock's and the data's pin power, capacitances, the
@@ -93,7 +98,7 @@ proc cases_of {cell model L} {
     foreach st [bench::states [dict get $model inputs]] {
         lappend out [bench::static s[bench::sid $st] $cell $st]
     }
-    dict for {k d} [bench::table $cell damage_entries] {
+    dict for {k d} [bench::damages $cell entries] {
         set pts [expr {[dict exists $d points] ? [dict get $d points] : [list $::dmg_point]}]
         foreach pt $pts {
             if {$pt ni $::points} { error "$cell: damage $k point $pt is not one of the table points $::points" }
@@ -110,14 +115,21 @@ proc cases_of {cell model L} {
 }
 
 # Bench results as figures: dut -> {arcs {tag {pt figs}} caps {pin {figs ...}}
-# leak {sid W} dc {sid {out V}}}.
-proc figures {cell model r cases vdd} {
+# leak {sid W} dc {sid {out V}}}, of every dut or only one. A damaged
+# netlist's arc whose output did not switch: stuck {tag why} (bench::stuck;
+# any other failure to measure it is a failure of the bench).
+proc figures {cell model r cases vdd {only ""}} {
     set sim [dict create]
     foreach c $cases {
         set dut [dict get $c dut]
+        if {$only ne "" && $dut ne $only} continue
         switch [dict get $c kind] {
             arc {
-                set f [bench::arc_figures $r $c $vdd $model]
+                if {[catch {bench::arc_figures $r $c $vdd $model} f]} {
+                    if {$dut eq $cell} { error $f }
+                    dict set sim $dut stuck [dict get $c tag] [bench::stuck $r $c $vdd $model $f]
+                    continue
+                }
                 dict set f slew [dict get $c slew]
                 dict set f load [dict get $c load]
                 if {[dict get $c y] ne ""} {
@@ -148,9 +160,7 @@ foreach cell [bench::cells] {
     bench::try_cell $cell {
         set model [bench::model $cell]
         set points [points_of $cell]
-        if {![dict size [bench::table $cell damage_entries]]} {
-            error "$cell: no damaged netlists in cells/$cell/$cell.bench.tcl (damage_entries)"
-        }
+        set dmg [bench::damages $cell entries]
         dict set vecs $cell [bench::walk [llength [dict get $model inputs]]]
         if {[bench::is_seq $model]} {
             foreach corner $corners {
@@ -159,7 +169,7 @@ foreach cell [bench::cells] {
                 set duts [dict create $cell $net]
                 set cases [seq_cases $cell $model $L]
                 lassign [axes $L $cell $model] slews loads
-                dict for {k d} [bench::table $cell damage_entries] {
+                dict for {k d} $dmg {
                     dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
                     foreach a [dict get $model arcs] {
                         lappend cases [arc_case ${k}_[bench::arc_tag $a]_[pt_id $dmg_point] $k $a $dmg_point $slews $loads]
@@ -178,7 +188,7 @@ foreach cell [bench::cells] {
             set L [bench::liberty $cell $corner]
             set net [bench::slurp [bench::netlist $cell $corner]]
             set duts [dict create $cell $net]
-            dict for {k d} [bench::table $cell damage_entries] {
+            dict for {k d} $dmg {
                 dict set duts $k [bench::rename [bench::damage_net $net [dict get $d how]] $cell $k]
             }
             set cases [cases_of $cell $model $L]
@@ -198,8 +208,26 @@ foreach cell [bench::cells] {
         }
     }
 }
+# The crash copy: the first cell's netlist with a syntax error, its first
+# arc at the damage point, in a deck of its own at the first corner.
+set cell [lindex [bench::cells] 0]
+if {$cell ne "" && [bench::ok_cell $cell]} {
+    bench::try_cell $cell {
+        set corner [lindex $corners 0]
+        set L [bench::liberty $cell $corner]
+        set model [bench::model $cell]
+        lassign [axes $L $cell $model] slews loads
+        set cduts [dict create crash [bench::crash_net [bench::slurp [bench::netlist $cell $corner]] $cell crash]]
+        set c [arc_case crash_[pt_id $dmg_point] crash [first_arc $model] $dmg_point $slews $loads]
+        set d [bench::run_dir $cell bench_entries/crash]
+        bench::spit [file join $d crash.spice] [dict get $cduts crash]
+        dict set jobs crash [list $d [bench::deck $corner $model $cduts [list $c] {} 2e-9 [bench::tmax_for [bench::window $c]]] \
+                                 $corner [list $c] [bench::tmax_for [bench::window $c]] $model $cduts]
+        set crash_of [list $cell $corner $c]
+    }
+}
 set raw [bench::run_cases $jobs]
-set res [bench::by_corner [dict filter $raw script {k v} {expr {![string match */mpw* $k]}}]]
+set res [bench::by_corner [dict filter $raw script {k v} {expr {![string match */mpw* $k] && $k ne "crash"}}]]
 set stat [expr {[info exists sjobs] ? [bench::run_statics $sjobs] : {}}]
 
 # --- judge -----------------------------------------------------------------------
@@ -214,33 +242,31 @@ foreach cell [bench::cells] {
                 set L [bench::liberty $cell $corner]
                 set vdd [bench::vdd $corner]
                 set mpw [dict filter $raw key $cell/$corner/mpw*]
-                set sim [seq_figures $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd [dict get $stat $cell/$corner] $mpw]
+                set r [dict get $res $cell/$corner]
+                set sim [seq_figures $cell $model $r [dict get $all $cell/$corner] $vdd [dict get $stat $cell/$corner] $mpw $cell]
                 set s [dict get $sim $cell]
                 foreach line [seq_gate $L $cell $model $s $vdd] { puts "ok: $cell $corner $line" }
                 reconcile $L $cell $model $s $vdd $corner
                 set dir [file join $::root build $cell run bench_entries $corner libs]
                 set k 0
                 dict for {name tm} [seq_just_past $L $cell $model $s $vdd] {
-                    lassign $tm text must
+                    lassign $tm text must why
                     lib::write_text [file join $dir past[incr k].lib] $text
-                    set bad [catch {seq_gate [lib::from_text $text] $cell $model $s $vdd 0} msg]
-                    verdict $must $bad $msg "$cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $corner Liberty copy, $name"
+                    judge::expect $must "$cell $corner Liberty copy, $name" entries $why \
+                        [judge::run {seq_gate [lib::from_text $text] $cell $model $s $vdd 0}]
                 }
                 set k 0
-                dict for {name text} [seq_planted $L $cell $model $s] {
+                dict for {name tw} [seq_planted $L $cell $model $s] {
+                    lassign $tw text why
                     lib::write_text [file join $dir planted[incr k].lib] $text
-                    if {![catch {seq_gate [lib::from_text $text] $cell $model $s $vdd} msg]} {
-                        error "not caught: $cell $corner Liberty copy, $name"
-                    }
-                    puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+                    judge::expect fail "$cell $corner Liberty copy, $name" entries $why \
+                        [judge::run {seq_gate [lib::from_text $text] $cell $model $s $vdd}]
                 }
-                dict for {dut d} [bench::table $cell damage_entries] {
-                    if {[dict exists $sim $dut broken]} {
-                        puts "caught: $cell $corner netlist with [dict get $d what]: [dict get $sim $dut broken]"
-                        continue
-                    }
-                    if {![catch {seq_gate $L $cell $model [dict get $sim $dut] $vdd 0} msg]} { error "not caught: $cell $corner netlist with [dict get $d what]" }
-                    puts "caught: $cell $corner netlist with [dict get $d what]: [lindex [split [string range $msg 10 end] \;] 0]"
+                # damaged netlists: their figures and the gate, judged together
+                dict for {dut d} [bench::damages $cell entries] {
+                    judge::expect fail "$cell $corner netlist with [dict get $d what]" entries [dict get $d must] [judge::run {
+                        seq_gate $L $cell $model [dict get [seq_figures $cell $model $r [dict get $all $cell/$corner] $vdd {} {} $dut] $dut] $vdd 0
+                    }]
                 }
             }
             continue
@@ -248,8 +274,8 @@ foreach cell [bench::cells] {
         foreach corner $corners {
             set L [bench::liberty $cell $corner]
             set vdd [bench::vdd $corner]
-            set sim [figures $cell $model [dict get $res $cell/$corner] [dict get $all $cell/$corner] $vdd]
-            set s [dict get $sim $cell]
+            set r [dict get $res $cell/$corner]
+            set s [dict get [figures $cell $model $r [dict get $all $cell/$corner] $vdd $cell] $cell]
             set wc [bench::func walk $cell]
             set walk [list [bench::func_samples [dict get $raw $cell/$corner/walk] $wc [llength $vectors] $model] $vectors]
             foreach line [gate $L $cell $model $s $vdd $walk] { puts "ok: $cell $corner $line" }
@@ -268,31 +294,50 @@ foreach cell [bench::cells] {
 
             set dir [file join $::root build $cell run bench_entries $corner libs]
             dict for {name tm} [just_past_copies $L $cell $model $s $vdd] {
-                lassign $tm text must
-                set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 0} msg]
-                verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
+                lassign $tm text must why
+                judge::expect $must "$cell $corner Liberty copy, $name" entries $why \
+                    [judge::run {gate [lib::from_text $text] $cell $model $s $vdd "" 1 0}]
             }
             dict for {name tm} [order_copies $L $cell $model $s] {
-                lassign $tm text must
-                set bad [catch {gate [lib::from_text $text] $cell $model $s $vdd "" 1 only} msg]
-                verdict $must $bad $msg "$cell $corner Liberty copy, $name" "$cell $corner Liberty copy, $name"
+                lassign $tm text must why
+                judge::expect $must "$cell $corner Liberty copy, $name" entries $why \
+                    [judge::run {gate [lib::from_text $text] $cell $model $s $vdd "" 1 only}]
             }
             set k 0
-            dict for {name text} [planted $L $cell $model $s] {
+            dict for {name tw} [planted $L $cell $model $s] {
+                lassign $tw text why
                 lib::write_text [file join $dir planted[incr k].lib] $text
-                if {![catch {gate [lib::from_text $text] $cell $model $s $vdd $walk} msg]} {
-                    error "not caught: $cell $corner Liberty copy, $name"
-                }
-                puts "caught: $cell $corner Liberty copy, $name: [lindex [split [string range $msg 10 end] \;] 0]"
+                judge::expect fail "$cell $corner Liberty copy, $name" entries $why \
+                    [judge::run {gate [lib::from_text $text] $cell $model $s $vdd $walk}]
             }
 
-            # Damaged netlists against the committed Liberty, at the damage point.
-            dict for {dut d} [bench::table $cell damage_entries] {
-                set ds [dict get $sim $dut]
-                if {![catch {gate $L $cell $model $ds $vdd "" 0} msg]} { error "not caught: $cell $corner netlist with [dict get $d what]" }
-                puts "caught: $cell $corner netlist with [dict get $d what]: [lindex [split [string range $msg 10 end] \;] 0]"
+            # Damaged netlists against the committed Liberty, at the damage
+            # point: their figures and the gate, judged together.
+            dict for {dut d} [bench::damages $cell entries] {
+                judge::expect fail "$cell $corner netlist with [dict get $d what]" entries [dict get $d must] [judge::run {
+                    gate $L $cell $model [dict get [figures $cell $model $r [dict get $all $cell/$corner] $vdd $dut] $dut] $vdd "" 0
+                }]
             }
         }
+    }
+}
+
+# The crash copy: judged as a damaged netlist is, it must be a failure of
+# the bench, not caught.
+if {[info exists crash_of]} {
+    lassign $crash_of cell corner c
+    set model [bench::model $cell]
+    set L [bench::liberty $cell $corner]
+    set vdd [bench::vdd $corner]
+    set what "$cell $corner netlist with a syntax error (a device line cut short)"
+    if {[bench::is_seq $model]} {
+        judge::expect crash $what entries "" [judge::run {
+            seq_gate $L $cell $model [dict get [seq_figures $cell $model [dict get $raw crash] [list $c] $vdd {} {} crash] crash] $vdd 0
+        }]
+    } else {
+        judge::expect crash $what entries "" [judge::run {
+            gate $L $cell $model [dict get [figures $cell $model [dict get $raw crash] [list $c] $vdd crash] crash] $vdd "" 0
+        }]
     }
 }
 bench::finish

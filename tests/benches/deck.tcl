@@ -446,6 +446,32 @@ proc bench::arc_figures {r c vdd model} {
     return $f
 }
 
+# Why an arc case's figures could not be had (err) when the bench itself
+# ran: the loaded output did not complete an edge, by its levels measured at
+# the start and the end of each input edge's window (not one rail then the
+# other). A damaged netlist's figure, which its gate reports as a miss:
+# "Z does not switch on D's rise (1.800 V before, 1.800 V after)". Anything
+# else -- a level not measured, an output that did switch -- raises err
+# again: a failure of the bench, never a catch.
+proc bench::stuck {r c vdd model err} {
+    set y [dict get $c y]
+    if {$y eq ""} { error $err }
+    set id [dict get $c id]
+    set lo [string tolower $y]
+    set out {}
+    foreach k {1 2} e {rise fall} {
+        set u [get $r ${id}_u${k}_$lo]
+        set v [get $r ${id}_v${k}_$lo]
+        set lu [level $u $vdd]
+        set lv [level $v $vdd]
+        if {$lu eq "bad" || $lv eq "bad" || $lu eq $lv} {
+            lappend out [format "%s does not switch on %s's %s (%.3f V before, %.3f V after)" $y [dict get $c pin] $e $u $v]
+        }
+    }
+    if {![llength $out]} { error $err }
+    join $out ", "
+}
+
 # Leakage power (W) and every output's level (out -> V) of a static case.
 proc bench::static_figures {r c vdd model} {
     set id [dict get $c id]

@@ -5,7 +5,8 @@
 # ::power_entries) before sourcing this; needs bench.tcl.
 #
 # s, the simulation of one dut: arcs {tag {pt figs}} caps {pin {figs ...}}
-# leak {sid W} dc {sid {out V}} (the test's figures).
+# leak {sid W} dc {sid {out V}} (the test's figures); a damaged netlist's
+# also stuck {tag why}: the arcs whose output did not switch (bench::stuck).
 
 proc pt_id {pt} { join $pt "" }
 
@@ -126,6 +127,10 @@ proc checks {L cell model s vdd walk {order 1}} {
     foreach a [dict get $model arcs] {
         set pin [dict get $a pin]
         set name [bench::arc_name $model $a]
+        if {[dict exists $s stuck [bench::arc_tag $a]]} {
+            lappend out [list stuck "$name: [dict get $s stuck [bench::arc_tag $a]]"]
+            continue
+        }
         set t [bench::group $L $model $a]
         set p [bench::group $L $model $a internal_power]
         set when [lib::attr $t when ""]
@@ -340,7 +345,8 @@ proc header_checks {L} {
     return $out
 }
 
-# Run the checks; error listing every miss, else the ok lines. walk: {samples
+# Run the checks; the gate's mismatch listing every miss (a figure past its
+# tolerance says which), else the ok lines. walk: {samples
 # vectors} of the function walk, or empty; order 0 leaves out the code order
 # (the entries' own just-past copies judge the tolerance gate alone: a value
 # within tolerance may well be out of order); order only: that gate alone.
@@ -365,14 +371,17 @@ proc gate {L cell model s vdd {walk ""} {header 1} {order 1}} {
                 lassign $sv lo hi
                 set pass [expr {[bench::within $k2 $lv $lo] || [bench::within $k2 $lv $hi] || ($lv >= $lo && $lv <= $hi)}]
                 set msg "$what: liberty [bench::fmt $k2 $lv], bench [bench::fmt $k2 $lo] .. [bench::fmt $k2 $hi]"
+                if {!$pass} { append msg ", [bench::limit $k2]" }
             }
+            stuck { set pass 0; set msg $what }
             default {
                 set pass [bench::within $kind $lv $sv]
                 set msg "$what: liberty [bench::fmt $kind $lv], bench [bench::fmt $kind $sv]"
+                if {!$pass} { append msg ", [bench::limit $kind]" }
             }
         }
         if {$pass} { lappend ok $msg } else { lappend bad $msg }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch entries $bad }
     return $ok
 }

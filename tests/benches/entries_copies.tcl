@@ -1,10 +1,9 @@
 # Test 52's copies of a Liberty (tests/02_cells/52_liberty_entries.tcl):
 # entries just past their tolerance on each side, and planted faults (a
 # factor of 2, swapped edges and senses, min for max, exchanged arcs, codes
-# and whens), each judged by the gate of entries.tcl. Sourced by the test
-# after entries.tcl.
-
-
+# and whens), each judged by the gate of entries.tcl, each with the miss
+# that gate must say (a glob, tests/judge.tcl): the entry it changed, past
+# its tolerance. Sourced by the test after entries.tcl.
 
 # The measured arc judged by just-past copies: the first non-default arc.
 proc first_arc {model} {
@@ -13,7 +12,7 @@ proc first_arc {model} {
 
 # Copies with one entry of the first arc at the damage point (or leakage /
 # capacitance) set to the just-past values around the bench figure:
-# name -> {text must}.
+# name -> {text must why}.
 proc just_past_copies {L cell model s vdd} {
     set u [lib::units $L]
     set pt $::dmg_point
@@ -35,7 +34,8 @@ proc just_past_copies {L cell model s vdd} {
         lassign $pt i j
         foreach v [bench::just_past $kind $sim] must {fail fail pass pass} side {hi lo hi lo} {
             set text [lib::patch_entry $L [lib::table $L $g $e] $i $j [list apply {{v x} {format %.10g $v}} [expr {$v / $unit}]]]
-            dict set out "$name $e at [pt_id $pt] just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench [bench::fmt $kind $sim])" [list $text $must]
+            dict set out "$name $e at [pt_id $pt] just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench [bench::fmt $kind $sim])" \
+                [list $text $must "[judge::lit "$name $e at [pt_id $pt]"]: *, past the $kind tolerance*"]
         }
     }
     # Leakage of the leakiest state; the capacitance of the first arc's pin
@@ -48,6 +48,7 @@ proc just_past_copies {L cell model s vdd} {
     }
     set caps [lmap f [dict get $s caps [dict get $a pin]] {expr {([dict get $f cin_rise] + [dict get $f cin_fall]) / 2}}]
     set items [list leakage "leakage [bench::label $lst]" $g value [dict get $leak $top] [dict get $u leak]]
+    # (the gate names a pin's capacitance "A capacitance (2 states)")
     if {[llength $caps] == 1} {
         lappend items capacitance "[dict get $a pin] capacitance" [lib::pin $L $cell [dict get $a pin]] capacitance [lindex $caps 0] [dict get $u cap]
     } else {
@@ -70,7 +71,8 @@ proc just_past_copies {L cell model s vdd} {
         }
         foreach v $vals must {fail fail pass pass} side {hi lo hi lo} {
             set text [lib::patch_attr $L $grp $attr [format %.10g [expr {$v / $unit}]]]
-            dict set out "$what just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench $shown)" [list $text $must]
+            dict set out "$what just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench $shown)" \
+                [list $text $must "[judge::lit $what][expr {$kind eq "capacitance" ? " (*" : ""}]: *, past the $kind tolerance*"]
         }
     }
     return $out
@@ -102,7 +104,8 @@ proc order_copies {L cell model s} {
     foreach k {0.9999 1.0001} must {fail pass} {
         set v [expr {$lb * $k}]
         set text [lib::patch_entry $L [lib::table $L $ta cell_rise] $i $j [list apply {{v x} {format %.10g $v}} [expr {$v / [dict get $u time]}]]]
-        dict set out "[bench::arc_name $model $a] cell_rise at [pt_id $pt] just [expr {$must eq "fail" ? "below" : "above"}] [bench::arc_name $model $b]'s ([bench::fmt delay $v]; bench gap [bench::fmt delay $gap], the closest pair past the margin)" [list $text $must]
+        dict set out "[bench::arc_name $model $a] cell_rise at [pt_id $pt] just [expr {$must eq "fail" ? "below" : "above"}] [bench::arc_name $model $b]'s ([bench::fmt delay $v]; bench gap [bench::fmt delay $gap], the closest pair past the margin)" \
+            [list $text $must "code order of cell_rise at [pt_id $pt] *: liberty code *"]
     }
     return $out
 }
@@ -168,7 +171,8 @@ proc exchange {text cell model a b {tables {timing {cell_rise cell_fall rise_tra
     return $text
 }
 
-# Planted faults, each must be caught: name -> text.
+# Planted faults, each must be caught: name -> {text why}, why the miss the
+# gate must say (a glob on the entry it names).
 proc planted {L cell model s} {
     set out {}
     set a [first_arc $model]
@@ -176,33 +180,40 @@ proc planted {L cell model s} {
     set t [bench::group $L $model $a]
     set p [bench::group $L $model $a internal_power]
     foreach e {cell_rise cell_fall rise_transition fall_transition} {
-        dict set out "$name $e x2" [scale_table $L $t $e 2]
-        dict set out "$name $e x0.5" [scale_table $L $t $e 0.5]
+        dict set out "$name $e x2" [list [scale_table $L $t $e 2] "[judge::lit "$name $e at "]*, past the * tolerance*"]
+        dict set out "$name $e x0.5" [list [scale_table $L $t $e 0.5] "[judge::lit "$name $e at "]*, past the * tolerance*"]
     }
     foreach e {rise_power fall_power} {
-        dict set out "$name $e x2" [scale_table $L $p $e 2]
-        dict set out "$name $e x0.5" [scale_table $L $p $e 0.5]
+        dict set out "$name $e x2" [list [scale_table $L $p $e 2] "[judge::lit "$name $e at "]*, past the energy tolerance*"]
+        dict set out "$name $e x0.5" [list [scale_table $L $p $e 0.5] "[judge::lit "$name $e at "]*, past the energy tolerance*"]
     }
     foreach lp [lrange [lib::groups [lib::cell $L $cell] leakage_power] 0 3] {
         set w [lib::attr $lp when]
-        dict set out "leakage $w x2" [lib::patch_attr $L $lp value [expr {[lib::attr $lp value] * 2}]]
-        dict set out "leakage $w x0.5" [lib::patch_attr $L $lp value [expr {[lib::attr $lp value] * 0.5}]]
+        # the gate names the state its when selects
+        set st [lindex [lmap x [bench::states [dict get $model inputs]] { expr {[lib::eval_bool $w $x] ? $x : [continue]} }] 0]
+        set why "[judge::lit "leakage [bench::label $st]"]: *, past the leakage tolerance*"
+        dict set out "leakage $w x2" [list [lib::patch_attr $L $lp value [expr {[lib::attr $lp value] * 2}]] $why]
+        dict set out "leakage $w x0.5" [list [lib::patch_attr $L $lp value [expr {[lib::attr $lp value] * 0.5}]] $why]
     }
     foreach pin [dict get $model inputs] {
         set g [lib::pin $L $cell $pin]
-        dict set out "$pin capacitance x2" [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 2}]]
-        dict set out "$pin capacitance x0.5" [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 0.5}]]
+        set why "[judge::lit "$pin capacitance ("]*: *, past the capacitance tolerance*"
+        dict set out "$pin capacitance x2" [list [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 2}]] $why]
+        dict set out "$pin capacitance x0.5" [list [lib::patch_attr $L $g capacitance [expr {[lib::attr $g capacitance] * 0.5}]] $why]
     }
     foreach y [dict get $model outputs] {
         set yp [lib::pin $L $cell $y]
-        dict set out "$y max_capacitance x2" [lib::patch_attr $L $yp max_capacitance [expr {[lib::attr $yp max_capacitance] * 2}]]
-        dict set out "$y max_transition x0.5" [lib::patch_attr $L $yp max_transition [expr {[lib::attr $yp max_transition] * 0.5}]]
+        dict set out "$y max_capacitance x2" [list [lib::patch_attr $L $yp max_capacitance [expr {[lib::attr $yp max_capacitance] * 2}]] \
+                                                 "[judge::lit "$y max_capacitance"]: *, past the capacitance tolerance*"]
+        dict set out "$y max_transition x0.5" [list [lib::patch_attr $L $yp max_transition [expr {[lib::attr $yp max_transition] * 0.5}]] \
+                                                   "[judge::lit "$y max_transition"]: *, past the transition tolerance*"]
     }
-    dict set out "area x2" [lib::patch_attr $L [lib::cell $L $cell] area [expr {[lib::attr [lib::cell $L $cell] area] * 2}]]
+    dict set out "area x2" [list [lib::patch_attr $L [lib::cell $L $cell] area [expr {[lib::attr [lib::cell $L $cell] area] * 2}]] \
+                                "area: *, past the area tolerance*"]
     # Swapped edges.
-    dict set out "$name cell_rise and cell_fall swapped" [swap_tables $L $t cell_rise cell_fall]
-    dict set out "$name rise/fall_transition swapped" [swap_tables $L $t rise_transition fall_transition]
-    dict set out "$name rise/fall_power swapped" [swap_tables $L $p rise_power fall_power]
+    dict set out "$name cell_rise and cell_fall swapped" [list [swap_tables $L $t cell_rise cell_fall] "[judge::lit $name] cell_* at *, past the delay tolerance*"]
+    dict set out "$name rise/fall_transition swapped" [list [swap_tables $L $t rise_transition fall_transition] "[judge::lit $name] *_transition at *, past the transition tolerance*"]
+    dict set out "$name rise/fall_power swapped" [list [swap_tables $L $p rise_power fall_power] "[judge::lit $name] *_power at *, past the energy tolerance*"]
     # Swapped sense (the first arc of each output and sense) and type, a
     # wrong function (each output's), two outputs' functions exchanged.
     set seen {}
@@ -213,19 +224,19 @@ proc planted {L cell model s} {
         if {[list [dict get $b out] $sense] in $seen} continue
         lappend seen [list [dict get $b out] $sense]
         set to [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]
-        dict set out "[bench::arc_name $model $b] timing_sense $to" [lib::patch_attr $L $tb timing_sense $to]
+        dict set out "[bench::arc_name $model $b] timing_sense $to" [list [lib::patch_attr $L $tb timing_sense $to] "[judge::lit "[bench::arc_name $model $b] timing_sense"]: liberty $to, bench *"]
     }
-    dict set out "$name timing_type rising_edge" [lib::patch_attr $L $t timing_type rising_edge]
+    dict set out "$name timing_type rising_edge" [list [lib::patch_attr $L $t timing_type rising_edge] "[judge::lit "$name timing_type"]: liberty rising_edge, bench *"]
     foreach y [dict get $model outputs] {
         set fn [lib::attr [lib::pin $L $cell $y] function]
-        dict set out "$y function !($fn)" [lib::patch_attr $L [lib::pin $L $cell $y] function "!($fn)"]
+        dict set out "$y function !($fn)" [list [lib::patch_attr $L [lib::pin $L $cell $y] function "!($fn)"] "[judge::lit "$y function !($fn) at "]*"]
     }
     if {[llength [dict get $model outputs]] > 1} {
         lassign [dict get $model outputs] y1 y2
         set f1 [lib::attr [lib::pin $L $cell $y1] function]
         set f2 [lib::attr [lib::pin $L $cell $y2] function]
         set L2 [lib::from_text [lib::patch_attr $L [lib::pin $L $cell $y2] function $f1]]
-        dict set out "functions of $y1 and $y2 exchanged" [lib::patch_attr $L2 [lib::pin $L2 $cell $y1] function $f2]
+        dict set out "functions of $y1 and $y2 exchanged" [list [lib::patch_attr $L2 [lib::pin $L2 $cell $y1] function $f2] "[judge::lit "$y1 function $f2 at "]*"]
     }
     # Two conditional groups of one pin and output (no code bus: a trim
     # cell's are judged by its code bits below) with their when and
@@ -238,20 +249,21 @@ proc planted {L cell model s} {
             if {[llength $pair] < 2 || $key in $done} continue
             lappend done $key
             dict set out "whens of [join [lmap x [lrange $pair 0 1] {bench::arc_name $model $x}] { and }] exchanged" \
-                [exchange_when $L $model {*}[lrange $pair 0 1]]
+                [list [exchange_when $L $model {*}[lrange $pair 0 1]] "[judge::lit [bench::arc_name $model [lindex $pair 0]]] *"]
         }
     }
     # Min for max: the slowest arc given the fastest arc's delays; a default
     # group given the fastest arc's tables.
     lassign [extremes $model $s] slow fast
     dict set out "min for max: [bench::arc_name $model $slow] delays given [bench::arc_name $model $fast]'s" \
-        [copy_tables [dict get $L text] $cell $model $fast $slow {cell_rise cell_fall}]
+        [list [copy_tables [dict get $L text] $cell $model $fast $slow {cell_rise cell_fall}] "[judge::lit [bench::arc_name $model $slow]] cell_* at *, past the delay tolerance*"]
     # (the fastest arc not among the default's own states: a pin pair with
     # one conditional group has a default equal to it)
     foreach d [lmap x [dict get $model arcs] {expr {[dict get $x kind] eq "default" ? $x : [continue]}}] {
         set f [fastest_besides $model $s $d]
         dict set out "min for max: [bench::arc_name $model $d] given [bench::arc_name $model $f]'s tables" \
-            [copy_tables [dict get $L text] $cell $model $f $d {cell_rise cell_fall rise_transition fall_transition}]
+            [list [copy_tables [dict get $L text] $cell $model $f $d {cell_rise cell_fall rise_transition fall_transition}] \
+                 "[judge::lit [bench::arc_name $model $d]] * at *, past the * tolerance*"]
     }
     # Min for max: every state's leakage given the least leaky state's, where
     # the bench sets the leakiest state apart from the least leaky by more
@@ -266,13 +278,13 @@ proc planted {L cell model s} {
             set text [lib::patch_attr $L2 [lindex [lib::groups [lib::cell $L2 $cell] leakage_power] $k] value \
                           [tcl::mathfunc::min {*}$vals]]
         }
-        dict set out "min for max: every state's leakage given the minimum" $text
+        dict set out "min for max: every state's leakage given the minimum" [list $text "leakage *: *, past the leakage tolerance*"]
     } else {
         puts "ok: $cell: the bench's leakage of every state lies within the tolerance of the least leaky's ([bench::fmt leakage $lo] .. [bench::fmt leakage $hi]): no min for max to plant"
     }
     # The slowest and fastest arcs exchanged (NAND2: A and EN; trim: two codes).
     dict set out "[bench::arc_name $model $slow] and [bench::arc_name $model $fast] exchanged" \
-        [exchange [dict get $L text] $cell $model $slow $fast]
+        [list [exchange [dict get $L text] $cell $model $slow $fast] "[judge::lit [bench::arc_name $model $slow]] * at *, past the * tolerance*"]
     # A trim cell: code bits 1 and 2 exchanged in every when and sdf_cond.
     set bus [dict get $model code]
     if {[llength $bus] >= 3} {
@@ -286,12 +298,13 @@ proc planted {L cell model s} {
             }
             lappend lines $line
         }
-        dict set out "code bits $b1 and $b2 exchanged in every when and sdf_cond" [join $lines \n]
+        dict set out "code bits $b1 and $b2 exchanged in every when and sdf_cond" \
+            [list [join $lines \n] "[judge::lit "[dict get $a pin]->[dict get $a out] code "]* cell_* at *, past the delay tolerance*"]
         # two adjacent codes' delays exchanged: each within the delay tolerance
         # of the other, out of the bench's order
-        dict set out "codes 7 and 8's cell_rise and cell_fall exchanged" [exchange [dict get $L text] $cell $model \
+        dict set out "codes 7 and 8's cell_rise and cell_fall exchanged" [list [exchange [dict get $L text] $cell $model \
             [bench::arc_at_code $model [dict get $a pin] 7] [bench::arc_at_code $model [dict get $a pin] 8] \
-            {timing {cell_rise cell_fall}}]
+            {timing {cell_rise cell_fall}}] "code order of cell_* at *: liberty code *"]
     }
     return $out
 }

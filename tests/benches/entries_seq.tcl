@@ -23,7 +23,8 @@
 #   limits, pins, area, header; and coverage.
 # s, the simulation of one dut: arcs {tag {pt figs}} clk {pt figs} dpow
 # {k {rise J fall J}} caps {pin figs} leak {sid W} dc {sid {out V}} mpw
-# {high|low {k s}}.
+# {high|low {k s}}; a damaged netlist's also stuck {tag why}: the arcs whose
+# output did not switch, or moved on a clock edge that must not capture.
 
 set seq_covered {
     cell        {area cell_leakage_power leakage_power pg_pin pin ff dont_touch dont_use}
@@ -148,11 +149,12 @@ proc seq_mpw_jobs {cell model L corner net} {
 
 # --- figures --------------------------------------------------------------------------
 
-proc seq_figures {cell model r cases vdd statics mpw} {
+proc seq_figures {cell model r cases vdd statics mpw {only ""}} {
     set sim [dict create]
     set clk [dict get $model ff clock]
     foreach c $cases {
         set dut [dict get $c dut]
+        if {$only ne "" && $dut ne $only} continue
         if {[dict get $c kind] eq "seqstatic"} {
             set y {}
             foreach o [dict get $model outputs] { dict set y $o [bench::get $statics [dict get $c id]_y_[string tolower $o]] }
@@ -160,10 +162,11 @@ proc seq_figures {cell model r cases vdd statics mpw} {
             dict set sim $dut dc [bench::sid [dict get $c state]] $y
             continue
         }
-        # a damaged netlist may not switch at all: that is its figure
+        # a damaged netlist's output may not switch at all: that is its
+        # figure, from the levels the bench measured (else a bench failure)
         if {[catch {bench::arc_figures $r $c $vdd $model} f]} {
             if {$dut eq $cell} { error $f }
-            dict set sim $dut broken "[dict get $c id]: its edge does not complete: $f"
+            dict set sim $dut stuck [dict get $c tag] [bench::stuck $r $c $vdd $model $f]
             continue
         }
         dict set f slew [dict get $c slew]
@@ -179,11 +182,11 @@ proc seq_figures {cell model r cases vdd statics mpw} {
             continue
         }
         if {[dict get $c pin] eq $clk} {
-            if {[catch {bench::clk_figures $r $c $vdd $model} g]} {
-                if {$dut eq $cell} { error $g }
-                dict set sim $dut broken "[dict get $c id]: its clock edges do not complete: $g"
+            if {$dut ne $cell && [llength [set moved [bench::clk_moves $r $c $vdd $model]]]} {
+                dict set sim $dut stuck [dict get $c tag] [join $moved ", "]
                 continue
             }
+            set g [bench::clk_figures $r $c $vdd $model]
             set f [dict merge $f $g]
             # the output rose on one clock rise and fell on the other
             dict set f sense [expr {[dict get $f out_on_in_rise] ne [dict get $f out_on_in_fall] ? "non_unate" : "same_edge"}]
@@ -215,6 +218,10 @@ proc seq_checks {L cell model s vdd} {
     set clk [dict get $model ff clock]
     foreach a [dict get $model arcs] {
         set name [bench::arc_name $model $a]
+        if {[dict exists $s stuck [bench::arc_tag $a]]} {
+            lappend out [list stuck "$name: [dict get $s stuck [bench::arc_tag $a]]"]
+            continue
+        }
         set t [bench::group $L $model $a]
         set p [bench::group $L $model $a internal_power]
         set senses {}
@@ -401,7 +408,7 @@ proc seq_leak_checks {L cell model s u vdd} {
     return $out
 }
 
-# Run the checks: error listing every miss, else the ok lines.
+# Run the checks: the gate's mismatch listing every miss, else the ok lines.
 proc seq_gate {L cell model s vdd {header 1}} {
     set ok {}
     set bad {}
@@ -415,13 +422,15 @@ proc seq_gate {L cell model s vdd {header 1}} {
         switch $kind {
             exact { set pass [expr {$lv eq $sv}]; set msg "$what: liberty $lv, bench $sv" }
             number { set pass [expr {$lv == $sv}]; set msg "$what: liberty $lv, spec $sv" }
+            stuck { set pass 0; set msg $what }
             default {
                 set pass [bench::within $kind $lv $sv]
                 set msg "$what: liberty [bench::fmt $kind $lv], bench [bench::fmt $kind $sv]"
+                if {!$pass} { append msg ", [bench::limit $kind]" }
             }
         }
         if {$pass} { lappend ok $msg } else { lappend bad $msg }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch entries $bad }
     return $ok
 }

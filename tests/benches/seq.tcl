@@ -212,22 +212,34 @@ proc bench::lines_clkq {c pins vdd model} {
 # energy of its fall and of its rise with the data unchanged, the mean of
 # the two instances, and its charge; the outputs must not have moved.
 proc bench::clk_figures {r c vdd model} {
-    variable settle
+    set moved [clk_moves $r $c $vdd $model]
+    if {[llength $moved]} { error "bench: [dict get $c id]: [join $moved {, }]" }
     set id [dict get $c id]
-    foreach k {1 2} {
-        foreach o [dict get $model outputs] {
-            set lo [string tolower $o]
-            set v [get $r ${id}_v${k}_$lo]
-            set z [get $r ${id}_z${k}_$lo]
-            if {abs($z - $v) > $settle * $vdd} { error "bench: $id: $o moved ($v -> $z V) on a clock edge that must not capture" }
-        }
-    }
     set f {}
     foreach {name a b} {fall 3 4 rise 5 6} {
         dict set f clk_${name}_energy [expr {-$vdd * ([get $r ${id}_q$a] + [get $r ${id}_q$b]) / 2}]
         dict set f clk_${name}_cin [expr {abs([get $r ${id}_c$a] + [get $r ${id}_c$b]) / 2 / $vdd}]
     }
     return $f
+}
+
+# The outputs that moved on a CLK->Q case's clock edges that must not
+# capture (its fall, and a rise with the data unchanged), by the levels
+# measured across them: for the cell a failure of the bench's stimulus, for
+# a damaged netlist a figure its gate reports.
+proc bench::clk_moves {r c vdd model} {
+    variable settle
+    set id [dict get $c id]
+    set out {}
+    foreach k {1 2} {
+        foreach o [dict get $model outputs] {
+            set lo [string tolower $o]
+            set v [get $r ${id}_v${k}_$lo]
+            set z [get $r ${id}_z${k}_$lo]
+            if {abs($z - $v) > $settle * $vdd} { lappend out [format "%s moves (%.3f -> %.3f V) on a clock edge that must not capture" $o $v $z] }
+        }
+    }
+    return $out
 }
 
 # --- a sequential cell's static states ----------------------------------------------

@@ -20,7 +20,7 @@ damage function dmg_model {
 damage entries dmg_swap {
     bug  "deliberate test bug: A and EN gates swapped inside"
     gate "test 52's entry gate: the damaged netlist's A->Y against the committed Liberty"
-    must {A->Y cell_fall at 33:*}
+    must {A->Y cell_rise at 33:*}
     how  {swap nfet A EN}
 }
 damage entries dmg_ycut1 {
