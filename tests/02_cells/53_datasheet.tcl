@@ -23,6 +23,11 @@
 # swapped, the energy doubled, the cell's and the kit's rows exchanged.
 # The sheet's code density and tau are the TDC bench's (tests 2x), not
 # re-derived here.
+# Each copy counts as caught only when the datasheet gate names the figure
+# it changed (its row, corner and key) past its tolerance; any other
+# outcome fails the test (tests/judge.tcl). A copy of the first cell's
+# datasheet with a figure the reader cannot read ("n/a") must be judged a
+# failure of the bench, not caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -109,11 +114,12 @@ proc cell_of {text label corner col side} {
     }
 }
 
-proc judge {name text must} {
+# A copy judged by the whole gate: must fail (the gate naming why, a glob)
+# or pass.
+proc judge {name text must why} {
     lib::write_text [file join $::dir copy[incr ::n].md] $text
-    set bad [catch {gate $text $::refs $::model $::codes 1 $::multi} msg]
-    set why [lindex [split [string range $msg 10 end] \;] 0]
-    verdict $must $bad $msg "$::cell datasheet copy, $name: $why" "$::cell datasheet copy, $name passes"
+    judge::expect $must "$::cell datasheet copy, $name" datasheet $why \
+        [judge::run {gate $text $::refs $::model $::codes 1 $::multi}]
 }
 
 # A row's delays and transitions (or the given columns) given another row's.
@@ -169,40 +175,46 @@ foreach cell [bench::cells] {
             set n 0
             set tt [lindex $corners 0]
             set row [dict get $refs [list $cell $tt]]
-            set sjudge {{name text must} {
+            set sjudge {{name text must why} {
                 upvar 1 dir dir n n refs refs clk clk cell cell
                 lib::write_text [file join $dir copy[incr n].md] $text
-                set bad [catch {seq_sheet_gate $text $refs $clk} msg]
-                verdict $must $bad $msg "$cell datasheet copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell datasheet copy, $name passes"
+                judge::expect $must "$cell datasheet copy, $name" datasheet $why [judge::run {seq_sheet_gate $text $refs $clk}]
             }}
             foreach {key kind} {clkq_rise delay setup_rise delay hold_fall delay mpw_low delay e_sample energy cap_clk capacitance area area} {
                 set ref [dict get $row $key]
                 foreach v [bench::just_past $kind $ref] must {fail fail pass pass} side {hi lo hi lo} {
                     apply $sjudge "$key just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt $kind $v], bench [bench::fmt $kind $ref])" \
-                        [seq_patch $text $cell $tt $key $v $clk] $must
+                        [seq_patch $text $cell $tt $key $v $clk] $must "[judge::lit "$cell $tt $key"]: *, past the $kind tolerance*"
                 }
             }
             set figs [seq_sheet_rows $text $clk]
             set mine [dict get $figs [list $cell $tt]]
             set val {{k} { upvar 1 mine mine; lindex [dict get $mine $k] 0 }}
             set t1 [seq_patch [seq_patch $text $cell $tt setup_rise [expr {0.5 * [apply $val setup_rise]}] $clk] $cell $tt setup_fall [expr {0.5 * [apply $val setup_fall]}] $clk]
-            apply $sjudge "setup halved" $t1 fail
+            apply $sjudge "setup halved" $t1 fail "[judge::lit "$cell $tt setup_"]*: *, past the delay tolerance*"
             set t1 [seq_patch [seq_patch $text $cell $tt hold_rise [expr {-[apply $val hold_rise]}] $clk] $cell $tt hold_fall [expr {-[apply $val hold_fall]}] $clk]
-            apply $sjudge "hold with its sign flipped" $t1 fail
+            apply $sjudge "hold with its sign flipped" $t1 fail "[judge::lit "$cell $tt hold_"]*: *, past the delay tolerance*"
             set t1 [seq_patch [seq_patch $text $cell $tt clkq_rise [apply $val clkq_fall] $clk] $cell $tt clkq_fall [apply $val clkq_rise] $clk]
-            apply $sjudge "CLK->Q rise and fall swapped" $t1 fail
-            apply $sjudge "energy per sample x2" [seq_patch $text $cell $tt e_sample [expr {2 * [apply $val e_sample]}] $clk] fail
+            apply $sjudge "CLK->Q rise and fall swapped" $t1 fail "[judge::lit "$cell $tt clkq_"]*: *, past the delay tolerance*"
+            apply $sjudge "energy per sample x2" [seq_patch $text $cell $tt e_sample [expr {2 * [apply $val e_sample]}] $clk] fail \
+                "[judge::lit "$cell $tt e_sample"]: *, past the energy tolerance*"
             apply $sjudge "min pulse high and low swapped" \
-                [seq_patch [seq_patch $text $cell $tt mpw_high [apply $val mpw_low] $clk] $cell $tt mpw_low [apply $val mpw_high] $clk] fail
+                [seq_patch [seq_patch $text $cell $tt mpw_high [apply $val mpw_low] $clk] $cell $tt mpw_low [apply $val mpw_high] $clk] fail \
+                "[judge::lit "$cell $tt mpw_"]*: *, past the delay tolerance*"
             foreach peer [spec kit_peers $cell] {
                 set p [string map {sky130_fd_sc_hd__ ""} $peer]
                 set kit [dict get $figs [list $p $tt]]
-                apply $sjudge "$p CLK->Q rise x2" [seq_patch $text $p $tt clkq_rise [expr {2 * [lindex [dict get $kit clkq_rise] 0]}] $clk] fail
+                apply $sjudge "$p CLK->Q rise x2" [seq_patch $text $p $tt clkq_rise [expr {2 * [lindex [dict get $kit clkq_rise] 0]}] $clk] fail \
+                    "[judge::lit "$p $tt clkq_rise"]: *, past the delay tolerance*"
                 set t1 $text
                 foreach k {clkq_rise clkq_fall setup_rise setup_fall hold_rise hold_fall} {
                     set t1 [seq_patch [seq_patch $t1 $cell $tt $k [lindex [dict get $kit $k] 0] $clk] $p $tt $k [apply $val $k] $clk]
                 }
-                apply $sjudge "the rows of $cell and $p exchanged (CLK->Q, setup, hold)" $t1 fail
+                apply $sjudge "the rows of $cell and $p exchanged (CLK->Q, setup, hold)" $t1 fail \
+                    "[judge::lit "$cell $tt "]*: *, past the delay tolerance*"
+            }
+            if {$cell eq [lindex [bench::cells] 0]} {
+                apply $sjudge "the first figure of the timing table 'n/a' (a figure the reader cannot read)" [garble $text "cell | corner"] crash ""
             }
             continue
         }
@@ -273,22 +285,25 @@ foreach cell [bench::cells] {
             set unit [dict get $units [lindex [lsearch -inline [lindex [md_table $text "cell / arc"] 0] "$col*"] end]]
             foreach v [past $kind $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
                 set t [patch $text {*}$row $col $side [format %.6g [expr {$v / $unit}]]]
-                set bad [catch {gate $t $refs} msg]
                 lib::write_text [file join $dir copy[incr n].md] $t
-                verdict $must $bad $msg "$cell datasheet copy, $key just past $side_ ([bench::fmt $kind $v], reference [shown $kind $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
-                    "$cell datasheet copy, $key just inside $side_ ([bench::fmt $kind $v], reference [shown $kind $ref]) passes"
+                judge::expect $must "$cell datasheet copy, $key just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ([bench::fmt $kind $v], reference [shown $kind $ref])" \
+                    datasheet "[judge::lit "[lindex $row 0] $tt $key"]: *, past the $kind tolerance*" [judge::run {gate $t $refs}]
             }
         }
         # Planted: a factor of 2, swapped edges, min for max, exchanged rows.
-        foreach {col side} {delay 0 transition 1 energy 0 {C in} 0 leakage 0 area 0} {
+        set label [lindex $row 0]
+        foreach {col side key} {delay 0 cell_rise transition 1 fall_transition energy 0 rise_energy {C in} 0 cin leakage 0 leakage area 0 area} {
             set v [cell_of $text {*}$row $col $side]
-            judge "$col [expr {$side ? "fall" : "rise"}] x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail
-            judge "$col [expr {$side ? "fall" : "rise"}] x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail
+            set why "[judge::lit "$label $tt $key"]: *, past the * tolerance*"
+            set name [expr {$col in {delay transition energy} ? ($side ? "$col fall" : "$col rise") : $col}]
+            judge "$name x2" [patch $text {*}$row $col $side [expr {$v * 2}]] fail $why
+            judge "$name x0.5" [patch $text {*}$row $col $side [expr {$v * 0.5}]] fail $why
         }
-        foreach col {delay transition energy} {
+        foreach col {delay transition energy} key {cell_ *_transition *_energy} {
             set r [cell_of $text {*}$row $col 0]
             set f [cell_of $text {*}$row $col 1]
-            judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail
+            judge "$col rise and fall swapped" [patch [patch $text {*}$row $col 0 $f] {*}$row $col 1 $r] fail \
+                "[judge::lit "$label $tt "]$key*: *, past the * tolerance*"
         }
         # the cell's slowest and fastest rows by the bench at the first corner
         if {[llength $rows] > 1} {
@@ -297,8 +312,10 @@ foreach cell [bench::cells] {
             }]]
             set fast [lindex $by 0 1]
             set slow [lindex $by end 1]
-            judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail
-            judge "rows of $slow and $fast exchanged" [exchange $text $slow $fast $tt] fail
+            judge "min for max: $slow given $fast's delays and transitions" [given $text $slow $fast $tt] fail \
+                "[judge::lit "$slow $tt "]*: *, past the * tolerance*"
+            judge "rows of $slow and $fast exchanged" [exchange $text $slow $fast $tt] fail \
+                "[judge::lit "$slow $tt "]*: *, past the * tolerance*"
         }
         # The codes table: code 0's delay just past its tolerance (the order
         # left out: a delay within tolerance may be out of order), x2, rise
@@ -309,30 +326,36 @@ foreach cell [bench::cells] {
             set cs [lsort -integer [dict keys [dict get $codes $tt]]]
             set t0 [bench::code_tables $text]
             set ref [dict get $codes $tt 0 cell_rise]
+            set why0 "[judge::lit "$cell code 0 $tt cell_rise"]: *, past the delay tolerance*"
             foreach v [bench::just_past delay $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
                 set t [bench::code_patch $text $tt 0 rise $v]
-                set bad [catch {gate $t $refs $model $codes 0} msg]
-                verdict $must $bad $msg "$cell datasheet copy, code 0 rise delay just past $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref]): [lindex [split [string range $msg 10 end] \;] 0]" \
-                    "$cell datasheet copy, code 0 rise delay just inside $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref]) passes"
+                judge::expect $must "$cell datasheet copy, code 0 rise delay just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref])" \
+                    datasheet $why0 [judge::run {gate $t $refs $model $codes 0}]
             }
             set d [dict get $t0 $tt 0 rise]
-            judge "code 0 rise delay x2" [bench::code_patch $text $tt 0 rise [expr {2 * $d}]] fail
-            judge "code 0 rise delay x0.5" [bench::code_patch $text $tt 0 rise [expr {0.5 * $d}]] fail
+            judge "code 0 rise delay x2" [bench::code_patch $text $tt 0 rise [expr {2 * $d}]] fail $why0
+            judge "code 0 rise delay x0.5" [bench::code_patch $text $tt 0 rise [expr {0.5 * $d}]] fail $why0
             judge "code 0 rise and fall delays swapped" \
-                [bench::code_patch [bench::code_patch $text $tt 0 rise [dict get $t0 $tt 0 fall]] $tt 0 fall $d] fail
+                [bench::code_patch [bench::code_patch $text $tt 0 rise [dict get $t0 $tt 0 fall]] $tt 0 fall $d] fail \
+                "[judge::lit "$cell code 0 $tt cell_"]*: *, past the delay tolerance*"
             set last [lindex $cs end]
             foreach {i j} [list 0 $last 7 8] {
                 set t $text
                 foreach k {rise fall} {
                     set t [bench::code_patch [bench::code_patch $t $tt $i $k [dict get $t0 $tt $j $k]] $tt $j $k [dict get $t0 $tt $i $k]]
                 }
-                judge "delays of codes $i and $j exchanged" $t fail
+                # far apart, each code's delay is past the tolerance; adjacent
+                # codes lie within it of each other: the order check says so
+                set why [expr {$j - $i > 1 ? "[judge::lit "$cell code $i $tt cell_"]*: *, past the delay tolerance*"
+                               : "[judge::lit "$cell $tt code order of cell_"]*: out of order: *"}]
+                judge "delays of codes $i and $j exchanged" $t fail $why
             }
             set t $text
             foreach k $cs {
                 foreach e {rise fall} { set t [bench::code_patch $t $tt $k $e [dict get $t0 $tt $last $e]] }
             }
-            judge "min for max: every code's delays given code $last's" $t fail
+            judge "min for max: every code's delays given code $last's" $t fail \
+                "[judge::lit "$cell code 0 $tt cell_"]*: *, past the delay tolerance*"
         }
         set lmin [tcl::mathfunc::min {*}[lmap c [dict get $all $cell/$tt] {
             if {[dict get $c kind] ne "static"} continue
@@ -342,7 +365,8 @@ foreach cell [bench::cells] {
         set lmean [dict get $refs $row leakage]
         if {![bench::within leakage $lmean $lmin]} {
             judge "min for max: leakage of the least leaky state for the mean" \
-                [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail
+                [patch $text {*}$row leakage 0 [format %.4g [expr {$lmin / 1e-12}]]] fail \
+                "[judge::lit "$label $tt leakage"]: *, past the leakage tolerance*"
         } else {
             puts "ok: $cell: the least leaky state ([bench::fmt leakage $lmin]) lies within the tolerance of the mean ([bench::fmt leakage $lmean]): no min for max to plant"
         }
@@ -354,14 +378,15 @@ foreach cell [bench::cells] {
             set ref [lindex [dict get [unit_ref [dict get $crefs $tt] $keys] rise] 0]
             foreach v [bench::just_past delay $ref] must {fail fail pass pass} side_ {hi lo hi lo} {
                 judge "unit delay rise at $tt just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ([bench::fmt delay $v], bench [bench::fmt delay $ref])" \
-                    [unit_patch $text $tt 0 $v] $must
+                    [unit_patch $text $tt 0 $v] $must "[judge::lit "unit delay $tt rise"]: *, past the delay tolerance*"
             }
             lassign [dict get [lindex [unit_of $text] 2] $tt] ud uf
-            judge "unit delay rise at $tt x2" [unit_patch $text $tt 0 [expr {2 * $ud}]] fail
+            judge "unit delay rise at $tt x2" [unit_patch $text $tt 0 [expr {2 * $ud}]] fail "[judge::lit "unit delay $tt rise"]: *, past the delay tolerance*"
             # rise and fall swapped, where they differ past the tolerance (a
             # unit tuned to match them has no swap to catch)
             if {![bench::within delay $ud $uf]} {
-                judge "unit delay rise and fall at $tt swapped" [unit_patch [unit_patch $text $tt 0 $uf] $tt 1 $ud] fail
+                judge "unit delay rise and fall at $tt swapped" [unit_patch [unit_patch $text $tt 0 $uf] $tt 1 $ud] fail \
+                    "[judge::lit "unit delay $tt "]*: *, past the delay tolerance*"
             } else {
                 puts "ok: $cell unit delay rise and fall at $tt agree within the tolerance: no swap to plant"
             }
@@ -379,17 +404,24 @@ foreach cell [bench::cells] {
                 set er [format %.2f [expr {$v / 1e-15}]]
                 set t [table_patch $text "cell / path" $unitrow $tt energy 0 $er]
                 set t [table_patch $t "cell / path" $unitrow $tt {energy per} 0 [format %.3f [expr {($er + $ef) / ([lindex $ds 0] + [lindex $ds 1])}]]]
-                judge "beside the kit, the unit's rise energy at $tt just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ($er fJ, bench [bench::fmt energy $eref])" $t $must
+                judge "beside the kit, the unit's rise energy at $tt just [expr {$must eq "fail" ? "past" : "inside"}] $side_ ($er fJ, bench [bench::fmt energy $eref])" $t $must \
+                    "[judge::lit "beside $unitrow $tt energy rise"]: *, past the energy tolerance*"
             }
-            foreach {col name k} {energy "rise energy" 2 {delay per} "delay per area" 2 {energy per} "energy per delay" 0.5} {
+            foreach {col name k miss} {energy "rise energy" 2 "energy rise" {delay per} "delay per area" 2 "delay per area" {energy per} "energy per delay" 0.5 "energy per delay"} {
                 set v [table_field $text "cell / path" $unitrow $tt $col 0]
-                judge "beside the kit, the unit's $name x$k" [table_patch $text "cell / path" $unitrow $tt $col 0 [format %.6g [expr {$v * $k}]]] fail
+                judge "beside the kit, the unit's $name x$k" [table_patch $text "cell / path" $unitrow $tt $col 0 [format %.6g [expr {$v * $k}]]] fail \
+                    "[judge::lit "beside $unitrow $tt $miss"]: *, past *"
             }
             set kitrow [lsearch -inline -not $brows "$cell *"]
             if {$kitrow ne ""} {
                 set v [table_field $text "cell / path" $kitrow $tt delay 0]
-                judge "beside the kit, $kitrow delay rise x2" [table_patch $text "cell / path" $kitrow $tt delay 0 [format %.6g [expr {$v * 2}]]] fail
+                judge "beside the kit, $kitrow delay rise x2" [table_patch $text "cell / path" $kitrow $tt delay 0 [format %.6g [expr {$v * 2}]]] fail \
+                    "[judge::lit "beside $kitrow $tt delay rise"]: *, past the delay tolerance*"
             }
+        }
+        # The crash copy (the first cell's): a figure the reader cannot read.
+        if {$cell eq [lindex [bench::cells] 0]} {
+            judge "the first figure of the timing table 'n/a' (a figure the reader cannot read)" [garble $text "cell / arc"] crash ""
         }
     }
 }

@@ -11,7 +11,11 @@
 # fails and just inside passes (so do a reported DNL and LSB); all periods
 # x2 and x0.5, periods measured between unlike edges, code bits 1 and 2
 # exchanged, the two closest codes exchanged and every period given the
-# fastest code's are caught.
+# fastest code's are caught: each only when the ring gate names the figure
+# it changed (a period, DNL, LSB or energy) past its tolerance; any other
+# outcome fails the test (tests/judge.tcl). A copy of the first cell's
+# first report with a period the reader cannot read ("n/a") must be judged
+# a failure of the bench, not caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 source [file join $::root tests benches ring.tcl]
@@ -55,19 +59,19 @@ proc gate {text bench codes} {
             if {![dict exists $rep $corner $code period]} { lappend bad "$corner code $code: no period"; continue }
             set v [dict get $rep $corner $code]
             set msg "$corner code $code period: report [bench::fmt delay [dict get $v period]], bench [bench::fmt delay [dict get $b $code period]]"
-            if {[bench::within period [dict get $v period] [dict get $b $code period]]} { lappend ok $msg } else { lappend bad $msg }
+            if {[bench::within period [dict get $v period] [dict get $b $code period]]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit period]" }
             if {[dict exists $v dnl] && [dict exists $dnl $code]} {
                 set msg [format "%s code %d DNL: report %.3f LSB, bench %.3f LSB" $corner $code [dict get $v dnl] [dict get $dnl $code]]
-                if {abs([dict get $v dnl] - [dict get $dnl $code]) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
+                if {abs([dict get $v dnl] - [dict get $dnl $code]) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit dnl]" }
             }
             if {[dict exists $v lsb]} {
                 set msg "$corner code $code LSB: report [bench::fmt delay [dict get $v lsb]], bench [bench::fmt delay $lsb]"
-                if {[bench::within lsb [dict get $v lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
+                if {[bench::within lsb [dict get $v lsb] $lsb]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit lsb]" }
             }
         }
         if {[dict exists $sum $corner lsb]} {
             set msg "$corner LSB: report [bench::fmt delay [dict get $sum $corner lsb]], bench [bench::fmt delay $lsb]"
-            if {[bench::within lsb [dict get $sum $corner lsb] $lsb]} { lappend ok $msg } else { lappend bad $msg }
+            if {[bench::within lsb [dict get $sum $corner lsb] $lsb]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit lsb]" }
         }
         if {[dict exists $sum $corner energy]} {
             # one figure per corner: within tolerance of the ring's supply
@@ -77,15 +81,30 @@ proc gate {text bench codes} {
             set hi [tcl::mathfunc::max {*}$es]
             set v [dict get $sum $corner energy]
             set msg "$corner energy per period: report [bench::fmt energy $v], bench ring [bench::fmt energy $lo] .. [bench::fmt energy $hi] (its four stages [bench::fmt energy [dict get $b 0 energy_stages]] at code 0)"
-            if {[bench::within energy $v $lo] || [bench::within energy $v $hi] || ($v >= $lo && $v <= $hi)} { lappend ok $msg } else { lappend bad $msg }
+            if {[bench::within energy $v $lo] || [bench::within energy $v $hi] || ($v >= $lo && $v <= $hi)} { lappend ok $msg } else { lappend bad "$msg, [bench::limit energy]" }
         }
         if {[dict exists $sum $corner dnl_max]} {
             set msg [format "%s DNL max: report %.3f LSB, bench %.3f LSB" $corner [dict get $sum $corner dnl_max] $dmax]
-            if {abs([dict get $sum $corner dnl_max] - $dmax) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad $msg }
+            if {abs([dict get $sum $corner dnl_max] - $dmax) <= [dict get $bench::tol dnl abs]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit dnl]" }
         }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch ring $bad }
     return $ok
+}
+
+# A copy the reader cannot read (the crash copy): code 0's period at corner
+# made "n/a". A deliberate test bug: the ring gate must not call it caught.
+proc garble {text corner} {
+    set t [bench::code_tables $text]
+    if {![dict exists $t at [list $corner 0 period]]} { error "garble: no period of code 0 at $corner" }
+    lassign [dict get $t at [list $corner 0 period]] k col p
+    set lines [split $text \n]
+    set row [bench::md_cells [lindex $lines $k]]
+    set parts [split [lindex $row $col] /]
+    lset parts $p " n/a "
+    lset row $col [string trim [join $parts /]]
+    lset lines $k "| [join $row { | }] |"
+    join $lines \n
 }
 
 proc patch {text corner code what value} { bench::code_patch $text $corner $code $what $value }
@@ -182,11 +201,10 @@ foreach cell $cells {
             set dir [file join $::root build $cell run bench_ring copies]
             file mkdir $dir
             set n 0
-            set judge {{name text must} {
+            set judge {{name text must why} {
                 upvar 1 bench bench codes codes dir dir n n cell cell ext ext
                 lib::write_text [file join $dir $ext.[incr n]] $text
-                set bad [catch {gate $text $bench $codes} msg]
-                verdict $must $bad $msg "$cell $ext copy, $name: [lindex [split [string range $msg 10 end] \;] 0]" "$cell $ext copy, $name passes"
+                judge::expect $must "$cell $ext copy, $name" ring $why [judge::run {gate $text $bench $codes}]
             }}
             foreach corner $corners {
                 set b [dict get $bench $corner]
@@ -195,7 +213,7 @@ foreach cell $cells {
                     set sim [dict get $b $code period]
                     foreach v [bench::just_past period $sim] must {fail fail pass pass} side {hi lo hi lo} {
                         apply $judge "$corner code $code period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt delay $v], bench [bench::fmt delay $sim])" \
-                            [patch $text $corner $code period $v] $must
+                            [patch $text $corner $code period $v] $must "[judge::lit "$corner code $code period"]: *, past the period tolerance*"
                     }
                 }
                 # a reported DNL (the first step's) and LSB, and the summary
@@ -207,25 +225,27 @@ foreach cell $cells {
                 set tol [dict get $bench::tol dnl abs]
                 set dm [tcl::mathfunc::max {*}[lmap x [dict values $dnl] {expr {abs($x)}}]]
                 set items {}
-                if {[dict exists $full $corner 0 dnl]} { lappend items "code 0 DNL" [list patch $text $corner 0 dnl] dnl [dict get $dnl 0] }
-                if {[dict exists $full $corner 0 lsb]} { lappend items "code 0 LSB" [list patch $text $corner 0 lsb] lsb $lsb }
-                if {[dict exists $sum $corner lsb]} { lappend items "summary LSB" [list patch_summary $text $corner lsb] lsb $lsb }
-                if {[dict exists $sum $corner dnl_max]} { lappend items "summary DNL max" [list patch_summary $text $corner dnl_max] dnl $dm }
+                # {what patch kind reference the-miss-the-gate-names}
+                if {[dict exists $full $corner 0 dnl]} { lappend items "code 0 DNL" [list patch $text $corner 0 dnl] dnl [dict get $dnl 0] "$corner code 0 DNL" }
+                if {[dict exists $full $corner 0 lsb]} { lappend items "code 0 LSB" [list patch $text $corner 0 lsb] lsb $lsb "$corner code 0 LSB" }
+                if {[dict exists $sum $corner lsb]} { lappend items "summary LSB" [list patch_summary $text $corner lsb] lsb $lsb "$corner LSB" }
+                if {[dict exists $sum $corner dnl_max]} { lappend items "summary DNL max" [list patch_summary $text $corner dnl_max] dnl $dm "$corner DNL max" }
                 if {[dict exists $sum $corner energy]} {
                     set es [lmap c $codes {dict get $b $c energy_ring}]
                     lassign [bench::just_past energy [tcl::mathfunc::max {*}$es]] fhi - phi -
                     lassign [bench::just_past energy [tcl::mathfunc::min {*}$es]] - flo - plo
                     foreach v [list $fhi $flo $phi $plo] must {fail fail pass pass} side {hi lo hi lo} {
                         apply $judge "$corner summary energy per period just [expr {$must eq "fail" ? "past" : "inside"}] $side ([bench::fmt energy $v])" \
-                            [patch_summary $text $corner energy $v] $must
+                            [patch_summary $text $corner energy $v] $must "[judge::lit "$corner energy per period"]: *, past the energy tolerance*"
                     }
                 }
-                foreach {what cmd kind ref} $items {
+                foreach {what cmd kind ref miss} $items {
                     set vals [expr {$kind eq "dnl" ? [list [expr {$ref + 1.05 * $tol}] [expr {$ref - 1.05 * $tol}] [expr {$ref + 0.95 * $tol}] [expr {$ref - 0.95 * $tol}]]
                                     : [bench::just_past lsb $ref]}]
                     foreach v $vals must {fail fail pass pass} side {hi lo hi lo} {
                         set shown [expr {$kind eq "dnl" ? [format "%.3f LSB, bench %.3f" $v $ref] : "[bench::fmt delay $v], bench [bench::fmt delay $ref]"}]
-                        apply $judge "$corner $what just [expr {$must eq "fail" ? "past" : "inside"}] $side ($shown)" [{*}$cmd $v] $must
+                        apply $judge "$corner $what just [expr {$must eq "fail" ? "past" : "inside"}] $side ($shown)" [{*}$cmd $v] $must \
+                            "[judge::lit $miss]: *, past the $kind tolerance*"
                     }
                 }
                 set t2 $text; set t3 $text; set t4 $text; set t5 $text
@@ -236,10 +256,11 @@ foreach cell $cells {
                     set t4 [patch $t4 $corner $code period [dict get $b $code unlike]]
                     set t5 [patch $t5 $corner $code period [dict get $rep $corner [lindex $codes end] period]]
                 }
-                apply $judge "$corner every period x2" $t2 fail
-                apply $judge "$corner every period x0.5" $t3 fail
-                apply $judge "$corner periods measured between unlike edges (a rise to the next fall)" $t4 fail
-                apply $judge "$corner min for max: every period given the fastest code's" $t5 fail
+                set why "[judge::lit "$corner code 0 period"]: *, past the period tolerance*"
+                apply $judge "$corner every period x2" $t2 fail $why
+                apply $judge "$corner every period x0.5" $t3 fail $why
+                apply $judge "$corner periods measured between unlike edges (a rise to the next fall)" $t4 fail $why
+                apply $judge "$corner min for max: every period given the fastest code's" $t5 fail $why
                 # code bits 1 and 2 exchanged: code k reports the figure of k with those bits swapped
                 set t6 $text
                 foreach code $codes {
@@ -247,7 +268,7 @@ foreach cell $cells {
                     set k [expr {($code & ~6) | ($b1 << 2) | ($b2 << 1)}]
                     if {$k != $code} { set t6 [patch $t6 $corner $code period [dict get $rep $corner $k period]] }
                 }
-                apply $judge "$corner code bits 1 and 2 exchanged" $t6 fail
+                apply $judge "$corner code bits 1 and 2 exchanged" $t6 fail "[judge::lit "$corner code 2 period"]: *, past the period tolerance*"
                 # the two adjacent codes closest in period exchanged
                 set best {}
                 foreach a [lrange $codes 0 end-1] c [lrange $codes 1 end] {
@@ -256,7 +277,12 @@ foreach cell $cells {
                 }
                 lassign $best d a c
                 set t7 [patch [patch $text $corner $a period [dict get $rep $corner $c period]] $corner $c period [dict get $rep $corner $a period]]
-                apply $judge "$corner codes $a and $c exchanged (the closest pair, [bench::fmt delay $d] apart)" $t7 fail
+                apply $judge "$corner codes $a and $c exchanged (the closest pair, [bench::fmt delay $d] apart)" $t7 fail \
+                    "[judge::lit "$corner code $a period"]: *, past the period tolerance*"
+            }
+            # The crash copy (the first cell's first report): a period the reader cannot read.
+            if {$cell eq [lindex $cells 0] && $ext eq [lindex [dict keys [dict get $reps $cell]] 0]} {
+                apply $judge "code 0's period at [lindex $corners 0] 'n/a' (a figure the reader cannot read)" [garble $text [lindex $corners 0]] crash ""
             }
         }
     }

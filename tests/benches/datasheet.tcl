@@ -54,6 +54,19 @@ proc figures_of {text} {
     return $out
 }
 
+# A copy the reader cannot read (the crash copy of test 53): the first
+# figure of the first row of the table whose header starts first made
+# "n/a". A deliberate test bug: the datasheet gate must not call it caught.
+proc garble {text first} {
+    set lines [split $text \n]
+    set k [lsearch -glob $lines "| $first *"]
+    if {$k < 0} { error "datasheet: no table starting '$first'" }
+    set f [cells_of [lindex $lines $k+2]]
+    lset f 2 n/a
+    lset lines $k+2 "| [join $f { | }] |"
+    join $lines \n
+}
+
 # The datasheet's point: input transition (s) and load (F).
 proc point_of {text} {
     if {![regexp {input transition ([0-9.]+) ps[^.]*load ([0-9.]+) fF} $text -> s l]} {
@@ -208,8 +221,8 @@ proc past {kind ref} {
 }
 
 # Every figure of the datasheet text against the references; a trim cell's
-# per-code delays in the bench's order. Error listing the misses, else the
-# ok lines.
+# per-code delays in the bench's order. The gate's mismatch listing the
+# misses (a figure past its tolerance says which), else the ok lines.
 proc gate {text refs {model {}} {codes {}} {order 1} {multi {}}} {
     set figs [figures_of $text]
     set ok {}
@@ -227,7 +240,7 @@ proc gate {text refs {model {}} {codes {}} {order 1} {multi {}}} {
             lassign $vk v kind
             set ref [dict get $refs $key $k]
             set msg "$label $corner $k: datasheet [bench::fmt $kind $v], [dict get $refs $key source] [shown $kind $ref]"
-            if {[inside $kind $v $ref]} { lappend ok $msg } else { lappend bad $msg }
+            if {[inside $kind $v $ref]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit $kind]" }
         }
     }
     # the codes table: every code's delay at every corner, its energy where
@@ -244,7 +257,7 @@ proc gate {text refs {model {}} {codes {}} {order 1} {multi {}}} {
                     }
                     set v [dict get $t $corner $code $k]
                     set msg "$cell code $code $corner $key: datasheet [bench::fmt $kind $v], bench [bench::fmt $kind [dict get $ref $key]]"
-                    if {[bench::within $kind $v [dict get $ref $key]]} { lappend ok $msg } else { lappend bad $msg }
+                    if {[bench::within $kind $v [dict get $ref $key]]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit $kind]" }
                 }
             }
             foreach {k key} [expr {$order ? {rise cell_rise fall cell_fall} : {}}] {
@@ -265,7 +278,7 @@ proc gate {text refs {model {}} {codes {}} {order 1} {multi {}}} {
             }
         }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch datasheet $bad }
     return $ok
 }
 

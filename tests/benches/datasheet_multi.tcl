@@ -69,7 +69,7 @@ proc multi_checks {text model unit crefs kit load} {
         foreach v [dict get $figs $corner] e {rise fall} {
             set r [lindex [dict get $ref $e] 0]
             set msg "unit delay $corner $e: datasheet [bench::fmt delay $v], bench [bench::fmt delay $r]"
-            if {[bench::within delay $v $r]} { lappend ok $msg } else { lappend bad $msg }
+            if {[bench::within delay $v $r]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit delay]" }
         }
     }
     # the table beside the kit
@@ -101,11 +101,11 @@ proc multi_checks {text model unit crefs kit load} {
             foreach x [split $field /] r $ref side {rise fall} {
                 set v [expr {[string trim $x] * $unit_}]
                 set msg "beside $label $corner $kind $side: datasheet [bench::fmt $kind $v], $src [bench::fmt $kind $r]"
-                if {[bench::within $kind $v $r]} { lappend ok $msg } else { lappend bad $msg }
+                if {[bench::within $kind $v $r]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit $kind]" }
             }
         }
         set msg "beside $label $corner area: datasheet $a um2, $src [format %.4g $ra] um2"
-        if {[bench::within area $a $ra]} { lappend ok $msg } else { lappend bad $msg }
+        if {[bench::within area $a $ra]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit area]" }
         # the ratios of the row's own figures, to the digits printed
         lassign [lmap x [split $d /] {string trim $x}] dr df
         lassign [lmap x [split $e /] {string trim $x}] er ef
@@ -115,7 +115,7 @@ proc multi_checks {text model unit crefs kit load} {
             set digits [string length [lindex [split $got .] 1]]
             set lim [expr {0.5 * 10.0 ** -$digits + 0.005 * abs($want)}]
             set msg [format "beside %s %s %s: datasheet %s, its figures give %.4g" $label $corner $what $got $want]
-            if {abs($got - $want) <= $lim} { lappend ok $msg } else { lappend bad $msg }
+            if {abs($got - $want) <= $lim} { lappend ok $msg } else { lappend bad [format "%s, past half its last digit plus 0.5 %% (%.4g)" $msg $lim] }
         }
     }
     foreach corner $::corners {

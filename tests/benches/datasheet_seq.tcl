@@ -179,7 +179,7 @@ proc seq_kit_refs {corner peer slew load} {
 # --- the gate --------------------------------------------------------------------------
 
 # Every figure of the timing table against refs ({label corner} -> key ->
-# value, with source): error listing the misses, else the ok lines. Every
+# value, with source): the gate's mismatch listing the misses, else the ok lines. Every
 # row of refs must be in the text and every figure of the text have a
 # reference (the kit's D->Z: none, "-").
 proc seq_sheet_gate {text refs clk} {
@@ -197,7 +197,7 @@ proc seq_sheet_gate {text refs clk} {
             lassign $vk v kind
             if {![dict exists $ref $k]} { lappend bad "$label $corner $k: no reference"; continue }
             set msg "$label $corner $k: datasheet [bench::fmt $kind $v], [dict get $ref source] [bench::fmt $kind [dict get $ref $k]]"
-            if {[bench::within $kind $v [dict get $ref $k]]} { lappend ok $msg } else { lappend bad $msg }
+            if {[bench::within $kind $v [dict get $ref $k]]} { lappend ok $msg } else { lappend bad "$msg, [bench::limit $kind]" }
         }
         foreach k [dict keys $ref] {
             if {$k ni {source cell} && ![dict exists $row $k] && $label eq [dict get $ref cell]} {
@@ -205,6 +205,6 @@ proc seq_sheet_gate {text refs clk} {
             }
         }
     }
-    if {[llength $bad]} { error "mismatch: [join $bad {; }]" }
+    if {[llength $bad]} { judge::mismatch datasheet $bad }
     return $ok
 }
