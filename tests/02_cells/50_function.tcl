@@ -206,7 +206,7 @@ foreach cell [bench::cells] {
                     # No function change at DC: it must pass here (else the
                     # damage is not the one described); its table names the
                     # gate that catches it.
-                    judge::expect pass "$cell $corner damaged netlist, [dict get $d what] (no function change at DC; caught by [dict get $d gate])" function "" $outcome
+                    judge::expect pass "$cell $corner damaged netlist, [dict get $d what] (the same function at DC; caught by [lindex [split [dict get $d gate] \;] 0])" function "" $outcome
                     continue
                 }
                 judge::expect fail "$cell $corner damaged netlist, [dict get $d what]" function [dict get $d must] $outcome

@@ -447,25 +447,37 @@ proc bench::arc_figures {r c vdd model} {
 }
 
 # Why an arc case's figures could not be had (err) when the bench itself
-# ran: the loaded output did not complete an edge, by its levels measured at
-# the start and the end of each input edge's window (not one rail then the
-# other). A damaged netlist's figure, which its gate reports as a miss:
-# "Z does not switch on D's rise (1.800 V before, 1.800 V after)". Anything
-# else -- a level not measured, an output that did switch -- raises err
-# again: a failure of the bench, never a catch.
+# ran, by the output levels it measured at the start and the end of each
+# input edge's window: the loaded output did not complete its edge (not one
+# rail then the other), or another output sits off its rails there (where
+# the cell's own netlist settles in the same window: arc_figures). A
+# damaged netlist's figure, which its gate reports as a miss: "Z does not
+# switch on D's rise (1.800 V before, 1.800 V after)", "Q does not fall on
+# CLK's rise (...)", "Z off its rails on CLK's rise (0.986 V after)".
+# Anything else -- a level not measured, every output where it should be --
+# raises err again: a failure of the bench, never a catch.
 proc bench::stuck {r c vdd model err} {
     set y [dict get $c y]
-    if {$y eq ""} { error $err }
     set id [dict get $c id]
-    set lo [string tolower $y]
+    set pin [dict get $c pin]
     set out {}
+    # a clock's arc: both instances on the clock's rise, the output to rise
+    # (the first) and to fall (lines_clkq); else the input's rise and fall
+    set clk [expr {$pin eq [clock_of $model]}]
     foreach k {1 2} e {rise fall} {
-        set u [get $r ${id}_u${k}_$lo]
-        set v [get $r ${id}_v${k}_$lo]
-        set lu [level $u $vdd]
-        set lv [level $v $vdd]
-        if {$lu eq "bad" || $lv eq "bad" || $lu eq $lv} {
-            lappend out [format "%s does not switch on %s's %s (%.3f V before, %.3f V after)" $y [dict get $c pin] $e $u $v]
+        set edge [expr {$clk ? "$pin's rise" : "$pin's $e"}]
+        foreach o [dict get $model outputs] {
+            set lo [string tolower $o]
+            set u [get $r ${id}_u${k}_$lo]
+            set v [get $r ${id}_v${k}_$lo]
+            set lu [level $u $vdd]
+            set lv [level $v $vdd]
+            if {$o eq $y && ($lu eq "bad" || $lv eq "bad" || $lu eq $lv)} {
+                set how [expr {$clk ? "does not $e on $edge" : "does not switch on $edge"}]
+                lappend out [format "%s %s (%.3f V before, %.3f V after)" $o $how $u $v]
+            } elseif {$o ne $y && ($lu eq "bad" || $lv eq "bad")} {
+                lappend out [format "%s off its rails on %s (%.3f V before, %.3f V after)" $o $edge $u $v]
+            }
         }
     }
     if {![llength $out]} { error $err }

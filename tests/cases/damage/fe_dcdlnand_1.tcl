@@ -12,18 +12,18 @@
 damage function dmg_acut {
     bug  "deliberate test bug: node a open: the first forward NAND's IN pMOS cut off it"
     gate "test 50's function gate: FO and RO against the Verilog model at every vector"
-    must {IN=0 *: FO * V (*), model 0}
+    must {IN=0 *S=1: FO * V (1), model 0}
     how  {edit pfet IN pfet:IN:S all {bench::cut pfet:IN:S}}
 }
 damage function dmg_inner {
     bug  "deliberate test bug: the first forward NAND's nMOS stack opened at its inner node (S nMOS cut off it)"
     gate "test 50's function gate: FO and RO against the Verilog model at every vector"
-    must {IN=1 *S=1: FO * V (*), model 1}
+    must {IN=1 *S=1: FO * V (0), model 1}
     how  {edit nfet S nfet:IN:S all {bench::cut nfet:IN:S}}
 }
 damage function dmg_swap {
     bug  "deliberate test bug: IN and S swapped inside the first forward NAND's nMOS stack"
-    gate "none in test 50: the same function at DC (a series stack in another order); test 52's entry gate catches it by its delays (entries dmg_swap)"
+    gate "test 52's entry gate, by its delays (entries dmg_swap); test 50's function gate sees the same function at DC (a series stack in another order) and must pass it"
     must pass
     how  {swap nfet IN S}
 }

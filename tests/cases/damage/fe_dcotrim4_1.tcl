@@ -12,7 +12,7 @@ damage function dmg_ycut {
 }
 damage function dmg_swap {
     bug  "deliberate test bug: trim unit x8: A and T3 gates swapped inside its nMOS stacks"
-    gate "none in test 50: the same function at DC (a series stack in another order); test 52's entry gate catches it by its delays (entries dmg_swap)"
+    gate "test 52's entry gate, by its delays (entries dmg_swap); test 50's function gate sees the same function at DC (a series stack in another order) and must pass it"
     must pass
     how  {swap nfet A T3}
 }

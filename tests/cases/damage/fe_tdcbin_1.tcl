@@ -17,7 +17,7 @@
 damage function dmg_ecut {
     bug  "deliberate test bug: the element's nMOS cut off Z: Z never falls"
     gate "test 50's function gate: Z and Q against the Verilog model at every vector"
-    must {D=1 *: Z * V (*), model 0}
+    must {CLK=? D=1: Z * V (*), model 0}
     how  {edit nfet D Z all {bench::cut Z}}
 }
 damage function dmg_cncut {
@@ -36,12 +36,12 @@ damage function dmg_tgswap {
 damage entries dmg_ecut {
     bug  "deliberate test bug: the element's nMOS cut off Z"
     gate "test 52's entry gate: the damaged netlist's D->Z against the committed Liberty"
-    must {D->Z: the output does not switch*}
+    must {D->Z: Z does not switch on D's rise *}
     how  {edit nfet D Z all {bench::cut Z}}
 }
 damage entries dmg_emodel {
     bug  "deliberate test bug: the element's nMOS given the pfet model"
     gate "test 52's entry gate: the damaged netlist's D->Z against the committed Liberty"
-    must {D->Z *}
+    must {D->Z: Z does not switch on D's rise *}
     how  {edit nfet D Z all {bench::remodel sky130_fd_pr__pfet_01v8}}
 }
