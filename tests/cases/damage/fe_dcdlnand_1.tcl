@@ -1,7 +1,8 @@
 # fe_dcdlnand_1's damage table: damaged copies of its R+C extracted netlist
-# that tests 50 (function) and 52 (entries) plant, each a deliberate test bug
-# and none a fault of the cell. Fields and how a damage is written:
-# tests/benches/damage.tcl.
+# that tests 50 (function) and 52 (entries) plant. Each is a deliberate test
+# bug, none a fault of the cell; each names the gate that must catch it and
+# what that gate must say (a glob on one of its misses). Fields and how a
+# damage is written: tests/benches/damage.tcl.
 # The NAND-pair delay unit: a = NAND(IN, S), FO = NAND(a, a); c = NAND(IN, Sb),
 # b = NAND(RI, S), RO = NAND(b, c). Its nodes have no labels: the selectors
 # name them by the gates that meet there (tests/benches/damage.tcl):
@@ -9,12 +10,14 @@
 # NAND), nfet:IN:S that NAND's nMOS stack's inner node (IN next to a, S
 # next to VGND). FO's pull-up is two pMOS fingers.
 
+# With IN low nothing pulls a high: FO stays high where it must be low.
 damage function dmg_acut {
     bug  "deliberate test bug: node a open: the first forward NAND's IN pMOS cut off it"
     gate "test 50's function gate: FO and RO against the Verilog model at every vector"
     must {IN=0 *S=1: FO * V (1), model 0}
     how  {edit pfet IN pfet:IN:S all {bench::cut pfet:IN:S}}
 }
+# Nothing pulls a low: with IN and S high FO stays low where it must be high.
 damage function dmg_inner {
     bug  "deliberate test bug: the first forward NAND's nMOS stack opened at its inner node (S nMOS cut off it)"
     gate "test 50's function gate: FO and RO against the Verilog model at every vector"
@@ -38,6 +41,7 @@ damage entries dmg_swap {
     how  {swap nfet IN S}
     points {{0 0} {6 0}}
 }
+# Half FO's pull-up: IN->FO cell_rise some 25 % slower.
 damage entries dmg_fo1 {
     bug  "deliberate test bug: one of FO's two pMOS fingers cut off FO"
     gate "test 52's entry gate: the damaged netlist's arcs against the committed Liberty"

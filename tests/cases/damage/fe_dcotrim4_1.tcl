@@ -1,9 +1,12 @@
 # fe_dcotrim4_1's damage table: damaged copies of its R+C extracted netlist
-# that tests 50 (function) and 52 (entries) plant, each a deliberate test bug
-# and none a fault of the cell. Fields and how a damage is written:
-# tests/benches/damage.tcl. The 4-bit trim: the main inverter's nMOS is the
-# A nMOS between Y and VGND; a unit's nMOS stack is Y - A - m - Tk - VGND.
+# that tests 50 (function) and 52 (entries) plant. Each is a deliberate test
+# bug, none a fault of the cell; each names the gate that must catch it and
+# what that gate must say (a glob on one of its misses). Fields and how a
+# damage is written: tests/benches/damage.tcl. The 4-bit trim: the main
+# inverter's nMOS is the A nMOS between Y and VGND; a unit's nMOS stack is
+# Y - A - m - Tk - VGND.
 
+# At code 0 (no unit on) nothing pulls Y low when A is high.
 damage function dmg_ycut {
     bug  "deliberate test bug: main inverter nMOS (every finger) cut off Y"
     gate "test 50's function gate: Y against the Verilog model at every vector"
@@ -17,6 +20,8 @@ damage function dmg_swap {
     how  {swap nfet A T3}
 }
 
+# With T3 next to Y, the x8 unit's inner node hangs on Y whenever T3 is
+# high: A->Y cell_fall at code 8 some 20 % slower.
 damage entries dmg_swap {
     bug  "deliberate test bug: trim unit x8: A and T3 gates swapped inside its nMOS stacks"
     gate "test 52's entry gate: the damaged netlist's A->Y per code against the committed Liberty"
@@ -24,6 +29,7 @@ damage entries dmg_swap {
     how  {swap nfet A T3}
     codes {0 8 15}
 }
+# Half the main pull-down: A->Y cell_fall at code 0 70-80 % slower.
 damage entries dmg_ycut2 {
     bug  "deliberate test bug: half the main inverter's nMOS fingers (2 of 4) cut off Y"
     gate "test 52's entry gate: the damaged netlist's A->Y per code against the committed Liberty"

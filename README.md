@@ -178,7 +178,8 @@ so the cost of one more cell shows in every CI log.
   `.datasheet.md` (and `.period.png` for a cell with trim codes), `.tune.md`, `.kitref.md` (the
   kit-built circuits beside it, for a trim cell and a TDC bin), and `.bench.tcl`,
   what the independent benches (`tests/benches`) need that no view says (the arc they
-  re-simulate, the damaged netlists they plant); a new cell is a new folder and nothing else.
+  re-simulate); a new cell is a new folder and nothing else, and its damage table (the
+  deliberately damaged netlists tests 50 and 52 plant) is `tests/cases/damage/<cell>.tcl`.
 - `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
