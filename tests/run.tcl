@@ -198,8 +198,9 @@ proc finish {f rc out secs} {
         puts "ok   $name \[$::group\] (${secs}s)"
         # what the test's gates caught (planted faults, just-past cases), and
         # the copies that crash a bench, judged a failure of the bench
+        # (tests/judge.tcl, tests/tools/lvs_damage.tcl, tests/blocks.tcl)
         foreach line [split $out \n] {
-            if {[regexp {^\s*(ok: )?(caught|bench)[: ]} $line]} { puts "     | [string trim $line]" }
+            if {[regexp {^\s*(ok: )?(caught|bench|crash copy)[: ]} $line]} { puts "     | [string trim $line]" }
         }
     } else {
         lappend ::failed "$name \[$::group\]"
