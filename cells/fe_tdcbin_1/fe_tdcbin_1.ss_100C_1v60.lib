@@ -272,24 +272,24 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("0.0103189920, 0.0092916320, 0.0065454688, -0.0007142816, -0.0198592320, -0.0700464160, -0.2019591520", \
-                        "0.0102225600, 0.0092067040, 0.0064867808, -0.0007481056, -0.0198737600, -0.0700517440, -0.2019481120", \
-                        "0.0101068000, 0.0090941440, 0.0063933728, -0.0008078016, -0.0198578080, -0.0700580800, -0.2019519840", \
+                        "0.0102225600, 0.0092067040, 0.0064867808, -0.0007481056, -0.0198737600, -0.0700517440, -0.2019480960", \
+                        "0.0101068000, 0.0090941440, 0.0063933728, -0.0008078016, -0.0198578080, -0.0700580800, -0.2019518560", \
                         "0.0099653920, 0.0089513760, 0.0062662688, -0.0009033376, -0.0199108640, -0.0700679840, -0.2019625920", \
-                        "0.0098725280, 0.0088347680, 0.0061136448, -0.0010430816, -0.0200034240, -0.0701131200, -0.2019792640", \
-                        "0.0101018880, 0.0090297760, 0.0062481888, -0.0010156896, -0.0200594240, -0.0701189920, -0.2019951840", \
+                        "0.0098725280, 0.0088347680, 0.0061136448, -0.0010430816, -0.0200034240, -0.0701131200, -0.2019792160", \
+                        "0.0101018880, 0.0090297760, 0.0062481888, -0.0010156896, -0.0200594240, -0.0701189920, -0.2019951200", \
                         "0.0112854240, 0.0101648000, 0.0072219008, -0.0003005056, -0.0196332480, -0.0699058400, -0.2019069600");
                 }
                 related_pin : "D";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0173504000, 0.0184221760, 0.0211960448, 0.0284694464, 0.0475638400, 0.0979981440, 0.2308691200", \
+                    values("0.0173504000, 0.0184221760, 0.0211960448, 0.0284694464, 0.0475638400, 0.0979981440, 0.2308675200", \
                         "0.0172150400, 0.0182879360, 0.0210955648, 0.0284236864, 0.0475336000, 0.0979965440, 0.2311235200", \
                         "0.0170739200, 0.0181477760, 0.0209555648, 0.0283132864, 0.0474659200, 0.0979677440, 0.2311139200", \
                         "0.0169363200, 0.0180060160, 0.0207976448, 0.0281686464, 0.0473497600, 0.0979149440, 0.2310915200", \
                         "0.0169555200, 0.0179781760, 0.0207160448, 0.0279243264, 0.0471236800, 0.0977133440, 0.2309315200", \
                         "0.0173598400, 0.0183946560, 0.0210878848, 0.0282512064, 0.0472161600, 0.0977229440, 0.2309443200", \
-                        "0.0188075200, 0.0197815360, 0.0223854848, 0.0293654464, 0.0480900800, 0.0981181440, 0.2310835200");
+                        "0.0188075200, 0.0197815360, 0.0223854848, 0.0293654464, 0.0480900800, 0.0981181440, 0.2310819200");
                 }
             }
             max_capacitance : 0.1666360000;
@@ -354,21 +354,21 @@ library ("fe_tdcbin_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0118397200, 0.0107844560, 0.0080268048, 0.0007685264, -0.0183348400, -0.0685506160, -0.2008081200", \
-                        "0.0116268240, 0.0106522000, 0.0079822288, 0.0007559504, -0.0183272560, -0.0685483120, -0.2007850160", \
-                        "0.0116263520, 0.0106530080, 0.0079819168, 0.0007484384, -0.0183272480, -0.0685462240, -0.2007870880", \
-                        "0.0116068720, 0.0106303280, 0.0079573168, 0.0007289584, -0.0183544080, -0.0685725840, -0.2008100880", \
-                        "0.0115769760, 0.0105860320, 0.0079034208, 0.0006747424, -0.0184063840, -0.0686236000, -0.2008611040", \
-                        "0.0115382400, 0.0105304960, 0.0078189248, 0.0005878464, -0.0184900800, -0.0687068160, -0.2009414400", \
+                    values("0.0118397200, 0.0107844560, 0.0080268048, 0.0007685264, -0.0183348400, -0.0685506160, -0.2008084400", \
+                        "0.0116268240, 0.0106522000, 0.0079822288, 0.0007559504, -0.0183272560, -0.0685483120, -0.2007846960", \
+                        "0.0116263520, 0.0106530080, 0.0079819168, 0.0007484384, -0.0183272480, -0.0685479840, -0.2007870880", \
+                        "0.0116068720, 0.0106303280, 0.0079573168, 0.0007289584, -0.0183544080, -0.0685725840, -0.2008097680", \
+                        "0.0115769760, 0.0105860320, 0.0079034208, 0.0006747424, -0.0184063840, -0.0686244000, -0.2008606240", \
+                        "0.0115382400, 0.0105304960, 0.0078189248, 0.0005878464, -0.0184900800, -0.0687053760, -0.2009414400", \
                         "0.0116468640, 0.0106085600, 0.0078704288, 0.0006302304, -0.0184459360, -0.0686620320, -0.2008968160");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0126394000, 0.0137034960, 0.0164861648, 0.0237819664, 0.0429589200, 0.0933305040, 0.2249342800", \
+                    values("0.0126394000, 0.0137034960, 0.0164861648, 0.0237819664, 0.0429589200, 0.0933289040, 0.2249342800", \
                         "0.0125943440, 0.0136640400, 0.0164566288, 0.0237756304, 0.0430162640, 0.0933966480, 0.2257908240", \
-                        "0.0125935520, 0.0136627680, 0.0164575968, 0.0237732384, 0.0430135520, 0.0933968160, 0.2257877920", \
+                        "0.0125935520, 0.0136627680, 0.0164575968, 0.0237732384, 0.0430135520, 0.0933952160, 0.2257877920", \
                         "0.0125883120, 0.0136588080, 0.0164528368, 0.0237689584, 0.0430099120, 0.0933907760, 0.2257833520", \
                         "0.0126164960, 0.0136858720, 0.0164797408, 0.0237957024, 0.0430345760, 0.0934132000, 0.2258105760", \
                         "0.0126832000, 0.0137520960, 0.0165453248, 0.0238603264, 0.0430937600, 0.0934741440, 0.2258715200", \

@@ -272,18 +272,18 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("0.0120321720, 0.0107390250, 0.0072760662, -0.0019029294, -0.0260625240, -0.0896185260, -0.2565429660", \
-                        "0.0119041560, 0.0106185150, 0.0071916282, -0.0019521234, -0.0260870580, -0.0896476500, -0.2565500580", \
+                        "0.0119041560, 0.0106185150, 0.0071916282, -0.0019521234, -0.0260870580, -0.0896476500, -0.2565500760", \
                         "0.0117591480, 0.0104813550, 0.0070649622, -0.0020362194, -0.0261292860, -0.0895865040, -0.2565662760", \
                         "0.0116282880, 0.0103452570, 0.0069324102, -0.0021590514, -0.0261966420, -0.0896204340, -0.2565761400", \
                         "0.0116731800, 0.0103232970, 0.0068613102, -0.0024501294, -0.0262868940, -0.0897445980, -0.2565900180", \
                         "0.0126014040, 0.0111771270, 0.0074934162, -0.0018417294, -0.0260865000, -0.0895850640, -0.2565730800", \
-                        "0.0160150320, 0.0143236170, 0.0103706262, 0.0002406006, -0.0247712760, -0.0887955660, -0.2561802660");
+                        "0.0160150320, 0.0143236170, 0.0103706262, 0.0002406006, -0.0247712760, -0.0887955660, -0.2561786460");
                 }
                 related_pin : "D";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927098800", \
+                    values("0.0201218400, 0.0215004690, 0.0250627842, 0.0343344906, 0.0587492100, 0.1230341760, 0.2927080800", \
                         "0.0199207800, 0.0212873490, 0.0248898042, 0.0342086706, 0.0586788300, 0.1230053760, 0.2926936800", \
                         "0.0197490600, 0.0211082490, 0.0246700242, 0.0340164306, 0.0585216900, 0.1229459760, 0.2926684800", \
                         "0.0196725600, 0.0210036690, 0.0245343042, 0.0338376906, 0.0583627500, 0.1228379760, 0.2926180800", \
@@ -354,20 +354,20 @@ library ("fe_tdcbin_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553616170", \
-                        "0.0135911520, 0.0123336810, 0.0089584362, -0.0002002374, -0.0243768780, -0.0879626520, -0.2553722280", \
-                        "0.0135774990, 0.0123227280, 0.0089366832, -0.0002281104, -0.0243970110, -0.0879766650, -0.2553878610", \
-                        "0.0135504900, 0.0122822190, 0.0088650342, -0.0002929194, -0.0244530000, -0.0880445340, -0.2554541100", \
-                        "0.0135100350, 0.0122428440, 0.0087891192, -0.0003717144, -0.0245370150, -0.0881166690, -0.2555219250", \
-                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881493300, -0.2555619660", \
-                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881374950, -0.2555472510");
+                    values("0.0138561030, 0.0125172720, 0.0090149472, -0.0001815264, -0.0243684270, -0.0879590610, -0.2553598170", \
+                        "0.0135911520, 0.0123336810, 0.0089584362, -0.0002002374, -0.0243768780, -0.0879694920, -0.2553736680", \
+                        "0.0135774990, 0.0123227280, 0.0089366832, -0.0002281104, -0.0243970110, -0.0879838650, -0.2553878610", \
+                        "0.0135504900, 0.0122822190, 0.0088650342, -0.0002929194, -0.0244530000, -0.0880445340, -0.2554532100", \
+                        "0.0135100350, 0.0122428440, 0.0087891192, -0.0003717144, -0.0245370150, -0.0881166690, -0.2555197650", \
+                        "0.0135382140, 0.0122204430, 0.0087492582, -0.0004149954, -0.0245725560, -0.0881493300, -0.2555616060", \
+                        "0.0136108890, 0.0122670180, 0.0087724332, -0.0003947004, -0.0245484810, -0.0881378550, -0.2555470710");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
                     values("0.0151771230, 0.0165165120, 0.0200523672, 0.0292547736, 0.0535974930, 0.1171982790, 0.2848651830", \
-                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173653280, 0.2849098320", \
+                        "0.0151222320, 0.0164713410, 0.0200156562, 0.0292429026, 0.0535969620, 0.1173635280, 0.2849080320", \
                         "0.0151123590, 0.0164620080, 0.0200061432, 0.0292359096, 0.0535856490, 0.1173550950, 0.2849031990", \
                         "0.0151190100, 0.0164684790, 0.0200180142, 0.0292380606, 0.0535960800, 0.1173671460, 0.2849134500", \
                         "0.0152288550, 0.0165772440, 0.0201208392, 0.0293756256, 0.0536931450, 0.1174606110, 0.2850159150", \

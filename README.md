@@ -150,6 +150,19 @@ time step and window are the ones `make converge` ran (`tests/bench/converge.md`
 within a tenth of its gate's tolerance of a run at a fifth of the step and of one with a longer
 window); `tests/00_format/08_converge.tcl` fails when the tech data leaves them.
 
+Every planted fault, damaged copy and case just past a limit names the gate that must catch
+it and what that gate must say (an FE code, a netgen mismatch class, a figure past a named
+limit, a DRC rule); it counts as caught only then, and any other outcome fails the test
+(`tests/judge.tcl`, `tests/tools/lvs_damage.tcl`, `tests/blocks.tcl`). Each damage test also
+runs one copy that crashes its bench (a netlist with a syntax error, a missing file), which must
+be judged a failure of the bench and not a catch; CI prints those lines (`bench:` or `crash
+copy:`) beside the caught ones. Faults are copies the tests patch themselves (a netlist, a
+layout, a config, a generator in a scratch copy of the package), never a switch of the product;
+each patch says in its first lines that it is a deliberate test bug and which gate must catch
+it. A check that cannot run fails: netgen that wrote no report (FE-0506), a block timed
+without its SPEF, a datasheet without its bench's figures (no estimate or pending row), a
+FETSIZE_CELLS or a test pattern naming nothing.
+
 Among the tests ready, the runner starts the heaviest first, by `tests/weights` (seconds per
 test, measured on the run its header names; each run writes its own to build/tests/weights),
 so that no long test is left to run alone at the end. After each group it prints the

@@ -44,9 +44,9 @@ D's edge bisected against CLK's rise (slew as above, Q and Z loaded 5.0 fF) to t
 
 | bin | corner | tau ps D rise / fall | worst residual ps | CLK->Q at dt = 1e-14 s, ps | netlist |
 | --- | --- | --- | --- | --- | --- |
-| **fe_tdcbin_1** | tt_025C_1v80 | 51.1 / 49.6 | 0.55 / 2.60 | 673.3 / 642.5 | R+C extraction (ngspice()) |
+| **fe_tdcbin_1** | tt_025C_1v80 | 51.1 / 49.6 | 0.55 / 2.59 | 673.3 / 642.5 | R+C extraction (ngspice()) |
 | inv_1 + dfxtp_1 | tt_025C_1v80 | 61.5 / 67.3 | 2.20 / 0.82 | 730.2 / 755.0 | R+C extraction of the kit's layout (ngspice()) |
-| **fe_tdcbin_1** | ss_100C_1v60 | 103.4 / 102.4 | 0.68 / 2.52 | 1322.8 / 1275.4 | R+C extraction (ngspice(hrhc)) |
+| **fe_tdcbin_1** | ss_100C_1v60 | 103.4 / 102.4 | 0.68 / 2.53 | 1322.8 / 1275.4 | R+C extraction (ngspice(hrhc)) |
 | inv_1 + dfxtp_1 | ss_100C_1v60 | 160.4 / 163.7 | 0.59 / 0.30 | 1766.2 / 1714.9 | R+C extraction of the kit's layout (ngspice(hrhc)) |
 
 Written by `tclsh tcl/main.tcl views -cell fe_tdcbin_1` from fe_tdcbin_1.<corner>.lib, the code-density bench and tcl/tau.tcl; do not edit.
