@@ -1,33 +1,36 @@
-# fetsize: make (tools, then tune + sign-off + views of the release cells),
-# make test (the CI suite), make help (the command line's usage). CELL= and
-# BLOCK= pick one.
+# fetsize: make (tools, then the library from the committed widths: every
+# cell rebuilt, signed off, characterised, its views and the merged LEF and
+# Liberty in build/lib/), make test (the CI suite), make tune (the width
+# loop on every cell, or CELL=), make help (the command line's usage).
 # every cell present (cells/<c>/<c>.tcl), by name: fe_dcoen_1, the trim
 # ring's start gate, before fe_dcotrim4_1
 RELEASE := $(sort $(foreach f,$(wildcard cells/*/*.tcl),$(if $(filter $(notdir $(f)),$(notdir $(patsubst %/,%,$(dir $(f)))).tcl),$(notdir $(patsubst %/,%,$(dir $(f)))))))
-CELL    ?= fe_dcoen_1
 BLOCK   ?= dcoen_ring
 FS      := tclsh tcl/main.tcl
 
 .PHONY: all deps lib tune signoff views kitref block test help study bench converge $(RELEASE)
-all: deps
-	$(foreach c,$(RELEASE),$(MAKE) tune signoff views CELL=$(c) &&) true
+all: deps lib
+
+# a target for one cell wants CELL=
+one = $(if $(CELL),,$(error make $@ needs CELL=<cell>, one of: $(RELEASE)))
 
 deps:
 	bash .ci/deps
 
+# the loop on CELL=, or on every cell in turn
 tune:
-	$(FS) tune -cell '$(CELL)'
+	$(if $(CELL),$(FS) tune -cell '$(CELL)',$(foreach c,$(RELEASE),$(FS) tune -cell $(c) &&) true)
 # the build stage: every cell from source, its figures and views into build/lib/
 lib:
 	$(FS) lib
 signoff:
-	$(FS) signoff -cell '$(CELL)'
+	$(one)$(FS) signoff -cell '$(CELL)'
 views:
-	$(FS) views -cell '$(CELL)'
+	$(one)$(FS) views -cell '$(CELL)'
 # the kit-built circuits beside a cell (cells/<cell>/<cell>.kitref.md):
 # again only when the kit or a bench changes
 kitref:
-	$(FS) kitref -cell '$(CELL)'
+	$(one)$(FS) kitref -cell '$(CELL)'
 block:
 	$(FS) block -block '$(BLOCK)'
 help:

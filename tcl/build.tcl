@@ -47,6 +47,7 @@ proc fetsize::build::script {kind cell corner} {
         density { return "fetsize::density::cell $cell {} $corner" }
         tau     { return "fetsize::tau::figures $cell cell $corner" }
         views   { return "fetsize::views::write $cell [list [dir $cell]] 0 0" }
+        signoff { return "fetsize::build::signoff $cell" }
     }
 }
 
@@ -159,9 +160,10 @@ proc fetsize::build::cells {cells jobs} {
     foreach c $cells {
         file delete -force [dir $c]
         file mkdir [dir $c]
-        lappend tasks views:$c views $c ""
+        lappend tasks views:$c views $c "" signoff:$c signoff $c ""
     }
     set secs [dict merge $secs [pool $tasks $jobs]]
+    collect $cells
     # this build's seconds, over those of earlier builds of other cells
     # (a CI group builds its own cells)
     set f [::fetsize::build_dir lib weights]
@@ -178,6 +180,70 @@ proc fetsize::build::cells {cells jobs} {
     return [dict create views [dict create {*}[concat {*}[lmap c $cells { list $c [dir $c] }]]] secs $secs]
 }
 
+# Sign-off of a cell rebuilt in a folder of its own (build/<cell>/signoff:
+# the build's layout folder stays as the figure tasks left it): DRC both
+# decks in every arrangement, LVS against the hand CDL, the control pins'
+# access, the XOR against the kit; the result dict into
+# build/lib/<cell>/<cell>.signoff.tcl for the tests and the summary.
+proc fetsize::build::signoff {cell} {
+    set r [::fetsize::signoff::cell $cell [::fetsize::build_dir $cell signoff]]
+    ::fetsize::write_file [file join [dir $cell] $cell.signoff.tcl] "$r\n"
+}
+
+# The library in one folder, build/lib/: each cell's GDS and CDL beside its
+# views, one LEF of every cell (fetsize.lef) and one Liberty per corner
+# (fetsize.<corner>.lib), as a flow reads them (orfs/fetsize.mk).
+proc fetsize::build::collect {cells} {
+    foreach c $cells {
+        file copy -force [::fetsize::build_dir $c $c.gds] [dir $c]
+        file copy -force [file join [::fetsize::cell_dir $c] $c.cdl] [dir $c]
+    }
+    set all [lsort [concat $cells [lmap c [::fetsize::cells] { if {$c in $cells || ![file isdir [dir $c]]} continue; set c }]]]
+    ::fetsize::write_file [::fetsize::build_dir lib fetsize.lef] \
+        [::fetsize::views::merge::lef [lmap c $all { file join [dir $c] $c.lef }]]
+    foreach corner [::fetsize::corners 1] {
+        ::fetsize::write_file [::fetsize::build_dir lib fetsize.$corner.lib] \
+            [::fetsize::views::merge::liberty [lmap c $all { file join [dir $c] $c.$corner.lib }] fetsize__$corner]
+    }
+}
+
+# The summary: a row per cell of the library folder (cell, sites, area,
+# DRC errors, LVS, its first arc's delay rise / fall at tt at the
+# datasheet point), and whether each regenerated view equals the committed
+# one (the tests judge them: 30_lef byte for byte, 40_liberty_regen within
+# spec.yaml's tolerance).
+proc fetsize::build::summary {cells} {
+    set pt [::fetsize::char::data datasheet]
+    set sw [dict get [::fetsize::tech template] site_width]
+    set corner [lindex [::fetsize::corners 1] 0]
+    set L [list [format "%-16s %5s %8s %5s %-8s %-22s %s" cell sites "area um2" DRC LVS "first arc at $corner" "views against cells/<cell>/"]]
+    foreach c $cells {
+        set so [dict create]
+        catch { set so [::fetsize::read_file [file join [dir $c] $c.signoff.tcl]] }
+        set lib [file join [dir $c] $c.$corner.lib]
+        set L2 [::fetsize::views::lib::read $lib $c]
+        set area [::fetsize::views::lib::attr $L2 area]
+        set g [lindex [::fetsize::char::timing [::fetsize::char::cell $c]] 0]
+        set arc [format "%s->%s %.1f/%.1f ps" [dict get $g from] [dict get $g to] \
+                     {*}[lmap e {cell_rise cell_fall} {
+                         expr {[::fetsize::views::lib::at [::fetsize::views::lib::table [::fetsize::views::lib::group \
+                             [::fetsize::views::lib::timing_of $L2 [dict get $g from] "" [dict get $g to]] $e]] \
+                             [dict get $pt slew] [dict get $pt load]] * 1e3}
+                     }]]
+        set same {}
+        foreach f [lsort [glob -nocomplain -tails -directory [dir $c] $c.*]] {
+            set cf [file join [::fetsize::cell_dir $c] $f]
+            if {![file exists $cf] || [string match *.signoff.tcl $f] || [string match *.gds $f]} continue
+            lappend same "[string range $f [string length $c] end] [expr {[::fetsize::read_file $cf] eq [::fetsize::read_file [file join [dir $c] $f]] ? {same} : {differs}}]"
+        }
+        set drc [expr {[dict exists $so drc] ? [dict get $so drc errors] : "-"}]
+        set lvs [expr {![dict exists $so lvs] ? "-" : [llength [dict get $so lvs]] ? "MISMATCH" : "match"}]
+        lappend L [format "%-16s %5d %8.2f %5s %-8s %-22s %s" $c [expr {round([::fetsize::extract::width $c] / $sw)}] \
+                       $area $drc $lvs $arc [join $same {, }]]
+    }
+    return $L
+}
+
 namespace eval fetsize::cmd {}
 
 proc fetsize::cmd::lib {args} {
@@ -191,4 +257,5 @@ proc fetsize::cmd::lib {args} {
         ::fetsize::fail 0871 "lib: -jobs must be a count >= 1, not '$jobs'"
     }
     ::fetsize::build::cells $cells $jobs
+    foreach line [::fetsize::build::summary $cells] { puts $line }
 }

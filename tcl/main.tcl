@@ -81,10 +81,11 @@ proc main::usage {} {
         append u "  $me $cmd [lindex [dict get $commands $cmd] 3]\n"
     }
     append u "\nthrough make, from the project root (PDK_ROOT must hold sky130A; default /opt/pdk):\n"
-    append u "  make         install what is missing, then tune, sign off and write the views of the release cells\n"
+    append u "  make         install what is missing, then build the library from the committed widths (make lib: build/lib/)\n"
     append u "  make test    the test suite; ends with \"N passed, N failed\"\n"
     append u "  make help    this text\n"
-    append u "  make tune|signoff|views|kitref CELL=<cell>, make block BLOCK=<block>: one command\n"
+    append u "  make tune    the width loop on every cell (CELL=<cell>: one)\n"
+    append u "  make signoff|views|kitref CELL=<cell>, make block BLOCK=<block>: one command\n"
     return $u
 }
 

@@ -1,18 +1,21 @@
-# Sign-off of every cell as built from source: Magic drc(full) and the kit's
-# KLayout deck report zero on the cell between kit taps, in an abutment
-# array, among kit cells and beside the other cells; LVS matches the hand
-# CDL; every control pin keeps two access points in every placement (the
-# outputs are reported); no kit cell is XOR-equal.
+# Sign-off of every cell as the build stage (02_cells/00_rebuild, tcl/build.tcl)
+# ran it on the cell rebuilt from source, read from
+# build/lib/<cell>/<cell>.signoff.tcl (not run again): Magic drc(full) and the
+# kit's KLayout deck report zero on the cell between kit taps, in an abutment
+# array, among kit cells and beside the other cells; LVS matches the hand CDL
+# (by name and by position); every control pin keeps two access points in
+# every placement (the outputs are reported); no kit cell is XOR-equal.
 source [file join [file dirname [info script]] .. lib.tcl]
 each_cell cell {
-    set dir [built $cell]
+    set f [file join [fetsize::build::dir $cell] $cell.signoff.tcl]
+    check {[file exists $f]} "$cell: the build stage's sign-off, read (not run again)"
+    set r [fetsize::read_file $f]
     fetsize::extract::load_cell $cell
-    set d [fetsize::signoff::drc $cell $dir]
+    set d [dict get $r drc]
     foreach l [dict get $d report] { puts "  $l" }
     check {[dict get $d errors] == [spec tolerances drc_errors]} "$cell: DRC 0 errors, both decks: between taps, abutment array, among kit cells, beside the other cells"
-    set l [fetsize::signoff::lvs $dir [file join $dir $cell.lvs.spice] [file join $root cells $cell $cell.cdl] $cell]
-    check {$l eq ""} "$cell: LVS matches the hand CDL"
-    set acc [fetsize::access::of_layout $cell $dir]
+    check {[dict get $r lvs] eq ""} "$cell: LVS matches the hand CDL"
+    set acc [dict get $r access]
     foreach pin [dict get [set ::${cell}::cell] control] {
         check {[dict get $acc $pin min] >= [spec pin_access min_points_control_pin]} \
             "$cell: pin $pin: [dict get $acc $pin min] access points in the worst placement"
@@ -20,10 +23,8 @@ each_cell cell {
     foreach pin [dict get [::fetsize::char::cell $cell] output] {
         puts "  $cell: pin $pin: [dict get $acc $pin min] access points in the worst placement"
     }
-    set same [fetsize::klayout::xor_kit [file join $dir $cell.gds] $cell]
-    check {$same eq ""} "$cell: no sky130_fd_sc_hd cell is XOR-equal in diff, poly and met1"
+    check {[dict get $r kit_equal] eq ""} "$cell: no sky130_fd_sc_hd cell is XOR-equal in diff, poly and met1"
 }
-
 # LVS that cannot run fails: netgen off PATH, with the last match's
 # reports left in the folder, is a numbered error (FE-0506), never a match
 set cell [lindex [cells] 0]
