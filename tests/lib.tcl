@@ -145,6 +145,20 @@ proc ci_groups {} {
     return $out
 }
 
+# A simulation setting of the convergence check (tests/bench/converge.tcl,
+# tests/00_format/08_converge.tcl) as it is now: its store (tech:
+# fetsize::tech; tdc: tech/tdc.tcl; tau: tech/tdc_tau.tcl; bring: the
+# independent ring's, tests/benches/ring.tcl sourced) and key path.
+proc setting {store path} {
+    switch -- $store {
+        tech  { return [dict get [fetsize::tech] {*}$path] }
+        tdc   { return [fetsize::tdc::data {*}$path] }
+        tau   { return [fetsize::tau::data {*}$path] }
+        bring { return [dict get $bench::ring_settings {*}$path] }
+        default { error "unknown setting store $store" }
+    }
+}
+
 # The cell's logic (function, inputs, output, arcs) from its own folder.
 proc info_of {cell} { fetsize::char::cell $cell }
 

@@ -15,16 +15,8 @@ set script [fetsize::read_file [file join $::root tests bench converge.tcl]]
 if {![regexp {\nset benches (\{.*?\n\})\n} $script -> benches]} { error "tests/bench/converge.tcl: no benches list" }
 set benches [lindex $benches 0]
 
-# A setting's value now (as tests/bench/converge.tcl getv).
-proc now {store path} {
-    switch -- $store {
-        tech  { return [dict get [fetsize::tech] {*}$path] }
-        tdc   { return [fetsize::tdc::data {*}$path] }
-        tau   { return [fetsize::tau::data {*}$path] }
-        bring { return [dict get $bench::ring_settings {*}$path] }
-        default { error "unknown store $store" }
-    }
-}
+# A setting's value now (tests/lib.tcl setting).
+proc now {store path} { setting $store $path }
 
 # The report's problems: {sentences}.
 proc judge {text} {

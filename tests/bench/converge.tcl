@@ -49,16 +49,8 @@ set corner tt_025C_1v80
 
 # ---------------------------------------------------------------- settings
 
-# A setting: store (tech: fetsize::tech; tdc: tech/tdc.tcl; tau:
-# tech/tdc_tau.tcl; bring: the independent ring's) and the key path.
-proc getv {store path} {
-    switch -- $store {
-        tech  { return [dict get [fetsize::tech] {*}$path] }
-        tdc   { return [fetsize::tdc::data {*}$path] }
-        tau   { return [fetsize::tau::data {*}$path] }
-        bring { return [dict get $bench::ring_settings {*}$path] }
-    }
-}
+# A setting: store and key path (tests/lib.tcl setting).
+proc getv {store path} { setting $store $path }
 proc setv {store path v} {
     getv $store $path   ;# loads the store
     switch -- $store {

@@ -8,14 +8,19 @@ generating Tcl, LEF, Liberty from the project's own ngspice runs, a Verilog mode
 
 ## On a fresh machine
 
-    make          # install what is missing, then tune, sign off and write the views of every cell
+    make          # install what is missing, then build the library from the committed widths
     make test     # the test suite CI runs; ends with "N passed, N failed"
 
-`make` takes about an hour and a half on eight cores (fe_dcotrim4_1's loop is 24 candidates after its
-start, in batches of 8, each two ring runs of all 16 codes, about 25 minutes; fe_tdcbin_1's loop
-about 28 minutes on two workers, its views with the code density and tau of the cell and of the kit
-bin about 20; each prints a line per candidate or step);
-`make test` about 45 minutes on eight cores; on two, an estimated 80 (over the 60-minute budget: UNMET says where the time goes).
+`make` is `make deps lib`: every cell rebuilt from source, signed off, characterised at each
+sign-off corner (its ring, code density and tau where it has them), its views written, and the
+library collected in `build/lib/` (each cell's GDS, CDL, LEF, Liberty, Verilog and datasheet
+beside each other, `fetsize.lef` and `fetsize.<corner>.lib` merged), ending with a table of each
+cell's sites, area, DRC, LVS, first arc at tt and whether each regenerated view equals the
+committed one. It took 5.7 minutes with 6 workers on an eight-core machine (`tclsh tcl/main.tcl
+lib -jobs 6`, commit 47eb03f; the longest task, fe_dcotrim4_1's characterisation at a corner, about
+4 minutes), and prints a line per task. `make tune` runs the width loop (every cell, or CELL=):
+fe_dcotrim4_1's loop is 24 candidates after its start, in batches of 8, each two ring runs of all
+16 codes, about 25 minutes on eight cores.
 Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
 with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
 everything generated goes under `build/`.
@@ -183,7 +188,7 @@ so the cost of one more cell shows in every CI log.
   cells with several outputs; `ff`, `seq`, `constraint`: sequential cells, their state, setup,
   hold and pulse widths) and `views/` (`liberty` and `liberty_seq` writers, `reader` and
   compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
-  `kit`, `kitref` (the committed kit references), `command`), `build` (the build stage),
+  `kit`, `kitref` and `kitref_check` (the committed kit references and their check), `command`), `build` (the build stage),
   `block`; `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
