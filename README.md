@@ -21,6 +21,10 @@ lib -jobs 6`, commit 47eb03f; the longest task, fe_dcotrim4_1's characterisation
 4 minutes), and prints a line per task. `make tune` runs the width loop (every cell, or CELL=):
 fe_dcotrim4_1's loop is 24 candidates after its start, in batches of 8, each two ring runs of all
 16 codes, about 25 minutes on eight cores.
+
+`make test` took 54 minutes on two cores (.ci/run on a clean clone under `taskset -c 0,1`,
+nproc 2, commit d8d0447: 91 passed) and 22 minutes with five workers on five cores (commit
+9f47f80); after each CI group the runner prints its test-minutes and each cell's share.
 Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
 with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
 everything generated goes under `build/`.
