@@ -22,7 +22,7 @@
 namespace eval fetsize::build {
     # seconds of a task on one core when tests/weights has none (the
     # order they start in, heaviest first, is all they decide)
-    variable estimate {layout 10 char 200 ring 120 density 250 tau 180 views 20}
+    variable estimate {layout 10 char 200 ring 120 density 250 tau 180 views 20 signoff 30}
 }
 
 # The figure tasks of a cell: {kind corner ...}.
