@@ -5,7 +5,7 @@
 # every cell present (cells/<c>/<c>.tcl), by name: fe_dcoen_1, the trim
 # ring's start gate, before fe_dcotrim4_1
 RELEASE := $(sort $(foreach f,$(wildcard cells/*/*.tcl),$(if $(filter $(notdir $(f)),$(notdir $(patsubst %/,%,$(dir $(f)))).tcl),$(notdir $(patsubst %/,%,$(dir $(f)))))))
-BLOCK   ?= dcoen_ring
+BLOCK   ?= dco64
 FS      := tclsh tcl/main.tcl
 
 .PHONY: all deps lib tune signoff views kitref block test help study bench converge $(RELEASE)

@@ -30,9 +30,9 @@ namespace eval main {
         kitref  {"simulate the kit-built circuits a cell's datasheet sets beside it (kit ring, kit bin)"
                  cells/<cell>/ "<cell>.kitref.md"
                  "-cell fe_dcotrim4_1"}
-        block   {"place and route blocks/<block> on sky130hd; route DRC, KLayout DRC, LVS, STA"
-                 build/blocks/<block>/<run>/ "result.tcl, pnr.log, sta.log, the merged GDS, drc/, lvs/"
-                 "-block dcoen_ring"}
+        block   {"blocks/<block> through the stock ORFS Makefile on sky130hd; route DRC, rails, KLayout DRC, LVS, STA"
+                 build/blocks/<block>/<run>/ "result.tcl, flow.log, the flow's results/ (6_final.gds), rails/, drc/, lvs/, sta.log"
+                 "-block dco64"}
     }
     # how the usage names a keyword's value
     variable metavar {cell <cell> block <block> widths <widths> start <widths>

@@ -1,13 +1,35 @@
-# Shared by the block tests (tests/04_blocks, after tests/lib.tcl): the judge
-# of a damaged copy, copies of the project with one file made a deliberate
-# test bug, the product's command run unchanged on such a copy, and the GDS
-# edits of tests/tools/block_edit.py.
+# Shared by the block tests (tests/04_blocks, after tests/lib.tcl): the
+# library the blocks read, the judge of a damaged copy, copies of the
+# project with one file made a deliberate test bug, the product's command
+# run unchanged on such a copy, and the GDS edits of tests/tools/block_edit.py.
 #
 # Every damaged copy names the gate that must catch it and what that gate
 # must say, as a glob on one of the gate's failures ("<gate>: <reason>",
-# the gates of tcl/block.tcl: route, util, drc, lvs, sta). It is caught only
+# the gates of tcl/block.tcl: route, report, util, rails, drc, lvs, sta). It is caught only
 # when a failure says that; a check that could not run ("<gate>: did not
 # run: ..."), nothing failing, or another gate or reason fails the test.
+
+# The library a block reads (build/lib/, orfs/fetsize.mk): a block uses
+# every cell, and a CI group's build stage builds only the group's cells,
+# so the cells it left out are built here (tcl/build.tcl; their figures go
+# to the same content-keyed cache, which the later group's build reuses).
+proc library {} {
+    set missing {}
+    foreach c [fetsize::cells] {
+        set d [fetsize::build::dir $c]
+        foreach f [list $c.gds $c.lef {*}[lmap k [fetsize::corners 1] { string cat $c.$k.lib }]] {
+            if {![file exists [file join $d $f]]} { lappend missing $c; break }
+        }
+    }
+    if {[llength $missing]} {
+        puts "  the library lacks [join $missing {, }]: built here"
+        fetsize::build::cells $missing [fetsize::batch::jobs]
+    }
+    set lef [fetsize::read_file [fetsize::build_dir lib fetsize.lef]]
+    foreach c [fetsize::cells] {
+        if {![regexp -line "^MACRO $c\$" $lef]} { error "build/lib/fetsize.lef has no MACRO $c" }
+    }
+}
 
 # The judge: {caught <failure>} when a failure matches want; else {bench
 # <failure>} when a check could not run; {missed {}} when nothing failed;
@@ -66,18 +88,18 @@ proc case_dir {block case} {
     return $d
 }
 
-# A copy of the project's sources for a damaged run of a block: tcl/,
-# tech/, klayout/, blocks/<block>/ and the folders of the block's cells, in
-# build/blocks/<block>/cases/<case>/ (its build/ is its own). Returns its root.
-proc project_copy {block case} {
-    set dst [case_dir $block $case]
-    file mkdir [file join $dst blocks] [file join $dst cells]
-    foreach d {tcl tech klayout} { file copy [file join $::root $d] $dst }
-    set bdir [fetsize::block::dir $block]
-    file copy $bdir [file join $dst blocks]
-    set c [fetsize::block::make_vars [list [file join $bdir config.mk]] \
-               [dict create BLOCK_DIR $bdir FE_ROOT $::root]]
-    foreach cell [dict get $c FE_CELLS] { file copy [fetsize::cell_dir $cell] [file join $dst cells] }
+# A copy of the project's sources for a damaged run of a block (or of
+# another design: name is then the folder under build/blocks/): tcl/,
+# tech/, klayout/, orfs/, cells/, blocks/<name>/ when it is a block, and
+# the library (build/lib/: the merged views and each cell's folder), in
+# build/blocks/<name>/cases/<case>/ (its build/ is its own). Returns its root.
+proc project_copy {name case} {
+    set dst [case_dir $name $case]
+    file mkdir [file join $dst blocks] [file join $dst build lib]
+    foreach d {tcl tech klayout orfs cells} { file copy [file join $::root $d] $dst }
+    if {$name in [fetsize::block::names]} { file copy [fetsize::block::dir $name] [file join $dst blocks] }
+    foreach f [glob -directory [fetsize::build_dir lib] fetsize.*] { file copy $f [file join $dst build lib] }
+    foreach c [fetsize::cells] { file copy [fetsize::build::dir $c] [file join $dst build lib] }
     return $dst
 }
 
@@ -108,12 +130,34 @@ proc flow_in {copy block} {
     return [fetsize::read_file $res]
 }
 
-# A damaged copy of a merged GDS with rectangles added: rects is a list of
-# {layer/datatype x1 y1 x2 y2} in um (tests/tools/block_edit.py).
-proc gds_with {gds out rects} {
+# The product's flow on a design config (fetsize::block::flow_of, gates)
+# in a project copy: a tclsh with the copy's package, run folder rd.
+# Returns the result it wrote; when it wrote none, {fails {"flow: did not
+# run: <its last lines>"}}.
+proc design_in {copy cfg rd gates} {
+    set script "lappend auto_path [list [file join $copy tcl]]\npackage require fetsize\n"
+    append script "fetsize::block::flow_of [list $cfg] [list $rd] -gates [list $gates]\n"
+    catch {exec env -u TCLLIBPATH tclsh << $script 2>@1} out
+    set res [file join $rd result.tcl]
+    if {![file exists $res]} {
+        set tail [lrange [split [string trim $out] \n] end-2 end]
+        return [dict create fails [list "flow: did not run: [join $tail { | }]"]]
+    }
+    return [fetsize::read_file $res]
+}
+
+# A damaged copy of a block's GDS (tests/tools/block_edit.py): edits is a
+# list of {rect|flatten|cut args..}, each as the tool's option of that name
+# takes it ({layer/datatype x1 y1 x2 y2}, {x1 y1 x2 y2}; um).
+proc gds_edit {gds out edits} {
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set args {}
-    foreach r $rects { lappend args --rect {*}$r }
+    foreach e $edits { lappend args --[lindex $e 0] {*}[lrange $e 1 end] }
     exec $py [file join $::root tests tools block_edit.py] $gds $out {*}$args 2>@1
     return $out
+}
+
+# A copy with rectangles added: rects is a list of {layer/datatype x1 y1 x2 y2}.
+proc gds_with {gds out rects} {
+    return [gds_edit $gds $out [lmap r $rects { list rect {*}$r }]]
 }

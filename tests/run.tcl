@@ -120,12 +120,15 @@ set t_start [clock milliseconds]
 proc name_of {f} { file rootname [string range $f 6 end] }
 
 # A test may start when the first test of its level has finished (or is
-# it); a format test only alone, and any other only after every format test.
+# it), a block test when the cells' build stage has; a format test only
+# alone, and any other only after every format test.
 proc ready {f} {
     set lvl [lindex [file split $f] 1]
     if {$lvl eq "00_format"} { return [expr {!$::running}] }
     foreach g $::tests { if {[lindex [file split $g] 1] eq "00_format"} { return 0 } }
     foreach g $::active { if {[lindex [file split $g] 1] eq "00_format"} { return 0 } }
+    # the blocks read the library the cells' build stage writes
+    if {$lvl eq "04_blocks" && [dict exists $::first 02_cells] && [dict get $::first 02_cells] ni $::done} { return 0 }
     set head [dict get $::first $lvl]
     expr {$head eq $f || $head in $::done}
 }

@@ -69,7 +69,7 @@ proc fetsize::or::legalize {} {
     foreach c $movable {
         lassign $c inst h w name
         set site [[$inst getMaster] getSite]
-        set sname [expr {$site eq "NULL" ? [env PLACE_SITE] : [$site getName]}]
+        set sname [expr {$site eq "NULL" ? [hd_site] : [$site getName]}]
         lassign [$inst getLocation] xg yg
         set xd [expr {double($xg - $x0) / $sw}]
         set best {}

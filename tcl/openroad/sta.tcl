@@ -1,11 +1,14 @@
 # Timing of a routed block in OpenSTA: sta -no_init -no_splash -exit sta.tcl, run by
-# tcl/block.tcl with the config in the environment. Every corner of
-# STA_CORNERS reads the kit's Liberty and the project's cells' Liberty
-# (FE_LIBS_<corner>) and the OpenRCX SPEF extracted at the RC corner it
-# pairs with (<design>.<corner>.spef, tcl/openroad/pnr.tcl): a corner is
+# tcl/block_sta.tcl with the config in the environment. Every corner of
+# STA_CORNERS reads the kit's Liberty and the library's (FE_LIBS_<corner>),
+# the flow's final netlist (FE_RUN_DIR/<design>.v) under the block's SDC,
+# its clocks propagated through the tree the flow built, and the OpenRCX
+# SPEF extracted at the RC corner it pairs with (<design>.<corner>.spef,
+# tcl/openroad/rcx.tcl): a corner is
 # never timed without its parasitics, so a missing SPEF stops sta here
 # (FE-0606), and each corner's annotation is reported for the gate (every
-# net but the rails must have parasitics).
+# net but the rails must have parasitics; the output pins left open,
+# which drive no load, are listed as such).
 # Prints per corner its annotation ("FE-STA parasitics <corner>:" and
 # sta's report) and one "FE-STA <corner> setup <slack> hold <slack>" line
 # (ns), then the limit (max slew, fanout, capacitance) violators under
@@ -21,6 +24,7 @@ foreach corner $corners {
 read_verilog [file join $rd $design.v]
 link_design $design
 read_sdc $::env(SDC_FILE)
+set_propagated_clock [all_clocks]
 foreach corner $corners {
     set spef [file join $rd $design.$corner.spef]
     if {![file exists $spef]} {
@@ -28,6 +32,21 @@ foreach corner $corners {
     }
     read_spef -name $corner -corner $corner $spef
 }
+# output pins the netlist leaves open (conb_1's unused tie, an output
+# nobody reads): no net, or a net with no other pin, so no parasitics
+set open {}
+foreach inst [get_cells *] {
+    foreach lp [get_lib_pins -quiet -of_objects [get_lib_cells -of_objects $inst]] {
+        if {[get_property $lp direction] ne "output"} continue
+        set name [get_full_name $inst]/[get_property $lp name]
+        set pin [get_pins -quiet $name]
+        set net [expr {$pin in {"" NULL} ? "" : [get_nets -quiet -of_objects $pin]}]
+        if {$net in {"" NULL} || [llength [get_pins -quiet -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]] < 2} {
+            lappend open $name
+        }
+    }
+}
+puts "FE-STA open: [lsort $open]"
 foreach corner $corners {
     puts "FE-STA parasitics $corner:"
     report_parasitic_annotation -name $corner -report_unannotated
@@ -41,10 +60,10 @@ foreach corner $corners {
     set h [expr {[sta::worst_slack_scene $scene min] * 1e9}]
     puts [format "FE-STA %s setup %.3f hold %.3f" $corner $s $h]
 }
-# The ring is the clock's source, so no constrained path crosses the
-# project's cells: show the unconstrained path through each of them (its
-# delays come from their Liberty).
-foreach cell $::env(FE_CELLS) {
+# The ring runs on its own, so no constrained path crosses the project's
+# ring cells: show the unconstrained path through each of them (its delays
+# come from their Liberty).
+foreach cell $::env(FETSIZE_CELLS) {
     foreach inst [get_cells -filter "ref_name == $cell"] {
         foreach pin [get_pins -of_objects $inst -filter "direction == output"] {
             report_checks -unconstrained -through $pin -digits 3

@@ -159,7 +159,7 @@ bad [list {*}$fs help frobnicate] "FE-0004:*" "help on an unknown command"
 # keywords
 bad [list {*}$fs tune] "FE-0003:*-cell*tune -help*" "tune without -cell"
 bad [list {*}$fs paint -cell] "FE-0002:*" "-cell without a value"
-bad [list {*}$fs block -block dcoen_ring -nosuch 1] "FE-0001:*-nosuch*" "an unknown keyword"
+bad [list {*}$fs block -block dco64 -nosuch 1] "FE-0001:*-nosuch*" "an unknown keyword"
 # widths typed unquoted: told how to quote them
 bad [list {*}$fs paint -cell fe_dcoen_1 -widths wn 0.5] "FE-0002:*quote it, as -widths 'wn 0.5*" "-widths wn 0.5 unquoted: the quoting hint"
 
@@ -193,7 +193,7 @@ bad [list {*}$ex -iterations -1] "FE-0903:*" "tune -iterations -1"
 bad [list {*}$ex -seed x] "FE-0904:*" "tune -seed x"
 bad [list {*}$ex -srcdir [file join $root build nosuch]] "FE-0905:*" "tune -srcdir at a missing folder"
 bad [list {*}$fs views -cell $cell -force maybe] "FE-0008:*" "views -force maybe"
-bad [list {*}$fs block -block dcoen_ring -run ../x] "FE-0009:*" "block -run ../x"
+bad [list {*}$fs block -block dco64 -run ../x] "FE-0009:*" "block -run ../x"
 
 # unknown cells and blocks, through the command line and make
 foreach cmd {paint extract signoff tune views} {
@@ -201,7 +201,7 @@ foreach cmd {paint extract signoff tune views} {
 }
 bad [list {*}$fs views -cell fe_nosuch_1 -dir [file join $root build views_case]] "FE-0020:*" "views -dir with an unknown cell"
 bad [list {*}$fs paint -cell ../cells] "FE-0020:*" "paint -cell ../cells"
-bad [list {*}$fs block -block nosuchblock] "FE-0610:*nosuchblock*dcoen_ring*" "block with an unknown block"
+bad [list {*}$fs block -block nosuchblock] "FE-0610:*nosuchblock*dco64*" "block with an unknown block"
 bad [list {*}$mk block BLOCK=nosuchblock] "FE-0610:*" "make block BLOCK=nosuchblock"
 foreach cmd {tune signoff views} {
     bad [list {*}$mk $cmd CELL=fe_nosuch_1] "FE-0020:*" "make $cmd CELL=fe_nosuch_1"

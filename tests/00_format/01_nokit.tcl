@@ -19,5 +19,5 @@ file delete -force $dir
 check {[string match "*default /opt/pdk*" [exec tclsh tcl/main.tcl help]]} "the help states the default"
 check {[string match "*(default `/opt/pdk`)*" [fetsize::read_file [file join $root README.md]]]} "the README states the default"
 file delete -force $empty
-set rc [catch {exec tclsh tcl/main.tcl block -block dcoen_ring -nosuch 1 2>@1}]
+set rc [catch {exec tclsh tcl/main.tcl block -block dco64 -nosuch 1 2>@1}]
 check {$rc} "sanity: the command line rejects bad keywords"

@@ -1,31 +1,42 @@
-# Gate e: the block set-up agrees with spec.yaml. Compared: the block's SDC
-# (clock name, period, uncertainty, input and output delay fractions,
-# driving cell, load, early and late derates, max transition, max fanout),
-# the corner -> RC pairs (Magic's extract style in tech/corners.tcl, the
-# OpenRCX rules file the block flow reads), and utilisation and platform in
-# config.mk. The files as they are pass; a changed copy of each compared
-# value, one step of its last digit up and down (or another name), fails.
+# Gate e: dco64's set-up agrees with spec.yaml. Compared: the block's SDC (clock name, period,
+# uncertainty, input and output delay fractions, driving cell, load, early
+# and late derates, max transition, max fanout), the corner -> RC pairs
+# (Magic's extract style in tech/corners.tcl, the OpenRCX rules file the
+# block's gates read, from orfs/fetsize.mk), and the utilisation its gate
+# holds it to and its platform, from its config.mk. The files as they are
+# pass; a changed copy of each compared value, one step of its last digit
+# up and down (or another name), fails. The config is read as ORFS reads
+# it (config.mk over the fragment and the platform's), which needs no
+# library built.
 source [file join [file dirname [info script]] .. lib.tcl]
 
-set block dcoen_ring
+set block dco64
 set bdir [fetsize::block::dir $block]
 set cases [fetsize::build_dir blocks $block cases spec]
 file mkdir $cases
 set spec_d [spec]
-set vars [dict create BLOCK_DIR $bdir FE_ROOT $root]
-proc cfg_of {path} { fetsize::block::make_vars [list $path] $::vars }
+# a config.mk (a copy of the block's) read as the block's: its
+# DESIGN_CONFIG stays the block's own, so its relative paths hold;
+# home: the clone whose orfs/fetsize.mk it includes
+proc cfg_of {path {home ""}} {
+    set vars [dict create DESIGN_CONFIG [file join $::bdir config.mk] FLOW_HOME [fetsize::block::flow_home] \
+                  FETSIZE_HOME [expr {$home eq "" ? $::root : $home}]]
+    set c [fetsize::block::make_vars [list $path] $vars]
+    return $c
+}
 proc corners_of {path} { apply {{file} { source $file; set corners }} $path }
 
 set sdc_text [fetsize::read_file [file join $bdir $block.sdc]]
 set cfg_text [fetsize::read_file [file join $bdir config.mk]]
+set frag_text [fetsize::read_file [file join $root orfs fetsize.mk]]
 set crn_text [fetsize::read_file [file join $root tech corners.tcl]]
 set sdc [fetsize::block::sdc_values [file join $bdir $block.sdc]]
 set cfg [cfg_of [file join $bdir config.mk]]
 set crn [corners_of [file join $root tech corners.tcl]]
 
-set d [fetsize::block::spec_diffs $spec_d $sdc $cfg $crn]
+set d [fetsize::block::spec_diffs $spec_d $block $sdc $cfg $crn]
 foreach l $d { puts "  $l" }
-check {$d eq ""} "SDC, corner -> RC pairs, utilisation and platform agree with spec.yaml"
+check {$d eq ""} "$block: SDC, corner -> RC pairs, utilisation and platform agree with spec.yaml"
 foreach k [lsort [dict keys $sdc]] { puts "  sdc $k = [dict get $sdc $k]" }
 
 # One number of a text a step of its last digit away: {up down}.
@@ -57,7 +68,7 @@ for {set li 0} {$li < [llength $lines]} {incr li} {
             set f [file join $cases sdc_[incr n].sdc]
             fetsize::write_file $f [join $copy \n]
             expect_diff "SDC '[string trim $line]' with $v for $lit" \
-                [fetsize::block::spec_diffs $spec_d [fetsize::block::sdc_values $f] $cfg $crn]
+                [fetsize::block::spec_diffs $spec_d $block [fetsize::block::sdc_values $f] $cfg $crn]
         }
     }
 }
@@ -65,13 +76,14 @@ foreach name [list [spec sdc clock name] [spec sdc driving_cell]] alt {clk_x sky
     set f [file join $cases sdc_[incr n].sdc]
     fetsize::write_file $f [regsub -all "\\m$name\\M" $sdc_text $alt]
     expect_diff "SDC with $alt for $name" \
-        [fetsize::block::spec_diffs $spec_d [fetsize::block::sdc_values $f] $cfg $crn]
+        [fetsize::block::spec_diffs $spec_d $block [fetsize::block::sdc_values $f] $cfg $crn]
 }
 check {[lsort [dict keys $seen]] eq [lsort [dict keys $sdc]]} \
     "$n changed SDC copies caught, covering all [dict size $sdc] SDC values"
 
-# config.mk: utilisation a percent up and down, another platform, and each
-# OpenRCX rules file swapped for another RC corner's
+# config.mk: utilisation a percent up and down, another platform; the
+# fragment: each OpenRCX rules file swapped for another RC corner's (in a
+# copy of orfs/ the block's config.mk then includes)
 proc cfg_copy {from to} {
     global cfg_text cases n
     set t [regsub -line $from $cfg_text $to]
@@ -80,17 +92,27 @@ proc cfg_copy {from to} {
     fetsize::write_file $f $t
     return [cfg_of $f]
 }
-set u [dict get $cfg CORE_UTILIZATION]
+proc frag_copy {from to} {
+    global frag_text cases n
+    set t [regsub -line $from $frag_text $to]
+    if {$t eq $frag_text} { error "orfs/fetsize.mk has no '$from'" }
+    set home [file join $cases home_[incr n]]
+    file mkdir [file join $home orfs]
+    file link -symbolic [file join $home cells] [file join $::root cells]
+    fetsize::write_file [file join $home orfs fetsize.mk] $t
+    return [cfg_of [file join $::bdir config.mk] $home]
+}
+set u [dict get $cfg FETSIZE_UTILISATION]
 foreach v [steps $u] {
-    expect_diff "config.mk CORE_UTILIZATION $v for $u" \
-        [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export CORE_UTILIZATION\s*=\s*)\S+} "\\1$v"] $crn]
+    expect_diff "config.mk FETSIZE_UTILISATION $v for $u" \
+        [fetsize::block::spec_diffs $spec_d $block $sdc [cfg_copy {^(export FETSIZE_UTILISATION\s*=\s*)\S+} "\\1$v"] $crn]
 }
 expect_diff "config.mk PLATFORM nokit" \
-    [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy {^(export PLATFORM\s*=\s*)\S+} {\1nokit}] $crn]
+    [fetsize::block::spec_diffs $spec_d $block $sdc [cfg_copy {^(export PLATFORM\s*=\s*)\S+} {\1nokit}] $crn]
 foreach rc {min nom max} other {nom max min} {
     set R [string toupper $rc]
-    expect_diff "config.mk RCX_RULES_$R naming the $other rules" \
-        [fetsize::block::spec_diffs $spec_d $sdc [cfg_copy "^(export RCX_RULES_$R\\s*=.*)\\.$rc\\." "\\1.$other."] $crn]
+    expect_diff "orfs/fetsize.mk RCX_RULES_$R naming the $other rules" \
+        [fetsize::block::spec_diffs $spec_d $block $sdc [frag_copy "^(export RCX_RULES_$R\\s*\\?=.*)\\.$rc\\." "\\1.$other."] $crn]
 }
 
 # tech/corners.tcl: each corner's Magic extract style and RC corner changed
@@ -104,6 +126,6 @@ dict for {corner c} $crn {
         set f [file join $cases corners_[incr n].tcl]
         fetsize::write_file $f [join $lines \n]
         expect_diff "tech/corners.tcl $corner $k $alt for $v" \
-            [fetsize::block::spec_diffs $spec_d $sdc $cfg [corners_of $f]]
+            [fetsize::block::spec_diffs $spec_d $block $sdc $cfg [corners_of $f]]
     }
 }

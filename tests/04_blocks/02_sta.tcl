@@ -1,25 +1,28 @@
-# Gates a and f: OpenSTA reads the kit's Liberty and the project's cells',
-# at both sign-off corners, with no error or warning, and times dcoen_ring
-# under its SDC, each corner with its own OpenRCX SPEF (extracted with the
-# rules of the RC corner tech/corners.tcl pairs with it), every driver but
-# the rails' annotated; the slack it reports is printed.
+# Gates a and f: OpenSTA reads the kit's Liberty and the library's
+# (build/lib/fetsize.<corner>.lib) at both sign-off corners, with no error
+# or warning, and times dco64's final netlist under its SDC (its clock
+# propagated through the flow's tree), each corner with its own OpenRCX
+# SPEF of the flow's final database (extracted with the rules of the RC
+# corner tech/corners.tcl pairs with it), every driver but the rails' and
+# the open output pins' annotated; the slack it reports is printed.
 # Limits from both sides: a slack of -1 ps fails, 0 passes; the SDC's
 # max_transition 1 ps under the block's worst slew fails (a limit
 # violated), 1 ps over it passes. One error or warning from sta fails. A
 # check that cannot run fails: no SPEF (FE-0606), a SPEF without one net's
 # parasitics, sta's output without its limits section or with a slack
 # that is not a number, sta not exiting 0. Damaged copies, each caught only
-# by the gate and reason it names (tests/blocks.tcl): fe_dcoen_1's Liberty
+# by the gate and reason it names (tests/blocks.tcl): the library's Liberty
 # cut short (sta's error names it), a SPEF naming a net the block does not
 # have (sta warns), and the routed netlist with a syntax error (the bench
 # crashes: not caught).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. blocks.tcl]
 
-set block dcoen_ring
+library
+set block dco64
 set r [fetsize::block::ensure $block]
 set s [dict get $r sta]
-set c [fetsize::block::config $block cases_sta]
+set c [fetsize::block::config $block]
 set corners [dict get $c STA_CORNERS]
 set tt [lindex $corners 0]
 check {[lsort $corners] eq [lsort [fetsize::corners 1]]} "sta times every sign-off corner: $corners"
@@ -30,12 +33,15 @@ foreach corner $corners {
     check {[file size $spef] > 0 && [regexp -line {^\*D_NET } [fetsize::read_file $spef]]} "OpenRCX wrote [file tail $spef]"
     lappend want [fetsize::block::rcx_rules $c [fetsize::tech corners] $corner]
 }
-set used [lmap {- f} [regexp -all -inline {RCX-0435\] Reading extraction model file (\S+)} [fetsize::read_file [file join $rd pnr.log]]] { set f }]
+set used [lmap {- f} [regexp -all -inline {RCX-0435\] Reading extraction model file (\S+)} [fetsize::read_file [file join $rd rcx.log]]] { set f }]
 check {$used eq $want} "OpenRCX read, corner by corner, the rules of their RC corners: [lmap f $used { file tail $f }]"
 check {[dict get $s done] && [dict get $s ended] eq "" && ![llength [dict get $s errors]] && ![llength [dict get $s warnings]]} \
     "sta read [llength [fetsize::block::corner_libs $c $tt]] Liberty files a corner, netlist, SDC and a SPEF a corner, exited 0: no error, no warning"
 foreach corner $corners {
-    check {[dict get $s parasitics $corner] eq [fetsize::block::rails]} "$corner: every driver has parasitics but the rails' ([dict get $s parasitics $corner])"
+    set bare [dict get $s parasitics $corner]
+    set else [lmap d $bare { if {$d in [concat [fetsize::block::rails] [dict get $s open]]} continue; set d }]
+    check {[llength [dict get $s open]] && $else eq ""} \
+        "$corner: every driver has parasitics but the rails' and the open output pins' ([join $bare {, }])"
 }
 dict for {corner sl} [dict get $s slack] {
     puts "  slack $corner: setup [lindex $sl 0] ns, hold [lindex $sl 1] ns"
@@ -43,7 +49,7 @@ dict for {corner sl} [dict get $s slack] {
 check {[fetsize::block::gate_sta $s $corners] eq ""} "timing met at every corner, no limit violated"
 
 # limits of the gate itself, and a report it cannot read
-set ok [dict create done 1 ended "" errors {} warnings {} limits {} slack {} parasitics {}]
+set ok [dict create done 1 ended "" errors {} warnings {} limits {} slack {} parasitics {} open {}]
 foreach corner $corners { dict set ok slack $corner {0.0 0.0}; dict set ok parasitics $corner [fetsize::block::rails] }
 must_pass [fetsize::block::gate_sta $ok $corners] "slack 0 passes"
 proc with_slack {d corner sl} { dict set d slack $corner $sl; return $d }
@@ -110,15 +116,14 @@ must_catch [fetsize::block::gate_sta [sdc_with $c slew_past [list $block.v $v {*
 must_pass [fetsize::block::gate_sta [sdc_with $c slew_inside [list $block.v $v {*}$spefs] $inside] $corners] \
     "max_transition $inside ns, 1 ps over the worst slew, passes"
 
-# damage: fe_dcoen_1's Liberty cut short
-set lib [lindex [dict get $c FE_VIEWS libs $tt] 0]
+# damage: the library's Liberty cut short, in a copy of the library folder
+set libdir [case_dir $block badlib_src]
+foreach corner $corners { file copy [file join [dict get $c FETSIZE_LIB] fetsize.$corner.lib] $libdir }
+set lib [file join $libdir fetsize.$tt.lib]
 set text [fetsize::read_file $lib]
-set cut [file join [case_dir $block badlib_src] fe_dcoen_1.cut.lib]
-fetsize::write_file $cut "/* deliberate test bug: fe_dcoen_1's $tt Liberty cut in half; the sta gate must fail on sta's error reading it. */\n[string range $text 0 [expr {[string length $text] / 2}]]"
-set c2 $c
-dict set c2 FE_VIEWS libs $tt [list $cut {*}[lrange [dict get $c FE_VIEWS libs $tt] 1 end]]
-set d [sta_in $c2 badlib [list $block.v $v {*}$spefs]]
-must_catch [fetsize::block::gate_sta $d $corners] "sta: error: *fe_dcoen_1.cut.lib*" "fe_dcoen_1's $tt Liberty cut short"
+fetsize::write_file $lib "/* deliberate test bug: the library's $tt Liberty cut in half; the sta gate must fail on sta's error reading it. */\n[string range $text 0 [expr {[string length $text] / 2}]]"
+set d [sta_in [dict replace $c FETSIZE_LIB $libdir] badlib [list $block.v $v {*}$spefs]]
+must_catch [fetsize::block::gate_sta $d $corners] "sta: error: *badlib_src/fetsize.$tt.lib*" "the library's $tt Liberty cut short"
 
 # damage: a SPEF whose first net is renamed
 set sp [fetsize::read_file [file join $rd $block.$tt.spef]]
@@ -137,8 +142,8 @@ set d [sta_in $c partspef [list $block.v $v {*}$spefs $block.$tt.spef $sp]]
 must_catch [fetsize::block::gate_sta $d $corners] "sta: $tt: 1 drivers without parasitics: *" "a SPEF without one net's parasitics"
 
 # a copy that crashes the bench: the routed netlist with a syntax error
-set bad [regsub {(sky130_fd_sc_hd__inv_1 u_ring6 [^;]*);} $v {\1}]
-check {$bad ne $v} "the routed netlist's u_ring6 statement lost its semicolon"
-set bad "// deliberate test bug: u_ring6's statement has lost its semicolon; sta cannot read the netlist: no gate can catch a fault here, the bench fails.\n$bad"
+set bad [regsub {(fe_dcotrim4_1 u_trim2 [^;]*);} $v {\1}]
+check {$bad ne $v} "the routed netlist's u_trim2 statement lost its semicolon"
+set bad "// deliberate test bug: u_trim2's statement has lost its semicolon; sta cannot read the netlist: no gate can catch a fault here, the bench fails.\n$bad"
 set d [sta_in $c badnetlist [list $block.v $bad {*}$spefs]]
-must_be_bench [fetsize::block::gate_sta $d $corners] "sta: error: *fe_dcoen_1.cut.lib*" "the routed netlist with a syntax error"
+must_be_bench [fetsize::block::gate_sta $d $corners] "sta: error: *badlib_src/fetsize.$tt.lib*" "the routed netlist with a syntax error"

@@ -1,21 +1,21 @@
-# Gate c: the merged GDS of dcoen_ring (kit cells, the project's cells' GDS
-# and the routing) passes the kit's KLayout deck sky130A_mr.drc with feol
+# Gate c: the final GDS of dco64 (ORFS's merge of the kit cells, the
+# library's GDS and the routing) passes the kit's KLayout deck sky130A_mr.drc with feol
 # and beol on (the verdict is the <item> count of the report). Limit from
 # both sides: two met1 rectangles added in the die margin 0.005 um closer
 # than m1.2 must be caught by the deck's rule m1.2; at exactly m1.2 they add
 # nothing (tests/tools/block_edit.py writes both copies). A copy that
-# crashes the bench: the merged GDS cut in half (KLayout cannot read it,
+# crashes the bench: the final GDS cut in half (KLayout cannot read it,
 # writes no report: not caught).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. blocks.tcl]
 
-set block dcoen_ring
+library
+set block dco64
 set r [fetsize::block::ensure $block]
 set d [dict get $r drc]
-set rd [fetsize::block::run_dir $block main]
-set gds [file join $rd $block.gds]
+set gds [dict get $r gds]
 set base [dict get $d count]
-check {$base == [spec tolerances drc_errors]} "merged GDS: $base KLayout DRC errors [dict get $d rules]"
+check {$base == [spec tolerances drc_errors]} "final GDS: $base KLayout DRC errors [dict get $d rules]"
 
 # damaged copies: two met1 rectangles in the die's bottom-left margin,
 # m1.2 apart (inside) and 0.005 um closer (past); each copy's deliberate
@@ -34,7 +34,7 @@ foreach {tag gap} [list inside $s past [expr {$s - 0.005}]] {
 must_pass [dict get $n inside] "met1 pair at m1.2 = $s um adds no error"
 must_catch [dict get $n past] $want "met1 pair at [expr {$s - 0.005}] um"
 
-# a copy that crashes the bench: the merged GDS cut in half
+# a copy that crashes the bench: the final GDS cut in half
 set f [open $gds rb]
 set bytes [read $f]
 close $f
@@ -43,4 +43,4 @@ set f [open $cut wb]
 puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2}]]
 close $f
 set d [outcome drc { fetsize::block::gate_drc [fetsize::block::drc $cut $block [file join $cases drc_cut]] }]
-must_be_bench $d $want "the merged GDS cut in half"
+must_be_bench $d $want "the final GDS cut in half"

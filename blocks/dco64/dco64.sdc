@@ -1,12 +1,12 @@
-# dcoen_ring constraints (the DCO/TDC block values of spec.yaml sdc;
-# tests/00_format/02_spec.tcl compares them). The ring is its own clock:
-# clk is defined where the clock buffer leaves the ring.
+# dco64 constraints: the DCO/TDC block values of spec.yaml sdc
+# (tests/00_format/02_spec.tcl compares them). clk is the reference clock
+# that registers en and the code; the ring and its divider run on their own.
 set clk_name   clk
 set clk_period 10.0
 set in_frac    0.20
 set out_frac   0.20
 
-create_clock -name $clk_name -period $clk_period [get_pins u_ckbuf/X]
+create_clock -name $clk_name -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.10 [get_clocks $clk_name]
 
 set_input_delay  [expr {$in_frac * $clk_period}] -clock $clk_name [get_ports {en code*}]

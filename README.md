@@ -27,7 +27,7 @@ One cell or block at a time:
     make views   CELL=fe_dcoen_1      # LEF, Liberty (tt, ss), Verilog, datasheet into cells/<cell>/
     make lib                          # the build stage: every cell, its figures and views into build/lib/
     make kitref  CELL=fe_dcotrim4_1   # the kit-built circuits its datasheet sets beside it
-    make block   BLOCK=dcoen_ring     # place and route blocks/<block> on sky130hd
+    make block   BLOCK=dco64          # blocks/<block> through the stock ORFS Makefile, then its gates
     make study                        # the NAND4 tapering study (studies/nand4)
     make bench                        # the loop's batching against one session per candidate
     make converge                     # each bench's step and window against a finer and a longer run
@@ -114,13 +114,56 @@ tapered in the textbook's ratio and as the loop leaves it, R+C at tt and ss, eac
 edge, a light and an FO4 load, Elmore beside; `make study` writes `studies/nand4/nand4.taper.md`,
 `tests/05_studies/01_taper.tcl` regenerates its figures.
 
+## Using the library in a design
+
+After `make lib`, a design of OpenROAD-flow-scripts on sky130hd uses the library with one line in
+its `config.mk` (FETSIZE_HOME: this clone, in the environment or set above the line):
+
+    include $(FETSIZE_HOME)/orfs/fetsize.mk
+
+`orfs/fetsize.mk` adds the library from `build/lib/` (`fetsize.lef` with the SITE `fe_dh`, the
+Liberty of `FETSIZE_CORNER`, default tt, each cell's GDS) as ADDITIONAL_LEFS, LIBS, GDS and
+SITES, makes the cells dont_use (synthesis keeps the instances the RTL makes and maps no logic
+onto them), and sets the hooks double-height cells need in the stock flow (`notes/pnr.md`):
+the kit's taps in aligned columns (TAPCELL_TCL, `TAP_PITCH_SITES` apart, 60 by default); the
+double-height rows hidden from pdngen while it draws its follow-pin rails and put back after it
+(PRE_PDN_TCL and POST_PDN_TCL; without them pdngen puts VDD on every second VGND rail of those
+rows and nothing in the flow says so, or only its IR-drop analysis at the very end, without a
+cause); the project's legalizer before the stock detailed placement (PRE_DETAIL_PLACE_TCL:
+alone, the stock placer fails, DPL-0036, above about 75 % with mixed heights); a clock tree of
+clkbuf_4 without dummy loads (CTS_ARGS). `orfs/pdn.tcl` is the platform's grid with straps a
+small block may size (FETSIZE_PDN_MET4_PITCH and so on). A flow that needs a view `make lib` has
+not built stops with `FE-0650: the fetsize library is not built: <file> is missing; run make lib`.
+`tests/04_blocks/06_orfs_small.tcl` runs such a design (`tests/cases/orfs_small`: each cell
+once, kit flops, Yosys glue, the platform's defaults at 50 %) and fails on any supply pin on the
+other supply's rail, on LVS of the final GDS or on a route DRC; a copy of the fragment without
+its PDN hook must fail the rail check and LVS.
+
 ## Blocks
 
-`blocks/dcoen_ring`: fe_dcoen_1 starts a ring of four fe_dcotrim4_1 stages (their code on the
-block's inputs code3..code0) and ten kit inverters; a kit-flop Johnson counter divides it. Placed
-at 90 % on sky130hd with the project's legalizer and aligned kit tap columns, routed with no
-DRT-0073; the merged GDS passes the KLayout deck and Magic + netgen LVS, and OpenSTA times it with
-OpenRCX parasitics at tt and ss.
+`blocks/dco64` goes through the stock ORFS Makefile with the fragment and nothing else
+(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/dco64/config.mk`; `make block BLOCK=dco64`
+runs it in `build/blocks/dco64/main/` and judges the result). A ring DCO with a 6-bit code:
+fe_dcoen_1 starts and stops it, four fe_dcotrim4_1 stages take the fine bits code[3:0] on
+T3..T0 (the trim bench of spec.yaml: the start gate and four stages at one code), and a line of
+fe_dcdlnand_1 units with return path, thermometer-decoded from code[5:4], folds the edge after
+3 - code[5:4] units, so each coarse step removes one unit's round trip; the period falls with
+every code, and one coarse step lies in the window of fine LSB that `codes.coarse_cover_lsb`
+gives (`tests/02_cells/24_coarse.tcl`), so the 64 codes are monotonic. Kit flops register en and
+the code on clk; fe_tdcbin_1 with its D on its Q halves the ring and a kit-flop counter divides
+it by 8 more; the glue is RTL synthesised by Yosys. The core is set in its config.mk at 58 sites
+by 10 rows: 94.7 % of it is cells (98.1 % with taps, as ORFS reports it), routed with no DRT-0073
+and no route DRC; no supply pin lies on the other supply's rail; the final GDS passes the
+KLayout deck (feol, beol) and Magic + netgen LVS against the flow's final netlist; OpenSTA times
+it with every Liberty and an OpenRCX SPEF per corner (tt, ss). The flow takes about a minute
+with NUM_CORES=2, its gates about 10 s more.
+
+`blocks/dcoen_ring` (fe_dcoen_1 and four trim stages in a ring of kit inverters, placed by the
+project's own OpenROAD scripts) is gone: dco64 holds its cells in a ring too, through the flow
+a user has, and the checks of its tests (the pin-access, legalizer and PDN-hook copies, the STA
+and DRC limits) run on dco64; the copy whose cell was moved off its site before the project's own
+improve_placement step is now the fragment without its legalizer hook, which the stock detailed
+placement fails. The project's own scripts remain as the fragment's hooks.
 
 ## Tests
 
@@ -184,7 +227,10 @@ so the cost of one more cell shows in every CI log.
   hold and pulse widths) and `views/` (`liberty` and `liberty_seq` writers, `reader` and
   compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
   `kit`, `kitref` (the committed kit references), `command`), `build` (the build stage),
-  `block`; `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
+  `block` (the stock flow on a block and its gates: `block_lvs`, `block_sta`, `block_spec`;
+  `openroad/`: the hooks' taps, rows and legalizer, the rail check, OpenRCX, sta);
+  `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
+- `orfs/` the library's fragment for OpenROAD-flow-scripts (`fetsize.mk`) and its hook scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
 - `cells/<cell>/` one folder per cell, every view side by side as `<cell>.<view>`: `.tcl`
   (generator: `_defaults`, `_check`, `_width`, `_draw`), `.cdl` (by hand), `.lef`, `.<corner>.lib`, `.v`,
@@ -193,7 +239,7 @@ so the cost of one more cell shows in every CI log.
   what the independent benches (`tests/benches`) need that no view says (the arc they
   re-simulate); a new cell is a new folder and nothing else, and its damage table (the
   deliberately damaged netlists tests 50 and 52 plant) is `tests/cases/damage/<cell>.tcl`.
-- `blocks/<block>/` netlist, SDC and a short `config.mk` over the sky130hd platform.
+- `blocks/<block>/` RTL, SDC and a short `config.mk` for the stock ORFS Makefile on sky130hd.
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
@@ -206,7 +252,8 @@ so the cost of one more cell shows in every CI log.
 ## Tools
 
 Magic 8.3, netgen 1.5, KLayout 0.30 (with `sky130A_mr.drc`), ngspice 45 with the kit's combined
-models, OpenROAD and OpenSTA with OpenROAD-flow-scripts' sky130hd platform, Icarus Verilog, gnuplot
+models, OpenROAD-flow-scripts (its Makefile, Yosys, OpenROAD, OpenSTA, its sky130hd platform;
+`FLOW_HOME`, default /opt/orfs/flow), Icarus Verilog, gnuplot
 (pngcairo, the datasheets' plots) and tclsh 8.6 with tcllib (`yaml`, `json`). `.ci/deps` checks for
 them and installs the Debian packages it can (tcl, tcllib, make, gnuplot-nox); the EDA tools and the kit come with the machine image.
 Every package the request names is used as served; none had to be replaced.
