@@ -35,8 +35,8 @@ export FETSIZE_ROOT
 export FETSIZE_LIB    ?= $(FETSIZE_ROOT)/build/lib
 export FETSIZE_CORNER ?= tt_025C_1v80
 # the library: every cell of the clone (cells/<c>/<c>.tcl), as make lib builds it
-export FETSIZE_CELLS := $(sort $(foreach f,$(wildcard $(FETSIZE_ROOT)/cells/*/*.tcl),$(if $(filter $(notdir $(f)),$(notdir $(patsubst %/,%,$(dir $(f)))).tcl),$(notdir $(patsubst %/,%,$(dir $(f)))))))
-ifeq ($(FETSIZE_CELLS),)
+export FETSIZE_LIB_CELLS := $(sort $(foreach f,$(wildcard $(FETSIZE_ROOT)/cells/*/*.tcl),$(if $(filter $(notdir $(f)),$(notdir $(patsubst %/,%,$(dir $(f)))).tcl),$(notdir $(patsubst %/,%,$(dir $(f)))))))
+ifeq ($(FETSIZE_LIB_CELLS),)
 $(error FE-0650: $(FETSIZE_ROOT) has no cells/<cell>/<cell>.tcl: not a fetsize clone)
 endif
 
@@ -48,9 +48,9 @@ $(FETSIZE_LIB)/%:
 
 export ADDITIONAL_LEFS  += $(FETSIZE_LIB)/fetsize.lef
 export ADDITIONAL_LIBS  += $(FETSIZE_LIB)/fetsize.$(FETSIZE_CORNER).lib
-export ADDITIONAL_GDS   += $(foreach c,$(FETSIZE_CELLS),$(FETSIZE_LIB)/$(c)/$(c).gds)
+export ADDITIONAL_GDS   += $(foreach c,$(FETSIZE_LIB_CELLS),$(FETSIZE_LIB)/$(c)/$(c).gds)
 export ADDITIONAL_SITES += fe_dh
-export DONT_USE_CELLS   += $(FETSIZE_CELLS)
+export DONT_USE_CELLS   += $(FETSIZE_LIB_CELLS)
 
 # taps: a column every TAP_PITCH_SITES sites (60 x 0.46 = 27.6 um, the
 # stock tapcell's 14 um reach either side), the first TAP_OFFSET_SITES in

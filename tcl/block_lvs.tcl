@@ -109,7 +109,7 @@ proc fetsize::block::schematic {c netlist path} {
     set n [read_verilog $netlist]
     set kit [read_subckts [file join [::fetsize::kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
     set own [dict create]
-    foreach cell [dict get $c FETSIZE_CELLS] {
+    foreach cell [dict get $c FETSIZE_LIB_CELLS] {
         set own [dict merge $own [read_subckts [file join [::fetsize::cell_dir $cell] $cell.cdl]]]
     }
     set out "* LVS schematic of [dict get $n module], from [file tail $netlist]\n"
@@ -163,7 +163,7 @@ proc fetsize::block::extract {gds top cells dir} {
 proc fetsize::block::lvs {c netlist gds dir} {
     set top [dict get $c DESIGN_NAME]
     set used [lsort -unique [lmap i [dict get [read_verilog $netlist] insts] { lindex $i 1 }]]
-    set cells [lmap cell [dict get $c FETSIZE_CELLS] { if {$cell ni $used} continue; set cell }]
+    set cells [lmap cell [dict get $c FETSIZE_LIB_CELLS] { if {$cell ni $used} continue; set cell }]
     # an earlier run's reports must not be read as this one's
     file delete -force {*}[lmap f [list lvs.out lvs.json $top.lay.spice $top.sch.spice] { file join $dir $f }]
     file mkdir $dir

@@ -63,7 +63,7 @@ foreach corner $corners {
 # The ring runs on its own, so no constrained path crosses the project's
 # ring cells: show the unconstrained path through each of them (its delays
 # come from their Liberty).
-foreach cell $::env(FETSIZE_CELLS) {
+foreach cell $::env(FETSIZE_LIB_CELLS) {
     foreach inst [get_cells -filter "ref_name == $cell"] {
         foreach pin [get_pins -of_objects $inst -filter "direction == output"] {
             report_checks -unconstrained -through $pin -digits 3

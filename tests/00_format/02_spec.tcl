@@ -97,6 +97,7 @@ proc frag_copy {from to} {
     set t [regsub -line $from $frag_text $to]
     if {$t eq $frag_text} { error "orfs/fetsize.mk has no '$from'" }
     set home [file join $cases home_[incr n]]
+    file delete -force $home
     file mkdir [file join $home orfs]
     file link -symbolic [file join $home cells] [file join $::root cells]
     fetsize::write_file [file join $home orfs fetsize.mk] $t

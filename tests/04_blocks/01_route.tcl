@@ -8,8 +8,9 @@
 # level: it builds what the library lacks (tests/blocks.tcl library) and
 # runs the block's flow, which the rest of the level reads.
 # Limits from both sides where they have two: utilisation 0.05% under the
-# spec fails and the spec value passes; one DRT-0073 or one route violation
-# fails and none passes. Damaged copies, each caught only by the gate and
+# spec fails and the spec value passes (a report without the areas is a
+# check that did not run); one DRT-0073 or one route violation fails and
+# none passes; the flow's final report stopped by one error fails. Damaged copies, each caught only by the gate and
 # reason it names (tests/blocks.tcl): a routing report with one violation
 # added, and one missing; and, each a copy of the project with one file
 # made a deliberate test bug and the product's `block` command run on it
@@ -56,6 +57,10 @@ check {[llength $taps] / 4 == [llength $xs] * $rows && [dict get $p taps] == [ll
 set u [expr {$pct / 100.0}]
 must_catch [fetsize::block::gate_util [expr {$u - 0.0005}] $pct] "util: utilisation * below $pct%" "utilisation 0.05% under the spec"
 must_pass [fetsize::block::gate_util $u $pct] "utilisation exactly at the spec passes"
+must_be_bench [fetsize::block::gate_util "(no report)" $pct] "util: utilisation * below $pct%" "ORFS's report without its areas"
+must_pass [fetsize::block::gate_report [dict merge $p {stopped {}}]] "a final report that ran to its end passes"
+must_catch [fetsize::block::gate_report [dict merge $p {stopped {{[ERROR PSM-0069] Check connectivity failed on VSS.}}}]] \
+    "report: the flow's final report stopped: *PSM-0069*" "a final report stopped by one error"
 set ok [dict merge $p {done 1 ended "" drt0073 0 route_drc 0}]
 must_pass [fetsize::block::gate_route $ok] "0 DRT-0073 and 0 route violations pass"
 must_catch [fetsize::block::gate_route [dict merge $ok {drt0073 1}]] "route: 1 DRT-0073 *" "one DRT-0073"
