@@ -18,9 +18,12 @@
 #   PRE_DETAIL_PLACE_TCL  the project's legalizer on the global placement,
 #                         so that the stock detailed placement (DPL-0036
 #                         above about 75 % with mixed heights) only polishes;
-#   CTS_ARGS              the clock tree without dummy loads, of clkbuf_4.
+#   CTS_ARGS              the clock tree without dummy loads, of clkbuf_4
+#                         (at 90 % the default tree of clkbuf_8 and dummy
+#                         loads takes the room placement needs).
 # The cells are dont_use: synthesis keeps the instances the design makes
-# and never maps logic onto them; the resizer never swaps them.
+# and never maps logic onto them; the resizer never swaps them. A flow
+# that needs a view build/lib/ lacks stops with FE-0650 (run `make lib`).
 # A design sets its own PDN_TCL, floorplan and the rest as it would without
 # the library; the hooks replace any TAPCELL_TCL, PRE/POST_PDN_TCL and
 # PRE_DETAIL_PLACE_TCL it set before this line.

@@ -339,8 +339,10 @@ proc fetsize::block::flow_of {cfg rd args} {
         set res [orfs_dir $c $rd results]
         set gds [file join $res 6_final.gds]
         dict set r gds $gds
-        file copy -force [file join $res 6_final.v] [file join $rd $top.v]
-        if {"util" in $gates} {
+        if {[file exists [file join $res 6_final.v]]} { file copy -force [file join $res 6_final.v] [file join $rd $top.v] }
+        if {"util" in $gates && ![dict exists $c FETSIZE_UTILISATION]} {
+            lappend fails "util: did not run: [dict get $c CONFIG] sets no FETSIZE_UTILISATION"
+        } elseif {"util" in $gates} {
             lappend fails {*}[gate_util [expr {[dict exists $p util_logic] ? [dict get $p util_logic] : "(no report)"}] \
                                   [dict get $c FETSIZE_UTILISATION]]
         }
