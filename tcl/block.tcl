@@ -198,7 +198,7 @@ proc fetsize::block::orfs {c rd} {
     set r [dict create done [expr {[file exists [file join $res 6_final.gds]] && [file exists [file join $res 6_final.odb]]}] \
         ended $how stopped $stopped drt0073 [count_drt0073 $logs] \
         route_drc [count_drc_report [file join [orfs_dir $c $rd reports] 5_route_drc.rpt]] \
-        errors [lsort -unique [regexp -all -inline -line {^.*(?:FE-06\d\d|\[ERROR [A-Z]+-\d+\]|^Error|^ERROR:).*$} $text]]]
+        errors [lsort -unique [regexp -all -inline -line {^.*(?:FE-06\d\d|\[ERROR [A-Z]+-\d+\]|^Error|\mERROR: ).*$} $text]]]
     if {![dict get $r done]} {
         dict set r tail [lrange [lsearch -all -inline -regexp [split $text \n] {\S}] end-2 end]
     }
@@ -277,11 +277,13 @@ proc fetsize::block::rails_check {odb dir} {
 # supply's rail or on no rail.
 proc fetsize::block::gate_rails {r} {
     if {![dict get $r done] || ![dict exists $r other]} {
-        return [list "rails: did not run: [expr {[dict exists $r tail] ? [join [dict get $r tail] { | }] : {no count}}] [dict get $r ended]"]
+        set why [expr {[dict exists $r tail] ? [join [dict get $r tail] { | }] : {no count}}]
+        return [list "rails: did not run: [string trim "$why [dict get $r ended]"]"]
     }
     set out {}
     if {[dict get $r other]} {
-        lappend out "rails: [dict get $r other] supply pins on the other supply's rail: [join [lrange [dict get $r offenders] 0 2] {; }]"
+        set some [lrange [lsearch -all -inline -glob [dict get $r offenders] {FE-RAIL other *}] 0 2]
+        lappend out "rails: [dict get $r other] supply pins on the other supply's rail[expr {[llength $some] ? ": [join $some {; }]" : ""}]"
     }
     if {[dict get $r none]} { lappend out "rails: [dict get $r none] supply pins on no rail" }
     return $out

@@ -28,7 +28,7 @@ check {[fetsize::block::gate_rails $rl] eq "" && [dict get $rl own] == [dict get
 # just past and just inside the limits
 set ok [dict create done 1 ended "" offenders {} pins 2 own 2 other 0 none 0]
 must_pass [fetsize::block::gate_rails $ok] "no pin on the other supply's rail or on no rail passes"
-must_catch [fetsize::block::gate_rails [dict merge $ok {own 1 other 1}]] "rails: 1 supply pins on the other supply's rail*" "one pin on the other supply's rail"
+must_catch [fetsize::block::gate_rails [dict merge $ok {own 1 other 1}]] "rails: 1 supply pins on the other supply's rail" "one pin on the other supply's rail"
 must_catch [fetsize::block::gate_rails [dict merge $ok {own 1 none 1}]] "rails: 1 supply pins on no rail" "one pin on no rail"
 must_catch [fetsize::block::gate_rails [dict remove $ok other]] "rails: did not run: *" "a rail check without its count"
 
