@@ -52,16 +52,16 @@ proc fetsize::line::control {cell corner ps} {
     set t [::fetsize::tech tune]
     set vdd [::fetsize::spice::corner $corner vdd]
     set h [expr {$vdd / 2.0}]
-    set stop [expr {[t1] + [dict get $t period]}]
+    set tstop [expr {[t1] + [dict get $t period]}]
     set dt [dict get $t tstep]
-    set ctl [list "tran $dt $stop 0 $dt"]
+    set ctl [list "tran $dt $tstop 0 $dt"]
     foreach p $ps {
         foreach {e edge} {r rise f fall} {
             lappend ctl "meas tran ${p}fwd_$e trig v(${p}fo1) val=$h $edge=1 targ v(${p}fo2) val=$h $edge=1" \
                 "meas tran ${p}ret_$e trig v(${p}ro3) val=$h $edge=1 targ v(${p}ro2) val=$h $edge=1"
         }
         # u2 makes four transitions a period: FO and RO, each rise and fall
-        lappend ctl "meas tran ${p}q integ i(v${p}dut) from=0 to=$stop" "let ${p}e = -${p}q * $vdd / 4"
+        lappend ctl "meas tran ${p}q integ i(v${p}dut) from=0 to=$tstop" "let ${p}e = -${p}q * $vdd / 4"
         foreach m {fwd_r ret_r fwd_f ret_f e} { lappend ctl "echo FSR ${p}$m \$&${p}$m" }
     }
     return [join $ctl \n]

@@ -224,14 +224,14 @@ proc fetsize::chain::control {cell corner ps} {
     set t [::fetsize::tech tune]
     set vdd [::fetsize::spice::corner $corner vdd]
     set h [expr {$vdd / 2.0}]
-    set stop [expr {[t1] + [dict get $t period]}]
+    set tstop [expr {[t1] + [dict get $t period]}]
     set dt [dict get $t tstep]
     # only what the measures read is kept: a deck of many saves less
-    set ctl [list "save [join [lmap p $ps { list ${p}n1 ${p}n2 v${p}dut#branch }]]" "tran $dt $stop 0 $dt"]
+    set ctl [list "save [join [lmap p $ps { list ${p}n1 ${p}n2 v${p}dut#branch }]]" "tran $dt $tstop 0 $dt"]
     foreach p $ps {
         lappend ctl "meas tran ${p}tr trig v(${p}n1) val=$h fall=1 targ v(${p}n2) val=$h rise=1" \
             "meas tran ${p}tf trig v(${p}n1) val=$h rise=1 targ v(${p}n2) val=$h fall=1" \
-            "meas tran ${p}q integ i(v${p}dut) from=0 to=$stop" \
+            "meas tran ${p}q integ i(v${p}dut) from=0 to=$tstop" \
             "let ${p}e = -${p}q * $vdd / 2" \
             "echo FSR ${p}tr \$&${p}tr" "echo FSR ${p}tf \$&${p}tf" "echo FSR ${p}e \$&${p}e"
     }

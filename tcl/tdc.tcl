@@ -128,7 +128,7 @@ proc fetsize::tdc::control {cell corner ps} {
     set m [data measured]
     set dt [data tstep]
     set f [full]
-    set stop [stop1]
+    set tstop [stop1]
     lassign [data offset_window] lo hi
     set L {}
     foreach p $ps {
@@ -141,7 +141,7 @@ proc fetsize::tdc::control {cell corner ps} {
         foreach l {a b} { dict set dz $p$l [list [expr {$m == 1 ? "lin$l" : "${p}${l}z[expr {$m - 1}]"}] ${p}${l}z$m] }
     }
     lappend L "save [join [lmap p $ps { list {*}[dict get $dz ${p}a] {*}[dict get $dz ${p}b] ${p}aq$m ${p}bq$m v${p}dua#branch v${p}dub#branch v${p}cka#branch }]]" \
-        "tran $dt $stop 0 $dt"
+        "tran $dt $tstop 0 $dt"
     set te [expr {[data t_edge] - 0.1e-9}]
     lassign [samples] s1 - s2 -
     set ts [expr {$s2 - 0.1e-9}]
@@ -160,7 +160,7 @@ proc fetsize::tdc::control {cell corner ps} {
             "meas tran ${p}zbm when v($zb)=$h cross=1" \
             "meas tran ${p}qta integ i(v${p}dua) from=$te to=[expr {$s1 - 0.1e-9}]" \
             "meas tran ${p}qtb integ i(v${p}dub) from=$te to=[expr {$s1 - 0.1e-9}]" \
-            "meas tran ${p}qs integ i(v${p}dua) from=$ts to=$stop" \
+            "meas tran ${p}qs integ i(v${p}dua) from=$ts to=$tstop" \
             "meas tran ${p}qc integ i(v${p}cka) from=$ts to=$tc" \
             "let ${p}e = -(${p}qta + ${p}qtb) * $vdd / 2" \
             "let ${p}es = -(${p}qs + ${p}qc) * $vdd" \
