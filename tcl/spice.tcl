@@ -8,11 +8,43 @@
 
 namespace eval fetsize::spice {}
 
-# The model card of a corner (tech/corners.tcl) from the kit's combined models.
+# The model cards of a corner (tech/corners.tcl): the lines of its section
+# of the kit's combined sky130.lib.spice, written into the deck with the
+# section's includes made absolute. Not `.lib <file> <section>`: ngspice 45
+# took 3.6-4.4 s of CPU to load the tt section so (the file has nineteen
+# sections) and 0.17 s for the same lines written in (two runs each of an
+# inverter's operating point on this project's machine); the cards are the
+# same, so are the models.
 proc fetsize::spice::models {corner} {
-    set c [dict get [::fetsize::tech corners] $corner]
-    set lib [file join [::fetsize::kit] libs.tech combined sky130.lib.spice]
-    return ".lib \"$lib\" [dict get $c models]"
+    variable section
+    set s [dict get [::fetsize::tech corners] $corner models]
+    if {![info exists section($s)]} {
+        set section($s) [lib_section [file join [::fetsize::kit] libs.tech combined sky130.lib.spice] $s]
+    }
+    return $section($s)
+}
+
+# The lines between `.lib name` and `.endl name` of a model library file,
+# each `.include` given the file's folder where its path is relative.
+proc fetsize::spice::lib_section {lib name} {
+    if {![file readable $lib]} { ::fetsize::fail 0303 "model library $lib: not found" }
+    set out {}
+    set in 0
+    foreach line [split [::fetsize::read_file $lib] \n] {
+        set w [string tolower [lindex [regexp -inline {^\s*\S+} $line] 0]]
+        if {!$in} {
+            if {$w eq ".lib" && [string trim [lindex $line 1]] eq $name} { set in 1 }
+            continue
+        }
+        if {$w eq ".endl"} { return [join $out \n] }
+        if {$w eq ".include" || $w eq ".inc"} {
+            set f [string trim [lindex $line 1] {"'}]
+            if {[file pathtype $f] eq "relative"} { set f [file join [file dirname $lib] $f] }
+            set line ".include \"$f\""
+        }
+        lappend out $line
+    }
+    ::fetsize::fail 0304 "model library $lib: no section '$name' (.lib $name ... .endl $name)"
 }
 
 proc fetsize::spice::corner {corner key} {

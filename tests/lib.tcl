@@ -16,6 +16,24 @@ proc spec {args} {
     return [dict get $::spec {*}$args]
 }
 
+# The model cards of a models section (spec.yaml's corners) for a test's
+# own deck: the section of spec.yaml's model library written in, its
+# includes made absolute. A `.lib <file> <section>` card cost ngspice 45
+# 3.6-4.4 s of CPU a session to load, the section written in 0.17 s (the
+# same cards, so the same models).
+proc model_cards {section} {
+    set lib [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [spec models]]
+    set f [open $lib]
+    set text [read $f]
+    close $f
+    if {![regexp -nocase -lineanchor "^\\.lib\\s+$section\\s*\n(.*?)^\\.endl\\s+$section\\s*\$" $text -> body]} {
+        error "models $lib: no section $section"
+    }
+    set dir [file dirname $lib]
+    regsub -all -nocase -lineanchor {^\.include\s+"?([^"\s/][^"\s]*)"?\s*$} $body ".include \"$dir/\\1\"" body
+    return $body
+}
+
 proc check {cond msg} {
     if {![uplevel 1 [list expr $cond]]} { error "check failed: $msg" }
     puts "ok: $msg"

@@ -154,12 +154,11 @@ proc ind_read {ch} {
 proc ind_deck {cell corner} {
     set c [dict get [fetsize::tech corners] $corner]
     set vdd [dict get $c vdd]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set nl [fetsize::build_dir $cell $cell.$corner.rc.spice]
     set rp [expr {[fetsize::char::data datasheet slew] * 1e-9 / 0.6}]
     set ports [lindex [regexp -inline -line -nocase "^\\.subckt $cell (.*)\$" [fetsize::read_file $nl]] 1]
     set nets [lmap p $ports { dict get {D d CLK ck Q q Z z VGND 0 VNB 0 VPWR vdd VPB vdd} $p }]
-    return "* independent tau bench\n.lib \"$lib\" [dict get $c models]\n.temp [dict get $c temp]\n.include $nl\n.options reltol=1e-5 method=gear\nVDD vdd 0 $vdd\nVD d 0 PWL(0 0 1.7n 0 [expr {1.7e-9 + $rp}] $vdd)\nVCK ck 0 PWL(0 0 1 0)\nX1 [join $nets] $cell\nCQ q 0 5f\nCZ z 0 5f\n.end\n"
+    return "* independent tau bench\n[model_cards [dict get $c models]]\n.temp [dict get $c temp]\n.include $nl\n.options reltol=1e-5 method=gear\nVDD vdd 0 $vdd\nVD d 0 PWL(0 0 1.7n 0 [expr {1.7e-9 + $rp}] $vdd)\nVCK ck 0 PWL(0 0 1 0)\nX1 [join $nets] $cell\nCQ q 0 5f\nCZ z 0 5f\n.end\n"
 }
 
 # One run at CLK's 50 % c s after D's 50 %: Q's 50 % time after CLK's (s)

@@ -49,10 +49,6 @@ proc bench::corner {name} {
 
 proc bench::vdd {corner} { dict get [corner $corner] vdd }
 
-proc bench::models {} {
-    string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [spec models]
-}
-
 # The cell's R+C netlist of a corner, as the suite rebuilt it from source
 # (tests/lib.tcl built); re-extracted if older than any of its sources (the
 # cell's generating Tcl, the painter, the template, the tech data).

@@ -160,7 +160,7 @@ proc bench::search_deck {corner model dut duts searches pushout} {
     set tm [search_times [dict get $s0 cslew] [dict get $s0 dslew]]
     set pins [pins [dict get $duts $dut] $dut]
     set out [list "* independent bench: constraint searches, $corner" \
-        ".lib [models] [dict get $c models]" ".temp [dict get $c temp]" \
+        [model_cards [dict get $c models]] ".temp [dict get $c temp]" \
         ".param vdd=$vdd" ".include [file join $bench::dir env.sp]"]
     dict for {name text} $duts { lappend out "* --- dut $name" [string trim $text] }
     set sw $bench::swing

@@ -257,7 +257,7 @@ proc bench::deck {corner model duts cases {vectors {}} {step 2e-9} {tmax 1e-12} 
     set c [corner $corner]
     set vdd [dict get $c vdd]
     set out [list "* independent bench: $corner, [llength $cases] cases" \
-        ".lib [models] [dict get $c models]" ".temp [dict get $c temp]" \
+        [model_cards [dict get $c models]] ".temp [dict get $c temp]" \
         ".param vdd=$vdd" ".include [file join $dir env.sp]"]
     dict for {name text} $duts { lappend out "* --- dut $name" [string trim $text] }
     set tstop 0

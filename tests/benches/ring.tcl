@@ -62,7 +62,7 @@ proc bench::ring_deck {corner cell codes tstops tmax {skip 1} {count 1}} {
     set bus [dict get [model $cell] code]
     if {[llength $bus] != $width} { error "bench: ring.sp takes a $width-bit code, $cell has [llength $bus] bits" }
     set out [list "* independent trim ring: $start + $stages x $cell, $corner" \
-        ".lib [models] [dict get $c models]" ".temp [dict get $c temp]" ".param vdd=$vdd" \
+        [model_cards [dict get $c models]] ".temp [dict get $c temp]" ".param vdd=$vdd" \
         [string trim [slurp [netlist $start $corner]]] [string trim [slurp [netlist $cell $corner]]] \
         [ring_start_wrapper $start] [ring_stage_wrapper $cell] ".include [file join $dir ring.sp]" \
         "Vp p 0 {vdd}" "Vps ps 0 {vdd}" "Ven en 0 PWL(0 0 0.1n 0 0.12n {vdd})"]
