@@ -217,9 +217,7 @@ proc fetsize::char::tables {sub r groups pts} {
                 set in [expr {$e == 1 ? "rise" : "fall"}]
                 set sign [expr {$e == 1 ? -1 : 1}]
                 set q [expr {$sign * [dict get $m q$e] / $vdd / [dict get $sc cap]}]
-                if {![dict exists $r caps $pin $in] || $q > [dict get $r caps $pin $in]} {
-                    dict set r caps $pin $in $q
-                }
+                set r [larger_cap $r $pin $in $q]
             }
         }
     }
@@ -239,6 +237,16 @@ proc fetsize::char::tables {sub r groups pts} {
         lappend out $g
     }
     dict set r groups [defaults $out]
+    return $r
+}
+
+# r with caps(pin, edge) the larger of its own and q: a pin's capacitance
+# is the largest over the groups from it (a load that sees the pin through
+# any arc must be sized for its largest charge).
+proc fetsize::char::larger_cap {r pin in q} {
+    if {![dict exists $r caps $pin $in] || $q > [dict get $r caps $pin $in]} {
+        dict set r caps $pin $in $q
+    }
     return $r
 }
 

@@ -177,6 +177,12 @@ proc fetsize::tau::edge {sVar corner edge} {
         fit_min [data fit fit_min] fit_max [data fit fit_max] resid $worst points $pts runs $runs]
 }
 
+# The tau reported over the data edges of a measure: the larger (the
+# slower resolution bounds the metastability window).
+proc fetsize::tau::largest {m edges} {
+    tcl::mathfunc::max {*}[lmap e $edges { dict get $m $e tau }]
+}
+
 # tau of subject {path sub} at a corner, each data edge of tech/tdc_tau.tcl
 # `edges`, in one session (run folder dir): {edge {..fetsize::tau::edge..}
 # ... tau <the largest> runs n seconds s}.
@@ -189,7 +195,7 @@ proc fetsize::tau::measure {path sub corner dir} {
     } finally {
         ::fetsize::spice::stop S
     }
-    dict set out tau [tcl::mathfunc::max {*}[lmap e [data edges] { dict get $out $e tau }]]
+    dict set out tau [largest $out [data edges]]
     dict set out runs [tcl::mathop::+ {*}[lmap e [data edges] { dict get $out $e runs }]]
     dict set out seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     return $out

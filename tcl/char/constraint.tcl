@@ -154,6 +154,10 @@ proc fetsize::char::bisect {sVar info lane vdd} {
     return $hi
 }
 
+# A pulse width over the state's two edges it was bisected for (Q rising
+# and Q falling): the wider, since a pulse narrower than it loses one.
+proc fetsize::char::pulse_width {per_edge} { tcl::mathfunc::max {*}$per_edge }
+
 # Every constraint of the cell: {pin related type tables {rise_constraint
 # rows fall_constraint rows}}; setup and hold rows by the clock's
 # transition (index_1), entries by the data's (index_2); a pulse width one
@@ -181,7 +185,7 @@ proc fetsize::char::constraints_run {sVar sub refs vdd} {
                 set lane [dict create pin $pin out $q sc $sc ref [dict get $refs $sc]]
                 if {$type eq "min_pulse_width"} {
                     dict set lane kind $high
-                    lappend rows [tcl::mathfunc::max {*}[lmap e {rise fall} {
+                    lappend rows [pulse_width [lmap e {rise fall} {
                         bisect s $info [dict replace $lane edge $e] $vdd
                     }]]
                 } else {
