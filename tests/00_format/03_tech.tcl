@@ -2,7 +2,8 @@
 # devices, corners with their RC pairs, met1/li1 tracks, the pin-access
 # limit, the trim cells' ring bench and code gate, the coarse-step window
 # and the code-density step (spec `codes`). A copy with any one value
-# nudged must be caught.
+# nudged must be caught; every numeric one on each side, and each value
+# removed or garbled.
 source [file join [file dirname [info script]] .. lib.tcl]
 # the tech data, with the TDC benches' (tech/tdc.tcl) under `tdc`
 proc tech_all {} { set t [fetsize::tech]; dict set t tdc [fetsize::tdc::data]; return $t }
@@ -95,6 +96,35 @@ foreach {path v} {
     check {[llength $bad] >= 1} "caught: $path nudged to $v ([lindex $bad 0])"
     set t [tech_all]
 }
+# every numeric value of the pairs one step of its last digit below and
+# above the spec's: each side caught; the value removed, or garbled into a
+# word, caught too
+proc last_step {x} {
+    set d [expr {[string first . $x] < 0 ? 0 : [string length $x] - [string first . $x] - 1}]
+    list $d [expr {10.0 ** -$d}]
+}
+set n 0
+foreach {a b} [pairs] {
+    set x [dict get $t {*}$a]
+    if {![string is double -strict $x] || [string is boolean -strict $x]} continue
+    lassign [last_step $x] d step
+    foreach v [list [format %.*f $d [expr {$x - $step}]] [format %.*f $d [expr {$x + $step}]]] {
+        set bad [mismatches [dict set t {*}$a $v]]
+        if {![llength $bad]} { error "not caught: $a nudged from $x to $v" }
+        set t [tech_all]
+    }
+    incr n
+}
+check {$n >= 20} "caught: each of $n numeric values one step of its last digit below and above the spec's"
+foreach {a b} [pairs] {
+    set bad [mismatches [dict unset t {*}$a]]
+    if {![llength $bad]} { error "not caught: $a removed" }
+    set t [tech_all]
+    set bad [mismatches [dict set t {*}$a garbled]]
+    if {![llength $bad]} { error "not caught: $a garbled" }
+    set t [tech_all]
+}
+check 1 "caught: each of [expr {[llength [pairs]] / 2}] values removed, and garbled into a word"
 # the density step at exactly the spec's limit passes
 check {![llength [mismatches [dict set t tdc step_frac [spec codes density_step_frac_max]]]]} "tdc step_frac at exactly spec's density_step_frac_max passes"
 set t [tech_all]

@@ -5,9 +5,10 @@
 # the peers its info names; every delay and transition in its table (the
 # cell's arcs and the kit peers', at tt and ss) is what OpenSTA computes
 # from the same Liberty files at the datasheet point, to the 0.1 ps
-# printed. A copy with one figure changed by 0.2 ps is caught by the same
-# compare. For a cell with `when`: every code's delay is OpenSTA's with the
-# code set by case analysis, and the period plot is a PNG beside it. For a
+# printed. A copy with one figure changed by 0.2 ps, and by one printed
+# step (0.1 ps) up and down, is caught by the same compare. For a cell
+# with `when`: every code's delay is OpenSTA's with the code set by case
+# analysis, and the period plot is a PNG beside it. For a
 # cell with several outputs (info `timing`): each timing group's row has
 # OpenSTA's delay with the pins of its `when` set by case analysis and the
 # slew of that group's arc (report_dcalc); the kit cells beside it (its
@@ -233,6 +234,11 @@ proc multi_checks {cell info libs text} {
     set d [lindex $r 2 0]
     set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
     must_fail {datasheet: *} [list compare_multi $cell $info $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
+    # one printed step (0.1 ps, twice the compare's half-digit limit) on each side
+    foreach k {0.1 -0.1} {
+        set t [string map [list "| $d /" "| [format %.1f [expr {$d + $k}]] /"] $text]
+        must_fail {datasheet: *} [list compare_multi $cell $info $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + $k}]] ps"
+    }
 
     # beside the kit: kit cells' delays are sta's; the unit's is the sum of
     # its groups' under case analysis; ratios follow
@@ -318,6 +324,11 @@ each_cell cell {
     set d [lindex $r 2 0]
     set t [string map [list "| $d /" "| [format %.1f [expr {$d + 0.2}]] /"] $text]
     must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + 0.2}]] ps"
+    # one printed step (0.1 ps, twice the compare's half-digit limit) on each side
+    foreach k {0.1 -0.1} {
+        set t [string map [list "| $d /" "| [format %.1f [expr {$d + $k}]] /"] $text]
+        must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + $k}]] ps"
+    }
 
     if {[dict exists $info ring]} {
         set rg [dict get $info ring]

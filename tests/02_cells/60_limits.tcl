@@ -1,0 +1,137 @@
+# Limits on both sides and each term, on the judging procs themselves fed
+# made-up figures (nothing simulated), where the heavier tests show one side
+# or one term only.
+#   The benches' tolerance (tests/benches bench::within, the verdict of the
+#   arc re-simulation, the Liberty entries, the datasheet and the ring
+#   against the independent benches): for every kind, with the relative
+#   term governing and with the absolute one governing (the arcs' "5 % or
+#   2 ps" of spec.yaml tolerances.arc_resimulated), 1.1 times the limit
+#   above and below fails, 0.9 times passes.
+#   Liberty regeneration (fetsize::views::lib::check, spec.yaml
+#   tolerances.liberty_regenerated and tech/liberty.tcl's floors), per entry
+#   type, on copies of each cell's committed tt Liberty with the entry set
+#   to a figure where the relative term governs and to one where the floor
+#   does: pin capacitance (and rise/fall), max_capacitance, max_transition,
+#   cell_leakage_power, leakage per state, the delay, transition and
+#   power tables and, for a sequential cell, the setup, hold and pulse
+#   width tables, the area (relative term only: its floor is 0): 1.1 times
+#   the limit above and below fails naming that entry, 0.9 times passes;
+#   the entry garbled into a word or removed fails.
+source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $::root tests benches bench.tcl]
+
+# ---- the benches' tolerance, every kind, both terms, both sides ----
+# (dnl has an absolute term only, and is judged by the ring gate of
+# tests/02_cells/54_ring.tcl itself, not by within)
+dict for {kind t} $bench::tol {
+    if {![dict exists $t rel]} continue
+    set rel [dict get $t rel]
+    set abs [dict get $t abs]
+    set terms {}
+    if {$rel > 0} { lappend terms relative [expr {10.0 * $abs / $rel}] }
+    if {$abs > 0} { lappend terms absolute [expr {$rel > 0 ? 0.1 * $abs / $rel : 1.0}] }
+    foreach {term ref} $terms {
+        set lim [expr {max($rel * abs($ref), $abs)}]
+        foreach {k must} {1.1 fail -1.1 fail 0.9 pass -0.9 pass} {
+            set v [expr {$ref + $k * $lim}]
+            set ok [bench::within $kind $ref $v]
+            set what "$kind: bench [format %.6g $v] against [format %.6g $ref] ([format %+.1f $k] x the $term limit [format %.3g $lim])"
+            verdict $must [expr {!$ok}] "" "$what fails" "$what passes"
+        }
+    }
+}
+
+# ---- Liberty regeneration, per entry type ----
+set tol [spec tolerances liberty_regenerated]
+set rel [dict get $tol rel]
+set floors [dict merge [fetsize::char::data compare_floor] [list time [dict get $tol abs_ns]]]
+
+# The index range of the first number of the entry in text: an attribute
+# "name : x;" (the first after the text `after`, when given), or the first
+# value of a table "group (" (the n-th, after `after`). {} when absent.
+proc locate {text how name {after ""}} {
+    set from [expr {$after eq "" ? 0 : [string first $after $text]}]
+    if {$from < 0} { return {} }
+    if {$how eq "attr"} {
+        if {![regexp -indices -start $from "\\m$name : (-?\[0-9.eE+-\]+);" $text -> r]} { return {} }
+        return $r
+    }
+    set at [expr {$how eq "last" ? [string last "$name (" $text $from] : [string first "$name (" $text $from]}]
+    if {$at < 0} { return {} }
+    set v [string first "values(" $text $at]
+    if {![regexp -indices -start $v -- {-?[0-9]+\.[0-9]+} $text r]} { return {} }
+    return $r
+}
+proc put {text r x} { string replace $text [lindex $r 0] [lindex $r 1] $x }
+proc gate_on {ref copy} {
+    set a [file join $::work copy.lib]
+    set b [file join $::work ref.lib]
+    fetsize::write_file $a $copy
+    fetsize::write_file $b $ref
+    fetsize::views::lib::check $a $b $::rel [dict get $::floors time]
+}
+# One entry type: the cases on both terms and sides, then garbled and removed.
+proc entry_cases {cell text label how name kind {after ""}} {
+    set r [locate $text $how $name $after]
+    if {![llength $r]} { error "$cell: no $label in its Liberty" }
+    set floor [dict get $::floors $kind]
+    set terms [list relative [expr {10.0 * max($floor, 1e-6) / $::rel}]]
+    if {$floor > 0} { lappend terms absolute [expr {0.1 * $floor / $::rel}] }
+    foreach {term ref} $terms {
+        set lim [expr {max($::rel * abs($ref), $floor)}]
+        set rt [put $text $r [format %.10f $ref]]
+        set r2 [locate $rt $how $name $after]
+        foreach {k must} {1.1 fail -1.1 fail 0.9 pass -0.9 pass} {
+            set v [format %.10f [expr {$ref + $k * $lim}]]
+            set what "$cell $label [format %+.1f $k] x the $term limit ([format %.10g $ref] -> $v, $kind)"
+            if {$must eq "fail"} {
+                must_fail "FE-0457:*1 figure(s) off*$name*" [list gate_on $rt [put $rt $r2 $v]] "$what fails"
+            } else {
+                gate_on $rt [put $rt $r2 $v]
+                puts "ok: $what passes"
+            }
+        }
+    }
+    must_fail "FE-0457:*$name*" [list gate_on $text [put $text $r garbled]] "$cell $label garbled into a word fails"
+    if {$how eq "attr"} {
+        # the statement removed (from the start of its line to its end)
+        set a [string last \n $text [lindex $r 0]]
+        set b [string first \n $text [lindex $r 1]]
+        must_fail "FE-0457:*statements*" [list gate_on $text [string replace $text $a [expr {$b - 1}] ""]] "$cell $label removed fails"
+    }
+}
+
+each_cell cell {
+    set src [file join $::root cells $cell $cell.tt_025C_1v80.lib]
+    set text [fetsize::read_file $src]
+    set ::work [fetsize::build_dir $cell limit_cases]
+    file delete -force $::work
+    file mkdir $::work
+    set info [fetsize::char::cell $cell]
+    set in [lindex [fetsize::char::arc_pins $info] 0]
+    set cases [list \
+        "pin $in capacitance" attr capacitance cap "pin (\"$in\")" \
+        "pin $in rise_capacitance" attr rise_capacitance cap "pin (\"$in\")" \
+        "pin $in fall_capacitance" attr fall_capacitance cap "pin (\"$in\")" \
+        "max_capacitance" attr max_capacitance cap "" \
+        "max_transition" attr max_transition time "direction : \"output\"" \
+        "cell_leakage_power" attr cell_leakage_power leakage "" \
+        "leakage_power value" attr value leakage "leakage_power ()" \
+        "cell_rise" table cell_rise time "" \
+        "cell_fall" table cell_fall time "" \
+        "rise_transition" table rise_transition time "" \
+        "fall_transition" table fall_transition time "" \
+        "rise_power" table rise_power energy "" \
+        "fall_power" table fall_power energy "" \
+        "area" attr area other ""]
+    if {[fetsize::char::seq $info]} {
+        foreach type {setup_rising hold_rising min_pulse_width} {
+            lappend cases "$type rise_constraint" last rise_constraint time "timing_type : \"$type\""
+        }
+    }
+    foreach {label how name kind after} $cases {
+        entry_cases $cell $text $label $how $name $kind $after
+    }
+    gate_on $text $text
+    puts "ok: $cell: its Liberty against itself passes"
+}
