@@ -17,6 +17,11 @@
 #   width tables, the area (relative term only: its floor is 0): 1.1 times
 #   the limit above and below fails naming that entry, 0.9 times passes;
 #   the entry garbled into a word or removed fails.
+#   Verilog delays (fetsize::views::check_verilog: each specify delay equals
+#   the Liberty's, exactly): a copy of the committed model with the first
+#   path's max rise delay 0.1 fs below and above fails, the model as
+#   committed passes, that delay garbled into a word and that path removed
+#   fail.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
@@ -134,4 +139,28 @@ each_cell cell {
     }
     gate_on $text $text
     puts "ok: $cell: its Liberty against itself passes"
+}
+
+# ---- Verilog delays: exact, both sides, garbled and removed ----
+each_cell cell {
+    set libs {}
+    foreach k [fetsize::corners 1] { dict set libs $k [file join $::root cells $cell $cell.$k.lib] }
+    set v [file join $::root cells $cell $cell.v]
+    set text [fetsize::read_file $v]
+    set work [fetsize::build_dir $cell limit_cases]
+    file mkdir $work
+    fetsize::views::check_verilog $cell $v $libs
+    puts "ok: $cell: the committed Verilog model's delays equal the Liberty's"
+    if {![regexp -indices {\) = \(-?[0-9.]+:-?[0-9.]+:(-?[0-9.]+)} $text -> r]} { error "$cell: no specify path with min:typ:max in its model" }
+    set x [string range $text {*}$r]
+    set copy [file join $work $cell.v]
+    foreach {k what} {-1e-7 "0.1 fs below the Liberty's" 1e-7 "0.1 fs above the Liberty's" garbled "garbled into a word"} {
+        set y [expr {$k eq "garbled" ? "x" : [format %.10f [expr {$x + $k}]]}]
+        fetsize::write_file $copy [string replace $text {*}$r $y]
+        must_fail "FE-0462:*delay*" [list fetsize::views::check_verilog $cell $copy $libs] "$cell Verilog: the first path's max rise delay $what ($x -> $y)"
+    }
+    set a [string last \n $text [lindex $r 0]]
+    set b [string first \n $text [lindex $r 1]]
+    fetsize::write_file $copy [string replace $text $a [expr {$b - 1}] ""]
+    must_fail "FE-0462:*specify paths*" [list fetsize::views::check_verilog $cell $copy $libs] "$cell Verilog: the first path removed"
 }
