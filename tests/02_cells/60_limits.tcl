@@ -164,3 +164,22 @@ each_cell cell {
     fetsize::write_file $copy [string replace $text $a [expr {$b - 1}] ""]
     must_fail "FE-0462:*specify paths*" [list fetsize::views::check_verilog $cell $copy $libs] "$cell Verilog: the first path removed"
 }
+
+# ---- width ranges of every cell: the ends of the loop's ranges pass the
+# generator's _check (fetsize::extract::params, run by every command
+# before painting), a value garbled into a word fails naming its key. (The
+# _check's own limits are the devices' minimum and the floorplan's maximum,
+# wider than the loop's ranges: tests/00_format/00_errors.tcl and
+# 04_errors_trim.tcl hold their cases just past.)
+each_cell cell {
+    fetsize::extract::load_cell $cell
+    set ranges [dict get [set ::${cell}::cell] ranges]
+    dict for {k r} $ranges {
+        lassign $r lo hi
+        foreach v [list $lo $hi] {
+            fetsize::extract::params $cell [list $k $v]
+            puts "ok: $cell $k $v (an end of its range $lo..$hi) passes"
+        }
+        must_fail "FE-*$k*" [list fetsize::extract::params $cell [list $k garbled]] "$cell $k garbled into a word"
+    }
+}
