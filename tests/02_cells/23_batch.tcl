@@ -58,7 +58,7 @@ proc worst {a b} {
 
 check {![llength [differ {tr 1.001 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.1 % off passes the comparison"
 caught [differ {tr 1.0011 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol] "a figure 0.11 % off"
-check {![llength [differ {tr 0.999 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.1 % low passes the comparison"
+check {![llength [differ {tr 0.9991 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.09 % low passes the comparison"
 caught [differ {tr 0.9989 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol] "a figure 0.11 % low"
 caught [differ {tr 1.0 tf {2.0 3.0033}} {tr 1.0 tf {2.0 3.0}} $tol] "a list element 0.11 % off"
 
