@@ -12,7 +12,10 @@
 
 namespace eval fetsize::access {}
 
-proc fetsize::access::g {v} { expr {int(round($v / 0.005))} }
+proc fetsize::access::g {v} {
+    if {![string is double -strict $v]} { ::fetsize::fail 1005 "pin access: '$v' is not a coordinate" }
+    expr {int(round($v / 0.005))}
+}
 
 # The via's met1 pad, as the platform's L1M1_PR (0.29 x 0.23), either way.
 proc fetsize::access::pads {} {
@@ -116,11 +119,15 @@ proc fetsize::access::worst {pins met1 w h} {
     return $res
 }
 
-# The gate: the control pins that have fewer points than the limit.
+# The gate: the control pins that have fewer points than the limit. A pin
+# the count does not hold, or whose count is not a whole number, is an
+# error: the gate cannot judge it (a string comparison would pass "x").
 proc fetsize::access::short {result pins limit} {
     set bad {}
     foreach pin $pins {
+        if {![dict exists $result $pin min]} { ::fetsize::fail 1004 "pin access: no count for pin $pin" }
         set n [dict get $result $pin min]
+        if {![string is entier -strict $n] || $n < 0} { ::fetsize::fail 1004 "pin access: pin $pin's count '$n' is not a whole number" }
         if {$n < $limit} { lappend bad "$pin has $n access point[expr {$n == 1 ? {} : {s}}] (needs $limit)" }
     }
     return $bad

@@ -1,12 +1,13 @@
 # LVS damage that only LVS can see, on every cell: copies of the hand CDL
 # with one device's W or L moved just past the tolerance the kit's netgen
-# setup gives its model (read from sky130A_setup.tcl, not retyped), and
-# with two ports swapped in the .SUBCKT line; the layout is the cell
-# rebuilt from source, untouched. netgen adds the widths of parallel
-# devices before comparing, so the W moved is the merged device's: the
-# card whose layout counterpart merges the most fingers, by 1.05 times the
-# tolerance of their summed width (0.95 times passes). netgen matches a
-# top cell's pins by name, so the swap passes its bare compare; the LVS
+# setup gives its model (read from sky130A_setup.tcl, not retyped), up
+# and down, and with two ports swapped in the .SUBCKT line; the layout is
+# the cell rebuilt from source, untouched. netgen adds the widths of
+# parallel devices before comparing, so the W moved is the merged
+# device's: the card whose layout counterpart merges the most fingers, by
+# 1.05 times the tolerance of their summed width, up and down (0.95 times
+# passes). netgen matches a top cell's pins by name, so the swap passes
+# its bare compare; the LVS
 # gate compares the cell by position too (fetsize::signoff::lvs) and must
 # say "ports by position". Sign-off as the product runs it
 # (fetsize::signoff::cell) on the swapped copy: its LVS fails for that
@@ -75,7 +76,7 @@ each_cell cell {
     foreach {prop c} [list w $best l $lc] {
         set tol [dict get [kit_tolerance [dict get $c model]] $prop]
         set base [expr {$prop eq "w" ? [merged_w $cards $c] : [dict get $c l]}]
-        foreach {k must} {1.05 fail 0.95 pass} {
+        foreach {k must} {1.05 fail 0.95 pass -1.05 fail -0.95 pass} {
             set v [format %.6g [expr {[dict get $c $prop] + $k * $tol * $base}]]
             set card [regsub "(?i)\\m$prop=\\S+" [lindex [split [fetsize::read_file $cdl] \n] [dict get $c line]] "$prop=$v"]
             set of [expr {$prop eq "w" ? "the merged W $base" : "L $base"}]
@@ -85,7 +86,7 @@ each_cell cell {
             } else {
                 set note "A copy just inside netgen's tolerance, made by tests/02_cells/13_damage_lvs_props.tcl: $what.\nThe LVS gate must pass it."
             }
-            set copy [cdl_copy $cell [file join $dir ${prop}_$must.cdl] $note [dict get $c line] $card]
+            set copy [cdl_copy $cell [file join $dir ${prop}_${must}_[expr {$k > 0 ? "up" : "down"}].cdl] $note [dict get $c line] $card]
             check {[lsearch -exact [lmap x [cdl_cards $copy $cell] { dict get $x $prop }] $v] >= 0} "$what: in the copy"
             lvs_expect $must "property errors" $what $cell $dir $lay $copy
         }

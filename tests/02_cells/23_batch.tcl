@@ -24,10 +24,13 @@ set per_session [dict get [fetsize::tech tune] per_session]
 dict set ::fetsize::tech tune per_session {}
 # The figures of a and b that differ by more than tol (relative), as text;
 # every number of a figure dict (lists element by element) is compared.
+# |a - b| and tol |b| are each rounded to 12 significant digits before they
+# are compared, so that a figure exactly tol off is judged alike above and
+# below (in binary 1.001 - 1 falls under 0.001 and 1 - 0.999 over it).
 proc differ {a b tol {path ""}} {
     set out {}
     if {[string is double -strict $a] && [string is double -strict $b]} {
-        if {abs($a - $b) > $tol * abs($b)} { lappend out "$path: $a against $b" }
+        if {[format %.12e [expr {abs($a - $b)}]] > [format %.12e [expr {$tol * abs($b)}]]} { lappend out "$path: $a against $b" }
         return $out
     }
     if {[llength $a] != [llength $b]} { return [list "$path: [llength $a] values against [llength $b]"] }
@@ -58,7 +61,7 @@ proc worst {a b} {
 
 check {![llength [differ {tr 1.001 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.1 % off passes the comparison"
 caught [differ {tr 1.0011 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol] "a figure 0.11 % off"
-check {![llength [differ {tr 0.9991 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.09 % low passes the comparison"
+check {![llength [differ {tr 0.999 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol]]} "a figure 0.1 % low passes the comparison"
 caught [differ {tr 0.9989 tf {2.0 3.0}} {tr 1.0 tf {2.0 3.0}} $tol] "a figure 0.11 % low"
 caught [differ {tr 1.0 tf {2.0 3.0033}} {tr 1.0 tf {2.0 3.0}} $tol] "a list element 0.11 % off"
 

@@ -3,8 +3,8 @@
 # asks (own site, li1 pins, rails, bulk pins); and the LEF-against-layout
 # check passes it, while damaged copies (a pin moved or grown off its li1
 # by one grid step on each side, or 0.5 um; two input pins swapped, one
-# missing, an extra one; a shape hidden; SIZE or SITE off by a grid step)
-# are caught.
+# missing, an extra one; a shape hidden; SIZE or SITE a grid step over
+# or under) are caught.
 source [file join [file dirname [info script]] .. lib.tcl]
 
 proc same {a b} { expr {abs($a - $b) < 1e-6} }
@@ -137,7 +137,9 @@ each_cell cell {
         damaged "SIZE width $how um" \
             [edit "SIZE [format %.3f $w] BY" "SIZE [format %.3f [expr {$w + $dw}]] BY"] "SIZE * is not the layout's boundary*"
     }
-    damaged "SITE height +$g um" \
-        [edit "SIZE [format %.3f $sw] BY [format %.3f $sh]" "SIZE [format %.3f $sw] BY [format %.3f [expr {$sh + $g}]]"] \
-        "SITE $site SIZE * is not *"
+    foreach {how dh} [list "+$g" $g "-$g" -$g] {
+        damaged "SITE height $how um" \
+            [edit "SIZE [format %.3f $sw] BY [format %.3f $sh]" "SIZE [format %.3f $sw] BY [format %.3f [expr {$sh + $dh}]]"] \
+            "SITE $site SIZE * is not *"
+    }
 }

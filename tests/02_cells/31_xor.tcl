@@ -2,7 +2,9 @@
 # cell: none may equal any of the project's cells. The gate's two sides, without copying
 # any kit cell: a library made of the cell's own GDS is found equal (and a
 # one-row library cell cut from it, row by row), while copies with one
-# diffusion, poly or met1 shape moved by a grid step are not.
+# diffusion, poly or met1 shape moved by a grid step are not. Its input
+# removed or garbled (a GDS missing, cut, not a GDS, without the cell; the
+# kit library missing) is a numbered error.
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $root tests tools gds_edit.tcl]
 
@@ -33,6 +35,23 @@ each_cell cell {
         check {[lsort -unique [lmap e [dict get $found equal] { lindex $e 0 }]] eq "row_$name"} \
             "gate side: a one-row cell equal to the $name row is found"
         puts "caught: the $name row as a library cell of its own ([join [dict get $found equal] {, }])"
+    }
+
+    # The gate's input removed or garbled: the cell's GDS missing, cut in
+    # half, text that is no GDS, a GDS without the cell; the kit library
+    # missing. Each is a numbered error (the XOR did not run), never "no kit
+    # cell equal".
+    set half [file join $dir xor_half.gds]
+    set fh [open $gds rb]; set data [read $fh]; close $fh
+    set fh [open $half wb]; puts -nonewline $fh [string range $data 0 [expr {[string length $data] / 2}]]; close $fh
+    set text [file join $dir xor_text.gds]
+    fetsize::write_file $text "not a GDS stream\n"
+    foreach {what args} [list "the cell's GDS missing" [list [file join $dir xor_nosuch.gds] $cell] \
+                              "the cell's GDS cut in half" [list $half $cell] \
+                              "the cell's GDS replaced by text" [list $text $cell] \
+                              "a GDS without the cell (top fe_nosuch_1)" [list $gds fe_nosuch_1] \
+                              "the kit library missing" [list $gds $cell -lib [file join $dir xor_nokit.gds]]] {
+        must_fail "FE-0801:*xor_kit.py failed*" [list fetsize::klayout::xor_kit {*}$args] "kit XOR with $what"
     }
 
     # Not equal: one shape moved by one grid step, on each compared layer.

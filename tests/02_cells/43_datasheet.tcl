@@ -6,7 +6,8 @@
 # cell's arcs and the kit peers', at tt and ss) is what OpenSTA computes
 # from the same Liberty files at the datasheet point, to the 0.1 ps
 # printed. A copy with one figure changed by 0.2 ps, and by one printed
-# step (0.1 ps) up and down, is caught by the same compare. For a cell
+# step (0.1 ps) up and down, garbled into a word or left out, is caught by
+# the same compare. For a cell
 # with `when`: every code's delay is OpenSTA's with the code set by case
 # analysis, and the period plot is a PNG beside it. For a
 # cell with several outputs (info `timing`): each timing group's row has
@@ -133,6 +134,14 @@ proc sta_figures {cell corner peers} {
     return [list $arcs $codes]
 }
 
+# A printed figure (ps) against sta's (ps): 1 when it is past half the
+# printed 0.1 ps; a figure that is not a number (garbled, or left out) is
+# the compare's error, never a pass or a crash.
+proc past {what got want} {
+    if {![string is double -strict $got]} { error "datasheet: $what '$got' is not a number" }
+    expr {abs($got - $want) > 0.05 + 1e-6}
+}
+
 # The gate: each row's delays and transitions against sta, to the 0.1 ps printed.
 proc compare {text sta} {
     set n 0
@@ -141,7 +150,7 @@ proc compare {text sta} {
         foreach e {rise fall} i {0 1} {
             lassign [dict get $sta $corner $label $e] d s
             foreach what {delay transition} got [list [lindex $delay $i] [lindex $tran $i]] want [list $d $s] {
-                if {abs($got - $want * 1000.0) > 0.05 + 1e-6} {
+                if {[past "$label $corner $e $what" $got [expr {$want * 1000.0}]]} {
                     error "datasheet: $label $corner $e $what $got ps, sta [expr {$want * 1000.0}] ps"
                 }
                 incr n
@@ -200,7 +209,7 @@ proc compare_multi {cell info text sta} {
             lassign $io ie oe
             set i [expr {$oe eq "rise" ? 0 : 1}]
             foreach what {delay transition} got [list [lindex $delay $i] [lindex $tran $i]] want $ds {
-                if {abs($got - $want * 1000.0) > 0.05 + 1e-6} {
+                if {[past "$label $corner $oe $what" $got [expr {$want * 1000.0}]]} {
                     error "datasheet: $label $corner $oe $what $got ps, sta [expr {$want * 1000.0}] ps"
                 }
                 incr n
@@ -239,6 +248,11 @@ proc multi_checks {cell info libs text} {
         set t [string map [list "| $d /" "| [format %.1f [expr {$d + $k}]] /"] $text]
         must_fail {datasheet: *} [list compare_multi $cell $info $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + $k}]] ps"
     }
+    # the figure garbled into a word, and left out
+    foreach x {x.y ""} {
+        set t [string map [list "| $d /" "| $x /"] $text]
+        must_fail {datasheet: *is not a number} [list compare_multi $cell $info $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> '$x'"
+    }
 
     # beside the kit: kit cells' delays are sta's; the unit's is the sum of
     # its groups' under case analysis; ratios follow
@@ -265,7 +279,7 @@ proc multi_checks {cell info libs text} {
             set want [lmap e {rise fall} { lindex [dict get $kit $corner $label $e] 0 }]
         }
         foreach got $delay w $want {
-            if {abs($got - $w * 1000.0) > 0.05 + 1e-6} { error "datasheet: $label $corner delay $got ps, sta [expr {$w * 1000.0}] ps" }
+            if {[past "$label $corner delay" $got [expr {$w * 1000.0}]]} { error "datasheet: $label $corner delay $got ps, sta [expr {$w * 1000.0}] ps" }
             incr m
         }
         set dm [expr {([lindex $want 0] + [lindex $want 1]) / 2 * 1000.0}]
@@ -329,6 +343,11 @@ each_cell cell {
         set t [string map [list "| $d /" "| [format %.1f [expr {$d + $k}]] /"] $text]
         must_fail {datasheet: *} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> [format %.1f [expr {$d + $k}]] ps"
     }
+    # the figure garbled into a word, and left out
+    foreach x {x.y ""} {
+        set t [string map [list "| $d /" "| $x /"] $text]
+        must_fail {datasheet: *is not a number} [list compare $t $sta] "a datasheet copy with [lindex $r 0] [lindex $r 1] rise delay $d -> '$x'"
+    }
 
     if {[dict exists $info ring]} {
         set rg [dict get $info ring]
@@ -344,7 +363,7 @@ each_cell cell {
             dict for {corner rf} $byc {
                 foreach e {rise fall} got $rf {
                     set want [expr {[dict get $codes $corner $code $e] * 1000.0}]
-                    if {abs($got - $want) > 0.05 + 1e-6} { error "datasheet: code $code $corner $e delay $got ps, sta $want ps" }
+                    if {[past "code $code $corner $e delay" $got $want]} { error "datasheet: code $code $corner $e delay $got ps, sta $want ps" }
                     incr m
                 }
             }

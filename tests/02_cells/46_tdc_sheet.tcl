@@ -7,9 +7,9 @@
 # the balance point does not reproduce to 1 %), every other line the
 # same; it fits a page and has its sections; the kit bin (inv_1 +
 # dfxtp_1) is two kit cells extracted from the kit's layout, its area
-# their sum. Copies with a tau or an LSB changed by 2 % fail the compare,
-# 0.1 ps more passes; a residual just past its bound fails, just inside
-# passes.
+# their sum. Copies with a tau or an LSB changed by 2 % up or down fail
+# the compare, 0.1 ps more or less passes; a residual just past its
+# bound fails, just inside passes.
 #
 # tau again, by a bench of its own that shares no code with tcl/tau.tcl:
 # its own deck and ngspice pipe, CLK moved against a fixed D edge (not D
@@ -326,16 +326,21 @@ each_cell cell { if {$cell ni $subjects} continue
     }
     check {abs([dict get $st area] - $want) < 1e-9 && [regexp "\\| [format %.2f $want] (um2 )?\\|" $text]} "kit bin area [format %.2f $want] um2, the kit cells' sum, on the sheet"
     check {[dict get $st ports] eq {D CLK Z Q VGND VNB VPB VPWR}} "kit bin pins [dict get $st ports]"
-    # planted: a tau and (when there) an LSB 2 % off
+    # planted: a tau and (when there) an LSB 2 % off, above and below
     foreach corner [dict keys $libs] {
         foreach {sec what} {Metastability tau "Code density" LSB} {
             set t [scale_field $text $sec "**$cell**" $corner 0 1.02]
             if {$t eq $text} continue
             caught [sheet_compare $t $regen 0.01] "a copy with $cell's $what at $corner x1.02"
-            # just inside: a tenth of a ps more (printed to 0.1 ps), under 1 %
-            set t [scale_field $text $sec "**$cell**" $corner 0 [expr {1 + 0.1 / [lindex [nums [lindex [split [lsearch -inline [split [string range $text [string first "## $sec" $text] end] \n] "| \*\*$cell\*\* | $corner |*"] |] 3]] 0]}]]
-            set m [sheet_compare $t $regen 0.01]
-            check {![llength $m]} "a copy with $cell's $what at $corner 0.1 ps more (within 1 %) passes"
+            set t [scale_field $text $sec "**$cell**" $corner 0 0.98]
+            caught [sheet_compare $t $regen 0.01] "a copy with $cell's $what at $corner x0.98"
+            # just inside: a tenth of a ps more and less (printed to 0.1 ps), under 1 %
+            set v [lindex [nums [lindex [split [lsearch -inline [split [string range $text [string first "## $sec" $text] end] \n] "| \*\*$cell\*\* | $corner |*"] |] 3]] 0]
+            foreach {d how} {0.1 more -0.1 less} {
+                set t [scale_field $text $sec "**$cell**" $corner 0 [expr {1 + $d / $v}]]
+                set m [sheet_compare $t $regen 0.01]
+                check {![llength $m]} "a copy with $cell's $what at $corner 0.1 ps $how (within 1 %) passes"
+            }
         }
     }
     # the sheet never shows a pending or "not run" row: a missing or

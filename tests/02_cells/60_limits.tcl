@@ -5,8 +5,9 @@
 #   arc re-simulation, the Liberty entries, the datasheet and the ring
 #   against the independent benches): for every kind, with the relative
 #   term governing and with the absolute one governing (the arcs' "5 % or
-#   2 ps" of spec.yaml tolerances.arc_resimulated), 1.1 times the limit
-#   above and below fails, 0.9 times passes.
+#   2 ps" of spec.yaml tolerances.arc_resimulated; dnl, in LSB, has the
+#   absolute term alone), 1.1 times the limit above and below fails, 0.9
+#   times passes; a kind it does not name is an error.
 #   Liberty regeneration (fetsize::views::lib::check, spec.yaml
 #   tolerances.liberty_regenerated and tech/liberty.tcl's floors), per entry
 #   type, on copies of each cell's committed tt Liberty with the entry set
@@ -17,6 +18,9 @@
 #   width tables, the area (relative term only: its floor is 0): 1.1 times
 #   the limit above and below fails naming that entry, 0.9 times passes;
 #   the entry garbled into a word or removed fails.
+#   Pin access (fetsize::access::short over fetsize::access::worst, spec.yaml
+#   tolerances.pin_access_min): a pin's li1 removed fails naming it; a count
+#   removed or garbled, a coordinate garbled, are numbered errors.
 #   Verilog delays (fetsize::views::check_verilog: each specify delay equals
 #   the Liberty's, exactly): a copy of the committed model with the first
 #   path's max rise delay 0.1 fs below and above fails, the model as
@@ -26,11 +30,9 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::root tests benches bench.tcl]
 
 # ---- the benches' tolerance, every kind, both terms, both sides ----
-# (dnl has an absolute term only, and is judged by the ring gate of
-# tests/02_cells/54_ring.tcl itself, not by within)
+# (dnl, in LSB, has an absolute term only: within judges it by that term)
 dict for {kind t} $bench::tol {
-    if {![dict exists $t rel]} continue
-    set rel [dict get $t rel]
+    set rel [expr {[dict exists $t rel] ? [dict get $t rel] : 0.0}]
     set abs [dict get $t abs]
     set terms {}
     if {$rel > 0} { lappend terms relative [expr {10.0 * $abs / $rel}] }
@@ -45,6 +47,27 @@ dict for {kind t} $bench::tol {
         }
     }
 }
+must_fail "bench: no tolerance for the kind 'garbled'*" {bench::within garbled 1.0 1.0} "the benches' tolerance of a kind it does not name"
+
+# ---- pin access: its input removed or garbled ----
+# A pin whose li1 is gone has no point (0 fails the gate naming it); the
+# gate fed a count without the pin, or a count not a whole number, and the
+# counting fed a coordinate that is not a number, are numbered errors.
+set amin [spec tolerances pin_access_min]
+set r [fetsize::access::worst {A {}} {} 2.76 5.44]
+set m [fetsize::access::short $r A $amin]
+if {!([dict get $r A min] == 0 && [llength $m] == 1 && [string match "A has 0 access points*" [lindex $m 0]])} {
+    error "not caught: pin access with pin A's li1 removed ([join $m {; }])"
+}
+puts "caught: pin access with pin A's li1 removed: [lindex $m 0]"
+must_fail "FE-1004:*no count for pin B*" {fetsize::access::short [dict create A [dict create min 3]] {A B} $amin} \
+    "pin access: the count of pin B removed"
+foreach bad {x "" 1.5 -1} {
+    must_fail "FE-1004:*pin A's count*" {fetsize::access::short [dict create A [dict create min $bad]] A $amin} \
+        "pin access: pin A's count garbled into '$bad'"
+}
+must_fail "FE-1005:*'x' is not a coordinate*" {fetsize::access::worst {A {{0.3 x 0.81 1.0}}} {} 2.76 5.44} \
+    "pin access: a coordinate of pin A's li1 garbled into a word"
 
 # ---- Liberty regeneration, per entry type ----
 set tol [spec tolerances liberty_regenerated]

@@ -11,7 +11,8 @@
 # damage.tcl (damaged netlists), report.tcl, ring.tcl, seq.tcl (a
 # sequential cell: its clocked arcs, states and function walk),
 # constraint.tcl (setup, hold, pulse width searched); each test's own gate
-# in entries*.tcl (52) and datasheet*.tcl (53).
+# in function.tcl (50), resim.tcl (51), entries*.tcl (52) and
+# datasheet*.tcl (53).
 namespace eval bench {
     variable dir [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $dir .. ..]]
@@ -223,10 +224,14 @@ proc bench::get {r key} {
 # --- comparison --------------------------------------------------------------------------
 
 # Does the Liberty value lib match the bench value sim for an entry of kind?
+# A kind without a relative term (dnl, in LSB) is judged by its absolute
+# term alone; a kind tolerances.tcl does not name is an error.
 proc bench::within {kind lib sim} {
     variable tol
+    if {![dict exists $tol $kind]} { error "bench: no tolerance for the kind '$kind' (tolerances.tcl)" }
     set t [dict get $tol $kind]
-    expr {abs($lib - $sim) <= max([dict get $t rel] * abs($lib), [dict get $t abs])}
+    set rel [expr {[dict exists $t rel] ? [dict get $t rel] : 0.0}]
+    expr {abs($lib - $sim) <= max($rel * abs($lib), [dict get $t abs])}
 }
 
 # A value of an entry kind in the unit people read it in.
