@@ -46,12 +46,13 @@ each_cell cell {
     set fh [open $half wb]; puts -nonewline $fh [string range $data 0 [expr {[string length $data] / 2}]]; close $fh
     set text [file join $dir xor_text.gds]
     fetsize::write_file $text "not a GDS stream\n"
-    foreach {what args} [list "the cell's GDS missing" [list [file join $dir xor_nosuch.gds] $cell] \
-                              "the cell's GDS cut in half" [list $half $cell] \
-                              "the cell's GDS replaced by text" [list $text $cell] \
-                              "a GDS without the cell (top fe_nosuch_1)" [list $gds fe_nosuch_1] \
-                              "the kit library missing" [list $gds $cell -lib [file join $dir xor_nokit.gds]]] {
-        must_fail "FE-0801:*xor_kit.py failed*" [list fetsize::klayout::xor_kit {*}$args] "kit XOR with $what"
+    foreach {what args why} [list \
+            "the cell's GDS missing" [list [file join $dir xor_nosuch.gds] $cell] "*Unable to open file*xor_nosuch.gds*" \
+            "the cell's GDS cut in half" [list $half $cell] "*Unexpected end-of-file*xor_half.gds*" \
+            "the cell's GDS replaced by text" [list $text $cell] "*unknown format*xor_text.gds*" \
+            "a GDS without the cell (top fe_nosuch_1)" [list $gds fe_nosuch_1] "*no cell fe_nosuch_1 in*" \
+            "the kit library missing" [list $gds $cell -lib [file join $dir xor_nokit.gds]] "*Unable to open file*xor_nokit.gds*"] {
+        must_fail "FE-0801: klayout/xor_kit.py failed:$why" [list fetsize::klayout::xor_kit {*}$args] "kit XOR with $what"
     }
 
     # Not equal: one shape moved by one grid step, on each compared layer.
