@@ -7,12 +7,12 @@
 # from the same Liberty files at the datasheet point, to the 0.1 ps
 # printed. A copy with one figure changed by 0.2 ps, and by one printed
 # step (0.1 ps) up and down, garbled into a word or left out, is caught by
-# the same compare. For a cell
-# with `when`: every code's delay is OpenSTA's with the code set by case
-# analysis, and the period plot is a PNG beside it. For a
-# cell with several outputs (info `timing`): each timing group's row has
-# OpenSTA's delay with the pins of its `when` set by case analysis and the
-# slew of that group's arc (report_dcalc); the kit cells beside it (its
+# the same compare. For a cell with `when`: every code's delay is
+# OpenSTA's with the code set by case analysis, and the period plot is a
+# PNG beside it. For a cell with several outputs (info `timing`): each
+# timing group's row has OpenSTA's delay with the pins of its `when` set
+# by case analysis and the slew of that group's arc (report_dcalc); the
+# kit cells beside it (its
 # peers, each output's function's nearest) have OpenSTA's delays; the unit
 # delay (headline and table) is the sum of its groups' delays in OpenSTA,
 # its delay per area and energy per delay follow from the figures.
