@@ -258,13 +258,30 @@ proc fetsize::read_file {path} {
 
 # Batch Magic exits 0 on script errors and waits on stdin: feed /dev/null,
 # end the script with a marker and judge the run by it.
+# Magic with the address space not randomised (setarch -R): its extractor
+# keeps capacitances in hash tables whose order follows the addresses, so
+# the .ext files' cards come in another order from run to run and their
+# sums differ in the last digit (the trim cell at tt: 2 runs of 6 with one
+# node's 0.1318f against 0.13181f); with setarch -R, 14 runs of 14 gave the
+# same bytes. Where the system refuses it, Magic runs as is, with a warning.
+proc fetsize::magic_cmd {} {
+    variable magic_cmd
+    if {[info exists magic_cmd]} { return $magic_cmd }
+    set arch [exec uname -m]
+    if {[catch {exec setarch $arch -R true}]} {
+        puts stderr "fetsize: setarch -R is refused here: Magic runs with its address space randomised, and extractions may differ in their last digits from run to run"
+        return [set magic_cmd magic]
+    }
+    return [set magic_cmd [list setarch $arch -R magic]]
+}
+
 proc fetsize::magic {dir script {log magic.log}} {
     set kit [kit]
     set rc [file join $kit libs.tech magic sky130A.magicrc]
     write_file [file join $dir run.tcl] "$script\nputs stdout FETSIZE-MAGIC-DONE\nquit -noprompt\n"
     set cwd [pwd]
     cd $dir
-    set rcode [catch {exec magic -dnull -noconsole -rcfile $rc run.tcl \
+    set rcode [catch {exec {*}[magic_cmd] -dnull -noconsole -rcfile $rc run.tcl \
                           </dev/null >$log 2>@1} msg]
     cd $cwd
     set out [read_file [file join $dir $log]]
