@@ -207,7 +207,8 @@ proc fetsize::block::orfs {c rd} {
 
 # ---- gates ------------------------------------------------------------------
 # Each returns the list of what fails (empty: pass), each item "<gate>:
-# <reason>" (gates route, report, util, rails, drc, lvs, sta). A check that could
+# <reason>" (gates route, report, util, rails, drc, lvs, sta, and skew
+# for a TDC: a config with FETSIZE_TDC_BINS). A check that could
 # not run says "<gate>: did not run: <why>"; it fails like any other.
 
 # Route: the flow finished, no DRT-0073 (the router's pin access, which
@@ -363,6 +364,9 @@ proc fetsize::block::flow_of {cfg rd args} {
         if {"sta" in $gates && [ran sta { rcx $c [file join $res 6_final.odb] $rd; sta $c $rd } s]} {
             dict set r sta $s
             lappend fails {*}[gate_sta $s [dict get $c STA_CORNERS]]
+            if {[dict exists $c FETSIZE_TDC_BINS]} {
+                lappend fails {*}[gate_skew $s [dict get $c STA_CORNERS] [dict get $c FETSIZE_TDC_BINS]]
+            }
         }
     }
     dict set r times $times
@@ -420,6 +424,11 @@ proc fetsize::block::summary {r} {
     if {[dict exists $r sta]} {
         dict for {corner s} [dict get $r sta slack] {
             lappend lines "sta $corner: setup slack [lindex $s 0] ns, hold slack [lindex $s 1] ns"
+        }
+        dict for {corner bins} [dict get $r sta bins] {
+            if {[dict size $bins] < 2 || [catch {skew_of $bins} k]} continue
+            lappend lines [format "sta %s: STOP skew %.1f ps across %d bins (earliest %s, latest %s), bin %.1f ps" \
+                $corner [dict get $k skew_ps] [dict get $k bins] [dict get $k early] [dict get $k late] [dict get $k bin_ps]]
         }
     }
     if {[dict exists $r times]} { lappend lines "times (s): [dict get $r times]" }

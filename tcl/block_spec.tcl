@@ -1,5 +1,5 @@
 # The spec compare of a block: what its SDC sets and what its config says
-# (utilisation, platform, the OpenRCX rules of each corner) against
+# (utilisation, platform, a TDC's bins, the OpenRCX rules of each corner) against
 # spec.yaml (tests/00_format/02_spec.tcl).
 
 namespace eval fetsize::block {}
@@ -88,6 +88,11 @@ proc fetsize::block::spec_diffs {spec block sdc cfg corners} {
         set got [expr {[dict exists $cfg FETSIZE_UTILISATION] ? [dict get $cfg FETSIZE_UTILISATION] : "(not set)"}]
         if {![string is double -strict $got] || ![same [expr {$got / 100.0}] [dict get $bs utilisation]]} {
             lappend d "config FETSIZE_UTILISATION $got%, spec $block utilisation [dict get $bs utilisation]"
+        }
+        # a TDC's line: the bins its skew gate wants (FETSIZE_TDC_BINS)
+        if {[dict exists $bs bins]} {
+            set got [expr {[dict exists $cfg FETSIZE_TDC_BINS] ? [dict get $cfg FETSIZE_TDC_BINS] : "(not set)"}]
+            if {$got ne [dict get $bs bins]} { lappend d "config FETSIZE_TDC_BINS $got, spec $block bins [dict get $bs bins]" }
         }
         if {[dict get $cfg PLATFORM] ne [dict get $bs platform]} {
             lappend d "config PLATFORM [dict get $cfg PLATFORM], spec $block platform [dict get $bs platform]"

@@ -52,7 +52,7 @@ proc fetsize::block::sta {c rd} {
 }
 
 # What sta's output says: {done 0|1 errors {..} warnings {..} slack {corner
-# {setup hold}} parasitics {corner {drivers without parasitics}} open
+# {setup hold}} bins {corner {inst {clock data}}} parasitics {corner {drivers without parasitics}} open
 # {output pins that drive no net} limits {violator lines}}, each as printed; parasitics has a corner only where
 # its report was whole, and limits exists only when the output has its
 # "FE-STA limits:" section (the gate fails on what is missing).
@@ -62,6 +62,10 @@ proc fetsize::block::sta_log {t} {
         errors [regexp -all -inline -line {^Error.*$} $t] \
         warnings [regexp -all -inline -line {^Warning.*$} $t] slack {} parasitics {}]
     if {[regexp -line {^FE-STA open: (.*)$} $t -> open]} { dict set r open $open }
+    dict set r bins {}
+    foreach {- corner inst clock data} [regexp -all -inline -line {^FE-STA bin (\S+) (\S+) clock (\S+) data (\S+)$} $t] {
+        dict set r bins $corner $inst [list $clock $data]
+    }
     foreach {- corner s h} [regexp -all -inline -line {^FE-STA (\S+) setup (\S+) hold (\S+)$} $t] {
         dict set r slack $corner [list $s $h]
     }
@@ -127,3 +131,57 @@ proc fetsize::block::gate_sta {s corners} {
     return $out
 }
 
+
+# ---- a TDC's STOP skew against its bin ------------------------------------
+
+# The STOP skew and the bin of a TDC line at a corner, from sta's bin
+# lines (bins: inst -> {clock data}, ns; tcl/openroad/sta.tcl): the bins
+# in the line's order (by the arrival of START's rising edge at D), skew
+# the greatest clock arrival at a CLK less the least, bin the line's mean
+# (the last D's arrival less the first's, over the bins between), both
+# ps; the earliest and latest CLK's bins. Raises when a bin has no number.
+proc fetsize::block::skew_of {bins} {
+    set clocks {}
+    set line {}
+    dict for {inst cd} $bins {
+        lassign $cd clock data
+        foreach {what v} [list clock $clock data $data] {
+            if {![string is double -strict $v]} { error "$inst: no $what arrival ('$v')" }
+        }
+        lappend clocks [list $inst $clock]
+        lappend line [list $inst $data]
+    }
+    if {[llength $line] < 2} { error "[llength $line] bins: no line" }
+    set clocks [lsort -real -index 1 $clocks]
+    set line [lsort -real -index 1 $line]
+    set n [llength $line]
+    return [dict create bins $n \
+        skew_ps [expr {1000.0 * ([lindex $clocks end 1] - [lindex $clocks 0 1])}] \
+        bin_ps [expr {1000.0 * ([lindex $line end 1] - [lindex $line 0 1]) / ($n - 1)}] \
+        early [lindex $clocks 0 0] late [lindex $clocks end 0] \
+        order [lmap x $line { lindex $x 0 }]]
+}
+
+# The skew gate of a TDC of n bins (the config's FETSIZE_TDC_BINS): at
+# every corner sta reported all n bins, each reached by the clock at CLK
+# and by START at D, in a line; the figures (skew_of) per corner go into
+# the gate's result. A skew larger than the bin is a figure past its limit:
+# "skew: <corner>: STOP skew X ps over the bin Y ps".
+proc fetsize::block::gate_skew {s corners n} {
+    set out {}
+    foreach corner $corners {
+        if {![dict exists $s bins $corner]} { lappend out "skew: did not run: no TDC bins at $corner"; continue }
+        set bins [dict get $s bins $corner]
+        if {[dict size $bins] != $n} {
+            lappend out "skew: did not run: [dict size $bins] TDC bins at $corner, the config's $n"
+            continue
+        }
+        set bare [dict keys [dict filter $bins script {i cd} { expr {![string is double -strict [lindex $cd 0]]} }]]
+        if {[llength $bare]} { lappend out "skew: $corner: [join $bare {, }] not reached by the clock"; continue }
+        if {[catch {skew_of $bins} k]} { lappend out "skew: did not run: $corner: $k"; continue }
+        if {[dict get $k skew_ps] > [dict get $k bin_ps]} {
+            lappend out [format "skew: %s: STOP skew %.1f ps over the bin %.1f ps" $corner [dict get $k skew_ps] [dict get $k bin_ps]]
+        }
+    }
+    return $out
+}

@@ -161,3 +161,75 @@ proc gds_edit {gds out edits} {
 proc gds_with {gds out rects} {
     return [gds_edit $gds $out [lmap r $rects { list rect {*}$r }]]
 }
+
+# A block's table for the tests (tests/cases/blocks/<block>.tcl: the
+# instances and nets its damaged copies change), or one key of it. A block
+# without a table is an error of the tests, not a block left out.
+proc block_case {block {key ""}} {
+    set f [file join $::root tests cases blocks $block.tcl]
+    if {![file exists $f]} { error "block $block has no table tests/cases/blocks/$block.tcl" }
+    set t [apply {{f} { source $f }} $f]
+    if {$key eq ""} { return $t }
+    return [dict get $t $key]
+}
+
+# The block whose table runs the fragment's damaged flow copies: exactly one.
+proc fragment_block {} {
+    set bs [lmap b [fetsize::block::names] { if {![dict exists [block_case $b] fragment]} continue; set b }]
+    if {[llength $bs] != 1} { error "the fragment's copies run on one block, not [llength $bs] ([join $bs {, }])" }
+    return [lindex $bs 0]
+}
+
+# ---- gate-level simulation (Icarus) -------------------------------------------
+
+# The kit's sky130_fd_sc_hd Verilog as Icarus elaborates it: a copy in
+# build/blocks/gatesim/ without the one specify path of lpflow_bleeder_1
+# that names a VPWR the module does not have (Icarus: "No wire 'VPWR'");
+# every other line as the kit has it.
+proc kit_verilog {} {
+    set dir [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sky130_fd_sc_hd verilog]
+    set out [fetsize::build_dir blocks gatesim]
+    file mkdir $out
+    set t [fetsize::read_file [file join $dir sky130_fd_sc_hd.v]]
+    set t [string map {"(SHORT => VPWR) = (0:0:0,0:0:0,0:0:0,0:0:0,0:0:0,0:0:0);" ""} $t]
+    fetsize::write_file [file join $out sky130_fd_sc_hd.v] $t
+    return [list [file join $dir primitives.v] [file join $out sky130_fd_sc_hd.v]]
+}
+
+# A routed netlist simulated with its bench (tests/benches/gatesim/<block>_tb.v):
+# Icarus with the kit's models and the library's (build/lib/<cell>/<cell>.v),
+# the SDF annotated where the models take it (-ginterconnect for its
+# INTERCONNECT entries), in dir. Returns {lines {FE-SIM lines} done 0|1
+# sdf {SDF messages}}; raises when iverilog or vvp fails (a bench failure).
+proc gatesim {block netlist sdf dir plusargs} {
+    file mkdir $dir
+    set models [kit_verilog]
+    foreach c [fetsize::cells] { lappend models [file join [fetsize::build::dir $c] $c.v] }
+    set tb [file join $::root tests benches gatesim ${block}_tb.v]
+    set vvp [file join $dir sim.vvp]
+    exec iverilog -g2012 -gspecify -ginterconnect -o $vvp {*}$models $netlist $tb 2>@1 >[file join $dir iverilog.log]
+    set log [file join $dir vvp.log]
+    exec vvp -n $vvp +sdf=$sdf {*}$plusargs >$log 2>@1
+    set t [fetsize::read_file $log]
+    return [dict create lines [regexp -all -inline -line {^FE-SIM .*$} $t] done [regexp -line {^FE-SIM-DONE$} $t] \
+                sdf [regexp -all -inline -line {^SDF (?:ERROR|WARNING).*$} $t]]
+}
+
+# A copy of a netlist with two instances' pins' nets swapped: swap is {inst
+# pin inst pin} (escaped names as the netlist writes them, without the
+# backslash).
+proc netlist_swap {text swap} {
+    lassign $swap i1 p1 i2 p2
+    set stmts {}
+    foreach {inst pin} [list $i1 $p1 $i2 $p2] {
+        set re "\\s\\\\?[string map {\[ \\\[ \] \\\] \$ \\\$ . \\.} $inst]\\s+\\(\[^;\]*;"
+        if {![regexp $re $text stmt]} { error "netlist_swap: no instance $inst" }
+        if {![regexp "\\.$pin\\((\[^()\]*)\\)" $stmt -> net]} { error "netlist_swap: $inst has no pin $pin" }
+        lappend stmts $stmt $pin $net
+    }
+    lassign $stmts s1 - n1 s2 - n2
+    set t [string map [list $s1 [string map [list ".$p1\($n1\)" ".$p1\($n2\)"] $s1] \
+                            $s2 [string map [list ".$p2\($n2\)" ".$p2\($n1\)"] $s2]] $text]
+    if {$t eq $text} { error "netlist_swap: nothing changed" }
+    return $t
+}

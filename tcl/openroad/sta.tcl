@@ -12,7 +12,8 @@
 # Prints per corner its annotation ("FE-STA parasitics <corner>:" and
 # sta's report) and one "FE-STA <corner> setup <slack> hold <slack>" line
 # (ns), then the limit (max slew, fanout, capacitance) violators under
-# "FE-STA limits:"; "FE-STA-DONE" last.
+# "FE-STA limits:", then each TDC bin's clock and data arrival per corner
+# ("FE-STA bin ...") and an SDF per corner; "FE-STA-DONE" last.
 set design $::env(DESIGN_NAME)
 set rd $::env(FE_RUN_DIR)
 set corners $::env(STA_CORNERS)
@@ -72,4 +73,41 @@ foreach cell $::env(FETSIZE_LIB_CELLS) {
 }
 puts "FE-STA limits:"
 report_check_types -max_slew -max_fanout -max_capacitance -violators -digits 3
+# The TDC bins (every fe_tdcbin_1 whose D an input port reaches: a TDC's
+# line from START; dco64's divider bin is reached from no port): per
+# corner, the clock's arrival at the bin's CLK (the capture clock of the
+# setup check at its D: the clock port through the flow's tree, its SPEF)
+# and the data's arrival at its D from a rising input (START's edge down
+# the line), both ns, printed "FE-STA bin <corner> <inst> clock <ns> data
+# <ns>". With the SDC's derates at 1 for these lines only (they come after
+# the gate's figures and limits), so that the skew and the bin are the routed block's
+# delays, not the derated bounds that the slack uses.
+set_timing_derate -early 1.0
+set_timing_derate -late 1.0
+proc fe_bin_line {corner inst} {
+    sta::redirect_string_begin
+    report_checks -scenes $corner -rise_from [all_inputs -no_clocks] -to [get_pins $inst/D] \
+        -path_delay max -format full_clock_expanded -digits 4
+    set t [sta::redirect_string_end]
+    set data -
+    set clock -
+    if {[regexp -line {^\s*(\S+)\s+data arrival time$} $t -> a]} { set data $a }
+    set cap [string range $t [string first "data arrival time" $t] end]
+    if {[regexp -line {^\s*\S+\s+(\S+)\s+clock \S+ \(rise edge\)$} $cap -> edge]
+        && [regexp -line "^\\s*\\S+\\s+(\\S+)\\s+\\^ [string map {[ \\[ ] \\] . \\.} $inst]/CLK \\(" $cap -> at]} {
+        set clock [format %.4f [expr {$at - $edge}]]
+    }
+    return "clock $clock data $data"
+}
+foreach corner $corners {
+    foreach inst [get_cells -quiet -filter "ref_name == fe_tdcbin_1"] {
+        set name [get_full_name $inst]
+        puts "FE-STA bin $corner $name [fe_bin_line $corner $name]"
+    }
+}
+# SDF of each corner (derates at 1) for the gate-level simulation of the
+# routed netlist: <design>.<corner>.sdf beside the SPEF
+foreach corner $corners {
+    write_sdf -scene $corner -digits 4 -no_timestamp [file join $rd $design.$corner.sdf]
+}
 puts "FE-STA-DONE"

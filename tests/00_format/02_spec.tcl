@@ -1,4 +1,5 @@
-# Gate e: dco64's set-up agrees with spec.yaml. Compared: the block's SDC (clock name, period,
+# Gate e: each block's set-up agrees with spec.yaml (the changed copies: dco64's, and
+# tdc32's bins one up and down). Compared: the block's SDC (clock name, period,
 # uncertainty, input and output delay fractions, driving cell, load, early
 # and late derates, max transition, max fanout), the corner -> RC pairs
 # (Magic's extract style in tech/corners.tcl, the OpenRCX rules file the
@@ -34,9 +35,17 @@ set sdc [fetsize::block::sdc_values [file join $bdir $block.sdc]]
 set cfg [cfg_of [file join $bdir config.mk]]
 set crn [corners_of [file join $root tech corners.tcl]]
 
+# every block as it is agrees; the changed copies below are dco64's
+foreach b [fetsize::block::names] {
+    set bd [fetsize::block::dir $b]
+    set d [fetsize::block::spec_diffs $spec_d $b [fetsize::block::sdc_values [file join $bd $b.sdc]] \
+               [fetsize::block::make_vars [list [file join $bd config.mk]] [dict create DESIGN_CONFIG [file join $bd config.mk] \
+                    FLOW_HOME [fetsize::block::flow_home] FETSIZE_HOME $root]] $crn]
+    foreach l $d { puts "  $l" }
+    check {$d eq ""} "$b: SDC, corner -> RC pairs, utilisation, platform (and a TDC's bins) agree with spec.yaml"
+}
 set d [fetsize::block::spec_diffs $spec_d $block $sdc $cfg $crn]
-foreach l $d { puts "  $l" }
-check {$d eq ""} "$block: SDC, corner -> RC pairs, utilisation and platform agree with spec.yaml"
+check {$d eq ""} "$block: agrees (the copies below are changed from it)"
 foreach k [lsort [dict keys $sdc]] { puts "  sdc $k = [dict get $sdc $k]" }
 
 # One number of a text a step of its last digit away: {up down}.
@@ -129,4 +138,17 @@ dict for {corner c} $crn {
         expect_diff "tech/corners.tcl $corner $k $alt for $v" \
             [fetsize::block::spec_diffs $spec_d $block $sdc $cfg [corners_of $f]]
     }
+}
+
+# a TDC's bins: FETSIZE_TDC_BINS one up and one down in a copy of tdc32's config
+set tb [fetsize::block::dir tdc32]
+set ttext [fetsize::read_file [file join $tb config.mk]]
+set tsdc [fetsize::block::sdc_values [file join $tb tdc32.sdc]]
+foreach v [list [expr {[spec blocks tdc32 bins] + 1}] [expr {[spec blocks tdc32 bins] - 1}]] {
+    set f [file join $cases tdc32_bins_$v.mk]
+    set t [regsub -line {^(export FETSIZE_TDC_BINS\s*=\s*)\S+} $ttext "\\1$v"]
+    check {$t ne $ttext} "tdc32's config.mk sets FETSIZE_TDC_BINS"
+    fetsize::write_file $f $t
+    set c [fetsize::block::make_vars [list $f] [dict create DESIGN_CONFIG [file join $tb config.mk] FLOW_HOME [fetsize::block::flow_home] FETSIZE_HOME $root]]
+    expect_diff "tdc32's config.mk FETSIZE_TDC_BINS $v" [fetsize::block::spec_diffs $spec_d tdc32 $tsdc $c $crn]
 }

@@ -1,19 +1,22 @@
-# Gate b: dco64 (every cell of the library, kit flops and glue Yosys
-# synthesised) through the stock ORFS Makefile with orfs/fetsize.mk, at
-# the spec's utilisation or more (cells without taps over the core, from
-# ORFS's report), routed with no DRT-0073 (no access point) and no routing
-# DRC violation; the stock detailed placement ran on the project's
-# legalizer's placement (PRE_DETAIL_PLACE_TCL) with no DPL warning or
-# error; the kit's taps in aligned columns. This test goes first in its
-# level: it builds what the library lacks (tests/blocks.tcl library) and
-# runs the block's flow, which the rest of the level reads.
+# Gate b: each block (blocks/<block>: dco64, tdc32; every cell of the
+# library, kit flops and glue Yosys synthesised) through the stock ORFS
+# Makefile with orfs/fetsize.mk, at the spec's utilisation or more (cells
+# without taps over the core, from ORFS's report), routed with no DRT-0073
+# (no access point) and no routing DRC violation; the stock detailed
+# placement ran on the project's legalizer's placement
+# (PRE_DETAIL_PLACE_TCL) with no DPL warning or error; the kit's taps in
+# aligned columns. This test goes first in its level: it builds what the
+# library lacks (tests/blocks.tcl library) and runs each block's flow,
+# which the rest of the level reads.
 # Limits from both sides where they have two: utilisation 0.05% under the
 # spec fails and the spec value passes (a report without the areas is a
 # check that did not run); one DRT-0073 or one route violation fails and
-# none passes; the flow's final report stopped by one error fails. Damaged copies, each caught only by the gate and
-# reason it names (tests/blocks.tcl): a routing report with one violation
-# added, and one missing; and, each a copy of the project with one file
-# made a deliberate test bug and the product's `block` command run on it
+# none passes; the flow's final report stopped by one error fails. Damaged
+# copies, each caught only by the gate and reason it names
+# (tests/blocks.tcl): a routing report with one violation added, and one
+# missing; and, on the block whose table (tests/cases/blocks/<block>.tcl)
+# runs the fragment's copies, each a copy of the project with one file made
+# a deliberate test bug and the product's `block` command run on it
 # unchanged, the library's LEF with a met1 obstruction over fe_dcoen_1's
 # pins (DRT-0073), a legalizer that stacks every cell on one spot and a
 # fragment without the legalizer's hook (the stock detailed placement
@@ -23,35 +26,37 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. blocks.tcl]
 
 library
-set block dco64
-set r [fetsize::block::ensure $block]
-foreach l [fetsize::block::summary $r] { puts "  $l" }
-set p [dict get $r pnr]
-set pct [expr {100 * [spec blocks $block utilisation]}]
-set c [fetsize::block::config $block]
+foreach block [fetsize::block::names] {
+    set r [fetsize::block::ensure $block]
+    puts "  $block:"
+    foreach l [fetsize::block::summary $r] { puts "  $l" }
+    set p [dict get $r pnr]
+    set pct [expr {100 * [spec blocks $block utilisation]}]
+    set c [fetsize::block::config $block]
 
-check {[fetsize::block::gate_route $p] eq ""} "routed: [dict get $p drt0073] DRT-0073, [dict get $p route_drc] route DRC violations"
-check {[fetsize::block::gate_util [dict get $p util_logic] $pct] eq ""} \
-    [format "utilisation %.1f%% >= %s%% (cells without taps; %.1f%% with them, as ORFS reports it)" \
-         [expr {100 * [dict get $p util_logic]}] $pct [expr {100 * [dict get $p util]}]]
-set rd [fetsize::block::run_dir $block main]
-set log [fetsize::read_file [file join $rd flow.log]]
-check {[regexp -line {^fetsize: \d+ cells legalized for detailed placement$} $log] && [string first "Detailed placement improvement" $log] >= 0} \
-    "the stock detailed placement ran on the project's legalizer's placement"
-check {![regexp -line {^\[(?:WARNING|ERROR) DPL-} $log]} "no DPL warning or error in the whole flow (placement, CTS, global route)"
-set used [lsort -unique [lmap i [dict get [fetsize::block::read_verilog [file join $rd $block.v]] insts] { lindex $i 1 }]]
-set own [lmap x [fetsize::cells] { if {$x ni $used} continue; set x }]
-check {$own eq [fetsize::cells] && [spec blocks $block uses] eq "every cell"} "$block uses every cell of the library: [join $own {, }]"
+    check {[fetsize::block::gate_route $p] eq ""} "routed: [dict get $p drt0073] DRT-0073, [dict get $p route_drc] route DRC violations"
+    check {[fetsize::block::gate_util [dict get $p util_logic] $pct] eq ""} \
+        [format "utilisation %.1f%% >= %s%% (cells without taps; %.1f%% with them, as ORFS reports it)" \
+             [expr {100 * [dict get $p util_logic]}] $pct [expr {100 * [dict get $p util]}]]
+    set rd [fetsize::block::run_dir $block main]
+    set log [fetsize::read_file [file join $rd flow.log]]
+    check {[regexp -line {^fetsize: \d+ cells legalized for detailed placement$} $log] && [string first "Detailed placement improvement" $log] >= 0} \
+        "the stock detailed placement ran on the project's legalizer's placement"
+    check {![regexp -line {^\[(?:WARNING|ERROR) DPL-} $log]} "no DPL warning or error in the whole flow (placement, CTS, global route)"
+    set used [lsort -unique [lmap i [dict get [fetsize::block::read_verilog [file join $rd $block.v]] insts] { lindex $i 1 }]]
+    set own [lmap x [fetsize::cells] { if {$x ni $used} continue; set x }]
+    check {$own eq [fetsize::cells] && [spec blocks $block uses] eq "every cell"} "$block uses every cell of the library: [join $own {, }]"
 
-# the kit's tap cell, one per hd row in each aligned column
-set def [fetsize::read_file [file join [fetsize::block::orfs_dir $c $rd results] 6_final.def]]
-set taps [regexp -all -inline -line {^\s*- TAP_\d+ (\S+) \+ \w+ \( (\d+) (\d+) \)} $def]
-set masters [lsort -unique [lmap {- m x y} $taps { set m }]]
-set xs [lsort -unique [lmap {- m x y} $taps { set x }]]
-set rows [llength [regexp -all -line -inline {^ROW \S+ unithd } $def]]
-check {$masters eq [list [spec kit tap_cell]]} "taps are the kit's [spec kit tap_cell]"
-check {[llength $taps] / 4 == [llength $xs] * $rows && [dict get $p taps] == [llength $taps] / 4} \
-    "[expr {[llength $taps] / 4}] taps: [llength $xs] aligned column(s) x $rows hd rows"
+    # the kit's tap cell, one per hd row in each aligned column
+    set def [fetsize::read_file [file join [fetsize::block::orfs_dir $c $rd results] 6_final.def]]
+    set taps [regexp -all -inline -line {^\s*- TAP_\d+ (\S+) \+ \w+ \( (\d+) (\d+) \)} $def]
+    set masters [lsort -unique [lmap {- m x y} $taps { set m }]]
+    set xs [lsort -unique [lmap {- m x y} $taps { set x }]]
+    set rows [llength [regexp -all -line -inline {^ROW \S+ unithd } $def]]
+    check {$masters eq [list [spec kit tap_cell]]} "taps are the kit's [spec kit tap_cell]"
+    check {[llength $taps] / 4 == [llength $xs] * $rows && [dict get $p taps] == [llength $taps] / 4} \
+        "[expr {[llength $taps] / 4}] taps: [llength $xs] aligned column(s) x $rows hd rows"
+}
 
 # just past and just inside each limit
 set u [expr {$pct / 100.0}]
@@ -79,6 +84,12 @@ must_catch [fetsize::block::gate_route [dict merge $ok [list route_drc $n]]] "ro
 set n [fetsize::block::count_drc_report [file join $cases no_such_route_drc.rpt]]
 must_catch [fetsize::block::gate_route [dict merge $ok [list route_drc $n]]] "route: did not run: no detailed-route DRC report" \
     "no detailed-route DRC report"
+
+set block [fragment_block]
+set c [fetsize::block::config $block]
+set rd [fetsize::block::run_dir $block main]
+set p [dict get [fetsize::block::ensure $block] pnr]
+set ok [dict merge $p {done 1 ended "" drt0073 0 route_drc 0}]
 
 # damaged copy: a met1 obstruction over fe_dcoen_1's pin pads in the
 # library's LEF leaves the router no access point (DRT-0073), and the flow
@@ -114,7 +125,7 @@ must_catch [dict get $d fails] "route: did not run: *DPL-0036*" "the fragment wi
 
 # a copy that crashes the bench: the block's RTL with a syntax error
 set copy [project_copy $block rtl_syntax]
-plant [file join $copy blocks $block $block.v] // "u_trim2's statement has lost its semicolon: Yosys cannot read the RTL;\nno gate can catch a fault here: the bench fails." \
-    [list {^(\s*fe_dcotrim4_1 u_trim2 \(.*\));$} {\1}]
+plant [file join $copy blocks $block $block.v] // "[lindex [block_case $block syntax] 1]'s statement has lost its semicolon: Yosys cannot read the RTL;\nno gate can catch a fault here: the bench fails." \
+    [list "^(\\s*[block_case $block syntax]\\(.*\\));\$" {\1}]
 set d [flow_in $copy $block]
 must_be_bench [dict get $d fails] "route: * DRT-0073 (no access point)" "the block's RTL with a syntax error"

@@ -1,6 +1,6 @@
 # Gates a and f: OpenSTA reads the kit's Liberty and the library's
 # (build/lib/fetsize.<corner>.lib) at both sign-off corners, with no error
-# or warning, and times dco64's final netlist under its SDC (its clock
+# or warning, and times each block's final netlist under its SDC (its clock
 # propagated through the flow's tree), each corner with its own OpenRCX
 # SPEF of the flow's final database (extracted with the rules of the RC
 # corner tech/corners.tcl pairs with it), every driver but the rails' and
@@ -10,7 +10,8 @@
 # violated), 1 ps over it passes. One error or warning from sta fails. A
 # check that cannot run fails: no SPEF (FE-0606), a SPEF without one net's
 # parasitics, sta's output without its limits section or with a slack
-# that is not a number, sta not exiting 0. Damaged copies, each caught only
+# that is not a number, sta not exiting 0 (the gate's limits and its
+# damaged copies on the block whose table runs the fragment's). Damaged copies, each caught only
 # by the gate and reason it names (tests/blocks.tcl): the library's Liberty
 # cut short (sta's error names it), a SPEF naming a net the block does not
 # have (sta warns), and the routed netlist with a syntax error (the bench
@@ -19,34 +20,46 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. blocks.tcl]
 
 library
-set block dco64
+foreach block [fetsize::block::names] {
+    puts "  $block:"
+    set r [fetsize::block::ensure $block]
+    set s [dict get $r sta]
+    set c [fetsize::block::config $block]
+    set corners [dict get $c STA_CORNERS]
+    set tt [lindex $corners 0]
+    check {[lsort $corners] eq [lsort [fetsize::corners 1]]} "sta times every sign-off corner: $corners"
+    set rd [fetsize::block::run_dir $block main]
+    set want {}
+    foreach corner $corners {
+        set spef [file join $rd $block.$corner.spef]
+        check {[file size $spef] > 0 && [regexp -line {^\*D_NET } [fetsize::read_file $spef]]} "OpenRCX wrote [file tail $spef]"
+        lappend want [fetsize::block::rcx_rules $c [fetsize::tech corners] $corner]
+    }
+    set used [lmap {- f} [regexp -all -inline {RCX-0435\] Reading extraction model file (\S+)} [fetsize::read_file [file join $rd rcx.log]]] { set f }]
+    check {$used eq $want} "OpenRCX read, corner by corner, the rules of their RC corners: [lmap f $used { file tail $f }]"
+    check {[dict get $s done] && [dict get $s ended] eq "" && ![llength [dict get $s errors]] && ![llength [dict get $s warnings]]} \
+        "sta read [llength [fetsize::block::corner_libs $c $tt]] Liberty files a corner, netlist, SDC and a SPEF a corner, exited 0: no error, no warning"
+    foreach corner $corners {
+        set bare [dict get $s parasitics $corner]
+        set else [lmap d $bare { if {$d in [concat [fetsize::block::rails] [dict get $s open]]} continue; set d }]
+        check {[llength [dict get $s open]] && $else eq ""} \
+            "$corner: every driver has parasitics but the rails' and the open output pins' ([join $bare {, }])"
+    }
+    dict for {corner sl} [dict get $s slack] {
+        puts "  slack $corner: setup [lindex $sl 0] ns, hold [lindex $sl 1] ns"
+    }
+    check {[fetsize::block::gate_sta $s $corners] eq ""} "timing met at every corner, no limit violated"
+}
+
+# the gate's own limits and the damaged copies: on one block (they judge
+# the gate, the same for every block)
+set block [fragment_block]
 set r [fetsize::block::ensure $block]
 set s [dict get $r sta]
 set c [fetsize::block::config $block]
 set corners [dict get $c STA_CORNERS]
 set tt [lindex $corners 0]
-check {[lsort $corners] eq [lsort [fetsize::corners 1]]} "sta times every sign-off corner: $corners"
 set rd [fetsize::block::run_dir $block main]
-set want {}
-foreach corner $corners {
-    set spef [file join $rd $block.$corner.spef]
-    check {[file size $spef] > 0 && [regexp -line {^\*D_NET } [fetsize::read_file $spef]]} "OpenRCX wrote [file tail $spef]"
-    lappend want [fetsize::block::rcx_rules $c [fetsize::tech corners] $corner]
-}
-set used [lmap {- f} [regexp -all -inline {RCX-0435\] Reading extraction model file (\S+)} [fetsize::read_file [file join $rd rcx.log]]] { set f }]
-check {$used eq $want} "OpenRCX read, corner by corner, the rules of their RC corners: [lmap f $used { file tail $f }]"
-check {[dict get $s done] && [dict get $s ended] eq "" && ![llength [dict get $s errors]] && ![llength [dict get $s warnings]]} \
-    "sta read [llength [fetsize::block::corner_libs $c $tt]] Liberty files a corner, netlist, SDC and a SPEF a corner, exited 0: no error, no warning"
-foreach corner $corners {
-    set bare [dict get $s parasitics $corner]
-    set else [lmap d $bare { if {$d in [concat [fetsize::block::rails] [dict get $s open]]} continue; set d }]
-    check {[llength [dict get $s open]] && $else eq ""} \
-        "$corner: every driver has parasitics but the rails' and the open output pins' ([join $bare {, }])"
-}
-dict for {corner sl} [dict get $s slack] {
-    puts "  slack $corner: setup [lindex $sl 0] ns, hold [lindex $sl 1] ns"
-}
-check {[fetsize::block::gate_sta $s $corners] eq ""} "timing met at every corner, no limit violated"
 
 # limits of the gate itself, and a report it cannot read
 set ok [dict create done 1 ended "" errors {} warnings {} limits {} slack {} parasitics {} open {}]
@@ -142,8 +155,8 @@ set d [sta_in $c partspef [list $block.v $v {*}$spefs $block.$tt.spef $sp]]
 must_catch [fetsize::block::gate_sta $d $corners] "sta: $tt: 1 drivers without parasitics: *" "a SPEF without one net's parasitics"
 
 # a copy that crashes the bench: the routed netlist with a syntax error
-set bad [regsub {(fe_dcotrim4_1 u_trim2 [^;]*);} $v {\1}]
-check {$bad ne $v} "the routed netlist's u_trim2 statement lost its semicolon"
-set bad "// deliberate test bug: u_trim2's statement has lost its semicolon; sta cannot read the netlist: no gate can catch a fault here, the bench fails.\n$bad"
+set bad [regsub "([block_case $block syntax]\[^;\]*);" $v {\1}]
+check {$bad ne $v} "the routed netlist's [lindex [block_case $block syntax] 1] statement lost its semicolon"
+set bad "// deliberate test bug: [lindex [block_case $block syntax] 1]'s statement has lost its semicolon; sta cannot read the netlist: no gate can catch a fault here, the bench fails.\n$bad"
 set d [sta_in $c badnetlist [list $block.v $bad {*}$spefs]]
 must_be_bench [fetsize::block::gate_sta $d $corners] "sta: error: *badlib_src/fetsize.$tt.lib*" "the routed netlist with a syntax error"
