@@ -10,21 +10,21 @@ export SDC_FILE      = $(dir $(DESIGN_CONFIG))tdc32.sdc
 FETSIZE_HOME := $(abspath $(dir $(DESIGN_CONFIG))../..)
 include $(FETSIZE_HOME)/orfs/fetsize.mk
 
-# The core: 103 sites x 18 hd rows (47.38 x 48.96 um; an even count of
+# The core: 107 sites x 20 hd rows (49.22 x 54.4 um; an even count of
 # rows, so double-height rows pair up) at the site and row grid, 6 sites
 # and a row of margin; the cells fill at least spec.yaml's 90 % of it.
-export DIE_AREA  = 0 0 52.9 54.4
-export CORE_AREA = 2.76 2.72 50.14 51.68
+export DIE_AREA  = 0 0 54.74 59.84
+export CORE_AREA = 2.76 2.72 51.98 57.12
 export PLACE_DENSITY = 0.95
 # global placement counts each tap at the double-height site's height and
 # adds pin-density area
 export GLOBAL_PLACEMENT_ARGS = -disable_pin_density_adjust
 # the ports are driven and loaded as the SDC says: no port buffers
 export DONT_BUFFER_PORTS = 1
-# three tap columns (sites 0, 51, 102): no site more than 14 um from a
-# tap, and two free stretches of 50 sites in each row
+# three tap columns (sites 0, 53, 106): no site more than 14 um from a
+# tap, and two free stretches of 52 sites in each row
 export TAP_OFFSET_SITES = 0
-export TAP_PITCH_SITES  = 51
+export TAP_PITCH_SITES  = 53
 export OR_SEED = 1
 export NUM_CORES = 2
 # the utilisation the flow's gate holds the block to (spec.yaml's;

@@ -15,7 +15,8 @@
 // 32); a bubble (two adjacent bins sampled out of order near the edge)
 // leaves the count unchanged, and any one bin sampled wrong moves it by
 // one, never by a power of two as a priority encoder's first-zero search
-// can. The code is registered on the next rising STOP. RTL: the glue is
+// can. The counts of four groups of 8 bins are registered on the next rising
+// STOP, and their sum, the code, on the one after. RTL: the glue is
 // synthesised by Yosys onto sky130_fd_sc_hd; the project's cells are
 // instantiated.
 module tdc32 (stop, start, arm, trim, code);
@@ -76,15 +77,23 @@ module tdc32 (stop, start, arm, trim, code);
   // alternate bins' polarity corrected: even bins store 1 at rest
   wire [31:0] therm = q ^ 32'h55555555;
 
-  // the count of ones in therm
-  reg [5:0] count;
-  integer k;
+  // the count of ones in therm, in two register stages so that the slow
+  // corner's adders fit STOP's period: four counts of 8 bins (0..8) on
+  // the edge after the sample, their sum on the next
+  reg [3:0] part [0:3];
+  reg [3:0] part_q [0:3];
+  integer g, k;
   always @* begin
-    count = 6'd0;
-    for (k = 0; k < 32; k = k + 1) count = count + {5'd0, therm[k]};
+    for (g = 0; g < 4; g = g + 1) begin
+      part[g] = 4'd0;
+      for (k = 0; k < 8; k = k + 1) part[g] = part[g] + {3'd0, therm[8 * g + k]};
+    end
   end
 
   reg [5:0] code_q;
-  always @(posedge stop) code_q <= count;
+  always @(posedge stop) begin
+    for (g = 0; g < 4; g = g + 1) part_q[g] <= part[g];
+    code_q <= {2'd0, part_q[0]} + {2'd0, part_q[1]} + {2'd0, part_q[2]} + {2'd0, part_q[3]};
+  end
   assign code = code_q;
 endmodule

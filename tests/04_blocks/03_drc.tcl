@@ -1,21 +1,23 @@
-# Gate c: the final GDS of dco64 (ORFS's merge of the kit cells, the
+# Gate c: the final GDS of each block (ORFS's merge of the kit cells, the
 # library's GDS and the routing) passes the kit's KLayout deck sky130A_mr.drc with feol
 # and beol on (the verdict is the <item> count of the report). Limit from
 # both sides: two met1 rectangles added in the die margin 0.005 um closer
 # than m1.2 must be caught by the deck's rule m1.2; at exactly m1.2 they add
 # nothing (tests/tools/block_edit.py writes both copies). A copy that
 # crashes the bench: the final GDS cut in half (KLayout cannot read it,
-# writes no report: not caught).
+# writes no report: not caught). The damaged copies judge the deck, the
+# same for every block: they run on one (tests/blocks.tcl fragment_block).
 source [file join [file dirname [info script]] .. lib.tcl]
 source [file join [file dirname [info script]] .. blocks.tcl]
 
 library
-set block dco64
+foreach block [fetsize::block::names] {
+    set d [dict get [fetsize::block::ensure $block] drc]
+    check {[dict get $d count] == [spec tolerances drc_errors]} "$block's final GDS: [dict get $d count] KLayout DRC errors [dict get $d rules]"
+}
+set block [fragment_block]
 set r [fetsize::block::ensure $block]
-set d [dict get $r drc]
 set gds [dict get $r gds]
-set base [dict get $d count]
-check {$base == [spec tolerances drc_errors]} "final GDS: $base KLayout DRC errors [dict get $d rules]"
 
 # damaged copies: two met1 rectangles in the die's bottom-left margin,
 # m1.2 apart (inside) and 0.005 um closer (past); each copy's deliberate

@@ -2,8 +2,8 @@
 // arm high and the trim code (plusarg trim, default 0) registered by two
 // STOP pulses; then for each START-STOP interval dt from dt_from to dt_to
 // ps in steps of dt_step (plusargs): START rises, STOP rises dt later
-// (the bins sample the line), START falls, and a second STOP registers the
-// code of that sample. It prints "FE-SIM dt_ps <dt> code <c> raw <the 32
+// (the bins sample the line), START falls, and two more STOP pulses
+// register the code of that sample (the encoder's two register stages). It prints "FE-SIM dt_ps <dt> code <c> raw <the 32
 // bins' Q, bin 31 first, as sampled>" per interval and "FE-SIM-DONE". The
 // SDF (plusarg sdf) annotates the netlist where the models take it.
 `timescale 1ns / 1ps
@@ -37,6 +37,8 @@ module tdc32_tb;
       #2 sample = raw;
       #3 stop = 1'b0;
       start = 1'b0;
+      #10 stop = 1'b1;
+      #3 stop = 1'b0;
       #10 stop = 1'b1;
       #3 $display("FE-SIM dt_ps %0d code %0d raw %b", dt, code, sample);
       stop = 1'b0;

@@ -167,6 +167,31 @@ KLayout deck (feol, beol) and Magic + netgen LVS against the flow's final netlis
 it with every Liberty and an OpenRCX SPEF per corner (tt, ss). The flow takes about a minute
 with NUM_CORES=2, its gates about 10 s more.
 
+`blocks/tdc32` goes the same way (`make block BLOCK=tdc32`): a 32-bin TDC. START is gated in
+by fe_dcoen_1 (arm, registered on STOP, opens it), passes fe_dcotrim4_1 at the registered trim
+code trim[3:0] (the line's zero against the STOP tree's latency) and one fe_dcdlnand_1 unit
+passing forward, then runs down 32 fe_tdcbin_1 bins in a line, each bin's Z into the next one's
+D. STOP is the clock: the flow's clock tree (CTS, clkbuf_4) buffers it to every bin's CLK and
+to the kit flops. Each element inverts and each flop stores its sample inverted (Q = !D), so at
+rest Q is 1 in even bins and 0 in odd ones; the correction inverts the even bins' Q, which
+makes the samples a thermometer: 1 in every bin START's edge has passed. The encoder's rule,
+bubble-tolerant: the code is the count of ones of the corrected bins (0 to 32), registered on
+the next rising STOP; a bubble (two adjacent bins sampled out of order near the edge) leaves
+the count unchanged, and any one bin sampled wrong moves it by one, never by a power of two as
+a first-zero search can. Its config sets FETSIZE_TDC_BINS (spec.yaml's bins), which adds the
+skew gate: OpenSTA with each corner's SPEF gives the clock's arrival at every bin's CLK and
+START's at every bin's D; the STOP skew (latest CLK less earliest) is reported beside the bin
+(the line's mean), and a skew over the bin fails the gate and has its row in UNMET.
+
+The block tests (`tests/04_blocks`) run each gate over every block; what a block's damaged
+copies change (the cell whose pins are swapped, the flop moved off its rail, the bin cut from
+STOP's tree, the nets its gate-level bench swaps) is its table, `tests/cases/blocks/<block>.tcl`.
+Both routed netlists are simulated at gate level (`tests/04_blocks/08_gatesim.tcl`: Icarus with
+the kit's Verilog and the cells' own, the tt SDF OpenSTA writes from the SPEF where the models
+take it): dco64 runs at each of its 64 codes and its period falls from each code to the next;
+tdc32's code follows the START-STOP interval over every bin, the raw samples alternate as the
+bins leave them and the corrected ones are a thermometer whose count is the code.
+
 `blocks/dcoen_ring` (fe_dcoen_1 and four trim stages in a ring of kit inverters, placed by the
 project's own OpenROAD scripts) is gone: dco64 holds its cells in a ring too, through the flow
 a user has, and the checks of its tests (the pin-access, legalizer and PDN-hook copies, the STA
