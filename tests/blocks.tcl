@@ -207,7 +207,7 @@ proc gatesim {block netlist sdf dir plusargs} {
     foreach c [fetsize::cells] { lappend models [file join [fetsize::build::dir $c] $c.v] }
     set tb [file join $::root tests benches gatesim ${block}_tb.v]
     set vvp [file join $dir sim.vvp]
-    exec iverilog -g2012 -gspecify -ginterconnect -o $vvp {*}$models $netlist $tb 2>@1 >[file join $dir iverilog.log]
+    exec iverilog -g2012 -gspecify -ginterconnect -o $vvp {*}$models $netlist $tb >[file join $dir iverilog.log] 2>@1
     set log [file join $dir vvp.log]
     exec vvp -n $vvp +sdf=$sdf {*}$plusargs >$log 2>@1
     set t [fetsize::read_file $log]

@@ -12,7 +12,7 @@ module tdc32_tb;
   reg [3:0] trim = 4'd0;
   wire [5:0] code;
   tdc32 dut (.stop(stop), .start(start), .arm(arm), .trim(trim), .code(code));
-  wire [31:0] raw = dut.u_bin31.Q, dut.u_bin30.Q, dut.u_bin29.Q, dut.u_bin28.Q, dut.u_bin27.Q, dut.u_bin26.Q, dut.u_bin25.Q, dut.u_bin24.Q, dut.u_bin23.Q, dut.u_bin22.Q, dut.u_bin21.Q, dut.u_bin20.Q, dut.u_bin19.Q, dut.u_bin18.Q, dut.u_bin17.Q, dut.u_bin16.Q, dut.u_bin15.Q, dut.u_bin14.Q, dut.u_bin13.Q, dut.u_bin12.Q, dut.u_bin11.Q, dut.u_bin10.Q, dut.u_bin9.Q, dut.u_bin8.Q, dut.u_bin7.Q, dut.u_bin6.Q, dut.u_bin5.Q, dut.u_bin4.Q, dut.u_bin3.Q, dut.u_bin2.Q, dut.u_bin1.Q, dut.u_bin0.Q;
+  wire [31:0] raw = {dut.u_bin31.Q, dut.u_bin30.Q, dut.u_bin29.Q, dut.u_bin28.Q, dut.u_bin27.Q, dut.u_bin26.Q, dut.u_bin25.Q, dut.u_bin24.Q, dut.u_bin23.Q, dut.u_bin22.Q, dut.u_bin21.Q, dut.u_bin20.Q, dut.u_bin19.Q, dut.u_bin18.Q, dut.u_bin17.Q, dut.u_bin16.Q, dut.u_bin15.Q, dut.u_bin14.Q, dut.u_bin13.Q, dut.u_bin12.Q, dut.u_bin11.Q, dut.u_bin10.Q, dut.u_bin9.Q, dut.u_bin8.Q, dut.u_bin7.Q, dut.u_bin6.Q, dut.u_bin5.Q, dut.u_bin4.Q, dut.u_bin3.Q, dut.u_bin2.Q, dut.u_bin1.Q, dut.u_bin0.Q};
 
   reg [1023:0] sdf;
   integer dt, from, to, step, t;
