@@ -96,7 +96,7 @@ foreach block [fetsize::block::names] {
     check {[file exists $sdf]} "OpenSTA wrote [file tail $sdf]"
     set tab [block_case $block sim]
     set sim [gatesim $block [file join $rd $block.v] $sdf [case_dir $block gatesim] [dict get $tab plusargs]]
-    puts "  $block: [llength [dict get $sim sdf]] SDF messages (paths the models do not have), e.g. [lindex [dict get $sim sdf] 0]"
+    puts "  $block: [llength [dict get $sim sdf]] SDF messages from Icarus (the header's values without a typical column, TIMINGCHECK not supported), e.g. [lindex [dict get $sim sdf] end]"
     set fails [judge_$block $sim]
     check {$fails eq ""} "$block at gate level: [expr {$fails eq "" ? "as its rule says" : [lindex $fails 0]}]"
     if {$block eq "dco64"} {
