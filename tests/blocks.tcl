@@ -196,23 +196,110 @@ proc kit_verilog {} {
     return [list [file join $dir primitives.v] [file join $out sky130_fd_sc_hd.v]]
 }
 
+# The column of the models' min:typ:max delays that is a corner: the
+# library's models say which corner each column holds ("min:typ:max from
+# <corner>:<corner>:<corner>", tcl/views.tcl); the simulator is told to
+# take that column (iverilog -T), of the models and of the SDF alike.
+proc sim_column {corner} {
+    set c [lindex [fetsize::cells] 0]
+    set t [fetsize::read_file [file join [fetsize::build::dir $c] $c.v]]
+    if {![regexp -line {min:typ:max from ([^:\s]+):([^:\s]+):([^:\s]+)} $t -> mn ty mx]} { error "$c.v does not say its columns' corners" }
+    foreach col {typ max min} k [list $ty $mx $mn] { if {[string trimright $k .] eq $corner} { return $col } }
+    error "no column of the models is $corner ($mn:$ty:$mx)"
+}
+
+# The SDF as Icarus annotates it (a copy: dir/sim.sdf): OpenSTA's, less
+# each arc whose entries differ by state (COND entries of the library's
+# cells whose models have state-dependent paths: fe_dcotrim4_1's one a
+# code, fe_dcdlnand_1's S to RO). Icarus writes every IOPATH entry of an
+# arc, COND or not, into each of the model's paths of that arc, so the last
+# in the file (the default: the slowest state's) would hold in every
+# state; without them the model's own per-state delays stand (its
+# Liberty's at the model's load, the column the corner takes). An arc whose
+# entries are all equal, an arc without a state (a non-unate arc's rise
+# and fall entries), every other cell and every INTERCONNECT as
+# OpenSTA wrote them. A kit cell's arc would be left without a delay (the
+# kit's models carry none): an error. Returns {path {inst/arc left to the
+# models ..}}.
+proc sim_sdf {sdf dir} {
+    set t [fetsize::read_file $sdf]
+    # OpenSTA writes a cell a block from " (CELL" to " )", a line each; an
+    # entry is "(IOPATH from to rise fall)" on a line, after a "(COND ..."
+    # line when it has a state
+    set out {}
+    set left {}
+    set cell {}
+    foreach line [split $t \n] {
+        if {$line eq " (CELL"} { set cell [list $line]; continue }
+        if {![llength $cell]} { lappend out $line; continue }
+        lappend cell $line
+        if {$line ne " )"} continue
+        lassign [sim_sdf_cell $cell] keep gone
+        lappend out {*}$keep
+        lappend left {*}$gone
+        set cell {}
+    }
+    if {[llength $cell]} { error "$sdf: a CELL without its end" }
+    set path [file join $dir sim.sdf]
+    fetsize::write_file $path [join $out \n]
+    return [list $path $left]
+}
+
+# One CELL block's lines as sim_sdf keeps them: {lines {inst/arc ..}}.
+proc sim_sdf_cell {cell} {
+    regexp {^\s*\(CELLTYPE "([^"]+)"\)$} [lindex $cell 1] -> type
+    regexp {^\s*\(INSTANCE (.*)\)$} [lindex $cell 2] -> inst
+    set vals {}
+    set at {}
+    set cond {}
+    for {set i 0} {$i < [llength $cell]} {incr i} {
+        set l [lindex $cell $i]
+        if {![regexp {^\s*\(IOPATH (\(\S+ \S+\)|\S+) (\S+) (.*)$} $l -> from to rest]} continue
+        set from_line [expr {[regexp {^\s*\(COND } [lindex $cell $i-1]] ? $i - 1 : $i}]
+        dict lappend vals "$from $to" [string trimright $rest )]
+        dict lappend at "$from $to" $from_line $i
+        if {$from_line < $i} { dict set cond "$from $to" 1 }
+    }
+    set drop {}
+    set gone {}
+    dict for {arc vs} $vals {
+        if {![dict exists $cond $arc] || [llength [lsort -unique $vs]] == 1} continue
+        if {$type ni [fetsize::cells]} { error "sim_sdf: $inst ($type): the arc $arc differs by state, and the kit's model has no delay of its own" }
+        lappend gone "$inst/[join $arc ->]"
+        foreach {a b} [dict get $at $arc] { for {set k $a} {$k <= $b} {incr k} { lappend drop $k } }
+    }
+    set keep {}
+    for {set i 0} {$i < [llength $cell]} {incr i} { if {$i ni $drop} { lappend keep [lindex $cell $i] } }
+    # a DELAY with no entry left is not SDF: the cell goes
+    if {![llength [lsearch -all -regexp $keep {^\s*\(IOPATH }]] && ![llength [lsearch -all -regexp $keep {^\s*\(TIMINGCHECK}]]} { return [list {} $gone] }
+    if {![llength [lsearch -all -regexp $keep {^\s*\(IOPATH }]]} { error "sim_sdf: $inst: a TIMINGCHECK left without a DELAY entry" }
+    return [list $keep $gone]
+}
+
 # A routed netlist simulated with its bench (tests/benches/gatesim/<block>_tb.v):
 # Icarus with the kit's models and the library's (build/lib/<cell>/<cell>.v),
-# the SDF annotated where the models take it (-ginterconnect for its
-# INTERCONNECT entries), in dir. Returns {lines {FE-SIM lines} done 0|1
-# sdf {SDF messages}}; raises when iverilog or vvp fails (a bench failure).
-proc gatesim {block netlist sdf dir plusargs} {
+# at a corner: the column of the models' delays that is the corner
+# (sim_column) and OpenSTA's SDF of that corner (sim_sdf) annotated where
+# the models take it (-ginterconnect for its INTERCONNECT entries), in
+# dir. Returns {lines {FE-SIM lines} done 0|1 sdf {SDF messages} errors
+# {SDF ERROR lines} left {instances whose delays the models keep}};
+# raises when the SDF is not there or iverilog or vvp fails (a bench failure).
+proc gatesim {block netlist sdf corner dir plusargs} {
     file mkdir $dir
+    if {![file exists $sdf]} { error "no SDF $sdf" }
     set models [kit_verilog]
     foreach c [fetsize::cells] { lappend models [file join [fetsize::build::dir $c] $c.v] }
     set tb [file join $::root tests benches gatesim ${block}_tb.v]
     set vvp [file join $dir sim.vvp]
-    exec iverilog -g2012 -gspecify -ginterconnect -o $vvp {*}$models $netlist $tb >[file join $dir iverilog.log] 2>@1
+    set col [sim_column $corner]
+    lassign [sim_sdf $sdf $dir] ssdf left
+    exec iverilog -T$col -g2012 -gspecify -ginterconnect -o $vvp {*}$models $netlist $tb >[file join $dir iverilog.log] 2>@1
     set log [file join $dir vvp.log]
-    exec vvp -n $vvp +sdf=$sdf {*}$plusargs >$log 2>@1
+    exec vvp -n $vvp +sdf=$ssdf {*}$plusargs >$log 2>@1
     set t [fetsize::read_file $log]
     return [dict create lines [regexp -all -inline -line {^FE-SIM .*$} $t] done [regexp -line {^FE-SIM-DONE$} $t] \
-                sdf [regexp -all -inline -line {^SDF (?:ERROR|WARNING).*$} $t]]
+                sdf [regexp -all -inline -line {^SDF (?:ERROR|WARNING).*$} $t] \
+                errors [regexp -all -inline -line {^SDF ERROR.*$} $t] left $left]
 }
 
 # A copy of a netlist with two instances' pins' nets swapped: swap is {inst

@@ -106,8 +106,27 @@ foreach corner $corners {
     }
 }
 # SDF of each corner (derates at 1) for the gate-level simulation of the
-# routed netlist: <design>.<corner>.sdf beside the SPEF
+# routed netlist: <design>.<corner>.sdf beside the SPEF. Every delay with
+# its typical value (-include_typ), which a simulator reads by default;
+# write_sdf leaves the header's VOLTAGE and TEMPERATURE without one
+# ("1.800::1.800"), so it is filled with their value, the same at both
+# ends for one scene (a header whose ends differ is left as written).
+proc fe_sdf_typ {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    foreach key {VOLTAGE TEMPERATURE} {
+        if {[regexp "\\($key (\\S+)::(\\S+)\\)" $t all lo hi] && $lo eq $hi} {
+            set t [string map [list $all "($key $lo:$lo:$hi)"] $t]
+        }
+    }
+    set f [open $path w]
+    puts -nonewline $f $t
+    close $f
+}
 foreach corner $corners {
-    write_sdf -scene $corner -digits 4 -no_timestamp [file join $rd $design.$corner.sdf]
+    set sdf [file join $rd $design.$corner.sdf]
+    write_sdf -scene $corner -include_typ -digits 4 -no_timestamp $sdf
+    fe_sdf_typ $sdf
 }
 puts "FE-STA-DONE"

@@ -1,4 +1,4 @@
-// Gate-level bench of dco64's routed netlist (tests/04_blocks/07_gatesim.tcl):
+// Gate-level bench of dco64's routed netlist (tests/04_blocks/08_gatesim.tcl):
 // every code 0..63 in turn, the ring stopped (en low), the code
 // registered, the ring started, and clkout's period measured over two
 // periods after the first; the ring's period is clkout's over 16 (the

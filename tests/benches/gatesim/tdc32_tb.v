@@ -1,6 +1,7 @@
-// Gate-level bench of tdc32's routed netlist (tests/04_blocks/07_gatesim.tcl):
+// Gate-level bench of tdc32's routed netlist (tests/04_blocks/08_gatesim.tcl):
 // arm high and the trim code (plusarg trim, default 0) registered by two
-// STOP pulses; then for each START-STOP interval dt from dt_from to dt_to
+// STOP pulses, the offset stage's T3..T0 as registered printed
+// ("FE-SIM trim <bits>"); then for each START-STOP interval dt from dt_from to dt_to
 // ps in steps of dt_step (plusargs): START rises, STOP rises dt later
 // (the bins sample the line), START falls, and two more STOP pulses
 // register the code of that sample (the encoder's two register stages). It prints "FE-SIM dt_ps <dt> code <c> raw <the 32
@@ -25,6 +26,7 @@ module tdc32_tb;
     if (!$value$plusargs("dt_step=%d", step)) step = 20;
     trim = t;
     repeat (2) begin #10 stop = 1'b1; #10 stop = 1'b0; end
+    $display("FE-SIM trim %b%b%b%b", dut.u_offset.T3, dut.u_offset.T2, dut.u_offset.T1, dut.u_offset.T0);
     for (dt = from; dt <= to; dt = dt + step) begin
       #20;
       if (dt >= 0) begin
