@@ -187,10 +187,14 @@ The block tests (`tests/04_blocks`) run each gate over every block; what a block
 copies change (the cell whose pins are swapped, the flop moved off its rail, the bin cut from
 STOP's tree, the nets its gate-level bench swaps) is its table, `tests/cases/blocks/<block>.tcl`.
 Both routed netlists are simulated at gate level (`tests/04_blocks/08_gatesim.tcl`: Icarus with
-the kit's Verilog and the cells' own, the tt SDF OpenSTA writes from the SPEF where the models
-take it): dco64 runs at each of its 64 codes and its period falls from each code to the next;
-tdc32's code follows the START-STOP interval over every bin, the raw samples alternate as the
-bins leave them and the corrected ones are a thermometer whose count is the code.
+the kit's Verilog and the cells' own, at tt and ss: the models' column of the corner and the SDF
+OpenSTA writes from that corner's SPEF, where the models take it): dco64 runs at each of its 64
+codes and its period falls from each code to the next; tdc32's code follows the START-STOP
+interval over every bin, at trim 0 and 1010, the raw samples alternate as the bins leave them
+and the corrected ones are a thermometer whose count is the code. Icarus writes every SDF entry
+of an arc into each of the model's state-dependent paths of it, so the arcs whose entries differ
+by state (the trim stage's per-code delay, fe_dcdlnand_1's S to RO) keep the models' own delays,
+the Liberty's at the model's load, not the routed load.
 
 `blocks/dcoen_ring` (fe_dcoen_1 and four trim stages in a ring of kit inverters, placed by the
 project's own OpenROAD scripts) is gone: dco64 holds its cells in a ring too, through the flow
