@@ -67,7 +67,7 @@ last); pin access over pins and placements; DRC over arrangements (taps,
 array, kit rows, kit mix) and tools (Magic, KLayout). The Liberty
 regeneration's one entry past among equal ones: `02_cells/60_limits`,
 `40_liberty_regen`. On the benches' gates fed made-up figures, every
-corner, one item 1.1 x its tolerance past on each side (first item and
+corner, a single one 1.1 x its tolerance past on each side (first item and
 last) while the rest equal the Liberty: the arc re-simulation over arcs,
 codes and entries (`02_cells/63_one_arc`); the Liberty entries against
 the bench over arcs, codes, states and entries, a sequential cell's by
