@@ -258,21 +258,31 @@ proc fetsize::read_file {path} {
 
 # Batch Magic exits 0 on script errors and waits on stdin: feed /dev/null,
 # end the script with a marker and judge the run by it.
-# Magic with the address space not randomised (setarch -R): its extractor
-# keeps capacitances in hash tables whose order follows the addresses, so
-# the .ext files' cards come in another order from run to run and their
-# sums differ in the last digit (the trim cell at tt: 2 runs of 6 with one
-# node's 0.1318f against 0.13181f); with setarch -R, 14 runs of 14 gave the
-# same bytes. Where the system refuses it, Magic runs as is, with a warning.
+# Magic with its address space not randomised (setarch -R) and an
+# environment of its own (env -i: the kit, a PATH to Magic, nothing of the
+# caller's). Its extractor keeps capacitances in hash tables ordered by
+# address, so the .ext cards come in another order and their sums differ in
+# the last digit from run to run (the trim cell at tt: 2 runs of 6 gave one
+# node's 0.1318f against 0.13181f). With setarch -R alone the addresses
+# still followed the caller's environment (8 runs: the same bytes for
+# equal environments, other bytes where one variable was longer); with both,
+# the same bytes whatever the caller's environment, in the same folder (the
+# folder's path still counts: one 25 characters longer gave the other
+# bytes). Where the system refuses setarch -R, Magic runs as is, with a
+# warning.
 proc fetsize::magic_cmd {} {
     variable magic_cmd
     if {[info exists magic_cmd]} { return $magic_cmd }
+    set bin [auto_execok magic]
+    if {$bin eq ""} { fail 0031 "magic not found on PATH" }
     set arch [exec uname -m]
-    if {[catch {exec setarch $arch -R true}]} {
+    set env [list env -i PATH=[file dirname [lindex $bin 0]]:/usr/bin:/bin \
+                 PDK_ROOT=[file dirname [kit]] PDK=[file tail [kit]] HOME=/nonexistent]
+    if {[catch {exec {*}$env setarch $arch -R true}]} {
         puts stderr "fetsize: setarch -R is refused here: Magic runs with its address space randomised, and extractions may differ in their last digits from run to run"
-        return [set magic_cmd magic]
+        return [set magic_cmd [list {*}$env {*}$bin]]
     }
-    return [set magic_cmd [list setarch $arch -R magic]]
+    return [set magic_cmd [list {*}$env setarch $arch -R {*}$bin]]
 }
 
 proc fetsize::magic {dir script {log magic.log}} {

@@ -22,15 +22,21 @@ foreach cell [cells] {
         set nl [fetsize::read_file [file join $dir $cell.$corner.rc.spice]]
         check {[regexp -line {^R\d+ } $nl] && [regexp -line {^C\d+ } $nl]} "$cell: the $corner netlist carries R and C"
     }
-    # the same layout extracted again gives the same bytes (ext2spice's
-    # order of the C cards changes between runs; fetsize::extract::canonical
-    # fixes it), so every figure from it regenerates to the last digit
-    set again [fetsize::run_dir $cell extract_again]
-    file copy [file join $dir $cell.mag] $again
+    # the same layout extracted again, in the same folder, gives the same
+    # bytes (ext2spice's order of the C cards changes between runs:
+    # fetsize::extract::canonical fixes it; Magic's sums follow its
+    # addresses: fetsize::magic_cmd fixes them for a folder), so every
+    # figure from it regenerates to the last digit; the build's netlist is
+    # put back whatever the outcome
     set corner [lindex [fetsize::corners 1] 0]
-    set f [fetsize::extract::rc $cell $again $corner]
-    check {[fetsize::read_file $f] eq [fetsize::read_file [file join $dir $cell.$corner.rc.spice]]} \
-        "$cell: its $corner R+C netlist extracted again is the same, byte for byte"
+    set nl [file join $dir $cell.$corner.rc.spice]
+    set first [fetsize::read_file $nl]
+    try {
+        set again [fetsize::read_file [fetsize::extract::rc $cell $dir $corner]]
+    } finally {
+        fetsize::write_file $nl $first
+    }
+    check {$again eq $first} "$cell: its $corner R+C netlist extracted again is the same, byte for byte"
     set v [dict get $b views $cell]
     set want [list $cell.lef $cell.v $cell.datasheet.md {*}[lmap c [fetsize::corners 1] { string cat $cell.$c.lib }]]
     if {[fetsize::density::has_bins $cell]} { lappend want $cell.density.md }
