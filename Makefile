@@ -8,7 +8,7 @@ RELEASE := $(sort $(foreach f,$(wildcard cells/*/*.tcl),$(if $(filter $(notdir $
 BLOCK   ?= dco64
 FS      := tclsh tcl/main.tcl
 
-.PHONY: all deps lib tune signoff views kitref block test help study bench converge $(RELEASE)
+.PHONY: all deps lib tune signoff views kitref block block-report test help study bench converge $(RELEASE)
 all: deps lib
 
 # a target for one cell wants CELL=
@@ -33,6 +33,9 @@ kitref:
 	$(one)$(FS) kitref -cell '$(CELL)'
 block:
 	$(FS) block -block '$(BLOCK)'
+# the routed block's codes from its merged GDS (blocks/<block>/<block>.codes.md)
+block-report:
+	$(FS) blockreport -block '$(BLOCK)'
 help:
 	@$(FS) help
 

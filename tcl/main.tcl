@@ -33,6 +33,9 @@ namespace eval main {
         block   {"blocks/<block> through the stock ORFS Makefile on sky130hd; route DRC, rails, KLayout DRC, LVS, STA"
                  build/blocks/<block>/<run>/ "result.tcl, flow.log, the flow's results/ (6_final.gds), rails/, drc/, lvs/, sta.log"
                  "-block dco64"}
+        blockreport {"the routed block's ring from its merged GDS, R+C at each sign-off corner, every code simulated: period, LSB, DNL, INL, margins"
+                 blocks/<block>/ "<block>.codes.md, <block>.period.png; runs in build/blocks/<block>/codes/"
+                 "-block dco64"}
     }
     # how the usage names a keyword's value
     variable metavar {cell <cell> block <block> widths <widths> start <widths>

@@ -52,3 +52,39 @@ dict set codes tstop_margin 1.1
 # long enough for code 0 at ss on the first try.
 dict set codes kit_tstep   20e-12      ;# s
 dict set codes kit_tstop0  12e-9       ;# s
+# The routed block's ring (tcl/blockcodes.tcl: the flow's merged GDS, R+C,
+# the whole block simulated from its ports): each block with a ring and
+# its code count (spec.yaml blocks <block>.codes). Each code: a rising clk
+# at t_clk1 registers the code with en low, so the ring stops (in half a
+# period after en_q falls), en rises after clk_high, a second rising clk
+# starts the ring. Code 0 (the slowest) waits `wait` for it; every later
+# code wait_frac of the code before's period plus wait_add (the flop's
+# clk->Q and margin), and runs until settle + measure + 1/2 of that period
+# past the second edge, times tstop_margin, plus wait_add; the run checks
+# that code 0's half period is inside `wait` (FE-0679). The start gate's
+# output is read as the trim ring reads it (settle, measure). The step:
+# the block's netlist is about 6,000 R, 4,500 C and 740 devices, about
+# 40 ms a time point under load, so a 5 ps bound costs 8 s per ns of
+# transient (about 80 minutes a corner for 64 codes); at 10 ps code 63 at
+# tt is 1456.98 ps against 1455.99 ps at 5 ps (+0.07 %, about as the trim
+# ring's note above: every code moves alike, the steps keep it out of the
+# DNL) in 47 s against 83 s for 10 ns. At ss every edge is about 1.7 times
+# slower (code 0: 6.35 ns against 3.75 ns), so the same step relative to
+# the edges is 17 ps: 15 ps there. The ring's first rise after the second
+# edge comes about 0.26 of a period later than half a period at tt (the
+# clock tree and the flop's clk->Q), so the window is settle + measure + 1
+# periods.
+dict set codes block_ring {
+    blocks       {dco64 64}
+    t_clk1       0.1e-9
+    clk_high     0.5e-9
+    wait         4e-9
+    wait_frac    0.7
+    wait_add     0.4e-9
+    tstep        {tt_025C_1v80 10e-12 ss_100C_1v60 15e-12}
+    settle       1
+    measure      1
+    tstop0       21e-9
+    tstop_tries  3
+    tstop_margin 1.05
+}
