@@ -352,7 +352,7 @@ proc fetsize::blockcodes::report {block figs cells plot} {
     append s "Magic with R and C in each corner's extract style (tech/corners.tcl), every cell from its own layout "
     append s "in the GDS (the kit's cells as the flow merged them, the library's as `make lib` built them), and "
     append s "simulated whole (flops, glue, clock tree, divider) from its ports, one ngspice session per corner over "
-    append s "all $n codes. Each code is one transient: the code on code\\[\\], a rising clk with en low (the ring "
+    append s "all $n codes. Each code is one transient: the code on code\[\], a rising clk with en low (the ring "
     append s "stops), en high, a second rising clk [expr {[data wait] * 1e9}] ns after the first (the ring starts); "
     append s "the period is read on the start gate's output ([dict get $shape start] Y, the node the trim ring bench "
     append s "reads) over [data measure] whole period(s) after [data settle] skipped, time step at most "

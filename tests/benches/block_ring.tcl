@@ -148,7 +148,8 @@ proc bench::md_table {text pattern} {
     set lines [split $text \n]
     set i [lsearch -regexp $lines $pattern]
     if {$i < 0} { error "bench: the report has no table whose header matches '$pattern'" }
-    set cells {apply {{l} { lmap c [lrange [split $l |] 1 end-1] { string trim $c } }}}
+    # cells split at the bars that are not escaped (\| is a bar in a cell)
+    set cells {apply {{l} { lmap c [lrange [split [string map {\\| \x01} $l] |] 1 end-1] { string trim [string map {\x01 |} $c] } }}}
     set head [{*}$cells [lindex $lines $i]]
     set rows {}
     foreach l [lrange $lines [expr {$i + 2}] end] {
@@ -161,7 +162,7 @@ proc bench::md_table {text pattern} {
 # The summary rows: corner -> {worst_dnl LSB monotonic 0|1}.
 proc bench::block_summary {text} {
     lassign [md_table $text {^\| corner \| P0 }] head rows
-    set iW [lsearch -glob $head {worst \\|DNL*}]
+    set iW [lsearch -glob $head {worst |DNL|*}]
     set iM [lsearch -exact $head monotonic]
     if {$iW < 0 || $iM < 0} { error "bench: the report's summary has no worst |DNL| or monotonic column" }
     set out {}
@@ -186,7 +187,7 @@ proc bench::block_report {text} {
     lassign [md_table $text {^\| corner \| P0 }] head rows
     set out {}
     set iL [lsearch -glob $head {LSB*}]
-    set iW [lsearch -glob $head {worst \\|DNL*}]
+    set iW [lsearch -glob $head {worst |DNL|*}]
     if {$iL < 0 || $iW < 0} { error "bench: the report's summary has no LSB or worst |DNL| column" }
     foreach r $rows {
         set corner [lindex $r 0]
@@ -233,7 +234,7 @@ proc bench::block_ring_gate {text bench} {
             }
         }
         set ks [lsort -integer [dict keys $codes]]
-        set n [expr {[llength [dict get $r period]] - 1}]
+        set n [expr {[dict size [dict get $r period]] - 1}]
         if {[lindex $ks 0] != 0 || [lindex $ks end] != $n} { error "bench: the code list must hold codes 0 and $n" }
         set q [expr {([dict get $codes 0] - [dict get $codes $n]) / double($n)}]
         set lim [expr {max([dict get $lsb rel] * $q, [dict get $lsb abs])}]
