@@ -396,8 +396,13 @@ proc fetsize::blockcodes::report {block figs cells plot} {
             set f [dict get $figs $corner]
             set p [lindex [dict get $f periods] $k]
             set cl [lindex [dict get $cells $corner periods] $k]
-            set d [expr {$k < $n - 1 ? [format %+.3f [lindex [dict get $f dnl] $k]] : "-"}]
-            set m [expr {$k < $n - 1 ? [format %.3f [lindex [dict get $f margins] $k]] : "-"}]
+            # the last code has no step from it
+            set d -
+            set m -
+            if {$k < $n - 1} {
+                set d [format %+.3f [lindex [dict get $f dnl] $k]]
+                set m [format %.3f [lindex [dict get $f margins] $k]]
+            }
             append s [format " %s | %s | %+.3f | %s | %s | %+.1f |" [ps $p] $d [lindex [dict get $f inl] $k] $m [ps $cl] [expr {($p - $cl) * 1e12}]]
         }
         append s "\n"

@@ -37,6 +37,7 @@ One cell or block at a time:
     make lib                          # the build stage: every cell, its figures and views into build/lib/
     make kitref  CELL=fe_dcotrim4_1   # the kit-built circuits its datasheet sets beside it
     make block   BLOCK=dco64          # blocks/<block> through the stock ORFS Makefile, then its gates
+    make block-report BLOCK=dco64     # its codes after routing: blocks/<block>/<block>.codes.md
     make study                        # the NAND4 tapering study (studies/nand4)
     make bench                        # the loop's batching against one session per candidate
     make converge                     # each bench's step and window against a finer and a longer run
@@ -167,6 +168,22 @@ KLayout deck (feol, beol) and Magic + netgen LVS against the flow's final netlis
 it with every Liberty and an OpenRCX SPEF per corner (tt, ss). The flow takes about a minute
 with NUM_CORES=2, its gates about 10 s more.
 
+`make block-report BLOCK=dco64` (`tcl/blockcodes.tcl`) measures the routed block's codes:
+the flow's merged final GDS flattened and extracted by Magic with R and C in each corner's
+extract style, every cell from its own layout there, simulated whole from the block's ports (its
+flops, glue, clock tree and divider with the ring), one ngspice session per corner over all 64
+codes: each code a transient of its own, the ring stopped and restarted through en and clk, its
+period read on the start gate's output as the trim ring's is. `blocks/dco64/dco64.codes.md`
+(with `dco64.period.png`) gives the period, DNL, INL and monotonic margin of every code at tt
+and ss, the three coarse boundaries, and beside them the cell-level period (the trim ring's
+period of the fine code plus the coarse unit's step per unit the code folds out). After routing
+the block is not monotonic: each coarse boundary steps back by 1.0 to 1.7 LSB at both corners
+(LSB 36.3 ps at tt, 61.2 at ss), worst |DNL| 2.69 (UNMET). The netlist is about 6,000 R,
+4,500 C and 740 devices; the run took 43 minutes at tt and 46 at ss with two corners at once on
+a shared machine (commit 9f0dc1a). `tests/04_blocks/07_codes.tcl` re-extracts and re-simulates
+codes 0, 15, 16, 31, 32, 47, 48 and 63 with the benches' own extraction, deck and reader
+(`tests/benches/block_ring.tcl`) and compares them with the committed report.
+
 `blocks/dcoen_ring` (fe_dcoen_1 and four trim stages in a ring of kit inverters, placed by the
 project's own OpenROAD scripts) is gone: dco64 holds its cells in a ring too, through the flow
 a user has, and the checks of its tests (the pin-access, legalizer and PDN-hook copies, the STA
@@ -237,7 +254,7 @@ so the cost of one more cell shows in every CI log.
   compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
   `kit`, `kitref` and `kitref_check` (the committed kit references and their check), `command`),
   `build` (the build stage), `block` (the stock flow on a block and its gates: `block_lvs`,
-  `block_sta`, `block_spec`; `openroad/`: the hooks' taps, rows and legalizer, the rail check,
+  `block_sta`, `block_spec`; `blockcodes`: a routed DCO's codes from its merged GDS; `openroad/`: the hooks' taps, rows and legalizer, the rail check,
   OpenRCX, sta); `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
 - `orfs/` the library's fragment for OpenROAD-flow-scripts (`fetsize.mk`) and its hook scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
@@ -248,7 +265,8 @@ so the cost of one more cell shows in every CI log.
   what the independent benches (`tests/benches`) need that no view says (the arc they
   re-simulate); a new cell is a new folder and nothing else, and its damage table (the
   deliberately damaged netlists tests 50 and 52 plant) is `tests/cases/damage/<cell>.tcl`.
-- `blocks/<block>/` RTL, SDC and a short `config.mk` for the stock ORFS Makefile on sky130hd.
+- `blocks/<block>/` RTL, SDC and a short `config.mk` for the stock ORFS Makefile on sky130hd;
+  a DCO's code report `<block>.codes.md` and its plot `<block>.period.png` (make block-report).
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
