@@ -88,7 +88,7 @@ proc main::usage {} {
     append u "  make test    the test suite; ends with \"N passed, N failed\"\n"
     append u "  make help    this text\n"
     append u "  make tune    the width loop on every cell (CELL=<cell>: one)\n"
-    append u "  make signoff|views|kitref CELL=<cell>, make block BLOCK=<block>: one command\n"
+    append u "  make signoff|views|kitref CELL=<cell>, make block|block-report BLOCK=<block>: one command\n"
     return $u
 }
 
@@ -105,9 +105,11 @@ proc main::command_usage {cmd} {
         append u [format "    %-12s %s\n" $k $d]
     }
     append u "  example: $me $cmd $example\n"
-    set mk [dict get {paint "" extract "" signoff CELL tune CELL views CELL kitref CELL lib "" block BLOCK} $cmd]
-    if {$mk ne ""} {
-        append u "  make:    make $cmd $mk=[lindex $example 1]\n"
+    # the make target and its variable, where make has one
+    set mk [dict get {paint {} extract {} signoff {signoff CELL} tune {tune CELL} views {views CELL}
+                      kitref {kitref CELL} lib {} block {block BLOCK} blockreport {block-report BLOCK}} $cmd]
+    if {[llength $mk]} {
+        append u "  make:    make [lindex $mk 0] [lindex $mk 1]=[lindex $example 1]\n"
     }
     return $u
 }

@@ -148,7 +148,7 @@ set mk [list make -s --no-print-directory -C $root]
 set usage {*usage: tclsh tcl/main.tcl <command>*paint*extract*signoff*tune*views*lib*kitref*block*examples:*make test*}
 bad $fs "$usage" "no command: the usage, exit 1"
 foreach h {-h --help help} { good [list {*}$fs $h] $usage "$h: the usage" }
-foreach cmd {paint extract signoff tune views lib kitref block} {
+foreach cmd {paint extract signoff tune views lib kitref block blockreport} {
     good [list {*}$fs $cmd -help] "usage: tclsh tcl/main.tcl $cmd *keywords:*example:*" "$cmd -help"
 }
 good [list {*}$fs help tune] "*-iterations*default*" "help tune"
@@ -203,6 +203,8 @@ bad [list {*}$fs views -cell fe_nosuch_1 -dir [file join $root build views_case]
 bad [list {*}$fs paint -cell ../cells] "FE-0020:*" "paint -cell ../cells"
 bad [list {*}$fs block -block nosuchblock] "FE-0610:*nosuchblock*dco64*" "block with an unknown block"
 bad [list {*}$mk block BLOCK=nosuchblock] "FE-0610:*" "make block BLOCK=nosuchblock"
+bad [list {*}$fs blockreport -block nosuchblock] "FE-0610:*nosuchblock*dco64*" "blockreport with an unknown block"
+bad [list {*}$mk block-report BLOCK=nosuchblock] "FE-0610:*" "make block-report BLOCK=nosuchblock"
 foreach cmd {tune signoff views} {
     bad [list {*}$mk $cmd CELL=fe_nosuch_1] "FE-0020:*" "make $cmd CELL=fe_nosuch_1"
 }

@@ -18,11 +18,12 @@ namespace eval bench {
     # block's periods at tt by +0.07 % against 5 ps, alike at every code;
     # ss's edges are about 1.7 times slower): two runs at one bound agree
     # far inside the period tolerance. Each code's wait after en
-    # rises (the ring stops in half a period) and its window (half a
-    # period to the first rise, then skip + count) follow the period the
-    # report states for it, a fifth more, 0.4 ns for the flops' clk->Q: a
-    # report that states it far too short leaves the measurement short,
-    # and the bench fails.
+    # rises (the ring stops in half a period; 0.4 ns more for the flop's
+    # clk->Q) and its window (half a period to the first rise, then skip +
+    # count, and 2 ns for the clock tree and the flop: code 63 at ss came
+    # 1.6 ns late on a window of 0.4 ns) follow the period the report
+    # states for it, a fifth more: a report that states it far too short
+    # leaves the measurement short, and the bench fails.
     variable block_ring {tmax {tt_025C_1v80 10e-12 ss_100C_1v60 15e-12} skip 1 count 1 clk1 0.2e-9 high 0.6e-9 edge 20e-12}
 }
 
@@ -99,7 +100,7 @@ proc bench::block_ring_deck {nltext top corner rep} {
     dict for {code prep} $rep {
         for {set i 0} {$i < $bits} {incr i} { lappend out "alter vc$i dc = [expr {(($code >> $i) & 1) * $vdd}]" }
         set t2 [expr {$ten + $edge + 1.2 * (0.5 * $prep) + 0.4e-9}]
-        set tstop [expr {$t2 + 1.2 * ($skip + $count + 0.5) * $prep + 0.4e-9}]
+        set tstop [expr {$t2 + 1.2 * ($skip + $count + 0.5) * $prep + 2e-9}]
         lappend out "alter @vck\[pwl\] = \[ 0 0 $clk1 0 [expr {$clk1 + $edge}] $vdd [expr {$clk1 + $high}] $vdd [expr {$clk1 + $high + $edge}] 0 $t2 0 [expr {$t2 + $edge}] $vdd \]" \
             [format "tran %g %g 0 %g" [dict get $tmax $corner] $tstop [dict get $tmax $corner]] \
             "meas tran pr$code trig v(xb.ringout) val=$v rise=[expr {$skip + 1}] td=$t2 targ v(xb.ringout) val=$v rise=[expr {$skip + 1 + $count}] td=$t2" \
