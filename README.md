@@ -37,6 +37,7 @@ One cell or block at a time:
     make lib                          # the build stage: every cell, its figures and views into build/lib/
     make kitref  CELL=fe_dcotrim4_1   # the kit-built circuits its datasheet sets beside it
     make block   BLOCK=dco64          # blocks/<block> through the stock ORFS Makefile, then its gates
+    make block-report BLOCK=dco64     # its codes after routing: blocks/<block>/<block>.codes.md
     make study                        # the NAND4 tapering study (studies/nand4)
     make bench                        # the loop's batching against one session per candidate
     make converge                     # each bench's step and window against a finer and a longer run
@@ -158,7 +159,8 @@ T3..T0 (the trim bench of spec.yaml: the start gate and four stages at one code)
 fe_dcdlnand_1 units with return path, thermometer-decoded from code[5:4], folds the edge after
 3 - code[5:4] units, so each coarse step removes one unit's round trip; the period falls with
 every code, and one coarse step lies in the window of fine LSB that `codes.coarse_cover_lsb`
-gives (`tests/02_cells/24_coarse.tcl`), so the 64 codes are monotonic. Kit flops register en and
+gives (`tests/02_cells/24_coarse.tcl`): by the cells' benches the 64 codes are monotonic (after
+routing they are not: below). Kit flops register en and
 the code on clk; fe_tdcbin_1 with its D on its Q halves the ring and a kit-flop counter divides
 it by 8 more; the glue is RTL synthesised by Yosys. The core is set in its config.mk at 58 sites
 by 10 rows: 94.7 % of it is cells (98.1 % with taps, as ORFS reports it), routed with no DRT-0073
@@ -195,6 +197,22 @@ and the corrected ones are a thermometer whose count is the code. Icarus writes 
 of an arc into each of the model's state-dependent paths of it, so the arcs whose entries differ
 by state (the trim stage's per-code delay, fe_dcdlnand_1's S to RO) keep the models' own delays,
 the Liberty's at the model's load, not the routed load.
+
+`make block-report BLOCK=dco64` (`tcl/blockcodes.tcl`) measures the routed block's codes:
+the flow's merged final GDS flattened and extracted by Magic with R and C in each corner's
+extract style, every cell from its own layout there, simulated whole from the block's ports (its
+flops, glue, clock tree and divider with the ring), one ngspice session per corner over all 64
+codes: each code a transient of its own, the ring stopped and restarted through en and clk, its
+period read on the start gate's output as the trim ring's is. `blocks/dco64/dco64.codes.md`
+(with `dco64.period.png`) gives the period, DNL, INL and monotonic margin of every code at tt
+and ss, the three coarse boundaries, and beside them the cell-level period (the trim ring's
+period of the fine code plus the coarse unit's step per unit the code folds out). After routing
+the block is not monotonic: each coarse boundary steps back by 1.0 to 1.7 LSB at both corners
+(LSB 36.3 ps at tt, 61.2 at ss), worst |DNL| 2.69 (UNMET). The netlist is about 6,000 R,
+4,500 C and 740 devices; the run took 43 minutes at tt and 46 at ss with two corners at once on
+a shared machine (commit 9f0dc1a). `tests/04_blocks/09_codes.tcl` re-extracts and re-simulates
+codes 0, 15, 16, 31, 32, 47, 48 and 63 with the benches' own extraction, deck and reader
+(`tests/benches/block_ring.tcl`) and compares them with the committed report.
 
 `blocks/dcoen_ring` (fe_dcoen_1 and four trim stages in a ring of kit inverters, placed by the
 project's own OpenROAD scripts) is gone: dco64 holds its cells in a ring too, through the flow
@@ -266,7 +284,7 @@ so the cost of one more cell shows in every CI log.
   compare, `verilog` and `verilog_seq`, `datasheet`, `sheet_multi`, `codes_sheet`, `tdc_sheet`,
   `kit`, `kitref` and `kitref_check` (the committed kit references and their check), `command`),
   `build` (the build stage), `block` (the stock flow on a block and its gates: `block_lvs`,
-  `block_sta`, `block_spec`; `openroad/`: the hooks' taps, rows and legalizer, the rail check,
+  `block_sta`, `block_spec`; `blockcodes`: a routed DCO's codes from its merged GDS; `openroad/`: the hooks' taps, rows and legalizer, the rail check,
   OpenRCX, sta); `main.tcl` is the command line. `klayout/` holds the KLayout Python scripts.
 - `orfs/` the library's fragment for OpenROAD-flow-scripts (`fetsize.mk`) and its hook scripts.
 - `tech/` rules, template, devices, corners, tuning, code-bench and Liberty settings as data.
@@ -277,7 +295,8 @@ so the cost of one more cell shows in every CI log.
   what the independent benches (`tests/benches`) need that no view says (the arc they
   re-simulate); a new cell is a new folder and nothing else, and its damage table (the
   deliberately damaged netlists tests 50 and 52 plant) is `tests/cases/damage/<cell>.tcl`.
-- `blocks/<block>/` RTL, SDC and a short `config.mk` for the stock ORFS Makefile on sky130hd.
+- `blocks/<block>/` RTL, SDC and a short `config.mk` for the stock ORFS Makefile on sky130hd;
+  a DCO's code report `<block>.codes.md` and its plot `<block>.period.png` (make block-report).
 - `studies/<study>/` cells drawn for a study, their benches and reports, out of the library.
 - `tests/` numbered by level: `00_format`, `01_primitives`, `02_cells`, `04_blocks`, `05_studies`; inputs the
   project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`,
