@@ -53,39 +53,70 @@ proc fetsize::density::range {n} {
     return $out
 }
 
-# The control lines: the line's crossings, then the sweep. Each run echoes
-# a line FSR r<i> x q1 .. qN: STOP's 50 % after START's, every Q.
+# The START edges swept, each in the same session: START rises (the line
+# idles low at its input) or falls (it idles high).
+proc fetsize::density::edges {} { list rise fall }
+
+# START's source for an edge: idle until t_start, then a ramp of full.
+proc fetsize::density::start_pwl {vdd edge} {
+    set t0 [data t_start]
+    set t1 [expr {$t0 + [::fetsize::tdc::full]}]
+    if {$edge eq "rise"} { return "0 0 $t0 0 $t1 $vdd" }
+    return "0 $vdd $t0 $vdd $t1 0"
+}
+
+# The control lines: per START edge, the line's crossings, the sweep, then
+# each code edge bisected. Each run echoes a line FSR <edge>r<i> x q1 .. qN
+# (STOP's 50 % after START's, every Q); each code edge k (the interval where
+# the code reaches k) FSR <edge>_e<k> lo hi, bracketing it.
 proc fetsize::density::control {vdd} {
+    set n [data density_bins]
+    set L [list "let x = 0" "let eb = 0" "let code = 0" "let i = 0" "let tails = 0" "let back = 0" \
+               "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" "let lo = 0" "let hi = 0" "let step = 0" \
+               "save [join [lmap k [range $n] { list z$k q$k }]]"]
+    foreach e [edges] { lappend L {*}[edge_control $vdd $e] }
+    return [join $L \n]
+}
+
+proc fetsize::density::edge_control {vdd e} {
     set n [data density_bins]
     set h [expr {$vdd / 2.0}]
     set f [::fetsize::tdc::full]
     set dt [data density_tstep]
     set s50 [expr {[data t_start] + $f / 2}]
-    set L [list "let x = 0" "let eb = 0" "let code = 0" "let i = 0" "let tails = 0" "let back = 0" \
-               "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" \
-               "save [join [lmap k [range $n] { list z$k q$k }]]"]
+    set L [list "alter @vstart\[pwl\] = \[ [start_pwl $vdd $e] \]" "let i = 0" "let tails = 0" "let back = 0"]
+    foreach k [range $n] { lappend L "let f$k = 0" "let h$k = 0" }
     # the line alone: STOP never comes
     set tl [expr {[data t_start] + 2e-9}]
     lappend L "tran $dt $tl 0 $dt"
     foreach k [list 1 $n] { lappend L "meas tran zc$k when v(z$k)=$h cross=1" }
     lappend L "let eb = (zc$n - zc1) / [expr {$n - 1}]" "let x = zc1 - $s50" \
-        "echo FSR eb \$&eb" "echo FSR x0 \$&x" "destroy all"
-    set run [one_run $vdd]
+        "echo FSR ${e}_eb \$&eb" "echo FSR ${e}_x0 \$&x" "destroy all"
+    set run [one_run $vdd $e]
     # back a bin at a time until the code is 0
     lappend L {*}$run "while code gt 0" "destroy all" "let back = back + 1" "if back gt $n" "break" "end" \
         "let x = x - eb" {*}$run "end"
-    lappend L "echo FSR back \$&back" "destroy all" "let step = eb * [data step_frac]" "echo FSR step \$&step"
-    # forward until the code is n for tail runs
-    lappend L "while i lt [data max_runs]" {*}$run \
-        "echo FSR r\$&i \$&x [join [lmap k [range $n] { string cat {$&q} $k }]]" "if code eq $n" "let tails = tails + 1" "end" "destroy all" "let i = i + 1" \
-        "if tails ge [data tail]" "break" "end" "let x = x + step" "end" "echo FSR runs \$&i"
-    return [join $L \n]
+    lappend L "echo FSR ${e}_back \$&back" "destroy all" "let step = eb * [data step_frac]" "echo FSR ${e}_step \$&step"
+    # forward until the code is n for tail runs; h<k>: the first interval
+    # whose code is k or more (the one before it: under k)
+    set first [concat {*}[lmap k [range $n] { list "if (code ge $k) & (f$k eq 0)" "let h$k = x" "let f$k = 1" "end" }]]
+    lappend L "while i lt [data max_runs]" {*}$run {*}$first \
+        "echo FSR ${e}r\$&i \$&x [join [lmap k [range $n] { string cat {$&q} $k }]]" "if code eq $n" "let tails = tails + 1" "end" "destroy all" "let i = i + 1" \
+        "if tails ge [data tail]" "break" "end" "let x = x + step" "end" "echo FSR ${e}_runs \$&i"
+    # each code edge halved `bisect` times between its last interval under
+    # k and its first at k or more
+    foreach k [range $n] {
+        lappend L "if f$k eq 1" "let lo = h$k - step" "let hi = h$k" "repeat [data bisect]" "let x = (lo + hi) / 2" \
+            {*}$run "if code ge $k" "let hi = x" "else" "let lo = x" "end" "destroy all" "end" \
+            "echo FSR ${e}_e$k \$&lo \$&hi" "end"
+    }
+    return $L
 }
 
 # One run at the interval in vector x (STOP's 50 % after START's): STOP
 # altered, a transient to q_read past STOP, every Q measured into q<k>
-# and the code counted into `code`.
-proc fetsize::density::one_run {vdd} {
+# and the code counted into `code` (START's edge e: which bins idle high).
+proc fetsize::density::one_run {vdd {e rise}} {
     set n [data density_bins]
     set h [expr {$vdd / 2.0}]
     set f [::fetsize::tdc::full]
@@ -99,15 +130,16 @@ proc fetsize::density::one_run {vdd} {
                  "set tend = \$&tend" "alter @vstop\[pwl\] = \[ [join $init] \$&ts0 0 \$&ts1 $vdd \]" \
                  "tran $dt \$tend 0 $dt" "let code = 0"]
     for {set k 1} {$k <= $n} {incr k} {
-        lappend run "meas tran q$k find v(q$k) at=\$&tread" "let code = code + (q$k [expr {[idle_high $k] ? "lt" : "gt"}] $h)"
+        lappend run "meas tran q$k find v(q$k) at=\$&tread" "let code = code + (q$k [expr {[idle_high $k $e] ? "lt" : "gt"}] $h)"
     }
     return $run
 }
 
 # The codes at the listed intervals only (a kit reference's fixed points,
-# tcl/views/kitref.tcl): xs {corner {x ...}}, netlists and order as for
-# run; a session per corner at once, never cached. Returns {corner {x code
-# ...}}, each code counted as the sweep counts it.
+# tcl/views/kitref.tcl): xs {corner {p ...}}, each p an interval x (START
+# rising) or {edge x}; netlists and order as for run; a session per corner
+# at once, never cached. Returns {corner {p code ...}} (each x written
+# %.17g), each code counted as the sweep counts it.
 proc fetsize::density::codes_at {sub netlists order xs rundir} {
     set n [data density_bins]
     set hs {}
@@ -116,8 +148,10 @@ proc fetsize::density::codes_at {sub netlists order xs rundir} {
         set L [list "let x = 0" "let code = 0" "let ts0 = 0" "let ts1 = 0" "let tread = 0" "let tend = 0" \
                    "save [join [lmap k [range $n] { list z$k q$k }]]"]
         set i 0
-        foreach x [dict get $xs $corner] {
-            lappend L "let x = [format %.17g $x]" {*}[one_run $vdd] "echo FSR c$i \$&code" "destroy all"
+        foreach p [dict get $xs $corner] {
+            lassign [point $p] e x
+            lappend L "alter @vstart\[pwl\] = \[ [start_pwl $vdd $e] \]" "let x = [format %.17g $x]" {*}[one_run $vdd $e] \
+                "echo FSR c$i \$&code" "destroy all"
             incr i
         }
         set ord [expr {$order eq "" ? [::fetsize::score::pins $nl $sub] : $order}]
@@ -128,21 +162,29 @@ proc fetsize::density::codes_at {sub netlists order xs rundir} {
     foreach {corner h} $hs {
         set res [::fetsize::spice::collect $h]
         set i 0
-        foreach x [dict get $xs $corner] {
-            dict set out $corner [format %.17g $x] [expr {int([dict get $res c$i])}]
+        foreach p [dict get $xs $corner] {
+            lassign [point $p] e x
+            set x [format %.17g $x]
+            dict set out $corner [expr {[llength $p] == 2 ? [list $e $x] : $x}] [expr {int([dict get $res c$i])}]
             incr i
         }
     }
     return $out
 }
 
+# A point of codes_at as {edge x}.
+proc fetsize::density::point {p} {
+    expr {[llength $p] == 2 ? $p : [list rise $p]}
+}
+
 # ---- figures and the gate -----------------------------------------------------
 
-# The runs of a session's log: {x {q1 .. qN}} in the order run.
-proc fetsize::density::runs {log n} {
+# The runs of a session's log for START edge e: {x {q1 .. qN}} in the
+# order run.
+proc fetsize::density::runs {log n {e rise}} {
     set out {}
     foreach line [split [::fetsize::read_file $log] \n] {
-        if {[regexp {^FSR r\d+\s+(.*)$} $line -> rest]} {
+        if {[regexp "^FSR ${e}r\\d+\\s+(.*)\$" $line -> rest]} {
             set v [regexp -all -inline {\S+} $rest]
             if {[llength $v] != $n + 1} { ::fetsize::fail 0731 "code density: a run line of $log has [llength $v] values, not [expr {$n + 1}]" }
             lappend out [list [lindex $v 0] [lrange $v 1 end]]
@@ -151,22 +193,46 @@ proc fetsize::density::runs {log n} {
     return $out
 }
 
-# Whether bin k's Z idles high: START idles low and bin 0 inverts it, so
-# even bins (1-based after bin 0: bin 2, 4 ...) idle high.
-proc fetsize::density::idle_high {k} { expr {$k % 2 == 0} }
+# The refined code edges of a session's log for START edge e: the midpoint
+# of each bracket FSR <e>_e<k> lo hi, k = 1..N; {} where any is missing
+# (the sweep never reached that code).
+proc fetsize::density::refined {log n e} {
+    set got {}
+    foreach line [split [::fetsize::read_file $log] \n] {
+        if {[regexp "^FSR ${e}_e(\\d+)\\s+(\\S+)\\s+(\\S+)" $line -> k lo hi]} {
+            if {![string is double -strict $lo] || ![string is double -strict $hi]} {
+                ::fetsize::fail 0737 "code density: code edge $k of the $e START in $log is unreadable ($lo $hi)"
+            }
+            dict set got $k [expr {($lo + $hi) / 2.0}]
+        }
+    }
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} {
+        if {![dict exists $got $k]} { return {} }
+        lappend out [dict get $got $k]
+    }
+    return $out
+}
+
+# Whether bin k's Z idles high: a rising START idles low and bin 0 inverts
+# it, so even bins (1-based after bin 0: bin 2, 4 ...) idle high; a
+# falling START idles high, so the odd ones do.
+proc fetsize::density::idle_high {k {e rise}} { expr {$k % 2 == ($e eq "rise" ? 0 : 1)} }
 
 # A run's thermometer: 1 for each bin the edge passed (Q, Z as sampled,
 # away from its idle level).
-proc fetsize::density::passed {qs h} {
+proc fetsize::density::passed {qs h {e rise}} {
     set k 0
-    lmap q $qs { incr k; expr {[idle_high $k] ? $q < $h : $q > $h} }
+    lmap q $qs { incr k; expr {[idle_high $k $e] ? $q < $h : $q > $h} }
 }
 
-# The figures of one corner from its runs ({x qs}, x ascending) and the
-# sweep's step (s): codes {x code ...}, widths of codes 1..N-1 (s), lsb,
-# dnl and inl (LSB, per code 1..N-1), worst_dnl, worst_inl, monotonic,
-# bubbles (runs whose thermometer is not a prefix).
-proc fetsize::density::figures {runs step vdd} {
+# The figures of one START edge (e) at one corner from its runs ({x qs},
+# x ascending), the sweep's step (s) and the refined code edges (s, codes
+# 1..N; {}: none, the widths then the sweep's counts times its step):
+# codes {x code ...}, edges, widths of codes 1..N-1 (s), lsb, dnl and inl
+# (LSB, per code 1..N-1), worst_dnl, worst_inl, monotonic, bubbles (runs
+# whose thermometer is not a prefix).
+proc fetsize::density::figures {runs step vdd {e rise} {edges {}}} {
     set h [expr {$vdd / 2.0}]
     set codes {}
     set bubbles 0
@@ -176,7 +242,7 @@ proc fetsize::density::figures {runs step vdd} {
     foreach r [lsort -real -index 0 $runs] {
         lassign $r x qs
         set n [llength $qs]
-        set t [passed $qs $h]
+        set t [passed $qs $h $e]
         set c [::tcl::mathop::+ {*}$t]
         if {$t ne [concat [lrepeat $c 1] [lrepeat [expr {$n - $c}] 0]]} { incr bubbles }
         if {$c < $last} { set mono 0 }
@@ -185,8 +251,12 @@ proc fetsize::density::figures {runs step vdd} {
     }
     set count [lrepeat [expr {$n + 1}] 0]
     foreach {x c} $codes { lset count $c [expr {[lindex $count $c] + 1}] }
-    set widths [lmap k [lrange $count 1 end-1] { expr {$k * $step} }]
-    return [dict merge [dict create codes $codes step $step counts [lrange $count 1 end-1] monotonic $mono \
+    if {[llength $edges] == $n && $n > 1} {
+        set widths [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] { expr {$b - $a} }]
+    } else {
+        set widths [lmap k [lrange $count 1 end-1] { expr {$k * $step} }]
+    }
+    return [dict merge [dict create edge $e codes $codes step $step counts [lrange $count 1 end-1] edges $edges monotonic $mono \
                             bubbles $bubbles first [lindex $codes 1] final [lindex $codes end]] [linearity $widths]]
 }
 
@@ -205,12 +275,13 @@ proc fetsize::density::linearity {widths} {
                 worst_inl [::tcl::mathfunc::max {*}[lmap d $inl { expr {abs($d)} }]]]
 }
 
-# The gate on one corner's figures: every code from 0 to N seen, codes
-# monotonic over the interval with no bubble, |DNL| within dnl_max (LSB),
-# and, where bin_max is given (ps), the LSB within it. The DNL is compared
-# on the codes' counts of steps, |(N - 1) c - S| > dnl_max S (S their sum:
-# no division, a width exactly at the limit passes), the LSB as S x step
-# > (N - 1) x bin_max. Returns the failures as sentences.
+# The gate on one START edge's figures at a corner: every code from 0 to N
+# seen, codes monotonic over the interval with no bubble, |DNL| within
+# dnl_max (LSB), and, where bin_max is given (ps), the LSB within it. The
+# DNL is compared on the widths in whole 1e-6 ps (what a refined edge or a
+# sweep step can be told to), |(N - 1) w - S| > dnl_max S (S their sum: no
+# division, a width exactly at the limit passes), the LSB as S > (N - 1) x
+# bin_max. Returns the failures as sentences.
 proc fetsize::density::gate {f dnl_max {bin_max ""}} {
     set out {}
     set n [expr {[llength [dict get $f widths]] + 1}]
@@ -220,7 +291,7 @@ proc fetsize::density::gate {f dnl_max {bin_max ""}} {
     if {![dict get $f monotonic]} { lappend out "the codes are not monotonic in the START-STOP interval" }
     if {[dict get $f bubbles]} { lappend out "[dict get $f bubbles] run(s) with a bubble in the thermometer" }
     set q [dict get $f lsb]
-    set c [dict get $f counts]
+    set c [lmap w [dict get $f widths] { expr {round($w * 1e18)} }]
     set S [::tcl::mathop::+ 0 {*}$c]
     set k 0
     foreach w [dict get $f widths] x $c {
@@ -229,11 +300,31 @@ proc fetsize::density::gate {f dnl_max {bin_max ""}} {
             lappend out [format "code %d: width %.2f ps, DNL %+.3f LSB exceeds %s" $k [expr {$w * 1e12}] [expr {$w / $q - 1}] $dnl_max]
         }
     }
-    # the step in ps rounded to 1e-6 ps: what a sweep step can be
-    if {$bin_max ne "" && $S * round([dict get $f step] * 1e18) / 1e6 > ($n - 1) * $bin_max} {
+    if {$bin_max ne "" && $S > ($n - 1) * $bin_max * 1e6} {
         lappend out [format "LSB %.2f ps exceeds %s ps" [expr {$q * 1e12}] $bin_max]
     }
     return $out
+}
+
+# The gate on a corner's figures ({rise f fall f}): each edge's gate, each
+# failure named by its edge ("rising START: ..."); an edge missing fails.
+proc fetsize::density::gate_both {cf dnl_max {bin_max ""}} {
+    set out {}
+    foreach e [edges] {
+        if {![dict exists $cf $e]} { lappend out "[edge_name $e] START: no figures"; continue }
+        foreach m [gate [dict get $cf $e] $dnl_max $bin_max] { lappend out "[edge_name $e] START: $m" }
+    }
+    return $out
+}
+
+proc fetsize::density::edge_name {e} { expr {$e eq "rise" ? "rising" : "falling"} }
+
+# The edge of a corner's figures with the larger LSB (the one judged
+# against a bin limit); the first listed where they are equal.
+proc fetsize::density::worse {cf} {
+    set w [lindex [edges] 0]
+    foreach e [edges] { if {[dict get $cf $e lsb] > [dict get $cf $w lsb]} { set w $e } }
+    return $w
 }
 
 # ---- the sessions -------------------------------------------------------------
@@ -242,9 +333,10 @@ proc fetsize::density::gate {f dnl_max {bin_max ""}} {
 # session per corner, the corners at once). -order: the subcircuit's pins
 # in order, named by role (D CLK Q Z and VGND VNB VPB VPWR; default its
 # .subckt card's own names); -rundir: the run folder (default
-# build/density/<sub>). Returns {corner figures}, each with its session's
-# seconds (a cached run's own), runs, the expected bin eb (s) and cached
-# (1 when read from the cache).
+# build/density/<sub>). Returns {corner {rise figures fall figures}}, each
+# edge's figures with its runs and expected bin eb (s), the corner's with
+# its session's seconds (a cached run's own) and cached (1 when read from
+# the cache).
 # A corner whose netlist, pin order, settings and bench code are unchanged
 # since a run reuses that run's figures (build/density_cache/, claimed
 # first: a parallel test wanting the same run waits for it; `cache` 0:
@@ -281,12 +373,17 @@ proc fetsize::density::run {sub netlists args} {
             set res [::fetsize::spice::collect $h]
             set n [data density_bins]
             set log [file join $rundir $corner density.log]
-            if {[dict get $res back] > $n} {
-                ::fetsize::fail 0735 "code density at $corner: STOP stepped back $n bins and the code is still not 0 (see $log)"
+            set f {}
+            foreach e [edges] {
+                if {[dict get $res ${e}_back] > $n} {
+                    ::fetsize::fail 0735 "code density at $corner, [edge_name $e] START: STOP stepped back $n bins and the code is still not 0 (see $log)"
+                }
+                set fe [figures [runs $log $n $e] [dict get $res ${e}_step] [::fetsize::spice::corner $corner vdd] $e \
+                            [refined $log $n $e]]
+                dict set fe runs [expr {int([dict get $res ${e}_runs])}]
+                dict set fe eb [dict get $res ${e}_eb]
+                dict set f $e $fe
             }
-            set f [figures [runs $log $n] [dict get $res step] [::fetsize::spice::corner $corner vdd]]
-            dict set f runs [expr {int([dict get $res runs])}]
-            dict set f eb [dict get $res eb]
             dict set f seconds [expr {[file mtime $log] - $t0}]
             ::fetsize::write_file $key "$f\n"
             dict set out $corner [dict merge $f {cached 0}]
@@ -307,7 +404,7 @@ proc fetsize::density::key {sub nl order corner} {
         lrange $l 1 end
     }]
     append text [join [lsort $lines] \n]
-    foreach p {circuit control one_run runs passed idle_high figures linearity} { append text [info body ::fetsize::density::$p] }
+    foreach p {circuit control edge_control start_pwl one_run runs refined passed idle_high figures linearity} { append text [info body ::fetsize::density::$p] }
     set dir [::fetsize::build_dir density_cache]
     file mkdir $dir
     return [file join $dir $sub.$corner.[format %08x [zlib crc32 $text]]]
@@ -345,50 +442,69 @@ proc fetsize::density::cell {cell {dir ""} {corners ""}} {
     return [run $cell $nets -order $order -rundir $rundir]
 }
 
-# One line per corner: LSB, widths (ps), worst |DNL| and |INL|, runs, seconds.
+# One line per corner and START edge: LSB, widths (ps), worst |DNL| and
+# |INL|, runs; the corner's session seconds.
 proc fetsize::density::summary {figs} {
     set out {}
-    dict for {corner f} $figs {
-        lappend out [format "%s: LSB %.2f ps, widths %s ps, worst |DNL| %.3f, |INL| %.3f LSB, step %.2f ps, %d runs, %s s" \
-            $corner [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.1f [expr {$w * 1e12}] }] /] \
-            [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs] [dict get $f seconds]]
+    dict for {corner cf} $figs {
+        foreach e [edges] {
+            set f [dict get $cf $e]
+            lappend out [format "%s %s START: LSB %.2f ps, widths %s ps, worst |DNL| %.3f, |INL| %.3f LSB, step %.2f ps, %d runs" \
+                $corner [edge_name $e] [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.2f [expr {$w * 1e12}] }] /] \
+                [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs]]
+        }
+        lappend out "$corner: session [dict get $cf seconds] s"
     }
     return $out
 }
 
 # ---- the report -----------------------------------------------------------------
 
-# The short report <cell>.density.md from the figures ({corner figures}).
+# The short report <cell>.density.md from the figures ({corner {rise f
+# fall f}}). No seconds in it: the build regenerates it and compares.
 proc fetsize::density::report {cell figs} {
     set n [data density_bins]
     set s "# $cell: code density\n\n"
     append s "Made by `make views CELL=$cell` (tcl/density.tcl, tech/tdc.tcl) from the cell's R+C extraction at each "
-    append s "phase-1 corner, one ngspice session per corner. A line of $n bins read, one more before them as START's "
+    append s "phase-1 corner, one ngspice session per corner for both START edges. A line of $n bins read, one more before them as START's "
     append s "driver and one after as the last one's load, [expr {[data wire_cap] * 1e15}] fF on each Z; START an ideal "
-    append s "ramp into the first D, STOP an ideal ramp on every CLK ([expr {[data ramp] * 1e12}] ps 20-80 %). The "
+    append s "ramp (rising, then falling) into the first D, STOP an ideal ramp on every CLK ([expr {[data ramp] * 1e12}] ps 20-80 %). The "
     append s "START-STOP interval (50 % to 50 %) is swept in steps of [data step_frac] of the expected bin (the line's "
     append s "crossings, first to last, over [expr {$n - 1}]) from code 0 until code $n; every Q is read "
-    append s "[expr {[data q_read] * 1e9}] ns after STOP, alternate bins' Q inverted (the element inverts). A code's "
-    append s "width is its count of intervals times the step (so within one step); LSB = the mean width of codes "
+    append s "[expr {[data q_read] * 1e9}] ns after STOP, alternate bins' Q inverted (the element inverts). Each code "
+    append s "edge (the interval where the code reaches k) is then halved [data bisect] times between the sweep's two runs "
+    append s "around it (to 1/[expr {round(1.0 / [data step_frac]) << [data bisect]}] of the expected bin) and taken as the middle of what is left. A code's "
+    append s "width is the interval between its two refined edges; LSB = the mean width of codes "
     append s "1..[expr {$n - 1}] (0 and $n are open); DNL = width / LSB - 1; INL = the running sum of the DNL "
     append s "(end points fitted).\n\n"
-    append s "| corner | LSB (ps) | widths 1..[expr {$n - 1}] (ps) | DNL (LSB) | INL (LSB) | worst \\|DNL\\| | worst \\|INL\\| | step (ps) | runs | monotonic, no bubble | session (s) |\n"
+    append s "| corner | START | LSB (ps) | widths 1..[expr {$n - 1}] (ps) | DNL (LSB) | INL (LSB) | worst \\|DNL\\| | worst \\|INL\\| | step (ps) | runs | monotonic, no bubble |\n"
     append s "|[string repeat { --- |} 11]\n"
-    dict for {corner f} $figs {
-        append s [format "| %s | %.2f | %s | %s | %s | %.3f | %.3f | %.2f | %d | %s | %s |\n" $corner \
-            [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.1f [expr {$w * 1e12}] }] " "] \
-            [join [lmap d [dict get $f dnl] { format %+.2f $d }] " "] [join [lmap d [dict get $f inl] { format %+.2f $d }] " "] \
-            [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs] \
-            [expr {[dict get $f monotonic] && ![dict get $f bubbles] ? "yes" : "no"}] [dict get $f seconds]]
+    dict for {corner cf} $figs {
+        foreach e [edges] {
+            set f [dict get $cf $e]
+            append s [format "| %s | %s | %.2f | %s | %s | %s | %.3f | %.3f | %.2f | %d | %s |\n" $corner [edge_name $e] \
+                [expr {[dict get $f lsb] * 1e12}] [join [lmap w [dict get $f widths] { format %.2f [expr {$w * 1e12}] }] " "] \
+                [join [lmap d [dict get $f dnl] { format %+.3f $d }] " "] [join [lmap d [dict get $f inl] { format %+.3f $d }] " "] \
+                [dict get $f worst_dnl] [dict get $f worst_inl] [expr {[dict get $f step] * 1e12}] [dict get $f runs] \
+                [expr {[dict get $f monotonic] && ![dict get $f bubbles] ? "yes" : "no"}]]
+        }
     }
     set c [data limit_corner]
-    append s "\nGoals (spec.yaml codes): a bin of at most [data bin_ps_max] ps at $c, |DNL| at most [data dnl_lsb_max] LSB. "
+    append s "\nGoals (spec.yaml codes): a bin of at most [data bin_ps_max] ps at $c, judged on the START edge with the larger "
+    append s "LSB, and |DNL| at most [data dnl_lsb_max] LSB on both edges. "
     set miss {}
-    if {[dict exists $figs $c] && [dict get $figs $c lsb] * 1e12 > [data bin_ps_max]} {
-        lappend miss [format "the LSB at %s is %.1f ps" $c [expr {[dict get $figs $c lsb] * 1e12}]]
+    if {[dict exists $figs $c]} {
+        set w [worse [dict get $figs $c]]
+        if {[dict get $figs $c $w lsb] * 1e12 > [data bin_ps_max]} {
+            lappend miss [format "the LSB at %s is %.1f ps (%s START, the larger)" $c [expr {[dict get $figs $c $w lsb] * 1e12}] [edge_name $w]]
+        }
     }
-    dict for {corner f} $figs {
-        if {[dict get $f worst_dnl] > [data dnl_lsb_max]} { lappend miss [format "worst |DNL| at %s %.3f LSB" $corner [dict get $f worst_dnl]] }
+    dict for {corner cf} $figs {
+        foreach e [edges] {
+            if {[dict get $cf $e worst_dnl] > [data dnl_lsb_max]} {
+                lappend miss [format "worst |DNL| at %s %s START %.3f LSB" $corner [edge_name $e] [dict get $cf $e worst_dnl]]
+            }
+        }
     }
     append s [expr {[llength $miss] ? "Not met: [join $miss {; }] (UNMET).\n" : "Both met.\n"}]
     return $s

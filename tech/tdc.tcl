@@ -76,8 +76,14 @@ dict set tdc bin_ps_max  30
 # (the expected bin: Z's crossings first to last over bins - 1); STOP is
 # stepped back a bin at a time until the code is 0, then forward by
 # step_frac of the expected bin until the code is density_bins for tail
-# steps (at most max_runs transients). Q is read q_read after STOP.
+# steps (at most max_runs transients). Q is read q_read after STOP. The
+# sweep runs for each START edge (rising, falling) in the same session;
+# after it, each code edge (the interval where the code reaches k) is
+# halved `bisect` times between the sweep's two runs around it: 4 halvings
+# of a tenth of a bin leave 1/160 of a bin, under the hundredth the
+# widths are to be known to.
 dict set tdc density_bins 8
+dict set tdc bisect       4
 dict set tdc step_frac    0.1       ;# of the expected bin (the issue: no coarser than 0.1)
 dict set tdc tail         1         ;# code N is open: one run of it ends the sweep
 dict set tdc max_runs     150       ;# at 0.1 bin a step: 15 bins' worth

@@ -11,8 +11,8 @@
 #
 #   ring     {corner {period {ns per code} lsb ns dnl {LSB} margin LSB
 #            energy pJ}}: the ring bench (tcl/codes.tcl) of the kit stage
-#   density  {corner figures}: the code-density bench (tcl/density.tcl) of
-#            the kit bin, or {skip <why>} where its flop is read too early
+#   density  {corner {rise figures fall figures}}: the code-density bench
+#            (tcl/density.tcl) of the kit bin at both START edges
 #   tau      {corner {..tau::measure..}}: tcl/tau.tcl on the kit bin
 
 namespace eval fetsize::kitref {}
@@ -67,7 +67,8 @@ proc fetsize::kitref::sim_density {cell corners} {
     if {[llength $nets]} {
         dict for {corner f} [::fetsize::density::run ${cell}_kit $nets \
                                  -rundir [::fetsize::run_dir $cell kitref_density]] {
-            dict set out $corner [dict remove $f cached]
+            # no seconds: a committed figure that changes every run
+            dict set out $corner [dict remove $f cached seconds]
         }
     }
     return [dict create {*}[concat {*}[lmap c $corners { list $c [dict get $out $c] }]]]
@@ -135,13 +136,16 @@ proc fetsize::kitref::text {cell figs run} {
     if {[dict exists $figs density]} {
         lappend L "## Code density of a line of kit-built bins" "" \
             "The code-density bench (tcl/density.tcl) on the kit bin ([join [lmap {k m} [::fetsize::tau::data kit_bin] {string map {sky130_fd_sc_hd__ {}} $k}] { + }]).\
-             Re-simulated in CI: the first interval of each code, [join [lmap {c x} [dict get $figs density] {string cat $c " " [expr {[llength [edge_runs $x]] / 2}] " runs"}] {, }]." "" \
-            "| corner | LSB ps | code widths ps | worst DNL LSB | worst INL LSB | runs |" "| --- | --- | --- | --- | --- | --- |"
-        dict for {c f} [dict get $figs density] {
-            if {[dict exists $f skip]} { lappend L "| $c | [dict get $f skip] | - | - | - | - |"; continue }
-            lappend L [format "| %s | %.2f | %s | %.3f | %.3f | %d |" $c [expr {[dict get $f lsb] * 1e12}] \
-                [join [lmap w [dict get $f widths] {format %.1f [expr {$w * 1e12}]}] " "] \
-                [dict get $f worst_dnl] [dict get $f worst_inl] [dict get $f runs]]
+             Both START edges, each code edge bisected after the sweep. Re-simulated in CI: the first interval of each code at each edge, [join [lmap {c x} [dict get $figs density] {string cat $c " " [expr {[llength [edge_runs $x]] / 2}] " runs"}] {, }]." "" \
+            "| corner | START | LSB ps | code widths ps | DNL LSB | INL LSB | worst DNL LSB | worst INL LSB | runs |" "|[string repeat { --- |} 9]"
+        dict for {c cf} [dict get $figs density] {
+            foreach e [::fetsize::density::edges] {
+                set f [dict get $cf $e]
+                lappend L [format "| %s | %s | %.2f | %s | %s | %s | %.3f | %.3f | %d |" $c [::fetsize::density::edge_name $e] [expr {[dict get $f lsb] * 1e12}] \
+                    [join [lmap w [dict get $f widths] {format %.2f [expr {$w * 1e12}]}] " "] \
+                    [join [lmap d [dict get $f dnl] {format %+.3f $d}] " "] [join [lmap d [dict get $f inl] {format %+.3f $d}] " "] \
+                    [dict get $f worst_dnl] [dict get $f worst_inl] [dict get $f runs]]
+            }
         }
         lappend L ""
     }

@@ -19,14 +19,16 @@ proc fetsize::kitref::points {cell kind} {
     }
 }
 
-# A density corner's fixed runs: the first interval of each code met
-# ({x code ...}), from its figures' codes list.
-proc fetsize::kitref::edge_runs {f} {
-    if {[dict exists $f skip]} { return {} }
+# A density corner's fixed runs: at each START edge the first interval of
+# each code met ({{edge x} code ...}), from its figures' codes lists.
+proc fetsize::kitref::edge_runs {cf} {
     set out {}
-    set last -1
-    foreach {x c} [dict get $f codes] {
-        if {$c != $last} { lappend out $x $c; set last $c }
+    foreach e [::fetsize::density::edges] {
+        if {![dict exists $cf $e]} continue
+        set last -1
+        foreach {x c} [dict get $cf $e codes] {
+            if {$c != $last} { lappend out [list $e $x] $c; set last $c }
+        }
     }
     return $out
 }
@@ -59,8 +61,11 @@ proc fetsize::kitref::consistent {cell text} {
         }
     }
     if {[dict exists $figs density]} {
-        dict for {c f} [dict get $figs density] {
-            if {[dict exists $f skip]} continue
+        dict for {c cf} [dict get $figs density] {
+          foreach e [::fetsize::density::edges] {
+            if {![dict exists $cf $e]} { lappend out "density $c: no [::fetsize::density::edge_name $e] START"; continue }
+            set f [dict get $cf $e]
+            set cn "$c [::fetsize::density::edge_name $e]"
             set n [expr {[llength [dict get $f widths]] + 1}]
             set count [lrepeat [expr {$n + 1}] 0]
             set mono 1
@@ -70,19 +75,35 @@ proc fetsize::kitref::consistent {cell text} {
                 set last $k
                 lset count $k [expr {[lindex $count $k] + 1}]
             }
-            set lin [::fetsize::density::linearity [lmap k [lrange $count 1 end-1] { expr {$k * [dict get $f step]} }]]
+            # the widths between the refined edges (the sweep's counts where none)
+            set ed [dict get $f edges]
+            if {[llength $ed] == $n} {
+                # each refined edge within the sweep's bracket of it
+                for {set k 1} {$k <= $n} {incr k} {
+                    set h ""
+                    foreach {x kk} [dict get $f codes] { if {$kk >= $k} { set h $x; break } }
+                    set ek [lindex $ed $k-1]
+                    if {$h eq "" || $ek > $h * (1 + 1e-9) + 1e-18 || $ek < $h - [dict get $f step] * (1 + 1e-9) - 1e-18} {
+                        lappend out "density $cn: code edge $k is not inside its sweep's bracket"
+                    }
+                }
+                set lin [::fetsize::density::linearity [lmap a [lrange $ed 0 end-1] b [lrange $ed 1 end] { expr {$b - $a} }]]
+            } else {
+                set lin [::fetsize::density::linearity [lmap k [lrange $count 1 end-1] { expr {$k * [dict get $f step]} }]]
+            }
             foreach k {widths dnl inl} {
                 foreach a [dict get $f $k] b [dict get $lin $k] {
-                    if {$a eq "" || $b eq "" || ![near $a $b 1e-6 1e-15]} { lappend out "density $c: $k not its codes'"; break }
+                    if {$a eq "" || $b eq "" || ![near $a $b 1e-6 1e-15]} { lappend out "density $cn: $k not its codes'"; break }
                 }
             }
             foreach k {lsb worst_dnl worst_inl} {
-                if {![near [dict get $f $k] [dict get $lin $k] 1e-6 1e-15]} { lappend out "density $c: $k [dict get $f $k] is not its codes' [dict get $lin $k]" }
+                if {![near [dict get $f $k] [dict get $lin $k] 1e-6 1e-15]} { lappend out "density $cn: $k [dict get $f $k] is not its codes' [dict get $lin $k]" }
             }
-            if {$mono != [dict get $f monotonic]} { lappend out "density $c: monotonic [dict get $f monotonic] is not its codes'" }
+            if {$mono != [dict get $f monotonic]} { lappend out "density $cn: monotonic [dict get $f monotonic] is not its codes'" }
             if {[lindex [dict get $f codes] 1] != [dict get $f first] || [lindex [dict get $f codes] end] != [dict get $f final]} {
-                lappend out "density $c: first and final codes are not its codes'"
+                lappend out "density $cn: first and final codes are not its codes'"
             }
+          }
         }
     }
     if {[dict exists $figs tau]} {
@@ -113,7 +134,6 @@ proc fetsize::kitref::resim {cell figs} {
         set xs {}
         foreach c $corners {
             set f [dict get $figs density $c]
-            if {[dict exists $f skip]} continue
             lappend nets $c [dict get [::fetsize::views::kit::bin $cell $c] path]
             dict set xs $c [dict keys [edge_runs $f]]
         }
@@ -152,12 +172,14 @@ proc fetsize::kitref::compare {figs sims rel abs} {
     }
     if {[dict exists $sims density]} {
         dict for {c got} [dict get $sims density] {
-            dict for {x k} $got {
+            dict for {p k} $got {
+                lassign [::fetsize::density::point $p] e x
                 # the report's code at x: its last run at or before x
                 set want ""
-                foreach {rx rc} [dict get $figs density $c codes] { if {$rx <= $x * (1 + 1e-12)} { set want $rc } }
-                lappend seen "density $c at [format %.2f [expr {$x * 1e12}]] ps: code $k, the report $want"
-                if {$want eq "" || $k != $want} { lappend out "density $c at [format %.2f [expr {$x * 1e12}]] ps: the report's code $want against $k simulated" }
+                foreach {rx rc} [dict get $figs density $c $e codes] { if {$rx <= $x * (1 + 1e-12)} { set want $rc } }
+                set at "density $c [::fetsize::density::edge_name $e] START at [format %.2f [expr {$x * 1e12}]] ps"
+                lappend seen "$at: code $k, the report $want"
+                if {$want eq "" || $k != $want} { lappend out "$at: the report's code $want against $k simulated" }
             }
         }
     }

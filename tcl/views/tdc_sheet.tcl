@@ -72,7 +72,8 @@ proc fetsize::views::flop_row {label corner dz f} {
 
 # The code density of a line of bins of the cell (tcl/density.tcl, which
 # caches its runs) and of the kit-built bin (its committed kit reference,
-# tcl/views/kitref.tcl): {cell {corner figures} kit {corner figures}}. A
+# tcl/views/kitref.tcl): {cell {corner {rise f fall f}} kit {corner {rise
+# f fall f}}}, each START edge's figures. A
 # bin whose flop's CLK->Q (its Liberty, at the bench's ramp and the
 # lightest load) is not shorter than the bench's q_read would be read
 # before Q moves (its sweep never reaches the last code): a numbered
@@ -152,18 +153,29 @@ proc fetsize::views::datasheet_tdc {name libs {density auto} {tau auto}} {
     return "[join $L \n]\n"
 }
 
-# The headline: the cell's bin and worst DNL per corner (when every corner
-# has them), its tau per corner.
+# The headline: the cell's bin per corner at the START edge with the
+# larger LSB (the one judged), the other edge's beside it, and the worst
+# DNL of both (when every corner has them), its tau per corner.
 proc fetsize::views::tdc_headline {libs density tau} {
     set cs [dict keys $libs]
     set head {}
     set measured [dict size $density]
+    set es [::fetsize::density::edges]
     foreach c $cs {
-        if {$measured && (![dict exists $density cell $c lsb] || [dict get $density cell $c lsb] <= 0)} { set measured 0 }
+        foreach e $es {
+            if {$measured && (![dict exists $density cell $c $e lsb] || [dict get $density cell $c $e lsb] <= 0)} { set measured 0 }
+        }
     }
     if {$measured} {
-        lappend head "bin [join [lmap c $cs {string cat [s_ps [dict get $density cell $c lsb]] " ps at " $c}] {, }]\
-            (|DNL| [join [lmap c $cs {format %.2f [dict get $density cell $c worst_dnl]}] { / }] LSB)"
+        set bins {}
+        foreach c $cs {
+            set cf [dict get $density cell $c]
+            set w [::fetsize::density::worse $cf]
+            set o [lindex [lsearch -all -inline -not $es $w] 0]
+            lappend bins "[s_ps [dict get $cf $w lsb]] ps at $c ([::fetsize::density::edge_name $w] START; [::fetsize::density::edge_name $o] [s_ps [dict get $cf $o lsb]])"
+        }
+        lappend head "bin [join $bins {, }]\
+            (|DNL| [join [lmap c $cs {format %.2f [tcl::mathfunc::max {*}[lmap e $es {dict get $density cell $c $e worst_dnl}]]}] { / }] LSB)"
     }
     lappend head "tau [join [lmap c $cs {string cat [s_ps [dict get $tau cell $c tau]] " ps at " $c}] {, }]"
     return [join $head {; }]
@@ -198,25 +210,35 @@ proc fetsize::views::flop_lines {name info libs} {
     return $L
 }
 
-# The code-density section: per corner the bin (LSB), DNL and INL of the
-# cell's line and of the kit bin's, with the areas.
+# The code-density section: per corner and START edge the bin (LSB), code
+# widths, DNL and INL of the cell's line and of the kit bin's, with the
+# areas.
 proc fetsize::views::density_lines {name libs density kname area karea} {
     set L [list "" "## Code density beside a bin of kit cells" ""]
     if {![dict size $density]} { ::fetsize::fail 0854 "$name: no code-density figures for its datasheet" }
-    lappend L "A line of [::fetsize::tdc::data density_bins] bins read, START into it, STOP on every CLK, the START-STOP interval\
-        swept in steps of [expr {[::fetsize::tdc::data step_frac] * 100}] % of a bin, one ngspice session per corner (tcl/density.tcl;\
-        the set-up in $name.density.md); the widths of codes 1 to [expr {[::fetsize::tdc::data density_bins] - 1}] from the codes\
-        captured, the LSB their mean, the worst DNL and INL in LSB. Kit bin: $kname, each extracted R+C from the\
+    lappend L "A line of [::fetsize::tdc::data density_bins] bins read, START into it (rising, then falling), STOP on every CLK, the\
+        START-STOP interval swept in steps of [expr {[::fetsize::tdc::data step_frac] * 100}] % of a bin and each code edge then\
+        bisected [::fetsize::tdc::data bisect] times, one ngspice session per corner for both edges (tcl/density.tcl; the set-up in\
+        $name.density.md); the widths of codes 1 to [expr {[::fetsize::tdc::data density_bins] - 1}] between the refined edges,\
+        the LSB their mean, the DNL and INL per code in LSB. Kit bin: $kname, each extracted R+C from the\
         kit's layout, in the same bench; its area the kit cells' sum." "" \
-        "| bin | corner | LSB ps | code widths ps | worst DNL LSB | worst INL LSB | area um2 |" "| --- | --- | --- | --- | --- | --- | --- |"
+        "| bin | corner | START | LSB ps | code widths ps | DNL LSB | INL LSB | worst DNL LSB | worst INL LSB | area um2 |" \
+        "|[string repeat { --- |} 10]"
     foreach corner [dict keys $libs] {
         foreach who {cell kit} label [list "**$name**" $kname] a [list $area $karea] {
-            set f [dict get $density $who $corner]
-            if {[dict exists $f skip] || [dict get $f lsb] <= 0} {
-                ::fetsize::fail 0854 "$label at $corner: no code widths for the datasheet ([expr {[dict exists $f skip] ? [dict get $f skip] : "the sweep went from code [dict get $f first] to [dict get $f final]"}])"
+            set cf [dict get $density $who $corner]
+            foreach e [::fetsize::density::edges] {
+                if {[dict exists $cf skip] || ![dict exists $cf $e]} {
+                    ::fetsize::fail 0854 "$label at $corner: no code widths for the datasheet ([expr {[dict exists $cf skip] ? [dict get $cf skip] : "no [::fetsize::density::edge_name $e] START"}])"
+                }
+                set f [dict get $cf $e]
+                if {[dict get $f lsb] <= 0} {
+                    ::fetsize::fail 0854 "$label at $corner, [::fetsize::density::edge_name $e] START: no code widths for the datasheet (the sweep went from code [dict get $f first] to [dict get $f final])"
+                }
+                lappend L "| $label | $corner | [::fetsize::density::edge_name $e] | [s_ps [dict get $f lsb]] | [join [lmap w [dict get $f widths] {s_ps $w}] { }] |\
+                    [join [lmap d [dict get $f dnl] {format %+.3f $d}] { }] | [join [lmap d [dict get $f inl] {format %+.3f $d}] { }] |\
+                    [format %.3f [dict get $f worst_dnl]] | [format %.3f [dict get $f worst_inl]] | [format %.2f $a] |"
             }
-            lappend L "| $label | $corner | [s_ps [dict get $f lsb]] | [join [lmap w [dict get $f widths] {s_ps $w}] { }] |\
-                [format %.2f [dict get $f worst_dnl]] | [format %.2f [dict get $f worst_inl]] | [format %.2f $a] |"
         }
     }
     return $L

@@ -85,15 +85,16 @@ proc sheet_compare {a b rel} {
 
 # A copy of text with the first number of column col (0-based after the
 # corner) of the row `label | corner |` in section (its "## " title's
-# start) scaled by k.
-proc scale_field {text section label corner col k} {
+# start) scaled by k; edge: the row whose next column is that START edge
+# (a code-density row), "" any.
+proc scale_field {text section label corner col k {edge ""}} {
     set out {}
     set in 0
     foreach line [split $text \n] {
         if {[string match "## *" $line]} { set in [string match "## $section*" $line] }
         set f [split $line |]
         if {$in && [string trim [lindex $f 1]] eq $label && [string trim [lindex $f 2]] eq $corner
-            && [regexp {^\s*[-+]?[0-9]} [lindex $f [expr {3 + $col}]]]} {
+            && ($edge eq "" || [string trim [lindex $f 3]] eq $edge) && [regexp {^\s*[-+]?[0-9]} [lindex $f [expr {3 + $col}]]]} {
             set cell [lindex $f [expr {3 + $col}]]
             set v [lindex [nums $cell] 0]
             set new [format %.1f [expr {$v * $k}]]
@@ -325,18 +326,19 @@ each_cell cell { if {$cell ni $subjects} continue
     }
     check {abs([dict get $st area] - $want) < 1e-9 && [regexp "\\| [format %.2f $want] (um2 )?\\|" $text]} "kit bin area [format %.2f $want] um2, the kit cells' sum, on the sheet"
     check {[dict get $st ports] eq {D CLK Z Q VGND VNB VPB VPWR}} "kit bin pins [dict get $st ports]"
-    # planted: a tau and (when there) an LSB 2 % off, above and below
+    # planted: a tau and each START edge's LSB 2 % off, above and below
     foreach corner [dict keys $libs] {
-        foreach {sec what} {Metastability tau "Code density" LSB} {
-            set t [scale_field $text $sec "**$cell**" $corner 0 1.02]
-            if {$t eq $text} continue
+        foreach {sec what col edge} {Metastability tau 0 "" "Code density" "rising START's LSB" 1 rising "Code density" "falling START's LSB" 1 falling} {
+            set t [scale_field $text $sec "**$cell**" $corner $col 1.02 $edge]
+            check {$t ne $text} "$cell.datasheet.md has a $what row at $corner"
             caught [sheet_compare $t $regen 0.01] "a copy with $cell's $what at $corner x1.02"
-            set t [scale_field $text $sec "**$cell**" $corner 0 0.98]
+            set t [scale_field $text $sec "**$cell**" $corner $col 0.98 $edge]
             caught [sheet_compare $t $regen 0.01] "a copy with $cell's $what at $corner x0.98"
             # just inside: a tenth of a ps more and less (printed to 0.1 ps), under 1 %
-            set v [lindex [nums [lindex [split [lsearch -inline [split [string range $text [string first "## $sec" $text] end] \n] "| \*\*$cell\*\* | $corner |*"] |] 3]] 0]
+            set pat "| \*\*$cell\*\* | $corner |[expr {$edge eq {} ? {} : " $edge |"}]*"
+            set v [lindex [nums [lindex [split [lsearch -inline [split [string range $text [string first "## $sec" $text] end] \n] $pat] |] [expr {3 + $col}]]] 0]
             foreach {d how} {0.1 more -0.1 less} {
-                set t [scale_field $text $sec "**$cell**" $corner 0 [expr {1 + $d / $v}]]
+                set t [scale_field $text $sec "**$cell**" $corner $col [expr {1 + $d / $v}] $edge]
                 set m [sheet_compare $t $regen 0.01]
                 check {![llength $m]} "a copy with $cell's $what at $corner 0.1 ps $how (within 1 %) passes"
             }
@@ -350,6 +352,10 @@ each_cell cell { if {$cell ni $subjects} continue
     set c1 [lindex [dict keys $libs] 0]
     must_fail {FE-0854:*} {fetsize::views::density_lines $cell $libs [dict replace $dens kit [dict replace [dict get $dens kit] $c1 {skip {not run}}]] kit 1.0 1.0} \
         "a sheet whose kit bin at $c1 was not run"
+    must_fail {FE-0854:*} {fetsize::views::density_lines $cell $libs [dict replace $dens cell [dict replace [dict get $dens cell] $c1 [dict remove [dict get $dens cell $c1] fall]]] kit 1.0 1.0} \
+        "a sheet whose cell at $c1 has no falling START"
+    must_fail {FE-0854:*} {fetsize::views::density_lines $cell $libs [dict replace $dens kit [dict replace [dict get $dens kit] $c1 [dict remove [dict get $dens kit $c1] rise]]] kit 1.0 1.0} \
+        "a sheet whose kit bin at $c1 has no rising START"
     set keep [fetsize::tdc::data q_read]
     dict set ::fetsize::tdc::data q_read 1e-12
     set bad [catch {fetsize::views::tdc_density $cell $libs} msg]

@@ -8,8 +8,10 @@
 # Copies in build/: each kind of figure just past the tolerance on either
 # side fails and just inside passes, one corner's figure off while the
 # other's holds fails; a factor of 2, two codes exchanged, a code edge
-# moved, a tau doubled, a table edited by hand, and a report without its
-# figures or without one kind are caught, each by the gate named.
+# moved (a sweep's run, or a refined edge out of its bracket, at each
+# START edge in turn), the rising and falling START figures exchanged, a
+# tau doubled, a table edited by hand, and a report without its figures or
+# without one kind are caught, each by the gate named.
 source [file join [file dirname [info script]] .. lib.tcl]
 
 set tol [spec tolerances liberty_regenerated]
@@ -113,22 +115,36 @@ each_cell cell {
         caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the ring's LSB at $c1 doubled (not its periods')"
     }
     if {[dict exists $figs density]} {
-        set c [lindex [lmap x [fetsize::corners 1] { if {[dict exists $figs density $x skip]} continue; set x }] 0]
-        set d [dict get $figs density $c]
-        # a code edge moved one run later: the first run of code 3 reads 2
-        set codes [dict get $d codes]
-        set i [lsearch -exact -index 0 [lmap {x k} $codes { list $k $x }] 3]
-        set g $figs
-        dict set g density $c codes [lreplace $codes [expr {2 * $i + 1}] [expr {2 * $i + 1}] 2]
-        cmp_case fail $cell $text $g $sims "code 3's first interval at $c read as code 2 (an edge moved)"
-        set g $figs
-        dict set g density $c widths [lmap w [dict get $d widths] { expr {2 * $w} }]
-        dict set g density $c lsb [expr {2 * [dict get $d lsb]}]
+        set c $c1
         regexp {Made by `[^`]*`[^:]*: ([^\n]*)\.\n} $text -> run
-        caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the kit bin's widths and LSB at $c doubled (not its codes')"
+        # each START edge in turn, the other as simulated
+        foreach e [fetsize::density::edges] {
+            set en [fetsize::density::edge_name $e]
+            set d [dict get $figs density $c $e]
+            # a code edge moved one run later: the first run of code 3 reads 2
+            set codes [dict get $d codes]
+            set i [lsearch -exact -index 0 [lmap {x k} $codes { list $k $x }] 3]
+            set g $figs
+            dict set g density $c $e codes [lreplace $codes [expr {2 * $i + 1}] [expr {2 * $i + 1}] 2]
+            cmp_case fail $cell $text $g $sims "code 3's first interval at $c, $en START, read as code 2 (an edge moved)"
+            set g $figs
+            dict set g density $c $e widths [lmap w [dict get $d widths] { expr {2 * $w} }]
+            dict set g density $c $e lsb [expr {2 * [dict get $d lsb]}]
+            caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the kit bin's widths and LSB at $c, $en START, doubled (not its edges')"
+            set g $figs
+            dict set g density $c $e worst_dnl [expr {[dict get $d worst_dnl] / 2}]
+            caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the kit bin's worst DNL at $c, $en START, halved (the best taken for the worst)"
+            # a refined code edge moved a whole sweep step: outside its bracket
+            set ed [dict get $d edges]
+            set g $figs
+            dict set g density $c $e edges [lreplace $ed 3 3 [expr {[lindex $ed 3] + [dict get $d step]}]]
+            caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the kit bin's code edge 4 at $c, $en START, a sweep step late"
+        }
+        # the two edges' figures exchanged: each self-consistent, the codes not the simulation's
         set g $figs
-        dict set g density $c worst_dnl [expr {[dict get $d worst_dnl] / 2}]
-        caught [fetsize::kitref::consistent $cell [fetsize::kitref::text $cell $g $run]] "$cell: the kit bin's worst DNL at $c halved (the best taken for the worst)"
+        dict set g density $c rise [dict get $figs density $c fall]
+        dict set g density $c fall [dict get $figs density $c rise]
+        cmp_case fail $cell $text $g $sims "the rising and falling START figures at $c exchanged"
     }
     if {[dict exists $figs tau]} {
         set e [lindex [fetsize::tau::data edges] 0]

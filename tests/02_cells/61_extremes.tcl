@@ -58,6 +58,11 @@ foreach widths {{1.0 1.0 1.0 1.6} {1.6 1.0 1.0 1.0}} {
     set l [fetsize::density::linearity $widths]
     check {[same [dict get $l worst_dnl] [expr {1.6 / 1.15 - 1}]]} "code widths $widths: worst |DNL| [format %.4f [dict get $l worst_dnl]] is the 1.6 code's"
 }
+# the START edge judged against the bin limit: the larger LSB, either order
+foreach {r f want} {60e-12 70e-12 fall 70e-12 60e-12 rise} {
+    set w [fetsize::density::worse [dict create rise [dict create lsb $r] fall [dict create lsb $f]]]
+    check {$w eq $want} "code density: LSB rising [expr {$r * 1e12}] ps, falling [expr {$f * 1e12}] ps: the worse edge is $w"
+}
 proc tdc_figs {c1 c2 r1 f1 r2 f2} {
     set base {sr 0 zr 0 sf 0 zf 0 e 1e-15 es 2e-15}
     dict create $c1 [dict merge $base [dict create tr ${r1}e-12 tf ${f1}e-12]] \

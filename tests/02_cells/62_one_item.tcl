@@ -83,6 +83,17 @@ foreach {c side} {20 above 4 below} {
     }
 }
 check {![llength [fetsize::density::gate [dens [lrepeat 8 10]] $dlim]]} "code density: equal codes pass"
+# both START edges: one code past on one edge, the other edge equal: that
+# edge's code alone, each edge in turn
+foreach e {rise fall} o {fall rise} {
+    set counts [lrepeat 8 10]
+    lset counts 3 20
+    set m [fetsize::density::gate_both [dict create $e [dens $counts] $o [dens [lrepeat 8 10]]] $dlim]
+    set name [fetsize::density::edge_name $e]
+    planted {[llength $m] == 1 && [string match "$name START: code 4: *" [lindex $m 0]]} \
+        "code density: code 4 20 steps wide at the $name START edge only: that edge's code alone ([lindex $m 0])"
+}
+check {![llength [fetsize::density::gate_both [dict create rise [dens [lrepeat 8 10]] fall [dens [lrepeat 8 10]]] $dlim]]} "code density: both edges equal pass"
 
 # ---- pin access over pins and placements ----
 set amin [spec tolerances pin_access_min]
