@@ -29,7 +29,7 @@ check {[fetsize::tdc::data bin_ps_max] == $bmax} "tech/tdc.tcl bin_ps_max is spe
 # as a bin of the line would hold it (idle level, or the other once the
 # edge has passed it). swap: {run bin} whose Q is flipped (a bubble or a
 # code that goes back).
-proc made_runs {edges step {flip {}} {e rise}} {
+proc made_runs {edges step {flip {}} {se rise}} {
     set vdd 1.8
     set out {}
     set i 0
@@ -40,7 +40,7 @@ proc made_runs {edges step {flip {}} {e rise}} {
             incr k
             set passed [expr {$x >= $e - 1e-9}]
             if {[list $i $k] in $flip} { set passed [expr {!$passed}] }
-            set high [expr {[fetsize::density::idle_high $k $e] ? !$passed : $passed}]
+            set high [expr {[fetsize::density::idle_high $k $se] ? !$passed : $passed}]
             lappend qs [expr {$high ? $vdd : 0.0}]
         }
         lappend out [list [expr {$x * 1e-12}] $qs]

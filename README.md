@@ -94,8 +94,10 @@ one's D, the masters open (CLK low), a middle bin's D->Z for each edge and its f
 offset (the STOP time at which Q just takes a rising Z, less that for a falling Z, bisected), so
 that the alternate bins' widths are tr + offset and tf - offset; the score weighs the LSB, their
 spread, the energy per conversion and the area. Its code density (`tcl/density.tcl`) runs eight
-extracted bins in a line, START into the first D and STOP on every CLK, the interval swept in
-tenths of a bin in one ngspice session per corner: each code's width, the DNL and INL, in
+extracted bins in a line, START (rising, then falling) into the first D and STOP on every CLK,
+the interval swept in tenths of a bin and each code edge then bisected to 1/160 of a bin, both
+edges in one ngspice session per corner: each edge's code widths, LSB, DNL and INL (the larger
+LSB judged against the bin limit), in
 `cells/<cell>/<cell>.density.md`, and in the datasheet beside a bin of kit cells (inv_1 and
 dfxtp_1, extracted from the kit's layout) in the same bench, with the flop's metastability
 time constant (`tcl/tau.tcl`: the balance point bisected, CLK->Q over decades of offset). Its
