@@ -468,7 +468,7 @@ proc fetsize::density::report {cell figs} {
     append s "Made by `make views CELL=$cell` (tcl/density.tcl, tech/tdc.tcl) from the cell's R+C extraction at each "
     append s "phase-1 corner, one ngspice session per corner for both START edges. A line of $n bins read, one more before them as START's "
     append s "driver and one after as the last one's load, [expr {[data wire_cap] * 1e15}] fF on each Z; START an ideal "
-    append s "ramp (rising, then falling) into the first D, STOP an ideal ramp on every CLK ([expr {[data ramp] * 1e12}] ps 20-80 %). The "
+    append s "ramp (rising, then falling) into bin 0's D (START's edge is named as driven there: bin 0 inverts it, so a rising START reaches the first bin read falling), STOP an ideal ramp on every CLK ([expr {[data ramp] * 1e12}] ps 20-80 %). The "
     append s "START-STOP interval (50 % to 50 %) is swept in steps of [data step_frac] of the expected bin (the line's "
     append s "crossings, first to last, over [expr {$n - 1}]) from code 0 until code $n; every Q is read "
     append s "[expr {[data q_read] * 1e9}] ns after STOP, alternate bins' Q inverted (the element inverts). Each code "

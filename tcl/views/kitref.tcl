@@ -136,7 +136,7 @@ proc fetsize::kitref::text {cell figs run} {
     if {[dict exists $figs density]} {
         lappend L "## Code density of a line of kit-built bins" "" \
             "The code-density bench (tcl/density.tcl) on the kit bin ([join [lmap {k m} [::fetsize::tau::data kit_bin] {string map {sky130_fd_sc_hd__ {}} $k}] { + }]).\
-             Both START edges, each code edge bisected after the sweep. Re-simulated in CI: the first interval of each code at each edge, [join [lmap {c x} [dict get $figs density] {string cat $c " " [expr {[llength [edge_runs $x]] / 2}] " runs"}] {, }]." "" \
+             Both START edges (named as driven into the bin before the line, which inverts them), each code edge bisected after the sweep. Re-simulated in CI: the first interval of each code at each edge, [join [lmap {c x} [dict get $figs density] {string cat $c " " [expr {[llength [edge_runs $x]] / 2}] " runs"}] {, }]." "" \
             "| corner | START | LSB ps | code widths ps | DNL LSB | INL LSB | worst DNL LSB | worst INL LSB | runs |" "|[string repeat { --- |} 9]"
         dict for {c cf} [dict get $figs density] {
             foreach e [::fetsize::density::edges] {

@@ -216,7 +216,8 @@ proc fetsize::views::flop_lines {name info libs} {
 proc fetsize::views::density_lines {name libs density kname area karea} {
     set L [list "" "## Code density beside a bin of kit cells" ""]
     if {![dict size $density]} { ::fetsize::fail 0854 "$name: no code-density figures for its datasheet" }
-    lappend L "A line of [::fetsize::tdc::data density_bins] bins read, START into it (rising, then falling), STOP on every CLK, the\
+    lappend L "A line of [::fetsize::tdc::data density_bins] bins read behind one that drives it, START into that one (rising, then falling;\
+        it inverts START, so a rising START reaches the first bin read falling), STOP on every CLK, the\
         START-STOP interval swept in steps of [expr {[::fetsize::tdc::data step_frac] * 100}] % of a bin and each code edge then\
         bisected [::fetsize::tdc::data bisect] times, one ngspice session per corner for both edges (tcl/density.tcl; the set-up in\
         $name.density.md); the widths of codes 1 to [expr {[::fetsize::tdc::data density_bins] - 1}] between the refined edges,\
