@@ -91,7 +91,7 @@ proc bench::block_ring_deck {nltext top corner rep} {
         }
     }
     set ten [expr {$clk1 + $high}]
-    set out [list "* independent block ring: $top, $corner" ".lib [models] [dict get $c models]" \
+    set out [list "* independent block ring: $top, $corner" [model_cards [dict get $c models]] \
         ".temp [dict get $c temp]" [string trim $nltext] "Vp p 0 $vdd" "Vck ck 0 0" \
         "Ven en 0 PWL(0 0 $ten 0 [expr {$ten + $edge}] $vdd)"]
     for {set i 0} {$i < $bits} {incr i} { lappend out "Vc$i c$i 0 0" }
