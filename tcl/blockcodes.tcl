@@ -50,16 +50,10 @@ proc fetsize::blockcodes::spec_codes {block} {
 # under its instance's name, so the start gate's pins are found by name),
 # extracted with R and C in the corner's style into dir/<top>.<corner>.rc.spice.
 proc fetsize::blockcodes::extract {gds top corner dir} {
-    set style [dict get [::fetsize::tech corners] $corner magic_ext]
     file mkdir $dir
     set flat ${top}_flat
     set s "gds readonly true\ngds rescale false\ngds read [file normalize $gds]\n"
-    append s "load $top\nflatten $flat\nload $flat\nselect top cell\nextract style $style\n"
-    append s "extract path ext_$corner\nfile mkdir ext_$corner\n"
-    append s "extract do capacitance\nextract do coupling\nextract do resistance\n"
-    append s "extract all\nextresist tolerance 10\nextresist all\n"
-    append s "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
-    append s "ext2spice -p ext_$corner -o $top.$corner.rc.spice\n"
+    append s "load $top\nflatten $flat\nload $flat\n[::fetsize::extract::rc_script $top $corner]"
     ::fetsize::magic $dir $s extract_$corner.log
     set f [file join $dir $top.$corner.rc.spice]
     if {![file exists $f]} { ::fetsize::fail 0672 "Magic wrote no $f (see [file join $dir extract_$corner.log])" }

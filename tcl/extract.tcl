@@ -98,16 +98,24 @@ proc fetsize::extract::lvs {cell dir} {
     return [file join $dir $cell.lvs.spice]
 }
 
-# R+C netlist in the extract style of a corner (tech/corners.tcl).
-proc fetsize::extract::rc {cell dir corner} {
+# The Magic lines that extract the loaded cell with R and C in the extract
+# style of a corner into ext_<corner>/ and write <cell>.<corner>.rc.spice
+# (a cell's build and a routed block's, tcl/blockcodes.tcl, alike).
+proc fetsize::extract::rc_script {cell corner} {
     set style [dict get [::fetsize::tech corners] $corner magic_ext]
     set sub ext_$corner
-    set s "load $cell\nselect top cell\nextract style $style\n"
+    set s "select top cell\nextract style $style\n"
     append s "extract path $sub\nfile mkdir $sub\n"
     append s "extract do capacitance\nextract do coupling\nextract do resistance\n"
     append s "extract all\nextresist tolerance 10\nextresist all\n"
     append s "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
     append s "ext2spice -p $sub -o $cell.$corner.rc.spice\n"
+    return $s
+}
+
+# R+C netlist in the extract style of a corner (tech/corners.tcl).
+proc fetsize::extract::rc {cell dir corner} {
+    set s "load $cell\n[rc_script $cell $corner]"
     ::fetsize::magic $dir $s extract_$corner.log
     set f [file join $dir $cell.$corner.rc.spice]
     ::fetsize::write_file $f [canonical [::fetsize::read_file $f]]
