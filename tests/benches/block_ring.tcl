@@ -40,9 +40,20 @@ proc bench::block_extract {gds top corner dir} {
         "ext2spice extresist on" "ext2spice -o bench_$top.spice" "puts BENCH-MAGIC-END" "quit -noprompt"] \n]
     spit [file join $dir extract.tcl] $tcl\n
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    # Magic's extractor sums and orders capacitances by address: run to run
+    # the flat netlist came out labelled and summed otherwise (7,200 of
+    # 11,500 cards), and code 63's period at ss moved 2499.5 -> 2504.3 ps.
+    # Without address randomisation (setarch -R) and with a fixed
+    # environment (env -i) the same folder gives the same netlist; where
+    # setarch -R is refused the bench cannot repeat itself and stops.
+    set magic [lindex [auto_execok magic] 0]
+    if {$magic eq ""} { error "bench: magic not found" }
+    set arch [exec uname -m]
+    set run [list env -i PATH=[file dirname $magic]:/usr/bin:/bin PDK_ROOT=$::env(PDK_ROOT) PDK=sky130A HOME=/nonexistent]
+    if {[catch {exec {*}$run setarch $arch -R true} why]} { error "bench: setarch -R refused ($why): Magic's extraction would not repeat" }
     set cwd [pwd]
     cd $dir
-    catch {exec magic -dnull -noconsole -rcfile $rc extract.tcl </dev/null >extract.log 2>@1}
+    catch {exec {*}$run setarch $arch -R $magic -dnull -noconsole -rcfile $rc extract.tcl </dev/null >extract.log 2>@1}
     cd $cwd
     set f [file join $dir bench_$top.spice]
     if {![string match *BENCH-MAGIC-END* [slurp [file join $dir extract.log]]] || ![file exists $f]} {

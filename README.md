@@ -16,9 +16,9 @@ sign-off corner (its ring, code density and tau where it has them), its views wr
 library collected in `build/lib/` (each cell's GDS, CDL, LEF, Liberty, Verilog and datasheet
 beside each other, `fetsize.lef` and `fetsize.<corner>.lib` merged), ending with a table of each
 cell's sites, area, DRC, LVS, first arc at tt and whether each regenerated view equals the
-committed one. It took 5.7 minutes with 6 workers on an eight-core machine (`tclsh tcl/main.tcl
-lib -jobs 6`, commit 47eb03f; the longest task, fe_dcotrim4_1's characterisation at a corner, about
-4 minutes), and prints a line per task. `make tune` runs the width loop (every cell, or CELL=):
+committed one. On a clean clone with an empty HOME on two cores (`make` under `taskset -c 0,1`,
+nproc 2, commit 15ba09f) it took 11.6 minutes, the tool check included (the longest task,
+fe_dcotrim4_1's characterisation at a corner, 4 minutes); it prints a line per task. `make tune` runs the width loop (every cell, or CELL=):
 fe_dcotrim4_1's loop is 24 candidates after its start, in batches of 8, each two ring runs of all
 16 codes, about 25 minutes on eight cores.
 
