@@ -44,8 +44,9 @@ proc bench::block_extract {gds top corner dir} {
     # the flat netlist came out labelled and summed otherwise (7,200 of
     # 11,500 cards), and code 63's period at ss moved 2499.5 -> 2504.3 ps.
     # Without address randomisation (setarch -R) and with a fixed
-    # environment (env -i) the same folder gives the same netlist; where
-    # setarch -R is refused the bench cannot repeat itself and stops.
+    # environment (env -i) a cell's extraction gave the same bytes run after
+    # run in the same folder; the bench runs Magic so too. Where setarch -R
+    # is refused the bench cannot repeat itself and stops.
     set magic [lindex [auto_execok magic] 0]
     if {$magic eq ""} { error "bench: magic not found" }
     set arch [exec uname -m]
