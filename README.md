@@ -22,9 +22,13 @@ fe_dcotrim4_1's characterisation at a corner, 4 minutes); it prints a line per t
 fe_dcotrim4_1's loop is 24 candidates after its start, in batches of 8, each two ring runs of all
 16 codes, about 25 minutes on eight cores.
 
-`make test` took 54 minutes on two cores (.ci/run on a clean clone under `taskset -c 0,1`,
-nproc 2, commit d8d0447: 91 passed) and 22 minutes with five workers on five cores (commit
-9f47f80); after each CI group the runner prints its test-minutes and each cell's share.
+`make test` (.ci/run on a clean clone with an empty HOME) took 26 minutes with six workers on six
+cores (`taskset -c 2-7`, nproc 6, commit 0fe167d: 110 passed; 74.1 test-minutes in the central
+group, 18.0 in the sequential). On two cores (`taskset -c 0,1`, nproc 2) the last
+whole run was at commit cc8077b, before the second block and the blocks' extraction tests: 44
+minutes, 107 passed; at commit 3e28573 the central group alone took 44 minutes on two cores (80.9
+test-minutes) and one of its tests failed, so that run has no total. After each CI group the
+runner prints its test-minutes and each cell's share.
 Both need `PDK_ROOT` with sky130A in it (default `/opt/pdk`); a run with any other `PDK` stops
 with an error that says `nokit` and writes nothing. Nothing is read from or written to `HOME`;
 everything generated goes under `build/`.
